@@ -5,7 +5,7 @@ CORNER ?= tt
 # signoff's -j: CPUs capped by a cgroup quota (tools/cores)
 CORES ?= $(shell tools/cores)
 
-.PHONY: setup tables test unit rtl signoff loop bench clean
+.PHONY: setup tables test unit rtl signoff loop bench design-benches clean
 
 setup: build/venv/.done
 
@@ -32,6 +32,10 @@ loop: setup
 
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# bias and divider benches at every corner, outside CI, recorded in doc/design_benches.rst
+design-benches: setup
+	tools/design_benches
 
 clean:
 	rm -rf build

@@ -131,7 +131,7 @@ In the loop's own surroundings the oscillator runs about 9 MHz below the oscilla
 Divider
 -------
 
-A Vaucher chain of a CML 2/3 cell and three TSPC 2/3 cells. fdiv is the modulus output of the third cell, and its rising edge is the divider's edge. It is high for four oscillator cycles (1.27 ns at 3.1 GHz at tt, 1.20 ns at 3.3 GHz at ff_cold). A modulus that changes 5 ns before fdiv edge k sets the interval from edge k to edge k + 1 at every corner; P must be stable from 1.1 to 1.7 ns after each fdiv edge. The first cell divides by 2 and 3 at 3.3 GHz at every corner, and TSPC works at 1.65 GHz at ss_hot. Figures from the divider design bench (``signoff sim signoff/pll.toml divider``) on a sine stand-in of 1 Vppd.
+A Vaucher chain of a CML 2/3 cell and three TSPC 2/3 cells. fdiv is the modulus output of the third cell, and its rising edge is the divider's edge. It is high for four oscillator cycles (1.27 ns at 3.1 GHz at tt, 1.20 ns at 3.3 GHz at ff_cold). A modulus that changes 5 ns before fdiv edge k sets the interval from edge k to edge k + 1 at every corner; P must be stable from 1.1 to 1.7 ns after each fdiv edge. The first cell divides by 2 and 3 at 3.3 GHz at every corner, and TSPC works at 1.65 GHz at ss_hot. Figures from the divider design bench (``signoff sim design/benches.toml divider``, recorded for every corner in ``doc/design_benches.rst``) on a sine stand-in of 1 Vppd.
 
 .. list-table::
    :header-rows: 1
