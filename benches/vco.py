@@ -18,18 +18,32 @@ HEADROOM_V = 0.40
 
 # transient per point
 # The .ic offset sets a current of KICK_V / 3.77 ohm in each coil at the start, and 40 mV starts the tank near
-# its settled swing. A 12 ns run still reads 2 to 6 MHz above a 40 ns one, because the tail bias and the swing
-# take tens of ns to settle.
+# its settled swing. The amplitude loop and the tail filter then take tens of ns to settle, so each run goes on
+# in steps of EXTEND_NS until two successive windows agree in frequency.
 STEP_PS = 4
-STOP_NS = 12
-WINDOW_NS = 5
+FIRST_STOP_NS = 20
+EXTEND_NS = 6
+MAX_EXTENSIONS = 12
+WINDOW_NS = 4.5
+WINDOW_CYCLES = 10
+SETTLED_MHZ = 0.5
 KICK_V = 0.04
 
+# start-up from the operating point, band 0 at the bottom of the control range
+STARTUP_FIRST_NS = 30
+STARTUP_EXTENSIONS = 15
+STARTUP_SHARE = 0.9
+NOISE_STEP_PS = 10
+NOISE_UA = 1.5
+
 # a settled oscillation
-MIN_CYCLES = 8
 MIN_SWING_V = 0.2
 PERIOD_SPREAD = 0.02
 SWING_DRIFT = 0.05
+
+# tuning range with margin
+SPEC_LOW_GHZ = 2.90
+SPEC_HIGH_GHZ = 3.02
 
 # loads that stand in for a cell missing from the bench's netlist, per tank node
 # The pump bench has no outbuf. 33 fF gives the tuning of the real buffer at tt within 2 MHz.
@@ -50,6 +64,7 @@ class Point:
     current_ma: float
     device_v: tuple
     junction_v: tuple
+    settled_ns: float = 0.0
 
 
 def control_range(vdd):
@@ -62,17 +77,6 @@ def sweep_points(vdd, count=POINTS):
 
 
 # measurements
-
-def frequency_from_crossings(time, signal, min_cycles=MIN_CYCLES):
-    """Frequency in GHz from the rising zero crossings of a differential signal."""
-    edges = pllbench.crossings(time, signal, 0.0, rising=True)
-    if len(edges) < min_cycles + 1:
-        raise BenchError(f"only {max(len(edges) - 1, 0)} cycles in the window, {min_cycles} needed")
-    periods = np.diff(edges)
-    if np.ptp(periods) > PERIOD_SPREAD * periods.mean():
-        raise BenchError("the period is irregular, so the oscillation has not settled")
-    return (len(edges) - 1) / (edges[-1] - edges[0]) / 1e9
-
 
 def settled_swing(time, signal):
     """Peak-to-peak of the signal, refusing one that is too small or still growing or dying."""
@@ -87,6 +91,64 @@ def settled_swing(time, signal):
     if abs(first - second) > SWING_DRIFT * swing:
         raise BenchError(f"swing moved from {first:.3f} V to {second:.3f} V within the window")
     return swing
+
+
+def window_frequencies(time, signal, window_ns=WINDOW_NS, cycles=WINDOW_CYCLES):
+    """Frequencies in GHz over the last two windows of a run, earlier window first.
+
+    Each is taken over exactly cycles periods from the first rising zero crossing in its window."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    edges = pllbench.crossings(time, signal, 0.0, rising=True)
+    window = window_ns * 1e-9
+    frequencies = []
+    for start in (time[-1] - 2 * window, time[-1] - window):
+        inside = edges[edges >= start]
+        if start < time[0] or len(inside) < cycles + 1 or inside[cycles] > start + window:
+            raise BenchError(f"fewer than {cycles} cycles in a {window_ns:g} ns window before {time[-1] * 1e9:.1f} ns")
+        periods = np.diff(inside[:cycles + 1])
+        if np.ptp(periods) > PERIOD_SPREAD * periods.mean():
+            raise BenchError("the period is irregular, so the oscillation has not settled")
+        frequencies.append(cycles / (inside[cycles] - inside[0]) / 1e9)
+    return tuple(frequencies)
+
+
+def settled_frequency(time, signal, tolerance_mhz=SETTLED_MHZ, **window):
+    """Frequency in GHz of the last window, refused unless the window before it agrees within tolerance_mhz."""
+    earlier, last = window_frequencies(time, signal, **window)
+    if abs(last - earlier) * 1e3 > tolerance_mhz:
+        raise BenchError(f"frequency still moving: {earlier:.5f} then {last:.5f} GHz in the last two windows")
+    return last
+
+
+def startup_time(time, signal, share=STARTUP_SHARE):
+    """Time at which the peak-to-peak of one cycle first reaches share of the last cycle's.
+
+    The last cycle's swing must be settled (see settled_swing) before this is meaningful."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    edges = pllbench.crossings(time, signal, 0.0, rising=True)
+    if len(edges) < 3:
+        raise BenchError("no oscillation to time the start-up of")
+    swings = []
+    for start, end in zip(edges[:-1], edges[1:]):
+        inside = signal[(time >= start) & (time < end)]
+        swings.append(np.ptp(inside) if len(inside) else 0.0)
+    target = share * swings[-1]
+    reached = [k for k, swing in enumerate(swings) if swing >= target]
+    return float(edges[reached[0]])
+
+
+def margin_low_pct(f_low_ghz):
+    """Margin of the lowest frequency below the specified range, in percent of its lower end."""
+    if not np.isfinite(f_low_ghz):
+        raise BenchError("f_low is not finite")
+    return 100 * (SPEC_LOW_GHZ - f_low_ghz) / SPEC_LOW_GHZ
+
+
+def margin_high_pct(f_high_ghz):
+    """Margin of the highest frequency above the specified range, in percent of its upper end."""
+    if not np.isfinite(f_high_ghz):
+        raise BenchError("f_high is not finite")
+    return 100 * (f_high_ghz - SPEC_HIGH_GHZ) / SPEC_HIGH_GHZ
 
 
 def slopes_mhz_v(vctrls, frequencies_ghz):
@@ -192,7 +254,8 @@ def netlist_cells(where):
     return text, set(re.findall(r"(?mi)^\s*\.subckt\s+(\S+)", text.lower()))
 
 
-def bench_body(where, cells, band, vctrl, saves, stop_ns=STOP_NS, window_ns=WINDOW_NS, step_ps=STEP_PS):
+def bench_body(where, cells, band, vctrl, saves, first_ns=FIRST_STOP_NS, extensions=MAX_EXTENSIONS, kick=True,
+               step_ps=STEP_PS):
     vdd = where.vdd
     lines = ["* separate supply for the oscillator and its coils, to measure their current",
              "vsupply vdd 0 {vdd}", "vtank tank 0 {vdd}", ""]
@@ -234,18 +297,51 @@ def bench_body(where, cells, band, vctrl, saves, stop_ns=STOP_NS, window_ns=WIND
                       f"xc{cell}p outp 0 sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}",
                       f"xc{cell}n outn 0 sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}", ""]
 
-    stop = stop_ns * 1e-9
-    lines += [".options method=trap",
-              f".ic v(outp)={vdd + KICK_V:.6g} v(outn)={vdd - KICK_V:.6g}",
-              ".control", "set wr_singlescale", "set wr_vecnames",
+    # The run stops at first_ns and then every EXTEND_NS, and goes on while the last two windows differ by more
+    # than 0.7 SETTLED_MHZ, at most extensions times. The bench then checks SETTLED_MHZ on the written waveform,
+    # with its own crossings, which read a little differently from the measures here.
+    window, last_stop = WINDOW_NS * 1e-9, (first_ns + extensions * EXTEND_NS) * 1e-9
+    lines += [".options method=trap"]
+    if kick:
+        lines += [f".ic v(outp)={vdd + KICK_V:.6g} v(outn)={vdd - KICK_V:.6g}"]
+    else:
+        lines += ["* the tank's own thermal noise, 4kT/Rp for Rp = Q w L = 380 ohm up to 50 GHz, starts it from rest",
+                  f"inoise outp outn dc 0 trrandom(2 {NOISE_STEP_PS}p 0 {NOISE_UA}u 0)"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(saves),
-              f"tran {step_ps}p {stop:.6g} {stop - window_ns * 1e-9:.6g} {step_ps}p",
+              f"stop when time > {first_ns * 1e-9:.6g}",
+              f"tran {step_ps}p {last_stop + 1e-9:.6g} 0 {step_ps}p",
+              "let extensions = 0", "let moving = 1",
+              "let first_begin = 0", "let first_end = 1", "let second_begin = 0", "let second_end = 2",
+              "while moving",
+              "  let now = time[length(time) - 1]",
+              f"  let first_start = now - {2 * window:.6g}", f"  let second_start = now - {window:.6g}",
+              "  meas tran first_begin when v(outp)=v(outn) rise=1 td=$&first_start",
+              f"  meas tran first_end when v(outp)=v(outn) rise={WINDOW_CYCLES + 1} td=$&first_start",
+              "  meas tran second_begin when v(outp)=v(outn) rise=1 td=$&second_start",
+              f"  meas tran second_end when v(outp)=v(outn) rise={WINDOW_CYCLES + 1} td=$&second_start",
+              f"  let drift = abs({WINDOW_CYCLES} / (second_end - second_begin) - {WINDOW_CYCLES} / (first_end - first_begin))",
+              f"  if drift < {0.7 * SETTLED_MHZ * 1e6:.6g} | extensions >= {extensions}",
+              "    let moving = 0",
+              "  else",
+              "    let extensions = extensions + 1",
+              f"    let next = now + {EXTEND_NS * 1e-9:.6g}",
+              "    delete all", "    stop when time > $&next", "    resume",
+              "  end",
+              "end",
+              "echo extensions $&extensions",
               f"wrdata {{name}}.txt {' '.join(saves)}", ".endc"]
     return "\n".join(lines)
 
 
-def measure(where, band, vctrl, stress=False, stop_ns=STOP_NS, window_ns=WINDOW_NS, step_ps=STEP_PS):
-    """One transient of the oscillator at a band and control voltage."""
+def transient(where, name, title, body_text):
+    """Run one deck of bench_body and return its columns."""
+    pllbench.run(where, name, pllbench.deck(where, title, body_text.replace("{name}", name)))
+    return pllbench.waveforms(where.folder / f"{name}.txt")
+
+
+def measure(where, band, vctrl, stress=False):
+    """One settled transient of the oscillator at a band and control voltage."""
     text, cells = netlist_cells(where)
     for cell in ("vco", "coil"):
         if cell not in cells:
@@ -260,22 +356,39 @@ def measure(where, band, vctrl, stress=False, stop_ns=STOP_NS, window_ns=WINDOW_
         saves += sorted({vector for node in nodes
                          if (vector := node_vector(node, ports, wiring, "xvco")) and vector not in saves})
 
-    name = f"vco_b{band}_{round(vctrl * 1000):04d}mv" + (f"_{stop_ns:g}ns" if stop_ns != STOP_NS else "")
-    body = bench_body(where, cells, band, vctrl, saves, stop_ns, window_ns, step_ps).replace("{name}", name)
-    pllbench.run(where, name, pllbench.deck(where, f"oscillator, band {band}, vctrl {vctrl:.3f} V", body))
-    columns = pllbench.waveforms(where.folder / f"{name}.txt")
+    name = f"vco_b{band}_{round(vctrl * 1000):04d}mv"
+    columns = transient(where, name, f"oscillator, band {band}, vctrl {vctrl:.3f} V",
+                        bench_body(where, cells, band, vctrl, saves))
     time = columns["time"]
     differential = columns["v(outp)"] - columns["v(outn)"]
+    frequency = settled_frequency(time, differential)
+    last = time >= time[-1] - WINDOW_NS * 1e-9
+    window = {vector: values[last] for vector, values in columns.items()}
 
-    point = Point(band, vctrl, frequency_from_crossings(time, differential), settled_swing(time, differential),
-                  -1e3 * float(np.mean(columns["i(vtank)"])), (), ())
+    point = Point(band, vctrl, frequency, settled_swing(time[last], differential[last]),
+                  -1e3 * float(np.mean(window["i(vtank)"])), (), (), float(time[-1] * 1e9))
     if stress:
-        point.device_v, point.junction_v = device_stress(devices, ports, wiring, "xvco", columns)
+        point.device_v, point.junction_v = device_stress(devices, ports, wiring, "xvco", window)
     return point
 
 
+def startup(where):
+    """Start-up time in ns of band 0 at the bottom of the control range, from the operating point with no kick."""
+    _, cells = netlist_cells(where)
+    saves = ["v(outp)", "v(outn)"]
+    columns = transient(where, "vco_startup", "oscillator start-up from its operating point",
+                        bench_body(where, cells, 0, LOW_V, saves, first_ns=STARTUP_FIRST_NS,
+                                   extensions=STARTUP_EXTENSIONS, kick=False))
+    time = columns["time"]
+    differential = columns["v(outp)"] - columns["v(outn)"]
+    settled_frequency(time, differential)
+    last = time >= time[-1] - WINDOW_NS * 1e-9
+    settled_swing(time[last], differential[last])
+    return startup_time(time, differential) * 1e9
+
+
 def frequency_ghz(where, band, vctrl, **run):
-    """Frequency of the oscillator in GHz at one band and control voltage (one transient)."""
+    """Settled frequency of the oscillator in GHz at one band and control voltage."""
     return measure(where, band, vctrl, **run).frequency_ghz
 
 
@@ -294,6 +407,7 @@ def body():
     if "bias" not in cells:
         print("note: bias missing from the netlist, bench currents stand in", file=sys.stderr)
 
+    started_ns = startup(where)
     table = [[measure(where, band, vctrl, stress=True) for vctrl in vctrls] for band in range(BANDS)]
 
     print(f"tuning at {where.name}, GHz (vctrl in V across, band down)")
@@ -311,9 +425,13 @@ def body():
     junction = max(point.junction_v for point in every)
     print(f"largest gate, channel or oxide voltage: {device[0]:.3f} V ({device[1]} {device[2]})")
     print(f"largest junction voltage: {junction[0]:.3f} V ({junction[1]} {junction[2]})")
+    settled = [point.settled_ns for point in every]
+    print(f"runs settled after {min(settled):.0f} to {max(settled):.0f} ns")
 
     pllbench.figure("f_low_ghz", table[0][0].frequency_ghz)
     pllbench.figure("f_high_ghz", table[-1][-1].frequency_ghz)
+    pllbench.figure("margin_low_pct", margin_low_pct(table[0][0].frequency_ghz))
+    pllbench.figure("margin_high_pct", margin_high_pct(table[-1][-1].frequency_ghz))
     pllbench.figure("overlap_pct", overlap_pct(spans))
     pllbench.figure("kvco_min_mhz_v", worst(gains, largest=False)[1])
     pllbench.figure("kvco_max_mhz_v", worst(gains)[1])
@@ -321,6 +439,7 @@ def body():
     pllbench.figure("swing_vppd", worst([point.swing_vppd for point in every], largest=False)[1])
     pllbench.figure("vmax_device_v", device[0])
     pllbench.figure("vmax_junction_v", junction[0])
+    pllbench.figure("startup_ns", started_ns)
     pllbench.figure("cpu_minutes", pllbench.child_cpu_minutes())
 
 

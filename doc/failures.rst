@@ -22,6 +22,12 @@ Oscillator
 - Kvco rose with the cube of frequency, from 113 to 190 MHz/V between band 0 and band 3. Band-switched varactor slices of 6% each flatten it.
 - 40 kΩ varactor bias resistors (about 10 ns) had not settled within a short transient. They are 10 kΩ now.
 - A 100 mV initial-condition kick put 26 mA in each coil and a 3.9 Vppd start-up swing. The benches kick with 40 mV.
+- ib_vco follows vdd/R, so at ff_cold the tail ran 21% above tt and the swing reached 2.72 Vppd. A band slice's gate (on at vdd) then saw 2.10 V to a tank-driven channel and the fixed PMOS 2.04 V, above the 1.98 V of a 1.8 V device. Two copies of the mirror diode, with their gates also driven from the tank, now take ib away from the diode as the swing grows, and the slices and the top segment take both levels from the ladder. The worst device voltage fell to the logic level of vdd.
+- A first amplitude detector of NMOS followers on the source nodes raised the DC feedback to positive, because a smaller tail raises the sources, and ngspice found no operating point at ff_cold. A PMOS detector from vdd on the tank had a threshold of \|Vtp\| and put 2.25 V across its own gate and drain. The diode copies need no threshold of their own, since they rest at the diode's voltage.
+- With the amplitude loop in, 20 kΩ against 2 pF and the tail's 1.2 pF of gate left a 16 ns closed-loop time constant and runs of over 90 ns before the frequency settled. 5 kΩ and 0.5 pF settle in 30 to 40 ns, and the bias cell's noise is still kept out above 19 MHz.
+- The fixed PMOS devices' n-wells sit on the tank nodes, and the kit's pfet model has no well diode, so about 50 fF a node were missing and the top of the range read about 70 MHz high at tt. A pd2nw diode sized from the drawn well is now in the wire-load group, and the bands were re-centred with fewer PMOS fingers and a larger bank.
+- The oscillator bench read 2 to 6 MHz high on fixed 12 ns runs while the tail settled. Each run now goes on in 6 ns steps until two successive 4.5 ns windows agree within 0.5 MHz, at most twelve times, and the bench refuses a point that has not settled.
+- Started from its operating point with no offset, the oscillator never left it at ss_hot within 30 ns, because both halves are exactly equal in simulation. The start-up run adds the tank's thermal noise (1.5 µA rms, a seeded trrandom source) across the tank.
 
 Divider
 -------

@@ -14,35 +14,6 @@ def sine(frequency, amplitude=0.7, stop=5e-9, step=4e-12, phase=0.3):
     return time, amplitude * np.sin(2 * np.pi * frequency * time + phase)
 
 
-class Frequency(unittest.TestCase):
-    def test_known_sine(self):
-        self.assertAlmostEqual(vco.frequency_from_crossings(*sine(3.0e9)), 3.0, places=4)
-
-    def test_half_frequency_reads_half(self):
-        self.assertAlmostEqual(vco.frequency_from_crossings(*sine(1.6e9, stop=8e-9)), 1.6, places=4)
-
-    def test_inverted_signal_reads_the_same(self):
-        time, signal = sine(2.9e9)
-        self.assertAlmostEqual(vco.frequency_from_crossings(time, -signal), 2.9, places=4)
-
-    def test_too_few_cycles_fail(self):
-        with self.assertRaises(BenchError):
-            vco.frequency_from_crossings(*sine(3e9, stop=2e-9))
-
-    def test_extra_crossings_fail(self):
-        time, signal = sine(3e9)
-        signal = signal + 0.9 * np.sin(2 * np.pi * 7.3e9 * time)
-        with self.assertRaises(BenchError):
-            vco.frequency_from_crossings(time, signal)
-
-    def test_garbled_input_fails(self):
-        time, signal = sine(3e9)
-        signal[100] = np.nan
-        for args in ((time, signal), (time[:-1], sine(3e9)[1]), (time[::-1], sine(3e9)[1]), ([], [])):
-            with self.assertRaises(BenchError):
-                vco.frequency_from_crossings(*args)
-
-
 class Swing(unittest.TestCase):
     def test_known_amplitude(self):
         self.assertAlmostEqual(vco.settled_swing(*sine(3e9, amplitude=0.7)), 1.4, delta=0.002)
@@ -162,6 +133,105 @@ class Sweep(unittest.TestCase):
         self.assertEqual(len(points), vco.POINTS)
         self.assertAlmostEqual(points[0], 0.35)
         self.assertAlmostEqual(points[-1], 1.31)
+
+
+def drifting(start_ghz, end_ghz, settle_ns, stop_ns, step=4e-12, amplitude=0.7):
+    """A sine whose frequency moves exponentially from start to end with time constant settle_ns."""
+    time = np.arange(0, stop_ns * 1e-9, step)
+    frequency = end_ghz + (start_ghz - end_ghz) * np.exp(-time / (settle_ns * 1e-9))
+    phase = 2 * np.pi * np.cumsum(frequency * 1e9) * step
+    return time, amplitude * np.sin(phase + 0.3)
+
+
+class Settling(unittest.TestCase):
+    def test_windows_of_a_steady_sine(self):
+        earlier, last = vco.window_frequencies(*sine(2.9e9, stop=20e-9))
+        self.assertAlmostEqual(earlier, 2.9, places=4)
+        self.assertAlmostEqual(last, 2.9, places=4)
+
+    def test_windows_in_time_order(self):
+        # falling from 3.00 to 2.98 GHz with 3 ns, still falling over the last 9 ns of a 12 ns run
+        earlier, last = vco.window_frequencies(*drifting(3.00, 2.98, 3, 12))
+        self.assertGreater(earlier, last)
+        earlier, last = vco.window_frequencies(*drifting(2.98, 3.00, 3, 12))
+        self.assertLess(earlier, last)
+
+    def test_settled_signal_passes(self):
+        self.assertAlmostEqual(vco.settled_frequency(*drifting(3.02, 2.95, 3, 60)), 2.95, places=4)
+
+    def test_settling_signal_fails_early_and_passes_late(self):
+        # 20 MHz of drift with a 5 ns time constant: about 1.5 MHz between windows at 20 ns, none at 60 ns
+        with self.assertRaises(BenchError):
+            vco.settled_frequency(*drifting(3.00, 2.98, 5, 20))
+        self.assertAlmostEqual(vco.settled_frequency(*drifting(3.00, 2.98, 5, 60)), 2.98, places=4)
+
+    def test_never_settling_signal_fails_at_the_count_limit(self):
+        # a steady 1 MHz/ns ramp, run to the last stop the bench allows
+        stop = vco.FIRST_STOP_NS + vco.MAX_EXTENSIONS * vco.EXTEND_NS
+        time = np.arange(0, stop * 1e-9, 4e-12)
+        frequency = 2.9e9 + 1e6 * time / 1e-9
+        signal = 0.7 * np.sin(2 * np.pi * np.cumsum(frequency) * 4e-12)
+        with self.assertRaises(BenchError):
+            vco.settled_frequency(time, signal)
+
+    def test_half_frequency_reads_half(self):
+        earlier, last = vco.window_frequencies(*sine(1.45e9, stop=30e-9), window_ns=9)
+        self.assertAlmostEqual(last, 1.45, places=4)
+
+    def test_inverted_signal_reads_the_same(self):
+        time, signal = sine(2.9e9, stop=20e-9)
+        self.assertAlmostEqual(vco.settled_frequency(time, -signal), 2.9, places=4)
+
+    def test_extra_crossings_fail(self):
+        time, signal = sine(3e9, stop=20e-9)
+        with self.assertRaises(BenchError):
+            vco.settled_frequency(time, signal + 0.9 * np.sin(2 * np.pi * 7.3e9 * time))
+
+    def test_short_or_garbled_run_fails(self):
+        time, signal = sine(2.9e9, stop=6e-9)
+        with self.assertRaises(BenchError):
+            vco.settled_frequency(time, signal)
+        time, signal = sine(2.9e9, stop=20e-9)
+        signal[-50] = np.nan
+        with self.assertRaises(BenchError):
+            vco.settled_frequency(time, signal)
+        with self.assertRaises(BenchError):
+            vco.settled_frequency(time[:-1], sine(2.9e9, stop=20e-9)[1])
+
+
+class Startup(unittest.TestCase):
+    def test_known_envelope(self):
+        # amplitude rising as 1 - exp(-t / 4 ns) reaches 90% at 4 ln 10 = 9.2 ns
+        time = np.arange(0, 40e-9, 2e-12)
+        signal = (1 - np.exp(-time / 4e-9)) * np.sin(2 * np.pi * 3e9 * time)
+        self.assertAlmostEqual(vco.startup_time(time, signal) * 1e9, 4 * np.log(10), delta=0.4)
+
+    def test_slower_start_reads_longer(self):
+        time = np.arange(0, 60e-9, 2e-12)
+        fast = (1 - np.exp(-time / 4e-9)) * np.sin(2 * np.pi * 3e9 * time)
+        slow = (1 - np.exp(-time / 8e-9)) * np.sin(2 * np.pi * 3e9 * time)
+        self.assertAlmostEqual(vco.startup_time(time, slow) / vco.startup_time(time, fast), 2.0, delta=0.1)
+
+    def test_dead_oscillator_fails(self):
+        time = np.arange(0, 10e-9, 2e-12)
+        with self.assertRaises(BenchError):
+            vco.startup_time(time, np.full_like(time, 0.3))
+
+
+class Margin(unittest.TestCase):
+    def test_known_margins(self):
+        self.assertAlmostEqual(vco.margin_low_pct(2.842), 2.0, places=9)
+        self.assertAlmostEqual(vco.margin_high_pct(3.0804), 2.0, places=9)
+
+    def test_sign_follows_the_side(self):
+        self.assertLess(vco.margin_low_pct(2.95), 0)
+        self.assertLess(vco.margin_high_pct(2.99), 0)
+        self.assertAlmostEqual(vco.margin_low_pct(2.87), -vco.margin_high_pct(3.02 - 0.03 * 3.02 / 2.90), places=9)
+
+    def test_nan_fails(self):
+        for function in (vco.margin_low_pct, vco.margin_high_pct):
+            with self.assertRaises(BenchError):
+                function(np.nan)
 
 
 if __name__ == "__main__":
