@@ -27,6 +27,7 @@ Oscillator
 - With the amplitude loop in, 20 kΩ against 2 pF and the tail's 1.2 pF of gate left a 16 ns closed-loop time constant and runs of over 90 ns before the frequency settled. 5 kΩ and 0.5 pF settle in 30 to 40 ns, and the bias cell's noise is still kept out above 19 MHz.
 - The fixed PMOS devices' n-wells sit on the tank nodes, and the kit's pfet model has no well diode, so about 50 fF a node were missing and the top of the range read about 70 MHz high at tt. A pd2nw diode sized from the drawn well is now in the wire-load group, and the bands were re-centred with fewer PMOS fingers and a larger bank.
 - The oscillator bench read 2 to 6 MHz high on fixed 12 ns runs while the tail settled. Each run now goes on in 6 ns steps until two successive 4.5 ns windows agree within 0.5 MHz, at most twelve times, and the bench refuses a point that has not settled.
+- The closed loop ran about 9 MHz below the oscillator bench at the same vctrl. Settling explains most of it: with the earlier netlist at tt, band 1 and 0.9 V, the bench's 12 ns run read 2.9044 GHz and a 300 ns run settled at 2.8969 GHz, 7.5 MHz lower, as the 60 ns tail filter drifted. The loop's whole divider chain in place of the bench's loaded first cell moved the frequency by less than 0.1 MHz, so no load was missing. With the present netlist the bench's settled reading (32 ns) is within 0.4 MHz of a 200 ns run.
 - Started from its operating point with no offset, the oscillator never left it at ss_hot within 30 ns, because both halves are exactly equal in simulation. The start-up run adds the tank's thermal noise (1.5 µA rms, a seeded trrandom source) across the tank.
 
 Divider
