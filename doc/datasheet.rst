@@ -68,65 +68,103 @@ The lock transient above is drawn by ``doc/plots.py --loop`` from that run's fol
 Oscillator
 ----------
 
-A differential noise-shifting Colpitts after "A CMOS Differential Noise-Shifting Colpitts VCO" (Aparicio and Hajimiri), with two halves sharing their source capacitors and a cross-coupled NMOS tail pair. The coils are a pi model of 2 nH with Q = 10 at 3 GHz. Tuning is by nfet_01v8 inversion varactors in staggered segments and a 2-bit bank.
+A differential noise-shifting Colpitts after "A CMOS Differential Noise-Shifting Colpitts VCO" (Aparicio and Hajimiri), with two halves sharing their source capacitors and a cross-coupled NMOS tail pair. The coils are a pi model of 2 nH with Q = 10 at 3 GHz. Tuning is by nfet_01v8 inversion varactors in three staggered segments and a 2-bit MIM bank. The fixed part of the tank is an inversion-mode PMOS on each tank node, whose n-well diode to the substrate is in the schematic's wire-load group (259 µm² and 88 µm of edge a node, from the drawn well).
 
-.. list-table:: Tuning at tt (``signoff sim signoff/pll.toml vco --corner tt``, schematic, loaded by div_cml, outbuf and 12 fF of wire a side)
+The tail current follows the swing, not vdd/R. Two copies of the tail mirror's diode take the tank swing on their gates through 50 fF and rest at 0.9 of the diode's voltage, so their mean current grows with the square of the swing and takes ib away from the diode. At tt this lowers the tail by about 10%, at ff_cold by about 30%. The band slices and the top varactor segment take their levels from the gate ladder (0.98·vdd on, bias_fixed off), never from vdd.
+
+.. list-table:: Tuning at tt, GHz (``signoff sim signoff/pll.toml vco --corner tt`` at commit 902451e, schematic, settled runs, loaded by div_cml, outbuf and 12 fF of wire a side)
    :header-rows: 1
 
    * - Band
      - 0.35 V
+     - 0.875 V
      - 1.40 V
      - Span
    * - 0
-     - 2.767 GHz
-     - 2.900 GHz
-     - 133 MHz
+     - 2.762
+     - 2.827
+     - 2.896
+     - 134 MHz
    * - 1
-     - 2.834 GHz
-     - 2.972 GHz
-     - 138 MHz
+     - 2.836
+     - 2.905
+     - 2.976
+     - 140 MHz
    * - 2
-     - 2.912 GHz
-     - 3.055 GHz
-     - 143 MHz
+     - 2.922
+     - 2.994
+     - 3.068
+     - 146 MHz
    * - 3
-     - 2.994 GHz
-     - 3.142 GHz
-     - 148 MHz
+     - 3.011
+     - 3.089
+     - 3.164
+     - 153 MHz
 
 .. image:: tuning.png
 
-The plot is drawn by ``doc/plots.py --vco`` from the oscillator bench's runs at the three corners in the whole ``make test`` run of commit 1cab7a5 on 2026-12-22, with the tank wire loads.
+Every point of the oscillator bench runs for 20 ns and then in 6 ns steps, at most twelve, until two successive 4.5 ns windows agree within 0.5 MHz, and a point that has not settled fails the bench. Points settle after 32 ns at tt, 32 to 38 ns at ss_hot and 20 to 26 ns at ff_cold. On the earlier fixed 12 ns runs the oscillator read 2 to 7.5 MHz high, which accounts for most of the 9 MHz by which the closed loop seemed to run under the bench. The plot is drawn by ``doc/plots.py --vco`` from the oscillator bench's runs at the three corners in the run named in the README.
 
-.. list-table:: Oscillator figures (oscillator bench, schematic)
+.. list-table:: Oscillator figures (``signoff sim signoff/pll.toml vco`` at commit 902451e, schematic)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_hot
      - ff_cold
+   * - Lowest and highest frequency
+     - 2.762 to 3.164 GHz
+     - 2.682 to 3.085 GHz
+     - 2.841 to 3.236 GHz
+   * - Margin below 2.90 GHz and above 3.02 GHz
+     - 4.77% and 4.78%
+     - 7.52% and 2.15%
+     - 2.04% and 7.16%
+   * - Smallest band overlap
+     - 38.7%
+     - 28.6%
+     - 46.0%
    * - Kvco over the control range
-     - 117 to 163 MHz/V
-     - 115 to 151 MHz/V
-     - 107 to 165 MHz/V
-   * - Supply current
-     - 1.90 mA
-     - 1.49 mA
-     - 2.40 mA
+     - 110 to 161 MHz/V
+     - 113 to 154 MHz/V
+     - 102 to 165 MHz/V
+   * - Largest supply current
+     - 1.66 mA
+     - 1.41 mA
+     - 1.86 mA
    * - Tank swing
-     - 1.51 to 2.07 Vppd
-     - 1.04 to 1.55 Vppd
-     - 2.13 to 2.72 Vppd
-   * - Largest gate, channel or oxide voltage
-     - 1.88 V
-     - 1.73 V
-     - 2.11 V
-   * - Largest junction voltage (core drain to substrate)
-     - 2.30 V
-     - 2.09 V
-     - 2.53 V
+     - 1.37 to 1.66 Vppd
+     - 1.02 to 1.38 Vppd
+     - 1.65 to 1.88 Vppd
+   * - Start-up from rest, to 90% of the settled swing
+     - 5.9 ns
+     - 15.1 ns
+     - 3.3 ns
 
-In the loop's own surroundings the oscillator runs about 9 MHz below the oscillator bench at the same vctrl, so the loop bench finds its preset vctrl on its own deck.
+The margins hold for the loop's own loading: the whole divider chain in place of the bench's loaded first cell moves the frequency by less than 0.1 MHz. The start-up run begins at the operating point with no offset, and the tank's own thermal noise (1.5 µA rms across the tank from a trrandom source) starts it, because two exactly equal halves never leave a simulated operating point.
+
+Device stress
+~~~~~~~~~~~~~
+
+Every 1.8 V device must stay within 1.98 V across any pair of its gate, drain and source terminals and its gate and body. The oscillator bench reads every terminal of every device over all 28 points of each corner.
+
+.. list-table:: Largest device voltages (same runs)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Gate, channel or oxide (row oscillator_stress, at most 1.98 V)
+     - 1.813 V (xmbank0, gate to source)
+     - 1.725 V (xmbank0, gate to source)
+     - 1.905 V (xmslicetopn1, gate to body)
+   * - Junction (printed, no row)
+     - 2.205 V (xmcorep, drain to body)
+     - 2.050 V (xmcorep, drain to body)
+     - 2.347 V (xmcorep, drain to body)
+
+Before the amplitude loop, the tail ran 21% above tt at ff_cold, the swing reached 2.72 Vppd, and a band slice's gate saw 2.10 V. The largest gate voltage is now a logic level, the band bit's inverter at vdd.
 
 Divider
 -------
@@ -273,9 +311,9 @@ The bias cell forces vdd/4 across 45 kΩ of res_high_po and mirrors the 10 µA o
 Known departures from the plan
 ------------------------------
 
-- The oscillator's tail is 1.8 mA, not 4 mA, because 4 mA with a 2 nH coil overstresses the devices. Its fixed tank capacitance is an inversion-mode PMOS on each tank node rather than MIM, to cut the band edges' spread over corners.
-- Kvco reaches 163 MHz/V at tt, above the plan's 125 MHz/V ±20%.
-- At ff_cold one oscillator device sees 2.11 V, above 1.98 V, because ib_vco follows vdd/R. The core's drain-to-substrate junction exceeds 1.98 V at every corner.
+- The oscillator's tail is about 1.7 mA at tt, not 4 mA, because 4 mA with a 2 nH coil overstresses the devices. Its fixed tank capacitance is an inversion-mode PMOS on each tank node rather than MIM, to cut the band edges' spread over corners.
+- Kvco reaches 161 MHz/V at tt and 165 MHz/V at ff_cold, above the plan's 125 MHz/V ±20%, and falls to 102 MHz/V at ff_cold.
+- The core's drain-to-substrate junction sees 2.05 to 2.35 V, above 1.98 V, at every corner. No row holds junctions, and the gate, channel and oxide voltages stay within 1.98 V.
 - The bleed DAC spans about ±220 nA at tt, not ±150 nA, to cover a mismatch sample's +23 ps.
 - The detector's minimum UP/DN pulse is about 400 ps at tt, not 200 ps, and its lock window moves from ±80 ps to ±130 ps over corners.
 - The DTC bench takes 23 to 27 CPU minutes a run on the design machine of 2026-12-22 (14 to 18 on an earlier one), against 4 in the plan; its eight runs make up most of CI's time.
