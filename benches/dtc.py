@@ -15,12 +15,21 @@ DIVIDER_LAG = 3e-9
 WARMUP = 2
 
 # The sweep loads the DTC with the detector's reference flip-flop alone, which is all that its ref pin drives,
-# because the whole detector doubles the cost of a time step. A rerun of a few codes with the whole detector on
-# 2 ps steps must agree within CHECK_LIMIT, which covers both the load and the coarser steps of the sweep.
+# because the whole detector doubles the cost of a time step. A stretch of the sweep's own sequence across the
+# major carry is run again with the whole detector at tight tolerances, with the code before it as warm-up, so
+# every checked code follows the same code as in the sweep. It must agree within CHECK_LIMIT, which covers both
+# the load and the coarser steps of the sweep.
 SWEEP = ("reltol=1e-4 chgtol=1e-16 klu", "50p", "50p")
 FINE = ("reltol=1e-5 chgtol=1e-17 klu", "2p", "2p")
-CHECK_CODES = [0, 510, 511, 512, 1022, 1023]
+CHECK_FIRST = 509
+CHECK_COUNT = 6
 CHECK_LIMIT = 0.1e-12
+
+# loop codes for the history run
+REFERENCE = 100e6
+NINT = 29
+WORDS = (24248, 4096)
+WORD_CODES = 24
 
 
 def edge_delays(time, start, stop, level, period):
@@ -50,6 +59,42 @@ def curve_summary(delays):
     line = delays[0] + lsb * np.arange(len(delays))
     return {"range": span, "lsb": lsb, "max_step": np.max(np.abs(np.diff(delays))),
             "inl": np.max(np.abs(delays - line)), "delay0": delays[0]}
+
+
+def loop_codes(frac, gain, count):
+    """Codes that rtl/accumulator.sv launches for a word from reset: round(gain * (1 - a)) clipped at 1023."""
+    if not 0 <= frac < 65536 or not 0 <= gain < 2048 or count < 1:
+        raise BenchError(f"no loop codes for F = {frac}, G = {gain}")
+    codes, content = [], 0
+    for _ in range(count):
+        codes.append(min((gain * (65536 - content) + 32768) >> 16, 1023))
+        content = (content + frac) % 65536
+    return codes
+
+
+def loop_gain(frac, lsb):
+    """G that the LMS settles to on a channel: the oscillator period at N * 100 MHz in LSBs, as the 11-bit register holds it."""
+    if not lsb > 0:
+        raise BenchError("the sweep gives no positive LSB")
+    period = 1 / ((NINT + frac / 65536) * REFERENCE)
+    gain = int(round(period / lsb))
+    if not 0 < gain < 2048:
+        raise BenchError(f"G = {gain} does not fit the gain register")
+    return gain
+
+
+def history_error(codes, delays, curve):
+    """Largest difference between each code's delay in a sequence and the same code's delay in the sweep."""
+    codes = np.asarray(codes)
+    delays, curve = np.asarray(delays, float), np.asarray(curve, float)
+    if codes.ndim != 1 or len(codes) == 0 or codes.shape != delays.shape:
+        raise BenchError("the history run does not match its codes")
+    if not np.issubdtype(codes.dtype, np.integer) or codes.min() < 0 or codes.max() >= len(curve):
+        raise BenchError("a history code lies outside the sweep")
+    difference = delays - curve[codes]
+    if not np.all(np.isfinite(difference)):
+        raise BenchError("the history run or the sweep has missing values")
+    return np.max(np.abs(difference))
 
 
 def check_error(sweep, fine):
@@ -97,13 +142,14 @@ xpfd vdd 0 out div up upb dn dnb early outside pfd"""
     return "xload out vdd vdd 0 0 vdd vdd up_q sky130_fd_sc_hd__dfrtp_1"
 
 
-def run_codes(where, name, codes, settings, whole=False):
-    """Delays of the given codes, in order, each launched while the reference is low.
+def run_codes(where, name, codes, settings, whole=False, warmup=None):
+    """Delays of the given codes, in order, each launched while the reference is low, after WARMUP cycles of the
+    warm-up code (the first code unless given).
 
     Also returns refbuf's own delays and the mean supply current of refbuf and dtc over the codes.
     """
     options, step, largest = settings
-    cycles = [codes[0]] * WARMUP + list(codes)
+    cycles = [codes[0] if warmup is None else warmup] * WARMUP + list(codes)
     start = FIRST_FALL + WARMUP * PERIOD
     stop = FIRST_FALL + len(cycles) * PERIOD
     body = f"""
@@ -157,10 +203,17 @@ def body():
     summary = curve_summary(delays)
     np.savetxt(where.folder / "dtc_curve.txt", delays * 1e12, fmt="%.4f", header="delay in ps from refbuf input, codes 0 to 1023")
 
-    # compare only codes that follow the same code as in the sweep
-    fine = run_codes(where, "dtc_check", CHECK_CODES, FINE, whole=True)[0]
-    same = [k for k, code in enumerate(CHECK_CODES) if code == 0 or CHECK_CODES[k - 1] == code - 1]
-    error = check_error(delays[[CHECK_CODES[k] for k in same]], fine[same])
+    # the sweep's own sequence across the major carry, warmed up on the code before it
+    checked = list(range(CHECK_FIRST, CHECK_FIRST + CHECK_COUNT))
+    fine = run_codes(where, "dtc_check", checked, FINE, whole=True, warmup=CHECK_FIRST - 1)[0]
+    error = check_error(delays[checked], fine)
+
+    # The loop's own codes on two words with many carries, in one transient, against the sweep code by code. Both
+    # runs share settings and load, so no offset is removed.
+    codes = []
+    for frac in WORDS:
+        codes += loop_codes(frac, loop_gain(frac, summary["lsb"]), WORD_CODES)
+    history = history_error(codes, run_codes(where, "dtc_history", codes, SWEEP)[0], delays)
 
     pb.figure("range_ps", summary["range"] * 1e12)
     pb.figure("max_step_ps", summary["max_step"] * 1e12)
@@ -171,6 +224,7 @@ def body():
     pb.figure("refbuf_ua", refbuf_current * 1e6)
     pb.figure("dtc_ua", dtc_current * 1e6)
     pb.figure("check_ps", error * 1e12)
+    pb.figure("history_ps", history * 1e12)
     pb.figure("cpu_min", pb.child_cpu_minutes())
     if error > CHECK_LIMIT:
         raise BenchError(f"the sweep is {error * 1e12:.3f} ps off a rerun with the whole detector at 2 ps steps")

@@ -135,5 +135,71 @@ class CodeSources(unittest.TestCase):
         self.assertIn("vc9 drive9 0 pwl(0.000000e+00 0)", text)
 
 
+class LoopCodes(unittest.TestCase):
+    def test_known_codes(self):
+        self.assertEqual(dtc.loop_codes(4096, 553, 5), [553, 518, 484, 449, 415])
+        self.assertEqual(dtc.loop_codes(24248, 553, 4), [553, 348, 144, 492])
+
+    def test_carry_wraps_the_content(self):
+        codes = dtc.loop_codes(4096, 553, 18)
+        self.assertEqual(codes[15:], [35, 553, 518])
+
+    def test_clipped_at_1023(self):
+        self.assertEqual(dtc.loop_codes(32768, 1100, 3), [1023, 550, 1023])
+
+    def test_impossible_words_fail(self):
+        for frac, gain, count in ((65536, 553, 4), (-1, 553, 4), (4096, 2048, 4), (4096, 553, 0)):
+            with self.assertRaises(BenchError):
+                dtc.loop_codes(frac, gain, count)
+
+
+class LoopGain(unittest.TestCase):
+    def test_period_in_lsbs(self):
+        # 1 / 2.90625 GHz is 344.09 ps and 1 / 2.9370 GHz is 340.48 ps
+        self.assertEqual(dtc.loop_gain(4096, 0.622e-12), 553)
+        self.assertEqual(dtc.loop_gain(24248, 0.403e-12), 845)
+
+    def test_bad_lsb_fails(self):
+        for lsb in (0.0, -0.6e-12, np.nan, 1e-9, 0.1e-12):
+            with self.assertRaises(BenchError):
+                dtc.loop_gain(4096, lsb)
+
+
+class HistoryError(unittest.TestCase):
+    def setUp(self):
+        self.curve = 1000e-12 + 0.6e-12 * np.arange(1024)
+        self.codes = [3, 700, 5, 700]
+
+    def test_known_difference(self):
+        delays = self.curve[self.codes] + np.array([0.0, 0.15e-12, -0.05e-12, 0.02e-12])
+        self.assertAlmostEqual(dtc.history_error(self.codes, delays, self.curve), 0.15e-12, delta=1e-18)
+
+    def test_largest_in_either_order_and_sign(self):
+        for offsets in ([0.0, -0.05e-12, 0.15e-12, 0.0], [0.15e-12, 0.0, 0.0, -0.05e-12], [0.0, 0.0, -0.15e-12, 0.05e-12]):
+            delays = self.curve[self.codes] + np.array(offsets)
+            self.assertAlmostEqual(dtc.history_error(self.codes, delays, self.curve), 0.15e-12, delta=1e-18)
+
+    def test_common_offset_is_not_removed(self):
+        delays = self.curve[self.codes] + 0.3e-12
+        self.assertAlmostEqual(dtc.history_error(self.codes, delays, self.curve), 0.3e-12, delta=1e-18)
+
+    def test_garbled_runs_fail(self):
+        delays = self.curve[self.codes]
+        with self.assertRaises(BenchError):
+            dtc.history_error([3, 700, 5, 1024], delays, self.curve)
+        with self.assertRaises(BenchError):
+            dtc.history_error([3, 700, 5, -1], delays, self.curve)
+        with self.assertRaises(BenchError):
+            dtc.history_error(self.codes, delays[:3], self.curve)
+        with self.assertRaises(BenchError):
+            dtc.history_error([3.0, 700.0, 5.0, 700.0], delays, self.curve)
+        with self.assertRaises(BenchError):
+            dtc.history_error([], [], self.curve)
+        broken = delays.copy()
+        broken[1] = np.nan
+        with self.assertRaises(BenchError):
+            dtc.history_error(self.codes, broken, self.curve)
+
+
 if __name__ == "__main__":
     unittest.main()
