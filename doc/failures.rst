@@ -60,6 +60,7 @@ Reference buffer and DTC
 - Binary top bits gave 1.35 and 1.45 ps worst steps under mismatch. c9 to c7 drive a thermometer segment.
 - After tripping, the ramp current pulled the tail to ground for a code-dependent time, which left 2.2 ps of history at ss_hot. The current is dumped when out rises, and a pull-down holds the ramp node.
 - A 7 ns period moved delays by up to 0.28 ps because the capacitor array had not settled, so the DTC bench stays at 100 MHz.
+- The steering gate's PMOS stack had out's device next to steer and in_b's at vdd, so the node between them had no DC path while the reference was low. It floated near \|Vtp\| (0.63 to 0.69 V at tt, depending on the previous code) and was kicked to 2.03 V at each falling edge, and the rising edge had to charge it before steer could rise. The start of every ramp thus hung on leakage, on the previous code's trip time and on the solver: at the rising edge the node read 277 mV apart between reltol 1e-4 and 1e-3. in_b's device now sits next to steer, so the node rests at vdd while out is low, and every delay is 15 ps (tt) to 20 ps (ss_hot) shorter.
 
 Output buffer
 -------------
@@ -92,3 +93,35 @@ Benches and CI
 
 - In the first whole sign-off run on the CI machine, the dtc bench (1024 codes in 10.3 µs, 23 to 27 CPU minutes a run on the design machine) and the loop bench ran past their 30 and 45 minute time-outs, while the whole spec group took 82 minutes. The cause was not seen on that machine. signoff hands out one run a core for the CPUs that affinity gives, so one likely cause is a CPU quota smaller than that count, which runs every bench at a fraction of a core; a slower core is the other. `make test` now passes signoff a core count capped by the cgroup quota (tools/cores), .ci/run prints both counts, and the dtc and loop time-outs are 60 and 90 minutes.
 - Looser tolerances for the DTC sweep were tried on 66 codes against the bench's own settings: reltol 1e-3 moved delays by up to 37 ps, chgtol 1e-14 by 4.5 ps, and device bypass by 0.8 ps, for savings of 15 to 85% of the CPU time. None is used; the sweep's time points sit at the events of each cycle (about 640 accepted and 250 rejected a code), not at the maximum step.
+- Those errors come from the time step, not from a node that the circuit leaves undefined. On 40 loop codes at tt, after the common offset, reltol 1e-3 with chgtol 1e-14 agrees with reltol 1e-5 with chgtol 1e-17 within 0.02 ps once the step is held at 5 ps, while reltol 1e-3 with a free step misses by up to 100 ps, because the slow ramp lets the step grow across the comparator's trip. Breakpoints placed 20 to 200 ps ahead of each trip still left 2.3 ps at reltol 1e-4 and chgtol 1e-14, so the other edges of the cycle need small steps as well. The table gives the settings tried after the steering fix (40 codes, reltol 1e-5 and chgtol 1e-17 at 50 ps as reference).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Settings
+       - Points a code
+       - Error after offset
+       - CPU a code
+     * - reltol 1e-4, chgtol 1e-16, step up to 1 ns
+       - 636
+       - 0.09 ps
+       - 1.24 s
+     * - reltol 1e-4, chgtol 1e-15, step up to 1 ns
+       - 378
+       - 0.31 ps
+       - 0.83 s
+     * - reltol 3e-4, chgtol 1e-16, step up to 1 ns
+       - 404
+       - 0.19 ps
+       - 0.84 s
+     * - reltol 1e-4, chgtol 1e-16, trtol 20, step up to 1 ns
+       - 415
+       - 0.26 ps
+       - 0.82 s
+     * - the same with bypass
+       - 636
+       - 0.33 ps
+       - 1.26 s
+
+  None of them reaches the 4 CPU minutes that DR-20 asks of the sweep while staying inside the 0.1 ps check, so the sweep keeps reltol 1e-4, chgtol 1e-16 and a 50 ps step (about 1.3 s a code). A cycle spends about 640 accepted and 240 rejected time points at its edges, with 4.6 Newton iterations each, and three quarters of the time in device evaluation.
+- The DTC bench's fine check simulated 510 after 0 and 1022 after 512 and then dropped exactly those codes, so code history was never compared, while in the loop successive codes jump by about 200. The check now reruns codes 509 to 514 of the sweep's own sequence, warmed up on 508, and a separate run of the loop's codes (F = 24248 and 4096 from reset, at the corner's G) is compared with the sweep code by code as dtc_history.
