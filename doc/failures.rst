@@ -60,7 +60,7 @@ Reference buffer and DTC
 - Binary top bits gave 1.35 and 1.45 ps worst steps under mismatch. c9 to c7 drive a thermometer segment.
 - After tripping, the ramp current pulled the tail to ground for a code-dependent time, which left 2.2 ps of history at ss_hot. The current is dumped when out rises, and a pull-down holds the ramp node.
 - A 7 ns period moved delays by up to 0.28 ps because the capacitor array had not settled, so the DTC bench stays at 100 MHz.
-- The steering gate's PMOS stack had out's device next to steer and in_b's at vdd, so the node between them had no DC path while the reference was low. It floated near \|Vtp\| (0.63 to 0.69 V at tt, depending on the previous code) and was kicked to 2.03 V at each falling edge, and the rising edge had to charge it before steer could rise. The start of every ramp thus hung on leakage, on the previous code's trip time and on the solver: at the rising edge the node read 277 mV apart between reltol 1e-4 and 1e-3. in_b's device now sits next to steer, so the node rests at vdd while out is low, and every delay is 15 ps (tt) to 20 ps (ss_hot) shorter.
+- The steering gate's PMOS stack had out's device next to steer and in_b's at vdd, so the node between them had no DC path while the reference was low. It floated near \|Vtp\| (0.63 to 0.69 V at tt, depending on the previous code) and was kicked to 2.03 V at each falling edge, and the rising edge had to charge it before steer could rise. The start of every ramp thus hung on leakage, on the previous code's trip time and on the solver: at the rising edge the node read 277 mV apart between reltol 1e-4 and 1e-3. in_b's device now sits next to steer, so the node rests at vdd while out is low, and every delay is 15 ps (tt) to 20 ps (ss_hot) shorter. INL went from 0.11 to 0.10 ps at tt, 0.21 to 0.18 ps at ff_cold and 0.33 to 0.39 ps at ss_hot; on 34 codes spread over the range at ss_hot the two circuits differ by at most 0.08 ps after the common offset, which is about the spread that the same code shows between runs.
 
 Output buffer
 -------------
