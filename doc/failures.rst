@@ -123,5 +123,5 @@ Benches and CI
        - 0.33 ps
        - 1.26 s
 
-  None of them reaches the 4 CPU minutes that DR-20 asks of the sweep while staying inside the 0.1 ps check, so the sweep keeps reltol 1e-4, chgtol 1e-16 and a 50 ps step (about 1.3 s a code). A cycle spends about 640 accepted and 240 rejected time points at its edges, with 4.6 Newton iterations each, and three quarters of the time in device evaluation.
+  None of them brings the sweep to the 4 CPU minutes that CI can afford while staying inside the 0.1 ps check, so the sweep keeps reltol 1e-4, chgtol 1e-16 and a 50 ps step (about 1.3 s a code). A cycle spends about 640 accepted and 240 rejected time points at its edges, with 4.6 Newton iterations each, and three quarters of the time in device evaluation.
 - The DTC bench's fine check simulated 510 after 0 and 1022 after 512 and then dropped exactly those codes, so code history was never compared, while in the loop successive codes jump by about 200. The check now reruns codes 509 to 514 of the sweep's own sequence, warmed up on 508, and a separate run of the loop's codes (F = 24248 and 4096 from reset, at the corner's G) is compared with the sweep code by code as dtc_history.
