@@ -237,7 +237,7 @@ In five mismatch samples at tt the spur is −106.3 to −99.5 dBc and the stati
 Reference buffer and DTC
 ------------------------
 
-The reference buffer is two inverters (90 ps at tt). The DTC is the constant-slope kind: a capacitive DAC presets a ramp node while its input is low, and on the rising edge a 120 µA current ramps it to the first inverter's threshold. c9 to c7 drive a thermometer segment. Figures from the DTC bench (``signoff sim signoff/pll.toml dtc``), all 1024 codes in one transient.
+The reference buffer is two inverters (90 ps at tt). The DTC is the constant-slope kind: a capacitive DAC presets a ramp node while its input is low, and on the rising edge a 120 µA current ramps it to the first inverter's threshold. c9 to c7 drive a thermometer segment. Figures from the DTC bench on the schematic (``signoff sim signoff/pll.toml dtc`` at commit ad24e92), all 1024 codes in one transient, then the loop's own code sequence in a second.
 
 .. list-table::
    :header-rows: 1
@@ -246,32 +246,39 @@ The reference buffer is two inverters (90 ps at tt). The DTC is the constant-slo
      - tt
      - ss_hot
      - ff_cold
-     - tt, 5 samples
+     - tt, samples 1 and 2
    * - Range, code 0 to 1023
-     - 636.6 ps
-     - 962.5 ps
-     - 412.1 ps
-     - 611 to 662 ps
+     - 636.7 ps
+     - 962.6 ps
+     - 412.2 ps
+     - 611.0 to 645.9 ps
    * - Largest step
      - 0.72 ps
      - 1.05 ps
-     - 0.62 ps
-     - 0.83 to 1.54 ps
+     - 0.61 ps
+     - 0.75 to 1.33 ps
    * - LSB
      - 0.622 ps
      - 0.941 ps
      - 0.403 ps
-     - 0.597 to 0.647 ps
+     - 0.597 to 0.631 ps
    * - INL
-     - 0.11 ps
-     - 0.33 ps
-     - 0.21 ps
-     - 0.59 to 0.90 ps
+     - 0.10 ps
+     - 0.39 ps
+     - 0.18 ps
+     - 0.52 to 0.77 ps
+   * - Code history
+     - 0.07 ps
+     - 0.14 ps
+     - 0.03 ps
+     - 0.05 to 0.08 ps
    * - Code 0 delay from the reference buffer's input
-     - 1047 ps
-     - 1199 ps
-     - 879 ps
-     - 1009 to 1071 ps
+     - 1032 ps
+     - 1179 ps
+     - 867 ps
+     - 994 to 1056 ps
+
+Code history is the largest difference between a code's delay in the loop's own sequence (F = 24248 and then 4096, 24 codes each at the corner's G, where successive codes jump by up to about 500) and the same code's delay in the sweep, where each code follows its neighbour. No offset is removed and no code is dropped. The sweep's settings are checked by rerunning codes 509 to 514 in the sweep's own order, with the whole detector, at tight tolerances on 2 ps steps (within 0.05 ps at every corner).
 
 The DTC's random jitter is estimated at 0.5 to 0.85 ps at tt from its ramp node's reset noise and its first inverter's .noise, against a goal of 150 fs; it is an estimate, and no transient shows it.
 
@@ -316,4 +323,4 @@ Known departures from the plan
 - The core's drain-to-substrate junction sees 2.05 to 2.35 V, above 1.98 V, at every corner. No row holds junctions, and the gate, channel and oxide voltages stay within 1.98 V.
 - The bleed DAC spans about ±220 nA at tt, not ±150 nA, to cover a mismatch sample's +23 ps.
 - The detector's minimum UP/DN pulse is about 400 ps at tt, not 200 ps, and its lock window moves from ±80 ps to ±130 ps over corners.
-- The DTC bench takes 23 to 27 CPU minutes a run on the design machine of 2026-12-22 (14 to 18 on an earlier one), against 4 in the plan; its eight runs make up most of CI's time.
+- The DTC bench takes 25 to 29 CPU minutes a run on the design machine of 2026-12-22, against 4 in the plan, and its eight runs make up most of CI's time. Each code costs about 640 accepted and 240 rejected time points at its two edges. Settings that saved a third of the time moved delays by 0.19 to 0.33 ps on 40 codes, and reltol 1e-3 by up to 100 ps, against the 0.1 ps that the fine check allows (doc/failures.rst).
