@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before circuits existed, by working concrete cases through it. The first round gave DR-1 to DR-9, the second DR-10 to DR-15. Each row keeps the failing case, how much it matters, the fix, and the test or run that covers it. Where the part that carries the fix is not built yet, the row names that part, and the case stands in ``signoff/pending`` until it is.
+The plan was reviewed twice before circuits existed, by working concrete cases through it. The first round gave DR-1 to DR-9, the second DR-10 to DR-15, and a reading of the first landed loop DR-16 to DR-22. Each row keeps the failing case, how much it matters, the fix, and the test or run that covers it. Where the part that carries the fix is not built yet, the row names that part, and the case stands in ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,38 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - Unusable output clock
      - Measure the differential swing at clk_out into 0.3 pF per side at 3.02 GHz at every corner, with a project row of at least 0.6 Vppd.
      - Fixed. The outbuf bench drives the buffer from the transistor oscillator at the top of its range at every corner, with the rows clk_out_swing (at least 0.6 Vppd) and clk_out_frequency (at least 3.02 GHz). The first whole sign-off run read 0.58 Vppd at ss_hot, from a window that opened on an oscillator still starting up; the bench now starts the tank from an offset and applies the vco bench's settling check to the drive, and reads 0.77 Vppd there.
+   * - DR-16
+     - The fixed PMOS devices' n-wells sit on the tank nodes and the kit's pfet model holds no well diode, so 35 to 60 fF a node were missing. At ss_hot the top band reached 3.056 GHz, 36 MHz above 3.02 GHz, on 12 ns runs that read 2 to 6 MHz high.
+     - Blocks tuning_high after layout
+     - The kit's n-well diode, sized from the drawn well, in the oscillator's wire-load group. Settled tuning runs. Bands re-centred with at least 2% of margin at both ends at every corner.
+     - Fixed. ``analog/vco.spice`` carries a pd2nw diode of 259 µm² and 88 µm on each tank node. The vco bench extends each point until two windows agree within 0.5 MHz and prints margin_low_pct and margin_high_pct, held by the project rows tuning_margin_low and tuning_margin_high (at least 2% at every corner). Design runs at commit 902451e read 4.8 and 4.8% at tt, 7.5 and 2.2% at ss_hot, 2.0 and 7.2% at ff_cold, so the margin is thin at ss_hot's top and ff_cold's bottom.
+   * - DR-17
+     - ib_vco follows vdd/R, so the tail ran 21% high at ff_cold, and a band slice's gate (on at vdd) saw 2.10 V and the fixed PMOS about 2.04 V, above the 1.98 V of a 1.8 V device.
+     - Reliability at a specified corner
+     - A tail current that follows the swing rather than vdd/R, and the slices' levels from the gate ladder.
+     - Fixed. An amplitude loop of two diode copies driven from the tank lowers the tail by about 30% at ff_cold, and the slices take 0.98·vdd and bias_fixed from the ladder. The project row oscillator_stress holds vmax_device_v at or below 1.98 V at every corner (1.81, 1.73 and 1.91 V in design runs at commit 902451e). The vco bench also starts the oscillator from rest at every corner and prints startup_ns.
+   * - DR-18
+     - The loop run ends at +17 ps falling 0.009 ps a cycle, where a linear loop leaves +5 ps falling 0.03 ps a cycle: oscillator drift that the preset accepts, or an offset not measured at the loop's operating point. The band is chosen at mid-range, and on two other channels the preset never converged.
+     - Breaks model_agreement, bench works on one channel
+     - Drift under 10 kHz/µs over 200 ns before the step, a preset that converges from any start, band and vctrl by the band-search rule, and the zero-charge point measured at the loop's operating point.
+     - Open. Part of the drift was the oscillator's own settling: 12 ns runs read up to 7.5 MHz above a 300 ns run, and the oscillator bench now measures settled runs. The loop bench's start and ``make channels`` are not built yet.
+   * - DR-19
+     - The DTC bench's fine check simulated 510 after 0 and 1022 after 512 and then dropped exactly those codes, so code history was never compared, while in the loop successive codes jump by about 200.
+     - Blocks frac_spur unseen
+     - Compare the loop's own code sequence with the sweep, code by code.
+     - Fixed. The dtc bench runs 24 codes each of F = 24248 and F = 4096 at the corner's G from the accumulator's own rule and prints history_ps, held by the project rows dtc_history (every corner) and dtc_history_mismatch (five samples), at most 0.2 ps. The fine check reruns codes 509 to 514 in the sweep's own order, so no code is dropped. Design runs at commit ad24e92 read 0.03 to 0.14 ps.
+   * - DR-20
+     - The whole sign-off run took about 300 CPU minutes, most of it in eight DTC sweeps of 23 to 27 minutes, so a 2-core machine would pass CI's 120 minutes before the rest of the benches are added.
+     - CI can't land
+     - DTC sweep at most 4 CPU minutes, the whole run within 150 CPU minutes after the oscillator work and 180 at the end, no bench over 30, design benches without rows as make targets, failing runs fail fast.
+     - Open. The bias and divider benches run outside CI (``make design-benches``). A floating node in the DTC's steering gate was found and fixed, but the sweep still takes 25 to 29 CPU minutes a run: each code costs about 640 accepted time points at its edges, and every looser setting tried moved delays by more than the fine check's 0.1 ps. The README tables each bench's CPU minutes from the last whole run.
+   * - DR-21
+     - Hold settles through vhold's 8.5 kΩ and the filter's 15.5 kΩ into C1 in about 3.6 µs, not 1 µs, so the first band trial counts about 7 MHz low.
+     - Uses DR-3's margin, lock time
+     - Hold long enough in the sequencer and in the model's lock time.
+     - Not built yet (sequencer, model lock_time, logic bench band-search cases).
+   * - DR-22
+     - With the measured Icp and Kvco, a linear model puts the bandwidth at 1.14 to 1.48 MHz at ff_cold, 1% inside the limit.
+     - Bandwidth at risk
+     - An Icp trim chosen from the band search's own counts, tried first in the model.
+     - Not built yet (model bench bandwidth at every corner and channel).

@@ -51,14 +51,20 @@ Values from the whole `make test` run of commit 1cab7a5 in a clean clone on 2026
 | clk_out_frequency | ≥ 3.02 GHz | 3.15 | 3.068 | 3.229 | – | schematic | met on the schematic |
 <!-- /results -->
 
+## CPU time
+
+<!-- cpu -->
+<!-- /cpu -->
+
 ## Known departures
 
-- **CI time.** The specification aims at 30 minutes for CI. The whole `signoff run` needs about 300 CPU minutes on the design machine (64 minutes on its 8 cores, in the run named above), so on 2 cores it would take roughly 2.5 hours (an estimate from those CPU figures; no 2-core run was timed here). The dtc bench dominates: 1024 codes at 100 MHz take 23 to 27 CPU minutes a run, and it runs at three corners and five mismatch samples. Looser tolerances moved the delays by 0.8 to 37 ps (doc/failures.rst), so none is used.
-- **Loop bench time.** The loop bench at tt took 36.7 CPU minutes in the run named above, at 6.8 ps steps (16.3 at 6 ps steps on an earlier design machine; 34.8 at 8 ps on this one), over the 30 minutes after which the specification has two runs serve in its place. That two-run fallback (a settling run on the behavioural oscillator and divider fitted at the corner, and ten cycles on transistors started in lock) is not wired into the loop bench yet; `behavioural/` holds the two cells and their fit, tested on their own. lock_tt is judged on the direct transistor run.
-- **No behavioural loop first.** The loop was closed on transistors directly; the behavioural cells have not closed a loop.
+- **CI time.** The specification aims at 30 minutes for CI, and the whole `signoff run` must stay within 150 CPU minutes for now (180 with every bench in). It does not yet: the dtc bench takes 25 to 29 CPU minutes a run (1024 codes, each costing about 640 time points at its edges), and it runs at three corners and in five mismatch samples. Every looser setting tried moved DTC delays by more than the fine check's 0.1 ps (doc/failures.rst). The table above gives each bench's CPU minutes and the 2-core estimate. The bias and divider design benches, which have no row, run outside CI (`make design-benches`, recorded in doc/design_benches.rst).
+- **Loop bench time.** The loop bench at tt took 42.8 CPU minutes in a design run on this round's oscillator, over the 30 minutes after which the specification has two runs serve in its place. That two-run fallback (a settling run on the behavioural oscillator and divider fitted at the corner, and ten cycles on transistors started in lock) is not wired into the loop bench yet. `behavioural/` holds the two cells and their fit, tested on their own. lock_tt is judged on the direct transistor run.
+- **No behavioural loop first.** The loop was closed on transistors directly. The behavioural cells have not closed a loop.
 - **Lock at the corners.** The loop bench fails at ss_hot (its start state lets the detector drive the pump for 7.8 ns net before the first comparison) and at ff_cold (the whole loop deck's operating point had not converged after 10 minutes). Lock there is not yet worked on, and lock_corners stands on the open list.
-- **Static offset in the loop.** After 1.2 µs at tt the detector error still sits at about +17 ps and falls by about 0.01 ps a cycle: the filter's zero is 11 times below crossover (DR-11), so the settling tail outlasts the run. The offset trim and the LMS, which would act on it, are not built.
-- Block-level departures (oscillator tail current and device voltage at ff_cold, Kvco, bleed range, detector pulse width) are listed at the end of doc/datasheet.rst.
+- **Static offset in the loop.** After 1.2 µs at tt the detector error still sits at about +16 ps. Part of the earlier drift was the oscillator's own settling after each preset step, which the oscillator bench now measures. The loop bench's preset and the zero-charge point at the loop's operating point are the next step (DR-18), and the offset trim and the LMS, which would act on it, are not built.
+- **Oscillator phase noise.** oscillator_fom misses (see the table and doc/datasheet.rst): tail current noise reaches the frequency through the oscillator's pushing.
+- Block-level departures (Kvco, junction voltages, bleed range, detector pulse width, DTC time) are listed at the end of doc/datasheet.rst.
 
 ## Running it
 
@@ -72,7 +78,7 @@ and the tests (unit tests, the logic's Icarus benches, then `signoff run signoff
 
     make test
 
-`.ci/run` installs what is missing and runs `make test`. `make bench BENCH=vco CORNER=ss_hot` runs one bench at one corner.
+`.ci/run` installs what is missing and runs `make test`. `make bench BENCH=vco CORNER=ss_hot` runs one bench at one corner, and `make design-benches` runs the bias and divider design benches at every corner outside CI.
 
 ## Layout of the repository
 
@@ -81,9 +87,9 @@ and the tests (unit tests, the logic's Icarus benches, then `signoff run signoff
 | `analog/` | One subcircuit a block, and the top-level wiring |
 | `benches/` | Command benches run by `signoff`, and their measurements |
 | `behavioural/` | Behavioural oscillator and divider for the fallback loop run |
-| `design/` | Generators of the gm/ID and inverter delay tables, and the tables |
+| `design/` | Generators of the gm/ID and inverter delay tables, the tables, and the design benches' configuration |
 | `rtl/` | Accumulator, co-simulation wrapper, Icarus benches |
 | `tests/` | Unit tests of every measurement, test decks in `tests/cases/` |
 | `doc/` | Datasheet, design review, design failures |
 | `signoff/` | Sign-off configuration, the locked limits and the open list |
-| `tools/` | `cores`: the core count that `make test` gives signoff, capped by a cgroup CPU quota |
+| `tools/` | `cores`: the core count that `make test` gives signoff, capped by a cgroup CPU quota, and `design_benches`, which runs the design benches at every corner |
