@@ -1,0 +1,242 @@
+"""Impulse sensitivity from charge kicks, and its combination with device noise into phase noise (estimates)."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+import pllbench
+from pllbench import BenchError
+
+BOLTZMANN = 1.380649e-23
+
+# kick pulse
+EDGE_S = 2e-12
+WIDTH_S = 10e-12
+
+# a kick is linear when half its charge gives half its phase shift within this share of the node's largest shift
+LINEAR_SHARE = 0.05
+
+# a node is slow when its drift over a train exceeds this share of the summed shifts
+SLOW_SHARE = 0.05
+
+HARMONICS = 6
+
+
+@dataclass
+class Kick:
+    time: float
+    charge: float
+
+
+@dataclass
+class Train:
+    """Kicks on one node: phase of each full kick (rad from the rising zero crossing), its sensitivity in rad/C,
+    and whether the node also drifts after the kicks (a slow restoring path)."""
+    node: str
+    phase: np.ndarray
+    sensitivity: np.ndarray
+    slow: bool
+    linearity: float
+
+
+def pulse(kicks, edge=EDGE_S, width=WIDTH_S):
+    """PWL points of a current that delivers each kick's charge, centred on its time."""
+    points = [(0.0, 0.0)]
+    for kick in sorted(kicks, key=lambda kick: kick.time):
+        current = kick.charge / (width + edge)
+        start = kick.time - width / 2 - edge
+        if start <= points[-1][0]:
+            raise BenchError("kicks overlap or start at time zero")
+        points += [(start, 0.0), (start + edge, current), (start + edge + width, current), (start + 2 * edge + width, 0.0)]
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def schedule(start, period, count, spacing, charge, halves=(), offset=0.0):
+    """Kicks spread over one period, one every spacing periods, then half-charge repeats of the listed kicks.
+
+    The phases are visited in a scrambled order, so that the running sum of the shifts does not follow a smooth
+    curve that the drift fit in phase_shifts would take for drift.
+
+    Returns the kicks in time order and the time at which the train ends."""
+    stride = next(step for step in range(count // 3 + 1, count) if np.gcd(step, count) == 1)
+    kicks = []
+    for index in range(count):
+        kicks.append(Kick(start + (index * spacing + offset + index * stride % count / count) * period, charge))
+    for slot, index in enumerate(halves, start=count):
+        kicks.append(Kick(start + (slot * spacing + offset + index * stride % count / count) * period, charge / 2))
+    return kicks, start + (count + len(halves)) * spacing * period
+
+
+def phase_shifts(reference, kicked, kicks, end, period):
+    """Phase shift in rad of each kick, and the slow drift over the train, from rising crossing times.
+
+    reference and kicked are the rising zero crossings of the unkicked and the kicked run. The difference of the
+    two is a staircase, one step a kick, on top of a slow drift where the node has a slow restoring path. Steps
+    and a quadratic drift are fitted together to the crossings at least one period after the last kick, so the
+    amplitude disturbance of each kick has decayed. A positive shift advances the oscillation."""
+    reference, kicked = np.asarray(reference, float), np.asarray(kicked, float)
+    if reference.ndim != 1 or kicked.ndim != 1 or len(reference) < 4 or abs(len(kicked) - len(reference)) > 1:
+        raise BenchError(f"the kicked run has {len(kicked)} crossings where the unkicked run has {len(reference)}")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(kicked))):
+        raise BenchError("crossing times are not finite")
+    times = np.array([kick.time for kick in kicks])
+    if not len(times) or np.any(np.diff(times) <= period):
+        raise BenchError("kicks must be in time order and at least a period apart")
+
+    # Crossings pair up by cycle count, and the last may fall off the end of one run.
+    common = min(len(reference), len(kicked))
+    reference, delay = reference[:common], kicked[:common] - reference[:common]
+    if abs(delay[0]) > period / 4 or np.max(np.abs(np.diff(delay))) > period / 4:
+        raise BenchError("a kick moved the oscillation by more than a quarter period, so it is not small")
+
+    window = (reference > times[0] - 1.2 * period) & (reference < end)
+    crossings, delay = reference[window], delay[window]
+    last = np.searchsorted(times, crossings, side="right") - 1
+    usable = (last < 0) | (crossings - times[np.maximum(last, 0)] >= period)
+    crossings, delay, last = crossings[usable], delay[usable], last[usable]
+    for index in range(-1, len(times)):
+        if not np.any(last == index):
+            raise BenchError("a kick has no settled crossing after it; the spacing is too short")
+
+    scale = (crossings - crossings[0]) / max(crossings[-1] - crossings[0], period)
+    columns = [np.ones_like(scale), scale, scale ** 2] + [(last >= index).astype(float) for index in range(len(times))]
+    matrix = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(matrix, delay, rcond=None)
+    steps = solution[3:]
+    drift = solution[1] + solution[2]
+    return -2 * np.pi * steps / period, -2 * np.pi * drift / period
+
+
+def kick_phases(kicks, reference, period):
+    """Phase of each kick in rad after the rising zero crossing before it."""
+    reference = np.asarray(reference, float)
+    phases = []
+    for kick in kicks:
+        before = reference[reference <= kick.time]
+        if not len(before):
+            raise BenchError("a kick comes before the first crossing")
+        phases.append(2 * np.pi * ((kick.time - before[-1]) / period % 1))
+    return np.array(phases)
+
+
+def train(node, kicks, reference, kicked, end, count, halves=()):
+    """Sensitivity of one node from its train. The first count kicks are full ones, and the rest repeat the
+    listed ones at half charge. Linearity is judged only where the node has no slow drift, since a drift fit
+    leaves errors of its own in the steps."""
+    reference = np.asarray(reference, float)
+    period = float(np.median(np.diff(reference)))
+    shifts, drift = phase_shifts(reference, kicked, kicks, end, period)
+    phases = kick_phases(kicks, reference, period)
+    charges = np.array([kick.charge for kick in kicks])
+    largest = np.max(np.abs(shifts[:count]))
+    if largest == 0:
+        raise BenchError(f"kicks on {node} moved nothing")
+    if len(kicks) != count + len(halves):
+        raise BenchError(f"{node}: {len(kicks)} kicks, not {count} and {len(halves)} halves")
+    slow = abs(drift) > SLOW_SHARE * np.sum(np.abs(shifts[:count]))
+
+    linearity = 0.0
+    for half, full in enumerate(halves, start=count):
+        linearity = max(linearity, abs(shifts[half] * charges[full] / charges[half] - shifts[full]) / largest)
+    if linearity > LINEAR_SHARE and not slow:
+        raise BenchError(f"kicks on {node} are not linear: half the charge is {100 * linearity:.1f}% of the largest shift "
+                         f"away from half the shift")
+    return Train(node, phases[:count], shifts[:count] / charges[:count], bool(slow), linearity)
+
+
+def fourier(phases, values, harmonics=HARMONICS):
+    """Coefficients (a0, a1, b1, ...) of a periodic fit through samples at the given phases."""
+    phases, values = np.asarray(phases, float), np.asarray(values, float)
+    if phases.shape != values.shape or len(phases) < 2 * harmonics + 1 or not np.all(np.isfinite(values)):
+        raise BenchError(f"a fit of {harmonics} harmonics needs {2 * harmonics + 1} or more finite samples")
+    columns = [np.ones_like(phases)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * phases), np.sin(order * phases)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return coefficients
+
+
+def evaluate(coefficients, phases):
+    phases = np.asarray(phases, float)
+    total = np.full_like(phases, coefficients[0])
+    for order in range(1, (len(coefficients) - 1) // 2 + 1):
+        total += coefficients[2 * order - 1] * np.cos(order * phases) + coefficients[2 * order] * np.sin(order * phases)
+    return total
+
+
+def isf_rms(coefficients):
+    """rms over a period of the fitted function."""
+    return float(np.sqrt(coefficients[0] ** 2 + np.sum(np.asarray(coefficients[1:]) ** 2) / 2))
+
+
+# phase noise
+
+def phase_noise(sensitivity, thermal, flicker_at_offset, flicker_at_carrier, offsets):
+    """Single-sideband phase noise L(offset) in 1/Hz of one noise current, with its thermal and flicker parts.
+
+    sensitivity is the effective sensitivity (rad/C) at each of the bias points, spread evenly over a period.
+    thermal and flicker_at_carrier are one-sided current densities (A^2/Hz) at each bias point, and
+    flicker_at_offset holds one row a bias point and one column an offset. The white part goes through the
+    rms of sensitivity times noise (Hajimiri and Lee's cyclostationary form); flicker near the carrier does the
+    same, and flicker at the offset goes through the mean of the sensitivity times its amplitude."""
+    sensitivity = np.asarray(sensitivity, float)
+    thermal, flicker_at_carrier = np.asarray(thermal, float), np.asarray(flicker_at_carrier, float)
+    flicker_at_offset, offsets = np.asarray(flicker_at_offset, float), np.asarray(offsets, float)
+    points = len(sensitivity)
+    if points < 2 or thermal.shape != (points,) or flicker_at_carrier.shape != (points,) \
+            or flicker_at_offset.shape != (points, len(offsets)):
+        raise BenchError("sensitivity and noise must be given at the same bias points")
+    for values in (sensitivity, thermal, flicker_at_offset, flicker_at_carrier, offsets):
+        if not np.all(np.isfinite(values)):
+            raise BenchError("sensitivity or noise is not finite")
+    if np.any(thermal < 0) or np.any(flicker_at_offset < 0) or np.any(flicker_at_carrier < 0) or np.any(offsets <= 0):
+        raise BenchError("noise densities must not be negative and offsets must be positive")
+
+    squared = np.mean(sensitivity ** 2 * thermal)
+    upconverted = np.mean(sensitivity[:, None] * np.sqrt(flicker_at_offset), axis=0) ** 2
+    folded = np.mean(sensitivity ** 2 * flicker_at_carrier)
+    scale = 2 * (2 * np.pi * offsets) ** 2
+    return squared / scale, (upconverted + folded) / scale
+
+
+def dbc(value):
+    value = np.asarray(value, float)
+    if np.any(value <= 0) or not np.all(np.isfinite(value)):
+        raise BenchError("phase noise must be positive and finite")
+    return 10 * np.log10(value)
+
+
+def figure_of_merit(l_1m_dbc, frequency_hz, power_w):
+    """FOM in dB from L at 1 MHz, the carrier and the power."""
+    if not (np.isfinite(l_1m_dbc) and frequency_hz > 0 and power_w > 0):
+        raise BenchError("a figure of merit needs finite L, and positive frequency and power")
+    return float(l_1m_dbc - 20 * np.log10(frequency_hz / 1e6) + 10 * np.log10(power_w / 1e-3))
+
+
+def leeson(offset_hz, frequency_hz, series_ohm, inductance_h, amplitude_v, kelvin, sides=2):
+    """Leeson's L(offset) in 1/Hz with a noise factor of 1, for a tank of a coil with series loss.
+
+    amplitude_v is the peak of one tank node. A differential tank of two equal halves has twice the energy
+    and twice the noise of one half, so its L is half that of one half."""
+    for value in (offset_hz, frequency_hz, series_ohm, inductance_h, amplitude_v, kelvin):
+        if not (np.isfinite(value) and value > 0):
+            raise BenchError("Leeson's formula needs positive, finite values")
+    omega = 2 * np.pi * frequency_hz
+    quality = omega * inductance_h / series_ohm
+    parallel = series_ohm * (1 + quality ** 2)
+    capacitance = 1 / (omega ** 2 * inductance_h)
+    single = BOLTZMANN * kelvin / (parallel * capacitance ** 2 * amplitude_v ** 2 * (2 * np.pi * offset_hz) ** 2)
+    return single / sides
+
+
+def worst(values, labels):
+    """Label and value of the largest (worst) of several figures of merit."""
+    values = [float(value) for value in values]
+    if not values or len(values) != len(labels) or not np.all(np.isfinite(values)):
+        raise BenchError("a worst case needs one or more finite values, each with its label")
+    index = int(np.argmax(values))
+    return labels[index], values[index]
+
+
+def crossings(time, signal):
+    return pllbench.crossings(time, signal, 0.0, rising=True)
