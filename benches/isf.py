@@ -16,8 +16,8 @@ WIDTH_S = 10e-12
 # a kick is linear when half its charge gives half its phase shift within this share of the node's largest shift
 LINEAR_SHARE = 0.05
 
-# a node is slow when its drift over a train exceeds this share of the summed shifts
-SLOW_SHARE = 0.05
+# Below this largest shift a node's reading is set by the kick's own slow recovery, so linearity is not judged.
+LINEAR_FLOOR_S = 0.05e-12
 
 HARMONICS = 6
 
@@ -30,13 +30,12 @@ class Kick:
 
 @dataclass
 class Train:
-    """Kicks on one node: phase of each full kick (rad from the rising zero crossing), its sensitivity in rad/C,
-    and whether the node also drifts after the kicks (a slow restoring path)."""
+    """Kicks on one node: phase of each full kick (rad from the rising zero crossing), and its sensitivity in rad/C."""
     node: str
     phase: np.ndarray
     sensitivity: np.ndarray
-    slow: bool
     linearity: float
+    judged: bool = True
 
 
 def pulse(kicks, edge=EDGE_S, width=WIDTH_S):
@@ -68,43 +67,40 @@ def schedule(start, period, count, spacing, charge, halves=(), offset=0.0):
 
 
 def phase_shifts(reference, kicked, kicks, end, period):
-    """Phase shift in rad of each kick, and the slow drift over the train, from rising crossing times.
+    """Phase shift in rad of each kick, read across the kick from rising crossing times.
 
-    reference and kicked are the rising zero crossings of the unkicked and the kicked run. The difference of the
-    two is a staircase, one step a kick, on top of a slow drift where the node has a slow restoring path. Steps
-    and a quadratic drift are fitted together to the crossings at least one period after the last kick, so the
-    amplitude disturbance of each kick has decayed. A positive shift advances the oscillation."""
+    reference and kicked are the rising zero crossings of the unkicked and the kicked run, and their difference
+    is the delay that the kicks have built up. Slow restoring paths (bias filters, varactor bias) keep the delay
+    drifting for tens of ns after each kick, so each shift is read locally: a line through the settled crossings
+    before the kick is extended to the first crossing at least one period after it. A positive shift advances the
+    oscillation."""
     reference, kicked = np.asarray(reference, float), np.asarray(kicked, float)
-    if reference.ndim != 1 or kicked.ndim != 1 or len(reference) < 4 or abs(len(kicked) - len(reference)) > 1:
-        raise BenchError(f"the kicked run has {len(kicked)} crossings where the unkicked run has {len(reference)}")
+    if reference.ndim != 1 or kicked.ndim != 1 or min(len(reference), len(kicked)) < 4:
+        raise BenchError("a phase shift needs four or more crossings in each run")
     if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(kicked))):
         raise BenchError("crossing times are not finite")
     times = np.array([kick.time for kick in kicks])
     if not len(times) or np.any(np.diff(times) <= period):
         raise BenchError("kicks must be in time order and at least a period apart")
 
-    # Crossings pair up by cycle count, and the last may fall off the end of one run.
+    # Crossings pair up by cycle count, and the last few may fall off the end of one run.
     common = min(len(reference), len(kicked))
     reference, delay = reference[:common], kicked[:common] - reference[:common]
     if abs(delay[0]) > period / 4 or np.max(np.abs(np.diff(delay))) > period / 4:
         raise BenchError("a kick moved the oscillation by more than a quarter period, so it is not small")
 
-    window = (reference > times[0] - 1.2 * period) & (reference < end)
-    crossings, delay = reference[window], delay[window]
-    last = np.searchsorted(times, crossings, side="right") - 1
-    usable = (last < 0) | (crossings - times[np.maximum(last, 0)] >= period)
-    crossings, delay, last = crossings[usable], delay[usable], last[usable]
-    for index in range(-1, len(times)):
-        if not np.any(last == index):
-            raise BenchError("a kick has no settled crossing after it; the spacing is too short")
-
-    scale = (crossings - crossings[0]) / max(crossings[-1] - crossings[0], period)
-    columns = [np.ones_like(scale), scale, scale ** 2] + [(last >= index).astype(float) for index in range(len(times))]
-    matrix = np.column_stack(columns)
-    solution, *_ = np.linalg.lstsq(matrix, delay, rcond=None)
-    steps = solution[3:]
-    drift = solution[1] + solution[2]
-    return -2 * np.pi * steps / period, -2 * np.pi * drift / period
+    starts = np.concatenate([[times[0] - 2.2 * period], times + period])
+    stops = np.concatenate([times, [end]])
+    segments = [np.nonzero((reference >= start) & (reference < stop))[0] for start, stop in zip(starts, stops)]
+    steps = []
+    for index, time in enumerate(times):
+        before, after = segments[index], segments[index + 1]
+        if len(before) < 2 or not len(after):
+            raise BenchError("a kick has too few settled crossings around it; the spacing is too short")
+        slope, intercept = np.polyfit(reference[before] - time, delay[before], 1)
+        first = after[0]
+        steps.append(delay[first] - (intercept + slope * (reference[first] - time)))
+    return -2 * np.pi * np.array(steps) / period
 
 
 def kick_phases(kicks, reference, period):
@@ -119,13 +115,13 @@ def kick_phases(kicks, reference, period):
     return np.array(phases)
 
 
-def train(node, kicks, reference, kicked, end, count, halves=()):
+def train(node, kicks, reference, kicked, end, count, halves=(), enforce=True):
     """Sensitivity of one node from its train. The first count kicks are full ones, and the rest repeat the
-    listed ones at half charge. Linearity is judged only where the node has no slow drift, since a drift fit
-    leaves errors of its own in the steps."""
+    listed ones at half charge. With enforce, a nonlinear kick stops the bench; without, its linearity is only
+    reported."""
     reference = np.asarray(reference, float)
     period = float(np.median(np.diff(reference)))
-    shifts, drift = phase_shifts(reference, kicked, kicks, end, period)
+    shifts = phase_shifts(reference, kicked, kicks, end, period)
     phases = kick_phases(kicks, reference, period)
     charges = np.array([kick.charge for kick in kicks])
     largest = np.max(np.abs(shifts[:count]))
@@ -133,15 +129,19 @@ def train(node, kicks, reference, kicked, end, count, halves=()):
         raise BenchError(f"kicks on {node} moved nothing")
     if len(kicks) != count + len(halves):
         raise BenchError(f"{node}: {len(kicks)} kicks, not {count} and {len(halves)} halves")
-    slow = abs(drift) > SLOW_SHARE * np.sum(np.abs(shifts[:count]))
 
+    # The oscillator drifts a little over a train, so a repeat lands near, not on, its full kick's phase, and is
+    # compared with the fit through the full kicks.
+    fitted = fourier(phases[:count], shifts[:count] / charges[:count], min(HARMONICS, (count - 1) // 2))
     linearity = 0.0
     for half, full in enumerate(halves, start=count):
-        linearity = max(linearity, abs(shifts[half] * charges[full] / charges[half] - shifts[full]) / largest)
-    if linearity > LINEAR_SHARE and not slow:
+        expected = evaluate(fitted, [phases[half]])[0] * charges[full]
+        linearity = max(linearity, abs(shifts[half] * charges[full] / charges[half] - expected) / largest)
+    judged = enforce and largest * period / (2 * np.pi) >= LINEAR_FLOOR_S
+    if linearity > LINEAR_SHARE and judged:
         raise BenchError(f"kicks on {node} are not linear: half the charge is {100 * linearity:.1f}% of the largest shift "
                          f"away from half the shift")
-    return Train(node, phases[:count], shifts[:count] / charges[:count], bool(slow), linearity)
+    return Train(node, phases[:count], shifts[:count] / charges[:count], linearity, bool(judged))
 
 
 def fourier(phases, values, harmonics=HARMONICS):

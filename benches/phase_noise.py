@@ -28,11 +28,13 @@ TOLERANCE_GHZ = 0.001
 
 # kicks, each about 0.5% of the tank's peak charge
 KICKS = 20
-SPACING = 3
+SPACING = 4
 HALVES = (5, 15)
 KICK_SHARE = 0.005
 
-# A DC current this small moves the tail or a varactor bias by a few mV at most.
+# The ISF's mean of every node comes from a settled run with this DC current into it, because the bias filters
+# and varactor bias keep a kick's phase moving for tens of ns, longer than the kicks are apart. 0.2 uA moves the
+# tail gate or a varactor bias by a few mV.
 DC_CURRENT = 0.2e-6
 
 BIAS_POINTS = 16
@@ -312,8 +314,7 @@ def kick_lines(plan):
 
 
 def sensitivities(where, osc, operating):
-    """ISF of each kicked node in rad/C, from one kicked and one unkicked run, with the mean of slow nodes
-    replaced by their DC sensitivity."""
+    """ISF of each kicked node in rad/C: its shape from one kicked and one unkicked run, its mean from a DC run."""
     plan, stop = kick_plan(osc, operating)
     stop_ns = stop * 1e9 + 1
     window_ns = stop_ns - SETTLE_NS + 2
@@ -325,21 +326,22 @@ def sensitivities(where, osc, operating):
                             kick_lines(plan))]
         reference, kicked = [run.result() for run in runs]
     edges = [isf.crossings(columns["time"], columns["v(outp)"] - columns["v(outn)"]) for columns in (reference, kicked)]
-    trains = [isf.train(node, kicks, edges[0], edges[1], end, KICKS, HALVES) for node, kicks, end in plan]
+    # Linearity is enforced on the tank node alone. Elsewhere the slow tails of earlier kicks leave errors of 10 to
+    # 20% in the local reading of a half kick, which are not nonlinearity.
+    trains = [isf.train(node, kicks, edges[0], edges[1], end, KICKS, HALVES, enforce=index == 0)
+              for index, (node, kicks, end) in enumerate(plan)]
 
-    slow = [item for item in trains if item.slow]
+    saves = ["v(outp)", "v(outn)", "i(vtank)", "i(vibsense)"]
     with ThreadPoolExecutor(PARALLEL) as pool:
-        shifted = list(pool.map(lambda item: settled(where, operating.band, operating.vctrl, ["v(outp)", "v(outn)", "i(vtank)", "i(vibsense)"],
+        shifted = list(pool.map(lambda item: settled(where, operating.band, operating.vctrl, saves,
                                                      f"{base}_dc_{item.node.replace('.', '_')}",
-                                                     [f"idc 0 {item.node} dc {DC_CURRENT:.6g}"])[0], slow))
-    unshifted = operating.frequency_ghz
+                                                     [f"idc 0 {item.node} dc {DC_CURRENT:.6g}"])[0], trains))
     result = {}
-    for item in trains:
+    for item, frequency in zip(trains, shifted):
         coefficients = isf.fourier(item.phase, item.sensitivity)
-        if item.slow:
-            frequency = shifted[slow.index(item)]
-            coefficients[0] = 2 * np.pi * (frequency - unshifted) * 1e9 / DC_CURRENT
-        result[item.node] = (coefficients, item)
+        kicked_mean = coefficients[0]
+        coefficients[0] = 2 * np.pi * (frequency - operating.frequency_ghz) * 1e9 / DC_CURRENT
+        result[item.node] = (coefficients, item, kicked_mean)
     return result
 
 
@@ -484,11 +486,12 @@ def report(where, osc, operating, per_device, result):
         entry[1] += coloured
     print(f"phase noise estimate at {where.name}, {operating.label} end: {operating.frequency_ghz:.4f} GHz, "
           f"band {operating.band}, vctrl {operating.vctrl:.4f} V, {operating.swing_vppd:.3f} Vppd, {operating.power_mw:.2f} mW")
-    print("  ISF of the kicked nodes, fs of shift a fC (estimate):")
+    print("  ISF of the kicked nodes in fs of shift a fC, mean from a DC run (estimate):")
     scale = 1 / (2 * np.pi * operating.frequency_ghz * 1e9)
-    for node, (coefficients, item) in result.items():
-        print(f"    {node:22s} rms {scale * isf.isf_rms(coefficients):8.4f}  mean {scale * coefficients[0]:8.4f}"
-              f"{' (slow node, mean from a DC run)' if item.slow else ''}  linearity {100 * item.linearity:.1f}%")
+    for node, (coefficients, item, kicked_mean) in result.items():
+        print(f"    {node:22s} rms {scale * isf.isf_rms(coefficients):9.4f}  mean {scale * coefficients[0]:9.4f} "
+              f"(kicks alone {scale * kicked_mean:8.4f})  linearity {100 * item.linearity:.1f}%"
+              f"{'' if item.judged else ' (reported only)'}")
     print("  L by group, dBc/Hz (estimate), thermal / flicker at " + ", ".join(OFFSET_NAMES) + ", share at 1 MHz")
     shares = {}
     for group, (white, coloured) in groups.items():
@@ -496,6 +499,10 @@ def report(where, osc, operating, per_device, result):
         shares[group] = share
         cells = "  ".join(f"{safe_db(w):7.1f} / {safe_db(c):7.1f}" for w, c in zip(white, coloured))
         print(f"    {group:28s} {cells}   {share:5.1f}%")
+    table = ["group " + " ".join(f"thermal_{name} flicker_{name}" for name in OFFSET_NAMES)]
+    for group, (white, coloured) in list(groups.items()) + [("total", (total_white, total_flicker))]:
+        table.append(group.replace(" ", "_") + " " + " ".join(f"{w:.6e} {c:.6e}" for w, c in zip(white, coloured)))
+    (where.folder / f"pn_{operating.label}_groups.txt").write_text("\n".join(table) + "\n")
     print("  total " + "  ".join(f"{name} {level:.1f}" for name, level in zip(OFFSET_NAMES, levels))
           + f" dBc/Hz, FOM {fom:.1f} dB (estimate)")
 

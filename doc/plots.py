@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots of the datasheet, drawn from the run folders of the vco and loop benches."""
+"""Plots of the datasheet, drawn from the run folders of the vco, loop and phase_noise benches."""
 
 import argparse
 import re
@@ -72,15 +72,56 @@ def plot_lock(folder, out):
     figure.savefig(out)
 
 
+def plot_phase_noise(folder, out, label="low"):
+    """L by noise source from the phase_noise bench's table (estimate): thermal and flicker of each group."""
+    path = Path(folder) / f"pn_{label}_groups.txt"
+    if not path.exists():
+        raise SystemExit(f"{path} was not written by the phase_noise bench")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()[1:]
+    offsets = {"100k": 1e5, "1m": 1e6, "10m": 1e7}
+    columns = [(kind, offsets[offset]) for kind, offset in (name.split("_") for name in names)]
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    for row, line in enumerate(line for line in lines[1:] if line.strip()):
+        words = line.split()
+        values = np.array(words[1:], float)
+        if len(values) != len(columns):
+            raise SystemExit(f"{path} has a garbled row: {line}")
+        group = words[0].replace("_", " ")
+        color = "k" if group == "total" else f"C{row}"
+        for kind, style in (("thermal", "-"), ("flicker", ":")):
+            picked = [(offset, value) for (name, offset), value in zip(columns, values) if name == kind and value > 0]
+            if group == "total":
+                continue
+            if picked:
+                x, y = zip(*picked)
+                axes.semilogx(x, 10 * np.log10(y), style, color=color, label=f"{group}" if kind == "thermal" else None)
+        if group == "total":
+            total = values[0::2] + values[1::2]
+            axes.semilogx([offsets[name.split("_")[1]] for name in names[0::2]], 10 * np.log10(total), "k-", linewidth=2,
+                          label="total")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L (dBc/Hz)")
+    axes.set_title(f"Oscillator phase noise estimate by source, schematic, {Path(folder).name} (solid thermal, dotted flicker)",
+                   fontsize=8)
+    axes.legend(fontsize=6, loc="lower left")
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--vco", nargs="+", default=[], metavar="CORNER=FOLDER", help="vco bench run folders")
     parser.add_argument("--loop", help="loop bench run folder")
+    parser.add_argument("--phase-noise", help="phase_noise bench run folder at tt")
     args = parser.parse_args()
     if args.vco:
         plot_tuning([tuple(item.split("=", 1)) for item in args.vco], HERE / "tuning.png")
     if args.loop:
         plot_lock(args.loop, HERE / "lock.png")
+    if args.phase_noise:
+        plot_phase_noise(args.phase_noise, HERE / "phase_noise.png")
 
 
 if __name__ == "__main__":

@@ -39,7 +39,7 @@ class LinearTank(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
-        cls.kicks, cls.end = isf.schedule(2 * PERIOD, PERIOD, KICKS, 3, 0.01 * PEAK_CHARGE, (5, 15), offset=0.5)
+        cls.kicks, cls.end = isf.schedule(2 * PERIOD, PERIOD, KICKS, 4, 0.01 * PEAK_CHARGE, (5, 15), offset=0.5)
         stop = cls.end + 2 * PERIOD
         cls.reference = tank_crossings(cls.folder.name, "reference", [], stop)
         cls.kicked = tank_crossings(cls.folder.name, "kicked", cls.kicks, stop)
@@ -65,11 +65,10 @@ class LinearTank(unittest.TestCase):
         self.assertGreater(self.train.sensitivity[first], 0)
 
     def test_half_charge_gives_half_the_shift(self):
-        full, _ = isf.phase_shifts(self.reference, self.kicked, self.kicks, self.end + PERIOD / 2, PERIOD)
-        half, _ = isf.phase_shifts(self.reference, self.halved, self.kicks, self.end + PERIOD / 2, PERIOD)
+        full = isf.phase_shifts(self.reference, self.kicked, self.kicks, self.end + PERIOD / 2, PERIOD)
+        half = isf.phase_shifts(self.reference, self.halved, self.kicks, self.end + PERIOD / 2, PERIOD)
         self.assertLess(np.max(np.abs(2 * half - full)), 0.05 * np.max(np.abs(full)))
         self.assertLess(self.train.linearity, 0.05)
-        self.assertFalse(self.train.slow)
 
 
 def staircase(steps, drift=0.0, count=200, period=1 / 3e9, spacing=3):
@@ -87,43 +86,43 @@ class PhaseShifts(unittest.TestCase):
     def test_known_steps(self):
         steps = np.array([0.01, -0.02, 0.005, 0.03, -0.01])
         reference, kicked, kicks, end, period = staircase(steps)
-        found, drift = isf.phase_shifts(reference, kicked, kicks, end, period)
+        found = isf.phase_shifts(reference, kicked, kicks, end, period)
         np.testing.assert_allclose(found, steps, atol=1e-9)
-        self.assertAlmostEqual(drift, 0.0, places=9)
 
     def test_steps_under_drift(self):
+        # a slow node keeps the delay moving, here by 0.2 ps over the run
         steps = np.array([0.01, -0.02, 0.005, 0.03, -0.01])
         reference, kicked, kicks, end, period = staircase(steps, drift=2e-13)
-        found, _ = isf.phase_shifts(reference, kicked, kicks, end, period)
+        found = isf.phase_shifts(reference, kicked, kicks, end, period)
         np.testing.assert_allclose(found, steps, atol=1e-3)
 
     def test_later_crossing_is_a_negative_shift(self):
         reference, kicked, kicks, end, period = staircase([0.02])
-        found, _ = isf.phase_shifts(reference, kicked, kicks, end, period)
+        found = isf.phase_shifts(reference, kicked, kicks, end, period)
         self.assertGreater(found[0], 0)
-        found, _ = isf.phase_shifts(reference, 2 * reference - kicked, kicks, end, period)
+        found = isf.phase_shifts(reference, 2 * reference - kicked, kicks, end, period)
         self.assertLess(found[0], 0)
 
     def test_garbled_input_fails(self):
         reference, kicked, kicks, end, period = staircase([0.01, 0.02])
         bad = kicked.copy()
         bad[50] = np.nan
-        for args in ((reference, kicked[:-5], kicks, end, period), (reference, bad, kicks, end, period),
+        for args in ((reference, kicked[:3], kicks, end, period), (reference, bad, kicks, end, period),
                      (reference, kicked, kicks[::-1], end, period), (reference, np.where(reference > 5e-9, kicked + period / 2, kicked), kicks, end, period),
                      ([], [], kicks, end, period)):
             with self.assertRaises(BenchError):
                 isf.phase_shifts(*args)
 
     def test_nonlinear_kick_is_refused(self):
-        # four full kicks, then a half kick at the first one's phase
+        # six full kicks at one phase, then a half kick there
         for half_step, refused in ((0.010, False), (0.014, True)):
-            reference, kicked, kicks, end, _ = staircase([0.02, 0.01, -0.02, 0.005, half_step])
+            reference, kicked, kicks, end, _ = staircase([0.02] * 6 + [half_step])
             kicks[-1] = isf.Kick(kicks[-1].time, kicks[0].charge / 2)
             if refused:
                 with self.assertRaises(BenchError):
-                    isf.train("node", kicks, reference, kicked, end, 4, (0,))
+                    isf.train("node", kicks, reference, kicked, end, 6, (0,))
             else:
-                self.assertLess(isf.train("node", kicks, reference, kicked, end, 4, (0,)).linearity, 1e-6)
+                self.assertLess(isf.train("node", kicks, reference, kicked, end, 6, (0,)).linearity, 1e-6)
 
 
 class Pulse(unittest.TestCase):
