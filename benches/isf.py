@@ -51,19 +51,23 @@ def pulse(kicks, edge=EDGE_S, width=WIDTH_S):
 
 
 def schedule(start, period, count, spacing, charge, halves=(), offset=0.0):
-    """Kicks spread over one period, one every spacing periods, then half-charge repeats of the listed kicks.
+    """Kicks spread over one period, one every spacing periods, each listed one followed by a half-charge repeat
+    at the same phase.
 
-    The phases are visited in a scrambled order, so that the running sum of the shifts does not follow a smooth
-    curve that the drift fit in phase_shifts would take for drift.
-
-    Returns the kicks in time order and the time at which the train ends."""
+    The phases are visited in a scrambled order, so that the running sum of the shifts does not follow the
+    oscillator's own slow drift. A repeat goes in the very next slot because the oscillator's frequency drifts a
+    little over a train, which moves later kicks off their planned phases. Returns the kicks in time order and the
+    time at which the train ends."""
     stride = next(step for step in range(count // 3 + 1, count) if np.gcd(step, count) == 1)
-    kicks = []
+    kicks, slot = [], 0
     for index in range(count):
-        kicks.append(Kick(start + (index * spacing + offset + index * stride % count / count) * period, charge))
-    for slot, index in enumerate(halves, start=count):
-        kicks.append(Kick(start + (slot * spacing + offset + index * stride % count / count) * period, charge / 2))
-    return kicks, start + (count + len(halves)) * spacing * period
+        phase = offset + index * stride % count / count
+        kicks.append(Kick(start + (slot * spacing + phase) * period, charge))
+        slot += 1
+        if index in halves:
+            kicks.append(Kick(start + (slot * spacing + phase) * period, charge / 2))
+            slot += 1
+    return kicks, start + slot * spacing * period
 
 
 def phase_shifts(reference, kicked, kicks, end, period):
@@ -115,33 +119,30 @@ def kick_phases(kicks, reference, period):
     return np.array(phases)
 
 
-def train(node, kicks, reference, kicked, end, count, halves=(), enforce=True):
-    """Sensitivity of one node from its train. The first count kicks are full ones, and the rest repeat the
-    listed ones at half charge. With enforce, a nonlinear kick stops the bench; without, its linearity is only
-    reported."""
+def train(node, kicks, reference, kicked, end, enforce=True):
+    """Sensitivity of one node from its train of full kicks, each of the smaller ones repeating the kick before it.
+    With enforce, a nonlinear kick stops the bench; without, its linearity is only reported."""
     reference = np.asarray(reference, float)
     period = float(np.median(np.diff(reference)))
     shifts = phase_shifts(reference, kicked, kicks, end, period)
     phases = kick_phases(kicks, reference, period)
     charges = np.array([kick.charge for kick in kicks])
-    largest = np.max(np.abs(shifts[:count]))
+    full = charges == np.max(charges)
+    largest = np.max(np.abs(shifts[full]))
     if largest == 0:
         raise BenchError(f"kicks on {node} moved nothing")
-    if len(kicks) != count + len(halves):
-        raise BenchError(f"{node}: {len(kicks)} kicks, not {count} and {len(halves)} halves")
 
-    # The oscillator drifts a little over a train, so a repeat lands near, not on, its full kick's phase, and is
-    # compared with the fit through the full kicks.
-    fitted = fourier(phases[:count], shifts[:count] / charges[:count], min(HARMONICS, (count - 1) // 2))
     linearity = 0.0
-    for half, full in enumerate(halves, start=count):
-        expected = evaluate(fitted, [phases[half]])[0] * charges[full]
-        linearity = max(linearity, abs(shifts[half] * charges[full] / charges[half] - expected) / largest)
+    for index in np.nonzero(~full)[0]:
+        if index == 0 or not full[index - 1]:
+            raise BenchError(f"{node}: a smaller kick must follow a full one")
+        scaled = shifts[index] * charges[index - 1] / charges[index]
+        linearity = max(linearity, abs(scaled - shifts[index - 1]) / largest)
     judged = enforce and largest * period / (2 * np.pi) >= LINEAR_FLOOR_S
     if linearity > LINEAR_SHARE and judged:
         raise BenchError(f"kicks on {node} are not linear: half the charge is {100 * linearity:.1f}% of the largest shift "
                          f"away from half the shift")
-    return Train(node, phases[:count], shifts[:count] / charges[:count], linearity, bool(judged))
+    return Train(node, phases[full], shifts[full] / charges[full], linearity, bool(judged))
 
 
 def fourier(phases, values, harmonics=HARMONICS):

@@ -328,7 +328,7 @@ def sensitivities(where, osc, operating):
     edges = [isf.crossings(columns["time"], columns["v(outp)"] - columns["v(outn)"]) for columns in (reference, kicked)]
     # Linearity is enforced on the tank node alone. Elsewhere the slow tails of earlier kicks leave errors of 10 to
     # 20% in the local reading of a half kick, which are not nonlinearity.
-    trains = [isf.train(node, kicks, edges[0], edges[1], end, KICKS, HALVES, enforce=index == 0)
+    trains = [isf.train(node, kicks, edges[0], edges[1], end, enforce=index == 0)
               for index, (node, kicks, end) in enumerate(plan)]
 
     saves = ["v(outp)", "v(outn)", "i(vtank)", "i(vibsense)"]

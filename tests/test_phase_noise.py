@@ -45,7 +45,7 @@ class LinearTank(unittest.TestCase):
         cls.kicked = tank_crossings(cls.folder.name, "kicked", cls.kicks, stop)
         halves = [isf.Kick(kick.time, kick.charge / 2) for kick in cls.kicks]
         cls.halved = tank_crossings(cls.folder.name, "halved", halves, stop)
-        cls.train = isf.train("tank", cls.kicks, cls.reference, cls.kicked, cls.end + PERIOD / 2, KICKS, (5, 15))
+        cls.train = isf.train("tank", cls.kicks, cls.reference, cls.kicked, cls.end + PERIOD / 2)
 
     @classmethod
     def tearDownClass(cls):
@@ -114,15 +114,19 @@ class PhaseShifts(unittest.TestCase):
                 isf.phase_shifts(*args)
 
     def test_nonlinear_kick_is_refused(self):
-        # six full kicks at one phase, then a half kick there
+        # two full kicks, then a half kick at the second one's phase
         for half_step, refused in ((0.010, False), (0.014, True)):
-            reference, kicked, kicks, end, _ = staircase([0.02] * 6 + [half_step])
+            reference, kicked, kicks, end, _ = staircase([-0.01, 0.02, half_step])
             kicks[-1] = isf.Kick(kicks[-1].time, kicks[0].charge / 2)
             if refused:
                 with self.assertRaises(BenchError):
-                    isf.train("node", kicks, reference, kicked, end, 6, (0,))
+                    isf.train("node", kicks, reference, kicked, end)
             else:
-                self.assertLess(isf.train("node", kicks, reference, kicked, end, 6, (0,)).linearity, 1e-6)
+                self.assertLess(isf.train("node", kicks, reference, kicked, end).linearity, 1e-6)
+        reference, kicked, kicks, end, _ = staircase([0.014, 0.02])
+        kicks[0] = isf.Kick(kicks[0].time, kicks[1].charge / 2)
+        with self.assertRaises(BenchError):
+            isf.train("node", kicks, reference, kicked, end)
 
 
 class Pulse(unittest.TestCase):
@@ -139,10 +143,12 @@ class Pulse(unittest.TestCase):
 
     def test_schedule_covers_one_period(self):
         kicks, end = isf.schedule(0.0, 1.0, 20, 3, 1.0, (5,), offset=0.5)
-        phases = np.sort([(kick.time - 0.5) % 1 for kick in kicks[:20]])
+        full = [kick for kick in kicks if kick.charge == 1.0]
+        phases = np.sort([(kick.time - 0.5) % 1 for kick in full])
         np.testing.assert_allclose(phases, np.arange(20) / 20, atol=1e-12)
-        self.assertEqual(kicks[-1].charge, 0.5)
-        self.assertAlmostEqual((kicks[-1].time - 0.5) % 1, (kicks[5].time - 0.5) % 1)
+        half = next(index for index, kick in enumerate(kicks) if kick.charge == 0.5)
+        self.assertAlmostEqual(kicks[half].time - kicks[half - 1].time, 3.0)
+        self.assertEqual(half, 6)
         self.assertAlmostEqual(end, 63.0)
 
 
