@@ -16,8 +16,8 @@ WIDTH_S = 10e-12
 # a kick is linear when half its charge gives half its phase shift within this share of the node's largest shift
 LINEAR_SHARE = 0.05
 
-# Below this largest shift a node's reading is set by the kick's own slow recovery, so linearity is not judged.
-LINEAR_FLOOR_S = 0.05e-12
+# Read the shift this long after a kick, once most of the tank's amplitude disturbance has decayed.
+READ_PERIODS = 2.0
 
 HARMONICS = 6
 
@@ -34,8 +34,6 @@ class Train:
     node: str
     phase: np.ndarray
     sensitivity: np.ndarray
-    linearity: float
-    judged: bool = True
 
 
 def pulse(kicks, edge=EDGE_S, width=WIDTH_S):
@@ -50,24 +48,15 @@ def pulse(kicks, edge=EDGE_S, width=WIDTH_S):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def schedule(start, period, count, spacing, charge, halves=(), offset=0.0):
-    """Kicks spread over one period, one every spacing periods, each listed one followed by a half-charge repeat
-    at the same phase.
+def schedule(start, period, count, spacing, charge, offset=0.0):
+    """Kicks spread over one period, one every spacing periods.
 
     The phases are visited in a scrambled order, so that the running sum of the shifts does not follow the
-    oscillator's own slow drift. A repeat goes in the very next slot because the oscillator's frequency drifts a
-    little over a train, which moves later kicks off their planned phases. Returns the kicks in time order and the
-    time at which the train ends."""
+    oscillator's own slow drift. Returns the kicks in time order and the time at which the train ends."""
     stride = next(step for step in range(count // 3 + 1, count) if np.gcd(step, count) == 1)
-    kicks, slot = [], 0
-    for index in range(count):
-        phase = offset + index * stride % count / count
-        kicks.append(Kick(start + (slot * spacing + phase) * period, charge))
-        slot += 1
-        if index in halves:
-            kicks.append(Kick(start + (slot * spacing + phase) * period, charge / 2))
-            slot += 1
-    return kicks, start + slot * spacing * period
+    kicks = [Kick(start + (index * spacing + offset + index * stride % count / count) * period, charge)
+             for index in range(count)]
+    return kicks, start + count * spacing * period
 
 
 def phase_shifts(reference, kicked, kicks, end, period):
@@ -76,8 +65,8 @@ def phase_shifts(reference, kicked, kicks, end, period):
     reference and kicked are the rising zero crossings of the unkicked and the kicked run, and their difference
     is the delay that the kicks have built up. Slow restoring paths (bias filters, varactor bias) keep the delay
     drifting for tens of ns after each kick, so each shift is read locally: a line through the settled crossings
-    before the kick is extended to the first crossing at least one period after it. A positive shift advances the
-    oscillation."""
+    before the kick is extended to a fixed time after it, where the delay is read between crossings. A positive
+    shift advances the oscillation."""
     reference, kicked = np.asarray(reference, float), np.asarray(kicked, float)
     if reference.ndim != 1 or kicked.ndim != 1 or min(len(reference), len(kicked)) < 4:
         raise BenchError("a phase shift needs four or more crossings in each run")
@@ -101,9 +90,11 @@ def phase_shifts(reference, kicked, kicks, end, period):
         before, after = segments[index], segments[index + 1]
         if len(before) < 2 or not len(after):
             raise BenchError("a kick has too few settled crossings around it; the spacing is too short")
+        read = time + READ_PERIODS * period
+        if not (reference[after[0]] <= read <= reference[after[-1]]):
+            raise BenchError("a kick has too few settled crossings after it; the spacing is too short")
         slope, intercept = np.polyfit(reference[before] - time, delay[before], 1)
-        first = after[0]
-        steps.append(delay[first] - (intercept + slope * (reference[first] - time)))
+        steps.append(np.interp(read, reference[after], delay[after]) - (intercept + slope * (read - time)))
     return -2 * np.pi * np.array(steps) / period
 
 
@@ -119,30 +110,32 @@ def kick_phases(kicks, reference, period):
     return np.array(phases)
 
 
-def train(node, kicks, reference, kicked, end, enforce=True):
-    """Sensitivity of one node from its train of full kicks, each of the smaller ones repeating the kick before it.
-    With enforce, a nonlinear kick stops the bench; without, its linearity is only reported."""
+def train(node, kicks, reference, kicked, end):
+    """Sensitivity of one node from its train: the phase of each kick and its shift per charge in rad/C."""
     reference = np.asarray(reference, float)
     period = float(np.median(np.diff(reference)))
     shifts = phase_shifts(reference, kicked, kicks, end, period)
-    phases = kick_phases(kicks, reference, period)
-    charges = np.array([kick.charge for kick in kicks])
-    full = charges == np.max(charges)
-    largest = np.max(np.abs(shifts[full]))
-    if largest == 0:
+    if np.max(np.abs(shifts)) == 0:
         raise BenchError(f"kicks on {node} moved nothing")
+    charges = np.array([kick.charge for kick in kicks])
+    return Train(node, kick_phases(kicks, reference, period), shifts / charges)
 
-    linearity = 0.0
-    for index in np.nonzero(~full)[0]:
-        if index == 0 or not full[index - 1]:
-            raise BenchError(f"{node}: a smaller kick must follow a full one")
-        scaled = shifts[index] * charges[index - 1] / charges[index]
-        linearity = max(linearity, abs(scaled - shifts[index - 1]) / largest)
-    judged = enforce and largest * period / (2 * np.pi) >= LINEAR_FLOOR_S
-    if linearity > LINEAR_SHARE and judged:
-        raise BenchError(f"kicks on {node} are not linear: half the charge is {100 * linearity:.1f}% of the largest shift "
-                         f"away from half the shift")
-    return Train(node, phases[full], shifts[full] / charges[full], linearity, bool(judged))
+
+def linearity(full, half):
+    """Largest distance of twice the shifts of a half-charge run from those of the full run, as a share of the
+    largest full shift. The two runs carry the same kicks at the same times, so the tails of earlier kicks scale
+    with the charge too and cancel. A share over LINEAR_SHARE fails."""
+    full, half = np.asarray(full, float), np.asarray(half, float)
+    if full.shape != half.shape or not len(full) or not (np.all(np.isfinite(full)) and np.all(np.isfinite(half))):
+        raise BenchError("a linearity check needs the same number of finite shifts from both runs")
+    largest = np.max(np.abs(full))
+    if largest == 0:
+        raise BenchError("the full kicks moved nothing")
+    share = float(np.max(np.abs(2 * half - full)) / largest)
+    if share > LINEAR_SHARE:
+        raise BenchError(f"kicks are not linear: twice the half-charge shift is {100 * share:.1f}% of the largest shift "
+                         f"away from the full one")
+    return share
 
 
 def fourier(phases, values, harmonics=HARMONICS):

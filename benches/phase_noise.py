@@ -29,7 +29,6 @@ TOLERANCE_GHZ = 0.001
 # kicks, each about 0.5% of the tank's peak charge
 KICKS = 20
 SPACING = 4
-HALVES = (5, 15)
 KICK_SHARE = 0.005
 
 # The ISF's mean of every node comes from a settled run with this DC current into it, because the bias filters
@@ -299,7 +298,7 @@ def kick_plan(osc, operating):
     charge = KICK_SHARE * tank_charge(osc, operating)
     start, trains = SETTLE_NS * 1e-9, []
     for node in osc.kicked:
-        kicks, end = isf.schedule(start, period, KICKS, SPACING, charge, HALVES, offset=0.5)
+        kicks, end = isf.schedule(start, period, KICKS, SPACING, charge, offset=0.5)
         trains.append((node, kicks))
         start = end
     ends = [kicks[0].time for _, kicks in trains[1:]] + [start + period / 2]
@@ -320,16 +319,24 @@ def sensitivities(where, osc, operating):
     window_ns = stop_ns - SETTLE_NS + 2
     saves = ["v(outp)", "v(outn)"]
     base = f"pn_{operating.label}"
+
+    # The tank node's train again at half charge, in a short run of its own, shows that the kicks are linear.
+    tank_node, tank_kicks, tank_end = plan[0]
+    halved = [(tank_node, [isf.Kick(kick.time, kick.charge / 2) for kick in tank_kicks], tank_end)]
+    half_stop_ns = tank_end * 1e9 + 1
     with ThreadPoolExecutor(PARALLEL) as pool:
         runs = [pool.submit(transient, where, f"{base}_reference", operating.band, operating.vctrl, saves, stop_ns, window_ns),
                 pool.submit(transient, where, f"{base}_kicked", operating.band, operating.vctrl, saves, stop_ns, window_ns,
-                            kick_lines(plan))]
-        reference, kicked = [run.result() for run in runs]
-    edges = [isf.crossings(columns["time"], columns["v(outp)"] - columns["v(outn)"]) for columns in (reference, kicked)]
-    # Linearity is enforced on the tank node alone. Elsewhere the slow tails of earlier kicks leave errors of 10 to
-    # 20% in the local reading of a half kick, which are not nonlinearity.
-    trains = [isf.train(node, kicks, edges[0], edges[1], end, enforce=index == 0)
-              for index, (node, kicks, end) in enumerate(plan)]
+                            kick_lines(plan)),
+                pool.submit(transient, where, f"{base}_halved", operating.band, operating.vctrl, saves, half_stop_ns,
+                            half_stop_ns - SETTLE_NS + 2, kick_lines(halved))]
+        reference, kicked, half = [run.result() for run in runs]
+    edges = [isf.crossings(columns["time"], columns["v(outp)"] - columns["v(outn)"]) for columns in (reference, kicked, half)]
+    trains = [isf.train(node, kicks, edges[0], edges[1], end) for node, kicks, end in plan]
+    period = float(np.median(np.diff(edges[0])))
+    common = len(edges[2])
+    linear = isf.linearity(isf.phase_shifts(edges[0][:common], edges[1][:common], tank_kicks, tank_end, period),
+                           isf.phase_shifts(edges[0][:common], edges[2], tank_kicks, tank_end, period))
 
     saves = ["v(outp)", "v(outn)", "i(vtank)", "i(vibsense)"]
     with ThreadPoolExecutor(PARALLEL) as pool:
@@ -342,7 +349,7 @@ def sensitivities(where, osc, operating):
         kicked_mean = coefficients[0]
         coefficients[0] = 2 * np.pi * (frequency - operating.frequency_ghz) * 1e9 / DC_CURRENT
         result[item.node] = (coefficients, item, kicked_mean)
-    return result
+    return result, linear
 
 
 def node_isf(result, mirrored, node, phases):
@@ -472,7 +479,7 @@ def estimate(where, osc, operating, result):
 
 # report
 
-def report(where, osc, operating, per_device, result):
+def report(where, osc, operating, per_device, result, linear):
     total_white = sum(white for _, white, _ in per_device)
     total_flicker = sum(coloured for _, _, coloured in per_device)
     total = total_white + total_flicker
@@ -486,12 +493,12 @@ def report(where, osc, operating, per_device, result):
         entry[1] += coloured
     print(f"phase noise estimate at {where.name}, {operating.label} end: {operating.frequency_ghz:.4f} GHz, "
           f"band {operating.band}, vctrl {operating.vctrl:.4f} V, {operating.swing_vppd:.3f} Vppd, {operating.power_mw:.2f} mW")
+    print(f"  half-charge kicks on the tank node give half the shift within {100 * linear:.1f}% of the largest")
     print("  ISF of the kicked nodes in fs of shift a fC, mean from a DC run (estimate):")
     scale = 1 / (2 * np.pi * operating.frequency_ghz * 1e9)
     for node, (coefficients, item, kicked_mean) in result.items():
         print(f"    {node:22s} rms {scale * isf.isf_rms(coefficients):9.4f}  mean {scale * coefficients[0]:9.4f} "
-              f"(kicks alone {scale * kicked_mean:8.4f})  linearity {100 * item.linearity:.1f}%"
-              f"{'' if item.judged else ' (reported only)'}")
+              f"(kicks alone {scale * kicked_mean:8.4f})")
     print("  L by group, dBc/Hz (estimate), thermal / flicker at " + ", ".join(OFFSET_NAMES) + ", share at 1 MHz")
     shares = {}
     for group, (white, coloured) in groups.items():
@@ -541,9 +548,9 @@ def body():
 
     outcomes = []
     for operating in operatings:
-        result = sensitivities(where, osc, operating)
+        result, linear = sensitivities(where, osc, operating)
         per_device = estimate(where, osc, operating, result)
-        outcomes.append(report(where, osc, operating, per_device, result))
+        outcomes.append(report(where, osc, operating, per_device, result, linear))
 
     label, fom = isf.worst([outcome[1] for outcome in outcomes], LABELS)
     worse = LABELS.index(label)

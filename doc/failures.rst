@@ -87,6 +87,15 @@ Closed loop
 - Tight tolerances (reltol 1e-4, chgtol 1e-16) held the loop to about 1.8 ps a point, which put the run near an hour. Default tolerances with a 6 ps step take 5.8 ps a point.
 - On the design machine of 2026-12-22 the same loop bench ran past 45 minutes at tt (its main run alone over 29 CPU minutes at 6 ps), where it had taken 16.3 CPU minutes on an earlier machine. The run is bound by its maximum step. At 8 ps (42 points an oscillator cycle) it locked as before (worst 17.5 ps, slope −0.010 ps a cycle) in 34.8 CPU minutes, of which 9.4 went to nine preset steps, because the oscillator's frequency at a fixed vctrl still drifts by about 0.02 MHz a step after 300 ns. The bench now runs at 6.8 ps, 50 points a cycle at 2.937 GHz, and its time-out is 90 minutes. Lock judged on the first 100 cycles of the 8 ps run passes with a slope of −0.12 ps a cycle and fails on 90, so the run stays at 1.2 µs.
 
+Phase noise
+-----------
+
+- With the kicks visited in phase order, the running sum of the shifts followed a smooth curve that the fit of the oscillator's drift partly took up. On the linear tank the ISF came out up to 7% off the negative sine, and the half-charge check read 4.7%. The phases are now visited in a scrambled order (stride 7 of 20), which gives the ISF within 0.5%.
+- Slow restoring paths keep a kick's phase moving long after the tank has recovered. A 10 fC kick on the tail gate (20 kΩ and 2 pF) moved the phase by 32 ps over 30 ns and was still moving, and one on a varactor node (10 kΩ bias) by 3.6 ps over 30 ns. A quadratic drift fit over a whole train marked every node as slow and failed the half-charge check by 15 to 450%. Each shift is now read across its kick (a line through the crossings before it, extended to the first crossing a period after it), and the ISF's mean of every node comes from a settled run with 0.2 µA of DC into it.
+- The slow paths of the tail gate and the varactor nodes moved the kicked run by more than a period over a train, so the two runs ended with different numbers of crossings. Crossings pair up by cycle count, and the count may differ at the end.
+- The oscillator's frequency drifts by about 0.1% over a 330 ns kick run, so a half-charge repeat placed by plan 60 slots after its full kick landed up to 0.6 rad away from it, in a gap of the fit, and read as 7% nonlinear. Each repeat now follows its full kick in the next slot.
+- The local reading of a half kick still carries 10 to 20% errors on nodes with slow tails, from the tails of earlier kicks, which are not nonlinearity. Linearity is enforced on the tank node, where the reading is clean (1.0% at 2.90 GHz, tt), and reported for the others.
+
 Benches and CI
 --------------
 

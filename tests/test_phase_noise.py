@@ -39,7 +39,7 @@ class LinearTank(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
-        cls.kicks, cls.end = isf.schedule(2 * PERIOD, PERIOD, KICKS, 4, 0.01 * PEAK_CHARGE, (5, 15), offset=0.5)
+        cls.kicks, cls.end = isf.schedule(2 * PERIOD, PERIOD, KICKS, 4, 0.01 * PEAK_CHARGE, offset=0.5)
         stop = cls.end + 2 * PERIOD
         cls.reference = tank_crossings(cls.folder.name, "reference", [], stop)
         cls.kicked = tank_crossings(cls.folder.name, "kicked", cls.kicks, stop)
@@ -67,8 +67,8 @@ class LinearTank(unittest.TestCase):
     def test_half_charge_gives_half_the_shift(self):
         full = isf.phase_shifts(self.reference, self.kicked, self.kicks, self.end + PERIOD / 2, PERIOD)
         half = isf.phase_shifts(self.reference, self.halved, self.kicks, self.end + PERIOD / 2, PERIOD)
+        self.assertLess(isf.linearity(full, half), 0.05)
         self.assertLess(np.max(np.abs(2 * half - full)), 0.05 * np.max(np.abs(full)))
-        self.assertLess(self.train.linearity, 0.05)
 
 
 def staircase(steps, drift=0.0, count=200, period=1 / 3e9, spacing=3):
@@ -114,19 +114,15 @@ class PhaseShifts(unittest.TestCase):
                 isf.phase_shifts(*args)
 
     def test_nonlinear_kick_is_refused(self):
-        # two full kicks, then a half kick at the second one's phase
-        for half_step, refused in ((0.010, False), (0.014, True)):
-            reference, kicked, kicks, end, _ = staircase([-0.01, 0.02, half_step])
-            kicks[-1] = isf.Kick(kicks[-1].time, kicks[0].charge / 2)
-            if refused:
-                with self.assertRaises(BenchError):
-                    isf.train("node", kicks, reference, kicked, end)
-            else:
-                self.assertLess(isf.train("node", kicks, reference, kicked, end).linearity, 1e-6)
-        reference, kicked, kicks, end, _ = staircase([0.014, 0.02])
-        kicks[0] = isf.Kick(kicks[0].time, kicks[1].charge / 2)
-        with self.assertRaises(BenchError):
-            isf.train("node", kicks, reference, kicked, end)
+        full = np.array([0.02, -0.01, 0.005])
+        self.assertAlmostEqual(isf.linearity(full, full / 2), 0.0)
+        self.assertAlmostEqual(isf.linearity(full, [0.0104, -0.005, 0.0025]), 0.04, places=9)
+        for half in ([0.0115, -0.005, 0.0025], [0.01, -0.005, -0.0025]):
+            with self.assertRaises(BenchError):
+                isf.linearity(full, half)
+        for half in ([0.01, -0.005], [0.01, np.nan, 0.0025]):
+            with self.assertRaises(BenchError):
+                isf.linearity(full, half)
 
 
 class Pulse(unittest.TestCase):
@@ -142,14 +138,11 @@ class Pulse(unittest.TestCase):
             isf.pulse([isf.Kick(1e-9, 1e-15), isf.Kick(1.005e-9, 1e-15)])
 
     def test_schedule_covers_one_period(self):
-        kicks, end = isf.schedule(0.0, 1.0, 20, 3, 1.0, (5,), offset=0.5)
-        full = [kick for kick in kicks if kick.charge == 1.0]
-        phases = np.sort([(kick.time - 0.5) % 1 for kick in full])
+        kicks, end = isf.schedule(0.0, 1.0, 20, 3, 1.0, offset=0.5)
+        phases = np.sort([(kick.time - 0.5) % 1 for kick in kicks])
         np.testing.assert_allclose(phases, np.arange(20) / 20, atol=1e-12)
-        half = next(index for index, kick in enumerate(kicks) if kick.charge == 0.5)
-        self.assertAlmostEqual(kicks[half].time - kicks[half - 1].time, 3.0)
-        self.assertEqual(half, 6)
-        self.assertAlmostEqual(end, 63.0)
+        self.assertTrue(np.all(np.diff([kick.time for kick in kicks]) > 2))
+        self.assertAlmostEqual(end, 60.0)
 
 
 class PhaseNoise(unittest.TestCase):
