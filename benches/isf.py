@@ -62,12 +62,19 @@ def schedule(start, period, count, spacing, charge, offset=0.0):
 def phase_shifts(reference, kicked, kicks, end, period):
     """Phase shift in rad of each kick, read across the kick from rising crossing times.
 
-    reference and kicked are the rising zero crossings of the unkicked and the kicked run, and their difference
-    is the delay that the kicks have built up. Slow restoring paths (bias filters, varactor bias) keep the delay
-    drifting for tens of ns after each kick, so each shift is read locally: a line through the settled crossings
-    before the kick is extended to a fixed time after it, where the delay is read between crossings. A positive
-    shift advances the oscillation."""
-    reference, kicked = np.asarray(reference, float), np.asarray(kicked, float)
+    kicked holds the rising zero crossings of the kicked run, and reference those of an unkicked run, or None.
+    The delay of the kicked crossings against the reference (or against an ideal clock) builds up a step at each
+    kick. Slow restoring paths (bias filters, varactor bias) keep the delay drifting for tens of ns after each
+    kick, so each shift is read locally: a line through the settled crossings before the kick is extended to a
+    fixed time after it, where the delay is read between crossings. The line also takes up the oscillator's own
+    slow drift, which is why the reference can be left out. A positive shift advances the oscillation."""
+    kicked = np.asarray(kicked, float)
+    if reference is None:
+        reference = kicked[0] + period * np.arange(len(kicked)) if kicked.ndim == 1 and len(kicked) else kicked
+        axis = kicked
+    else:
+        reference = np.asarray(reference, float)
+        axis = reference
     if reference.ndim != 1 or kicked.ndim != 1 or min(len(reference), len(kicked)) < 4:
         raise BenchError("a phase shift needs four or more crossings in each run")
     if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(kicked))):
@@ -78,28 +85,29 @@ def phase_shifts(reference, kicked, kicks, end, period):
 
     # Crossings pair up by cycle count, and the last few may fall off the end of one run.
     common = min(len(reference), len(kicked))
-    reference, delay = reference[:common], kicked[:common] - reference[:common]
-    if abs(delay[0]) > period / 4 or np.max(np.abs(np.diff(delay))) > period / 4:
+    axis, delay = axis[:common], kicked[:common] - reference[:common]
+    if np.any(np.diff(axis) <= 0) or np.max(np.abs(np.diff(delay))) > period / 4:
         raise BenchError("a kick moved the oscillation by more than a quarter period, so it is not small")
 
     starts = np.concatenate([[times[0] - 2.2 * period], times + period])
     stops = np.concatenate([times, [end]])
-    segments = [np.nonzero((reference >= start) & (reference < stop))[0] for start, stop in zip(starts, stops)]
+    segments = [np.nonzero((axis >= start) & (axis < stop))[0] for start, stop in zip(starts, stops)]
     steps = []
     for index, time in enumerate(times):
         before, after = segments[index], segments[index + 1]
         if len(before) < 2 or not len(after):
             raise BenchError("a kick has too few settled crossings around it; the spacing is too short")
         read = time + READ_PERIODS * period
-        if not (reference[after[0]] <= read <= reference[after[-1]]):
+        if not (axis[after[0]] <= read <= axis[after[-1]]):
             raise BenchError("a kick has too few settled crossings after it; the spacing is too short")
-        slope, intercept = np.polyfit(reference[before] - time, delay[before], 1)
-        steps.append(np.interp(read, reference[after], delay[after]) - (intercept + slope * (read - time)))
+        slope, intercept = np.polyfit(axis[before] - time, delay[before], 1)
+        steps.append(np.interp(read, axis[after], delay[after]) - (intercept + slope * (read - time)))
     return -2 * np.pi * np.array(steps) / period
 
 
 def kick_phases(kicks, reference, period):
-    """Phase of each kick in rad after the rising zero crossing before it."""
+    """Phase of each kick in rad after the rising zero crossing before it (of either run, as a kick does not move
+    the crossings before it)."""
     reference = np.asarray(reference, float)
     phases = []
     for kick in kicks:
@@ -112,13 +120,13 @@ def kick_phases(kicks, reference, period):
 
 def train(node, kicks, reference, kicked, end):
     """Sensitivity of one node from its train: the phase of each kick and its shift per charge in rad/C."""
-    reference = np.asarray(reference, float)
-    period = float(np.median(np.diff(reference)))
+    kicked = np.asarray(kicked, float)
+    period = float(np.median(np.diff(kicked if reference is None else reference)))
     shifts = phase_shifts(reference, kicked, kicks, end, period)
     if np.max(np.abs(shifts)) == 0:
         raise BenchError(f"kicks on {node} moved nothing")
     charges = np.array([kick.charge for kick in kicks])
-    return Train(node, kick_phases(kicks, reference, period), shifts / charges)
+    return Train(node, kick_phases(kicks, kicked if reference is None else reference, period), shifts / charges)
 
 
 def linearity(full, half):

@@ -313,7 +313,7 @@ def kick_lines(plan):
 
 
 def sensitivities(where, osc, operating):
-    """ISF of each kicked node in rad/C: its shape from one kicked and one unkicked run, its mean from a DC run."""
+    """ISF of each kicked node in rad/C: its shape from one kicked run, read across each kick, its mean from a DC run."""
     plan, stop = kick_plan(osc, operating)
     stop_ns = stop * 1e9 + 1
     window_ns = stop_ns - SETTLE_NS + 2
@@ -325,18 +325,16 @@ def sensitivities(where, osc, operating):
     halved = [(tank_node, [isf.Kick(kick.time, kick.charge / 2) for kick in tank_kicks], tank_end)]
     half_stop_ns = tank_end * 1e9 + 1
     with ThreadPoolExecutor(PARALLEL) as pool:
-        runs = [pool.submit(transient, where, f"{base}_reference", operating.band, operating.vctrl, saves, stop_ns, window_ns),
-                pool.submit(transient, where, f"{base}_kicked", operating.band, operating.vctrl, saves, stop_ns, window_ns,
+        runs = [pool.submit(transient, where, f"{base}_kicked", operating.band, operating.vctrl, saves, stop_ns, window_ns,
                             kick_lines(plan)),
                 pool.submit(transient, where, f"{base}_halved", operating.band, operating.vctrl, saves, half_stop_ns,
                             half_stop_ns - SETTLE_NS + 2, kick_lines(halved))]
-        reference, kicked, half = [run.result() for run in runs]
-    edges = [isf.crossings(columns["time"], columns["v(outp)"] - columns["v(outn)"]) for columns in (reference, kicked, half)]
-    trains = [isf.train(node, kicks, edges[0], edges[1], end) for node, kicks, end in plan]
+        kicked, half = [run.result() for run in runs]
+    edges = [isf.crossings(columns["time"], columns["v(outp)"] - columns["v(outn)"]) for columns in (kicked, half)]
+    trains = [isf.train(node, kicks, None, edges[0], end) for node, kicks, end in plan]
     period = float(np.median(np.diff(edges[0])))
-    common = len(edges[2])
-    linear = isf.linearity(isf.phase_shifts(edges[0][:common], edges[1][:common], tank_kicks, tank_end, period),
-                           isf.phase_shifts(edges[0][:common], edges[2], tank_kicks, tank_end, period))
+    linear = isf.linearity(isf.phase_shifts(None, edges[0], tank_kicks, tank_end, period),
+                           isf.phase_shifts(None, edges[1], tank_kicks, tank_end, period))
 
     saves = ["v(outp)", "v(outn)", "i(vtank)", "i(vibsense)"]
     with ThreadPoolExecutor(PARALLEL) as pool:

@@ -91,10 +91,9 @@ Phase noise
 -----------
 
 - With the kicks visited in phase order, the running sum of the shifts followed a smooth curve that the fit of the oscillator's drift partly took up. On the linear tank the ISF came out up to 7% off the negative sine, and the half-charge check read 4.7%. The phases are now visited in a scrambled order (stride 7 of 20), which gives the ISF within 0.5%.
-- Slow restoring paths keep a kick's phase moving long after the tank has recovered. A 10 fC kick on the tail gate (20 kΩ and 2 pF) moved the phase by 32 ps over 30 ns and was still moving, and one on a varactor node (10 kΩ bias) by 3.6 ps over 30 ns. A quadratic drift fit over a whole train marked every node as slow and failed the half-charge check by 15 to 450%. Each shift is now read across its kick (a line through the crossings before it, extended to the first crossing a period after it), and the ISF's mean of every node comes from a settled run with 0.2 µA of DC into it.
+- Slow restoring paths keep a kick's phase moving long after the tank has recovered. A 10 fC kick on the tail gate (20 kΩ and 2 pF) moved the phase by 32 ps over 30 ns and was still moving, and one on a varactor node (10 kΩ bias) by 3.6 ps over 30 ns. A quadratic drift fit over a whole train marked every node as slow and failed the half-charge check by 15 to 450%. Each shift is now read across its kick (a line through the crossings before it, extended to two periods after it), and the ISF's mean of every node comes from a settled run with 0.2 µA of DC into it.
 - The slow paths of the tail gate and the varactor nodes moved the kicked run by more than a period over a train, so the two runs ended with different numbers of crossings. Crossings pair up by cycle count, and the count may differ at the end.
-- The oscillator's frequency drifts by about 0.1% over a 330 ns kick run, so a half-charge repeat placed by plan 60 slots after its full kick landed up to 0.6 rad away from it, in a gap of the fit, and read as 7% nonlinear. Each repeat now follows its full kick in the next slot.
-- The local reading of a half kick still carries 10 to 20% errors on nodes with slow tails, from the tails of earlier kicks, which are not nonlinearity. Linearity is enforced on the tank node, where the reading is clean (1.0% at 2.90 GHz, tt), and reported for the others.
+- The oscillator's frequency drifts by about 0.1% over a 330 ns kick run, so a half-charge repeat placed by plan 60 slots after its full kick landed up to 0.6 rad away from it, in a gap of the fit, and read as 7% nonlinear. A repeat in the very next slot read 13%, because the tank's amplitude takes several periods to recover and the full kick's recovery ran on into the repeat's reading. The linearity check is now a short run of the tank node's train at half charge, read against the full run kick by kick. The tails of earlier kicks scale with the charge too, so they cancel.
 
 Benches and CI
 --------------

@@ -64,6 +64,11 @@ class LinearTank(unittest.TestCase):
         first = int(np.argmin(np.abs(np.angle(np.exp(1j * self.train.phase)))))
         self.assertGreater(self.train.sensitivity[first], 0)
 
+    def test_reading_without_the_unkicked_run_agrees(self):
+        alone = isf.train("tank", self.kicks, None, self.kicked, self.end + PERIOD / 2)
+        np.testing.assert_allclose(alone.sensitivity * PEAK_CHARGE, self.train.sensitivity * PEAK_CHARGE, atol=0.01)
+        np.testing.assert_allclose(alone.phase, self.train.phase, atol=0.05)
+
     def test_half_charge_gives_half_the_shift(self):
         full = isf.phase_shifts(self.reference, self.kicked, self.kicks, self.end + PERIOD / 2, PERIOD)
         half = isf.phase_shifts(self.reference, self.halved, self.kicks, self.end + PERIOD / 2, PERIOD)
