@@ -89,12 +89,14 @@ def phase_shifts(reference, kicked, kicks, end, period):
     if np.any(np.diff(axis) <= 0) or np.max(np.abs(np.diff(delay))) > period / 4:
         raise BenchError("a kick moved the oscillation by more than a quarter period, so it is not small")
 
-    starts = np.concatenate([[times[0] - 2.2 * period], times + period])
-    stops = np.concatenate([times, [end]])
-    segments = [np.nonzero((axis >= start) & (axis < stop))[0] for start, stop in zip(starts, stops)]
+    # The line goes through the crossings at least a period after the kick before, and the delay is read between
+    # any crossings up to the next kick.
+    settled = np.concatenate([[times[0] - 2.2 * period], times[:-1] + period])
+    following = np.concatenate([times[1:], [end]])
     steps = []
     for index, time in enumerate(times):
-        before, after = segments[index], segments[index + 1]
+        before = np.nonzero((axis >= settled[index]) & (axis < time))[0]
+        after = np.nonzero((axis > time) & (axis < following[index]))[0]
         if len(before) < 2 or not len(after):
             raise BenchError("a kick has too few settled crossings around it; the spacing is too short")
         read = time + READ_PERIODS * period

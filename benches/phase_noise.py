@@ -35,6 +35,7 @@ KICK_SHARE = 0.005
 # and varactor bias keep a kick's phase moving for tens of ns, longer than the kicks are apart. 0.2 uA moves the
 # tail gate or a varactor bias by a few mV.
 DC_CURRENT = 0.2e-6
+DC_NS = 20
 
 BIAS_POINTS = 16
 
@@ -313,7 +314,7 @@ def kick_lines(plan):
 
 
 def sensitivities(where, osc, operating):
-    """ISF of each kicked node in rad/C: its shape from one kicked run, read across each kick, its mean from a DC run."""
+    """ISF of each kicked node in rad/C: its shape from a kicked and an unkicked run, its mean from DC runs."""
     plan, stop = kick_plan(osc, operating)
     stop_ns = stop * 1e9 + 1
     window_ns = stop_ns - SETTLE_NS + 2
@@ -325,29 +326,39 @@ def sensitivities(where, osc, operating):
     halved = [(tank_node, [isf.Kick(kick.time, kick.charge / 2) for kick in tank_kicks], tank_end)]
     half_stop_ns = tank_end * 1e9 + 1
     with ThreadPoolExecutor(PARALLEL) as pool:
-        runs = [pool.submit(transient, where, f"{base}_kicked", operating.band, operating.vctrl, saves, stop_ns, window_ns,
+        runs = [pool.submit(transient, where, f"{base}_reference", operating.band, operating.vctrl, saves, stop_ns, window_ns),
+                pool.submit(transient, where, f"{base}_kicked", operating.band, operating.vctrl, saves, stop_ns, window_ns,
                             kick_lines(plan)),
                 pool.submit(transient, where, f"{base}_halved", operating.band, operating.vctrl, saves, half_stop_ns,
                             half_stop_ns - SETTLE_NS + 2, kick_lines(halved))]
-        kicked, half = [run.result() for run in runs]
-    edges = [isf.crossings(columns["time"], columns["v(outp)"] - columns["v(outn)"]) for columns in (kicked, half)]
-    trains = [isf.train(node, kicks, None, edges[0], end) for node, kicks, end in plan]
+        reference, kicked, half = [run.result() for run in runs]
+    edges = [isf.crossings(columns["time"], columns["v(outp)"] - columns["v(outn)"]) for columns in (reference, kicked, half)]
+    trains = [isf.train(node, kicks, edges[0], edges[1], end) for node, kicks, end in plan]
     period = float(np.median(np.diff(edges[0])))
-    linear = isf.linearity(isf.phase_shifts(None, edges[0], tank_kicks, tank_end, period),
-                           isf.phase_shifts(None, edges[1], tank_kicks, tank_end, period))
+    common = min(len(edges[2]), len(edges[0]))
+    linear = isf.linearity(isf.phase_shifts(edges[0][:common], edges[1][:common], tank_kicks, tank_end, period),
+                           isf.phase_shifts(edges[0][:common], edges[2][:common], tank_kicks, tank_end, period))
 
     saves = ["v(outp)", "v(outn)", "i(vtank)", "i(vibsense)"]
+    injections = [(f"{base}_dc", [])] + [(f"{base}_dc_{item.node.replace('.', '_')}", [f"idc 0 {item.node} dc {DC_CURRENT:.6g}"])
+                                         for item in trains]
     with ThreadPoolExecutor(PARALLEL) as pool:
-        shifted = list(pool.map(lambda item: settled(where, operating.band, operating.vctrl, saves,
-                                                     f"{base}_dc_{item.node.replace('.', '_')}",
-                                                     [f"idc 0 {item.node} dc {DC_CURRENT:.6g}"])[0], trains))
+        frequencies = list(pool.map(lambda job: dc_frequency(where, operating, saves, *job), injections))
+    unshifted, shifted = frequencies[0], frequencies[1:]
     result = {}
     for item, frequency in zip(trains, shifted):
         coefficients = isf.fourier(item.phase, item.sensitivity)
         kicked_mean = coefficients[0]
-        coefficients[0] = 2 * np.pi * (frequency - operating.frequency_ghz) * 1e9 / DC_CURRENT
+        coefficients[0] = 2 * np.pi * (frequency - unshifted) * 1e9 / DC_CURRENT
         result[item.node] = (coefficients, item, kicked_mean)
     return result, linear
+
+
+def dc_frequency(where, operating, saves, name, extra):
+    """Frequency in GHz after DC_NS, with or without a DC current into a node. Each run starts from an operating
+    point that holds the current already, so the bias filters start settled and a shorter run does."""
+    columns = transient(where, name, operating.band, operating.vctrl, saves, DC_NS, WINDOW_NS, extra)
+    return vco.frequency_from_crossings(columns["time"], columns["v(outp)"] - columns["v(outn)"])
 
 
 def node_isf(result, mirrored, node, phases):
@@ -562,7 +573,7 @@ def body():
     for name, level in zip(OFFSET_NAMES, levels):
         pllbench.figure(f"l_{name}_dbc", level)
     group = max(shares, key=shares.get)
-    print(f"largest share at 1 MHz ({label} end): {group}")
+    print(f"largest share at 1 MHz ({label} end, estimate): {group}")
     pllbench.figure("largest_share_pct", shares[group])
     pllbench.figure("fom_db", fom)
     pllbench.figure("power_mw", operatings[worse].power_mw)
