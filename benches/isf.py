@@ -133,15 +133,18 @@ def train(node, kicks, reference, kicked, end):
 
 def linearity(full, half):
     """Largest distance of twice the shifts of a half-charge run from those of the full run, as a share of the
-    largest full shift. The two runs carry the same kicks at the same times, so the tails of earlier kicks scale
-    with the charge too and cancel. A share over LINEAR_SHARE fails."""
+    largest full shift, once the mean distance is taken out. The two runs carry the same kicks at the same times,
+    so the tails of earlier kicks scale with the charge too and cancel. The mean is left out because it comes
+    from a second-order shift common to every phase, which only moves the ISF's mean, and the bench takes that
+    from DC runs. A share over LINEAR_SHARE fails."""
     full, half = np.asarray(full, float), np.asarray(half, float)
     if full.shape != half.shape or not len(full) or not (np.all(np.isfinite(full)) and np.all(np.isfinite(half))):
         raise BenchError("a linearity check needs the same number of finite shifts from both runs")
     largest = np.max(np.abs(full))
     if largest == 0:
         raise BenchError("the full kicks moved nothing")
-    share = float(np.max(np.abs(2 * half - full)) / largest)
+    distance = 2 * half - full
+    share = float(np.max(np.abs(distance - np.mean(distance))) / largest)
     if share > LINEAR_SHARE:
         raise BenchError(f"kicks are not linear: twice the half-charge shift is {100 * share:.1f}% of the largest shift "
                          f"away from the full one")

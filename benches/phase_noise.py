@@ -325,8 +325,12 @@ def sensitivities(where, osc, operating):
     tank_node, tank_kicks, tank_end = plan[0]
     halved = [(tank_node, [isf.Kick(kick.time, kick.charge / 2) for kick in tank_kicks], tank_end)]
     half_stop_ns = tank_end * 1e9 + 1
+
+    # The unkicked run carries the same sources at zero current, so that its time steps break at the same edges.
+    silent = [(node, [isf.Kick(kick.time, 0.0) for kick in kicks], end) for node, kicks, end in plan]
     with ThreadPoolExecutor(PARALLEL) as pool:
-        runs = [pool.submit(transient, where, f"{base}_reference", operating.band, operating.vctrl, saves, stop_ns, window_ns),
+        runs = [pool.submit(transient, where, f"{base}_reference", operating.band, operating.vctrl, saves, stop_ns, window_ns,
+                            kick_lines(silent)),
                 pool.submit(transient, where, f"{base}_kicked", operating.band, operating.vctrl, saves, stop_ns, window_ns,
                             kick_lines(plan)),
                 pool.submit(transient, where, f"{base}_halved", operating.band, operating.vctrl, saves, half_stop_ns,

@@ -77,33 +77,36 @@ def plot_phase_noise(folder, out, label="low"):
     path = Path(folder) / f"pn_{label}_groups.txt"
     if not path.exists():
         raise SystemExit(f"{path} was not written by the phase_noise bench")
-    lines = path.read_text().split("\n")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
     names = lines[0].split()[1:]
     offsets = {"100k": 1e5, "1m": 1e6, "10m": 1e7}
-    columns = [(kind, offsets[offset]) for kind, offset in (name.split("_") for name in names)]
-    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
-    for row, line in enumerate(line for line in lines[1:] if line.strip()):
+    kinds = [name.split("_") for name in names]
+    if len(lines) < 2 or any(len(kind) != 2 or kind[1] not in offsets for kind in kinds):
+        raise SystemExit(f"{path} has no usable table")
+    rows = {}
+    for line in lines[1:]:
         words = line.split()
-        values = np.array(words[1:], float)
-        if len(values) != len(columns):
+        if len(words) != len(names) + 1:
             raise SystemExit(f"{path} has a garbled row: {line}")
-        group = words[0].replace("_", " ")
-        color = "k" if group == "total" else f"C{row}"
-        for kind, style in (("thermal", "-"), ("flicker", ":")):
-            picked = [(offset, value) for (name, offset), value in zip(columns, values) if name == kind and value > 0]
-            if group == "total":
-                continue
-            if picked:
-                x, y = zip(*picked)
-                axes.semilogx(x, 10 * np.log10(y), style, color=color, label=f"{group}" if kind == "thermal" else None)
-        if group == "total":
-            total = values[0::2] + values[1::2]
-            axes.semilogx([offsets[name.split("_")[1]] for name in names[0::2]], 10 * np.log10(total), "k-", linewidth=2,
-                          label="total")
+        rows[words[0].replace("_", " ")] = np.array(words[1:], float)
+    if "total" not in rows:
+        raise SystemExit(f"{path} has no total")
+    grid = [offsets[offset] for kind, offset in kinds if kind == "thermal"]
+    total = 10 * np.log10(rows["total"][0::2] + rows["total"][1::2])
+    floor = total.min() - 50
+
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    axes.semilogx(grid, total, "k-", linewidth=2, label="total")
+    for row, (group, values) in enumerate(item for item in rows.items() if item[0] != "total"):
+        for column, style in ((0, "-"), (1, ":")):
+            level = 10 * np.log10(np.maximum(values[column::2], 1e-300))
+            if level.max() > floor:
+                axes.semilogx(grid, level, style, color=f"C{row}", label=group if column == 0 else None)
+    axes.set_ylim(floor, total.max() + 5)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L (dBc/Hz)")
-    axes.set_title(f"Oscillator phase noise estimate by source, schematic, {Path(folder).name} (solid thermal, dotted flicker)",
-                   fontsize=8)
+    axes.set_title(f"Oscillator phase noise by source, estimate, schematic, {Path(folder).name}, {label} end\n"
+                   "solid thermal, dotted flicker", fontsize=8)
     axes.legend(fontsize=6, loc="lower left")
     axes.grid(alpha=0.3, which="both")
     figure.tight_layout()

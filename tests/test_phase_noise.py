@@ -121,7 +121,9 @@ class PhaseShifts(unittest.TestCase):
     def test_nonlinear_kick_is_refused(self):
         full = np.array([0.02, -0.01, 0.005])
         self.assertAlmostEqual(isf.linearity(full, full / 2), 0.0)
-        self.assertAlmostEqual(isf.linearity(full, [0.0104, -0.005, 0.0025]), 0.04, places=9)
+        self.assertAlmostEqual(isf.linearity(full, [0.0104, -0.005, 0.0025]), 0.0008 * 2 / 3 / 0.02, places=9)
+        # a shift common to every kick is left out
+        self.assertAlmostEqual(isf.linearity(full, full / 2 + 0.002), 0.0, places=9)
         for half in ([0.0115, -0.005, 0.0025], [0.01, -0.005, -0.0025]):
             with self.assertRaises(BenchError):
                 isf.linearity(full, half)
@@ -235,6 +237,15 @@ class Figures(unittest.TestCase):
         expected = isf.BOLTZMANN * 300 / (400 * CAPACITANCE ** 2 * START_V ** 2 * (2 * np.pi * 1e6) ** 2)
         self.assertAlmostEqual(white[0] / expected, 1.0, places=9)
         self.assertGreater(omega, 0)
+
+    def test_leeson_against_a_recorded_run(self):
+        # figures of `signoff sim signoff/pll.toml phase_noise --corner tt` at commit 6351307 (schematic, estimate):
+        # f0, swing and the coil resistance's thermal part at 1 MHz, at each end of the range
+        recorded = ((2.89988e9, 1.645, -123.3), (3.0193e9, 1.876, -122.9))
+        for frequency, swing, coil_dbc in recorded:
+            reference = 10 * np.log10(isf.leeson(1e6, frequency, 3.77, 2e-9, swing / 4, 300.15))
+            self.assertLess(abs(reference - coil_dbc), 6)
+            self.assertAlmostEqual(reference, -124.2 if frequency < 2.95e9 else -124.9, delta=0.1)
 
     def test_leeson_garbled_fails(self):
         with self.assertRaises(BenchError):
