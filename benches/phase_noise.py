@@ -26,7 +26,8 @@ WINDOW_NS = 5
 SEARCH_STEPS = 5
 TOLERANCE_GHZ = 0.001
 
-# kicks, each about 0.5% of the tank's peak charge
+# kicks, each about 0.5% of the tank's peak charge, from 25 ns on
+KICK_START_NS = 25
 KICKS = 20
 SPACING = 4
 KICK_SHARE = 0.005
@@ -35,9 +36,9 @@ KICK_SHARE = 0.005
 # and varactor bias keep a kick's phase moving for tens of ns, longer than the kicks are apart. 0.2 uA moves the
 # tail gate or a varactor bias by a few mV.
 DC_CURRENT = 0.2e-6
-DC_NS = 20
+DC_NS = 15
 
-BIAS_POINTS = 16
+BIAS_POINTS = 12
 
 GROUPS = (
     ("core pair", r"^xmcore"),
@@ -48,9 +49,6 @@ GROUPS = (
     ("fixed PMOS", r"^xmfixed"),
 )
 OTHER = "other"
-
-# the tank and control ports are held by bench sources
-QUIET_PORTS = ("vdd", "vss", "vctrl", "b0", "b1")
 
 
 @dataclass
@@ -297,7 +295,7 @@ def kick_plan(osc, operating):
     """Kicks of each node in turn, each train ending at the next one's first kick."""
     period = 1e-9 / operating.frequency_ghz
     charge = KICK_SHARE * tank_charge(osc, operating)
-    start, trains = SETTLE_NS * 1e-9, []
+    start, trains = KICK_START_NS * 1e-9, []
     for node in osc.kicked:
         kicks, end = isf.schedule(start, period, KICKS, SPACING, charge, offset=0.5)
         trains.append((node, kicks))
@@ -317,7 +315,7 @@ def sensitivities(where, osc, operating):
     """ISF of each kicked node in rad/C: its shape from a kicked and an unkicked run, its mean from DC runs."""
     plan, stop = kick_plan(osc, operating)
     stop_ns = stop * 1e9 + 1
-    window_ns = stop_ns - SETTLE_NS + 2
+    window_ns = stop_ns - KICK_START_NS + 2
     saves = ["v(outp)", "v(outn)"]
     base = f"pn_{operating.label}"
 
@@ -334,7 +332,7 @@ def sensitivities(where, osc, operating):
                 pool.submit(transient, where, f"{base}_kicked", operating.band, operating.vctrl, saves, stop_ns, window_ns,
                             kick_lines(plan)),
                 pool.submit(transient, where, f"{base}_halved", operating.band, operating.vctrl, saves, half_stop_ns,
-                            half_stop_ns - SETTLE_NS + 2, kick_lines(halved))]
+                            half_stop_ns - KICK_START_NS + 2, kick_lines(halved))]
         reference, kicked, half = [run.result() for run in runs]
     edges = [isf.crossings(columns["time"], columns["v(outp)"] - columns["v(outn)"]) for columns in (reference, kicked, half)]
     trains = [isf.train(node, kicks, edges[0], edges[1], end) for node, kicks, end in plan]
