@@ -45,7 +45,7 @@ def pulse(kicks, edge=EDGE_S, width=WIDTH_S):
         if start <= points[-1][0]:
             raise BenchError("kicks overlap or start at time zero")
         points += [(start, 0.0), (start + edge, current), (start + edge + width, current), (start + 2 * edge + width, 0.0)]
-    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+    return " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
 
 
 def schedule(start, period, count, spacing, charge, offset=0.0):
