@@ -424,8 +424,10 @@ def noise_deck(where, osc, operating, time, point):
         prefix = "r" if device.name.startswith("coil.") else "x"
         lines += [f"{prefix}{tag} {' '.join(terminals)} {device.card}", ""]
     name = f"pn_{operating.label}_noise{point}"
-    lines += [".control", "noise v(sum) vin dec 1 1e5 1e10 1", "setplot noise1", "set filetype=ascii",
-              f"write {name}.raw", ".endc"]
+    conductances = [f"print @m.xd{point}n{index}.m{device.card.split()[0]}[gds]"
+                    for index, device in enumerate(osc.devices) if "fet" in device.card.split()[0]]
+    lines += [".control", "op", *conductances, "noise v(sum) vin dec 1 1e5 1e10 1", "setplot noise1",
+              "set filetype=ascii", f"write {name}.raw", ".endc"]
     return name, "\n".join(lines)
 
 
@@ -433,8 +435,14 @@ GENERATOR = re.compile(r"(?:^|[._])([xr]d(\d+)n(\d+))(?=[._]|$)")
 
 
 def device_noise(where, name, deck_text, devices, frequency_hz):
-    """Thermal density at the carrier, and flicker at each offset and at the carrier, of each device (A^2/Hz)."""
-    pllbench.run(where, name, pllbench.deck(where, f"device noise at a bias point, {name}", deck_text))
+    """Thermal density at the carrier, and flicker at each offset and at the carrier, of each device (A^2/Hz).
+
+    At ff_cold the kit's model gives a fully-on switch with almost no drain-source voltage a negative channel
+    thermal density, which .noise writes as nan. That generator is replaced by 4kT gds, the channel's thermal
+    noise at zero drain-source voltage, and the bench says so."""
+    log = pllbench.run(where, name, pllbench.deck(where, f"device noise at a bias point, {name}", deck_text))
+    conductance = {match[1]: float(match[2])
+                   for match in re.finditer(r"(?m)^@m\.(x\S+?)\.\S+\[gds\]\s*=\s*([-+0-9.eE]+)", log)}
     vectors = pllbench.rawfile(where.folder / f"{name}.raw")
     frequency = vectors.get("frequency")
     if frequency is None or len(frequency) < 6:
@@ -453,6 +461,10 @@ def device_noise(where, name, deck_text, devices, frequency_hz):
         index = int(match[3])
         found.add(index)
         density = np.asarray(vectors[key], float) ** 2
+        if not np.all(np.isfinite(density)) and key.endswith(".id") and match[1] in conductance:
+            density = np.full(len(frequency), 4 * isf.BOLTZMANN * (where.temp + 273.15) * conductance[match[1]])
+            print(f"note: {name}: {devices[index].name} has no finite channel thermal noise in the kit's model, "
+                  f"4kT gds ({conductance[match[1]]:.3g} S) stands in", file=sys.stderr)
         if not np.all(np.isfinite(density)) or np.any(density < 0):
             raise BenchError(f"{name}: {key} is not a finite density")
         at_carrier = float(np.exp(np.interp(np.log(frequency_hz), np.log(frequency), np.log(density + 1e-60))))
