@@ -20,6 +20,7 @@ LINEAR_SHARE = 0.05
 READ_PERIODS = 2.0
 
 HARMONICS = 6
+CONDITION = 10
 
 
 @dataclass
@@ -156,11 +157,18 @@ def fourier(phases, values, harmonics=HARMONICS):
     phases, values = np.asarray(phases, float), np.asarray(values, float)
     if phases.shape != values.shape or len(phases) < 2 * harmonics + 1 or not np.all(np.isfinite(values)):
         raise BenchError(f"a fit of {harmonics} harmonics needs {2 * harmonics + 1} or more finite samples")
-    columns = [np.ones_like(phases)]
-    for order in range(1, harmonics + 1):
-        columns += [np.cos(order * phases), np.sin(order * phases)]
-    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
-    return coefficients
+    # Where the oscillator drifts over a train, its kicks bunch up in phase and leave gaps that the higher
+    # harmonics would swing through, so they are dropped until the fit is well conditioned.
+    while True:
+        columns = [np.ones_like(phases)]
+        for order in range(1, harmonics + 1):
+            columns += [np.cos(order * phases), np.sin(order * phases)]
+        matrix = np.column_stack(columns)
+        if harmonics == 1 or np.linalg.cond(matrix) <= CONDITION:
+            break
+        harmonics -= 1
+    coefficients, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    return np.concatenate([coefficients, np.zeros(2 * HARMONICS + 1 - len(coefficients))])
 
 
 def evaluate(coefficients, phases):

@@ -96,6 +96,8 @@ Phase noise
 - The oscillator's frequency drifts by about 0.1% over a 330 ns kick run, so a half-charge repeat placed by plan 60 slots after its full kick landed up to 0.6 rad away from it, in a gap of the fit, and read as 7% nonlinear. A repeat in the very next slot read 13%, because the tank's amplitude takes several periods to recover and the full kick's recovery ran on into the repeat's reading. The linearity check is now a short run of the tank node's train at half charge, read against the full run kick by kick. The tails of earlier kicks scale with the charge too, so they cancel.
 - At ss_hot, twice the half-charge shift stood 0.09 to 0.16 mrad above the full one at every phase, 5.3% of the largest shift, and the check failed. A shift common to every phase only moves the ISF's mean, which the bench takes from DC runs, so the check now leaves the mean of the difference out (1.4% remains), and the unkicked run carries the kick sources at zero current so that its time steps break at the same edges.
 - Kick times were written to the PWL sources with six significant digits, which rounds them to 1 ps late in a 360 ns run and moved each 12 ps pulse's charge by up to 8%. They are written with twelve.
+- At ff_cold the kit's model gave the fully-on bank switches (about 50 µV from drain to source) a negative channel thermal density, which .noise writes as nan, and the bench stopped. That generator alone is replaced by 4kT·gds, the channel's thermal noise at zero drain-source voltage, with gds printed from the same deck, and the bench says so in its log.
+- At ff_cold the oscillator's period was still growing from 331.0 to 332.5 ps between 25 and 300 ns, 0.45% over a run, so kicks planned on the 30 ns frequency bunched up in phase and the six-harmonic fit swung through the gaps (ISFs of 10^7 fs/fC, L of +21 dBc/Hz). The fit now drops harmonics until it is well conditioned. The same drift means that f0 from the 30 ns operating run reads about 12 MHz high at ff_cold.
 - The estimate misses oscillator_fom at tt by 17 dB (−153.1 dB at 3.02 GHz and −155.7 dB at 2.90 GHz, against −170). About 95% of L at 1 MHz comes from the tail mirror group, most of it the thermal noise of the 20 kΩ resistor in the tail gate's filter. Below the filter's 4 MHz corner that resistor's own noise voltage (about 18 nV/√Hz) sits on the tail gate, and the oscillator moves by 5.9 MHz for 0.2 µA of DC into the gate node (about 4 mV) and by 0.2 MHz for 0.2 µA into ib, about 60 MHz for each mA of tail current, so tail current noise becomes frequency noise. The mirror diode's flicker is almost as large (−96 dBc/Hz at 1 MHz), so a quieter filter alone will not reach the limit; the frequency pushing by the tail current must come down too, for example through the amplitude loop of DR-17. The oscillator is not changed here.
 
 Benches and CI

@@ -261,6 +261,13 @@ class Fourier(unittest.TestCase):
         np.testing.assert_allclose(isf.evaluate(coefficients, phases + 0.1), 0.2 + np.cos(phases + 0.1) - 0.3 * np.sin(2 * phases + 0.2), atol=1e-12)
         self.assertAlmostEqual(isf.isf_rms(coefficients), np.sqrt(0.04 + 0.5 + 0.045), places=12)
 
+    def test_bunched_phases_drop_harmonics(self):
+        # twenty samples over a third of a period cannot hold six harmonics
+        phases = np.linspace(0, 2, 20)
+        coefficients = isf.fourier(phases, 0.3 + np.cos(phases))
+        self.assertLess(np.max(np.abs(isf.evaluate(coefficients, np.linspace(0, 2 * np.pi, 50)))), 10)
+        np.testing.assert_allclose(isf.evaluate(coefficients, phases), 0.3 + np.cos(phases), atol=0.05)
+
     def test_too_few_or_garbled_samples_fail(self):
         with self.assertRaises(BenchError):
             isf.fourier(np.arange(5.0), np.arange(5.0))
