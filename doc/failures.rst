@@ -98,7 +98,7 @@ Phase noise
 - Kick times were written to the PWL sources with six significant digits, which rounds them to 1 ps late in a 360 ns run and moved each 12 ps pulse's charge by up to 8%. They are written with twelve.
 - At ff_cold the kit's model gave the fully-on bank switches (about 50 µV from drain to source) a negative channel thermal density, which .noise writes as nan, and the bench stopped. That generator alone is replaced by 4kT·gds, the channel's thermal noise at zero drain-source voltage, with gds printed from the same deck, and the bench says so in its log.
 - At ff_cold the oscillator's period was still growing from 331.0 to 332.5 ps between 25 and 300 ns, 0.45% over a run, so kicks planned on the 30 ns frequency bunched up in phase and the six-harmonic fit swung through the gaps (ISFs of 10^7 fs/fC, L of +21 dBc/Hz). The fit now drops harmonics until it is well conditioned. The same drift means that f0 from the 30 ns operating run reads about 12 MHz high at ff_cold.
-- The estimate misses oscillator_fom at tt by 17 dB (−153.1 dB at 3.02 GHz and −155.7 dB at 2.90 GHz, against −170). About 95% of L at 1 MHz comes from the tail mirror group, most of it the thermal noise of the 20 kΩ resistor in the tail gate's filter. Below the filter's 4 MHz corner that resistor's own noise voltage (about 18 nV/√Hz) sits on the tail gate, and the oscillator moves by 5.9 MHz for 0.2 µA of DC into the gate node (about 4 mV) and by 0.2 MHz for 0.2 µA into ib, about 60 MHz for each mA of tail current, so tail current noise becomes frequency noise. The mirror diode's flicker is almost as large (−96 dBc/Hz at 1 MHz), so a quieter filter alone will not reach the limit; the frequency pushing by the tail current must come down too, for example through the amplitude loop of DR-17. The oscillator is not changed here.
+- The estimate misses oscillator_fom by 13 to 19 dB (worst −153.1 dB at tt, −157.2 dB at ss_hot and −150.8 dB at ff_cold, each at 3.02 GHz, against −170). At every corner 90 to 95% of L at 1 MHz comes from the tail mirror group, most of it the thermal noise of the 20 kΩ resistor in the tail gate's filter. Below the filter's 4 MHz corner that resistor's own noise voltage (about 18 nV/√Hz) sits on the tail gate, and the oscillator moves by 5.9 MHz for 0.2 µA of DC into the gate node (about 4 mV) and by 0.2 MHz for 0.2 µA into ib, about 60 MHz for each mA of tail current, so tail current noise becomes frequency noise. The mirror diode's flicker is almost as large (−96 dBc/Hz at 1 MHz), so a quieter filter alone will not reach the limit; the frequency pushing by the tail current must come down too, for example through the amplitude loop of DR-17. The oscillator is not changed here.
 
 Benches and CI
 --------------

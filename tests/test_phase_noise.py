@@ -239,9 +239,9 @@ class Figures(unittest.TestCase):
         self.assertGreater(omega, 0)
 
     def test_leeson_against_a_recorded_run(self):
-        # figures of `signoff sim signoff/pll.toml phase_noise --corner tt` at commit 6351307 (schematic, estimate):
+        # figures of `signoff sim signoff/pll.toml phase_noise --corner tt` at commit a30b875 (schematic, estimate):
         # f0, swing and the coil resistance's thermal part at 1 MHz, at each end of the range
-        recorded = ((2.89988e9, 1.645, -123.3), (3.0193e9, 1.876, -122.9))
+        recorded = ((2.89988e9, 1.645, -123.2), (3.0193e9, 1.876, -123.5))
         for frequency, swing, coil_dbc in recorded:
             reference = 10 * np.log10(isf.leeson(1e6, frequency, 3.77, 2e-9, swing / 4, 300.15))
             self.assertLess(abs(reference - coil_dbc), 6)
