@@ -95,6 +95,19 @@ Closed loop
 - Tight tolerances (reltol 1e-4, chgtol 1e-16) held the loop to about 1.8 ps a point, which put the run near an hour. Default tolerances with a 6 ps step take 5.8 ps a point.
 - On the design machine of 2026-12-22 the same loop bench ran past 45 minutes at tt (its main run alone over 29 CPU minutes at 6 ps), where it had taken 16.3 CPU minutes on an earlier machine. The run is bound by its maximum step. At 8 ps (42 points an oscillator cycle) it locked as before (worst 17.5 ps, slope −0.010 ps a cycle) in 34.8 CPU minutes, of which 9.4 went to nine preset steps, because the oscillator's frequency at a fixed vctrl still drifts by about 0.02 MHz a step after 300 ns. The bench now runs at 6.8 ps, 50 points a cycle at 2.937 GHz, and its time-out is 90 minutes. Lock judged on the first 100 cycles of the 8 ps run passes with a slope of −0.12 ps a cycle and fails on 90, so the run stays at 1.2 µs.
 
+Phase noise
+-----------
+
+- With the kicks visited in phase order, the running sum of the shifts followed a smooth curve that the fit of the oscillator's drift partly took up. On the linear tank the ISF came out up to 7% off the negative sine, and the half-charge check read 4.7%. The phases are now visited in a scrambled order (stride 7 of 20), which gives the ISF within 0.5%.
+- Slow restoring paths keep a kick's phase moving long after the tank has recovered. A 10 fC kick on the tail gate (20 kΩ and 2 pF) moved the phase by 32 ps over 30 ns and was still moving, and one on a varactor node (10 kΩ bias) by 3.6 ps over 30 ns. A quadratic drift fit over a whole train marked every node as slow and failed the half-charge check by 15 to 450%. Each shift is now read across its kick (a line through the crossings before it, extended to two periods after it), and the ISF's mean of every node comes from a settled run with 0.2 µA of DC into it.
+- The slow paths of the tail gate and the varactor nodes moved the kicked run by more than a period over a train, so the two runs ended with different numbers of crossings. Crossings pair up by cycle count, and the count may differ at the end.
+- The oscillator's frequency drifts by about 0.1% over a 330 ns kick run, so a half-charge repeat placed by plan 60 slots after its full kick landed up to 0.6 rad away from it, in a gap of the fit, and read as 7% nonlinear. A repeat in the very next slot read 13%, because the tank's amplitude takes several periods to recover and the full kick's recovery ran on into the repeat's reading. The linearity check is now a short run of the tank node's train at half charge, read against the full run kick by kick. The tails of earlier kicks scale with the charge too, so they cancel.
+- At ss_hot, twice the half-charge shift stood 0.09 to 0.16 mrad above the full one at every phase, 5.3% of the largest shift, and the check failed. A shift common to every phase only moves the ISF's mean, which the bench takes from DC runs, so the check now leaves the mean of the difference out (1.4% remains), and the unkicked run carries the kick sources at zero current so that its time steps break at the same edges.
+- Kick times were written to the PWL sources with six significant digits, which rounds them to 1 ps late in a 360 ns run and moved each 12 ps pulse's charge by up to 8%. They are written with twelve.
+- At ff_cold the kit's model gave the fully-on bank switches (about 50 µV from drain to source) a negative channel thermal density, which .noise writes as nan, and the bench stopped. That generator alone is replaced by 4kT·gds, the channel's thermal noise at zero drain-source voltage, with gds printed from the same deck, and the bench says so in its log.
+- At ff_cold the oscillator's period was still growing from 331.0 to 332.5 ps between 25 and 300 ns, 0.45% over a run, so kicks planned on the 30 ns frequency bunched up in phase and the six-harmonic fit swung through the gaps (ISFs of 10^7 fs/fC, L of +21 dBc/Hz). The fit now drops harmonics until it is well conditioned. The same drift means that f0 from the 30 ns operating run reads about 12 MHz high at ff_cold.
+- The estimate misses oscillator_fom by 13 to 19 dB (worst −153.1 dB at tt, −157.2 dB at ss_hot and −150.8 dB at ff_cold, each at 3.02 GHz, against −170). At every corner 90 to 95% of L at 1 MHz comes from the tail mirror group, most of it the thermal noise of the 20 kΩ resistor in the tail gate's filter. Below the filter's 4 MHz corner that resistor's own noise voltage (about 18 nV/√Hz) sits on the tail gate, and the oscillator moves by 5.9 MHz for 0.2 µA of DC into the gate node (about 4 mV) and by 0.2 MHz for 0.2 µA into ib, about 60 MHz for each mA of tail current, so tail current noise becomes frequency noise. The mirror diode's flicker is almost as large (−96 dBc/Hz at 1 MHz), so a quieter filter alone will not reach the limit; the frequency pushing by the tail current must come down too, for example through the amplitude loop of DR-17. The oscillator is not changed here.
+
 Benches and CI
 --------------
 

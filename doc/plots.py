@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots of the datasheet, drawn from the run folders of the vco and loop benches."""
+"""Plots of the datasheet, drawn from the run folders of the vco, loop and phase_noise benches."""
 
 import argparse
 import re
@@ -72,15 +72,59 @@ def plot_lock(folder, out):
     figure.savefig(out)
 
 
+def plot_phase_noise(folder, out, label="low"):
+    """L by noise source from the phase_noise bench's table (estimate): thermal and flicker of each group."""
+    path = Path(folder) / f"pn_{label}_groups.txt"
+    if not path.exists():
+        raise SystemExit(f"{path} was not written by the phase_noise bench")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    names = lines[0].split()[1:]
+    offsets = {"100k": 1e5, "1m": 1e6, "10m": 1e7}
+    kinds = [name.split("_") for name in names]
+    if len(lines) < 2 or any(len(kind) != 2 or kind[1] not in offsets for kind in kinds):
+        raise SystemExit(f"{path} has no usable table")
+    rows = {}
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) != len(names) + 1:
+            raise SystemExit(f"{path} has a garbled row: {line}")
+        rows[words[0].replace("_", " ")] = np.array(words[1:], float)
+    if "total" not in rows:
+        raise SystemExit(f"{path} has no total")
+    grid = [offsets[offset] for kind, offset in kinds if kind == "thermal"]
+    total = 10 * np.log10(rows["total"][0::2] + rows["total"][1::2])
+    floor = total.min() - 50
+
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    axes.semilogx(grid, total, "k-", linewidth=2, label="total")
+    for row, (group, values) in enumerate(item for item in rows.items() if item[0] != "total"):
+        for column, style in ((0, "-"), (1, ":")):
+            level = 10 * np.log10(np.maximum(values[column::2], 1e-300))
+            if level.max() > floor:
+                axes.semilogx(grid, level, style, color=f"C{row}", label=group if column == 0 else None)
+    axes.set_ylim(floor, total.max() + 5)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L (dBc/Hz)")
+    axes.set_title(f"Oscillator phase noise by source, estimate, schematic, {Path(folder).name}, {label} end\n"
+                   "solid thermal, dotted flicker", fontsize=8)
+    axes.legend(fontsize=6, loc="lower left")
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--vco", nargs="+", default=[], metavar="CORNER=FOLDER", help="vco bench run folders")
     parser.add_argument("--loop", help="loop bench run folder")
+    parser.add_argument("--phase-noise", help="phase_noise bench run folder at tt")
     args = parser.parse_args()
     if args.vco:
         plot_tuning([tuple(item.split("=", 1)) for item in args.vco], HERE / "tuning.png")
     if args.loop:
         plot_lock(args.loop, HERE / "lock.png")
+    if args.phase_noise:
+        plot_phase_noise(args.phase_noise, HERE / "phase_noise.png")
 
 
 if __name__ == "__main__":
