@@ -21,12 +21,11 @@ OFFSET_NAMES = ("100k", "1m", "10m")
 PARALLEL = 2
 
 # operating point
-SETTLE_NS = 30
-WINDOW_NS = 5
 SEARCH_STEPS = 5
 TOLERANCE_GHZ = 0.001
 
-# kicks, each about 0.5% of the tank's peak charge, from 25 ns on
+# kicks, each about 0.5% of the tank's peak charge, from the time the operating point's run settled, and never
+# before 25 ns
 KICK_START_NS = 25
 KICKS = 20
 SPACING = 4
@@ -34,7 +33,8 @@ KICK_SHARE = 0.005
 
 # The ISF's mean of every node comes from a settled run with this DC current into it, because the bias filters
 # and varactor bias keep a kick's phase moving for tens of ns, longer than the kicks are apart. 0.2 uA moves the
-# tail gate or a varactor bias by a few mV.
+# tail gate or a varactor bias by a few mV. The run without a current is extended until it settles, and every run
+# with a current then stops at the same time, so that the settling they share cancels in the difference.
 DC_CURRENT = 0.2e-6
 DC_NS = 15
 
@@ -71,6 +71,7 @@ class Operating:
     vctrl: float
     frequency_ghz: float = 0.0
     swing_vppd: float = 0.0
+    settled_ns: float = 0.0
     power_mw: float = 0.0
     columns: dict = field(default_factory=dict)
 
@@ -217,10 +218,12 @@ def spice_number(word):
 
 # transients
 
-def transient(where, name, band, vctrl, saves, stop_ns, window_ns, extra=()):
-    """One oscillator run from vco.bench_body with extra bench lines, and an ammeter in the bias input."""
+def transient(where, name, band, vctrl, saves, first_ns, extensions=0, extra=()):
+    """One oscillator run from vco.bench_body with extra bench lines, and an ammeter in the bias input.
+
+    The run stops at first_ns, or later when extensions allows the oscillator bench's settling loop to go on."""
     _, cells = vco.netlist_cells(where)
-    body = vco.bench_body(where, cells, band, vctrl, saves, stop_ns, window_ns).replace("{name}", name)
+    body = vco.bench_body(where, cells, band, vctrl, saves, first_ns=first_ns, extensions=extensions).replace("{name}", name)
     instance = "xvco tank 0 outp outn vctrl b0 b1 ib_vco vco"
     if instance not in body:
         raise BenchError("the oscillator bench no longer wires xvco as this bench expects")
@@ -230,13 +233,23 @@ def transient(where, name, band, vctrl, saves, stop_ns, window_ns, extra=()):
     return pllbench.waveforms(where.folder / f"{name}.txt")
 
 
+def last_window(columns):
+    """The last vco.WINDOW_NS of a run."""
+    time = columns["time"]
+    keep = time >= time[-1] - vco.WINDOW_NS * 1e-9
+    return {vector: values[keep] for vector, values in columns.items()}
+
+
 def settled(where, band, vctrl, saves, name=None, extra=(), label=""):
+    """Frequency, swing and last window of a run extended as the oscillator bench extends its own, refused unless
+    its last two windows agree."""
     name = name or f"pn{label}_b{band}_{round(vctrl * 1e5):06d}"
-    columns = transient(where, name, band, vctrl, saves, SETTLE_NS, WINDOW_NS, extra)
+    columns = transient(where, name, band, vctrl, saves, vco.FIRST_STOP_NS, vco.MAX_EXTENSIONS, extra)
     differential = columns["v(outp)"] - columns["v(outn)"]
-    frequency = vco.frequency_from_crossings(columns["time"], differential)
-    swing = vco.settled_swing(columns["time"], differential)
-    return frequency, swing, columns
+    frequency = vco.settled_frequency(columns["time"], differential)
+    window = last_window(columns)
+    swing = vco.settled_swing(window["time"], window["v(outp)"] - window["v(outn)"])
+    return frequency, swing, window
 
 
 def choose(where, osc, target, lows):
@@ -266,7 +279,8 @@ def choose(where, osc, target, lows):
     if abs(frequency - target_ghz) > 10 * TOLERANCE_GHZ:
         print(f"note: {label} target {target_ghz} GHz is out of band {band}'s reach, {frequency:.4f} GHz used",
               file=sys.stderr)
-    operating = Operating(label, target_ghz, band, best, frequency, swing, columns=columns)
+    operating = Operating(label, target_ghz, band, best, frequency, swing, settled_ns=float(columns["time"][-1] * 1e9),
+                          columns=columns)
     operating.power_mw = power_mw(where, columns, frequency)
     return operating
 
@@ -295,7 +309,7 @@ def kick_plan(osc, operating):
     """Kicks of each node in turn, each train ending at the next one's first kick."""
     period = 1e-9 / operating.frequency_ghz
     charge = KICK_SHARE * tank_charge(osc, operating)
-    start, trains = KICK_START_NS * 1e-9, []
+    start, trains = max(KICK_START_NS, np.ceil(operating.settled_ns)) * 1e-9, []
     for node in osc.kicked:
         kicks, end = isf.schedule(start, period, KICKS, SPACING, charge, offset=0.5)
         trains.append((node, kicks))
@@ -315,7 +329,6 @@ def sensitivities(where, osc, operating):
     """ISF of each kicked node in rad/C: its shape from a kicked and an unkicked run, its mean from DC runs."""
     plan, stop = kick_plan(osc, operating)
     stop_ns = stop * 1e9 + 1
-    window_ns = stop_ns - KICK_START_NS + 2
     saves = ["v(outp)", "v(outn)"]
     base = f"pn_{operating.label}"
 
@@ -327,12 +340,12 @@ def sensitivities(where, osc, operating):
     # The unkicked run carries the same sources at zero current, so that its time steps break at the same edges.
     silent = [(node, [isf.Kick(kick.time, 0.0) for kick in kicks], end) for node, kicks, end in plan]
     with ThreadPoolExecutor(PARALLEL) as pool:
-        runs = [pool.submit(transient, where, f"{base}_reference", operating.band, operating.vctrl, saves, stop_ns, window_ns,
-                            kick_lines(silent)),
-                pool.submit(transient, where, f"{base}_kicked", operating.band, operating.vctrl, saves, stop_ns, window_ns,
-                            kick_lines(plan)),
+        runs = [pool.submit(transient, where, f"{base}_reference", operating.band, operating.vctrl, saves, stop_ns,
+                            extra=kick_lines(silent)),
+                pool.submit(transient, where, f"{base}_kicked", operating.band, operating.vctrl, saves, stop_ns,
+                            extra=kick_lines(plan)),
                 pool.submit(transient, where, f"{base}_halved", operating.band, operating.vctrl, saves, half_stop_ns,
-                            half_stop_ns - KICK_START_NS + 2, kick_lines(halved))]
+                            extra=kick_lines(halved))]
         reference, kicked, half = [run.result() for run in runs]
     edges = [isf.crossings(columns["time"], columns["v(outp)"] - columns["v(outn)"]) for columns in (reference, kicked, half)]
     trains = [isf.train(node, kicks, edges[0], edges[1], end) for node, kicks, end in plan]
@@ -342,11 +355,11 @@ def sensitivities(where, osc, operating):
                            isf.phase_shifts(edges[0][:common], edges[2][:common], tank_kicks, tank_end, period))
 
     saves = ["v(outp)", "v(outn)", "i(vtank)", "i(vibsense)"]
-    injections = [(f"{base}_dc", [])] + [(f"{base}_dc_{item.node.replace('.', '_')}", [f"idc 0 {item.node} dc {DC_CURRENT:.6g}"])
-                                         for item in trains]
+    unshifted, stop_ns = dc_frequency(where, operating, saves, f"{base}_dc", [], DC_NS, vco.MAX_EXTENSIONS)
+    injections = [(f"{base}_dc_{item.node.replace('.', '_')}", [f"idc 0 {item.node} dc {DC_CURRENT:.6g}"]) for item in trains]
     with ThreadPoolExecutor(PARALLEL) as pool:
-        frequencies = list(pool.map(lambda job: dc_frequency(where, operating, saves, *job), injections))
-    unshifted, shifted = frequencies[0], frequencies[1:]
+        shifted = [frequency for frequency, _ in pool.map(lambda job: dc_frequency(where, operating, saves, *job, stop_ns),
+                                                          injections)]
     result = {}
     for item, frequency in zip(trains, shifted):
         coefficients = isf.fourier(item.phase, item.sensitivity)
@@ -356,11 +369,13 @@ def sensitivities(where, osc, operating):
     return result, linear
 
 
-def dc_frequency(where, operating, saves, name, extra):
-    """Frequency in GHz after DC_NS, with or without a DC current into a node. Each run starts from an operating
-    point that holds the current already, so the bias filters start settled and a shorter run does."""
-    columns = transient(where, name, operating.band, operating.vctrl, saves, DC_NS, WINDOW_NS, extra)
-    return vco.frequency_from_crossings(columns["time"], columns["v(outp)"] - columns["v(outn)"])
+def dc_frequency(where, operating, saves, name, extra, first_ns, extensions=0):
+    """Settled frequency in GHz, with or without a DC current into a node, and the run's length in ns. Each run
+    starts from an operating point that holds the current already, so the bias filters start near their settled
+    levels and a shorter run than the operating point's will do."""
+    columns = transient(where, name, operating.band, operating.vctrl, saves, first_ns, extensions, extra)
+    frequency = vco.settled_frequency(columns["time"], columns["v(outp)"] - columns["v(outn)"])
+    return frequency, float(columns["time"][-1] * 1e9)
 
 
 def node_isf(result, mirrored, node, phases):
