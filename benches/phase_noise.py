@@ -39,6 +39,7 @@ DC_CURRENT = 0.2e-6
 DC_NS = 15
 
 BIAS_POINTS = 12
+LARGEST = 6
 
 GROUPS = (
     ("core pair", r"^xmcore"),
@@ -544,6 +545,9 @@ def report(where, osc, operating, per_device, result, linear):
         shares[group] = share
         cells = "  ".join(f"{safe_db(w):7.1f} / {safe_db(c):7.1f}" for w, c in zip(white, coloured))
         print(f"    {group:28s} {cells}   {share:5.1f}%")
+    largest = sorted(per_device, key=lambda entry: -(entry[1][1] + entry[2][1]))[:LARGEST]
+    print("  largest devices at 1 MHz: " + ", ".join(f"{device.name} {100 * (white[1] + coloured[1]) / total[1]:.1f}%"
+                                                    for device, white, coloured in largest))
     table = ["group " + " ".join(f"thermal_{name} flicker_{name}" for name in OFFSET_NAMES)]
     for group, (white, coloured) in list(groups.items()) + [("total", (total_white, total_flicker))]:
         table.append(group.replace(" ", "_") + " " + " ".join(f"{w:.6e} {c:.6e}" for w, c in zip(white, coloured)))
