@@ -29,6 +29,9 @@ Oscillator
 - The oscillator bench read 2 to 6 MHz high on fixed 12 ns runs while the tail settled. Each run now goes on in 6 ns steps until two successive 4.5 ns windows agree within 0.5 MHz, at most twelve times, and the bench refuses a point that has not settled.
 - The closed loop ran about 9 MHz below the oscillator bench at the same vctrl. Settling explains most of it: with the earlier netlist at tt, band 1 and 0.9 V, the bench's 12 ns run read 2.9044 GHz and a 300 ns run settled at 2.8969 GHz, 7.5 MHz lower, as the 60 ns tail filter drifted. The loop's whole divider chain in place of the bench's loaded first cell moved the frequency by less than 0.1 MHz, so no load was missing. With the present netlist the bench's settled reading (32 ns) is within 0.4 MHz of a 200 ns run.
 - Started from its operating point with no offset, the oscillator never left it at ss_hot within 30 ns, because both halves are exactly equal in simulation. The start-up run adds the tank's thermal noise (1.5 µA rms, a seeded trrandom source) across the tank.
+- Source degeneration of the tail mirror was tried against the tail current's noise: about 150 Ω under the tail (gm·Rs of about 2.5), 3.8 kΩ under the diode and 19 kΩ under each detector copy. At ss_hot the oscillator no longer started from the tank's noise (0.1 mV of swing after 42 ns), because the 0.25 V across the tail's resistor comes out of the headroom under the switch pair. At tt the phase noise estimate got worse, −158.4 dB at 3.02 GHz against −162.0 dB. At 2.90 GHz the swing rose from 1.46 to 1.64 Vppd, the power from 3.1 to 3.2 mW and the mirror group's flicker at 1 MHz by 4 dB. It is not used.
+- The frequency moves with the tail current, and about half of that pushing comes from the fixed PMOS. At tt, band 1 and vctrl 0.83 V, 4 µA more into ib (48 µA more supply current, 51 mV more swing) raised the frequency by 2.2 MHz, 46 MHz/mA. In scratch copies of the netlist the same step gave 31 MHz/mA with the PMOS gates at 0.3 V instead of 0.5 V, 26 MHz/mA with them at 0 V, and 22 MHz/mA with the PMOS replaced by a 0.8 pF MIM capacitor. On the swing's low side the PMOS leaves strong inversion, so its mean capacitance falls as the swing grows. A lower gate level raises the oxide voltage by the same amount and moves the bands down (22 MHz at 0.3 V), so it needs the stress row and the band centres checked again at every corner, and it has not been done.
+- A tail gate filter with its corner well below 1 MHz was not tried, because the amplitude loop acts through it. The 4 MHz filter of 20 kΩ and 2 pF already left runs of over 90 ns before the frequency settled, so a corner near 0.2 MHz would need about 2 µs a run by the same scaling, against about 40 ns that the benches can afford for each oscillator point. It needs the amplitude loop to act on the tail apart from the noise filter.
 
 Divider
 -------
@@ -106,6 +109,8 @@ Phase noise
 - At ff_cold the kit's model gave the fully-on bank switches (about 50 µV from drain to source) a negative channel thermal density, which .noise writes as nan, and the bench stopped. That generator alone is replaced by 4kT·gds, the channel's thermal noise at zero drain-source voltage, with gds printed from the same deck, and the bench says so in its log.
 - At ff_cold the oscillator's period was still growing from 331.0 to 332.5 ps between 25 and 300 ns, 0.45% over a run, so kicks planned on the 30 ns frequency bunched up in phase and the six-harmonic fit swung through the gaps (ISFs of 10^7 fs/fC, L of +21 dBc/Hz). The fit now drops harmonics until it is well conditioned. The same drift means that f0 from the 30 ns operating run reads about 12 MHz high at ff_cold.
 - The estimate misses oscillator_fom at tt by 17 dB (−153.1 dB at 3.02 GHz and −155.7 dB at 2.90 GHz, against −170). About 95% of L at 1 MHz comes from the tail mirror group, most of it the thermal noise of the 20 kΩ resistor in the tail gate's filter. Below the filter's 4 MHz corner that resistor's own noise voltage (about 18 nV/√Hz) sits on the tail gate, and the oscillator moves by 5.9 MHz for 0.2 µA of DC into the gate node (about 4 mV) and by 0.2 MHz for 0.2 µA into ib, about 60 MHz for each mA of tail current, so tail current noise becomes frequency noise. The mirror diode's flicker is almost as large (−96 dBc/Hz at 1 MHz), so a quieter filter alone will not reach the limit; the frequency pushing by the tail current must come down too, for example through the amplitude loop of DR-17. The oscillator is not changed here.
+- When the oscillator bench moved to settled runs extended in steps, this bench still called its old fixed-length run and frequency reading, and stopped. Its operating points and its DC runs now go through the oscillator bench's settling loop and are refused unless the last two windows agree within 0.5 MHz. The runs with a DC current stop exactly when the run without one did, so that the settling they share cancels, and the kicks start when the operating point's run had settled.
+- On the oscillator with the amplitude loop and the 5 kΩ tail filter, the estimate misses oscillator_fom by 5.6 to 8.2 dB, at 3.02 GHz at every corner: −162.0 dB at tt (L at 1 MHz −97.1 dBc/Hz with 3.0 mW), −164.4 dB at ss_hot and −161.8 dB at ff_cold. The tail mirror group still gives 59 to 68% of L at 1 MHz (the diode 32 to 43%, the filter resistor 11 to 17% and the bias input 10 to 13% at ss_hot and ff_cold), the varactors' 10 kΩ bias resistors 15 to 28% and the detector copies (listed as other) 7 to 13%. With the whole tail mirror group gone the estimate at tt would be about −166.9 dB, and without the detector copies as well about −168.8 dB, so the varactor bias resistors must get quieter too.
 
 Benches and CI
 --------------
