@@ -109,7 +109,7 @@ Phase noise
 - At ff_cold the kit's model gave the fully-on bank switches (about 50 µV from drain to source) a negative channel thermal density, which .noise writes as nan, and the bench stopped. That generator alone is replaced by 4kT·gds, the channel's thermal noise at zero drain-source voltage, with gds printed from the same deck, and the bench says so in its log.
 - At ff_cold the oscillator's period was still growing from 331.0 to 332.5 ps between 25 and 300 ns, 0.45% over a run, so kicks planned on the 30 ns frequency bunched up in phase and the six-harmonic fit swung through the gaps (ISFs of 10^7 fs/fC, L of +21 dBc/Hz). The fit now drops harmonics until it is well conditioned. The same drift means that f0 from the 30 ns operating run reads about 12 MHz high at ff_cold.
 - The estimate misses oscillator_fom at tt by 17 dB (−153.1 dB at 3.02 GHz and −155.7 dB at 2.90 GHz, against −170). About 95% of L at 1 MHz comes from the tail mirror group, most of it the thermal noise of the 20 kΩ resistor in the tail gate's filter. Below the filter's 4 MHz corner that resistor's own noise voltage (about 18 nV/√Hz) sits on the tail gate, and the oscillator moves by 5.9 MHz for 0.2 µA of DC into the gate node (about 4 mV) and by 0.2 MHz for 0.2 µA into ib, about 60 MHz for each mA of tail current, so tail current noise becomes frequency noise. The mirror diode's flicker is almost as large (−96 dBc/Hz at 1 MHz), so a quieter filter alone will not reach the limit; the frequency pushing by the tail current must come down too, for example through the amplitude loop of DR-17. The oscillator is not changed here.
-- When the oscillator bench moved to settled runs extended in steps, this bench still called its old fixed-length run and frequency reading, and stopped. Its operating points and its DC runs now go through the oscillator bench's settling loop and are refused unless the last two windows agree within 0.5 MHz. The runs with a DC current stop exactly when the run without one did, so that the settling they share cancels, and the kicks start when the operating point's run had settled.
+- When the oscillator bench moved to settled runs extended in steps, this bench still called its old fixed-length run and frequency reading, and stopped. Its operating points and its DC runs now go through the oscillator bench's settling loop and are refused unless the last two windows agree within 0.5 MHz. The runs with a DC current stop when the run without one did, so that the settling they share cancels, and the kicks start when the operating point's run had settled.
 - On the oscillator with the amplitude loop and the 5 kΩ tail filter, the estimate misses oscillator_fom by 5.6 to 8.2 dB, at 3.02 GHz at every corner: −162.0 dB at tt (L at 1 MHz −97.1 dBc/Hz with 3.0 mW), −164.4 dB at ss_hot and −161.8 dB at ff_cold. The tail mirror group still gives 59 to 68% of L at 1 MHz (the diode 32 to 43%, the filter resistor 11 to 17% and the bias input 10 to 13% at ss_hot and ff_cold), the varactors' 10 kΩ bias resistors 15 to 28% and the detector copies (listed as other) 7 to 13%. With the whole tail mirror group gone the estimate at tt would be about −166.9 dB, and without the detector copies as well about −168.8 dB, so the varactor bias resistors must get quieter too.
 
 Benches and CI
