@@ -2,7 +2,8 @@
 
     build/venv/bin/python doc/cpu.py build/signoff/pll "RUN" WALL_MINUTES
 
-RUN names the run and WALL_MINUTES is its wall time. Each bench prints cpu_minutes in its command.log. The
+RUN names the run and WALL_MINUTES is its wall time. Each bench prints its CPU minutes in its command.log, as
+the figure cpu_minutes (cpu_min in the dtc bench) or as the pump bench's line "CPU time of the simulations". The
 table goes into README.md between the lines <!-- cpu --> and <!-- /cpu -->, and says there that this script
 made it.
 """
@@ -14,22 +15,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN, END = "<!-- cpu -->", "<!-- /cpu -->"
 CORNERS = ("tt", "ss_hot", "ff_cold")
-FIGURE = re.compile(r"^cpu_minutes\s*=\s*(\S+)\s*$", re.M)
+FIGURE = re.compile(r"^(?:cpu_minutes|cpu_min)\s*=\s*(\S+)\s*$|^CPU time of the simulations:\s*(\S+) min\s*$", re.M)
 
 
 def minutes_of(log):
     """CPU minutes that one bench run printed, or None where it printed none (a run that failed early)."""
-    found = FIGURE.findall(log)
+    found = ["".join(groups) for groups in FIGURE.findall(log)]
     if len(found) > 1:
-        raise SystemExit(f"cpu_minutes printed {len(found)} times")
+        raise SystemExit(f"CPU minutes printed {len(found)} times")
     if not found:
         return None
     try:
         value = float(found[0])
     except ValueError:
-        raise SystemExit(f"cpu_minutes reads {found[0]!r}") from None
+        raise SystemExit(f"CPU minutes read {found[0]!r}") from None
     if not value >= 0:
-        raise SystemExit(f"cpu_minutes reads {value}")
+        raise SystemExit(f"CPU minutes read {value}")
     return value
 
 
@@ -63,7 +64,7 @@ def cell(value):
 
 
 def table(run, wall, found):
-    lines = [f"CPU minutes of each bench run in {run}, read from the cpu_minutes that each run printed. "
+    lines = [f"CPU minutes of each bench run in {run}, as each run printed them. "
              "Made by doc/cpu.py; do not edit by hand.",
              "",
              "| Bench | tt | ss_hot | ff_cold | Samples at tt | Bench total |",

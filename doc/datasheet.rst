@@ -35,35 +35,35 @@ Closed loop
 
 The loop bench (``make loop``) runs every analog block as transistors with the accumulator in Icarus through d_cosim, on N = 29.37 (F = 24248, 2.937 GHz), from the corner's settled open-loop state with the reference advanced by 100 ps, for 1.2 µs. It prints the detector error of every reference cycle, and judges lock on the last 20: each error within ±25 ps and a least-squares slope under 0.2 ps a cycle.
 
-.. list-table:: Loop bench at tt (the whole ``make test`` run of commit 1cab7a5 on 2026-12-22, schematic, 6.8 ps steps)
+.. list-table:: Loop bench at tt (the whole ``make test`` run of commit 694ee1b on 2026-12-22, schematic, 6.8 ps steps)
    :header-rows: 1
 
    * - Figure
      - Value
    * - Band, preset vctrl
-     - 1, 1.201 V
+     - 1, 1.111 V
    * - G (oscillator period in DTC steps)
      - 547
    * - First detector error
      - −100.0 ps
    * - Static offset, last 20 cycles
-     - +17.1 ps (divider early)
+     - +15.9 ps (divider early)
    * - Residue, last 20 cycles
-     - 1.05 ps peak to peak
+     - 1.14 ps peak to peak
    * - Slope, last 20 cycles
-     - −0.009 ps a cycle
+     - +0.012 ps a cycle
    * - Locked
      - yes
    * - Analog supply power in lock
-     - 11.38 mW
+     - 11.19 mW
    * - clk_out swing at 2.937 GHz into 0.3 pF per side
-     - 0.97 Vppd
+     - 0.96 Vppd
    * - CPU time of the bench
-     - 36.7 minutes (16.3 at 6 ps steps on an earlier design machine)
+     - 38.4 minutes
 
 .. image:: lock.png
 
-The lock transient above is drawn by ``doc/plots.py --loop`` from that run's folder. The pump bench in the same run puts the pump's and detector's own offset at +3.9 ps at tt, so most of the +17 ps is the loop's slow settling tail: the filter's zero sits 11 times below crossover (DR-11). The offset trim with the bleed DAC and the LMS are not built yet. At ss_hot and ff_cold the loop bench does not reach a comparison yet (README, known departures).
+The lock transient above is drawn by ``doc/plots.py --loop`` from the run of commit 1cab7a5, on the oscillator before its amplitude loop, which locked the same way (+17.1 ps of offset). The pump bench of the run of 694ee1b puts the pump's and detector's own offset at +5.2 ps at tt, measured on an integer channel and not at the loop's operating point, so the rest of the +15.9 ps is not explained yet (DR-18). The offset trim with the bleed DAC and the LMS are not built yet. At ss_hot and ff_cold the loop bench does not reach a comparison yet (README, known departures).
 
 Oscillator
 ----------
@@ -165,6 +165,45 @@ Every 1.8 V device must stay within 1.98 V across any pair of its gate, drain an
      - 2.347 V (xmcorep, drain to body)
 
 Before the amplitude loop, the tail ran 21% above tt at ff_cold, the swing reached 2.72 Vppd, and a band slice's gate saw 2.10 V. The largest gate voltage is now a logic level, the band bit's inverter at vdd.
+
+Phase noise (estimate)
+~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the oscillator's phase noise is an estimate. The phase_noise bench settles the oscillator at 2.90 GHz and at 3.02 GHz, in the band that the band search would pick and at the vctrl that regula falsi finds on settled runs. The impulse sensitivity function of each node where noise enters (core drains and sources, the tail and its gate, the varactor and bank nodes, ib and the coil) comes from 20 charge kicks of 0.5% of the tank's peak charge, spread over one period, each read two periods later against an unkicked run. A half-charge run of the tank node's kicks must give half the shift within 5%. The ISF's mean comes from settled runs with 0.2 µA of DC into each node, because the tail and varactor bias filters keep a kick's phase moving for tens of nanoseconds. Device noise comes from .noise at 12 bias points across one cycle, thermal and flicker apart, and is combined with the ISF in the cyclostationary form of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee), with flicker through the ISF's mean. The FOM is L(1 MHz) − 20·log10(f0 / 1 MHz) + 10·log10(P / 1 mW), with P the oscillator's supply and coils plus its 100 µA bias input.
+
+.. list-table:: Phase noise estimate at 3.02 GHz, the worse end (phase_noise bench in the run named in the README, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - L at 100 kHz / 1 MHz / 10 MHz
+     - Power
+     - FOM at 2.90 GHz
+     - FOM at 3.02 GHz (fom_db)
+     - Tail mirror's share at 1 MHz
+   * - tt
+     - -70.5 / -97.1 / -120.3 dBc/Hz
+     - 3.00 mW
+     - -163.7 dB
+     - -162.0 dB
+     - 68%
+   * - ss_hot
+     - -72.9 / -98.6 / -120.8 dBc/Hz
+     - 2.45 mW
+     - -164.9 dB
+     - -164.4 dB
+     - 62%
+   * - ff_cold
+     - -70.8 / -97.8 / -121.4 dBc/Hz
+     - 3.58 mW
+     - -163.6 dB
+     - -161.8 dB
+     - 65%
+
+.. image:: phase_noise.png
+
+The plot is drawn by ``doc/plots.py --phase-noise`` from that run's tt folder, at the low end.
+
+The limit is −170 dB and is not met. The tail mirror gives 59 to 68% of L(1 MHz): the mirror diode's flicker, the 5 kΩ tail gate filter resistor and the bias input reach the tail current, and the oscillator pushes by about 46 MHz/mA, half of it from the fixed PMOS leaving strong inversion on the swing. The varactors' 10 kΩ bias resistors give 15 to 28% and the amplitude detectors 7 to 13%. The coil's own thermal part agrees with Leeson's formula, from the bench's swing, the coil's resistance and f0, within 6 dB at every corner, and the bench fails where it does not.
 
 Divider
 -------
