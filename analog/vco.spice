@@ -14,7 +14,7 @@ xcmirror mirror vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
 * grows with the square of the swing, so it takes ib away from the diode and lowers the tail, by about 5%
 * at ss_hot and 23% at ff_cold. The gate rests at 0.9 of the diode's voltage, so a small swing does little,
 * and it tracks the diode's threshold over corners, so the loop holds the swing rather than vdd/R.
-* w=2 each sets that strength, and 50 fF is 20 times the gate.
+* w=2 each sets that strength, and 50 fF is about six times the gate's 8 fF.
 xmdetectp ib detectp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdetectn ib detectn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcdetectp outp detectp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -24,7 +24,7 @@ xrdetectp ib detectp vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrdetectlowp detectp vss vss sky130_fd_pr__res_high_po w=0.35 l=450
 xrdetectn ib detectn vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrdetectlown detectn vss vss sky130_fd_pr__res_high_po w=0.35 l=450
-* same finger and density as the diode, 1.4 to 1.9 mA with the loop
+* 7 um fingers against the diode's 5 um, same density, 1.4 to 1.9 mA with the loop
 xmtail tail mirror vss vss sky130_fd_pr__nfet_01v8 w=252 l=0.5 nf=36 ad=36.54 as=36.54 pd=262.4 ps=262.4
 
 * tail switches

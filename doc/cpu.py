@@ -12,7 +12,8 @@ import re
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from results import replace_block
+
 BEGIN, END = "<!-- cpu -->", "<!-- /cpu -->"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 FIGURE = re.compile(r"^(?:cpu_minutes|cpu_min)\s*=\s*(\S+)\s*$|^CPU time of the simulations:\s*(\S+) min\s*$", re.M)
@@ -94,13 +95,7 @@ def main():
         wall = float(sys.argv[3])
     except ValueError:
         raise SystemExit(f"wall time {sys.argv[3]!r} is not a number of minutes") from None
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
-    if not pattern.search(text):
-        raise SystemExit(f"README.md has no {BEGIN} ... {END} block")
-    new = f"{BEGIN}\n{table(run, wall, runs(folder))}\n{END}"
-    readme.write_text(pattern.sub(lambda _: new, text))
+    replace_block(BEGIN, END, table(run, wall, runs(folder)))
 
 
 if __name__ == "__main__":

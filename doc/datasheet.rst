@@ -70,7 +70,7 @@ Oscillator
 
 A differential noise-shifting Colpitts after "A CMOS Differential Noise-Shifting Colpitts VCO" (Aparicio and Hajimiri), with two halves sharing their source capacitors and a cross-coupled NMOS tail pair. The coils are a pi model of 2 nH with Q = 10 at 3 GHz. Tuning is by nfet_01v8 inversion varactors in three staggered segments and a 2-bit MIM bank. The fixed part of the tank is an inversion-mode PMOS on each tank node, whose n-well diode to the substrate is in the schematic's wire-load group (259 µm² and 88 µm of edge a node, from the drawn well).
 
-The tail current follows the swing, not vdd/R. Two copies of the tail mirror's diode take the tank swing on their gates through 50 fF and rest at 0.9 of the diode's voltage, so their mean current grows with the square of the swing and takes ib away from the diode. At tt this lowers the tail by about 10%, at ff_cold by about 30%. The band slices and the top varactor segment take their levels from the gate ladder (0.98·vdd on, bias_fixed off), never from vdd.
+The tail current follows the swing, not vdd/R. Two copies of the tail mirror's diode take the tank swing on their gates through 50 fF and rest at 0.9 of the diode's voltage, so their mean current grows with the square of the swing and takes ib away from the diode. This lowers the tail by about 5% at ss_hot and 23% at ff_cold. The band slices and the top varactor segment take their levels from the gate ladder (0.98·vdd on, bias_fixed off), never from vdd.
 
 .. list-table:: Tuning at tt, GHz (``signoff sim signoff/pll.toml vco --corner tt`` at commit 902451e, schematic, settled runs, loaded by div_cml, outbuf and 12 fF of wire a side)
    :header-rows: 1

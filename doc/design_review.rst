@@ -96,7 +96,7 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - ib_vco follows vdd/R, so the tail ran 21% high at ff_cold, and a band slice's gate (on at vdd) saw 2.10 V and the fixed PMOS about 2.04 V, above the 1.98 V of a 1.8 V device.
      - Reliability at a specified corner
      - A tail current that follows the swing rather than vdd/R, and the slices' levels from the gate ladder.
-     - Fixed. An amplitude loop of two diode copies driven from the tank lowers the tail by about 30% at ff_cold, and the slices take 0.98·vdd and bias_fixed from the ladder. The project row oscillator_stress holds vmax_device_v at or below 1.98 V at every corner (1.81, 1.73 and 1.91 V in design runs at commit 902451e). The vco bench also starts the oscillator from rest at every corner and prints startup_ns.
+     - Fixed. An amplitude loop of two diode copies driven from the tank lowers the tail by about 23% at ff_cold, and the slices take 0.98·vdd and bias_fixed from the ladder. The project row oscillator_stress holds vmax_device_v at or below 1.98 V at every corner (1.81, 1.73 and 1.91 V in design runs at commit 902451e). The vco bench also starts the oscillator from rest at every corner and prints startup_ns.
    * - DR-18
      - The loop run ends at +17 ps falling 0.009 ps a cycle, where a linear loop leaves +5 ps falling 0.03 ps a cycle: oscillator drift that the preset accepts, or an offset not measured at the loop's operating point. The band is chosen at mid-range, and on two other channels the preset never converged.
      - Breaks model_agreement, bench works on one channel

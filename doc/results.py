@@ -109,19 +109,24 @@ def table(run, found, reasons, status_of):
     return "\n".join(lines)
 
 
+def replace_block(begin, end, body):
+    """Put body into README.md between the marker lines begin and end."""
+    readme = ROOT / "README.md"
+    text = readme.read_text()
+    pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
+    if not pattern.search(text):
+        raise SystemExit(f"README.md has no {begin} ... {end} block")
+    new = f"{begin}\n{body}\n{end}"
+    readme.write_text(pattern.sub(lambda _: new, text))
+
+
 def main():
     if len(sys.argv) != 3:
         raise SystemExit(__doc__)
     path, run = Path(sys.argv[1]), sys.argv[2]
     if not path.exists():
         raise SystemExit(f"{path} was not written; run `make test` first")
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
-    if not pattern.search(text):
-        raise SystemExit(f"README.md has no {BEGIN} ... {END} block")
-    new = f"{BEGIN}\n{table(run, values(path), pending(), statuses(path))}\n{END}"
-    readme.write_text(pattern.sub(lambda _: new, text))
+    replace_block(BEGIN, END, table(run, values(path), pending(), statuses(path)))
 
 
 if __name__ == "__main__":

@@ -36,7 +36,7 @@ Values from the whole `make test` run of commit 694ee1b in a clean clone on 2026
 | frac_spur_stretch | ≤ -48 dBc (stretch) | – | – | – | – | – | not measured (stretch) |
 | lock_time | ≤ 40 us | – | – | – | – | – | not measured; pending: the model bench is not built yet; the sequencer and band search are not built yet |
 | lock_tt | ≥ 1 | 1 | – | – | – | schematic | met on the schematic |
-| lock_corners | ≥ 1 | – | – | – | – | – | not measured; pending: the loop bench fails at both extremes, not yet worked on: at ss_hot the detector drives the pump for 7.8 ns net before the first comparison (the start state is wrong there), and at ff_cold the operating point of the whole loop deck, which lists its state nodes, had not converged after 10 minutes |
+| lock_corners | ≥ 1 | – | – | – | – | – | not measured; pending: the loop bench fails at both extremes, not yet worked on: at ss_hot the detector drives the pump for 7.75 ns net before the first comparison (the start state is wrong there), and at ff_cold its first preset run passed its 10-minute limit |
 | model_agreement | ≤ 20 % | – | – | – | – | – | not measured; pending: the model's phase-step response is not built yet, so the loop bench prints no step_error_pct |
 | power | ≤ 30 mW | 11.19 | – | – | – | schematic | met on the schematic |
 | logic_checks | ≤ 0 | – | – | – | – | – | not measured; pending: the logic bench (sequencer, band search, lock detection, registers, LMS around the model) is not built yet |
