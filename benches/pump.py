@@ -317,7 +317,7 @@ def main():
     pb.figure("pump_gain_ua", gain_current * 1e6)
     pb.figure("ripple_uv", amplitudes[0] * 1e6)
     pb.figure("vctrl_v", vctrl)
-    print(f"CPU time of the simulations: {pb.child_cpu_minutes():.2f} min", flush=True)
+    pb.figure("cpu_minutes", pb.child_cpu_minutes())
 
 
 if __name__ == "__main__":

@@ -3,9 +3,8 @@
     build/venv/bin/python doc/cpu.py build/signoff/pll "RUN" WALL_MINUTES
 
 RUN names the run and WALL_MINUTES is its wall time. Each bench prints its CPU minutes in its command.log, as
-the figure cpu_minutes (cpu_min in the dtc bench) or as the pump bench's line "CPU time of the simulations". The
-table goes into README.md between the lines <!-- cpu --> and <!-- /cpu -->, and says there that this script
-made it.
+the figure cpu_minutes. The table goes into README.md between the lines <!-- cpu --> and <!-- /cpu -->, and
+says there that this script made it.
 """
 
 import re
@@ -16,12 +15,12 @@ from results import replace_block
 
 BEGIN, END = "<!-- cpu -->", "<!-- /cpu -->"
 CORNERS = ("tt", "ss_hot", "ff_cold")
-FIGURE = re.compile(r"^(?:cpu_minutes|cpu_min)\s*=\s*(\S+)\s*$|^CPU time of the simulations:\s*(\S+) min\s*$", re.M)
+FIGURE = re.compile(r"^cpu_minutes\s*=\s*(\S+)\s*$", re.M)
 
 
 def minutes_of(log):
     """CPU minutes that one bench run printed, or None where it printed none (a run that failed early)."""
-    found = ["".join(groups) for groups in FIGURE.findall(log)]
+    found = FIGURE.findall(log)
     if len(found) > 1:
         raise SystemExit(f"CPU minutes printed {len(found)} times")
     if not found:

@@ -11,15 +11,8 @@ class Logs(unittest.TestCase):
     def test_figure_among_others(self):
         self.assertEqual(cpu.minutes_of("range_ps = 636.6\ncpu_minutes = 3.25\n"), 3.25)
 
-    def test_dtc_figure(self):
-        self.assertEqual(cpu.minutes_of("history_ps = 0.07\ncpu_min = 25.1\n"), 25.1)
-
-    def test_pump_line(self):
-        self.assertEqual(cpu.minutes_of("ref_spur_dbc = -99\nCPU time of the simulations: 3.55 min\n"), 3.55)
-
-    def test_two_forms_in_one_log_fail(self):
-        with self.assertRaises(SystemExit):
-            cpu.minutes_of("cpu_min = 2\nCPU time of the simulations: 3.55 min\n")
+    def test_other_figure_is_not_read(self):
+        self.assertIsNone(cpu.minutes_of("history_ps = 0.07\ncpu_min = 25.1\n"))
 
     def test_run_that_printed_none(self):
         self.assertIsNone(cpu.minutes_of("bench failed: no settled swing\n"))
