@@ -168,13 +168,16 @@ def oscillator(text):
         ends = [mapping.get(node.lower(), f"{instance}.{node.lower()}") for node in resistor[1:3]]
         devices.append(Device(f"coil.{instance}", "coil resistance", resistor[3], ends, 0, ends[1], ends[0]))
 
-    # kicked nodes: each core drain and source, the tail, the bank nodes, the varactor nodes, the tail gate and ib.
-    # Nodes with slow restoring paths go last, so that their drift does not run into the trains of fast nodes.
+    # kicked nodes: each core drain and source, the tail, the bank nodes, the varactor nodes, the tail gate, ib and
+    # vctrl. Nodes with slow restoring paths go last, so that their drift does not run into the trains of fast nodes.
+    # vctrl is kicked because the varactor bias resistors return their noise current to it. A DC current into a
+    # varactor node also moves vctrl through the bench's filter resistor and so every segment, and only the
+    # difference of the two nodes' sensitivities is the resistor's own.
     kicked = []
     for prefixes, terminals in ((("xmcore",), (0, 2)), (("xmtail",), (0,)), (("xmbank",), (0, 2)), (("xmvar",), (0,)),
                                 (("xmtail",), (1,))):
         kicked += [device.nodes[k] for device in devices if device.name.startswith(prefixes) for k in terminals]
-    kicked.append("ib")
+    kicked += ["ib", "vctrl"]
     every = nodes | set(ports)
     mirrored, chosen = {}, []
     for node in dict.fromkeys(kicked):

@@ -312,9 +312,21 @@ class Netlist(unittest.TestCase):
         self.assertEqual(osc.mirrored["xvco.tunen"], "xvco.tunep")
         self.assertEqual(osc.mirrored["xvco.tail"], "xvco.tail")
         self.assertEqual(osc.kicked[0], "outp")
-        self.assertEqual(osc.kicked[-1], "ib_vco")
+        self.assertEqual(osc.kicked[-2:], ["ib_vco", "vctrl"])
+        self.assertEqual(osc.mirrored["vctrl"], "vctrl")
         self.assertNotIn("outn", osc.kicked)
         self.assertEqual((osc.coil_ohm, osc.coil_h), (3.77, 2e-9))
+
+    def test_resistor_to_vctrl_sees_the_difference(self):
+        osc = phase_noise.oscillator(NETLIST)
+        resistor = next(device for device in osc.devices if device.name == "xrtunen")
+        phases = np.linspace(0, 2 * np.pi, 12, endpoint=False)
+        for tune, control in ((5.0, 4.0), (4.0, 5.0)):
+            result = {"xvco.tunep": (np.array([tune, 1.0] + [0.0] * 11), None, 0.0),
+                      "vctrl": (np.array([control] + [0.0] * 12), None, 0.0)}
+            effective = phase_noise.node_isf(result, osc.mirrored, resistor.into, phases) \
+                - phase_noise.node_isf(result, osc.mirrored, resistor.out_of, phases)
+            np.testing.assert_allclose(effective, control - tune - np.cos(phases + np.pi), atol=1e-12)
 
     def test_garbled_netlist_fails(self):
         for text in (NETLIST.replace(".subckt vco", ".subckt vcx"), NETLIST.replace("vctrl b0 b1 ib\n", "vctrl b0 ib\n", 1),
