@@ -35,6 +35,9 @@ KICK_SHARE = 0.005
 # and varactor bias keep a kick's phase moving for tens of ns, longer than the kicks are apart. 0.2 uA moves the
 # tail gate or a varactor bias by a few mV. The run without a current is extended until it settles, and every run
 # with a current then stops at the same time, so that the settling they share cancels in the difference.
+# Each node takes the current in both directions and the mean comes from the difference of the two runs. One run
+# against the unshifted run left about 2.5 kHz of time-step noise, which read as 4 fs/fC on the tank and coil
+# nodes, whose DC path is the coil to the supply.
 DC_CURRENT = 0.2e-6
 DC_NS = 15
 
@@ -359,18 +362,26 @@ def sensitivities(where, osc, operating):
                            isf.phase_shifts(edges[0][:common], edges[2][:common], tank_kicks, tank_end, period))
 
     saves = ["v(outp)", "v(outn)", "i(vtank)", "i(vibsense)"]
-    unshifted, stop_ns = dc_frequency(where, operating, saves, f"{base}_dc", [], DC_NS, vco.MAX_EXTENSIONS)
-    injections = [(f"{base}_dc_{item.node.replace('.', '_')}", [f"idc 0 {item.node} dc {DC_CURRENT:.6g}"]) for item in trains]
+    _, stop_ns = dc_frequency(where, operating, saves, f"{base}_dc", [], DC_NS, vco.MAX_EXTENSIONS)
+    injections = [(f"{base}_dc{tag}_{item.node.replace('.', '_')}", [f"idc 0 {item.node} dc {sign * DC_CURRENT:.6g}"])
+                  for item in trains for tag, sign in (("", 1), ("_minus", -1))]
     with ThreadPoolExecutor(PARALLEL) as pool:
         shifted = [frequency for frequency, _ in pool.map(lambda job: dc_frequency(where, operating, saves, *job, stop_ns),
                                                           injections)]
     result = {}
-    for item, frequency in zip(trains, shifted):
+    for index, item in enumerate(trains):
         coefficients = isf.fourier(item.phase, item.sensitivity)
         kicked_mean = coefficients[0]
-        coefficients[0] = 2 * np.pi * (frequency - unshifted) * 1e9 / DC_CURRENT
+        coefficients[0] = dc_mean(shifted[2 * index], shifted[2 * index + 1], DC_CURRENT)
         result[item.node] = (coefficients, item, kicked_mean)
     return result, linear
+
+
+def dc_mean(raised_ghz, lowered_ghz, current):
+    """ISF's mean in rad/C from the settled frequencies (GHz) with the current into a node and out of it."""
+    if not (np.isfinite(raised_ghz) and np.isfinite(lowered_ghz) and raised_ghz > 0 and lowered_ghz > 0 and current > 0):
+        raise BenchError("a DC sensitivity needs two positive, finite frequencies and a positive current")
+    return 2 * np.pi * (raised_ghz - lowered_ghz) * 1e9 / (2 * current)
 
 
 def dc_frequency(where, operating, saves, name, extra, first_ns, extensions=0):

@@ -299,6 +299,18 @@ xmvarn tunen bias tunen vss sky130_fd_pr__nfet_01v8 w=1 l=1
 """
 
 
+class DcMean(unittest.TestCase):
+    def test_known_answer_and_sign(self):
+        # 1 MHz apart for 0.2 uA each way is 2 pi 1e6 / 0.4e-6 rad/C
+        self.assertAlmostEqual(phase_noise.dc_mean(3.0005, 2.9995, 0.2e-6), 2 * np.pi * 1e6 / 0.4e-6, delta=1e3)
+        self.assertAlmostEqual(phase_noise.dc_mean(2.9995, 3.0005, 0.2e-6), -2 * np.pi * 1e6 / 0.4e-6, delta=1e3)
+
+    def test_garbled_input_fails(self):
+        for args in ((np.nan, 3.0, 0.2e-6), (3.0, 0.0, 0.2e-6), (3.0, 3.0, 0.0), (3.0, np.inf, 0.2e-6)):
+            with self.assertRaises(BenchError):
+                phase_noise.dc_mean(*args)
+
+
 class Netlist(unittest.TestCase):
     def test_noise_currents_and_kicked_nodes(self):
         osc = phase_noise.oscillator(NETLIST)
