@@ -42,7 +42,7 @@ xm19 pbias run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 
 * output mirrors
 * Units of w=8 l=1 (gm/ID 12, gm/gds 440) hold each current within 2% for a pin between 0.4 V and 1.0 V.
-xm20 ib_vco pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=20 ad=23.2 as=23.2 pd=165.8 ps=165.8 $ 20 units, 100 uA
+xm20 ib_vco pbias vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=40 ad=46.4 as=46.4 pd=331.6 ps=331.6 $ 40 units, 200 uA
 xm21 ib_cp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 units, 10 uA
 xm22 ib_div pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=10 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ 10 units, 50 uA
 xm23 ib_dtc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 4 units, 20 uA

@@ -1,30 +1,33 @@
 * Differential noise-shifting Colpitts oscillator with inversion-mode varactors and a 2-bit MIM bank
 .subckt vco vdd vss outp outn vctrl b0 b1 ib
 
-* tail mirror, 25:1 from the diode's share of ib
-* gm/ID about 10 at 65 to 95 uA (7 to 9 uA/um), 0.77 V gate
-xmdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 5 kohm against 0.5 pF and the tail's own 1.2 pF of gate keep the bias cell's noise out of the tail above
-* 19 MHz. The filter is the amplitude loop's main pole, and 20 kohm with 2 pF took 100 ns to settle.
-xrmirror ib mirror vss sky130_fd_pr__res_high_po w=0.35 l=5.5
-xcmirror mirror vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
+* tail mirror, about 12.5:1 from the diode's share of ib
+* The diode is twice the tail's length because its flicker reaches the tail 12.5 times over and falls with its
+* area. With unequal lengths its width was set on the tail current rather than by matching fingers to the tail's.
+xmdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=26.6 l=1 nf=4 ad=3.857 as=3.857 pd=27.76 ps=27.76
+* 0.6 kohm against 2.5 pF and the tail's own 1.2 pF of gate keep the bias cell's noise out of the tail above
+* 70 MHz. Below that the resistor's own noise sits on the tail gate, so it is kept small. The filter is the
+* amplitude loop's main pole, and 20 kohm with 2 pF took 100 ns to settle.
+xrmirror ib mirror vss sky130_fd_pr__res_high_po w=1.41 l=1.4
+xcmirror mirror vss sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
 
 * amplitude loop
-* Each detector is a copy of the diode whose gate also takes the tank swing through 50 fF. Its mean current
-* grows with the square of the swing, so it takes ib away from the diode and lowers the tail, by about 5%
-* at ss_hot and 23% at ff_cold. The gate rests at 0.9 of the diode's voltage, so a small swing does little,
-* and it tracks the diode's threshold over corners, so the loop holds the swing rather than vdd/R.
-* w=2 each sets that strength, and 50 fF is about six times the gate's 8 fF.
-xmdetectp ib detectp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdetectn ib detectn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcdetectp outp detectp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcdetectn outn detectn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* 50 and 450 kohm, 1.5 uA of ib each
+* Each detector is an NMOS of the tail's length whose gate also takes the tank swing through 100 fF. Its mean
+* current grows with the square of the swing, so it takes ib away from the diode and lowers the tail, most at
+* ff_cold. The gate rests at 0.9 of the diode's voltage, so a small swing does little, and it tracks the
+* mirror's threshold over corners, so the loop holds the swing rather than vdd/R.
+* w=4 each sets that strength against the diode, and 100 fF is about six times the gate's 16 fF.
+xmdetectp ib detectp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdetectn ib detectn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcdetectp outp detectp sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcdetectn outn detectn sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* 51 and 450 kohm in the kit's model, which counts the heads and the narrow width (the 1:9 is what matters),
+* 1.5 uA of ib each
 xrdetectp ib detectp vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrdetectlowp detectp vss vss sky130_fd_pr__res_high_po w=0.35 l=450
 xrdetectn ib detectn vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrdetectlown detectn vss vss sky130_fd_pr__res_high_po w=0.35 l=450
-* 7 um fingers against the diode's 5 um, same density, 1.4 to 1.9 mA with the loop
+* 7 um fingers, 1.4 to 1.9 mA with the loop
 xmtail tail mirror vss vss sky130_fd_pr__nfet_01v8 w=252 l=0.5 nf=36 ad=36.54 as=36.54 pd=262.4 ps=262.4
 
 * tail switches
@@ -46,9 +49,10 @@ xcshared sourcep sourcen sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 * fixed tank capacitance
 * PMOS in inversion rather than MIM, because MIM moves 13% between corners and this is nearly half the tank.
 * Channel and well sit on the tank node and the gate at 0.5 V, so the oxide sees the tank peak less 0.5 V.
-* 0.25 um long for a Q of about 250 at 3 GHz. 66 fingers set the band centres after the well diodes below.
-xmfixedp outp bias_fixed outp outp sky130_fd_pr__pfet_01v8 w=330 l=0.25 nf=66 ad=47.85 as=47.85 pd=349.1 ps=349.1
-xmfixedn outn bias_fixed outn outn sky130_fd_pr__pfet_01v8 w=330 l=0.25 nf=66 ad=47.85 as=47.85 pd=349.1 ps=349.1
+* 0.25 um long for a Q of about 250 at 3 GHz. 66 fingers of 4.95 um set the band centres after the well diodes
+* below and the detectors' coupling.
+xmfixedp outp bias_fixed outp outp sky130_fd_pr__pfet_01v8 w=327 l=0.25 nf=66 ad=47.42 as=47.42 pd=346.1 ps=346.1
+xmfixedn outn bias_fixed outn outn sky130_fd_pr__pfet_01v8 w=327 l=0.25 nf=66 ad=47.42 as=47.42 pd=346.1 ps=346.1
 
 * gate levels, 10 uA ladder
 * bias_top (0.98 vdd) is the gate level of the top segment and its slices, filtered like the other taps
@@ -154,7 +158,7 @@ xrpulln1 bankn1 vss vss sky130_fd_pr__res_high_po w=0.35 l=218.8
 cwireoutp outp vss 10f
 cwireoutn outn vss 10f
 * n-well of each fixed PMOS to the substrate, which the kit's pfet model leaves out
-* 66 fingers at 0.54 um pitch and 5 um wide, 0.18 um well enclosure and a 1.3 um tap strip: 37 x 7 um,
+* 66 fingers at 0.54 um pitch and 4.95 um wide, 0.2 um well enclosure and a 1.3 um tap strip: 37 x 7 um,
 * 259 um2 and 88 um of edge
 xdwellp vss outp sky130_fd_pr__model__parasitic__diode_pd2nw area=259 perim=88
 xdwelln vss outn sky130_fd_pr__model__parasitic__diode_pd2nw area=259 perim=88

@@ -70,7 +70,7 @@ Oscillator
 
 A differential noise-shifting Colpitts after "A CMOS Differential Noise-Shifting Colpitts VCO" (Aparicio and Hajimiri), with two halves sharing their source capacitors and a cross-coupled NMOS tail pair. The coils are a pi model of 2 nH with Q = 10 at 3 GHz. Tuning is by nfet_01v8 inversion varactors in three staggered segments and a 2-bit MIM bank. The fixed part of the tank is an inversion-mode PMOS on each tank node, whose n-well diode to the substrate is in the schematic's wire-load group (259 µm² and 88 µm of edge a node, from the drawn well).
 
-The tail current follows the swing, not vdd/R. Two copies of the tail mirror's diode take the tank swing on their gates through 50 fF and rest at 0.9 of the diode's voltage, so their mean current grows with the square of the swing and takes ib away from the diode. This lowers the tail by about 5% at ss_hot and 23% at ff_cold. The band slices and the top varactor segment take their levels from the gate ladder (0.98·vdd on, bias_fixed off), never from vdd.
+The tail current follows the swing, not vdd/R. Two NMOS detectors of the tail's length take the tank swing on their gates through 100 fF and rest at 0.9 of the mirror diode's voltage, so their mean current grows with the square of the swing and takes ib away from the diode. This lowers the tail most at ff_cold, where the swing is largest. The mirror is about 12.5:1 from 200 µA of ib, and its diode is 1 µm long against the tail's 0.5 µm, because the diode's flicker reaches the tail magnified by the ratio. The band slices and the top varactor segment take their levels from the gate ladder (0.98·vdd on, bias_fixed off), never from vdd.
 
 .. list-table:: Tuning at tt, GHz (``signoff sim signoff/pll.toml vco --corner tt`` at commit 902451e, schematic, settled runs, loaded by div_cml, outbuf and 12 fF of wire a side)
    :header-rows: 1
@@ -169,7 +169,7 @@ Before the amplitude loop, the tail ran 21% above tt at ff_cold, the swing reach
 Phase noise (estimate)
 ~~~~~~~~~~~~~~~~~~~~~~
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the oscillator's phase noise is an estimate. The phase_noise bench settles the oscillator at 2.90 GHz and at 3.02 GHz, in the band that the band search would pick and at the vctrl that regula falsi finds on settled runs. The impulse sensitivity function of each node where noise enters (core drains and sources, the tail and its gate, the varactor and bank nodes, ib and the coil) comes from 20 charge kicks of 0.5% of the tank's peak charge, spread over one period, each read two periods later against an unkicked run. A half-charge run of the tank node's kicks must give half the shift within 5%. The ISF's mean comes from settled runs with 0.2 µA of DC into each node, because the tail and varactor bias filters keep a kick's phase moving for tens of nanoseconds. Device noise comes from .noise at 12 bias points across one cycle, thermal and flicker apart, and is combined with the ISF in the cyclostationary form of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee), with flicker through the ISF's mean. The FOM is L(1 MHz) − 20·log10(f0 / 1 MHz) + 10·log10(P / 1 mW), with P the oscillator's supply and coils plus its 100 µA bias input.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the oscillator's phase noise is an estimate. The phase_noise bench settles the oscillator at 2.90 GHz and at 3.02 GHz, in the band that the band search would pick and at the vctrl that regula falsi finds on settled runs. The impulse sensitivity function of each node where noise enters (core drains and sources, the tail and its gate, the varactor and bank nodes, ib, vctrl and the coil) comes from 20 charge kicks of 0.5% of the tank's peak charge, spread over one period, each read two periods later against an unkicked run. A half-charge run of the tank node's kicks must give half the shift within 5%. The ISF's mean comes from settled runs with 0.2 µA of DC into and out of each node, because the tail and varactor bias filters keep a kick's phase moving for tens of nanoseconds. vctrl is among those nodes because the varactor bias resistors return their noise to it, so each resistor sees only its own path and not the bench's 15.5 kΩ filter resistor. Device noise comes from .noise at 12 bias points across one cycle, thermal and flicker apart, and is combined with the ISF in the cyclostationary form of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee), with flicker through the ISF's mean. The FOM is L(1 MHz) − 20·log10(f0 / 1 MHz) + 10·log10(P / 1 mW), with P the oscillator's supply and coils plus its 200 µA bias input.
 
 .. list-table:: Phase noise estimate at 3.02 GHz, the worse end (phase_noise bench in the run named in the README, schematic)
    :header-rows: 1
@@ -203,7 +203,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The plot is drawn by ``doc/plots.py --phase-noise`` from that run's tt folder, at the low end.
 
-The limit is −170 dB and is not met. The tail mirror gives 59 to 68% of L(1 MHz): the mirror diode's flicker, the 5 kΩ tail gate filter resistor and the bias input reach the tail current, and the oscillator pushes by about 46 MHz/mA, half of it from the fixed PMOS leaving strong inversion on the swing. The varactors' 10 kΩ bias resistors give 15 to 28% and the amplitude detectors 7 to 13%. The coil's own thermal part agrees with Leeson's formula, from the bench's swing, the coil's resistance and f0, within 6 dB at every corner, and the bench fails where it does not.
+The limit is −170 dB and is not met. The table is from the whole run named in the README, before the mirror of attempt 3 (doc/failures.rst). Design runs of the present netlist with the present bench (``signoff sim signoff/pll.toml phase_noise --corner CORNER``, schematic) read −166.5 dB at tt, −168.8 dB at ss_hot and −166.3 dB at ff_cold at 3.02 GHz, with L(1 MHz) of −101.8 dBc/Hz at 3.10 mW at tt. The tail mirror group still gives 50 to 64% of L(1 MHz), mostly the bias input and the diode's flicker, the amplitude detectors 15 to 19% and the tail and switch pair 12 to 23%. The oscillator turns tail current noise into frequency noise by about 46 MHz/mA (measured on the earlier mirror), half of it from the fixed PMOS leaving strong inversion on the swing. The varactor bias resistors give 3 to 5%. The coil's own thermal part agrees with Leeson's formula, from the bench's swing, the coil's resistance and f0, within 6 dB at every corner, and the bench fails where it does not.
 
 Divider
 -------

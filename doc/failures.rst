@@ -32,6 +32,9 @@ Oscillator
 - Source degeneration of the tail mirror was tried against the tail current's noise: about 150 Ω under the tail (gm·Rs of about 2.5), 3.8 kΩ under the diode and 19 kΩ under each detector copy. At ss_hot the oscillator no longer started from the tank's noise (0.1 mV of swing after 42 ns), because the 0.25 V across the tail's resistor comes out of the headroom under the switch pair. At tt the phase noise estimate got worse, −158.4 dB at 3.02 GHz against −162.0 dB. At 2.90 GHz the swing rose from 1.46 to 1.64 Vppd, the power from 3.1 to 3.2 mW and the mirror group's flicker at 1 MHz by 4 dB. It is not used.
 - The frequency moves with the tail current, and about half of that pushing comes from the fixed PMOS. At tt, band 1 and vctrl 0.83 V, 4 µA more into ib (48 µA more supply current, 51 mV more swing) raised the frequency by 2.2 MHz, 46 MHz/mA. In scratch copies of the netlist the same step gave 31 MHz/mA with the PMOS gates at 0.3 V instead of 0.5 V, 26 MHz/mA with them at 0 V, and 22 MHz/mA with the PMOS replaced by a 0.8 pF MIM capacitor. On the swing's low side the PMOS leaves strong inversion, so its mean capacitance falls as the swing grows. A lower gate level raises the oxide voltage by the same amount and moves the bands down (22 MHz at 0.3 V), so it needs the stress row and the band centres checked again at every corner, and it has not been done.
 - A tail gate filter with its corner well below 1 MHz was not tried, because the amplitude loop acts through it. The 4 MHz filter of 20 kΩ and 2 pF already left runs of over 90 ns before the frequency settled, so a corner near 0.2 MHz would need about 2 µs a run by the same scaling, against about 40 ns that the benches can afford for each oscillator point. It needs the amplitude loop to act on the tail apart from the noise filter.
+- A mirror diode of twice the length at the same W/L (21 by 1 µm against 10 by 0.5 µm) set the tail at 1.25 mA instead of 1.66 mA at tt, because in the kit's model the longer device carries more current per W/L at the same gate voltage. The swing fell to 0.93 Vppd and the top of the range by 25 MHz. The diode's width is now set on the tail current (26.6 µm with 200 µA of ib), so the bands stay where they were.
+- Varactor bias resistors of half the value (5 kΩ) were tried against their noise. They load the tank, so at ss_hot the swing fell to 0.97 Vppd and the top margin to 2.06%, and once the phase noise bench was corrected (see Phase noise) their own share at 1 MHz was only about 3% at 10 kΩ. They stay at 10 kΩ.
+- Half the tail current was taken from a 0.5 kΩ resistor from the tail node to vss, with the tail device halved, so that only half the tail carried the mirror's noise. At ff_cold it tuned and held its stress, but at ss_hot the oscillator did not start from the tank's noise (2 mV of swing in the start-up run). The cause was not followed further, and it is not used.
 
 Divider
 -------
@@ -112,6 +115,10 @@ Phase noise
 - On the oscillator before its amplitude loop, with a 20 kΩ and 2 pF tail filter, the estimate missed oscillator_fom by 13 to 19 dB (worst −153.1 dB at tt, −157.2 dB at ss_hot and −150.8 dB at ff_cold, each at 3.02 GHz, against −170). At every corner 90 to 95% of L at 1 MHz comes from the tail mirror group, most of it the thermal noise of the 20 kΩ resistor in the tail gate's filter. Below the filter's 4 MHz corner that resistor's own noise voltage (about 18 nV/√Hz) sits on the tail gate, and the oscillator moves by 5.9 MHz for 0.2 µA of DC into the gate node (about 4 mV) and by 0.2 MHz for 0.2 µA into ib, about 60 MHz for each mA of tail current, so tail current noise becomes frequency noise. The mirror diode's flicker is almost as large (−96 dBc/Hz at 1 MHz), so a quieter filter alone will not reach the limit; the frequency pushing by the tail current must come down too, for example through the amplitude loop of DR-17.
 - When the oscillator bench moved to settled runs extended in steps, this bench still called its old fixed-length run and frequency reading, and stopped. Its operating points and its DC runs now go through the oscillator bench's settling loop and are refused unless the last two windows agree within 0.5 MHz. The runs with a DC current stop when the run without one did, so that the settling they share cancels, and the kicks start when the operating point's run had settled.
 - On the oscillator with the amplitude loop and the 5 kΩ tail filter, the estimate misses oscillator_fom by 5.6 to 8.2 dB, at 3.02 GHz at every corner: −162.0 dB at tt (L at 1 MHz −97.1 dBc/Hz with 3.0 mW), −164.4 dB at ss_hot and −161.8 dB at ff_cold. The tail mirror group still gives 59 to 68% of L at 1 MHz (the diode 32 to 43%, the filter resistor 11 to 17% and the bias input 10 to 13% at ss_hot and ff_cold), the varactors' 10 kΩ bias resistors 15 to 28% and the detector copies (listed as other) 7 to 13%. With the whole tail mirror group gone the estimate at tt would be about −166.9 dB, and without the detector copies as well about −168.8 dB, so the varactor bias resistors must get quieter too.
+- The bench took vctrl as quiet, but the varactor bias resistors return their noise current to it. A DC current into a varactor node also flows through the bench's 15.5 kΩ filter resistor, so it moved vctrl and every segment, and the resistors' noise was read through about 25 kΩ instead of their own 10 kΩ. vctrl is now kicked and given a DC run like the other nodes, and each resistor sees the difference of its two nodes' sensitivities. At tt, with 5 kΩ resistors, the varactor group fell from −103.1 to −117.7 dBc/Hz at 1 MHz and its share from 32% to 2%.
+- The ISF's mean from one DC run against the unshifted run carried about 2.5 kHz of time-step noise, which read as about 4 fs/fC on the tank and coil nodes, whose DC path is the coil to the supply. At ff_cold this put the coil's thermal part 6.0 dB above Leeson's formula and the bench stopped. Each node now takes the DC current in both directions and the mean comes from the difference of the two runs. In the same case the tank and coil nodes then read 0.06 to 0.15 fs/fC and the coil's thermal part came within 1.5 dB of Leeson's formula.
+- Attempt 3 worked on the mirror group with the bench's share table, at tt and 3.02 GHz. A diode of twice the length and a 2.4 kΩ tail gate resistor read −164.5 dB with the bench kicking vctrl (the earlier netlist read −162.0 dB on the bench before that change), with the bands in place. Halving the mirror ratio with 200 µA of ib and doubling the detectors (w = 4 µm, 100 fF) took it to −166.4 dB, and a 0.6 kΩ gate resistor to −166.5 dB. With the present bench the netlist reads −166.5 dB at tt, −168.8 dB at ss_hot and −166.3 dB at ff_cold, against −162.5 dB at ff_cold before. The bias input (about 34% at tt) and the diode's flicker (23%) still lead, so the mirror ratio, a quieter bias input or less pushing is the next step.
+- The ISF's mean comes from DC runs, so it takes every node's low-frequency sensitivity as flat up to the offset. A tail gate filter with its corner below 1 MHz would be read at its DC gain, and its resistor's noise at the full 4kTR, so the bench cannot credit such a filter until it measures the mean sensitivity at each offset.
 
 Benches and CI
 --------------
