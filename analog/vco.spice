@@ -1,9 +1,10 @@
 * Differential noise-shifting Colpitts oscillator with inversion-mode varactors and a 2-bit MIM bank
 .subckt vco vdd vss outp outn vctrl b0 b1 ib
 
-* tail mirror, about 12.5:1 from the diode's share of ib
-* The diode is twice the tail's length because its flicker reaches the tail 12.5 times over and falls with its
-* area. With unequal lengths its width was set on the tail current rather than by matching fingers to the tail's.
+* tail mirror, 1.4 to 1.8 mA from the diode's share of 200 uA of ib
+* The diode is twice the tail's length because its flicker reaches the tail multiplied by the current ratio and
+* falls with its area. With unequal lengths its width was set on the tail current rather than by matching
+* its fingers to the tail's.
 xmdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=26.6 l=1 nf=4 ad=3.857 as=3.857 pd=27.76 ps=27.76
 * 0.6 kohm against 2.5 pF and the tail's own 1.2 pF of gate keep the bias cell's noise out of the tail above
 * 70 MHz. Below that the resistor's own noise sits on the tail gate, so it is kept small. The filter is the
@@ -27,7 +28,7 @@ xrdetectp ib detectp vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrdetectlowp detectp vss vss sky130_fd_pr__res_high_po w=0.35 l=450
 xrdetectn ib detectn vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrdetectlown detectn vss vss sky130_fd_pr__res_high_po w=0.35 l=450
-* 7 um fingers, 1.4 to 1.9 mA with the loop
+* 7 um fingers
 xmtail tail mirror vss vss sky130_fd_pr__nfet_01v8 w=252 l=0.5 nf=36 ad=36.54 as=36.54 pd=262.4 ps=262.4
 
 * tail switches

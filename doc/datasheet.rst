@@ -70,7 +70,7 @@ Oscillator
 
 A differential noise-shifting Colpitts after "A CMOS Differential Noise-Shifting Colpitts VCO" (Aparicio and Hajimiri), with two halves sharing their source capacitors and a cross-coupled NMOS tail pair. The coils are a pi model of 2 nH with Q = 10 at 3 GHz. Tuning is by nfet_01v8 inversion varactors in three staggered segments and a 2-bit MIM bank. The fixed part of the tank is an inversion-mode PMOS on each tank node, whose n-well diode to the substrate is in the schematic's wire-load group (259 µm² and 88 µm of edge a node, from the drawn well).
 
-The tail current follows the swing, not vdd/R. Two NMOS detectors of the tail's length take the tank swing on their gates through 100 fF and rest at 0.9 of the mirror diode's voltage, so their mean current grows with the square of the swing and takes ib away from the diode. This lowers the tail most at ff_cold, where the swing is largest. The mirror is about 12.5:1 from 200 µA of ib, and its diode is 1 µm long against the tail's 0.5 µm, because the diode's flicker reaches the tail magnified by the ratio. The band slices and the top varactor segment take their levels from the gate ladder (0.98·vdd on, bias_fixed off), never from vdd.
+The tail current follows the swing, not vdd/R. Two NMOS detectors of the tail's length take the tank swing on their gates through 100 fF and rest at 0.9 of the mirror diode's voltage, so their mean current grows with the square of the swing and takes ib away from the diode. This lowers the tail most at ff_cold, where the swing is largest. The mirror diode takes 200 µA of ib for a tail of about 1.4 to 1.8 mA, and it is 1 µm long against the tail's 0.5 µm, because its flicker reaches the tail multiplied by the current ratio and falls with its area. The band slices and the top varactor segment take their levels from the gate ladder (0.98·vdd on, bias_fixed off), never from vdd.
 
 .. list-table:: Tuning at tt, GHz (``signoff sim signoff/pll.toml vco --corner tt`` at commit 902451e, schematic, settled runs, loaded by div_cml, outbuf and 12 fF of wire a side)
    :header-rows: 1
