@@ -225,7 +225,7 @@ def body():
     pb.figure("dtc_ua", dtc_current * 1e6)
     pb.figure("check_ps", error * 1e12)
     pb.figure("history_ps", history * 1e12)
-    pb.figure("cpu_min", pb.child_cpu_minutes())
+    pb.figure("cpu_minutes", pb.child_cpu_minutes())
     if error > CHECK_LIMIT:
         raise BenchError(f"the sweep is {error * 1e12:.3f} ps off a rerun with the whole detector at 2 ps steps")
 
