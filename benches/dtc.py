@@ -202,11 +202,13 @@ def body():
     delays, buffered, refbuf_current, dtc_current = run_codes(where, "dtc_sweep", list(range(CODES)), SWEEP)
     summary = curve_summary(delays)
     np.savetxt(where.folder / "dtc_curve.txt", delays * 1e12, fmt="%.4f", header="delay in ps from refbuf input, codes 0 to 1023")
+    sweep_cpu = pb.child_cpu_minutes()
 
     # the sweep's own sequence across the major carry, warmed up on the code before it
     checked = list(range(CHECK_FIRST, CHECK_FIRST + CHECK_COUNT))
     fine = run_codes(where, "dtc_check", checked, FINE, whole=True, warmup=CHECK_FIRST - 1)[0]
     error = check_error(delays[checked], fine)
+    check_cpu = pb.child_cpu_minutes() - sweep_cpu
 
     # The loop's own codes on two words with many carries, in one transient, against the sweep code by code. Both
     # runs share settings and load, so no offset is removed.
@@ -225,6 +227,8 @@ def body():
     pb.figure("dtc_ua", dtc_current * 1e6)
     pb.figure("check_ps", error * 1e12)
     pb.figure("history_ps", history * 1e12)
+    pb.figure("sweep_cpu_minutes", sweep_cpu)
+    pb.figure("check_cpu_minutes", check_cpu)
     pb.figure("cpu_minutes", pb.child_cpu_minutes())
     if error > CHECK_LIMIT:
         raise BenchError(f"the sweep is {error * 1e12:.3f} ps off a rerun with the whole detector at 2 ps steps")
