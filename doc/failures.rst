@@ -71,6 +71,56 @@ Reference buffer and DTC
 - After tripping, the ramp current pulled the tail to ground for a code-dependent time, which left 2.2 ps of history at ss_hot. The current is dumped when out rises, and a pull-down holds the ramp node.
 - A 7 ns period moved delays by up to 0.28 ps because the capacitor array had not settled, so the DTC bench stays at 100 MHz.
 - The steering gate's PMOS stack had out's device next to steer and in_b's at vdd, so the node between them had no DC path while the reference was low. It floated near \|Vtp\| (0.63 to 0.69 V at tt, depending on the previous code) and was kicked to 2.03 V at each falling edge, and the rising edge had to charge it before steer could rise. The start of every ramp thus hung on leakage, on the previous code's trip time and on the solver: at the rising edge the node read 277 mV apart between reltol 1e-4 and 1e-3. in_b's device now sits next to steer, so the node rests at vdd while out is low, and every delay is 15 ps (tt) to 20 ps (ss_hot) shorter. INL went from 0.11 to 0.10 ps at tt, 0.21 to 0.18 ps at ff_cold and 0.33 to 0.39 ps at ss_hot; on 34 codes spread over the range at ss_hot the two circuits differ by at most 0.08 ps after the common offset, which is about the spread that the same code shows between runs.
+- The DTC bench was to take at most 4 CPU minutes a run. The fine check alone, eight 10 ns cycles at a 2 ps step with the whole detector, takes 2.5 CPU minutes at tt (58,584 time points in a scratch run of the bench's own check deck), so the 1,074 cycles of the sweep and the history run would have to fit in 1.5 minutes, about 85 ms of CPU a cycle or some 50 time points, against about 1.2 s and 700 points now. We tried settings, a step held small only where the ramp runs, and a circuit change on codes 490 to 509 of the sweep's own sequence at tt (schematic, flip-flop load, 22 cycles with the warm-up), each against the same codes at reltol 1e-5, chgtol 1e-17 and a 2 ps step. None costs fewer Newton iterations than the sweep's settings at the same error, so the bench keeps them. An iteration costs about 0.4 ms of CPU at tt. A cycle takes about 700 accepted points: 250 from the falling edge through the reset (0 to 1.5 ns after it), 126 at the end of the reset window and the preset (2 to 3.5 ns), 230 from the rising edge through the output edge and the dump (5 to 7.5 ns), and 90 where only the 50 ps limit holds. They belong to the DTC's own edges. Without the flip-flop load, or with an ideal 20 µA in place of the bias cell (scratch checks only), the count fell by under 3%.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Settings (trap unless named)
+       - Iterations a cycle
+       - Error after offset
+     * - reltol 1e-4, chgtol 1e-16, step up to 50 ps (the sweep)
+       - 3048
+       - 0.039 ps
+     * - the same, step up to 10 ps
+       - 4286
+       - 0.032 ps
+     * - the same, step up to 1 ns
+       - 2929
+       - 0.079 ps
+     * - reltol 3e-4, chgtol 1e-16, step up to 50 ps
+       - 2168
+       - 0.187 ps
+     * - reltol 1e-4, chgtol 1e-15, step up to 50 ps
+       - 2080
+       - 0.143 ps
+     * - reltol 1e-4, chgtol 1e-16, trtol 20, step up to 50 ps
+       - 2226
+       - 0.130 ps
+     * - gear order 2, reltol 1e-4, chgtol 1e-16, step up to 50 ps
+       - 4040
+       - 0.090 ps
+     * - the sweep's settings with device bypass
+       - 3071
+       - 0.688 ps
+     * - reltol 1e-3, chgtol 1e-14, step held at 10 ps
+       - 3131
+       - 0.047 ps
+     * - reltol 1e-3, chgtol 1e-14, step held at 5 ps
+       - 5491
+       - 0.018 ps
+     * - reltol 2e-4, chgtol 1e-16, step up to 1 ns but held near 8 ps from the rising edge to 6.8 ns
+       - 2863
+       - 0.046 ps
+     * - reltol 1e-3, chgtol 1e-14, step held near 5 ps from the rising edge to 7.5 ns only
+       - 2250
+       - 0.935 ps
+     * - reltol 3e-4, chgtol 1e-16, with 0.5 pF on the mirror gate ib (against its own fine run)
+       - 2170
+       - 0.162 ps
+
+  The step was held in a window by a sine on a separate RC node, which the solver must follow. The deck had no other change. The error builds up while the ramp runs. At reltol 3e-4 the preset level sits 26 to 34 µV from the fine run's for every code, a common offset, but at 6.1 ns the ramp node is 78 to 247 µV off, 0.1 to 0.3 ps at the ramp's 0.87 mV/ps. Held small only over the ramp, the step leaves the reset and preset edges coarse, and reltol 1e-3 then moves the preset level by up to 10 mV on the fine node. The capacitor on ib cuts the 2 mV kick that the steering edge puts on the mirror gate, but the error barely moves, so the kick is not the cause and the capacitor is not used. Every variant that holds the error near 0.04 ps costs about as many iterations as the sweep's settings, so no choice of settings brings the bench near 4 minutes while the fine check alone takes 2.5.
+- A scratch run of 80 codes at the fine check's settings with the whole detector (490 to 529, then 108 to 147, at tt) stopped with "timestep too small" on the dump switch's drain junction at 641.5 ns, the code edge from 129 to 130. It has not been traced. The check's own codes (508 to 514) run at every corner.
 
 Output buffer
 -------------
