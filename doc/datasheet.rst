@@ -362,4 +362,4 @@ Known departures from the plan
 - The core's drain-to-substrate junction sees 2.05 to 2.35 V, above 1.98 V, at every corner. No row holds junctions, and the gate, channel and oxide voltages stay within 1.98 V.
 - The bleed DAC spans about ±220 nA at tt, not ±150 nA, to cover a mismatch sample's +23 ps.
 - The detector's minimum UP/DN pulse is about 400 ps at tt, not 200 ps, and its lock window moves from ±80 ps to ±130 ps over corners.
-- The DTC bench takes 25 to 29 CPU minutes a run on the design machine of 2026-12-22, against 4 in the plan, and its eight runs make up most of CI's time. Each code costs about 640 accepted and 240 rejected time points at its two edges. Settings that saved a third of the time moved delays by 0.19 to 0.33 ps on 40 codes, and reltol 1e-3 by up to 100 ps, against the 0.1 ps that the fine check allows (doc/failures.rst).
+- The DTC bench takes 24.5 to 28.4 CPU minutes a run on the design machine of 2026-12-22 (commit a45ba12), against 4 in the plan, and its eight runs make up most of CI's time. The fine check alone takes 2.5 to 2.8 of them, so the sweep and the history run would have to fit in about 1.4 minutes, some 80 ms of CPU a cycle against 1.2 to 1.4 s now. Each cycle costs about 700 accepted time points at the DTC's own edges. No settings tried cost fewer Newton iterations than the sweep's own at the same error (about 0.04 ps against a fine run), and reltol 1e-3 moves delays by up to 100 ps (doc/failures.rst).
