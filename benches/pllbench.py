@@ -2,6 +2,8 @@
 
 import os
 import re
+import resource
+import signal
 import subprocess
 import sys
 import time
@@ -55,14 +57,18 @@ def run(where, name, text, minutes=30):
     """Run one deck in the bench's folder and return its log. Any ngspice error stops the bench."""
     path = where.folder / f"{name}.sp"
     path.write_text(text)
-    started = time.process_time()
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=where.folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
+
+    # The limit is on ngspice's own CPU time, so that a loaded machine does not stop a run that would finish.
+    def limit():
+        seconds = max(1, int(minutes * 60))
+        resource.setrlimit(resource.RLIMIT_CPU, (seconds, seconds + 5))
+
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=where.folder, capture_output=True, text=True,
+                          preexec_fn=limit)
     log = done.stdout + done.stderr
     (where.folder / f"{name}.log").write_text(log)
+    if done.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+        raise BenchError(f"{name}: ngspice ran past {minutes} CPU minutes")
     found = [line.strip() for line in ERRORS.findall(log) if "measure" not in line.lower()]
     if done.returncode or found:
         raise BenchError(f"{name}: ngspice failed ({found[0] if found else f'exit {done.returncode}'}); see {name}.log")

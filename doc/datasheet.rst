@@ -72,7 +72,7 @@ A differential noise-shifting Colpitts after "A CMOS Differential Noise-Shifting
 
 The tail current follows the swing, not vdd/R. Two NMOS detectors of the tail's length take the tank swing on their gates through 100 fF and rest at 0.9 of the mirror diode's voltage, so their mean current grows with the square of the swing and takes ib away from the diode. This lowers the tail most at ff_cold, where the swing is largest. The mirror diode takes 200 µA of ib for a tail of about 1.4 to 1.8 mA, and it is 1 µm long against the tail's 0.5 µm, because its flicker reaches the tail multiplied by the current ratio and falls with its area. The band slices and the top varactor segment take their levels from the gate ladder (0.98·vdd on, bias_fixed off), never from vdd.
 
-.. list-table:: Tuning at tt, GHz (``signoff sim signoff/pll.toml vco --corner tt`` at commit 902451e, schematic, settled runs, loaded by div_cml, outbuf and 12 fF of wire a side)
+.. list-table:: Tuning at tt, GHz (oscillator bench in the whole run named in the README, schematic, settled runs, loaded by div_cml, outbuf and 12 fF of wire a side)
    :header-rows: 1
 
    * - Band
@@ -91,21 +91,21 @@ The tail current follows the swing, not vdd/R. Two NMOS detectors of the tail's 
      - 2.976
      - 140 MHz
    * - 2
-     - 2.922
+     - 2.921
      - 2.994
-     - 3.068
+     - 3.067
      - 146 MHz
    * - 3
-     - 3.011
-     - 3.089
-     - 3.164
+     - 3.010
+     - 3.087
+     - 3.163
      - 153 MHz
 
 .. image:: tuning.png
 
-Every point of the oscillator bench runs for 20 ns and then in 6 ns steps, at most twelve, until two successive 4.5 ns windows agree within 0.5 MHz, and a point that has not settled fails the bench. Points settle after 32 ns at tt, 32 to 38 ns at ss_hot and 20 to 26 ns at ff_cold. On the earlier fixed 12 ns runs the oscillator read 2 to 7.5 MHz high, which accounts for most of the 9 MHz by which the closed loop seemed to run under the bench. The plot is drawn by ``doc/plots.py --vco`` from the oscillator bench's runs at the three corners in the run named in the README.
+Every point of the oscillator bench runs for 20 ns and then in 6 ns steps, at most twelve, until two successive 4.5 ns windows agree within 0.5 MHz, and a point that has not settled fails the bench. Points settle after 20 to 26 ns at tt and 20 ns at ss_hot and ff_cold in the run named in the README. On the earlier fixed 12 ns runs the oscillator read 2 to 7.5 MHz high, which accounts for most of the 9 MHz by which the closed loop seemed to run under the bench. The plot is drawn by ``doc/plots.py --vco`` from the oscillator bench's runs at the three corners in the run named in the README.
 
-.. list-table:: Oscillator figures (``signoff sim signoff/pll.toml vco`` at commit 902451e, schematic)
+.. list-table:: Oscillator figures (oscillator bench in the whole run named in the README, schematic)
    :header-rows: 1
 
    * - Figure
@@ -113,33 +113,33 @@ Every point of the oscillator bench runs for 20 ns and then in 6 ns steps, at mo
      - ss_hot
      - ff_cold
    * - Lowest and highest frequency
-     - 2.762 to 3.164 GHz
-     - 2.682 to 3.085 GHz
-     - 2.841 to 3.236 GHz
+     - 2.762 to 3.163 GHz
+     - 2.682 to 3.084 GHz
+     - 2.840 to 3.234 GHz
    * - Margin below 2.90 GHz and above 3.02 GHz
-     - 4.77% and 4.78%
-     - 7.52% and 2.15%
-     - 2.04% and 7.16%
+     - 4.76% and 4.74%
+     - 7.51% and 2.13%
+     - 2.06% and 7.07%
    * - Smallest band overlap
-     - 38.7%
-     - 28.6%
-     - 46.0%
+     - 39.0%
+     - 28.9%
+     - 46.4%
    * - Kvco over the control range
-     - 110 to 161 MHz/V
-     - 113 to 154 MHz/V
-     - 102 to 165 MHz/V
+     - 109 to 159 MHz/V
+     - 113 to 155 MHz/V
+     - 101 to 163 MHz/V
    * - Largest supply current
-     - 1.66 mA
-     - 1.41 mA
-     - 1.86 mA
+     - 1.63 mA
+     - 1.40 mA
+     - 1.77 mA
    * - Tank swing
-     - 1.37 to 1.66 Vppd
-     - 1.02 to 1.38 Vppd
-     - 1.65 to 1.88 Vppd
+     - 1.33 to 1.60 Vppd
+     - 1.01 to 1.34 Vppd
+     - 1.57 to 1.77 Vppd
    * - Start-up from rest, to 90% of the settled swing
-     - 5.9 ns
-     - 15.1 ns
-     - 3.3 ns
+     - 5.5 ns
+     - 14.7 ns
+     - 2.9 ns
 
 The margins hold for the loop's own loading: the whole divider chain in place of the bench's loaded first cell moves the frequency by less than 0.1 MHz. The start-up run begins at the operating point with no offset, and the tank's own thermal noise (1.5 µA rms across the tank from a trrandom source) starts it, because two exactly equal halves never leave a simulated operating point.
 
@@ -157,12 +157,12 @@ Every 1.8 V device must stay within 1.98 V across any pair of its gate, drain an
      - ff_cold
    * - Gate, channel or oxide (row oscillator_stress, at most 1.98 V)
      - 1.813 V (xmbank0, gate to source)
-     - 1.725 V (xmbank0, gate to source)
-     - 1.905 V (xmslicetopn1, gate to body)
+     - 1.726 V (xmbank0, gate to source)
+     - 1.904 V (xmslicetopn1, gate to body)
    * - Junction (printed, no row)
-     - 2.205 V (xmcorep, drain to body)
-     - 2.050 V (xmcorep, drain to body)
-     - 2.347 V (xmcorep, drain to body)
+     - 2.189 V (xmcorep, drain to body)
+     - 2.039 V (xmcorep, drain to body)
+     - 2.320 V (xmcorep, drain to body)
 
 Before the amplitude loop, the tail ran 21% above tt at ff_cold, the swing reached 2.72 Vppd, and a band slice's gate saw 2.10 V. The largest gate voltage is now a logic level, the band bit's inverter at vdd.
 
@@ -181,29 +181,29 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
      - FOM at 3.02 GHz (fom_db)
      - Tail mirror's share at 1 MHz
    * - tt
-     - -70.5 / -97.1 / -120.3 dBc/Hz
-     - 3.00 mW
-     - -163.7 dB
-     - -162.0 dB
-     - 68%
+     - -74.2 / -101.8 / -126.6 dBc/Hz
+     - 3.10 mW
+     - -168.4 dB
+     - -166.5 dB
+     - 60%
    * - ss_hot
-     - -72.9 / -98.6 / -120.8 dBc/Hz
-     - 2.45 mW
-     - -164.9 dB
-     - -164.4 dB
-     - 62%
+     - -76.1 / -103.2 / -127.0 dBc/Hz
+     - 2.54 mW
+     - -169.6 dB
+     - -168.8 dB
+     - 64%
    * - ff_cold
-     - -70.8 / -97.8 / -121.4 dBc/Hz
-     - 3.58 mW
-     - -163.6 dB
-     - -161.8 dB
-     - 65%
+     - -74.5 / -102.3 / -127.7 dBc/Hz
+     - 3.66 mW
+     - -168.3 dB
+     - -166.3 dB
+     - 50%
 
 .. image:: phase_noise.png
 
 The plot is drawn by ``doc/plots.py --phase-noise`` from that run's tt folder, at the low end.
 
-The limit is −170 dB and is not met. The table is from the whole run named in the README, before the mirror of attempt 3 (doc/failures.rst). Design runs of the present netlist with the present bench (``signoff sim signoff/pll.toml phase_noise --corner CORNER``, schematic) read −166.5 dB at tt, −168.8 dB at ss_hot and −166.3 dB at ff_cold at 3.02 GHz, with L(1 MHz) of −101.8 dBc/Hz at 3.10 mW at tt. The tail mirror group still gives 50 to 64% of L(1 MHz), mostly the bias input and the diode's flicker, the amplitude detectors 15 to 19% and the tail and switch pair 12 to 23%. The oscillator turns tail current noise into frequency noise by about 46 MHz/mA (measured on the earlier mirror), half of it from the fixed PMOS leaving strong inversion on the swing. The varactor bias resistors give 3 to 5%. The coil's own thermal part agrees with Leeson's formula, from the bench's swing, the coil's resistance and f0, within 6 dB at every corner, and the bench fails where it does not.
+The limit is −170 dB and is not met, by 1.2 to 3.7 dB. The tail mirror group gives 50 to 64% of L(1 MHz): the bias cell's own noise on ib_vco (27 to 37%) and the mirror diode (21 to 23%, mostly flicker) lead, the amplitude detectors give 15 to 19% and the tail and switch pair 12 to 23%. The oscillator turns tail current noise into frequency noise by about 46 MHz/mA (measured before the mirror ratio was halved), half of it from the fixed PMOS leaving strong inversion on the swing. The varactor bias resistors give 3 to 5%. Halving the mirror ratio, with 200 µA of ib, a diode twice as long and a 0.6 kΩ gate filter resistor, took the estimate from −162.0 to −166.5 dB at tt (doc/failures.rst lists the three attempts). The coil's own thermal part agrees with Leeson's formula, from the bench's swing, the coil's resistance and f0, within 6 dB at every corner, and the bench fails where it does not.
 
 Divider
 -------
@@ -324,7 +324,7 @@ The DTC's random jitter is estimated at 0.5 to 0.85 ps at tt from its ramp node'
 Bias and output buffer
 ----------------------
 
-The bias cell forces vdd/4 across 45 kΩ of res_high_po and mirrors the 10 µA out of every ib pin. vhold is vdd/4 from a divider with 8.2 kΩ of source impedance. The output buffer is a CML stage, MIM-coupled from the tank, with 356 Ω loads. Figures from the bias design bench, and from the outbuf bench in the whole ``make test`` run of commit 1cab7a5 on 2026-12-22.
+The bias cell forces vdd/4 across 45 kΩ of res_high_po and mirrors the 10 µA out of every ib pin. vhold is vdd/4 from a divider with 8.2 kΩ of source impedance. The output buffer is a CML stage, MIM-coupled from the tank, with 356 Ω loads. Figures from the bias design bench (doc/design_benches.rst, commit 88fdcce), and from the outbuf bench in the whole run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -334,17 +334,17 @@ The bias cell forces vdd/4 across 45 kΩ of res_high_po and mirrors the 10 µA o
      - ss_hot
      - ff_cold
    * - ib_vco / ib_cp / ib_div / ib_dtc / ib_buf
-     - 99.4 / 9.94 / 49.7 / 19.9 / 49.7 µA
-     - 81.3 / 8.11 / 40.6 / 16.2 / 40.6 µA
-     - 121 / 12.1 / 60.6 / 24.3 / 60.6 µA
+     - 198 / 9.94 / 49.7 / 19.9 / 49.7 µA
+     - 162 / 8.11 / 40.6 / 16.2 / 40.6 µA
+     - 242 / 12.1 / 60.6 / 24.3 / 60.6 µA
    * - vhold
      - 0.447 V
      - 0.424 V
      - 0.469 V
    * - Bias cell supply
-     - 293 µA
-     - 239 µA
-     - 359 µA
+     - 392 µA
+     - 320 µA
+     - 480 µA
    * - clk_out swing into 0.3 pF per side, band 3 at vdd − 0.4 V (outbuf bench)
      - 0.954 Vppd at 3.150 GHz
      - 0.765 Vppd at 3.068 GHz
@@ -359,7 +359,7 @@ Known departures from the plan
 
 - The oscillator's tail is about 1.7 mA at tt, not 4 mA, because 4 mA with a 2 nH coil overstresses the devices. Its fixed tank capacitance is an inversion-mode PMOS on each tank node rather than MIM, to cut the band edges' spread over corners.
 - Kvco reaches 161 MHz/V at tt and 165 MHz/V at ff_cold, above the plan's 125 MHz/V ±20%, and falls to 102 MHz/V at ff_cold.
-- The core's drain-to-substrate junction sees 2.05 to 2.35 V, above 1.98 V, at every corner. No row holds junctions, and the gate, channel and oxide voltages stay within 1.98 V.
+- The core's drain-to-substrate junction sees 2.04 to 2.32 V, above 1.98 V, at every corner. No row holds junctions, and the gate, channel and oxide voltages stay within 1.98 V.
 - The bleed DAC spans about ±220 nA at tt, not ±150 nA, to cover a mismatch sample's +23 ps.
 - The detector's minimum UP/DN pulse is about 400 ps at tt, not 200 ps, and its lock window moves from ±80 ps to ±130 ps over corners.
 - The DTC bench takes 24.5 to 28.4 CPU minutes a run on the design machine of 2026-12-22 (commit a45ba12), against 4 in the plan, and its eight runs make up most of CI's time. The fine check alone takes 2.5 to 2.8 of them, so the sweep and the history run would have to fit in about 1.4 minutes, some 80 ms of CPU a cycle against 1.2 to 1.4 s now. Each cycle costs about 700 accepted time points at the DTC's own edges. No settings tried cost fewer Newton iterations than the sweep's own at the same error (about 0.04 ps against a fine run), and reltol 1e-3 moves delays by up to 100 ps (doc/failures.rst).

@@ -1,4 +1,6 @@
 import sys
+import tempfile
+import types
 import unittest
 from pathlib import Path
 
@@ -95,3 +97,21 @@ class Rawfile(unittest.TestCase):
                 pllbench.rawfile(self.write(text))
         with self.assertRaises(pllbench.BenchError):
             pllbench.rawfile("/nonexistent/snapshot.raw")
+
+
+class Run(unittest.TestCase):
+    def setUp(self):
+        self.where = types.SimpleNamespace(folder=Path(tempfile.mkdtemp()))
+
+    def test_short_deck_returns_its_log(self):
+        log = pllbench.run(self.where, "short", "short\nv1 a 0 1\nr1 a 0 1k\n.op\n.control\nrun\nprint v(a)\n.endc\n.end\n")
+        self.assertRegex(log, r"v\(a\) = 1\.0+e\+00")
+
+    def test_run_past_its_cpu_limit_fails(self):
+        deck = "long\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 1p 10m\n.endc\n.end\n"
+        with self.assertRaisesRegex(pllbench.BenchError, "past 0.02 CPU minutes"):
+            pllbench.run(self.where, "long", deck, minutes=0.02)
+
+    def test_deck_error_fails(self):
+        with self.assertRaises(pllbench.BenchError):
+            pllbench.run(self.where, "broken", "broken\nr1 a 0\n.op\n.end\n")
