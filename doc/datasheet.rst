@@ -35,35 +35,35 @@ Closed loop
 
 The loop bench (``make loop``) runs every analog block as transistors with the accumulator in Icarus through d_cosim, on N = 29.37 (F = 24248, 2.937 GHz), from the corner's settled open-loop state with the reference advanced by 100 ps, for 1.2 µs. It prints the detector error of every reference cycle, and judges lock on the last 20: each error within ±25 ps and a least-squares slope under 0.2 ps a cycle.
 
-.. list-table:: Loop bench at tt (the whole ``make test`` run of commit 694ee1b on 2026-12-22, schematic, 6.8 ps steps)
+.. list-table:: Loop bench at tt (the whole ``make test`` run of commit a7b3e39 on 2026-12-23, schematic, 6.8 ps steps)
    :header-rows: 1
 
    * - Figure
      - Value
    * - Band, preset vctrl
-     - 1, 1.111 V
+     - 1, 1.113 V
    * - G (oscillator period in DTC steps)
      - 547
    * - First detector error
-     - −100.0 ps
+     - -100.0 ps
    * - Static offset, last 20 cycles
      - +15.9 ps (divider early)
    * - Residue, last 20 cycles
-     - 1.14 ps peak to peak
+     - 1.16 ps peak to peak
    * - Slope, last 20 cycles
-     - +0.012 ps a cycle
+     - +0.014 ps a cycle
    * - Locked
      - yes
    * - Analog supply power in lock
-     - 11.19 mW
+     - 11.29 mW
    * - clk_out swing at 2.937 GHz into 0.3 pF per side
-     - 0.96 Vppd
+     - 0.95 Vppd
    * - CPU time of the bench
-     - 38.4 minutes
+     - 33.9 minutes
 
 .. image:: lock.png
 
-The lock transient above is drawn by ``doc/plots.py --loop`` from the run of commit 1cab7a5, on the oscillator before its amplitude loop, which locked the same way (+17.1 ps of offset). The pump bench of the run of 694ee1b puts the pump's and detector's own offset at +5.2 ps at tt, measured on an integer channel and not at the loop's operating point, so the rest of the +15.9 ps is not explained yet (DR-18). The offset trim with the bleed DAC and the LMS are not built yet. At ss_hot and ff_cold the loop bench does not reach a comparison yet (README, known departures).
+The lock transient above is drawn by ``doc/plots.py --loop`` from the run named in the table. The pump bench of the run of 694ee1b puts the pump's and detector's own offset at +5.2 ps at tt, measured on an integer channel and not at the loop's operating point, so the rest of the +15.9 ps is not explained yet (DR-18). The offset trim with the bleed DAC and the LMS are not built yet. At ss_hot and ff_cold the loop bench does not reach a comparison yet (README, known departures).
 
 Oscillator
 ----------

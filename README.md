@@ -16,19 +16,19 @@ Every analog block is a hand-written SPICE subcircuit in `analog/`, wired by `an
 ## Results
 
 <!-- results -->
-Values from the whole `make test` run of commit 694ee1b in a clean clone on 2026-12-22 (`signoff run -j 8 signoff/pll.toml`, SIGNOFF OPEN), on schematic netlists with estimated wire loads (nothing is drawn yet). A cell holds the value at that corner, or the range over the five mismatch samples at tt. Made by doc/results.py from that run's build/signoff/pll/spec/values.csv; do not edit by hand.
+Values from the whole `make test` run of commit a7b3e39 in a clean clone on 2026-12-23 (`signoff run -j 8 signoff/pll.toml`, SIGNOFF OPEN), on schematic netlists with estimated wire loads (nothing is drawn yet). A cell holds the value at that corner, or the range over the five mismatch samples at tt. Made by doc/results.py from that run's build/signoff/pll/spec/values.csv; do not edit by hand.
 
 | Row | Limit | tt | ss_hot | ff_cold | Samples at tt | Source | Status (signoff), and open reason |
 |---|---|---|---|---|---|---|---|
-| tuning_low | ≤ 2.9 GHz | 2.762 | 2.682 | 2.841 | – | schematic | met on the schematic |
-| tuning_high | ≥ 3.02 GHz | 3.164 | 3.085 | 3.236 | – | schematic | met on the schematic |
-| band_overlap | ≥ 25 % | 38.69 | 28.63 | 45.96 | – | schematic | met on the schematic |
-| oscillator_fom | ≤ -170 dB | -162 | -164.4 | -161.8 | – | schematic | missed on the schematic; pending: the phase_noise estimate misses by 5.6 to 8.2 dB: -162.0 dB at tt, -164.4 at ss_hot, -161.8 at ff_cold, each at 3.02 GHz. 59 to 68% of L(1 MHz) is the tail mirror's noise (the diode's flicker, the 5 kohm gate filter resistor, the bias input), which about 46 MHz/mA of pushing turns into FM, half of it from the fixed PMOS leaving strong inversion on the swing, and the varactors' 10 kohm bias resistors give 15 to 28%. Attempt 1, the amplitude loop with a 5 kohm and 0.5 pF tail filter in place of 20 kohm and 2 pF, took tt from -153.1 to -162.0 dB. Attempt 2, tail source degeneration, stopped the start-up at ss_hot and read -158.4 dB at tt, and was not kept. A filter corner well below 1 MHz would slow every oscillator run about a hundredfold unless the amplitude loop acts on the tail apart from the filter |
+| tuning_low | ≤ 2.9 GHz | 2.762 | 2.682 | 2.84 | – | schematic | met on the schematic |
+| tuning_high | ≥ 3.02 GHz | 3.163 | 3.084 | 3.234 | – | schematic | met on the schematic |
+| band_overlap | ≥ 25 % | 39.04 | 28.89 | 46.44 | – | schematic | met on the schematic |
+| oscillator_fom | ≤ -170 dB | -166.5 | -168.8 | -166.3 | – | schematic | missed on the schematic; pending: the phase_noise estimate misses by 1.2 to 3.7 dB after three recorded attempts: -166.5 dB at tt, -168.8 at ss_hot, -166.3 at ff_cold, each at 3.02 GHz (L(1 MHz) -101.8 dBc/Hz at 3.10 mW at tt; whole run of a7b3e39). 50 to 64% of L(1 MHz) is the tail mirror group, led by the bias cell's own noise on ib_vco (27 to 37%) and the mirror diode (21 to 23%), 15 to 19% the amplitude detectors and 12 to 23% the tail and switch pair, which about 46 MHz/mA of pushing turns into FM, half of it from the fixed PMOS leaving strong inversion on the swing. Attempt 1, the amplitude loop with a 5 kohm and 0.5 pF tail filter in place of 20 kohm and 2 pF, took tt from -153.1 to -162.0 dB. Attempt 2, tail source degeneration, stopped the start-up at ss_hot and read -158.4 dB at tt, and was not kept. Attempt 3 halved the mirror ratio with 200 uA of ib, doubled the diode's length, cut the tail gate filter resistor to 0.6 kohm and doubled the detectors (-162.0 to -166.5 dB at tt). Still open: a tail gate filter with its corner well below 1 MHz, which needs the bench to measure the ISF's mean at the offset rather than at DC and the amplitude loop to act on the tail apart from the filter, a quieter ib_vco, and less pushing, where a lower fixed PMOS gate is held by oscillator_stress at ff_cold (1.90 of 1.98 V) |
 | dtc_range | ≥ 380 ps | 636.7 | 962.6 | 412.2 | – | schematic | met on the schematic |
-| dtc_step | ≤ 2 ps | 0.7184 | 1.053 | 0.6121 | – | schematic | met on the schematic |
-| dtc_step_mismatch | ≤ 2 ps | – | – | – | 0.7499 to 1.512 | schematic | met on the schematic |
-| ref_spur | ≤ -42 dBc | -100.6 | -99.28 | -104.7 | – | schematic | met on the schematic |
-| ref_spur_mismatch | ≤ -42 dBc | – | – | – | -105.1 to -98.88 | schematic | met on the schematic |
+| dtc_step | ≤ 2 ps | 0.7253 | 1.057 | 0.596 | – | schematic | met on the schematic |
+| dtc_step_mismatch | ≤ 2 ps | – | – | – | 0.7347 to 1.525 | schematic | met on the schematic |
+| ref_spur | ≤ -42 dBc | -100.6 | -99.35 | -104.3 | – | schematic | met on the schematic |
+| ref_spur_mismatch | ≤ -42 dBc | – | – | – | -105.1 to -98.74 | schematic | met on the schematic |
 | bandwidth | ≥ 0.8 and ≤ 1.5 MHz | – | – | – | – | – | not measured; pending: the model bench (phase-domain model fed by this corner's block simulations) is not built yet |
 | peaking | ≤ 1.5 dB | – | – | – | – | – | not measured; pending: the model bench is not built yet |
 | jitter | ≤ 3 ps | – | – | – | – | – | not measured; pending: the model bench is not built yet |
@@ -36,9 +36,9 @@ Values from the whole `make test` run of commit 694ee1b in a clean clone on 2026
 | frac_spur_stretch | ≤ -48 dBc (stretch) | – | – | – | – | – | not measured (stretch) |
 | lock_time | ≤ 40 us | – | – | – | – | – | not measured; pending: the model bench is not built yet; the sequencer and band search are not built yet |
 | lock_tt | ≥ 1 | 1 | – | – | – | schematic | met on the schematic |
-| lock_corners | ≥ 1 | – | – | – | – | – | not measured; pending: the loop bench fails at both extremes, not yet worked on: at ss_hot the detector drives the pump for 7.75 ns net before the first comparison (the start state is wrong there), and at ff_cold its first preset run passed its 10-minute limit |
+| lock_corners | ≥ 1 | – | – | – | – | – | not measured; pending: the loop bench fails at both extremes, not yet worked on: at ss_hot the detector drives the pump for 7.78 ns net before the first comparison (the start state is wrong there), and at ff_cold the quiet loop's operating point (its state run) passed its 10 CPU-minute limit |
 | model_agreement | ≤ 20 % | – | – | – | – | – | not measured; pending: the model's phase-step response is not built yet, so the loop bench prints no step_error_pct |
-| power | ≤ 30 mW | 11.19 | – | – | – | schematic | met on the schematic |
+| power | ≤ 30 mW | 11.29 | – | – | – | schematic | met on the schematic |
 | logic_checks | ≤ 0 | – | – | – | – | – | not measured; pending: the logic bench (sequencer, band search, lock detection, registers, LMS around the model) is not built yet |
 | logic_reset | ≤ 0 | – | – | – | – | – | not measured; pending: the whole logic's Icarus reset test is not built yet; only the accumulator exists |
 | calibration_failure | ≥ 1 | – | – | – | – | – | not measured; pending: the LMS calibration and its cal_fail case are not built yet |
@@ -47,40 +47,40 @@ Values from the whole `make test` run of commit 694ee1b in a clean clone on 2026
 | setup_slack | ≥ 0 ns | – | – | – | – | – | not measured; pending: the flow is not built yet |
 | hold_slack | ≥ 0 ns | – | – | – | – | – | not measured; pending: the flow is not built yet |
 | logic_power | printed mW (stretch) | – | – | – | – | – | not measured (stretch) |
-| oscillator_stress | ≤ 1.98 V | 1.813 | 1.725 | 1.905 | – | schematic | met on the schematic |
-| tuning_margin_low | ≥ 2 % | 4.773 | 7.524 | 2.035 | – | schematic | met on the schematic |
-| tuning_margin_high | ≥ 2 % | 4.777 | 2.153 | 7.158 | – | schematic | met on the schematic |
-| dtc_history | ≤ 0.2 ps | 0.06914 | 0.1391 | 0.02822 | – | schematic | met on the schematic |
-| dtc_history_mismatch | ≤ 0.2 ps | – | – | – | 0.04765 to 0.07937 | schematic | met on the schematic |
-| clk_out_swing | ≥ 0.6 V | 0.9247 | 0.7476 | 1.103 | – | schematic | met on the schematic |
-| clk_out_frequency | ≥ 3.02 GHz | 3.18 | 3.099 | 3.253 | – | schematic | met on the schematic |
+| oscillator_stress | ≤ 1.98 V | 1.813 | 1.726 | 1.904 | – | schematic | met on the schematic |
+| tuning_margin_low | ≥ 2 % | 4.764 | 7.51 | 2.062 | – | schematic | met on the schematic |
+| tuning_margin_high | ≥ 2 % | 4.736 | 2.127 | 7.07 | – | schematic | met on the schematic |
+| dtc_history | ≤ 0.2 ps | 0.08084 | 0.08926 | 0.03675 | – | schematic | met on the schematic |
+| dtc_history_mismatch | ≤ 0.2 ps | – | – | – | 0.05756 to 0.09078 | schematic | met on the schematic |
+| clk_out_swing | ≥ 0.6 V | 0.9186 | 0.7429 | 1.096 | – | schematic | met on the schematic |
+| clk_out_frequency | ≥ 3.02 GHz | 3.179 | 3.099 | 3.25 | – | schematic | met on the schematic |
 <!-- /results -->
 
 ## CPU time
 
 <!-- cpu -->
-CPU minutes of each bench run in the whole `make test` run of commit 694ee1b in a clean clone on 2026-12-22 (`signoff run -j 8 signoff/pll.toml`, SIGNOFF OPEN), as each run printed them. Made by doc/cpu.py; do not edit by hand.
+CPU minutes of each bench run in the whole `make test` run of commit a7b3e39 in a clean clone on 2026-12-23 (`signoff run -j 8 signoff/pll.toml`, SIGNOFF OPEN), as each run printed them. Made by doc/cpu.py; do not edit by hand.
 
 | Bench | tt | ss_hot | ff_cold | Samples at tt | Bench total |
 |---|---|---|---|---|---|
-| dtc | 25.1 | 23.6 | 27.1 | 5 runs, 25.8, 25.3, 25.0, 24.6, 24.9 | 201.3 |
-| loop | 38.4 | failed, none printed | failed, none printed | – | 38.4 |
-| outbuf | 0.2 | 0.3 | 0.2 | – | 0.7 |
-| phase_noise | 10.8 | 11.3 | 9.8 | – | 31.9 |
-| pump | 3.5 | 3.7 | 3.4 | 5 runs, 4.4, 4.4, 4.3, 4.3, 4.3 | 32.3 |
-| vco | 3.9 | 4.4 | 3.3 | – | 11.7 |
+| dtc | 25.0 | 23.5 | 27.2 | 5 runs, 25.3, 24.7, 24.9, 24.9, 24.6 | 200.0 |
+| loop | 33.9 | failed, none printed | failed, none printed | – | 33.9 |
+| outbuf | 0.3 | 0.3 | 0.3 | – | 0.9 |
+| phase_noise | 13.6 | 13.3 | 13.3 | – | 40.1 |
+| pump | 3.4 | 3.2 | 3.0 | 5 runs, 4.0, 4.1, 3.9, 4.4, 4.2 | 30.1 |
+| vco | 3.5 | 3.1 | 3.1 | – | 9.7 |
 
-The benches took 316 CPU minutes in all and the run 76 minutes of wall time on 8 cores. On 2 cores the same runs, longest first, would take about 159 minutes (an estimate from these figures, without the unit tests and setup; no 2-core run was timed).
+The benches took 315 CPU minutes in all and the run 69 minutes of wall time on 8 cores. On 2 cores the same runs, longest first, would take about 157 minutes (an estimate from these figures, without the unit tests and setup; no 2-core run was timed).
 <!-- /cpu -->
 
 ## Known departures
 
-- **CI time.** The specification aims at 30 minutes for CI, and the whole `signoff run` must stay within 150 CPU minutes for now (180 with every bench in). It does not yet: the run named above took 316 CPU minutes in its benches and 76 minutes on 8 cores, about 159 minutes on 2 cores by estimate, past CI's 120. The dtc bench takes 24 to 27 CPU minutes a run (1024 codes, each costing about 640 time points at its edges) at three corners and in five mismatch samples, 201 minutes in all. A floating node in the DTC's steering gate was found and fixed, but every looser simulator setting tried moved DTC delays by more than the fine check's 0.1 ps (doc/failures.rst). The bias and divider design benches, which have no row, run outside CI (`make design-benches`, recorded in doc/design_benches.rst).
-- **Loop bench time.** The loop bench at tt took 38.4 CPU minutes in the run named above, over the 30 minutes after which the specification has two runs serve in its place. That two-run fallback (a settling run on the behavioural oscillator and divider fitted at the corner, and ten cycles on transistors started in lock) is not wired into the loop bench yet. `behavioural/` holds the two cells and their fit, tested on their own. lock_tt is judged on the direct transistor run.
+- **CI time.** The specification aims at 30 minutes for CI, and the whole `signoff run` must stay within 150 CPU minutes for now (180 with every bench in). It does not yet: the run named above took the CPU minutes in the table, most of them in the dtc bench at three corners and in five mismatch samples. Its fine check alone takes 2.5 to 2.8 CPU minutes, and each of the sweep's 1024 reference cycles costs about 700 time points at the DTC's own edges. No simulator setting tried took fewer Newton iterations at an error within the fine check's 0.1 ps (doc/failures.rst). Each ngspice run is limited by its own CPU time, so a loaded machine slows the run but does not stop it. The bias and divider design benches, which have no row, run outside CI (`make design-benches`, recorded in doc/design_benches.rst).
+- **Loop bench time.** The loop bench at tt took the CPU minutes in the table above, over the 30 minutes after which the specification has two runs serve in its place. That two-run fallback (a settling run on the behavioural oscillator and divider fitted at the corner, and ten cycles on transistors started in lock) is not wired into the loop bench yet. `behavioural/` holds the two cells and their fit, tested on their own. lock_tt is judged on the direct transistor run.
 - **No behavioural loop first.** The loop was closed on transistors directly. The behavioural cells have not closed a loop.
-- **Lock at the corners.** The loop bench fails at ss_hot (its start state lets the detector drive the pump for 7.75 ns net before the first comparison) and at ff_cold (its first preset run passed its 10-minute limit). Lock there is not yet worked on, and lock_corners stands on the open list.
+- **Lock at the corners.** The loop bench fails at ss_hot (its start state lets the detector drive the pump for 7.78 ns net before the first comparison) and at ff_cold (the quiet loop's operating point passed its 10 CPU-minute limit). Lock there is not yet worked on, and lock_corners stands on the open list.
 - **Static offset in the loop.** After 1.2 µs at tt the detector error still sits at about +16 ps, against +5.2 ps of pump and detector offset on an integer channel. Part of the earlier drift was the oscillator's own settling after each preset step, which the oscillator bench now measures. The loop bench's preset and the zero-charge point at the loop's operating point are the next step (DR-18), and the offset trim and the LMS, which would act on it, are not built.
-- **Oscillator phase noise.** The estimate misses oscillator_fom by 5.6 to 8.2 dB (−162.0 dB at tt). Tail current noise, most of it the mirror diode's flicker and the tail gate filter's resistor, reaches the frequency through about 46 MHz/mA of pushing, and the varactors' bias resistors add 15 to 28%. Two recorded attempts are in signoff/pending and doc/failures.rst.
+- **Oscillator phase noise.** The estimate misses oscillator_fom by 1.2 to 3.7 dB (−166.5 dB at tt, −168.8 dB at ss_hot, −166.3 dB at ff_cold). The tail mirror group gives 50 to 64% of L(1 MHz), led by the bias cell's own noise on ib_vco and the mirror diode, and reaches the frequency through about 46 MHz/mA of pushing. Three recorded attempts are in signoff/pending and doc/failures.rst.
 - Block-level departures (Kvco, junction voltages, bleed range, detector pulse width, DTC time) are listed at the end of doc/datasheet.rst.
 
 ## Running it
