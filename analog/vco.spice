@@ -15,8 +15,8 @@ xcmirror mirror vss sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
 * amplitude loop
 * Each detector is an NMOS of the tail's length whose gate also takes the tank swing through 100 fF. Its mean
 * current grows with the square of the swing, so it takes ib away from the diode and lowers the tail, most at
-* ff_cold. The gate rests at 0.9 of the diode's voltage, so a small swing does little, and it tracks the
-* mirror's threshold over corners, so the loop holds the swing rather than vdd/R.
+* ff_cold. The gate rests at 0.9 of the diode's voltage, so a small swing does little, and it follows the NMOS
+* threshold over corners (not exactly the diode's, which is twice as long), so the loop holds the swing rather than vdd/R.
 * w=4 each sets that strength against the diode, and 100 fF is about six times the gate's 16 fF.
 xmdetectp ib detectp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdetectn ib detectn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
