@@ -28,6 +28,8 @@ class Parameters:
     tuning: dict = field(default_factory=dict)
     vhold: float = 0.45
     hold_resistance: float = 8.5e3
+    control_low: float = 0.35
+    control_high: float = 1.40
 
     # detector and DTC: delay of each code in s, and the early/late sampler's threshold
     dtc_delay: np.ndarray = field(default_factory=lambda: np.arange(CODES) * 0.4e-12)
@@ -54,3 +56,19 @@ class Parameters:
     def kvco(self, band, vctrl, span=0.02):
         """Oscillator gain in Hz/V at vctrl, from the band's tuning curve."""
         return (self.frequency(band, vctrl + span / 2) - self.frequency(band, vctrl - span / 2)) / span
+
+    def operating_point(self, n):
+        """Band and vctrl for N, by the band search's rule: the highest band whose frequency at
+        vhold is at or below the target, and vctrl where that band meets it."""
+        target = n * REFERENCE_HZ
+        below = [band for band in sorted(self.tuning) if self.frequency(band, self.vhold) <= target]
+        if not below:
+            raise ValueError(f"no band is at or below {target / 1e9:.4f} GHz at vhold")
+        band = below[-1]
+        control, hertz = self.tuning[band]
+        if not hertz[0] <= target <= hertz[-1]:
+            raise ValueError(f"band {band} does not reach {target / 1e9:.4f} GHz")
+        vctrl = float(np.interp(target, hertz, control))
+        if not self.control_low <= vctrl <= self.control_high:
+            raise ValueError(f"band {band} meets {target / 1e9:.4f} GHz at {vctrl:.3f} V, outside the control range")
+        return band, vctrl
