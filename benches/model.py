@@ -1,0 +1,896 @@
+"""Model bench: the corner's block measurements fill one Parameters, and the phase-domain model gives the loop rows.
+
+Every figure of the loop rows comes from the model (model/noise.py, model/discrete.py) fed with this run's own
+schematic simulations. What is simulated and what is built from it:
+
+- tuning: every band at POINTS control voltages, settled transients of the oscillator bench;
+- pump: DC currents into a held vctrl over the control range, up, down, off, bleed and hold, every trim code;
+- detector: one transient of the detector and pump into a held vctrl, with the divider edge stepped around the
+  reference edge, which gives the early/late threshold, the reset pulse and the pump's static offset;
+- filter: an .ac of the lpf cell, fitted to R, C1 and C2, and an .ac of the oscillator's vctrl input at its DC
+  operating point (not averaged over the swing);
+- DTC: DTC_CODES simulated codes, from which the 1024-code curve is rebuilt (see rebuild_curve);
+- noise (estimates): .noise of the pump with both switches on, of the DTC's ramp current and of the reference
+  buffer at its trip point, and the oscillator's L(1 MHz) by the phase_noise bench's method at one operating point.
+"""
+
+import json
+import sys
+import tomllib
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+# The model package goes in first, since this file's own name would hide it once the bench folder leads the path.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.parameters import CODES, REFERENCE_HZ, WORD_BITS, Parameters  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dtc as dtc_bench  # noqa: E402
+import detector  # noqa: E402
+import pllbench as pb  # noqa: E402
+import pump as pump_bench  # noqa: E402
+import vco as vco_bench  # noqa: E402
+from pllbench import BenchError  # noqa: E402
+
+PARALLEL = 2
+BANDS = 4
+POINTS = 7
+BOLTZMANN = 1.380649e-23
+
+# channels and words
+N_LOW, N_HIGH = 29.0, 30.2
+CHANNELS = 25
+SPREAD_WORDS = (4096, 13107, 21845, 24248, 40000, 49152, 58982)
+
+# pump DC sweeps
+SWEEP_STEP = 0.05
+TRIM_NOMINAL = 4
+TRIM_CODES = 8
+BLEED_CODES = 15
+HOLD_SPAN = 0.05
+
+# detector transient
+PERIOD = 1 / REFERENCE_HZ
+SETTLE_CYCLES = 3
+THRESHOLD_SPAN = 15e-12
+THRESHOLD_STEPS = 21
+LONG_OFFSET = 1e-9
+
+# filter fit
+AC_START, AC_STOP = 1e3, 1e9
+FIT_LIMIT = 0.01
+
+# noise
+EDGE_HZ = 0.35 / (0.8 * dtc_bench.REF_EDGE)
+PUMP_NOISE_HZ = 1e6
+RAMP_NOISE_HZ = 100e6
+TRIP_POINTS = 401
+
+
+class Timer:
+    """CPU minutes of the bench's ngspice runs, part by part, printed to the log as each part ends."""
+
+    def __init__(self):
+        self.mark = pb.child_cpu_minutes()
+        self.parts = {}
+
+    def done(self, part):
+        now = pb.child_cpu_minutes()
+        self.parts[part] = now - self.mark
+        self.mark = now
+        print(f"cpu: {part} {self.parts[part]:.2f} min", flush=True)
+
+
+# words and channels
+
+def channels(count=CHANNELS):
+    return list(np.linspace(N_LOW, N_HIGH, count))
+
+
+def words():
+    """(Nint, F) of every word that the spur and jitter sweeps include: the fixed list, both ends of the channel
+    range and a spread of others."""
+    fixed = [0, 1, 100, 150, 300, 1000, 32768, 65535]
+    listed = [(29, frac) for frac in fixed + list(SPREAD_WORDS)]
+    top = int(round((N_HIGH - 30) * 2 ** WORD_BITS))
+    return sorted(set(listed + [(29, 0), (30, top)]))
+
+
+# tuning
+
+def tuning_curve(vctrls, frequencies_ghz):
+    """One band's tuning as SI arrays, refused unless the frequency rises with vctrl at every step."""
+    vctrls, frequencies = np.asarray(vctrls, float), np.asarray(frequencies_ghz, float) * 1e9
+    if vctrls.ndim != 1 or vctrls.shape != frequencies.shape or len(vctrls) < 2:
+        raise BenchError("a tuning curve needs matching control and frequency lists of two or more points")
+    if not np.all(np.isfinite(frequencies)) or np.any(np.diff(vctrls) <= 0):
+        raise BenchError("a tuning curve needs finite frequencies at rising control voltages")
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError("the oscillator frequency does not rise with vctrl at every step")
+    return vctrls, frequencies
+
+
+# pump
+
+def switched_current(on, off, sign):
+    """Current that one switch adds to the off state: sign +1 for UP (into vctrl), -1 for DN (out of vctrl)."""
+    on, off = np.asarray(on, float), np.asarray(off, float)
+    if on.shape != off.shape or on.size == 0 or not np.all(np.isfinite(on - off)):
+        raise BenchError("pump sweeps do not match")
+    current = sign * (on - off)
+    if not np.all(current > 0):
+        raise BenchError("a pump switch does not move charge its own way: UP and DN swapped or dead")
+    return current
+
+
+def bleed_step(plus, minus, codes=BLEED_CODES):
+    """Bleed current of one code, from the largest code each way; positive codes source into vctrl."""
+    plus, minus = np.asarray(plus, float), np.asarray(minus, float)
+    if plus.shape != minus.shape or plus.size == 0 or not np.all(np.isfinite(plus - minus)):
+        raise BenchError("bleed sweeps do not match")
+    step = (plus - minus) / (2 * codes)
+    if not np.all(step > 0):
+        raise BenchError("the bleed DAC does not source for a positive code")
+    return step
+
+
+def hold_point(vctrls, currents):
+    """Voltage at which the held pump delivers no current, and its resistance there, from a straight-line fit.
+
+    The pump sources into vctrl below vhold and sinks above it, so the current must fall as vctrl rises."""
+    vctrls, currents = np.asarray(vctrls, float), np.asarray(currents, float)
+    if vctrls.ndim != 1 or vctrls.shape != currents.shape or len(vctrls) < 2:
+        raise BenchError("the hold fit needs matching control voltages and currents")
+    if not np.all(np.isfinite(currents)) or np.ptp(vctrls) <= 0:
+        raise BenchError("the hold fit needs finite currents at different control voltages")
+    slope, intercept = np.polyfit(vctrls, currents, 1)
+    if not slope < 0:
+        raise BenchError("the held pump does not pull vctrl back to vhold")
+    return -intercept / slope, -1 / slope
+
+
+def trim_currents(currents):
+    """Pump current of every trim code, refused unless each code adds current."""
+    currents = np.asarray(currents, float)
+    if currents.shape != (TRIM_CODES,) or not np.all(np.isfinite(currents)):
+        raise BenchError(f"the trim needs {TRIM_CODES} finite currents")
+    if np.any(np.diff(currents) <= 0):
+        raise BenchError("the pump current does not rise with the trim code")
+    return currents
+
+
+# detector
+
+def threshold(offsets, early):
+    """Divider offset at which the early bit turns on, halfway between the neighbouring offsets.
+
+    Offsets are positive when the divider edge comes first, and early must be high exactly above one offset."""
+    offsets, early = np.asarray(offsets, float), np.asarray(early)
+    if offsets.ndim != 1 or offsets.shape != early.shape or len(offsets) < 2 or not np.all(np.isfinite(offsets)):
+        raise BenchError("the threshold needs matching offsets and early bits")
+    if not np.all((early == 0) | (early == 1)):
+        raise BenchError("an early bit is neither 0 nor 1")
+    order = np.argsort(offsets)
+    bits = early[order].astype(int)
+    changes = np.count_nonzero(np.diff(bits))
+    if changes != 1 or bits[0] != 0:
+        raise BenchError(f"early does not turn on once as the divider edge moves earlier (bits {''.join(map(str, bits))})")
+    turn = int(np.argmax(bits))
+    return (offsets[order][turn - 1] + offsets[order][turn]) / 2
+
+
+def high_pulses(time, signal, level):
+    """Start and length of each whole high pulse of a signal, from its rising to its falling crossing of level."""
+    rises = pb.crossings(time, signal, level, rising=True)
+    falls = pb.crossings(time, signal, level, rising=False)
+    pulses = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if len(after):
+            pulses.append((rise, after[0] - rise))
+    return np.array(pulses).reshape(-1, 2)
+
+
+def cycle_widths(pulses, bounds):
+    """Width of the one pulse that starts between each pair of consecutive bounds."""
+    pulses, bounds = np.asarray(pulses, float).reshape(-1, 2), np.asarray(bounds, float)
+    widths = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        inside = pulses[(pulses[:, 0] > start) & (pulses[:, 0] < stop)]
+        if len(inside) != 1:
+            raise BenchError(f"{len(inside)} pulses between {start * 1e9:.2f} and {stop * 1e9:.2f} ns, not one")
+        widths.append(inside[0, 1])
+    return np.array(widths)
+
+
+def reset_pulse(up_widths, down_widths):
+    """Overlap of UP and DN in a cycle near lock, the shorter of the two pulses."""
+    up, down = np.asarray(up_widths, float), np.asarray(down_widths, float)
+    if up.shape != down.shape or up.size == 0 or not np.all(np.isfinite(up)) or not np.all(np.isfinite(down)):
+        raise BenchError("reset pulses need one UP and one DN width a cycle")
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise BenchError("a pump pulse has no width")
+    return float(np.median(np.minimum(up, down)))
+
+
+# filter
+
+def filter_impedance(frequency, r, c1, c2):
+    """Impedance of R in series with C1, C2 across them."""
+    s = 2j * np.pi * np.asarray(frequency, float)
+    return 1 / (s * c2 + s * c1 / (1 + s * r * c1))
+
+
+def fit_filter(frequency, impedance):
+    """R, C1 and C2 fitted to a simulated impedance, refused if the fit leaves more than FIT_LIMIT of it."""
+    frequency, impedance = np.asarray(frequency, float), np.asarray(impedance, complex)
+    if frequency.ndim != 1 or frequency.shape != impedance.shape or len(frequency) < 6:
+        raise BenchError("the filter fit needs six or more frequencies with an impedance each")
+    if not np.all(np.isfinite(impedance)) or np.any(np.diff(frequency) <= 0) or np.any(impedance == 0):
+        raise BenchError("the filter fit needs finite impedances at rising frequencies")
+    omega = 2 * np.pi * frequency
+    admittance = 1 / impedance
+    total = admittance[0].imag / omega[0]
+    shunt = admittance[-1].imag / omega[-1]
+    if not (total > shunt > 0):
+        raise BenchError("the impedance is not a series RC with a smaller shunt capacitor")
+    middle = np.argmax(admittance.real)
+    guess = np.log([1 / (omega[middle] * (total - shunt)), total - shunt, shunt])
+
+    def residual(logs):
+        with np.errstate(all="ignore"):
+            error = np.log(filter_impedance(frequency, *np.exp(np.clip(logs, -60, 30))) / impedance)
+        return np.nan_to_num(np.concatenate([error.real, error.imag]), nan=1e3, posinf=1e3, neginf=-1e3)
+
+    found = least_squares(residual, guess, method="lm")
+    worst = np.max(np.abs(residual(found.x)))
+    if worst > FIT_LIMIT:
+        raise BenchError(f"the filter is {100 * worst:.1f}% off a series RC with a shunt C")
+    return tuple(float(value) for value in np.exp(found.x))
+
+
+# DTC
+
+def dtc_codes():
+    """The simulated codes: each coarse step, each step's full fine word, and every lower bit alone over the
+    first and the last coarse step, then a few codes that check the rebuild."""
+    steps = [128 * k for k in range(8)]
+    codes = steps + [step + 127 for step in steps]
+    codes += [1 << bit for bit in range(7)] + [896 + (1 << bit) for bit in range(7)]
+    return codes + list(DTC_CHECKS)
+
+
+DTC_CHECKS = (63, 64, 341, 511, 512, 682, 1000)
+
+
+def rebuild_curve(delays):
+    """The 1024-code delay curve from the codes of dtc_codes.
+
+    The coarse steps (c9 to c6) are taken as simulated. Within coarse step k, code 128k + j adds the sum of the
+    lower bits' own weights, each bit's weight interpolated linearly in k between its value over step 0 and over
+    step 7, and the sum is scaled so that j = 127 lands on the simulated code 128k + 127. So the bit weights, the
+    major carries and the bow within and across steps all come from the simulation, and no linear gain is assumed."""
+    needed = set(dtc_codes()) - set(DTC_CHECKS)
+    missing = sorted(needed - set(delays))
+    if missing:
+        raise BenchError(f"the DTC rebuild lacks codes {missing[:5]}")
+    values = {code: float(delay) for code, delay in delays.items()}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise BenchError("the DTC rebuild has missing delays")
+    first = np.array([values[1 << bit] - values[0] for bit in range(7)])
+    last = np.array([values[896 + (1 << bit)] - values[896] for bit in range(7)])
+    bits = (np.arange(128)[:, None] >> np.arange(7)) & 1
+    curve = np.empty(CODES)
+    for step in range(8):
+        weights = first + (last - first) * step / 7
+        partial = bits @ weights
+        if not partial[127] > 0:
+            raise BenchError("the DTC's fine word adds no delay")
+        span = values[128 * step + 127] - values[128 * step]
+        curve[128 * step:128 * step + 128] = values[128 * step] + span * partial / partial[127]
+    return curve
+
+
+# noise
+
+def ramp_jitter(density, current, ramp_time):
+    """rms timing error of a ramp that integrates white current noise of this one-sided density for ramp_time."""
+    if not (density > 0 and current > 0 and ramp_time > 0):
+        raise BenchError("ramp jitter needs a positive density, current and ramp time")
+    return float(np.sqrt(density * ramp_time / 2) / current)
+
+
+def edge_jitter(noise_rms, slew):
+    """rms timing error of an edge with this voltage noise at its crossing and this slope there."""
+    if not (noise_rms > 0 and np.isfinite(noise_rms) and slew > 0 and np.isfinite(slew)):
+        raise BenchError("edge jitter needs a positive noise and slew")
+    return float(noise_rms / slew)
+
+
+def edge_density(sigmas, fref=REFERENCE_HZ):
+    """One-sided density in s^2/Hz of independent timing errors, one an edge, over 0 to fref/2."""
+    sigmas = np.asarray(sigmas, float)
+    if sigmas.size == 0 or not np.all(np.isfinite(sigmas)) or np.any(sigmas < 0):
+        raise BenchError("an edge density needs finite, non-negative timing errors")
+    return float(np.sum(sigmas ** 2) * 2 / fref)
+
+
+def pump_density(on_density, pulse, fref=REFERENCE_HZ):
+    """Pump noise averaged over a reference period: the on-state density times the share of time both are on."""
+    if not (on_density > 0 and 0 < pulse < 1 / fref):
+        raise BenchError("pump noise needs a positive density and a pulse shorter than the period")
+    return float(on_density * pulse * fref)
+
+
+def interpolate(vctrls, values, at):
+    vctrls, values = np.asarray(vctrls, float), np.asarray(values, float)
+    if np.min(at) < vctrls[0] or np.max(at) > vctrls[-1]:
+        raise BenchError("an operating point lies outside the pump sweep")
+    return np.interp(at, vctrls, values)
+
+
+# decks
+
+LOADS = {"vco": 30, "cp": 3, "div": 15, "dtc": 4, "buf": 15}
+
+
+def bias_lines(used):
+    """The bias cell, with diode loads like the blocks' own on the outputs that the deck does not use."""
+    lines = ["rpd pd 0 1k", "xbias vdd 0 pd ib_vco ib_cp ib_div ib_dtc ib_buf vhold bias"]
+    for name, width in LOADS.items():
+        if name in used:
+            continue
+        area, perimeter = 0.29 * width, 2 * (width + 0.29)
+        lines.append(f"xload_{name} ib_{name} ib_{name} 0 0 sky130_fd_pr__nfet_01v8 w={width} l=1 nf=1 "
+                     f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+    return "\n".join(lines)
+
+
+CONTROLS = ("up", "upb", "dn", "dnb", "hold", "t0", "t1", "t2", "s0", "s1", "s2", "s3", "s4")
+
+
+def pump_state(up=False, down=False, hold=False, trim=TRIM_NOMINAL, bleed=0):
+    """Levels (0 or 1) of the pump's control inputs; a negative bleed sets the sign bit s4."""
+    levels = {"up": int(up), "upb": int(not up), "dn": int(down), "dnb": int(not down), "hold": int(hold)}
+    levels.update({f"t{bit}": (trim >> bit) & 1 for bit in range(3)})
+    levels.update({f"s{bit}": (abs(bleed) >> bit) & 1 for bit in range(4)})
+    levels["s4"] = int(bleed < 0)
+    return levels
+
+
+def pump_lines(vdd, levels, vctrl=0.9):
+    """The pump with its controls as DC levels through the logic's 1 kohm, its output held by vset through vprobe."""
+    lines = []
+    for name in CONTROLS:
+        lines += [f"v{name} {name}_drive 0 dc {vdd * levels[name]:.6g}", f"r{name} {name}_drive {name} 1k"]
+    lines += ["xcp vdd 0 up upb dn dnb pump_out ib_cp vhold hold t0 t1 t2 s0 s1 s2 s3 s4 cp",
+              "vprobe pump_out vctrl 0", f"vset vctrl 0 dc {vctrl:.6f}"]
+    return "\n".join(lines)
+
+
+def pump_sweeps(where, low, high):
+    """DC current into vctrl over low to high with the switches off, with the bleed at either end and held, and
+    the DN current of every trim code at the middle of the range.
+
+    UP is not swept, because a static UP starves the replica and the matching loop then raises the source far
+    above the current that a pulse delivers; UP and DN pulses are measured by the detector run."""
+    states = {"off": pump_state(), "bleed_plus": pump_state(bleed=BLEED_CODES),
+              "bleed_minus": pump_state(bleed=-BLEED_CODES), "hold": pump_state(hold=True)}
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for name, levels in states.items():
+        control += [f"alter v{pin} dc = {where.vdd * level:.6g}" for pin, level in levels.items()]
+        control += [f"dc vset {low:.4f} {high:.4f} {SWEEP_STEP}", f"wrdata pump_{name}.txt i(vprobe)"]
+    control += [f"alter vset dc = {(low + high) / 2:.6f}"]
+    for trim in range(TRIM_CODES):
+        levels = pump_state(down=True, trim=trim)
+        control += [f"alter v{pin} dc = {where.vdd * level:.6g}" for pin, level in levels.items()]
+        control += ["op", f"let trim{trim} = i(vprobe)", f"print trim{trim}"]
+    body = "\n".join(["vdd vdd 0 {vdd}", bias_lines({"cp"}), pump_lines(where.vdd, pump_state()), *control, ".endc"])
+    log = pb.run(where, "model_pump", pb.deck(where, "pump currents into a held vctrl", body), minutes=5)
+    result = {}
+    for name in states:
+        columns = list(pb.waveforms(where.folder / f"pump_{name}.txt").values())
+        result[name] = (columns[0], columns[1])
+    trims = pb.measures(log, [f"trim{trim}" for trim in range(TRIM_CODES)])
+    return result, -np.array([trims[f"trim{trim}"] for trim in range(TRIM_CODES)])
+
+
+def detector_deck(where, name, vctrl, offsets):
+    stop = pump_bench.FIRST_EDGE + (len(offsets) - 0.5) * PERIOD + 1e-9
+    edge = pump_bench.EDGE
+    return pb.deck(where, "detector and pump into a held vctrl", f"""
+.options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-17
+{pump_bench.kit_cells(where, ["sky130_fd_sc_hd__inv_1"])}
+vdd vdd 0 {{vdd}}
+vhigh high 0 {{vdd}}
+{bias_lines({"cp"})}
+
+* reference and divider, each a 150 ps source through 50 ohm and a kit inverter
+vref ref_source 0 pulse({{vdd}} 0 {pump_bench.FIRST_EDGE:.6e} {edge:.3e} {edge:.3e} {PERIOD / 2 - edge:.6e} {PERIOD:.6e})
+rref ref_source ref_drive 50
+xref ref_drive 0 0 vdd vdd ref sky130_fd_sc_hd__inv_1
+vdiv div_source 0 pwl({pump_bench.divider_source(offsets)})
+rdiv div_source div_drive 50
+xdiv div_drive 0 0 vdd vdd div sky130_fd_sc_hd__inv_1
+
+* detector into the pump, whose output is held
+xpfd vdd 0 ref div up upb dn dnb early outside pfd
+cearly early 0 2f
+coutside outside 0 2f
+xcp vdd 0 up upb dn dnb pump_out ib_cp vhold hold t0 t1 t2 s0 s1 s2 s3 s4 cp
+vprobe pump_out vctrl 0
+vset vctrl 0 dc {vctrl:.6f}
+
+* trim code 4, no bleed, not held, through the logic's 1 kohm
+rhold 0 hold 1k
+rt0 0 t0 1k
+rt1 0 t1 1k
+rt2 high t2 1k
+rs0 0 s0 1k
+rs1 0 s1 1k
+rs2 0 s2 1k
+rs3 0 s3 1k
+rs4 0 s4 1k
+
+.ic v(xcp.replica)={vctrl:.6f}
+.control
+set num_threads=1
+save v(ref) v(div) v(up) v(dn) v(early) i(vprobe)
+tran 5p {stop:.6e} 0 19p
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(ref) v(div) v(up) v(dn) v(early) i(vprobe)
+.endc
+""")
+
+
+LONG_PULSES = [0.0] * 2 + [-LONG_OFFSET, 0.0, 0.0, LONG_OFFSET, 0.0, 0.0]
+
+
+def threshold_plan():
+    """The divider stepped around the reference edge in a fixed shuffled order, so that no trend in the run reads
+    as a threshold, then one long UP and one long DN pulse."""
+    grid = np.linspace(-THRESHOLD_SPAN, THRESHOLD_SPAN, THRESHOLD_STEPS)
+    order = np.random.default_rng(7).permutation(THRESHOLD_STEPS)
+    return [0.0] * SETTLE_CYCLES + list(grid[order]) + LONG_PULSES
+
+
+def detector_run(where, name, vctrl, plan):
+    """Offset, early bit, net charge and UP and DN widths of each cycle after the settling cycles but the last."""
+    pb.run(where, name, detector_deck(where, name, vctrl, plan), minutes=10)
+    wave = pb.waveforms(where.folder / f"{name}.txt")
+    time, level = wave["time"], where.vdd / 2
+    rising = pb.crossings(time, wave["v(ref)"], level, rising=True)
+    falling = pb.crossings(time, wave["v(ref)"], level, rising=False)
+    if len(rising) != len(plan) or len(falling) < len(plan):
+        raise BenchError(f"{name}: {len(rising)} reference edges for {len(plan)} cycles")
+    offsets = detector.errors_ps(rising, pb.crossings(time, wave["v(div)"], level, rising=True), PERIOD) * 1e-12
+    cycles = range(SETTLE_CYCLES, len(plan) - 1)
+    bounds = falling[SETTLE_CYCLES - 1:len(plan) - 1]
+    charge = pump_bench.charges(time, wave["i(vprobe)"], bounds)
+    early = np.array([int(np.interp(falling[k], time, wave["v(early)"]) > level) for k in cycles])
+    up, down = [cycle_widths(high_pulses(time, wave[name], level), bounds) for name in ("v(up)", "v(dn)")]
+    return np.array([offsets[k] for k in cycles]), early, charge, up, down
+
+
+def filter_fit(where):
+    body = f"""
+* an ac current into vctrl; 1 Tohm gives the filter's floating node a DC path
+iin 0 vctrl dc 0 ac 1
+rdc vctrl 0 1e12
+xlpf vctrl 0 lpf
+.control
+set num_threads=1
+ac dec 10 {AC_START:g} {AC_STOP:g}
+let zr = real(v(vctrl))
+let zi = imag(v(vctrl))
+let fr = real(frequency)
+set wr_singlescale
+set wr_vecnames
+wrdata model_lpf.txt fr zr zi
+.endc
+"""
+    pb.run(where, "model_lpf", pb.deck(where, "filter impedance", body), minutes=2)
+    columns = pb.waveforms(where.folder / "model_lpf.txt")
+    return fit_filter(columns["fr"], columns["zr"] + 1j * columns["zi"])
+
+
+def vctrl_load(where, band, vctrl):
+    """Capacitance of the oscillator's vctrl input at 1 MHz, at its DC operating point."""
+    bits = [where.vdd if band & 1 << bit else 0.0 for bit in (0, 1)]
+    body = f"""
+vdd vdd 0 {{vdd}}
+{bias_lines({"vco"})}
+xvco vdd 0 outp outn vctrl b0 b1 ib_vco vco
+xcoilp vdd outp coil
+xcoiln vdd outn coil
+vband0 band0 0 {bits[0]:.6g}
+rband0 band0 b0 1k
+vband1 band1 0 {bits[1]:.6g}
+rband1 band1 b1 1k
+vtune vctrl 0 dc {vctrl:.6f} ac 1
+.control
+set num_threads=1
+ac lin 1 1e6 1e6
+let load = -imag(i(vtune)) / (2 * pi * 1e6)
+print load
+.endc
+"""
+    log = pb.run(where, "model_vctrl", pb.deck(where, "oscillator load on vctrl", body), minutes=2)
+    value = pb.measures(log, ["load"])["load"]
+    if not 0 <= value < 100e-12:
+        raise BenchError(f"the oscillator's vctrl load reads {value * 1e12:.3g} pF")
+    return value
+
+
+# noise decks
+
+SUMMING = ["vin in 0 dc 0 ac 1", "rin in 0 1 noisy=0", "rsum sum 0 1 noisy=0"]
+
+
+def noise_spectrum(where, name, title, lines, ammeter, start=1e3, stop=1e10):
+    """One-sided density in A^2/Hz of the current through an ammeter, by .noise on the default solver, and the
+    ammeter's DC current."""
+    body = "\n".join([".options sparse", *SUMMING, f"fsum 0 sum {ammeter} 1", *lines, ".control",
+                      "set num_threads=1", "op", f"print i({ammeter})", f"noise v(sum) vin dec 10 {start:g} {stop:g}",
+                      "setplot noise1", "set filetype=ascii", f"write {name}.raw", ".endc"])
+    log = pb.run(where, name, pb.deck(where, title, body), minutes=3)
+    current = pb.measures(log, [f"i({ammeter})"])[f"i({ammeter})"]
+    vectors = pb.rawfile(where.folder / f"{name}.raw")
+    if "frequency" not in vectors or "onoise_spectrum" not in vectors:
+        raise BenchError(f"{name}.raw holds no noise sweep")
+    density = vectors["onoise_spectrum"] ** 2
+    if not np.all(np.isfinite(density)):
+        raise BenchError(f"{name}: the noise is not finite")
+    return vectors["frequency"], density, current
+
+
+def density_at(frequency, density, at):
+    """A density read at one frequency, interpolated on log scales."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if frequency.shape != density.shape or not frequency[0] <= at <= frequency[-1] or np.any(density <= 0):
+        raise BenchError(f"no positive density at {at:g} Hz")
+    return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(density))))
+
+
+def pump_noise(where, vctrl):
+    lines = ["vdd vdd 0 {vdd}", bias_lines({"cp"}), pump_lines(where.vdd, pump_state(up=True, down=True), vctrl)]
+    frequency, density, _ = noise_spectrum(where, "model_pump_noise", "pump noise, both switches on", lines, "vprobe")
+    return density_at(frequency, density, PUMP_NOISE_HZ), density_at(frequency, density, PUMP_NOISE_HZ / 10)
+
+
+def ramp_noise(where):
+    """Density of the DTC's ramp current, dumped to its supply while the reference is high, and the current."""
+    lines = ["vdd vdd 0 {vdd}", "vsup_dtc vdd_dtc 0 {vdd}", bias_lines({"dtc"}),
+             "vpad pad 0 {vdd}", "xrefbuf vdd 0 pad clk refbuf",
+             "xdtc vdd_dtc 0 clk out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ib_dtc dtc",
+             *[f"rc{bit} c{bit} 0 1k" for bit in range(10)]]
+    frequency, density, current = noise_spectrum(where, "model_ramp_noise", "DTC ramp current noise", lines,
+                                                 "vsup_dtc")
+    return density_at(frequency, density, RAMP_NOISE_HZ), abs(current)
+
+
+def refbuf_trip(where):
+    """Input voltage at which the reference buffer's output crosses vdd/2, from a coarse and a fine DC sweep."""
+    half = where.vdd / 2
+    body = f"""
+vdd vdd 0 {{vdd}}
+vpad drive 0 dc {half:.6g}
+rpad drive pad 50
+xrefbuf vdd 0 pad clk refbuf
+xload clk vdd vdd 0 0 vdd vdd load_q sky130_fd_sc_hd__dfrtp_1
+.control
+set num_threads=1
+dc vpad 0 {where.vdd:.6g} {where.vdd / (TRIP_POINTS - 1):.6g}
+meas dc coarse when v(clk)={half:.6g} cross=1
+let low = coarse - 0.01
+let high = coarse + 0.01
+dc vpad $&low $&high 2e-5
+meas dc trip when v(clk)={half:.6g} cross=1
+.endc
+"""
+    log = pb.run(where, "model_refbuf_trip", pb.deck(where, "reference buffer trip point", body), minutes=2)
+    return pb.measures(log, ["trip"])["trip"]
+
+
+def refbuf_noise(where, trip, edge_hz):
+    """Input-referred rms noise of the reference buffer held at its trip point, from 1 kHz to edge_hz, the
+    bandwidth of the reference's own edge. Above it the buffer's gain falls and the input-referred density rises
+    without reaching the output."""
+    half = where.vdd / 2
+    body = f"""
+.options sparse
+vdd vdd 0 {{vdd}}
+vpad drive 0 dc {trip:.9g} ac 1
+rpad drive pad 50
+xrefbuf vdd 0 pad clk refbuf
+xload clk vdd vdd 0 0 vdd vdd load_q sky130_fd_sc_hd__dfrtp_1
+.control
+set num_threads=1
+op
+print v(clk)
+noise v(clk) vpad dec 20 1e3 {edge_hz:.6g}
+setplot noise1
+set filetype=ascii
+write model_refbuf_noise.raw
+.endc
+"""
+    log = pb.run(where, "model_refbuf_noise", pb.deck(where, "reference buffer noise at its trip point", body),
+                 minutes=2)
+    output = pb.measures(log, ["v(clk)"])["v(clk)"]
+    if abs(output - half) > 0.1 * where.vdd:
+        raise BenchError(f"the reference buffer sits at {output:.3f} V, not at its trip point")
+    vectors = pb.rawfile(where.folder / "model_refbuf_noise.raw")
+    if "frequency" not in vectors or "inoise_spectrum" not in vectors:
+        raise BenchError("model_refbuf_noise.raw holds no noise sweep")
+    return integrated_rms(vectors["frequency"], vectors["inoise_spectrum"] ** 2)
+
+
+def integrated_rms(frequency, density):
+    """rms of a one-sided density over its frequencies, by the trapezoid rule."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2:
+        raise BenchError("an integral needs matching frequencies and densities")
+    if not np.all(np.isfinite(density)) or np.any(density < 0) or np.any(np.diff(frequency) <= 0):
+        raise BenchError("an integral needs finite, non-negative densities at rising frequencies")
+    return float(np.sqrt(np.sum(np.diff(frequency) * (density[1:] + density[:-1]) / 2)))
+
+
+def rising_slew(time, signal, level):
+    """Median slope of a signal at its rising crossings of level."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    edges = pb.crossings(time, signal, level, rising=True)
+    if len(edges) == 0:
+        raise BenchError("no rising edge to take a slope at")
+    slope = np.gradient(signal, time)
+    return float(np.median(np.interp(edges, time, slope)))
+
+
+def detector_figures(offsets, early, charge, up, down):
+    """Early threshold, static offset, charge slope, reset pulse and the UP and DN pulse currents of a detector
+    run, whose cycles are the shuffled grid and then rest, rest, long UP, rest, rest, long DN, rest."""
+    grid = slice(0, THRESHOLD_STEPS)
+    if len(offsets) != THRESHOLD_STEPS + len(LONG_PULSES) - 1:
+        raise BenchError(f"the detector run has {len(offsets)} cycles, not {THRESHOLD_STEPS + len(LONG_PULSES) - 1}")
+    found = {"early_threshold": threshold(offsets[grid], early[grid])}
+    found["static_offset"], found["charge_slope"] = pump_bench.zero_charge_offset(offsets[grid], charge[grid])
+    found["reset_pulse"] = reset_pulse(up[grid], down[grid])
+    found["icp_up"], found["icp_dn"] = pulse_currents(offsets[THRESHOLD_STEPS:], charge[THRESHOLD_STEPS:])
+    return found
+
+
+def pulse_currents(offsets, charge):
+    """UP and DN currents from the long pulses of LONG_PULSES, each against the rest cycle before it."""
+    if len(offsets) != len(LONG_PULSES) - 1 or len(charge) != len(offsets):
+        raise BenchError("the pulse cycles do not follow LONG_PULSES")
+    up = pump_bench.pulse_current(charge[2], offsets[2], charge[1], offsets[1])
+    down = pump_bench.pulse_current(charge[5], offsets[5], charge[4], offsets[4])
+    return up, down
+
+
+# oscillator
+
+def tuning_table(where, vctrls):
+    """Tuning of every band on the grid, two runs at a time."""
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        jobs = {(band, vctrl): pool.submit(vco_bench.frequency_ghz, where, band, vctrl)
+                for band in range(BANDS) for vctrl in vctrls}
+        found = {key: job.result() for key, job in jobs.items()}
+    return {band: tuning_curve(vctrls, [found[band, vctrl] for vctrl in vctrls]) for band in range(BANDS)}
+
+
+def oscillator_noise(where, band, vctrl):
+    """L(1 MHz) as a power ratio by the phase_noise bench's method at one operating point (estimate).
+
+    The lighter setting: the band and vctrl come from this bench's tuning grid instead of a search, so one settled
+    run stands in for the phase_noise bench's band and regula falsi runs; kicks, DC runs and bias points are its own."""
+    import phase_noise
+
+    text, _ = vco_bench.netlist_cells(where)
+    osc = phase_noise.oscillator(text)
+    frequency, swing, columns = phase_noise.settled(where, band, vctrl, osc.saves, name="pn_model_point")
+    operating = phase_noise.Operating("model", frequency, band, vctrl, frequency, swing,
+                                      settled_ns=float(columns["time"][-1] * 1e9), columns=columns)
+    operating.power_mw = phase_noise.power_mw(where, columns, frequency)
+    result, linear = phase_noise.sensitivities(where, osc, operating)
+    per_device = phase_noise.estimate(where, osc, operating, result)
+    levels, fom, _ = phase_noise.report(where, osc, operating, per_device, result, linear)
+    offset = phase_noise.OFFSETS_HZ.index(1e6)
+    return 10 ** (levels[offset] / 10), fom, frequency * 1e9
+
+
+# parameters
+
+def save(parameters, path):
+    """The parameter set as JSON, arrays as lists and band numbers as keys."""
+    data = asdict(parameters)
+    data["tuning"] = {str(band): [list(map(float, control)), list(map(float, hertz))]
+                      for band, (control, hertz) in parameters.tuning.items()}
+    data["dtc_delay"] = [float(value) for value in parameters.dtc_delay]
+    data["oscillator_noise"] = [float(value) for value in parameters.oscillator_noise]
+    Path(path).write_text(json.dumps(data, indent=1, default=float) + "\n")
+
+
+def measure(where, timer):
+    """Every block measurement at the corner, as one Parameters and the figures that describe it."""
+    figures = {}
+    low, high = vco_bench.control_range(where.vdd)
+    vctrls = list(np.linspace(low, high, POINTS))
+
+    # pump DC: off-state leakage, bleed, hold and the trim
+    sweeps, trims = pump_sweeps(where, low, high)
+    trim_currents(trims)
+    control, held = sweeps["hold"]
+    zero = float(np.interp(0.0, -held, control))
+    near = np.abs(control - zero) <= HOLD_SPAN
+    vhold, hold_resistance = hold_point(control[near], held[near])
+    timer.done("pump DC")
+
+    # tuning and the channels' operating points
+    tuning = tuning_table(where, vctrls)
+    timer.done("tuning")
+    parameters = Parameters(tuning=tuning, vhold=vhold, hold_resistance=hold_resistance, control_low=low,
+                            control_high=high, corner=where.name, temperature=where.temp + 273.15)
+    points = [parameters.operating_point(n) for n in channels()]
+    gains = [parameters.kvco(band, vctrl) for band, vctrl in points]
+    operating = sorted(vctrl for _, vctrl in points)
+    middle = points[len(points) // 2]
+    print("operating points: " + ", ".join(f"N {n:.2f} band {band} {vctrl:.3f} V {gain / 1e6:.0f} MHz/V"
+                                          for n, (band, vctrl), gain in zip(channels(), points, gains)))
+
+    # detector and pump transients, and the DTC, filter and noise runs beside them
+    pulse_plan = [0.0] * SETTLE_CYCLES + LONG_PULSES
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        detector_job = pool.submit(detector_run, where, "model_detector", middle[1], threshold_plan())
+        codes = dtc_codes()
+        dtc_job = pool.submit(dtc_bench.run_codes, where, "model_dtc", codes, dtc_bench.SWEEP)
+        ends = [pool.submit(detector_run, where, f"model_pulses{k}", vctrl, pulse_plan)
+                for k, vctrl in enumerate((operating[0], operating[-1]))]
+        lpf_job = pool.submit(filter_fit, where)
+        load_job = pool.submit(vctrl_load, where, *middle)
+        pump_noise_job = pool.submit(pump_noise, where, middle[1])
+        ramp_job = pool.submit(ramp_noise, where)
+        trip_job = pool.submit(refbuf_trip, where)
+
+        found = detector_figures(*detector_job.result())
+        currents = [pulse_currents(end.result()[0], end.result()[2]) for end in ends]
+        delays, buffered, _, _ = dtc_job.result()
+        r, c1, c2 = lpf_job.result()
+        c_vctrl = load_job.result()
+        pump_on, pump_low = pump_noise_job.result()
+        ramp_density, ramp_current = ramp_job.result()
+        trip = trip_job.result()
+    timer.done("detector, pump, DTC, filter and noise runs")
+
+    ups = [found["icp_up"]] + [up for up, _ in currents]
+    downs = [found["icp_dn"]] + [down for _, down in currents]
+    print(f"pump pulses at vctrl {middle[1]:.3f}, {operating[0]:.3f} and {operating[-1]:.3f} V: "
+          f"UP {', '.join(f'{value * 1e6:.2f}' for value in ups)} uA, DN {', '.join(f'{value * 1e6:.2f}' for value in downs)} uA")
+    step = bleed_step(sweeps["bleed_plus"][1], sweeps["bleed_minus"][1])
+    parameters.icp_up, parameters.icp_dn = float(np.mean(ups)), float(np.mean(downs))
+    parameters.bleed_step = float(np.mean(interpolate(control, step, operating)))
+    parameters.bleed_codes = BLEED_CODES
+    parameters.reset_pulse = found["reset_pulse"]
+    parameters.early_threshold = found["early_threshold"]
+    parameters.static_offset = found["static_offset"]
+    parameters.r, parameters.c1, parameters.c2, parameters.c_vctrl = r, c1, c2, c_vctrl
+
+    measured = dict(zip(codes, delays))
+    curve = rebuild_curve(measured)
+    rebuild_error = max(abs(measured[code] - curve[code]) for code in DTC_CHECKS)
+    summary = dtc_bench.curve_summary(curve)
+    parameters.dtc_delay = curve
+    np.savetxt(where.folder / "model_dtc_curve.txt", curve * 1e12, fmt="%.4f",
+               header="delay in ps from refbuf input, codes 0 to 1023, rebuilt from the simulated codes of benches/model.py")
+
+    # reference edge noise (estimate): the buffer at its trip point and the DTC's ramp current over its ramp
+    wave = pb.waveforms(where.folder / "model_dtc.txt")
+    refbuf_sigma = edge_jitter(refbuf_noise(where, trip, EDGE_HZ), rising_slew(wave["time"], wave["v(pad)"], trip))
+    ramp_sigma = ramp_jitter(ramp_density, ramp_current, float(np.mean(delays - buffered)))
+    parameters.reference_jitter = edge_density([refbuf_sigma, ramp_sigma])
+    parameters.pump_noise = pump_density(pump_on, parameters.reset_pulse)
+    timer.done("reference buffer noise")
+
+    # oscillator noise at the top channel, where the phase_noise bench finds it worst
+    top = parameters.operating_point(N_HIGH)
+    ratio, fom, frequency = oscillator_noise(where, *top)
+    parameters.oscillator_noise = (1e6, ratio)
+    timer.done("oscillator noise")
+
+    figures.update({
+        "icp_up_ua": parameters.icp_up * 1e6, "icp_dn_ua": parameters.icp_dn * 1e6,
+        "icp_spread_pct": 100 * (max(ups + downs) - min(ups + downs)) / parameters.icp,
+        "bleed_step_na": parameters.bleed_step * 1e9, "reset_pulse_ps": parameters.reset_pulse * 1e12,
+        "static_offset_ps": parameters.static_offset * 1e12, "early_threshold_ps": parameters.early_threshold * 1e12,
+        "vhold_v": vhold, "hold_kohm": hold_resistance / 1e3,
+        "kvco_min_mhz_v": min(gains) / 1e6, "kvco_max_mhz_v": max(gains) / 1e6,
+        "r_kohm": r / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "c_vctrl_pf": c_vctrl * 1e12,
+        "dtc_lsb_ps": summary["lsb"] * 1e12, "dtc_inl_ps": summary["inl"] * 1e12,
+        "dtc_max_step_ps": summary["max_step"] * 1e12, "dtc_rebuild_ps": rebuild_error * 1e12,
+        "refbuf_jitter_fs": refbuf_sigma * 1e15, "ramp_jitter_fs": ramp_sigma * 1e15,
+        "pump_noise_pa": np.sqrt(parameters.pump_noise) * 1e12, "pump_on_100k_pa": np.sqrt(pump_low) * 1e12,
+        "l_1m_dbc": 10 * np.log10(ratio), "oscillator_fom_db": fom, "oscillator_ghz": frequency / 1e9,
+    })
+    return parameters, figures, trims / trims[TRIM_NOMINAL]
+
+
+# model rows
+
+def model_rows(parameters, trim_ratios):
+    """The loop rows from the model on this corner's parameters, with the Icp trim that the bandwidth needs."""
+    from model import discrete, noise
+
+    every = channels()
+    listed = words()
+    worst = noise.worst_response(parameters, every)
+    trim = TRIM_NOMINAL
+    low, high = bandwidth_limits()
+    if not low <= worst.bandwidth.bandwidth_hz <= high:
+        trim, parameters, worst = trimmed(parameters, trim_ratios, every, low, high)
+    print(f"bandwidth {worst.lowest.bandwidth_hz / 1e6:.3f} to {worst.highest.bandwidth_hz / 1e6:.3f} MHz "
+          f"(N {worst.lowest.n:.2f} and {worst.highest.n:.2f}), peaking {worst.peaking.peaking_db:.2f} dB at "
+          f"N {worst.peaking.n:.2f}, Icp trim {trim}", flush=True)
+
+    n, jitter, sources = noise.worst_jitter(parameters, [nint + frac / 2 ** WORD_BITS for nint, frac in listed])
+    print(f"jitter at N {n:.5f} by source (estimate): "
+          + ", ".join(f"{source} {value * 1e12:.3f} ps" for source, value in sources.items()), flush=True)
+    spur, word = discrete.worst_frac_spur(parameters, listed)
+    print(f"worst fractional spur on word {word}", flush=True)
+    lock = discrete.lock_time(parameters, worst.lowest.n)
+    return {"bandwidth_mhz": worst.bandwidth.bandwidth_hz / 1e6, "bandwidth_low_mhz": worst.lowest.bandwidth_hz / 1e6,
+            "bandwidth_high_mhz": worst.highest.bandwidth_hz / 1e6, "peaking_db": worst.peaking.peaking_db,
+            "icp_trim": trim, "jitter_ps": jitter * 1e12, "frac_spur_dbc": spur, "lock_time_us": lock * 1e6}
+
+
+def bandwidth_limits(path=pb.ROOT / "signoff" / "pll.limits.toml"):
+    """The bandwidth row's limits in Hz, read from the specification."""
+    try:
+        rows = tomllib.loads(Path(path).read_text())["spec"]
+        row = next(row for row in rows if row["name"] == "bandwidth")
+        return row["min"] * 1e6, row["max"] * 1e6
+    except (OSError, KeyError, StopIteration, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"no bandwidth row in {Path(path).name}: {error}") from None
+
+
+def trimmed(parameters, trim_ratios, every, low, high):
+    """The trim code whose worst channels sit furthest inside the bandwidth limits, with its parameters and
+    response. The pump currents scale by the measured DN ratio of each code."""
+    from dataclasses import replace
+
+    from model import noise
+
+    best = None
+    for code, ratio in enumerate(trim_ratios):
+        candidate = replace(parameters, icp_up=parameters.icp_up * ratio, icp_dn=parameters.icp_dn * ratio)
+        worst = noise.worst_response(candidate, every)
+        room = min(worst.lowest.bandwidth_hz - low, high - worst.highest.bandwidth_hz)
+        if best is None or room > best[0]:
+            best = (room, code, candidate, worst)
+    return best[1:]
+
+
+def body():
+    where = pb.corner()
+    timer = Timer()
+    started = clock.process_time()
+    parameters, figures, trim_ratios = measure(where, timer)
+    parameters.source = f"model bench, schematic, {where.name}"
+    save(parameters, where.folder / "parameters.json")
+    print("Icp of each trim code over code 4 (DN, DC): " + " ".join(f"{ratio:.3f}" for ratio in trim_ratios))
+    for name, value in figures.items():
+        pb.figure(name, value)
+
+    rows = model_rows(parameters, trim_ratios)
+    for name, value in rows.items():
+        pb.figure(name, value)
+    print(f"cpu: model {(clock.process_time() - started) / 60:.2f} min of this process")
+    pb.figure("cpu_minutes", pb.child_cpu_minutes())
+
+
+if __name__ == "__main__":
+    pb.main(body)

@@ -1,0 +1,301 @@
+import importlib.util
+import json
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+# The bench is loaded under another name, because its file name would hide the model package.
+spec = importlib.util.spec_from_file_location("model_bench", BENCHES / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+BenchError = bench.BenchError
+from model.parameters import Parameters  # noqa: E402
+
+
+class Words(unittest.TestCase):
+    def test_required_words_and_both_ends(self):
+        found = bench.words()
+        for frac in (0, 1, 100, 150, 300, 1000, 32768, 65535):
+            self.assertIn((29, frac), found)
+        self.assertIn((30, 13107), found)
+        self.assertEqual(len(found), len(set(found)))
+
+    def test_channels_span_the_range(self):
+        every = bench.channels()
+        self.assertAlmostEqual(every[0], 29.0)
+        self.assertAlmostEqual(every[-1], 30.2)
+
+
+class Tuning(unittest.TestCase):
+    def test_known_curve_in_hertz(self):
+        control, hertz = bench.tuning_curve([0.4, 0.8, 1.2], [2.90, 2.95, 3.01])
+        np.testing.assert_allclose(hertz, [2.90e9, 2.95e9, 3.01e9])
+        np.testing.assert_allclose(control, [0.4, 0.8, 1.2])
+
+    def test_falling_frequency_fails(self):
+        with self.assertRaises(BenchError):
+            bench.tuning_curve([0.4, 0.8, 1.2], [3.01, 2.95, 2.90])
+
+    def test_missing_value_fails(self):
+        with self.assertRaises(BenchError):
+            bench.tuning_curve([0.4, 0.8, 1.2], [2.90, float("nan"), 3.01])
+        with self.assertRaises(BenchError):
+            bench.tuning_curve([0.4, 0.8], [2.90, 2.95, 3.01])
+
+
+class Pump(unittest.TestCase):
+    def test_switched_currents(self):
+        off = np.array([0.1e-9, 0.2e-9])
+        np.testing.assert_allclose(bench.switched_current(off + 80e-6, off, +1), [80e-6, 80e-6])
+        np.testing.assert_allclose(bench.switched_current(off - 40e-6, off, -1), [40e-6, 40e-6])
+
+    def test_swapped_switch_fails(self):
+        with self.assertRaises(BenchError):
+            bench.switched_current([-80e-6], [0.0], +1)
+        with self.assertRaises(BenchError):
+            bench.switched_current([80e-6], [0.0], -1)
+
+    def test_garbled_sweep_fails(self):
+        with self.assertRaises(BenchError):
+            bench.switched_current([80e-6, 1.0], [0.0], +1)
+
+    def test_bleed_step(self):
+        np.testing.assert_allclose(bench.bleed_step([220e-9], [-221e-9]), [14.7e-9])
+        with self.assertRaises(BenchError):
+            bench.bleed_step([-220e-9], [221e-9])
+
+    def test_hold_point(self):
+        control = np.linspace(0.40, 0.50, 5)
+        vhold, resistance = bench.hold_point(control, (0.45 - control) / 8.5e3)
+        self.assertAlmostEqual(vhold, 0.45, places=9)
+        self.assertAlmostEqual(resistance, 8.5e3, places=3)
+
+    def test_hold_that_pushes_away_fails(self):
+        control = np.linspace(0.40, 0.50, 5)
+        with self.assertRaises(BenchError):
+            bench.hold_point(control, (control - 0.45) / 8.5e3)
+        with self.assertRaises(BenchError):
+            bench.hold_point([0.45], [0.0])
+
+    def test_trim(self):
+        currents = 10e-6 * (4 + np.arange(8))
+        np.testing.assert_allclose(bench.trim_currents(currents), currents)
+        with self.assertRaises(BenchError):
+            bench.trim_currents(currents[::-1])
+        with self.assertRaises(BenchError):
+            bench.trim_currents(currents[:7])
+
+    def test_pulse_currents(self):
+        offsets = np.array([0.0, 0.0, -1e-9, 0.0, 0.0, 1e-9, 0.0])
+        rest = 0.4e-15
+        charge = np.array([rest, rest, rest + 80e-15, rest, rest, rest - 78e-15, rest])
+        up, down = bench.pulse_currents(offsets, charge)
+        self.assertAlmostEqual(up, 80e-6, delta=1e-12)
+        self.assertAlmostEqual(down, 78e-6, delta=1e-12)
+        with self.assertRaises(BenchError):
+            bench.pulse_currents(offsets, -charge)
+        with self.assertRaises(BenchError):
+            bench.pulse_currents(offsets[:5], charge[:5])
+
+
+class Detector(unittest.TestCase):
+    def test_threshold_between_neighbours(self):
+        offsets = np.array([-3e-12, -1e-12, 1e-12, 3e-12, 5e-12])
+        self.assertAlmostEqual(bench.threshold(offsets, [0, 0, 0, 1, 1]), 2e-12, delta=1e-18)
+        order = np.array([3, 0, 4, 2, 1])
+        self.assertAlmostEqual(bench.threshold(offsets[order], np.array([0, 0, 0, 1, 1])[order]), 2e-12, delta=1e-18)
+
+    def test_swapped_early_fails(self):
+        with self.assertRaises(BenchError):
+            bench.threshold([-2e-12, 0.0, 2e-12], [1, 0, 0])
+
+    def test_early_that_flips_twice_or_is_garbled_fails(self):
+        with self.assertRaises(BenchError):
+            bench.threshold([-2e-12, 0.0, 2e-12, 4e-12], [0, 1, 0, 1])
+        with self.assertRaises(BenchError):
+            bench.threshold([-2e-12, 0.0, 2e-12], [0, 0.5, 1])
+        with self.assertRaises(BenchError):
+            bench.threshold([-2e-12, 0.0, 2e-12], [0, 0, 0])
+
+    def test_pulse_widths_per_cycle(self):
+        time = np.linspace(0, 30e-9, 30001)
+        signal = np.zeros_like(time)
+        for start, width in ((1e-9, 0.25e-9), (11e-9, 0.4e-9), (21e-9, 0.3e-9)):
+            signal[(time >= start) & (time < start + width)] = 1.8
+        pulses = bench.high_pulses(time, signal, 0.9)
+        widths = bench.cycle_widths(pulses, [0.0, 10e-9, 20e-9, 30e-9])
+        np.testing.assert_allclose(widths, [0.25e-9, 0.4e-9, 0.3e-9], atol=2e-12)
+
+    def test_two_pulses_in_a_cycle_fail(self):
+        pulses = np.array([[1e-9, 0.2e-9], [3e-9, 0.2e-9]])
+        with self.assertRaises(BenchError):
+            bench.cycle_widths(pulses, [0.0, 10e-9])
+        with self.assertRaises(BenchError):
+            bench.cycle_widths(pulses, [5e-9, 10e-9])
+
+    def test_reset_pulse_is_the_shorter(self):
+        self.assertAlmostEqual(bench.reset_pulse([250e-12, 260e-12], [370e-12, 365e-12]), 255e-12)
+        self.assertAlmostEqual(bench.reset_pulse([370e-12, 365e-12], [250e-12, 260e-12]), 255e-12)
+        with self.assertRaises(BenchError):
+            bench.reset_pulse([250e-12, 0.0], [370e-12, 365e-12])
+        with self.assertRaises(BenchError):
+            bench.reset_pulse([250e-12], [370e-12, 365e-12])
+
+
+class Filter(unittest.TestCase):
+    frequency = np.logspace(3, 9, 61)
+
+    def test_known_filter(self):
+        impedance = bench.filter_impedance(self.frequency, 15.5e3, 150e-12, 4.4e-12)
+        r, c1, c2 = bench.fit_filter(self.frequency, impedance)
+        self.assertAlmostEqual(r / 15.5e3, 1, places=4)
+        self.assertAlmostEqual(c1 / 150e-12, 1, places=4)
+        self.assertAlmostEqual(c2 / 4.4e-12, 1, places=4)
+
+    def test_doubled_resistor(self):
+        r, c1, c2 = bench.fit_filter(self.frequency, bench.filter_impedance(self.frequency, 31e3, 150e-12, 4.4e-12))
+        self.assertAlmostEqual(r / 31e3, 1, places=4)
+
+    def test_a_lone_capacitor_fails(self):
+        impedance = 1 / (2j * np.pi * self.frequency * 150e-12)
+        with self.assertRaises(BenchError):
+            bench.fit_filter(self.frequency, impedance)
+
+    def test_garbled_impedance_fails(self):
+        impedance = bench.filter_impedance(self.frequency, 15.5e3, 150e-12, 4.4e-12)
+        impedance[10] = np.nan
+        with self.assertRaises(BenchError):
+            bench.fit_filter(self.frequency, impedance)
+        with self.assertRaises(BenchError):
+            bench.fit_filter(self.frequency[:-1], impedance[1:])
+
+    def test_another_network_fails(self):
+        impedance = bench.filter_impedance(self.frequency, 15.5e3, 150e-12, 4.4e-12) + 5e3
+        with self.assertRaises(BenchError):
+            bench.fit_filter(self.frequency, impedance)
+
+
+def dtc_model(code, lsb=0.62e-12, bow=0.0, segment=None, carry=0.0):
+    """A DTC whose lower bits' weights scale with a bow across the range, with coarse step errors."""
+    code = np.asarray(code)
+    coarse, fine = code // 128, code % 128
+    steps = np.cumsum([0.0] + [128 * lsb + (segment[k] if segment else 0.0) for k in range(7)])
+    scale = 1 + bow * coarse / 7
+    fine_delay = lsb * fine * scale + carry * (fine >= 64)
+    return 1e-9 + steps[coarse] + fine_delay
+
+
+class Rebuild(unittest.TestCase):
+    def measured(self, **shape):
+        return {code: float(dtc_model(code, **shape)) for code in bench.dtc_codes()}
+
+    def test_linear_curve(self):
+        curve = bench.rebuild_curve(self.measured())
+        np.testing.assert_allclose(curve, dtc_model(np.arange(1024)), atol=1e-16)
+
+    def test_bow_segments_and_carry(self):
+        shape = dict(bow=-0.05, segment=[0.3e-12, -0.2e-12, 0.1e-12, 0.0, 0.4e-12, -0.1e-12, 0.2e-12], carry=0.5e-12)
+        curve = bench.rebuild_curve(self.measured(**shape))
+        np.testing.assert_allclose(curve, dtc_model(np.arange(1024), **shape), atol=2e-15)
+        self.assertAlmostEqual(curve[64] - curve[63], 1.12e-12, delta=1e-15)
+
+    def test_a_bow_is_not_a_line(self):
+        curve = bench.rebuild_curve(self.measured(bow=-0.1))
+        line = np.linspace(curve[0], curve[-1], 1024)
+        self.assertGreater(np.max(np.abs(curve - line)), 1e-12)
+
+    def test_missing_code_fails(self):
+        measured = self.measured()
+        del measured[896 + 4]
+        with self.assertRaises(BenchError):
+            bench.rebuild_curve(measured)
+        measured = self.measured()
+        measured[128] = float("nan")
+        with self.assertRaises(BenchError):
+            bench.rebuild_curve(measured)
+
+
+class Noise(unittest.TestCase):
+    def test_ramp_jitter(self):
+        # 1e-22 A^2/Hz over 1 ns: sqrt(5e-32) C at 100 uA
+        self.assertAlmostEqual(bench.ramp_jitter(1e-22, 100e-6, 1e-9), np.sqrt(5e-32) / 100e-6, delta=1e-22)
+        self.assertAlmostEqual(bench.ramp_jitter(1e-22, 50e-6, 1e-9) / bench.ramp_jitter(1e-22, 100e-6, 1e-9), 2)
+        with self.assertRaises(BenchError):
+            bench.ramp_jitter(1e-22, -100e-6, 1e-9)
+
+    def test_edge_jitter(self):
+        self.assertAlmostEqual(bench.edge_jitter(0.5e-3, 12e9), 0.5e-3 / 12e9)
+        with self.assertRaises(BenchError):
+            bench.edge_jitter(float("nan"), 12e9)
+        with self.assertRaises(BenchError):
+            bench.edge_jitter(0.5e-3, -12e9)
+
+    def test_edge_density(self):
+        self.assertAlmostEqual(bench.edge_density([30e-15, 40e-15]) / (2 * (50e-15) ** 2 / 100e6), 1)
+        with self.assertRaises(BenchError):
+            bench.edge_density([])
+        with self.assertRaises(BenchError):
+            bench.edge_density([float("nan")])
+
+    def test_pump_density(self):
+        self.assertAlmostEqual(bench.pump_density(2e-21, 250e-12) / 5e-23, 1)
+        with self.assertRaises(BenchError):
+            bench.pump_density(2e-21, 20e-9)
+        with self.assertRaises(BenchError):
+            bench.pump_density(-2e-21, 250e-12)
+
+    def test_integrated_rms(self):
+        self.assertAlmostEqual(bench.integrated_rms([0.0, 1e6, 4e6], [1e-12, 1e-12, 1e-12]), 2e-3)
+        with self.assertRaises(BenchError):
+            bench.integrated_rms([0.0, 1e6], [1e-12, -1e-12])
+        with self.assertRaises(BenchError):
+            bench.integrated_rms([1e6, 0.0], [1e-12, 1e-12])
+
+    def test_density_at(self):
+        self.assertAlmostEqual(bench.density_at([1e5, 1e7], [1e-20, 1e-22], 1e6) / 1e-21, 1, places=6)
+        with self.assertRaises(BenchError):
+            bench.density_at([1e5, 1e7], [1e-20, 1e-22], 1e8)
+        with self.assertRaises(BenchError):
+            bench.density_at([1e5, 1e7], [1e-20, 0.0], 1e6)
+
+    def test_rising_slew(self):
+        time = np.linspace(0, 1e-9, 1001)
+        self.assertAlmostEqual(bench.rising_slew(time, 12e9 * time, 0.9) / 12e9, 1, places=6)
+        with self.assertRaises(BenchError):
+            bench.rising_slew(time, -12e9 * time, -0.9)
+
+
+class Limits(unittest.TestCase):
+    def test_bandwidth_row(self):
+        self.assertEqual(bench.bandwidth_limits(), (0.8e6, 1.5e6))
+
+    def test_garbled_limits_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "limits.toml"
+            path.write_text('[[spec]]\nname = "peaking"\nmax = 1.5\n')
+            with self.assertRaises(BenchError):
+                bench.bandwidth_limits(path)
+            path.write_text("[[spec]\n")
+            with self.assertRaises(BenchError):
+                bench.bandwidth_limits(path)
+
+
+class Save(unittest.TestCase):
+    def test_round_trip(self):
+        parameters = Parameters(tuning={0: (np.array([0.35, 1.4]), np.array([2.8e9, 2.95e9]))}, corner="tt")
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "parameters.json"
+            bench.save(parameters, path)
+            data = json.loads(path.read_text())
+        self.assertEqual(data["tuning"]["0"][1], [2.8e9, 2.95e9])
+        self.assertEqual(len(data["dtc_delay"]), 1024)
+        self.assertEqual(data["corner"], "tt")
+
+
+if __name__ == "__main__":
+    unittest.main()
