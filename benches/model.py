@@ -3,10 +3,12 @@
 Every figure of the loop rows comes from the model (model/noise.py, model/discrete.py) fed with this run's own
 schematic simulations. What is simulated and what is built from it:
 
-- tuning: every band at POINTS control voltages, settled transients of the oscillator bench;
-- pump: DC currents into a held vctrl over the control range, up, down, off, bleed and hold, every trim code;
-- detector: one transient of the detector and pump into a held vctrl, with the divider edge stepped around the
-  reference edge, which gives the early/late threshold, the reset pulse and the pump's static offset;
+- tuning: settled transients of the oscillator bench at POINTS control voltages for every band that holds a
+  channel, and at the two lowest, around vhold, for the others;
+- pump: DC currents into a held vctrl over the control range, off, bleed and hold, and DN at every trim code;
+- detector: one transient of the detector and pump into a held vctrl at the middle channel, with the divider edge
+  stepped around the reference edge, which gives the early/late threshold, the reset pulse and the pump's static
+  offset, and 1 ns UP and DN pulses there and at both ends of the channels' control range, which give Icp;
 - filter: an .ac of the lpf cell, fitted to R, C1 and C2, and an .ac of the oscillator's vctrl input at its DC
   operating point (not averaged over the swing);
 - DTC: DTC_CODES simulated codes, from which the 1024-code curve is rebuilt (see rebuild_curve);
@@ -57,8 +59,8 @@ HOLD_SPAN = 0.05
 # detector transient
 PERIOD = 1 / REFERENCE_HZ
 SETTLE_CYCLES = 3
-THRESHOLD_SPAN = 15e-12
-THRESHOLD_STEPS = 21
+THRESHOLD_SPAN = 14e-12
+THRESHOLD_STEPS = 15
 LONG_OFFSET = 1e-9
 
 # filter fit
@@ -460,7 +462,7 @@ def threshold_plan():
     return [0.0] * SETTLE_CYCLES + list(grid[order]) + LONG_PULSES
 
 
-def detector_run(where, name, vctrl, plan):
+def detector_run(where, name, vctrl, plan, settle=SETTLE_CYCLES):
     """Offset, early bit, net charge and UP and DN widths of each cycle after the settling cycles but the last."""
     pb.run(where, name, detector_deck(where, name, vctrl, plan), minutes=10)
     wave = pb.waveforms(where.folder / f"{name}.txt")
@@ -470,8 +472,8 @@ def detector_run(where, name, vctrl, plan):
     if len(rising) != len(plan) or len(falling) < len(plan):
         raise BenchError(f"{name}: {len(rising)} reference edges for {len(plan)} cycles")
     offsets = detector.errors_ps(rising, pb.crossings(time, wave["v(div)"], level, rising=True), PERIOD) * 1e-12
-    cycles = range(SETTLE_CYCLES, len(plan) - 1)
-    bounds = falling[SETTLE_CYCLES - 1:len(plan) - 1]
+    cycles = range(settle, len(plan) - 1)
+    bounds = falling[settle - 1:len(plan) - 1]
     charge = pump_bench.charges(time, wave["i(vprobe)"], bounds)
     early = np.array([int(np.interp(falling[k], time, wave["v(early)"]) > level) for k in cycles])
     up, down = [cycle_widths(high_pulses(time, wave[name], level), bounds) for name in ("v(up)", "v(dn)")]
@@ -559,7 +561,13 @@ def density_at(frequency, density, at):
 
 
 def pump_noise(where, vctrl):
-    lines = ["vdd vdd 0 {vdd}", bias_lines({"cp"}), pump_lines(where.vdd, pump_state(up=True, down=True), vctrl)]
+    """Density of the pump's output current with both switches on, at 1 MHz and at 100 kHz (estimate).
+
+    Held on, both switches would leave the replica without current and the matching loop would run the source to
+    its limit, so the replica is tied to vctrl. The source gate then sits where it sits between pulses, and the
+    matching amplifier's noise reaches it unfiltered by the loop, which a 250 ps pulse never closes."""
+    lines = ["vdd vdd 0 {vdd}", bias_lines({"cp"}), pump_lines(where.vdd, pump_state(up=True, down=True), vctrl),
+             "vreplica xcp.replica vctrl 0"]
     frequency, density, _ = noise_spectrum(where, "model_pump_noise", "pump noise, both switches on", lines, "vprobe")
     return density_at(frequency, density, PUMP_NOISE_HZ), density_at(frequency, density, PUMP_NOISE_HZ / 10)
 
@@ -675,13 +683,27 @@ def pulse_currents(offsets, charge):
 
 # oscillator
 
-def tuning_table(where, vctrls):
-    """Tuning of every band on the grid, two runs at a time."""
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        jobs = {(band, vctrl): pool.submit(vco_bench.frequency_ghz, where, band, vctrl)
-                for band in range(BANDS) for vctrl in vctrls}
-        found = {key: job.result() for key, job in jobs.items()}
-    return {band: tuning_curve(vctrls, [found[band, vctrl] for vctrl in vctrls]) for band in range(BANDS)}
+def tuning_table(where, vctrls, vhold, targets):
+    """Tuning of the bands on the grid, two runs at a time.
+
+    Every band is run at the two lowest points, which hold vhold, so the band search's rule sees each band's
+    frequency there. Only the bands that the rule picks for some target are run over the rest of the grid; the
+    others keep their two points, since the loop never closes on them."""
+    if not vctrls[0] <= vhold <= vctrls[1]:
+        raise BenchError(f"vhold {vhold:.3f} V lies outside the grid's two lowest points")
+
+    def run(keys):
+        with ThreadPoolExecutor(PARALLEL) as pool:
+            jobs = {key: pool.submit(vco_bench.frequency_ghz, where, *key) for key in keys}
+            return {key: job.result() for key, job in jobs.items()}
+
+    found = run([(band, vctrl) for band in range(BANDS) for vctrl in vctrls[:2]])
+    at_hold = [np.interp(vhold, vctrls[:2], [found[band, vctrl] for vctrl in vctrls[:2]]) for band in range(BANDS)]
+    used = sorted({max([band for band in range(BANDS) if at_hold[band] <= target / 1e9], default=0) for target in targets})
+    found.update(run([(band, vctrl) for band in used for vctrl in vctrls[2:]]))
+    return {band: tuning_curve(vctrls if band in used else vctrls[:2],
+                               [found[band, vctrl] for vctrl in (vctrls if band in used else vctrls[:2])])
+            for band in range(BANDS)}, used
 
 
 def oscillator_noise(where, band, vctrl):
@@ -716,6 +738,19 @@ def save(parameters, path):
     Path(path).write_text(json.dumps(data, indent=1, default=float) + "\n")
 
 
+def load(path):
+    """A parameter set written by save."""
+    try:
+        data = json.loads(Path(path).read_text())
+        data["tuning"] = {int(band): (np.array(control, float), np.array(hertz, float))
+                          for band, (control, hertz) in data["tuning"].items()}
+        data["dtc_delay"] = np.array(data["dtc_delay"], float)
+        data["oscillator_noise"] = tuple(data["oscillator_noise"])
+        return Parameters(**data)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{Path(path).name} is not a saved parameter set: {error}") from None
+
+
 def measure(where, timer):
     """Every block measurement at the corner, as one Parameters and the figures that describe it."""
     figures = {}
@@ -732,7 +767,8 @@ def measure(where, timer):
     timer.done("pump DC")
 
     # tuning and the channels' operating points
-    tuning = tuning_table(where, vctrls)
+    tuning, used = tuning_table(where, vctrls, vhold, [n * REFERENCE_HZ for n in channels()])
+    print(f"bands over the whole grid: {' '.join(map(str, used))}")
     timer.done("tuning")
     parameters = Parameters(tuning=tuning, vhold=vhold, hold_resistance=hold_resistance, control_low=low,
                             control_high=high, corner=where.name, temperature=where.temp + 273.15)
@@ -744,12 +780,12 @@ def measure(where, timer):
                                           for n, (band, vctrl), gain in zip(channels(), points, gains)))
 
     # detector and pump transients, and the DTC, filter and noise runs beside them
-    pulse_plan = [0.0] * SETTLE_CYCLES + LONG_PULSES
+    pulse_plan = [0.0] * (SETTLE_CYCLES - 1) + LONG_PULSES
     with ThreadPoolExecutor(PARALLEL) as pool:
         detector_job = pool.submit(detector_run, where, "model_detector", middle[1], threshold_plan())
         codes = dtc_codes()
         dtc_job = pool.submit(dtc_bench.run_codes, where, "model_dtc", codes, dtc_bench.SWEEP)
-        ends = [pool.submit(detector_run, where, f"model_pulses{k}", vctrl, pulse_plan)
+        ends = [pool.submit(detector_run, where, f"model_pulses{k}", vctrl, pulse_plan, SETTLE_CYCLES - 1)
                 for k, vctrl in enumerate((operating[0], operating[-1]))]
         lpf_job = pool.submit(filter_fit, where)
         load_job = pool.submit(vctrl_load, where, *middle)

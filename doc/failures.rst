@@ -170,6 +170,14 @@ Phase noise
 - Attempt 3 worked on the mirror group with the bench's share table, at tt and 3.02 GHz. A diode of twice the length and a 2.4 kΩ tail gate resistor read −164.5 dB with the bench kicking vctrl (the earlier netlist read −162.0 dB on the bench before that change), with the bands in place. Halving the mirror ratio with 200 µA of ib and doubling the detectors (w = 4 µm, 100 fF) took it to −166.4 dB, and a 0.6 kΩ gate resistor to −166.5 dB. With the present bench the netlist reads −166.5 dB at tt, −168.8 dB at ss_hot and −166.3 dB at ff_cold, against −162.5 dB at ff_cold before. The bias input (about 34% at tt) and the diode's flicker (23%) still lead, so the mirror ratio, a quieter bias input or less pushing is the next step.
 - The ISF's mean comes from DC runs, so it takes every node's low-frequency sensitivity as flat up to the offset. A tail gate filter with its corner below 1 MHz would be read at its DC gain, and its resistor's noise at the full 4kTR, so the bench cannot credit such a filter until it measures the mean sensitivity at each offset.
 
+Model bench
+-----------
+
+- A static UP into a held vctrl read 150 to 220 µA against 80 µA in pulses. With UP held on, the replica node gets only the sink's current, so the matching loop raises the source until it fails. Icp now comes from 1 ns UP and DN pulses in a transient of the detector and pump, at the middle channel and at both ends of the channels' control range, and only the bleed, hold, leakage and DN trim are read at DC.
+- The reference buffer's output noise at its trip point read 40 mV rms, about 3 ps on its output edge, because the held input sees the buffer's full DC gain, which a passing edge never does. The buffer is now read input-referred, up to the bandwidth of the reference's 150 ps edge, against the pad's own slope (41 fs at tt, an estimate).
+- The DTC's ramp current, 119 µA, carries about 3.3·10⁻²² A²/Hz at 100 MHz at tt, most of it the bias input and the 1:6 mirror. Integrated over a ramp of about 1.2 ns this gives about 3.8 ps rms an edge (an estimate, with the whole DTC delay taken as the ramp), against the plan's 150 fs. The model takes it as white reference noise. This is open in the DTC.
+- The bench's file name hides the model package once the bench folder leads the path, as the oscillator bench makes it do. The bench imports the model's parameters before any other bench, and the unit tests load it under another name.
+
 Benches and CI
 --------------
 

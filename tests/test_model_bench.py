@@ -292,9 +292,15 @@ class Save(unittest.TestCase):
             path = Path(folder) / "parameters.json"
             bench.save(parameters, path)
             data = json.loads(path.read_text())
+            loaded = bench.load(path)
+            path.write_text(path.read_text().replace('"tuning"', '"tunings"'))
+            with self.assertRaises(BenchError):
+                bench.load(path)
         self.assertEqual(data["tuning"]["0"][1], [2.8e9, 2.95e9])
         self.assertEqual(len(data["dtc_delay"]), 1024)
         self.assertEqual(data["corner"], "tt")
+        self.assertAlmostEqual(loaded.frequency(0, 0.35), 2.8e9)
+        np.testing.assert_allclose(loaded.dtc_delay, parameters.dtc_delay)
 
 
 if __name__ == "__main__":
