@@ -11,7 +11,7 @@ schematic simulations. What is simulated and what is built from it:
   offset, and 1 ns UP and DN pulses there and at both ends of the channels' control range, which give Icp;
 - filter: an .ac of the lpf cell, fitted to R, C1 and C2, and an .ac of the oscillator's vctrl input at its DC
   operating point (not averaged over the swing);
-- DTC: DTC_CODES simulated codes, from which the 1024-code curve is rebuilt (see rebuild_curve);
+- DTC: the 44 codes of dtc_codes in one transient, from which the 1024-code curve is rebuilt (see rebuild_curve);
 - noise (estimates): .noise of the pump with both switches on, of the DTC's ramp current and of the reference
   buffer at its trip point, and the oscillator's L(1 MHz) by the phase_noise bench's method at one operating point.
 """
@@ -42,7 +42,6 @@ from pllbench import BenchError  # noqa: E402
 PARALLEL = 2
 BANDS = 4
 POINTS = 7
-BOLTZMANN = 1.380649e-23
 
 # channels and words
 N_LOW, N_HIGH = 29.0, 30.2
@@ -98,7 +97,7 @@ def words():
     """(Nint, F) of every word that the spur and jitter sweeps include: the fixed list, both ends of the channel
     range and a spread of others."""
     fixed = [0, 1, 100, 150, 300, 1000, 32768, 65535]
-    listed = [(29, frac) for frac in fixed + list(SPREAD_WORDS)]
+    listed = [(29, frac) for frac in fixed + list(SPREAD_WORDS)] + [(30, frac) for frac in SPREAD_WORDS[:2]]
     top = int(round((N_HIGH - 30) * 2 ** WORD_BITS))
     return sorted(set(listed + [(29, 0), (30, top)]))
 
@@ -910,12 +909,23 @@ def trimmed(parameters, trim_ratios, every, low, high):
     return best[1:]
 
 
+def revision():
+    """The commit that the run measured, marked when the tree differs from it."""
+    import subprocess
+
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=pb.ROOT, capture_output=True, text=True).stdout.strip()
+
+    commit = git("rev-parse", "--short", "HEAD") or "no commit"
+    return commit + (" with changes" if git("status", "--porcelain", "--untracked-files=no") else "")
+
+
 def body():
     where = pb.corner()
     timer = Timer()
     started = clock.process_time()
     parameters, figures, trim_ratios = measure(where, timer)
-    parameters.source = f"model bench, schematic, {where.name}"
+    parameters.source = f"model bench at {where.name} on the schematic, {revision()}"
     save(parameters, where.folder / "parameters.json")
     print("Icp of each trim code over code 4 (DN, DC): " + " ".join(f"{ratio:.3f}" for ratio in trim_ratios))
     for name, value in figures.items():

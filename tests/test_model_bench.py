@@ -90,6 +90,35 @@ class Pump(unittest.TestCase):
         with self.assertRaises(BenchError):
             bench.trim_currents(currents[:7])
 
+    def test_control_levels(self):
+        levels = bench.pump_state(down=True, bleed=-15)
+        self.assertEqual([levels[f"s{bit}"] for bit in range(5)], [1, 1, 1, 1, 1])
+        self.assertEqual((levels["dn"], levels["dnb"], levels["up"], levels["upb"]), (1, 0, 0, 1))
+        levels = bench.pump_state(up=True, trim=4, bleed=6)
+        self.assertEqual([levels[f"t{bit}"] for bit in range(3)], [0, 0, 1])
+        self.assertEqual([levels[f"s{bit}"] for bit in range(5)], [0, 1, 1, 0, 0])
+        self.assertEqual((levels["up"], levels["upb"]), (1, 0))
+
+    def test_detector_figures(self):
+        grid = np.linspace(-14e-12, 14e-12, bench.THRESHOLD_STEPS)
+        long = np.array([0.0, 0.0, -1e-9, 0.0, 0.0, 1e-9, 0.0])
+        offsets = np.concatenate([grid, long])
+        # 80 uA of net DN charge for each second of divider lead, zero at +5 ps
+        charge = -80e-6 * (offsets - 5e-12)
+        early = (offsets > 1e-12).astype(int)
+        widths = np.full(len(offsets), 250e-12)
+        found = bench.detector_figures(offsets, early, charge, widths, widths + 100e-12)
+        self.assertAlmostEqual(found["static_offset"], 5e-12, delta=1e-16)
+        self.assertAlmostEqual(found["charge_slope"], 80e-6, delta=1e-10)
+        self.assertAlmostEqual(found["early_threshold"], 1e-12, delta=1.1e-12)
+        self.assertAlmostEqual(found["reset_pulse"], 250e-12)
+        self.assertAlmostEqual(found["icp_up"], 80e-6, delta=1e-10)
+        self.assertAlmostEqual(found["icp_dn"], 80e-6, delta=1e-10)
+        with self.assertRaises(BenchError):
+            bench.detector_figures(offsets, early, -charge, widths, widths)
+        with self.assertRaises(BenchError):
+            bench.detector_figures(offsets[:-1], early[:-1], charge[:-1], widths[:-1], widths[:-1])
+
     def test_pulse_currents(self):
         offsets = np.array([0.0, 0.0, -1e-9, 0.0, 0.0, 1e-9, 0.0])
         rest = 0.4e-15
