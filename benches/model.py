@@ -58,8 +58,9 @@ HOLD_SPAN = 0.05
 # detector transient
 PERIOD = 1 / REFERENCE_HZ
 SETTLE_CYCLES = 3
-THRESHOLD_SPAN = 14e-12
-THRESHOLD_STEPS = 15
+# 0.5 ps steps near coincidence, where design runs put the threshold, and coarser ones out to 14 ps
+THRESHOLD_GRID = tuple(np.concatenate([np.arange(-2.5, 2.51, 0.5), [-14, -8, -4, 4, 8, 14]]) * 1e-12)
+THRESHOLD_STEPS = len(THRESHOLD_GRID)
 LONG_OFFSET = 1e-9
 
 # filter fit
@@ -456,7 +457,7 @@ LONG_PULSES = [0.0] * 2 + [-LONG_OFFSET, 0.0, 0.0, LONG_OFFSET, 0.0, 0.0]
 def threshold_plan():
     """The divider stepped around the reference edge in a fixed shuffled order, so that no trend in the run reads
     as a threshold, then one long UP and one long DN pulse."""
-    grid = np.linspace(-THRESHOLD_SPAN, THRESHOLD_SPAN, THRESHOLD_STEPS)
+    grid = np.sort(THRESHOLD_GRID)
     order = np.random.default_rng(7).permutation(THRESHOLD_STEPS)
     return [0.0] * SETTLE_CYCLES + list(grid[order]) + LONG_PULSES
 

@@ -100,7 +100,7 @@ class Pump(unittest.TestCase):
         self.assertEqual((levels["up"], levels["upb"]), (1, 0))
 
     def test_detector_figures(self):
-        grid = np.linspace(-14e-12, 14e-12, bench.THRESHOLD_STEPS)
+        grid = np.array(bench.THRESHOLD_GRID)
         long = np.array([0.0, 0.0, -1e-9, 0.0, 0.0, 1e-9, 0.0])
         offsets = np.concatenate([grid, long])
         # 80 uA of net DN charge for each second of divider lead, zero at +5 ps
@@ -110,7 +110,7 @@ class Pump(unittest.TestCase):
         found = bench.detector_figures(offsets, early, charge, widths, widths + 100e-12)
         self.assertAlmostEqual(found["static_offset"], 5e-12, delta=1e-16)
         self.assertAlmostEqual(found["charge_slope"], 80e-6, delta=1e-10)
-        self.assertAlmostEqual(found["early_threshold"], 1e-12, delta=1.1e-12)
+        self.assertAlmostEqual(found["early_threshold"], 1.25e-12, delta=1e-16)
         self.assertAlmostEqual(found["reset_pulse"], 250e-12)
         self.assertAlmostEqual(found["icp_up"], 80e-6, delta=1e-10)
         self.assertAlmostEqual(found["icp_dn"], 80e-6, delta=1e-10)
