@@ -72,7 +72,7 @@ The bandwidth is the last offset where \|H\| falls through 1/√2, and the peaki
    * - ``plot(p, n, path, residue)``
      - output phase noise by source, for ``doc/pll_noise.png``
 
-Every function refuses a parameter set with a missing band, a tuning curve that does not rise, or a number that is absent, not finite or out of its range, and raises ``ValueError``. It does the same for a channel that no band reaches and for a negative or malformed residue.
+The loop's functions refuse a parameter set with a missing band, a tuning curve that does not rise, or a number that is absent, not finite or out of its range, and raise ``ValueError``. They do the same for a channel that no band reaches and for a negative or malformed residue.
 
 With the architecture's nominal loop (80 µA, 15.5 kΩ, 150 pF, 4.4 pF, a flat 125 MHz/V and N = 29.4) the model gives a bandwidth of 1.18 MHz with 0.62 dB of peaking, a crossover of 0.78 MHz and 67° of phase margin. The architecture expects about 1.15 MHz and 0.6 dB. Over the channels the bandwidth runs from 1.14 MHz at N = 30.2 to 1.19 MHz at N = 29.0, and the peaking is highest at N = 30.2 (0.63 dB). The oscillator's 1.5 pF on vctrl, which the oscillator bench found at tt, raises the peaking to 0.69 dB and lowers the phase margin to 62°. These figures come from the model with design values, not from a measured parameter set. The nominal case in ``tests/test_model_noise.py`` checks the first four against the architecture.
 
