@@ -55,7 +55,12 @@ class Parameters:
 
     def kvco(self, band, vctrl, span=0.02):
         """Oscillator gain in Hz/V at vctrl, from the band's tuning curve."""
-        return (self.frequency(band, vctrl + span / 2) - self.frequency(band, vctrl - span / 2)) / span
+        control = self.tuning[band][0]
+        low = max(vctrl - span / 2, control[0])
+        high = min(vctrl + span / 2, control[-1])
+        if high - low < span / 4:
+            raise ValueError(f"vctrl {vctrl:.3f} V lies outside band {band}'s tuning table")
+        return (self.frequency(band, high) - self.frequency(band, low)) / (high - low)
 
     def operating_point(self, n):
         """Band and vctrl for N, by the band search's rule: the highest band whose frequency at
