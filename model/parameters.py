@@ -35,6 +35,7 @@ class Parameters:
     dtc_delay: np.ndarray = field(default_factory=lambda: np.arange(CODES) * 0.4e-12)
     early_threshold: float = 0.0
     static_offset: float = 0.0
+    lock_window: float = 100e-12  # the detector's outside threshold, either side
 
     # noise: one-sided densities at the detector input or at their own node
     reference_jitter: float = 0.0  # s^2/Hz of reference buffer and DTC delay, white

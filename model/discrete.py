@@ -1,0 +1,662 @@
+"""Discrete-time loop, one step a reference cycle, with the logic's own rules and constants."""
+
+import bisect
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.linalg import expm
+
+from .parameters import CODES, REFERENCE_HZ, WORD_BITS, Parameters
+
+PERIOD = 1 / REFERENCE_HZ
+WRAP = 1 << WORD_BITS
+CONSTANTS_FILE = Path(__file__).with_name("constants.toml")
+SPUR_FLOOR_DBC = -200.0
+SLIP_LIMIT = 4
+
+
+class ModelError(ValueError):
+    pass
+
+
+class LockError(ModelError):
+    pass
+
+
+def load_constants(path=CONSTANTS_FILE):
+    with open(path, "rb") as handle:
+        constants = tomllib.load(handle)
+    for section, values in constants.items():
+        for key, value in values.items():
+            if not isinstance(value, int) or isinstance(value, bool):
+                raise ModelError(f"{section}.{key} must be an integer, got {value!r}")
+    return constants
+
+
+CONSTANTS = load_constants()
+
+
+# Parameter checks
+
+def _number(p, name, low=None, above=None):
+    value = getattr(p, name)
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) or not math.isfinite(value):
+        raise ModelError(f"{name} must be a finite number, got {value!r}")
+    if low is not None and value < low:
+        raise ModelError(f"{name} must be at least {low}, got {value!r}")
+    if above is not None and value <= above:
+        raise ModelError(f"{name} must be above {above}, got {value!r}")
+    return float(value)
+
+
+def check(p):
+    """Raise ModelError when a parameter the loop needs is missing, not finite or out of range."""
+    if not isinstance(p, Parameters):
+        raise ModelError(f"expected Parameters, got {type(p).__name__}")
+    for name in ("icp_up", "icp_dn", "r", "c1", "c2", "hold_resistance", "lock_window"):
+        _number(p, name, above=0)
+    for name in ("bleed_step", "reset_pulse", "c_vctrl"):
+        _number(p, name, low=0)
+    for name in ("vhold", "control_low", "control_high", "early_threshold", "static_offset"):
+        _number(p, name)
+    if not p.control_low < p.vhold < p.control_high:
+        raise ModelError(f"vhold {p.vhold} V lies outside the control range")
+    if isinstance(p.bleed_codes, bool) or not isinstance(p.bleed_codes, (int, np.integer)) or p.bleed_codes < 0:
+        raise ModelError(f"bleed_codes must be a count, got {p.bleed_codes!r}")
+
+    if not isinstance(p.tuning, dict) or not p.tuning:
+        raise ModelError("the tuning curves are missing")
+    for band, curve in p.tuning.items():
+        if band not in range(4):
+            raise ModelError(f"band {band!r} is not one of 0 to 3")
+        try:
+            control, hertz = (np.asarray(values, float) for values in curve)
+        except (TypeError, ValueError) as error:
+            raise ModelError(f"band {band}: the tuning curve is not two arrays ({error})") from None
+        if control.ndim != 1 or control.shape != hertz.shape or len(control) < 2:
+            raise ModelError(f"band {band}: the tuning curve needs two matching arrays of two or more points")
+        if not (np.all(np.isfinite(control)) and np.all(np.isfinite(hertz))):
+            raise ModelError(f"band {band}: the tuning curve holds a value that is not finite")
+        if np.any(np.diff(control) <= 0) or np.any(np.diff(hertz) <= 0) or hertz[0] <= 0:
+            raise ModelError(f"band {band}: vctrl and frequency must both rise along the curve")
+
+    delay = np.asarray(p.dtc_delay, float)
+    if delay.shape != (CODES,) or not np.all(np.isfinite(delay)):
+        raise ModelError(f"dtc_delay must hold {CODES} finite delays")
+    if delay[-1] <= delay[0]:
+        raise ModelError("the DTC's delay must rise from code 0 to code 1023")
+
+
+# Nominal figures
+
+def nominal(corner="tt"):
+    """Figures of the plan, standing in until the benches measure a corner: four bands of about
+    135 MHz with 40% overlap and a gain falling from 150 to 100 MHz/V, a DTC of 0.4 ps a code with
+    a bow of 0.3 ps, and a matched pump."""
+    control = np.linspace(0.0, 1.8, 37)
+    rise = 150e6 * (control - 0.35) - 23.8e6 * (control - 0.35) ** 2
+    tuning = {band: (control, 2.78e9 + band * 79e6 + rise) for band in range(4)}
+    codes = np.arange(CODES)
+    bow = 0.3e-12 * (1 - ((codes - 511.5) / 511.5) ** 2)
+    return Parameters(tuning=tuning, dtc_delay=0.4e-12 * codes + bow, corner=corner, source="nominal figures of the plan, not measured")
+
+
+def gain_from_curve(p, n):
+    """G from the DTC's end points at this corner, as the loop bench presets it."""
+    step = (p.dtc_delay[-1] - p.dtc_delay[0]) / (CODES - 1)
+    return int(round(1 / (n * REFERENCE_HZ) / step))
+
+
+def split_word(n):
+    nint = int(math.floor(n + 1e-12))
+    frac = int(round((n - nint) * WRAP))
+    if frac == WRAP:
+        nint, frac = nint + 1, 0
+    return nint, frac
+
+
+def _word(word):
+    if isinstance(word, tuple):
+        nint, frac = word
+    else:
+        nint, frac = split_word(float(word))
+    if nint not in (29, 30) or not 0 <= frac < WRAP:
+        raise ModelError(f"no channel has Nint {nint} and F {frac}")
+    return int(nint), int(frac)
+
+
+# Analog side
+
+@dataclass
+class Drive:
+    """The logic's outputs for one reference edge."""
+    code: int = 0
+    modulus: int = 29  # of the divider interval that this edge starts
+    band: int = 0
+    hold: bool = True
+    pump: bool = False
+    bleed: int = 0  # signed, positive sources into vctrl
+
+
+@dataclass
+class Detector:
+    """What the detector reports at one reference edge."""
+    error: float  # s, reference less divider, positive when the divider is early
+    early: bool
+    outside: bool
+    divider_edges: int  # divider edges at or before this reference edge, from the start
+
+
+class Analog:
+    """Oscillator, divider, DTC, detector, pump, filter and hold switch.
+
+    The state is kept on the reference grid t = k * PERIOD: the oscillator phase in cycles, both
+    filter nodes, and the oscillator count at which the paired divider edge falls. The pump's
+    charge goes onto vctrl as one impulse at the grid point, which moves a locked edge by well under
+    a femtosecond, and the filter then follows its exact solution over the period.
+    """
+
+    def __init__(self, p, vctrl=0.0, offset_hz=0.0, drift_hz_per_s=0.0):
+        check(p)
+        self.p = p
+        self.curves = {band: tuple(list(np.asarray(values, float)) for values in curve) for band, curve in p.tuning.items()}
+        self.delay = [float(value) for value in p.dtc_delay]
+        self.offset_hz, self.drift = float(offset_hz), float(drift_hz_per_s)
+
+        # free filter: mean voltage by charge, and the difference across R
+        self.c_node = p.c2 + p.c_vctrl
+        self.c_total = p.c1 + self.c_node
+        self.share = p.c1 / self.c_total
+        self.tau = p.r * p.c1 * self.c_node / self.c_total
+        self.decay = math.exp(-PERIOD / self.tau)
+        self.tail = self.tau * (1 - self.decay)
+
+        # held filter: vhold through hold_resistance onto vctrl
+        held = np.array([[-1 / (p.r * p.c1), 1 / (p.r * p.c1)],
+                         [1 / (p.r * self.c_node), -1 / (p.r * self.c_node) - 1 / (p.hold_resistance * self.c_node)]])
+        self.hold_step = expm(held * PERIOD)
+        self.hold_mean = (np.linalg.solve(held, self.hold_step - np.eye(2)) / PERIOD)[1]
+
+        self.v1 = self.v2 = float(vctrl)
+        self.phase = 0.0
+        self.target = 0
+        self.edge = 0
+        self.cycle = 0
+        self.reference_offset = 0.0
+
+    def frequency(self, band, vctrl, time):
+        control, hertz = self.curves[band]
+        if vctrl <= control[0]:
+            base = hertz[0]
+        elif vctrl >= control[-1]:
+            base = hertz[-1]
+        else:
+            i = bisect.bisect_right(control, vctrl)
+            base = hertz[i - 1] + (hertz[i] - hertz[i - 1]) * (vctrl - control[i - 1]) / (control[i] - control[i - 1])
+        return base + self.offset_hz + self.drift * time
+
+    def align(self, drive, error):
+        """Set the oscillator phase so that the next edge's detector error is `error`."""
+        if drive.band not in self.curves:
+            raise ModelError(f"band {drive.band} has no tuning curve")
+        frequency = self.frequency(drive.band, self.v2, self.cycle * PERIOD)
+        self.phase = self.target + frequency * (error - self.delay[drive.code] - self.reference_offset)
+
+    def step(self, drive):
+        p = self.p
+        if drive.band not in self.curves:
+            raise ModelError(f"band {drive.band} has no tuning curve")
+        if not 0 <= drive.code < CODES:
+            raise ModelError(f"DTC code {drive.code} is outside 0 to {CODES - 1}")
+        time = self.cycle * PERIOD
+
+        # detector: an edge more than a period from its partner is re-paired, as a tri-state
+        # detector does during a cycle slip
+        frequency = self.frequency(drive.band, self.v2, time)
+        reference = self.delay[drive.code] + self.reference_offset
+        error = (self.phase + frequency * reference - self.target) / frequency
+        for _ in range(SLIP_LIMIT):
+            if error > PERIOD:
+                self.target += drive.modulus
+                self.edge += 1
+            elif error < -PERIOD:
+                self.target -= drive.modulus
+                self.edge -= 1
+            else:
+                break
+            error = (self.phase + frequency * reference - self.target) / frequency
+        else:
+            raise ModelError(f"the divider is off by more than {SLIP_LIMIT} periods in one cycle")
+        seen = self.edge if error >= 0 else self.edge - 1
+        detector = Detector(error, error > p.early_threshold, abs(error) > p.lock_window, seen)
+
+        # pump and filter over the period
+        if drive.hold:
+            start = np.array([self.v1 - p.vhold, self.v2 - p.vhold])
+            self.v1, self.v2 = (p.vhold + self.hold_step @ start).tolist()
+            mean = p.vhold + float(self.hold_mean @ start)
+        else:
+            current = 0.0
+            if drive.pump:
+                up = p.reset_pulse + max(-error, 0.0)
+                down = p.reset_pulse + max(error, 0.0)
+                self.v2 += (p.icp_up * up - p.icp_dn * down + p.icp * p.static_offset) / self.c_node
+                current = drive.bleed * p.bleed_step
+            level = (p.c1 * self.v1 + self.c_node * self.v2) / self.c_total
+            difference = self.v2 - self.v1
+            settled = current * p.r * p.c1 / self.c_total
+            mean = (level + current * PERIOD / (2 * self.c_total)
+                    + self.share * (settled + (difference - settled) * self.tail / PERIOD))
+            level += current * PERIOD / self.c_total
+            difference = settled + (difference - settled) * self.decay
+            self.v2 = level + self.share * difference
+            self.v1 = self.v2 - difference
+
+        # oscillator and divider
+        self.phase += self.frequency(drive.band, mean, time + PERIOD / 2) * PERIOD
+        self.target += drive.modulus
+        self.edge += 1
+        self.cycle += 1
+        return detector
+
+
+# Logic side
+
+class Logic:
+    """The model's own logic: accumulator, sign-LMS, offset trim, sequencer, band search and lock
+    detection, one update a reference cycle. `drive` gives the outputs for the next edge and
+    `update` takes that edge's detector outputs.
+
+    The accumulator runs one update ahead of the code it launches, so each code leaves with the
+    carry of the following update, which sets the divider interval that its edge starts.
+    """
+
+    def __init__(self, nint, frac, gain=None, band=None, bleed=0, content=0, start="reset",
+                 lms=True, trim=True, step_log2=None, lms_sign=1, constants=CONSTANTS):
+        nint, frac = _word((nint, frac))
+        lms_constants, trim_constants = constants["lms"], constants["trim"]
+        sequencer, lock = constants["sequencer"], constants["lock"]
+        self.nint, self.frac = nint, frac
+        self.code_max = constants["accumulator"]["code_max"]
+
+        # LMS
+        self.fraction_bits = lms_constants["gain_fraction_bits"]
+        self.gain_limit = ((1 << lms_constants["gain_bits"]) - 1) << self.fraction_bits
+        self.gain = (lms_constants["gain_reset"] if gain is None else int(gain)) << self.fraction_bits
+        self.fast_step = 1 << lms_constants["fast_step_log2"]
+        self.slow_step = 1 << (lms_constants["step_log2"] if step_log2 is None else step_log2)
+        self.fast_cycles = lms_constants["fast_cycles"]
+        self.highpass_shift = lms_constants["highpass_shift"]
+        self.threshold = lms_constants["residue_threshold"]
+        self.helper_cycles = lms_constants["helper_cycles"]
+        self.clear_cycles = lms_constants["clear_cycles"]
+        near = lms_constants["near_integer"]
+        if 0 < frac < near:
+            self.helper = lms_constants["helper_low"]
+        elif frac > WRAP - near:
+            self.helper = lms_constants["helper_high"]
+        else:
+            self.helper = None
+        self.lms_enabled, self.lms_sign = lms, lms_sign
+        self.residue = 0
+        self.last_residue_input = 0
+
+        # offset trim
+        self.trim_enabled = trim
+        self.trim_window, self.trim_margin = trim_constants["window"], trim_constants["margin"]
+        self.trim_reversals = trim_constants["reversals"]
+        self.bleed_max = trim_constants["bleed_max"]
+        self.bleed = int(bleed)
+        self.trim_count = self.trim_early = 0
+        self.trim_direction = 0
+        self.trim_last = None
+        self.reversals = 0
+
+        # sequencer and lock detection
+        self.bias_cycles, self.hold_cycles = sequencer["bias_cycles"], sequencer["hold_cycles"]
+        self.trial_settle, self.trial_cycles = sequencer["trial_settle_cycles"], sequencer["trial_cycles"]
+        self.retry_cycles, self.retries_left = sequencer["retry_cycles"], sequencer["retries"]
+        self.inside_cycles, self.outside_cycles = lock["inside_cycles"], lock["outside_cycles"]
+        self.forced_band = band
+        self.band = 0 if band is None else band
+        self.trial_bit = 1
+        self.trial_start = 0
+        self.count = 0
+        self.inside = self.outside = 0
+        self.early_seen = set()
+        self.lock = self.loss = self.cal_fail = self.search_done = False
+        self.word = frac
+        if start == "reset":
+            self.state = "bias"
+        elif start == "track":
+            if band is None:
+                raise ModelError("a start in lock needs its band")
+            self.state = "track"
+            self.search_done = True
+        else:
+            raise ModelError(f"unknown start {start!r}")
+
+        # accumulator
+        self.content = int(content) % WRAP
+        self.next_content = self.content
+        self.code = 0
+
+    @property
+    def gain_codes(self):
+        return (self.gain + (1 << (self.fraction_bits - 1))) >> self.fraction_bits
+
+    def drive(self):
+        code = (self.gain_codes * (WRAP - self.content) + WRAP // 2) >> WORD_BITS
+        if code > self.code_max:
+            code = self.code_max
+            self.cal_fail = True
+        total = self.content + self.word
+        self.next_content = total % WRAP
+        self.code = code
+        held = self.state in ("bias", "hold", "settle", "count")
+        return Drive(code, self.nint + total // WRAP, self.band, held, not held, self.bleed)
+
+    def update(self, detector):
+        launched = self.content
+        self.content = self.next_content
+
+        # high-passed residue, standing in for the loop's 1 - H
+        residue_input = launched - WRAP // 2
+        self.residue += residue_input - self.last_residue_input - (self.residue >> self.highpass_shift)
+        self.last_residue_input = residue_input
+
+        state = self.state
+        self.count += 1
+        if state == "bias":
+            if self.count >= self.bias_cycles:
+                self._enter("hold")
+        elif state == "hold":
+            if self.count >= self.hold_cycles:
+                if self.forced_band is None and not self.search_done:
+                    self.band, self.trial_bit = 0b10, 1
+                    self._enter("settle")
+                else:
+                    self._close()
+        elif state == "settle":
+            if self.count >= self.trial_settle:
+                self.trial_start = detector.divider_edges
+                self._enter("count")
+        elif state == "count":
+            if self.count >= self.trial_cycles:
+                if detector.divider_edges - self.trial_start > self.trial_cycles:
+                    self.band &= ~(1 << self.trial_bit)
+                if self.trial_bit == 1:
+                    self.trial_bit = 0
+                    self.band |= 1
+                    self._enter("settle")
+                else:
+                    self.search_done = True
+                    self._close()
+        elif state == "close":
+            self._acquire(detector)
+        else:
+            self._track(detector)
+
+    def _enter(self, state):
+        self.state, self.count = state, 0
+
+    def _close(self):
+        self._enter("close")
+        self.inside = self.outside = 0
+        self.early_seen = set()
+        if self.helper is not None:
+            self.word = self.helper
+
+    def _acquire(self, detector):
+        self.inside = 0 if detector.outside else self.inside + 1
+        self.outside = self.outside + 1 if detector.outside else 0
+        if detector.outside:
+            self.early_seen = set()
+        else:
+            self.early_seen.add(detector.early)
+
+        # The trim starts once outside has cleared, so that it can carry an error that settles
+        # from one side across the early threshold. G is held on an integer word, so there the
+        # fast gear needs no crossing.
+        if self.inside >= self.clear_cycles:
+            if self.trim_enabled:
+                self._trim(detector.early, counting=False)
+            if len(self.early_seen) == 2 or self.frac == 0:
+                self._enter("fast")
+        elif self.outside >= self.retry_cycles and self.retries_left > 0 and self.forced_band is None:
+            # the neighbour band in the direction that the early bit asks for
+            self.retries_left -= 1
+            self.band = min(3, max(0, self.band + (-1 if detector.early else 1)))
+            self._enter("hold")
+
+    def _track(self, detector):
+        state = self.state
+        if self.lms_enabled and self.frac != 0:
+            sign = (self.residue > 0) - (self.residue < 0)
+            # A residue near zero carries a sign that the high-pass's ripple biases, which walks
+            # G whenever the error holds one sign, so those cycles do not count.
+            if abs(self.residue) <= self.threshold:
+                step = 0
+            elif state == "fast":
+                step = self.fast_step
+            else:
+                step = self.slow_step
+            move = self.lms_sign * step * sign * (1 if detector.early else -1)
+            self.gain = min(self.gain_limit, max(0, self.gain + move))
+        if self.trim_enabled:
+            self._trim(detector.early, counting=state == "track")
+
+        if state == "fast" and self.count >= self.fast_cycles:
+            self._enter("helper" if self.helper is not None else "track")
+            self.inside = self.outside = 0
+        elif state == "helper" and self.count >= self.helper_cycles:
+            self.word = self.frac
+            self._enter("track")
+            self.inside = self.outside = 0
+        elif state == "track":
+            self.inside = 0 if detector.outside else self.inside + 1
+            self.outside = self.outside + 1 if detector.outside else 0
+            if not self.lock and self.inside >= self.inside_cycles:
+                self.lock = True
+            elif self.lock and self.outside >= self.outside_cycles:
+                self.lock = False
+                self.loss = True
+                self.reversals = 0
+
+    def _trim(self, early, counting):
+        if self.reversals >= self.trim_reversals:
+            return
+        self.trim_count += 1
+        self.trim_early += early
+        if self.trim_count < self.trim_window:
+            return
+        half = self.trim_window // 2
+        imbalance = abs(self.trim_early - half)
+        if self.trim_early > half + self.trim_margin:
+            direction = -1
+        elif self.trim_early < half - self.trim_margin:
+            direction = 1
+        else:
+            direction = 0
+        self.trim_count = self.trim_early = 0
+        last = self.trim_last
+        self.trim_last = (self.bleed, imbalance)
+        if direction == 0:
+            return
+        if counting and self.trim_direction and direction != self.trim_direction:
+            self.reversals += 1
+            if self.reversals >= self.trim_reversals:
+                # hold the better balanced of the two codes that it has been toggling between
+                if last is not None and last[1] < imbalance:
+                    self.bleed = last[0]
+                return
+        self.trim_direction = direction
+        self.bleed = min(self.bleed_max, max(-self.bleed_max, self.bleed + direction))
+
+
+# Runs
+
+@dataclass
+class Trace:
+    """Per-cycle record of a run."""
+    error: list = field(default_factory=list)
+    phase: list = field(default_factory=list)
+    code: list = field(default_factory=list)
+    gain: list = field(default_factory=list)
+    bleed: list = field(default_factory=list)
+    lock: list = field(default_factory=list)
+    state: list = field(default_factory=list)
+    vctrl: list = field(default_factory=list)
+
+
+def simulate(p, logic, cycles, analog=None, trace=None, until_lock=False):
+    """Run `logic` against the analog model for `cycles` reference cycles, one call each way a cycle.
+    Any object with drive() and update(detector) can stand in for the model's own logic, such as
+    the RTL behind a cocotb bench. Returns the analog state and the trace."""
+    analog = Analog(p) if analog is None else analog
+    trace = Trace() if trace is None else trace
+    for _ in range(int(cycles)):
+        drive = logic.drive()
+        trace.phase.append(analog.phase)
+        detector = analog.step(drive)
+        logic.update(detector)
+        trace.error.append(detector.error)
+        trace.code.append(drive.code)
+        trace.gain.append(getattr(logic, "gain_codes", 0))
+        trace.bleed.append(drive.bleed)
+        trace.lock.append(bool(getattr(logic, "lock", False)))
+        trace.state.append(getattr(logic, "state", ""))
+        trace.vctrl.append(analog.v2)
+        if until_lock and trace.lock[-1]:
+            break
+    return analog, trace
+
+
+def step_response(p, nint, frac, step=100e-12, cycles=80, offset_hz=0.0, drift_hz_per_s=0.0, gain=None, content=0):
+    """Detector error per cycle (s) of a loop started in lock on the channel, with the band and
+    vctrl of the band search, the reference advanced by `step`, and the oscillator off by
+    `offset_hz` plus `drift_hz_per_s` from the start. As on the loop bench, G comes from the DTC's
+    end points, the bleed is off, only the accumulator runs, and the first compared code is that
+    of `content` after one update."""
+    check(p)
+    nint, frac = _word((nint, frac))
+    n = nint + frac / WRAP
+    band, vctrl = p.operating_point(n)
+    gain = gain_from_curve(p, n) if gain is None else gain
+    first = (int(content) + frac) % WRAP
+    logic = Logic(nint, frac, gain=gain, band=band, content=first, start="track", lms=False, trim=False)
+    analog = Analog(p, vctrl, offset_hz, drift_hz_per_s)
+    drive = logic.drive()
+    analog.align(drive, -step)
+    errors = []
+    for _ in range(int(cycles)):
+        detector = analog.step(drive)
+        errors.append(detector.error)
+        logic.update(detector)
+        drive = logic.drive()
+    return np.array(errors)
+
+
+def lock_time(p, n, gain=None, limit=20000):
+    """Time from reset release to the lock flag (s), band search included, with G preset at
+    `gain` (the register's reset value unless given) and vctrl starting from 0 V."""
+    check(p)
+    nint, frac = _word(n)
+    logic = Logic(nint, frac, gain=gain)
+    _, trace = simulate(p, logic, limit, until_lock=True)
+    if not trace.lock[-1]:
+        raise LockError(f"no lock in {limit} cycles on N = {nint} + {frac}/{WRAP}: ended in {logic.state}, band {logic.band}, error {trace.error[-1] * 1e12:.1f} ps")
+    return len(trace.lock) * PERIOD
+
+
+def spur_dbc(phase):
+    """Largest line of an output phase sequence (rad, one sample a reference cycle) in dBc and
+    its offset in Hz. A phase deviation of peak beta makes sidebands at 20 log(beta / 2)."""
+    phase = np.asarray(phase, float)
+    if phase.ndim != 1 or len(phase) < 16:
+        raise ModelError(f"a spur needs at least 16 phase samples, got {phase.size}")
+    if not np.all(np.isfinite(phase)):
+        raise ModelError("the phase holds a value that is not finite")
+    amplitude = 2 * np.abs(np.fft.rfft(phase - phase.mean())) / len(phase)
+    if len(phase) % 2 == 0:
+        amplitude[-1] /= 2
+    peak = 1 + int(np.argmax(amplitude[1:]))
+    level = 20 * math.log10(amplitude[peak] / 2) if amplitude[peak] > 0 else SPUR_FLOOR_DBC
+    return max(level, SPUR_FLOOR_DBC), peak * REFERENCE_HZ / len(phase)
+
+
+@dataclass
+class Spur:
+    dbc: float
+    offset_hz: float
+    word: tuple
+    lock_time: float
+    gain: int
+    bleed: int
+    band: int
+    cal_fail: bool
+    cycles: int
+
+
+def record_length(frac, least=4096):
+    """Cycles that hold a whole number of the accumulator's periods, at least `least`."""
+    period = WRAP // math.gcd(frac, WRAP)
+    return period * max(1, math.ceil(least / period))
+
+
+def frac_spur(p, nint, frac, cycles=None, settle=8192, gain=None, limit=20000):
+    """The largest spur of the output phase on one word, from a start at reset release through
+    lock and `settle` more cycles of LMS and trim, over `cycles` cycles (by default a whole number
+    of the accumulator's periods, so that every fractional line falls on a bin)."""
+    check(p)
+    nint, frac = _word((nint, frac))
+    logic = Logic(nint, frac, gain=gain)
+    analog, trace = simulate(p, logic, limit, until_lock=True)
+    if not trace.lock[-1]:
+        raise LockError(f"no lock in {limit} cycles on N = {nint} + {frac}/{WRAP}, so no spur")
+    locked = len(trace.lock)
+    simulate(p, logic, settle, analog, Trace())
+    length = record_length(frac) if cycles is None else int(cycles)
+    _, record = simulate(p, logic, length, analog, Trace())
+    if not all(record.lock):
+        raise LockError(f"lock dropped while the spur was recorded on N = {nint} + {frac}/{WRAP}")
+    n = nint + frac / WRAP
+    phase = 2 * math.pi * (np.array(record.phase) - record.phase[0] - n * np.arange(length))
+    level, offset = spur_dbc(phase)
+    return Spur(level, offset, (nint, frac), locked * PERIOD, logic.gain_codes, logic.bleed, logic.band, logic.cal_fail, length)
+
+
+def frac_spur_dbc(p, nint, frac, cycles=None, **options):
+    return frac_spur(p, nint, frac, cycles, **options).dbc
+
+
+def worst_frac_spur(p, words, **options):
+    """The highest spur over `words` (each (nint, frac) or N), as (dBc, word)."""
+    words = list(words)
+    if not words:
+        raise ModelError("no words to sweep")
+    results = [frac_spur(p, *_word(word), **options) for word in words]
+    worst = max(results, key=lambda result: result.dbc)
+    return worst.dbc, worst.word
+
+
+SWEEP_WORDS = [(29, 0), (29, 1), (29, 100), (29, 150), (29, 300), (29, 1000), (29, 32768), (29, 65535),
+               (30, 13107), (29, 4096), (29, 16384), (29, 24248), (29, 45000), (30, 0), (30, 1), (30, 777),
+               (30, 5000), (30, 9999), (29, 61440), (29, 50001)]
+
+
+def main():
+    """Lock time and spur of every sweep word on the nominal figures."""
+    p = nominal()
+    print(f"# model.discrete on {p.source}, corner {p.corner}")
+    print("# nint frac lock_time_us spur_dbc offset_khz gain bleed band")
+    for nint, frac in SWEEP_WORDS:
+        spur = frac_spur(p, nint, frac)
+        print(f"{nint} {frac} {spur.lock_time * 1e6:.1f} {spur.dbc:.1f} {spur.offset_hz / 1e3:.1f} {spur.gain} {spur.bleed} {spur.band}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,273 @@
+import contextlib
+import dataclasses
+import io
+import math
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import constants_sv, discrete  # noqa: E402
+from model.discrete import ModelError  # noqa: E402
+from model.parameters import CODES, REFERENCE_HZ  # noqa: E402
+
+QUIET = discrete.Detector(0.0, False, False, 0)
+
+
+def linear_dtc(gain, n):
+    """A DTC whose end-point step puts G exactly at `gain` on channel n."""
+    step = 1 / (n * REFERENCE_HZ) / gain
+    return dataclasses.replace(discrete.nominal(), dtc_delay=np.arange(CODES) * step)
+
+
+def settled(p, nint, frac, gain, cycles=6000, **options):
+    logic = discrete.Logic(nint, frac, gain=gain, **options)
+    analog, trace = discrete.simulate(p, logic, 20000, until_lock=True)
+    if not trace.lock[-1]:
+        raise AssertionError(f"no lock on {nint} + {frac}")
+    _, after = discrete.simulate(p, logic, cycles, analog)
+    return logic, after
+
+
+class Spur(unittest.TestCase):
+    def tone(self, beta, bin_index, length=4096):
+        return beta * np.sin(2 * np.pi * bin_index * np.arange(length) / length)
+
+    def test_sinusoid_gives_beta_over_two(self):
+        level, offset = discrete.spur_dbc(self.tone(0.01, 37))
+        self.assertAlmostEqual(level, 20 * math.log10(0.005), delta=0.5)
+        self.assertAlmostEqual(offset, 37 * REFERENCE_HZ / 4096)
+
+    def test_twice_the_amplitude_shows(self):
+        single, _ = discrete.spur_dbc(self.tone(0.01, 37))
+        double, _ = discrete.spur_dbc(self.tone(0.02, 37))
+        self.assertAlmostEqual(double - single, 20 * math.log10(2), delta=0.1)
+
+    def test_sawtooth_fundamental(self):
+        # a sawtooth of peak-to-peak s has a fundamental of peak s / pi
+        ramp = 0.02 * (np.arange(4096) % 64 / 64 - 0.5)
+        level, offset = discrete.spur_dbc(ramp)
+        self.assertAlmostEqual(level, 20 * math.log10(0.02 / math.pi / 2), delta=0.5)
+        self.assertAlmostEqual(offset, REFERENCE_HZ / 64)
+
+    def test_largest_line_in_both_orders(self):
+        for first, second in ((0.01, 0.004), (0.004, 0.01)):
+            level, offset = discrete.spur_dbc(self.tone(first, 100) + self.tone(second, 300))
+            self.assertAlmostEqual(level, 20 * math.log10(max(first, second) / 2), delta=0.5)
+            self.assertEqual(offset, (100 if first > second else 300) * REFERENCE_HZ / 4096)
+
+    def test_garbled_phase_fails(self):
+        for phase in ([], np.zeros(8), np.full(64, np.nan), np.zeros((64, 2))):
+            with self.assertRaises(ModelError):
+                discrete.spur_dbc(phase)
+
+    def test_record_holds_whole_periods(self):
+        self.assertEqual(discrete.record_length(1), 65536)
+        self.assertEqual(discrete.record_length(32768), 4096)
+        self.assertEqual(discrete.record_length(0), 4096)
+        self.assertEqual(discrete.record_length(24248) % (65536 // math.gcd(24248, 65536)), 0)
+
+
+class Accumulator(unittest.TestCase):
+    def test_hand_worked_sequence(self):
+        # F = 24248, G = 900 from content 20000; each drive carries the modulus of the interval
+        # that its edge starts, which is the carry of the next update
+        logic = discrete.Logic(29, 24248, gain=900, band=1, content=20000, start="track", lms=False, trim=False)
+        expected = [(625, 29), (292, 30), (859, 29), (526, 29)]
+        for code, modulus in expected:
+            drive = logic.drive()
+            self.assertEqual((drive.code, drive.modulus), (code, modulus))
+            logic.update(QUIET)
+        self.assertFalse(logic.cal_fail)
+
+    def test_carry_on_nint_30(self):
+        logic = discrete.Logic(30, 40000, gain=800, band=2, content=30000, start="track", lms=False, trim=False)
+        self.assertEqual(logic.drive().modulus, 31)
+        logic.update(QUIET)
+        self.assertEqual(logic.drive().modulus, 30)
+
+    def test_code_clips_and_raises_cal_fail(self):
+        logic = discrete.Logic(29, 100, gain=1500, band=1, content=0, start="track", lms=False, trim=False)
+        self.assertEqual(logic.drive().code, 1023)
+        self.assertTrue(logic.cal_fail)
+
+    def test_bad_word_fails(self):
+        for nint, frac in ((31, 0), (29, 65536), (29, -1)):
+            with self.assertRaises(ModelError):
+                discrete.Logic(nint, frac)
+
+
+class Lms(unittest.TestCase):
+    word = (29, 24248)
+    n = 29 + 24248 / 65536
+
+    def test_converges_from_35_percent_high(self):
+        p = linear_dtc(626, self.n)
+        logic, _ = settled(p, *self.word, gain=845)
+        self.assertLess(abs(logic.gain_codes - 626), 0.01 * 626)
+
+    def test_converges_from_35_percent_low(self):
+        p = linear_dtc(1000, self.n)
+        logic, _ = settled(p, *self.word, gain=650)
+        self.assertLess(abs(logic.gain_codes - 1000), 0.01 * 1000)
+
+    def test_wrong_sign_does_not_converge(self):
+        p = linear_dtc(626, self.n)
+        logic = discrete.Logic(*self.word, gain=845, lms_sign=-1)
+        discrete.simulate(p, logic, 8000)
+        self.assertGreater(abs(logic.gain_codes - 626), 0.05 * 626)
+
+    def test_holds_on_an_integer_word(self):
+        p = linear_dtc(626, 29.0)
+        logic, after = settled(p, 29, 0, gain=700, cycles=2000)
+        self.assertEqual(set(after.gain), {700})
+
+
+class Trim(unittest.TestCase):
+    def test_static_offset_is_trimmed_in_both_signs(self):
+        p = discrete.nominal()
+        code_ps = p.bleed_step * discrete.PERIOD / p.icp * 1e12
+        for offset, sign in ((4e-12, -1), (-4e-12, 1)):
+            logic, after = settled(dataclasses.replace(p, static_offset=offset), 29, 24248, gain=845)
+            # the trim holds one of the two codes either side of balance
+            self.assertEqual(np.sign(logic.bleed), sign)
+            self.assertLess(abs(np.mean(after.error[-500:])) * 1e12, code_ps + 0.1)
+
+    def test_early_threshold_sets_the_balance(self):
+        p = dataclasses.replace(discrete.nominal(), early_threshold=5e-12)
+        code_ps = p.bleed_step * discrete.PERIOD / p.icp * 1e12
+        logic, after = settled(p, 29, 24248, gain=845)
+        self.assertLess(abs(np.median(after.error[-500:]) * 1e12 - 5), code_ps)
+
+
+class StepResponse(unittest.TestCase):
+    def setUp(self):
+        self.p = discrete.nominal()
+
+    def test_first_error_is_the_step_with_divider_late(self):
+        errors = discrete.step_response(self.p, 29, 0, step=100e-12, cycles=10)
+        self.assertAlmostEqual(errors[0], -100e-12, delta=1e-16)
+        self.assertLess(errors[5], 0)
+        self.assertLess(abs(errors[5]), abs(errors[0]))
+
+    def test_linear_in_the_step_and_its_sign(self):
+        small = discrete.step_response(self.p, 29, 0, step=50e-12, cycles=200)
+        large = discrete.step_response(self.p, 29, 0, step=100e-12, cycles=200)
+        back = discrete.step_response(self.p, 29, 0, step=-100e-12, cycles=200)
+        np.testing.assert_allclose(large, 2 * small, atol=0.05e-12)
+        np.testing.assert_allclose(back, -large, atol=0.2e-12)
+
+    def test_settles_on_a_fractional_word(self):
+        errors = discrete.step_response(self.p, 29, 24248, cycles=600)
+        self.assertLess(np.max(np.abs(errors[-20:])), 2e-12)
+
+    def test_frequency_offset_pushes_the_divider_early(self):
+        errors = discrete.step_response(self.p, 29, 0, step=0.0, cycles=5, offset_hz=1e6)
+        self.assertGreater(errors[1], errors[0])
+        self.assertGreater(errors[1], 0)
+
+    def test_garbled_parameters_fail(self):
+        p = self.p
+        broken = [
+            dataclasses.replace(p, tuning={}),
+            dataclasses.replace(p, tuning={1: ([0.0, 1.0], [3e9])}),
+            dataclasses.replace(p, tuning={1: ([0.0, 1.0], [3.1e9, 3.0e9])}),
+            dataclasses.replace(p, tuning={7: p.tuning[0]}),
+            dataclasses.replace(p, dtc_delay=np.zeros(CODES)),
+            dataclasses.replace(p, dtc_delay=np.arange(100) * 1e-12),
+            dataclasses.replace(p, dtc_delay=np.where(np.arange(CODES) == 5, np.nan, p.dtc_delay)),
+            dataclasses.replace(p, c1=-150e-12),
+            dataclasses.replace(p, icp_up="80u"),
+            dataclasses.replace(p, r=float("nan")),
+            dataclasses.replace(p, vhold=2.0),
+        ]
+        for parameters in broken:
+            with self.assertRaises(ModelError):
+                discrete.step_response(parameters, 29, 0, cycles=5)
+
+
+class LockTime(unittest.TestCase):
+    def test_locks_with_band_search_and_counts_its_cycles(self):
+        p = discrete.nominal()
+        seconds = discrete.lock_time(p, 29.5)
+        constants = discrete.CONSTANTS["sequencer"]
+        search = constants["bias_cycles"] + constants["hold_cycles"] + 2 * (constants["trial_settle_cycles"] + constants["trial_cycles"])
+        self.assertGreater(seconds, search * discrete.PERIOD)
+        self.assertLess(seconds, 40e-6)
+
+    def test_band_search_keeps_the_highest_band_at_or_below(self):
+        p = discrete.nominal()
+        for n in (29.2, 29.9):
+            logic = discrete.Logic(*discrete.split_word(n))
+            discrete.simulate(p, logic, 20000, until_lock=True)
+            self.assertEqual(logic.band, p.operating_point(n)[0])
+
+    def test_preset_35_percent_off_still_locks(self):
+        p = linear_dtc(626, 29.37)
+        self.assertLess(discrete.lock_time(p, 29.37, gain=845), 60e-6)
+
+    def test_no_lock_fails(self):
+        with self.assertRaises(discrete.LockError):
+            discrete.lock_time(discrete.nominal(), 29.5, limit=500)
+
+
+class FracSpur(unittest.TestCase):
+    def test_integer_word_has_no_fractional_spur(self):
+        self.assertLess(discrete.frac_spur_dbc(discrete.nominal(), 30, 0), -150)
+
+    def test_wrong_gain_raises_the_spur(self):
+        p = linear_dtc(626, 29.37)
+        learned = discrete.frac_spur(p, 29, 24248, gain=845)
+        frozen = discrete.frac_spur(p, 29, 24248, gain=845, settle=0)
+        self.assertLess(learned.dbc, -45)
+        self.assertFalse(learned.cal_fail)
+        self.assertEqual(learned.word, (29, 24248))
+        self.assertLessEqual(learned.dbc, frozen.dbc + 1)
+
+    def test_worst_word_in_both_orders(self):
+        p = discrete.nominal()
+        words = [(30, 0), (29, 24248)]
+        forward = discrete.worst_frac_spur(p, words)
+        backward = discrete.worst_frac_spur(p, words[::-1])
+        self.assertEqual(forward, backward)
+        self.assertEqual(forward[1], (29, 24248))
+        with self.assertRaises(ModelError):
+            discrete.worst_frac_spur(p, [])
+
+
+class Constants(unittest.TestCase):
+    def test_header_matches_the_constants(self):
+        self.assertEqual(constants_sv.main(["--check"]), 0)
+
+    def test_header_is_rejected_when_stale_or_garbled(self):
+        with tempfile.TemporaryDirectory() as folder:
+            source, header = Path(folder) / "constants.toml", Path(folder) / "constants.svh"
+            source.write_text("[lock]\ninside_cycles = 64\n")
+            self.assertEqual(constants_sv.main(["--source", str(source), "--header", str(header)]), 0)
+            self.assertIn("localparam int LOCK_INSIDE_CYCLES = 64;", header.read_text())
+            source.write_text("[lock]\ninside_cycles = 32\n")
+            with contextlib.redirect_stderr(io.StringIO()):
+                self.assertEqual(constants_sv.main(["--check", "--source", str(source), "--header", str(header)]), 1)
+            source.write_text("[lock]\ninside_cycles = 6.4\n")
+            with self.assertRaises(ValueError):
+                constants_sv.main(["--source", str(source), "--header", str(header)])
+
+    def test_model_rejects_a_fractional_constant(self):
+        with tempfile.TemporaryDirectory() as folder:
+            source = Path(folder) / "constants.toml"
+            source.write_text("[lms]\nfast_cycles = 25.6\n")
+            with self.assertRaises(ModelError):
+                discrete.load_constants(source)
+
+    def test_generator_runs_as_a_script(self):
+        result = subprocess.run([sys.executable, str(ROOT / "model" / "constants_sv.py"), "--check"], capture_output=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()
