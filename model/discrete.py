@@ -289,6 +289,9 @@ class Logic:
         self.fast_step = 1 << lms_constants["fast_step_log2"]
         self.slow_step = 1 << (lms_constants["step_log2"] if step_log2 is None else step_log2)
         self.fast_cycles = lms_constants["fast_cycles"]
+        self.gear_cycles = lms_constants["gear_cycles"]
+        self.step = self.fast_step
+        self.gear_count = 0
         self.highpass_shift = lms_constants["highpass_shift"]
         self.threshold = lms_constants["residue_threshold"]
         self.helper_cycles = lms_constants["helper_cycles"]
@@ -440,19 +443,27 @@ class Logic:
             # G whenever the error holds one sign, so those cycles do not count.
             if abs(self.residue) <= self.threshold:
                 step = 0
-            elif state == "fast":
-                step = self.fast_step
             else:
-                step = self.slow_step
+                step = self.step
             move = self.lms_sign * step * sign * (1 if detector.early else -1)
             self.gain = min(self.gain_limit, max(0, self.gain + move))
         if self.trim_enabled:
             self._trim(detector.early, counting=state == "track")
 
+        # gear shift: the step halves every gear_cycles after the fast cycles, down to the register's
+        if state != "fast" and self.step > self.slow_step:
+            self.gear_count += 1
+            if self.gear_count >= self.gear_cycles:
+                self.step = max(self.slow_step, self.step >> 1)
+                self.gear_count = 0
+
         if state == "fast" and self.count >= self.fast_cycles:
             self._enter("helper" if self.helper is not None else "track")
             self.inside = self.outside = 0
         elif state == "helper" and self.count >= self.helper_cycles:
+            # G scales with the oscillator period, so it follows N from the helper to the word
+            helper, word = self.nint * WRAP + self.helper, self.nint * WRAP + self.frac
+            self.gain = min(self.gain_limit, (self.gain * helper + word // 2) // word)
             self.word = self.frac
             self._enter("track")
             self.inside = self.outside = 0

@@ -12,6 +12,7 @@ localparam int LMS_GAIN_RESET = 845;
 localparam int LMS_FAST_STEP_LOG2 = 11;
 localparam int LMS_FAST_CYCLES = 256;
 localparam int LMS_STEP_LOG2 = 4;
+localparam int LMS_GEAR_CYCLES = 32;
 localparam int LMS_HIGHPASS_SHIFT = 4;
 localparam int LMS_RESIDUE_THRESHOLD = 16384;
 localparam int LMS_NEAR_INTEGER = 4096;
@@ -23,7 +24,7 @@ localparam int LMS_CLEAR_CYCLES = 8;
 // trim
 localparam int TRIM_WINDOW = 64;
 localparam int TRIM_MARGIN = 8;
-localparam int TRIM_REVERSALS = 4;
+localparam int TRIM_REVERSALS = 8;
 localparam int TRIM_BLEED_MAX = 15;
 
 // sequencer
