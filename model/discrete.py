@@ -571,12 +571,12 @@ def step_response(p, nint, frac, step=100e-12, cycles=80, offset_hz=0.0, drift_h
     return np.array(errors)
 
 
-def lock_time(p, n, gain=None, limit=20000):
+def lock_time(p, n, gain=None, limit=20000, constants=CONSTANTS):
     """Time from reset release to the lock flag (s), band search included, with G preset at
     `gain` (the register's reset value unless given) and vctrl starting from 0 V."""
     check(p)
     nint, frac = _word(n)
-    logic = Logic(nint, frac, gain=gain)
+    logic = Logic(nint, frac, gain=gain, constants=constants)
     _, trace = simulate(p, logic, limit, until_lock=True)
     if not trace.lock[-1]:
         raise LockError(f"no lock in {limit} cycles on N = {nint} + {frac}/{WRAP}: ended in {logic.state}, band {logic.band}, error {trace.error[-1] * 1e12:.1f} ps")
@@ -618,13 +618,13 @@ def record_length(frac, least=4096):
     return period * max(1, math.ceil(least / period))
 
 
-def frac_spur(p, nint, frac, cycles=None, settle=8192, gain=None, limit=20000):
+def frac_spur(p, nint, frac, cycles=None, settle=8192, gain=None, limit=20000, constants=CONSTANTS):
     """The largest spur of the output phase on one word, from a start at reset release through
     lock and `settle` more cycles of LMS and trim, over `cycles` cycles (by default a whole number
     of the accumulator's periods, so that every fractional line falls on a bin)."""
     check(p)
     nint, frac = _word((nint, frac))
-    logic = Logic(nint, frac, gain=gain)
+    logic = Logic(nint, frac, gain=gain, constants=constants)
     analog, trace = simulate(p, logic, limit, until_lock=True)
     if not trace.lock[-1]:
         raise LockError(f"no lock in {limit} cycles on N = {nint} + {frac}/{WRAP}, so no spur")

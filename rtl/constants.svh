@@ -9,7 +9,7 @@ localparam int ACCUMULATOR_CODE_MAX = 1023;
 localparam int LMS_GAIN_BITS = 11;
 localparam int LMS_GAIN_FRACTION_BITS = 8;
 localparam int LMS_GAIN_RESET = 845;
-localparam int LMS_FAST_STEP_LOG2 = 11;
+localparam int LMS_FAST_STEP_LOG2 = 12;
 localparam int LMS_FAST_CYCLES = 256;
 localparam int LMS_STEP_LOG2 = 4;
 localparam int LMS_GEAR_CYCLES = 32;
@@ -32,7 +32,7 @@ localparam int SEQUENCER_BIAS_CYCLES = 100;
 localparam int SEQUENCER_HOLD_CYCLES = 400;
 localparam int SEQUENCER_TRIAL_SETTLE_CYCLES = 30;
 localparam int SEQUENCER_TRIAL_CYCLES = 512;
-localparam int SEQUENCER_RETRY_CYCLES = 1024;
+localparam int SEQUENCER_RETRY_CYCLES = 2048;
 localparam int SEQUENCER_RETRIES = 2;
 
 // lock
