@@ -138,6 +138,12 @@ Logic
 - The two-stage pipeline needed two edges to fill, so the co-simulation outputs were wrong at the start. Reset values taken from the start content make them right from time zero.
 - An adc_bridge with in_low below in_high passes 1 to x to 0, which gave the core two rising edges a reference cycle. The wrapper keeps the last known level.
 - The reset test passed with clip missing from reset, because clock edges before reset made it known. The test asserts reset before the first edge.
+- In the discrete-time model, the fast LMS gear started on 30.2 while the settling tail held the error near −90 ps, because early had been high at the moment of closing. With early low for the whole gear and the sign of a small high-passed residue biased by the filter's ripple, G walked from 828 to 677. Early now has to take both values after outside has cleared, and G moves only while the residue is above a quarter of a wrap.
+- The model's trim, holding after four reversals, often held the worse of the two codes either side of balance and left 1.8 ps of offset, which biased G by about 1% on dense words. It now holds after eight reversals counted in lock, on the code whose window was better balanced.
+- With an early threshold of 5 ps the model never locked: the error settles towards zero from below, so early never went high and the fast gear never started. The trim now runs from the moment outside clears.
+- Lock detection kept its count of inside cycles across the switch from the helper word, so lock rose at once while the switch's transient was still at +330 ps. The count restarts on entering tracking.
+- Near-integer words ended with G 1 to 3% off after 256 helper cycles at 1/64 code a cycle, up to −33 dBc. The step now halves every 32 cycles after the fast gear, and G is scaled by the ratio of the two N at the switch.
+- With a retry after 1024 cycles outside, the settling tail at an ss_hot-like set outlasted it and the model retried into the wrong band. The retry waits 2048 cycles.
 
 Closed loop
 -----------
