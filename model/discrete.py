@@ -583,6 +583,30 @@ def lock_time(p, n, gain=None, limit=20000, constants=CONSTANTS):
     return len(trace.lock) * PERIOD
 
 
+@dataclass
+class SteadyState:
+    band: int
+    vctrl: float
+    content: int
+    gain: int
+    bleed: int
+    lock_time: float
+
+
+def steady_state(p, nint, frac, gain=None, settle=8192, limit=20000, constants=CONSTANTS):
+    """Band, vctrl, accumulator content, learned G and bleed code after reset, lock and `settle`
+    more cycles, for a transistor run that starts where the logic would have left the loop."""
+    check(p)
+    nint, frac = _word((nint, frac))
+    logic = Logic(nint, frac, gain=gain, constants=constants)
+    analog, trace = simulate(p, logic, limit, until_lock=True)
+    if not trace.lock[-1]:
+        raise LockError(f"no lock in {limit} cycles on N = {nint} + {frac}/{WRAP}")
+    locked = len(trace.lock) * PERIOD
+    simulate(p, logic, settle, analog, Trace())
+    return SteadyState(logic.band, analog.v2, logic.content, logic.gain_codes, logic.bleed, locked)
+
+
 def spur_dbc(phase):
     """Largest line of an output phase sequence (rad, one sample a reference cycle) in dBc and
     its offset in Hz. A phase deviation of peak beta makes sidebands at 20 log(beta / 2)."""

@@ -34,6 +34,65 @@ def settled(p, nint, frac, gain, cycles=6000, **options):
     return logic, after
 
 
+class Held:
+    """A logic that holds the loop at vhold on one band and never moves."""
+
+    def __init__(self, band, modulus):
+        self.drive_out = discrete.Drive(code=0, modulus=modulus, band=band, hold=True, pump=False)
+        self.edges = []
+
+    def drive(self):
+        return self.drive_out
+
+    def update(self, detector):
+        self.edges.append(detector.divider_edges)
+
+
+class Filter(unittest.TestCase):
+    def setUp(self):
+        self.p = discrete.nominal()
+
+    def test_impulse_keeps_its_charge_and_relaxes_through_r(self):
+        p = self.p
+        analog = discrete.Analog(p, vctrl=0.7)
+        analog.align(discrete.Drive(code=0, band=1), 100e-12)
+        analog.step(discrete.Drive(code=0, modulus=29, band=1, hold=False, pump=True))
+        charge = -p.icp * 100e-12
+        total = p.c1 + p.c2
+        mean = (p.c1 * analog.v1 + p.c2 * analog.v2) / total
+        self.assertAlmostEqual(mean, 0.7 + charge / total, delta=1e-12)
+        tau = p.r * p.c1 * p.c2 / total
+        self.assertAlmostEqual(analog.v2 - analog.v1, charge / p.c2 * math.exp(-discrete.PERIOD / tau), delta=1e-12)
+
+    def test_bleed_charges_the_filter_at_its_rate(self):
+        p = self.p
+        analog = discrete.Analog(p, vctrl=0.7)
+        drive = discrete.Drive(code=0, modulus=29, band=1, hold=False, pump=True, bleed=10)
+        analog.align(drive, 0.0)
+        for _ in range(50):
+            analog.target = analog.phase  # keep the detector at zero error
+            analog.step(drive)
+        total = p.c1 + p.c2
+        mean = (p.c1 * analog.v1 + p.c2 * analog.v2) / total
+        self.assertAlmostEqual(mean - 0.7, 10 * p.bleed_step * 50 * discrete.PERIOD / total, delta=1e-9)
+
+    def test_hold_settles_through_both_resistors_into_c1(self):
+        p = self.p
+        analog = discrete.Analog(p, vctrl=0.0)
+        held = Held(band=1, modulus=29)
+        tau = (p.hold_resistance + p.r) * p.c1
+        discrete.simulate(p, held, int(round(tau / discrete.PERIOD)), analog)
+        self.assertAlmostEqual(analog.v1 / p.vhold, 1 - math.exp(-1), delta=0.03)
+
+    def test_held_divider_counts_the_oscillator(self):
+        p = self.p
+        analog = discrete.Analog(p, vctrl=p.vhold)
+        held = Held(band=2, modulus=30)
+        discrete.simulate(p, held, 600, analog)
+        expected = 512 * p.frequency(2, p.vhold) / (30 * REFERENCE_HZ)
+        self.assertLessEqual(abs(held.edges[550] - held.edges[38] - expected), 1)
+
+
 class Spur(unittest.TestCase):
     def tone(self, beta, bin_index, length=4096):
         return beta * np.sin(2 * np.pi * bin_index * np.arange(length) / length)
@@ -214,6 +273,17 @@ class LockTime(unittest.TestCase):
     def test_no_lock_fails(self):
         with self.assertRaises(discrete.LockError):
             discrete.lock_time(discrete.nominal(), 29.5, limit=500)
+
+
+class SteadyState(unittest.TestCase):
+    def test_state_for_the_loop_bench(self):
+        p = discrete.nominal()
+        state = discrete.steady_state(p, 29, 24248, settle=2000)
+        band, vctrl = p.operating_point(29 + 24248 / 65536)
+        self.assertEqual(state.band, band)
+        self.assertAlmostEqual(state.vctrl, vctrl, delta=0.01)
+        self.assertLess(abs(state.gain - discrete.gain_from_curve(p, 29 + 24248 / 65536)), 3)
+        self.assertTrue(0 <= state.content < 65536)
 
 
 class FracSpur(unittest.TestCase):
