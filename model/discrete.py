@@ -185,7 +185,6 @@ class Analog:
         self.target = 0
         self.edge = 0
         self.cycle = 0
-        self.reference_offset = 0.0
 
     def frequency(self, band, vctrl, time):
         control, hertz = self.curves[band]
@@ -203,7 +202,7 @@ class Analog:
         if drive.band not in self.curves:
             raise ModelError(f"band {drive.band} has no tuning curve")
         frequency = self.frequency(drive.band, self.v2, self.cycle * PERIOD)
-        self.phase = self.target + frequency * (error - self.delay[drive.code] - self.reference_offset)
+        self.phase = self.target + frequency * (error - self.delay[drive.code])
 
     def step(self, drive):
         p = self.p
@@ -216,7 +215,7 @@ class Analog:
         # detector: an edge more than a period from its partner is re-paired, as a tri-state
         # detector does during a cycle slip
         frequency = self.frequency(drive.band, self.v2, time)
-        reference = self.delay[drive.code] + self.reference_offset
+        reference = self.delay[drive.code]
         error = (self.phase + frequency * reference - self.target) / frequency
         for _ in range(SLIP_LIMIT):
             if error > PERIOD:
