@@ -344,7 +344,6 @@ class Logic:
         # accumulator
         self.content = int(content) % WRAP
         self.next_content = self.content
-        self.code = 0
 
     @property
     def gain_codes(self):
@@ -357,7 +356,6 @@ class Logic:
             self.cal_fail = True
         total = self.content + self.word
         self.next_content = total % WRAP
-        self.code = code
         held = self.state in ("bias", "hold", "settle", "count")
         return Drive(code, self.nint + total // WRAP, self.band, held, not held, self.bleed)
 
