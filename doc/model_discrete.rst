@@ -19,6 +19,8 @@ The state sits on the reference grid t\ :sub:`k` = k·T with T = 10 ns: the osci
 5. The filter follows its exact solution over the period. With a constant current I, the charge-weighted mean (C1·v1 + C2·vctrl)/(C1 + C2) rises as I·t/(C1 + C2), and the difference vctrl − v1 relaxes towards I·R·C1/(C1 + C2) with τ = R·C1·C2/(C1 + C2), about 66 ns. The held network is solved with its matrix exponential.
 6. The oscillator advances by f(band, v̄)·T, where v̄ is the exact mean of vctrl over the period and f is the band's tuning curve, so Kvco follows vctrl. A start offset and a drift in Hz can be added. Θ advances by the modulus that the edge launched.
 
+When ``reference_jitter`` is set, every reference edge also moves by a white Gaussian draw with σ² = S·fref/2, from a fixed seed. Any random jitter in these runs is therefore an estimate.
+
 Two approximations are made. The impulse sits on the grid point rather than at the edge, which moves a locked edge by well under a femtosecond. The tuning curve is taken as linear over one period's swing of vctrl, which matters only during acquisition.
 
 Accumulator
@@ -142,7 +144,7 @@ Of the lock time, 15.8 µs is bias, hold and band search, and 10 to 13 µs is th
 Open points
 ~~~~~~~~~~~
 
-- The model is free of noise. Sign-LMS learns only from cycles where the residue carries the error across the early threshold, so whatever offset is left (the settling tail during the helper's cycles, or up to one bleed step of 1.8 ps after the trim) sets a dead band on G of about that offset over Tvco. Near-integer words learn G on the helper while the tail is still a few ps, and their spur is the least robust figure: with sets scaled towards ss_hot and ff_cold (DTC 1.35 and 0.9 times, Kvco 0.85 and 1.2 times, R and C at their corners, 5 ps of static offset, 4 ps of early threshold, 2% pump mismatch) the worst word read −43.9 and −50.4 dBc, and small changes of the gear constants moved it between −37 and −50 dBc.
+- Sign-LMS learns only from cycles where the residue carries the error across the early threshold, so whatever offset is left (the settling tail during the helper's cycles, or up to one bleed step of 1.8 ps after the trim) sets a dead band on G of about that offset over Tvco. Near-integer words learn G on the helper while the tail is still a few ps, and their spur is the least robust figure: with sets scaled towards ss_hot and ff_cold (DTC 1.35 and 0.9 times, Kvco 0.85 and 1.2 times, R and C at their corners, 5 ps of static offset, 4 ps of early threshold, 2% pump mismatch) the worst word read −43.9 and −50.4 dBc, and small changes of the gear constants moved it between −37 and −50 dBc. Reference jitter of 0.1 to 0.5 ps rms moved the worst words by a few dB either way, so noise does not remove the dead band.
 - Lock times run close to the limit on near-integer words (39.3 µs in the ss_hot-like set). A shorter settling tail after closing would help most, which is a pump or filter question rather than a logic one.
 - Between codes the DTC's curve is used as simulated, with no history or code-to-code memory (DR-19 compares it separately).
 - ``static_offset`` is added as a charge of Icp·static_offset each cycle, on top of the offset that icp_up ≠ icp_dn gives over the reset pulse. A figure that already holds both (the pump bench's zero-charge offset) should go in with equal pump currents.

@@ -16,6 +16,7 @@ WRAP = 1 << WORD_BITS
 CONSTANTS_FILE = Path(__file__).with_name("constants.toml")
 SPUR_FLOOR_DBC = -200.0
 SLIP_LIMIT = 4
+SEED = 1
 
 
 class ModelError(ValueError):
@@ -58,7 +59,7 @@ def check(p):
         raise ModelError(f"expected Parameters, got {type(p).__name__}")
     for name in ("icp_up", "icp_dn", "r", "c1", "c2", "hold_resistance", "lock_window"):
         _number(p, name, above=0)
-    for name in ("bleed_step", "reset_pulse", "c_vctrl"):
+    for name in ("bleed_step", "reset_pulse", "c_vctrl", "reference_jitter"):
         _number(p, name, low=0)
     for name in ("vhold", "control_low", "control_high", "early_threshold", "static_offset"):
         _number(p, name)
@@ -159,12 +160,17 @@ class Analog:
     a femtosecond, and the filter then follows its exact solution over the period.
     """
 
-    def __init__(self, p, vctrl=0.0, offset_hz=0.0, drift_hz_per_s=0.0):
+    def __init__(self, p, vctrl=0.0, offset_hz=0.0, drift_hz_per_s=0.0, seed=SEED):
         check(p)
         self.p = p
         self.curves = {band: tuple(list(np.asarray(values, float)) for values in curve) for band, curve in p.tuning.items()}
         self.delay = [float(value) for value in p.dtc_delay]
         self.offset_hz, self.drift = float(offset_hz), float(drift_hz_per_s)
+
+        # reference and DTC jitter, white, from a fixed seed
+        self.jitter = math.sqrt(p.reference_jitter * REFERENCE_HZ / 2)
+        self.random = np.random.default_rng(seed)
+        self.draws = []
 
         # free filter: mean voltage by charge, and the difference across R
         self.c_node = p.c2 + p.c_vctrl
@@ -216,6 +222,10 @@ class Analog:
         # detector does during a cycle slip
         frequency = self.frequency(drive.band, self.v2, time)
         reference = self.delay[drive.code]
+        if self.jitter:
+            if not self.draws:
+                self.draws = (self.jitter * self.random.standard_normal(4096)).tolist()
+            reference += self.draws.pop()
         error = (self.phase + frequency * reference - self.target) / frequency
         for _ in range(SLIP_LIMIT):
             if error > PERIOD:

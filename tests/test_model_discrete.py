@@ -93,6 +93,27 @@ class Filter(unittest.TestCase):
         self.assertLessEqual(abs(held.edges[550] - held.edges[38] - expected), 1)
 
 
+class Jitter(unittest.TestCase):
+    def errors(self, sigma, seed=discrete.SEED):
+        p = dataclasses.replace(discrete.nominal(), reference_jitter=2 * sigma**2 / REFERENCE_HZ)
+        analog = discrete.Analog(p, vctrl=p.vhold, seed=seed)
+        held = Held(band=1, modulus=29)
+        errors = []
+        for _ in range(4000):
+            errors.append(analog.step(held.drive()).error)
+            analog.target = analog.phase
+        return np.array(errors)
+
+    def test_reference_edges_carry_the_white_jitter(self):
+        errors = self.errors(0.3e-12)
+        self.assertAlmostEqual(np.std(errors) / 0.3e-12, 1, delta=0.1)
+        self.assertLess(np.std(self.errors(0.0)), 1e-18)
+
+    def test_fixed_seed_repeats(self):
+        np.testing.assert_array_equal(self.errors(0.3e-12), self.errors(0.3e-12))
+        self.assertFalse(np.array_equal(self.errors(0.3e-12), self.errors(0.3e-12, seed=2)))
+
+
 class Spur(unittest.TestCase):
     def tone(self, beta, bin_index, length=4096):
         return beta * np.sin(2 * np.pi * bin_index * np.arange(length) / length)
@@ -244,6 +265,7 @@ class StepResponse(unittest.TestCase):
             dataclasses.replace(p, icp_up="80u"),
             dataclasses.replace(p, r=float("nan")),
             dataclasses.replace(p, vhold=2.0),
+            dataclasses.replace(p, reference_jitter=-1e-33),
         ]
         for parameters in broken:
             with self.assertRaises(ModelError):
