@@ -9,6 +9,7 @@ import unittest
 from pathlib import Path
 
 import numpy as np
+from scipy import signal
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -234,6 +235,24 @@ class StepResponse(unittest.TestCase):
         self.assertAlmostEqual(errors[0], -100e-12, delta=1e-16)
         self.assertLess(errors[5], 0)
         self.assertLess(abs(errors[5]), abs(errors[0]))
+
+    def continuous(self, n, cycles, pump_scale=1.0):
+        """Step response of the linear continuous-time loop, 1 / (1 + Icp Kvco Z(s) / (N s))."""
+        p = self.p
+        band, vctrl = p.operating_point(n)
+        gain = pump_scale * p.icp * p.kvco(band, vctrl)
+        node = p.c2 + p.c_vctrl
+        total, series = p.c1 + node, p.c1 * node / (p.c1 + node)
+        numerator = np.polymul([n * total, 0, 0], [p.r * series, 1])
+        denominator = np.polyadd(numerator, gain * np.array([p.r * p.c1, 1]))
+        _, response = signal.step(signal.lti(numerator, denominator), T=np.arange(cycles) * discrete.PERIOD)
+        return -100e-12 * response
+
+    def test_matches_the_continuous_loop(self):
+        errors = discrete.step_response(self.p, 29, 0, cycles=200)
+        self.assertLess(np.max(np.abs(errors - self.continuous(29.0, 200))), 3e-12)
+        self.assertGreater(np.max(np.abs(errors - self.continuous(29.0, 200, pump_scale=2))), 10e-12)
+        self.assertGreater(np.max(np.abs(errors - self.continuous(29.0, 200, pump_scale=0.5))), 10e-12)
 
     def test_linear_in_the_step_and_its_sign(self):
         small = discrete.step_response(self.p, 29, 0, step=50e-12, cycles=200)
