@@ -1,5 +1,6 @@
 """Discrete-time loop, one step a reference cycle, with the logic's own rules and constants."""
 
+import argparse
 import bisect
 import math
 import tomllib
@@ -93,16 +94,33 @@ def check(p):
 
 # Nominal figures
 
+# DTC range, Kvco, R, C, hold source, band shift, static offset, early threshold and pump mismatch
+# of the plan's spread towards each extreme corner
+SCALINGS = {
+    "tt": (1.0, 1.0, 1.0, 1.0, 8.5e3, 0.0, 0.0, 0.0, 0.0),
+    "ss_hot": (1.35, 0.85, 1.2, 1.13, 9.6e3, -10e6, 5e-12, 4e-12, 0.02),
+    "ff_cold": (0.9, 1.2, 0.8, 0.87, 8.0e3, 10e6, -5e-12, -4e-12, -0.02),
+}
+
+
 def nominal(corner="tt"):
     """Figures of the plan, standing in until the benches measure a corner: four bands of about
     135 MHz with 40% overlap and a gain falling from 150 to 100 MHz/V, a DTC of 0.4 ps a code with
-    a bow of 0.3 ps, and a matched pump."""
+    a bow of 0.3 ps, and a matched pump at tt. The other corners scale these by the plan's spread
+    and add offsets of the size the detector and pump benches have shown."""
+    if corner not in SCALINGS:
+        raise ModelError(f"no nominal set for corner {corner!r}")
+    dtc, kvco, resistance, capacitance, hold, shift, offset, threshold, mismatch = SCALINGS[corner]
     control = np.linspace(0.0, 1.8, 37)
-    rise = 150e6 * (control - 0.35) - 23.8e6 * (control - 0.35) ** 2
-    tuning = {band: (control, 2.78e9 + band * 79e6 + rise) for band in range(4)}
+    rise = kvco * (150e6 * (control - 0.35) - 23.8e6 * (control - 0.35) ** 2)
+    tuning = {band: (control, 2.78e9 + shift + band * 79e6 + rise) for band in range(4)}
     codes = np.arange(CODES)
     bow = 0.3e-12 * (1 - ((codes - 511.5) / 511.5) ** 2)
-    return Parameters(tuning=tuning, dtc_delay=0.4e-12 * codes + bow, corner=corner, source="nominal figures of the plan, not measured")
+    return Parameters(icp_up=80e-6 * (1 + mismatch / 2), icp_dn=80e-6 * (1 - mismatch / 2),
+                      r=15.5e3 * resistance, c1=150e-12 * capacitance, c2=4.4e-12 * capacitance,
+                      c_vctrl=0.0 if corner == "tt" else 1.5e-12, tuning=tuning, hold_resistance=hold,
+                      dtc_delay=dtc * (0.4e-12 * codes + bow), early_threshold=threshold, static_offset=offset,
+                      corner=corner, source=f"nominal figures of the plan for {corner}, not measured")
 
 
 def gain_from_curve(p, n):
@@ -690,10 +708,12 @@ SWEEP_WORDS = [(29, 0), (29, 1), (29, 100), (29, 150), (29, 300), (29, 1000), (2
                (30, 5000), (30, 9999), (29, 61440), (29, 50001)]
 
 
-def main():
-    """Lock time and spur of every sweep word on the nominal figures."""
-    p = nominal()
-    print(f"# model.discrete on {p.source}, corner {p.corner}")
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Lock time and spur of every sweep word on a nominal set.")
+    parser.add_argument("--corner", default="tt", choices=sorted(SCALINGS))
+    options = parser.parse_args(argv)
+    p = nominal(options.corner)
+    print(f"# model.discrete on {p.source}")
     print("# nint frac lock_time_us spur_dbc offset_khz gain bleed band")
     for nint, frac in SWEEP_WORDS:
         spur = frac_spur(p, nint, frac)

@@ -270,6 +270,13 @@ class StepResponse(unittest.TestCase):
         self.assertGreater(errors[1], errors[0])
         self.assertGreater(errors[1], 0)
 
+    def test_nominal_sets_are_valid_and_unknown_ones_fail(self):
+        for corner in ("tt", "ss_hot", "ff_cold"):
+            discrete.check(discrete.nominal(corner))
+        self.assertLess(discrete.gain_from_curve(discrete.nominal("ss_hot"), 29.0), discrete.gain_from_curve(discrete.nominal("ff_cold"), 29.0))
+        with self.assertRaises(ModelError):
+            discrete.nominal("nokit")
+
     def test_garbled_parameters_fail(self):
         p = self.p
         broken = [
