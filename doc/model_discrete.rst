@@ -125,26 +125,34 @@ Bad parameters (a missing or falling tuning curve, a DTC curve of the wrong leng
 Figures on nominal parameters
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Until the benches measure a corner, ``nominal()`` stands in with the plan's figures: four bands of about 135 MHz with 40% overlap and a gain falling from 150 to 100 MHz/V, a DTC of 0.4 ps a code with a bow of 0.3 ps, and a matched pump. These are model figures on that set, made by ``build/venv/bin/python -m model.discrete`` at commit e3f5577. They are not a corner's figures.
+Until the benches measure a corner, ``nominal()`` stands in with the plan's figures: four bands of about 135 MHz with 40% overlap and a gain falling from 150 to 100 MHz/V, a DTC of 0.4 ps a code with a bow of 0.3 ps, and a matched pump. ``nominal("ss_hot")`` and ``nominal("ff_cold")`` scale these towards the extreme corners: DTC range 1.35 and 0.9 times (G about 620 and 950), Kvco 0.85 and 1.2 times, R and C at their corners, 1.5 pF on vctrl, static offset ±5 ps, early threshold ±4 ps and 2% pump mismatch. These are model figures on those sets, not a corner's figures, made by ``build/venv/bin/python -m model.discrete --corner CORNER`` at commit 91350ab (about 11 CPU seconds a set).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Value
-   * - Lock time
-     - 25.2 µs (F = 0) to 36.9 µs (near-integer words), limit 40
-   * - Largest fractional spur
-     - −46.0 dBc at 29 + 65535/65536, limit −40, stretch −48
-   * - Spur on other fractional words
-     - −54 to −137 dBc
+   * - Set
+     - Lock time, µs
+     - Worst fractional spur, dBc
+     - Worst word
+   * - tt
+     - 25.2 to 36.9
+     - −46.0
+     - 29 + 65535/65536
+   * - ss_hot
+     - 23.4 to 39.3
+     - −43.9
+     - 29 + 150/65536
+   * - ff_cold
+     - 22.4 to 32.1
+     - −50.4
+     - 29 + 150/65536
 
-Of the lock time, 15.8 µs is bias, hold and band search, and 10 to 13 µs is the settling tail after the loop closes (R·C1 is 2.3 µs, DR-11 and DR-21). Near-integer words add the helper's 2.6 µs and the settling after the switch to the requested word, whose frequency is 6.25 MHz away.
+The limits are 40 µs and −40 dBc (stretch −48 dBc). Of the lock time, 15.8 µs is bias, hold and band search, and 10 to 13 µs is the settling tail after the loop closes (R·C1 is 2.3 µs, DR-11 and DR-21). Near-integer words add the helper's 2.6 µs and the settling after the switch to the requested word, whose frequency is 6.25 MHz away. Every word that needs no helper stays at −60 dBc or below, and the near-integer words read −44 to −62 dBc.
 
 Open points
 ~~~~~~~~~~~
 
-- Sign-LMS learns only from cycles where the residue carries the error across the early threshold, so whatever offset is left (the settling tail during the helper's cycles, or up to one bleed step of 1.8 ps after the trim) sets a dead band on G of about that offset over Tvco. Near-integer words learn G on the helper while the tail is still a few ps, and their spur is the least robust figure: with sets scaled towards ss_hot and ff_cold (DTC 1.35 and 0.9 times, Kvco 0.85 and 1.2 times, R and C at their corners, 5 ps of static offset, 4 ps of early threshold, 2% pump mismatch) the worst word read −43.9 and −50.4 dBc, and small changes of the gear constants moved it between −37 and −50 dBc. Reference jitter of 0.1 to 0.5 ps rms moved the worst words by a few dB either way, so noise does not remove the dead band.
+- Sign-LMS learns only from cycles where the residue carries the error across the early threshold, so whatever offset is left (the settling tail during the helper's cycles, or up to one bleed step of 1.8 ps after the trim) sets a dead band on G of about that offset over Tvco. Near-integer words learn G on the helper while the tail is still a few ps, and their spur is the least robust figure: small changes of the gear, trim or clear constants moved the worst word of the three sets between −28 and −54 dBc, and the constants in the file are the best of about fifteen such sets. Reference jitter of 0.1 to 0.5 ps rms moved the worst words by a few dB either way, so noise does not remove the dead band.
 - Lock times run close to the limit on near-integer words (39.3 µs in the ss_hot-like set). A shorter settling tail after closing would help most, which is a pump or filter question rather than a logic one.
 - Between codes the DTC's curve is used as simulated, with no history or code-to-code memory (DR-19 compares it separately).
 - ``static_offset`` is added as a charge of Icp·static_offset each cycle, on top of the offset that icp_up ≠ icp_dn gives over the reset pulse. A figure that already holds both (the pump bench's zero-charge offset) should go in with equal pump currents.
