@@ -113,6 +113,8 @@ Results
      - The highest spur over the words, as (dBc, (nint, frac)).
    * - ``lock_time(p, n)``
      - Seconds from reset release to the lock flag, band search included, with G at its reset value (845) unless given. Raises ``LockError`` when no lock comes within 20000 cycles.
+   * - ``steady_state(p, nint, frac)``
+     - Band, vctrl, accumulator content, learned G and bleed code after lock and 8192 more cycles, the state a transistor run can start from.
    * - ``simulate(p, logic, cycles)``
      - The analog state and a per-cycle trace, for any logic.
    * - ``SWEEP_WORDS``

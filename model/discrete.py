@@ -603,7 +603,7 @@ def lock_time(p, n, gain=None, limit=20000, constants=CONSTANTS):
     nint, frac = _word(n)
     logic = Logic(nint, frac, gain=gain, constants=constants)
     _, trace = simulate(p, logic, limit, until_lock=True)
-    if not trace.lock[-1]:
+    if not trace.lock or not trace.lock[-1]:
         raise LockError(f"no lock in {limit} cycles on N = {nint} + {frac}/{WRAP}: ended in {logic.state}, band {logic.band}, error {trace.error[-1] * 1e12:.1f} ps")
     return len(trace.lock) * PERIOD
 
@@ -625,7 +625,7 @@ def steady_state(p, nint, frac, gain=None, settle=8192, limit=20000, constants=C
     nint, frac = _word((nint, frac))
     logic = Logic(nint, frac, gain=gain, constants=constants)
     analog, trace = simulate(p, logic, limit, until_lock=True)
-    if not trace.lock[-1]:
+    if not trace.lock or not trace.lock[-1]:
         raise LockError(f"no lock in {limit} cycles on N = {nint} + {frac}/{WRAP}")
     locked = len(trace.lock) * PERIOD
     simulate(p, logic, settle, analog, Trace())
@@ -675,7 +675,7 @@ def frac_spur(p, nint, frac, cycles=None, settle=8192, gain=None, limit=20000, c
     nint, frac = _word((nint, frac))
     logic = Logic(nint, frac, gain=gain, constants=constants)
     analog, trace = simulate(p, logic, limit, until_lock=True)
-    if not trace.lock[-1]:
+    if not trace.lock or not trace.lock[-1]:
         raise LockError(f"no lock in {limit} cycles on N = {nint} + {frac}/{WRAP}, so no spur")
     locked = len(trace.lock)
     simulate(p, logic, settle, analog, Trace())

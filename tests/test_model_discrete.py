@@ -319,8 +319,9 @@ class LockTime(unittest.TestCase):
         self.assertLess(discrete.lock_time(p, 29.37, gain=845), 60e-6)
 
     def test_no_lock_fails(self):
-        with self.assertRaises(discrete.LockError):
-            discrete.lock_time(discrete.nominal(), 29.5, limit=500)
+        for limit in (500, 0):
+            with self.assertRaises(discrete.LockError):
+                discrete.lock_time(discrete.nominal(), 29.5, limit=limit)
 
 
 class SteadyState(unittest.TestCase):
