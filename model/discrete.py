@@ -604,7 +604,8 @@ def lock_time(p, n, gain=None, limit=20000, constants=CONSTANTS):
     logic = Logic(nint, frac, gain=gain, constants=constants)
     _, trace = simulate(p, logic, limit, until_lock=True)
     if not trace.lock or not trace.lock[-1]:
-        raise LockError(f"no lock in {limit} cycles on N = {nint} + {frac}/{WRAP}: ended in {logic.state}, band {logic.band}, error {trace.error[-1] * 1e12:.1f} ps")
+        last = f", error {trace.error[-1] * 1e12:.1f} ps" if trace.error else ""
+        raise LockError(f"no lock in {limit} cycles on N = {nint} + {frac}/{WRAP}: ended in {logic.state}, band {logic.band}{last}")
     return len(trace.lock) * PERIOD
 
 
