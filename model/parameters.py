@@ -35,6 +35,7 @@ class Parameters:
     dtc_delay: np.ndarray = field(default_factory=lambda: np.arange(CODES) * 0.4e-12)
     early_threshold: float = 0.0
     static_offset: float = 0.0
+    lock_window: float = 100e-12  # the detector's outside threshold, either side
 
     # noise: one-sided densities at the detector input or at their own node
     reference_jitter: float = 0.0  # s^2/Hz of reference buffer and DTC delay, white
@@ -55,7 +56,12 @@ class Parameters:
 
     def kvco(self, band, vctrl, span=0.02):
         """Oscillator gain in Hz/V at vctrl, from the band's tuning curve."""
-        return (self.frequency(band, vctrl + span / 2) - self.frequency(band, vctrl - span / 2)) / span
+        control = self.tuning[band][0]
+        low = max(vctrl - span / 2, control[0])
+        high = min(vctrl + span / 2, control[-1])
+        if high - low < span / 4:
+            raise ValueError(f"vctrl {vctrl:.3f} V lies outside band {band}'s tuning table")
+        return (self.frequency(band, high) - self.frequency(band, low)) / (high - low)
 
     def operating_point(self, n):
         """Band and vctrl for N, by the band search's rule: the highest band whose frequency at
