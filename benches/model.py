@@ -63,6 +63,9 @@ THRESHOLD_GRID = tuple(np.concatenate([np.arange(-2.5, 2.51, 0.5), [-14, -8, -4,
 THRESHOLD_STEPS = len(THRESHOLD_GRID)
 LONG_OFFSET = 1e-9
 
+# residue record for the jitter, cycles
+RESIDUE_CYCLES = 8192
+
 # filter fit
 AC_START, AC_STOP = 1e3, 1e9
 FIT_LIMIT = 0.01
@@ -857,12 +860,26 @@ def measure(where, timer):
 
 # model rows
 
+def residue(parameters, n, frac, gain, cycles=RESIDUE_CYCLES):
+    """The open-loop cancellation error at the detector a reference cycle (s), mean removed: the divider edge's
+    lead a*Tvco plus the DTC's delay at the code that rtl/accumulator.sv launches for the learned G."""
+    delay = np.asarray(parameters.dtc_delay, float)
+    if delay.shape != (CODES,) or not np.all(np.isfinite(delay)):
+        raise BenchError(f"the DTC curve needs {CODES} finite delays")
+    if not 0 <= frac < 2 ** WORD_BITS or not 0 < gain < 2048 or not n > 0 or cycles < 2:
+        raise BenchError(f"no residue for F = {frac}, G = {gain}, N = {n}")
+    content = (np.arange(cycles, dtype=np.int64) * frac) % 2 ** WORD_BITS
+    codes = np.minimum((gain * (2 ** WORD_BITS - content) + 2 ** (WORD_BITS - 1)) >> WORD_BITS, CODES - 1)
+    error = content / 2 ** WORD_BITS / (n * REFERENCE_HZ) + delay[codes]
+    return error - error.mean()
+
+
 def model_rows(parameters, trim_ratios):
-    """The loop rows from the model on this corner's parameters, with the Icp trim that the bandwidth needs."""
+    """The loop rows from the model on this corner's parameters, with the Icp trim that the bandwidth needs, and
+    the model's refusals. A row whose model run fails is left out, so that it reads as not measured."""
     from model import discrete, noise
 
     every = channels()
-    listed = words()
     worst = noise.worst_response(parameters, every)
     trim = TRIM_NOMINAL
     low, high = bandwidth_limits()
@@ -871,16 +888,44 @@ def model_rows(parameters, trim_ratios):
     print(f"bandwidth {worst.lowest.bandwidth_hz / 1e6:.3f} to {worst.highest.bandwidth_hz / 1e6:.3f} MHz "
           f"(N {worst.lowest.n:.2f} and {worst.highest.n:.2f}), peaking {worst.peaking.peaking_db:.2f} dB at "
           f"N {worst.peaking.n:.2f}, Icp trim {trim}", flush=True)
-
-    n, jitter, sources = noise.worst_jitter(parameters, [nint + frac / 2 ** WORD_BITS for nint, frac in listed])
-    print(f"jitter at N {n:.5f} by source (estimate): "
-          + ", ".join(f"{source} {value * 1e12:.3f} ps" for source, value in sources.items()), flush=True)
-    spur, word = discrete.worst_frac_spur(parameters, listed)
-    print(f"worst fractional spur on word {word}", flush=True)
-    lock = discrete.lock_time(parameters, worst.lowest.n)
-    return {"bandwidth_mhz": worst.bandwidth.bandwidth_hz / 1e6, "bandwidth_low_mhz": worst.lowest.bandwidth_hz / 1e6,
+    rows = {"bandwidth_mhz": worst.bandwidth.bandwidth_hz / 1e6, "bandwidth_low_mhz": worst.lowest.bandwidth_hz / 1e6,
             "bandwidth_high_mhz": worst.highest.bandwidth_hz / 1e6, "peaking_db": worst.peaking.peaking_db,
-            "icp_trim": trim, "jitter_ps": jitter * 1e12, "frac_spur_dbc": spur, "lock_time_us": lock * 1e6}
+            "icp_trim": trim}
+
+    # each word from reset to lock, then its spur, and its jitter with the residue at the learned G
+    refusals, spurs, jitters = [], [], []
+    for nint, frac in words():
+        n = nint + frac / 2 ** WORD_BITS
+        try:
+            spur = discrete.frac_spur(parameters, nint, frac)
+        except discrete.ModelError as error:
+            refusals.append(f"word {nint} + {frac}: {error}")
+            continue
+        total, sources = noise.jitter(parameters, n, noise.residue_spectrum(residue(parameters, n, frac, spur.gain)))
+        spurs.append((spur.dbc, (nint, frac), spur))
+        jitters.append((total, (nint, frac), sources))
+        print(f"word {nint} + {frac}: spur {spur.dbc:.1f} dBc at {spur.offset_hz / 1e3:.1f} kHz, G {spur.gain}, "
+              f"bleed {spur.bleed}, band {spur.band}, locked after {spur.lock_time * 1e6:.1f} us, jitter "
+              f"{total * 1e12:.3f} ps (estimate)", flush=True)
+    if not refusals:
+        level, word, _ = max(spurs, key=lambda item: item[0])
+        total, word_jitter, sources = max(jitters, key=lambda item: item[0])
+        print(f"worst spur on word {word[0]} + {word[1]}; worst jitter on word {word_jitter[0]} + {word_jitter[1]}, "
+              "by source (estimate): " + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in sources.items()))
+        rows.update({"frac_spur_dbc": level, "jitter_ps": total * 1e12})
+
+    # lock time from reset release on every channel, the longest kept
+    times = []
+    for n in every:
+        try:
+            times.append((discrete.lock_time(parameters, n), n))
+        except discrete.ModelError as error:
+            refusals.append(f"lock time at N {n:.2f}: {error}")
+    if times and len(times) == len(every):
+        longest, n = max(times)
+        print(f"lock time {min(times)[0] * 1e6:.1f} to {longest * 1e6:.1f} us, longest at N {n:.2f}")
+        rows["lock_time_us"] = longest * 1e6
+    return rows, refusals
 
 
 def bandwidth_limits(path=pb.ROOT / "signoff" / "pll.limits.toml"):
@@ -932,9 +977,11 @@ def body():
     for name, value in figures.items():
         pb.figure(name, value)
 
-    rows = model_rows(parameters, trim_ratios)
+    rows, refusals = model_rows(parameters, trim_ratios)
     for name, value in rows.items():
         pb.figure(name, value)
+    for refusal in refusals:
+        print(f"model refused: {refusal}", file=sys.stderr, flush=True)
     print(f"cpu: model {(clock.process_time() - started) / 60:.2f} min of this process")
     pb.figure("cpu_minutes", pb.child_cpu_minutes())
 

@@ -299,6 +299,41 @@ class Noise(unittest.TestCase):
             bench.rising_slew(time, -12e9 * time, -0.9)
 
 
+class Residue(unittest.TestCase):
+    n = 29.5
+    period = 1 / (29.5 * 100e6)
+
+    def parameters(self, lsb=0.5e-12, sign=1):
+        return Parameters(dtc_delay=1e-9 + sign * lsb * np.arange(1024))
+
+    def test_matched_gain_leaves_the_rounding(self):
+        gain = int(round(self.period / 0.5e-12))
+        found = bench.residue(self.parameters(), self.n, 24248, gain)
+        self.assertLess(np.max(np.abs(found)), 0.5e-12)
+        self.assertAlmostEqual(float(np.mean(found)), 0.0, delta=1e-18)
+
+    def test_doubled_gain_leaves_the_sawtooth(self):
+        gain = int(round(self.period / 0.5e-12))
+        found = bench.residue(self.parameters(lsb=0.25e-12), self.n, 24248, gain)
+        self.assertGreater(np.ptp(found), 0.4 * self.period)
+
+    def test_falling_curve_doubles_the_sawtooth(self):
+        gain = int(round(self.period / 0.5e-12))
+        found = bench.residue(self.parameters(sign=-1), self.n, 24248, gain)
+        self.assertGreater(np.ptp(found), 1.5 * self.period)
+
+    def test_integer_word_has_none(self):
+        np.testing.assert_allclose(bench.residue(self.parameters(), 29.0, 0, 500), 0.0, atol=1e-21)
+
+    def test_garbled_input_fails(self):
+        with self.assertRaises(BenchError):
+            bench.residue(Parameters(dtc_delay=np.zeros(1000)), self.n, 100, 500)
+        with self.assertRaises(BenchError):
+            bench.residue(self.parameters(), self.n, 70000, 500)
+        with self.assertRaises(BenchError):
+            bench.residue(self.parameters(), self.n, 100, 0)
+
+
 class Limits(unittest.TestCase):
     def test_bandwidth_row(self):
         self.assertEqual(bench.bandwidth_limits(), (0.8e6, 1.5e6))
