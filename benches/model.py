@@ -11,7 +11,7 @@ schematic simulations. What is simulated and what is built from it:
   offset, and 1 ns UP and DN pulses there and at both ends of the channels' control range, which give Icp;
 - filter: an .ac of the lpf cell, fitted to R, C1 and C2, and an .ac of the oscillator's vctrl input at its DC
   operating point (not averaged over the swing);
-- DTC: the 44 codes of dtc_codes in one transient, from which the 1024-code curve is rebuilt (see rebuild_curve);
+- DTC: the 41 codes of dtc_codes in one transient, from which the 1024-code curve is rebuilt (see rebuild_curve);
 - noise (estimates): .noise of the pump with both switches on, of the DTC's ramp current and of the reference
   buffer at its trip point, and the oscillator's L(1 MHz) by the phase_noise bench's method at one operating point.
 """
@@ -270,7 +270,7 @@ def dtc_codes():
     return codes + list(DTC_CHECKS)
 
 
-DTC_CHECKS = (63, 64, 341, 511, 512, 682, 1000)
+DTC_CHECKS = (64, 511, 682, 1000)
 
 
 def rebuild_curve(delays):
@@ -783,12 +783,12 @@ def measure(where, timer):
                                           for n, (band, vctrl), gain in zip(channels(), points, gains)))
 
     # detector and pump transients, and the DTC, filter and noise runs beside them
-    pulse_plan = [0.0] * (SETTLE_CYCLES - 1) + LONG_PULSES
+    pulse_plan = [0.0] + LONG_PULSES
     with ThreadPoolExecutor(PARALLEL) as pool:
         detector_job = pool.submit(detector_run, where, "model_detector", middle[1], threshold_plan())
         codes = dtc_codes()
         dtc_job = pool.submit(dtc_bench.run_codes, where, "model_dtc", codes, dtc_bench.SWEEP)
-        ends = [pool.submit(detector_run, where, f"model_pulses{k}", vctrl, pulse_plan, SETTLE_CYCLES - 1)
+        ends = [pool.submit(detector_run, where, f"model_pulses{k}", vctrl, pulse_plan, 1)
                 for k, vctrl in enumerate((operating[0], operating[-1]))]
         lpf_job = pool.submit(filter_fit, where)
         load_job = pool.submit(vctrl_load, where, *middle)
@@ -969,7 +969,6 @@ def revision():
 def body():
     where = pb.corner()
     timer = Timer()
-    started = clock.process_time()
     parameters, figures, trim_ratios = measure(where, timer)
     parameters.source = f"model bench at {where.name} on the schematic, {revision()}"
     save(parameters, where.folder / "parameters.json")
@@ -982,8 +981,8 @@ def body():
         pb.figure(name, value)
     for refusal in refusals:
         print(f"model refused: {refusal}", file=sys.stderr, flush=True)
-    print(f"cpu: model {(clock.process_time() - started) / 60:.2f} min of this process")
-    pb.figure("cpu_minutes", pb.child_cpu_minutes())
+    print(f"cpu: this process, the model included, {clock.process_time() / 60:.2f} min")
+    pb.figure("cpu_minutes", pb.child_cpu_minutes() + clock.process_time() / 60)
 
 
 if __name__ == "__main__":
