@@ -334,6 +334,25 @@ class Residue(unittest.TestCase):
             bench.residue(self.parameters(), self.n, 100, 0)
 
 
+class Trim(unittest.TestCase):
+    ratios = [0.5, 0.625, 0.75, 0.875, 1.0, 1.125, 1.25, 1.375]
+
+    def test_high_bandwidth_takes_a_lower_code(self):
+        from dataclasses import replace
+
+        from model import discrete
+
+        nominal = discrete.nominal("tt")
+        strong = replace(nominal, icp_up=nominal.icp_up * 1.6, icp_dn=nominal.icp_dn * 1.6)
+        code, trimmed, worst = bench.trimmed(strong, self.ratios, bench.channels(5), 0.8e6, 1.5e6)
+        self.assertLess(code, bench.TRIM_NOMINAL)
+        self.assertAlmostEqual(trimmed.icp_up, strong.icp_up * self.ratios[code])
+        self.assertTrue(0.8e6 < worst.lowest.bandwidth_hz and worst.highest.bandwidth_hz < 1.5e6)
+
+        weak = replace(nominal, icp_up=nominal.icp_up * 0.6, icp_dn=nominal.icp_dn * 0.6)
+        self.assertGreater(bench.trimmed(weak, self.ratios, bench.channels(5), 0.8e6, 1.5e6)[0], bench.TRIM_NOMINAL)
+
+
 class Limits(unittest.TestCase):
     def test_bandwidth_row(self):
         self.assertEqual(bench.bandwidth_limits(), (0.8e6, 1.5e6))
