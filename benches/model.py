@@ -271,6 +271,7 @@ def dtc_codes():
 
 
 DTC_CHECKS = (64, 511, 682, 1000)
+REBUILD_LIMIT = 0.3e-12
 
 
 def rebuild_curve(delays):
@@ -814,6 +815,7 @@ def measure(where, timer):
     parameters.icp_up, parameters.icp_dn = float(np.mean(ups)), float(np.mean(downs))
     parameters.bleed_step = float(np.mean(interpolate(control, step, operating)))
     parameters.bleed_codes = BLEED_CODES
+    leakage = interpolate(control, sweeps["off"][1], operating)
     parameters.reset_pulse = found["reset_pulse"]
     parameters.early_threshold = found["early_threshold"]
     parameters.static_offset = found["static_offset"]
@@ -822,6 +824,8 @@ def measure(where, timer):
     measured = dict(zip(codes, delays))
     curve = rebuild_curve(measured)
     rebuild_error = max(abs(measured[code] - curve[code]) for code in DTC_CHECKS)
+    if rebuild_error > REBUILD_LIMIT:
+        raise BenchError(f"the rebuilt DTC curve is {rebuild_error * 1e12:.3f} ps off a simulated check code")
     summary = dtc_bench.curve_summary(curve)
     parameters.dtc_delay = curve
     np.savetxt(where.folder / "model_dtc_curve.txt", curve * 1e12, fmt="%.4f",
@@ -844,7 +848,8 @@ def measure(where, timer):
     figures.update({
         "icp_up_ua": parameters.icp_up * 1e6, "icp_dn_ua": parameters.icp_dn * 1e6,
         "icp_spread_pct": 100 * (max(ups + downs) - min(ups + downs)) / parameters.icp,
-        "bleed_step_na": parameters.bleed_step * 1e9, "reset_pulse_ps": parameters.reset_pulse * 1e12,
+        "bleed_step_na": parameters.bleed_step * 1e9, "leakage_na": float(np.max(np.abs(leakage))) * 1e9,
+        "reset_pulse_ps": parameters.reset_pulse * 1e12,
         "static_offset_ps": parameters.static_offset * 1e12, "early_threshold_ps": parameters.early_threshold * 1e12,
         "vhold_v": vhold, "hold_kohm": hold_resistance / 1e3,
         "kvco_min_mhz_v": min(gains) / 1e6, "kvco_max_mhz_v": max(gains) / 1e6,
