@@ -1,160 +1,0 @@
-Discrete-time model
--------------------
-
-``model/discrete.py`` steps the loop once a reference cycle. It has two halves that meet at one call each way a cycle. ``Analog`` holds the oscillator, divider, DTC, detector, pump, filter and hold switch, takes the logic's outputs for one reference edge (a ``Drive``: code, modulus, band, hold, pump enable, bleed code) and returns what the detector reports at that edge (a ``Detector``: error, early, outside, divider edges counted so far). ``Logic`` is the model's own accumulator, LMS, offset trim, sequencer, band search and lock detection. ``simulate`` runs any object with ``drive()`` and ``update(detector)`` against ``Analog``, so the cocotb bench of the RTL can put the logic in place of ``Logic`` and keep the rest.
-
-Every constant of the logic (gears, counts, thresholds, windows, settle times) lives in ``model/constants.toml``. The model reads that file, and ``model/constants_sv.py`` writes it to ``rtl/constants.svh`` as localparams named ``SECTION_KEY`` (for example ``LMS_FAST_CYCLES``), so the two cannot drift apart. A unit test fails when the header is stale. After editing the constants, run::
-
-   build/venv/bin/python model/constants_sv.py
-
-One reference cycle
-~~~~~~~~~~~~~~~~~~~
-
-The state sits on the reference grid t\ :sub:`k` = k·T with T = 10 ns: the oscillator phase θ in cycles, the voltage v1 on C1, vctrl on C2 (with the oscillator's own c_vctrl), and the oscillator count Θ at which the divider edge paired with reference edge k falls. At edge k:
-
-1. The reference edge comes at t\ :sub:`k` + d(code\ :sub:`k`), with d the DTC's simulated delay curve of 1024 codes.
-2. The detector error is e = (θ + f·d − Θ)/f, the reference edge time less the divider edge time, positive when the divider is early, as the loop bench prints it. The early bit is e above ``early_threshold`` (DR-12) and outside is \|e\| above ``lock_window``.
-3. When \|e\| passes one period, the divider edge is re-paired one edge on or back, as a tri-state detector does in a cycle slip, so the error stays within one period and keeps its sign while the frequency is pulled in.
-4. The pump's charge goes onto vctrl as one impulse: Icp_up over the up pulse and Icp_dn over the down pulse, each with the reset pulse, plus Icp·static_offset. The bleed code times ``bleed_step`` flows for the whole period. With the hold switch closed the pump is off and vhold drives vctrl through ``hold_resistance``.
-5. The filter follows its exact solution over the period. With a constant current I, the charge-weighted mean (C1·v1 + C2·vctrl)/(C1 + C2) rises as I·t/(C1 + C2), and the difference vctrl − v1 relaxes towards I·R·C1/(C1 + C2) with τ = R·C1·C2/(C1 + C2), about 66 ns. The held network is solved with its matrix exponential.
-6. The oscillator advances by f(band, v̄)·T, where v̄ is the exact mean of vctrl over the period and f is the band's tuning curve, so Kvco follows vctrl. A start offset and a drift in Hz can be added. Θ advances by the modulus that the edge launched.
-
-When ``reference_jitter`` is set, every reference edge also moves by a white Gaussian draw with σ² = S·fref/2, from a fixed seed. Any random jitter in these runs is therefore an estimate.
-
-Two approximations are made. The impulse sits on the grid point rather than at the edge, which moves a locked edge by well under a femtosecond. The tuning curve is taken as linear over one period's swing of vctrl, which matters only during acquisition.
-
-Accumulator
-~~~~~~~~~~~
-
-The accumulator runs one update ahead of the code it launches, so each code leaves with the carry of the following update, which sets the divider interval that its edge starts (``MODULUS_LEAD = 1`` in the RTL). The code is (G·(65536 − a) + 32768) >> 16, clipped at 1023 with cal_fail set, where G is the gain register's integer part. From content 20000 with F = 24248 and G = 900, the drives are:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Edge
-     - Content
-     - Code
-     - Modulus of the interval it starts
-   * - 0
-     - 20000
-     - 625
-     - 29
-   * - 1
-     - 44248
-     - 292
-     - 30
-   * - 2
-     - 2960
-     - 859
-     - 29
-   * - 3
-     - 27208
-     - 526
-     - 29
-
-Sign-LMS and offset trim
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-The LMS correlates the early bit with the residue a − ½ passed through a first-order high-pass at about the loop bandwidth, y\ :sub:`k` = y\ :sub:`k−1` − y\ :sub:`k−1`/16 + (x\ :sub:`k` − x\ :sub:`k−1`), which stands in for the loop's 1 − H (DR-5). G moves by its step times sign(ε)·sign(y), and only while \|y\| is above a quarter of a wrap. Near zero the sign of y is biased by the high-pass's ripple, and with the error held to one sign by the settling tail those cycles walked G by 150 codes in one fast gear. G has 8 fraction bits. The fast gear (16 codes a cycle for 256 cycles) starts only once outside has stayed low for 8 cycles and early has taken both values since (DR-11), and after it the step halves every 32 cycles down to the register's μ (1/16 code). G is held on F = 0.
-
-Words within 1/16 of an integer learn G first on a helper word (F = 4096 or 61440, DR-10). The loop closes on the helper, runs the fast gear and 256 more cycles, and then takes the requested word with G scaled by the ratio of the two N, since G follows the oscillator period. Afterwards the \|y\| threshold leaves G alone except just after a wrap.
-
-The offset trim counts early bits over windows of 64 cycles and moves the bleed code by one when the count is more than 8 away from 32, down when early dominates. It starts once outside has cleared, so that it can carry an error that settles from one side across a non-zero early threshold. After lock it holds after 8 changes of direction, on the better balanced of the two codes, and it starts again on loss of lock. A trim that never holds would toggle the static offset by a bleed step (about 1.8 ps at tt) and make a spur of its own.
-
-Sequencer
-~~~~~~~~~
-
-.. list-table::
-   :header-rows: 1
-
-   * - State
-     - Loop
-     - Leaves when
-   * - bias
-     - held at vhold
-     - 100 cycles after reset release
-   * - hold
-     - held at vhold
-     - 400 cycles
-   * - band search
-     - held at vhold
-     - two trials of 30 settling and 512 counted cycles, binary over the band bits, each keeping its bit when the divider counted at most 512 edges
-   * - close
-     - closed, trim once outside clears
-     - outside low for 8 cycles with early both ways, or back to hold on the neighbour band after 2048 cycles outside (twice at most)
-   * - fast
-     - LMS fast gear, trim
-     - 256 cycles
-   * - helper
-     - LMS, trim, on the helper word
-     - 256 cycles, then the requested word
-   * - track
-     - LMS, trim, lock detection
-     - lock after 64 cycles inside, loss after 8 outside
-
-The model starts with vctrl at 0 V and the hold switch closed from reset release. Hold settles through vhold's 8.5 kΩ and R into C1 with about 3.6 µs (DR-21), which is why the hold lasts 4 µs and the first trial still sees vctrl slightly low. A target within about one count above a band's frequency at vhold can then select that band (DR-3), and the loop settles a little below vhold, inside the control range.
-
-Results
-~~~~~~~
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 60
-
-   * - Call
-     - Returns
-   * - ``step_response(p, nint, frac, step=100e-12, cycles=80, offset_hz=0.0, drift_hz_per_s=0.0)``
-     - Detector error per cycle in s, starting at −step: the loop in lock on the band search's band and vctrl, G from the DTC's end points, no bleed, only the accumulator running, as on the loop bench.
-   * - ``frac_spur_dbc(p, nint, frac)``
-     - Largest line of the output phase in dBc, after reset, lock and 8192 more cycles.
-   * - ``frac_spur(p, nint, frac)``
-     - The same with its offset frequency, lock time, learned G, bleed code, band and cal_fail.
-   * - ``worst_frac_spur(p, words)``
-     - The highest spur over the words, as (dBc, (nint, frac)).
-   * - ``lock_time(p, n)``
-     - Seconds from reset release to the lock flag, band search included, with G at its reset value (845) unless given. Raises ``LockError`` when no lock comes within 20000 cycles.
-   * - ``steady_state(p, nint, frac)``
-     - Band, vctrl, accumulator content, learned G and bleed code after lock and 8192 more cycles, the state a transistor run can start from.
-   * - ``simulate(p, logic, cycles)``
-     - The analog state and a per-cycle trace, for any logic.
-   * - ``SWEEP_WORDS``
-     - The words of every sweep: F = 0, 1, 100, 150, 300, 1000, 32768, 65535, both ends of 29.0 to 30.2, and a spread of others.
-
-The spur is read from the oscillator's phase on the reference grid less the channel's ideal phase, 2π(θ\ :sub:`k` − N·k), over a record that holds a whole number of the accumulator's periods (65536/gcd(F, 65536), at least 4096 cycles), so that every fractional line falls on a bin. The mean is removed and the largest line of its spectrum is taken. A sinusoidal phase deviation of peak β gives sidebands at 20 log(β/2), and a sawtooth of peak-to-peak s a fundamental of peak s/π. The LMS and the trim keep running during the record, so their own movements count. An integer word reads the floor of −200 dBc. One word costs 0.3 to 1.4 CPU seconds, and the 20 sweep words about 12.
-
-Bad parameters (a missing or falling tuning curve, a DTC curve of the wrong length, a non-finite or negative value, vhold outside the control range) raise ``ModelError``.
-
-Figures on nominal parameters
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Until the benches measure a corner, ``nominal()`` stands in with the plan's figures: four bands of about 135 MHz with 40% overlap and a gain falling from 150 to 100 MHz/V, a DTC of 0.4 ps a code with a bow of 0.3 ps, and a matched pump. ``nominal("ss_hot")`` and ``nominal("ff_cold")`` scale these towards the extreme corners: DTC range 1.35 and 0.9 times (G about 620 and 950), Kvco 0.85 and 1.2 times, R and C at their corners, 1.5 pF on vctrl, static offset ±5 ps, early threshold ±4 ps and 2% pump mismatch. These are model figures on those sets, not a corner's figures, made by ``build/venv/bin/python -m model.discrete --corner CORNER`` at commit 91350ab (about 11 CPU seconds a set).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Set
-     - Lock time, µs
-     - Worst fractional spur, dBc
-     - Worst word
-   * - tt
-     - 25.2 to 36.9
-     - −46.0
-     - 29 + 65535/65536
-   * - ss_hot
-     - 23.4 to 39.3
-     - −43.9
-     - 29 + 150/65536
-   * - ff_cold
-     - 22.4 to 32.1
-     - −50.4
-     - 29 + 150/65536
-
-The limits are 40 µs and −40 dBc (stretch −48 dBc). Of the lock time, 15.8 µs is bias, hold and band search, and 10 to 13 µs is the settling tail after the loop closes (R·C1 is 2.3 µs, DR-11 and DR-21). Near-integer words add the helper's 2.6 µs and the settling after the switch to the requested word, whose frequency is 6.25 MHz away. Every word that needs no helper stays at −60 dBc or below, and the near-integer words read −44 to −62 dBc.
-
-Open points
-~~~~~~~~~~~
-
-- Sign-LMS learns only from cycles where the residue carries the error across the early threshold, so whatever offset is left (the settling tail during the helper's cycles, or up to one bleed step of 1.8 ps after the trim) sets a dead band on G of about that offset over Tvco. Near-integer words learn G on the helper while the tail is still a few ps, and their spur is the least robust figure: small changes of the gear, trim or clear constants moved the worst word of the three sets between −28 and −54 dBc, and the constants in the file are the best of about fifteen such sets. Reference jitter of 0.1 to 0.5 ps rms moved the worst words by a few dB either way, so noise does not remove the dead band.
-- Lock times run close to the limit on near-integer words (39.3 µs in the ss_hot-like set). A shorter settling tail after closing would help most, which is a pump or filter question rather than a logic one.
-- Between codes the DTC's curve is used as simulated, with no history or code-to-code memory (DR-19 compares it separately).
-- ``static_offset`` is added as a charge of Icp·static_offset each cycle, on top of the offset that icp_up ≠ icp_dn gives over the reset pulse. A figure that already holds both (the pump bench's zero-charge offset) should go in with equal pump currents.
