@@ -11,7 +11,7 @@ schematic simulations. What is simulated and what is built from it:
   offset, and 1 ns UP and DN pulses there and at both ends of the channels' control range, which give Icp;
 - filter: an .ac of the lpf cell, fitted to R, C1 and C2, and an .ac of the oscillator's vctrl input at its DC
   operating point (not averaged over the swing);
-- DTC: the 41 codes of dtc_codes in one transient, from which the 1024-code curve is rebuilt (see rebuild_curve);
+- DTC: the 34 codes of dtc_codes in one transient, from which the 1024-code curve is rebuilt (see rebuild_curve);
 - noise (estimates): .noise of the pump with both switches on, of the DTC's ramp current and of the reference
   buffer at its trip point, and the oscillator's L(1 MHz) by the phase_noise bench's method at one operating point.
 """
@@ -263,14 +263,14 @@ def fit_filter(frequency, impedance):
 
 def dtc_codes():
     """The simulated codes: each coarse step, each step's full fine word, and every lower bit alone over the
-    first and the last coarse step, then a few codes that check the rebuild."""
+    first and the last coarse step, then four codes outside that set that check the rebuild."""
     steps = [128 * k for k in range(8)]
     codes = steps + [step + 127 for step in steps]
     codes += [1 << bit for bit in range(7)] + [896 + (1 << bit) for bit in range(7)]
     return codes + list(DTC_CHECKS)
 
 
-DTC_CHECKS = (64, 511, 682, 1000)
+DTC_CHECKS = (63, 341, 682, 1000)
 REBUILD_LIMIT = 0.3e-12
 
 

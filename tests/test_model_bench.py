@@ -220,6 +220,11 @@ def dtc_model(code, lsb=0.62e-12, bow=0.0, segment=None, carry=0.0):
 
 
 class Rebuild(unittest.TestCase):
+    def test_check_codes_are_not_inputs(self):
+        codes = bench.dtc_codes()
+        self.assertEqual(len(codes), len(set(codes)))
+        self.assertEqual(len(codes), 34)
+
     def measured(self, **shape):
         return {code: float(dtc_model(code, **shape)) for code in bench.dtc_codes()}
 
