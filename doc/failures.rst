@@ -184,7 +184,7 @@ Model bench
 - The DTC's ramp current, 119 µA, carries about 3.3·10⁻²² A²/Hz at 100 MHz at tt. Integrated over a ramp of about 1.2 ns this gives about 3.8 ps rms an edge (an estimate, with the whole DTC delay taken as the ramp), against the plan's 150 fs. The model takes it as white reference noise. This is open in the DTC.
 - The bench's file name hides the model package once the bench folder leads the path, as the oscillator bench makes it do. The bench imports the model's parameters before any other bench, and the unit tests load it under another name.
 - The model bench's first whole run at tt took 16.3 CPU minutes against its 15: 3.5 in the tuning of all four bands over seven points, 5.3 in the detector, DTC and noise runs, and 7.3 in the oscillator's noise. Bands that hold no channel are now run at the two points around vhold only, which is all that the band search's rule reads from them, the threshold grid and the pulse runs are shorter, and the DTC rebuild is checked on four codes. The run at tt then took 12.5 CPU minutes.
-- The DTC_GAIN reset value (845) was set for an LSB of 0.4 ps at tt, but the DTC's LSB is 0.622 ps at tt, 0.941 ps at ss_hot and 0.403 ps at ff_cold, so the learned G is about 550, 360 and 850. At ss_hot the preset is 2.3 times the learned G, so before the LMS has learned, the residue reaches about 450 ps, far outside the ±100 ps lock window, and the fast LMS, which waits for outside to clear, seldom starts. The model loop then does not lock within 20,000 cycles on 8 of the 19 words and 21 of the 25 channels, and the frac_spur, jitter and lock_time rows are not measured at ss_hot. The preset must follow the DTC's typical LSB, or the fast LMS must be able to start while outside is still high.
+- The DTC_GAIN reset value (845) was set for an LSB of 0.4 ps at tt, but the DTC's LSB is 0.622 ps at tt, 0.941 ps at ss_hot and 0.403 ps at ff_cold, so the learned G is about 550, 360 and 850. At ss_hot the preset is 2.3 times the learned G, so before the LMS has learned, the residue reaches about 450 ps, far outside the ±100 ps lock window, and the fast LMS, which waits for outside to clear, seldom starts. The model loop then does not lock within 20,000 cycles on 8 of the 19 words and 20 of the 25 channels, and of the words that lock, F = 1 reads −22.6 dBc with G still at 391. The frac_spur, jitter and lock_time rows are not measured at ss_hot. The preset must follow the DTC's typical LSB, or the fast LMS must be able to start while outside is still high.
 - At tt the model puts the largest fractional spurs on the near-integer words: −36.6 dBc on F = 300 at 6.1 kHz, −37.4 dBc on F = 150 and −37.7 dBc on F = 1000, with the pump's static offset of 5.9 ps trimmed by a bleed of about 1.9 ps a code. The slow sawtooth of these words is not taken out by the LMS and offset trim as the logic stands (DR-5, DR-10). The level moved by 0.8 dB between two runs whose rebuilt DTC curves differed by 0.007 ps of INL, so these words are sensitive to the curve's fine shape.
 - The pump's noise with both switches on is about 48 pA/√Hz at 1 MHz at tt, 2.5% of each reference period, and gives 1.18 ps of the model's 1.83 ps of jitter at tt (an estimate, on F = 300), against the plan's 0.3 ps for the pump, detector and filter together.
 
