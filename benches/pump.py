@@ -1,4 +1,4 @@
-"""Detector, pump and filter held in lock on the 3.0 GHz channel: reference spur and static phase offset."""
+"""Detector, pump and filter held in lock on the 3.0 GHz channel: reference spur, static phase offset and UP/DN matching."""
 
 import os
 from pathlib import Path
@@ -122,6 +122,20 @@ def pulse_current(charge, offset, rest_charge, rest_offset):
     if not current > 0:
         raise pb.BenchError("a longer pulse did not add charge of its own sign: pump or detector polarity is swapped")
     return current
+
+
+def matching(vctrls, up, down):
+    """Largest |Iup - Idn| over their mean in percent, and the vctrl where it is found."""
+    vctrls, up, down = (np.asarray(values, float) for values in (vctrls, up, down))
+    if vctrls.ndim != 1 or len(vctrls) == 0 or up.shape != vctrls.shape or down.shape != vctrls.shape:
+        raise pb.BenchError("matching needs one UP and one DN current at each control voltage")
+    if not (np.all(np.isfinite(vctrls)) and np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise pb.BenchError("a matching point holds a value that is not finite")
+    if not (np.all(up > 0) and np.all(down > 0)):
+        raise pb.BenchError("a pump current is not positive: pump dead or polarity swapped")
+    share = 200 * np.abs(up - down) / (up + down)
+    worst = int(np.argmax(share))
+    return float(share[worst]), float(vctrls[worst])
 
 
 def local_gain(vctrls, frequencies):
@@ -265,6 +279,23 @@ def segment_mean(values, start, length, used):
     return float(np.mean(values[start + length - used - 1:start + length - 1]))
 
 
+def long_pulses(charge, offsets, start):
+    """UP and DN currents from the long pulses that follow a segment at zero offset starting at start."""
+    used = SEGMENT_CYCLES - 1
+    up_cycle, down_cycle = start + SEGMENT_CYCLES - 1, start + 2 * SEGMENT_CYCLES
+    if len(charge) != len(offsets) or start < 0 or len(charge) <= down_cycle:
+        raise pb.BenchError("the run holds too few cycles for its long pulses")
+    rest = (segment_mean(offsets, start, SEGMENT_CYCLES, used), segment_mean(charge, start, SEGMENT_CYCLES, used))
+    up = pulse_current(charge[up_cycle], offsets[up_cycle], rest[1], rest[0])
+    down = pulse_current(charge[down_cycle], offsets[down_cycle], rest[1], rest[0])
+    return up, down, rest
+
+
+def pulse_plan(lead):
+    """Zero offset for lead cycles, one long UP pulse, a segment at zero, one long DN pulse and one cycle to close it."""
+    return [0.0] * lead + [-LONG_OFFSET] + [0.0] * SEGMENT_CYCLES + [LONG_OFFSET] + [0.0]
+
+
 def main():
     where = pb.corner()
 
@@ -272,20 +303,28 @@ def main():
     print(f"oscillator: band {band}, vctrl {vctrl:.4f} V for {TARGET_GHZ} GHz", flush=True)
 
     # net charge against offset: settle at zero, probe either side of it, then one long pulse each way
-    plan = ([0.0] * SETTLE_CYCLES + [-PROBE_OFFSET] * SEGMENT_CYCLES + [PROBE_OFFSET] * SEGMENT_CYCLES
-            + [0.0] * SEGMENT_CYCLES + [-LONG_OFFSET] + [0.0] * SEGMENT_CYCLES + [LONG_OFFSET] + [0.0] * 2)
+    plan = [0.0] * SETTLE_CYCLES + [-PROBE_OFFSET] * SEGMENT_CYCLES + [PROBE_OFFSET] * SEGMENT_CYCLES + pulse_plan(SEGMENT_CYCLES)
     _, _, charge, offsets = simulate(where, "probe", vctrl, plan)
     used = SEGMENT_CYCLES - 1
-    starts = [SETTLE_CYCLES + k * SEGMENT_CYCLES for k in range(3)]
+    starts = [SETTLE_CYCLES + k * SEGMENT_CYCLES for k in range(2)]
     points = [(segment_mean(offsets, start, SEGMENT_CYCLES, used), segment_mean(charge, start, SEGMENT_CYCLES, used))
               for start in starts]
-    estimate, gain_current = zero_charge_offset([p[0] for p in points], [p[1] for p in points])
-    rest = points[2]
-    up_cycle, down_cycle = starts[2] + SEGMENT_CYCLES - 1, starts[2] + 2 * SEGMENT_CYCLES
-    up_current = pulse_current(charge[up_cycle], offsets[up_cycle], rest[1], rest[0])
-    down_current = pulse_current(charge[down_cycle], offsets[down_cycle], rest[1], rest[0])
+    up_current, down_current, rest = long_pulses(charge, offsets, SETTLE_CYCLES + 2 * SEGMENT_CYCLES)
+    estimate, gain_current = zero_charge_offset([p[0] for p in points + [rest]], [p[1] for p in points + [rest]])
     print(f"pump current in 1 ns pulses: UP {up_current * 1e6:.2f} uA, DN {down_current * 1e6:.2f} uA; "
           f"charge slope at lock {gain_current * 1e6:.2f} uA", flush=True)
+
+    # UP and DN at both ends of the control range as well as at the lock point
+    # At the top of the range the first cycle's charge is still 0.5 fC off, so the rest segment starts a cycle later.
+    vctrls, ups, downs = [vctrl], [up_current], [down_current]
+    for point in (CONTROL_LOW, where.vdd - CONTROL_HEADROOM):
+        _, _, charge, offsets = simulate(where, f"match{round(point * 1000):04d}mv", point, pulse_plan(SETTLE_CYCLES))
+        up, down, _ = long_pulses(charge, offsets, SETTLE_CYCLES - SEGMENT_CYCLES)
+        vctrls.append(point)
+        ups.append(up)
+        downs.append(down)
+        print(f"vctrl {point:.3f} V: UP {up * 1e6:.2f} uA, DN {down * 1e6:.2f} uA", flush=True)
+    match_pct, match_vctrl = matching(vctrls, ups, downs)
 
     # lock: move the divider edge until the net charge per cycle vanishes, a bounded count of runs
     history = []
@@ -314,6 +353,8 @@ def main():
     pb.figure("icp_up_ua", up_current * 1e6)
     pb.figure("icp_dn_ua", down_current * 1e6)
     pb.figure("updn_mismatch_pct", 200 * (up_current - down_current) / (up_current + down_current))
+    pb.figure("matching_pct", match_pct)
+    pb.figure("matching_vctrl_v", match_vctrl)
     pb.figure("pump_gain_ua", gain_current * 1e6)
     pb.figure("ripple_uv", amplitudes[0] * 1e6)
     pb.figure("vctrl_v", vctrl)

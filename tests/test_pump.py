@@ -173,6 +173,66 @@ class PulseCurrent(unittest.TestCase):
             pump.pulse_current(80e-15, 0.0, 0.0, 0.0)
 
 
+class Matching(unittest.TestCase):
+    def test_known_answer(self):
+        # 81 and 79 uA are 2.5% apart over their 80 uA mean
+        share, vctrl = pump.matching([0.35, 0.9, 1.4], [80e-6, 81e-6, 80e-6], [80e-6, 79e-6, 80.4e-6])
+        self.assertAlmostEqual(share, 2.5, delta=1e-9)
+        self.assertAlmostEqual(vctrl, 0.9)
+
+    def test_worst_in_either_order(self):
+        up, down = [78e-6, 80e-6], [80e-6, 79e-6]
+        share, vctrl = pump.matching([0.35, 1.4], up, down)
+        self.assertAlmostEqual(vctrl, 0.35)
+        self.assertAlmostEqual(share, 200 * 2 / 158, delta=1e-9)
+        share, vctrl = pump.matching([1.4, 0.35], up[::-1], down[::-1])
+        self.assertAlmostEqual(vctrl, 0.35)
+        self.assertAlmostEqual(share, 200 * 2 / 158, delta=1e-9)
+
+    def test_either_sign_counts(self):
+        share, vctrl = pump.matching([0.35, 1.4], [79e-6, 80e-6], [80e-6, 82e-6])
+        self.assertAlmostEqual(vctrl, 1.4)
+        share, vctrl = pump.matching([0.35, 1.4], [82e-6, 80e-6], [80e-6, 79e-6])
+        self.assertAlmostEqual(vctrl, 0.35)
+
+    def test_garbled_input_fails(self):
+        with self.assertRaises(BenchError):
+            pump.matching([], [], [])
+        with self.assertRaises(BenchError):
+            pump.matching([0.35, 1.4], [80e-6], [80e-6, 80e-6])
+        with self.assertRaises(BenchError):
+            pump.matching([0.35, 1.4], [80e-6, np.nan], [80e-6, 80e-6])
+        with self.assertRaises(BenchError):
+            pump.matching([0.35, 1.4], [80e-6, 80e-6], [80e-6, -80e-6])
+        with self.assertRaises(BenchError):
+            pump.matching([0.35, 1.4], [80e-6, 80e-6], [80e-6, 0.0])
+
+
+class LongPulses(unittest.TestCase):
+    def test_known_currents_from_a_run(self):
+        # a run as the matching runs plan it: rest, 1 ns UP, rest, 1 ns DN, closing cycle
+        plan = pump.pulse_plan(pump.SEGMENT_CYCLES)
+        offsets = np.array(plan[1:-1]) + 4e-12
+        charge = 0.3e-15 - 80e-6 * (offsets - 4e-12)
+        charge[offsets > 0.5e-9] = 0.3e-15 - 78e-6 * 1e-9
+        up, down, rest = pump.long_pulses(charge, offsets, 0)
+        self.assertAlmostEqual(up, 80e-6, delta=1e-12)
+        self.assertAlmostEqual(down, 78e-6, delta=1e-12)
+        self.assertAlmostEqual(rest[1], 0.3e-15, delta=1e-24)
+
+    def test_swapped_pump_fails(self):
+        offsets = np.array(pump.pulse_plan(pump.SEGMENT_CYCLES)[1:-1])
+        with self.assertRaises(BenchError):
+            pump.long_pulses(80e-6 * offsets, offsets, 0)
+
+    def test_short_run_fails(self):
+        offsets = np.array(pump.pulse_plan(pump.SEGMENT_CYCLES)[1:-3])
+        with self.assertRaises(BenchError):
+            pump.long_pulses(-80e-6 * offsets, offsets, 0)
+        with self.assertRaises(BenchError):
+            pump.long_pulses(-80e-6 * offsets, offsets[:-1], 0)
+
+
 class Gain(unittest.TestCase):
     def test_known_gain(self):
         self.assertAlmostEqual(pump.local_gain([0.9, 1.0], [2.9875, 3.0]), 125e6, delta=1)
