@@ -1,6 +1,8 @@
-"""Detector, pump and filter held in lock on the 3.0 GHz channel: reference spur, static phase offset and UP/DN matching."""
+"""Detector, pump and filter held in lock on the 3.0 GHz channel: reference spur and static phase offset.
+With the argument matching, UP/DN matching across the control range instead."""
 
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +25,7 @@ RIPPLE_CYCLES = 5
 HARMONICS = 5
 LOCK_RUNS = 4
 LOCK_TOLERANCE = 0.2e-12
+MATCH_POINTS = 3
 FIRST_EDGE = 2e-9
 EDGE = 150e-12
 
@@ -111,28 +114,37 @@ def zero_charge_offset(offsets, charge):
     return -intercept / slope, -slope
 
 
-def pulse_current(charge, offset, rest_charge, rest_offset):
+def extra_current(charge, offset, rest_charge, rest_offset):
     """Pump current from one long pulse: the extra charge over the extra time, against a cycle near lock."""
     values = np.array([charge, offset, rest_charge, rest_offset], float)
     if not np.all(np.isfinite(values)):
         raise pb.BenchError("the pulse current needs finite charges and offsets")
     if offset == rest_offset:
         raise pb.BenchError("the pulse current needs two different offsets")
-    current = (charge - rest_charge) / (rest_offset - offset)
+    return (charge - rest_charge) / (rest_offset - offset)
+
+
+def pulse_current(charge, offset, rest_charge, rest_offset):
+    """extra_current, refused unless it has the sign of its pulse."""
+    current = extra_current(charge, offset, rest_charge, rest_offset)
     if not current > 0:
         raise pb.BenchError("a longer pulse did not add charge of its own sign: pump or detector polarity is swapped")
     return current
 
 
 def matching(vctrls, up, down):
-    """Largest |Iup - Idn| over their mean in percent, and the vctrl where it is found."""
+    """Largest |Iup - Idn| over their mean in percent, and the vctrl where it is found.
+
+    One side dead or reversed reads 200% or more, which is a measurement of a broken pump. Only a mean
+    at or below zero is refused, since it means the pump or detector polarity is swapped.
+    """
     vctrls, up, down = (np.asarray(values, float) for values in (vctrls, up, down))
     if vctrls.ndim != 1 or len(vctrls) == 0 or up.shape != vctrls.shape or down.shape != vctrls.shape:
         raise pb.BenchError("matching needs one UP and one DN current at each control voltage")
     if not (np.all(np.isfinite(vctrls)) and np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
         raise pb.BenchError("a matching point holds a value that is not finite")
-    if not (np.all(up > 0) and np.all(down > 0)):
-        raise pb.BenchError("a pump current is not positive: pump dead or polarity swapped")
+    if not np.all(up + down > 0):
+        raise pb.BenchError("UP and DN together do not add charge of their own sign: pump or detector polarity is swapped")
     share = 200 * np.abs(up - down) / (up + down)
     worst = int(np.argmax(share))
     return float(share[worst]), float(vctrls[worst])
@@ -279,15 +291,15 @@ def segment_mean(values, start, length, used):
     return float(np.mean(values[start + length - used - 1:start + length - 1]))
 
 
-def long_pulses(charge, offsets, start):
+def long_pulses(charge, offsets, start, current=pulse_current):
     """UP and DN currents from the long pulses that follow a segment at zero offset starting at start."""
     used = SEGMENT_CYCLES - 1
     up_cycle, down_cycle = start + SEGMENT_CYCLES - 1, start + 2 * SEGMENT_CYCLES
     if len(charge) != len(offsets) or start < 0 or len(charge) <= down_cycle:
         raise pb.BenchError("the run holds too few cycles for its long pulses")
     rest = (segment_mean(offsets, start, SEGMENT_CYCLES, used), segment_mean(charge, start, SEGMENT_CYCLES, used))
-    up = pulse_current(charge[up_cycle], offsets[up_cycle], rest[1], rest[0])
-    down = pulse_current(charge[down_cycle], offsets[down_cycle], rest[1], rest[0])
+    up = current(charge[up_cycle], offsets[up_cycle], rest[1], rest[0])
+    down = current(charge[down_cycle], offsets[down_cycle], rest[1], rest[0])
     return up, down, rest
 
 
@@ -313,18 +325,6 @@ def main():
     estimate, gain_current = zero_charge_offset([p[0] for p in points + [rest]], [p[1] for p in points + [rest]])
     print(f"pump current in 1 ns pulses: UP {up_current * 1e6:.2f} uA, DN {down_current * 1e6:.2f} uA; "
           f"charge slope at lock {gain_current * 1e6:.2f} uA", flush=True)
-
-    # UP and DN at both ends of the control range as well as at the lock point
-    # At the top of the range the first cycle's charge is still 0.5 fC off, so the rest segment starts a cycle later.
-    vctrls, ups, downs = [vctrl], [up_current], [down_current]
-    for point in (CONTROL_LOW, where.vdd - CONTROL_HEADROOM):
-        _, _, charge, offsets = simulate(where, f"match{round(point * 1000):04d}mv", point, pulse_plan(SETTLE_CYCLES))
-        up, down, _ = long_pulses(charge, offsets, SETTLE_CYCLES - SEGMENT_CYCLES)
-        vctrls.append(point)
-        ups.append(up)
-        downs.append(down)
-        print(f"vctrl {point:.3f} V: UP {up * 1e6:.2f} uA, DN {down * 1e6:.2f} uA", flush=True)
-    match_pct, match_vctrl = matching(vctrls, ups, downs)
 
     # lock: move the divider edge until the net charge per cycle vanishes, a bounded count of runs
     history = []
@@ -353,13 +353,35 @@ def main():
     pb.figure("icp_up_ua", up_current * 1e6)
     pb.figure("icp_dn_ua", down_current * 1e6)
     pb.figure("updn_mismatch_pct", 200 * (up_current - down_current) / (up_current + down_current))
-    pb.figure("matching_pct", match_pct)
-    pb.figure("matching_vctrl_v", match_vctrl)
     pb.figure("pump_gain_ua", gain_current * 1e6)
     pb.figure("ripple_uv", amplitudes[0] * 1e6)
     pb.figure("vctrl_v", vctrl)
     pb.figure("cpu_minutes", pb.child_cpu_minutes())
 
 
+def matching_main():
+    where = pb.corner()
+
+    # UP and DN at evenly spaced points from one end of the control range to the other
+    # At the top of the range the first cycle's charge is still 0.5 fC off, so the rest segment starts a cycle later.
+    vctrls = list(np.linspace(CONTROL_LOW, where.vdd - CONTROL_HEADROOM, MATCH_POINTS))
+    ups, downs = [], []
+    for vctrl in vctrls:
+        _, _, charge, offsets = simulate(where, f"match{round(vctrl * 1000):04d}mv", vctrl, pulse_plan(SETTLE_CYCLES))
+        up, down, _ = long_pulses(charge, offsets, SETTLE_CYCLES - SEGMENT_CYCLES, current=extra_current)
+        ups.append(up)
+        downs.append(down)
+        print(f"vctrl {vctrl:.3f} V: UP {up * 1e6:.2f} uA, DN {down * 1e6:.2f} uA", flush=True)
+    share, worst = matching(vctrls, ups, downs)
+
+    pb.figure("matching_pct", share)
+    pb.figure("matching_vctrl_v", worst)
+    pb.figure("icp_low_ua", (ups[0] + downs[0]) / 2 * 1e6)
+    pb.figure("icp_high_ua", (ups[-1] + downs[-1]) / 2 * 1e6)
+    pb.figure("cpu_minutes", pb.child_cpu_minutes())
+
+
 if __name__ == "__main__":
-    pb.main(main)
+    if sys.argv[1:] not in ([], ["matching"]):
+        sys.exit(f"usage: {sys.argv[0]} [matching]")
+    pb.main(matching_main if sys.argv[1:] == ["matching"] else main)

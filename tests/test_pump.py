@@ -202,10 +202,19 @@ class Matching(unittest.TestCase):
             pump.matching([0.35, 1.4], [80e-6], [80e-6, 80e-6])
         with self.assertRaises(BenchError):
             pump.matching([0.35, 1.4], [80e-6, np.nan], [80e-6, 80e-6])
+
+    def test_dead_side_reads_as_a_miss(self):
+        share, vctrl = pump.matching([0.35, 0.875, 1.4], [80e-6, 80e-6, 0.0], [80e-6, 80e-6, 115e-6])
+        self.assertAlmostEqual(share, 200.0, delta=1e-9)
+        self.assertAlmostEqual(vctrl, 1.4)
+        share, _ = pump.matching([0.35], [-6e-6], [115e-6])
+        self.assertGreater(share, 200.0)
+
+    def test_swapped_polarity_fails(self):
         with self.assertRaises(BenchError):
-            pump.matching([0.35, 1.4], [80e-6, 80e-6], [80e-6, -80e-6])
+            pump.matching([0.35, 1.4], [80e-6, -80e-6], [80e-6, -78e-6])
         with self.assertRaises(BenchError):
-            pump.matching([0.35, 1.4], [80e-6, 80e-6], [80e-6, 0.0])
+            pump.matching([0.35], [0.0], [0.0])
 
 
 class LongPulses(unittest.TestCase):
@@ -224,6 +233,12 @@ class LongPulses(unittest.TestCase):
         offsets = np.array(pump.pulse_plan(pump.SEGMENT_CYCLES)[1:-1])
         with self.assertRaises(BenchError):
             pump.long_pulses(80e-6 * offsets, offsets, 0)
+
+    def test_unchecked_currents_keep_their_sign(self):
+        offsets = np.array(pump.pulse_plan(pump.SEGMENT_CYCLES)[1:-1])
+        up, down, _ = pump.long_pulses(80e-6 * offsets, offsets, 0, current=pump.extra_current)
+        self.assertAlmostEqual(up, -80e-6, delta=1e-12)
+        self.assertAlmostEqual(down, -80e-6, delta=1e-12)
 
     def test_short_run_fails(self):
         offsets = np.array(pump.pulse_plan(pump.SEGMENT_CYCLES)[1:-3])
