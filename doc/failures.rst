@@ -60,6 +60,7 @@ Detector, pump and filter
 - ngspice stopped with "timestep too small" at a source breakpoint with a 10 ps maximum step. The pump bench uses reltol 1e-4 and maximum steps that do not divide the period.
 - Fitting a line before the Fourier sum lowered the 100 MHz ripple by 2%, which a unit test caught. The line and the harmonics are fitted together.
 - Probing the lock point at ±200 ps moved the replica loop and misread Icp by 8%. The bench probes ±50 ps for the slope and uses single 1 ns pulses for Icp.
+- The first matching runs read 1.84% at the top of the control range at tt. Their rest segment began in the first cycle after the initial conditions, whose charge at 1.4 V was still 0.5 fC away from a settled cycle's, and an error in the rest charge counts twice in the UP/DN difference. The matching runs now settle for four cycles, as the lock-point probe does, and read 0.99% there.
 
 Reference buffer and DTC
 ------------------------
