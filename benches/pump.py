@@ -26,6 +26,8 @@ HARMONICS = 5
 LOCK_RUNS = 4
 LOCK_TOLERANCE = 0.2e-12
 MATCH_POINTS = 3
+PLATEAU_STEP = 1e-12
+PLATEAU_MIN = 200e-12
 FIRST_EDGE = 2e-9
 EDGE = 150e-12
 
@@ -54,6 +56,34 @@ def charges(time, current, bounds):
     values = np.interp(grid, time, current)
     running = np.concatenate([[0.0], np.cumsum(np.diff(grid) * (values[1:] + values[:-1]) / 2)])
     return np.diff(running[np.searchsorted(grid, bounds)])
+
+
+def plateau_current(time, current, start, stop):
+    """Mean current over the middle half of the pulse between start and stop, leaving out its edges.
+
+    A side that carries no plateau of at least PLATEAU_MIN reads zero, as a dead side would.
+    """
+    time, current = _waveform(time, current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise pb.BenchError("the pulse window reaches outside the waveform")
+
+    # A uniform grid keeps the simulator's dense points at the edges from outweighing the plateau.
+    grid = np.arange(start, stop, PLATEAU_STEP)
+    values = np.interp(grid, time, current)
+
+    # Half of what the top tenth of the window reaches lies well inside the plateau, and the longest
+    # stretch above it is the pulse, so that switching spikes neither set the level nor widen the pulse.
+    level = 0.5 * np.percentile(np.abs(values), 90)
+    if not level > 0:
+        return 0.0
+    high = np.concatenate([[0], (np.abs(values) > level).astype(int), [0]])
+    rises, falls = np.nonzero(np.diff(high) == 1)[0], np.nonzero(np.diff(high) == -1)[0]
+    longest = int(np.argmax(falls - rises))
+    first, last = grid[rises[longest]], grid[falls[longest] - 1]
+    if last - first < PLATEAU_MIN:
+        return 0.0
+    core = (grid >= first + (last - first) / 4) & (grid <= last - (last - first) / 4)
+    return float(np.mean(values[core]))
 
 
 def harmonics(time, signal, start, period, cycles, count):
@@ -365,17 +395,28 @@ def matching_main():
     # UP and DN at evenly spaced points from one end of the control range to the other
     # At the top of the range the first cycle's charge is still 0.5 fC off, so the rest segment starts a cycle later.
     vctrls = list(np.linspace(CONTROL_LOW, where.vdd - CONTROL_HEADROOM, MATCH_POINTS))
-    ups, downs = [], []
+    up_cycle, down_cycle = SETTLE_CYCLES, SETTLE_CYCLES + SEGMENT_CYCLES + 1
+    ups, downs, up_plateaus, down_plateaus = [], [], [], []
     for vctrl in vctrls:
-        _, _, charge, offsets = simulate(where, f"match{round(vctrl * 1000):04d}mv", vctrl, pulse_plan(SETTLE_CYCLES))
+        wave, _, charge, offsets = simulate(where, f"match{round(vctrl * 1000):04d}mv", vctrl, pulse_plan(SETTLE_CYCLES))
         up, down, _ = long_pulses(charge, offsets, SETTLE_CYCLES - SEGMENT_CYCLES, current=extra_current)
         ups.append(up)
         downs.append(down)
-        print(f"vctrl {vctrl:.3f} V: UP {up * 1e6:.2f} uA, DN {down * 1e6:.2f} uA", flush=True)
+
+        # the same pulses, judged by the current within them
+        edges = pb.crossings(wave["time"], wave["v(ref)"], where.vdd / 2, rising=True)
+        up_plateaus.append(plateau_current(wave["time"], wave["i(vprobe)"], edges[up_cycle], edges[up_cycle] + LONG_OFFSET + PERIOD / 4))
+        down_plateaus.append(-plateau_current(wave["time"], wave["i(vprobe)"], edges[down_cycle] - LONG_OFFSET - PERIOD / 4,
+                                              edges[down_cycle] + PERIOD / 4))
+        print(f"vctrl {vctrl:.3f} V: 1 ns pulses UP {up * 1e6:.2f} uA, DN {down * 1e6:.2f} uA; "
+              f"within them UP {up_plateaus[-1] * 1e6:.2f} uA, DN {down_plateaus[-1] * 1e6:.2f} uA", flush=True)
     share, worst = matching(vctrls, ups, downs)
+    plateau_share, plateau_worst = matching(vctrls, up_plateaus, down_plateaus)
 
     pb.figure("matching_pct", share)
     pb.figure("matching_vctrl_v", worst)
+    pb.figure("plateau_matching_pct", plateau_share)
+    pb.figure("plateau_matching_vctrl_v", plateau_worst)
     pb.figure("icp_low_ua", (ups[0] + downs[0]) / 2 * 1e6)
     pb.figure("icp_high_ua", (ups[-1] + downs[-1]) / 2 * 1e6)
     pb.figure("cpu_minutes", pb.child_cpu_minutes())

@@ -217,6 +217,53 @@ class Matching(unittest.TestCase):
             pump.matching([0.35], [0.0], [0.0])
 
 
+def pulse(level, begin, end, spike=0.0, points=3501, span=3.5e-9):
+    """A pulse of the given current with 50 ps edges and a 20 ps spike at each edge, on a grid that is dense at the edges."""
+    time = np.union1d(np.linspace(0, span, points), np.linspace(begin - 0.1e-9, begin + 0.1e-9, 2001))
+    current = level * np.clip(np.minimum((time - begin) / 50e-12, (end - time) / 50e-12), 0, 1)
+    for edge in (begin, end):
+        current = current + spike * ((time > edge) & (time < edge + 20e-12))
+    return time, current
+
+
+class Plateau(unittest.TestCase):
+    def test_known_up_pulse(self):
+        time, current = pulse(90.5e-6, 0.4e-9, 1.4e-9, spike=150e-6)
+        found = pump.plateau_current(time, current, 0.0, 3.5e-9)
+        self.assertAlmostEqual(found, 90.5e-6, delta=90.5e-6 * 1e-3)
+
+    def test_known_down_pulse(self):
+        time, current = pulse(-78e-6, 1.2e-9, 2.3e-9, spike=-200e-6)
+        found = pump.plateau_current(time, current, 0.0, 3.5e-9)
+        self.assertAlmostEqual(found, -78e-6, delta=78e-6 * 1e-3)
+
+    def test_overlap_after_the_pulse_is_left_out(self):
+        # a small net current while both sides are on must not enter the plateau
+        time, current = pulse(80e-6, 0.4e-9, 1.4e-9)
+        current = current + 5e-6 * ((time > 1.4e-9) & (time < 1.8e-9))
+        self.assertAlmostEqual(pump.plateau_current(time, current, 0.0, 3.5e-9), 80e-6, delta=80e-9)
+
+    def test_dead_side_reads_zero(self):
+        time, current = pulse(80e-6, 0.4e-9, 1.4e-9)
+        self.assertEqual(pump.plateau_current(time, np.zeros_like(current), 0.0, 3.5e-9), 0.0)
+        # switching spikes alone are no plateau
+        time, current = pulse(0.0, 0.4e-9, 1.4e-9, spike=150e-6)
+        self.assertEqual(pump.plateau_current(time, current, 0.0, 3.5e-9), 0.0)
+        time, current = pulse(80e-6, 0.4e-9, 0.5e-9)
+        self.assertEqual(pump.plateau_current(time, current, 0.0, 3.5e-9), 0.0)
+
+    def test_garbled_input_fails(self):
+        time, current = pulse(80e-6, 0.4e-9, 1.4e-9)
+        with self.assertRaises(BenchError):
+            pump.plateau_current(time, current, 0.0, 4e-9)
+        with self.assertRaises(BenchError):
+            pump.plateau_current(time, current, 2e-9, 1e-9)
+        broken = current.copy()
+        broken[100] = np.nan
+        with self.assertRaises(BenchError):
+            pump.plateau_current(time, broken, 0.0, 3.5e-9)
+
+
 class LongPulses(unittest.TestCase):
     def test_known_currents_from_a_run(self):
         # a run as the matching runs plan it: rest, 1 ns UP, rest, 1 ns DN, closing cycle
