@@ -1,6 +1,8 @@
-"""Detector, pump and filter held in lock on the 3.0 GHz channel: reference spur and static phase offset."""
+"""Detector, pump and filter held in lock on the 3.0 GHz channel: reference spur and static phase offset.
+With the argument matching, UP/DN matching across the control range instead."""
 
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +25,9 @@ RIPPLE_CYCLES = 5
 HARMONICS = 5
 LOCK_RUNS = 4
 LOCK_TOLERANCE = 0.2e-12
+MATCH_POINTS = 3
+PLATEAU_STEP = 1e-12
+PLATEAU_MIN = 200e-12
 FIRST_EDGE = 2e-9
 EDGE = 150e-12
 
@@ -51,6 +56,34 @@ def charges(time, current, bounds):
     values = np.interp(grid, time, current)
     running = np.concatenate([[0.0], np.cumsum(np.diff(grid) * (values[1:] + values[:-1]) / 2)])
     return np.diff(running[np.searchsorted(grid, bounds)])
+
+
+def plateau_current(time, current, start, stop):
+    """Mean current over the middle half of the pulse between start and stop, leaving out its edges.
+
+    A side that carries no plateau of at least PLATEAU_MIN reads zero, as a dead side would.
+    """
+    time, current = _waveform(time, current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise pb.BenchError("the pulse window reaches outside the waveform")
+
+    # A uniform grid keeps the simulator's dense points at the edges from outweighing the plateau.
+    grid = np.arange(start, stop, PLATEAU_STEP)
+    values = np.interp(grid, time, current)
+
+    # Half of what the top tenth of the window reaches lies well inside the plateau, and the longest
+    # stretch above it is the pulse, so that switching spikes neither set the level nor widen the pulse.
+    level = 0.5 * np.percentile(np.abs(values), 90)
+    if not level > 0:
+        return 0.0
+    high = np.concatenate([[0], (np.abs(values) > level).astype(int), [0]])
+    rises, falls = np.nonzero(np.diff(high) == 1)[0], np.nonzero(np.diff(high) == -1)[0]
+    longest = int(np.argmax(falls - rises))
+    first, last = grid[rises[longest]], grid[falls[longest] - 1]
+    if last - first < PLATEAU_MIN:
+        return 0.0
+    core = (grid >= first + (last - first) / 4) & (grid <= last - (last - first) / 4)
+    return float(np.mean(values[core]))
 
 
 def harmonics(time, signal, start, period, cycles, count):
@@ -111,17 +144,40 @@ def zero_charge_offset(offsets, charge):
     return -intercept / slope, -slope
 
 
-def pulse_current(charge, offset, rest_charge, rest_offset):
+def extra_current(charge, offset, rest_charge, rest_offset):
     """Pump current from one long pulse: the extra charge over the extra time, against a cycle near lock."""
     values = np.array([charge, offset, rest_charge, rest_offset], float)
     if not np.all(np.isfinite(values)):
         raise pb.BenchError("the pulse current needs finite charges and offsets")
     if offset == rest_offset:
         raise pb.BenchError("the pulse current needs two different offsets")
-    current = (charge - rest_charge) / (rest_offset - offset)
+    return (charge - rest_charge) / (rest_offset - offset)
+
+
+def pulse_current(charge, offset, rest_charge, rest_offset):
+    """extra_current, refused unless it has the sign of its pulse."""
+    current = extra_current(charge, offset, rest_charge, rest_offset)
     if not current > 0:
         raise pb.BenchError("a longer pulse did not add charge of its own sign: pump or detector polarity is swapped")
     return current
+
+
+def matching(vctrls, up, down):
+    """Largest |Iup - Idn| over their mean in percent, and the vctrl where it is found.
+
+    One side dead or reversed reads 200% or more, which is a measurement of a broken pump. Only a mean
+    at or below zero is refused, since it means the pump or detector polarity is swapped.
+    """
+    vctrls, up, down = (np.asarray(values, float) for values in (vctrls, up, down))
+    if vctrls.ndim != 1 or len(vctrls) == 0 or up.shape != vctrls.shape or down.shape != vctrls.shape:
+        raise pb.BenchError("matching needs one UP and one DN current at each control voltage")
+    if not (np.all(np.isfinite(vctrls)) and np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise pb.BenchError("a matching point holds a value that is not finite")
+    if not np.all(up + down > 0):
+        raise pb.BenchError("UP and DN together do not add charge of their own sign: pump or detector polarity is swapped")
+    share = 200 * np.abs(up - down) / (up + down)
+    worst = int(np.argmax(share))
+    return float(share[worst]), float(vctrls[worst])
 
 
 def local_gain(vctrls, frequencies):
@@ -265,6 +321,23 @@ def segment_mean(values, start, length, used):
     return float(np.mean(values[start + length - used - 1:start + length - 1]))
 
 
+def long_pulses(charge, offsets, start, current=pulse_current):
+    """UP and DN currents from the long pulses that follow a segment at zero offset starting at start."""
+    used = SEGMENT_CYCLES - 1
+    up_cycle, down_cycle = start + SEGMENT_CYCLES - 1, start + 2 * SEGMENT_CYCLES
+    if len(charge) != len(offsets) or start < 0 or len(charge) <= down_cycle:
+        raise pb.BenchError("the run holds too few cycles for its long pulses")
+    rest = (segment_mean(offsets, start, SEGMENT_CYCLES, used), segment_mean(charge, start, SEGMENT_CYCLES, used))
+    up = current(charge[up_cycle], offsets[up_cycle], rest[1], rest[0])
+    down = current(charge[down_cycle], offsets[down_cycle], rest[1], rest[0])
+    return up, down, rest
+
+
+def pulse_plan(lead):
+    """Zero offset for lead cycles, one long UP pulse, a segment at zero, one long DN pulse and one cycle to close it."""
+    return [0.0] * lead + [-LONG_OFFSET] + [0.0] * SEGMENT_CYCLES + [LONG_OFFSET] + [0.0]
+
+
 def main():
     where = pb.corner()
 
@@ -272,18 +345,14 @@ def main():
     print(f"oscillator: band {band}, vctrl {vctrl:.4f} V for {TARGET_GHZ} GHz", flush=True)
 
     # net charge against offset: settle at zero, probe either side of it, then one long pulse each way
-    plan = ([0.0] * SETTLE_CYCLES + [-PROBE_OFFSET] * SEGMENT_CYCLES + [PROBE_OFFSET] * SEGMENT_CYCLES
-            + [0.0] * SEGMENT_CYCLES + [-LONG_OFFSET] + [0.0] * SEGMENT_CYCLES + [LONG_OFFSET] + [0.0] * 2)
+    plan = [0.0] * SETTLE_CYCLES + [-PROBE_OFFSET] * SEGMENT_CYCLES + [PROBE_OFFSET] * SEGMENT_CYCLES + pulse_plan(SEGMENT_CYCLES)
     _, _, charge, offsets = simulate(where, "probe", vctrl, plan)
     used = SEGMENT_CYCLES - 1
-    starts = [SETTLE_CYCLES + k * SEGMENT_CYCLES for k in range(3)]
+    starts = [SETTLE_CYCLES + k * SEGMENT_CYCLES for k in range(2)]
     points = [(segment_mean(offsets, start, SEGMENT_CYCLES, used), segment_mean(charge, start, SEGMENT_CYCLES, used))
               for start in starts]
-    estimate, gain_current = zero_charge_offset([p[0] for p in points], [p[1] for p in points])
-    rest = points[2]
-    up_cycle, down_cycle = starts[2] + SEGMENT_CYCLES - 1, starts[2] + 2 * SEGMENT_CYCLES
-    up_current = pulse_current(charge[up_cycle], offsets[up_cycle], rest[1], rest[0])
-    down_current = pulse_current(charge[down_cycle], offsets[down_cycle], rest[1], rest[0])
+    up_current, down_current, rest = long_pulses(charge, offsets, SETTLE_CYCLES + 2 * SEGMENT_CYCLES)
+    estimate, gain_current = zero_charge_offset([p[0] for p in points + [rest]], [p[1] for p in points + [rest]])
     print(f"pump current in 1 ns pulses: UP {up_current * 1e6:.2f} uA, DN {down_current * 1e6:.2f} uA; "
           f"charge slope at lock {gain_current * 1e6:.2f} uA", flush=True)
 
@@ -320,5 +389,40 @@ def main():
     pb.figure("cpu_minutes", pb.child_cpu_minutes())
 
 
+def matching_main():
+    where = pb.corner()
+
+    # UP and DN at evenly spaced points from one end of the control range to the other
+    # At the top of the range the first cycle's charge is still 0.5 fC off, so the rest segment starts a cycle later.
+    vctrls = list(np.linspace(CONTROL_LOW, where.vdd - CONTROL_HEADROOM, MATCH_POINTS))
+    up_cycle, down_cycle = SETTLE_CYCLES, SETTLE_CYCLES + SEGMENT_CYCLES + 1
+    ups, downs, up_plateaus, down_plateaus = [], [], [], []
+    for vctrl in vctrls:
+        wave, _, charge, offsets = simulate(where, f"match{round(vctrl * 1000):04d}mv", vctrl, pulse_plan(SETTLE_CYCLES))
+        up, down, _ = long_pulses(charge, offsets, SETTLE_CYCLES - SEGMENT_CYCLES, current=extra_current)
+        ups.append(up)
+        downs.append(down)
+
+        # the same pulses, judged by the current within them
+        edges = pb.crossings(wave["time"], wave["v(ref)"], where.vdd / 2, rising=True)
+        up_plateaus.append(plateau_current(wave["time"], wave["i(vprobe)"], edges[up_cycle], edges[up_cycle] + LONG_OFFSET + PERIOD / 4))
+        down_plateaus.append(-plateau_current(wave["time"], wave["i(vprobe)"], edges[down_cycle] - LONG_OFFSET - PERIOD / 4,
+                                              edges[down_cycle] + PERIOD / 4))
+        print(f"vctrl {vctrl:.3f} V: 1 ns pulses UP {up * 1e6:.2f} uA, DN {down * 1e6:.2f} uA; "
+              f"within them UP {up_plateaus[-1] * 1e6:.2f} uA, DN {down_plateaus[-1] * 1e6:.2f} uA", flush=True)
+    share, worst = matching(vctrls, ups, downs)
+    plateau_share, plateau_worst = matching(vctrls, up_plateaus, down_plateaus)
+
+    pb.figure("matching_pct", share)
+    pb.figure("matching_vctrl_v", worst)
+    pb.figure("plateau_matching_pct", plateau_share)
+    pb.figure("plateau_matching_vctrl_v", plateau_worst)
+    pb.figure("icp_low_ua", (ups[0] + downs[0]) / 2 * 1e6)
+    pb.figure("icp_high_ua", (ups[-1] + downs[-1]) / 2 * 1e6)
+    pb.figure("cpu_minutes", pb.child_cpu_minutes())
+
+
 if __name__ == "__main__":
-    pb.main(main)
+    if sys.argv[1:] not in ([], ["matching"]):
+        sys.exit(f"usage: {sys.argv[0]} [matching]")
+    pb.main(matching_main if sys.argv[1:] == ["matching"] else main)

@@ -173,6 +173,128 @@ class PulseCurrent(unittest.TestCase):
             pump.pulse_current(80e-15, 0.0, 0.0, 0.0)
 
 
+class Matching(unittest.TestCase):
+    def test_known_answer(self):
+        # 81 and 79 uA are 2.5% apart over their 80 uA mean
+        share, vctrl = pump.matching([0.35, 0.9, 1.4], [80e-6, 81e-6, 80e-6], [80e-6, 79e-6, 80.4e-6])
+        self.assertAlmostEqual(share, 2.5, delta=1e-9)
+        self.assertAlmostEqual(vctrl, 0.9)
+
+    def test_worst_in_either_order(self):
+        up, down = [78e-6, 80e-6], [80e-6, 79e-6]
+        share, vctrl = pump.matching([0.35, 1.4], up, down)
+        self.assertAlmostEqual(vctrl, 0.35)
+        self.assertAlmostEqual(share, 200 * 2 / 158, delta=1e-9)
+        share, vctrl = pump.matching([1.4, 0.35], up[::-1], down[::-1])
+        self.assertAlmostEqual(vctrl, 0.35)
+        self.assertAlmostEqual(share, 200 * 2 / 158, delta=1e-9)
+
+    def test_either_sign_counts(self):
+        share, vctrl = pump.matching([0.35, 1.4], [79e-6, 80e-6], [80e-6, 82e-6])
+        self.assertAlmostEqual(vctrl, 1.4)
+        share, vctrl = pump.matching([0.35, 1.4], [82e-6, 80e-6], [80e-6, 79e-6])
+        self.assertAlmostEqual(vctrl, 0.35)
+
+    def test_garbled_input_fails(self):
+        with self.assertRaises(BenchError):
+            pump.matching([], [], [])
+        with self.assertRaises(BenchError):
+            pump.matching([0.35, 1.4], [80e-6], [80e-6, 80e-6])
+        with self.assertRaises(BenchError):
+            pump.matching([0.35, 1.4], [80e-6, np.nan], [80e-6, 80e-6])
+
+    def test_dead_side_reads_as_a_miss(self):
+        share, vctrl = pump.matching([0.35, 0.875, 1.4], [80e-6, 80e-6, 0.0], [80e-6, 80e-6, 115e-6])
+        self.assertAlmostEqual(share, 200.0, delta=1e-9)
+        self.assertAlmostEqual(vctrl, 1.4)
+        share, _ = pump.matching([0.35], [-6e-6], [115e-6])
+        self.assertGreater(share, 200.0)
+
+    def test_swapped_polarity_fails(self):
+        with self.assertRaises(BenchError):
+            pump.matching([0.35, 1.4], [80e-6, -80e-6], [80e-6, -78e-6])
+        with self.assertRaises(BenchError):
+            pump.matching([0.35], [0.0], [0.0])
+
+
+def pulse(level, begin, end, spike=0.0, points=3501, span=3.5e-9):
+    """A pulse of the given current with 50 ps edges and a 20 ps spike at each edge, on a grid that is dense at the edges."""
+    time = np.union1d(np.linspace(0, span, points), np.linspace(begin - 0.1e-9, begin + 0.1e-9, 2001))
+    current = level * np.clip(np.minimum((time - begin) / 50e-12, (end - time) / 50e-12), 0, 1)
+    for edge in (begin, end):
+        current = current + spike * ((time > edge) & (time < edge + 20e-12))
+    return time, current
+
+
+class Plateau(unittest.TestCase):
+    def test_known_up_pulse(self):
+        time, current = pulse(90.5e-6, 0.4e-9, 1.4e-9, spike=150e-6)
+        found = pump.plateau_current(time, current, 0.0, 3.5e-9)
+        self.assertAlmostEqual(found, 90.5e-6, delta=90.5e-6 * 1e-3)
+
+    def test_known_down_pulse(self):
+        time, current = pulse(-78e-6, 1.2e-9, 2.3e-9, spike=-200e-6)
+        found = pump.plateau_current(time, current, 0.0, 3.5e-9)
+        self.assertAlmostEqual(found, -78e-6, delta=78e-6 * 1e-3)
+
+    def test_overlap_after_the_pulse_is_left_out(self):
+        # a small net current while both sides are on must not enter the plateau
+        time, current = pulse(80e-6, 0.4e-9, 1.4e-9)
+        current = current + 5e-6 * ((time > 1.4e-9) & (time < 1.8e-9))
+        self.assertAlmostEqual(pump.plateau_current(time, current, 0.0, 3.5e-9), 80e-6, delta=80e-9)
+
+    def test_dead_side_reads_zero(self):
+        time, current = pulse(80e-6, 0.4e-9, 1.4e-9)
+        self.assertEqual(pump.plateau_current(time, np.zeros_like(current), 0.0, 3.5e-9), 0.0)
+        # switching spikes alone are no plateau
+        time, current = pulse(0.0, 0.4e-9, 1.4e-9, spike=150e-6)
+        self.assertEqual(pump.plateau_current(time, current, 0.0, 3.5e-9), 0.0)
+        time, current = pulse(80e-6, 0.4e-9, 0.5e-9)
+        self.assertEqual(pump.plateau_current(time, current, 0.0, 3.5e-9), 0.0)
+
+    def test_garbled_input_fails(self):
+        time, current = pulse(80e-6, 0.4e-9, 1.4e-9)
+        with self.assertRaises(BenchError):
+            pump.plateau_current(time, current, 0.0, 4e-9)
+        with self.assertRaises(BenchError):
+            pump.plateau_current(time, current, 2e-9, 1e-9)
+        broken = current.copy()
+        broken[100] = np.nan
+        with self.assertRaises(BenchError):
+            pump.plateau_current(time, broken, 0.0, 3.5e-9)
+
+
+class LongPulses(unittest.TestCase):
+    def test_known_currents_from_a_run(self):
+        # a run as the matching runs plan it: rest, 1 ns UP, rest, 1 ns DN, closing cycle
+        plan = pump.pulse_plan(pump.SEGMENT_CYCLES)
+        offsets = np.array(plan[1:-1]) + 4e-12
+        charge = 0.3e-15 - 80e-6 * (offsets - 4e-12)
+        charge[offsets > 0.5e-9] = 0.3e-15 - 78e-6 * 1e-9
+        up, down, rest = pump.long_pulses(charge, offsets, 0)
+        self.assertAlmostEqual(up, 80e-6, delta=1e-12)
+        self.assertAlmostEqual(down, 78e-6, delta=1e-12)
+        self.assertAlmostEqual(rest[1], 0.3e-15, delta=1e-24)
+
+    def test_swapped_pump_fails(self):
+        offsets = np.array(pump.pulse_plan(pump.SEGMENT_CYCLES)[1:-1])
+        with self.assertRaises(BenchError):
+            pump.long_pulses(80e-6 * offsets, offsets, 0)
+
+    def test_unchecked_currents_keep_their_sign(self):
+        offsets = np.array(pump.pulse_plan(pump.SEGMENT_CYCLES)[1:-1])
+        up, down, _ = pump.long_pulses(80e-6 * offsets, offsets, 0, current=pump.extra_current)
+        self.assertAlmostEqual(up, -80e-6, delta=1e-12)
+        self.assertAlmostEqual(down, -80e-6, delta=1e-12)
+
+    def test_short_run_fails(self):
+        offsets = np.array(pump.pulse_plan(pump.SEGMENT_CYCLES)[1:-3])
+        with self.assertRaises(BenchError):
+            pump.long_pulses(-80e-6 * offsets, offsets, 0)
+        with self.assertRaises(BenchError):
+            pump.long_pulses(-80e-6 * offsets, offsets[:-1], 0)
+
+
 class Gain(unittest.TestCase):
     def test_known_gain(self):
         self.assertAlmostEqual(pump.local_gain([0.9, 1.0], [2.9875, 3.0]), 125e6, delta=1)
