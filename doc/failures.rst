@@ -189,6 +189,7 @@ Model bench
 - The DTC_GAIN reset value (845) was set for an LSB of 0.4 ps at tt, but the DTC's LSB is 0.622 ps at tt, 0.941 ps at ss_hot and 0.403 ps at ff_cold, so the learned G is about 550, 360 and 850. At ss_hot the preset is 2.3 times the learned G, so before the LMS has learned, the residue reaches about 450 ps, far outside the ±100 ps lock window, and the fast LMS, which waits for outside to clear, seldom starts. The model loop then does not lock within 20,000 cycles on 8 of the 19 words and 20 of the 25 channels, and of the words that lock, F = 1 reads −22.6 dBc with G still at 391. The frac_spur, jitter and lock_time rows are not measured at ss_hot. The preset must follow the DTC's typical LSB, or the fast LMS must be able to start while outside is still high.
 - At tt the model puts the largest fractional spurs on the near-integer words: −36.6 dBc on F = 300 at 6.1 kHz, −37.4 dBc on F = 150 and −37.7 dBc on F = 1000, with the pump's static offset of 5.9 ps trimmed by a bleed of about 1.9 ps a code. The slow sawtooth of these words is not taken out by the LMS and offset trim as the logic stands (DR-5, DR-10). The level moved by 0.8 dB between two runs whose rebuilt DTC curves differed by 0.007 ps of INL, so these words are sensitive to the curve's fine shape.
 - The pump's noise with both switches on is about 48 pA/√Hz at 1 MHz at tt, 2.5% of each reference period, and gives 1.18 ps of the model's 1.83 ps of jitter at tt (an estimate, on F = 300), against the plan's 0.3 ps for the pump, detector and filter together.
+- The first planted fault for the model's rows, the filter resistor at half its length (8.24 kΩ with its contact heads), was not caught at tt: at Icp trim 4 the lowest bandwidth over the channels fell to about 0.62 MHz, and the bench's DR-22 trim then chose code 7 and brought it back to 0.83 to 0.98 MHz with 1.31 dB of peaking (design run at commit b5aaa69 with the patch applied). The trim is there to absorb exactly such a shift, so the fault was replaced by C2's plates drawn 66 µm in place of 33 µm, which the trim cannot absorb (peaking 3.1 to 4.6 dB at the three corners in the model on the measured sets).
 
 Benches and CI
 --------------
