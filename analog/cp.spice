@@ -40,8 +40,10 @@ xmdno vctrl dn sink_out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1
 xmdnr replica dnb sink_out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * replica node
-xcrep1 replica vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.6 pF makes this node the matching loop's dominant pole
+xcrep1 replica vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 7.2 pF: dominant pole, and 11 mV of droop in a one-sided 1 ns pulse
 xcrep2 replica vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcrep3 replica vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcrep4 replica vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * matching amplifier
 * The source gate diode carries a fixed 10 uA plus the two pairs' difference currents, so the loop holds
