@@ -61,7 +61,7 @@ Detector, pump and filter
 - Fitting a line before the Fourier sum lowered the 100 MHz ripple by 2%, which a unit test caught. The line and the harmonics are fitted together.
 - Probing the lock point at ±200 ps moved the replica loop and misread Icp by 8%. The bench probes ±50 ps for the slope and uses single 1 ns pulses for Icp.
 - The first matching runs read 1.84% at the top of the control range at tt. Their rest segment began in the first cycle after the initial conditions, whose charge at 1.4 V was still 0.5 fC away from a settled cycle's, and an error in the rest charge counts twice in the UP/DN difference. The matching runs now settle for four cycles, as the lock-point probe does, and read 0.99% there.
-- pump_matching misses at ff_cold (2.34% at 0.35 V) and in three of the five mismatch samples at tt (1.39 to 2.58%), each time at an end of the control range, while the middle of the range reads under 0.7%. A design run at ff_cold and 0.35 V with the pump's inner nodes saved showed the replica node resting 12 mV below vctrl, where only the amplifier's PMOS pair works, and falling another 27 mV during the 1 ns UP pulse, because the sink then draws from it alone. That UP pulse delivered about 5 fC less than its current within the pulse (90.55 µA) times its width, while the DN pulse delivered about what its current within the pulse (89.64 µA) gives. The currents within the pulses (plateau_matching_pct) also miss in two of the samples (1.38 to 2.71%), so the way of measuring is not the whole cause. We tried the following on the replica loop, one change at a time. Every figure is from the schematic, with `signoff sim signoff/pll.toml pump_matching` at each corner and with five samples at tt.
+- pump_matching missed at ff_cold (2.34% at 0.35 V) and in three of the five mismatch samples at tt (1.39 to 2.58%), each time at an end of the control range, while the middle of the range reads under 0.7%. A design run at ff_cold and 0.35 V with the pump's inner nodes saved showed the replica node resting 12 mV below vctrl, where only the amplifier's PMOS pair works, and falling another 27 mV during the 1 ns UP pulse, because the sink then draws from it alone. That UP pulse delivered about 5 fC less than its current within the pulse (90.55 µA) times its width, while the DN pulse delivered about what its current within the pulse (89.64 µA) gives. The currents within the pulses (plateau_matching_pct) also missed in two of the samples (1.38 to 2.71%), so the way of measuring is not the whole cause. We tried the following on the replica loop, one change at a time. Every figure is from the schematic, with `signoff sim signoff/pll.toml pump_matching` at each corner and with five samples at tt.
 
   1. The replica capacitance was doubled to 7.2 pF (four 30 µm MIM squares), so a one-sided 1 ns pulse moves the replica node half as far. pump_matching read 1.04% at tt (worst at 1.4 V), 1.65% at ss_hot (1.31 V) and 1.16% at ff_cold (0.35 V), and 1.67, 0.89, 1.41, 1.04 and 1.07% in the five samples, so both rows are met. The corner runs took 2.0, 2.2 and 2.2 CPU minutes and the samples 16.0. The pump bench at tt still reads −100.6 dBc of reference spur, 5.1 ps of static offset and 79.0 µA of Icp, and the capacitors carry no supply current. This change is kept. The currents within the pulses (plateau_matching_pct) still read 1.50 to 2.95% in the samples and 2.11% at ss_hot, so the static gain of the replica loop at the ends of the range is still short.
 
