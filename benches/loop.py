@@ -1,21 +1,29 @@
 """Closed loop on transistors: preset at the corner's steady state, reference advanced by 100 ps, judged for lock."""
 
+import os
 import re
 import subprocess
+import sys
 import time
+from dataclasses import dataclass
 
 import numpy as np
 
 import detector
 import dtc as dtc_bench
 import pllbench as pb
+import pump as pump_bench
 import vco as vco_bench
+
+sys.path.insert(0, str(pb.ROOT))
+from model.parameters import Parameters  # noqa: E402
 
 ROOT = pb.ROOT
 FREF = 100e6
 PERIOD = 1 / FREF
 NINT = 29
 FRAC = 24248  # F/65536 = 0.37, a carry in most of the judged cycles
+CHANNEL_VARIABLE = "PLL_CHANNEL"
 CONTENT = 0
 STEP = 100e-12
 RUN = 1.2e-6
@@ -28,13 +36,33 @@ CONTROL_HEADROOM = 0.40
 # next divider edge, so the logic launches each code with the next update's carry.
 MODULUS_LEAD = 1
 
+# band search on the oscillator bench
+TUNING_TRIES = 4
+KVCO_GUESS = 130e6
+
 # preset search on the quiet loop
-PRESET_STEPS = 10
+PRESET_STEPS = 8
+PRESET_FIRST = 50e-9
 PRESET_RUN = 40e-9
-PRESET_WINDOW = 20e-9
-PRESET_TOLERANCE = 1e-4
+PRESET_WINDOW = 15e-9
+PRESET_TOLERANCE = 3e-5
 PRESET_MOVE = 0.05
+DRIFT_RUN = 210e-9
+DRIFT_LIMIT = 10e3 / 1e-6
+DRIFT_WINDOW = 200e-9
+PRESET_SETTLE = 5e-9
 PROBE_STEPS = 3
+
+# zero-charge point of the detector and pump at the loop's vctrl
+CHARGE_PROBE = 50e-12
+CHARGE_SETTLE = 4
+CHARGE_SEGMENT = 3
+CHARGE_RUNS = 3
+CHARGE_TOLERANCE = 0.2e-12
+
+# CPU a simulated microsecond of the whole loop, with room for a slow corner
+MINUTES_PER_US = 28
+MINUTES_SPARE = 2
 
 # The reference starts high and falls once before its first rising edge, because the DTC resets
 # on a falling input edge.
@@ -51,6 +79,22 @@ COIL_CURRENT = "i(l.xpll.xcoilp.lcoil)"
 SNAPSHOT_PORTS = ("fdiv", "clk_outp", "clk_outn")
 
 
+def channel_word(text):
+    """NINT and FRAC of a channel written as "29:24248", the default channel when empty."""
+    if not text.strip():
+        return NINT, FRAC
+    match = re.fullmatch(r"\s*(\d+)\s*:\s*(\d+)\s*", text)
+    if not match:
+        raise pb.BenchError(f"channel {text!r} is not NINT:FRAC")
+    whole, fraction = int(match[1]), int(match[2])
+    if not (29 <= whole <= 30 and fraction < 65536 and 29.0 <= whole + fraction / 65536 <= 30.2):
+        raise pb.BenchError(f"channel {text!r} lies outside N = 29.0 to 30.2")
+    return whole, fraction
+
+
+NINT, FRAC = channel_word(os.environ.get(CHANNEL_VARIABLE, ""))
+
+
 def target_ghz():
     return (NINT + FRAC / 65536) * FREF / 1e9
 
@@ -59,22 +103,43 @@ def code_of(gain, content):
     return min(1023, max(0, round(gain * (1 - content / 65536))))
 
 
-def choose_band(where):
-    """The band whose tuning curve puts the target nearest the middle of the control range, and vctrl there."""
-    high = where.vdd - CONTROL_HEADROOM
-    grid = np.linspace(CONTROL_LOW, high, 5)
-    best = None
+def operating_point(where):
+    """Band and vctrl by the band search's rule on the oscillator bench, and the band's slope in GHz/V there.
+
+    Every band is read at vhold, and only the chosen band is read further, at points stepped up
+    from vhold until the target is bracketed.
+    """
+    model = Parameters(corner=where.name, control_low=CONTROL_LOW, control_high=where.vdd - CONTROL_HEADROOM)
+    target = target_ghz() * 1e9
     for band in range(4):
-        curve = np.asarray(vco_bench.tuning(where, band, grid))
-        if not (curve[0] < target_ghz() < curve[-1]):
-            continue
-        vctrl = float(np.interp(target_ghz(), curve, grid))
-        distance = abs(vctrl - (CONTROL_LOW + high) / 2)
-        if best is None or distance < best[2]:
-            best = (band, vctrl, distance, float(np.polyfit(grid, curve, 1)[0]))
-    if best is None:
-        raise pb.BenchError(f"no band reaches {target_ghz():.4f} GHz inside the control range")
-    return best[0], best[1], best[3]
+        model.tuning[band] = (np.array([model.vhold]), np.array([vco_bench.frequency_ghz(where, band, model.vhold) * 1e9]))
+    below = [band for band in range(4) if model.tuning[band][1][0] <= target]
+    if not below:
+        raise pb.BenchError(f"no band is at or below {target_ghz():.4f} GHz at vhold")
+
+    band = below[-1]
+    control, hertz = (list(values) for values in model.tuning[band])
+    for attempt in range(TUNING_TRIES):
+        if hertz[-1] >= target or control[-1] >= model.control_high:
+            break
+        slope = KVCO_GUESS if len(control) < 2 else max((hertz[-1] - hertz[-2]) / (control[-1] - control[-2]), KVCO_GUESS / 4)
+        step = 1.2 * (target - hertz[-1]) / slope + 0.02
+        control.append(min(control[-1] + step, model.control_high))
+        hertz.append(vco_bench.frequency_ghz(where, band, control[-1]) * 1e9)
+    model.tuning[band] = (np.array(control), np.array(hertz))
+    try:
+        band, vctrl = model.operating_point(NINT + FRAC / 65536)
+    except ValueError as error:
+        raise pb.BenchError(f"band search: {error}") from None
+    slope = np.diff(hertz)[-1] / np.diff(control)[-1] / 1e9 if len(control) > 1 else KVCO_GUESS / 1e9
+    if not slope > 0:
+        raise pb.BenchError(f"band {band} does not rise with vctrl")
+    return band, vctrl, float(slope)
+
+
+def minutes_for(stop):
+    """A CPU limit close to what a loop run of this length needs."""
+    return MINUTES_SPARE + MINUTES_PER_US * stop / 1e-6
 
 
 def gain_codes(where, period):
@@ -127,17 +192,20 @@ def reference_source(fall, rise):
 def top_deck(where, logic, band, stop, record, start, top=True, fall=None, rise=None, save="normal"):
     """The whole loop in its bench: supply, reference source, logic bridges, output loads.
 
-    start holds the .ic card; save is "normal" for the waveforms the bench reads, "names" for an
-    operating point of every node, or a list of nodes to record over the run's late window.
+    start holds the .ic card. save is "normal" for the waveforms the bench reads, "names" for
+    every node over the run's late window as an ASCII rawfile, or a list of nodes, whose late
+    window goes to record and the tank's whole run to tank_record.
     """
     bits = {"b0": band & 1, "b1": band >> 1}
     vectors = "v(xpll.dref) v(fdiv) v(xpll.vctrl) i(vdd) v(clk_outp) v(clk_outn) v(xpll.outp) v(xpll.outn) v(xpll.up) v(xpll.dn)"
+    late = max(0.0, stop - PRESET_WINDOW)
     if save == "names":
-        output = f".control\nop\nset filetype=ascii\nwrite {record}\n.endc"
+        output = f".tran {TIME_STEP} {TIME_STEP} uic\n.control\nrun\nset filetype=ascii\nwrite {record}\n.endc"
     elif isinstance(save, list):
-        late = " ".join([COIL_CURRENT] + [f"v({node})" for node in save])
-        output = (f".save {late}\n.tran {TIME_STEP} {stop:.6e} {max(0.0, stop - PRESET_WINDOW):.6e} {TIME_STEP}\n"
-                  f".control\nrun\nset numdgt=12\nset wr_singlescale\nset wr_vecnames\nwrdata {record} {late}\n.endc")
+        output = (f".save {COIL_CURRENT} {' '.join(f'v({node})' for node in save)}\n"
+                  f".tran {TIME_STEP} {stop:.6e} 0 {TIME_STEP}\n.control\nrun\nrusage time\n"
+                  f"let tank = v(xpll.outp) - v(xpll.outn)\nset numdgt=12\nset wr_singlescale\nset wr_vecnames\n"
+                  f"wrdata tank_{record} tank\n{late_slice(save, late, record)}\n.endc")
     else:
         output = (f".save {vectors}\n.tran {TIME_STEP} {stop:.6e} 0 {TIME_STEP}\n.control\nrun\nrusage time\nset numdgt=15\n"
                   f"set wr_singlescale\nset wr_vecnames\nwrdata {record} {vectors}\n.endc")
@@ -188,6 +256,16 @@ abridge [p1_d p0_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
 """, top=top)
 
 
+def late_slice(nodes, since, record):
+    """Control lines that copy the late window of the coil current and the nodes into a plot of
+    their own and write it, columns t, coil and s0, s1, ... in the order of nodes."""
+    lines = [f"let late = tran1.time ge {since:.6e}", "let first = floor(length(tran1.time) * (1 - mean(late)))",
+             "let last = length(tran1.time) - 1", "setplot new", "let t = tran1.time[tran1.first,tran1.last]",
+             f"let coil = tran1.{COIL_CURRENT}[tran1.first,tran1.last]"]
+    lines += [f"let s{k} = tran1.v({node})[tran1.first,tran1.last]" for k, node in enumerate(nodes)]
+    return "\n".join(lines + ["setscale t", f"wrdata {record} coil {' '.join(f's{k}' for k in range(len(nodes)))}"])
+
+
 def band_lines(bits):
     return "\n".join(f"r{name} {'high' if value else 'vss'} {name} 1k" for name, value in bits.items())
 
@@ -200,6 +278,27 @@ def drive_lines():
 def kick(vctrl):
     """Filter at vctrl and the tank kicked, for runs from the operating point."""
     return ic_card({"xpll.vctrl": vctrl, "xpll.xlpf.zero": vctrl})
+
+
+def frequency_trend(edges, end):
+    """Frequency at time end and its slope, from a parabola fitted to cycle count against time.
+
+    edges are the oscillator's rising crossings in s; returns Hz and Hz/s. A fit over the whole
+    window, not one window against the last, keeps the count quantization out of the slope.
+    """
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or len(edges) < 20:
+        raise pb.BenchError(f"a frequency trend needs 20 oscillator cycles, got {edges.size}")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0) or not np.isfinite(end):
+        raise pb.BenchError("oscillator edges are not finite and increasing")
+    curve = np.polyfit((edges - end) * 1e9, np.arange(len(edges)), 2)
+    return float(curve[1] * 1e9), float(2 * curve[0] * 1e18)
+
+
+def tank_trend(time, tank, since, end):
+    """Frequency in Hz at end and its slope in Hz/s over the tank waveform after since."""
+    late = time >= since
+    return frequency_trend(pb.crossings(time[late], tank[late], 0.0, rising=True), end)
 
 
 def tank_frequency(wave, since):
@@ -217,29 +316,54 @@ def ic_card(values):
     return "\n".join([".ic " + cards[0]] + [f"+ {card}" for card in cards[1:]])
 
 
-def state_nodes(where, logic, band, top):
-    """The nodes whose voltages carry the open loop's state from one run to the next."""
-    deck = top_deck(where, logic, band, 0, "state.raw", "", top=top, save="names")
-    pb.run(where, "state", deck, minutes=10)
-    names = []
-    for name in pb.rawfile(where.folder / "state.raw"):
+def state_names(names):
+    """The nodes, among a run's vector names, whose voltages carry the open loop's state from one run to the next."""
+    nodes = []
+    for name in names:
         node = re.fullmatch(r"v\((.*)\)", name)
         node = node[1] if node else name
         if "#" in node or node == "time":
             continue
         if node.startswith("xpll.") and (node[5:].startswith(SNAPSHOT_BLOCKS) or node[5:] in SNAPSHOT_NETS) or node in SNAPSHOT_PORTS:
-            names.append(node)
-    if len(names) < 20 or "xpll.vctrl" not in names or "fdiv" not in names:
-        raise pb.BenchError(f"too few of the loop's nodes carry state ({len(names)})")
-    return names
+            nodes.append(node)
+    if len(nodes) < 20 or "xpll.vctrl" not in nodes or "fdiv" not in nodes:
+        raise pb.BenchError(f"too few of the loop's nodes carry state ({len(nodes)})")
+    return nodes
+
+
+def loop_nodes(where, logic, band, top):
+    """The nodes that carry the quiet loop's state, named by a transient of one step from zero
+    (uic). The whole deck's operating point, which took over 10 CPU minutes at ff_cold, is never
+    solved for this."""
+    deck = top_deck(where, logic, band, 0, "names.raw", "", top=top, save="names")
+    run(where, "names", deck, 0)
+    return state_names(pb.rawfile(where.folder / "names.raw"))
+
+
+def quiet_run(where, logic, band, top, name, state, vctrl, stop, nodes):
+    """One run of the quiet loop from a state, vctrl forced. Returns its late window and the tank's whole run."""
+    values = dict(state) | {"xpll.vctrl": vctrl, "xpll.xlpf.zero": vctrl}
+    deck = top_deck(where, logic, band, stop, f"{name}.txt", ic_card(values), top=top, save=nodes)
+    run(where, name, deck, stop)
+    late = pb.waveforms(where.folder / f"{name}.txt")
+    if len(late) != len(nodes) + 2:
+        raise pb.BenchError(f"{name}.txt holds {len(late)} columns, not {len(nodes) + 2}")
+    wave = {"time": late["t"], COIL_CURRENT: late["coil"]} | {f"v({node})": late[f"s{k}"] for k, node in enumerate(nodes)}
+    tank = pb.waveforms(where.folder / f"tank_{name}.txt")
+    return wave, tank["time"], tank["tank"]
 
 
 def open_run(where, logic, band, top, name, state, vctrl, stop, nodes):
     """One run of the quiet loop from a state, vctrl forced. Returns its late waveform."""
-    values = dict(state) | {"xpll.vctrl": vctrl, "xpll.xlpf.zero": vctrl}
-    deck = top_deck(where, logic, band, stop, f"{name}.txt", ic_card(values), top=top, save=nodes)
-    pb.run(where, name, deck, minutes=10)
-    return pb.waveforms(where.folder / f"{name}.txt")
+    return quiet_run(where, logic, band, top, name, state, vctrl, stop, nodes)[0]
+
+
+def run(where, name, deck, stop):
+    """pb.run with a CPU limit from the run's length, and its CPU time in the log."""
+    before = pb.child_cpu_minutes()
+    log = pb.run(where, name, deck, minutes=minutes_for(stop))
+    print(f"{name}: {pb.child_cpu_minutes() - before:.2f} CPU minutes for {stop * 1e9:.1f} ns", flush=True)
+    return log
 
 
 def restart_state(wave, nodes, level):
@@ -265,42 +389,99 @@ def restart_state(wave, nodes, level):
     return {node: float(np.interp(when, time, wave[f"v({node})"])) for node in nodes}, float(when)
 
 
-def settle_vctrl(where, logic, band, vctrl, slope, top):
+@dataclass
+class Preset:
+    vctrl: float
+    frequency: float  # GHz at the end of the drift window
+    drift: float  # Hz/s over the drift window
+    window: float  # s
+    nodes: list
+    wave: dict
+    steps: list
+
+
+def preset(where, logic, band, vctrl, slope, top):
     """vctrl that puts the oscillator, in its loop surroundings and settled, on the channel.
 
-    Each step runs the quiet loop from the state where the last one ended, so that slow nodes of
-    the oscillator (its tail filter takes tens of ns) settle over the steps, and moves vctrl along
-    the band's mean slope until the frequency is on the channel and no longer moves from step to
-    step. A secant slope is not used, because the settling drift between steps corrupts it.
+    Each run starts from the state where the last one ended, so that the slow nodes of the
+    oscillator (tail filter, amplitude loop, varactor bias) settle over the runs, and vctrl moves
+    along the band's slope by the frequency that a parabola through the cycle count puts at the
+    run's end. Once that is on the channel, a run of DRIFT_RUN judges the drift by the slope
+    fitted over its last 200 ns and, if the drift is small enough, ends the preset.
+
+    We hold the start to a drift limit rather than subtracting a run without the step, because the
+    second 1.2 us run would double the bench's CPU time.
     """
-    nodes = state_nodes(where, logic, band, top)
-    state, points = {}, []
+    nodes = loop_nodes(where, logic, band, top)
+    state, steps, drifting = {}, [], False
     for step in range(PRESET_STEPS):
-        wave = open_run(where, logic, band, top, f"preset{step}", state, vctrl, PRESET_RUN, nodes)
-        frequency = tank_frequency(wave, PRESET_RUN - PRESET_WINDOW)
-        settled = len(points) > 0 and abs(frequency - points[-1][1]) < PRESET_TOLERANCE and points[-1][0] == vctrl
-        points.append((vctrl, frequency))
-        if abs(frequency - target_ghz()) < PRESET_TOLERANCE and settled:
-            return vctrl, frequency, nodes, wave
+        stop = PRESET_FIRST if step == 0 else DRIFT_RUN if drifting else PRESET_RUN
+        wave, time, tank = quiet_run(where, logic, band, top, f"preset{step}", state, vctrl, stop, nodes)
+        since = stop - (PRESET_WINDOW if step == 0 else DRIFT_WINDOW if drifting else PRESET_RUN - PRESET_SETTLE)
+        frequency, drift = tank_trend(time, tank, since, stop)
+        steps.append((round(vctrl, 6), round(frequency / 1e9, 6), round(drift * 1e-9, 2), drifting))
+        print(f"preset{step}: vctrl {vctrl:.5f} V, {frequency / 1e9:.6f} GHz at the end, drift {drift * 1e-9:.2f} kHz/us "
+              f"over {(stop - since) * 1e9:.0f} ns", flush=True)
+        miss = target_ghz() * 1e9 - frequency
+        if drifting and abs(miss) < PRESET_TOLERANCE * 1e9 and abs(drift) < DRIFT_LIMIT:
+            return Preset(vctrl, frequency / 1e9, drift, stop - since, nodes, wave, steps)
         state, _ = restart_state(wave, nodes, where.vdd / 2)
-        if abs(frequency - target_ghz()) >= PRESET_TOLERANCE:
-            vctrl += float(np.clip((target_ghz() - frequency) / slope, -PRESET_MOVE, PRESET_MOVE))
+        drifting = abs(miss) < PRESET_TOLERANCE * 1e9
+        if not drifting:
+            vctrl += float(np.clip(miss / 1e9 / slope, -PRESET_MOVE, PRESET_MOVE))
         if not CONTROL_LOW < vctrl < where.vdd - CONTROL_HEADROOM:
             raise pb.BenchError(f"the preset left the control range at {vctrl:.3f} V")
-    raise pb.BenchError(f"the preset did not settle on {target_ghz():.5f} GHz in {PRESET_STEPS} steps: {points}")
+    raise pb.BenchError(f"the preset did not settle on {target_ghz():.5f} GHz within {DRIFT_LIMIT * 1e-9:.0f} kHz/us "
+                        f"in {PRESET_STEPS} runs (vctrl V, GHz, kHz/us, drift run): {steps}")
+
+
+def settle_vctrl(where, logic, band, vctrl, slope, top):
+    """The preset's vctrl, frequency in GHz, node list and late waveform."""
+    done = preset(where, logic, band, vctrl, slope, top)
+    return done.vctrl, done.frequency, done.nodes, done.wave
+
+
+def zero_charge(where, vctrl):
+    """Detector error in s at which the pump's net charge a cycle is zero, with the filter at vctrl.
+
+    The detector, pump and filter run on their own as in the pump bench: a probe either side of
+    zero gives the first estimate and its slope, then runs held at the estimate trim it until the
+    residual charge is under CHARGE_TOLERANCE's worth.
+    """
+    plan = [0.0] * CHARGE_SETTLE + [-CHARGE_PROBE] * CHARGE_SEGMENT + [CHARGE_PROBE] * CHARGE_SEGMENT
+    before = pb.child_cpu_minutes()
+    _, _, charge, offsets = pump_bench.simulate(where, "charge_probe", vctrl, plan)
+    used = CHARGE_SEGMENT - 1
+    points = [(pump_bench.segment_mean(offsets, start, CHARGE_SEGMENT, used), pump_bench.segment_mean(charge, start, CHARGE_SEGMENT, used))
+              for start in (CHARGE_SETTLE, CHARGE_SETTLE + CHARGE_SEGMENT)]
+    estimate, current = pump_bench.zero_charge_offset([p[0] for p in points], [p[1] for p in points])
+    for attempt in range(CHARGE_RUNS):
+        _, _, charge, offsets = pump_bench.simulate(where, f"charge{attempt}", vctrl, [estimate] * (CHARGE_SETTLE + CHARGE_SEGMENT + 1))
+        residual, measured = float(np.mean(charge[-CHARGE_SEGMENT:])), float(np.mean(offsets[-CHARGE_SEGMENT:]))
+        if abs(residual) < current * CHARGE_TOLERANCE:
+            break
+        estimate += residual / current
+    else:
+        raise pb.BenchError(f"the zero-charge point did not settle in {CHARGE_RUNS} runs: {residual * 1e18:.1f} aC a cycle left")
+    print(f"zero charge: {pb.child_cpu_minutes() - before:.2f} CPU minutes", flush=True)
+    return measured + residual / current
 
 
 def snapshot(wave, nodes, level):
     """The settled open loop's state at a coil current peak just after a late divider edge, as an
     .ic card. The next divider edge is then a whole divider period away, and the detector's
-    divider input sits high at the operating point."""
+    divider input sits high at the operating point.
+
+    The detector's reset is held asserted at the operating point, because with both clocks high
+    either flip-flop can come up set there (UP for 7.8 ns before the first comparison at ss_hot).
+    """
     state, _ = restart_state(wave, nodes, level)
-    return ic_card(state)
+    return ic_card(state | {"xpll.xpfd.reset_n": 0.0})
 
 
 def first_divider_edge(where, logic, band, start):
     """The divider's first edge from the snapshot, in a short run of the same deck with the reference held high."""
-    pb.run(where, "first", top_deck(where, logic, band, 15e-9, "first.txt", start), minutes=10)
+    run(where, "first", top_deck(where, logic, band, 15e-9, "first.txt", start), 15e-9)
     wave = pb.waveforms(where.folder / "first.txt")
     edges = pb.crossings(wave["time"], wave["v(fdiv)"], where.vdd / 2, rising=True)
     if len(edges) == 0:
@@ -318,13 +499,17 @@ def first_divider_edge(where, logic, band, start):
 def main():
     where = pb.corner()
     started = time.process_time()
+    print(f"channel: N = {NINT} + {FRAC}/65536, {target_ghz():.6f} GHz", flush=True)
 
-    band, vctrl, slope = choose_band(where)
+    band, vctrl, slope = operating_point(where)
+    print(f"band search: band {band}, vctrl {vctrl:.4f} V, {slope:.3f} GHz/V", flush=True)
     gain, lsb, delay0 = gain_codes(where, 1e-9 / target_ghz())
     logic = compile_logic(where.folder, gain)
     top = quiet_top(where)
-    vctrl, frequency, nodes, wave = settle_vctrl(where, logic, band, vctrl, slope, top)
-    start = snapshot(wave, nodes, where.vdd / 2)
+    print(f"bench runs before the preset: {pb.child_cpu_minutes():.2f} CPU minutes", flush=True)
+    settled = preset(where, logic, band, vctrl, slope, top)
+    start = snapshot(settled.wave, settled.nodes, where.vdd / 2)
+    zero = zero_charge(where, settled.vctrl)
 
     # The logic launches once on the reference's first falling edge, so the first compared code is
     # that of the content after one update.
@@ -340,7 +525,7 @@ def main():
     # point is not exactly its bench curve.
     for attempt in range(PROBE_STEPS):
         name = f"probe{attempt}"
-        pb.run(where, name, top_deck(where, logic, band, first + 1e-9, f"{name}.txt", start, fall=fall, rise=rise), minutes=10)
+        run(where, name, top_deck(where, logic, band, first + 1e-9, f"{name}.txt", start, fall=fall, rise=rise), first + 1e-9)
         probe = pb.waveforms(where.folder / f"{name}.txt")
         reference = pb.crossings(probe["time"], probe["v(xpll.dref)"], where.vdd / 2, rising=True)
         reference = reference[reference > rise]
@@ -353,7 +538,7 @@ def main():
         rise, fall = rise - miss, fall - miss
 
     stop = rise + RUN
-    pb.run(where, "loop", top_deck(where, logic, band, stop, "loop.txt", start, fall=fall, rise=rise), minutes=40)
+    run(where, "loop", top_deck(where, logic, band, stop, "loop.txt", start, fall=fall, rise=rise), stop)
     wave = pb.waveforms(where.folder / "loop.txt")
     level = where.vdd / 2
     reference = pb.crossings(wave["time"], wave["v(xpll.dref)"], level, rising=True)
@@ -368,14 +553,20 @@ def main():
     power = -np.trapezoid(wave["i(vdd)"][window], wave["time"][window]) / np.ptp(wave["time"][window]) * where.vdd
     swing = np.ptp((wave["v(clk_outp)"] - wave["v(clk_outn)"])[window])
 
+    pb.figure("channel_n", NINT + FRAC / 65536)
     pb.figure("band", band)
-    pb.figure("preset_vctrl", vctrl)
-    pb.figure("preset_ghz", frequency)
+    pb.figure("search_vctrl", vctrl)
+    pb.figure("preset_vctrl", settled.vctrl)
+    pb.figure("preset_ghz", settled.frequency)
+    pb.figure("preset_runs", len(settled.steps))
+    pb.figure("drift_khz_us", settled.drift * 1e-9)
+    pb.figure("drift_window_ns", settled.window * 1e9)
     pb.figure("gain_codes", gain)
     pb.figure("first_error_ps", errors[0])
     pb.figure("lock_worst_ps", verdict.worst_ps)
     pb.figure("lock_slope_ps", verdict.slope_ps)
     pb.figure("static_offset_ps", float(np.mean(errors[-detector.WINDOW:])))
+    pb.figure("zero_charge_ps", zero * 1e12)
     pb.figure("residue_pp_ps", float(np.ptp(errors[-detector.WINDOW:])))
     pb.figure("locked", int(verdict.locked))
     pb.figure("power_mw", power * 1e3)

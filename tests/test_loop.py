@@ -1,0 +1,85 @@
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop  # noqa: E402
+import pllbench  # noqa: E402
+
+FREQUENCY = 2.937e9
+
+
+def chirp_edges(slope, duration=200e-9, frequency=FREQUENCY):
+    """Rising edges of an oscillator whose frequency is `frequency` at the end and moves by slope Hz/s."""
+    cycles = np.arange(1, int(frequency * duration) - 1)
+    start = frequency - slope * duration
+    # cycle count n(t) = start t + slope t^2 / 2, solved for t
+    if slope == 0:
+        return cycles / start, duration
+    return (-start + np.sqrt(start**2 + 2 * slope * cycles)) / slope, duration
+
+
+class FrequencyTrend(unittest.TestCase):
+    def test_steady_oscillator(self):
+        edges, end = chirp_edges(0.0)
+        frequency, drift = loop.frequency_trend(edges, end)
+        self.assertAlmostEqual(frequency / FREQUENCY, 1.0, places=9)
+        self.assertLess(abs(drift), 1e7)
+
+    def test_rising_and_falling_drift(self):
+        for slope in (25e9, -25e9):
+            edges, end = chirp_edges(slope)
+            frequency, drift = loop.frequency_trend(edges, end)
+            self.assertAlmostEqual(drift / slope, 1.0, places=3)
+            self.assertAlmostEqual(frequency / FREQUENCY, 1.0, places=9)
+
+    def test_drift_just_over_the_limit_is_seen(self):
+        edges, end = chirp_edges(12e9)
+        self.assertGreater(loop.frequency_trend(edges, end)[1], loop.DRIFT_LIMIT)
+
+    def test_edge_timing_noise_stays_under_the_limit(self):
+        edges, end = chirp_edges(0.0)
+        rng = np.random.default_rng(3)
+        _, drift = loop.frequency_trend(edges + rng.normal(0, 20e-15, edges.size), end)
+        self.assertLess(abs(drift), loop.DRIFT_LIMIT / 5)
+
+    def test_garbled_edges_fail(self):
+        edges, end = chirp_edges(0.0)
+        for bad in (edges[:10], edges[::-1], np.where(np.arange(edges.size) == 5, np.nan, edges), edges[:584].reshape(2, -1)):
+            with self.assertRaises(pllbench.BenchError):
+                loop.frequency_trend(bad, end)
+        with self.assertRaises(pllbench.BenchError):
+            loop.frequency_trend(edges, np.nan)
+
+
+class ChannelWord(unittest.TestCase):
+    def test_default_and_written_channels(self):
+        self.assertEqual(loop.channel_word(""), (29, 24248))
+        self.assertEqual(loop.channel_word("30:13107"), (30, 13107))
+        self.assertEqual(loop.channel_word(" 29 : 0 "), (29, 0))
+
+    def test_garbled_or_outside_channels_fail(self):
+        for text in ("29.37", "29:", "29:70000", "31:0", "30:20000", "28:65535", "x:1"):
+            with self.assertRaises(pllbench.BenchError):
+                loop.channel_word(text)
+
+
+class StateNames(unittest.TestCase):
+    def test_only_carried_blocks_are_kept(self):
+        names = ["time", "v(xpll.vctrl)", "v(fdiv)", "v(xpll.xpfd.up_q)", "v(xpll.xvco.m1#body)", "xpll.outp"]
+        names += [f"v(xpll.xvco.n{k})" for k in range(20)]
+        nodes = loop.state_names(names)
+        self.assertIn("xpll.vctrl", nodes)
+        self.assertIn("xpll.outp", nodes)
+        self.assertNotIn("xpll.xpfd.up_q", nodes)
+        self.assertFalse(any("#" in node for node in nodes))
+
+    def test_too_few_nodes_fail(self):
+        with self.assertRaises(pllbench.BenchError):
+            loop.state_names(["v(xpll.vctrl)", "v(fdiv)", "v(xpll.xvco.a)"])
+
+
+if __name__ == "__main__":
+    unittest.main()
