@@ -5,7 +5,7 @@ CORNER ?= tt
 # signoff's -j: CPUs capped by a cgroup quota (tools/cores)
 CORES ?= $(shell tools/cores)
 
-.PHONY: setup tables test unit rtl signoff loop bench design-benches clean
+.PHONY: setup tables test unit rtl signoff loop channels bench design-benches clean
 
 setup: build/venv/.done
 
@@ -29,6 +29,11 @@ test: unit rtl
 # the main job: the closed loop on transistors at one corner
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the loop at tt on six channels, outside CI (about three hours of CPU), and doc/channels.rst
+channels: setup
+	$(PYTHON) doc/channels.py run
+	$(PYTHON) doc/channels.py write
 
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

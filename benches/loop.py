@@ -45,9 +45,11 @@ PRESET_STEPS = 8
 PRESET_FIRST = 50e-9
 PRESET_RUN = 40e-9
 PRESET_WINDOW = 15e-9
-PRESET_TOLERANCE = 3e-5
+PRESET_TOLERANCE = 5e-5
+PRESET_COARSE = 1.5e-4
 PRESET_MOVE = 0.05
-DRIFT_RUN = 210e-9
+PRESET_DAMPING = 0.8
+DRIFT_RUN = 240e-9
 DRIFT_LIMIT = 10e3 / 1e-6
 DRIFT_WINDOW = 200e-9
 PRESET_SETTLE = 5e-9
@@ -64,6 +66,11 @@ CHARGE_TOLERANCE = 0.2e-12
 MINUTES_PER_US = 28
 MINUTES_SPARE = 2
 
+# At ff_cold every stepping method fails on the whole deck's operating point, and ngspice's own
+# fallback, a 10 us transient in 100 ns steps, ran past 10 CPU minutes. A 5 ns one in 10 ps steps
+# finds it in under a minute; the other corners never reach it.
+OPERATING_POINT = "optran 1 1 1 10p 5n 0"
+
 # The reference starts high and falls once before its first rising edge, because the DTC resets
 # on a falling input edge.
 REFERENCE_LOW = 5e-9
@@ -76,6 +83,7 @@ EDGE = 150e-12
 SNAPSHOT_BLOCKS = ("xvco.", "xdiv0.", "xdiv1.", "xdiv2.", "xdiv3.", "xlpf.", "xoutbuf.")
 SNAPSHOT_NETS = ("outp", "outn", "vctrl", "clk1", "clk2", "clk3", "clk4", "mod0", "mod1", "mod3")
 COIL_CURRENT = "i(l.xpll.xcoilp.lcoil)"
+TUNING_NODES = ("xpll.xvco.tunep_", "xpll.xvco.tunen_")
 SNAPSHOT_PORTS = ("fdiv", "clk_outp", "clk_outn")
 
 
@@ -203,11 +211,11 @@ def top_deck(where, logic, band, stop, record, start, top=True, fall=None, rise=
         output = f".tran {TIME_STEP} {TIME_STEP} uic\n.control\nrun\nset filetype=ascii\nwrite {record}\n.endc"
     elif isinstance(save, list):
         output = (f".save {COIL_CURRENT} {' '.join(f'v({node})' for node in save)}\n"
-                  f".tran {TIME_STEP} {stop:.6e} 0 {TIME_STEP}\n.control\nrun\nrusage time\n"
+                  f".tran {TIME_STEP} {stop:.6e} 0 {TIME_STEP}\n.control\n{OPERATING_POINT}\nrun\nrusage time\n"
                   f"let tank = v(xpll.outp) - v(xpll.outn)\nset numdgt=12\nset wr_singlescale\nset wr_vecnames\n"
                   f"wrdata tank_{record} tank\n{late_slice(save, late, record)}\n.endc")
     else:
-        output = (f".save {vectors}\n.tran {TIME_STEP} {stop:.6e} 0 {TIME_STEP}\n.control\nrun\nrusage time\nset numdgt=15\n"
+        output = (f".save {vectors}\n.tran {TIME_STEP} {stop:.6e} 0 {TIME_STEP}\n.control\n{OPERATING_POINT}\nrun\nrusage time\nset numdgt=15\n"
                   f"set wr_singlescale\nset wr_vecnames\nwrdata {record} {vectors}\n.endc")
     return pb.deck(where, "closed loop", f"""
 .options method=trap
@@ -343,6 +351,13 @@ def loop_nodes(where, logic, band, top):
 def quiet_run(where, logic, band, top, name, state, vctrl, stop, nodes):
     """One run of the quiet loop from a state, vctrl forced. Returns its late window and the tank's whole run."""
     values = dict(state) | {"xpll.vctrl": vctrl, "xpll.xlpf.zero": vctrl}
+
+    # The varactors' channel side sits at vctrl through about 60 kohm, a 20 ns lag that would
+    # otherwise read as drift after every move of vctrl.
+    if "xpll.vctrl" in state:
+        for node in state:
+            if node.startswith(TUNING_NODES):
+                values[node] = state[node] + vctrl - state["xpll.vctrl"]
     deck = top_deck(where, logic, band, stop, f"{name}.txt", ic_card(values), top=top, save=nodes)
     run(where, name, deck, stop)
     late = pb.waveforms(where.folder / f"{name}.txt")
@@ -426,9 +441,9 @@ def preset(where, logic, band, vctrl, slope, top):
         if drifting and abs(miss) < PRESET_TOLERANCE * 1e9 and abs(drift) < DRIFT_LIMIT:
             return Preset(vctrl, frequency / 1e9, drift, stop - since, nodes, wave, steps)
         state, _ = restart_state(wave, nodes, where.vdd / 2)
-        drifting = abs(miss) < PRESET_TOLERANCE * 1e9
-        if not drifting:
-            vctrl += float(np.clip(miss / 1e9 / slope, -PRESET_MOVE, PRESET_MOVE))
+        drifting = abs(miss) < PRESET_COARSE * 1e9
+        if abs(miss) >= PRESET_TOLERANCE * 1e9:
+            vctrl += float(np.clip(PRESET_DAMPING * miss / 1e9 / slope, -PRESET_MOVE, PRESET_MOVE))
         if not CONTROL_LOW < vctrl < where.vdd - CONTROL_HEADROOM:
             raise pb.BenchError(f"the preset left the control range at {vctrl:.3f} V")
     raise pb.BenchError(f"the preset did not settle on {target_ghz():.5f} GHz within {DRIFT_LIMIT * 1e-9:.0f} kHz/us "

@@ -8,6 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
 import pllbench  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+import channels  # noqa: E402
+
 FREQUENCY = 2.937e9
 
 
@@ -79,6 +82,29 @@ class StateNames(unittest.TestCase):
     def test_too_few_nodes_fail(self):
         with self.assertRaises(pllbench.BenchError):
             loop.state_names(["v(xpll.vctrl)", "v(fdiv)", "v(xpll.xvco.a)"])
+
+
+class ChannelLogs(unittest.TestCase):
+    LOG = "\n".join(["preset0: 1.00 CPU minutes for 50.0 ns", "band = 2", "preset_vctrl = 0.4897", "drift_khz_us = -3.5",
+                     "locked = 1", "lock_worst_ps = 12.5", "static_offset_ps = 9.25", "zero_charge_ps = 4.1",
+                     "cpu_minutes = 31.2"])
+
+    def test_figures_are_read(self):
+        values, failure = channels.figures_of(self.LOG)
+        self.assertIsNone(failure)
+        self.assertEqual(values["static_offset_ps"], 9.25)
+        self.assertEqual(values["drift_khz_us"], -3.5)
+        self.assertEqual(values["zero_charge_ps"], 4.1)
+
+    def test_a_failed_run_gives_its_message(self):
+        values, failure = channels.figures_of("band = 1\nbench failed: the preset left the control range at 1.500 V\n")
+        self.assertEqual(failure, "the preset left the control range at 1.500 V")
+        self.assertEqual(values, {"band": 1.0})
+
+    def test_garbled_or_short_logs_fail(self):
+        for log in (self.LOG.replace("9.25", "nine"), self.LOG + "\nband = 3", self.LOG.replace("locked = 1", ""), ""):
+            with self.assertRaises(ValueError):
+                channels.figures_of(log)
 
 
 if __name__ == "__main__":
