@@ -352,8 +352,8 @@ def quiet_run(where, logic, band, top, name, state, vctrl, stop, nodes):
     """One run of the quiet loop from a state, vctrl forced. Returns its late window and the tank's whole run."""
     values = dict(state) | {"xpll.vctrl": vctrl, "xpll.xlpf.zero": vctrl}
 
-    # The varactors' channel side sits at vctrl through about 60 kohm, a 20 ns lag that would
-    # otherwise read as drift after every move of vctrl.
+    # The varactors' channel side follows vctrl through 10 kohm, a lag that would otherwise read
+    # as drift after every move of vctrl.
     if "xpll.vctrl" in state:
         for node in state:
             if node.startswith(TUNING_NODES):

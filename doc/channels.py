@@ -1,6 +1,6 @@
 """The loop bench at tt on six channels, and doc/channels.rst from their logs.
 
-    build/venv/bin/python doc/channels.py run      every channel, at most three at once
+    build/venv/bin/python doc/channels.py run [N:F ...]   every channel or those named, at most three at once
     build/venv/bin/python doc/channels.py write    doc/channels.rst from build/channels
 """
 
@@ -65,15 +65,18 @@ def start(channel, header, netlist):
                             env=environment(channel, header, netlist))
 
 
-def run():
+def run(chosen=CHANNELS):
     """The first channel through signoff, whose header and cells then serve the others, run the way signoff runs the bench."""
+    unknown = set(chosen) - set(CHANNELS)
+    if unknown or not chosen:
+        raise SystemExit(f"the channels are {' '.join(CHANNELS)}, not {' '.join(sorted(unknown))}")
     if FOLDER.exists():
         shutil.rmtree(FOLDER)
     FOLDER.mkdir(parents=True)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     (FOLDER / "run.txt").write_text(f"{commit} {datetime.now(timezone.utc):%Y-%m-%d}\n")
 
-    first, *rest = CHANNELS
+    first, *rest = chosen
     signoff = subprocess.Popen(["signoff", "sim", "signoff/pll.toml", "loop", "--corner", "tt", "--samples", "0"], cwd=ROOT,
                                env=os.environ | {"PLL_CHANNEL": first}, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     while not ((TT / "header.spice").exists() and (TT / "cells.spice").exists()):
@@ -140,7 +143,9 @@ def write():
 
 
 if __name__ == "__main__":
-    commands = {"run": run, "write": write}
-    if len(sys.argv) != 2 or sys.argv[1] not in commands:
+    if sys.argv[1:2] == ["run"]:
+        run(tuple(sys.argv[2:]) or CHANNELS)
+    elif sys.argv[1:] == ["write"]:
+        write()
+    else:
         raise SystemExit(__doc__)
-    commands[sys.argv[1]]()
