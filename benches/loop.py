@@ -62,8 +62,8 @@ CHARGE_SEGMENT = 3
 CHARGE_RUNS = 3
 CHARGE_TOLERANCE = 0.2e-12
 
-# CPU a simulated microsecond of the whole loop, with room for a slow corner
-MINUTES_PER_US = 28
+# CPU a simulated microsecond of the whole loop: 42 minutes at tt on a loaded machine, and room for a slow corner
+MINUTES_PER_US = 60
 MINUTES_SPARE = 2
 
 # At ff_cold every stepping method fails on the whole deck's operating point, and ngspice's own
