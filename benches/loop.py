@@ -66,9 +66,9 @@ CHARGE_TOLERANCE = 0.2e-12
 MINUTES_PER_US = 60
 MINUTES_SPARE = 2
 
-# At ff_cold every stepping method fails on the whole deck's operating point, and ngspice's own
-# fallback, a 10 us transient in 100 ns steps, ran past 10 CPU minutes. A 5 ns one in 10 ps steps
-# finds it in under a minute; the other corners never reach it.
+# When every stepping method fails on the operating point (at ff_cold), ngspice falls back on a
+# transient, which ignores .ic, so the run would start from some other state. A short fallback
+# fails the run within a minute instead of ten, and check_operating_point stops the bench.
 OPERATING_POINT = "optran 1 1 1 10p 5n 0"
 
 # The reference starts high and falls once before its first rising edge, because the DTC resets
@@ -373,11 +373,18 @@ def open_run(where, logic, band, top, name, state, vctrl, stop, nodes):
     return quiet_run(where, logic, band, top, name, state, vctrl, stop, nodes)[0]
 
 
+def check_operating_point(name, log):
+    if "transient op started" in log.lower():
+        raise pb.BenchError(f"{name}: every stepping method failed on the operating point, and the transient "
+                            "that ngspice falls back on ignores the .ic state")
+
+
 def run(where, name, deck, stop):
     """pb.run with a CPU limit from the run's length, and its CPU time in the log."""
     before = pb.child_cpu_minutes()
     log = pb.run(where, name, deck, minutes=minutes_for(stop))
     print(f"{name}: {pb.child_cpu_minutes() - before:.2f} CPU minutes for {stop * 1e9:.1f} ns", flush=True)
+    check_operating_point(name, log)
     return log
 
 

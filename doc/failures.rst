@@ -151,7 +151,7 @@ Closed loop
 - Tight tolerances (reltol 1e-4, chgtol 1e-16) held the loop to about 1.8 ps a point, which put the run near an hour. Default tolerances with a 6 ps step take 5.8 ps a point.
 - On the design machine of 2026-12-22 the same loop bench ran past 45 minutes at tt (its main run alone over 29 CPU minutes at 6 ps), where it had taken 16.3 CPU minutes on an earlier machine. The run is bound by its maximum step. At 8 ps (42 points an oscillator cycle) it locked as before (worst 17.5 ps, slope −0.010 ps a cycle) in 34.8 CPU minutes, of which 9.4 went to nine preset steps, because the oscillator's frequency at a fixed vctrl still drifts by about 0.02 MHz a step after 300 ns. The bench now runs at 6.8 ps, 50 points a cycle at 2.937 GHz, and its time-out is 90 minutes. Lock judged on the first 100 cycles of the 8 ps run passes with a slope of −0.12 ps a cycle and fails on 90, so the run stays at 1.2 µs.
 - At ss_hot the detector drove the pump for 7.8 ns net before the first comparison. With the reference and the divider input both high at the operating point, either of the detector's flip-flops can come up set, and UP then stays on until the first divider edge. The loop bench holds the detector's reset asserted in the operating point (an .ic on reset_n), so both flip-flops start cleared.
-- At ff_cold every stepping method failed on the whole deck's operating point, and ngspice's fallback, a 10 µs transient in 100 ns steps, ran past 10 CPU minutes. The node list now comes from a one-step transient from zero (uic), which solves no operating point, and every loop deck asks for the fallback as a 5 ns transient in 10 ps steps, which finds the point in under a minute. tt and ss_hot converge by gmin stepping and never reach it.
+- At ff_cold every stepping method fails on the whole deck's operating point, with or without the tank's kick, the detector's reset held, a 1 TΩ shunt on every node, or 100 gmin and source steps. ngspice then falls back on a transient, 10 µs in 100 ns steps by default, which ran past 10 CPU minutes. The node list now comes from a one-step transient from zero (uic), which solves no operating point. A 5 ns fallback in 10 ps steps finds a point in under a minute, but it ignores the .ic state: vctrl came up at 0.395 V instead of the forced 0.556 V, and the tank's swing decayed from 3 mV to 0.3 mV over 50 ns with no cycle in the last 15. The bench therefore stops on any run whose log shows the fallback, and the loop does not start at ff_cold yet. A start there needs either a converging operating point or a start by uic from a whole saved state, coil currents included.
 - Saving every vector of the first quiet run over its last 15 ns wrote 2509 vectors and a 128 MB rawfile. The node list is taken from the one-step run, and later runs copy only the state nodes' late window into a plot of their own before writing it.
 - On two channels other than its own the preset never converged, and on its own channel it accepted 100 kHz of creep between runs. The oscillator's slow nodes (the amplitude loop, the tail filter and the varactors' channel side, which follows vctrl through 10 kΩ) keep settling after every move of vctrl, so a move reads as drift in the next run and the next move overshoots. A 1.3 mV move at tt left the next run's frequency within 1 kHz of the last, still falling 0.7 MHz/µs. The quiet runs now move the varactor nodes with vctrl, damp each move to 0.8 of the band slope's step, and read the frequency at the run's end and its drift from a parabola fitted to the cycle count. The preset ends only after a 240 ns run whose last 200 ns drift less than 10 kHz/µs and end within 50 kHz of the channel.
 

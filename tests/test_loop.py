@@ -57,6 +57,15 @@ class FrequencyTrend(unittest.TestCase):
             loop.frequency_trend(edges, np.nan)
 
 
+class OperatingPoint(unittest.TestCase):
+    def test_stepping_passes(self):
+        loop.check_operating_point("preset0", "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+    def test_transient_fallback_fails(self):
+        with self.assertRaises(pllbench.BenchError):
+            loop.check_operating_point("preset0", "Warning: source stepping failed\nNote: Transient op started\n")
+
+
 class ChannelWord(unittest.TestCase):
     def test_default_and_written_channels(self):
         self.assertEqual(loop.channel_word(""), (29, 24248))
