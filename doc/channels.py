@@ -74,7 +74,7 @@ def run(chosen=CHANNELS):
         shutil.rmtree(FOLDER)
     FOLDER.mkdir(parents=True)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    (FOLDER / "run.txt").write_text(f"{commit} {datetime.now(timezone.utc):%Y-%m-%d}\n")
+    (FOLDER / "run.txt").write_text(f"{commit}\n{datetime.now(timezone.utc):%Y-%m-%d}\n")
 
     first, *rest = chosen
     signoff = subprocess.Popen(["signoff", "sim", "signoff/pll.toml", "loop", "--corner", "tt", "--samples", "0"], cwd=ROOT,
@@ -99,9 +99,9 @@ def run(chosen=CHANNELS):
 
 def write():
     """doc/channels.rst from the logs under build/channels."""
-    stamp = (FOLDER / "run.txt").read_text().split() if (FOLDER / "run.txt").exists() else None
-    if not stamp or len(stamp) != 2:
-        raise SystemExit(f"{FOLDER / 'run.txt'} does not name the run's commit and date")
+    stamp = (FOLDER / "run.txt").read_text().strip().split("\n") if (FOLDER / "run.txt").exists() else None
+    if not stamp or len(stamp) != 2 or not all(line.strip() for line in stamp):
+        raise SystemExit(f"{FOLDER / 'run.txt'} does not name the run's commit and date on two lines")
     rows, missing = [], []
     for channel in CHANNELS:
         log = folder_of(channel) / "command.log"
