@@ -213,7 +213,7 @@ def top_deck(where, logic, band, stop, record, start, top=True, fall=None, rise=
         output = (f".save {COIL_CURRENT} {' '.join(f'v({node})' for node in save)}\n"
                   f".tran {TIME_STEP} {stop:.6e} 0 {TIME_STEP}\n.control\n{OPERATING_POINT}\nrun\nrusage time\n"
                   f"let tank = v(xpll.outp) - v(xpll.outn)\nset numdgt=12\nset wr_singlescale\nset wr_vecnames\n"
-                  f"wrdata tank_{record} tank\n{late_slice(save, late, record)}\n.endc")
+                  f"wrdata tank_{record} tank v(xpll.vctrl)\n{late_slice(save, late, record)}\n.endc")
     else:
         output = (f".save {vectors}\n.tran {TIME_STEP} {stop:.6e} 0 {TIME_STEP}\n.control\n{OPERATING_POINT}\nrun\nrusage time\nset numdgt=15\n"
                   f"set wr_singlescale\nset wr_vecnames\nwrdata {record} {vectors}\n.endc")
@@ -309,6 +309,19 @@ def tank_trend(time, tank, since, end):
     return frequency_trend(pb.crossings(time[late], tank[late], 0.0, rising=True), end)
 
 
+def oscillator_drift(time, vctrl, drift, slope):
+    """The drift in Hz/s that is left at a fixed vctrl, and the drift of vctrl in V/s.
+
+    With the pump held open, its leakage moves vctrl (about 0.2 mV/us at ss_hot), which the
+    closed loop cancels as a static offset. slope is the band's gain in Hz/V.
+    """
+    time, vctrl = np.asarray(time, float), np.asarray(vctrl, float)
+    if time.ndim != 1 or time.shape != vctrl.shape or len(time) < 3 or not np.all(np.isfinite(vctrl)) or np.any(np.diff(time) <= 0):
+        raise pb.BenchError("vctrl over the drift window is missing or garbled")
+    rate = float(np.polyfit((time - time[-1]) * 1e9, vctrl, 1)[0] * 1e9)
+    return drift - slope * rate, rate
+
+
 def tank_frequency(wave, since):
     late = wave["time"] > since
     edges = pb.crossings(wave["time"][late], (wave["v(xpll.outp)"] - wave["v(xpll.outn)"])[late], 0.0, rising=True)
@@ -365,7 +378,7 @@ def quiet_run(where, logic, band, top, name, state, vctrl, stop, nodes):
         raise pb.BenchError(f"{name}.txt holds {len(late)} columns, not {len(nodes) + 2}")
     wave = {"time": late["t"], COIL_CURRENT: late["coil"]} | {f"v({node})": late[f"s{k}"] for k, node in enumerate(nodes)}
     tank = pb.waveforms(where.folder / f"tank_{name}.txt")
-    return wave, tank["time"], tank["tank"]
+    return wave, tank
 
 
 def open_run(where, logic, band, top, name, state, vctrl, stop, nodes):
@@ -415,7 +428,8 @@ def restart_state(wave, nodes, level):
 class Preset:
     vctrl: float
     frequency: float  # GHz at the end of the drift window
-    drift: float  # Hz/s over the drift window
+    drift: float  # Hz/s over the drift window at a fixed vctrl
+    open_drift: float  # Hz/s over the drift window, vctrl left to the pump's leakage
     window: float  # s
     nodes: list
     wave: dict
@@ -429,7 +443,9 @@ def preset(where, logic, band, vctrl, slope, top):
     oscillator (tail filter, amplitude loop, varactor bias) settle over the runs, and vctrl moves
     along the band's slope by the frequency that a parabola through the cycle count puts at the
     run's end. Once that is on the channel, a run of DRIFT_RUN judges the drift by the slope
-    fitted over its last 200 ns and, if the drift is small enough, ends the preset.
+    fitted over its last 200 ns and, if the drift is small enough, ends the preset. The drift is
+    judged at a fixed vctrl, because the pump's leakage, which moves the quiet loop's vctrl, is
+    cancelled in the closed loop and shows there as part of the static offset.
 
     We hold the start to a drift limit rather than subtracting a run without the step, because the
     second 1.2 us run would double the bench's CPU time.
@@ -438,15 +454,18 @@ def preset(where, logic, band, vctrl, slope, top):
     state, steps, drifting = {}, [], False
     for step in range(PRESET_STEPS):
         stop = PRESET_FIRST if step == 0 else DRIFT_RUN if drifting else PRESET_RUN
-        wave, time, tank = quiet_run(where, logic, band, top, f"preset{step}", state, vctrl, stop, nodes)
+        wave, tank = quiet_run(where, logic, band, top, f"preset{step}", state, vctrl, stop, nodes)
         since = stop - (PRESET_WINDOW if step == 0 else DRIFT_WINDOW if drifting else PRESET_RUN - PRESET_SETTLE)
-        frequency, drift = tank_trend(time, tank, since, stop)
+        frequency, open_drift = tank_trend(tank["time"], tank["tank"], since, stop)
+        late = tank["time"] >= since
+        drift, rate = oscillator_drift(tank["time"][late], tank["v(xpll.vctrl)"][late], open_drift, slope * 1e9)
         steps.append((round(vctrl, 6), round(frequency / 1e9, 6), round(drift * 1e-9, 2), drifting))
         print(f"preset{step}: vctrl {vctrl:.5f} V, {frequency / 1e9:.6f} GHz at the end, drift {drift * 1e-9:.2f} kHz/us "
-              f"over {(stop - since) * 1e9:.0f} ns", flush=True)
+              f"at a fixed vctrl ({open_drift * 1e-9:.2f} with vctrl moving {rate * 1e3 * 1e-6:.4f} mV/us) over "
+              f"{(stop - since) * 1e9:.0f} ns", flush=True)
         miss = target_ghz() * 1e9 - frequency
         if drifting and abs(miss) < PRESET_TOLERANCE * 1e9 and abs(drift) < DRIFT_LIMIT:
-            return Preset(vctrl, frequency / 1e9, drift, stop - since, nodes, wave, steps)
+            return Preset(vctrl, frequency / 1e9, drift, open_drift, stop - since, nodes, wave, steps)
         state, _ = restart_state(wave, nodes, where.vdd / 2)
         drifting = abs(miss) < PRESET_COARSE * 1e9
         if abs(miss) >= PRESET_TOLERANCE * 1e9:
@@ -582,6 +601,7 @@ def main():
     pb.figure("preset_ghz", settled.frequency)
     pb.figure("preset_runs", len(settled.steps))
     pb.figure("drift_khz_us", settled.drift * 1e-9)
+    pb.figure("open_drift_khz_us", settled.open_drift * 1e-9)
     pb.figure("drift_window_ns", settled.window * 1e9)
     pb.figure("gain_codes", gain)
     pb.figure("first_error_ps", errors[0])

@@ -57,6 +57,21 @@ class FrequencyTrend(unittest.TestCase):
             loop.frequency_trend(edges, np.nan)
 
 
+class OscillatorDrift(unittest.TestCase):
+    def test_leakage_on_vctrl_is_taken_out_in_both_directions(self):
+        time = np.linspace(0, 200e-9, 201)
+        for rate in (-0.2e-3 / 1e-6, 0.2e-3 / 1e-6):
+            drift, measured = loop.oscillator_drift(time, 1.0 + rate * time, 145e6 * rate + 3e9, 145e6)
+            self.assertAlmostEqual(measured / rate, 1.0, places=6)
+            self.assertAlmostEqual(drift / 3e9, 1.0, places=5)
+
+    def test_garbled_vctrl_fails(self):
+        time = np.linspace(0, 200e-9, 201)
+        for vctrl in (np.full(201, np.nan), np.ones(200), np.ones(2)):
+            with self.assertRaises(pllbench.BenchError):
+                loop.oscillator_drift(time, vctrl, 0.0, 145e6)
+
+
 class OperatingPoint(unittest.TestCase):
     def test_stepping_passes(self):
         loop.check_operating_point("preset0", "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
