@@ -365,11 +365,12 @@ def quiet_run(where, logic, band, top, name, state, vctrl, stop, nodes):
     """One run of the quiet loop from a state, vctrl forced. Returns its late window and the tank's whole run."""
     values = dict(state) | {"xpll.vctrl": vctrl, "xpll.xlpf.zero": vctrl}
 
-    # The varactors' channel side follows vctrl through 10 kohm, a lag that would otherwise read
-    # as drift after every move of vctrl.
+    # A move of vctrl shifts the filter's zero node and the varactors' channel side with it. The
+    # pump's leakage holds vctrl about 0.1 mV below the zero node at tt, and forcing the two equal
+    # left a 68 ns relaxation of 17 kHz in every run; the varactor nodes follow vctrl through 10 kohm.
     if "xpll.vctrl" in state:
         for node in state:
-            if node.startswith(TUNING_NODES):
+            if node.startswith(TUNING_NODES) or node == "xpll.xlpf.zero":
                 values[node] = state[node] + vctrl - state["xpll.vctrl"]
     deck = top_deck(where, logic, band, stop, f"{name}.txt", ic_card(values), top=top, save=nodes)
     run(where, name, deck, stop)
