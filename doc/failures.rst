@@ -154,6 +154,7 @@ Closed loop
 - At ff_cold every stepping method fails on the whole deck's operating point, with or without the tank's kick, the detector's reset held, a 1 TΩ shunt on every node, or 100 gmin and source steps. ngspice then falls back on a transient, 10 µs in 100 ns steps by default, which ran past 10 CPU minutes. The node list now comes from a one-step transient from zero (uic), which solves no operating point. A 5 ns fallback in 10 ps steps finds a point in under a minute, but it ignores the .ic state: vctrl came up at 0.395 V instead of the forced 0.556 V, and the tank's swing decayed from 3 mV to 0.3 mV over 50 ns with no cycle in the last 15. The bench therefore stops on any run whose log shows the fallback, and the loop does not start at ff_cold yet. A start there needs either a converging operating point or a start by uic from a whole saved state, coil currents included.
 - Saving every vector of the first quiet run over its last 15 ns wrote 2509 vectors and a 128 MB rawfile. The node list is taken from the one-step run, and later runs copy only the state nodes' late window into a plot of their own before writing it.
 - On two channels other than its own the preset never converged, and on its own channel it accepted 100 kHz of creep between runs. The oscillator's slow nodes (the amplitude loop, the tail filter and the varactors' channel side, which follows vctrl through 10 kΩ) keep settling after every move of vctrl, so a move reads as drift in the next run and the next move overshoots. A 1.3 mV move at tt left the next run's frequency within 1 kHz of the last, still falling 0.7 MHz/µs. The quiet runs now move the varactor nodes with vctrl, damp each move to 0.8 of the band slope's step, and read the frequency at the run's end and its drift from a parabola fitted to the cycle count. The preset ends only after a 240 ns run whose last 200 ns drift less than 10 kHz/µs and end within 50 kHz of the channel.
+- Even so, 240 ns runs at a fixed vctrl at tt still drifted −110 and then −75 kHz/µs. Each run forced vctrl and the filter's zero node to the same voltage, but the held-open pump's leakage keeps vctrl about 0.12 mV below the zero node, so vctrl relaxed by that much through R and C2 (68 ns) in every run, about 17 kHz of the oscillator's frequency, and the zero node then fell slowly on C1. The quiet runs now carry the zero node's offset from vctrl, and the drift is judged at a fixed vctrl, with the part that follows vctrl taken out, because the closed loop cancels the leakage with its static offset. Both drifts are printed.
 
 Phase noise
 -----------
