@@ -30,7 +30,7 @@ test: unit rtl
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# the loop at tt on six channels, outside CI (about three hours of CPU), and doc/channels.rst
+# the loop at tt on six channels, outside CI (about 55 CPU minutes each on a loaded machine), and doc/channels.rst
 channels: setup
 	$(PYTHON) doc/channels.py run
 	$(PYTHON) doc/channels.py write

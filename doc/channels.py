@@ -131,9 +131,10 @@ def write():
             failures.append(f"- N = {n}: {failure}")
     text = ["Loop on six channels", "====================", "",
             "The loop bench (benches/loop.py) was run on the schematic at tt on each channel below, each in its own folder, "
-            f"at commit {stamp[0]} on {stamp[1]}. Each row comes from that run's own log. The band and vctrl are the band "
-            "search's, the drift is the quiet loop's before the phase step, and the zero-charge point is the detector error at "
-            "which the pump's net charge a cycle is zero at the preset vctrl. Made by doc/channels.py; do not edit by hand.", "",
+            f"at commit {stamp[0]} on {stamp[1]}. Each row comes from that run's own log. The band is the band search's and "
+            "vctrl the preset's. The drift is the quiet loop's at a fixed vctrl over the 200 ns before the phase step, and the "
+            "zero-charge point is the detector error at which the pump's net charge a cycle is zero at the preset vctrl. "
+            "Locked is judged on the last 20 of about 120 reference cycles. Made by doc/channels.py; do not edit by hand.", "",
             ".. list-table::", "   :header-rows: 1", ""] + table
     if failures:
         text += ["", "Runs that failed", "----------------", ""] + failures

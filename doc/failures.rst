@@ -155,6 +155,7 @@ Closed loop
 - Saving every vector of the first quiet run over its last 15 ns wrote 2509 vectors and a 128 MB rawfile. The node list is taken from the one-step run, and later runs copy only the state nodes' late window into a plot of their own before writing it.
 - On two channels other than its own the preset never converged, and on its own channel it accepted 100 kHz of creep between runs. The oscillator's slow nodes (the amplitude loop, the tail filter and the varactors' channel side, which follows vctrl through 10 kΩ) keep settling after every move of vctrl, so a move reads as drift in the next run and the next move overshoots. A 1.3 mV move at tt left the next run's frequency within 1 kHz of the last, still falling 0.7 MHz/µs. The quiet runs now move the varactor nodes with vctrl, damp each move to 0.8 of the band slope's step, and read the frequency at the run's end and its drift from a parabola fitted to the cycle count. The preset ends only after a 240 ns run whose last 200 ns drift less than 10 kHz/µs and end within 50 kHz of the channel.
 - Even so, 240 ns runs at a fixed vctrl at tt still drifted −110 and then −75 kHz/µs. Each run forced vctrl and the filter's zero node to the same voltage, but the held-open pump's leakage keeps vctrl about 0.12 mV below the zero node, so vctrl relaxed by that much through R and C2 (68 ns) in every run, about 17 kHz of the oscillator's frequency, and the zero node then fell slowly on C1. The quiet runs now carry the zero node's offset from vctrl, and the drift is judged at a fixed vctrl, with the part that follows vctrl taken out, because the closed loop cancels the leakage with its static offset. Both drifts are printed.
+- With an honest start the loop still settles above the pump and detector's zero-charge point. At tt on N = 29.37 it locked with a static offset of +19.3 ps against a zero-charge point of +5.3 ps at the same vctrl, and at ss_hot it held +26.9 ps against +9.1 ps, flat (0.005 ps a cycle) but with a worst cycle of 28.4 ps, outside the ±25 ps bound. The quiet loop's drift before the step was 6 and −6 kHz/µs at a fixed vctrl, so the oscillator no longer explains it. Not yet explained. Candidates are the leakage on vctrl that the pump bench's deck does not carry (about 40 nA at ss_hot, 5 ps, from the quiet loop's vctrl falling 0.28 mV/µs), the different edges at the detector in the loop (the DTC's and the divider's against two kit inverters), and the part of the step that the slow tail leaves after 1.2 µs.
 
 Phase noise
 -----------
