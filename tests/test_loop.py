@@ -1,0 +1,135 @@
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop  # noqa: E402
+import pllbench  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+import channels  # noqa: E402
+
+FREQUENCY = 2.937e9
+
+
+def chirp_edges(slope, duration=200e-9, frequency=FREQUENCY):
+    """Rising edges of an oscillator whose frequency is `frequency` at the end and moves by slope Hz/s."""
+    cycles = np.arange(1, int(frequency * duration) - 1)
+    start = frequency - slope * duration
+    # cycle count n(t) = start t + slope t^2 / 2, solved for t
+    if slope == 0:
+        return cycles / start, duration
+    return (-start + np.sqrt(start**2 + 2 * slope * cycles)) / slope, duration
+
+
+class FrequencyTrend(unittest.TestCase):
+    def test_steady_oscillator(self):
+        edges, end = chirp_edges(0.0)
+        frequency, drift = loop.frequency_trend(edges, end)
+        self.assertAlmostEqual(frequency / FREQUENCY, 1.0, places=9)
+        self.assertLess(abs(drift), 1e7)
+
+    def test_rising_and_falling_drift(self):
+        for slope in (25e9, -25e9):
+            edges, end = chirp_edges(slope)
+            frequency, drift = loop.frequency_trend(edges, end)
+            self.assertAlmostEqual(drift / slope, 1.0, places=3)
+            self.assertAlmostEqual(frequency / FREQUENCY, 1.0, places=9)
+
+    def test_drift_just_over_the_limit_is_seen(self):
+        edges, end = chirp_edges(12e9)
+        self.assertGreater(loop.frequency_trend(edges, end)[1], loop.DRIFT_LIMIT)
+
+    def test_edge_timing_noise_stays_under_the_limit(self):
+        edges, end = chirp_edges(0.0)
+        rng = np.random.default_rng(3)
+        _, drift = loop.frequency_trend(edges + rng.normal(0, 20e-15, edges.size), end)
+        self.assertLess(abs(drift), loop.DRIFT_LIMIT / 5)
+
+    def test_garbled_edges_fail(self):
+        edges, end = chirp_edges(0.0)
+        for bad in (edges[:10], edges[::-1], np.where(np.arange(edges.size) == 5, np.nan, edges), edges[:584].reshape(2, -1)):
+            with self.assertRaises(pllbench.BenchError):
+                loop.frequency_trend(bad, end)
+        with self.assertRaises(pllbench.BenchError):
+            loop.frequency_trend(edges, np.nan)
+
+
+class OscillatorDrift(unittest.TestCase):
+    def test_leakage_on_vctrl_is_taken_out_in_both_directions(self):
+        time = np.linspace(0, 200e-9, 201)
+        for rate in (-0.2e-3 / 1e-6, 0.2e-3 / 1e-6):
+            drift, measured = loop.oscillator_drift(time, 1.0 + rate * time, 145e6 * rate + 3e9, 145e6)
+            self.assertAlmostEqual(measured / rate, 1.0, places=6)
+            self.assertAlmostEqual(drift / 3e9, 1.0, places=5)
+
+    def test_garbled_vctrl_fails(self):
+        time = np.linspace(0, 200e-9, 201)
+        for vctrl in (np.full(201, np.nan), np.ones(200), np.ones(2)):
+            with self.assertRaises(pllbench.BenchError):
+                loop.oscillator_drift(time, vctrl, 0.0, 145e6)
+
+
+class OperatingPoint(unittest.TestCase):
+    def test_stepping_passes(self):
+        loop.check_operating_point("preset0", "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+    def test_transient_fallback_fails(self):
+        with self.assertRaises(pllbench.BenchError):
+            loop.check_operating_point("preset0", "Warning: source stepping failed\nNote: Transient op started\n")
+
+
+class ChannelWord(unittest.TestCase):
+    def test_default_and_written_channels(self):
+        self.assertEqual(loop.channel_word(""), (29, 24248))
+        self.assertEqual(loop.channel_word("30:13107"), (30, 13107))
+        self.assertEqual(loop.channel_word(" 29 : 0 "), (29, 0))
+
+    def test_garbled_or_outside_channels_fail(self):
+        for text in ("29.37", "29:", "29:70000", "31:0", "30:20000", "28:65535", "x:1"):
+            with self.assertRaises(pllbench.BenchError):
+                loop.channel_word(text)
+
+
+class StateNames(unittest.TestCase):
+    def test_only_carried_blocks_are_kept(self):
+        names = ["time", "v(xpll.vctrl)", "v(fdiv)", "v(xpll.xpfd.up_q)", "v(xpll.xvco.m1#body)", "xpll.outp"]
+        names += [f"v(xpll.xvco.n{k})" for k in range(20)]
+        nodes = loop.state_names(names)
+        self.assertIn("xpll.vctrl", nodes)
+        self.assertIn("xpll.outp", nodes)
+        self.assertNotIn("xpll.xpfd.up_q", nodes)
+        self.assertFalse(any("#" in node for node in nodes))
+
+    def test_too_few_nodes_fail(self):
+        with self.assertRaises(pllbench.BenchError):
+            loop.state_names(["v(xpll.vctrl)", "v(fdiv)", "v(xpll.xvco.a)"])
+
+
+class ChannelLogs(unittest.TestCase):
+    LOG = "\n".join(["preset0: 1.00 CPU minutes for 50.0 ns", "band = 2", "preset_vctrl = 0.4897", "drift_khz_us = -3.5",
+                     "locked = 1", "lock_worst_ps = 12.5", "static_offset_ps = 9.25", "zero_charge_ps = 4.1",
+                     "cpu_minutes = 31.2"])
+
+    def test_figures_are_read(self):
+        values, failure = channels.figures_of(self.LOG)
+        self.assertIsNone(failure)
+        self.assertEqual(values["static_offset_ps"], 9.25)
+        self.assertEqual(values["drift_khz_us"], -3.5)
+        self.assertEqual(values["zero_charge_ps"], 4.1)
+
+    def test_a_failed_run_gives_its_message(self):
+        values, failure = channels.figures_of("band = 1\nbench failed: the preset left the control range at 1.500 V\n")
+        self.assertEqual(failure, "the preset left the control range at 1.500 V")
+        self.assertEqual(values, {"band": 1.0})
+
+    def test_garbled_or_short_logs_fail(self):
+        for log in (self.LOG.replace("9.25", "nine"), self.LOG + "\nband = 3", self.LOG.replace("locked = 1", ""), ""):
+            with self.assertRaises(ValueError):
+                channels.figures_of(log)
+
+
+if __name__ == "__main__":
+    unittest.main()
