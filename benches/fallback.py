@@ -1,0 +1,372 @@
+"""Two-run fallback for the closed loop: a settling run on the behavioural oscillator and divider fitted at
+this corner, and ten reference cycles on transistors alone, started in lock."""
+
+import contextlib
+import io
+import re
+import sys
+import time
+
+import numpy as np
+
+import detector
+import divider as divider_bench
+import loop
+import pllbench as pb
+import pump as pump_bench
+import vco as vco_bench
+
+sys.path.insert(0, str(pb.ROOT))
+from behavioural import fit, measure  # noqa: E402
+from model.parameters import Parameters  # noqa: E402
+
+BANDS = 4
+GRID_POINTS = 5
+
+# The chain reads a P change 5 ns before edge k into the interval that starts at k (loop.MODULUS_LEAD),
+# and the behavioural divider latches P 3.5 cycles into each interval with sample = 4, which matches it.
+DIVIDER_SAMPLE = 4
+
+# transistor check
+CHECK_CYCLES = 10
+CHECK_ERRORS = (30e-12, -30e-12)
+PROBE_TOLERANCE = 0.5e-12
+
+# P is read this long before the divider edge that starts the interval it sets
+P_READ = 1e-9
+
+# A divider edge moves against its oscillator edge only by the chain's delay change between two moduli,
+# which its bench holds under 5 ps at every corner; a wrong count moves it by a whole period.
+EDGE_TOLERANCE = 10e-12
+
+# Cycles whose detector error lies within this of zero are not judged for sign, since the pump's own
+# offset (about 5 ps at tt) may hold their net charge either way.
+DEAD_BAND = 10e-12
+JUDGED_SHARE = 0.5
+
+
+class CheckError(pb.BenchError):
+    pass
+
+
+def seconds(text):
+    """A SPICE time such as 6.8p in seconds."""
+    match = re.fullmatch(r"([-+0-9.eE]+)([pnuf]?)", str(text).strip())
+    if not match:
+        raise pb.BenchError(f"{text!r} is not a time")
+    return float(match[1]) * {"": 1, "p": 1e-12, "n": 1e-9, "u": 1e-6, "f": 1e-15}[match[2]]
+
+
+# measurements
+
+def _finite(values, what):
+    values = np.asarray(values, float)
+    if values.ndim != 1 or len(values) == 0:
+        raise CheckError(f"no {what}")
+    if not np.all(np.isfinite(values)):
+        raise CheckError(f"{what} hold a value that is not finite")
+    return values
+
+
+def moduli(divider_edges, time, p0, p1, level, read=P_READ):
+    """The modulus that the logic set for each interval between divider edges, N = 28 + 2*p1 + p0.
+
+    The interval that starts at edge k takes the P that stood read before edge k (the run's first
+    value where that is before the run).
+    """
+    edges = _finite(divider_edges, "divider edges")
+    time, p0, p1 = (_finite(values, "P samples") for values in (time, p0, p1))
+    if not (time.shape == p0.shape == p1.shape) or np.any(np.diff(time) <= 0):
+        raise CheckError("P needs matching, increasing samples")
+    if len(edges) < 2 or np.any(np.diff(edges) <= 0) or edges[-1] > time[-1]:
+        raise CheckError("the divider edges must increase and lie inside the record")
+    when = np.maximum(edges[:-1] - read, time[0])
+    bits = [np.interp(when, time, values) for values in (p0, p1)]
+    near = [np.abs(value - level) < 0.25 * level for value in bits]
+    if np.any(near[0] | near[1]):
+        raise CheckError("P is between levels where an interval reads it")
+    return 28 + 2 * (bits[1] > level).astype(int) + (bits[0] > level).astype(int)
+
+
+def counts_ok(cycles, excess, expected, tolerance=EDGE_TOLERANCE):
+    """Each interval holds its modulus of oscillator cycles, and its length differs from those cycles by
+    under tolerance. Returns the verdict and the worst excess."""
+    cycles, excess, expected = (_finite(values, "interval figures") for values in (cycles, excess, expected))
+    if not (cycles.shape == excess.shape == expected.shape):
+        raise CheckError("counts, excess and moduli differ in length")
+    if np.any(cycles != np.round(cycles)) or not np.all(np.isin(expected, (29, 30, 31))):
+        raise CheckError("counts must be whole and moduli 29, 30 or 31")
+    worst = float(excess[np.argmax(np.abs(excess))])
+    return bool(np.all(cycles == expected) and abs(worst) <= tolerance), worst
+
+
+def sign_ok(errors, charges, vctrl_start, vctrl_end, dead_band=DEAD_BAND, share=JUDGED_SHARE):
+    """The correction has the right sign: every cycle whose error is outside the dead band gets net pump
+    charge of the opposite sign (divider early, positive error, takes charge off vctrl), and vctrl
+    ends on the side that slows the early edge. errors and charges are in s and C, one a cycle, and
+    the first error sets the direction vctrl must take."""
+    errors, charges = _finite(errors, "detector errors"), _finite(charges, "charges")
+    if errors.shape != charges.shape:
+        raise CheckError("one charge is needed for each detector error")
+    if not (np.isfinite(vctrl_start) and np.isfinite(vctrl_end)):
+        raise CheckError("vctrl is not finite")
+    judged = np.abs(errors) > dead_band
+    if abs(errors[0]) <= dead_band or np.count_nonzero(judged) < share * len(errors):
+        raise CheckError(f"only {np.count_nonzero(judged)} of {len(errors)} cycles lie outside the dead band")
+    opposite = np.sign(charges[judged]) == -np.sign(errors[judged])
+    moved = np.sign(vctrl_end - vctrl_start) == -np.sign(errors[0])
+    return bool(np.all(opposite) and moved)
+
+
+# fit
+
+def tuning_table(where):
+    """Every band on a grid over the control range, in GHz, from fresh oscillator bench runs."""
+    grid = np.linspace(loop.CONTROL_LOW, where.vdd - loop.CONTROL_HEADROOM, GRID_POINTS)
+    return {band: (grid, np.array(vco_bench.tuning(where, band, grid))) for band in range(BANDS)}
+
+
+def divider_fit(where, frequency):
+    """The chain's delay for 29, 30 and 31 and its pulse width in cycles, from a fresh divider run."""
+    with contextlib.redirect_stdout(io.StringIO()):
+        chain = divider_bench.counts_at(where, frequency)
+    delays = [chain[n] for n in (29, 30, 31)]
+    return delays, max(1, int(round(chain["width"] * frequency)))
+
+
+def fitted_cells(where, table, delays, width, step):
+    values, residuals = fit.parameters(table, delay=delays, width=width, sample=DIVIDER_SAMPLE, step=step)
+    path = where.folder / "fitted.param"
+    path.write_text(fit.include(values, f"the oscillator and divider runs at {where.name}", residuals))
+    return values, path
+
+
+def channel_point(table, vhold, where):
+    """Band and vctrl by the band search's rule, and the band's mean slope in GHz/V."""
+    hertz = {band: (np.asarray(vctrl), np.asarray(ghz) * 1e9) for band, (vctrl, ghz) in table.items()}
+    model = Parameters(tuning=hertz, vhold=vhold, control_low=loop.CONTROL_LOW,
+                       control_high=where.vdd - loop.CONTROL_HEADROOM)
+    try:
+        band, vctrl = model.operating_point(loop.target_ghz() * 10)
+    except ValueError as error:
+        raise pb.BenchError(f"no operating point: {error}") from None
+    grid, ghz = table[band]
+    return band, vctrl, float(np.polyfit(grid, ghz, 1)[0])
+
+
+def behavioural_vctrl(values, band, target_ghz):
+    """vctrl at which the fitted curve meets the target, by bisection over the band's span."""
+    low, high = values[f"vco_band{band}_low"], values[f"vco_band{band}_high"]
+    if not fit.frequency_ghz(values, band, low) <= target_ghz <= fit.frequency_ghz(values, band, high):
+        raise pb.BenchError(f"band {band}'s fit does not reach {target_ghz:.4f} GHz")
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if fit.frequency_ghz(values, band, middle) < target_ghz else (low, middle)
+    return (low + high) / 2
+
+
+# decks
+
+def behavioural_top(text, params):
+    """pll_top with the oscillator, its coils and the divider chain replaced by the behavioural cells."""
+    lines, found = [], set()
+    for line in text.split("\n"):
+        words = line.split()
+        name = words[0] if words else ""
+        if name in ("xcoilp", "xcoiln", "cw_clk4"):
+            found.add(name)
+            continue
+        if name == "xvco" and words[-1] == "vco":
+            found.add(name)
+            lines.append(" ".join(words[:-1] + ["vco_behavioural"]))
+            continue
+        if name in ("xdiv0", "xdiv1", "xdiv2", "xdiv3"):
+            found.add(name)
+            if name == "xdiv0":
+                lines += ["xdiv vdd vss outp outn p0 p1 fdiv divider_behavioural",
+                          "* the chain's bias input, a diode as div_cml's mirror",
+                          "xldiv ib_div ib_div vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58"]
+            continue
+        lines.append(line)
+    missing = {"xcoilp", "xcoiln", "cw_clk4", "xvco", "xdiv0", "xdiv1", "xdiv2", "xdiv3"} - found
+    if missing:
+        raise pb.BenchError(f"pll_top lacks {', '.join(sorted(missing))}, so the behavioural cells can't stand in")
+    cells = pb.ROOT / "behavioural"
+    head = [f'.include "{params}"', f'.include "{cells / "vco.spice"}"', f'.include "{cells / "divider.spice"}"']
+    return "\n".join(head + lines)
+
+
+def probed_top(text):
+    """pll_top with a 0 V ammeter between the pump's output and vctrl."""
+    pump = next((line for line in text.split("\n") if line.startswith("xcp ")), "")
+    words = pump.split()
+    if len(words) < 8 or words[7] != "vctrl":
+        raise pb.BenchError("pll_top's pump line does not end its outputs on vctrl")
+    probed = " ".join(words[:7] + ["pump_out"] + words[8:])
+    return text.replace(pump, probed + "\nvprobe pump_out vctrl 0")
+
+
+def with_vectors(deck, extra):
+    """The deck recording extra vectors beside its own."""
+    saves = re.findall(r"(?m)^\.save (.*)$", deck)
+    if len(saves) != 1 or len(re.findall(rf"(?m)^wrdata \S+ {re.escape(saves[0])}$", deck)) != 1:
+        raise pb.BenchError("the loop deck does not hold one .save and its wrdata")
+    return deck.replace(saves[0], f"{saves[0]} {extra}")
+
+
+def first_edge(where, logic, band, start, top):
+    """The divider's first edge in a short run with the reference held high, refusing a start at which the
+    detector drives the pump on its own before the first comparison."""
+    pb.run(where, "first", loop.top_deck(where, logic, band, 15e-9, "first.txt", start, top=top), minutes=10)
+    wave = pb.waveforms(where.folder / "first.txt")
+    edges = pb.crossings(wave["time"], wave["v(fdiv)"], where.vdd / 2, rising=True)
+    if len(edges) == 0:
+        raise pb.BenchError("the divider gave no edge in the first 15 ns")
+    before = wave["time"] < edges[0]
+    on = [np.trapezoid((wave[name][before] > where.vdd / 2).astype(float), wave["time"][before])
+          for name in ("v(xpll.up)", "v(xpll.dn)")]
+    if abs(on[0] - on[1]) > 0.3e-9:
+        raise pb.BenchError(f"the detector drives the pump for {abs(on[0] - on[1]) * 1e9:.2f} ns net before the first comparison")
+    return float(edges[0])
+
+
+def place_reference(where, logic, band, start, top, first, error, dtc, name):
+    """Reference edges whose first detector error is error (s), found in short runs through the first comparison."""
+    gain, lsb, delay0 = dtc
+    code = loop.code_of(gain, (loop.CONTENT + loop.FRAC) % 65536)
+    rise = first + error - (delay0 + code * lsb) - loop.EDGE / 2
+    fall = rise - loop.REFERENCE_LOW
+    if fall < 0.5e-9:
+        raise pb.BenchError(f"the divider's first edge at {first * 1e9:.2f} ns leaves no room for the reference")
+    for attempt in range(loop.PROBE_STEPS):
+        probe = f"{name}_probe{attempt}"
+        pb.run(where, probe, loop.top_deck(where, logic, band, first + 1e-9, f"{probe}.txt", start, top=top,
+                                           fall=fall, rise=rise), minutes=10)
+        wave = pb.waveforms(where.folder / f"{probe}.txt")
+        reference = pb.crossings(wave["time"], wave["v(xpll.dref)"], where.vdd / 2, rising=True)
+        reference = reference[reference > rise]
+        divider = pb.crossings(wave["time"], wave["v(fdiv)"], where.vdd / 2, rising=True)
+        if len(reference) == 0 or len(divider) == 0:
+            raise pb.BenchError(f"{probe}: no edge at the detector")
+        miss = (reference[0] - divider[0]) - error
+        if abs(miss) < PROBE_TOLERANCE:
+            break
+        rise, fall = rise - miss, fall - miss
+    return fall, rise
+
+
+def edges_of(wave, level, rise, first):
+    reference = pb.crossings(wave["time"], wave["v(xpll.dref)"], level, rising=True)
+    divider = pb.crossings(wave["time"], wave["v(fdiv)"], level, rising=True)
+    return reference[reference > rise], divider[divider > first - loop.PERIOD / 2]
+
+
+# runs
+
+def settling_run(where, logic, band, values, top, dtc):
+    """The behavioural loop from the channel's operating point, reference advanced by loop.STEP."""
+    vctrl = behavioural_vctrl(values, band, loop.target_ghz())
+    start = f".ic v(xpll.vctrl)={vctrl:.9g} v(xpll.xlpf.zero)={vctrl:.9g}"
+
+    first = first_edge(where, logic, band, start, top)
+    fall, rise = place_reference(where, logic, band, start, top, first, -loop.STEP, dtc, "settle")
+    pb.run(where, "settle", loop.top_deck(where, logic, band, rise + loop.RUN, "settle.txt", start, top=top,
+                                          fall=fall, rise=rise), minutes=40)
+    wave = pb.waveforms(where.folder / "settle.txt")
+    reference, divider = edges_of(wave, where.vdd / 2, rise, first)
+    errors = detector.errors_ps(reference, divider[: len(reference) + 1], loop.PERIOD)
+    np.savetxt(where.folder / "settle_errors.txt", errors,
+               header="settling run (behavioural oscillator and divider): detector error per reference cycle, ps (positive: divider early)")
+    return vctrl, errors, detector.judge(errors)
+
+
+def check_run(where, logic, band, start, first, error, dtc, delay, name):
+    """Ten reference cycles on transistors from the settled open loop, first detector error set to error.
+    Returns count_ok, sign_ok and what they were judged on."""
+    top = where.folder / "pll_top_probed.spice"
+    top.write_text(probed_top((pb.ROOT / "analog" / "pll_top.spice").read_text()))
+    fall, rise = place_reference(where, logic, band, start, top, first, error, dtc, name)
+    stop = rise + CHECK_CYCLES * loop.PERIOD + 1e-9
+    deck = loop.top_deck(where, logic, band, stop, f"{name}.txt", start, top=top, fall=fall, rise=rise)
+    pb.run(where, name, with_vectors(deck, "i(v.xpll.vprobe) v(p0) v(p1)"), minutes=20)
+    wave = pb.waveforms(where.folder / f"{name}.txt")
+    level = where.vdd / 2
+    reference, divider = edges_of(wave, level, rise, first)
+    reference = reference[:CHECK_CYCLES]
+    if len(reference) < CHECK_CYCLES:
+        raise pb.BenchError(f"{name}: {len(reference)} reference edges, not {CHECK_CYCLES}")
+    errors = detector.errors_ps(reference, divider, loop.PERIOD) * 1e-12
+
+    bounds = np.append(reference - loop.PERIOD / 2, reference[-1] + loop.PERIOD / 2)
+    charges = pump_bench.charges(wave["time"], wave["i(v.xpll.vprobe)"], bounds)
+    vctrl = np.interp(bounds[[0, -1]], wave["time"], wave["v(xpll.vctrl)"])
+    signs = sign_ok(errors, charges, *vctrl)
+
+    differential = wave["v(xpll.outp)"] - wave["v(xpll.outn)"]
+    late = wave["time"] > first - loop.PERIOD / 2
+    rows = measure.divider_intervals(wave["time"][late], differential[late], wave["v(fdiv)"][late], level, delay)
+    if len(divider) != len(rows) + 1:
+        raise pb.BenchError(f"{name}: the divider edges and their intervals disagree")
+    expected = moduli(divider, wave["time"], wave["v(p0)"], wave["v(p1)"], level)
+    counts, worst = counts_ok([row[1] for row in rows], [row[2] for row in rows], expected)
+    print(f"# {name}: errors {np.round(errors * 1e12, 2).tolist()} ps, net charge {np.round(charges * 1e15, 3).tolist()} fC, "
+          f"vctrl {vctrl[0]:.5f} to {vctrl[1]:.5f} V, counts {[row[1] for row in rows]} for moduli {expected.tolist()}, "
+          f"worst edge excess {worst * 1e12:.2f} ps", flush=True)
+    return counts, signs, errors[0]
+
+
+def main():
+    where = pb.corner()
+    started = time.process_time()
+    step = seconds(loop.TIME_STEP)
+
+    # fit
+    table = tuning_table(where)
+    delays, width = divider_fit(where, loop.target_ghz() * 1e9)
+    values, params = fitted_cells(where, table, delays, width, step)
+    gain, lsb, delay0 = loop.gain_codes(where, 1e-9 / loop.target_ghz())
+    dtc = (gain, lsb, delay0)
+    logic = loop.compile_logic(where.folder, gain)
+    top = where.folder / "pll_top_behavioural.spice"
+    top.write_text(behavioural_top((pb.ROOT / "analog" / "pll_top.spice").read_text(), params))
+    pb.run(where, "vhold", loop.top_deck(where, logic, 0, 0, "vhold.raw", "", top=top, save="names"), minutes=10)
+    vhold = float(pb.rawfile(where.folder / "vhold.raw")["v(xpll.vhold)"][0])
+    band, vctrl, slope = channel_point(table, vhold, where)
+    fit_cpu = (time.process_time() - started) / 60 + pb.child_cpu_minutes()
+    print(f"# fit at {where.name}: band {band}, vctrl {vctrl:.4f} V by the band search at vhold {vhold:.4f} V, "
+          f"divider delays {[round(d * 1e12, 1) for d in delays]} ps, width {width} cycles, G {gain}", flush=True)
+
+    # settling run
+    settle_vctrl, errors, verdict = settling_run(where, logic, band, values, top, dtc)
+    settle_cpu = (time.process_time() - started) / 60 + pb.child_cpu_minutes() - fit_cpu
+    print(f"# settle: behavioural oscillator and divider, the rest on transistors, from vctrl {settle_vctrl:.4f} V, "
+          f"{len(errors)} reference cycles; per-cycle errors in settle_errors.txt", flush=True)
+
+    # transistor check
+    settled, frequency, nodes, wave = loop.settle_vctrl(where, logic, band, vctrl, slope, loop.quiet_top(where))
+    start = loop.snapshot(wave, nodes, where.vdd / 2)
+    first = loop.first_divider_edge(where, logic, band, start)
+    results = [check_run(where, logic, band, start, first, error, dtc, float(np.mean(delays)), f"check{k}") for k, error in enumerate(CHECK_ERRORS)]
+    count = all(result[0] for result in results)
+    sign = all(result[1] for result in results)
+    check_cpu = (time.process_time() - started) / 60 + pb.child_cpu_minutes() - fit_cpu - settle_cpu
+    print(f"# check: transistors alone from the quiet loop's preset at vctrl {settled:.4f} V ({frequency:.5f} GHz), "
+          f"{CHECK_CYCLES} reference cycles from a first error of "
+          + " and ".join(f"{result[2] * 1e12:+.1f} ps" for result in results), flush=True)
+
+    pb.figure("band", band)
+    pb.figure("fit_cpu_minutes", fit_cpu)
+    pb.figure("fallback_locked", int(verdict.locked))
+    pb.figure("fallback_worst_ps", verdict.worst_ps)
+    pb.figure("fallback_slope_ps", verdict.slope_ps)
+    pb.figure("fallback_static_offset_ps", float(np.mean(errors[-detector.WINDOW:])))
+    pb.figure("fallback_cpu_minutes", settle_cpu)
+    pb.figure("count_ok", int(count))
+    pb.figure("sign_ok", int(sign))
+    pb.figure("check_cpu_minutes", check_cpu)
+    pb.figure("locked", int(verdict.locked and count and sign))
+    pb.figure("cpu_minutes", (time.process_time() - started) / 60 + pb.child_cpu_minutes())
+
+
+if __name__ == "__main__":
+    pb.main(main)

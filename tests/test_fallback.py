@@ -1,0 +1,213 @@
+"""The fallback's count and sign checks, its decks and its operating point."""
+
+import sys
+import types
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import fallback  # noqa: E402
+import loop  # noqa: E402
+import pllbench  # noqa: E402
+from behavioural import fit  # noqa: E402
+
+VDD = 1.8
+PERIOD = 10e-9
+GRID = np.linspace(0.35, 1.40, 5)
+
+
+def bits_wave(edges, moduli, lead=5e-9, step=10e-12):
+    """P0 and P1 as the logic drives them: each modulus launched lead before the edge that starts its interval,
+    the first one standing from the start."""
+    time = np.arange(0, edges[-1] + 2e-9, step)
+    p0 = np.full_like(time, VDD * ((moduli[0] - 28) & 1))
+    p1 = np.full_like(time, VDD * ((moduli[0] - 28) >> 1))
+    for edge, modulus in zip(edges, moduli):
+        after = time >= edge - lead
+        p0[after] = VDD * ((modulus - 28) & 1)
+        p1[after] = VDD * ((modulus - 28) >> 1)
+    return time, p0, p1
+
+
+class CountTest(unittest.TestCase):
+    def test_right_counts_pass(self):
+        verdict, worst = fallback.counts_ok([29, 30, 29, 31], [1e-12, -3e-12, 2e-12, 0.0], [29, 30, 29, 31])
+        self.assertTrue(verdict)
+        self.assertAlmostEqual(worst, -3e-12, delta=1e-18)
+
+    def test_one_wrong_count_fails(self):
+        verdict, _ = fallback.counts_ok([29, 30, 30, 29], [0.0] * 4, [29, 30, 29, 29])
+        self.assertFalse(verdict)
+
+    def test_swapped_order_fails(self):
+        self.assertFalse(fallback.counts_ok([29, 30], [0.0, 0.0], [30, 29])[0])
+        self.assertFalse(fallback.counts_ok([30, 29], [0.0, 0.0], [29, 30])[0])
+
+    def test_edge_off_its_oscillator_edge_fails(self):
+        verdict, worst = fallback.counts_ok([29, 30, 29], [2e-12, 25e-12, -1e-12], [29, 30, 29])
+        self.assertFalse(verdict)
+        self.assertAlmostEqual(worst, 25e-12, delta=1e-18)
+        self.assertFalse(fallback.counts_ok([29, 30, 29], [2e-12, -25e-12, -1e-12], [29, 30, 29])[0])
+
+    def test_garbled_counts_fail(self):
+        cases = {"empty": ([], [], []), "nan": ([29, 30], [0.0, np.nan], [29, 30]),
+                 "ragged": ([29, 30], [0.0], [29, 30]), "fraction": ([29.5, 30], [0.0, 0.0], [29, 30]),
+                 "modulus 28": ([28, 30], [0.0, 0.0], [28, 30])}
+        for name, case in cases.items():
+            with self.subTest(name), self.assertRaises(fallback.CheckError):
+                fallback.counts_ok(*case)
+
+
+class ModulusTest(unittest.TestCase):
+    def test_each_interval_takes_the_modulus_launched_before_its_start(self):
+        edges = 3e-9 + PERIOD * np.arange(7)
+        launched = [29, 30, 29, 31, 30, 30, 29]
+        time, p0, p1 = bits_wave(edges, launched)
+        np.testing.assert_array_equal(fallback.moduli(edges, time, p0, p1, VDD / 2), launched[:-1])
+
+    def test_a_change_inside_the_read_window_sets_the_next_interval(self):
+        edges = 3e-9 + PERIOD * np.arange(4)
+        time, p0, p1 = bits_wave(edges, [29, 30, 31, 29], lead=0.5e-9)
+        np.testing.assert_array_equal(fallback.moduli(edges, time, p0, p1, VDD / 2), [29, 29, 30])
+
+    def test_an_edge_before_the_record_reads_its_first_value(self):
+        edges = np.array([0.5e-9, 10.5e-9, 20.5e-9])
+        time, p0, p1 = bits_wave(edges, [30, 31, 29])
+        np.testing.assert_array_equal(fallback.moduli(edges, time, p0, p1, VDD / 2), [30, 31])
+
+    def test_garbled_bits_fail(self):
+        edges = 3e-9 + PERIOD * np.arange(4)
+        time, p0, p1 = bits_wave(edges, [29, 30, 29, 30])
+        middle = p0.copy()
+        middle[(time > edges[1] - 2e-9) & (time < edges[1])] = VDD / 2
+        broken = p1.copy()
+        broken[10] = np.nan
+        cases = {"between levels": (edges, time, middle, p1), "nan": (edges, time, p0, broken),
+                 "short": (edges, time, p0[:-1], p1), "one edge": (edges[:1], time, p0, p1),
+                 "past the record": (np.append(edges, 1e-6), time, p0, p1), "falling edges": (edges[::-1], time, p0, p1)}
+        for name, case in cases.items():
+            with self.subTest(name), self.assertRaises(fallback.CheckError):
+                fallback.moduli(*case, VDD / 2)
+
+
+class SignTest(unittest.TestCase):
+    def test_early_divider_takes_charge_off(self):
+        errors = np.full(10, 30e-12)
+        self.assertTrue(fallback.sign_ok(errors, np.full(10, -2.0e-15), 0.80, 0.79))
+
+    def test_late_divider_adds_charge(self):
+        errors = np.full(10, -30e-12)
+        self.assertTrue(fallback.sign_ok(errors, np.full(10, 2.0e-15), 0.80, 0.81))
+
+    def test_one_cycle_of_wrong_charge_fails(self):
+        charges = np.full(10, -2.0e-15)
+        charges[4] = 0.1e-15
+        self.assertFalse(fallback.sign_ok(np.full(10, 30e-12), charges, 0.80, 0.79))
+
+    def test_vctrl_the_wrong_way_fails(self):
+        self.assertFalse(fallback.sign_ok(np.full(10, 30e-12), np.full(10, -2.0e-15), 0.79, 0.80))
+        self.assertFalse(fallback.sign_ok(np.full(10, -30e-12), np.full(10, 2.0e-15), 0.81, 0.80))
+
+    def test_swapped_pump_fails_for_both_signs(self):
+        self.assertFalse(fallback.sign_ok(np.full(10, 30e-12), np.full(10, 2.0e-15), 0.80, 0.81))
+        self.assertFalse(fallback.sign_ok(np.full(10, -30e-12), np.full(10, -2.0e-15), 0.80, 0.79))
+
+    def test_cycles_inside_the_dead_band_are_not_judged(self):
+        errors = np.array([30, 25, 20, 5, -3, 15, 12, 14, 11, 13]) * 1e-12
+        charges = -np.abs(errors) * 80e-6
+        charges[3:5] = [1e-16, 1e-16]
+        self.assertTrue(fallback.sign_ok(errors, charges, 0.80, 0.79))
+
+    def test_unjudgeable_or_garbled_runs_fail(self):
+        cases = {"small first error": (np.full(10, 5e-12), np.full(10, -1e-16), 0.8, 0.79),
+                 "mostly in the dead band": (np.array([30] + [2] * 9) * 1e-12, np.full(10, -1e-16), 0.8, 0.79),
+                 "nan": (np.full(10, 30e-12), np.append(np.full(9, -1e-15), np.nan), 0.8, 0.79),
+                 "ragged": (np.full(10, 30e-12), np.full(9, -1e-15), 0.8, 0.79),
+                 "empty": ([], [], 0.8, 0.79), "vctrl": (np.full(10, 30e-12), np.full(10, -1e-15), 0.8, np.nan)}
+        for name, case in cases.items():
+            with self.subTest(name), self.assertRaises(fallback.CheckError):
+                fallback.sign_ok(*case)
+
+
+class DeckTest(unittest.TestCase):
+    def setUp(self):
+        self.text = (ROOT / "analog" / "pll_top.spice").read_text()
+
+    def test_behavioural_top_swaps_the_oscillator_and_divider(self):
+        top = fallback.behavioural_top(self.text, Path("fitted.param"))
+        lines = [line.split() for line in top.split("\n") if line and not line.startswith(("*", "+"))]
+        cells = [words[-1] for words in lines if words[0].startswith("x")]
+        self.assertEqual(cells.count("vco_behavioural"), 1)
+        self.assertEqual(cells.count("divider_behavioural"), 1)
+        for gone in ("coil", "vco", "div_cml", "div_tspc"):
+            self.assertNotIn(gone, cells)
+        self.assertNotIn("clk4", top)
+        self.assertIn("xvco vdd vss outp outn vctrl b0 b1 ib_vco vco_behavioural", top)
+        self.assertIn("xdiv vdd vss outp outn p0 p1 fdiv divider_behavioural", top)
+        self.assertTrue(top.startswith('.include "fitted.param"'))
+        for kept in ("xbias", "xoutbuf", "xrefbuf", "xdtc", "xpfd", "xcp", "xlpf", "cw_outp", "cw_fdiv"):
+            self.assertIn(f"\n{kept} ", top)
+
+    def test_behavioural_top_refuses_another_top(self):
+        with self.assertRaises(pllbench.BenchError):
+            fallback.behavioural_top(self.text.replace("xcoilp vdd outp coil\n", ""), Path("fitted.param"))
+
+    def test_probe_sits_between_pump_and_vctrl(self):
+        top = fallback.probed_top(self.text)
+        self.assertIn("xcp vdd vss up upb dn dnb pump_out ib_cp", top)
+        self.assertIn("\nvprobe pump_out vctrl 0\n", top)
+        with self.assertRaises(pllbench.BenchError):
+            fallback.probed_top(self.text.replace("dnb vctrl ib_cp", "dnb ib_cp vctrl"))
+
+    def test_extra_vectors_reach_save_and_wrdata(self):
+        where = types.SimpleNamespace(header=Path("header.spice"), netlist=Path("cells.spice"), folder=Path("."))
+        deck = loop.top_deck(where, Path("logic.vvp"), 1, 20e-9, "run.txt", "", top=Path("top.spice"))
+        extended = fallback.with_vectors(deck, "v(p0) v(p1)")
+        self.assertRegex(extended, r"(?m)^\.save .* v\(p0\) v\(p1\)$")
+        self.assertRegex(extended, r"(?m)^wrdata run\.txt .* v\(p0\) v\(p1\)$")
+        with self.assertRaises(pllbench.BenchError):
+            fallback.with_vectors(deck.replace(".save", "* save"), "v(p0)")
+
+    def test_times(self):
+        self.assertAlmostEqual(fallback.seconds("6.8p"), 6.8e-12, delta=1e-24)
+        self.assertAlmostEqual(fallback.seconds("1.2n"), 1.2e-9, delta=1e-21)
+        with self.assertRaises(pllbench.BenchError):
+            fallback.seconds("6.8 ps")
+
+
+class OperatingPointTest(unittest.TestCase):
+    def table(self):
+        return {band: (GRID, 2.78 + 0.09 * band + 0.125 * (GRID - 0.35)) for band in range(4)}
+
+    def test_band_search_rule_on_a_known_table(self):
+        where = types.SimpleNamespace(vdd=VDD)
+        band, vctrl, slope = fallback.channel_point(self.table(), 0.45, where)
+        self.assertEqual(band, 1)
+        self.assertAlmostEqual(vctrl, 0.35 + (loop.target_ghz() - 2.87) / 0.125, places=9)
+        self.assertAlmostEqual(slope, 0.125, places=9)
+        # a higher vhold leaves band 1 above the target there, and band 0 can't reach it
+        self.assertEqual(fallback.channel_point(self.table(), 0.8, where)[0], 1)
+        with self.assertRaises(pllbench.BenchError):
+            fallback.channel_point(self.table(), 1.0, where)
+
+    def test_no_band_fails(self):
+        table = {band: (GRID, 3.5 + 0.01 * band + 0.1 * GRID) for band in range(4)}
+        with self.assertRaises(pllbench.BenchError):
+            fallback.channel_point(table, 0.45, types.SimpleNamespace(vdd=VDD))
+
+    def test_behavioural_vctrl_meets_the_fit(self):
+        table = {band: (GRID, 2.78 + 0.09 * band + 0.125 * (GRID - 0.35) - 0.03 * (GRID - 0.35) ** 2) for band in range(4)}
+        values, _ = fit.parameters(table)
+        vctrl = fallback.behavioural_vctrl(values, 1, 2.937)
+        self.assertAlmostEqual(fit.frequency_ghz(values, 1, vctrl), 2.937, places=9)
+        with self.assertRaises(pllbench.BenchError):
+            fallback.behavioural_vctrl(values, 0, 2.99)
+
+
+if __name__ == "__main__":
+    unittest.main()
