@@ -65,8 +65,9 @@ cn vdd outn 0.5377p
 
 * bias input and supply current
 * ib ends in a square-law diode (0.45 V threshold, 0.6 V at vco_ib), and the supply current follows
-* the current that the bias cell actually delivers.
-boverdrive overdrive 0 v = 0.02*ln(1 + exp((v(ib,vss) - 0.45)/0.02))/0.15
+* the current that the bias cell actually delivers. The soft threshold is written so that exp never
+* sees a large argument, since Newton steps of an operating point can put volts far off on ib.
+boverdrive overdrive 0 v = 0.02*(max(v(ib,vss) - 0.45, 0)/0.02 + ln(1 + exp(-abs(v(ib,vss) - 0.45)/0.02)))/0.15
 bdiode ib vss i = {vco_ib}*v(overdrive)*v(overdrive) + 1n*v(ib,vss)
 bdrain vdd vss i = {vco_idd}*v(overdrive)*v(overdrive)*min(v(vdd,vss)/0.2, 1)
 .ends vco_behavioural

@@ -214,6 +214,18 @@ def with_vectors(deck, extra):
     return deck.replace(saves[0], f"{saves[0]} {extra}")
 
 
+def reset_detector(card):
+    """The .ic card with the detector's flip-flops held in reset at the operating point.
+
+    With the reference high and the divider low, the operating point may leave a detector flip-flop
+    set, which then drives the pump for the 10 ns before the first comparison. Holding reset_n low
+    through the operating point clears both, as the chip's own start does.
+    """
+    if not card.startswith(".ic "):
+        raise pb.BenchError("the start is not an .ic card")
+    return card + "\n+ v(xpll.xpfd.reset_n)=0"
+
+
 def first_edge(where, logic, band, start, top):
     """The divider's first edge in a short run with the reference held high, refusing a start at which the
     detector drives the pump on its own before the first comparison."""
@@ -266,7 +278,7 @@ def edges_of(wave, level, rise, first):
 def settling_run(where, logic, band, values, top, dtc):
     """The behavioural loop from the channel's operating point, reference advanced by loop.STEP."""
     vctrl = behavioural_vctrl(values, band, loop.target_ghz())
-    start = f".ic v(xpll.vctrl)={vctrl:.9g} v(xpll.xlpf.zero)={vctrl:.9g}"
+    start = reset_detector(f".ic v(xpll.vctrl)={vctrl:.9g} v(xpll.xlpf.zero)={vctrl:.9g}")
 
     first = first_edge(where, logic, band, start, top)
     fall, rise = place_reference(where, logic, band, start, top, first, -loop.STEP, dtc, "settle")
@@ -344,8 +356,8 @@ def main():
 
     # transistor check
     settled, frequency, nodes, wave = loop.settle_vctrl(where, logic, band, vctrl, slope, loop.quiet_top(where))
-    start = loop.snapshot(wave, nodes, where.vdd / 2)
-    first = loop.first_divider_edge(where, logic, band, start)
+    start = reset_detector(loop.snapshot(wave, nodes, where.vdd / 2))
+    first = first_edge(where, logic, band, start, True)
     results = [check_run(where, logic, band, start, first, error, dtc, float(np.mean(delays)), f"check{k}") for k, error in enumerate(CHECK_ERRORS)]
     count = all(result[0] for result in results)
     sign = all(result[1] for result in results)

@@ -151,6 +151,12 @@ Closed loop
 - Tight tolerances (reltol 1e-4, chgtol 1e-16) held the loop to about 1.8 ps a point, which put the run near an hour. Default tolerances with a 6 ps step take 5.8 ps a point.
 - On the design machine of 2026-12-22 the same loop bench ran past 45 minutes at tt (its main run alone over 29 CPU minutes at 6 ps), where it had taken 16.3 CPU minutes on an earlier machine. The run is bound by its maximum step. At 8 ps (42 points an oscillator cycle) it locked as before (worst 17.5 ps, slope −0.010 ps a cycle) in 34.8 CPU minutes, of which 9.4 went to nine preset steps, because the oscillator's frequency at a fixed vctrl still drifts by about 0.02 MHz a step after 300 ns. The bench now runs at 6.8 ps, 50 points a cycle at 2.937 GHz, and its time-out is 90 minutes. Lock judged on the first 100 cycles of the 8 ps run passes with a slope of −0.12 ps a cycle and fails on 90, so the run stays at 1.2 µs.
 
+Loop fallback
+-------------
+
+- With the bias cell on transistors, Newton steps of the settling run's operating point put volts far off on the behavioural oscillator's ib, and its soft threshold overflowed in exp, which ngspice reports as an error. The threshold is now written as max(x, 0) plus ln(1 + exp(-\|x\|)), which never sees a large argument.
+- The settling run starts from the operating point with the reference high and the divider low, and the operating point left the detector's UP flip-flop set. UP then drove the pump for 10.7 ns before the first comparison and took vctrl from 0.47 to 0.86 V. Both fallback runs now hold the detector's reset_n low through the operating point, so the flip-flops start cleared.
+
 Phase noise
 -----------
 

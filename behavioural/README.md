@@ -1,6 +1,6 @@
 # Behavioural oscillator and divider
 
-These two cells stand in for the transistor oscillator and the divider chain, for the settling run of the specification's two-run fallback, fitted at that corner. They are tested on their own (tests/test_behavioural.py). The loop bench does not use them yet: the loop was closed on transistors directly, without a behavioural loop first, and the fallback run is not wired into the loop bench. Both are plain ngspice (B sources, a lossless line and XSPICE gates), so they need no kit models and no compiled code.
+These two cells stand in for the transistor oscillator and the divider chain, for the settling run of the specification's two-run fallback, fitted at that corner. They are tested on their own (tests/test_behavioural.py). benches/fallback.py fits them at its corner from fresh oscillator and divider runs and closes the loop with them in its settling run. The loop was first closed on transistors directly, without a behavioural loop. Both are plain ngspice (B sources, a lossless line and XSPICE gates), so they need no kit models and no compiled code.
 
 The oscillator is an LC tank written in state form. Two quadrature states rotate at the fitted frequency of the band and vctrl, and a limiter holds their radius at 1 V. The phase never grows without bound, so a long run keeps its picoseconds. A current stage drives each tank node through its own parallel RLC to vdd. The divider counts falling zero crossings of its input in XSPICE flops. It takes every fdiv edge from an analog zero crossing of a delayed copy of the input, so no digital event time reaches fdiv.
 
@@ -64,6 +64,7 @@ The unit test tests/test_behavioural.py runs behavioural_pair.sp on a fitted cur
 
 ## Hazards
 
+- ib's soft threshold is written so that exp never sees a large argument. Newton steps of an operating point with the bias cell on transistors put volts far off on ib, and the plain ln(1 + exp(x)) overflowed there.
 - Any XSPICE device makes ngspice force trtol to 1 for the whole deck, so transistor blocks in the same deck may take more time points. An `.options trtol` line does not undo it.
 - Breakpoints from the bridges and the line leave time steps under a femtosecond. wrdata prints nine digits by default, so two points can share a time stamp and pllbench.crossings rejects the file. Use `set numdgt=15` before wrdata.
 - The divider's flops switch 60 to 90 ps after a crossing, which must fall near the quarter cycle where the edge weight is flat. We ran it from 2.7 to 3.15 GHz and down to 0.25 V of differential peak input, where every interval stayed within 0.05 ps of its N cycles.
