@@ -29,8 +29,19 @@ DIVIDER_SAMPLE = 4
 
 # transistor check
 CHECK_CYCLES = 10
-CHECK_ERRORS = (30e-12, -30e-12)
+FIRST_ERROR = 30e-12
+
+# The reference moves 60 ps earlier from the sixth cycle on, so one run shows the correction for
+# both signs of error.
+FLIP_CYCLE = 5
+FLIP = -60e-12
 PROBE_TOLERANCE = 0.5e-12
+
+# The check needs the quiet loop on the channel within 400 kHz only, a phase ramp of 1.4 ps a
+# reference cycle, and it takes at least one warm restart, since the first run from the operating
+# point still drifts.
+PRESET_STEPS = 8
+PRESET_TOLERANCE = 4e-4
 
 # P is read this long before the divider edge that starts the interval it sets
 P_READ = 1e-9
@@ -214,6 +225,28 @@ def with_vectors(deck, extra):
     return deck.replace(saves[0], f"{saves[0]} {extra}")
 
 
+def preset(where, logic, band, vctrl, slope):
+    """The quiet loop's state near the channel as an .ic card, with its vctrl and frequency.
+
+    Each step runs the quiet loop on from where the last one ended and moves vctrl along the band's
+    mean slope, as loop.settle_vctrl does, but stops at the check's looser tolerance.
+    """
+    top = loop.quiet_top(where)
+    nodes = loop.state_nodes(where, logic, band, top)
+    state, points = {}, []
+    for step in range(PRESET_STEPS):
+        wave = loop.open_run(where, logic, band, top, f"preset{step}", state, vctrl, loop.PRESET_RUN, nodes)
+        frequency = loop.tank_frequency(wave, loop.PRESET_RUN - loop.PRESET_WINDOW)
+        points.append((round(vctrl, 5), round(frequency, 6)))
+        if step > 0 and abs(frequency - loop.target_ghz()) < PRESET_TOLERANCE:
+            return vctrl, frequency, loop.snapshot(wave, nodes, where.vdd / 2)
+        state, _ = loop.restart_state(wave, nodes, where.vdd / 2)
+        vctrl += float(np.clip((loop.target_ghz() - frequency) / slope, -loop.PRESET_MOVE, loop.PRESET_MOVE))
+        if not loop.CONTROL_LOW < vctrl < where.vdd - loop.CONTROL_HEADROOM:
+            raise pb.BenchError(f"the preset left the control range at {vctrl:.3f} V")
+    raise pb.BenchError(f"the preset did not reach {loop.target_ghz():.5f} GHz in {PRESET_STEPS} steps: {points}")
+
+
 def reset_detector(card):
     """The .ic card with the detector's flip-flops held in reset at the operating point.
 
@@ -292,15 +325,35 @@ def settling_run(where, logic, band, values, top, dtc):
     return vctrl, errors, detector.judge(errors)
 
 
-def check_run(where, logic, band, start, first, error, dtc, delay, name):
-    """Ten reference cycles on transistors from the settled open loop, first detector error set to error.
-    Returns count_ok, sign_ok and what they were judged on."""
+def stepped_reference(deck, fall, rise, cycles, flip_cycle, flip):
+    """The deck with its reference moved by flip from rising edge flip_cycle on (edges counted from 0),
+    each edge as loop.reference_source makes it."""
+    lines = [line for line in deck.split("\n") if line.startswith("vref ref_source 0 pulse(")]
+    if len(lines) != 1:
+        raise pb.BenchError("the loop deck does not hold one pulsed reference")
+    points = [(0.0, "{vdd}"), (fall, "{vdd}"), (fall + loop.EDGE, "0")]
+    for k in range(cycles + 1):
+        shift = flip if k >= flip_cycle else 0.0
+        up = rise + k * loop.PERIOD + shift
+        down = fall + (k + 1) * loop.PERIOD + shift
+        points += [(up, "0"), (up + loop.EDGE, "{vdd}"), (down, "{vdd}"), (down + loop.EDGE, "0")]
+    times = [point[0] for point in points]
+    if np.any(np.diff(times) <= 0):
+        raise pb.BenchError("the stepped reference's edges overlap")
+    text = " ".join(f"{when:.6e} {level}" for when, level in points)
+    return deck.replace(lines[0], f"vref ref_source 0 pwl({text})")
+
+
+def check_run(where, logic, band, start, first, dtc, delay, name="check"):
+    """Ten reference cycles on transistors from the quiet loop's preset, the first detector error set to
+    FIRST_ERROR and the reference moved by FLIP halfway. Returns count_ok, sign_ok and the first error."""
     top = where.folder / "pll_top_probed.spice"
     top.write_text(probed_top((pb.ROOT / "analog" / "pll_top.spice").read_text()))
-    fall, rise = place_reference(where, logic, band, start, top, first, error, dtc, name)
+    fall, rise = place_reference(where, logic, band, start, top, first, FIRST_ERROR, dtc, name)
     stop = rise + CHECK_CYCLES * loop.PERIOD + 1e-9
     deck = loop.top_deck(where, logic, band, stop, f"{name}.txt", start, top=top, fall=fall, rise=rise)
-    pb.run(where, name, with_vectors(deck, "i(v.xpll.vprobe) v(p0) v(p1)"), minutes=20)
+    deck = stepped_reference(with_vectors(deck, "i(v.xpll.vprobe) v(p0) v(p1)"), fall, rise, CHECK_CYCLES, FLIP_CYCLE, FLIP)
+    pb.run(where, name, deck, minutes=20)
     wave = pb.waveforms(where.folder / f"{name}.txt")
     level = where.vdd / 2
     reference, divider = edges_of(wave, level, rise, first)
@@ -308,11 +361,15 @@ def check_run(where, logic, band, start, first, error, dtc, delay, name):
     if len(reference) < CHECK_CYCLES:
         raise pb.BenchError(f"{name}: {len(reference)} reference edges, not {CHECK_CYCLES}")
     errors = detector.errors_ps(reference, divider, loop.PERIOD) * 1e-12
+    judged = errors[np.abs(errors) > DEAD_BAND]
+    if not (np.any(judged > 0) and np.any(judged < 0)):
+        raise pb.BenchError(f"{name}: the errors {np.round(errors * 1e12, 1).tolist()} ps do not take both signs")
 
+    # vctrl is judged over the first half, which starts from the preset's rest
     bounds = np.append(reference - loop.PERIOD / 2, reference[-1] + loop.PERIOD / 2)
     charges = pump_bench.charges(wave["time"], wave["i(v.xpll.vprobe)"], bounds)
-    vctrl = np.interp(bounds[[0, -1]], wave["time"], wave["v(xpll.vctrl)"])
-    signs = sign_ok(errors, charges, *vctrl)
+    vctrl = np.interp(bounds, wave["time"], wave["v(xpll.vctrl)"])
+    signs = sign_ok(errors, charges, vctrl[0], vctrl[FLIP_CYCLE])
 
     differential = wave["v(xpll.outp)"] - wave["v(xpll.outn)"]
     late = wave["time"] > first - loop.PERIOD / 2
@@ -322,8 +379,8 @@ def check_run(where, logic, band, start, first, error, dtc, delay, name):
     expected = moduli(divider, wave["time"], wave["v(p0)"], wave["v(p1)"], level)
     counts, worst = counts_ok([row[1] for row in rows], [row[2] for row in rows], expected)
     print(f"# {name}: errors {np.round(errors * 1e12, 2).tolist()} ps, net charge {np.round(charges * 1e15, 3).tolist()} fC, "
-          f"vctrl {vctrl[0]:.5f} to {vctrl[1]:.5f} V, counts {[row[1] for row in rows]} for moduli {expected.tolist()}, "
-          f"worst edge excess {worst * 1e12:.2f} ps", flush=True)
+          f"vctrl {vctrl[0]:.5f} to {vctrl[FLIP_CYCLE]:.5f} to {vctrl[-1]:.5f} V, counts {[row[1] for row in rows]} "
+          f"for moduli {expected.tolist()}, worst edge excess {worst * 1e12:.2f} ps", flush=True)
     return counts, signs, errors[0]
 
 
@@ -355,16 +412,14 @@ def main():
           f"{len(errors)} reference cycles; per-cycle errors in settle_errors.txt", flush=True)
 
     # transistor check
-    settled, frequency, nodes, wave = loop.settle_vctrl(where, logic, band, vctrl, slope, loop.quiet_top(where))
-    start = reset_detector(loop.snapshot(wave, nodes, where.vdd / 2))
+    settled, frequency, card = preset(where, logic, band, vctrl, slope)
+    start = reset_detector(card)
     first = first_edge(where, logic, band, start, True)
-    results = [check_run(where, logic, band, start, first, error, dtc, float(np.mean(delays)), f"check{k}") for k, error in enumerate(CHECK_ERRORS)]
-    count = all(result[0] for result in results)
-    sign = all(result[1] for result in results)
+    count, sign, first_error = check_run(where, logic, band, start, first, dtc, float(np.mean(delays)))
     check_cpu = (time.process_time() - started) / 60 + pb.child_cpu_minutes() - fit_cpu - settle_cpu
     print(f"# check: transistors alone from the quiet loop's preset at vctrl {settled:.4f} V ({frequency:.5f} GHz), "
-          f"{CHECK_CYCLES} reference cycles from a first error of "
-          + " and ".join(f"{result[2] * 1e12:+.1f} ps" for result in results), flush=True)
+          f"{CHECK_CYCLES} reference cycles from a first error of {first_error * 1e12:+.1f} ps, the reference "
+          f"moved by {FLIP * 1e12:+.0f} ps from cycle {FLIP_CYCLE + 1}", flush=True)
 
     pb.figure("band", band)
     pb.figure("fit_cpu_minutes", fit_cpu)

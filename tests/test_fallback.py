@@ -173,6 +173,24 @@ class DeckTest(unittest.TestCase):
         with self.assertRaises(pllbench.BenchError):
             fallback.with_vectors(deck.replace(".save", "* save"), "v(p0)")
 
+    def test_stepped_reference_moves_its_later_edges(self):
+        where = types.SimpleNamespace(header=Path("header.spice"), netlist=Path("cells.spice"), folder=Path("."))
+        fall, rise = 4e-9, 9e-9
+        deck = loop.top_deck(where, Path("logic.vvp"), 1, 60e-9, "run.txt", "", top=Path("top.spice"), fall=fall, rise=rise)
+        stepped = fallback.stepped_reference(deck, fall, rise, 4, 2, -60e-12)
+        source = next(line for line in stepped.split("\n") if line.startswith("vref "))
+        words = source[source.index("(") + 1:source.rindex(")")].split()
+        times = np.array([float(word) for word in words[::2]])
+        levels = words[1::2]
+        rising = times[[k for k in range(1, len(times)) if levels[k] == "{vdd}" and levels[k - 1] == "0"]] - loop.EDGE
+        expected = rise + loop.PERIOD * np.arange(5) + np.array([0, 0, -60e-12, -60e-12, -60e-12])
+        np.testing.assert_allclose(rising, expected, atol=1e-15)
+        self.assertNotIn("pulse(", source)
+        with self.assertRaises(pllbench.BenchError):
+            fallback.stepped_reference(deck, fall, rise, 4, 2, -6e-9)
+        with self.assertRaises(pllbench.BenchError):
+            fallback.stepped_reference(deck.replace("vref ref_source", "vsource ref_source"), fall, rise, 4, 2, -60e-12)
+
     def test_times(self):
         self.assertAlmostEqual(fallback.seconds("6.8p"), 6.8e-12, delta=1e-24)
         self.assertAlmostEqual(fallback.seconds("1.2n"), 1.2e-9, delta=1e-21)
