@@ -22,7 +22,6 @@ DEFAULTS = {
     "vco_idd": 4.0e-3,
     "vco_ib": 100e-6,
     "vco_cvctrl": 100e-15,
-    "vco_step": 0.0,
     "divider_delay": 250e-12,
     "divider_width": 4,
     "divider_sample": 24,
@@ -96,8 +95,8 @@ def nominal_tuning():
 def parameters(table=None, **settings):
     """Every parameter that vco.spice and divider.spice read, from a tuning table and plain numbers.
 
-    settings take the names of DEFAULTS without their prefix (swing, idd, ib, cvctrl, step, delay,
-    width, sample). delay is a list or one value in seconds; a list is averaged.
+    settings take the names of DEFAULTS without their prefix (swing, idd, ib, cvctrl, delay, width,
+    sample). delay is a list or one value in seconds; a list is averaged.
     """
     unknown = set(settings) - {name.split("_", 1)[1] for name in DEFAULTS}
     if unknown:
@@ -124,8 +123,6 @@ def parameters(table=None, **settings):
     for name in ("vco_swing", "vco_idd", "vco_ib", "vco_cvctrl"):
         if not (math.isfinite(values[name]) and values[name] > 0):
             raise FitError(f"{name} must be positive")
-    if not (math.isfinite(values["vco_step"]) and 0 <= values["vco_step"] < 20e-12):
-        raise FitError("vco_step must be 0 or a maximum step under 20 ps")
     return values, residuals
 
 
@@ -179,11 +176,10 @@ def main(arguments=None):
     parser.add_argument("--sample", type=int, help="cycle of the interval in which P is latched")
     parser.add_argument("--swing", type=float, help="differential swing at the tank nodes, V peak-to-peak")
     parser.add_argument("--idd", type=float, help="supply current at the nominal ib, A")
-    parser.add_argument("--step", type=float, help="the deck's maximum step, s (0 leaves trap's warp in)")
     parser.add_argument("--out", required=True, help="the .param file to write")
     options = parser.parse_args(arguments)
 
-    settings = {name: getattr(options, name) for name in ("delay", "width", "sample", "swing", "idd", "step")
+    settings = {name: getattr(options, name) for name in ("delay", "width", "sample", "swing", "idd")
                 if getattr(options, name) is not None}
     try:
         table = read_table(options.tuning) if options.tuning else None

@@ -32,36 +32,22 @@ bband3 band3 0 v = 1e-9*({vco_band3_a0} + v(u3)*({vco_band3_a1} + v(u3)*({vco_ba
 bfrequency frequency 0 v = (1 - v(bit1))*((1 - v(bit0))*v(band0) + v(bit0)*v(band1))
 + + v(bit1)*((1 - v(bit0))*v(band2) + v(bit0)*v(band3))
 
-* Trap turns a tank by 2*atan(w*h/2) a step, which runs 0.1% slow at 55 points a cycle. With vco_step
-* set to the deck's maximum step we raise w by tan(z)/z (z = w*h/2) to cancel that, and 0 leaves w alone.
-bomega omega 0 v = 6.283185307*v(frequency)*(1 + pwr(6.283185307e9*{vco_step}*v(frequency), 2)/12
-+ + pwr(6.283185307e9*{vco_step}*v(frequency), 4)/120)
+* phase in cycles
+* The phase is the integral of the frequency on a 1 nF node, so v(frequency) in GHz is the current in
+* amperes. Trap integrates a slowly moving current exactly at any step, so the phase needs no fine steps
+* and no correction, and the node's charge is too large for its truncation error to limit the step.
+* The source starts at time zero and 1 Tohm keeps the node defined at the operating point.
+cphase phase 0 1n
+rphase phase 0 1t
+bphase 0 phase i = v(frequency)*u(time - 1f)
 
-* tank in state form
-* x and y are quadrature states on a limit cycle of radius 1 V and omega is in rad/ns, so 1/(2*pi) nF
-* of state capacitance gives each term in amperes. The limiter pulls the radius back at 1/ns.
-cx x 0 159.1549431p
-cy y 0 159.1549431p
-bx 0 x i = 0.1591549431*(-v(omega)*v(y) + (1 - v(x)*v(x) - v(y)*v(y))*v(x))
-by 0 y i = 0.1591549431*(v(omega)*v(x) + (1 - v(x)*v(x) - v(y)*v(y))*v(y))
-
-* start on the limit cycle
-* A 10 ps kick moves x to about 1 V at once, so a run started from the loop's steady state sees no
-* start-up. The state stays bounded, so phase does not erode over long runs.
-ikick 0 x pulse(0 15.91549431 0 1p 1p 9p 1)
-
-* output tanks
-* Each tank node sees a parallel RLC to vdd (200 ohm, Q = 2 at 2.96 GHz) driven in antiphase, so the
-* loads detune and damp the outputs a little as they would the real tank, and the common mode sits at vdd.
-* These replace the coils, which must be left out of the level above when this cell stands in.
-gp outp vss x 0 {-vco_swing/800}
-gn outn vss x 0 {vco_swing/800}
-rp vdd outp 200
-lp vdd outp 5.377n
-cp vdd outp 0.5377p
-rn vdd outn 200
-ln vdd outn 5.377n
-cn vdd outn 0.5377p
+* outputs
+* Each side swings a quarter of vco_swing about vdd in antiphase, from 50 ohm. The loads on the tank
+* nodes change neither frequency nor phase here, which the fit already holds.
+bp sourcep vss v = v(vdd,vss) + {vco_swing/4}*cos(6.283185307*v(phase))
+bn sourcen vss v = v(vdd,vss) - {vco_swing/4}*cos(6.283185307*v(phase))
+rp sourcep outp 50
+rn sourcen outn 50
 
 * bias input and supply current
 * ib ends in a square-law diode (0.45 V threshold, 0.6 V at vco_ib), and the supply current follows

@@ -23,6 +23,12 @@ from model.parameters import Parameters  # noqa: E402
 BANDS = 4
 GRID_POINTS = 5
 
+# The behavioural oscillator integrates its phase, which trap does exactly at any step, so the
+# settling run takes 20 ps steps where the transistor loop needs 6.8 ps. Over the first eleven
+# cycles at tt its detector errors stayed within 1.1 ps of a 6.8 ps run. The divider's events set
+# most of the points, so a longer step gains little more.
+SETTLE_STEP = 20e-12
+
 # The chain reads a P change 5 ns before edge k into the interval that starts at k (loop.MODULUS_LEAD),
 # and the behavioural divider latches P 3.5 cycles into each interval with sample = 4, which matches it.
 DIVIDER_SAMPLE = 4
@@ -58,14 +64,6 @@ JUDGED_SHARE = 0.5
 
 class CheckError(pb.BenchError):
     pass
-
-
-def seconds(text):
-    """A SPICE time such as 6.8p in seconds."""
-    match = re.fullmatch(r"([-+0-9.eE]+)([pnuf]?)", str(text).strip())
-    if not match:
-        raise pb.BenchError(f"{text!r} is not a time")
-    return float(match[1]) * {"": 1, "p": 1e-12, "n": 1e-9, "u": 1e-6, "f": 1e-15}[match[2]]
 
 
 # measurements
@@ -145,8 +143,8 @@ def divider_fit(where, frequency):
     return delays, max(1, int(round(chain["width"] * frequency)))
 
 
-def fitted_cells(where, table, delays, width, step):
-    values, residuals = fit.parameters(table, delay=delays, width=width, sample=DIVIDER_SAMPLE, step=step)
+def fitted_cells(where, table, delays, width):
+    values, residuals = fit.parameters(table, delay=delays, width=width, sample=DIVIDER_SAMPLE)
     path = where.folder / "fitted.param"
     path.write_text(fit.include(values, f"the oscillator and divider runs at {where.name}", residuals))
     return values, path
@@ -217,6 +215,15 @@ def probed_top(text):
     return text.replace(pump, probed + "\nvprobe pump_out vctrl 0")
 
 
+def with_step(deck, step):
+    """The deck with step (s) as its transient's print and maximum step."""
+    runs = re.findall(r"(?m)^\.tran (\S+) (\S+) (\S+) (\S+)$", deck)
+    if len(runs) != 1 or runs[0][0] != runs[0][3]:
+        raise pb.BenchError("the loop deck does not hold one .tran with its maximum step")
+    old = " ".join(runs[0])
+    return deck.replace(f".tran {old}", f".tran {step:.4g} {runs[0][1]} {runs[0][2]} {step:.4g}")
+
+
 def with_vectors(deck, extra):
     """The deck recording extra vectors beside its own."""
     saves = re.findall(r"(?m)^\.save (.*)$", deck)
@@ -259,10 +266,11 @@ def reset_detector(card):
     return card + "\n+ v(xpll.xpfd.reset_n)=0"
 
 
-def first_edge(where, logic, band, start, top):
+def first_edge(where, logic, band, start, top, step=None):
     """The divider's first edge in a short run with the reference held high, refusing a start at which the
     detector drives the pump on its own before the first comparison."""
-    pb.run(where, "first", loop.top_deck(where, logic, band, 15e-9, "first.txt", start, top=top), minutes=10)
+    deck = loop.top_deck(where, logic, band, 15e-9, "first.txt", start, top=top)
+    pb.run(where, "first", deck if step is None else with_step(deck, step), minutes=10)
     wave = pb.waveforms(where.folder / "first.txt")
     edges = pb.crossings(wave["time"], wave["v(fdiv)"], where.vdd / 2, rising=True)
     if len(edges) == 0:
@@ -275,7 +283,7 @@ def first_edge(where, logic, band, start, top):
     return float(edges[0])
 
 
-def place_reference(where, logic, band, start, top, first, error, dtc, name):
+def place_reference(where, logic, band, start, top, first, error, dtc, name, step=None):
     """Reference edges whose first detector error is error (s), found in short runs through the first comparison."""
     gain, lsb, delay0 = dtc
     code = loop.code_of(gain, (loop.CONTENT + loop.FRAC) % 65536)
@@ -285,8 +293,8 @@ def place_reference(where, logic, band, start, top, first, error, dtc, name):
         raise pb.BenchError(f"the divider's first edge at {first * 1e9:.2f} ns leaves no room for the reference")
     for attempt in range(loop.PROBE_STEPS):
         probe = f"{name}_probe{attempt}"
-        pb.run(where, probe, loop.top_deck(where, logic, band, first + 1e-9, f"{probe}.txt", start, top=top,
-                                           fall=fall, rise=rise), minutes=10)
+        deck = loop.top_deck(where, logic, band, first + 1e-9, f"{probe}.txt", start, top=top, fall=fall, rise=rise)
+        pb.run(where, probe, deck if step is None else with_step(deck, step), minutes=10)
         wave = pb.waveforms(where.folder / f"{probe}.txt")
         reference = pb.crossings(wave["time"], wave["v(xpll.dref)"], where.vdd / 2, rising=True)
         reference = reference[reference > rise]
@@ -313,10 +321,10 @@ def settling_run(where, logic, band, values, top, dtc):
     vctrl = behavioural_vctrl(values, band, loop.target_ghz())
     start = reset_detector(f".ic v(xpll.vctrl)={vctrl:.9g} v(xpll.xlpf.zero)={vctrl:.9g}")
 
-    first = first_edge(where, logic, band, start, top)
-    fall, rise = place_reference(where, logic, band, start, top, first, -loop.STEP, dtc, "settle")
-    pb.run(where, "settle", loop.top_deck(where, logic, band, rise + loop.RUN, "settle.txt", start, top=top,
-                                          fall=fall, rise=rise), minutes=40)
+    first = first_edge(where, logic, band, start, top, SETTLE_STEP)
+    fall, rise = place_reference(where, logic, band, start, top, first, -loop.STEP, dtc, "settle", SETTLE_STEP)
+    deck = loop.top_deck(where, logic, band, rise + loop.RUN, "settle.txt", start, top=top, fall=fall, rise=rise)
+    pb.run(where, "settle", with_step(deck, SETTLE_STEP), minutes=40)
     wave = pb.waveforms(where.folder / "settle.txt")
     reference, divider = edges_of(wave, where.vdd / 2, rise, first)
     errors = detector.errors_ps(reference, divider[: len(reference) + 1], loop.PERIOD)
@@ -387,12 +395,11 @@ def check_run(where, logic, band, start, first, dtc, delay, name="check"):
 def main():
     where = pb.corner()
     started = time.process_time()
-    step = seconds(loop.TIME_STEP)
 
     # fit
     table = tuning_table(where)
     delays, width = divider_fit(where, loop.target_ghz() * 1e9)
-    values, params = fitted_cells(where, table, delays, width, step)
+    values, params = fitted_cells(where, table, delays, width)
     gain, lsb, delay0 = loop.gain_codes(where, 1e-9 / loop.target_ghz())
     dtc = (gain, lsb, delay0)
     logic = loop.compile_logic(where.folder, gain)

@@ -191,11 +191,12 @@ class DeckTest(unittest.TestCase):
         with self.assertRaises(pllbench.BenchError):
             fallback.stepped_reference(deck.replace("vref ref_source", "vsource ref_source"), fall, rise, 4, 2, -60e-12)
 
-    def test_times(self):
-        self.assertAlmostEqual(fallback.seconds("6.8p"), 6.8e-12, delta=1e-24)
-        self.assertAlmostEqual(fallback.seconds("1.2n"), 1.2e-9, delta=1e-21)
+    def test_step_sets_print_and_maximum_step(self):
+        where = types.SimpleNamespace(header=Path("header.spice"), netlist=Path("cells.spice"), folder=Path("."))
+        deck = loop.top_deck(where, Path("logic.vvp"), 1, 20e-9, "run.txt", "", top=Path("top.spice"))
+        self.assertRegex(fallback.with_step(deck, 20e-12), r"(?m)^\.tran 2e-11 2\.000000e-08 0 2e-11$")
         with self.assertRaises(pllbench.BenchError):
-            fallback.seconds("6.8 ps")
+            fallback.with_step(deck.replace(".tran", "* tran"), 20e-12)
 
 
 class OperatingPointTest(unittest.TestCase):

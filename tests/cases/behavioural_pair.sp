@@ -25,7 +25,7 @@ cload_late fdiv_late 0 10f
 cload_early fdiv_early 0 10f
 
 .options method=trap
-.tran 1p 200n 0 6p
+.tran 1p 200n 0 20p
 .control
 set num_threads=1
 run
