@@ -2,7 +2,7 @@
 
 These two cells stand in for the transistor oscillator and the divider chain, for the settling run of the specification's two-run fallback, fitted at that corner. They are tested on their own (tests/test_behavioural.py). benches/fallback.py fits them at its corner from fresh oscillator and divider runs and closes the loop with them in its settling run. The loop was first closed on transistors directly, without a behavioural loop. Both are plain ngspice (B sources, a lossless line and XSPICE gates), so they need no kit models and no compiled code.
 
-The oscillator is an LC tank written in state form. Two quadrature states rotate at the fitted frequency of the band and vctrl, and a limiter holds their radius at 1 V. The phase never grows without bound, so a long run keeps its picoseconds. A current stage drives each tank node through its own parallel RLC to vdd. The divider counts falling zero crossings of its input in XSPICE flops. It takes every fdiv edge from an analog zero crossing of a delayed copy of the input, so no digital event time reaches fdiv.
+The oscillator integrates its phase. The fitted frequency of the band and vctrl charges a 1 nF node, whose voltage is the phase in cycles, and each tank node follows the cosine of that phase from 50 ohm. Trap integrates the slowly moving frequency exactly at any time step, so the phase keeps its picoseconds over a long run without fine steps, and its large charge never limits the step through truncation error. The divider counts falling zero crossings of its input in XSPICE flops. It takes every fdiv edge from an analog zero crossing of a delayed copy of the input, so no digital event time reaches fdiv.
 
 ## Ports
 
@@ -26,7 +26,6 @@ A deck includes one parameter file before the two cells. behavioural/nominal.par
 | vco_idd | 4 mA | supply current when ib carries vco_ib |
 | vco_ib | 100 uA | nominal bias current |
 | vco_cvctrl | 100 fF | vctrl input capacitance |
-| vco_step | 0 | the deck's maximum step, for the trap correction below |
 | divider_delay | 250 ps | rising input zero crossing to fdiv at vdd/2, no load |
 | divider_width | 4 | fdiv high time in oscillator cycles (1 to 27) |
 | divider_sample | 24 | cycle of each interval in which P is latched (1 to 27) |
@@ -35,15 +34,13 @@ The divider's three settings can also be given on an instance (`delay=`, `width=
 
 The interval that ends at fdiv edge k reads P about (sample - 0.5) cycles after edge k - 1, that is (N - sample + 0.5) cycles plus the delay before edge k. With the default of 24, a P change 5 ns before edge k sets the interval that ends at k. With sample = 4 it sets the one that ends at k + 1.
 
-Trap integration turns a tank by 2*atan(w*h/2) a step instead of w*h, which makes it run (w*h)^2/12 slow (0.13% at 50 points a cycle). With vco_step set to the deck's maximum step the cell cancels this. Note that a tuning table from the transistor bench already carries the same error at that bench's step, so set vco_step to the step of the deck that uses the cell.
-
 ## Fitting
 
 ```
-build/venv/bin/python behavioural/fit.py --tuning tuning.csv --delay 2.45e-10 --step 6.667e-12 --out fitted.param
+build/venv/bin/python behavioural/fit.py --tuning tuning.csv --delay 2.45e-10 --out fitted.param
 ```
 
-The CSV has the columns band, vctrl and frequency_ghz. From Python (`from behavioural import fit` with the project root on the path), `fit.parameters(table, delay=..., step=...)` takes a table shaped as `{band: (vctrl, frequency_ghz)}`, as benches/vco.py gives it, and `fit.include()` turns the result into the file. Each band gets a cubic (a line or quadratic for two or three points). The fit fails on a missing band, a non-number, a repeated vctrl, frequencies not in GHz, a curve that does not rise, or a cubic that misses its table by more than 1%.
+The CSV has the columns band, vctrl and frequency_ghz. From Python (`from behavioural import fit` with the project root on the path), `fit.parameters(table, delay=...)` takes a table shaped as `{band: (vctrl, frequency_ghz)}`, as benches/vco.py gives it, and `fit.include()` turns the result into the file. Each band gets a cubic (a line or quadratic for two or three points). The fit fails on a missing band, a non-number, a repeated vctrl, frequencies not in GHz, a curve that does not rise, or a cubic that misses its table by more than 1%.
 
 ## Results
 
@@ -51,14 +48,13 @@ These come from the behavioural cells alone, on ngspice-45 with trap and one thr
 
 | Check | Run | Result |
 |---|---|---|
-| Frequency against the fit | tests/cases/behavioural_pair.sp, 200 ns, 6 ps step, vco_step = 6 ps | -13 ppm at 2.91 GHz |
-| Frequency against the fit | 1 us at 3.0 GHz, 6.667 ps step (50 points a cycle), vco_step = 6.667 ps | -26 ppm |
-| Same, without the trap correction | as above, vco_step = 0 | -0.134% |
-| fdiv period less N oscillator periods | behavioural_pair.sp, N = 29, 30, 31 | within 0.13 ps |
-| fdiv period less N oscillator periods | 1 us at 3.0 GHz, N = 29, 102 intervals | within 0.18 ps, 0.085 ps rms |
+| Frequency against the fit | tests/cases/behavioural_pair.sp, 200 ns, 20 ps maximum step | 2.9137500 GHz for 2.91375 |
+| Same | 6 ps maximum step | 2.9137500 GHz |
+| fdiv period less N oscillator periods | behavioural_pair.sp, N = 29, 30, 31, 20 ps | within 0.25 ps |
+| Same | 6 ps | within 0.15 ps |
 | Delay with 10 fF on fdiv | both runs | 253.4 ps for 250 ps set |
-| CPU time per simulated us | 3.0 GHz, 50 points a cycle, oscillator alone | 10.8 s |
-| CPU time per simulated us | same, oscillator and divider | 16.8 s |
+| CPU time of the 200 ns run | 20 ps, oscillator and two dividers | 1.2 s |
+| Same | 6 ps | 3.4 s |
 
 The unit test tests/test_behavioural.py runs behavioural_pair.sp on a fitted curved table. It checks the frequency within 0.1%, the swing, common mode and supply current, every interval within 1 ps of its N cycles, and the interval at which each P change lands for sample = 24 and sample = 4.
 
@@ -68,4 +64,5 @@ The unit test tests/test_behavioural.py runs behavioural_pair.sp on a fitted cur
 - Any XSPICE device makes ngspice force trtol to 1 for the whole deck, so transistor blocks in the same deck may take more time points. An `.options trtol` line does not undo it.
 - Breakpoints from the bridges and the line leave time steps under a femtosecond. wrdata prints nine digits by default, so two points can share a time stamp and pllbench.crossings rejects the file. Use `set numdgt=15` before wrdata.
 - The divider's flops switch 60 to 90 ps after a crossing, which must fall near the quarter cycle where the edge weight is flat. We ran it from 2.7 to 3.15 GHz and down to 0.25 V of differential peak input, where every interval stayed within 0.05 ps of its N cycles.
-- The counter starts at 0 and the kick starts the oscillator at a fixed phase, so the first fdiv edge comes about N + 0.75 cycles plus the delay after time 0 (10.2 ns at N = 29 and 2.99 GHz). A bench can find it with a short run and place the reference against it.
+- The phase source turns on 1 fs after time zero, because ngspice's u(0) is 0.5 and at the operating point it charged the phase node through its 1 Tohm to 1.5e12 cycles, where the cosine has no digits left.
+- The counter starts at 0 and the phase at zero, each tank node at its peak, so the first fdiv edge comes about N + 0.75 cycles plus the delay after time 0 (10.2 ns at N = 29 and 2.99 GHz). A bench can find it with a short run and place the reference against it.
