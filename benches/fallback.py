@@ -56,9 +56,9 @@ P_READ = 1e-9
 # which its bench holds under 5 ps at every corner; a wrong count moves it by a whole period.
 EDGE_TOLERANCE = 10e-12
 
-# Cycles whose detector error lies within this of zero are not judged for sign, since the pump's own
-# offset (about 5 ps at tt) may hold their net charge either way.
-DEAD_BAND = 10e-12
+# Cycles whose detector error lies within this of zero are not judged for sign, since the pump's
+# zero-charge point sits off zero (at +13 ps in the first tt check, -1.33 fC at +30 ps).
+DEAD_BAND = 20e-12
 JUDGED_SHARE = 0.5
 
 
@@ -193,8 +193,8 @@ def behavioural_top(text, params):
             found.add(name)
             if name == "xdiv0":
                 lines += ["xdiv vdd vss outp outn p0 p1 fdiv divider_behavioural",
-                          "* the chain's bias input, a diode as div_cml's mirror",
-                          "xldiv ib_div ib_div vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58"]
+                          "* ib_div ends in div_cml's own mirror diode",
+                          "xldiv ib_div ib_div vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ div_cml's xnbias size"]
             continue
         lines.append(line)
     missing = {"xcoilp", "xcoiln", "cw_clk4", "xvco", "xdiv0", "xdiv1", "xdiv2", "xdiv3"} - found

@@ -121,10 +121,12 @@ class SignTest(unittest.TestCase):
         errors = np.array([30, 25, 20, 5, -3, 15, 12, 14, 11, 13]) * 1e-12
         charges = -np.abs(errors) * 80e-6
         charges[3:5] = [1e-16, 1e-16]
-        self.assertTrue(fallback.sign_ok(errors, charges, 0.80, 0.79))
+        self.assertTrue(fallback.sign_ok(errors, charges, 0.80, 0.79, dead_band=10e-12))
+        with self.assertRaises(fallback.CheckError):
+            fallback.sign_ok(errors, charges, 0.80, 0.79)
 
     def test_unjudgeable_or_garbled_runs_fail(self):
-        cases = {"small first error": (np.full(10, 5e-12), np.full(10, -1e-16), 0.8, 0.79),
+        cases = {"small first error": (np.full(10, 15e-12), np.full(10, -1e-16), 0.8, 0.79),
                  "mostly in the dead band": (np.array([30] + [2] * 9) * 1e-12, np.full(10, -1e-16), 0.8, 0.79),
                  "nan": (np.full(10, 30e-12), np.append(np.full(9, -1e-15), np.nan), 0.8, 0.79),
                  "ragged": (np.full(10, 30e-12), np.full(9, -1e-15), 0.8, 0.79),
