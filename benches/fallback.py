@@ -61,6 +61,12 @@ EDGE_TOLERANCE = 10e-12
 DEAD_BAND = 20e-12
 JUDGED_SHARE = 0.5
 
+# vctrl is judged by its step across each comparison rather than over whole cycles, because the
+# filter's C2 and C1 share charge through R for tens of ns after the preset and can move vctrl
+# either way between pulses. Pulses end within a nanosecond of the reference edge.
+PULSE_BEFORE = 1e-9
+PULSE_AFTER = 2e-9
+
 
 class CheckError(pb.BenchError):
     pass
@@ -109,22 +115,29 @@ def counts_ok(cycles, excess, expected, tolerance=EDGE_TOLERANCE):
     return bool(np.all(cycles == expected) and abs(worst) <= tolerance), worst
 
 
-def sign_ok(errors, charges, vctrl_start, vctrl_end, dead_band=DEAD_BAND, share=JUDGED_SHARE):
+def sign_ok(errors, charges, steps, dead_band=DEAD_BAND, share=JUDGED_SHARE):
     """The correction has the right sign: every cycle whose error is outside the dead band gets net pump
-    charge of the opposite sign (divider early, positive error, takes charge off vctrl), and vctrl
-    ends on the side that slows the early edge. errors and charges are in s and C, one a cycle, and
-    the first error sets the direction vctrl must take."""
-    errors, charges = _finite(errors, "detector errors"), _finite(charges, "charges")
-    if errors.shape != charges.shape:
-        raise CheckError("one charge is needed for each detector error")
-    if not (np.isfinite(vctrl_start) and np.isfinite(vctrl_end)):
-        raise CheckError("vctrl is not finite")
+    charge, and a step of vctrl across its pump pulse, of the opposite sign (divider early, positive
+    error, takes charge off vctrl). errors, charges and steps are in s, C and V, one a cycle."""
+    errors, charges, steps = (_finite(errors, "detector errors"), _finite(charges, "charges"),
+                              _finite(steps, "vctrl steps"))
+    if not (errors.shape == charges.shape == steps.shape):
+        raise CheckError("one charge and one vctrl step are needed for each detector error")
     judged = np.abs(errors) > dead_band
-    if abs(errors[0]) <= dead_band or np.count_nonzero(judged) < share * len(errors):
+    if np.count_nonzero(judged) < share * len(errors):
         raise CheckError(f"only {np.count_nonzero(judged)} of {len(errors)} cycles lie outside the dead band")
-    opposite = np.sign(charges[judged]) == -np.sign(errors[judged])
-    moved = np.sign(vctrl_end - vctrl_start) == -np.sign(errors[0])
-    return bool(np.all(opposite) and moved)
+    against = -np.sign(errors[judged])
+    return bool(np.all(np.sign(charges[judged]) == against) and np.all(np.sign(steps[judged]) == against))
+
+
+def pulse_steps(time, vctrl, edges, before=PULSE_BEFORE, after=PULSE_AFTER):
+    """vctrl's change across each comparison, from before each reference edge to after it."""
+    time, vctrl, edges = (_finite(values, what) for values, what in ((time, "times"), (vctrl, "vctrl"), (edges, "edges")))
+    if time.shape != vctrl.shape or np.any(np.diff(time) <= 0):
+        raise CheckError("vctrl needs matching, increasing samples")
+    if edges[0] - before < time[0] or edges[-1] + after > time[-1]:
+        raise CheckError("a comparison lies outside the record")
+    return np.interp(edges + after, time, vctrl) - np.interp(edges - before, time, vctrl)
 
 
 # fit
@@ -373,11 +386,10 @@ def check_run(where, logic, band, start, first, dtc, delay, name="check"):
     if not (np.any(judged > 0) and np.any(judged < 0)):
         raise pb.BenchError(f"{name}: the errors {np.round(errors * 1e12, 1).tolist()} ps do not take both signs")
 
-    # vctrl is judged over the first half, which starts from the preset's rest
     bounds = np.append(reference - loop.PERIOD / 2, reference[-1] + loop.PERIOD / 2)
     charges = pump_bench.charges(wave["time"], wave["i(v.xpll.vprobe)"], bounds)
-    vctrl = np.interp(bounds, wave["time"], wave["v(xpll.vctrl)"])
-    signs = sign_ok(errors, charges, vctrl[0], vctrl[FLIP_CYCLE])
+    steps = pulse_steps(wave["time"], wave["v(xpll.vctrl)"], reference)
+    signs = sign_ok(errors, charges, steps)
 
     differential = wave["v(xpll.outp)"] - wave["v(xpll.outn)"]
     late = wave["time"] > first - loop.PERIOD / 2
@@ -387,7 +399,7 @@ def check_run(where, logic, band, start, first, dtc, delay, name="check"):
     expected = moduli(divider, wave["time"], wave["v(p0)"], wave["v(p1)"], level)
     counts, worst = counts_ok([row[1] for row in rows], [row[2] for row in rows], expected)
     print(f"# {name}: errors {np.round(errors * 1e12, 2).tolist()} ps, net charge {np.round(charges * 1e15, 3).tolist()} fC, "
-          f"vctrl {vctrl[0]:.5f} to {vctrl[FLIP_CYCLE]:.5f} to {vctrl[-1]:.5f} V, counts {[row[1] for row in rows]} "
+          f"vctrl steps {np.round(steps * 1e6, 1).tolist()} uV, counts {[row[1] for row in rows]} "
           f"for moduli {expected.tolist()}, worst edge excess {worst * 1e12:.2f} ps", flush=True)
     return counts, signs, errors[0]
 
@@ -410,7 +422,7 @@ def main():
     band, vctrl, slope = channel_point(table, vhold, where)
     fit_cpu = (time.process_time() - started) / 60 + pb.child_cpu_minutes()
     print(f"# fit at {where.name}: band {band}, vctrl {vctrl:.4f} V by the band search at vhold {vhold:.4f} V, "
-          f"divider delays {[round(d * 1e12, 1) for d in delays]} ps, width {width} cycles, G {gain}", flush=True)
+          f"divider delays {', '.join(f'{value * 1e12:.1f}' for value in delays)} ps, width {width} cycles, G {gain}", flush=True)
 
     # settling run
     settle_vctrl, errors, verdict = settling_run(where, logic, band, values, top, dtc)

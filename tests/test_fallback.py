@@ -97,43 +97,60 @@ class ModulusTest(unittest.TestCase):
 
 class SignTest(unittest.TestCase):
     def test_early_divider_takes_charge_off(self):
-        errors = np.full(10, 30e-12)
-        self.assertTrue(fallback.sign_ok(errors, np.full(10, -2.0e-15), 0.80, 0.79))
+        self.assertTrue(fallback.sign_ok(np.full(10, 30e-12), np.full(10, -2.0e-15), np.full(10, -0.4e-3)))
 
     def test_late_divider_adds_charge(self):
-        errors = np.full(10, -30e-12)
-        self.assertTrue(fallback.sign_ok(errors, np.full(10, 2.0e-15), 0.80, 0.81))
+        self.assertTrue(fallback.sign_ok(np.full(10, -30e-12), np.full(10, 2.0e-15), np.full(10, 0.4e-3)))
+
+    def test_both_signs_in_one_run(self):
+        errors = np.array([30, 29, 31, 30, 28, -30, -31, -29, -30, -32]) * 1e-12
+        self.assertTrue(fallback.sign_ok(errors, -errors * 60e-6, -errors * 1e7))
 
     def test_one_cycle_of_wrong_charge_fails(self):
         charges = np.full(10, -2.0e-15)
         charges[4] = 0.1e-15
-        self.assertFalse(fallback.sign_ok(np.full(10, 30e-12), charges, 0.80, 0.79))
+        self.assertFalse(fallback.sign_ok(np.full(10, 30e-12), charges, np.full(10, -0.4e-3)))
 
     def test_vctrl_the_wrong_way_fails(self):
-        self.assertFalse(fallback.sign_ok(np.full(10, 30e-12), np.full(10, -2.0e-15), 0.79, 0.80))
-        self.assertFalse(fallback.sign_ok(np.full(10, -30e-12), np.full(10, 2.0e-15), 0.81, 0.80))
+        steps = np.full(10, -0.4e-3)
+        steps[7] = 0.1e-3
+        self.assertFalse(fallback.sign_ok(np.full(10, 30e-12), np.full(10, -2.0e-15), steps))
+        self.assertFalse(fallback.sign_ok(np.full(10, -30e-12), np.full(10, 2.0e-15), -np.full(10, 0.4e-3)))
 
     def test_swapped_pump_fails_for_both_signs(self):
-        self.assertFalse(fallback.sign_ok(np.full(10, 30e-12), np.full(10, 2.0e-15), 0.80, 0.81))
-        self.assertFalse(fallback.sign_ok(np.full(10, -30e-12), np.full(10, -2.0e-15), 0.80, 0.79))
+        self.assertFalse(fallback.sign_ok(np.full(10, 30e-12), np.full(10, 2.0e-15), np.full(10, 0.4e-3)))
+        self.assertFalse(fallback.sign_ok(np.full(10, -30e-12), np.full(10, -2.0e-15), np.full(10, -0.4e-3)))
 
     def test_cycles_inside_the_dead_band_are_not_judged(self):
         errors = np.array([30, 25, 20, 5, -3, 15, 12, 14, 11, 13]) * 1e-12
         charges = -np.abs(errors) * 80e-6
         charges[3:5] = [1e-16, 1e-16]
-        self.assertTrue(fallback.sign_ok(errors, charges, 0.80, 0.79, dead_band=10e-12))
+        steps = charges / 4.4e-12
+        self.assertTrue(fallback.sign_ok(errors, charges, steps, dead_band=10e-12))
         with self.assertRaises(fallback.CheckError):
-            fallback.sign_ok(errors, charges, 0.80, 0.79)
+            fallback.sign_ok(errors, charges, steps)
 
     def test_unjudgeable_or_garbled_runs_fail(self):
-        cases = {"small first error": (np.full(10, 15e-12), np.full(10, -1e-16), 0.8, 0.79),
-                 "mostly in the dead band": (np.array([30] + [2] * 9) * 1e-12, np.full(10, -1e-16), 0.8, 0.79),
-                 "nan": (np.full(10, 30e-12), np.append(np.full(9, -1e-15), np.nan), 0.8, 0.79),
-                 "ragged": (np.full(10, 30e-12), np.full(9, -1e-15), 0.8, 0.79),
-                 "empty": ([], [], 0.8, 0.79), "vctrl": (np.full(10, 30e-12), np.full(10, -1e-15), 0.8, np.nan)}
+        good = (np.full(10, 30e-12), np.full(10, -1e-15), np.full(10, -0.2e-3))
+        cases = {"mostly in the dead band": (np.array([30] + [2] * 9) * 1e-12, good[1], good[2]),
+                 "nan charge": (good[0], np.append(np.full(9, -1e-15), np.nan), good[2]),
+                 "ragged": (good[0], good[1][:9], good[2]), "empty": ([], [], []),
+                 "nan step": (good[0], good[1], np.append(good[2][:9], np.nan))}
         for name, case in cases.items():
             with self.subTest(name), self.assertRaises(fallback.CheckError):
                 fallback.sign_ok(*case)
+
+    def test_steps_are_taken_across_each_comparison(self):
+        time = np.arange(0, 60e-9, 10e-12)
+        edges = 5e-9 + PERIOD * np.arange(5)
+        # a slow ramp between pulses and a known jump at each edge
+        jumps = np.array([-0.4, -0.3, 0.2, 0.5, -0.1]) * 1e-3
+        vctrl = 0.8 + 2e3 * time + sum(jump * (time > edge + 0.2e-9) for jump, edge in zip(jumps, edges))
+        np.testing.assert_allclose(fallback.pulse_steps(time, vctrl, edges), jumps + 2e3 * 3e-9, atol=1e-12)
+        with self.assertRaises(fallback.CheckError):
+            fallback.pulse_steps(time, vctrl, np.append(edges, 59e-9))
+        with self.assertRaises(fallback.CheckError):
+            fallback.pulse_steps(time, vctrl[:-1], edges)
 
 
 class DeckTest(unittest.TestCase):
