@@ -36,7 +36,8 @@ bfrequency frequency 0 v = (1 - v(bit1))*((1 - v(bit0))*v(band0) + v(bit0)*v(ban
 * The phase is the integral of the frequency on a 1 nF node, so v(frequency) in GHz is the current in
 * amperes. Trap integrates a slowly moving current exactly at any step, so the phase needs no fine steps
 * and no correction, and the node's charge is too large for its truncation error to limit the step.
-* The source starts at time zero and 1 Tohm keeps the node defined at the operating point.
+* The source turns on 1 fs after time zero, because u(0) is 0.5 in ngspice, and 1 Tohm keeps the node
+* defined at the operating point.
 cphase phase 0 1n
 rphase phase 0 1t
 bphase 0 phase i = v(frequency)*u(time - 1f)

@@ -11,7 +11,7 @@ The oscillator integrates its phase. The fitted frequency of the band and vctrl 
 | vco_behavioural | vdd vss outp outn vctrl b0 b1 ib | band k = 2*b1 + b0 at CMOS levels; ib ends in a diode (0.6 V at 100 uA) |
 | divider_behavioural | vdd vss inp inn p0 p1 fdiv | N = 28 + 2*p1 + p0; fdiv is 0 to vdd behind 500 ohm |
 
-The oscillator's tank is inside the cell, so the level above must leave the two coils out when it stands in. outp and outn sit at vdd with the differential swing of vco_swing. vctrl sees vco_cvctrl and no DC current. The divider loads each input with 20 fF and each P input with 3 fF.
+The oscillator drives its tank nodes from 50 ohm, so the level above must leave the two coils out when it stands in. outp and outn sit at vdd with the differential swing of vco_swing, and their loads move neither frequency nor phase. vctrl sees vco_cvctrl and no DC current. The divider loads each input with 20 fF and each P input with 3 fF.
 
 ## Parameters
 
