@@ -156,9 +156,9 @@ Loop fallback
 
 - With the bias cell on transistors, Newton steps of the settling run's operating point put volts far off on the behavioural oscillator's ib, and its soft threshold overflowed in exp, which ngspice reports as an error. The threshold is now written as max(x, 0) plus ln(1 + exp(-\|x\|)), which never sees a large argument.
 - The settling run starts from the operating point with the reference high and the divider low, and the operating point left the detector's UP flip-flop set. UP then drove the pump for 10.7 ns before the first comparison and took vctrl from 0.47 to 0.86 V. Both fallback runs now hold the detector's reset_n low through the operating point, so the flip-flops start cleared.
-- The settling run took 23.8 CPU minutes at tt, most of it in the transistor blocks at the oscillator's 6.8 ps step. The first behavioural oscillator was an LC tank in state form, whose trap warp is corrected only for steps of exactly the deck's maximum, and the divider's events cut the steps twice a cycle. At 13.6 ps its detector errors drifted 5.5 ps a cycle from the 6.8 ps run. The oscillator now integrates its phase, which trap does exactly at any step. At 20 ps the errors stay within 1.1 ps of a 6.8 ps run and a 110 ns stretch takes 65% of the CPU time.
+- The settling run took 23.8 CPU minutes at tt on the schematic (a run of its stage alone), most of it in the transistor blocks at the oscillator's 6.8 ps step. The first behavioural oscillator was an LC tank in state form, whose trap warp is corrected only for steps of exactly the deck's maximum, and the divider's events cut the steps twice a cycle. At 13.6 ps its detector errors drifted 5.5 ps a cycle from the 6.8 ps run. The oscillator now integrates its phase, which trap does exactly at any step. At 20 ps the errors stay within 1.1 ps of a 6.8 ps run and a 110 ns stretch takes 65% of the CPU time.
 - The first sign check compared vctrl over the five cycles after the preset. At ss_hot vctrl rose 40 µV over cycles that each took 0.3 to 0.8 fC off it, because C2 and C1 were still sharing charge through R after the preset. vctrl is now judged by its step across each comparison (1 ns before the reference edge to 2 ns after), where the pulse's own charge dominates.
-- The transistor check puts the pump's zero-charge point at +12.6 ps at tt and +25.4 ps at ss_hot (net charge against detector error over its ten cycles), while the behavioural settling runs settle at +1.5 and −3.2 ps. The behavioural divider's fdiv edge takes 35 ps from 20% to 80% against 101 ps from the chain, and the detector's flip-flops do not switch at vdd/2, so the static offset of the settling run does not stand for the transistor loop's. Fitting fdiv's edge to the chain's is the next step. The direct transistor loop ended at +17 ps at tt (DR-18), near the check's figure.
+- The transistor check puts the pump's zero-charge point at +12.6 ps at tt and +25.4 ps at ss_hot (net charge against detector error over its ten cycles), while the behavioural settling runs settle at +1.5 and −3.2 ps. The behavioural divider's fdiv edge takes 35 ps from 20% to 80% against 101 ps from the chain, and the detector's flip-flops need not switch at vdd/2, which likely explains most of the gap. Until then the static offset of the settling run does not stand for the transistor loop's. Fitting fdiv's edge to the chain's is the next step. The direct transistor loop ended at +17 ps at tt (DR-18), near the check's figure.
 - At ff_cold the settling run locks, but the transistor check stops at the quiet loop's operating point (loop.state_nodes), which passed its 10 CPU-minute limit as in the loop bench. Holding the detector in reset does not help there: dynamic gmin, true gmin and source stepping all fail. It is not fixed yet.
 
 Phase noise
