@@ -1,0 +1,458 @@
+"""Two-run fallback for the closed loop: a settling run on the behavioural oscillator and divider fitted at
+this corner, and ten reference cycles on transistors alone, started in lock."""
+
+import contextlib
+import io
+import re
+import sys
+import time
+
+import numpy as np
+
+import detector
+import divider as divider_bench
+import loop
+import pllbench as pb
+import pump as pump_bench
+import vco as vco_bench
+
+sys.path.insert(0, str(pb.ROOT))
+from behavioural import fit, measure  # noqa: E402
+from model.parameters import Parameters  # noqa: E402
+
+BANDS = 4
+GRID_POINTS = 5
+
+# The behavioural oscillator integrates its phase, which trap does exactly at any step, so the
+# settling run takes 20 ps steps where the transistor loop needs 6.8 ps. Over the first eleven
+# cycles at tt its detector errors stayed within 1.1 ps of a 6.8 ps run. The divider's events set
+# most of the points, so a longer step gains little more.
+SETTLE_STEP = 20e-12
+
+# The chain reads a P change 5 ns before edge k into the interval that starts at k (loop.MODULUS_LEAD),
+# and the behavioural divider latches P 3.5 cycles into each interval with sample = 4, which matches it.
+DIVIDER_SAMPLE = 4
+
+# transistor check
+CHECK_CYCLES = 10
+FIRST_ERROR = 30e-12
+
+# The reference moves 60 ps earlier from the sixth cycle on, so one run shows the correction for
+# both signs of error.
+FLIP_CYCLE = 5
+FLIP = -60e-12
+PROBE_TOLERANCE = 0.5e-12
+
+# The check needs the quiet loop on the channel within 400 kHz only, a phase ramp of 1.4 ps a
+# reference cycle, and it takes at least one warm restart, since the first run from the operating
+# point still drifts.
+PRESET_STEPS = 8
+PRESET_TOLERANCE = 4e-4
+
+# P is read this long before the divider edge that starts the interval it sets
+P_READ = 1e-9
+
+# A divider edge moves against its oscillator edge only by the chain's delay change between two moduli,
+# which its bench holds under 5 ps at every corner; a wrong count moves it by a whole period.
+EDGE_TOLERANCE = 10e-12
+
+# Cycles whose detector error lies within this of zero are not judged for sign, since the pump's
+# zero-charge point sits off zero (at +13 ps in the first tt check, -1.33 fC at +30 ps).
+DEAD_BAND = 20e-12
+JUDGED_SHARE = 0.5
+
+# vctrl is judged by its step across each comparison rather than over whole cycles, because the
+# filter's C2 and C1 share charge through R for tens of ns after the preset and can move vctrl
+# either way between pulses. Pulses end within a nanosecond of the reference edge.
+PULSE_BEFORE = 1e-9
+PULSE_AFTER = 2e-9
+
+
+class CheckError(pb.BenchError):
+    pass
+
+
+# measurements
+
+def _finite(values, what):
+    values = np.asarray(values, float)
+    if values.ndim != 1 or len(values) == 0:
+        raise CheckError(f"no {what}")
+    if not np.all(np.isfinite(values)):
+        raise CheckError(f"{what} hold a value that is not finite")
+    return values
+
+
+def moduli(divider_edges, time, p0, p1, level, read=P_READ):
+    """The modulus that the logic set for each interval between divider edges, N = 28 + 2*p1 + p0.
+
+    The interval that starts at edge k takes the P that stood read before edge k (the run's first
+    value where that is before the run).
+    """
+    edges = _finite(divider_edges, "divider edges")
+    time, p0, p1 = (_finite(values, "P samples") for values in (time, p0, p1))
+    if not (time.shape == p0.shape == p1.shape) or np.any(np.diff(time) <= 0):
+        raise CheckError("P needs matching, increasing samples")
+    if len(edges) < 2 or np.any(np.diff(edges) <= 0) or edges[-1] > time[-1]:
+        raise CheckError("the divider edges must increase and lie inside the record")
+    when = np.maximum(edges[:-1] - read, time[0])
+    bits = [np.interp(when, time, values) for values in (p0, p1)]
+    near = [np.abs(value - level) < 0.25 * level for value in bits]
+    if np.any(near[0] | near[1]):
+        raise CheckError("P is between levels where an interval reads it")
+    return 28 + 2 * (bits[1] > level).astype(int) + (bits[0] > level).astype(int)
+
+
+def counts_ok(cycles, excess, expected, tolerance=EDGE_TOLERANCE):
+    """Each interval holds its modulus of oscillator cycles, and its length differs from those cycles by
+    under tolerance. Returns the verdict and the worst excess."""
+    cycles, excess, expected = (_finite(values, "interval figures") for values in (cycles, excess, expected))
+    if not (cycles.shape == excess.shape == expected.shape):
+        raise CheckError("counts, excess and moduli differ in length")
+    if np.any(cycles != np.round(cycles)) or not np.all(np.isin(expected, (29, 30, 31))):
+        raise CheckError("counts must be whole and moduli 29, 30 or 31")
+    worst = float(excess[np.argmax(np.abs(excess))])
+    return bool(np.all(cycles == expected) and abs(worst) <= tolerance), worst
+
+
+def sign_ok(errors, charges, steps, dead_band=DEAD_BAND, share=JUDGED_SHARE):
+    """The correction has the right sign: every cycle whose error is outside the dead band gets net pump
+    charge, and a step of vctrl across its pump pulse, of the opposite sign (divider early, positive
+    error, takes charge off vctrl). errors, charges and steps are in s, C and V, one a cycle."""
+    errors, charges, steps = (_finite(errors, "detector errors"), _finite(charges, "charges"),
+                              _finite(steps, "vctrl steps"))
+    if not (errors.shape == charges.shape == steps.shape):
+        raise CheckError("one charge and one vctrl step are needed for each detector error")
+    judged = np.abs(errors) > dead_band
+    if np.count_nonzero(judged) < share * len(errors):
+        raise CheckError(f"only {np.count_nonzero(judged)} of {len(errors)} cycles lie outside the dead band")
+    against = -np.sign(errors[judged])
+    return bool(np.all(np.sign(charges[judged]) == against) and np.all(np.sign(steps[judged]) == against))
+
+
+def pulse_steps(time, vctrl, edges, before=PULSE_BEFORE, after=PULSE_AFTER):
+    """vctrl's change across each comparison, from before each reference edge to after it."""
+    time, vctrl, edges = (_finite(values, what) for values, what in ((time, "times"), (vctrl, "vctrl"), (edges, "edges")))
+    if time.shape != vctrl.shape or np.any(np.diff(time) <= 0):
+        raise CheckError("vctrl needs matching, increasing samples")
+    if edges[0] - before < time[0] or edges[-1] + after > time[-1]:
+        raise CheckError("a comparison lies outside the record")
+    return np.interp(edges + after, time, vctrl) - np.interp(edges - before, time, vctrl)
+
+
+# fit
+
+def tuning_table(where):
+    """Every band on a grid over the control range, in GHz, from fresh oscillator bench runs."""
+    grid = np.linspace(loop.CONTROL_LOW, where.vdd - loop.CONTROL_HEADROOM, GRID_POINTS)
+    return {band: (grid, np.array(vco_bench.tuning(where, band, grid))) for band in range(BANDS)}
+
+
+def divider_fit(where, frequency):
+    """The chain's delay for 29, 30 and 31 and its pulse width in cycles, from a fresh divider run."""
+    with contextlib.redirect_stdout(io.StringIO()):
+        chain = divider_bench.counts_at(where, frequency)
+    delays = [chain[n] for n in (29, 30, 31)]
+    return delays, max(1, int(round(chain["width"] * frequency)))
+
+
+def fitted_cells(where, table, delays, width):
+    values, residuals = fit.parameters(table, delay=delays, width=width, sample=DIVIDER_SAMPLE)
+    path = where.folder / "fitted.param"
+    path.write_text(fit.include(values, f"the oscillator and divider runs at {where.name}", residuals))
+    return values, path
+
+
+def channel_point(table, vhold, where):
+    """Band and vctrl by the band search's rule, and the band's mean slope in GHz/V."""
+    hertz = {band: (np.asarray(vctrl), np.asarray(ghz) * 1e9) for band, (vctrl, ghz) in table.items()}
+    model = Parameters(tuning=hertz, vhold=vhold, control_low=loop.CONTROL_LOW,
+                       control_high=where.vdd - loop.CONTROL_HEADROOM)
+    try:
+        band, vctrl = model.operating_point(loop.target_ghz() * 10)
+    except ValueError as error:
+        raise pb.BenchError(f"no operating point: {error}") from None
+    grid, ghz = table[band]
+    return band, vctrl, float(np.polyfit(grid, ghz, 1)[0])
+
+
+def behavioural_vctrl(values, band, target_ghz):
+    """vctrl at which the fitted curve meets the target, by bisection over the band's span."""
+    low, high = values[f"vco_band{band}_low"], values[f"vco_band{band}_high"]
+    if not fit.frequency_ghz(values, band, low) <= target_ghz <= fit.frequency_ghz(values, band, high):
+        raise pb.BenchError(f"band {band}'s fit does not reach {target_ghz:.4f} GHz")
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if fit.frequency_ghz(values, band, middle) < target_ghz else (low, middle)
+    return (low + high) / 2
+
+
+# decks
+
+def behavioural_top(text, params):
+    """pll_top with the oscillator, its coils and the divider chain replaced by the behavioural cells."""
+    lines, found = [], set()
+    for line in text.split("\n"):
+        words = line.split()
+        name = words[0] if words else ""
+        if name in ("xcoilp", "xcoiln", "cw_clk4"):
+            found.add(name)
+            continue
+        if name == "xvco" and words[-1] == "vco":
+            found.add(name)
+            lines.append(" ".join(words[:-1] + ["vco_behavioural"]))
+            continue
+        if name in ("xdiv0", "xdiv1", "xdiv2", "xdiv3"):
+            found.add(name)
+            if name == "xdiv0":
+                lines += ["xdiv vdd vss outp outn p0 p1 fdiv divider_behavioural",
+                          "* ib_div ends in div_cml's own mirror diode",
+                          "xldiv ib_div ib_div vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ div_cml's xnbias size"]
+            continue
+        lines.append(line)
+    missing = {"xcoilp", "xcoiln", "cw_clk4", "xvco", "xdiv0", "xdiv1", "xdiv2", "xdiv3"} - found
+    if missing:
+        raise pb.BenchError(f"pll_top lacks {', '.join(sorted(missing))}, so the behavioural cells can't stand in")
+    cells = pb.ROOT / "behavioural"
+    head = [f'.include "{params}"', f'.include "{cells / "vco.spice"}"', f'.include "{cells / "divider.spice"}"']
+    return "\n".join(head + lines)
+
+
+def probed_top(text):
+    """pll_top with a 0 V ammeter between the pump's output and vctrl."""
+    pump = next((line for line in text.split("\n") if line.startswith("xcp ")), "")
+    words = pump.split()
+    if len(words) < 8 or words[7] != "vctrl":
+        raise pb.BenchError("pll_top's pump line does not end its outputs on vctrl")
+    probed = " ".join(words[:7] + ["pump_out"] + words[8:])
+    return text.replace(pump, probed + "\nvprobe pump_out vctrl 0")
+
+
+def with_step(deck, step):
+    """The deck with step (s) as its transient's print and maximum step."""
+    runs = re.findall(r"(?m)^\.tran (\S+) (\S+) (\S+) (\S+)$", deck)
+    if len(runs) != 1 or runs[0][0] != runs[0][3]:
+        raise pb.BenchError("the loop deck does not hold one .tran with its maximum step")
+    old = " ".join(runs[0])
+    return deck.replace(f".tran {old}", f".tran {step:.4g} {runs[0][1]} {runs[0][2]} {step:.4g}")
+
+
+def with_vectors(deck, extra):
+    """The deck recording extra vectors beside its own."""
+    saves = re.findall(r"(?m)^\.save (.*)$", deck)
+    if len(saves) != 1 or len(re.findall(rf"(?m)^wrdata \S+ {re.escape(saves[0])}$", deck)) != 1:
+        raise pb.BenchError("the loop deck does not hold one .save and its wrdata")
+    return deck.replace(saves[0], f"{saves[0]} {extra}")
+
+
+def preset(where, logic, band, vctrl, slope):
+    """The quiet loop's state near the channel as an .ic card, with its vctrl and frequency.
+
+    Each step runs the quiet loop on from where the last one ended and moves vctrl along the band's
+    mean slope, as loop.settle_vctrl does, but stops at the check's looser tolerance.
+    """
+    top = loop.quiet_top(where)
+    nodes = loop.state_nodes(where, logic, band, top)
+    state, points = {}, []
+    for step in range(PRESET_STEPS):
+        wave = loop.open_run(where, logic, band, top, f"preset{step}", state, vctrl, loop.PRESET_RUN, nodes)
+        frequency = loop.tank_frequency(wave, loop.PRESET_RUN - loop.PRESET_WINDOW)
+        points.append((round(vctrl, 5), round(frequency, 6)))
+        if step > 0 and abs(frequency - loop.target_ghz()) < PRESET_TOLERANCE:
+            return vctrl, frequency, loop.snapshot(wave, nodes, where.vdd / 2)
+        state, _ = loop.restart_state(wave, nodes, where.vdd / 2)
+        vctrl += float(np.clip((loop.target_ghz() - frequency) / slope, -loop.PRESET_MOVE, loop.PRESET_MOVE))
+        if not loop.CONTROL_LOW < vctrl < where.vdd - loop.CONTROL_HEADROOM:
+            raise pb.BenchError(f"the preset left the control range at {vctrl:.3f} V")
+    raise pb.BenchError(f"the preset did not reach {loop.target_ghz():.5f} GHz in {PRESET_STEPS} steps: {points}")
+
+
+def reset_detector(card):
+    """The .ic card with the detector's flip-flops held in reset at the operating point.
+
+    With the reference high and the divider low, the operating point may leave a detector flip-flop
+    set, which then drives the pump for the 10 ns before the first comparison. Holding reset_n low
+    through the operating point clears both, as the chip's own start does.
+    """
+    if not card.startswith(".ic "):
+        raise pb.BenchError("the start is not an .ic card")
+    return card + "\n+ v(xpll.xpfd.reset_n)=0"
+
+
+def first_edge(where, logic, band, start, top, step=None):
+    """The divider's first edge in a short run with the reference held high, refusing a start at which the
+    detector drives the pump on its own before the first comparison."""
+    deck = loop.top_deck(where, logic, band, 15e-9, "first.txt", start, top=top)
+    pb.run(where, "first", deck if step is None else with_step(deck, step), minutes=10)
+    wave = pb.waveforms(where.folder / "first.txt")
+    edges = pb.crossings(wave["time"], wave["v(fdiv)"], where.vdd / 2, rising=True)
+    if len(edges) == 0:
+        raise pb.BenchError("the divider gave no edge in the first 15 ns")
+    before = wave["time"] < edges[0]
+    on = [np.trapezoid((wave[name][before] > where.vdd / 2).astype(float), wave["time"][before])
+          for name in ("v(xpll.up)", "v(xpll.dn)")]
+    if abs(on[0] - on[1]) > 0.3e-9:
+        raise pb.BenchError(f"the detector drives the pump for {abs(on[0] - on[1]) * 1e9:.2f} ns net before the first comparison")
+    return float(edges[0])
+
+
+def place_reference(where, logic, band, start, top, first, error, dtc, name, step=None):
+    """Reference edges whose first detector error is error (s), found in short runs through the first comparison."""
+    gain, lsb, delay0 = dtc
+    code = loop.code_of(gain, (loop.CONTENT + loop.FRAC) % 65536)
+    rise = first + error - (delay0 + code * lsb) - loop.EDGE / 2
+    fall = rise - loop.REFERENCE_LOW
+    if fall < 0.5e-9:
+        raise pb.BenchError(f"the divider's first edge at {first * 1e9:.2f} ns leaves no room for the reference")
+    for attempt in range(loop.PROBE_STEPS):
+        probe = f"{name}_probe{attempt}"
+        deck = loop.top_deck(where, logic, band, first + 1e-9, f"{probe}.txt", start, top=top, fall=fall, rise=rise)
+        pb.run(where, probe, deck if step is None else with_step(deck, step), minutes=10)
+        wave = pb.waveforms(where.folder / f"{probe}.txt")
+        reference = pb.crossings(wave["time"], wave["v(xpll.dref)"], where.vdd / 2, rising=True)
+        reference = reference[reference > rise]
+        divider = pb.crossings(wave["time"], wave["v(fdiv)"], where.vdd / 2, rising=True)
+        if len(reference) == 0 or len(divider) == 0:
+            raise pb.BenchError(f"{probe}: no edge at the detector")
+        miss = (reference[0] - divider[0]) - error
+        if abs(miss) < PROBE_TOLERANCE:
+            break
+        rise, fall = rise - miss, fall - miss
+    return fall, rise
+
+
+def edges_of(wave, level, rise, first):
+    reference = pb.crossings(wave["time"], wave["v(xpll.dref)"], level, rising=True)
+    divider = pb.crossings(wave["time"], wave["v(fdiv)"], level, rising=True)
+    return reference[reference > rise], divider[divider > first - loop.PERIOD / 2]
+
+
+# runs
+
+def settling_run(where, logic, band, values, top, dtc):
+    """The behavioural loop from the channel's operating point, reference advanced by loop.STEP."""
+    vctrl = behavioural_vctrl(values, band, loop.target_ghz())
+    start = reset_detector(f".ic v(xpll.vctrl)={vctrl:.9g} v(xpll.xlpf.zero)={vctrl:.9g}")
+
+    first = first_edge(where, logic, band, start, top, SETTLE_STEP)
+    fall, rise = place_reference(where, logic, band, start, top, first, -loop.STEP, dtc, "settle", SETTLE_STEP)
+    deck = loop.top_deck(where, logic, band, rise + loop.RUN, "settle.txt", start, top=top, fall=fall, rise=rise)
+    pb.run(where, "settle", with_step(deck, SETTLE_STEP), minutes=40)
+    wave = pb.waveforms(where.folder / "settle.txt")
+    reference, divider = edges_of(wave, where.vdd / 2, rise, first)
+    errors = detector.errors_ps(reference, divider[: len(reference) + 1], loop.PERIOD)
+    np.savetxt(where.folder / "settle_errors.txt", errors,
+               header="settling run (behavioural oscillator and divider): detector error per reference cycle, ps (positive: divider early)")
+    return vctrl, errors, detector.judge(errors)
+
+
+def stepped_reference(deck, fall, rise, cycles, flip_cycle, flip):
+    """The deck with its reference moved by flip from rising edge flip_cycle on (edges counted from 0),
+    each edge as loop.reference_source makes it."""
+    lines = [line for line in deck.split("\n") if line.startswith("vref ref_source 0 pulse(")]
+    if len(lines) != 1:
+        raise pb.BenchError("the loop deck does not hold one pulsed reference")
+    points = [(0.0, "{vdd}"), (fall, "{vdd}"), (fall + loop.EDGE, "0")]
+    for k in range(cycles + 1):
+        shift = flip if k >= flip_cycle else 0.0
+        up = rise + k * loop.PERIOD + shift
+        down = fall + (k + 1) * loop.PERIOD + shift
+        points += [(up, "0"), (up + loop.EDGE, "{vdd}"), (down, "{vdd}"), (down + loop.EDGE, "0")]
+    times = [point[0] for point in points]
+    if np.any(np.diff(times) <= 0):
+        raise pb.BenchError("the stepped reference's edges overlap")
+    text = " ".join(f"{when:.6e} {level}" for when, level in points)
+    return deck.replace(lines[0], f"vref ref_source 0 pwl({text})")
+
+
+def check_run(where, logic, band, start, first, dtc, delay, name="check"):
+    """Ten reference cycles on transistors from the quiet loop's preset, the first detector error set to
+    FIRST_ERROR and the reference moved by FLIP halfway. Returns count_ok, sign_ok and the first error."""
+    top = where.folder / "pll_top_probed.spice"
+    top.write_text(probed_top((pb.ROOT / "analog" / "pll_top.spice").read_text()))
+    fall, rise = place_reference(where, logic, band, start, top, first, FIRST_ERROR, dtc, name)
+    stop = rise + CHECK_CYCLES * loop.PERIOD + 1e-9
+    deck = loop.top_deck(where, logic, band, stop, f"{name}.txt", start, top=top, fall=fall, rise=rise)
+    deck = stepped_reference(with_vectors(deck, "i(v.xpll.vprobe) v(p0) v(p1)"), fall, rise, CHECK_CYCLES, FLIP_CYCLE, FLIP)
+    pb.run(where, name, deck, minutes=20)
+    wave = pb.waveforms(where.folder / f"{name}.txt")
+    level = where.vdd / 2
+    reference, divider = edges_of(wave, level, rise, first)
+    reference = reference[:CHECK_CYCLES]
+    if len(reference) < CHECK_CYCLES:
+        raise pb.BenchError(f"{name}: {len(reference)} reference edges, not {CHECK_CYCLES}")
+    errors = detector.errors_ps(reference, divider, loop.PERIOD) * 1e-12
+    judged = errors[np.abs(errors) > DEAD_BAND]
+    if not (np.any(judged > 0) and np.any(judged < 0)):
+        raise pb.BenchError(f"{name}: the errors {np.round(errors * 1e12, 1).tolist()} ps do not take both signs")
+
+    bounds = np.append(reference - loop.PERIOD / 2, reference[-1] + loop.PERIOD / 2)
+    charges = pump_bench.charges(wave["time"], wave["i(v.xpll.vprobe)"], bounds)
+    steps = pulse_steps(wave["time"], wave["v(xpll.vctrl)"], reference)
+    signs = sign_ok(errors, charges, steps)
+
+    differential = wave["v(xpll.outp)"] - wave["v(xpll.outn)"]
+    late = wave["time"] > first - loop.PERIOD / 2
+    rows = measure.divider_intervals(wave["time"][late], differential[late], wave["v(fdiv)"][late], level, delay)
+    if len(divider) != len(rows) + 1:
+        raise pb.BenchError(f"{name}: the divider edges and their intervals disagree")
+    expected = moduli(divider, wave["time"], wave["v(p0)"], wave["v(p1)"], level)
+    counts, worst = counts_ok([row[1] for row in rows], [row[2] for row in rows], expected)
+    print(f"# {name}: errors {np.round(errors * 1e12, 2).tolist()} ps, net charge {np.round(charges * 1e15, 3).tolist()} fC, "
+          f"vctrl steps {np.round(steps * 1e6, 1).tolist()} uV, counts {[row[1] for row in rows]} "
+          f"for moduli {expected.tolist()}, worst edge excess {worst * 1e12:.2f} ps", flush=True)
+    return counts, signs, errors[0]
+
+
+def main():
+    where = pb.corner()
+    started = time.process_time()
+
+    # fit
+    table = tuning_table(where)
+    delays, width = divider_fit(where, loop.target_ghz() * 1e9)
+    values, params = fitted_cells(where, table, delays, width)
+    gain, lsb, delay0 = loop.gain_codes(where, 1e-9 / loop.target_ghz())
+    dtc = (gain, lsb, delay0)
+    logic = loop.compile_logic(where.folder, gain)
+    top = where.folder / "pll_top_behavioural.spice"
+    top.write_text(behavioural_top((pb.ROOT / "analog" / "pll_top.spice").read_text(), params))
+    pb.run(where, "vhold", loop.top_deck(where, logic, 0, 0, "vhold.raw", "", top=top, save="names"), minutes=10)
+    vhold = float(pb.rawfile(where.folder / "vhold.raw")["v(xpll.vhold)"][0])
+    band, vctrl, slope = channel_point(table, vhold, where)
+    fit_cpu = (time.process_time() - started) / 60 + pb.child_cpu_minutes()
+    print(f"# fit at {where.name}: band {band}, vctrl {vctrl:.4f} V by the band search at vhold {vhold:.4f} V, "
+          f"divider delays {', '.join(f'{value * 1e12:.1f}' for value in delays)} ps, width {width} cycles, G {gain}", flush=True)
+
+    # settling run
+    settle_vctrl, errors, verdict = settling_run(where, logic, band, values, top, dtc)
+    settle_cpu = (time.process_time() - started) / 60 + pb.child_cpu_minutes() - fit_cpu
+    print(f"# settle: behavioural oscillator and divider, the rest on transistors, from vctrl {settle_vctrl:.4f} V, "
+          f"{len(errors)} reference cycles; per-cycle errors in settle_errors.txt", flush=True)
+
+    # transistor check
+    settled, frequency, card = preset(where, logic, band, vctrl, slope)
+    start = reset_detector(card)
+    first = first_edge(where, logic, band, start, True)
+    count, sign, first_error = check_run(where, logic, band, start, first, dtc, float(np.mean(delays)))
+    check_cpu = (time.process_time() - started) / 60 + pb.child_cpu_minutes() - fit_cpu - settle_cpu
+    print(f"# check: transistors alone from the quiet loop's preset at vctrl {settled:.4f} V ({frequency:.5f} GHz), "
+          f"{CHECK_CYCLES} reference cycles from a first error of {first_error * 1e12:+.1f} ps, the reference "
+          f"moved by {FLIP * 1e12:+.0f} ps from cycle {FLIP_CYCLE + 1}", flush=True)
+
+    pb.figure("band", band)
+    pb.figure("fit_cpu_minutes", fit_cpu)
+    pb.figure("fallback_locked", int(verdict.locked))
+    pb.figure("fallback_worst_ps", verdict.worst_ps)
+    pb.figure("fallback_slope_ps", verdict.slope_ps)
+    pb.figure("fallback_static_offset_ps", float(np.mean(errors[-detector.WINDOW:])))
+    pb.figure("fallback_cpu_minutes", settle_cpu)
+    pb.figure("count_ok", int(count))
+    pb.figure("sign_ok", int(sign))
+    pb.figure("check_cpu_minutes", check_cpu)
+    pb.figure("locked", int(verdict.locked and count and sign))
+    pb.figure("cpu_minutes", (time.process_time() - started) / 60 + pb.child_cpu_minutes())
+
+
+if __name__ == "__main__":
+    pb.main(main)
