@@ -5,7 +5,7 @@ CORNER ?= tt
 # signoff's -j: CPUs capped by a cgroup quota (tools/cores)
 CORES ?= $(shell tools/cores)
 
-.PHONY: setup tables test unit rtl signoff loop channels bench design-benches clean
+.PHONY: setup tables test unit rtl signoff loop loop-direct channels bench design-benches clean
 
 setup: build/venv/.done
 
@@ -26,9 +26,13 @@ rtl: setup
 test: unit rtl
 	signoff run -j $(CORES) $(CONFIG)
 
-# the main job: the closed loop on transistors at one corner
+# the main job: the loop bench at one corner (the two-run fallback, as in CI)
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the whole loop on transistors in one run, over 30 CPU minutes, outside CI
+loop-direct: setup
+	PLL_LOOP=direct signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # the loop at tt on six channels, outside CI (about 55 CPU minutes each on a loaded machine), and doc/channels.rst
 channels: setup

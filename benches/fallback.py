@@ -252,7 +252,7 @@ def preset(where, logic, band, vctrl, slope):
     mean slope, as loop.settle_vctrl does, but stops at the check's looser tolerance.
     """
     top = loop.quiet_top(where)
-    nodes = loop.state_nodes(where, logic, band, top)
+    nodes = loop.loop_nodes(where, logic, band, top)
     state, points = {}, []
     for step in range(PRESET_STEPS):
         wave = loop.open_run(where, logic, band, top, f"preset{step}", state, vctrl, loop.PRESET_RUN, nodes)
@@ -276,6 +276,8 @@ def reset_detector(card):
     """
     if not card.startswith(".ic "):
         raise pb.BenchError("the start is not an .ic card")
+    if "v(xpll.xpfd.reset_n)=" in card:
+        return card
     return card + "\n+ v(xpll.xpfd.reset_n)=0"
 
 
@@ -401,7 +403,9 @@ def check_run(where, logic, band, start, first, dtc, delay, name="check"):
     print(f"# {name}: errors {np.round(errors * 1e12, 2).tolist()} ps, net charge {np.round(charges * 1e15, 3).tolist()} fC, "
           f"vctrl steps {np.round(steps * 1e6, 1).tolist()} uV, counts {[row[1] for row in rows]} "
           f"for moduli {expected.tolist()}, worst edge excess {worst * 1e12:.2f} ps", flush=True)
-    return counts, signs, errors[0]
+    window = (wave["time"] > reference[0]) & (wave["time"] <= reference[-1])
+    power = -np.trapezoid(wave["i(vdd)"][window], wave["time"][window]) / np.ptp(wave["time"][window]) * where.vdd
+    return counts, signs, errors[0], power
 
 
 def main():
@@ -434,7 +438,7 @@ def main():
     settled, frequency, card = preset(where, logic, band, vctrl, slope)
     start = reset_detector(card)
     first = first_edge(where, logic, band, start, True)
-    count, sign, first_error = check_run(where, logic, band, start, first, dtc, float(np.mean(delays)))
+    count, sign, first_error, power = check_run(where, logic, band, start, first, dtc, float(np.mean(delays)))
     check_cpu = (time.process_time() - started) / 60 + pb.child_cpu_minutes() - fit_cpu - settle_cpu
     print(f"# check: transistors alone from the quiet loop's preset at vctrl {settled:.4f} V ({frequency:.5f} GHz), "
           f"{CHECK_CYCLES} reference cycles from a first error of {first_error * 1e12:+.1f} ps, the reference "
@@ -451,6 +455,7 @@ def main():
     pb.figure("sign_ok", int(sign))
     pb.figure("check_cpu_minutes", check_cpu)
     pb.figure("locked", int(verdict.locked and count and sign))
+    pb.figure("power_mw", power * 1e3)
     pb.figure("cpu_minutes", (time.process_time() - started) / 60 + pb.child_cpu_minutes())
 
 

@@ -24,6 +24,7 @@ PERIOD = 1 / FREF
 NINT = 29
 FRAC = 24248  # F/65536 = 0.37, a carry in most of the judged cycles
 CHANNEL_VARIABLE = "PLL_CHANNEL"
+MODE_VARIABLE = "PLL_LOOP"
 CONTENT = 0
 STEP = 100e-12
 RUN = 1.2e-6
@@ -538,7 +539,7 @@ def first_divider_edge(where, logic, band, start):
     return float(edges[0])
 
 
-def main():
+def direct():
     where = pb.corner()
     started = time.process_time()
     print(f"channel: N = {NINT} + {FRAC}/65536, {target_ghz():.6f} GHz", flush=True)
@@ -615,6 +616,23 @@ def main():
     pb.figure("power_mw", power * 1e3)
     pb.figure("clk_out_vppd", swing)
     pb.figure("cpu_minutes", (time.process_time() - started) / 60 + pb.child_cpu_minutes())
+
+
+def main():
+    """The direct run where PLL_LOOP is "direct", else the specification's two-run fallback.
+
+    The direct run took 53 to 66 CPU minutes at tt and ss_hot on the design machine of 2026-12-23,
+    over the 30 after which the two runs serve in its place, so the fallback is the bench's own
+    run at every corner and the direct run is a make target (make loop-direct, make channels).
+    """
+    mode = os.environ.get(MODE_VARIABLE, "fallback")
+    if mode == "direct":
+        direct()
+    elif mode == "fallback":
+        import fallback
+        fallback.main()
+    else:
+        raise pb.BenchError(f"{MODE_VARIABLE} is {mode!r}, not direct or fallback")
 
 
 if __name__ == "__main__":

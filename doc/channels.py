@@ -52,7 +52,7 @@ def figures_of(log):
 
 def environment(channel, header, netlist):
     folder = folder_of(channel)
-    return os.environ | {"PLL_CHANNEL": channel, "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8",
+    return os.environ | {"PLL_CHANNEL": channel, "PLL_LOOP": "direct", "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8",
                          "SIGNOFF_TEMP": "27", "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header),
                          "SIGNOFF_NETLIST": str(netlist), "SPICE_USERINIT_DIR": str(SIGNOFF / "spice")}
 
@@ -78,7 +78,7 @@ def run(chosen=CHANNELS):
 
     first, *rest = chosen
     signoff = subprocess.Popen(["signoff", "sim", "signoff/pll.toml", "loop", "--corner", "tt", "--samples", "0"], cwd=ROOT,
-                               env=os.environ | {"PLL_CHANNEL": first}, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+                               env=os.environ | {"PLL_CHANNEL": first, "PLL_LOOP": "direct"}, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     while not ((TT / "header.spice").exists() and (TT / "cells.spice").exists()):
         if signoff.poll() is not None:
             raise SystemExit("signoff stopped before it wrote the header and the cells")
