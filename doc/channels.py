@@ -57,9 +57,10 @@ def environment(channel, header, netlist):
                          "SIGNOFF_NETLIST": str(netlist), "SPICE_USERINIT_DIR": str(SIGNOFF / "spice")}
 
 
-def start(channel, header, netlist):
+def start(channel, header, netlist, stamp):
     folder = folder_of(channel)
     folder.mkdir(parents=True)
+    (folder / "run.txt").write_text(stamp)
     log = open(folder / "command.log", "w")
     return subprocess.Popen([sys.executable, str(ROOT / "benches" / "loop.py")], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
                             env=environment(channel, header, netlist))
@@ -70,11 +71,12 @@ def run(chosen=CHANNELS):
     unknown = set(chosen) - set(CHANNELS)
     if unknown or not chosen:
         raise SystemExit(f"the channels are {' '.join(CHANNELS)}, not {' '.join(sorted(unknown))}")
-    if FOLDER.exists():
-        shutil.rmtree(FOLDER)
-    FOLDER.mkdir(parents=True)
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    for channel in chosen:
+        if folder_of(channel).exists():
+            shutil.rmtree(folder_of(channel))
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    (FOLDER / "run.txt").write_text(f"{commit}\n{datetime.now(timezone.utc):%Y-%m-%d}\n")
+    stamp = f"{commit}\n{datetime.now(timezone.utc):%Y-%m-%d}\n"
 
     first, *rest = chosen
     signoff = subprocess.Popen(["signoff", "sim", "signoff/pll.toml", "loop", "--corner", "tt", "--samples", "0"], cwd=ROOT,
@@ -91,47 +93,49 @@ def run(chosen=CHANNELS):
     while rest or any(process.poll() is None for process in running):
         running = [process for process in running if process.poll() is None]
         if rest and len(running) < PARALLEL:
-            running.append(start(rest.pop(0), header, netlist))
+            running.append(start(rest.pop(0), header, netlist, stamp))
             continue
         time.sleep(POLL_SECONDS)
     shutil.copytree(TT, folder_of(first))
+    (folder_of(first) / "run.txt").write_text(stamp)
 
 
 def write():
     """doc/channels.rst from the logs under build/channels."""
-    stamp = (FOLDER / "run.txt").read_text().strip().split("\n") if (FOLDER / "run.txt").exists() else None
-    if not stamp or len(stamp) != 2 or not all(line.strip() for line in stamp):
-        raise SystemExit(f"{FOLDER / 'run.txt'} does not name the run's commit and date on two lines")
     rows, missing = [], []
     for channel in CHANNELS:
         log = folder_of(channel) / "command.log"
         if not log.exists():
             missing.append(channel)
             continue
+        stamp_file = folder_of(channel) / "run.txt"
+        stamp = stamp_file.read_text().strip().split("\n") if stamp_file.exists() else None
+        if not stamp or len(stamp) != 2 or not all(line.strip() for line in stamp):
+            raise SystemExit(f"{stamp_file} does not name the run's commit and date on two lines")
         try:
             values, failure = figures_of(log.read_text())
         except ValueError as error:
             raise SystemExit(f"{log}: {error}") from None
         whole, fraction = (int(part) for part in channel.split(":"))
-        rows.append((f"{whole + fraction / 65536:.5f}", f"{fraction}", values, failure))
+        rows.append((f"{whole + fraction / 65536:.5f}", f"{fraction}", values, failure, f"{stamp[0]}, {stamp[1]}"))
 
     def cell(values, name, digits):
         return f"{values[name]:.{digits}f}" if name in values else "–"
 
     table = ["   * - N", "     - F", "     - Band", "     - Preset vctrl (V)", "     - Drift (kHz/µs)", "     - Locked",
-             "     - Worst error (ps)", "     - Static offset (ps)", "     - Zero-charge point (ps)", "     - CPU minutes"]
+             "     - Worst error (ps)", "     - Static offset (ps)", "     - Zero-charge point (ps)", "     - CPU minutes", "     - Commit, date"]
     failures = []
-    for n, fraction, values, failure in rows:
+    for n, fraction, values, failure, run in rows:
         locked = "failed" if failure else ("yes" if values["locked"] == 1 else "no")
         table += [f"   * - {n}", f"     - {fraction}", f"     - {cell(values, 'band', 0)}", f"     - {cell(values, 'preset_vctrl', 4)}",
                   f"     - {cell(values, 'drift_khz_us', 1)}", f"     - {locked}", f"     - {cell(values, 'lock_worst_ps', 1)}",
                   f"     - {cell(values, 'static_offset_ps', 1)}", f"     - {cell(values, 'zero_charge_ps', 2)}",
-                  f"     - {cell(values, 'cpu_minutes', 1)}"]
+                  f"     - {cell(values, 'cpu_minutes', 1)}", f"     - {run}"]
         if failure:
             failures.append(f"- N = {n}: {failure}")
     text = ["Loop on six channels", "====================", "",
-            "The loop bench (benches/loop.py) was run on the schematic at tt on each channel below, each in its own folder, "
-            f"at commit {stamp[0]} on {stamp[1]}. Each row comes from that run's own log. The band is the band search's and "
+            "The loop bench's direct run (benches/loop.py with PLL_LOOP=direct) was made on the schematic at tt on each channel "
+            "below, each in its own folder, at the commit and on the date in its row. Each row comes from that run's own log. The band is the band search's and "
             "vctrl the preset's. The drift is the quiet loop's at a fixed vctrl over the 200 ns before the phase step, and the "
             "zero-charge point is the detector error at which the pump's net charge a cycle is zero at the preset vctrl. "
             "Locked is judged on the last 20 of about 120 reference cycles. Made by doc/channels.py; do not edit by hand.", "",
