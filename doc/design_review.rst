@@ -101,7 +101,7 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - The loop run ends at +17 ps falling 0.009 ps a cycle, where a linear loop leaves +5 ps falling 0.03 ps a cycle: oscillator drift that the preset accepts, or an offset not measured at the loop's operating point. The band is chosen at mid-range, and on two other channels the preset never converged.
      - Breaks model_agreement, bench works on one channel
      - Drift under 10 kHz/µs over 200 ns before the step, a preset that converges from any start, band and vctrl by the band-search rule, and the zero-charge point measured at the loop's operating point.
-     - Open. Part of the drift was the oscillator's own settling: 12 ns runs read up to 7.5 MHz above a 300 ns run, and the oscillator bench now measures settled runs. The loop bench's start and ``make channels`` are not built yet.
+     - Partly fixed. The loop bench's direct run (``make loop-direct``) takes band and vctrl by the band search's rule, carries the quiet loop's state from run to run with the varactor and filter nodes moved with vctrl, and starts the step only after a 240 ns run whose last 200 ns drift under 10 kHz/µs at a fixed vctrl (the pump leakage's share, 24 to 46 kHz/µs, printed apart as open_drift_khz_us). It prints the zero-charge point at the loop's band and vctrl beside the static offset. Design runs at commit 556d3c2 locked at tt on N = 29.37 and 30.2 with static offsets of +19.3 and +18.9 ps against zero-charge points of +5.3 and +3.6 ps, so about 14 ps of standing error is still unexplained once drift is excluded. ``make channels`` records the six channels in doc/channels.rst. The direct run takes 53 to 66 CPU minutes, so CI runs the two-run fallback at every corner.
    * - DR-19
      - The DTC bench's fine check simulated 510 after 0 and 1022 after 512 and then dropped exactly those codes, so code history was never compared, while in the loop successive codes jump by about 200.
      - Blocks frac_spur unseen
@@ -111,14 +111,14 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - The whole sign-off run took about 300 CPU minutes, most of it in eight DTC sweeps of 23 to 27 minutes, so a 2-core machine would pass CI's 120 minutes before the rest of the benches are added.
      - CI can't land
      - DTC sweep at most 4 CPU minutes, the whole run within 150 CPU minutes after the oscillator work and 180 at the end, no bench over 30, design benches without rows as make targets, failing runs fail fast.
-     - Open. The bias and divider benches run outside CI (``make design-benches``). A floating node in the DTC's steering gate was found and fixed, but the sweep still takes 25 to 29 CPU minutes a run: each code costs about 640 accepted time points at its edges, and every looser setting tried moved delays by more than the fine check's 0.1 ps. The README tables each bench's CPU minutes from the last whole run.
+     - Open. The bias and divider benches run outside CI (``make design-benches``), and a failing loop run stops within a few CPU minutes (each ngspice run is limited by its own CPU time, and a run whose operating point fell back on ngspice's transient is refused at once). The dtc sweep still takes 25 to 29 CPU minutes a run, 8 runs a whole run, so the whole run stays over 180 CPU minutes. The README tables each bench's CPU minutes from the last whole run.
    * - DR-21
      - Hold settles through vhold's 8.5 kΩ and the filter's 15.5 kΩ into C1 in about 3.6 µs, not 1 µs, so the first band trial counts about 7 MHz low.
      - Uses DR-3's margin, lock time
      - Hold long enough in the sequencer and in the model's lock time.
-     - Not built yet (sequencer, model lock_time, logic bench band-search cases).
+     - Fixed in the model. The model's sequencer holds vctrl at vhold through the measured hold resistance and the filter's R into C1 before its first band trial, with its settle counts in model/constants.toml, and the model bench's lock_time includes it (26 to 33 µs over the channels in design runs at commit b5aaa69). The logic bench's band-search cases are not built yet.
    * - DR-22
      - With the measured Icp and Kvco, a linear model puts the bandwidth at 1.14 to 1.48 MHz at ff_cold, 1% inside the limit.
      - Bandwidth at risk
      - An Icp trim chosen from the band search's own counts, tried first in the model.
-     - Not built yet (model bench bandwidth at every corner and channel).
+     - Fixed in the model. The model bench measures Icp, Kvco at each channel's operating point, R, C1 and C2 at the corner and tries the 3-bit Icp trim in the model when the bandwidth misses; design runs at commit b5aaa69 read 1.18 to 1.37 MHz at tt, 1.21 to 1.32 MHz at ss_hot and 1.12 to 1.46 MHz at ff_cold with the trim at its middle code. The trim is chosen from the measured trim ratios, not yet from the band search's own counts, which need the logic.
