@@ -319,8 +319,6 @@ class Logic:
         self.gear_cycles = lms_constants["gear_cycles"]
         self.step = self.fast_step
         self.gear_count = 0
-        self.highpass_shift = lms_constants["highpass_shift"]
-        self.threshold = lms_constants["residue_threshold"]
         self.helper_cycles = lms_constants["helper_cycles"]
         self.clear_cycles = lms_constants["clear_cycles"]
         near = lms_constants["near_integer"]
@@ -331,8 +329,8 @@ class Logic:
         else:
             self.helper = None
         self.lms_enabled, self.lms_sign = lms, lms_sign
-        self.residue = 0
-        self.last_residue_input = 0
+        self.last_launched = self.last_early = None
+        self.toggle = self.wrapped = 0
 
         # offset trim
         self.trim_enabled = trim
@@ -391,10 +389,13 @@ class Logic:
         launched = self.content
         self.content = self.next_content
 
-        # high-passed residue, standing in for the loop's 1 - H
-        residue_input = launched - WRAP // 2
-        self.residue += residue_input - self.last_residue_input - (self.residue >> self.highpass_shift)
-        self.last_residue_input = residue_input
+        # early toggle and the carry of the launched content
+        if self.last_early is None:
+            self.toggle = 0
+        else:
+            self.toggle = int(detector.early) - int(self.last_early)
+        self.wrapped = self.last_launched is not None and launched < self.last_launched
+        self.last_early, self.last_launched = detector.early, launched
 
         state = self.state
         self.count += 1
@@ -463,14 +464,10 @@ class Logic:
     def _track(self, detector):
         state = self.state
         if self.lms_enabled and self.frac != 0:
-            sign = (self.residue > 0) - (self.residue < 0)
-            # A residue near zero carries a sign that the high-pass's ripple biases, which walks
-            # G whenever the error holds one sign, so those cycles do not count.
-            if abs(self.residue) <= self.threshold:
-                step = 0
-            else:
-                step = self.step
-            move = self.lms_sign * step * sign * (1 if detector.early else -1)
+            # The content rises by F every cycle but a wrap, so a G too small turns early on while it
+            # rises and off at the wrap. Only toggles of early count, so an error held to one sign
+            # by the settling tail or by a leftover offset leaves G alone.
+            move = self.lms_sign * self.step * self.toggle * (-1 if self.wrapped else 1)
             self.gain = min(self.gain_limit, max(0, self.gain + move))
         if self.trim_enabled:
             self._trim(detector.early, counting=state == "track")

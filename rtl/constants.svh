@@ -8,17 +8,15 @@ localparam int ACCUMULATOR_CODE_MAX = 1023;
 // lms
 localparam int LMS_GAIN_BITS = 11;
 localparam int LMS_GAIN_FRACTION_BITS = 8;
-localparam int LMS_GAIN_RESET = 845;
+localparam int LMS_GAIN_RESET = 550;
 localparam int LMS_FAST_STEP_LOG2 = 12;
 localparam int LMS_FAST_CYCLES = 256;
 localparam int LMS_STEP_LOG2 = 4;
-localparam int LMS_GEAR_CYCLES = 32;
-localparam int LMS_HIGHPASS_SHIFT = 4;
-localparam int LMS_RESIDUE_THRESHOLD = 16384;
-localparam int LMS_NEAR_INTEGER = 4096;
+localparam int LMS_GEAR_CYCLES = 96;
+localparam int LMS_NEAR_INTEGER = 2048;
 localparam int LMS_HELPER_LOW = 4096;
 localparam int LMS_HELPER_HIGH = 61440;
-localparam int LMS_HELPER_CYCLES = 256;
+localparam int LMS_HELPER_CYCLES = 1024;
 localparam int LMS_CLEAR_CYCLES = 8;
 
 // trim
