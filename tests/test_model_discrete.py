@@ -208,6 +208,43 @@ class Lms(unittest.TestCase):
         logic, after = settled(p, 29, 0, gain=700, cycles=2000)
         self.assertEqual(set(after.gain), {700})
 
+    def test_converges_from_the_reset_value_at_both_extreme_corners(self):
+        for gain in (360, 850):
+            with self.subTest(gain=gain):
+                logic, _ = settled(linear_dtc(gain, self.n), *self.word, gain=None)
+                self.assertLess(abs(logic.gain_codes - gain), 0.01 * gain)
+
+    def test_near_integer_word_learns_on_the_helper(self):
+        for frac, n in ((1, 29.0), (65535, 30.0)):
+            with self.subTest(frac=frac):
+                logic, _ = settled(linear_dtc(626, n), 29, frac, gain=845)
+                self.assertEqual(logic.word, frac)
+                self.assertLess(abs(logic.gain_codes - 626), 0.01 * 626)
+
+
+class LmsRule(unittest.TestCase):
+    """The update on its own: F = 16384 wraps every fourth cycle."""
+
+    def run_rule(self, early):
+        logic = discrete.Logic(29, 16384, gain=500, band=1, start="track")
+        logic.step = 1 << 8
+        start = logic.gain
+        for k in range(64):
+            logic.drive()
+            logic.update(discrete.Detector(0.0, early(k), False, 0))
+        return (logic.gain - start) >> 8
+
+    def test_early_rising_with_the_content_raises_gain(self):
+        self.assertEqual(self.run_rule(lambda k: k % 4 >= 2), 31)
+
+    def test_early_falling_with_the_content_lowers_gain(self):
+        self.assertEqual(self.run_rule(lambda k: k % 4 < 2), -31)
+
+    def test_early_held_to_one_sign_leaves_gain_alone(self):
+        for level in (False, True):
+            with self.subTest(early=level):
+                self.assertEqual(self.run_rule(lambda k: level), 0)
+
 
 class Trim(unittest.TestCase):
     def test_static_offset_is_trimmed_in_both_signs(self):
