@@ -16,6 +16,7 @@ PERIOD = 1 / REFERENCE_HZ
 WRAP = 1 << WORD_BITS
 CONSTANTS_FILE = Path(__file__).with_name("constants.toml")
 SPUR_FLOOR_DBC = -200.0
+SPUR_CYCLES = 32768
 SLIP_LIMIT = 4
 SEED = 1
 
@@ -665,10 +666,24 @@ def record_length(frac, least=4096):
     return period * max(1, math.ceil(least / period))
 
 
-def frac_spur(p, nint, frac, cycles=None, settle=8192, gain=None, limit=20000, constants=CONSTANTS):
+def fold(phase, length):
+    """The mean of the phase's consecutive records of `length` samples. A line that repeats with
+    the record keeps its level, and white noise falls by the square root of the record count."""
+    phase = np.asarray(phase, float)
+    length = int(length)
+    if length < 1 or phase.ndim != 1 or len(phase) < length or len(phase) % length:
+        raise ModelError(f"{phase.size} phase samples do not hold whole records of {length}")
+    return phase.reshape(-1, length).mean(axis=0)
+
+
+def frac_spur(p, nint, frac, cycles=None, settle=8192, gain=None, limit=20000, constants=CONSTANTS, records=None):
     """The largest spur of the output phase on one word, from a start at reset release through
     lock and `settle` more cycles of LMS and trim, over `cycles` cycles (by default a whole number
-    of the accumulator's periods, so that every fractional line falls on a bin)."""
+    of the accumulator's periods, so that every fractional line falls on a bin).
+
+    The reference jitter's own noise would read as a line of about -50 dBc on a record of 4096
+    cycles, so `records` consecutive records (by default enough for SPUR_CYCLES) are averaged
+    sample by sample before the line is read."""
     check(p)
     nint, frac = _word((nint, frac))
     logic = Logic(nint, frac, gain=gain, constants=constants)
@@ -678,13 +693,16 @@ def frac_spur(p, nint, frac, cycles=None, settle=8192, gain=None, limit=20000, c
     locked = len(trace.lock)
     simulate(p, logic, settle, analog, Trace())
     length = record_length(frac) if cycles is None else int(cycles)
-    _, record = simulate(p, logic, length, analog, Trace())
+    count = max(1, math.ceil(SPUR_CYCLES / length)) if records is None else int(records)
+    if length < 16 or count < 1:
+        raise ModelError(f"no spur record of {count} times {length} cycles")
+    _, record = simulate(p, logic, count * length, analog, Trace())
     if not all(record.lock):
         raise LockError(f"lock dropped while the spur was recorded on N = {nint} + {frac}/{WRAP}")
     n = nint + frac / WRAP
-    phase = 2 * math.pi * (np.array(record.phase) - record.phase[0] - n * np.arange(length))
-    level, offset = spur_dbc(phase)
-    return Spur(level, offset, (nint, frac), locked * PERIOD, logic.gain_codes, logic.bleed, logic.band, logic.cal_fail, length)
+    phase = 2 * math.pi * (np.array(record.phase) - record.phase[0] - n * np.arange(count * length))
+    level, offset = spur_dbc(fold(phase, length))
+    return Spur(level, offset, (nint, frac), locked * PERIOD, logic.gain_codes, logic.bleed, logic.band, logic.cal_fail, count * length)
 
 
 def frac_spur_dbc(p, nint, frac, cycles=None, **options):

@@ -147,6 +147,21 @@ class Spur(unittest.TestCase):
             with self.assertRaises(ModelError):
                 discrete.spur_dbc(phase)
 
+    def test_fold_keeps_a_repeating_line_and_lowers_noise(self):
+        k = np.arange(8 * 512)
+        line = 0.02 * np.sin(2 * np.pi * 5 * k / 512)
+        noise = np.random.default_rng(3).normal(0, 0.05, k.size)
+        folded = discrete.fold(line + noise, 512)
+        self.assertEqual(folded.shape, (512,))
+        np.testing.assert_allclose(discrete.fold(line, 512), line[:512], atol=1e-15)
+        self.assertLess(np.std(folded - line[:512]), 0.05 / np.sqrt(8) * 1.3)
+        self.assertGreater(np.std(folded - line[:512]), 0.05 / np.sqrt(8) * 0.7)
+
+    def test_fold_refuses_a_ragged_record(self):
+        for phase, length in ((np.zeros(1000), 512), (np.zeros(100), 512), (np.zeros((4, 512)), 512), (np.zeros(512), 0)):
+            with self.assertRaises(ModelError):
+                discrete.fold(phase, length)
+
     def test_record_holds_whole_periods(self):
         self.assertEqual(discrete.record_length(1), 65536)
         self.assertEqual(discrete.record_length(32768), 4096)
@@ -384,6 +399,16 @@ class FracSpur(unittest.TestCase):
         self.assertFalse(learned.cal_fail)
         self.assertEqual(learned.word, (29, 24248))
         self.assertLessEqual(learned.dbc, frozen.dbc + 1)
+
+    def test_jitter_alone_reads_below_the_limit_once_records_are_averaged(self):
+        p = dataclasses.replace(discrete.nominal(), reference_jitter=1.8e-31)
+        single = discrete.frac_spur(p, 30, 0, records=1)
+        averaged = discrete.frac_spur(p, 30, 0)
+        self.assertEqual((single.cycles, averaged.cycles), (4096, 32768))
+        self.assertGreater(single.dbc, -60)
+        self.assertLess(averaged.dbc, single.dbc - 6)
+        with self.assertRaises(ModelError):
+            discrete.frac_spur(p, 30, 0, records=0)
 
     def test_worst_word_in_both_orders(self):
         p = discrete.nominal()
