@@ -146,6 +146,11 @@ Logic
 - Lock detection kept its count of inside cycles across the switch from the helper word, so lock rose at once while the switch's transient was still at +330 ps. The count restarts on entering tracking.
 - Near-integer words ended with G 1 to 3% off after 256 helper cycles at 1/64 code a cycle, up to −33 dBc. The step now halves every 32 cycles after the fast gear, and G is scaled by the ratio of the two N at the switch.
 - With a retry after 1024 cycles outside, the settling tail at an ss_hot-like set outlasted it and the model retried into the wrong band. The retry waits 2048 cycles.
+- On the parameter sets that the model bench measured, with G preset to 550, the LMS on a high-passed residue left F = 1 at −32.8 dBc (tt), F = 30 + 1 at −29.7 dBc (ss_hot) and F = 1 at −38.3 dBc (ff_cold). At ss_hot the bleed trim was still slewing through nine codes while the helper word learned, the error held one sign for tens of cycles, and the residue's cycles above and below its threshold are not equal in number, so G walked 5% low. The LMS now moves G only when early toggles, with the sign of the content's step, so an error of one sign moves nothing.
+- With the toggle rule and the helper's 256 cycles, G on the helper was still wandering by several codes, because the measured reference jitter of 3 to 5 ps rms dithers early and each toggle carries little. F = 65535 read −30.5 dBc at tt. The helper now runs 1024 cycles and the step halves every 96 cycles. Only words within 1/32 of an integer take the helper, so no channel does and the channels' lock times stay below 34 µs.
+- At ss_hot the fast gear of 16 codes a toggle ended 50 codes above the learned G, since a helper word gives at most two toggles every 16 cycles and some of them were lost to the settling transient. F = 29 + 65535 read −36.1 dBc. The fast gear takes 32 codes a toggle.
+- The spur on a single record of 4096 cycles read the reference jitter's own noise and the slow wander of G and the bleed code as lines: −51 dBc on an integer word at tt and −39 dBc at 12.2 kHz on 29 + 24248, where the same word reads −82 dBc with the jitter off. The spur is now read on records averaged over 32768 cycles.
+- Averaging G over the last 256 to 1024 cycles of the helper, shorter band trials of 256 cycles, a fast gear of 512 cycles and a slow step of 1/32 code were tried and not kept. The averages moved the worst words by ±4 dB either way, the short trials saved 6 µs of lock time but chose a band that left 29 + 65535 at −12.7 dBc at ff_cold, the longer fast gear added 2.6 µs of lock time for no better spur, and the slower step changed the worst words by 0.1 dB or less.
 
 Closed loop
 -----------

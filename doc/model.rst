@@ -141,9 +141,11 @@ The accumulator runs one update ahead of the code it launches, so each code leav
 Sign-LMS and offset trim
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The LMS correlates the early bit with the residue a − ½ passed through a first-order high-pass at about the loop bandwidth, y\ :sub:`k` = y\ :sub:`k−1` − y\ :sub:`k−1`/16 + (x\ :sub:`k` − x\ :sub:`k−1`), which stands in for the loop's 1 − H (DR-5). G moves by its step times sign(ε)·sign(y), and only while \|y\| is above a quarter of a wrap. Near zero the sign of y is biased by the high-pass's ripple, and with the error held to one sign by the settling tail those cycles walked G by 150 codes in one fast gear. G has 8 fraction bits. The fast gear (16 codes a cycle for 256 cycles) starts only once outside has stayed low for 8 cycles and early has taken both values since (DR-11), and after it the step halves every 32 cycles down to the register's μ (1/16 code). G is held on F = 0.
+The LMS works on toggles of the early bit. The launched content a rises by F every cycle except at a wrap, where it falls, and the divider edge's lead a·Tvco is cancelled by the DTC only when G·LSB = Tvco. With G too small, the error rises with a and early turns on while the content rises and off at the wrap, and with G too large it does the opposite. Each cycle, G therefore moves by its step times the change of early since the last cycle (−1, 0 or +1), with the sign turned over on a wrap (the accumulator's carry). A cycle in which early keeps its value moves nothing, so an error held to one sign by the settling tail, or by whatever offset the trim leaves, does not walk G. An earlier rule correlated early with a high-passed residue a − ½. Even with a threshold on the residue, it still moved G whenever the error kept one sign, because the residue spends unequal numbers of cycles above and below the threshold.
 
-Words within 1/16 of an integer learn G first on a helper word (F = 4096 or 61440, DR-10). The loop closes on the helper, runs the fast gear and 256 more cycles, and then takes the requested word with G scaled by the ratio of the two N, since G follows the oscillator period. Afterwards the \|y\| threshold leaves G alone except just after a wrap.
+At most two toggles come in each accumulator period, so the fast gear takes 32 codes a toggle for 256 cycles, which covers the 35% between the reset value and the learned G at ss_hot on the helper word. It starts only once outside has stayed low for 8 cycles and early has taken both values since (DR-11). After it the step halves every 96 cycles down to the register's μ (1/16 code). G has 8 fraction bits and never wraps. It clips, and a code above 1023 clips with cal_fail set. G is held on F = 0. The reset value of G is 550, the learned G at tt in the middle of the channels (0.62 ps a code), so the extreme corners sit 35% below (ss_hot) and 55% above (ff_cold).
+
+Words within 1/32 of an integer learn G first on a helper word (F = 4096 or 61440, DR-10). On the requested word a wrap comes only once in 65536/F cycles, which is too rare to learn from. The loop closes on the helper, runs the fast gear and 1024 more cycles, and then takes the requested word with G scaled by the ratio of the two N, since G follows the oscillator period. The measured reference jitter (about 3 ps rms an edge) dithers the early bit, so each toggle carries little and G needs most of the 1024 cycles at the small steps to average. Because no channel of 29.0 to 30.2 in steps of 0.05 lies within 1/32 of an integer except the integers themselves, the channels lock without the helper. On the requested word G then moves only at the rare wraps.
 
 The offset trim counts early bits over windows of 64 cycles and moves the bleed code by one when the count is more than 8 away from 32, down when early dominates. It starts once outside has cleared, so that it can carry an error that settles from one side across a non-zero early threshold. After lock it holds after 8 changes of direction, on the better balanced of the two codes, and it starts again on loss of lock. A trim that never holds would toggle the static offset by a bleed step (about 1.8 ps at tt) and make a spur of its own.
 
@@ -173,7 +175,7 @@ Sequencer
      - 256 cycles
    * - helper
      - LMS, trim, on the helper word
-     - 256 cycles, then the requested word
+     - 1024 cycles, then the requested word
    * - track
      - LMS, trim, lock detection
      - lock after 64 cycles inside, loss after 8 outside
@@ -198,7 +200,7 @@ Results
    * - ``worst_frac_spur(p, words)``
      - The highest spur over the words, as (dBc, (nint, frac)).
    * - ``lock_time(p, n)``
-     - Seconds from reset release to the lock flag, band search included, with G at its reset value (845) unless given. Raises ``LockError`` when no lock comes within 20000 cycles.
+     - Seconds from reset release to the lock flag, band search included, with G at its reset value (550) unless given. Raises ``LockError`` when no lock comes within 20000 cycles.
    * - ``steady_state(p, nint, frac)``
      - Band, vctrl, accumulator content, learned G and bleed code after lock and 8192 more cycles, the state a transistor run can start from.
    * - ``simulate(p, logic, cycles)``
@@ -206,14 +208,45 @@ Results
    * - ``SWEEP_WORDS``
      - The words of every sweep: F = 0, 1, 100, 150, 300, 1000, 32768, 65535, both ends of 29.0 to 30.2, and a spread of others.
 
-The spur is read from the oscillator's phase on the reference grid less the channel's ideal phase, 2π(θ\ :sub:`k` − N·k), over a record that holds a whole number of the accumulator's periods (65536/gcd(F, 65536), at least 4096 cycles), so that every fractional line falls on a bin. The mean is removed and the largest line of its spectrum is taken. A sinusoidal phase deviation of peak β gives sidebands at 20 log(β/2), and a sawtooth of peak-to-peak s a fundamental of peak s/π. The LMS and the trim keep running during the record, so their own movements count. An integer word reads the floor of −200 dBc. One word costs 0.3 to 1.4 CPU seconds, and the 20 sweep words about 12.
+The spur is read from the oscillator's phase on the reference grid less the channel's ideal phase, 2π(θ\ :sub:`k` − N·k), over a record that holds a whole number of the accumulator's periods (65536/gcd(F, 65536), at least 4096 cycles), so that every fractional line falls on a bin. The reference jitter that the benches measure (3 to 5 ps rms an edge) would on its own read as a line of about −51 dBc on a record of 4096 cycles, and the low-frequency wander of G and of the bleed code as up to −39 dBc in the lowest bin. The spur is therefore read on the mean of as many consecutive records as make up 32768 cycles (``fold``). A fractional line repeats with the record and keeps its level, while the noise falls by the square root of the record count. The mean is removed and the largest line of the spectrum is taken. A sinusoidal phase deviation of peak β gives sidebands at 20 log(β/2), and a sawtooth of peak-to-peak s a fundamental of peak s/π. The LMS and the trim keep running during the record, so their own movements count. Without jitter an integer word reads the floor of −200 dBc. One word costs 0.2 to 1.6 CPU seconds, and the 20 sweep words about 14.
 
 Bad parameters (a missing or falling tuning curve, a DTC curve of the wrong length, a non-finite or negative value, vhold outside the control range) raise ``ModelError``.
+
+Figures on the measured parameters
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench saves the parameter set that it measured on the schematic at each corner (``parameters.json`` of its run, read back with ``load`` in ``benches/model.py``). The sets used here come from its runs at commit b5aaa69 (tt and ss_hot) and b9d2468 with changes (ff_cold), with a DTC of 0.622, 0.941 and 0.403 ps a code and 3.8, 4.7 and 3.0 ps rms of reference jitter an edge (estimates). The figures below are model figures on those schematic sets, made at commit 600a210 by ``worst_frac_spur`` over the bench's 19 words together with ``SWEEP_WORDS`` (26 words) and by ``lock_time`` over the bench's 25 channels from 29.0 to 30.2. One set took about 18 CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock time over the channels, µs
+     - Worst fractional spur, dBc
+     - Worst word
+     - Learned G on 29 + 24248
+   * - tt
+     - 26.8 to 32.6
+     - −44.4
+     - 29 + 58982/65536
+     - 547
+   * - ss_hot
+     - 20.0 to 33.5
+     - −40.7
+     - 30 + 1/65536
+     - 362
+   * - ff_cold
+     - 21.3 to 29.0
+     - −44.0
+     - 29 + 65535/65536
+     - 845
+
+The limits are 40 µs and −40 dBc (stretch −48 dBc). Every word locks, no code clips, and 14 words that the constants were not tuned on (F = 7, 500, 2047, 2048, 2100, 3277, 10000, 30000, 63488, 63489 and 65000 on 29, and 1500, 2047 and 3277 on 30) read −45.7, −41.0 and −47.0 dBc at worst. Of the lock time, 15.8 µs is bias, hold and band search, and most of the rest is the settling tail after the loop closes (R·C1 is 2.3 µs, DR-11 and DR-21). The near-integer words are not channels, and they lock later, after the helper's 10.2 µs and the settling after the switch to the requested word, whose frequency is 6.25 MHz away. They lock after 43.0 to 44.9 µs at tt and ss_hot and 39.2 to 40.1 µs at ff_cold.
 
 Figures on nominal parameters
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Until the benches measure a corner, ``nominal()`` stands in with the plan's figures: four bands of about 135 MHz with 40% overlap and a gain falling from 150 to 100 MHz/V, a DTC of 0.4 ps a code with a bow of 0.3 ps, and a matched pump. ``nominal("ss_hot")`` and ``nominal("ff_cold")`` scale these towards the extreme corners: DTC range 1.35 and 0.9 times (G about 620 and 950), Kvco 0.85 and 1.2 times, R and C at their corners, 1.5 pF on vctrl, static offset ±5 ps, early threshold ±4 ps and 2% pump mismatch. These are model figures on those sets, not a corner's figures, made by ``build/venv/bin/python -m model.discrete --corner CORNER`` at commit 91350ab (about 11 CPU seconds a set).
+Until the benches measure a corner, ``nominal()`` stands in with the plan's figures: four bands of about 135 MHz with 40% overlap and a gain falling from 150 to 100 MHz/V, a DTC of 0.4 ps a code with a bow of 0.3 ps, and a matched pump. ``nominal("ss_hot")`` and ``nominal("ff_cold")`` scale these towards the extreme corners: DTC range 1.35 and 0.9 times (G about 620 and 950), Kvco 0.85 and 1.2 times, R and C at their corners, 1.5 pF on vctrl, static offset ±5 ps, early threshold ±4 ps and 2% pump mismatch. The nominal sets carry no jitter. These are model figures on those sets, not a corner's figures, made by ``build/venv/bin/python -m model.discrete --corner CORNER`` at commit 600a210 (about 14 CPU seconds a set). The lock times include the near-integer words.
 
 .. list-table::
    :header-rows: 1
@@ -223,24 +256,22 @@ Until the benches measure a corner, ``nominal()`` stands in with the plan's figu
      - Worst fractional spur, dBc
      - Worst word
    * - tt
-     - 25.2 to 36.9
-     - −46.0
+     - 22.4 to 41.8
+     - −53.3
      - 29 + 65535/65536
    * - ss_hot
-     - 23.4 to 39.3
-     - −43.9
-     - 29 + 150/65536
+     - 23.0 to 48.8
+     - −54.6
+     - 29 + 1/65536
    * - ff_cold
-     - 22.4 to 32.1
-     - −50.4
-     - 29 + 150/65536
-
-The limits are 40 µs and −40 dBc (stretch −48 dBc). Of the lock time, 15.8 µs is bias, hold and band search, and 10 to 13 µs is the settling tail after the loop closes (R·C1 is 2.3 µs, DR-11 and DR-21). Near-integer words add the helper's 2.6 µs and the settling after the switch to the requested word, whose frequency is 6.25 MHz away. Every word that needs no helper stays at −60 dBc or below, and the near-integer words read −44 to −62 dBc.
+     - 22.4 to 37.9
+     - −57.2
+     - 30 + 1/65536
 
 Open points
 ~~~~~~~~~~~
 
-- Sign-LMS learns only from cycles where the residue carries the error across the early threshold, so whatever offset is left (the settling tail during the helper's cycles, or up to one bleed step of 1.8 ps after the trim) sets a dead band on G of about that offset over Tvco. Near-integer words learn G on the helper while the tail is still a few ps, and their spur is the least robust figure: small changes of the gear, trim or clear constants moved the worst word of the three sets between −28 and −54 dBc, and the constants in the file are the best of about fifteen such sets. Reference jitter of 0.1 to 0.5 ps rms moved the worst words by a few dB either way, so noise does not remove the dead band.
-- Lock times run close to the limit on near-integer words (39.3 µs in the ss_hot-like set). A shorter settling tail after closing would help most, which is a pump or filter question rather than a logic one.
+- The near-integer words are the least robust figure. Their G is learned on the helper word while the reference jitter dithers early, so it ends a few codes from the best value, and small changes of the gear, helper or trim constants move the worst of these words by ±4 dB. Longer helper cycles would average more, at the cost of their lock time.
+- The near-integer words lock after up to 44.9 µs (ss_hot), beyond the 40 µs that the channels meet. A shorter settling tail after closing would help most, which is a pump or filter question rather than a logic one.
 - Between codes the DTC's curve is used as simulated, with no history or code-to-code memory (DR-19 compares it separately).
 - ``static_offset`` is added as a charge of Icp·static_offset each cycle, on top of the offset that icp_up ≠ icp_dn gives over the reset pulse. A figure that already holds both (the pump bench's zero-charge offset) should go in with equal pump currents.
