@@ -150,7 +150,7 @@ Logic
 - With the toggle rule and the helper's 256 cycles, G on the helper was still wandering by several codes, because the measured reference jitter of 3 to 5 ps rms dithers early and each toggle carries little. F = 65535 read −30.5 dBc at tt. The helper now runs 1024 cycles and the step halves every 96 cycles. Only words within 1/32 of an integer take the helper, so no channel does and the channels' lock times stay below 34 µs.
 - At ss_hot the fast gear of 16 codes a toggle ended 50 codes above the learned G, since a helper word gives at most two toggles every 16 cycles and some of them were lost to the settling transient. F = 29 + 65535 read −36.1 dBc. The fast gear takes 32 codes a toggle.
 - The spur on a single record of 4096 cycles read the reference jitter's own noise and the slow wander of G and the bleed code as lines: −51 dBc on an integer word at tt and −39 dBc at 12.2 kHz on 29 + 24248, where the same word reads −82 dBc with the jitter off. The spur is now read on records averaged over 32768 cycles.
-- Averaging G over the last 256 to 1024 cycles of the helper, shorter band trials of 256 cycles, a fast gear of 512 cycles and a slow step of 1/32 code were tried and not kept. The averages moved the worst words by ±4 dB either way, the short trials saved 6 µs of lock time but chose a band that left 29 + 65535 at −12.7 dBc at ff_cold, the longer fast gear added 2.6 µs of lock time for no better spur, and the slower step changed the worst words by 0.1 dB or less.
+- Averaging G over the last 256 to 1024 cycles of the helper, shorter band trials of 256 cycles, a fast gear of 512 cycles and a slow step of 1/32 code were tried and not kept. The averages moved the worst words by ±4 dB either way, the short trials saved 6 µs of lock time but chose a band that left 29 + 65535 at −12.7 dBc at ff_cold, the longer fast gear added 2.6 µs of lock time for no better spur, and the slower step changed the worst words by 0.1 dB or less. A trim window of 128 cycles with a margin of 16 gained 0.4 to 1.7 dB on the measured sets but left 29 + 300 at −36.1 dBc on the nominal ss_hot set, which has no jitter, so the coarser balance left a dead band on G.
 
 Closed loop
 -----------
