@@ -16,6 +16,7 @@ PERIOD = 1 / REFERENCE_HZ
 WRAP = 1 << WORD_BITS
 CONSTANTS_FILE = Path(__file__).with_name("constants.toml")
 SPUR_FLOOR_DBC = -200.0
+SPUR_CYCLES = 32768
 SLIP_LIMIT = 4
 SEED = 1
 
@@ -319,8 +320,6 @@ class Logic:
         self.gear_cycles = lms_constants["gear_cycles"]
         self.step = self.fast_step
         self.gear_count = 0
-        self.highpass_shift = lms_constants["highpass_shift"]
-        self.threshold = lms_constants["residue_threshold"]
         self.helper_cycles = lms_constants["helper_cycles"]
         self.clear_cycles = lms_constants["clear_cycles"]
         near = lms_constants["near_integer"]
@@ -331,8 +330,8 @@ class Logic:
         else:
             self.helper = None
         self.lms_enabled, self.lms_sign = lms, lms_sign
-        self.residue = 0
-        self.last_residue_input = 0
+        self.last_launched = self.last_early = None
+        self.toggle = self.wrapped = 0
 
         # offset trim
         self.trim_enabled = trim
@@ -391,10 +390,13 @@ class Logic:
         launched = self.content
         self.content = self.next_content
 
-        # high-passed residue, standing in for the loop's 1 - H
-        residue_input = launched - WRAP // 2
-        self.residue += residue_input - self.last_residue_input - (self.residue >> self.highpass_shift)
-        self.last_residue_input = residue_input
+        # early toggle and the carry of the launched content
+        if self.last_early is None:
+            self.toggle = 0
+        else:
+            self.toggle = int(detector.early) - int(self.last_early)
+        self.wrapped = self.last_launched is not None and launched < self.last_launched
+        self.last_early, self.last_launched = detector.early, launched
 
         state = self.state
         self.count += 1
@@ -463,14 +465,10 @@ class Logic:
     def _track(self, detector):
         state = self.state
         if self.lms_enabled and self.frac != 0:
-            sign = (self.residue > 0) - (self.residue < 0)
-            # A residue near zero carries a sign that the high-pass's ripple biases, which walks
-            # G whenever the error holds one sign, so those cycles do not count.
-            if abs(self.residue) <= self.threshold:
-                step = 0
-            else:
-                step = self.step
-            move = self.lms_sign * step * sign * (1 if detector.early else -1)
+            # The content rises by F every cycle but a wrap, so a G too small turns early on while it
+            # rises and off at the wrap. Only toggles of early count, so an error held to one sign
+            # by the settling tail or by a leftover offset leaves G alone.
+            move = self.lms_sign * self.step * self.toggle * (-1 if self.wrapped else 1)
             self.gain = min(self.gain_limit, max(0, self.gain + move))
         if self.trim_enabled:
             self._trim(detector.early, counting=state == "track")
@@ -668,10 +666,24 @@ def record_length(frac, least=4096):
     return period * max(1, math.ceil(least / period))
 
 
-def frac_spur(p, nint, frac, cycles=None, settle=8192, gain=None, limit=20000, constants=CONSTANTS):
+def fold(phase, length):
+    """The mean of the phase's consecutive records of `length` samples. A line that repeats with
+    the record keeps its level, and white noise falls by the square root of the record count."""
+    phase = np.asarray(phase, float)
+    length = int(length)
+    if length < 1 or phase.ndim != 1 or len(phase) < length or len(phase) % length:
+        raise ModelError(f"{phase.size} phase samples do not hold whole records of {length}")
+    return phase.reshape(-1, length).mean(axis=0)
+
+
+def frac_spur(p, nint, frac, cycles=None, settle=8192, gain=None, limit=20000, constants=CONSTANTS, records=None):
     """The largest spur of the output phase on one word, from a start at reset release through
     lock and `settle` more cycles of LMS and trim, over `cycles` cycles (by default a whole number
-    of the accumulator's periods, so that every fractional line falls on a bin)."""
+    of the accumulator's periods, so that every fractional line falls on a bin).
+
+    The reference jitter's own noise would read as a line of about -50 dBc on a record of 4096
+    cycles, so `records` consecutive records (by default enough for SPUR_CYCLES) are averaged
+    sample by sample before the line is read."""
     check(p)
     nint, frac = _word((nint, frac))
     logic = Logic(nint, frac, gain=gain, constants=constants)
@@ -681,13 +693,16 @@ def frac_spur(p, nint, frac, cycles=None, settle=8192, gain=None, limit=20000, c
     locked = len(trace.lock)
     simulate(p, logic, settle, analog, Trace())
     length = record_length(frac) if cycles is None else int(cycles)
-    _, record = simulate(p, logic, length, analog, Trace())
+    count = max(1, math.ceil(SPUR_CYCLES / length)) if records is None else int(records)
+    if length < 16 or count < 1:
+        raise ModelError(f"no spur record of {count} times {length} cycles")
+    _, record = simulate(p, logic, count * length, analog, Trace())
     if not all(record.lock):
         raise LockError(f"lock dropped while the spur was recorded on N = {nint} + {frac}/{WRAP}")
     n = nint + frac / WRAP
-    phase = 2 * math.pi * (np.array(record.phase) - record.phase[0] - n * np.arange(length))
-    level, offset = spur_dbc(phase)
-    return Spur(level, offset, (nint, frac), locked * PERIOD, logic.gain_codes, logic.bleed, logic.band, logic.cal_fail, length)
+    phase = 2 * math.pi * (np.array(record.phase) - record.phase[0] - n * np.arange(count * length))
+    level, offset = spur_dbc(fold(phase, length))
+    return Spur(level, offset, (nint, frac), locked * PERIOD, logic.gain_codes, logic.bleed, logic.band, logic.cal_fail, count * length)
 
 
 def frac_spur_dbc(p, nint, frac, cycles=None, **options):

@@ -147,6 +147,21 @@ class Spur(unittest.TestCase):
             with self.assertRaises(ModelError):
                 discrete.spur_dbc(phase)
 
+    def test_fold_keeps_a_repeating_line_and_lowers_noise(self):
+        k = np.arange(8 * 512)
+        line = 0.02 * np.sin(2 * np.pi * 5 * k / 512)
+        noise = np.random.default_rng(3).normal(0, 0.05, k.size)
+        folded = discrete.fold(line + noise, 512)
+        self.assertEqual(folded.shape, (512,))
+        np.testing.assert_allclose(discrete.fold(line, 512), line[:512], atol=1e-15)
+        self.assertLess(np.std(folded - line[:512]), 0.05 / np.sqrt(8) * 1.3)
+        self.assertGreater(np.std(folded - line[:512]), 0.05 / np.sqrt(8) * 0.7)
+
+    def test_fold_refuses_a_ragged_record(self):
+        for phase, length in ((np.zeros(1000), 512), (np.zeros(100), 512), (np.zeros((4, 512)), 512), (np.zeros(512), 0)):
+            with self.assertRaises(ModelError):
+                discrete.fold(phase, length)
+
     def test_record_holds_whole_periods(self):
         self.assertEqual(discrete.record_length(1), 65536)
         self.assertEqual(discrete.record_length(32768), 4096)
@@ -207,6 +222,43 @@ class Lms(unittest.TestCase):
         p = linear_dtc(626, 29.0)
         logic, after = settled(p, 29, 0, gain=700, cycles=2000)
         self.assertEqual(set(after.gain), {700})
+
+    def test_converges_from_the_reset_value_at_both_extreme_corners(self):
+        for gain in (360, 850):
+            with self.subTest(gain=gain):
+                logic, _ = settled(linear_dtc(gain, self.n), *self.word, gain=None)
+                self.assertLess(abs(logic.gain_codes - gain), 0.01 * gain)
+
+    def test_near_integer_word_learns_on_the_helper(self):
+        for frac, n in ((1, 29.0), (65535, 30.0)):
+            with self.subTest(frac=frac):
+                logic, _ = settled(linear_dtc(626, n), 29, frac, gain=845)
+                self.assertEqual(logic.word, frac)
+                self.assertLess(abs(logic.gain_codes - 626), 0.01 * 626)
+
+
+class LmsRule(unittest.TestCase):
+    """The update on its own: F = 16384 wraps every fourth cycle."""
+
+    def run_rule(self, early):
+        logic = discrete.Logic(29, 16384, gain=500, band=1, start="track")
+        logic.step = 1 << 8
+        start = logic.gain
+        for k in range(64):
+            logic.drive()
+            logic.update(discrete.Detector(0.0, early(k), False, 0))
+        return (logic.gain - start) >> 8
+
+    def test_early_rising_with_the_content_raises_gain(self):
+        self.assertEqual(self.run_rule(lambda k: k % 4 >= 2), 31)
+
+    def test_early_falling_with_the_content_lowers_gain(self):
+        self.assertEqual(self.run_rule(lambda k: k % 4 < 2), -31)
+
+    def test_early_held_to_one_sign_leaves_gain_alone(self):
+        for level in (False, True):
+            with self.subTest(early=level):
+                self.assertEqual(self.run_rule(lambda k: level), 0)
 
 
 class Trim(unittest.TestCase):
@@ -347,6 +399,16 @@ class FracSpur(unittest.TestCase):
         self.assertFalse(learned.cal_fail)
         self.assertEqual(learned.word, (29, 24248))
         self.assertLessEqual(learned.dbc, frozen.dbc + 1)
+
+    def test_jitter_alone_reads_below_the_limit_once_records_are_averaged(self):
+        p = dataclasses.replace(discrete.nominal(), reference_jitter=1.8e-31)
+        single = discrete.frac_spur(p, 30, 0, records=1)
+        averaged = discrete.frac_spur(p, 30, 0)
+        self.assertEqual((single.cycles, averaged.cycles), (4096, 32768))
+        self.assertGreater(single.dbc, -60)
+        self.assertLess(averaged.dbc, single.dbc - 6)
+        with self.assertRaises(ModelError):
+            discrete.frac_spur(p, 30, 0, records=0)
 
     def test_worst_word_in_both_orders(self):
         p = discrete.nominal()
