@@ -24,7 +24,7 @@ Planned modules
    * - Module
      - Function and the rules it keeps
    * - dtc_lms
-     - Sign-LMS on G against the residue passed through a first-order high-pass at the loop bandwidth, with a fast gear for 256 cycles and the register's μ after, holding G on F = 0 (DR-5). The fast cycles start only after outside has cleared and early has taken both values, and lock rises only after they end (DR-11). At start-up G is learned on a nearby word that wraps quickly (about 1/16 from an integer) before the requested word is applied, and afterwards G moves only while the residue's magnitude exceeds a threshold (DR-10). Clipping raises cal_fail.
+     - Sign-LMS on G that moves only when the early bit toggles: each cycle G moves by its step times the change of early since the last cycle, with the sign turned over on an accumulator wrap. Both differences are first-order high-passes, so an error held to one sign by the settling tail or a leftover offset does not walk G (DR-5, where a residue high-passed at the loop bandwidth still walked G in the model). A fast gear for 256 cycles, then the step halves every 96 cycles down to the register's μ, and G is held on F = 0. The fast cycles start only after outside has cleared and early has taken both values, and lock rises only after they end (DR-11). Words within 1/32 of an integer learn G first on a helper word (F = 4096 or 61440) for 1024 cycles, and then take the requested word with G scaled by the ratio of the two N (DR-10). The constants are those of model/constants.toml. Clipping raises cal_fail.
    * - offset_trim
      - Sign loop on the early/late balance that drives the pump's bleed DAC, sign-magnitude: s4 = 0 sources into vctrl, s4 = 1 sinks, s3..s0 are the magnitude, and codes 0 and 16 both mean no bleed (DR-6).
    * - band_search
