@@ -267,6 +267,15 @@ def preset(where, logic, band, vctrl, slope):
     raise pb.BenchError(f"the preset did not reach {loop.target_ghz():.5f} GHz in {PRESET_STEPS} steps: {points}")
 
 
+def vhold_deck(deck):
+    """The loop deck that names its nodes, solving the operating point in place of one step from
+    zero, since vhold is read from it."""
+    step = re.search(r"(?m)^\.tran \S+ \S+ uic\n\.control\nrun$", deck)
+    if step is None:
+        raise pb.BenchError("the loop deck that names its nodes has no one-step transient to replace")
+    return deck[:step.start()] + ".control\nop" + deck[step.end():]
+
+
 def reset_detector(card):
     """The .ic card with the detector's flip-flops held in reset at the operating point.
 
@@ -421,8 +430,10 @@ def main():
     logic = loop.compile_logic(where.folder, gain)
     top = where.folder / "pll_top_behavioural.spice"
     top.write_text(behavioural_top((pb.ROOT / "analog" / "pll_top.spice").read_text(), params))
-    pb.run(where, "vhold", loop.top_deck(where, logic, 0, 0, "vhold.raw", "", top=top, save="names"), minutes=10)
+    pb.run(where, "vhold", vhold_deck(loop.top_deck(where, logic, 0, 0, "vhold.raw", "", top=top, save="names")), minutes=10)
     vhold = float(pb.rawfile(where.folder / "vhold.raw")["v(xpll.vhold)"][0])
+    if not loop.CONTROL_LOW / 2 < vhold < where.vdd - loop.CONTROL_HEADROOM:
+        raise pb.BenchError(f"vhold reads {vhold:.4f} V at the operating point, outside the control range")
     band, vctrl, slope = channel_point(table, vhold, where)
     fit_cpu = (time.process_time() - started) / 60 + pb.child_cpu_minutes()
     print(f"# fit at {where.name}: band {band}, vctrl {vctrl:.4f} V by the band search at vhold {vhold:.4f} V, "

@@ -249,3 +249,13 @@ class OperatingPointTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class VholdDeckTest(unittest.TestCase):
+    def test_one_step_becomes_an_operating_point(self):
+        deck = "title\n.tran 6.8p 6.8p uic\n.control\nrun\nset filetype=ascii\nwrite vhold.raw\n.endc\n"
+        self.assertEqual(fallback.vhold_deck(deck), "title\n.control\nop\nset filetype=ascii\nwrite vhold.raw\n.endc\n")
+
+    def test_deck_without_the_step_fails(self):
+        with self.assertRaises(pllbench.BenchError):
+            fallback.vhold_deck("title\n.tran 6.8p 40n 0 6.8p\n.control\nrun\n.endc\n")
