@@ -88,6 +88,16 @@ def cell(entries):
     return f"{min(numbers):.4g} to {max(numbers):.4g}"
 
 
+def source_text(figure, netlists):
+    """Where a row's value comes from: the netlists it ran on, and for the model and loop benches what was run on them."""
+    bench = figure.split(".")[0]
+    if bench == "model":
+        return [f"model, from {netlist} block runs" for netlist in netlists]
+    if bench == "loop":
+        return [f"{netlist}, two-run fallback" for netlist in netlists]
+    return netlists
+
+
 def table(run, found, reasons, status_of):
     lines = [f"Values from {run}, on schematic netlists with estimated wire loads (nothing is drawn yet). "
              "A cell holds the value at that corner, or the range over the five mismatch samples at tt. "
@@ -100,7 +110,7 @@ def table(run, found, reasons, status_of):
         entries = found.get(name, [])
         by_corner = {corner: [e for e in entries if e[0] == corner] for corner in CORNERS}
         samples = [e for e in entries if e[0].startswith("tt sample")]
-        sources = sorted({e[2] for e in entries})
+        sources = source_text(row["figure"], sorted({e[2] for e in entries}))
         status = status_of.get(row.get("about", name), "no status in this run")
         if name in reasons:
             status += f"; pending: {reasons[name]}"
