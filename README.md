@@ -11,7 +11,7 @@ colpittsfracpll is a fractional-N clock synthesizer IP on SKY130 that makes 2.90
                         └► band, hold, icp, bleed              bias ─► every block
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `analog/`, wired by `analog/pll_top.spice`. The accumulator is SystemVerilog in `rtl/`. The benches in `benches/` are Python commands that run plain ngspice decks on the kit's models through the project's sign-off tool.
+Every analog block is a hand-written SPICE subcircuit in `analog/`, wired by `analog/pll_top.spice`. The accumulator is SystemVerilog in `rtl/`. The benches in `benches/` are Python commands that run plain ngspice decks on the kit's models through the project's sign-off tool. The phase-domain model in `model/` (doc/model.rst) takes its parameters from the model bench's block runs at each corner and carries the bandwidth, peaking, jitter, fractional spur and lock time rows.
 
 ## Results
 
@@ -76,10 +76,10 @@ The benches took 315 CPU minutes in all and the run 69 minutes of wall time on 8
 ## Known departures
 
 - **CI time.** The specification aims at 30 minutes for CI, and the whole `signoff run` must stay within 150 CPU minutes for now (180 with every bench in). It does not yet: the run named above took the CPU minutes in the table, most of them in the dtc bench at three corners and in five mismatch samples. Its fine check alone takes 2.5 to 2.8 CPU minutes, and each of the sweep's 1024 reference cycles costs about 700 time points at the DTC's own edges. No simulator setting tried took fewer Newton iterations at an error within the fine check's 0.1 ps (doc/failures.rst). Each ngspice run is limited by its own CPU time, so a loaded machine slows the run but does not stop it. The bias and divider design benches, which have no row, run outside CI (`make design-benches`, recorded in doc/design_benches.rst).
-- **Loop bench time.** The loop bench at tt took the CPU minutes in the table above, over the 30 minutes after which the specification has two runs serve in its place. That two-run fallback (a settling run on the behavioural oscillator and divider fitted at the corner, and ten cycles on transistors started in lock) is not wired into the loop bench yet. `behavioural/` holds the two cells and their fit, tested on their own. lock_tt is judged on the direct transistor run.
-- **No behavioural loop first.** The loop was closed on transistors directly. The behavioural cells have not closed a loop.
-- **Lock at the corners.** The loop bench fails at ss_hot (its start state lets the detector drive the pump for 7.78 ns net before the first comparison) and at ff_cold (the quiet loop's operating point passed its 10 CPU-minute limit). Lock there is not yet worked on, and lock_corners stands on the open list.
-- **Static offset in the loop.** After 1.2 µs at tt the detector error still sits at about +16 ps, against +5.2 ps of pump and detector offset on an integer channel. Part of the earlier drift was the oscillator's own settling after each preset step, which the oscillator bench now measures. The loop bench's preset and the zero-charge point at the loop's operating point are the next step (DR-18), and the offset trim and the LMS, which would act on it, are not built.
+- **Loop bench time and the two-run fallback.** The direct run of the whole loop on transistors took 53 to 66 CPU minutes at tt and ss_hot (design runs at commit 556d3c2, `make loop-direct`), over the 30 minutes after which the specification has two runs serve in its place. So the loop bench runs that fallback at every corner (benches/fallback.py): a settling run of 1.2 µs from a 100 ps phase step with the behavioural oscillator and divider fitted inside the bench to fresh runs of their transistor benches, every other block on transistors, judged for lock on its last 20 cycles, and ten reference cycles on transistors alone from the quiet loop's preset, which must show the accumulator's count in every divider interval and a pump charge and vctrl step of the right sign for errors of both signs. The bench's locked figure is 1 only when all three hold. lock_tt and lock_corners are judged on it, and power_mw comes from the ten transistor cycles.
+- **Lock at ff_cold.** Every stepping method fails on the operating point of the whole transistor deck at ff_cold, and ngspice's transient fallback then ignores the .ic state, so the transistor part of the loop bench stops there within a few CPU minutes. The settling run on the behavioural cells locks at ff_cold. lock_corners stays on the open list.
+- **Static offset in the loop.** The direct run now starts only after the quiet loop's drift at a fixed vctrl is under 10 kHz/µs over 200 ns, with band and vctrl from the band search's rule, and prints the pump and detector's zero-charge point at that band and vctrl. On N = 29.37 and 30.2 at tt it still settles at +19.3 and +18.9 ps against zero-charge points of +5.3 and +3.6 ps (doc/channels.rst). The earlier reading, that the filter's slow tail left the rest, was wrong: the slope over the last 20 cycles is −0.025 ps a cycle, and drift is now excluded, so about 14 ps of standing error is not explained yet. The offset trim, which would act on it, is in the model but not yet in the logic.
+- **Model agreement.** The model's phase-step response is built, but the loop bench does not yet measure the loop's own parameters to start the model from its step, so model_agreement is not measured.
 - **Oscillator phase noise.** The estimate misses oscillator_fom by 1.2 to 3.7 dB (−166.5 dB at tt, −168.8 dB at ss_hot, −166.3 dB at ff_cold). The tail mirror group gives 50 to 64% of L(1 MHz), led by the bias cell's own noise on ib_vco and the mirror diode, and reaches the frequency through about 46 MHz/mA of pushing. Three recorded attempts are in signoff/pending and doc/failures.rst.
 - Block-level departures (Kvco, junction voltages, bleed range, detector pulse width, DTC time) are listed at the end of doc/datasheet.rst.
 
@@ -87,7 +87,7 @@ The benches took 315 CPU minutes in all and the run 69 minutes of wall time on 8
 
 The project needs the sign-off command `signoff`, which is installed on the design machines and is not part of this repository; only its last line `SIGNOFF PASS` means signed off, and `SIGNOFF OPEN` means that everything failing is on the open list in `signoff/pending`. It also needs ngspice 45 with d_cosim and Icarus Verilog 13, and Python 3 for a virtual environment that `make setup` builds from `requirements.txt`.
 
-On a fresh machine, the main job (the closed loop on transistors at the typical corner) is
+On a fresh machine, the main job (the loop bench at the typical corner, the two-run fallback as in CI) is
 
     make loop
 
@@ -95,7 +95,7 @@ and the tests (unit tests, the logic's Icarus benches, then `signoff run signoff
 
     make test
 
-`.ci/run` installs what is missing and runs `make test`. `make bench BENCH=vco CORNER=ss_hot` runs one bench at one corner, and `make design-benches` runs the bias and divider design benches at every corner outside CI.
+`.ci/run` installs what is missing and runs `make test`. `make bench BENCH=vco CORNER=ss_hot` runs one bench at one corner, `make loop-direct` runs the whole loop on transistors in one run, `make channels` runs that direct run at tt on six channels and writes doc/channels.rst, and `make design-benches` runs the bias and divider design benches at every corner outside CI.
 
 ## Layout of the repository
 
@@ -104,6 +104,7 @@ and the tests (unit tests, the logic's Icarus benches, then `signoff run signoff
 | `analog/` | One subcircuit a block, and the top-level wiring |
 | `benches/` | Command benches run by `signoff`, and their measurements |
 | `behavioural/` | Behavioural oscillator and divider for the fallback loop run |
+| `model/` | Phase-domain model (noise and discrete-time parts), its parameter set, and the logic's constants with their SystemVerilog generator |
 | `design/` | Generators of the gm/ID and inverter delay tables, the tables, and the design benches' configuration |
 | `rtl/` | Accumulator, co-simulation wrapper, Icarus benches |
 | `tests/` | Unit tests of every measurement, test decks in `tests/cases/` |
