@@ -33,37 +33,14 @@ Corners
 Closed loop
 -----------
 
-The loop bench (``make loop``) runs every analog block as transistors with the accumulator in Icarus through d_cosim, on N = 29.37 (F = 24248, 2.937 GHz), from the corner's settled open-loop state with the reference advanced by 100 ps, for 1.2 µs. It prints the detector error of every reference cycle, and judges lock on the last 20: each error within ±25 ps and a least-squares slope under 0.2 ps a cycle.
+The loop bench (``make loop``) runs on N = 29.37 (F = 24248, 2.937 GHz) with the accumulator in Icarus through d_cosim, from the corner's preset with the reference advanced by 100 ps. The whole loop on transistors in one run takes 53 to 66 CPU minutes, over the specification's 30, so the bench runs the specification's two runs in its place at every corner. The first is a settling run of 1.2 µs on the behavioural oscillator and divider, fitted inside the bench to fresh runs of the oscillator and divider benches at the corner, with the detector, pump, filter, DTC, reference buffer and bias on transistors. It is judged for lock on its last 20 cycles, each error within ±25 ps and a least-squares slope under 0.2 ps a cycle. The second is ten reference cycles on transistors alone from the quiet loop's preset, started at +30 ps with the reference moved 60 ps earlier from the sixth cycle. Every divider interval must hold the modulus that the logic launched, and every cycle more than 20 ps from zero must take pump charge and a vctrl step of the sign that reduces its error. The bench reads locked only when all three hold.
 
-.. list-table:: Loop bench at tt (the whole ``make test`` run of commit a7b3e39 on 2026-12-23, schematic, 6.8 ps steps)
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - Band, preset vctrl
-     - 1, 1.113 V
-   * - G (oscillator period in DTC steps)
-     - 547
-   * - First detector error
-     - -100.0 ps
-   * - Static offset, last 20 cycles
-     - +15.9 ps (divider early)
-   * - Residue, last 20 cycles
-     - 1.16 ps peak to peak
-   * - Slope, last 20 cycles
-     - +0.014 ps a cycle
-   * - Locked
-     - yes
-   * - Analog supply power in lock
-     - 11.29 mW
-   * - clk_out swing at 2.937 GHz into 0.3 pF per side
-     - 0.95 Vppd
-   * - CPU time of the bench
-     - 33.9 minutes
+<!-- loop -->
+<!-- /loop -->
 
 .. image:: lock.png
 
-The lock transient above is drawn by ``doc/plots.py --loop`` from the run named in the table. The pump bench of the run of 694ee1b puts the pump's and detector's own offset at +5.2 ps at tt, measured on an integer channel and not at the loop's operating point, so the rest of the +15.9 ps is not explained yet (DR-18). The offset trim with the bleed DAC and the LMS are not built yet. At ss_hot and ff_cold the loop bench does not reach a comparison yet (README, known departures).
+The direct run (``make loop-direct``) takes band and vctrl by the band search's rule and starts the step only after the quiet loop's drift at a fixed vctrl is under 10 kHz/µs over 200 ns. doc/channels.rst records it on six channels at tt. On N = 29.37 it locked with a static offset of +19.3 ps against a zero-charge point of +5.3 ps measured at its own band and vctrl (design run at commit 556d3c2, 53.0 CPU minutes). The slope over the last 20 cycles was −0.025 ps a cycle, so the standing error is not the filter's slow tail, and with drift excluded about 14 ps of it is not explained yet.
 
 Oscillator
 ----------

@@ -72,6 +72,54 @@ def plot_lock(folder, out):
     figure.savefig(out)
 
 
+def load_parameters(folder):
+    """The model bench's parameter set from its run folder, named by that folder's run."""
+    import importlib.util
+
+    # The bench's own file name would hide the model package, which must be imported first.
+    sys.path.insert(0, str(HERE.parent))
+    import model.parameters  # noqa: F401
+
+    spec = importlib.util.spec_from_file_location("model_bench", HERE.parent / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench.load(Path(folder) / "parameters.json")
+
+
+def plot_lock_corners(loop_root, model_root, run, out):
+    """The fallback's settling run at each corner against the model's step response from that corner's model bench."""
+    sys.path.insert(0, str(HERE.parent))
+    from model import discrete
+
+    figure, axes = plt.subplots(3, 1, figsize=(5.0, 6.0), dpi=100, sharex=True)
+    for axis, corner in zip(axes, ("tt", "ss_hot", "ff_cold")):
+        errors = np.loadtxt(Path(loop_root) / corner / "settle_errors.txt")
+        cycles = np.arange(len(errors))
+        axis.plot(cycles * 0.01, errors, ".-", markersize=2, linewidth=0.6, label="settling run")
+        parameters = load_parameters(Path(model_root) / corner)
+        model = discrete.step_response(parameters, 29, 24248, step=100e-12, cycles=len(errors)) * 1e12
+        axis.plot(cycles * 0.01, model, "-", linewidth=0.9, label="model")
+        axis.axhspan(-25, 25, color="0.9", zorder=0)
+        axis.set_ylabel(f"{corner}\nerror (ps)", fontsize=8)
+        axis.grid(alpha=0.3)
+    axes[0].legend(fontsize=7)
+    axes[0].set_title("100 ps reference step, N = 29.37: settling run (behavioural oscillator and divider,\n"
+                      f"the rest on transistors) and the model on the model bench's parameters\n{run}", fontsize=7)
+    axes[-1].set_xlabel("time (us)")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def plot_pll_noise(folder, out, run):
+    """Output phase noise by source at tt (model, estimate)."""
+    sys.path.insert(0, str(HERE.parent))
+    from model import noise
+
+    parameters = load_parameters(folder)
+    parameters.source = run
+    noise.plot(parameters, 29 + 24248 / 65536, out)
+
+
 def plot_phase_noise(folder, out, label="low"):
     """L by noise source from the phase_noise bench's table (estimate): thermal and flicker of each group."""
     path = Path(folder) / f"pn_{label}_groups.txt"
@@ -118,6 +166,10 @@ def main():
     parser.add_argument("--vco", nargs="+", default=[], metavar="CORNER=FOLDER", help="vco bench run folders")
     parser.add_argument("--loop", help="loop bench run folder")
     parser.add_argument("--phase-noise", help="phase_noise bench run folder at tt")
+    parser.add_argument("--lock-corners", nargs=2, metavar=("LOOP", "MODEL"),
+                        help="folders holding the loop and model bench runs by corner")
+    parser.add_argument("--pll-noise", help="model bench run folder at tt")
+    parser.add_argument("--run", default="", help="the run that made the folders, for the titles")
     args = parser.parse_args()
     if args.vco:
         plot_tuning([tuple(item.split("=", 1)) for item in args.vco], HERE / "tuning.png")
@@ -125,6 +177,10 @@ def main():
         plot_lock(args.loop, HERE / "lock.png")
     if args.phase_noise:
         plot_phase_noise(args.phase_noise, HERE / "phase_noise.png")
+    if args.lock_corners:
+        plot_lock_corners(*args.lock_corners, args.run, HERE / "lock.png")
+    if args.pll_noise:
+        plot_pll_noise(args.pll_noise, HERE / "pll_noise.png", args.run)
 
 
 if __name__ == "__main__":
