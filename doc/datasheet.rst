@@ -42,6 +42,16 @@ The loop bench (``make loop``) runs on N = 29.37 (F = 24248, 2.937 GHz) with the
 
 The direct run (``make loop-direct``) takes band and vctrl by the band search's rule and starts the step only after the quiet loop's drift at a fixed vctrl is under 10 kHz/µs over 200 ns. doc/channels.rst records it on six channels at tt. On N = 29.37 it locked with a static offset of +19.3 ps against a zero-charge point of +5.3 ps measured at its own band and vctrl (design run at commit 556d3c2, 53.0 CPU minutes). The slope over the last 20 cycles was −0.025 ps a cycle, so the standing error is not the filter's slow tail, and with drift excluded about 14 ps of it is not explained yet.
 
+Loop model
+----------
+
+The model bench measures every block at the corner (tuning of the bands that hold channels, the pump's pulse currents, bleed step and leakage, the filter by .ac, 34 DTC codes rebuilt into the 1024-code curve, the early/late threshold, and the noise of pump, reference buffer, DTC ramp and oscillator), and the phase-domain model of doc/model.rst turns them into the loop's rows. Bandwidth and peaking are the worst over 25 channels from 29.0 to 30.2, each at the band search's band and vctrl. Jitter (10 kHz to 40 MHz) and the fractional spur are the worst over the word list, each word run from reset release through band search, lock, the LMS and the offset trim. Lock time is the longest over the channels. Jitter and phase noise are estimates.
+
+<!-- model -->
+<!-- /model -->
+
+.. image:: pll_noise.png
+
 Oscillator
 ----------
 
