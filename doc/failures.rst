@@ -175,6 +175,7 @@ Closed loop
 Loop fallback
 -------------
 
+- Once the loop bench named its nodes by one transient step from zero in place of an operating point, the fallback's vhold, read from that same deck, came out at 0.6 mV, and the band search's rule ran at vhold = 0. The fallback now solves the operating point of the behavioural deck for vhold and refuses a vhold outside the control range.
 - With the bias cell on transistors, Newton steps of the settling run's operating point put volts far off on the behavioural oscillator's ib, and its soft threshold overflowed in exp, which ngspice reports as an error. The threshold is now written as max(x, 0) plus ln(1 + exp(-\|x\|)), which never sees a large argument.
 - The settling run starts from the operating point with the reference high and the divider low, and the operating point left the detector's UP flip-flop set. UP then drove the pump for 10.7 ns before the first comparison and took vctrl from 0.47 to 0.86 V. Both fallback runs now hold the detector's reset_n low through the operating point, so the flip-flops start cleared.
 - The settling run took 23.8 CPU minutes at tt on the schematic (a run of its stage alone), most of it in the transistor blocks at the oscillator's 6.8 ps step. The first behavioural oscillator was an LC tank in state form, whose trap warp is corrected only for steps of exactly the deck's maximum, and the divider's events cut the steps twice a cycle. At 13.6 ps its detector errors drifted 5.5 ps a cycle from the 6.8 ps run. The oscillator now integrates its phase, which trap does exactly at any step. At 20 ps the errors stay within 1.1 ps of a 6.8 ps run and a 110 ns stretch takes 65% of the CPU time.
