@@ -40,7 +40,7 @@ The loop bench (``make loop``) runs on N = 29.37 (F = 24248, 2.937 GHz) with the
 
 .. image:: lock.png
 
-The direct run (``make loop-direct``) takes band and vctrl by the band search's rule and starts the step only after the quiet loop's drift at a fixed vctrl is under 10 kHz/µs over 200 ns. doc/channels.rst records it on six channels at tt. On N = 29.37 it locked with a static offset of +19.3 ps against a zero-charge point of +5.3 ps measured at its own band and vctrl (design run at commit 556d3c2, 53.0 CPU minutes). The slope over the last 20 cycles was −0.025 ps a cycle, so the standing error is not the filter's slow tail. The fallback's ten transistor cycles, with the loop's own edges at the detector, put zero net pump charge near +12.7 ps at tt and near +25 ps at ss_hot, well above the pump bench's figures, so most of the standing error is the detector and pump's offset with the loop's own edges, and about 6.6 ps at tt is not explained yet.
+The direct run (``make loop-direct``) takes band and vctrl by the band search's rule and starts the step only after the quiet loop's drift at a fixed vctrl is under 10 kHz/µs over 200 ns. doc/channels.rst records it on six channels at tt. On N = 29.37 it locked with a static offset of +19.3 ps against a zero-charge point of +5.3 ps measured at its own band and vctrl (design run at commit 556d3c2, 53.0 CPU minutes). The slope over the last 20 cycles was −0.025 ps a cycle, so the standing error is not the filter's slow tail. The fallback's ten transistor cycles (design runs at commit cef5239), with the loop's own edges at the detector, put zero net pump charge near +12.7 ps at tt and near +25 ps at ss_hot, well above the pump bench's figures, so most of the standing error is the detector and pump's offset with the loop's own edges, and about 6.6 ps at tt is not explained yet.
 
 Loop model
 ----------

@@ -78,7 +78,7 @@ The benches took 315 CPU minutes in all and the run 69 minutes of wall time on 8
 - **CI time.** The specification aims at 30 minutes for CI, and the whole `signoff run` must stay within 150 CPU minutes for now (180 with every bench in). It does not yet: the run named above took the CPU minutes in the table, most of them in the dtc bench at three corners and in five mismatch samples. Its fine check alone takes 2.5 to 2.8 CPU minutes, and each of the sweep's 1024 reference cycles costs about 700 time points at the DTC's own edges. No simulator setting tried took fewer Newton iterations at an error within the fine check's 0.1 ps (doc/failures.rst). Each ngspice run is limited by its own CPU time, so a loaded machine slows the run but does not stop it. The bias and divider design benches, which have no row, run outside CI (`make design-benches`, recorded in doc/design_benches.rst).
 - **Loop bench time and the two-run fallback.** The direct run of the whole loop on transistors took 53 to 66 CPU minutes at tt and ss_hot (design runs at commit 556d3c2, `make loop-direct`), over the 30 minutes after which the specification has two runs serve in its place. So the loop bench runs that fallback at every corner (benches/fallback.py): a settling run of 1.2 µs from a 100 ps phase step with the behavioural oscillator and divider fitted inside the bench to fresh runs of their transistor benches, every other block on transistors, judged for lock on its last 20 cycles, and ten reference cycles on transistors alone from the quiet loop's preset, which must show the accumulator's count in every divider interval and a pump charge and vctrl step of the right sign for errors of both signs. The bench's locked figure is 1 only when all three hold. lock_tt and lock_corners are judged on it, and power_mw comes from the ten transistor cycles.
 - **Lock at ff_cold.** Every stepping method fails on the operating point of the whole transistor deck at ff_cold, and ngspice's transient fallback then ignores the .ic state, so the transistor part of the loop bench stops there within a few CPU minutes. The settling run on the behavioural cells locks at ff_cold. lock_corners stays on the open list.
-- **Static offset in the loop.** The direct run now starts only after the quiet loop's drift at a fixed vctrl is under 10 kHz/µs over 200 ns, with band and vctrl from the band search's rule, and prints the pump and detector's zero-charge point at that band and vctrl. On N = 29.37 and 30.2 at tt it still settles at +19.3 and +18.9 ps against zero-charge points of +5.3 and +3.6 ps (doc/channels.rst). The earlier reading, that the filter's slow tail left the rest, was wrong: the slope over the last 20 cycles is −0.025 ps a cycle, and drift is now excluded, so the rest is not the tail. The ten transistor cycles of the fallback, with the loop's own edges at the detector, put zero net pump charge near +12.7 ps at tt (−1.34 fC a cycle at +30 ps, +3.64 fC at −34.5 ps) and near +25 ps at ss_hot, so most of the standing error is the detector and pump's offset with the loop's own edges, which the pump bench's deck does not reproduce, and about 6.6 ps at tt is not explained yet. The offset trim, which would act on it, is in the model but not yet in the logic.
+- **Static offset in the loop.** The direct run now starts only after the quiet loop's drift at a fixed vctrl is under 10 kHz/µs over 200 ns, with band and vctrl from the band search's rule, and prints the pump and detector's zero-charge point at that band and vctrl. On N = 29.37 and 30.2 at tt it still settles at +19.3 and +18.9 ps against zero-charge points of +5.3 and +3.6 ps (doc/channels.rst). The earlier reading, that the filter's slow tail left the rest, was wrong: the slope over the last 20 cycles is −0.025 ps a cycle, and drift is now excluded, so the rest is not the tail. The ten transistor cycles of the fallback (design runs at commit cef5239), with the loop's own edges at the detector, put zero net pump charge near +12.7 ps at tt (−1.34 fC a cycle at +30 ps, +3.64 fC at −34.5 ps) and near +25 ps at ss_hot, so most of the standing error is the detector and pump's offset with the loop's own edges, which the pump bench's deck does not reproduce, and about 6.6 ps at tt is not explained yet. The offset trim, which would act on it, is in the model but not yet in the logic.
 - **Model agreement.** The model's phase-step response is built, but the loop bench does not yet measure the loop's own parameters to start the model from its step, so model_agreement is not measured.
 - **Oscillator phase noise.** The estimate misses oscillator_fom by 1.2 to 3.7 dB (−166.5 dB at tt, −168.8 dB at ss_hot, −166.3 dB at ff_cold). The tail mirror group gives 50 to 64% of L(1 MHz), led by the bias cell's own noise on ib_vco and the mirror diode, and reaches the frequency through about 46 MHz/mA of pushing. Three recorded attempts are in signoff/pending and doc/failures.rst.
 - Block-level departures (Kvco, junction voltages, bleed range, detector pulse width, DTC time) are listed at the end of doc/datasheet.rst.
