@@ -36,9 +36,64 @@ Closed loop
 The loop bench (``make loop``) runs on N = 29.37 (F = 24248, 2.937 GHz) with the accumulator in Icarus through d_cosim, from the corner's preset with the reference advanced by 100 ps. The whole loop on transistors in one run takes 53 to 66 CPU minutes, over the specification's 30, so the bench runs the specification's two runs in its place at every corner. The first is a settling run of 1.2 µs on the behavioural oscillator and divider, fitted inside the bench to fresh runs of the oscillator and divider benches at the corner, with the detector, pump, filter, DTC, reference buffer and bias on transistors. It is judged for lock on its last 20 cycles, each error within ±25 ps and a least-squares slope under 0.2 ps a cycle. The second is ten reference cycles on transistors alone from the quiet loop's preset, started at +30 ps with the reference moved 60 ps earlier from the sixth cycle. Every divider interval must hold the modulus that the logic launched, and every cycle more than 20 ps from zero must take pump charge and a vctrl step of the sign that reduces its error. The bench reads locked only when all three hold.
 
 <!-- loop -->
+.. list-table:: Loop bench, the two-run fallback (the whole ``make test`` run of commit 120e763, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Band (band search's rule)
+     - 2
+     - 2
+     - –
+   * - Settling run: worst error, last 20 cycles
+     - +2.73 ps
+     - -4.01 ps
+     - –
+   * - Settling run: slope, last 20 cycles
+     - -0.029 ps a cycle
+     - -0.029 ps a cycle
+     - –
+   * - Settling run: static offset
+     - +1.55 ps
+     - -3.22 ps
+     - –
+   * - Settling run locked
+     - yes
+     - yes
+     - –
+   * - Transistor cycles: count right
+     - yes
+     - yes
+     - –
+   * - Transistor cycles: correction of the right sign
+     - yes
+     - yes
+     - –
+   * - Locked
+     - yes
+     - yes
+     - –
+   * - Analog supply power, transistor cycles
+     - 11.28 mW
+     - 8.86 mW
+     - –
+   * - CPU minutes: fit, settling run, transistor cycles
+     - 4.6, 10.9, 6.3
+     - 4.1, 10.7, 6.4
+     - –, –, –
+   * - CPU minutes of the bench
+     - 21.8
+     - 21.2
+     - –
+
+At ff_cold the bench stopped in the first quiet run of the transistor cycles, because every stepping method failed on the operating point and the transient that ngspice falls back on ignores the .ic state, so it printed no figures. Its settling run had finished, and its errors are drawn below.
 <!-- /loop -->
 
 .. image:: lock.png
+
+The plot holds each corner's settling run from the run named in the table and the model's step response on that run's model bench parameters (``doc/plots.py --lock-corners``). The two agree within a few picoseconds over the first 0.3 µs. After it the model sits 10 to 20 ps higher and noisier, because it carries the estimated reference and DTC jitter, which the noiseless transient does not, and the measured pump offset. model_agreement is not judged yet.
 
 The direct run (``make loop-direct``) takes band and vctrl by the band search's rule and starts the step only after the quiet loop's drift at a fixed vctrl is under 10 kHz/µs over 200 ns. doc/channels.rst records it on six channels at tt. On N = 29.37 it locked with a static offset of +19.3 ps against a zero-charge point of +5.3 ps measured at its own band and vctrl (design run at commit 556d3c2, 53.0 CPU minutes). The slope over the last 20 cycles was −0.025 ps a cycle, so the standing error is not the filter's slow tail. The fallback's ten transistor cycles (design runs at commit cef5239), with the loop's own edges at the detector, put zero net pump charge near +12.7 ps at tt and near +25 ps at ss_hot, well above the pump bench's figures, so most of the standing error is the detector and pump's offset with the loop's own edges, and about 6.6 ps at tt is not explained yet.
 
@@ -48,6 +103,65 @@ Loop model
 The model bench measures every block at the corner (tuning of the bands that hold channels, the pump's pulse currents, bleed step and leakage, the filter by .ac, 34 DTC codes rebuilt into the 1024-code curve, the early/late threshold, and the noise of pump, reference buffer, DTC ramp and oscillator), and the phase-domain model of doc/model.rst turns them into the loop's rows. Bandwidth and peaking are the worst over 25 channels from 29.0 to 30.2, each at the band search's band and vctrl. Jitter (10 kHz to 40 MHz) and the fractional spur are the worst over the word list, each word run from reset release through band search, lock, the LMS and the offset trim. Lock time is the longest over the channels. Jitter and phase noise are estimates.
 
 <!-- model -->
+.. list-table:: Model bench (model on schematic block runs of the whole ``make test`` run of commit 120e763)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Icp UP / DN
+     - 79.1 / 79.4 µA
+     - 65.7 / 66.0 µA
+     - 96.0 / 96.1 µA
+   * - Kvco at the channels' operating points
+     - 125 to 152 MHz/V
+     - 136 to 154 MHz/V
+     - 114 to 151 MHz/V
+   * - R, C1, C2, oscillator load on vctrl
+     - 15.51 kΩ, 150.0, 4.42, 1.59 pF
+     - 18.08 kΩ, 168.3, 4.95, 1.82 pF
+     - 13.32 kΩ, 132.7, 3.91, 1.40 pF
+   * - DTC LSB, INL
+     - 0.622, 0.15 ps
+     - 0.941, 0.36 ps
+     - 0.403, 0.17 ps
+   * - Static offset, early/late threshold
+     - +5.84, +1.25 ps
+     - +10.15, +1.25 ps
+     - +4.08, +0.75 ps
+   * - Icp trim code
+     - 4
+     - 4
+     - 4
+   * - Bandwidth over the channels
+     - 1.19 to 1.38 MHz
+     - 1.22 to 1.32 MHz
+     - 1.13 to 1.46 MHz
+   * - Peaking, worst channel
+     - 0.69 dB
+     - 0.91 dB
+     - 0.84 dB
+   * - Jitter, worst word (estimate)
+     - 1.76 ps on 29 + 21845
+     - 2.04 ps on 29 + 49152
+     - 1.46 ps on 29 + 13107
+   * - Jitter by source on that word (estimate)
+     - reference 0.690 ps, pump 1.267 ps, filter 0.163 ps, oscillator 0.990 ps, residue 0.051 ps
+     - reference 0.839 ps, pump 1.610 ps, filter 0.208 ps, oscillator 0.897 ps, residue 0.000 ps
+     - reference 0.563 ps, pump 0.996 ps, filter 0.129 ps, oscillator 0.891 ps, residue 0.016 ps
+   * - Fractional spur, worst word
+     - -45.1 dBc on 29 + 58982
+     - -49.6 dBc on 29 + 65535
+     - -53.6 dBc on 29 + 58982
+   * - Lock time, longest channel
+     - 32.6 µs
+     - 33.1 µs
+     - 29.0 µs
+   * - CPU minutes of the bench
+     - 14.6
+     - 13.9
+     - 14.9
 <!-- /model -->
 
 .. image:: pll_noise.png

@@ -71,7 +71,7 @@ def statuses(path):
         raise SystemExit(f"{table_md} was not written")
     found = {}
     for line in table_md.read_text().splitlines()[2:]:
-        cells = [part.strip() for part in line.strip().strip("|").split("|")]
+        cells = [part.strip().replace("\\|", "|") for part in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
         if len(cells) != 8:
             raise SystemExit(f"{table_md}: a line does not have eight cells: {line}")
         found[cells[0]] = cells[7]

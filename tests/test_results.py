@@ -37,6 +37,10 @@ class Inputs(unittest.TestCase):
         with self.assertRaises(SystemExit):
             results.statuses(self.folder / "values.csv")
 
+    def test_escaped_bar_stays_inside_its_cell(self):
+        self.write("table.md", "| Row | Limit |\n|---|---|\n| largest \\|a - b\\| | 2 | 1.6 | % | tt | 1.0 | 1.6 | met |\n")
+        self.assertEqual(results.statuses(self.folder / "values.csv"), {"largest |a - b|": "met"})
+
     def test_missing_status_table_fails(self):
         with self.assertRaises(SystemExit):
             results.statuses(self.folder / "values.csv")

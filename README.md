@@ -16,7 +16,7 @@ Every analog block is a hand-written SPICE subcircuit in `analog/`, wired by `an
 ## Results
 
 <!-- results -->
-Values from the whole `make test` run of commit a7b3e39 in a clean clone on 2026-12-23 (`signoff run -j 8 signoff/pll.toml`, SIGNOFF OPEN), on schematic netlists with estimated wire loads (nothing is drawn yet). A cell holds the value at that corner, or the range over the five mismatch samples at tt. Made by doc/results.py from that run's build/signoff/pll/spec/values.csv; do not edit by hand.
+Values from the whole `make test` run of commit 120e763 in a clean clone on 2026-12-23 (`signoff run -j 8 signoff/pll.toml`, SIGNOFF OPEN), on schematic netlists with estimated wire loads (nothing is drawn yet). A cell holds the value at that corner, or the range over the five mismatch samples at tt. Made by doc/results.py from that run's build/signoff/pll/spec/values.csv; do not edit by hand.
 
 | Row | Limit | tt | ss_hot | ff_cold | Samples at tt | Source | Status (signoff), and open reason |
 |---|---|---|---|---|---|---|---|
@@ -27,18 +27,18 @@ Values from the whole `make test` run of commit a7b3e39 in a clean clone on 2026
 | dtc_range | ≥ 380 ps | 636.7 | 962.6 | 412.2 | – | schematic | met on the schematic |
 | dtc_step | ≤ 2 ps | 0.7253 | 1.057 | 0.596 | – | schematic | met on the schematic |
 | dtc_step_mismatch | ≤ 2 ps | – | – | – | 0.7347 to 1.525 | schematic | met on the schematic |
-| ref_spur | ≤ -42 dBc | -100.6 | -99.35 | -104.3 | – | schematic | met on the schematic |
-| ref_spur_mismatch | ≤ -42 dBc | – | – | – | -105.1 to -98.74 | schematic | met on the schematic |
-| bandwidth | ≥ 0.8 and ≤ 1.5 MHz | – | – | – | – | – | not measured; pending: the model bench (phase-domain model fed by this corner's block simulations) is not built yet |
-| peaking | ≤ 1.5 dB | – | – | – | – | – | not measured; pending: the model bench is not built yet |
-| jitter | ≤ 3 ps | – | – | – | – | – | not measured; pending: the model bench is not built yet |
-| frac_spur | ≤ -40 dBc | – | – | – | – | – | not measured; pending: the model bench is not built yet; the LMS and offset trim logic are not built yet |
-| frac_spur_stretch | ≤ -48 dBc (stretch) | – | – | – | – | – | not measured (stretch) |
-| lock_time | ≤ 40 us | – | – | – | – | – | not measured; pending: the model bench is not built yet; the sequencer and band search are not built yet |
-| lock_tt | ≥ 1 | 1 | – | – | – | schematic | met on the schematic |
-| lock_corners | ≥ 1 | – | – | – | – | – | not measured; pending: the loop bench fails at both extremes, not yet worked on: at ss_hot the detector drives the pump for 7.78 ns net before the first comparison (the start state is wrong there), and at ff_cold the quiet loop's operating point (its state run) passed its 10 CPU-minute limit |
-| model_agreement | ≤ 20 % | – | – | – | – | – | not measured; pending: the model's phase-step response is not built yet, so the loop bench prints no step_error_pct |
-| power | ≤ 30 mW | 11.29 | – | – | – | schematic | met on the schematic |
+| ref_spur | ≤ -42 dBc | -100.6 | -99.37 | -104.3 | – | schematic | met on the schematic |
+| ref_spur_mismatch | ≤ -42 dBc | – | – | – | -105.2 to -97.97 | schematic | met on the schematic |
+| bandwidth | ≥ 0.8 and ≤ 1.5 MHz | 1.382 | 1.323 | 1.462 | – | model, from schematic block runs | met on the schematic |
+| peaking | ≤ 1.5 dB | 0.6934 | 0.9093 | 0.8406 | – | model, from schematic block runs | met on the schematic |
+| jitter | ≤ 3 ps | 1.757 | 2.036 | 1.456 | – | model, from schematic block runs | met on the schematic |
+| frac_spur | ≤ -40 dBc | -45.09 | -49.55 | -53.61 | – | model, from schematic block runs | met on the schematic |
+| frac_spur_stretch | ≤ -48 dBc (stretch) | -45.09 | -49.55 | -53.61 | – | model, from schematic block runs | missed on the schematic (stretch) |
+| lock_time | ≤ 40 us | 32.62 | 33.09 | 29 | – | model, from schematic block runs | met on the schematic |
+| lock_tt | ≥ 1 | 1 | – | – | – | schematic, two-run fallback | met on the schematic |
+| lock_corners | ≥ 1 | – | – | – | – | – | not measured; pending: the loop bench's two-run fallback locks at tt and ss_hot (design runs at commit cef5239, 25.1 and 24.2 CPU minutes), but at ff_cold every stepping method fails on the operating point of the whole transistor deck and ngspice's transient fallback ignores the .ic state, so the ten transistor cycles stop at the quiet loop's first run within a few CPU minutes; the behavioural settling run locks there. Not yet worked on beyond the stepping methods and shunts listed in doc/failures.rst |
+| model_agreement | ≤ 20 % | – | – | – | – | – | not measured; pending: the model's phase-step response is built (model.discrete.step_response), but the loop bench, the two-run fallback at every corner, does not yet measure the loop's parameters within its own run to start the model from its step, frequency offset and drift, so it prints no step_error_pct |
+| power | ≤ 30 mW | 11.28 | – | – | – | schematic, two-run fallback | met on the schematic |
 | logic_checks | ≤ 0 | – | – | – | – | – | not measured; pending: the logic bench (sequencer, band search, lock detection, registers, LMS around the model) is not built yet |
 | logic_reset | ≤ 0 | – | – | – | – | – | not measured; pending: the whole logic's Icarus reset test is not built yet; only the accumulator exists |
 | calibration_failure | ≥ 1 | – | – | – | – | – | not measured; pending: the LMS calibration and its cal_fail case are not built yet |
@@ -54,28 +54,32 @@ Values from the whole `make test` run of commit a7b3e39 in a clean clone on 2026
 | dtc_history_mismatch | ≤ 0.2 ps | – | – | – | 0.05756 to 0.09078 | schematic | met on the schematic |
 | clk_out_swing | ≥ 0.6 V | 0.9186 | 0.7429 | 1.096 | – | schematic | met on the schematic |
 | clk_out_frequency | ≥ 3.02 GHz | 3.179 | 3.099 | 3.25 | – | schematic | met on the schematic |
+| pump_matching | ≤ 2 % | 1.043 | 1.654 | 1.155 | – | schematic | met on the schematic |
+| pump_matching_mismatch | ≤ 2 % | – | – | – | 0.8908 to 1.668 | schematic | met on the schematic |
 <!-- /results -->
 
 ## CPU time
 
 <!-- cpu -->
-CPU minutes of each bench run in the whole `make test` run of commit a7b3e39 in a clean clone on 2026-12-23 (`signoff run -j 8 signoff/pll.toml`, SIGNOFF OPEN), as each run printed them. Made by doc/cpu.py; do not edit by hand.
+CPU minutes of each bench run in the whole `make test` run of commit 120e763 in a clean clone on 2026-12-23 (`signoff run -j 8 signoff/pll.toml`, SIGNOFF OPEN), as each run printed them. Made by doc/cpu.py; do not edit by hand.
 
 | Bench | tt | ss_hot | ff_cold | Samples at tt | Bench total |
 |---|---|---|---|---|---|
-| dtc | 25.0 | 23.5 | 27.2 | 5 runs, 25.3, 24.7, 24.9, 24.9, 24.6 | 200.0 |
-| loop | 33.9 | failed, none printed | failed, none printed | – | 33.9 |
+| dtc | 32.3 | 30.2 | 33.5 | 5 runs, 32.9, 30.7, 30.8, 32.2, 31.9 | 254.6 |
+| loop | 21.8 | 21.2 | failed, none printed | – | 43.1 |
+| model | 14.6 | 13.9 | 14.9 | – | 43.5 |
 | outbuf | 0.3 | 0.3 | 0.3 | – | 0.9 |
-| phase_noise | 13.6 | 13.3 | 13.3 | – | 40.1 |
-| pump | 3.4 | 3.2 | 3.0 | 5 runs, 4.0, 4.1, 3.9, 4.4, 4.2 | 30.1 |
-| vco | 3.5 | 3.1 | 3.1 | – | 9.7 |
+| phase_noise | 17.0 | 16.8 | 16.8 | – | 50.7 |
+| pump | 3.6 | 3.1 | 3.2 | 5 runs, 5.0, 5.3, 5.5, 5.2, 5.4 | 36.4 |
+| pump_matching | 2.4 | 2.4 | 2.6 | 5 runs, 2.7, 2.9, 2.6, 2.7, 2.5 | 20.8 |
+| vco | 4.2 | 3.8 | 3.8 | – | 11.8 |
 
-The benches took 315 CPU minutes in all and the run 69 minutes of wall time on 8 cores. On 2 cores the same runs, longest first, would take about 157 minutes (an estimate from these figures, without the unit tests and setup; no 2-core run was timed).
+The benches took 462 CPU minutes in all and the run 76 minutes of wall time on 8 cores. On 2 cores the same runs, longest first, would take about 232 minutes (an estimate from these figures, without the unit tests and setup; no 2-core run was timed).
 <!-- /cpu -->
 
 ## Known departures
 
-- **CI time.** The specification aims at 30 minutes for CI, and the whole `signoff run` must stay within 150 CPU minutes for now (180 with every bench in). It does not yet: the run named above took the CPU minutes in the table, most of them in the dtc bench at three corners and in five mismatch samples. Its fine check alone takes 2.5 to 2.8 CPU minutes, and each of the sweep's 1024 reference cycles costs about 700 time points at the DTC's own edges. No simulator setting tried took fewer Newton iterations at an error within the fine check's 0.1 ps (doc/failures.rst). Each ngspice run is limited by its own CPU time, so a loaded machine slows the run but does not stop it. The bias and divider design benches, which have no row, run outside CI (`make design-benches`, recorded in doc/design_benches.rst).
+- **CI time.** The specification aims at 30 minutes for CI, and the whole `signoff run` must stay within 180 CPU minutes with every bench in, no bench run over 30. It does not: the run named above took the CPU minutes in the table, more than half of them in the dtc bench, whose runs took 30.2 to 33.5 CPU minutes each on the loaded machine. Its fine check alone takes 2.5 to 2.8 CPU minutes, and each of the sweep's 1024 reference cycles costs about 700 time points at the DTC's own edges. No simulator setting tried took fewer Newton iterations at an error within the fine check's 0.1 ps (doc/failures.rst). Each ngspice run is limited by its own CPU time, so a loaded machine slows the run but does not stop it. The bias and divider design benches, which have no row, run outside CI (`make design-benches`, recorded in doc/design_benches.rst, which still holds the runs of commit 31b47ec).
 - **Loop bench time and the two-run fallback.** The direct run of the whole loop on transistors took 53 to 66 CPU minutes at tt and ss_hot (design runs at commit 556d3c2, `make loop-direct`), over the 30 minutes after which the specification has two runs serve in its place. So the loop bench runs that fallback at every corner (benches/fallback.py): a settling run of 1.2 µs from a 100 ps phase step with the behavioural oscillator and divider fitted inside the bench to fresh runs of their transistor benches, every other block on transistors, judged for lock on its last 20 cycles, and ten reference cycles on transistors alone from the quiet loop's preset, which must show the accumulator's count in every divider interval and a pump charge and vctrl step of the right sign for errors of both signs. The bench's locked figure is 1 only when all three hold. lock_tt and lock_corners are judged on it, and power_mw comes from the ten transistor cycles.
 - **Lock at ff_cold.** Every stepping method fails on the operating point of the whole transistor deck at ff_cold, and ngspice's transient fallback then ignores the .ic state, so the transistor part of the loop bench stops there within a few CPU minutes. The settling run on the behavioural cells locks at ff_cold. lock_corners stays on the open list.
 - **Static offset in the loop.** The direct run now starts only after the quiet loop's drift at a fixed vctrl is under 10 kHz/µs over 200 ns, with band and vctrl from the band search's rule, and prints the pump and detector's zero-charge point at that band and vctrl. On N = 29.37 and 30.2 at tt it still settles at +19.3 and +18.9 ps against zero-charge points of +5.3 and +3.6 ps (doc/channels.rst). The earlier reading, that the filter's slow tail left the rest, was wrong: the slope over the last 20 cycles is −0.025 ps a cycle, and drift is now excluded, so the rest is not the tail. The ten transistor cycles of the fallback (design runs at commit cef5239), with the loop's own edges at the detector, put zero net pump charge near +12.7 ps at tt (−1.34 fC a cycle at +30 ps, +3.64 fC at −34.5 ps) and near +25 ps at ss_hot, so most of the standing error is the detector and pump's offset with the loop's own edges, which the pump bench's deck does not reproduce, and about 6.6 ps at tt is not explained yet. The offset trim, which would act on it, is in the model but not yet in the logic.
