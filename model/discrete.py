@@ -617,18 +617,23 @@ class SteadyState:
     lock_time: float
 
 
-def steady_state(p, nint, frac, gain=None, settle=8192, limit=20000, constants=CONSTANTS):
-    """Band, vctrl, accumulator content, learned G and bleed code after reset, lock and `settle`
-    more cycles, for a transistor run that starts where the logic would have left the loop."""
+def settled(p, nint, frac, gain, settle, limit, constants):
+    """The logic and analog state after reset, lock and `settle` more cycles, and the cycles to lock."""
     check(p)
     nint, frac = _word((nint, frac))
     logic = Logic(nint, frac, gain=gain, constants=constants)
     analog, trace = simulate(p, logic, limit, until_lock=True)
     if not trace.lock or not trace.lock[-1]:
         raise LockError(f"no lock in {limit} cycles on N = {nint} + {frac}/{WRAP}")
-    locked = len(trace.lock) * PERIOD
     simulate(p, logic, settle, analog, Trace())
-    return SteadyState(logic.band, analog.v2, logic.content, logic.gain_codes, logic.bleed, locked)
+    return logic, analog, len(trace.lock)
+
+
+def steady_state(p, nint, frac, gain=None, settle=8192, limit=20000, constants=CONSTANTS):
+    """Band, vctrl, accumulator content, learned G and bleed code after reset, lock and `settle`
+    more cycles, for a transistor run that starts where the logic would have left the loop."""
+    logic, analog, locked = settled(p, nint, frac, gain, settle, limit, constants)
+    return SteadyState(logic.band, analog.v2, logic.content, logic.gain_codes, logic.bleed, locked * PERIOD)
 
 
 def spur_dbc(phase):
@@ -684,14 +689,8 @@ def frac_spur(p, nint, frac, cycles=None, settle=8192, gain=None, limit=20000, c
     The reference jitter's own noise would read as a line of about -50 dBc on a record of 4096
     cycles, so `records` consecutive records (by default enough for SPUR_CYCLES) are averaged
     sample by sample before the line is read."""
-    check(p)
+    logic, analog, locked = settled(p, nint, frac, gain, settle, limit, constants)
     nint, frac = _word((nint, frac))
-    logic = Logic(nint, frac, gain=gain, constants=constants)
-    analog, trace = simulate(p, logic, limit, until_lock=True)
-    if not trace.lock or not trace.lock[-1]:
-        raise LockError(f"no lock in {limit} cycles on N = {nint} + {frac}/{WRAP}, so no spur")
-    locked = len(trace.lock)
-    simulate(p, logic, settle, analog, Trace())
     length = record_length(frac) if cycles is None else int(cycles)
     count = max(1, math.ceil(SPUR_CYCLES / length)) if records is None else int(records)
     if length < 16 or count < 1:
