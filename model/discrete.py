@@ -17,6 +17,7 @@ WRAP = 1 << WORD_BITS
 CONSTANTS_FILE = Path(__file__).with_name("constants.toml")
 SPUR_FLOOR_DBC = -200.0
 SPUR_CYCLES = 32768
+SPUR_RECORDS = 4
 SLIP_LIMIT = 4
 SEED = 1
 
@@ -104,6 +105,10 @@ SCALINGS = {
 }
 
 
+# the detector's lock window, either side, in its design runs
+WINDOWS = {"tt": 100e-12, "ss_hot": 130e-12, "ff_cold": 80e-12}
+
+
 def nominal(corner="tt"):
     """Figures of the plan, standing in until the benches measure a corner: four bands of about
     135 MHz with 40% overlap and a gain falling from 150 to 100 MHz/V, a DTC of 0.4 ps a code with
@@ -121,7 +126,7 @@ def nominal(corner="tt"):
                       r=15.5e3 * resistance, c1=150e-12 * capacitance, c2=4.4e-12 * capacitance,
                       c_vctrl=0.0 if corner == "tt" else 1.5e-12, tuning=tuning, hold_resistance=hold,
                       dtc_delay=dtc * (0.4e-12 * codes + bow), early_threshold=threshold, static_offset=offset,
-                      corner=corner, source=f"nominal figures of the plan for {corner}, not measured")
+                      lock_window=WINDOWS[corner], corner=corner, source=f"nominal figures of the plan for {corner}, not measured")
 
 
 def gain_from_curve(p, n):
@@ -190,6 +195,13 @@ class Analog:
         self.jitter = math.sqrt(p.reference_jitter * REFERENCE_HZ / 2)
         self.random = np.random.default_rng(seed)
         self.draws = []
+
+        # The measured static offset is the error at which the pump's net charge is zero, so it
+        # already holds the UP and DN mismatch over the reset pulse. The constant charge is set so
+        # that the charge at that error is zero, and the mismatch only shapes the two slopes.
+        offset = p.static_offset
+        self.offset_charge = (p.icp_dn * (p.reset_pulse + max(offset, 0.0))
+                              - p.icp_up * (p.reset_pulse + max(-offset, 0.0)))
 
         # free filter: mean voltage by charge, and the difference across R
         self.c_node = p.c2 + p.c_vctrl
@@ -271,7 +283,7 @@ class Analog:
             if drive.pump:
                 up = p.reset_pulse + max(-error, 0.0)
                 down = p.reset_pulse + max(error, 0.0)
-                self.v2 += (p.icp_up * up - p.icp_dn * down + p.icp * p.static_offset) / self.c_node
+                self.v2 += (p.icp_up * up - p.icp_dn * down + self.offset_charge) / self.c_node
                 current = drive.bleed * p.bleed_step
             level = (p.c1 * self.v1 + self.c_node * self.v2) / self.c_total
             difference = self.v2 - self.v1
@@ -316,10 +328,13 @@ class Logic:
         self.gain = (lms_constants["gain_reset"] if gain is None else int(gain)) << self.fraction_bits
         self.fast_step = 1 << lms_constants["fast_step_log2"]
         self.slow_step = 1 << (lms_constants["step_log2"] if step_log2 is None else step_log2)
+        self.helper_step = 1 << lms_constants["helper_step_log2"]
+        self.helper_gear = lms_constants["helper_gear_cycles"]
         self.fast_cycles = lms_constants["fast_cycles"]
         self.gear_cycles = lms_constants["gear_cycles"]
         self.step = self.fast_step
         self.gear_count = 0
+        self.gear_length = self.gear_cycles
         self.helper_cycles = lms_constants["helper_cycles"]
         self.clear_cycles = lms_constants["clear_cycles"]
         near = lms_constants["near_integer"]
@@ -335,14 +350,12 @@ class Logic:
 
         # offset trim
         self.trim_enabled = trim
-        self.trim_window, self.trim_margin = trim_constants["window"], trim_constants["margin"]
+        self.trim_first, self.trim_margin = trim_constants["window"], trim_constants["margin"]
+        self.trim_longest = trim_constants["window_max"]
         self.trim_reversals = trim_constants["reversals"]
         self.bleed_max = trim_constants["bleed_max"]
         self.bleed = int(bleed)
-        self.trim_count = self.trim_early = 0
-        self.trim_direction = 0
-        self.trim_last = None
-        self.reversals = 0
+        self._restart_trim()
 
         # sequencer and lock detection
         self.bias_cycles, self.hold_cycles = sequencer["bias_cycles"], sequencer["hold_cycles"]
@@ -465,22 +478,38 @@ class Logic:
     def _track(self, detector):
         state = self.state
         if self.lms_enabled and self.frac != 0:
-            # The content rises by F every cycle but a wrap, so a G too small turns early on while it
-            # rises and off at the wrap. Only toggles of early count, so an error held to one sign
-            # by the settling tail or by a leftover offset leaves G alone.
-            move = self.lms_sign * self.step * self.toggle * (-1 if self.wrapped else 1)
+            if state == "helper":
+                # On the helper word every cycle in the lowest or the highest quarter of the content
+                # counts, which learns G in fewer cycles than the toggles alone. The helper wraps
+                # every 16 cycles, so the two quarters hold equal counts and an offset cancels.
+                weight = self._quarter(self.last_launched)
+                move = self.lms_sign * self.step * weight * (-1 if detector.early else 1)
+            else:
+                # The content rises by F every cycle but a wrap, so a G too small turns early on while
+                # it rises and off at the wrap. Only toggles of early count, so an error held to one
+                # sign by the settling tail or by a leftover offset leaves G alone.
+                move = self.lms_sign * self.step * self.toggle * (-1 if self.wrapped else 1)
             self.gain = min(self.gain_limit, max(0, self.gain + move))
-        if self.trim_enabled:
+
+        # After the switch from the helper word the trim waits for lock, so that it does not chase
+        # the switch's own transient.
+        switching = state == "track" and self.helper is not None and not self.lock
+        if self.trim_enabled and not self.trim_held and not switching:
             self._trim(detector.early, counting=state == "track")
 
-        # gear shift: the step halves every gear_cycles after the fast cycles, down to the register's
+        # gear shift: after the fast cycles the step halves every gear_length cycles, down to the
+        # register's; on the helper word the intervals double
         if state != "fast" and self.step > self.slow_step:
             self.gear_count += 1
-            if self.gear_count >= self.gear_cycles:
+            if self.gear_count >= self.gear_length:
                 self.step = max(self.slow_step, self.step >> 1)
                 self.gear_count = 0
+                if state == "helper":
+                    self.gear_length *= 2
 
         if state == "fast" and self.count >= self.fast_cycles:
+            if self.helper is not None:
+                self.step, self.gear_count, self.gear_length = self.helper_step, 0, self.helper_gear
             self._enter("helper" if self.helper is not None else "track")
             self.inside = self.outside = 0
         elif state == "helper" and self.count >= self.helper_cycles:
@@ -490,6 +519,7 @@ class Logic:
             self.word = self.frac
             self._enter("track")
             self.inside = self.outside = 0
+            self.trim_count = self.trim_early = 0
         elif state == "track":
             self.inside = 0 if detector.outside else self.inside + 1
             self.outside = self.outside + 1 if detector.outside else 0
@@ -498,35 +528,55 @@ class Logic:
             elif self.lock and self.outside >= self.outside_cycles:
                 self.lock = False
                 self.loss = True
-                self.reversals = 0
+                self._restart_trim()
+
+    @staticmethod
+    def _quarter(content):
+        if content < WRAP // 4:
+            return 1
+        return -1 if content >= 3 * WRAP // 4 else 0
+
+    def _restart_trim(self):
+        self.trim_window = self.trim_first
+        self.trim_count = self.trim_early = 0
+        self.trim_direction = self.reversals = 0
+        self.trim_last = None
+        self.trim_held = False
 
     def _trim(self, early, counting):
-        if self.reversals >= self.trim_reversals:
-            return
         self.trim_count += 1
         self.trim_early += early
         if self.trim_count < self.trim_window:
             return
-        half = self.trim_window // 2
-        imbalance = abs(self.trim_early - half)
-        if self.trim_early > half + self.trim_margin:
+        window, half = self.trim_window, self.trim_window // 2
+        margin = self.trim_margin * window // self.trim_first
+        balance = abs(self.trim_early - half) / window
+        if self.trim_early > half + margin:
             direction = -1
-        elif self.trim_early < half - self.trim_margin:
+        elif self.trim_early < half - margin:
             direction = 1
         else:
             direction = 0
         self.trim_count = self.trim_early = 0
-        last = self.trim_last
-        self.trim_last = (self.bleed, imbalance)
+        last, self.trim_last = self.trim_last, (self.bleed, balance)
+
+        # In tracking the window doubles after every window without a step and every reversal. The
+        # trim holds after a whole longest window without a step, or after the last reversal on the
+        # better balanced of the two codes it has been toggling between.
         if direction == 0:
+            if counting:
+                if window >= self.trim_longest:
+                    self.trim_held = True
+                self.trim_window = min(self.trim_longest, 2 * window)
             return
         if counting and self.trim_direction and direction != self.trim_direction:
             self.reversals += 1
             if self.reversals >= self.trim_reversals:
-                # hold the better balanced of the two codes that it has been toggling between
-                if last is not None and last[1] < imbalance:
+                if last is not None and last[1] < balance:
                     self.bleed = last[0]
+                self.trim_held = True
                 return
+            self.trim_window = min(self.trim_longest, 2 * window)
         self.trim_direction = direction
         self.bleed = min(self.bleed_max, max(-self.bleed_max, self.bleed + direction))
 
@@ -594,13 +644,13 @@ def step_response(p, nint, frac, step=100e-12, cycles=80, offset_hz=0.0, drift_h
     return np.array(errors)
 
 
-def lock_time(p, n, gain=None, limit=20000, constants=CONSTANTS):
+def lock_time(p, n, gain=None, limit=20000, constants=CONSTANTS, seed=SEED):
     """Time from reset release to the lock flag (s), band search included, with G preset at
     `gain` (the register's reset value unless given) and vctrl starting from 0 V."""
     check(p)
     nint, frac = _word(n)
     logic = Logic(nint, frac, gain=gain, constants=constants)
-    _, trace = simulate(p, logic, limit, until_lock=True)
+    _, trace = simulate(p, logic, limit, Analog(p, seed=seed), until_lock=True)
     if not trace.lock or not trace.lock[-1]:
         last = f", error {trace.error[-1] * 1e12:.1f} ps" if trace.error else ""
         raise LockError(f"no lock in {limit} cycles on N = {nint} + {frac}/{WRAP}: ended in {logic.state}, band {logic.band}{last}")
@@ -617,12 +667,12 @@ class SteadyState:
     lock_time: float
 
 
-def settled(p, nint, frac, gain, settle, limit, constants):
+def settled(p, nint, frac, gain, settle, limit, constants, seed=SEED, lms=True):
     """The logic and analog state after reset, lock and `settle` more cycles, and the cycles to lock."""
     check(p)
     nint, frac = _word((nint, frac))
-    logic = Logic(nint, frac, gain=gain, constants=constants)
-    analog, trace = simulate(p, logic, limit, until_lock=True)
+    logic = Logic(nint, frac, gain=gain, constants=constants, lms=lms)
+    analog, trace = simulate(p, logic, limit, Analog(p, seed=seed), until_lock=True)
     if not trace.lock or not trace.lock[-1]:
         raise LockError(f"no lock in {limit} cycles on N = {nint} + {frac}/{WRAP}")
     simulate(p, logic, settle, analog, Trace())
@@ -663,12 +713,18 @@ class Spur:
     band: int
     cal_fail: bool
     cycles: int
+    trim_steps: int = 0  # bleed changes during the record
 
 
 def record_length(frac, least=4096):
     """Cycles that hold a whole number of the accumulator's periods, at least `least`."""
     period = WRAP // math.gcd(frac, WRAP)
     return period * max(1, math.ceil(least / period))
+
+
+def record_count(length):
+    """Records of `length` cycles to fold: at least SPUR_RECORDS, and enough for SPUR_CYCLES."""
+    return max(SPUR_RECORDS, math.ceil(SPUR_CYCLES / int(length)))
 
 
 def fold(phase, length):
@@ -681,27 +737,33 @@ def fold(phase, length):
     return phase.reshape(-1, length).mean(axis=0)
 
 
-def frac_spur(p, nint, frac, cycles=None, settle=8192, gain=None, limit=20000, constants=CONSTANTS, records=None):
+def frac_spur(p, nint, frac, cycles=None, settle=8192, gain=None, limit=20000, constants=CONSTANTS, records=None,
+              seed=SEED, lms=True):
     """The largest spur of the output phase on one word, from a start at reset release through
     lock and `settle` more cycles of LMS and trim, over `cycles` cycles (by default a whole number
     of the accumulator's periods, so that every fractional line falls on a bin).
 
     The reference jitter's own noise would read as a line of about -50 dBc on a record of 4096
-    cycles, so `records` consecutive records (by default enough for SPUR_CYCLES) are averaged
-    sample by sample before the line is read."""
-    logic, analog, locked = settled(p, nint, frac, gain, settle, limit, constants)
+    cycles, so `records` consecutive records (by default record_count) are averaged sample by
+    sample before the line is read. The offset trim must have settled and held before the record,
+    as it does in lock, so that its steps are no part of the spur."""
+    logic, analog, locked = settled(p, nint, frac, gain, settle, limit, constants, seed, lms)
     nint, frac = _word((nint, frac))
     length = record_length(frac) if cycles is None else int(cycles)
-    count = max(1, math.ceil(SPUR_CYCLES / length)) if records is None else int(records)
+    count = record_count(length) if records is None else int(records)
     if length < 16 or count < 1:
         raise ModelError(f"no spur record of {count} times {length} cycles")
+    if logic.trim_enabled and not logic.trim_held:
+        raise ModelError(f"the offset trim had not settled when the spur record started on N = {nint} + {frac}/{WRAP}")
     _, record = simulate(p, logic, count * length, analog, Trace())
     if not all(record.lock):
         raise LockError(f"lock dropped while the spur was recorded on N = {nint} + {frac}/{WRAP}")
     n = nint + frac / WRAP
     phase = 2 * math.pi * (np.array(record.phase) - record.phase[0] - n * np.arange(count * length))
     level, offset = spur_dbc(fold(phase, length))
-    return Spur(level, offset, (nint, frac), locked * PERIOD, logic.gain_codes, logic.bleed, logic.band, logic.cal_fail, count * length)
+    steps = int(np.count_nonzero(np.diff(record.bleed)))
+    return Spur(level, offset, (nint, frac), locked * PERIOD, logic.gain_codes, logic.bleed, logic.band, logic.cal_fail,
+                count * length, steps)
 
 
 def frac_spur_dbc(p, nint, frac, cycles=None, **options):

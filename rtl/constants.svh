@@ -16,13 +16,16 @@ localparam int LMS_GEAR_CYCLES = 96;
 localparam int LMS_NEAR_INTEGER = 2048;
 localparam int LMS_HELPER_LOW = 4096;
 localparam int LMS_HELPER_HIGH = 61440;
-localparam int LMS_HELPER_CYCLES = 1024;
+localparam int LMS_HELPER_STEP_LOG2 = 9;
+localparam int LMS_HELPER_GEAR_CYCLES = 48;
+localparam int LMS_HELPER_CYCLES = 384;
 localparam int LMS_CLEAR_CYCLES = 8;
 
 // trim
-localparam int TRIM_WINDOW = 64;
-localparam int TRIM_MARGIN = 8;
-localparam int TRIM_REVERSALS = 8;
+localparam int TRIM_WINDOW = 16;
+localparam int TRIM_WINDOW_MAX = 256;
+localparam int TRIM_MARGIN = 1;
+localparam int TRIM_REVERSALS = 4;
 localparam int TRIM_BLEED_MAX = 15;
 
 // sequencer

@@ -26,6 +26,11 @@ def linear_dtc(gain, n):
     return dataclasses.replace(discrete.nominal(), dtc_delay=np.arange(CODES) * step)
 
 
+def jittered(sigma, corner="tt"):
+    """A nominal set with white reference jitter of sigma seconds rms an edge."""
+    return dataclasses.replace(discrete.nominal(corner), reference_jitter=2 * sigma**2 / REFERENCE_HZ)
+
+
 def settled(p, nint, frac, gain, cycles=6000, **options):
     logic = discrete.Logic(nint, frac, gain=gain, **options)
     analog, trace = discrete.simulate(p, logic, 20000, until_lock=True)
@@ -64,6 +69,22 @@ class Filter(unittest.TestCase):
         self.assertAlmostEqual(mean, 0.7 + charge / total, delta=1e-12)
         tau = p.r * p.c1 * p.c2 / total
         self.assertAlmostEqual(analog.v2 - analog.v1, charge / p.c2 * math.exp(-discrete.PERIOD / tau), delta=1e-12)
+
+    def net_charge(self, p, error):
+        analog = discrete.Analog(p, vctrl=0.7)
+        drive = discrete.Drive(code=0, modulus=29, band=1, hold=False, pump=True)
+        analog.align(drive, error)
+        analog.step(drive)
+        total = p.c1 + p.c2
+        return ((p.c1 * analog.v1 + p.c2 * analog.v2) - 0.7 * total)
+
+    def test_static_offset_is_the_zero_charge_point_with_the_mismatch_in_it(self):
+        for offset in (3e-12, -3e-12):
+            p = dataclasses.replace(self.p, icp_up=84e-6, icp_dn=76e-6, reset_pulse=250e-12, static_offset=offset)
+            self.assertAlmostEqual(self.net_charge(p, offset) / 1e-15, 0.0, delta=1e-3)
+            # the slopes either side of zero error are the DN and UP currents
+            self.assertAlmostEqual(self.net_charge(p, 10e-12) - self.net_charge(p, 5e-12), -76e-6 * 5e-12, delta=1e-19)
+            self.assertAlmostEqual(self.net_charge(p, -5e-12) - self.net_charge(p, -10e-12), -84e-6 * 5e-12, delta=1e-19)
 
     def test_bleed_charges_the_filter_at_its_rate(self):
         p = self.p
@@ -142,6 +163,12 @@ class Spur(unittest.TestCase):
             self.assertAlmostEqual(level, 20 * math.log10(max(first, second) / 2), delta=0.5)
             self.assertEqual(offset, (100 if first > second else 300) * REFERENCE_HZ / 4096)
 
+    def test_dc_is_no_spur(self):
+        self.assertEqual(discrete.spur_dbc(np.full(4096, 5.0))[0], discrete.SPUR_FLOOR_DBC)
+        level, offset = discrete.spur_dbc(5.0 + self.tone(0.001, 1))
+        self.assertAlmostEqual(level, 20 * math.log10(0.0005), delta=0.1)
+        self.assertEqual(offset, REFERENCE_HZ / 4096)
+
     def test_garbled_phase_fails(self):
         for phase in ([], np.zeros(8), np.full(64, np.nan), np.zeros((64, 2))):
             with self.assertRaises(ModelError):
@@ -161,6 +188,12 @@ class Spur(unittest.TestCase):
         for phase, length in ((np.zeros(1000), 512), (np.zeros(100), 512), (np.zeros((4, 512)), 512), (np.zeros(512), 0)):
             with self.assertRaises(ModelError):
                 discrete.fold(phase, length)
+
+    def test_every_word_is_read_on_at_least_four_records(self):
+        for frac, length, count in ((1, 65536, 4), (150, 32768, 4), (300, 16384, 4), (24248, 8192, 4), (32768, 4096, 8), (0, 4096, 8)):
+            with self.subTest(frac=frac):
+                self.assertEqual(discrete.record_length(frac), length)
+                self.assertEqual(discrete.record_count(length), count)
 
     def test_record_holds_whole_periods(self):
         self.assertEqual(discrete.record_length(1), 65536)
@@ -242,7 +275,7 @@ class LmsRule(unittest.TestCase):
 
     def run_rule(self, early):
         logic = discrete.Logic(29, 16384, gain=500, band=1, start="track")
-        logic.step = 1 << 8
+        logic.step, logic.gear_length = 1 << 8, 1 << 20
         start = logic.gain
         for k in range(64):
             logic.drive()
@@ -261,6 +294,39 @@ class LmsRule(unittest.TestCase):
                 self.assertEqual(self.run_rule(lambda k: level), 0)
 
 
+class HelperRule(unittest.TestCase):
+    """The update on the helper word F = 4096, which wraps every 16 cycles: a code a cycle in the
+    lowest and the highest quarter of the content."""
+
+    def run_rule(self, early, cycles=64):
+        logic = discrete.Logic(29, 1, gain=500, band=1, start="track")
+        logic.state, logic.word = "helper", logic.helper
+        logic.step, logic.gear_length = 1 << 8, 1 << 20
+        start = logic.gain
+        for _ in range(cycles):
+            content = logic.content
+            logic.drive()
+            logic.update(discrete.Detector(0.0, early(content), False, 0))
+        return (logic.gain - start) >> 8
+
+    def test_helper_word_is_the_one_near_the_integer(self):
+        self.assertEqual(discrete.Logic(29, 1).helper, 4096)
+        self.assertEqual(discrete.Logic(29, 65535).helper, 61440)
+        self.assertIsNone(discrete.Logic(29, 24248).helper)
+
+    def test_early_rising_with_the_content_raises_gain(self):
+        # four cycles of each outer quarter in every period of 16, each moving G by one code
+        self.assertEqual(self.run_rule(lambda content: content >= 32768), 32)
+
+    def test_early_falling_with_the_content_lowers_gain(self):
+        self.assertEqual(self.run_rule(lambda content: content < 32768), -32)
+
+    def test_early_held_to_one_sign_leaves_gain_alone(self):
+        for level in (False, True):
+            with self.subTest(early=level):
+                self.assertEqual(self.run_rule(lambda content: level), 0)
+
+
 class Trim(unittest.TestCase):
     def test_static_offset_is_trimmed_in_both_signs(self):
         p = discrete.nominal()
@@ -270,6 +336,32 @@ class Trim(unittest.TestCase):
             # the trim holds one of the two codes either side of balance
             self.assertEqual(np.sign(logic.bleed), sign)
             self.assertLess(abs(np.mean(after.error[-500:])) * 1e12, code_ps + 0.1)
+
+    def test_holds_before_the_record_and_stays_held_in_lock(self):
+        for sigma in (0.7e-12, 4e-12):
+            with self.subTest(sigma=sigma):
+                p = jittered(sigma)
+                logic, analog, _ = discrete.settled(p, 29, 21845, None, 8192, 20000, discrete.CONSTANTS)
+                self.assertTrue(logic.trim_held)
+                _, after = discrete.simulate(p, logic, 4096, analog)
+                self.assertEqual(len(set(after.bleed)), 1)
+                self.assertTrue(all(after.lock))
+
+    def test_loss_of_lock_restarts_the_trim(self):
+        p = discrete.nominal()
+        logic, analog, _ = discrete.settled(p, 29, 24248, None, 4096, 20000, discrete.CONSTANTS)
+        self.assertTrue(logic.trim_held)
+        far = discrete.Detector(500e-12, True, True, 0)
+        for _ in range(discrete.CONSTANTS["lock"]["outside_cycles"]):
+            logic.drive()
+            logic.update(far)
+        self.assertFalse(logic.lock)
+        self.assertFalse(logic.trim_held)
+        self.assertEqual(logic.trim_window, discrete.CONSTANTS["trim"]["window"])
+
+    def test_record_before_the_trim_settles_fails(self):
+        with self.assertRaises(ModelError):
+            discrete.frac_spur(discrete.nominal(), 29, 24248, settle=0)
 
     def test_early_threshold_sets_the_balance(self):
         p = dataclasses.replace(discrete.nominal(), early_threshold=5e-12)
@@ -394,11 +486,11 @@ class FracSpur(unittest.TestCase):
     def test_wrong_gain_raises_the_spur(self):
         p = linear_dtc(626, 29.37)
         learned = discrete.frac_spur(p, 29, 24248, gain=845)
-        frozen = discrete.frac_spur(p, 29, 24248, gain=845, settle=0)
+        frozen = discrete.frac_spur(p, 29, 24248, gain=845, lms=False)
         self.assertLess(learned.dbc, -45)
         self.assertFalse(learned.cal_fail)
         self.assertEqual(learned.word, (29, 24248))
-        self.assertLessEqual(learned.dbc, frozen.dbc + 1)
+        self.assertLess(learned.dbc, frozen.dbc - 6)
 
     def test_jitter_alone_reads_below_the_limit_once_records_are_averaged(self):
         p = dataclasses.replace(discrete.nominal(), reference_jitter=1.8e-31)
@@ -419,6 +511,53 @@ class FracSpur(unittest.TestCase):
         self.assertEqual(forward[1], (29, 24248))
         with self.assertRaises(ModelError):
             discrete.worst_frac_spur(p, [])
+
+
+class Seeds(unittest.TestCase):
+    """The worst word's spur over three seeds of the reference jitter on the nominal tt set, at the
+    two ends of the jitter figures in hand: 0.5 ps an edge (the datasheet's DTC estimate) and 4.7 ps
+    (the model bench's at ss_hot). The words are the near-integer ones of the bench's list that
+    read the largest spurs, learning G on both helper words."""
+
+    words = [(29, 1), (29, 300), (29, 65535)]
+    datasheet, bench = (0.5e-12,), (4.7e-12,)
+
+    @classmethod
+    def setUpClass(cls):
+        cls.worst, cls.steps = {}, {}
+        for sigma in cls.datasheet + cls.bench:
+            p = jittered(sigma)
+            spurs = [[discrete.frac_spur(p, *word, seed=seed) for word in cls.words] for seed in (1, 2, 3)]
+            cls.worst[sigma] = [max(spur.dbc for spur in row) for row in spurs]
+            cls.steps[sigma] = sum(spur.trim_steps for row in spurs for spur in row)
+
+    def spread(self, sigma):
+        return max(self.worst[sigma]) - min(self.worst[sigma])
+
+    def test_every_seed_meets_the_limit_with_the_trim_held(self):
+        for sigma in self.datasheet + self.bench:
+            with self.subTest(sigma=sigma):
+                self.assertLess(max(self.worst[sigma]), -45)
+                self.assertEqual(self.steps[sigma], 0)
+
+    # Listed misses: G learned in the helper's 384 cycles lands a code either side from seed to seed,
+    # and a near-integer word's spur moves by about 5 dB a code (doc/model.rst, doc/failures.rst).
+    @unittest.expectedFailure
+    def test_worst_word_holds_within_2_db_at_the_datasheet_jitter(self):
+        for sigma in self.datasheet:
+            self.assertLess(self.spread(sigma), 2)
+
+    @unittest.expectedFailure
+    def test_worst_word_holds_within_2_db_at_the_model_bench_jitter(self):
+        for sigma in self.bench:
+            self.assertLess(self.spread(sigma), 2)
+
+    def test_trim_steps_no_longer_read_as_a_spur(self):
+        p = jittered(4e-12)
+        for seed in (1, 2, 3):
+            spur = discrete.frac_spur(p, 29, 21845, seed=seed)
+            self.assertEqual(spur.trim_steps, 0)
+            self.assertLess(spur.dbc, -50)
 
 
 class Constants(unittest.TestCase):
