@@ -9,6 +9,8 @@ schematic simulations. What is simulated and what is built from it:
 - detector: one transient of the detector and pump into a held vctrl at the middle channel, with the divider edge
   stepped around the reference edge, which gives the early/late threshold, the reset pulse and the pump's static
   offset, and 1 ns UP and DN pulses there and at both ends of the channels' control range, which give Icp;
+- lock window: a second transient of the detector at the middle channel, with the divider stepped over both edges
+  of the window, read on the outside output;
 - filter: an .ac of the lpf cell, fitted to R, C1 and C2, and an .ac of the oscillator's vctrl input at its DC
   operating point (not averaged over the swing);
 - DTC: the 34 codes of dtc_codes in one transient, from which the 1024-code curve is rebuilt (see rebuild_curve);
@@ -65,6 +67,9 @@ LONG_OFFSET = 1e-9
 
 # residue record for the jitter, cycles
 RESIDUE_CYCLES = 8192
+
+# seeds of the model's reference jitter on which every word's spur is read
+SPUR_SEEDS = (1, 2, 3)
 
 # filter fit
 AC_START, AC_STOP = 1e3, 1e9
@@ -446,11 +451,11 @@ rs4 0 s4 1k
 .ic v(xcp.replica)={vctrl:.6f}
 .control
 set num_threads=1
-save v(ref) v(div) v(up) v(dn) v(early) i(vprobe)
+save v(ref) v(div) v(up) v(dn) v(early) v(outside) i(vprobe)
 tran 5p {stop:.6e} 0 19p
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(ref) v(div) v(up) v(dn) v(early) i(vprobe)
+wrdata {name}.txt v(ref) v(div) v(up) v(dn) v(early) v(outside) i(vprobe)
 .endc
 """)
 
@@ -482,6 +487,54 @@ def detector_run(where, name, vctrl, plan, settle=SETTLE_CYCLES):
     early = np.array([int(np.interp(falling[k], time, wave["v(early)"]) > level) for k in cycles])
     up, down = [cycle_widths(high_pulses(time, wave[name], level), bounds) for name in ("v(up)", "v(dn)")]
     return np.array([offsets[k] for k in cycles]), early, charge, up, down
+
+
+def lock_window(offsets, outside):
+    """Half-width of the detector's lock window: on each side, halfway between the largest offset read inside and
+    the smallest read outside. Returns the narrower side, then the side where the divider is early, then the other.
+
+    Outside must turn on exactly once on each side as the edges move apart."""
+    offsets, outside = np.asarray(offsets, float), np.asarray(outside)
+    if offsets.ndim != 1 or offsets.shape != outside.shape or not np.all(np.isfinite(offsets)):
+        raise BenchError("the lock window needs matching offsets and outside bits")
+    if not np.all((outside == 0) | (outside == 1)):
+        raise BenchError("an outside bit is neither 0 nor 1")
+    sides = []
+    for sign, name in ((1, "divider early"), (-1, "divider late")):
+        apart = sign * offsets[sign * offsets > 0]
+        order = np.argsort(apart)
+        bits = outside[sign * offsets > 0][order].astype(int)
+        if len(bits) < 2 or np.count_nonzero(np.diff(bits)) != 1 or bits[0] != 0:
+            raise BenchError(f"outside does not turn on once as the edges move apart, {name} (bits {''.join(map(str, bits))})")
+        turn = int(np.argmax(bits))
+        sides.append((apart[order][turn - 1] + apart[order][turn]) / 2)
+    return min(sides), sides[0], sides[1]
+
+
+WINDOW_GRID = tuple(np.arange(50, 181, 10) * 1e-12)
+
+
+def window_plan():
+    """The divider stepped over both edges of the lock window in a fixed shuffled order, and a rest cycle to close."""
+    grid = np.concatenate([-np.array(WINDOW_GRID), WINDOW_GRID])
+    order = np.random.default_rng(11).permutation(len(grid))
+    return [0.0] * SETTLE_CYCLES + list(grid[order]) + [0.0]
+
+
+def window_run(where, vctrl):
+    """The detector's lock window from its outside output, read at the falling reference edge of each cycle."""
+    name, plan = "model_window", window_plan()
+    pb.run(where, name, detector_deck(where, name, vctrl, plan), minutes=10)
+    wave = pb.waveforms(where.folder / f"{name}.txt")
+    time, level = wave["time"], where.vdd / 2
+    rising = pb.crossings(time, wave["v(ref)"], level, rising=True)
+    falling = pb.crossings(time, wave["v(ref)"], level, rising=False)
+    if len(rising) != len(plan) or len(falling) < len(plan):
+        raise BenchError(f"{name}: {len(rising)} reference edges for {len(plan)} cycles")
+    offsets = detector.errors_ps(rising, pb.crossings(time, wave["v(div)"], level, rising=True), PERIOD) * 1e-12
+    cycles = range(SETTLE_CYCLES, len(plan) - 1)
+    outside = [int(np.interp(falling[k], time, wave["v(outside)"]) > level) for k in cycles]
+    return lock_window([offsets[k] for k in cycles], outside)
 
 
 def filter_fit(where):
@@ -796,6 +849,7 @@ def measure(where, timer):
         pump_noise_job = pool.submit(pump_noise, where, middle[1])
         ramp_job = pool.submit(ramp_noise, where)
         trip_job = pool.submit(refbuf_trip, where)
+        window_job = pool.submit(window_run, where, middle[1])
 
         found = detector_figures(*detector_job.result())
         currents = [pulse_currents(end.result()[0], end.result()[2]) for end in ends]
@@ -805,6 +859,7 @@ def measure(where, timer):
         pump_on, pump_low = pump_noise_job.result()
         ramp_density, ramp_current = ramp_job.result()
         trip = trip_job.result()
+        window, window_early, window_late = window_job.result()
     timer.done("detector, pump, DTC, filter and noise runs")
 
     ups = [found["icp_up"]] + [up for up, _ in currents]
@@ -819,6 +874,7 @@ def measure(where, timer):
     parameters.reset_pulse = found["reset_pulse"]
     parameters.early_threshold = found["early_threshold"]
     parameters.static_offset = found["static_offset"]
+    parameters.lock_window = window
     parameters.r, parameters.c1, parameters.c2, parameters.c_vctrl = r, c1, c2, c_vctrl
 
     measured = dict(zip(codes, delays))
@@ -851,6 +907,7 @@ def measure(where, timer):
         "bleed_step_na": parameters.bleed_step * 1e9, "leakage_na": float(np.max(np.abs(leakage))) * 1e9,
         "reset_pulse_ps": parameters.reset_pulse * 1e12,
         "static_offset_ps": parameters.static_offset * 1e12, "early_threshold_ps": parameters.early_threshold * 1e12,
+        "lock_window_ps": window * 1e12, "window_early_ps": window_early * 1e12, "window_late_ps": window_late * 1e12,
         "vhold_v": vhold, "hold_kohm": hold_resistance / 1e3,
         "kvco_min_mhz_v": min(gains) / 1e6, "kvco_max_mhz_v": max(gains) / 1e6,
         "r_kohm": r / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "c_vctrl_pf": c_vctrl * 1e12,
@@ -897,38 +954,46 @@ def model_rows(parameters, trim_ratios):
             "bandwidth_high_mhz": worst.highest.bandwidth_hz / 1e6, "peaking_db": worst.peaking.peaking_db,
             "icp_trim": trim}
 
-    # each word from reset to lock, then its spur, and its jitter with the residue at the learned G
-    refusals, spurs, jitters = [], [], []
+    # each word from reset to lock, then its spur on every seed of the reference jitter, and its jitter with the
+    # residue at the first seed's learned G
+    refusals, spurs, jitters, locks = [], [], [], []
     for nint, frac in words():
         n = nint + frac / 2 ** WORD_BITS
         try:
-            spur = discrete.frac_spur(parameters, nint, frac)
+            runs = [discrete.frac_spur(parameters, nint, frac, seed=seed) for seed in SPUR_SEEDS]
         except discrete.ModelError as error:
             refusals.append(f"word {nint} + {frac}: {error}")
             continue
-        total, sources = noise.jitter(parameters, n, noise.residue_spectrum(residue(parameters, n, frac, spur.gain)))
-        spurs.append((spur.dbc, (nint, frac), spur))
+        first, worst_run = runs[0], max(runs, key=lambda run: run.dbc)
+        total, sources = noise.jitter(parameters, n, noise.residue_spectrum(residue(parameters, n, frac, first.gain)))
+        spurs.append((worst_run.dbc, (nint, frac), [run.dbc for run in runs]))
         jitters.append((total, (nint, frac), sources))
-        print(f"word {nint} + {frac}: spur {spur.dbc:.1f} dBc at {spur.offset_hz / 1e3:.1f} kHz, G {spur.gain}, "
-              f"bleed {spur.bleed}, band {spur.band}, locked after {spur.lock_time * 1e6:.1f} us, jitter "
-              f"{total * 1e12:.3f} ps (estimate)", flush=True)
+        locks += [(run.lock_time, f"word {nint} + {frac}") for run in runs]
+        print(f"word {nint} + {frac}: spur {', '.join(f'{run.dbc:.1f}' for run in runs)} dBc on seeds "
+              f"{', '.join(map(str, SPUR_SEEDS))}, the worst at {worst_run.offset_hz / 1e3:.1f} kHz, G "
+              f"{', '.join(str(run.gain) for run in runs)}, bleed {', '.join(str(run.bleed) for run in runs)}, band "
+              f"{first.band}, locked after {max(run.lock_time for run in runs) * 1e6:.1f} us, jitter {total * 1e12:.3f} ps "
+              "(estimate)", flush=True)
     if not refusals:
         level, word, _ = max(spurs, key=lambda item: item[0])
+        by_seed = [max(levels[k] for _, _, levels in spurs) for k in range(len(SPUR_SEEDS))]
         total, word_jitter, sources = max(jitters, key=lambda item: item[0])
-        print(f"worst spur on word {word[0]} + {word[1]}; worst jitter on word {word_jitter[0]} + {word_jitter[1]}, "
-              "by source (estimate): " + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in sources.items()))
-        rows.update({"frac_spur_dbc": level, "jitter_ps": total * 1e12})
+        print(f"worst spur {level:.1f} dBc on word {word[0]} + {word[1]}; the worst word on each seed reads "
+              f"{', '.join(f'{value:.1f}' for value in by_seed)} dBc, a spread of {max(by_seed) - min(by_seed):.1f} dB; "
+              f"worst jitter on word {word_jitter[0]} + {word_jitter[1]}, by source (estimate): "
+              + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in sources.items()))
+        rows.update({"frac_spur_dbc": level, "frac_spur_seed_spread_db": max(by_seed) - min(by_seed),
+                     "jitter_ps": total * 1e12})
 
-    # lock time from reset release on every channel, the longest kept
-    times = []
+    # lock time from reset release on every channel and every word, the longest kept
     for n in every:
         try:
-            times.append((discrete.lock_time(parameters, n), n))
+            locks.append((discrete.lock_time(parameters, n), f"N {n:.2f}"))
         except discrete.ModelError as error:
             refusals.append(f"lock time at N {n:.2f}: {error}")
-    if times and len(times) == len(every):
-        longest, n = max(times)
-        print(f"lock time {min(times)[0] * 1e6:.1f} to {longest * 1e6:.1f} us, longest at N {n:.2f}")
+    if not refusals:
+        longest, where = max(locks)
+        print(f"lock time {min(locks)[0] * 1e6:.1f} to {longest * 1e6:.1f} us over the channels and words, longest on {where}")
         rows["lock_time_us"] = longest * 1e6
     return rows, refusals
 

@@ -151,6 +151,44 @@ class Detector(unittest.TestCase):
         with self.assertRaises(BenchError):
             bench.threshold([-2e-12, 0.0, 2e-12], [0, 0, 0])
 
+    def window_cycles(self, early_side, late_side):
+        offsets = np.concatenate([-np.array(bench.WINDOW_GRID), bench.WINDOW_GRID])
+        outside = ((offsets > early_side) | (offsets < -late_side)).astype(int)
+        return offsets, outside
+
+    def test_lock_window_on_each_side(self):
+        for early_side, late_side, narrower, first, second in ((93e-12, 127e-12, 95e-12, 95e-12, 125e-12),
+                                                               (127e-12, 93e-12, 95e-12, 125e-12, 95e-12)):
+            offsets, outside = self.window_cycles(early_side, late_side)
+            found = bench.lock_window(offsets, outside)
+            np.testing.assert_allclose(found, (narrower, first, second), atol=1e-18)
+            order = np.random.default_rng(5).permutation(len(offsets))
+            np.testing.assert_allclose(bench.lock_window(offsets[order], outside[order]), found, atol=1e-18)
+
+    def test_lock_window_plan_covers_both_edges(self):
+        plan = bench.window_plan()
+        self.assertEqual(plan[:bench.SETTLE_CYCLES], [0.0] * bench.SETTLE_CYCLES)
+        self.assertEqual(plan[-1], 0.0)
+        steps = sorted(plan[bench.SETTLE_CYCLES:-1])
+        self.assertLess(steps[0], -150e-12)
+        self.assertGreater(steps[-1], 150e-12)
+        self.assertEqual(len(steps), 2 * len(bench.WINDOW_GRID))
+
+    def test_lock_window_that_never_opens_or_flips_back_fails(self):
+        offsets, outside = self.window_cycles(93e-12, 127e-12)
+        broken = [
+            (offsets, np.zeros_like(outside)),
+            (offsets, np.ones_like(outside)),
+            (offsets, np.where(offsets == 170e-12, 0, outside)),
+            (offsets, np.where(offsets == 60e-12, 2, outside)),
+            (offsets[:-1], outside),
+            (np.where(offsets == 60e-12, np.nan, offsets), outside),
+            (offsets[offsets > 0], outside[offsets > 0]),
+        ]
+        for values, bits in broken:
+            with self.assertRaises(BenchError):
+                bench.lock_window(values, bits)
+
     def test_pulse_widths_per_cycle(self):
         time = np.linspace(0, 30e-9, 30001)
         signal = np.zeros_like(time)
