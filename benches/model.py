@@ -511,6 +511,7 @@ def lock_window(offsets, outside):
     return min(sides), sides[0], sides[1]
 
 
+# divider offsets either side, over the window of ±80 to ±130 ps that the corners give
 WINDOW_GRID = tuple(np.arange(50, 181, 10) * 1e-12)
 
 
