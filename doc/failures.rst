@@ -153,6 +153,14 @@ Logic
 - At ss_hot the fast gear of 16 codes a toggle ended 50 codes above the learned G, since a helper word gives at most two toggles every 16 cycles and some of them were lost to the settling transient. F = 29 + 65535 read −36.1 dBc. The fast gear takes 32 codes a toggle.
 - The spur on a single record of 4096 cycles read the reference jitter's own noise and the slow wander of G and the bleed code as lines: −51 dBc on an integer word at tt and −39 dBc at 12.2 kHz on 29 + 24248, where the same word reads −82 dBc with the jitter off. The spur is now read on records averaged over 32768 cycles.
 - Averaging G over the last 256 to 1024 cycles of the helper, shorter band trials of 256 cycles, a fast gear of 512 cycles and a slow step of 1/32 code were tried and not kept. The averages moved the worst words by ±4 dB either way, the short trials saved 6 µs of lock time but chose a band that left 29 + 65535 at −12.7 dBc at ff_cold, the longer fast gear added 2.6 µs of lock time for no better spur, and the slower step changed the worst words by 0.1 dB or less. A trim window of 128 cycles with a margin of 16 gained 0.4 to 1.7 dB on the measured sets but left 29 + 300 at −36.1 dBc on the nominal ss_hot set, which has no jitter, so the coarser balance left a dead band on G.
+- The model's trim still stepped by a bleed code during the spur record. Its margin of 8 in a window of 64 is about 2σ of an early bit dithered by 3 to 5 ps of reference jitter, and only 2 of its 8 reversals came before the record, so 29 + 21845 read −39.5 dBc on the nominal tt set with 4 ps an edge against −60.3 dBc with the trim frozen. The trim now holds before the record and in lock (doc/model.rst), and the model refuses a record taken before it holds.
+- Holding the trim at lock, with the lock flag waiting for the trim's reversals, kept the channel words waiting up to 190 µs at 3.8 ps an edge (measured tt set). Not kept.
+- Holding the trim after 2 reversals in windows of 32 cycles from the fast gear on held the settling tail at ss_hot, which is still tens of picoseconds when lock rises. The trim held 8 to 11 codes from balance, G learned off it, and 29 + 21845 read −39.8 dBc on one seed. The trim now follows the tail until tracking and holds only after its window has grown.
+- With the trim holding only on a quiet window of the longest length, the window stopped growing at 128 cycles once it was balanced, so at 4 ps an edge on the nominal tt set three words had no hold by the record. A quiet window now doubles the window too.
+- The near-integer words locked after 43.0 to 44.9 µs on the measured tt and ss_hot sets, past the 40 µs limit, after 1024 helper cycles (DR-23). With 384 helper cycles and the toggle rule they lock in time, but on 29 + 1 and 29 + 65535 G ended 2.2 to 7.8 codes rms from the best code of a scan at fixed G, at the sets' own 3.0 to 4.7 ps an edge (12 seeds a set), since the toggles use only the two cycles around each wrap. The helper cycles now move G on every cycle of the content's outer quarters, which gave 1.1 to 3.5 codes rms at the same jitter and 0.6 to 3.3 at 0.7 ps.
+- The quarter rule in the fast gear as well, for 64 to 128 cycles, left G up to 60 codes off at ss_hot, because the fast gear starts on the settling tail and the tail's drift biases a correlator that toggles do not see. Helper words of 2048 and 63488 halved the switch's transient and saved about 2 µs of lock time but left G no closer, and helper words of 4109 and 4163, which spread the DTC codes that the helper samples, did not help either. A fixed step of 1/4 to 1 code with G averaged over the last 256 helper cycles left G 2.1 to 12 codes rms off. None was kept.
+- The worst word's spur still moves with the seed of the reference jitter, which the review asks to hold within 2 dB (DR-24). On the nominal tt set the worst of 29 + 1, 29 + 300 and 29 + 65535 over three seeds spans 3.6 dB at 0.5 ps an edge and 6.7 dB at 4.7 ps, and the model bench's tt run spans 6.2 dB. The spread is G's: a near-integer word moves by about 5 dB a code at tt, and over the K = 384 helper cycles one early bit a cycle cannot place G better than about σ/√(0.053·K) divided by a code, 1.4 codes rms at tt with 3.8 ps. Longer helpers would push the near-integer words past the 40 µs lock time. Both seed tests stay in tests/test_model_discrete.py as expected failures.
+- The model added the pump's UP/DN mismatch over the reset pulse on top of the measured zero-charge offset, which already holds it (−1.1 ps at tt, −1.8 ps at ss_hot and −0.1 ps at ff_cold on the sets of the model bench's runs at b7a4428). The constant charge now makes the net charge zero at the static offset, so the mismatch only sets the two slopes.
 
 Closed loop
 -----------

@@ -24,15 +24,15 @@ Planned modules
    * - Module
      - Function and the rules it keeps
    * - dtc_lms
-     - Sign-LMS on G that moves only when the early bit toggles: each cycle G moves by its step times the change of early since the last cycle, with the sign turned over on an accumulator wrap. Both differences are first-order high-passes, so an error held to one sign by the settling tail or a leftover offset does not walk G (DR-5, where a residue high-passed at the loop bandwidth still walked G in the model). A fast gear for 256 cycles, then the step halves every 96 cycles down to the register's μ, and G is held on F = 0. The fast cycles start only after outside has cleared and early has taken both values, and lock rises only after they end (DR-11). Words within 1/32 of an integer learn G first on a helper word (F = 4096 or 61440) for 1024 cycles, and then take the requested word with G scaled by the ratio of the two N (DR-10). The constants are those of model/constants.toml. Clipping raises cal_fail.
+     - Sign-LMS on G that moves only when the early bit toggles: each cycle G moves by its step times the change of early since the last cycle, with the sign turned over on an accumulator wrap. Both differences are first-order high-passes, so an error held to one sign by the settling tail or a leftover offset does not walk G (DR-5, where a residue high-passed at the loop bandwidth still walked G in the model). A fast gear for 256 cycles, then the step halves every 96 cycles down to the register's μ, and G is held on F = 0. The fast cycles start only after outside has cleared and early has taken both values, and lock rises only after they end (DR-11). Words within 1/32 of an integer learn G first on a helper word (F = 4096 or 61440) for 384 cycles, moving G on every cycle whose launched content lies in the lowest or the highest quarter, from a step of 2 codes that halves after 48, 96 and 192 cycles, and then take the requested word with G scaled by the ratio of the two N (DR-10, DR-23). The constants are those of model/constants.toml. Clipping raises cal_fail.
    * - offset_trim
-     - Sign loop on the early/late balance that drives the pump's bleed DAC, sign-magnitude: s4 = 0 sources into vctrl, s4 = 1 sinks, s3..s0 are the magnitude, and codes 0 and 16 both mean no bleed (DR-6).
+     - Sign loop on the early/late balance that drives the pump's bleed DAC, sign-magnitude: s4 = 0 sources into vctrl, s4 = 1 sinks, s3..s0 are the magnitude, and codes 0 and 16 both mean no bleed (DR-6). It starts once outside clears with windows of 16 cycles; in tracking the window doubles after each reversal and each window without a step, up to 256, and the trim holds after 4 reversals or a quiet window of 256 until lock is lost, so that it never steps in a spur record (DR-24). After the switch from a helper word it waits for lock.
    * - band_search
      - Binary search over the two band bits with the loop held at vhold, 512 counted cycles a trial, keeping the highest band whose frequency at vhold is at or below the target, and retrying the neighbour when outside persists after closing (DR-3).
    * - freq_counter
      - Gray counter clocked by fdiv, synchronised into the logic clock.
    * - lock_detect
-     - Lock after 64 cycles inside the window, loss after 8 consecutive outside. The detector's window is ±100 ps at tt, ±80 ps at ff_cold and ±130 ps at ss_hot.
+     - Lock after 64 cycles inside the window, loss after 8 consecutive outside. The detector's window is ±100 ps at tt, ±80 ps at ff_cold and ±130 ps at ss_hot, and the model bench measures it at each corner for the model.
    * - sequencer
      - Reset, bias settle, hold, band search, close with LMS and offset trim, lock. With auto_band set, CTRL.apply drops lock and runs hold, band search and close with the new word, so that a retune across bands never settles outside the control range (DR-14).
    * - regs

@@ -99,9 +99,9 @@ One reference cycle
 The state sits on the reference grid t\ :sub:`k` = k·T with T = 10 ns: the oscillator phase θ in cycles, the voltage v1 on C1, vctrl on C2 (with the oscillator's own c_vctrl), and the oscillator count Θ at which the divider edge paired with reference edge k falls. At edge k:
 
 1. The reference edge comes at t\ :sub:`k` + d(code\ :sub:`k`), with d the DTC's simulated delay curve of 1024 codes.
-2. The detector error is e = (θ + f·d − Θ)/f, the reference edge time less the divider edge time, positive when the divider is early, as the loop bench prints it. The early bit is e above ``early_threshold`` (DR-12) and outside is \|e\| above ``lock_window``.
+2. The detector error is e = (θ + f·d − Θ)/f, the reference edge time less the divider edge time, positive when the divider is early, as the loop bench prints it. The early bit is e above ``early_threshold`` (DR-12) and outside is \|e\| above ``lock_window``, which the model bench measures on the detector's own outside output at each corner.
 3. When \|e\| passes one period, the divider edge is re-paired one edge on or back, as a tri-state detector does in a cycle slip, so the error stays within one period and keeps its sign while the frequency is pulled in.
-4. The pump's charge goes onto vctrl as one impulse: Icp_up over the up pulse and Icp_dn over the down pulse, each with the reset pulse, plus Icp·static_offset. The bleed code times ``bleed_step`` flows for the whole period. With the hold switch closed the pump is off and vhold drives vctrl through ``hold_resistance``.
+4. The pump's charge goes onto vctrl as one impulse: Icp_up over the up pulse and Icp_dn over the down pulse, each with the reset pulse, plus a constant charge that makes the net charge zero at e = ``static_offset``. The measured static offset is the pump's zero-charge point, which already holds the UP and DN mismatch over the reset pulse, so the mismatch is counted once and only sets the two slopes. The bleed code times ``bleed_step`` flows for the whole period. With the hold switch closed the pump is off and vhold drives vctrl through ``hold_resistance``.
 5. The filter follows its exact solution over the period. With a constant current I, the charge-weighted mean (C1·v1 + C2·vctrl)/(C1 + C2) rises as I·t/(C1 + C2), and the difference vctrl − v1 relaxes towards I·R·C1/(C1 + C2) with τ = R·C1·C2/(C1 + C2), about 66 ns. The held network is solved with its matrix exponential.
 6. The oscillator advances by f(band, v̄)·T, where v̄ is the exact mean of vctrl over the period and f is the band's tuning curve, so Kvco follows vctrl. A start offset and a drift in Hz can be added. Θ advances by the modulus that the edge launched.
 
@@ -145,9 +145,11 @@ The LMS works on toggles of the early bit. The launched content a rises by F eve
 
 At most two toggles come in each accumulator period, so the fast gear takes 32 codes a toggle for 256 cycles, which covers the 35% between the reset value and the learned G at ss_hot on the helper word. It starts only once outside has stayed low for 8 cycles and early has taken both values since (DR-11). After it the step halves every 96 cycles down to the register's μ (1/16 code). G has 8 fraction bits and never wraps. It clips, and a code above 1023 clips with cal_fail set. G is held on F = 0. The reset value of G is 550, the learned G at tt in the middle of the channels (0.62 ps a code), so the extreme corners sit 35% below (ss_hot) and 55% above (ff_cold).
 
-Words within 1/32 of an integer learn G first on a helper word (F = 4096 or 61440, DR-10). On the requested word a wrap comes only once in 65536/F cycles, which is too rare to learn from. The loop closes on the helper, runs the fast gear and 1024 more cycles, and then takes the requested word with G scaled by the ratio of the two N, since G follows the oscillator period. The measured reference jitter (about 3 ps rms an edge) dithers the early bit, so each toggle carries little and G needs most of the 1024 cycles at the small steps to average. Because no channel of 29.0 to 30.2 in steps of 0.05 lies within 1/32 of an integer except the integers themselves, the channels lock without the helper. On the requested word G then moves only at the rare wraps.
+Words within 1/32 of an integer learn G first on a helper word (F = 4096 or 61440, DR-10). On the requested word a wrap comes only once in 65536/F cycles, which is too rare to learn from. The loop closes on the helper, runs the fast gear and then 384 helper cycles, and takes the requested word with G scaled by the ratio of the two N, since G follows the oscillator period. In the helper cycles G moves on every cycle whose launched content lies in the lowest or the highest quarter, by its step in the direction that early asks for (up when early is low in the lowest quarter or high in the highest). The helper wraps every 16 cycles, so each period holds four cycles of each quarter and a constant early moves nothing, while the toggles alone would use only the two cycles around each wrap. The step starts at 2 codes and halves after 48 cycles, then after 96 and 192. The rule and its schedule come from runs of the measured sets at their own jitter and at 0.7 ps an edge. With the toggles alone, or with the step at a fixed size and G averaged over the last 256 cycles, G ended further from the best code (doc/failures.rst).
 
-The offset trim counts early bits over windows of 64 cycles and moves the bleed code by one when the count is more than 8 away from 32, down when early dominates. It starts once outside has cleared, so that it can carry an error that settles from one side across a non-zero early threshold. After lock it holds after 8 changes of direction, on the better balanced of the two codes, and it starts again on loss of lock. A trim that never holds would toggle the static offset by a bleed step (about 1.8 ps at tt) and make a spur of its own.
+The helper cycles are set by lock time. The near-integer words lock after the band search, the settling from vhold, the fast gear, the helper and the switch's own transient (the requested word is 6.25 MHz away), and 384 helper cycles keep this within 40 µs at every corner. That puts a floor under G's error. One early bit a cycle carries little about G when the reference jitter σ is large against a DTC code. With early balanced and Gaussian jitter, even the best weighting of the early bits (by the content's distance from half) leaves an rms error of about σ/√(0.053·K) in the residue's ramp after K cycles, and that error is G's error times one code. With 384 cycles this is about 1.4 codes rms at tt with 3.8 ps an edge, and 0.2 codes with 0.5 ps. At tt a near-integer word reads about −61 dBc at its best code, −55 to −59 one code away and about −46 four codes away (nominal set). The near-integer words' spurs therefore move with the jitter's seed.
+
+The offset trim counts early bits over windows and moves the bleed code by one when the count is more than a margin away from half, down when early dominates. The first window is 16 cycles with a margin of 1. It starts once outside has cleared, so that it can carry an error that settles from one side across a non-zero early threshold, and it then follows the settling tail through the fast gear and the helper. In tracking, its window doubles after every reversal and after every window without a step, up to 256 cycles with a margin of 16. It holds after 4 reversals, on the better balanced of the two codes it was toggling between, or after a window of 256 cycles without a step. At low jitter the count saturates and the trim toggles between two codes, and at high jitter the longest window averages the dither. Over every word of the bench's list, two seeds and 0.5 and 4.7 ps an edge, it held at most 5032 cycles after lock on the measured sets (ss_hot) and 2800 on the nominal ones, ahead of the spur record 8192 cycles after lock. It holds until lock is lost and then starts again from 16 cycles. After the switch from the helper word it waits for lock, so that it does not chase the switch's transient. A trim that still steps during the spur record moves the static offset by a bleed step (about 1.8 ps at tt) and reads as a spur of its own. The lock flag does not wait for the trim, since the settling tail is still tens of picoseconds when lock rises, and a trim held then would hold the tail.
 
 Sequencer
 ~~~~~~~~~
@@ -174,10 +176,10 @@ Sequencer
      - LMS fast gear, trim
      - 256 cycles
    * - helper
-     - LMS, trim, on the helper word
-     - 1024 cycles, then the requested word
+     - LMS on the outer quarters, trim, on the helper word
+     - 384 cycles, then the requested word
    * - track
-     - LMS, trim, lock detection
+     - LMS, trim until it holds, lock detection
      - lock after 64 cycles inside, loss after 8 outside
 
 The model starts with vctrl at 0 V and the hold switch closed from reset release. Hold settles through vhold's 8.5 kΩ and R into C1 with about 3.6 µs (DR-21), which is why the hold lasts 4 µs and the first trial still sees vctrl slightly low. A target within about one count above a band's frequency at vhold can then select that band (DR-3), and the loop settles a little below vhold, inside the control range.
@@ -194,13 +196,13 @@ Results
    * - ``step_response(p, nint, frac, step=100e-12, cycles=80, offset_hz=0.0, drift_hz_per_s=0.0)``
      - Detector error per cycle in s, starting at −step: the loop in lock on the band search's band and vctrl, G from the DTC's end points, no bleed, only the accumulator running, as on the loop bench.
    * - ``frac_spur_dbc(p, nint, frac)``
-     - Largest line of the output phase in dBc, after reset, lock and 8192 more cycles.
+     - Largest line of the output phase in dBc, after reset, lock and 8192 more cycles, on the jitter of seed 1 unless ``seed`` is given.
    * - ``frac_spur(p, nint, frac)``
-     - The same with its offset frequency, lock time, learned G, bleed code, band and cal_fail.
+     - The same with its offset frequency, lock time, learned G, bleed code, band, cal_fail, the record's length and the trim's steps during it (0 once it holds). Raises ``ModelError`` when the trim has not held by the record's start.
    * - ``worst_frac_spur(p, words)``
      - The highest spur over the words, as (dBc, (nint, frac)).
    * - ``lock_time(p, n)``
-     - Seconds from reset release to the lock flag, band search included, with G at its reset value (550) unless given. Raises ``LockError`` when no lock comes within 20000 cycles.
+     - Seconds from reset release to the lock flag, band search included, with G at its reset value (550) unless given, for a channel or an (nint, frac) word. Raises ``LockError`` when no lock comes within 20000 cycles.
    * - ``steady_state(p, nint, frac)``
      - Band, vctrl, accumulator content, learned G and bleed code after lock and 8192 more cycles, the state a transistor run can start from.
    * - ``simulate(p, logic, cycles)``
@@ -208,45 +210,45 @@ Results
    * - ``SWEEP_WORDS``
      - The words of every sweep: F = 0, 1, 100, 150, 300, 1000, 32768, 65535, both ends of 29.0 to 30.2, and a spread of others.
 
-The spur is read from the oscillator's phase on the reference grid less the channel's ideal phase, 2π(θ\ :sub:`k` − N·k), over a record that holds a whole number of the accumulator's periods (65536/gcd(F, 65536), at least 4096 cycles), so that every fractional line falls on a bin. The reference jitter that the benches measure (3 to 5 ps rms an edge) would on its own read as a line of about −51 dBc on a record of 4096 cycles, and the low-frequency wander of G and of the bleed code as up to −39 dBc in the lowest bin. The spur is therefore read on the mean of as many consecutive records as make up 32768 cycles (``fold``). A fractional line repeats with the record and keeps its level, while the noise falls by the square root of the record count. The mean is removed and the largest line of the spectrum is taken. A sinusoidal phase deviation of peak β gives sidebands at 20 log(β/2), and a sawtooth of peak-to-peak s a fundamental of peak s/π. The LMS and the trim keep running during the record, so their own movements count. Without jitter an integer word reads the floor of −200 dBc. One word costs 0.2 to 1.6 CPU seconds, and the 20 sweep words about 14.
+The spur is read from the oscillator's phase on the reference grid less the channel's ideal phase, 2π(θ\ :sub:`k` − N·k), over a record that holds a whole number of the accumulator's periods (65536/gcd(F, 65536), at least 4096 cycles), so that every fractional line falls on a bin. The reference jitter that the benches measure (3 to 5 ps rms an edge) would on its own read as a line of about −51 dBc on a record of 4096 cycles, and the low-frequency wander of G and of the bleed code as up to −39 dBc in the lowest bin. The spur is therefore read on the mean of consecutive records (``fold``), as many as make up 32768 cycles and never fewer than four (``record_count``), so that a word of 65536 cycles (F odd) is read on 262144. A fractional line repeats with the record and keeps its level, while the noise falls by the square root of the record count. The mean is removed and the DC bin is left out, so a constant phase reads the floor, and the largest line of the rest is taken. A sinusoidal phase deviation of peak β gives sidebands at 20 log(β/2), and a sawtooth of peak-to-peak s a fundamental of peak s/π. The LMS keeps running during the record, so its own movements count. The trim must have held before the record starts, as it holds in lock. Without jitter an integer word reads the floor of −200 dBc. One word costs 0.5 to 4 CPU seconds, and the bench's 17 words on three seeds about a minute.
 
 Bad parameters (a missing or falling tuning curve, a DTC curve of the wrong length, a non-finite or negative value, vhold outside the control range) raise ``ModelError``.
 
 Figures on the measured parameters
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model bench saves the parameter set that it measured on the schematic at each corner (``parameters.json`` of its run, read back with ``load`` in ``benches/model.py``). The sets used here come from its runs at commit b5aaa69 (tt and ss_hot) and b9d2468 with changes (ff_cold), with a DTC of 0.622, 0.941 and 0.403 ps a code and 3.8, 4.7 and 3.0 ps rms of reference jitter an edge (estimates). The figures below are model figures on those schematic sets, made at commit 600a210 by ``worst_frac_spur`` over the bench's 19 words together with ``SWEEP_WORDS`` (26 words) and by ``lock_time`` over the bench's 25 channels from 29.0 to 30.2. One set took about 18 CPU seconds.
+The model bench saves the parameter set that it measured on the schematic at each corner (``parameters.json`` of its run, read back with ``load`` in ``benches/model.py``). The figures below come from its runs at commit 8c0b3a1 (``signoff sim signoff/pll.toml model --corner CORNER``, 13.5, 12.8 and 13.5 CPU minutes), on sets with a DTC of 0.622, 0.941 and 0.403 ps a code, 3.8, 4.7 and 3.0 ps rms of reference jitter an edge (estimates) and a lock window of ±105, ±135 and ±75 ps, measured on the detector's outside output in steps of 10 ps. They are model figures on those schematic sets. The spur is the worst of the bench's 17 words on each of three seeds of the jitter, and the lock time the longest over those words and the 25 channels from 29.0 to 30.2.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Lock time over the channels, µs
-     - Worst fractional spur, dBc
+     - Lock time, µs
+     - Longest on
+     - Worst word's spur on seeds 1, 2 and 3, dBc
      - Worst word
-     - Learned G on 29 + 24248
    * - tt
-     - 26.8 to 32.6
-     - −44.4
-     - 29 + 58982/65536
-     - 547
-   * - ss_hot
-     - 20.0 to 33.5
-     - −40.7
-     - 30 + 1/65536
-     - 362
-   * - ff_cold
-     - 21.3 to 29.0
-     - −44.0
+     - 25.9 to 36.8
      - 29 + 65535/65536
-     - 845
+     - −45.1, −46.9, −40.7
+     - 29 + 1/65536
+   * - ss_hot
+     - 19.4 to 37.9
+     - 29 + 100/65536
+     - −44.0, −49.8, −50.3
+     - 29 + 1/65536 (seed 1)
+   * - ff_cold
+     - 21.2 to 33.7
+     - 29 + 150/65536
+     - −47.3, −51.0, −49.2
+     - 29 + 100/65536 (seed 1)
 
-The limits are 40 µs and −40 dBc (stretch −48 dBc). Every word locks, no code clips, and 14 words that the constants were not tuned on (F = 7, 500, 2047, 2048, 2100, 3277, 10000, 30000, 63488, 63489 and 65000 on 29, and 1500, 2047 and 3277 on 30) read −45.7, −41.0 and −47.0 dBc at worst. Of the lock time, 15.8 µs is bias, hold and band search, and most of the rest is the settling tail after the loop closes (R·C1 is 2.3 µs, DR-11 and DR-21). The near-integer words are not channels, and they lock later, after the helper's 10.2 µs and the settling after the switch to the requested word, whose frequency is 6.25 MHz away. They lock after 43.0 to 44.9 µs at tt and ss_hot and 39.2 to 40.1 µs at ff_cold.
+The limits are 40 µs and −40 dBc (stretch −48 dBc). Every word locks, no code clips, and the trim holds before every record. Every word other than the near-integer ones reads −52.2 dBc or less on every seed. Of the lock time, 15.8 µs is bias, hold and band search, and most of the rest is the settling tail after the loop closes (R·C1 is 2.3 µs, DR-11 and DR-21). The near-integer words add the fast gear (2.6 µs), the helper (3.8 µs) and the switch's transient to the requested word 6.25 MHz away. At tt 29 + 1/65536 met the limit by 0.7 dB on seed 3, where it learned G = 549 against a best code of 553 (at 3.8 ps an edge the floor above is about 1.4 codes rms), so this row's margin at tt is the seed's. The model bench's jitter figures are under review (DR-24). On the same sets with the jitter set to the datasheet's 0.5 and 0.85 ps an edge, the worst word read −46.3 to −59.6 dBc over the three seeds, every word locked within 37.8 µs, and the worst word's spread over the seeds was 8.4, 1.5 and 8.7 dB at 0.5 ps (tt, ss_hot, ff_cold) and 1.3, 1.3 and 4.9 dB at 0.85 ps, always on a near-integer word.
 
 Figures on nominal parameters
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Until the benches measure a corner, ``nominal()`` stands in with the plan's figures: four bands of about 135 MHz with 40% overlap and a gain falling from 150 to 100 MHz/V, a DTC of 0.4 ps a code with a bow of 0.3 ps, and a matched pump. ``nominal("ss_hot")`` and ``nominal("ff_cold")`` scale these towards the extreme corners: DTC range 1.35 and 0.9 times (G about 620 and 950), Kvco 0.85 and 1.2 times, R and C at their corners, 1.5 pF on vctrl, static offset ±5 ps, early threshold ±4 ps and 2% pump mismatch. The nominal sets carry no jitter. These are model figures on those sets, not a corner's figures, made by ``build/venv/bin/python -m model.discrete --corner CORNER`` at commit 600a210 (about 14 CPU seconds a set). The lock times include the near-integer words.
+Until the benches measure a corner, ``nominal()`` stands in with the plan's figures: four bands of about 135 MHz with 40% overlap and a gain falling from 150 to 100 MHz/V, a DTC of 0.4 ps a code with a bow of 0.3 ps, and a matched pump. ``nominal("ss_hot")`` and ``nominal("ff_cold")`` scale these towards the extreme corners: DTC range 1.35 and 0.9 times (G about 620 and 950), Kvco 0.85 and 1.2 times, R and C at their corners, 1.5 pF on vctrl, static offset ±5 ps, early threshold ±4 ps and 2% pump mismatch. The lock window is the detector's from its design runs, ±100, ±130 and ±80 ps. The nominal sets carry no jitter. These are model figures on those sets, not a corner's figures, made by ``build/venv/bin/python -m model.discrete --corner CORNER`` over ``SWEEP_WORDS`` at commit 6a63786 (about a minute of CPU a set). The lock times include the near-integer words.
 
 .. list-table::
    :header-rows: 1
@@ -256,22 +258,24 @@ Until the benches measure a corner, ``nominal()`` stands in with the plan's figu
      - Worst fractional spur, dBc
      - Worst word
    * - tt
-     - 22.4 to 41.8
-     - −53.3
+     - 21.9 to 35.5
+     - −56.2
      - 29 + 65535/65536
    * - ss_hot
-     - 23.0 to 48.8
-     - −54.6
-     - 29 + 1/65536
+     - 22.0 to 40.7
+     - −50.2
+     - 29 + 100/65536
    * - ff_cold
-     - 22.4 to 37.9
-     - −57.2
-     - 30 + 1/65536
+     - 22.6 to 31.7
+     - −53.7
+     - 29 + 100/65536
+
+On the nominal ss_hot set 30 + 1/65536 locks after 40.7 µs and 30 + 777/65536 after 40.4 µs. That set's band 2 meets 30.0 at 1.04 V, 0.6 V above vhold, so the settling from vhold takes 1500 cycles against 930 to 1330 on the measured ss_hot set, where the same words lock within 38 µs.
 
 Open points
 ~~~~~~~~~~~
 
-- The near-integer words are the least robust figure. Their G is learned on the helper word while the reference jitter dithers early, so it ends a few codes from the best value, and small changes of the gear, helper or trim constants move the worst of these words by ±4 dB. Longer helper cycles would average more, at the cost of their lock time.
-- The near-integer words lock after up to 44.9 µs (ss_hot), beyond the 40 µs that the channels meet. A shorter settling tail after closing would help most, which is a pump or filter question rather than a logic one.
+- The near-integer words' spurs move with the seed of the reference jitter, by 3.6 dB at 0.5 ps an edge and 6.7 dB at 4.7 ps on the nominal tt set (the worst of 29 + 1, 29 + 300 and 29 + 65535 over three seeds), by 3.8 to 6.3 dB in the model bench's runs at their own 3.0 to 4.7 ps, and by 1.3 to 8.7 dB on those sets at 0.5 and 0.85 ps, against the 2 dB that DR-24 asks for. G is learned on the helper word within the lock time's budget, and at the model bench's 3 to 4.7 ps an edge no rule can place it within a code there (the bound above). A quieter DTC, or a shorter settling from vhold that leaves the helper more cycles, would help. Both seed tests stay in as expected failures.
+- The lock time is met with little room on the near-integer words (about 37 to 38 µs on the measured sets), most of it the band search and the settling from vhold, whose tail follows R·C1 (2.3 µs at tt) and the distance from vhold to the channel's vctrl.
 - Between codes the DTC's curve is used as simulated, with no history or code-to-code memory (DR-19 compares it separately).
-- ``static_offset`` is added as a charge of Icp·static_offset each cycle, on top of the offset that icp_up ≠ icp_dn gives over the reset pulse. A figure that already holds both (the pump bench's zero-charge offset) should go in with equal pump currents.
+- ``static_offset`` is the detector bench's zero-charge point at the middle channel, with a 150 ps edge through a kit inverter on both inputs. The zero-charge point with the loop's own edges is larger (DR-28) and goes in under the same name and sign when the bench measures it.
