@@ -9,6 +9,7 @@ import time
 
 import numpy as np
 
+import agreement
 import detector
 import divider as divider_bench
 import loop
@@ -142,10 +143,35 @@ def pulse_steps(time, vctrl, edges, before=PULSE_BEFORE, after=PULSE_AFTER):
 
 # fit
 
-def tuning_table(where):
-    """Every band on a grid over the control range, in GHz, from fresh oscillator bench runs."""
+def tuning_table(where, vhold):
+    """Each band's frequency in GHz and settled differential swing in V on a grid over the control
+    range, from fresh oscillator bench runs.
+
+    Every band is run up to the first grid point at or above vhold, which is all that the band
+    search's rule reads from it, and only the band that the rule picks runs over the whole grid.
+    """
     grid = np.linspace(loop.CONTROL_LOW, where.vdd - loop.CONTROL_HEADROOM, GRID_POINTS)
-    return {band: (grid, np.array(vco_bench.tuning(where, band, grid))) for band in range(BANDS)}
+    if not grid[0] <= vhold <= grid[-1]:
+        raise pb.BenchError(f"vhold {vhold:.4f} V lies outside the tuning grid")
+    reach = max(2, int(np.searchsorted(grid, vhold)) + 1)
+    points = {band: [vco_bench.measure(where, band, vctrl) for vctrl in grid[:reach]] for band in range(BANDS)}
+    at_hold = [np.interp(vhold, grid[:reach], [point.frequency_ghz for point in points[band]]) for band in range(BANDS)]
+    below = [band for band in range(BANDS) if at_hold[band] <= loop.target_ghz()]
+    if not below:
+        raise pb.BenchError(f"no band is at or below {loop.target_ghz():.4f} GHz at vhold")
+    points[below[-1]] += [vco_bench.measure(where, below[-1], vctrl) for vctrl in grid[reach:]]
+    table = {band: (grid[:len(row)], np.array([point.frequency_ghz for point in row])) for band, row in points.items()}
+    swings = {band: np.array([point.swing_vppd for point in row]) for band, row in points.items()}
+    return table, swings
+
+
+def swing_at(table, swings, band, vctrl):
+    """The oscillator's differential swing in V at band and vctrl, along the band's grid."""
+    grid = np.asarray(table[band][0], float)
+    values = np.asarray(swings[band], float)
+    if values.shape != grid.shape or not np.all(values > 0) or not grid[0] <= vctrl <= grid[-1]:
+        raise pb.BenchError(f"no swing of band {band} at {vctrl:.4f} V")
+    return float(np.interp(vctrl, grid, values))
 
 
 def divider_fit(where, frequency):
@@ -156,11 +182,23 @@ def divider_fit(where, frequency):
     return delays, max(1, int(round(chain["width"] * frequency)))
 
 
-def fitted_cells(where, table, delays, width):
-    values, residuals = fit.parameters(table, delay=delays, width=width, sample=DIVIDER_SAMPLE)
+def fitted_cells(where, table, delays, width, swing=None, load=None):
+    """The behavioural cells' include. Without a table, swing and load the oscillator keeps its
+    nominal ones, which serves only to read vhold, since none of them reaches the bias cell."""
+    settings = {name: value for name, value in (("swing", swing), ("cvctrl", load)) if value is not None}
+    values, residuals = fit.parameters(table, delay=delays, width=width, sample=DIVIDER_SAMPLE, **settings)
     path = where.folder / "fitted.param"
     path.write_text(fit.include(values, f"the oscillator and divider runs at {where.name}", residuals))
     return values, path
+
+
+def read_vhold(where, logic, top):
+    """vhold at the operating point of the behavioural deck."""
+    pb.run(where, "vhold", vhold_deck(loop.top_deck(where, logic, 0, 0, "vhold.raw", "", top=top, save="names")), minutes=10)
+    vhold = float(pb.rawfile(where.folder / "vhold.raw")["v(xpll.vhold)"][0])
+    if not loop.CONTROL_LOW / 2 < vhold < where.vdd - loop.CONTROL_HEADROOM:
+        raise pb.BenchError(f"vhold reads {vhold:.4f} V at the operating point, outside the control range")
+    return vhold
 
 
 def channel_point(table, vhold, where):
@@ -348,13 +386,15 @@ def settling_run(where, logic, band, values, top, dtc):
     first = first_edge(where, logic, band, start, top, SETTLE_STEP)
     fall, rise = place_reference(where, logic, band, start, top, first, -loop.STEP, dtc, "settle", SETTLE_STEP)
     deck = loop.top_deck(where, logic, band, rise + loop.RUN, "settle.txt", start, top=top, fall=fall, rise=rise)
+    deck = with_vectors(deck, "v(xpll.xvco.frequency)")
     pb.run(where, "settle", with_step(deck, SETTLE_STEP), minutes=40)
     wave = pb.waveforms(where.folder / "settle.txt")
     reference, divider = edges_of(wave, where.vdd / 2, rise, first)
     errors = detector.errors_ps(reference, divider[: len(reference) + 1], loop.PERIOD)
     np.savetxt(where.folder / "settle_errors.txt", errors,
                header="settling run (behavioural oscillator and divider): detector error per reference cycle, ps (positive: divider early)")
-    return vctrl, errors, detector.judge(errors)
+    offset = agreement.start_offset(wave["time"], wave["v(xpll.xvco.frequency)"] * 1e9, reference[0], loop.target_ghz() * 1e9)
+    return vctrl, errors, detector.judge(errors), offset
 
 
 def stepped_reference(deck, fall, rise, cycles, flip_cycle, flip):
@@ -421,53 +461,79 @@ def main():
     where = pb.corner()
     started = time.process_time()
 
+    def cpu():
+        return (time.process_time() - started) / 60 + pb.child_cpu_minutes()
+
     # fit
-    table = tuning_table(where)
     delays, width = divider_fit(where, loop.target_ghz() * 1e9)
-    values, params = fitted_cells(where, table, delays, width)
     gain, lsb, delay0 = loop.gain_codes(where, 1e-9 / loop.target_ghz())
     dtc = (gain, lsb, delay0)
     logic = loop.compile_logic(where.folder, gain)
+    values, params = fitted_cells(where, None, delays, width)
     top = where.folder / "pll_top_behavioural.spice"
     top.write_text(behavioural_top((pb.ROOT / "analog" / "pll_top.spice").read_text(), params))
-    pb.run(where, "vhold", vhold_deck(loop.top_deck(where, logic, 0, 0, "vhold.raw", "", top=top, save="names")), minutes=10)
-    vhold = float(pb.rawfile(where.folder / "vhold.raw")["v(xpll.vhold)"][0])
-    if not loop.CONTROL_LOW / 2 < vhold < where.vdd - loop.CONTROL_HEADROOM:
-        raise pb.BenchError(f"vhold reads {vhold:.4f} V at the operating point, outside the control range")
+    vhold = read_vhold(where, logic, top)
+    table, swings = tuning_table(where, vhold)
+
+    # The oscillator's swing and its load on vctrl are taken at the channel's band and vctrl, and
+    # vhold is read again with the fitted cells.
+    band, vctrl, _ = channel_point(table, vhold, where)
+    swing = swing_at(table, swings, band, vctrl)
+    load = agreement.model_bench().vctrl_load(where, band, vctrl)
+    values, params = fitted_cells(where, table, delays, width, swing, load)
+    vhold = read_vhold(where, logic, top)
+    if channel_point(table, vhold, where)[0] != band:
+        raise pb.BenchError(f"the band moved from {band} when vhold was read with the fitted cells ({vhold:.4f} V)")
     band, vctrl, slope = channel_point(table, vhold, where)
-    fit_cpu = (time.process_time() - started) / 60 + pb.child_cpu_minutes()
+    fit_cpu = cpu()
     print(f"# fit at {where.name}: band {band}, vctrl {vctrl:.4f} V by the band search at vhold {vhold:.4f} V, "
-          f"divider delays {', '.join(f'{value * 1e12:.1f}' for value in delays)} ps, width {width} cycles, G {gain}", flush=True)
+          f"divider delays {', '.join(f'{value * 1e12:.1f}' for value in delays)} ps, width {width} cycles, G {gain}, "
+          f"oscillator swing {swing:.3f} Vppd and vctrl load {load * 1e12:.3f} pF at the channel", flush=True)
 
     # settling run
-    settle_vctrl, errors, verdict = settling_run(where, logic, band, values, top, dtc)
-    settle_cpu = (time.process_time() - started) / 60 + pb.child_cpu_minutes() - fit_cpu
+    settle_vctrl, errors, verdict, (offset_hz, drift) = settling_run(where, logic, band, values, top, dtc)
+    settle_cpu = cpu() - fit_cpu
     print(f"# settle: behavioural oscillator and divider, the rest on transistors, from vctrl {settle_vctrl:.4f} V, "
           f"{len(errors)} reference cycles; per-cycle errors in settle_errors.txt", flush=True)
+    pb.figure("band", band)
+    pb.figure("fit_cpu_minutes", fit_cpu)
+    pb.figure("fit_swing_vppd", swing)
+    pb.figure("fit_vctrl_load_pf", load * 1e12)
+    pb.figure("fallback_locked", int(verdict.locked))
+    pb.figure("fallback_worst_ps", verdict.worst_ps)
+    pb.figure("fallback_slope_ps", verdict.slope_ps)
+    pb.figure("fallback_static_offset_ps", float(np.mean(errors[-detector.WINDOW:])))
+    pb.figure("fallback_cpu_minutes", settle_cpu)
+
+    # model from the settling run's own start
+    blocks = agreement.pump_and_filter(where, settle_vctrl)
+    control = (loop.CONTROL_LOW, where.vdd - loop.CONTROL_HEADROOM)
+    parameters = agreement.loop_parameters(
+        where, agreement.fitted_tuning(values, *control), vhold, control, blocks, load, (delay0, lsb),
+        f"the loop bench's own runs at {where.name}, {agreement.model_bench().revision()}")
+    initial = {"nint": loop.NINT, "frac": loop.FRAC, "band": band, "vctrl": settle_vctrl, "offset_hz": offset_hz,
+               "drift": drift, "gain": gain, "content": loop.CONTENT}
+    step_error = agreement.compare(where, parameters, errors * 1e-12, initial, "settle")
+    model_cpu = cpu() - fit_cpu - settle_cpu
+    pb.figure("step_error_pct", step_error)
+    pb.figure("model_cpu_minutes", model_cpu)
 
     # transistor check
     settled, frequency, card = preset(where, logic, band, vctrl, slope)
     start = reset_detector(card)
     first = first_edge(where, logic, band, start, True)
     count, sign, first_error, power = check_run(where, logic, band, start, first, dtc, float(np.mean(delays)))
-    check_cpu = (time.process_time() - started) / 60 + pb.child_cpu_minutes() - fit_cpu - settle_cpu
+    check_cpu = cpu() - fit_cpu - settle_cpu - model_cpu
     print(f"# check: transistors alone from the quiet loop's preset at vctrl {settled:.4f} V ({frequency:.5f} GHz), "
           f"{CHECK_CYCLES} reference cycles from a first error of {first_error * 1e12:+.1f} ps, the reference "
           f"moved by {FLIP * 1e12:+.0f} ps from cycle {FLIP_CYCLE + 1}", flush=True)
 
-    pb.figure("band", band)
-    pb.figure("fit_cpu_minutes", fit_cpu)
-    pb.figure("fallback_locked", int(verdict.locked))
-    pb.figure("fallback_worst_ps", verdict.worst_ps)
-    pb.figure("fallback_slope_ps", verdict.slope_ps)
-    pb.figure("fallback_static_offset_ps", float(np.mean(errors[-detector.WINDOW:])))
-    pb.figure("fallback_cpu_minutes", settle_cpu)
     pb.figure("count_ok", int(count))
     pb.figure("sign_ok", int(sign))
     pb.figure("check_cpu_minutes", check_cpu)
     pb.figure("locked", int(verdict.locked and count and sign))
     pb.figure("power_mw", power * 1e3)
-    pb.figure("cpu_minutes", (time.process_time() - started) / 60 + pb.child_cpu_minutes())
+    pb.figure("cpu_minutes", cpu())
 
 
 if __name__ == "__main__":

@@ -1,0 +1,186 @@
+"""The loop model against a transistor loop run on the same phase step, started from that run's own state."""
+
+import importlib.util
+import sys
+import time
+
+import numpy as np
+
+import pllbench as pb
+
+sys.path.insert(0, str(pb.ROOT))
+from behavioural import fit  # noqa: E402
+from model import discrete  # noqa: E402
+from model.parameters import CODES, REFERENCE_HZ, Parameters  # noqa: E402
+
+STEP = 100e-12
+SPAN = 0.8e-6
+TUNING_POINTS = 201
+
+# The model's own operating point must be the run's: its band, and its vctrl within this
+VCTRL_TOLERANCE = 1e-3
+
+# The oscillator's start is read between these times, so that the operating point's first
+# picoseconds and the first comparison's pump pulse stay out of it.
+START_AFTER = 0.5e-9
+START_BEFORE = 0.2e-9
+
+
+class AgreementError(pb.BenchError):
+    pass
+
+
+# measurement
+
+def _sequence(values, what):
+    values = np.asarray(values, float)
+    if values.ndim != 1 or len(values) == 0:
+        raise AgreementError(f"no {what}")
+    if not np.all(np.isfinite(values)):
+        raise AgreementError(f"{what} hold a value that is not finite")
+    return values
+
+
+def first_cycles(errors, span=SPAN, period=1 / REFERENCE_HZ):
+    """The detector errors of the first span of a run, one a reference cycle."""
+    errors = _sequence(errors, "detector errors")
+    count = int(round(span / period))
+    if len(errors) < count:
+        raise AgreementError(f"{len(errors)} detector errors, fewer than the {count} cycles of {span * 1e6:g} us")
+    return errors[:count]
+
+
+def worst_difference(run, model):
+    """Cycle and value (run less model, s) of the largest difference between two detector-error
+    sequences, cycle by cycle. Both must hold the same number of cycles."""
+    run, model = _sequence(run, "run errors"), _sequence(model, "model errors")
+    if run.shape != model.shape:
+        raise AgreementError(f"the run has {len(run)} detector errors and the model {len(model)}")
+    difference = run - model
+    cycle = int(np.argmax(np.abs(difference)))
+    return cycle, float(difference[cycle])
+
+
+def step_error_pct(run, model, step=STEP):
+    """Largest difference of the two detector-error sequences (s), as a percentage of the step (s)."""
+    if not (np.isfinite(step) and step > 0):
+        raise AgreementError(f"the step must be positive, got {step!r}")
+    return 100 * abs(worst_difference(run, model)[1]) / step
+
+
+def start_offset(time, frequency, first, target):
+    """The oscillator's frequency offset from target at the first comparison and its drift, in Hz
+    and Hz/s, from a line fitted to its frequency (Hz) before that comparison (s)."""
+    time, frequency = np.asarray(time, float), np.asarray(frequency, float)
+    if time.ndim != 1 or time.shape != frequency.shape or not np.all(np.isfinite(frequency)):
+        raise AgreementError("the oscillator's frequency is missing or garbled")
+    window = (time >= START_AFTER) & (time <= first - START_BEFORE)
+    if np.count_nonzero(window) < 3 or np.any(np.diff(time[window]) <= 0):
+        raise AgreementError("the run holds no stretch of the oscillator's frequency before the first comparison")
+    slope, level = np.polyfit((time[window] - first) * 1e9, frequency[window] - target, 1)
+    return float(level), float(slope * 1e9)
+
+
+# parameters
+
+def model_bench():
+    """benches/model.py, loaded under another name, since "model" is the model package."""
+    if "model_bench" not in sys.modules:
+        spec = importlib.util.spec_from_file_location("model_bench", pb.ROOT / "benches" / "model.py")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        sys.modules["model_bench"] = module
+    return sys.modules["model_bench"]
+
+
+def pump_and_filter(where, vctrl):
+    """Pump currents at trim 4, reset pulse, early threshold and the zero-charge offset from the
+    model bench's detector run into a held vctrl, and R, C1 and C2 from its filter fit."""
+    bench = model_bench()
+    found = bench.detector_figures(*bench.detector_run(where, "agree_detector", vctrl, bench.threshold_plan()))
+    r, c1, c2 = bench.filter_fit(where)
+    return {"icp_up": found["icp_up"], "icp_dn": found["icp_dn"], "reset_pulse": found["reset_pulse"],
+            "early_threshold": found["early_threshold"], "static_offset": found["static_offset"],
+            "r": r, "c1": c1, "c2": c2}
+
+
+def fitted_tuning(values, low, high, points=TUNING_POINTS):
+    """The behavioural oscillator's fitted curves as the model's tuning table, in Hz."""
+    grid = np.linspace(low, high, points)
+    return {band: (grid, np.array([fit.frequency_ghz(values, band, vctrl) for vctrl in grid]) * 1e9)
+            for band in range(fit.BANDS)}
+
+
+def line_tuning(band, vctrl, slope, target, low, high):
+    """One band as a line through the run's own vctrl and the target, with the slope (Hz/V) there."""
+    if not (slope > 0 and low < vctrl < high):
+        raise AgreementError(f"no tuning line through {vctrl:.4f} V at {slope / 1e6:.1f} MHz/V")
+    grid = np.array([low, high])
+    return {band: (grid, target + slope * (grid - vctrl))}
+
+
+def loop_parameters(where, tuning, vhold, control, blocks, load, dtc, source):
+    """The model's parameters for one loop run: blocks from pump_and_filter, the oscillator's vctrl
+    load, and a DTC that is straight between its simulated end points (delay0 and step, s)."""
+    delay0, step = dtc
+    p = Parameters(tuning=tuning, vhold=vhold, control_low=control[0], control_high=control[1], c_vctrl=load,
+                   dtc_delay=delay0 + step * np.arange(CODES), reference_jitter=0.0, pump_noise=0.0,
+                   corner=where.name, temperature=where.temp + 273.15, source=source, **blocks)
+    try:
+        discrete.check(p)
+    except discrete.ModelError as error:
+        raise AgreementError(f"the measured parameters do not make a model: {error}") from None
+    return p
+
+
+def model_errors(p, nint, frac, band, vctrl, first_error, cycles, offset_hz, drift, gain, content):
+    """The model's detector errors (s) from the run's own start: its first error, band, vctrl,
+    frequency offset and drift, G and accumulator content, with the bleed off."""
+    try:
+        own_band, own_vctrl = p.operating_point(nint + frac / 65536)
+        if own_band != band or abs(own_vctrl - vctrl) > VCTRL_TOLERANCE:
+            raise AgreementError(f"the model starts on band {own_band} at {own_vctrl:.4f} V, the run on band {band} at {vctrl:.4f} V")
+        return discrete.step_response(p, nint, frac, step=-first_error, cycles=cycles, offset_hz=offset_hz,
+                                      drift_hz_per_s=drift, gain=gain, content=content)
+    except discrete.ModelError as error:
+        raise AgreementError(f"the model refused the run's start: {error}") from None
+
+
+def compare(where, p, run, start, name):
+    """step_error_pct of the run's detector errors (s) over SPAN against the model from the run's
+    start, which holds nint, frac, band, vctrl, offset_hz, drift, gain and content. Both sequences
+    go to NAME_errors.txt."""
+    run = first_cycles(run)
+    model = model_errors(p, start["nint"], start["frac"], start["band"], start["vctrl"], run[0], len(run),
+                         start["offset_hz"], start["drift"], start["gain"], start["content"])
+    cycle, difference = worst_difference(run, model)
+    np.savetxt(where.folder / f"{name}_errors.txt", np.column_stack([run, model]) * 1e12, fmt="%.4f",
+               header=f"detector error per reference cycle, ps: {name} run, model ({p.source})")
+    print(f"# {name} against the model: largest difference {difference * 1e12:+.2f} ps at cycle {cycle}, "
+          f"run {run[cycle] * 1e12:+.2f} ps, model {model[cycle] * 1e12:+.2f} ps; Icp {p.icp_up * 1e6:.2f}/{p.icp_dn * 1e6:.2f} uA, "
+          f"R {p.r / 1e3:.2f} kohm, C1 {p.c1 * 1e12:.1f} pF, C2 {p.c2 * 1e12:.2f} pF, vctrl load {p.c_vctrl * 1e12:.3f} pF, "
+          f"Kvco {p.kvco(start['band'], start['vctrl']) / 1e6:.1f} MHz/V, static offset {p.static_offset * 1e12:+.2f} ps, "
+          f"reset pulse {p.reset_pulse * 1e12:.0f} ps, offset {start['offset_hz'] / 1e3:+.1f} kHz, "
+          f"drift {start['drift'] * 1e-9:+.2f} kHz/us", flush=True)
+    return step_error_pct(run, model)
+
+
+def direct(run, nint, frac, content, control, target):
+    """step_error_pct of the direct transistor run against the model started from it.
+
+    run holds the direct run's band, vctrl, Kvco (slope, Hz/V), frequency offset and drift at the end
+    of its preset, G, the DTC's delay0 and step, and its detector errors (s). The oscillator is the
+    transistor one, so its tuning is a line of the run's own slope through its vctrl and the target,
+    and vhold is the value that the run's band search used.
+    """
+    where = pb.corner()
+    started = time.process_time() / 60 + pb.child_cpu_minutes()
+    blocks = pump_and_filter(where, run["vctrl"])
+    load = model_bench().vctrl_load(where, run["band"], run["vctrl"])
+    tuning = line_tuning(run["band"], run["vctrl"], run["slope"], target, *control)
+    p = loop_parameters(where, tuning, Parameters().vhold, control, blocks, load, run["dtc"],
+                        f"the direct loop run's own block runs at {where.name}, {model_bench().revision()}")
+    start = {"nint": nint, "frac": frac, "band": run["band"], "vctrl": run["vctrl"], "offset_hz": run["offset_hz"],
+             "drift": run["drift"], "gain": run["gain"], "content": content}
+    pb.figure("step_error_pct", compare(where, p, run["errors"], start, "direct"))
+    pb.figure("model_cpu_minutes", time.process_time() / 60 + pb.child_cpu_minutes() - started)
