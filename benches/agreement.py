@@ -7,6 +7,7 @@ import time
 import numpy as np
 
 import pllbench as pb
+import pump as pump_bench
 
 sys.path.insert(0, str(pb.ROOT))
 from behavioural import fit  # noqa: E402
@@ -69,16 +70,15 @@ def step_error_pct(run, model, step=STEP):
 
 
 def start_offset(time, frequency, first, target):
-    """The oscillator's frequency offset from target at the first comparison and its drift, in Hz
-    and Hz/s, from a line fitted to its frequency (Hz) before that comparison (s)."""
+    """The oscillator's frequency offset from target (Hz) at the first comparison (s), from a line
+    fitted to its frequency (Hz) before that comparison."""
     time, frequency = np.asarray(time, float), np.asarray(frequency, float)
     if time.ndim != 1 or time.shape != frequency.shape or not np.all(np.isfinite(frequency)):
         raise AgreementError("the oscillator's frequency is missing or garbled")
     window = (time >= START_AFTER) & (time <= first - START_BEFORE)
     if np.count_nonzero(window) < 3 or np.any(np.diff(time[window]) <= 0):
         raise AgreementError("the run holds no stretch of the oscillator's frequency before the first comparison")
-    slope, level = np.polyfit((time[window] - first) * 1e9, frequency[window] - target, 1)
-    return float(level), float(slope * 1e9)
+    return float(np.polyfit((time[window] - first) * 1e9, frequency[window] - target, 1)[1])
 
 
 # parameters
@@ -93,15 +93,22 @@ def model_bench():
     return sys.modules["model_bench"]
 
 
-def pump_and_filter(where, vctrl):
-    """Pump currents at trim 4, reset pulse, early threshold and the zero-charge offset from the
-    model bench's detector run into a held vctrl, and R, C1 and C2 from its filter fit."""
-    bench = model_bench()
-    found = bench.detector_figures(*bench.detector_run(where, "agree_detector", vctrl, bench.threshold_plan()))
-    r, c1, c2 = bench.filter_fit(where)
-    return {"icp_up": found["icp_up"], "icp_dn": found["icp_dn"], "reset_pulse": found["reset_pulse"],
-            "early_threshold": found["early_threshold"], "static_offset": found["static_offset"],
-            "r": r, "c1": c1, "c2": c2}
+def detector_figures(errors, charges, up, down):
+    """The zero-charge offset (s), the pump current (A) and the reset pulse (s) from a run with vctrl
+    held: a line through each cycle's net charge against its detector error, and the median overlap
+    of UP and DN.
+
+    The zero-charge offset already holds what the UP and DN mismatch leaves over the reset pulse, so
+    the model takes both currents at the line's slope, which would otherwise count it twice.
+    """
+    errors, charges = _sequence(errors, "detector errors"), _sequence(charges, "pump charges")
+    if errors.shape != charges.shape or len(errors) < 3:
+        raise AgreementError("the held run needs three or more cycles with one charge each")
+    if not (np.any(errors < 0) and np.any(errors > 0)):
+        raise AgreementError("the held run's errors do not lie on both sides of zero")
+    offset, current = pump_bench.zero_charge_offset(errors, charges)
+    return {"static_offset": float(offset), "icp_up": float(current), "icp_dn": float(current),
+            "reset_pulse": model_bench().reset_pulse(up, down)}
 
 
 def fitted_tuning(values, low, high, points=TUNING_POINTS):
@@ -149,15 +156,15 @@ def model_errors(p, nint, frac, band, vctrl, first_error, cycles, offset_hz, dri
 def compare(where, p, run, start, name):
     """step_error_pct of the run's detector errors (s) over SPAN against the model from the run's
     start, which holds nint, frac, band, vctrl, offset_hz, drift, gain and content. Both sequences
-    go to NAME_errors.txt."""
+    go to agreement_NAME.txt."""
     run = first_cycles(run)
     model = model_errors(p, start["nint"], start["frac"], start["band"], start["vctrl"], run[0], len(run),
                          start["offset_hz"], start["drift"], start["gain"], start["content"])
     cycle, difference = worst_difference(run, model)
-    np.savetxt(where.folder / f"{name}_errors.txt", np.column_stack([run, model]) * 1e12, fmt="%.4f",
+    np.savetxt(where.folder / f"agreement_{name}.txt", np.column_stack([run, model]) * 1e12, fmt="%.4f",
                header=f"detector error per reference cycle, ps: {name} run, model ({p.source})")
     print(f"# {name} against the model: largest difference {difference * 1e12:+.2f} ps at cycle {cycle}, "
-          f"run {run[cycle] * 1e12:+.2f} ps, model {model[cycle] * 1e12:+.2f} ps; Icp {p.icp_up * 1e6:.2f}/{p.icp_dn * 1e6:.2f} uA, "
+          f"run {run[cycle] * 1e12:+.2f} ps, model {model[cycle] * 1e12:+.2f} ps; Icp {p.icp * 1e6:.2f} uA, "
           f"R {p.r / 1e3:.2f} kohm, C1 {p.c1 * 1e12:.1f} pF, C2 {p.c2 * 1e12:.2f} pF, vctrl load {p.c_vctrl * 1e12:.3f} pF, "
           f"Kvco {p.kvco(start['band'], start['vctrl']) / 1e6:.1f} MHz/V, static offset {p.static_offset * 1e12:+.2f} ps, "
           f"reset pulse {p.reset_pulse * 1e12:.0f} ps, offset {start['offset_hz'] / 1e3:+.1f} kHz, "
@@ -168,14 +175,19 @@ def compare(where, p, run, start, name):
 def direct(run, nint, frac, content, control, target):
     """step_error_pct of the direct transistor run against the model started from it.
 
-    run holds the direct run's band, vctrl, Kvco (slope, Hz/V), frequency offset and drift at the end
-    of its preset, G, the DTC's delay0 and step, and its detector errors (s). The oscillator is the
-    transistor one, so its tuning is a line of the run's own slope through its vctrl and the target,
-    and vhold is the value that the run's band search used.
+    run holds the direct run's logic, band, start card and reference edges, its vctrl, Kvco (slope,
+    Hz/V), frequency offset and drift at the end of its preset, G, the DTC's delay0 and step, and its
+    detector errors (s). The detector and pump come from the whole transistor deck with vctrl held,
+    started as the run was. The oscillator is the transistor one, so its tuning is a line of the run's
+    own slope through its vctrl and the target, and vhold is the value that the run's band search used.
     """
+    import fallback
+
     where = pb.corner()
     started = time.process_time() / 60 + pb.child_cpu_minutes()
-    blocks = pump_and_filter(where, run["vctrl"])
+    held = fallback.held_run(where, run["logic"], run["band"], (pb.ROOT / "analog" / "pll_top.spice").read_text(),
+                             run["start"], run["fall"] + STEP, run["rise"] + STEP, run["vctrl"], "held")
+    blocks = detector_figures(*held) | dict(zip(("r", "c1", "c2"), model_bench().filter_fit(where)))
     load = model_bench().vctrl_load(where, run["band"], run["vctrl"])
     tuning = line_tuning(run["band"], run["vctrl"], run["slope"], target, *control)
     p = loop_parameters(where, tuning, Parameters().vhold, control, blocks, load, run["dtc"],

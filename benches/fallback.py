@@ -6,6 +6,7 @@ import io
 import re
 import sys
 import time
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -33,6 +34,12 @@ SETTLE_STEP = 20e-12
 # The chain reads a P change 5 ns before edge k into the interval that starts at k (loop.MODULUS_LEAD),
 # and the behavioural divider latches P 3.5 cycles into each interval with sample = 4, which matches it.
 DIVIDER_SAMPLE = 4
+
+# The held run moves the reference by these amounts from a zero detector error, two cycles at zero
+# first, with vctrl held at the settling run's start. The offsets cover the settling run's errors
+# and put five points within 30 ps of zero, where the zero-charge point lies.
+HELD_PLAN = (0.0, 0.0, -90e-12, -30e-12, 10e-12, -10e-12, 30e-12, -60e-12, 0.0)
+HELD_SETTLE = 2
 
 # transistor check
 CHECK_CYCLES = 10
@@ -378,6 +385,17 @@ def edges_of(wave, level, rise, first):
 
 # runs
 
+@dataclass
+class Settling:
+    vctrl: float
+    errors: np.ndarray  # ps
+    verdict: detector.Lock
+    offset_hz: float  # the oscillator's offset from the channel at the first comparison
+    start: str
+    fall: float
+    rise: float
+
+
 def settling_run(where, logic, band, values, top, dtc):
     """The behavioural loop from the channel's operating point, reference advanced by loop.STEP."""
     vctrl = behavioural_vctrl(values, band, loop.target_ghz())
@@ -394,7 +412,60 @@ def settling_run(where, logic, band, values, top, dtc):
     np.savetxt(where.folder / "settle_errors.txt", errors,
                header="settling run (behavioural oscillator and divider): detector error per reference cycle, ps (positive: divider early)")
     offset = agreement.start_offset(wave["time"], wave["v(xpll.xvco.frequency)"] * 1e9, reference[0], loop.target_ghz() * 1e9)
-    return vctrl, errors, detector.judge(errors), offset
+    return Settling(vctrl, errors, detector.judge(errors), offset, start, fall, rise)
+
+
+def held_top(text, vctrl):
+    """pll_top with the pump's output through a 0 V ammeter onto vctrl, which a source holds at vctrl (V)."""
+    probed = probed_top(text)
+    return probed.replace("\nvprobe pump_out vctrl 0", f"\nvprobe pump_out vctrl 0\nvheld vctrl vss {vctrl:.9g}", 1)
+
+
+def shifted_reference(deck, fall, rise, shifts):
+    """The deck with rising reference edge k (from 0) moved by shifts[k] and its next falling edge with it,
+    each edge as loop.reference_source makes it."""
+    lines = [line for line in deck.split("\n") if line.startswith("vref ref_source 0 pulse(")]
+    if len(lines) != 1:
+        raise pb.BenchError("the loop deck does not hold one pulsed reference")
+    points = [(0.0, "{vdd}"), (fall, "{vdd}"), (fall + loop.EDGE, "0")]
+    for k, shift in enumerate(shifts):
+        up = rise + k * loop.PERIOD + shift
+        down = fall + (k + 1) * loop.PERIOD + shift
+        points += [(up, "0"), (up + loop.EDGE, "{vdd}"), (down, "{vdd}"), (down + loop.EDGE, "0")]
+    times = [point[0] for point in points]
+    if np.any(np.diff(times) <= 0):
+        raise pb.BenchError("the shifted reference's edges overlap")
+    text = " ".join(f"{when:.6e} {level}" for when, level in points)
+    return deck.replace(lines[0], f"vref ref_source 0 pwl({text})")
+
+
+def held_run(where, logic, band, top_text, start, fall, rise, vctrl, name, step=None):
+    """The loop deck with vctrl held, from a start whose reference edges at (fall, rise) give a zero
+    detector error, the reference moved by HELD_PLAN. Returns each cycle's detector error, net pump
+    charge and UP and DN widths (s, C, s, s), the settling cycles left out."""
+    top = where.folder / f"pll_top_{name}.spice"
+    top.write_text(held_top(top_text, vctrl))
+    stop = rise + len(HELD_PLAN) * loop.PERIOD + 1e-9
+    deck = loop.top_deck(where, logic, band, stop, f"{name}.txt", start, top=top, fall=fall, rise=rise)
+    deck = shifted_reference(with_vectors(deck, "i(v.xpll.vprobe)"), fall, rise, HELD_PLAN)
+    loop.check_operating_point(name, pb.run(where, name, deck if step is None else with_step(deck, step), minutes=20))
+    wave = pb.waveforms(where.folder / f"{name}.txt")
+    level = where.vdd / 2
+    reference = pb.crossings(wave["time"], wave["v(xpll.dref)"], level, rising=True)
+    reference = reference[reference > rise][:len(HELD_PLAN)]
+    divider = pb.crossings(wave["time"], wave["v(fdiv)"], level, rising=True)
+    if len(reference) != len(HELD_PLAN):
+        raise pb.BenchError(f"{name}: {len(reference)} reference edges, not {len(HELD_PLAN)}")
+    errors = detector.errors_ps(reference, divider, loop.PERIOD) * 1e-12
+    bounds = np.append(reference - loop.PERIOD / 2, reference[-1] + loop.PERIOD / 2)
+    charges = pump_bench.charges(wave["time"], wave["i(v.xpll.vprobe)"], bounds)
+    bench = agreement.model_bench()
+    up, down = [bench.cycle_widths(bench.high_pulses(wave["time"], wave[vector], level), bounds)
+                for vector in ("v(xpll.up)", "v(xpll.dn)")]
+    used = slice(HELD_SETTLE, None)
+    print(f"# {name}: vctrl held at {vctrl:.4f} V, errors {np.round(errors[used] * 1e12, 2).tolist()} ps, "
+          f"net charge {np.round(charges[used] * 1e15, 3).tolist()} fC", flush=True)
+    return errors[used], charges[used], up[used], down[used]
 
 
 def stepped_reference(deck, fall, rise, cycles, flip_cycle, flip):
@@ -491,9 +562,10 @@ def main():
           f"oscillator swing {swing:.3f} Vppd and vctrl load {load * 1e12:.3f} pF at the channel", flush=True)
 
     # settling run
-    settle_vctrl, errors, verdict, (offset_hz, drift) = settling_run(where, logic, band, values, top, dtc)
+    settling = settling_run(where, logic, band, values, top, dtc)
+    errors, verdict = settling.errors, settling.verdict
     settle_cpu = cpu() - fit_cpu
-    print(f"# settle: behavioural oscillator and divider, the rest on transistors, from vctrl {settle_vctrl:.4f} V, "
+    print(f"# settle: behavioural oscillator and divider, the rest on transistors, from vctrl {settling.vctrl:.4f} V, "
           f"{len(errors)} reference cycles; per-cycle errors in settle_errors.txt", flush=True)
     pb.figure("band", band)
     pb.figure("fit_cpu_minutes", fit_cpu)
@@ -505,14 +577,19 @@ def main():
     pb.figure("fallback_static_offset_ps", float(np.mean(errors[-detector.WINDOW:])))
     pb.figure("fallback_cpu_minutes", settle_cpu)
 
-    # model from the settling run's own start
-    blocks = agreement.pump_and_filter(where, settle_vctrl)
+    # The model starts from the settling run's own state. Its detector and pump come from the same
+    # deck with vctrl held at the run's start, so they see the loop's own edges, and its filter and
+    # DTC from the filter fit and the end codes that gave G. The behavioural oscillator has no slow
+    # state of its own, so the model takes its offset at the first comparison and no drift.
+    held = held_run(where, logic, band, top.read_text(), settling.start, settling.fall + loop.STEP,
+                    settling.rise + loop.STEP, settling.vctrl, "held", SETTLE_STEP)
+    blocks = agreement.detector_figures(*held) | dict(zip(("r", "c1", "c2"), agreement.model_bench().filter_fit(where)))
     control = (loop.CONTROL_LOW, where.vdd - loop.CONTROL_HEADROOM)
     parameters = agreement.loop_parameters(
         where, agreement.fitted_tuning(values, *control), vhold, control, blocks, load, (delay0, lsb),
         f"the loop bench's own runs at {where.name}, {agreement.model_bench().revision()}")
-    initial = {"nint": loop.NINT, "frac": loop.FRAC, "band": band, "vctrl": settle_vctrl, "offset_hz": offset_hz,
-               "drift": drift, "gain": gain, "content": loop.CONTENT}
+    initial = {"nint": loop.NINT, "frac": loop.FRAC, "band": band, "vctrl": settling.vctrl,
+               "offset_hz": settling.offset_hz, "drift": 0.0, "gain": gain, "content": loop.CONTENT}
     step_error = agreement.compare(where, parameters, errors * 1e-12, initial, "settle")
     model_cpu = cpu() - fit_cpu - settle_cpu
     pb.figure("step_error_pct", step_error)

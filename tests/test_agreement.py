@@ -94,22 +94,18 @@ class FirstCycles(unittest.TestCase):
 
 
 class StartOffset(unittest.TestCase):
-    def test_offset_and_drift_of_a_known_line(self):
+    def test_offset_of_a_known_line_either_way(self):
         time = np.linspace(0, 12e-9, 601)
         target = 2.937e9
         frequency = target + 250e3 + 40e3 / 1e-6 * (time - 11e-9)
-        offset, drift = agreement.start_offset(time, frequency, 11e-9, target)
-        self.assertAlmostEqual(offset, 250e3, delta=1.0)
-        self.assertAlmostEqual(drift / 1e9, 40.0, delta=0.01)
-        offset, drift = agreement.start_offset(time, 2 * target - frequency, 11e-9, target)
-        self.assertAlmostEqual(offset, -250e3, delta=1.0)
-        self.assertAlmostEqual(drift / 1e9, -40.0, delta=0.01)
+        self.assertAlmostEqual(agreement.start_offset(time, frequency, 11e-9, target), 250e3, delta=1.0)
+        self.assertAlmostEqual(agreement.start_offset(time, 2 * target - frequency, 11e-9, target), -250e3, delta=1.0)
+        self.assertAlmostEqual(agreement.start_offset(time, frequency, 6e-9, target), 249.8e3, delta=1.0)
 
     def test_the_first_comparison_is_left_out(self):
         time = np.linspace(0, 12e-9, 1201)
         frequency = np.where(time > 10.9e-9, 3.0e9, 2.937e9)
-        offset, drift = agreement.start_offset(time, frequency, 11e-9, 2.937e9)
-        self.assertEqual((round(offset), round(drift)), (0, 0))
+        self.assertEqual(round(agreement.start_offset(time, frequency, 11e-9, 2.937e9)), 0)
 
     def test_missing_or_garbled_frequency_fails(self):
         time = np.linspace(0, 12e-9, 601)
@@ -180,6 +176,39 @@ class ModelStart(unittest.TestCase):
         with self.assertRaises(agreement.AgreementError):
             agreement.loop_parameters(where, self.p.tuning, 0.45, (0.35, 1.40), blocks | {"c1": -1e-12}, 1.5e-12,
                                       (100e-12, 0.6e-12), "test")
+
+
+class DetectorFigures(unittest.TestCase):
+    def cycles(self, offset=4e-12, up=78e-6, down=80e-6):
+        """A pump whose charge a cycle is -I (error - offset), with I = up for late and down for early dividers."""
+        errors = np.array([-90, -30, 10, -10, 30, -60, 0]) * 1e-12
+        charges = -np.where(errors < offset, up, down) * (errors - offset)
+        return errors, charges, np.full(7, 260e-12), np.full(7, 250e-12)
+
+    def test_zero_charge_point_and_current_either_side(self):
+        for offset in (4e-12, -6e-12):
+            with self.subTest(offset=offset):
+                found = agreement.detector_figures(*self.cycles(offset, 79e-6, 79e-6))
+                self.assertAlmostEqual(found["static_offset"], offset, delta=1e-16)
+                self.assertAlmostEqual(found["icp_up"], 79e-6, delta=1e-12)
+                self.assertEqual(found["icp_up"], found["icp_dn"])
+                self.assertAlmostEqual(found["reset_pulse"], 250e-12, delta=1e-18)
+
+    def test_mismatched_currents_go_in_as_one(self):
+        found = agreement.detector_figures(*self.cycles(0.0, 76e-6, 80e-6))
+        self.assertEqual(found["icp_up"], found["icp_dn"])
+        self.assertGreater(found["icp_up"], 75e-6)
+        self.assertLess(found["icp_up"], 81e-6)
+        self.assertLess(abs(found["static_offset"]), 2e-12)
+
+    def test_swapped_pump_or_garbled_cycles_fail(self):
+        errors, charges, up, down = self.cycles()
+        cases = {"swapped": (errors, -charges, up, down), "one side": (np.abs(errors) + 1e-12, charges, up, down),
+                 "ragged": (errors, charges[:-1], up, down), "nan": (errors, np.append(charges[:-1], np.nan), up, down),
+                 "short": (errors[:2], charges[:2], up[:2], down[:2]), "no pulse": (errors, charges, up, np.zeros(7))}
+        for name, case in cases.items():
+            with self.subTest(name), self.assertRaises(agreement.pb.BenchError):
+                agreement.detector_figures(*case)
 
 
 if __name__ == "__main__":
