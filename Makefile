@@ -5,7 +5,7 @@ CORNER ?= tt
 # signoff's -j: CPUs capped by a cgroup quota (tools/cores)
 CORES ?= $(shell tools/cores)
 
-.PHONY: setup tables test unit rtl signoff loop loop-direct channels bench design-benches clean
+.PHONY: setup tables test unit rtl signoff loop loop-direct agreement channels bench design-benches clean
 
 setup: build/venv/.done
 
@@ -33,6 +33,10 @@ loop: setup
 # the whole loop on transistors in one run, over 30 CPU minutes, outside CI
 loop-direct: setup
 	PLL_LOOP=direct signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the model against the direct run at tt, step_error_pct as the loop bench prints it, outside CI
+agreement: setup
+	PLL_LOOP=agreement signoff sim $(CONFIG) loop --corner tt
 
 # the loop at tt on six channels, outside CI (about 55 CPU minutes each on a loaded machine), and doc/channels.rst
 channels: setup

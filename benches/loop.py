@@ -616,10 +616,14 @@ def direct():
     pb.figure("power_mw", power * 1e3)
     pb.figure("clk_out_vppd", swing)
     pb.figure("cpu_minutes", (time.process_time() - started) / 60 + pb.child_cpu_minutes())
+    return {"logic": logic, "band": band, "start": start, "fall": fall, "rise": rise, "vctrl": settled.vctrl, "slope": slope * 1e9,
+            "offset_hz": settled.frequency * 1e9 - target_ghz() * 1e9, "drift": settled.drift, "gain": gain,
+            "dtc": (delay0, lsb), "errors": errors * 1e-12}
 
 
 def main():
-    """The direct run where PLL_LOOP is "direct", else the specification's two-run fallback.
+    """The direct run where PLL_LOOP is "direct", the direct run and the model from its start where it is
+    "agreement", else the specification's two-run fallback.
 
     The direct run took 53 to 66 CPU minutes at tt and ss_hot on the design machine of 2026-12-23,
     over the 30 after which the two runs serve in its place, so the fallback is the bench's own
@@ -628,11 +632,14 @@ def main():
     mode = os.environ.get(MODE_VARIABLE, "fallback")
     if mode == "direct":
         direct()
+    elif mode == "agreement":
+        import agreement
+        agreement.direct(direct(), NINT, FRAC, CONTENT, (CONTROL_LOW, pb.corner().vdd - CONTROL_HEADROOM), target_ghz() * 1e9)
     elif mode == "fallback":
         import fallback
         fallback.main()
     else:
-        raise pb.BenchError(f"{MODE_VARIABLE} is {mode!r}, not direct or fallback")
+        raise pb.BenchError(f"{MODE_VARIABLE} is {mode!r}, not direct, agreement or fallback")
 
 
 if __name__ == "__main__":
