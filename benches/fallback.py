@@ -457,15 +457,17 @@ def held_run(where, logic, band, top_text, start, fall, rise, vctrl, name, step=
     if len(reference) != len(HELD_PLAN):
         raise pb.BenchError(f"{name}: {len(reference)} reference edges, not {len(HELD_PLAN)}")
     errors = detector.errors_ps(reference, divider, loop.PERIOD) * 1e-12
-    bounds = np.append(reference - loop.PERIOD / 2, reference[-1] + loop.PERIOD / 2)
+    # The settling cycles are left out before the pulses are read, since the detector may leave its
+    # operating point with UP and DN on together once.
+    bounds = np.append(reference - loop.PERIOD / 2, reference[-1] + loop.PERIOD / 2)[HELD_SETTLE:]
     charges = pump_bench.charges(wave["time"], wave["i(v.xpll.vprobe)"], bounds)
     bench = agreement.model_bench()
     up, down = [bench.cycle_widths(bench.high_pulses(wave["time"], wave[vector], level), bounds)
                 for vector in ("v(xpll.up)", "v(xpll.dn)")]
-    used = slice(HELD_SETTLE, None)
-    print(f"# {name}: vctrl held at {vctrl:.4f} V, errors {np.round(errors[used] * 1e12, 2).tolist()} ps, "
-          f"net charge {np.round(charges[used] * 1e15, 3).tolist()} fC", flush=True)
-    return errors[used], charges[used], up[used], down[used]
+    errors = errors[HELD_SETTLE:]
+    print(f"# {name}: vctrl held at {vctrl:.4f} V, errors {np.round(errors * 1e12, 2).tolist()} ps, "
+          f"net charge {np.round(charges * 1e15, 3).tolist()} fC", flush=True)
+    return errors, charges, up, down
 
 
 def stepped_reference(deck, fall, rise, cycles, flip_cycle, flip):

@@ -103,5 +103,34 @@ class FittedCellsTest(unittest.TestCase):
                 fallback.fitted_cells(where, table, [680e-12], 4, 1.47, -1e-12)
 
 
+class HeldDeckTest(unittest.TestCase):
+    def test_vctrl_is_held_behind_the_pump_probe(self):
+        text = (ROOT / "analog" / "pll_top.spice").read_text()
+        top = fallback.held_top(text, 0.4661)
+        self.assertIn("xcp vdd vss up upb dn dnb pump_out ib_cp", top)
+        self.assertIn("\nvprobe pump_out vctrl 0\nvheld vctrl vss 0.4661\n", top)
+        self.assertEqual(top.count("vheld "), 1)
+        with self.assertRaises(pllbench.BenchError):
+            fallback.held_top(text.replace("dnb vctrl ib_cp", "dnb ib_cp vctrl"), 0.4661)
+
+    def test_each_reference_edge_takes_its_own_shift(self):
+        where = types.SimpleNamespace(header=Path("header.spice"), netlist=Path("cells.spice"), folder=Path("."))
+        fall, rise = 4e-9, 9e-9
+        deck = loop.top_deck(where, Path("logic.vvp"), 1, 100e-9, "run.txt", "", top=Path("top.spice"), fall=fall, rise=rise)
+        shifts = np.array(fallback.HELD_PLAN)
+        source = next(line for line in fallback.shifted_reference(deck, fall, rise, shifts).split("\n") if line.startswith("vref "))
+        words = source[source.index("(") + 1:source.rindex(")")].split()
+        times = np.array([float(word) for word in words[::2]])
+        levels = words[1::2]
+        rising = times[[k for k in range(1, len(times)) if levels[k] == "{vdd}" and levels[k - 1] == "0"]] - loop.EDGE
+        falling = times[[k for k in range(1, len(times)) if levels[k] == "0" and levels[k - 1] == "{vdd}"]] - loop.EDGE
+        np.testing.assert_allclose(rising, rise + loop.PERIOD * np.arange(len(shifts)) + shifts, atol=1e-15)
+        np.testing.assert_allclose(falling[1:], fall + loop.PERIOD * np.arange(1, len(shifts) + 1) + shifts, atol=1e-15)
+        with self.assertRaises(pllbench.BenchError):
+            fallback.shifted_reference(deck, fall, rise, [0.0, -6e-9])
+        with self.assertRaises(pllbench.BenchError):
+            fallback.shifted_reference(deck.replace("vref ref_source", "vsource ref_source"), fall, rise, shifts)
+
+
 if __name__ == "__main__":
     unittest.main()
