@@ -268,6 +268,36 @@ Until the benches measure a corner, ``nominal()`` stands in with the plan's figu
      - −57.2
      - 30 + 1/65536
 
+Agreement with the loop bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench prints ``step_error_pct`` for the model_agreement row at every corner (``benches/agreement.py``). After its settling run it starts ``step_response`` from that run's own state and compares the two detector-error sequences cycle by cycle over the first 0.8 µs (80 cycles). The figure is the largest difference as a share of 100 ps. The model run is noiseless, like the transient, so the reference jitter is left out.
+
+The parameters come from the loop bench's own runs at the corner, not from the model bench's:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Source
+   * - Tuning, Kvco, vhold
+     - The behavioural oscillator's fitted curves, sampled at 201 points, and vhold from the behavioural deck's operating point. The model's band and vctrl must be the run's (within 1 mV).
+   * - c_vctrl
+     - The oscillator's load on vctrl at the channel (``vctrl_load`` of the model bench), the same value the behavioural oscillator carries.
+   * - Icp, reset pulse, static_offset
+     - A run of the settling run's own deck from its own start with vctrl held there, in which the reference moves to seven detector errors from −90 to +30 ps. A line through each cycle's net pump charge against its error gives the zero-charge point (static_offset) and Icp, at trim 4 as in the loop deck. The zero-charge point already holds the UP and DN mismatch over the reset pulse, so both currents go in at the line's slope. The reset pulse is the median overlap of UP and DN.
+   * - R, C1, C2
+     - The model bench's filter fit.
+   * - DTC
+     - A straight line between the two end codes that the loop bench measures for G. Its INL of a few tenths of a picosecond is small against the row's 20 ps.
+   * - Start
+     - The run's first detector error as the step, its band, vctrl, G and accumulator content, the bleed off, and the behavioural oscillator's frequency offset at the first comparison, from a line through its frequency node before it. Its frequency is a function of vctrl alone, so it has no drift of its own.
+
+We first took the detector and pump from the model bench's own detector run. Its zero-charge point moved by 8 ps between two runs 48 µV apart in vctrl, and at ss_hot it sat 14 ps from where the settling run settles, which alone made up most of a 19% difference (doc/failures.rst). The held run sees the loop's own edges and pump state and costs about 0.6 CPU minutes.
+
+``make agreement`` compares the model in the same way with the direct transistor run at tt (``PLL_LOOP=agreement``). The held run is then the whole transistor deck from the direct run's start. The oscillator is the transistor one, so its tuning is a line of the band search's slope through the preset's vctrl and the channel, and the offset and drift are the preset's.
+
 Open points
 ~~~~~~~~~~~
 

@@ -22,10 +22,10 @@ A deck includes one parameter file before the two cells. behavioural/nominal.par
 | vco_bandK_a0 .. a3 | 2.78 + 0.09*K GHz, 125 MHz/V, 0, 0 | cubic in (vctrl - vco_vref) for band K |
 | vco_bandK_low, vco_bandK_high | 0.35, 1.40 V | fitted span, tangent line outside it |
 | vco_vref | 0.35 V | origin of the cubics |
-| vco_swing | 1.2 V | differential peak-to-peak at outp, outn |
+| vco_swing | 1.2 V | differential peak-to-peak at outp, outn; the loop bench sets the oscillator bench's swing at the channel |
 | vco_idd | 4 mA | supply current when ib carries vco_ib |
 | vco_ib | 100 uA | nominal bias current |
-| vco_cvctrl | 100 fF | vctrl input capacitance |
+| vco_cvctrl | 100 fF | vctrl input capacitance; the loop bench sets the oscillator's measured load at the channel (1.6 to 1.7 pF) |
 | divider_delay | 250 ps | rising input zero crossing to fdiv at vdd/2, no load |
 | divider_width | 4 | fdiv high time in oscillator cycles (1 to 27) |
 | divider_sample | 24 | cycle of each interval in which P is latched (1 to 27) |
@@ -40,7 +40,7 @@ The interval that ends at fdiv edge k reads P about (sample - 0.5) cycles after 
 build/venv/bin/python behavioural/fit.py --tuning tuning.csv --delay 2.45e-10 --out fitted.param
 ```
 
-The CSV has the columns band, vctrl and frequency_ghz. From Python (`from behavioural import fit` with the project root on the path), `fit.parameters(table, delay=...)` takes a table shaped as `{band: (vctrl, frequency_ghz)}`, as benches/vco.py gives it, and `fit.include()` turns the result into the file. Each band gets a cubic (a line or quadratic for two or three points). The fit fails on a missing band, a non-number, a repeated vctrl, frequencies not in GHz, a curve that does not rise, or a cubic that misses its table by more than 1%.
+The CSV has the columns band, vctrl and frequency_ghz. From Python (`from behavioural import fit` with the project root on the path), `fit.parameters(table, delay=...)` takes a table shaped as `{band: (vctrl, frequency_ghz)}`, as benches/vco.py gives it, and `fit.include()` turns the result into the file. Each band gets a cubic (a line or quadratic for two or three points). The loop bench runs every band only up to the first grid point at or above vhold, which is all that the band search's rule reads, so every band but the channel's is a line. It also passes `swing=` and `cvctrl=` from the oscillator bench's settled swing and the oscillator's small-signal load on vctrl (benches/model.py vctrl_load), both at the channel's band and vctrl, because the loop's phase margin and overshoot depend on the load. The fit fails on a missing band, a non-number, a repeated vctrl, frequencies not in GHz, a curve that does not rise, or a cubic that misses its table by more than 1%.
 
 ## Results
 
