@@ -36,7 +36,7 @@ loop-direct: setup
 
 # the model against the direct run at tt, step_error_pct as the loop bench prints it, outside CI
 agreement: setup
-	PLL_LOOP=agreement signoff sim $(CONFIG) loop --corner tt
+	signoff sim design/agreement.toml agreement --corner tt
 
 # the loop at tt on six channels, outside CI (about 55 CPU minutes each on a loaded machine), and doc/channels.rst
 channels: setup
