@@ -296,7 +296,7 @@ The parameters come from the loop bench's own runs at the corner, not from the m
 
 We first took the detector and pump from the model bench's own detector run. Its zero-charge point moved by 8 ps between two runs 48 µV apart in vctrl, and at ss_hot it sat 14 ps from where the settling run settles, which alone made up most of a 19% difference (doc/failures.rst). The held run sees the loop's own edges and pump state and costs about 0.6 CPU minutes.
 
-``make agreement`` compares the model in the same way with the direct transistor run at tt (``PLL_LOOP=agreement``). The held run is then the whole transistor deck from the direct run's start. The oscillator is the transistor one, so its tuning is a line of the band search's slope through the preset's vctrl and the channel, and the offset and drift are the preset's.
+``make agreement`` compares the model in the same way with the direct transistor run at tt (``PLL_LOOP=agreement``). The held run is then the whole transistor deck from the direct run's start. The oscillator is the transistor one, so its tuning is a line of the band search's slope through the preset's vctrl and the channel, and the offset and drift are the preset's. Its run at commit c3fb8c4 on the schematic read 2.61% at tt, the largest difference +2.61 ps at cycle 35 (direct run +18.84 ps, model +16.23 ps). The direct run took 38.4 CPU minutes and the model's runs 1.9. The held transistor deck put the zero-charge point at +14.0 ps, close to where the direct run settles (+19.3 ps over its last 20 cycles) and far from the pump bench's +5.3 ps at the same vctrl.
 
 Open points
 ~~~~~~~~~~~
