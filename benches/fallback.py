@@ -6,9 +6,11 @@ import io
 import re
 import sys
 import time
+from dataclasses import dataclass
 
 import numpy as np
 
+import agreement
 import detector
 import divider as divider_bench
 import loop
@@ -32,6 +34,12 @@ SETTLE_STEP = 20e-12
 # The chain reads a P change 5 ns before edge k into the interval that starts at k (loop.MODULUS_LEAD),
 # and the behavioural divider latches P 3.5 cycles into each interval with sample = 4, which matches it.
 DIVIDER_SAMPLE = 4
+
+# The held run moves the reference by these amounts from a zero detector error, two cycles at zero
+# first, with vctrl held at the settling run's start. The offsets cover the settling run's errors
+# and put five points within 30 ps of zero, where the zero-charge point lies.
+HELD_PLAN = (0.0, 0.0, -90e-12, -30e-12, 10e-12, -10e-12, 30e-12, -60e-12, 0.0)
+HELD_SETTLE = 2
 
 # transistor check
 CHECK_CYCLES = 10
@@ -142,10 +150,35 @@ def pulse_steps(time, vctrl, edges, before=PULSE_BEFORE, after=PULSE_AFTER):
 
 # fit
 
-def tuning_table(where):
-    """Every band on a grid over the control range, in GHz, from fresh oscillator bench runs."""
+def tuning_table(where, vhold):
+    """Each band's frequency in GHz and settled differential swing in V on a grid over the control
+    range, from fresh oscillator bench runs.
+
+    Every band is run up to the first grid point at or above vhold, which is all that the band
+    search's rule reads from it, and only the band that the rule picks runs over the whole grid.
+    """
     grid = np.linspace(loop.CONTROL_LOW, where.vdd - loop.CONTROL_HEADROOM, GRID_POINTS)
-    return {band: (grid, np.array(vco_bench.tuning(where, band, grid))) for band in range(BANDS)}
+    if not grid[0] <= vhold <= grid[-1]:
+        raise pb.BenchError(f"vhold {vhold:.4f} V lies outside the tuning grid")
+    reach = max(2, int(np.searchsorted(grid, vhold)) + 1)
+    points = {band: [vco_bench.measure(where, band, vctrl) for vctrl in grid[:reach]] for band in range(BANDS)}
+    at_hold = [np.interp(vhold, grid[:reach], [point.frequency_ghz for point in points[band]]) for band in range(BANDS)]
+    below = [band for band in range(BANDS) if at_hold[band] <= loop.target_ghz()]
+    if not below:
+        raise pb.BenchError(f"no band is at or below {loop.target_ghz():.4f} GHz at vhold")
+    points[below[-1]] += [vco_bench.measure(where, below[-1], vctrl) for vctrl in grid[reach:]]
+    table = {band: (grid[:len(row)], np.array([point.frequency_ghz for point in row])) for band, row in points.items()}
+    swings = {band: np.array([point.swing_vppd for point in row]) for band, row in points.items()}
+    return table, swings
+
+
+def swing_at(table, swings, band, vctrl):
+    """The oscillator's differential swing in V at band and vctrl, along the band's grid."""
+    grid = np.asarray(table[band][0], float)
+    values = np.asarray(swings[band], float)
+    if values.shape != grid.shape or not np.all(values > 0) or not grid[0] <= vctrl <= grid[-1]:
+        raise pb.BenchError(f"no swing of band {band} at {vctrl:.4f} V")
+    return float(np.interp(vctrl, grid, values))
 
 
 def divider_fit(where, frequency):
@@ -156,11 +189,23 @@ def divider_fit(where, frequency):
     return delays, max(1, int(round(chain["width"] * frequency)))
 
 
-def fitted_cells(where, table, delays, width):
-    values, residuals = fit.parameters(table, delay=delays, width=width, sample=DIVIDER_SAMPLE)
+def fitted_cells(where, table, delays, width, swing=None, load=None):
+    """The behavioural cells' include. Without a table, swing and load the oscillator keeps its
+    nominal ones, which serves only to read vhold, since none of them reaches the bias cell."""
+    settings = {name: value for name, value in (("swing", swing), ("cvctrl", load)) if value is not None}
+    values, residuals = fit.parameters(table, delay=delays, width=width, sample=DIVIDER_SAMPLE, **settings)
     path = where.folder / "fitted.param"
     path.write_text(fit.include(values, f"the oscillator and divider runs at {where.name}", residuals))
     return values, path
+
+
+def read_vhold(where, logic, top):
+    """vhold at the operating point of the behavioural deck."""
+    pb.run(where, "vhold", vhold_deck(loop.top_deck(where, logic, 0, 0, "vhold.raw", "", top=top, save="names")), minutes=10)
+    vhold = float(pb.rawfile(where.folder / "vhold.raw")["v(xpll.vhold)"][0])
+    if not loop.CONTROL_LOW / 2 < vhold < where.vdd - loop.CONTROL_HEADROOM:
+        raise pb.BenchError(f"vhold reads {vhold:.4f} V at the operating point, outside the control range")
+    return vhold
 
 
 def channel_point(table, vhold, where):
@@ -340,6 +385,17 @@ def edges_of(wave, level, rise, first):
 
 # runs
 
+@dataclass
+class Settling:
+    vctrl: float
+    errors: np.ndarray  # ps
+    verdict: detector.Lock
+    offset_hz: float  # the oscillator's offset from the channel at the first comparison
+    start: str
+    fall: float
+    rise: float
+
+
 def settling_run(where, logic, band, values, top, dtc):
     """The behavioural loop from the channel's operating point, reference advanced by loop.STEP."""
     vctrl = behavioural_vctrl(values, band, loop.target_ghz())
@@ -348,13 +404,70 @@ def settling_run(where, logic, band, values, top, dtc):
     first = first_edge(where, logic, band, start, top, SETTLE_STEP)
     fall, rise = place_reference(where, logic, band, start, top, first, -loop.STEP, dtc, "settle", SETTLE_STEP)
     deck = loop.top_deck(where, logic, band, rise + loop.RUN, "settle.txt", start, top=top, fall=fall, rise=rise)
+    deck = with_vectors(deck, "v(xpll.xvco.frequency)")
     pb.run(where, "settle", with_step(deck, SETTLE_STEP), minutes=40)
     wave = pb.waveforms(where.folder / "settle.txt")
     reference, divider = edges_of(wave, where.vdd / 2, rise, first)
     errors = detector.errors_ps(reference, divider[: len(reference) + 1], loop.PERIOD)
     np.savetxt(where.folder / "settle_errors.txt", errors,
                header="settling run (behavioural oscillator and divider): detector error per reference cycle, ps (positive: divider early)")
-    return vctrl, errors, detector.judge(errors)
+    offset = agreement.start_offset(wave["time"], wave["v(xpll.xvco.frequency)"] * 1e9, reference[0], loop.target_ghz() * 1e9)
+    return Settling(vctrl, errors, detector.judge(errors), offset, start, fall, rise)
+
+
+def held_top(text, vctrl):
+    """pll_top with the pump's output through a 0 V ammeter onto vctrl, which a source holds at vctrl (V)."""
+    probed = probed_top(text)
+    return probed.replace("\nvprobe pump_out vctrl 0", f"\nvprobe pump_out vctrl 0\nvheld vctrl vss {vctrl:.9g}", 1)
+
+
+def shifted_reference(deck, fall, rise, shifts):
+    """The deck with rising reference edge k (from 0) moved by shifts[k] and its next falling edge with it,
+    each edge as loop.reference_source makes it."""
+    lines = [line for line in deck.split("\n") if line.startswith("vref ref_source 0 pulse(")]
+    if len(lines) != 1:
+        raise pb.BenchError("the loop deck does not hold one pulsed reference")
+    points = [(0.0, "{vdd}"), (fall, "{vdd}"), (fall + loop.EDGE, "0")]
+    for k, shift in enumerate(shifts):
+        up = rise + k * loop.PERIOD + shift
+        down = fall + (k + 1) * loop.PERIOD + shift
+        points += [(up, "0"), (up + loop.EDGE, "{vdd}"), (down, "{vdd}"), (down + loop.EDGE, "0")]
+    times = [point[0] for point in points]
+    if np.any(np.diff(times) <= 0):
+        raise pb.BenchError("the shifted reference's edges overlap")
+    text = " ".join(f"{when:.6e} {level}" for when, level in points)
+    return deck.replace(lines[0], f"vref ref_source 0 pwl({text})")
+
+
+def held_run(where, logic, band, top_text, start, fall, rise, vctrl, name, step=None):
+    """The loop deck with vctrl held, from a start whose reference edges at (fall, rise) give a zero
+    detector error, the reference moved by HELD_PLAN. Returns each cycle's detector error, net pump
+    charge and UP and DN widths (s, C, s, s), the settling cycles left out."""
+    top = where.folder / f"pll_top_{name}.spice"
+    top.write_text(held_top(top_text, vctrl))
+    stop = rise + len(HELD_PLAN) * loop.PERIOD + 1e-9
+    deck = loop.top_deck(where, logic, band, stop, f"{name}.txt", start, top=top, fall=fall, rise=rise)
+    deck = shifted_reference(with_vectors(deck, "i(v.xpll.vprobe)"), fall, rise, HELD_PLAN)
+    loop.check_operating_point(name, pb.run(where, name, deck if step is None else with_step(deck, step), minutes=20))
+    wave = pb.waveforms(where.folder / f"{name}.txt")
+    level = where.vdd / 2
+    reference = pb.crossings(wave["time"], wave["v(xpll.dref)"], level, rising=True)
+    reference = reference[reference > rise][:len(HELD_PLAN)]
+    divider = pb.crossings(wave["time"], wave["v(fdiv)"], level, rising=True)
+    if len(reference) != len(HELD_PLAN):
+        raise pb.BenchError(f"{name}: {len(reference)} reference edges, not {len(HELD_PLAN)}")
+    errors = detector.errors_ps(reference, divider, loop.PERIOD) * 1e-12
+    # The settling cycles are left out before the pulses are read, since the detector may leave its
+    # operating point with UP and DN on together once.
+    bounds = np.append(reference - loop.PERIOD / 2, reference[-1] + loop.PERIOD / 2)[HELD_SETTLE:]
+    charges = pump_bench.charges(wave["time"], wave["i(v.xpll.vprobe)"], bounds)
+    bench = agreement.model_bench()
+    up, down = [bench.cycle_widths(bench.high_pulses(wave["time"], wave[vector], level), bounds)
+                for vector in ("v(xpll.up)", "v(xpll.dn)")]
+    errors = errors[HELD_SETTLE:]
+    print(f"# {name}: vctrl held at {vctrl:.4f} V, errors {np.round(errors * 1e12, 2).tolist()} ps, "
+          f"net charge {np.round(charges * 1e15, 3).tolist()} fC", flush=True)
+    return errors, charges, up, down
 
 
 def stepped_reference(deck, fall, rise, cycles, flip_cycle, flip):
@@ -421,53 +534,85 @@ def main():
     where = pb.corner()
     started = time.process_time()
 
+    def cpu():
+        return (time.process_time() - started) / 60 + pb.child_cpu_minutes()
+
     # fit
-    table = tuning_table(where)
     delays, width = divider_fit(where, loop.target_ghz() * 1e9)
-    values, params = fitted_cells(where, table, delays, width)
     gain, lsb, delay0 = loop.gain_codes(where, 1e-9 / loop.target_ghz())
     dtc = (gain, lsb, delay0)
     logic = loop.compile_logic(where.folder, gain)
+    values, params = fitted_cells(where, None, delays, width)
     top = where.folder / "pll_top_behavioural.spice"
     top.write_text(behavioural_top((pb.ROOT / "analog" / "pll_top.spice").read_text(), params))
-    pb.run(where, "vhold", vhold_deck(loop.top_deck(where, logic, 0, 0, "vhold.raw", "", top=top, save="names")), minutes=10)
-    vhold = float(pb.rawfile(where.folder / "vhold.raw")["v(xpll.vhold)"][0])
-    if not loop.CONTROL_LOW / 2 < vhold < where.vdd - loop.CONTROL_HEADROOM:
-        raise pb.BenchError(f"vhold reads {vhold:.4f} V at the operating point, outside the control range")
+    vhold = read_vhold(where, logic, top)
+    table, swings = tuning_table(where, vhold)
+
+    # The oscillator's swing and its load on vctrl are taken at the channel's band and vctrl, and
+    # vhold is read again with the fitted cells.
+    band, vctrl, _ = channel_point(table, vhold, where)
+    swing = swing_at(table, swings, band, vctrl)
+    load = agreement.model_bench().vctrl_load(where, band, vctrl)
+    values, params = fitted_cells(where, table, delays, width, swing, load)
+    vhold = read_vhold(where, logic, top)
+    if channel_point(table, vhold, where)[0] != band:
+        raise pb.BenchError(f"the band moved from {band} when vhold was read with the fitted cells ({vhold:.4f} V)")
     band, vctrl, slope = channel_point(table, vhold, where)
-    fit_cpu = (time.process_time() - started) / 60 + pb.child_cpu_minutes()
+    fit_cpu = cpu()
     print(f"# fit at {where.name}: band {band}, vctrl {vctrl:.4f} V by the band search at vhold {vhold:.4f} V, "
-          f"divider delays {', '.join(f'{value * 1e12:.1f}' for value in delays)} ps, width {width} cycles, G {gain}", flush=True)
+          f"divider delays {', '.join(f'{value * 1e12:.1f}' for value in delays)} ps, width {width} cycles, G {gain}, "
+          f"oscillator swing {swing:.3f} Vppd and vctrl load {load * 1e12:.3f} pF at the channel", flush=True)
 
     # settling run
-    settle_vctrl, errors, verdict = settling_run(where, logic, band, values, top, dtc)
-    settle_cpu = (time.process_time() - started) / 60 + pb.child_cpu_minutes() - fit_cpu
-    print(f"# settle: behavioural oscillator and divider, the rest on transistors, from vctrl {settle_vctrl:.4f} V, "
+    settling = settling_run(where, logic, band, values, top, dtc)
+    errors, verdict = settling.errors, settling.verdict
+    settle_cpu = cpu() - fit_cpu
+    print(f"# settle: behavioural oscillator and divider, the rest on transistors, from vctrl {settling.vctrl:.4f} V, "
           f"{len(errors)} reference cycles; per-cycle errors in settle_errors.txt", flush=True)
+    pb.figure("band", band)
+    pb.figure("fit_cpu_minutes", fit_cpu)
+    pb.figure("fit_swing_vppd", swing)
+    pb.figure("fit_vctrl_load_pf", load * 1e12)
+    pb.figure("fallback_locked", int(verdict.locked))
+    pb.figure("fallback_worst_ps", verdict.worst_ps)
+    pb.figure("fallback_slope_ps", verdict.slope_ps)
+    pb.figure("fallback_static_offset_ps", float(np.mean(errors[-detector.WINDOW:])))
+    pb.figure("fallback_cpu_minutes", settle_cpu)
+
+    # The model starts from the settling run's own state. Its detector and pump come from the same
+    # deck with vctrl held at the run's start, so they see the loop's own edges, and its filter and
+    # DTC from the filter fit and the end codes that gave G. The behavioural oscillator has no slow
+    # state of its own, so the model takes its offset at the first comparison and no drift.
+    held = held_run(where, logic, band, top.read_text(), settling.start, settling.fall + loop.STEP,
+                    settling.rise + loop.STEP, settling.vctrl, "held", SETTLE_STEP)
+    blocks = agreement.detector_figures(*held) | dict(zip(("r", "c1", "c2"), agreement.model_bench().filter_fit(where)))
+    control = (loop.CONTROL_LOW, where.vdd - loop.CONTROL_HEADROOM)
+    parameters = agreement.loop_parameters(
+        where, agreement.fitted_tuning(values, *control), vhold, control, blocks, load, (delay0, lsb),
+        f"the loop bench's own runs at {where.name}, {agreement.model_bench().revision()}")
+    initial = {"nint": loop.NINT, "frac": loop.FRAC, "band": band, "vctrl": settling.vctrl,
+               "offset_hz": settling.offset_hz, "drift": 0.0, "gain": gain, "content": loop.CONTENT}
+    step_error = agreement.compare(where, parameters, errors * 1e-12, initial, "settle")
+    model_cpu = cpu() - fit_cpu - settle_cpu
+    pb.figure("step_error_pct", step_error)
+    pb.figure("model_cpu_minutes", model_cpu)
 
     # transistor check
     settled, frequency, card = preset(where, logic, band, vctrl, slope)
     start = reset_detector(card)
     first = first_edge(where, logic, band, start, True)
     count, sign, first_error, power = check_run(where, logic, band, start, first, dtc, float(np.mean(delays)))
-    check_cpu = (time.process_time() - started) / 60 + pb.child_cpu_minutes() - fit_cpu - settle_cpu
+    check_cpu = cpu() - fit_cpu - settle_cpu - model_cpu
     print(f"# check: transistors alone from the quiet loop's preset at vctrl {settled:.4f} V ({frequency:.5f} GHz), "
           f"{CHECK_CYCLES} reference cycles from a first error of {first_error * 1e12:+.1f} ps, the reference "
           f"moved by {FLIP * 1e12:+.0f} ps from cycle {FLIP_CYCLE + 1}", flush=True)
 
-    pb.figure("band", band)
-    pb.figure("fit_cpu_minutes", fit_cpu)
-    pb.figure("fallback_locked", int(verdict.locked))
-    pb.figure("fallback_worst_ps", verdict.worst_ps)
-    pb.figure("fallback_slope_ps", verdict.slope_ps)
-    pb.figure("fallback_static_offset_ps", float(np.mean(errors[-detector.WINDOW:])))
-    pb.figure("fallback_cpu_minutes", settle_cpu)
     pb.figure("count_ok", int(count))
     pb.figure("sign_ok", int(sign))
     pb.figure("check_cpu_minutes", check_cpu)
     pb.figure("locked", int(verdict.locked and count and sign))
     pb.figure("power_mw", power * 1e3)
-    pb.figure("cpu_minutes", (time.process_time() - started) / 60 + pb.child_cpu_minutes())
+    pb.figure("cpu_minutes", cpu())
 
 
 if __name__ == "__main__":
