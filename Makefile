@@ -34,7 +34,7 @@ loop: setup
 loop-direct: setup
 	PLL_LOOP=direct signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# the loop at tt on six channels, outside CI (about 55 CPU minutes each on a loaded machine), and doc/channels.rst
+# the loop bench's two-run fallback at tt on six channels, outside CI (about 22 CPU minutes each), and doc/channels.rst
 channels: setup
 	$(PYTHON) doc/channels.py run
 	$(PYTHON) doc/channels.py write

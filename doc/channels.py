@@ -1,6 +1,6 @@
-"""The loop bench at tt on six channels, and doc/channels.rst from their logs.
+"""The loop bench's two-run fallback at tt on six channels, and doc/channels.rst from their logs.
 
-    build/venv/bin/python doc/channels.py run [N:F ...]   every channel or those named, at most three at once
+    build/venv/bin/python doc/channels.py run [N:F ...]   every channel or those named, at most two at once
     build/venv/bin/python doc/channels.py write    doc/channels.rst from build/channels
 """
 
@@ -17,18 +17,36 @@ ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "channels"
 SIGNOFF = ROOT / "build" / "signoff" / "pll.sim.loop"
 TT = SIGNOFF / "spec" / "loop" / "tt"
-PARALLEL = 3
+PARALLEL = 2
 POLL_SECONDS = 20
 
 # both ends, a near-integer word, a word near one half, the bench's own channel and one more
 CHANNELS = ("29:0", "29:100", "29:24248", "29:32868", "29:52429", "30:13107")
-FIGURES = ("band", "preset_vctrl", "drift_khz_us", "locked", "lock_worst_ps", "static_offset_ps", "zero_charge_ps", "cpu_minutes")
+
+# what benches/fallback.py prints; a run that did not fail must print every one
+FIGURES = ("band", "fit_cpu_minutes", "fallback_locked", "fallback_worst_ps", "fallback_slope_ps", "fallback_static_offset_ps",
+           "fallback_cpu_minutes", "count_ok", "sign_ok", "check_cpu_minutes", "locked", "power_mw", "cpu_minutes")
+FLAGS = ("fallback_locked", "count_ok", "sign_ok", "locked")
+MODE = "fallback"
+
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 FAILURE = re.compile(r"^bench failed: (.*)$", re.M)
+TRACEBACK = "Traceback (most recent call last):"
 
 
 def folder_of(channel):
     return FOLDER / channel.replace(":", "_")
+
+
+def failure_of(log):
+    """The run's failure message: the bench's own, else the last line of a Python traceback, else None."""
+    failure = FAILURE.search(log)
+    if failure:
+        return failure[1].strip()
+    if TRACEBACK in log:
+        lines = [line.strip() for line in log.split(TRACEBACK)[-1].splitlines() if line.strip()]
+        return f"crashed: {lines[-1]}" if lines else "crashed with an empty traceback"
+    return None
 
 
 def figures_of(log):
@@ -44,15 +62,18 @@ def figures_of(log):
             values[match[1]] = float(match[2])
         except ValueError:
             raise ValueError(f"{match[1]} reads {match[2]!r}") from None
-    failure = FAILURE.search(log)
+    for name in FLAGS:
+        if name in values and values[name] not in (0, 1):
+            raise ValueError(f"{name} reads {values[name]:g}, not 0 or 1")
+    failure = failure_of(log)
     if failure is None and not set(FIGURES) <= set(values):
-        raise ValueError(f"a run that did not fail printed no {', '.join(sorted(set(FIGURES) - set(values)))}")
-    return values, failure[1].strip() if failure else None
+        raise ValueError(f"a run that did not fail printed no {', '.join(name for name in FIGURES if name not in values)}")
+    return values, failure
 
 
 def environment(channel, header, netlist):
     folder = folder_of(channel)
-    return os.environ | {"PLL_CHANNEL": channel, "PLL_LOOP": "direct", "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8",
+    return os.environ | {"PLL_CHANNEL": channel, "PLL_LOOP": MODE, "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8",
                          "SIGNOFF_TEMP": "27", "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header),
                          "SIGNOFF_NETLIST": str(netlist), "SPICE_USERINIT_DIR": str(SIGNOFF / "spice")}
 
@@ -66,6 +87,17 @@ def start(channel, header, netlist, stamp):
                             env=environment(channel, header, netlist))
 
 
+def revision():
+    """The commit that the runs measure, marked when tracked files differ from it."""
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+
+    commit = git("rev-parse", "--short", "HEAD")
+    if not commit:
+        raise SystemExit("git names no commit for the runs")
+    return commit + (" with changes" if git("status", "--porcelain", "--untracked-files=no") else "")
+
+
 def run(chosen=CHANNELS):
     """The first channel through signoff, whose header and cells then serve the others, run the way signoff runs the bench."""
     unknown = set(chosen) - set(CHANNELS)
@@ -75,12 +107,13 @@ def run(chosen=CHANNELS):
     for channel in chosen:
         if folder_of(channel).exists():
             shutil.rmtree(folder_of(channel))
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    stamp = f"{commit}\n{datetime.now(timezone.utc):%Y-%m-%d}\n"
+    stamp = f"{revision()}\n{datetime.now(timezone.utc):%Y-%m-%d}\n"
 
+    # A header and cells left by an earlier run would pass for this one's.
+    shutil.rmtree(SIGNOFF, ignore_errors=True)
     first, *rest = chosen
     signoff = subprocess.Popen(["signoff", "sim", "signoff/pll.toml", "loop", "--corner", "tt", "--samples", "0"], cwd=ROOT,
-                               env=os.environ | {"PLL_CHANNEL": first, "PLL_LOOP": "direct"}, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+                               env=os.environ | {"PLL_CHANNEL": first, "PLL_LOOP": MODE}, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     while not ((TT / "header.spice").exists() and (TT / "cells.spice").exists()):
         if signoff.poll() is not None:
             raise SystemExit("signoff stopped before it wrote the header and the cells")
@@ -100,51 +133,73 @@ def run(chosen=CHANNELS):
     (folder_of(first) / "run.txt").write_text(stamp)
 
 
-def write():
-    """doc/channels.rst from the logs under build/channels."""
-    rows, missing = [], []
-    for channel in CHANNELS:
-        log = folder_of(channel) / "command.log"
-        if not log.exists():
-            missing.append(channel)
-            continue
-        stamp_file = folder_of(channel) / "run.txt"
-        stamp = stamp_file.read_text().strip().split("\n") if stamp_file.exists() else None
-        if not stamp or len(stamp) != 2 or not all(line.strip() for line in stamp):
-            raise SystemExit(f"{stamp_file} does not name the run's commit and date on two lines")
-        try:
-            values, failure = figures_of(log.read_text())
-        except ValueError as error:
-            raise SystemExit(f"{log}: {error}") from None
-        whole, fraction = (int(part) for part in channel.split(":"))
-        rows.append((f"{whole + fraction / 65536:.5f}", f"{fraction}", values, failure, f"{stamp[0]}, {stamp[1]}"))
+def record(channel):
+    """One channel's row from its folder: N, F, figures, failure or None, and the run's commit and date."""
+    log = folder_of(channel) / "command.log"
+    stamp_file = folder_of(channel) / "run.txt"
+    stamp = stamp_file.read_text().strip().split("\n") if stamp_file.exists() else None
+    if not stamp or len(stamp) != 2 or not all(line.strip() for line in stamp):
+        raise SystemExit(f"{stamp_file} does not name the run's commit and date on two lines")
+    try:
+        values, failure = figures_of(log.read_text())
+    except ValueError as error:
+        raise SystemExit(f"{log}: {error}") from None
+    whole, fraction = (int(part) for part in channel.split(":"))
+    return f"{whole + fraction / 65536:.5f}", f"{fraction}", values, failure, f"{stamp[0]}, {stamp[1]}"
 
+
+def page(rows, missing):
+    """The text of doc/channels.rst."""
     def cell(values, name, digits):
         return f"{values[name]:.{digits}f}" if name in values else "–"
 
-    table = ["   * - N", "     - F", "     - Band", "     - Preset vctrl (V)", "     - Drift (kHz/µs)", "     - Locked",
-             "     - Worst error (ps)", "     - Static offset (ps)", "     - Zero-charge point (ps)", "     - CPU minutes", "     - Commit, date"]
+    def flag(values, name):
+        return {1: "yes", 0: "no"}.get(values.get(name), "–")
+
+    columns = ("N", "F", "Band", "Settled", "Worst error (ps)", "Slope (ps a cycle)", "Static offset (ps)", "Count", "Sign",
+               "Locked", "Power (mW)", "CPU minutes (fit, settling, check)", "CPU minutes", "Other figures", "Commit, date")
+    table = [f"   * - {columns[0]}"] + [f"     - {name}" for name in columns[1:]]
     failures = []
     for n, fraction, values, failure, run in rows:
-        locked = "failed" if failure else ("yes" if values["locked"] == 1 else "no")
-        table += [f"   * - {n}", f"     - {fraction}", f"     - {cell(values, 'band', 0)}", f"     - {cell(values, 'preset_vctrl', 4)}",
-                  f"     - {cell(values, 'drift_khz_us', 1)}", f"     - {locked}", f"     - {cell(values, 'lock_worst_ps', 1)}",
-                  f"     - {cell(values, 'static_offset_ps', 1)}", f"     - {cell(values, 'zero_charge_ps', 2)}",
-                  f"     - {cell(values, 'cpu_minutes', 1)}", f"     - {run}"]
+        parts = ", ".join(cell(values, name, 1) for name in ("fit_cpu_minutes", "fallback_cpu_minutes", "check_cpu_minutes"))
+        others = ", ".join(f"{name} = {value:g}" for name, value in values.items() if name not in FIGURES) or "–"
+        cells = [n, fraction, cell(values, "band", 0), flag(values, "fallback_locked"), cell(values, "fallback_worst_ps", 1),
+                 cell(values, "fallback_slope_ps", 3), cell(values, "fallback_static_offset_ps", 1), flag(values, "count_ok"),
+                 flag(values, "sign_ok"), "failed" if failure else flag(values, "locked"), cell(values, "power_mw", 2), parts,
+                 cell(values, "cpu_minutes", 1), others, run]
+        table += [f"   * - {cells[0]}"] + [f"     - {value}" for value in cells[1:]]
         if failure:
             failures.append(f"- N = {n}: {failure}")
+
     text = ["Loop on six channels", "====================", "",
-            "The loop bench's direct run (benches/loop.py with PLL_LOOP=direct) was made on the schematic at tt on each channel "
-            "below, each in its own folder, at the commit and on the date in its row. Each row comes from that run's own log. The band is the band search's and "
-            "vctrl the preset's. The drift is the quiet loop's at a fixed vctrl over the 200 ns before the phase step, and the "
-            "zero-charge point is the detector error at which the pump's net charge a cycle is zero at the preset vctrl. "
-            "Locked is judged on the last 20 of about 120 reference cycles. Made by doc/channels.py; do not edit by hand.", "",
+            "Each row is the loop bench's own run, the two-run fallback (benches/loop.py with PLL_LOOP unset, which runs "
+            "benches/fallback.py), made on the schematic at tt on that channel in its own folder, at the commit and on the date in "
+            "its row, and read from that run's log. The fit takes the band by the band search's rule at the measured vhold. The "
+            "settling run advances the reference by 100 ps with the behavioural oscillator and divider fitted to this run's own "
+            "transistor benches and every other block on transistors. It has settled when its last 20 detector errors lie within "
+            "±25 ps with a slope under 0.2 ps a cycle, and the worst error, slope and static offset (their mean) are of those 20 "
+            "cycles. The check runs ten reference cycles on transistors alone from the quiet loop's preset. Count means that every "
+            "divider interval held the accumulator's count, and sign that the pump's charge and the vctrl step had the right "
+            "sign for errors of both signs. Locked is 1 only when settled, count and sign all hold, and the power is that of the "
+            "check's cycles. Figures that the bench prints beyond these are listed under other figures. "
+            "Made by doc/channels.py; do not edit by hand.", "",
             ".. list-table::", "   :header-rows: 1", ""] + table
     if failures:
         text += ["", "Runs that failed", "----------------", ""] + failures
     if missing:
         text += ["", "Not run", "-------", "", "No run was made on " + ", ".join(missing) + "."]
-    (ROOT / "doc" / "channels.rst").write_text("\n".join(text) + "\n")
+    return "\n".join(text) + "\n"
+
+
+def write():
+    """doc/channels.rst from the logs under build/channels."""
+    rows, missing = [], []
+    for channel in CHANNELS:
+        if (folder_of(channel) / "command.log").exists():
+            rows.append(record(channel))
+        else:
+            missing.append(channel)
+    (ROOT / "doc" / "channels.rst").write_text(page(rows, missing))
 
 
 if __name__ == "__main__":

@@ -109,26 +109,56 @@ class StateNames(unittest.TestCase):
 
 
 class ChannelLogs(unittest.TestCase):
-    LOG = "\n".join(["preset0: 1.00 CPU minutes for 50.0 ns", "band = 2", "preset_vctrl = 0.4897", "drift_khz_us = -3.5",
-                     "locked = 1", "lock_worst_ps = 12.5", "static_offset_ps = 9.25", "zero_charge_ps = 4.1",
-                     "cpu_minutes = 31.2"])
+    LOG = "\n".join(["# fit at tt: band 1, vctrl 0.9100 V", "band = 1", "fit_cpu_minutes = 4.2", "fallback_locked = 1",
+                     "fallback_worst_ps = 1.35", "fallback_slope_ps = -0.012", "fallback_static_offset_ps = 0.9",
+                     "fallback_cpu_minutes = 9.8", "count_ok = 1", "sign_ok = 1", "check_cpu_minutes = 7.5", "locked = 1",
+                     "power_mw = 11.28", "cpu_minutes = 21.6"])
 
     def test_figures_are_read(self):
         values, failure = channels.figures_of(self.LOG)
         self.assertIsNone(failure)
-        self.assertEqual(values["static_offset_ps"], 9.25)
-        self.assertEqual(values["drift_khz_us"], -3.5)
-        self.assertEqual(values["zero_charge_ps"], 4.1)
+        self.assertEqual(values["fallback_worst_ps"], 1.35)
+        self.assertEqual(values["fallback_slope_ps"], -0.012)
+        self.assertEqual(values["power_mw"], 11.28)
+        self.assertEqual(set(values), set(channels.FIGURES))
 
     def test_a_failed_run_gives_its_message(self):
-        values, failure = channels.figures_of("band = 1\nbench failed: the preset left the control range at 1.500 V\n")
-        self.assertEqual(failure, "the preset left the control range at 1.500 V")
+        values, failure = channels.figures_of("band = 1\nbench failed: the preset did not reach 2.90153 GHz in 8 steps\n")
+        self.assertEqual(failure, "the preset did not reach 2.90153 GHz in 8 steps")
         self.assertEqual(values, {"band": 1.0})
 
+    def test_a_crash_is_a_failed_run(self):
+        log = "band = 1\nTraceback (most recent call last):\n  File \"fallback.py\", line 9\nKeyError: 'v(fdiv)'\n"
+        self.assertEqual(channels.figures_of(log)[1], "crashed: KeyError: 'v(fdiv)'")
+
     def test_garbled_or_short_logs_fail(self):
-        for log in (self.LOG.replace("9.25", "nine"), self.LOG + "\nband = 3", self.LOG.replace("locked = 1", ""), ""):
+        for log in (self.LOG.replace("1.35", "nine"), self.LOG + "\nband = 3", self.LOG.replace("power_mw = 11.28", ""),
+                    self.LOG.replace("count_ok = 1", ""), self.LOG.replace("sign_ok = 1", "sign_ok = 0.5"), ""):
             with self.assertRaises(ValueError):
                 channels.figures_of(log)
+
+    def test_the_direct_run_is_not_read_as_the_fallback(self):
+        direct = "\n".join(["band = 2", "preset_vctrl = 0.4897", "drift_khz_us = -3.5", "locked = 1", "lock_worst_ps = 12.5",
+                             "static_offset_ps = 9.25", "zero_charge_ps = 4.1", "cpu_minutes = 31.2"])
+        with self.assertRaises(ValueError):
+            channels.figures_of(direct)
+
+    def test_runs_use_the_fallback(self):
+        environment = channels.environment("29:100", Path("header.spice"), Path("cells.spice"))
+        self.assertEqual(environment["PLL_LOOP"], "fallback")
+        self.assertEqual(environment["PLL_CHANNEL"], "29:100")
+        self.assertLessEqual(channels.PARALLEL, 2)
+
+    def test_page_records_each_run(self):
+        values, _ = channels.figures_of(self.LOG + "\nstep_error_pct = 12.5")
+        failed = channels.figures_of("band = 2\nbench failed: vhold reads 1.7000 V at the operating point\n")
+        text = channels.page([("29.00153", "100", values, None, "abc1234, 2026-12-23"),
+                              ("30.20000", "13107", failed[0], failed[1], "abc1234, 2026-12-23")], ["29:0"])
+        self.assertIn("step_error_pct = 12.5", text)
+        self.assertIn("     - failed", text)
+        self.assertIn("- N = 30.20000: vhold reads 1.7000 V", text)
+        self.assertIn("No run was made on 29:0.", text)
+        self.assertIn("     - 11.28", text)
 
 
 if __name__ == "__main__":
