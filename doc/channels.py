@@ -180,8 +180,9 @@ def page(rows, missing):
             "±25 ps with a slope under 0.2 ps a cycle, and the worst error, slope and static offset (their mean) are of those 20 "
             "cycles. The check runs ten reference cycles on transistors alone from the quiet loop's preset. Count means that every "
             "divider interval held the accumulator's count, and sign that the pump's charge and the vctrl step had the right "
-            "sign for errors of both signs. Locked is 1 only when settled, count and sign all hold, and the power is that of the "
-            "check's cycles. Figures that the bench prints beyond these are listed under other figures. "
+            "sign for errors of both signs. Locked is yes only when settled, count and sign all hold, and the power is that of the "
+            "check's cycles. Figures that the bench prints beyond these are listed under other figures. A commit marked with "
+            "changes had tracked files that differed from it when the run started. "
             "Made by doc/channels.py; do not edit by hand.", "",
             ".. list-table::", "   :header-rows: 1", ""] + table
     if failures:
