@@ -101,7 +101,7 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - The loop run ends at +17 ps falling 0.009 ps a cycle, where a linear loop leaves +5 ps falling 0.03 ps a cycle: oscillator drift that the preset accepts, or an offset not measured at the loop's operating point. The band is chosen at mid-range, and on two other channels the preset never converged.
      - Breaks model_agreement, bench works on one channel
      - Drift under 10 kHz/µs over 200 ns before the step, a preset that converges from any start, band and vctrl by the band-search rule, and the zero-charge point measured at the loop's operating point.
-     - Partly fixed. The loop bench's direct run (``make loop-direct``) takes band and vctrl by the band search's rule, carries the quiet loop's state from run to run with the varactor and filter nodes moved with vctrl, and starts the step only after a 240 ns run whose last 200 ns drift under 10 kHz/µs at a fixed vctrl (the pump leakage's share, 24 to 46 kHz/µs, printed apart as open_drift_khz_us). It prints the zero-charge point at the loop's band and vctrl beside the static offset. Design runs at commit 556d3c2 locked at tt on N = 29.37 and 30.2 with static offsets of +19.3 and +18.9 ps against zero-charge points of +5.3 and +3.6 ps, so about 14 ps of standing error is still unexplained once drift is excluded. ``make channels`` records the six channels in doc/channels.rst. The direct run takes 53 to 66 CPU minutes, so CI runs the two-run fallback at every corner.
+     - Partly fixed. The loop bench's direct run (``make loop-direct``) takes band and vctrl by the band search's rule, carries the quiet loop's state from run to run with the varactor and filter nodes moved with vctrl, and starts the step only after a 240 ns run whose last 200 ns drift under 10 kHz/µs at a fixed vctrl (the pump leakage's share, 24 to 46 kHz/µs, printed apart as open_drift_khz_us). It prints the zero-charge point at the loop's band and vctrl beside the static offset. Design runs at commit 556d3c2 locked at tt on N = 29.37 and 30.2 with static offsets of +19.3 and +18.9 ps against zero-charge points of +5.3 and +3.6 ps, so about 14 ps of standing error is still unexplained once drift is excluded. Those two runs are recorded in doc/channels.rst as of commit 556d3c2, and ``make channels`` now records the two-run fallback on six channels there instead. The direct run takes 53 to 66 CPU minutes, so CI runs the two-run fallback at every corner.
    * - DR-19
      - The DTC bench's fine check simulated 510 after 0 and 1022 after 512 and then dropped exactly those codes, so code history was never compared, while in the loop successive codes jump by about 200.
      - Blocks frac_spur unseen
