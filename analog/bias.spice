@@ -17,7 +17,7 @@ xm5 vref_foot run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 
 * reference current
 xm6 sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two 5 uA units, gm/ID 12 at 0.65 uA/um
-xr5 sense vss vss sky130_fd_pr__res_high_po w=0.35 l=90 $ two in parallel, 45 kohm: 10 uA, l=90 trims ib_vco to 100 uA at tt
+xr5 sense vss vss sky130_fd_pr__res_high_po w=0.35 l=90 $ two in parallel, 45 kohm: 10 uA, l=90 trims ib_vco to 200 uA at tt
 xr6 sense vss vss sky130_fd_pr__res_high_po w=0.35 l=90
 
 * error amplifier
