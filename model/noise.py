@@ -33,12 +33,7 @@ def check(p):
         number(name, getattr(p, name))
     for name in ("c2", "c_vctrl", "reference_jitter", "pump_noise"):
         number(name, getattr(p, name), strict=False)
-    try:
-        offset, level = p.oscillator_noise
-    except (TypeError, ValueError):
-        raise ValueError(f"oscillator_noise is {p.oscillator_noise!r}, not (offset Hz, L ratio)") from None
-    number("oscillator_noise offset", offset)
-    number("oscillator_noise level", level)
+    oscillator_table(p.oscillator_noise)
 
     if not isinstance(p.tuning, dict) or sorted(p.tuning) != list(BANDS):
         raise ValueError(f"tuning holds bands {sorted(p.tuning) if isinstance(p.tuning, dict) else p.tuning!r}, "
@@ -56,16 +51,49 @@ def check(p):
             raise ValueError(f"band {band}'s tuning does not rise with vctrl")
 
 
-class Loop:
-    """The linear loop at one N, with the band and vctrl that the band search picks and Kvco there."""
+def oscillator_table(value):
+    """Offsets and levels of the free-running oscillator's L(f): one (offset Hz, L ratio) point, or two or more such
+    points at rising offsets."""
+    try:
+        points = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        points = None
+    if points is not None and points.shape == (2,):
+        points = points[None, :]
+    if points is None or points.ndim != 2 or points.shape[1] != 2 or points.shape[0] < 1:
+        raise ValueError(f"oscillator_noise is {value!r}, not (offset Hz, L ratio) or a table of such points")
+    offsets, levels = points[:, 0], points[:, 1]
+    if not (np.all(np.isfinite(points)) and np.all(offsets > 0) and np.all(levels > 0)):
+        raise ValueError(f"oscillator_noise holds an offset or level that is not a positive number: {value!r}")
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError("oscillator_noise's offsets do not rise")
+    return offsets, levels
 
-    def __init__(self, p, n):
+
+def oscillator_level(value, f):
+    """L(f) as a power ratio: a 1/f^2 line through a single point, or a table read on log scales between its points,
+    1/f^3 below the first and 1/f^2 above the last."""
+    offsets, levels = oscillator_table(value)
+    f = np.asarray(f, dtype=float)
+    if offsets.size == 1:
+        return levels[0] * (offsets[0] / f) ** 2
+    inside = np.exp(np.interp(np.log(f), np.log(offsets), np.log(levels)))
+    below = levels[0] * (offsets[0] / f) ** 3
+    above = levels[-1] * (offsets[-1] / f) ** 2
+    return np.where(f < offsets[0], below, np.where(f > offsets[-1], above, inside))
+
+
+class Loop:
+    """The linear loop at one N, with Kvco at a band and vctrl: the given point, or by default the one that the band
+    search's rule picks."""
+
+    def __init__(self, p, n, point=None):
         check(p)
         if isinstance(n, bool) or not isinstance(n, Real) or not np.isfinite(n) or n <= 0:
             raise ValueError(f"N is {n!r}, not a positive number")
         self.p = p
         self.n = float(n)
-        self.band, self.vctrl = p.operating_point(self.n)
+        self.band, self.vctrl = p.operating_point(self.n) if point is None else checked_point(p, point)
         self.kvco = p.kvco(self.band, self.vctrl)
         if not self.kvco > 0:
             raise ValueError(f"Kvco is {self.kvco:.4g} Hz/V at band {self.band} and {self.vctrl:.3f} V")
@@ -117,15 +145,29 @@ class Loop:
         """One-sided density of each source at its own node: reference (2 pi fref)^2 S_t, pump S_i, filter 4kTR,
         oscillator 2 L(f) free running, residue (2 pi fref)^2 S_residue."""
         f = np.asarray(f, dtype=float)
-        offset, level = self.p.oscillator_noise
         phase = (2 * np.pi * REFERENCE_HZ) ** 2
         return {
             "reference": np.full(f.shape, phase * self.p.reference_jitter),
             "pump": np.full(f.shape, float(self.p.pump_noise)),
             "filter": np.full(f.shape, 4 * constants.k * self.p.temperature * self.p.r),
-            "oscillator": 2 * level * (offset / f) ** 2,
+            "oscillator": 2 * oscillator_level(self.p.oscillator_noise, f),
             "residue": phase * residue_density(residue, f),
         }
+
+
+def checked_point(p, point):
+    """A (band, vctrl) that the parameters' tuning holds, with vctrl inside the control range."""
+    try:
+        band, vctrl = point
+    except (TypeError, ValueError):
+        raise ValueError(f"the operating point is {point!r}, not (band, vctrl)") from None
+    if band not in p.tuning:
+        raise ValueError(f"band {band!r} has no tuning curve")
+    if isinstance(vctrl, bool) or not isinstance(vctrl, Real) or not np.isfinite(vctrl):
+        raise ValueError(f"vctrl is {vctrl!r}, not a finite number")
+    if not p.control_low <= vctrl <= p.control_high:
+        raise ValueError(f"vctrl {vctrl:.3f} V lies outside the control range")
+    return band, float(vctrl)
 
 
 def residue_density(residue, f):
@@ -187,10 +229,10 @@ class Response:
     phase_margin_deg: float
 
 
-def response(p, n):
+def response(p, n, point=None):
     """Bandwidth where |H| falls through 1/sqrt 2 for the last time, peaking max 20 log |H|, crossover |G| = 1 and
-    phase margin 180 + arg G there."""
-    loop = Loop(p, n)
+    phase margin 180 + arg G there, at the given (band, vctrl) or the rule's."""
+    loop = Loop(p, n, point)
     magnitude = np.abs(loop.closed_loop(SEARCH_GRID))
     if not np.all(np.isfinite(magnitude)):
         raise ValueError(f"the closed loop is not finite at N = {n}")
@@ -234,9 +276,14 @@ class WorstResponse:
         return self.highest
 
 
-def worst_response(p, channels=CHANNELS):
-    """Worst bandwidth at both ends and worst peaking over channels (N), each at the band search's operating point."""
-    responses = [response(p, n) for n in channels]
+def worst_response(p, channels=CHANNELS, points=None):
+    """Worst bandwidth at both ends and worst peaking over channels (N), each at its (band, vctrl) in points, or at
+    the band search rule's operating point when points is None."""
+    channels = list(channels)
+    points = [None] * len(channels) if points is None else list(points)
+    if len(points) != len(channels):
+        raise ValueError(f"{len(channels)} channels and {len(points)} operating points")
+    responses = [response(p, n, point) for n, point in zip(channels, points)]
     if not responses:
         raise ValueError("no channels")
     return WorstResponse(min(responses, key=lambda item: item.bandwidth_hz),
@@ -244,12 +291,12 @@ def worst_response(p, channels=CHANNELS):
                          max(responses, key=lambda item: item.peaking_db))
 
 
-def output_noise(p, n, offsets=OFFSETS, residue=None):
+def output_noise(p, n, offsets=OFFSETS, residue=None, point=None):
     """Output phase noise of each source, L(f) = |T(f)|^2 S(f) / 2 as a power ratio a hertz (estimate)."""
     offsets = np.asarray(offsets, dtype=float)
     if offsets.ndim != 1 or not np.all(np.isfinite(offsets)) or np.any(offsets <= 0):
         raise ValueError("offsets must be positive and finite")
-    loop = Loop(p, n)
+    loop = Loop(p, n, point)
     transfers, densities = loop.transfers(offsets), loop.densities(offsets, residue)
     return {source: np.abs(transfers[source]) ** 2 * densities[source] / 2 for source in SOURCES}
 
@@ -268,28 +315,30 @@ def jitter_grid(band, residue):
     return np.union1d(grid, frequencies[(frequencies > low) & (frequencies < high)])
 
 
-def jitter(p, n, residue=None, band=JITTER_BAND):
+def jitter(p, n, residue=None, band=JITTER_BAND, point=None):
     """Rms jitter over the band, sigma = sqrt(2 integral L(f) df) / (2 pi f0), in total and by source (estimate).
     The sources are uncorrelated, so the total is their root sum square."""
     grid = jitter_grid(band, residue)
-    noise = output_noise(p, n, grid, residue)
+    noise = output_noise(p, n, grid, residue, point)
     f0 = n * REFERENCE_HZ
     sources = {source: float(np.sqrt(2 * np.trapezoid(level, grid)) / (2 * np.pi * f0))
                for source, level in noise.items()}
     return float(np.sqrt(sum(value ** 2 for value in sources.values()))), sources
 
 
-def worst_jitter(p, channels, residues=None):
-    """Channel with the highest total jitter, as (N, total s, {source: s}); residues, if given, one a channel."""
+def worst_jitter(p, channels, residues=None, points=None):
+    """Channel with the highest total jitter, as (N, total s, {source: s}); residues and operating points, if given,
+    one a channel."""
     channels = list(channels)
     residues = [None] * len(channels) if residues is None else list(residues)
-    if not channels or len(residues) != len(channels):
-        raise ValueError(f"{len(channels)} channels and {len(residues)} residues")
-    results = [(n, *jitter(p, n, residue)) for n, residue in zip(channels, residues)]
+    points = [None] * len(channels) if points is None else list(points)
+    if not channels or len(residues) != len(channels) or len(points) != len(channels):
+        raise ValueError(f"{len(channels)} channels, {len(residues)} residues and {len(points)} operating points")
+    results = [(n, *jitter(p, n, residue, point=point)) for n, residue, point in zip(channels, residues, points)]
     return max(results, key=lambda item: item[1])
 
 
-def plot(p, n, path, residue=None, offsets=OFFSETS):
+def plot(p, n, path, residue=None, offsets=OFFSETS, point=None):
     """Output phase noise by source at one channel, with each source's jitter in the legend."""
     import matplotlib
 
@@ -298,8 +347,8 @@ def plot(p, n, path, residue=None, offsets=OFFSETS):
 
     if not p.source:
         raise ValueError("the parameters name no run, so the plot could not say where it comes from")
-    noise = output_noise(p, n, offsets, residue)
-    total_jitter, by_source = jitter(p, n, residue)
+    noise = output_noise(p, n, offsets, residue, point)
+    total_jitter, by_source = jitter(p, n, residue, point=point)
     total = 10 * np.log10(sum(noise.values()))
     floor = total.min() - 40
 

@@ -40,7 +40,7 @@ class Parameters:
     # noise: one-sided densities at the detector input or at their own node
     reference_jitter: float = 0.0  # s^2/Hz of reference buffer and DTC delay, white
     pump_noise: float = 0.0  # A^2/Hz at the pump output, averaged over a reference period
-    oscillator_noise: tuple = (1e6, 1e-10)  # (offset Hz, L as a power ratio), 1/f^2 region
+    oscillator_noise: tuple = (1e6, 1e-10)  # (offset Hz, L as a power ratio) on 1/f^2, or a table of such points
     temperature: float = 300.15  # K, for the filter resistor's 4kTR
 
     corner: str = "tt"

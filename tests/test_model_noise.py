@@ -240,6 +240,79 @@ class Worst(unittest.TestCase):
             noise.worst_jitter(self.p, [29.2, 29.8], [None])
 
 
+class OscillatorTable(unittest.TestCase):
+    """L(f) from one point on 1/f^2 or from a table read on log scales, 1/f^3 below it and 1/f^2 above."""
+
+    table = ((1e5, 10 ** -7.4), (1e6, 10 ** -10.2), (1e7, 10 ** -12.7))
+
+    def test_single_point_is_a_line(self):
+        np.testing.assert_allclose(noise.oscillator_level((1e6, 1e-10), [1e5, 1e7]), [1e-8, 1e-12], rtol=1e-12)
+
+    def test_table_points_and_between(self):
+        levels = noise.oscillator_level(self.table, [1e5, 1e6, 1e7, np.sqrt(1e5 * 1e6)])
+        np.testing.assert_allclose(levels, [10 ** -7.4, 10 ** -10.2, 10 ** -12.7, 10 ** -8.8], rtol=1e-9)
+
+    def test_beyond_the_ends(self):
+        below, above = noise.oscillator_level(self.table, [1e4, 1e8])
+        self.assertAlmostEqual(below / 10 ** -4.4, 1, places=9)
+        self.assertAlmostEqual(above / 10 ** -14.7, 1, places=9)
+
+    def test_table_on_one_line_gives_the_point_s_jitter(self):
+        line = tuple((offset, 1e-11 * (1e6 / offset) ** 2) for offset in (1e5, 1e6, 1e7))
+        inside = (1e5, 1e7)
+        from_table = noise.jitter(type_two(oscillator_noise=line), N, band=inside)[1]["oscillator"]
+        from_point = noise.jitter(type_two(oscillator_noise=(1e6, 1e-11)), N, band=inside)[1]["oscillator"]
+        self.assertAlmostEqual(from_table / from_point, 1, delta=1e-6)
+
+    def test_flicker_raises_the_jitter(self):
+        from_table = noise.jitter(type_two(oscillator_noise=self.table), N)[1]["oscillator"]
+        from_point = noise.jitter(type_two(oscillator_noise=(1e6, 10 ** -10.2)), N)[1]["oscillator"]
+        self.assertGreater(from_table, 1.1 * from_point)
+
+    def test_garbled_tables_are_refused(self):
+        for table in (((1e6, 1e-10), (1e5, 1e-8)), ((1e5, 1e-8), (1e6, -1e-10)), ((1e5, 1e-8, 0.0),),
+                      ((1e5, float("nan")), (1e6, 1e-10)), "flat", ()):
+            with self.subTest(table=table), self.assertRaises(ValueError):
+                noise.jitter(type_two(oscillator_noise=table), N)
+
+
+class GivenPoint(unittest.TestCase):
+    """Band 1 at 100 MHz/V and band 2 at 160 MHz/V. At N = 29.7 the rule takes band 1 at 1.35 V, while band 2 meets
+    the channel below vhold at 0.4125 V, as a band search that resolves a few MHz can pick it."""
+
+    def setUp(self):
+        self.p = Parameters(tuning=linear_tuning((125e6, 100e6, 160e6, 125e6)))
+
+    def test_the_point_sets_kvco(self):
+        rule = noise.response(self.p, 29.7)
+        self.assertEqual((rule.band, round(rule.vctrl, 6)), (1, 1.35))
+        above = noise.response(self.p, 29.7, (2, 0.4125))
+        self.assertEqual((above.band, above.vctrl), (2, 0.4125))
+        self.assertAlmostEqual(above.kvco / 160e6, 1, places=6)
+        self.assertGreater(above.bandwidth_hz, 1.2 * rule.bandwidth_hz)
+
+    def test_worst_takes_one_point_a_channel_in_both_orders(self):
+        channels, points = [29.6, 29.7], [(1, 1.25), (2, 0.4125)]
+        for order in (slice(None), slice(None, None, -1)):
+            with self.subTest(order=order):
+                worst = noise.worst_response(self.p, channels[order], points[order])
+                self.assertEqual((worst.lowest.band, worst.highest.band), (1, 2))
+                self.assertEqual((worst.lowest.n, worst.highest.n), (29.6, 29.7))
+        with self.assertRaises(ValueError):
+            noise.worst_response(self.p, channels, points[:1])
+
+    def test_jitter_at_the_point(self):
+        p = type_two(tuning=linear_tuning((125e6, 100e6, 160e6, 125e6)), reference_jitter=1e-31)
+        at_rule = noise.jitter(p, 29.7)[1]["reference"]
+        self.assertEqual(noise.jitter(p, 29.7, point=p.operating_point(29.7))[1]["reference"], at_rule)
+        self.assertGreater(noise.jitter(p, 29.7, point=(2, 0.4125))[1]["reference"], 1.05 * at_rule)
+
+    def test_bad_points_are_refused(self):
+        for point in ((5, 0.8), (1, 1.9), (1, float("nan")), (1,), "band 1"):
+            with self.subTest(point=point), self.assertRaises(ValueError):
+                noise.response(self.p, 29.7, point)
+
+
 class Refused(unittest.TestCase):
 
     def assertRefused(self, n=N, residue=None, **fields):
