@@ -39,6 +39,12 @@ channels: setup
 	$(PYTHON) doc/channels.py run
 	$(PYTHON) doc/channels.py write
 
+# the DTC's edge jitter in a transient with seeded noise currents, outside CI, and doc/dtc_jitter.rst
+JITTER_CORNERS ?= tt
+.PHONY: dtc-jitter
+dtc-jitter: setup
+	$(PYTHON) doc/dtc_jitter.py $(JITTER_CORNERS)
+
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
