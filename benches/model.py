@@ -12,8 +12,12 @@ schematic simulations. What is simulated and what is built from it:
 - filter: an .ac of the lpf cell, fitted to R, C1 and C2, and an .ac of the oscillator's vctrl input at its DC
   operating point (not averaged over the swing);
 - DTC: the 34 codes of dtc_codes in one transient, from which the 1024-code curve is rebuilt (see rebuild_curve);
-- noise (estimates): .noise of the pump with both switches on, of the DTC's ramp current and of the reference
-  buffer at its trip point, and the oscillator's L(1 MHz) by the phase_noise bench's method at one operating point.
+- noise (estimates): .noise of the pump with both switches on, of the DTC's ramp current with the delay's
+  sensitivity to that current (benches/dtc_noise.py), and of the reference buffer at its trip point, and the
+  oscillator's L at 100 kHz, 1 MHz and 10 MHz by the phase_noise bench's method at one operating point.
+
+Bandwidth, peaking and jitter are taken at the band that the model's own band search picks (model.discrete.Logic,
+run until its search is done) and at the vctrl where that band meets the channel.
 """
 
 import json
@@ -34,6 +38,8 @@ from model.parameters import CODES, REFERENCE_HZ, WORD_BITS, Parameters  # noqa:
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dtc as dtc_bench  # noqa: E402
 import detector  # noqa: E402
+import dtc_noise  # noqa: E402
+import phase_noise  # noqa: E402
 import pllbench as pb  # noqa: E402
 import pump as pump_bench  # noqa: E402
 import vco as vco_bench  # noqa: E402
@@ -73,7 +79,6 @@ FIT_LIMIT = 0.01
 # noise
 EDGE_HZ = 0.35 / (0.8 * dtc_bench.REF_EDGE)
 PUMP_NOISE_HZ = 1e6
-RAMP_NOISE_HZ = 100e6
 TRIP_POINTS = 401
 
 
@@ -263,15 +268,22 @@ def fit_filter(frequency, impedance):
 
 def dtc_codes():
     """The simulated codes: each coarse step, each step's full fine word, and every lower bit alone over the
-    first and the last coarse step, then four codes outside that set that check the rebuild."""
+    first and the last coarse step, then four codes that check the rebuild where it interpolates the bits' weights
+    (coarse steps 1 to 6)."""
     steps = [128 * k for k in range(8)]
     codes = steps + [step + 127 for step in steps]
     codes += [1 << bit for bit in range(7)] + [896 + (1 << bit) for bit in range(7)]
     return codes + list(DTC_CHECKS)
 
 
-DTC_CHECKS = (63, 341, 682, 1000)
-REBUILD_LIMIT = 0.3e-12
+# The check codes sit where a straight line through the end points misses the curve by 0.08 to 0.26 ps at ss_hot
+# or ff_cold, and the rebuild must meet each within REBUILD_LIMIT.
+DTC_CHECKS = (190, 300, 554, 853)
+REBUILD_LIMIT = 0.1e-12
+
+# The sweep's settings leave up to 0.1 ps of time-step noise on a code, more than the whole curve's INL at tt
+# (0.04 ps), so the model's codes run at a tenth of the tolerance and a 10 ps step.
+DTC_SETTINGS = ("reltol=1e-5 chgtol=1e-17 klu", "10p", "10p")
 
 
 def rebuild_curve(delays):
@@ -302,14 +314,23 @@ def rebuild_curve(delays):
     return curve
 
 
+def rebuild_check(measured, curve, checks=DTC_CHECKS, limit=REBUILD_LIMIT):
+    """Largest difference between the rebuilt curve and the simulated check codes, refused above the limit."""
+    missing = [code for code in checks if code not in measured]
+    if missing:
+        raise BenchError(f"the DTC run lacks check codes {missing}")
+    errors = [abs(measured[code] - curve[code]) for code in checks]
+    if not all(np.isfinite(errors)):
+        raise BenchError("a DTC check code has no delay")
+    worst = max(errors)
+    if worst > limit:
+        code = checks[int(np.argmax(errors))]
+        raise BenchError(f"the rebuilt DTC curve is {worst * 1e12:.3f} ps off the simulated code {code}, "
+                         f"more than {limit * 1e12:.3f} ps")
+    return float(worst)
+
+
 # noise
-
-def ramp_jitter(density, current, ramp_time):
-    """rms timing error of a ramp that integrates white current noise of this one-sided density for ramp_time."""
-    if not (density > 0 and current > 0 and ramp_time > 0):
-        raise BenchError("ramp jitter needs a positive density, current and ramp time")
-    return float(np.sqrt(density * ramp_time / 2) / current)
-
 
 def edge_jitter(noise_rms, slew):
     """rms timing error of an edge with this voltage noise at its crossing and this slope there."""
@@ -576,17 +597,6 @@ def pump_noise(where, vctrl):
     return density_at(frequency, density, PUMP_NOISE_HZ), density_at(frequency, density, PUMP_NOISE_HZ / 10)
 
 
-def ramp_noise(where):
-    """Density of the DTC's ramp current, dumped to its supply while the reference is high, and the current."""
-    lines = ["vdd vdd 0 {vdd}", "vsup_dtc vdd_dtc 0 {vdd}", bias_lines({"dtc"}),
-             "vpad pad 0 {vdd}", "xrefbuf vdd 0 pad clk refbuf",
-             "xdtc vdd_dtc 0 clk out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ib_dtc dtc",
-             *[f"rc{bit} c{bit} 0 1k" for bit in range(10)]]
-    frequency, density, current = noise_spectrum(where, "model_ramp_noise", "DTC ramp current noise", lines,
-                                                 "vsup_dtc")
-    return density_at(frequency, density, RAMP_NOISE_HZ), abs(current)
-
-
 def refbuf_trip(where):
     """Input voltage at which the reference buffer's output crosses vdd/2, from a coarse and a fine DC sweep."""
     half = where.vdd / 2
@@ -710,13 +720,64 @@ def tuning_table(where, vctrls, vhold, targets):
             for band in range(BANDS)}, used
 
 
+def tuning_grid(where, vctrls, tuning, bands):
+    """The bands' tuning over the whole grid, running only the points that tuning does not hold yet."""
+    known = {band: dict(zip(tuning[band][0], tuning[band][1] / 1e9)) for band in bands}
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        jobs = {(band, vctrl): pool.submit(vco_bench.frequency_ghz, where, band, vctrl)
+                for band in bands for vctrl in vctrls if vctrl not in known[band]}
+        for (band, vctrl), job in jobs.items():
+            known[band][vctrl] = job.result()
+    return {band: tuning_curve(vctrls, [known[band][vctrl] for vctrl in vctrls]) for band in bands}
+
+
+def searched_band(parameters, n):
+    """The band that the model's band search picks for N, run from reset release until the search is done."""
+    from model import discrete
+
+    sequencer = discrete.CONSTANTS["sequencer"]
+    limit = 2 * (sequencer["bias_cycles"] + sequencer["hold_cycles"]
+                 + 2 * (sequencer["trial_settle_cycles"] + sequencer["trial_cycles"]))
+    nint, frac = discrete.split_word(n)
+    try:
+        logic, analog = discrete.Logic(nint, frac), discrete.Analog(parameters)
+        for _ in range(limit):
+            logic.update(analog.step(logic.drive()))
+            if logic.search_done:
+                return logic.band
+    except discrete.ModelError as error:
+        raise BenchError(f"the band search at N {n:.4f}: {error}") from None
+    raise BenchError(f"the band search at N {n:.4f} was not done after {limit} cycles")
+
+
+def searched_point(parameters, n):
+    """The band search's band for N and the vctrl at which that band's tuning meets N times fref."""
+    band = searched_band(parameters, n)
+    control, hertz = (np.asarray(values, float) for values in parameters.tuning[band])
+    target = n * REFERENCE_HZ
+    if not hertz[0] <= target <= hertz[-1]:
+        raise BenchError(f"band {band}, which the search picks at N {n:.4f}, spans {hertz[0] / 1e9:.4f} to "
+                         f"{hertz[-1] / 1e9:.4f} GHz in its tuning table")
+    vctrl = float(np.interp(target, hertz, control))
+    if not parameters.control_low <= vctrl <= parameters.control_high:
+        raise BenchError(f"band {band} meets N {n:.4f} at {vctrl:.3f} V, outside the control range")
+    return band, vctrl
+
+
+def loop_weight(parameters, n, point):
+    """The jitter band's grid and |H|^2 of the loop there, which weighs the reference's density."""
+    from model import noise
+
+    grid = noise.jitter_grid(noise.JITTER_BAND, None)
+    return grid, np.abs(noise.Loop(parameters, n, point).closed_loop(grid)) ** 2
+
+
 def oscillator_noise(where, band, vctrl):
-    """L(1 MHz) as a power ratio by the phase_noise bench's method at one operating point (estimate).
+    """L at the phase_noise bench's offsets (100 kHz, 1 MHz, 10 MHz) as a table of (offset, power ratio), by that
+    bench's method at one operating point (estimate), with its FOM and frequency.
 
     The lighter setting: the band and vctrl come from this bench's tuning grid instead of a search, so one settled
     run stands in for the phase_noise bench's band and regula falsi runs; kicks, DC runs and bias points are its own."""
-    import phase_noise
-
     text, _ = vco_bench.netlist_cells(where)
     osc = phase_noise.oscillator(text)
     frequency, swing, columns = phase_noise.settled(where, band, vctrl, osc.saves, name="pn_model_point")
@@ -726,8 +787,19 @@ def oscillator_noise(where, band, vctrl):
     result, linear = phase_noise.sensitivities(where, osc, operating)
     per_device = phase_noise.estimate(where, osc, operating, result)
     levels, fom, _ = phase_noise.report(where, osc, operating, per_device, result, linear)
-    offset = phase_noise.OFFSETS_HZ.index(1e6)
-    return 10 ** (levels[offset] / 10), fom, frequency * 1e9
+    return noise_table(phase_noise.OFFSETS_HZ, levels), fom, frequency * 1e9
+
+
+def noise_table(offsets, levels_dbc):
+    """(offset, L as a power ratio) pairs from levels in dBc/Hz, refused unless the offsets rise and the levels fall."""
+    offsets, levels = np.asarray(offsets, float), np.asarray(levels_dbc, float)
+    if offsets.ndim != 1 or offsets.shape != levels.shape or len(offsets) < 2:
+        raise BenchError("the oscillator's noise needs two or more offsets with a level each")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(levels))) or np.any(offsets <= 0):
+        raise BenchError("the oscillator's noise holds an offset or level that is not a finite number")
+    if np.any(np.diff(offsets) <= 0) or np.any(np.diff(levels) >= 0):
+        raise BenchError("the oscillator's noise does not fall as the offset rises")
+    return tuple((float(offset), float(10 ** (level / 10))) for offset, level in zip(offsets, levels))
 
 
 # parameters
@@ -738,7 +810,7 @@ def save(parameters, path):
     data["tuning"] = {str(band): [list(map(float, control)), list(map(float, hertz))]
                       for band, (control, hertz) in parameters.tuning.items()}
     data["dtc_delay"] = [float(value) for value in parameters.dtc_delay]
-    data["oscillator_noise"] = [float(value) for value in parameters.oscillator_noise]
+    data["oscillator_noise"] = np.asarray(parameters.oscillator_noise, float).tolist()
     Path(path).write_text(json.dumps(data, indent=1, default=float) + "\n")
 
 
@@ -749,7 +821,8 @@ def load(path):
         data["tuning"] = {int(band): (np.array(control, float), np.array(hertz, float))
                           for band, (control, hertz) in data["tuning"].items()}
         data["dtc_delay"] = np.array(data["dtc_delay"], float)
-        data["oscillator_noise"] = tuple(data["oscillator_noise"])
+        data["oscillator_noise"] = tuple(tuple(item) if isinstance(item, list) else item
+                                         for item in data["oscillator_noise"])
         return Parameters(**data)
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise BenchError(f"{Path(path).name} is not a saved parameter set: {error}") from None
@@ -788,22 +861,24 @@ def measure(where, timer):
     with ThreadPoolExecutor(PARALLEL) as pool:
         detector_job = pool.submit(detector_run, where, "model_detector", middle[1], threshold_plan())
         codes = dtc_codes()
-        dtc_job = pool.submit(dtc_bench.run_codes, where, "model_dtc", codes, dtc_bench.SWEEP)
+        dtc_job = pool.submit(dtc_bench.run_codes, where, "model_dtc", codes, DTC_SETTINGS)
         ends = [pool.submit(detector_run, where, f"model_pulses{k}", vctrl, pulse_plan, 1)
                 for k, vctrl in enumerate((operating[0], operating[-1]))]
         lpf_job = pool.submit(filter_fit, where)
         load_job = pool.submit(vctrl_load, where, *middle)
         pump_noise_job = pool.submit(pump_noise, where, middle[1])
-        ramp_job = pool.submit(ramp_noise, where)
+        ramp_job = pool.submit(dtc_noise.ramp_noise, where, "model_ramp_noise")
+        slope_job = pool.submit(dtc_noise.sensitivity, where, dtc_noise.MIDDLE_CODE, "model_ramp_sensitivity")
         trip_job = pool.submit(refbuf_trip, where)
 
         found = detector_figures(*detector_job.result())
         currents = [pulse_currents(end.result()[0], end.result()[2]) for end in ends]
-        delays, buffered, _, _ = dtc_job.result()
+        delays, _, _, _ = dtc_job.result()
         r, c1, c2 = lpf_job.result()
         c_vctrl = load_job.result()
         pump_on, pump_low = pump_noise_job.result()
-        ramp_density, ramp_current = ramp_job.result()
+        ramp = ramp_job.result()
+        slope = slope_job.result()
         trip = trip_job.result()
     timer.done("detector, pump, DTC, filter and noise runs")
 
@@ -823,26 +898,44 @@ def measure(where, timer):
 
     measured = dict(zip(codes, delays))
     curve = rebuild_curve(measured)
-    rebuild_error = max(abs(measured[code] - curve[code]) for code in DTC_CHECKS)
-    if rebuild_error > REBUILD_LIMIT:
-        raise BenchError(f"the rebuilt DTC curve is {rebuild_error * 1e12:.3f} ps off a simulated check code")
+    rebuild_error = rebuild_check(measured, curve)
     summary = dtc_bench.curve_summary(curve)
     parameters.dtc_delay = curve
     np.savetxt(where.folder / "model_dtc_curve.txt", curve * 1e12, fmt="%.4f",
                header="delay in ps from refbuf input, codes 0 to 1023, rebuilt from the simulated codes of benches/model.py")
 
-    # reference edge noise (estimate): the buffer at its trip point and the DTC's ramp current over its ramp
+    # reference edge noise (estimate): the buffer at its trip point, and the DTC's ramp current moved to time by
+    # the delay's sensitivity to it, in the loop's band at the middle channel and folded from above fref/2
     wave = pb.waveforms(where.folder / "model_dtc.txt")
     refbuf_sigma = edge_jitter(refbuf_noise(where, trip, EDGE_HZ), rising_slew(wave["time"], wave["v(pad)"], trip))
-    ramp_sigma = ramp_jitter(ramp_density, ramp_current, float(np.mean(delays - buffered)))
-    parameters.reference_jitter = edge_density([refbuf_sigma, ramp_sigma])
+    ramp_time = slope * ramp.current
+    weight = loop_weight(parameters, channels()[CHANNELS // 2], middle)
+    in_band = dtc_noise.weighted_density(ramp.frequency, ramp.density, *weight)
+    folded = dtc_noise.folded_density(ramp.frequency, ramp.density, ramp_time)
+    ramp_density = dtc_noise.reference_density(in_band, folded, slope)
+    ramp_sigma = dtc_noise.edge_sigma(ramp_density)
+    parameters.reference_jitter = ramp_density + edge_density([refbuf_sigma])
     parameters.pump_noise = pump_density(pump_on, parameters.reset_pulse)
-    timer.done("reference buffer noise")
+    print(f"DTC ramp {ramp.current * 1e6:.1f} uA, {slope * 1e6:.2f} ps a uA at code {dtc_noise.MIDDLE_CODE}, so "
+          f"{ramp_time * 1e12:.0f} ps of ramp; current noise {np.sqrt(in_band) * 1e12:.1f} pA/rtHz in the loop's band "
+          f"and {np.sqrt(folded) * 1e12:.1f} folded from above fref/2 (estimate)")
+    timer.done("reference noise")
+
+    # the band search's own points, with the whole grid run on every band that it picks for a channel or word
+    every = channels() + [nint + frac / 2 ** WORD_BITS for nint, frac in words()]
+    extra = sorted({searched_band(parameters, n) for n in every} - set(used))
+    if extra:
+        print(f"bands that the search adds to the whole grid: {' '.join(map(str, extra))}")
+        parameters.tuning.update(tuning_grid(where, vctrls, parameters.tuning, extra))
+    points = [searched_point(parameters, n) for n in channels()]
+    gains = [parameters.kvco(band, vctrl) for band, vctrl in points]
+    print("searched points: " + ", ".join(f"N {n:.2f} band {band} {vctrl:.3f} V {gain / 1e6:.0f} MHz/V"
+                                         for n, (band, vctrl), gain in zip(channels(), points, gains)))
+    timer.done("band search")
 
     # oscillator noise at the top channel, where the phase_noise bench finds it worst
-    top = parameters.operating_point(N_HIGH)
-    ratio, fom, frequency = oscillator_noise(where, *top)
-    parameters.oscillator_noise = (1e6, ratio)
+    ratios, fom, frequency = oscillator_noise(where, *points[-1])
+    parameters.oscillator_noise = ratios
     timer.done("oscillator noise")
 
     figures.update({
@@ -857,8 +950,11 @@ def measure(where, timer):
         "dtc_lsb_ps": summary["lsb"] * 1e12, "dtc_inl_ps": summary["inl"] * 1e12,
         "dtc_max_step_ps": summary["max_step"] * 1e12, "dtc_rebuild_ps": rebuild_error * 1e12,
         "refbuf_jitter_fs": refbuf_sigma * 1e15, "ramp_jitter_fs": ramp_sigma * 1e15,
+        "ramp_sensitivity_ps_ua": slope * 1e6, "ramp_time_ps": ramp_time * 1e12,
+        "reference_jitter_fs": dtc_noise.edge_sigma(parameters.reference_jitter) * 1e15,
         "pump_noise_pa": np.sqrt(parameters.pump_noise) * 1e12, "pump_on_100k_pa": np.sqrt(pump_low) * 1e12,
-        "l_1m_dbc": 10 * np.log10(ratio), "oscillator_fom_db": fom, "oscillator_ghz": frequency / 1e9,
+        **{f"l_{name}_dbc": 10 * np.log10(level) for name, (_, level) in zip(phase_noise.OFFSET_NAMES, ratios)},
+        "oscillator_fom_db": fom, "oscillator_ghz": frequency / 1e9,
     })
     return parameters, figures, trims / trims[TRIM_NOMINAL]
 
@@ -885,14 +981,16 @@ def model_rows(parameters, trim_ratios):
     from model import discrete, noise
 
     every = channels()
-    worst = noise.worst_response(parameters, every)
+    points = [searched_point(parameters, n) for n in every]
+    worst = noise.worst_response(parameters, every, points)
     trim = TRIM_NOMINAL
     low, high = bandwidth_limits()
     if not low <= worst.bandwidth.bandwidth_hz <= high:
-        trim, parameters, worst = trimmed(parameters, trim_ratios, every, low, high)
+        trim, parameters, worst = trimmed(parameters, trim_ratios, every, low, high, points)
     print(f"bandwidth {worst.lowest.bandwidth_hz / 1e6:.3f} to {worst.highest.bandwidth_hz / 1e6:.3f} MHz "
-          f"(N {worst.lowest.n:.2f} and {worst.highest.n:.2f}), peaking {worst.peaking.peaking_db:.2f} dB at "
-          f"N {worst.peaking.n:.2f}, Icp trim {trim}", flush=True)
+          f"(N {worst.lowest.n:.2f} band {worst.lowest.band} and {worst.highest.n:.2f} band {worst.highest.band}), "
+          f"peaking {worst.peaking.peaking_db:.2f} dB at N {worst.peaking.n:.2f} band {worst.peaking.band}, "
+          f"Icp trim {trim}, each at the band search's band", flush=True)
     rows = {"bandwidth_mhz": worst.bandwidth.bandwidth_hz / 1e6, "bandwidth_low_mhz": worst.lowest.bandwidth_hz / 1e6,
             "bandwidth_high_mhz": worst.highest.bandwidth_hz / 1e6, "peaking_db": worst.peaking.peaking_db,
             "icp_trim": trim}
@@ -906,7 +1004,8 @@ def model_rows(parameters, trim_ratios):
         except discrete.ModelError as error:
             refusals.append(f"word {nint} + {frac}: {error}")
             continue
-        total, sources = noise.jitter(parameters, n, noise.residue_spectrum(residue(parameters, n, frac, spur.gain)))
+        total, sources = noise.jitter(parameters, n, noise.residue_spectrum(residue(parameters, n, frac, spur.gain)),
+                                      point=searched_point(parameters, n))
         spurs.append((spur.dbc, (nint, frac), spur))
         jitters.append((total, (nint, frac), sources))
         print(f"word {nint} + {frac}: spur {spur.dbc:.1f} dBc at {spur.offset_hz / 1e3:.1f} kHz, G {spur.gain}, "
@@ -943,9 +1042,10 @@ def bandwidth_limits(path=pb.ROOT / "signoff" / "pll.limits.toml"):
         raise BenchError(f"no bandwidth row in {Path(path).name}: {error}") from None
 
 
-def trimmed(parameters, trim_ratios, every, low, high):
+def trimmed(parameters, trim_ratios, every, low, high, points=None):
     """The trim code whose worst channels sit furthest inside the bandwidth limits, with its parameters and
-    response. The pump currents scale by the measured DN ratio of each code."""
+    response, each channel at its operating point in points (the rule's if None). The pump currents scale by the
+    measured DN ratio of each code."""
     from dataclasses import replace
 
     from model import noise
@@ -953,7 +1053,7 @@ def trimmed(parameters, trim_ratios, every, low, high):
     best = None
     for code, ratio in enumerate(trim_ratios):
         candidate = replace(parameters, icp_up=parameters.icp_up * ratio, icp_dn=parameters.icp_dn * ratio)
-        worst = noise.worst_response(candidate, every)
+        worst = noise.worst_response(candidate, every, points)
         room = min(worst.lowest.bandwidth_hz - low, high - worst.highest.bandwidth_hz)
         if best is None or room > best[0]:
             best = (room, code, candidate, worst)

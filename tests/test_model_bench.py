@@ -219,11 +219,46 @@ def dtc_model(code, lsb=0.62e-12, bow=0.0, segment=None, carry=0.0):
     return 1e-9 + steps[coarse] + fine_delay
 
 
+def bowed(code, bow=0.15e-12, lsb=0.62e-12):
+    """A DTC whose delay bows by `bow` at mid-range from the line through its end points."""
+    code = np.asarray(code, float)
+    return 1e-9 + lsb * code + bow * (1 - ((code - 511.5) / 511.5) ** 2)
+
+
 class Rebuild(unittest.TestCase):
     def test_check_codes_are_not_inputs(self):
         codes = bench.dtc_codes()
         self.assertEqual(len(codes), len(set(codes)))
         self.assertEqual(len(codes), 34)
+
+    def test_check_codes_lie_between_the_simulated_steps(self):
+        # the bits' weights are simulated over the first and the last coarse step and interpolated between them
+        for code in bench.DTC_CHECKS:
+            self.assertTrue(128 <= code < 896 and code % 128 not in (0, 127), code)
+        self.assertGreaterEqual(len({code // 128 for code in bench.DTC_CHECKS}), 3)
+
+    def test_a_straight_line_fails_the_check(self):
+        measured = {code: float(bowed(code)) for code in bench.dtc_codes()}
+        line = np.linspace(bowed(0), bowed(1023), 1024)
+        with self.assertRaises(BenchError):
+            bench.rebuild_check(measured, line)
+        self.assertLess(bench.rebuild_check(measured, bench.rebuild_curve(measured)), 0.02e-12)
+
+    def test_limit_is_tighter_than_the_curve_s_bow(self):
+        self.assertLess(bench.REBUILD_LIMIT, 0.15e-12)
+        measured = {code: float(bowed(code, bow=0.11e-12)) for code in bench.dtc_codes()}
+        with self.assertRaises(BenchError):
+            bench.rebuild_check(measured, np.linspace(bowed(0), bowed(1023), 1024))
+
+    def test_missing_check_code_fails(self):
+        measured = {code: float(bowed(code)) for code in bench.dtc_codes()}
+        curve = bench.rebuild_curve(measured)
+        del measured[bench.DTC_CHECKS[1]]
+        with self.assertRaises(BenchError):
+            bench.rebuild_check(measured, curve)
+        measured[bench.DTC_CHECKS[1]] = float("nan")
+        with self.assertRaises(BenchError):
+            bench.rebuild_check(measured, curve)
 
     def measured(self, **shape):
         return {code: float(dtc_model(code, **shape)) for code in bench.dtc_codes()}
@@ -255,12 +290,16 @@ class Rebuild(unittest.TestCase):
 
 
 class Noise(unittest.TestCase):
-    def test_ramp_jitter(self):
-        # 1e-22 A^2/Hz over 1 ns: sqrt(5e-32) C at 100 uA
-        self.assertAlmostEqual(bench.ramp_jitter(1e-22, 100e-6, 1e-9), np.sqrt(5e-32) / 100e-6, delta=1e-22)
-        self.assertAlmostEqual(bench.ramp_jitter(1e-22, 50e-6, 1e-9) / bench.ramp_jitter(1e-22, 100e-6, 1e-9), 2)
+    def test_oscillator_table(self):
+        table = bench.noise_table((1e5, 1e6, 1e7), (-74.0, -102.0, -127.0))
+        self.assertEqual([offset for offset, _ in table], [1e5, 1e6, 1e7])
+        np.testing.assert_allclose([level for _, level in table], [10 ** -7.4, 10 ** -10.2, 10 ** -12.7], rtol=1e-12)
         with self.assertRaises(BenchError):
-            bench.ramp_jitter(1e-22, -100e-6, 1e-9)
+            bench.noise_table((1e5, 1e6, 1e7), (-102.0, -74.0, -127.0))
+        with self.assertRaises(BenchError):
+            bench.noise_table((1e5, 1e6), (-74.0, -102.0, -127.0))
+        with self.assertRaises(BenchError):
+            bench.noise_table((1e5, 1e6), (-74.0, float("nan")))
 
     def test_edge_jitter(self):
         self.assertAlmostEqual(bench.edge_jitter(0.5e-3, 12e9), 0.5e-3 / 12e9)
@@ -373,7 +412,45 @@ class Limits(unittest.TestCase):
                 bench.bandwidth_limits(path)
 
 
+class Search(unittest.TestCase):
+    """On the plan's nominal tt set at N = 29.5, the rule takes band 1 at 1.03 V, while the 512-cycle search
+    resolves a few MHz and takes band 2 below vhold."""
+
+    def setUp(self):
+        from model import discrete
+
+        self.p = discrete.nominal("tt")
+
+    def test_search_takes_the_band_above(self):
+        self.assertEqual(self.p.operating_point(29.5)[0], 1)
+        band, vctrl = bench.searched_point(self.p, 29.5)
+        self.assertEqual(band, 2)
+        self.assertAlmostEqual(vctrl, 0.431, delta=0.002)
+        self.assertAlmostEqual(self.p.frequency(band, vctrl) / 2.95e9, 1, places=9)
+
+    def test_search_agrees_with_the_rule_away_from_a_band_edge(self):
+        for n in (29.0, 30.2):
+            self.assertEqual(bench.searched_point(self.p, n), self.p.operating_point(n))
+
+    def test_a_band_that_does_not_reach_fails(self):
+        from dataclasses import replace
+
+        short = {band: (control[:12], hertz[:12]) for band, (control, hertz) in self.p.tuning.items()}
+        with self.assertRaises(BenchError):
+            bench.searched_point(replace(self.p, tuning=short), 30.2)
+
+
 class Save(unittest.TestCase):
+    def test_oscillator_table_round_trip(self):
+        table = ((1e5, 4e-8), (1e6, 6e-11), (1e7, 2e-13))
+        parameters = Parameters(tuning={0: (np.array([0.35, 1.4]), np.array([2.8e9, 2.95e9]))}, oscillator_noise=table)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "parameters.json"
+            bench.save(parameters, path)
+            self.assertEqual(bench.load(path).oscillator_noise, table)
+            bench.save(Parameters(oscillator_noise=(1e6, 1e-10)), path)
+            self.assertEqual(bench.load(path).oscillator_noise, (1e6, 1e-10))
+
     def test_round_trip(self):
         parameters = Parameters(tuning={0: (np.array([0.35, 1.4]), np.array([2.8e9, 2.95e9]))}, corner="tt")
         with tempfile.TemporaryDirectory() as folder:
