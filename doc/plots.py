@@ -72,8 +72,7 @@ def plot_lock(folder, out):
     figure.savefig(out)
 
 
-def load_parameters(folder):
-    """The model bench's parameter set from its run folder, named by that folder's run."""
+def model_bench():
     import importlib.util
 
     # The bench's own file name would hide the model package, which must be imported first.
@@ -83,7 +82,12 @@ def load_parameters(folder):
     spec = importlib.util.spec_from_file_location("model_bench", HERE.parent / "benches" / "model.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
-    return bench.load(Path(folder) / "parameters.json")
+    return bench
+
+
+def load_parameters(folder):
+    """The model bench's parameter set from its run folder, named by that folder's run."""
+    return model_bench().load(Path(folder) / "parameters.json")
 
 
 def plot_lock_corners(loop_root, model_root, run, out):
@@ -111,13 +115,14 @@ def plot_lock_corners(loop_root, model_root, run, out):
 
 
 def plot_pll_noise(folder, out, run):
-    """Output phase noise by source at tt (model, estimate)."""
+    """Output phase noise by source at tt (model, estimate), at the band that the model's band search picks."""
     sys.path.insert(0, str(HERE.parent))
     from model import noise
 
     parameters = load_parameters(folder)
     parameters.source = run
-    noise.plot(parameters, 29 + 24248 / 65536, out)
+    n = 29 + 24248 / 65536
+    noise.plot(parameters, n, out, point=model_bench().searched_point(parameters, n))
 
 
 def plot_phase_noise(folder, out, label="low"):
