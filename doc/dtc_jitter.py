@@ -52,8 +52,9 @@ def write(results, commit, day):
              "input (the bias cell and the mirror diode, at ib), and compares 50 edges at one code with the same "
              "run at zero current. The estimate column is what the model bench's method gives for the same spectrum "
              "and record length: the delay's sensitivity to the ramp current times the current's noise, below "
-             "fref/2 as it is and above it weighted by the ramp's own duration and folded. Both are estimates of "
-             "random jitter, since devices are silent in transient.",
+             "fref/2 as it is and above it weighted by the ramp's own duration and folded. Fifty edges give the "
+             "transient's figure within about 10% (one standard deviation). Both are estimates of random jitter, "
+             "since devices are silent in transient.",
              "",
              ".. list-table::",
              "   :header-rows: 1",

@@ -6,7 +6,7 @@ The model in ``model/`` is a phase-domain picture of the loop in NumPy and SciPy
 Noise part
 ----------
 
-``model/noise.py`` builds the loop at one N with the band and vctrl that the band search would pick (``Parameters.operating_point``) and Kvco from that band's tuning curve at that vctrl. The open-loop gain is
+``model/noise.py`` builds the loop at one N and at one band and vctrl, with Kvco from that band's tuning curve at that vctrl. The point can be given, and the model bench gives the one that the discrete part's own band search reaches (see "Operating points" below). Without it the loop takes the band search's rule, ``Parameters.operating_point``: the highest band at or below the target at vhold. The open-loop gain is
 
 .. math::
 
@@ -35,7 +35,7 @@ Each source reaches the output phase through its own transfer. We take every den
      - 4kTR of the filter resistor
      - (Kv/s) · C1/(C1 + C2 + sRC1C2) · (1 − H)
    * - oscillator
-     - 2·L(f) of the free-running oscillator, a 1/f² line through ``oscillator_noise``
+     - 2·L(f) of the free-running oscillator from ``oscillator_noise``: a 1/f² line through one (offset, L) point, or a table of points read on log scales, with 1/f³ below its first offset and 1/f² above its last
      - 1 − H
    * - residue
      - (2π fref)² · S(f), the cancellation residue in s²/Hz
@@ -59,20 +59,22 @@ The bandwidth is the last offset where \|H\| falls through 1/√2, and the peaki
 
    * - Function
      - Result
-   * - ``response(p, n)``
+   * - ``response(p, n, point)``
      - bandwidth_hz, peaking_db, peak_hz, crossover_hz, phase_margin_deg, with band, vctrl and Kvco
-   * - ``worst_response(p, channels)``
+   * - ``worst_response(p, channels, points)``
      - lowest, highest and peaking, each a response with its N, and bandwidth, the worse end
-   * - ``output_noise(p, n, offsets, residue)``
+   * - ``output_noise(p, n, offsets, residue, point)``
      - L(f) of each source as a power ratio a hertz
-   * - ``jitter(p, n, residue)``
+   * - ``jitter(p, n, residue, point=point)``
      - total rms seconds, and rms seconds of each source
-   * - ``worst_jitter(p, channels, residues)``
+   * - ``worst_jitter(p, channels, residues, points)``
      - N, total and sources of the channel with the most jitter
-   * - ``plot(p, n, path, residue)``
+   * - ``plot(p, n, path, residue, point=point)``
      - output phase noise by source, for ``doc/pll_noise.png``
 
-The loop's functions refuse a parameter set with a missing band, a tuning curve that does not rise, or a number that is absent, not finite or out of its range, and raise ``ValueError``. They do the same for a channel that no band reaches and for a negative or malformed residue.
+A point is (band, vctrl), and ``points`` holds one for each channel. Each defaults to the rule's.
+
+The loop's functions refuse a parameter set with a missing band, a tuning curve that does not rise, or a number that is absent, not finite or out of its range, and raise ``ValueError``. They do the same for a channel that no band reaches, for a point whose band has no tuning curve or whose vctrl lies outside the control range, for an oscillator table whose offsets do not rise or whose levels are not positive, and for a negative or malformed residue.
 
 With the architecture's nominal loop (80 µA, 15.5 kΩ, 150 pF, 4.4 pF, a flat 125 MHz/V and N = 29.4) the model gives a bandwidth of 1.18 MHz with 0.62 dB of peaking, a crossover of 0.78 MHz and 67° of phase margin. The architecture expects about 1.15 MHz and 0.6 dB. Over the channels the bandwidth runs from 1.14 MHz at N = 30.2 to 1.19 MHz at N = 29.0, and the peaking is highest at N = 30.2 (0.63 dB). The oscillator's 1.5 pF on vctrl, which the oscillator bench found at tt, raises the peaking to 0.69 dB and lowers the phase margin to 62°. These figures come from the model with design values, not from a measured parameter set. The nominal case in ``tests/test_model_noise.py`` checks the first four against the architecture.
 
