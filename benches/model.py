@@ -268,12 +268,15 @@ def fit_filter(frequency, impedance):
 
 def dtc_codes():
     """The simulated codes: each coarse step, each step's full fine word, and every lower bit alone over the
-    first and the last coarse step, then four codes that check the rebuild where it interpolates the bits' weights
-    (coarse steps 1 to 6)."""
+    first and the last coarse step, and four codes that check the rebuild where it interpolates the bits' weights
+    (coarse steps 1 to 6).
+
+    They run in rising order, as the dtc bench's sweep does, so that each code follows a near neighbour. A code
+    that follows a jump of several hundred codes moves by up to 0.06 ps at ss_hot."""
     steps = [128 * k for k in range(8)]
     codes = steps + [step + 127 for step in steps]
     codes += [1 << bit for bit in range(7)] + [896 + (1 << bit) for bit in range(7)]
-    return codes + list(DTC_CHECKS)
+    return sorted(codes + list(DTC_CHECKS))
 
 
 # The check codes sit where a straight line through the end points misses the curve by 0.08 to 0.26 ps at ss_hot

@@ -86,6 +86,35 @@ The tests check the model against the closed forms of the second-order loop (C2 
 
 give the bandwidth, the peaking, its offset, the crossover and the phase margin, at damping from about 0.3 to 1.8. Each white source integrated over all offsets is checked against its closed form, for example the reference's jitter squared against its density times the noise bandwidth (ωn/2)(ζ + 1/4ζ). A doubled pump current, positive feedback and 1 + H in place of 1 − H each fail these checks.
 
+Inputs from the model bench
+---------------------------
+
+Operating points
+~~~~~~~~~~~~~~~~
+
+The model bench takes bandwidth, peaking and jitter at the band that the model's own band search picks. For each channel and word it runs ``Logic`` against ``Analog`` from reset release until the search is done (about 1600 cycles), and the vctrl is where that band's tuning curve meets N·fref. A trial counts 512 divider edges, so the search resolves about 5.7 MHz, and a band whose frequency at the held vctrl lies just above the target can still be kept. The loop then locks in that band below vhold. On the plan's nominal tt set at N = 29.5 the search picks band 2 at 0.431 V, where the rule picks band 1 at 1.030 V, and the bandwidth there is 1.39 MHz against 1.10 MHz. Every band that the search picks for a channel or word is run over the whole tuning grid, so its Kvco comes from simulated points on both sides.
+
+Reference edge noise
+~~~~~~~~~~~~~~~~~~~~
+
+The reference edge carries the buffer's noise at its trip point and the noise of the DTC's ramp current. The ramp current's density S(f) comes from .noise with the current dumped to the DTC's supply. Its effect on the edge is measured, not assumed. A current of ±2 µA into the mirror's output on alternate cycles at code 512 gives the delay's sensitivity s in seconds an ampere, and for a ramp of constant current s·I is the ramp's own duration T (918 ps at tt, against 1351 ps from the pad to the output).
+
+Noise slower than the ramp moves the whole edge, so below fref/2 the edge's density is s²·S(f). We take S averaged over the jitter band with the loop's \|H\|² at the middle channel as weight, which carries the mirror's flicker into the level that the loop passes. Noise above fref/2 is averaged over each ramp, with weight sinc²(fT), and folds into 0 to fref/2 as a white level. So
+
+.. math::
+
+   S_{ref} = s^2 \left( \frac{\int S(f) |H(f)|^2 df}{\int |H(f)|^2 df}
+             + \frac{2}{f_{ref}} \int_{f_{ref}/2}^{\infty} S(f) \, \mathrm{sinc}^2(f T) \, df \right)
+
+and the buffer's part is added. For a white current this reduces to the familiar √(S·T/2)/I an edge. At tt the mirror's input (the bias cell's output device and the mirror diode, through the 1:6 mirror) gives most of S below 100 MHz, and the mirror's own devices most of it above 1 GHz.
+
+``make dtc-jitter`` checks the method in a transient (doc/dtc_jitter.rst). The .noise spectrum goes back into the DTC as two seeded PWL currents, the mirror's own part at its output and its input's part at ib (referred there by the mirror's gain, so that the gate's pole filters it as it does the real noise), and 50 edges at one code are compared with the same run at zero current. At tt the transient gives 2.85 and 3.21 ps rms an edge at codes 512 and 1023, and the method 2.53 and 3.21 ps for the same spectrum and record. The datasheet's earlier 0.5 to 0.85 ps came from the ramp node's reset noise and the first inverter alone and left the ramp current out. All of these are estimates, since devices are silent in transient.
+
+Oscillator noise
+~~~~~~~~~~~~~~~~
+
+``oscillator_noise`` is a table of L at 100 kHz, 1 MHz and 10 MHz from one run of the phase_noise bench's method at the top channel's searched point: one settled run, the charge kicks, the DC runs and .noise at 12 bias points, about 5 CPU minutes. The phase_noise bench's own 17 minutes also cover its second target (2.90 GHz) and the settled runs that search for its band and vctrl. At tt the table reads −74.3, −101.9 and −126.7 dBc/Hz. A 1/f² line through L(1 MHz) alone would read −81.9 dBc/Hz at 100 kHz, 7.6 dB under, because the mirror's flicker raises the slope there.
+
 Discrete-time part
 ------------------
 

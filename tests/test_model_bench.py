@@ -230,6 +230,7 @@ class Rebuild(unittest.TestCase):
         codes = bench.dtc_codes()
         self.assertEqual(len(codes), len(set(codes)))
         self.assertEqual(len(codes), 34)
+        self.assertEqual(codes, sorted(codes))
 
     def test_check_codes_lie_between_the_simulated_steps(self):
         # the bits' weights are simulated over the first and the last coarse step and interpolated between them
