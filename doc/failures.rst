@@ -208,6 +208,10 @@ Model bench
 - A static UP into a held vctrl read 150 to 220 µA against 80 µA in pulses. With UP held on, the replica node gets only the sink's current, so the matching loop keeps raising the source current. Icp now comes from 1 ns UP and DN pulses in a transient of the detector and pump, at the middle channel and at both ends of the channels' control range, and only the bleed, hold, leakage and DN trim are read at DC.
 - The reference buffer's output noise at its trip point read 40 mV rms, about 3 ps on its output edge, because the held input sees the buffer's full DC gain, which a passing edge never does. The buffer is now read input-referred, up to the bandwidth of the reference's 150 ps edge, against the pad's own slope (41 fs at tt, an estimate).
 - The DTC's ramp current, 119 µA, carries about 3.3·10⁻²² A²/Hz at 100 MHz at tt. Integrated over a ramp of about 1.2 ns this gives about 3.8 ps rms an edge (an estimate, with the whole DTC delay taken as the ramp), against the plan's 150 fs. The model takes it as white reference noise. This is open in the DTC.
+- The ramp noise above took the whole DTC delay as the ramp and the density at 100 MHz as white, and the datasheet's 0.5 to 0.85 ps an edge, from the ramp node's reset noise and the first inverter, left the ramp current out. The delay's sensitivity to the ramp current, from ±2 µA into the mirror's output on alternate cycles, gives a ramp of 918 ps at code 512 against a delay of 1351 ps at tt. A transient with the current's .noise spectrum put back as seeded PWL currents at the mirror's output and at ib reads 2.85 ps rms an edge at code 512 and 3.21 ps at code 1023, against 2.53 and 3.21 ps from the sensitivity and the spectrum (doc/dtc_jitter.rst). Below 100 MHz most of the current's noise comes from the mirror's input, the bias cell's output device and the mirror diode through the 1:6 mirror, and their flicker raises it to 62 pA/√Hz averaged over the loop's band at tt, against 18 pA/√Hz at 100 MHz. The model now takes the sensitivity and the spectrum, a white equivalent of 4.0, 5.0 and 3.2 ps an edge at tt, ss_hot and ff_cold (estimates). The DTC's own noise is still far over the plan's 150 fs and open in the DTC and the bias cell.
+- The DTC rebuild's check codes 63 and 1000 lay in the first and last coarse steps, whose bit weights are simulated, and its 0.3 ps limit was twice the curve's INL at tt, so a straight line through the end points would have passed. Rerun at reltol 1e-5 with a 10 ps step, 0.11 ps of the 0.15 ps INL at tt proved to be the sweep settings' time-step noise, while ss_hot and ff_cold keep 0.32 and 0.15 ps. The checks are now 190, 300, 554 and 853, where a straight line misses by 0.08 to 0.26 ps at ss_hot or ff_cold, the limit is 0.1 ps, and the model's codes run at the tighter settings (about 2 CPU minutes more). The first run at ss_hot then stopped at the check, 0.113 ps off at code 190, because 190 followed code 960 in the run, and a jump of several hundred codes moves a delay by about 0.06 ps. The codes now run in rising order, and the check reads 0.026, 0.046 and 0.014 ps at tt, ss_hot and ff_cold. At tt no check can tell the rebuild from a straight line, because the curve is straight within 0.04 ps there.
+- Bandwidth, peaking and jitter took band and vctrl from the band search's rule, while the model's own 512-cycle search resolves about 5.7 MHz and can keep the band above (DR-25). The rows now take the search's band. On the measured sets it differs from the rule's on N = 30.2 at tt (band 3 at 0.415 V against band 2 at 1.048 V), N = 29.5 at ss_hot and N = 29.25 and 30.05 at ff_cold. None of these is a worst channel, so the bandwidth and peaking rows did not move.
+- The model's oscillator noise was a 1/f² line through L(1 MHz), which read −81.9 dBc/Hz at 100 kHz at tt against the bench's own −74.3. The model now takes the three offsets that the same run already gives. With this and the changes above, the worst jitter at tt reads 1.91 ps against 1.76 ps before, and the oscillator's part on the worst word 1.32 ps against 0.99 ps (estimates).
 - The bench's file name hides the model package once the bench folder leads the path, as the oscillator bench makes it do. The bench imports the model's parameters before any other bench, and the unit tests load it under another name.
 - The model bench's first whole run at tt took 16.3 CPU minutes against its 15: 3.5 in the tuning of all four bands over seven points, 5.3 in the detector, DTC and noise runs, and 7.3 in the oscillator's noise. Bands that hold no channel are now run at the two points around vhold only, which is all that the band search's rule reads from them, the threshold grid and the pulse runs are shorter, and the DTC rebuild is checked on four codes. The run at tt then took 12.5 CPU minutes.
 - The DTC_GAIN reset value (845) was set for an LSB of 0.4 ps at tt, but the DTC's LSB is 0.622 ps at tt, 0.941 ps at ss_hot and 0.403 ps at ff_cold, so the learned G is about 550, 360 and 850. At ss_hot the preset is 2.3 times the learned G, so before the LMS has learned, the residue reaches about 450 ps, far outside the ±100 ps lock window, and the fast LMS, which waits for outside to clear, seldom starts. The model loop then does not lock within 20,000 cycles on 8 of the 19 words and 20 of the 25 channels, and of the words that lock, F = 1 reads −22.6 dBc with G still at 391. The frac_spur, jitter and lock_time rows are not measured at ss_hot. The preset must follow the DTC's typical LSB, or the fast LMS must be able to start while outside is still high.

@@ -97,9 +97,9 @@ The model bench takes bandwidth, peaking and jitter at the band that the model's
 Reference edge noise
 ~~~~~~~~~~~~~~~~~~~~
 
-The reference edge carries the buffer's noise at its trip point and the noise of the DTC's ramp current. The ramp current's density S(f) comes from .noise with the current dumped to the DTC's supply. Its effect on the edge is measured, not assumed. A current of ±2 µA into the mirror's output on alternate cycles at code 512 gives the delay's sensitivity s in seconds an ampere, and for a ramp of constant current s·I is the ramp's own duration T (918 ps at tt, against 1351 ps from the pad to the output).
+The reference edge carries the buffer's noise at its trip point and the noise of the DTC's ramp current. The ramp current's density S(f) comes from .noise with the current dumped to the DTC's supply. Its effect on the edge is measured, not assumed. A current of ±2 µA into the mirror's output on alternate cycles at code 512 gives the delay's sensitivity s in seconds an ampere, and for a ramp of constant current s·I is the ramp's own duration T, about 0.7 of the delay from the pad to the output at tt.
 
-Noise slower than the ramp moves the whole edge, so below fref/2 the edge's density is s²·S(f). We take S averaged over the jitter band with the loop's \|H\|² at the middle channel as weight, which carries the mirror's flicker into the level that the loop passes. Noise above fref/2 is averaged over each ramp, with weight sinc²(fT), and folds into 0 to fref/2 as a white level. So
+Noise slower than the ramp moves the whole edge, so below fref/2 the edge's density is s²·S(f). We take S averaged over the jitter band with the loop's \|H\|² at the middle channel as weight, which carries the flicker of the mirror and its bias into the level that the loop passes. Noise above fref/2 is averaged over each ramp, with weight sinc²(fT), and folds into 0 to fref/2 as a white level. So
 
 .. math::
 
@@ -108,12 +108,42 @@ Noise slower than the ramp moves the whole edge, so below fref/2 the edge's dens
 
 and the buffer's part is added. For a white current this reduces to the familiar √(S·T/2)/I an edge. At tt the mirror's input (the bias cell's output device and the mirror diode, through the 1:6 mirror) gives most of S below 100 MHz, and the mirror's own devices most of it above 1 GHz.
 
-``make dtc-jitter`` checks the method in a transient (doc/dtc_jitter.rst). The .noise spectrum goes back into the DTC as two seeded PWL currents, the mirror's own part at its output and its input's part at ib (referred there by the mirror's gain, so that the gate's pole filters it as it does the real noise), and 50 edges at one code are compared with the same run at zero current. At tt the transient gives 2.85 and 3.21 ps rms an edge at codes 512 and 1023, and the method 2.53 and 3.21 ps for the same spectrum and record. The datasheet's earlier 0.5 to 0.85 ps came from the ramp node's reset noise and the first inverter alone and left the ramp current out. All of these are estimates, since devices are silent in transient.
+``make dtc-jitter`` checks the method in a transient (doc/dtc_jitter.rst). The .noise spectrum goes back into the DTC as two seeded PWL currents, the mirror's own part at its output and its input's part at ib (referred there by the mirror's gain, so that the gate's pole filters it as it does the real noise), and 50 edges at one code are compared with the same run at zero current. The method and the transient agree within the transient's spread of about 10% at codes 512 and 1023. All of these are estimates, since devices are silent in transient.
 
 Oscillator noise
 ~~~~~~~~~~~~~~~~
 
-``oscillator_noise`` is a table of L at 100 kHz, 1 MHz and 10 MHz from one run of the phase_noise bench's method at the top channel's searched point: one settled run, the charge kicks, the DC runs and .noise at 12 bias points, about 5 CPU minutes. The phase_noise bench's own 17 minutes also cover its second target (2.90 GHz) and the settled runs that search for its band and vctrl. At tt the table reads −74.3, −101.9 and −126.7 dBc/Hz. A 1/f² line through L(1 MHz) alone would read −81.9 dBc/Hz at 100 kHz, 7.6 dB under, because the mirror's flicker raises the slope there.
+``oscillator_noise`` is a table of L at 100 kHz, 1 MHz and 10 MHz from one run of the phase_noise bench's method at the top channel's searched point: one settled run, the charge kicks, the DC runs and .noise at 12 bias points, about 5 CPU minutes. The phase_noise bench's own 17 minutes also cover its second target (2.90 GHz) and the settled runs that search for its band and vctrl. At tt a 1/f² line through L(1 MHz) alone would read −81.8 dBc/Hz at 100 kHz, 7.6 dB under the table, because the tail mirror's flicker steepens the slope there.
+
+Figures from the model bench's runs at commit 70b09dc (``signoff sim signoff/pll.toml model`` at each corner, schematic, 13.0, 11.6 and 12.6 CPU minutes) are below. Noise figures are estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Channels where the search's band differs from the rule's
+     - 30.2 (band 3)
+     - 29.5 (band 3)
+     - 29.25 (band 1), 30.05 (band 2)
+   * - Ramp current, sensitivity at code 512, ramp
+     - 119 µA, 7.70 ps/µA, 918 ps
+     - 98 µA, 11.26 ps/µA, 1106 ps
+     - 145 µA, 5.18 ps/µA, 749 ps
+   * - Ramp current noise in the loop's band, folded
+     - 61.9, 39.4 pA/√Hz
+     - 52.9, 33.8 pA/√Hz
+     - 74.4, 46.9 pA/√Hz
+   * - Reference jitter, white equivalent an edge
+     - 3.99 ps
+     - 5.00 ps
+     - 3.22 ps
+   * - Oscillator L at 100 kHz / 1 MHz / 10 MHz
+     - −74.2 / −101.8 / −126.6 dBc/Hz
+     - −76.1 / −103.2 / −127.0 dBc/Hz
+     - −74.6 / −102.5 / −127.8 dBc/Hz
 
 Discrete-time part
 ------------------
