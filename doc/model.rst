@@ -6,7 +6,7 @@ The model in ``model/`` is a phase-domain picture of the loop in NumPy and SciPy
 Noise part
 ----------
 
-``model/noise.py`` builds the loop at one N with the band and vctrl that the band search would pick (``Parameters.operating_point``) and Kvco from that band's tuning curve at that vctrl. The open-loop gain is
+``model/noise.py`` builds the loop at one N and at one band and vctrl, with Kvco from that band's tuning curve at that vctrl. The point can be given, and the model bench gives the one that the discrete part's own band search reaches (see "Operating points" below). Without it the loop takes the band search's rule, ``Parameters.operating_point``: the highest band at or below the target at vhold. The open-loop gain is
 
 .. math::
 
@@ -35,7 +35,7 @@ Each source reaches the output phase through its own transfer. We take every den
      - 4kTR of the filter resistor
      - (Kv/s) · C1/(C1 + C2 + sRC1C2) · (1 − H)
    * - oscillator
-     - 2·L(f) of the free-running oscillator, a 1/f² line through ``oscillator_noise``
+     - 2·L(f) of the free-running oscillator from ``oscillator_noise``: a 1/f² line through one (offset, L) point, or a table of points read on log scales, with 1/f³ below its first offset and 1/f² above its last
      - 1 − H
    * - residue
      - (2π fref)² · S(f), the cancellation residue in s²/Hz
@@ -59,20 +59,22 @@ The bandwidth is the last offset where \|H\| falls through 1/√2, and the peaki
 
    * - Function
      - Result
-   * - ``response(p, n)``
+   * - ``response(p, n, point)``
      - bandwidth_hz, peaking_db, peak_hz, crossover_hz, phase_margin_deg, with band, vctrl and Kvco
-   * - ``worst_response(p, channels)``
+   * - ``worst_response(p, channels, points)``
      - lowest, highest and peaking, each a response with its N, and bandwidth, the worse end
-   * - ``output_noise(p, n, offsets, residue)``
+   * - ``output_noise(p, n, offsets, residue, point)``
      - L(f) of each source as a power ratio a hertz
-   * - ``jitter(p, n, residue)``
+   * - ``jitter(p, n, residue, point=point)``
      - total rms seconds, and rms seconds of each source
-   * - ``worst_jitter(p, channels, residues)``
+   * - ``worst_jitter(p, channels, residues, points)``
      - N, total and sources of the channel with the most jitter
-   * - ``plot(p, n, path, residue)``
+   * - ``plot(p, n, path, residue, point=point)``
      - output phase noise by source, for ``doc/pll_noise.png``
 
-The loop's functions refuse a parameter set with a missing band, a tuning curve that does not rise, or a number that is absent, not finite or out of its range, and raise ``ValueError``. They do the same for a channel that no band reaches and for a negative or malformed residue.
+A point is (band, vctrl), and ``points`` holds one for each channel. Each defaults to the rule's.
+
+The loop's functions refuse a parameter set with a missing band, a tuning curve that does not rise, or a number that is absent, not finite or out of its range, and raise ``ValueError``. They do the same for a channel that no band reaches, for a point whose band has no tuning curve or whose vctrl lies outside the control range, for an oscillator table whose offsets do not rise or whose levels are not positive, and for a negative or malformed residue.
 
 With the architecture's nominal loop (80 µA, 15.5 kΩ, 150 pF, 4.4 pF, a flat 125 MHz/V and N = 29.4) the model gives a bandwidth of 1.18 MHz with 0.62 dB of peaking, a crossover of 0.78 MHz and 67° of phase margin. The architecture expects about 1.15 MHz and 0.6 dB. Over the channels the bandwidth runs from 1.14 MHz at N = 30.2 to 1.19 MHz at N = 29.0, and the peaking is highest at N = 30.2 (0.63 dB). The oscillator's 1.5 pF on vctrl, which the oscillator bench found at tt, raises the peaking to 0.69 dB and lowers the phase margin to 62°. These figures come from the model with design values, not from a measured parameter set. The nominal case in ``tests/test_model_noise.py`` checks the first four against the architecture.
 
@@ -83,6 +85,65 @@ The tests check the model against the closed forms of the second-order loop (C2 
    \omega_n^2 = \frac{I_{cp} K_{vco}}{N C_1}, \qquad \zeta = \frac{\omega_n R C_1}{2}
 
 give the bandwidth, the peaking, its offset, the crossover and the phase margin, at damping from about 0.3 to 1.8. Each white source integrated over all offsets is checked against its closed form, for example the reference's jitter squared against its density times the noise bandwidth (ωn/2)(ζ + 1/4ζ). A doubled pump current, positive feedback and 1 + H in place of 1 − H each fail these checks.
+
+Inputs from the model bench
+---------------------------
+
+Operating points
+~~~~~~~~~~~~~~~~
+
+The model bench takes bandwidth, peaking and jitter at the band that the model's own band search picks. For each channel and word it runs ``Logic`` against ``Analog`` from reset release until the search is done (about 1600 cycles), and the vctrl is where that band's tuning curve meets N·fref. A trial counts 512 divider edges, so the search resolves about 5.7 MHz, and a band whose frequency at the held vctrl lies just above the target can still be kept. The loop then locks in that band below vhold. On the plan's nominal tt set at N = 29.5 the search picks band 2 at 0.431 V, where the rule picks band 1 at 1.030 V, and the bandwidth there is 1.39 MHz against 1.10 MHz. Every band that the search picks for a channel or word is run over the whole tuning grid, so its Kvco comes from simulated points on both sides.
+
+Reference edge noise
+~~~~~~~~~~~~~~~~~~~~
+
+The reference edge carries the buffer's noise at its trip point and the noise of the DTC's ramp current. The ramp current's density S(f) comes from .noise with the current dumped to the DTC's supply. Its effect on the edge is measured, not assumed. A current of ±2 µA into the mirror's output on alternate cycles at code 512 gives the delay's sensitivity s in seconds an ampere, and for a ramp of constant current s·I is the ramp's own duration T, about 0.7 of the delay from the pad to the output at tt.
+
+Noise slower than the ramp moves the whole edge, so below fref/2 the edge's density is s²·S(f). We take S averaged over the jitter band with the loop's \|H\|² at the middle channel as weight, which carries the flicker of the mirror and its bias into the level that the loop passes. Noise above fref/2 is averaged over each ramp, with weight sinc²(fT), and folds into 0 to fref/2 as a white level. So
+
+.. math::
+
+   S_{ref} = s^2 \left( \frac{\int S(f) |H(f)|^2 df}{\int |H(f)|^2 df}
+             + \frac{2}{f_{ref}} \int_{f_{ref}/2}^{\infty} S(f) \, \mathrm{sinc}^2(f T) \, df \right)
+
+and the buffer's part is added. For a white current this reduces to the familiar √(S·T/2)/I an edge. At tt the mirror's input (the bias cell's output device and the mirror diode, through the 1:6 mirror) gives most of S below 100 MHz, and the mirror's own devices most of it above 1 GHz.
+
+``make dtc-jitter`` checks the method in a transient (doc/dtc_jitter.rst). The .noise spectrum goes back into the DTC as two seeded PWL currents, the mirror's own part at its output and its input's part at ib (referred there by the mirror's gain, so that the gate's pole filters it as it does the real noise), and 50 edges at one code are compared with the same run at zero current. The method and the transient agree within the transient's spread of about 10% at codes 512 and 1023. All of these are estimates, since devices are silent in transient.
+
+Oscillator noise
+~~~~~~~~~~~~~~~~
+
+``oscillator_noise`` is a table of L at 100 kHz, 1 MHz and 10 MHz from one run of the phase_noise bench's method at the top channel's searched point: one settled run, the charge kicks, the DC runs and .noise at 12 bias points, about 5 CPU minutes. The phase_noise bench's own 17 minutes also cover its second target (2.90 GHz) and the settled runs that search for its band and vctrl. At tt a 1/f² line through L(1 MHz) alone would read −81.8 dBc/Hz at 100 kHz, 7.6 dB under the table, because the tail mirror's flicker steepens the slope there.
+
+Figures from the model bench's runs at commit 70b09dc (``signoff sim signoff/pll.toml model`` at each corner, schematic, 13.0, 11.6 and 12.6 CPU minutes) are below. Noise figures are estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Channels where the search's band differs from the rule's
+     - 30.2 (band 3)
+     - 29.5 (band 3)
+     - 29.25 (band 1), 30.05 (band 2)
+   * - Ramp current, sensitivity at code 512, ramp
+     - 119 µA, 7.70 ps/µA, 918 ps
+     - 98 µA, 11.26 ps/µA, 1106 ps
+     - 145 µA, 5.18 ps/µA, 749 ps
+   * - Ramp current noise in the loop's band, folded
+     - 61.9, 39.4 pA/√Hz
+     - 52.9, 33.8 pA/√Hz
+     - 74.4, 46.9 pA/√Hz
+   * - Reference jitter, white equivalent an edge
+     - 3.99 ps
+     - 5.00 ps
+     - 3.22 ps
+   * - Oscillator L at 100 kHz / 1 MHz / 10 MHz
+     - −74.2 / −101.8 / −126.6 dBc/Hz
+     - −76.1 / −103.2 / −127.0 dBc/Hz
+     - −74.6 / −102.5 / −127.8 dBc/Hz
 
 Discrete-time part
 ------------------
