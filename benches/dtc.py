@@ -14,12 +14,13 @@ BIT_EDGE = 50e-12
 DIVIDER_LAG = 3e-9
 WARMUP = 2
 
-# The sweep loads the DTC with the detector's reference flip-flop alone, which is all that its ref pin drives,
-# because the whole detector doubles the cost of a time step. A stretch of the sweep's own sequence across the
-# major carry is run again with the whole detector at tight tolerances, with the code before it as warm-up, so
-# every checked code follows the same code as in the sweep. It must agree within CHECK_LIMIT, which covers both
-# the load and the coarser steps of the sweep.
-SWEEP = ("reltol=1e-4 chgtol=1e-16 klu", "50p", "50p")
+# The sweep loads the DTC with the clock input of the detector's reference flip-flop alone (load_lines), because
+# the whole detector doubles the cost of a time step. A stretch of the sweep's own sequence across the major carry
+# is run again with the whole detector at tight tolerances, with the code before it as warm-up, so every checked
+# code follows the same code as in the sweep. It must agree within CHECK_LIMIT, which covers both the load and the
+# coarser steps of the sweep. A charge tolerance above 2e-16 saves more time points but puts outliers of 0.1 ps
+# on single codes at ff_cold (doc/failures.rst).
+SWEEP = ("reltol=1e-4 chgtol=2e-16 klu", "50p", "50p")
 FINE = ("reltol=1e-5 chgtol=1e-17 klu", "2p", "2p")
 CHECK_FIRST = 509
 CHECK_COUNT = 6
@@ -121,25 +122,34 @@ def code_sources(cycles):
     return "\n".join(lines)
 
 
+# resistors that hold the unused bias outputs near their blocks' own diode voltages at tt (0.74 to 0.80 V)
+UNUSED_BIAS_LOADS = (("vco", "4.02k"), ("cp", "74.7k"), ("div", "14.8k"), ("buf", "14.8k"))
+
+
 def bias_lines():
-    """The bias cell, with diode loads like the blocks' own on the outputs that the bench does not use."""
+    """The bias cell, with resistors on the outputs that the bench does not use, so that their mirrors stay in
+    saturation as in the IP. They carry no signal to the DTC, and a resistor costs far less than a transistor."""
     lines = ["rpd pd 0 1k", "xbias vdd 0 pd ib_vco ib_cp ib_div ib_dtc ib_buf vhold bias"]
-    for name, width in (("vco", 30), ("cp", 3), ("div", 15), ("buf", 15)):
-        area, perimeter = 0.29 * width, 2 * (width + 0.29)
-        lines.append(f"xload_{name} ib_{name} ib_{name} 0 0 sky130_fd_pr__nfet_01v8 w={width} l=1 nf=1 "
-                     f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+    lines += [f"rload_{name} ib_{name} 0 {value}" for name, value in UNUSED_BIAS_LOADS]
     return "\n".join(lines)
 
 
 def load_lines(whole):
-    """The detector with its divider input DIVIDER_LAG after each reference edge, or its reference flip-flop alone."""
+    """The detector with its divider input DIVIDER_LAG after each reference edge, or the clock input of its
+    reference flip-flop alone."""
     if whole:
         edge = FIRST_FALL + PERIOD / 2 + DIVIDER_LAG
         return f"""vdiv divider 0 pulse(0 {{vdd}} {edge:.6e} {BIT_EDGE:.6e} {BIT_EDGE:.6e} 2n {PERIOD:.6e})
 rdiv divider div 1k
 xpfd vdd 0 out div up upb dn dnb early outside pfd"""
-    # the flip-flop is never cleared, to save the time steps of a second event a cycle
-    return "xload out vdd vdd 0 0 vdd vdd up_q sky130_fd_sc_hd__dfrtp_1"
+    # The ref pin of the detector is the clock pin of a sky130_fd_sc_hd__dfrtp_1, which starts with two inverters.
+    # These are its devices as the kit cell draws them. With D high and the reset off, the rest of the cell never
+    # changes state in this bench, yet cost a tenth of every time step; fine runs at tt with and without it differ by
+    # 0.04 ps on every code and by under 0.004 ps from code to code.
+    return """xload_n1 clock_b out 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xload_p1 clock_b out vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+xload_n2 clock clock_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xload_p2 clock clock_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15"""
 
 
 def run_codes(where, name, codes, settings, whole=False, warmup=None):
