@@ -252,3 +252,84 @@ Benches and CI
 
   None of them brings the sweep to the 4 CPU minutes that CI can afford while staying inside the 0.1 ps check, so the sweep keeps reltol 1e-4, chgtol 1e-16 and a 50 ps step (about 1.3 s a code). A cycle spends about 640 accepted and 240 rejected time points at its edges, with 4.6 Newton iterations each, and three quarters of the time in device evaluation.
 - The DTC bench's fine check simulated 510 after 0 and 1022 after 512 and then dropped exactly those codes, so code history was never compared, while in the loop successive codes jump by about 200. The check now reruns codes 509 to 514 of the sweep's own sequence, warmed up on 508, and a separate run of the loop's codes (F = 24248 and 4096 from reset, at the corner's G) is compared with the sweep code by code as dtc_history.
+- The dtc bench took 30.2 to 33.5 CPU minutes a run in the whole sign-off run of 120e763, over the 30 that a bench run may take. At commit b7a4428 it took 22.0 (tt), 21.1 (ss_hot) and 24.2 (ff_cold) CPU minutes on the design machine of 2026-12-23, 18.2 to 20.8 of them in the sweep, 2.0 to 2.3 in the fine check and about 1 in the history run (`signoff sim` at each corner without samples). In scratch runs of the sweep's own deck at tt, a cycle took about 3100 Newton iterations over 950 time points, of which 230 were rejected on truncation error; none failed to converge, since itl4 = 20 gave the same run. By time after the falling reference edge, the falling edge and the start of the reset (0 to 1.1 ns) took 36% of the iterations, the end of the reset window and the preset (2 to 3 ns) 19%, the rising edge and the start of the ramp (5 to 5.65 ns) 15%, the output edge and the dump (6.2 to 7.3 ns) 17%, and the quiet parts 13%, at about 2 iterations a point. At ff_cold the reset took 38%. Device evaluation took 73% of the CPU and factorization 13%. The deck held 208 transistors: 147 in the DTC, 25 in the bias cell with 4 more as diode loads on its unused outputs, 28 in the reference flip-flop and 4 in refbuf, and the CPU of a time step follows that count.
+
+  We compared every attempt with fine runs of the same deck (reltol 1e-5, chgtol 1e-17, 2 ps step) on codes 500 to 523, 120 to 139 and 1000 to 1023 at tt and 500 to 523 and 1000 to 1023 at ff_cold, 116 codes in all, each stretch after two cycles of the code before it. Against them the sweep's settings are off by 0.019 ps rms from code to code (after the median of each stretch), and by up to 0.094 ps on the check's own measure (codes 1000 to 1023 at tt). That error is set at the start of the ramp (5.2 to 5.5 ns), where the tail node swings and the step sequence differs a little from code to code. The preset level agrees with the fine run within 15 µV in every setting tried, even with the reset stepped coarsely. Because the step sequence moves with any change to the deck, single codes of two sweeps differ by up to about 0.12 ps even when the accuracy is the same: the sweep with only the loads below changed (chgtol still 1e-16) differs from the run of b7a4428 by 0.032 ps rms and 0.12 ps at worst over the 1024 codes at tt, against 0.004 ps in fine runs.
+
+  Three changes are kept. The sweep's load is the reference flip-flop's two clock inverters alone (its other 24 transistors never change state in this bench), which cut the CPU of a time step by 11% and moved every delay by -0.037 ps and no code by more than 0.004 ps apart from that (fine runs at tt on codes 500 to 523). The unused bias outputs are held by resistors in place of diode transistors, about 2% more. The sweep's charge tolerance is 2e-16, which takes 9% fewer iterations at 0.021 ps rms and 0.064 ps at worst against the fine runs. The table lists what else was tried, with iterations a cycle at tt and the error over the 116 codes.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Attempt (trap, reltol 1e-4, 50 ps step unless named)
+       - Iterations a cycle at tt
+       - Error against fine runs
+       - Kept
+     * - chgtol 1e-16 (the sweep of b7a4428)
+       - 3030
+       - 0.019 ps rms, 0.059 ps at worst
+       - replaced
+     * - chgtol 2e-16
+       - 2750
+       - 0.021 ps rms, 0.064 ps
+       - yes
+     * - chgtol 2.5e-16
+       - 2600
+       - 0.032 ps rms, 0.105 ps
+       - no
+     * - chgtol 3e-16
+       - 2510
+       - 0.031 ps rms, outliers of 0.12 ps on single codes at ff_cold
+       - no
+     * - chgtol 5e-16
+       - 2310
+       - 0.047 ps rms
+       - no
+     * - chgtol 2e-16, trtol 8
+       - 2600
+       - 0.029 ps rms, 0.093 ps
+       - no
+     * - chgtol 3e-16, trtol 10
+       - 2320
+       - 0.034 ps rms, 0.106 ps
+       - no
+     * - trtol 9
+       - 2850
+       - 0.026 ps rms, 0.087 ps
+       - no
+     * - abstol 1e-11, or vntol 1e-5
+       - 2940, 2990
+       - up to 0.088 and 0.058 ps on 68 codes at tt
+       - no
+     * - device bypass
+       - 3040 (16% less CPU)
+       - 0.26 ps on 20 codes at tt
+       - no
+     * - xmu 0.45, or the sparse solver in place of KLU
+       - 3100, 3040
+       - no gain in CPU
+       - no
+     * - step up to 200 ps or 1 ns, held near 40 ps over the ramp by a sine on a separate capacitor
+       - 2490 (1% fewer than chgtol 3e-16 alone)
+       - 0.024 ps rms, 0.080 ps
+       - no
+     * - reltol 1e-3, chgtol 1e-14, step held at 10 ps
+       - 3130
+       - 0.017 ps rms with a cubic crossing, 0.044 ps
+       - no
+     * - reltol 1e-3, chgtol 1e-13, trtol 20, step held near 7 to 10 ps by a sine over the preset and the ramp only
+       - 1730 to 2170
+       - 0.12 to 0.69 ps on 24 codes at tt
+       - no
+     * - chgtol 1e-15 or 3e-16, step held near 2.5 ps over the start of the ramp alone (5.15 to 5.45 ns)
+       - 2470, 2890
+       - 0.16 to 0.24 ps, and 0.05 to 0.11 ps, on 68 codes at tt
+       - no
+     * - chgtol 5e-16 with breakpoints every 50 ps over the start of the ramp
+       - 2350
+       - 0.07 to 0.12 ps on 68 codes at tt
+       - no
+
+  The quiet parts are cheap: a longer step there saves few iterations, because every edge is then entered from a long step and rejected first. Held at 10 ps everywhere, the step is the same for every code and the error is the smallest seen, but the quiet half of the cycle then takes 45% of the iterations. A step held small by a sine only where the DTC moves did not give every code the same step sequence, and the looser tolerances between the windows then spoiled the start of the ramp. Holding the code constant saved only 3% of a cycle, so an order of codes with fewer bit changes (which would change every code's predecessor) was not tried. A reference edge without breakpoints took as many iterations, and a cubic crossing in place of the linear one improved the adaptive sweep by about 0.01 ps only, so neither is used. One warm-up cycle in the fine check in place of two would save 12% of the check but moved code 509 by 7 fs there; the check is the reference and keeps two.
+
+  With the three changes (commit 1c87ae6, `signoff sim` at each corner without samples) the runs took 18.2 (tt), 16.3 (ss_hot) and 19.4 (ff_cold) CPU minutes, 13.5 to 16.4 of them in the sweep and 2.1 to 2.2 in the fine check; the loads alone gave 19.4 at tt. The check read 0.043, 0.044 and 0.024 ps, the history 0.097, 0.123 and 0.079 ps, and the largest step 0.753, 1.099 and 0.636 ps, against 0.026, 0.015 and 0.015, 0.081, 0.089 and 0.037, and 0.725, 1.057 and 0.596 ps at b7a4428. Range and LSB moved by under 0.1 ps. Over the 1024 codes the new curves differ from those of b7a4428 by 0.026 to 0.040 ps rms after a common -0.13 to +0.02 ps, and by up to 0.14 ps on single codes (code 988 at ss_hot), which is the spread above. The fine check's own 2 ps cycles are now 12% of a run, and the sweep's step noise, not the load, sets how close each run comes to the check's 0.1 ps.

@@ -135,6 +135,22 @@ class CodeSources(unittest.TestCase):
         self.assertIn("vc9 drive9 0 pwl(0.000000e+00 0)", text)
 
 
+
+class DeckParts(unittest.TestCase):
+    def test_sweep_load_is_the_clock_inverter_pair(self):
+        lines = dtc.load_lines(False).splitlines()
+        self.assertEqual(len(lines), 4)
+        gates = [line.split()[2] for line in lines]
+        self.assertEqual(gates.count("out"), 2)
+        self.assertNotIn("dfrtp", dtc.load_lines(False))
+        self.assertIn("xpfd vdd 0 out div", dtc.load_lines(True))
+
+    def test_unused_bias_outputs_take_resistors(self):
+        lines = dtc.bias_lines().splitlines()
+        loaded = {line.split()[1] for line in lines if line.startswith("rload_")}
+        self.assertEqual(loaded, {"ib_vco", "ib_cp", "ib_div", "ib_buf"})
+        self.assertFalse(any("ib_dtc" in line for line in lines if not line.startswith("xbias")))
+
 class LoopCodes(unittest.TestCase):
     def test_known_codes(self):
         self.assertEqual(dtc.loop_codes(4096, 553, 5), [553, 518, 484, 449, 415])
