@@ -332,4 +332,4 @@ Benches and CI
 
   The quiet parts are cheap: a longer step there saves few iterations, because every edge is then entered from a long step and rejected first. Held at 10 ps everywhere, the step is the same for every code and the error is the smallest seen, but the quiet half of the cycle then takes 45% of the iterations. A step held small by a sine only where the DTC moves did not give every code the same step sequence, and the looser tolerances between the windows then spoiled the start of the ramp. Holding the code constant saved only 3% of a cycle, so an order of codes with fewer bit changes (which would change every code's predecessor) was not tried. A reference edge without breakpoints took as many iterations, and a cubic crossing in place of the linear one improved the adaptive sweep by about 0.01 ps only, so neither is used. One warm-up cycle in the fine check in place of two would save 12% of the check but moved code 509 by 7 fs there; the check is the reference and keeps two.
 
-  With the three changes (commit 1c87ae6, `signoff sim` at each corner without samples) the runs took 18.2 (tt), 16.3 (ss_hot) and 19.4 (ff_cold) CPU minutes, 13.5 to 16.4 of them in the sweep and 2.1 to 2.2 in the fine check; the loads alone gave 19.4 at tt. The check read 0.043, 0.044 and 0.024 ps, the history 0.097, 0.123 and 0.079 ps, and the largest step 0.753, 1.099 and 0.636 ps, against 0.026, 0.015 and 0.015, 0.081, 0.089 and 0.037, and 0.725, 1.057 and 0.596 ps at b7a4428. Range and LSB moved by under 0.1 ps. Over the 1024 codes the new curves differ from those of b7a4428 by 0.026 to 0.040 ps rms after a common -0.13 to +0.02 ps, and by up to 0.14 ps on single codes (code 988 at ss_hot), which is the spread above. The fine check's own 2 ps cycles are now 12% of a run, and the sweep's step noise, not the load, sets how close each run comes to the check's 0.1 ps.
+  With the three changes (commit 1c87ae6, `signoff sim` at each corner without samples) the runs took 18.2 (tt), 16.3 (ss_hot) and 19.4 (ff_cold) CPU minutes, 13.5 to 16.4 of them in the sweep and 2.1 to 2.2 in the fine check; the loads alone gave 19.4 at tt. The check read 0.043, 0.044 and 0.024 ps, the history 0.097, 0.123 and 0.079 ps, and the largest step 0.753, 1.099 and 0.636 ps, against 0.026, 0.015 and 0.015, 0.081, 0.089 and 0.037, and 0.725, 1.057 and 0.596 ps at b7a4428. Range and LSB moved by under 0.1 ps. The five samples at tt read 0.70 to 1.43 ps of largest step, 0.072 to 0.105 ps of history and 0.037 to 0.060 ps on the check, against 0.73 to 1.53 and 0.058 to 0.091 ps in the whole run of 120e763. Over the 1024 codes the new curves differ from those of b7a4428 by 0.026 to 0.040 ps rms after a common -0.13 to +0.02 ps, and by up to 0.14 ps on single codes (code 988 at ss_hot), which is the spread above. The fine check's own 2 ps cycles are now 12% of a run, and the sweep's step noise, not the load, sets how close each run comes to the check's 0.1 ps.
