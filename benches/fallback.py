@@ -35,19 +35,25 @@ DIVIDER_SAMPLE = 4
 
 # transistor check
 CHECK_CYCLES = 10
-FIRST_ERROR = 30e-12
 
-# The reference moves 60 ps earlier from the sixth cycle on, so one run shows the correction for
-# both signs of error.
+# The reference moves 120 ps earlier from the sixth cycle on, so one run shows the correction for
+# both signs of error. The zero-charge point with the loop's own edges lay at +9.1 ps at ff_cold,
+# +12.6 ps at tt and +25.4 ps at ss_hot. Within the preset's tolerance and drift the errors move up
+# to about 2.5 ps a cycle either way (at ff_cold +60 to +65 ps, then -23 to -13 ps), so the first
+# five cycles stay 35 ps above a point at +25 ps and the last five 27 ps below one at zero.
+FIRST_ERROR = 70e-12
 FLIP_CYCLE = 5
-FLIP = -60e-12
+FLIP = -120e-12
 PROBE_TOLERANCE = 0.5e-12
 
 # The check needs the quiet loop on the channel within 400 kHz only, a phase ramp of 1.4 ps a
-# reference cycle, and it takes at least one warm restart, since the first run from the operating
-# point still drifts.
+# reference cycle, and it takes at least one warm restart, since the first run after the power-up
+# still drifts. The oscillator's gate bias ladder (about 100 kohm and 1 pF a node) keeps moving for
+# a few hundred ns once the tank swings, 10 to 15 MHz/us at ff_cold, so the preset aims at the
+# frequency that the run's trend gives for the middle of the check, about 60 ns after its start.
 PRESET_STEPS = 8
 PRESET_TOLERANCE = 4e-4
+PRESET_AHEAD = 60e-9
 
 # P is read this long before the divider edge that starts the interval it sets
 P_READ = 1e-9
@@ -56,8 +62,9 @@ P_READ = 1e-9
 # which its bench holds under 5 ps at every corner; a wrong count moves it by a whole period.
 EDGE_TOLERANCE = 10e-12
 
-# Cycles whose detector error lies within this of zero are not judged for sign, since the pump's
-# zero-charge point sits off zero (at +13 ps in the first tt check, -1.33 fC at +30 ps).
+# Cycles whose detector error lies within this of the zero-charge point are not judged for sign.
+# That point is where a line fitted to the check's own net charge against error crosses zero,
+# since with the loop's own edges it sits well off the pump bench's.
 DEAD_BAND = 20e-12
 JUDGED_SHARE = 0.5
 
@@ -115,19 +122,34 @@ def counts_ok(cycles, excess, expected, tolerance=EDGE_TOLERANCE):
     return bool(np.all(cycles == expected) and abs(worst) <= tolerance), worst
 
 
+def zero_charge(errors, charges):
+    """Detector error (s) at which the line fitted to net charge against error crosses zero."""
+    errors, charges = _finite(errors, "detector errors"), _finite(charges, "charges")
+    if errors.shape != charges.shape or len(errors) < 2 or np.ptp(errors) == 0:
+        raise CheckError("a zero-charge point needs one charge a cycle and errors that differ")
+    slope, offset = np.polyfit(errors, charges, 1)
+    if slope == 0:
+        raise CheckError("the net charge does not change with the error")
+    return float(-offset / slope)
+
+
 def sign_ok(errors, charges, steps, dead_band=DEAD_BAND, share=JUDGED_SHARE):
-    """The correction has the right sign: every cycle whose error is outside the dead band gets net pump
-    charge, and a step of vctrl across its pump pulse, of the opposite sign (divider early, positive
-    error, takes charge off vctrl). errors, charges and steps are in s, C and V, one a cycle."""
+    """The correction has the right sign: every cycle whose error is outside the dead band around
+    the zero-charge point gets net pump charge, and a step of vctrl across its pump pulse, of the
+    opposite sign to its error from that point (divider early, positive error, takes charge off
+    vctrl), and judged cycles lie on both sides of it. errors, charges and steps are in s, C and V,
+    one a cycle."""
     errors, charges, steps = (_finite(errors, "detector errors"), _finite(charges, "charges"),
                               _finite(steps, "vctrl steps"))
     if not (errors.shape == charges.shape == steps.shape):
         raise CheckError("one charge and one vctrl step are needed for each detector error")
-    judged = np.abs(errors) > dead_band
+    offsets = errors - zero_charge(errors, charges)
+    judged = np.abs(offsets) > dead_band
     if np.count_nonzero(judged) < share * len(errors):
         raise CheckError(f"only {np.count_nonzero(judged)} of {len(errors)} cycles lie outside the dead band")
-    against = -np.sign(errors[judged])
-    return bool(np.all(np.sign(charges[judged]) == against) and np.all(np.sign(steps[judged]) == against))
+    against = -np.sign(offsets[judged])
+    both = np.any(against > 0) and np.any(against < 0)
+    return bool(both and np.all(np.sign(charges[judged]) == against) and np.all(np.sign(steps[judged]) == against))
 
 
 def pulse_steps(time, vctrl, edges, before=PULSE_BEFORE, after=PULSE_AFTER):
@@ -246,22 +268,27 @@ def with_vectors(deck, extra):
 
 
 def preset(where, logic, band, vctrl, slope):
-    """The quiet loop's state near the channel as an .ic card, with its vctrl and frequency.
+    """The quiet loop's state near the channel as a start for the check, with its vctrl and the
+    frequency that it will reach in the middle of the check.
 
-    Each step runs the quiet loop on from where the last one ended and moves vctrl along the band's
-    mean slope, as loop.settle_vctrl does, but stops at the check's looser tolerance.
+    The first step powers the quiet loop up from rest. Each later one runs it on from where the last
+    one ended and moves vctrl along the band's mean slope, as loop.settle_vctrl does, but stops at
+    the check's looser tolerance.
     """
     top = loop.quiet_top(where)
     nodes = loop.loop_nodes(where, logic, band, top)
     state, points = {}, []
     for step in range(PRESET_STEPS):
-        wave = loop.open_run(where, logic, band, top, f"preset{step}", state, vctrl, loop.PRESET_RUN, nodes)
-        frequency = loop.tank_frequency(wave, loop.PRESET_RUN - loop.PRESET_WINDOW)
-        points.append((round(vctrl, 5), round(frequency, 6)))
-        if step > 0 and abs(frequency - loop.target_ghz()) < PRESET_TOLERANCE:
-            return vctrl, frequency, loop.snapshot(wave, nodes, where.vdd / 2)
+        wave, tank = loop.quiet_run(where, logic, band, top, f"preset{step}", state, vctrl, loop.PRESET_RUN, nodes)
+        frequency, drift = loop.tank_trend(tank["time"], tank["tank"], loop.PRESET_SETTLE, loop.PRESET_RUN)
+        ahead = (frequency + drift * PRESET_AHEAD) / 1e9
+        points.append((round(vctrl, 5), round(ahead, 6)))
+        print(f"preset{step}: vctrl {vctrl:.5f} V, {frequency / 1e9:.6f} GHz at the end, drifting {drift * 1e-9:.1f} kHz/us, "
+              f"{ahead:.6f} GHz ahead", flush=True)
+        if step > 0 and abs(ahead - loop.target_ghz()) < PRESET_TOLERANCE:
+            return vctrl, ahead, loop.snapshot(wave, nodes, where.vdd / 2)
         state, _ = loop.restart_state(wave, nodes, where.vdd / 2)
-        vctrl += float(np.clip((loop.target_ghz() - frequency) / slope, -loop.PRESET_MOVE, loop.PRESET_MOVE))
+        vctrl += float(np.clip((loop.target_ghz() - ahead) / slope, -loop.PRESET_MOVE, loop.PRESET_MOVE))
         if not loop.CONTROL_LOW < vctrl < where.vdd - loop.CONTROL_HEADROOM:
             raise pb.BenchError(f"the preset left the control range at {vctrl:.3f} V")
     raise pb.BenchError(f"the preset did not reach {loop.target_ghz():.5f} GHz in {PRESET_STEPS} steps: {points}")
@@ -294,7 +321,7 @@ def first_edge(where, logic, band, start, top, step=None):
     """The divider's first edge in a short run with the reference held high, refusing a start at which the
     detector drives the pump on its own before the first comparison."""
     deck = loop.top_deck(where, logic, band, 15e-9, "first.txt", start, top=top)
-    pb.run(where, "first", deck if step is None else with_step(deck, step), minutes=10)
+    loop.run(where, "first", deck if step is None else with_step(deck, step), 15e-9)
     wave = pb.waveforms(where.folder / "first.txt")
     edges = pb.crossings(wave["time"], wave["v(fdiv)"], where.vdd / 2, rising=True)
     if len(edges) == 0:
@@ -318,7 +345,7 @@ def place_reference(where, logic, band, start, top, first, error, dtc, name, ste
     for attempt in range(loop.PROBE_STEPS):
         probe = f"{name}_probe{attempt}"
         deck = loop.top_deck(where, logic, band, first + 1e-9, f"{probe}.txt", start, top=top, fall=fall, rise=rise)
-        pb.run(where, probe, deck if step is None else with_step(deck, step), minutes=10)
+        loop.run(where, probe, deck if step is None else with_step(deck, step), first + 1e-9)
         wave = pb.waveforms(where.folder / f"{probe}.txt")
         reference = pb.crossings(wave["time"], wave["v(xpll.dref)"], where.vdd / 2, rising=True)
         reference = reference[reference > rise]
@@ -378,14 +405,15 @@ def stepped_reference(deck, fall, rise, cycles, flip_cycle, flip):
 
 def check_run(where, logic, band, start, first, dtc, delay, name="check"):
     """Ten reference cycles on transistors from the quiet loop's preset, the first detector error set to
-    FIRST_ERROR and the reference moved by FLIP halfway. Returns count_ok, sign_ok and the first error."""
+    FIRST_ERROR and the reference moved by FLIP halfway. Returns count_ok, sign_ok, the first error, the
+    zero-charge point (s) and the supply power (W)."""
     top = where.folder / "pll_top_probed.spice"
     top.write_text(probed_top((pb.ROOT / "analog" / "pll_top.spice").read_text()))
     fall, rise = place_reference(where, logic, band, start, top, first, FIRST_ERROR, dtc, name)
     stop = rise + CHECK_CYCLES * loop.PERIOD + 1e-9
     deck = loop.top_deck(where, logic, band, stop, f"{name}.txt", start, top=top, fall=fall, rise=rise)
     deck = stepped_reference(with_vectors(deck, "i(v.xpll.vprobe) v(p0) v(p1)"), fall, rise, CHECK_CYCLES, FLIP_CYCLE, FLIP)
-    pb.run(where, name, deck, minutes=20)
+    loop.run(where, name, deck, stop)
     wave = pb.waveforms(where.folder / f"{name}.txt")
     level = where.vdd / 2
     reference, divider = edges_of(wave, level, rise, first)
@@ -393,14 +421,10 @@ def check_run(where, logic, band, start, first, dtc, delay, name="check"):
     if len(reference) < CHECK_CYCLES:
         raise pb.BenchError(f"{name}: {len(reference)} reference edges, not {CHECK_CYCLES}")
     errors = detector.errors_ps(reference, divider, loop.PERIOD) * 1e-12
-    judged = errors[np.abs(errors) > DEAD_BAND]
-    if not (np.any(judged > 0) and np.any(judged < 0)):
-        raise pb.BenchError(f"{name}: the errors {np.round(errors * 1e12, 1).tolist()} ps do not take both signs")
-
     bounds = np.append(reference - loop.PERIOD / 2, reference[-1] + loop.PERIOD / 2)
     charges = pump_bench.charges(wave["time"], wave["i(v.xpll.vprobe)"], bounds)
     steps = pulse_steps(wave["time"], wave["v(xpll.vctrl)"], reference)
-    signs = sign_ok(errors, charges, steps)
+    zero = zero_charge(errors, charges)
 
     differential = wave["v(xpll.outp)"] - wave["v(xpll.outn)"]
     late = wave["time"] > first - loop.PERIOD / 2
@@ -410,11 +434,12 @@ def check_run(where, logic, band, start, first, dtc, delay, name="check"):
     expected = moduli(divider, wave["time"], wave["v(p0)"], wave["v(p1)"], level)
     counts, worst = counts_ok([row[1] for row in rows], [row[2] for row in rows], expected)
     print(f"# {name}: errors {np.round(errors * 1e12, 2).tolist()} ps, net charge {np.round(charges * 1e15, 3).tolist()} fC, "
-          f"vctrl steps {np.round(steps * 1e6, 1).tolist()} uV, counts {[row[1] for row in rows]} "
-          f"for moduli {expected.tolist()}, worst edge excess {worst * 1e12:.2f} ps", flush=True)
+          f"zero charge at {zero * 1e12:+.1f} ps, vctrl steps {np.round(steps * 1e6, 1).tolist()} uV, "
+          f"counts {[row[1] for row in rows]} for moduli {expected.tolist()}, worst edge excess {worst * 1e12:.2f} ps", flush=True)
+    signs = sign_ok(errors, charges, steps)
     window = (wave["time"] > reference[0]) & (wave["time"] <= reference[-1])
     power = -np.trapezoid(wave["i(vdd)"][window], wave["time"][window]) / np.ptp(wave["time"][window]) * where.vdd
-    return counts, signs, errors[0], power
+    return counts, signs, errors[0], zero, power
 
 
 def main():
@@ -449,9 +474,9 @@ def main():
     settled, frequency, card = preset(where, logic, band, vctrl, slope)
     start = reset_detector(card)
     first = first_edge(where, logic, band, start, True)
-    count, sign, first_error, power = check_run(where, logic, band, start, first, dtc, float(np.mean(delays)))
+    count, sign, first_error, zero, power = check_run(where, logic, band, start, first, dtc, float(np.mean(delays)))
     check_cpu = (time.process_time() - started) / 60 + pb.child_cpu_minutes() - fit_cpu - settle_cpu
-    print(f"# check: transistors alone from the quiet loop's preset at vctrl {settled:.4f} V ({frequency:.5f} GHz), "
+    print(f"# check: transistors alone from the quiet loop's preset at vctrl {settled:.4f} V ({frequency:.5f} GHz mid-check), "
           f"{CHECK_CYCLES} reference cycles from a first error of {first_error * 1e12:+.1f} ps, the reference "
           f"moved by {FLIP * 1e12:+.0f} ps from cycle {FLIP_CYCLE + 1}", flush=True)
 
@@ -464,6 +489,7 @@ def main():
     pb.figure("fallback_cpu_minutes", settle_cpu)
     pb.figure("count_ok", int(count))
     pb.figure("sign_ok", int(sign))
+    pb.figure("check_zero_charge_ps", zero * 1e12)
     pb.figure("check_cpu_minutes", check_cpu)
     pb.figure("locked", int(verdict.locked and count and sign))
     pb.figure("power_mw", power * 1e3)

@@ -77,15 +77,23 @@ OPERATING_POINT = "optran 1 1 1 10p 5n 0"
 REFERENCE_LOW = 5e-9
 EDGE = 150e-12
 
-# Blocks whose state is carried from one run to the next. The detector, pump, DTC and reference
-# buffer start from their own operating point. A coil is a short at the operating point, which
-# then sets its current to (vdd - v)/R from the forced tank voltage. That is the true current only
-# where the coil's current peaks and its inductive voltage is zero, so runs restart at such a peak.
-SNAPSHOT_BLOCKS = ("xvco.", "xdiv0.", "xdiv1.", "xdiv2.", "xdiv3.", "xlpf.", "xoutbuf.")
-SNAPSHOT_NETS = ("outp", "outn", "vctrl", "clk1", "clk2", "clk3", "clk4", "mod0", "mod1", "mod3")
+# Starts of the transistor loop. Every stepping method fails on the whole deck's operating point at
+# ff_cold, so no run solves it. The first quiet run powers the deck up from rest with the supplies
+# ramped, as the chip starts (uic, every node at 0 V), and every later run starts from the whole state
+# of an earlier run: every node held by .ic, so that the operating point only places the devices'
+# internal body nodes and the coils' inner nodes. A start by uic alone would leave those body nodes
+# at 0 V, which .ic can't reach; it stopped the loop deck with a timestep too small within 0.1 ps,
+# and moved a lone PMOS's drain by 0.75 V. A coil is a short at the operating point, which sets its
+# current to (vdd - v)/R from the held tank voltage. That is the true current only where the coil's
+# current peaks and its inductive voltage is zero, so runs restart at such a peak.
+POWER_UP = 10e-9
+POWER_UP_RUN = 300e-9
+POWER_UP_STEP = "50p"
 COIL_CURRENT = "i(l.xpll.xcoilp.lcoil)"
+HELD_NODES = ("vdd", "vss", "high", "ref_source")
+COIL_NODES = ("xpll.xcoilp.", "xpll.xcoiln.")
+QUIET_NODES = ("xpll.up_quiet", "xpll.upb_quiet", "xpll.dn_quiet", "xpll.dnb_quiet")
 TUNING_NODES = ("xpll.xvco.tunep_", "xpll.xvco.tunen_")
-SNAPSHOT_PORTS = ("fdiv", "clk_outp", "clk_outn")
 
 
 def channel_word(text):
@@ -184,47 +192,59 @@ def quiet_top(where):
     quiet = detector_line.replace(" up upb dn dnb ", " up_quiet upb_quiet dn_quiet dnb_quiet ")
     if not detector_line or quiet == detector_line:
         raise pb.BenchError("pll_top's detector line does not name up upb dn dnb")
-    held = "\n".join([quiet, "rquiet_up up vss 1k", "rquiet_upb upb vdd 1k", "rquiet_dn dn vss 1k", "rquiet_dnb dnb vdd 1k"])
+    held = "\n".join([quiet, "rquiet_up up vss 1k", "rquiet_upb upb vdd 1k", "rquiet_dn dn vss 1k", "rquiet_dnb dnb vdd 1k",
+                      "* reset held, so that the state carried to the closed loop has both flip-flops cleared",
+                      "vquiet_reset xpfd.reset_n vss 0"])
     path = where.folder / "pll_top_quiet.spice"
     path.write_text(text.replace(detector_line, held))
     return path
 
 
-def reference_source(fall, rise):
+def reference_source(fall, rise, ramp=0.0):
     """High at the operating point, one falling edge, then a 100 MHz square wave through 50 ohm."""
     if fall is None:
-        return "vref ref_source 0 {vdd}"
+        return f"vref ref_source 0 {supply(ramp)}"
     low = rise - fall - EDGE
     return f"vref ref_source 0 pulse({{vdd}} 0 {fall:.6e} {EDGE:.3g} {EDGE:.3g} {low:.6e} {PERIOD:.6g})"
 
 
-def top_deck(where, logic, band, stop, record, start, top=True, fall=None, rise=None, save="normal"):
+def supply(ramp):
+    return f"pwl(0 0 {ramp:.4g} {{vdd}})" if ramp > 0 else "{vdd}"
+
+
+def top_deck(where, logic, band, stop, record, start, top=True, fall=None, rise=None, save="normal", ramp=0.0,
+             step=TIME_STEP):
     """The whole loop in its bench: supply, reference source, logic bridges, output loads.
 
     start holds the .ic card. save is "normal" for the waveforms the bench reads, "names" for
     every node over the run's late window as an ASCII rawfile, or a list of nodes, whose late
-    window goes to record and the tank's whole run to tank_record.
+    window goes to record and the tank's whole run to tank_record. ramp > 0 powers the deck up
+    from rest by uic, the supplies ramped over ramp (s), and step is the print and maximum step
+    of every save but "names".
     """
     bits = {"b0": band & 1, "b1": band >> 1}
     vectors = "v(xpll.dref) v(fdiv) v(xpll.vctrl) i(vdd) v(clk_outp) v(clk_outn) v(xpll.outp) v(xpll.outn) v(xpll.up) v(xpll.dn)"
     late = max(0.0, stop - PRESET_WINDOW)
+    tran = f".tran {step} {stop:.6e} 0 {step}\n.control\n{OPERATING_POINT}\nrun"
+    if ramp > 0:
+        tran = f".tran {step} {stop:.6e} 0 {step} uic\n.control\nrun"
     if save == "names":
         output = f".tran {TIME_STEP} {TIME_STEP} uic\n.control\nrun\nset filetype=ascii\nwrite {record}\n.endc"
     elif isinstance(save, list):
         output = (f".save {COIL_CURRENT} {' '.join(f'v({node})' for node in save)}\n"
-                  f".tran {TIME_STEP} {stop:.6e} 0 {TIME_STEP}\n.control\n{OPERATING_POINT}\nrun\nrusage time\n"
+                  f"{tran}\nrusage time\n"
                   f"let tank = v(xpll.outp) - v(xpll.outn)\nset numdgt=12\nset wr_singlescale\nset wr_vecnames\n"
                   f"wrdata tank_{record} tank v(xpll.vctrl)\n{late_slice(save, late, record)}\n.endc")
     else:
-        output = (f".save {vectors}\n.tran {TIME_STEP} {stop:.6e} 0 {TIME_STEP}\n.control\n{OPERATING_POINT}\nrun\nrusage time\nset numdgt=15\n"
+        output = (f".save {vectors}\n{tran}\nrusage time\nset numdgt=15\n"
                   f"set wr_singlescale\nset wr_vecnames\nwrdata {record} {vectors}\n.endc")
     return pb.deck(where, "closed loop", f"""
 .options method=trap
-vdd vdd 0 {{vdd}}
+vdd vdd 0 {supply(ramp)}
 vss vss 0 0
 
 * reference
-{reference_source(fall, rise)}
+{reference_source(fall, rise, ramp)}
 rref ref_source ref_in 50
 
 * the IP
@@ -236,7 +256,7 @@ cloadp clk_outp 0 0.3p
 cloadn clk_outn 0 0.3p
 
 * static control: band, Icp trim 4, no bleed, each through its driver's resistance
-vhigh high 0 {{vdd}}
+vhigh high 0 {supply(ramp)}
 {band_lines(bits)}
 rt2 high t2 1k
 rt1 vss t1 1k
@@ -339,15 +359,18 @@ def ic_card(values):
 
 
 def state_names(names):
-    """The nodes, among a run's vector names, whose voltages carry the open loop's state from one run to the next."""
+    """The nodes, among a run's vector names, whose voltages make up the loop's state: every node but
+    the devices' internal ones (named with # before a suffix), the coils' inner nodes and the nodes
+    that sources hold."""
     nodes = []
     for name in names:
         node = re.fullmatch(r"v\((.*)\)", name)
-        node = node[1] if node else name
-        if "#" in node or node == "time":
+        if node is None:
             continue
-        if node.startswith("xpll.") and (node[5:].startswith(SNAPSHOT_BLOCKS) or node[5:] in SNAPSHOT_NETS) or node in SNAPSHOT_PORTS:
-            nodes.append(node)
+        node = node[1]
+        if re.search(r"#.", node) or node in HELD_NODES or node.startswith(COIL_NODES):
+            continue
+        nodes.append(node)
     if len(nodes) < 20 or "xpll.vctrl" not in nodes or "fdiv" not in nodes:
         raise pb.BenchError(f"too few of the loop's nodes carry state ({len(nodes)})")
     return nodes
@@ -362,25 +385,49 @@ def loop_nodes(where, logic, band, top):
     return state_names(pb.rawfile(where.folder / "names.raw"))
 
 
-def quiet_run(where, logic, band, top, name, state, vctrl, stop, nodes):
-    """One run of the quiet loop from a state, vctrl forced. Returns its late window and the tank's whole run."""
-    values = dict(state) | {"xpll.vctrl": vctrl, "xpll.xlpf.zero": vctrl}
+def power_up(where, logic, band, top, vctrl, nodes):
+    """The quiet loop's state after a power-up from rest, the tank kicked and the filter at vctrl.
 
-    # A move of vctrl shifts the filter's zero node and the varactors' channel side with it. The
-    # pump's leakage holds vctrl about 0.1 mV below the zero node at tt, and forcing the two equal
-    # left a 68 ns relaxation of 17 kHz in every run; the varactor nodes follow vctrl through 10 kohm.
-    if "xpll.vctrl" in state:
-        for node in state:
-            if node.startswith(TUNING_NODES) or node == "xpll.xlpf.zero":
-                values[node] = state[node] + vctrl - state["xpll.vctrl"]
-    deck = top_deck(where, logic, band, stop, f"{name}.txt", ic_card(values), top=top, save=nodes)
+    A 10 ohm load holds the tank still through the power-up, so that the run can take long steps.
+    The kick of a start from rest alone had died away before the bias was up, and the oscillator
+    did not start.
+    """
+    values = {"xpll.vctrl": vctrl, "xpll.xlpf.zero": vctrl, "xpll.outp": 0.0, "xpll.outn": 0.0}
+    values |= {node: vctrl for node in nodes if node.startswith(TUNING_NODES)}
+    deck = top_deck(where, logic, band, POWER_UP_RUN, "power_up.txt", ic_card(values), top=top, save=nodes,
+                    ramp=POWER_UP, step=POWER_UP_STEP)
+    deck = deck.replace("* preset\n", "* tank held still\nrpower_up xpll.outp xpll.outn 10\n\n* preset\n")
+    wave, _ = record(where, "power_up", deck, POWER_UP_RUN, nodes)
+    state = {node: float(wave[f"v({node})"][-1]) for node in nodes}
+    return state | {"xpll.xlpf.zero": state["xpll.vctrl"], "xpll.outp": state["xpll.outp"] + KICK,
+                    "xpll.outn": state["xpll.outn"] - KICK}
+
+
+def record(where, name, deck, stop, nodes):
+    """Run a deck that saves a list of nodes, and read its late window and the tank's whole run."""
     run(where, name, deck, stop)
     late = pb.waveforms(where.folder / f"{name}.txt")
     if len(late) != len(nodes) + 2:
         raise pb.BenchError(f"{name}.txt holds {len(late)} columns, not {len(nodes) + 2}")
     wave = {"time": late["t"], COIL_CURRENT: late["coil"]} | {f"v({node})": late[f"s{k}"] for k, node in enumerate(nodes)}
-    tank = pb.waveforms(where.folder / f"tank_{name}.txt")
-    return wave, tank
+    return wave, pb.waveforms(where.folder / f"tank_{name}.txt")
+
+
+def quiet_run(where, logic, band, top, name, state, vctrl, stop, nodes):
+    """One run of the quiet loop from a state, vctrl forced, after a power-up where the state is
+    empty. Returns its late window and the tank's whole run."""
+    if not state:
+        state = power_up(where, logic, band, top, vctrl, nodes)
+    values = dict(state) | {"xpll.vctrl": vctrl, "xpll.xlpf.zero": vctrl}
+
+    # A move of vctrl shifts the filter's zero node and the varactors' channel side with it. The
+    # pump's leakage holds vctrl about 0.1 mV below the zero node at tt, and forcing the two equal
+    # left a 68 ns relaxation of 17 kHz in every run; the varactor nodes follow vctrl through 10 kohm.
+    for node in state:
+        if node.startswith(TUNING_NODES) or node == "xpll.xlpf.zero":
+            values[node] = state[node] + vctrl - state["xpll.vctrl"]
+    deck = top_deck(where, logic, band, stop, f"{name}.txt", ic_card(values), top=top, save=nodes)
+    return record(where, name, deck, stop, nodes)
 
 
 def open_run(where, logic, band, top, name, state, vctrl, stop, nodes):
@@ -511,15 +558,16 @@ def zero_charge(where, vctrl):
 
 
 def snapshot(wave, nodes, level):
-    """The settled open loop's state at a coil current peak just after a late divider edge, as an
-    .ic card. The next divider edge is then a whole divider period away, and the detector's
-    divider input sits high at the operating point.
+    """The settled open loop's state at a coil current peak just after a late divider edge, as a
+    start for the closed loop. The next divider edge is then a whole divider period away, and the
+    detector's divider input sits high, as does its reference input.
 
-    The detector's reset is held asserted at the operating point, because with both clocks high
-    either flip-flop can come up set there (UP for 7.8 ns before the first comparison at ss_hot).
+    The quiet deck holds the detector's reset, so the state has both flip-flops cleared; the
+    closed loop's own reset driver releases it within the first gate delays. The nodes that only
+    the quiet deck has are left out.
     """
     state, _ = restart_state(wave, nodes, level)
-    return ic_card(state | {"xpll.xpfd.reset_n": 0.0})
+    return ic_card({node: value for node, value in state.items() if node not in QUIET_NODES})
 
 
 def first_divider_edge(where, logic, band, start):

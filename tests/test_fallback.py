@@ -95,50 +95,103 @@ class ModulusTest(unittest.TestCase):
                 fallback.moduli(*case, VDD / 2)
 
 
+def check_cycles(zero=0.0, first=70e-12, flip=-120e-12, gain=-80e-6, drift=0.0, correction=0.015):
+    """Ten cycles as the check runs them: errors that move by drift (s) a cycle and towards the
+    zero-charge point by a share of their distance from it, the reference moved by flip from the sixth,
+    and the pump's net charge and vctrl step proportional to that distance (gain in C/s, negative for a
+    right pump)."""
+    errors = [first]
+    for cycle in range(1, 10):
+        errors.append(errors[-1] + drift - correction * (errors[-1] - zero) + (flip if cycle == 5 else 0.0))
+    errors = np.array(errors)
+    charges = gain * (errors - zero)
+    return errors, charges, charges / 4.4e-12
+
+
 class SignTest(unittest.TestCase):
-    def test_early_divider_takes_charge_off(self):
-        self.assertTrue(fallback.sign_ok(np.full(10, 30e-12), np.full(10, -2.0e-15), np.full(10, -0.4e-3)))
+    def test_right_correction_passes_for_both_signs(self):
+        errors, charges, steps = check_cycles()
+        self.assertTrue(np.any(errors > 20e-12) and np.any(errors < -20e-12))
+        self.assertTrue(fallback.sign_ok(errors, charges, steps))
 
-    def test_late_divider_adds_charge(self):
-        self.assertTrue(fallback.sign_ok(np.full(10, -30e-12), np.full(10, 2.0e-15), np.full(10, 0.4e-3)))
+    def test_wrong_sign_of_correction_fails(self):
+        for zero in (0.0, 25e-12):
+            errors, charges, steps = check_cycles(zero=zero, gain=80e-6)
+            with self.subTest(zero=zero):
+                self.assertFalse(fallback.sign_ok(errors, charges, steps))
+                self.assertFalse(fallback.sign_ok(errors, -charges, steps))
+                self.assertFalse(fallback.sign_ok(errors, charges, -steps))
 
-    def test_both_signs_in_one_run(self):
-        errors = np.array([30, 29, 31, 30, 28, -30, -31, -29, -30, -32]) * 1e-12
-        self.assertTrue(fallback.sign_ok(errors, -errors * 60e-6, -errors * 1e7))
+    def test_zero_charge_point_off_zero(self):
+        # at ss_hot the pump's charge crossed zero near +25 ps with the loop's own edges
+        errors, charges, steps = check_cycles(zero=25.4e-12)
+        self.assertAlmostEqual(fallback.zero_charge(errors, charges), 25.4e-12, delta=1e-18)
+        self.assertTrue(fallback.sign_ok(errors, charges, steps))
+
+    def test_cycles_just_above_an_off_zero_point_are_not_judged(self):
+        # +28 to +31 ps cycles on -0.3 to -0.6 fC would pass a band around zero, but lie within 20 ps
+        # of a zero-charge point at +25 ps, so no judged cycle shows the early side
+        errors = np.array([31, 30, 29, 28.5, 28, -30, -31, -29, -30, -32]) * 1e-12
+        charges = -80e-6 * (errors - 25e-12) - 0.05e-15
+        self.assertAlmostEqual(fallback.zero_charge(errors, charges), 25e-12, delta=1e-12)
+        self.assertTrue(fallback.sign_ok(errors, charges, charges / 4.4e-12, dead_band=2e-12))
+        self.assertFalse(fallback.sign_ok(errors, charges, charges / 4.4e-12))
 
     def test_one_cycle_of_wrong_charge_fails(self):
-        charges = np.full(10, -2.0e-15)
-        charges[4] = 0.1e-15
-        self.assertFalse(fallback.sign_ok(np.full(10, 30e-12), charges, np.full(10, -0.4e-3)))
+        errors, charges, steps = check_cycles(zero=10e-12)
+        charges[3] = 0.1e-15
+        self.assertFalse(fallback.sign_ok(errors, charges, steps))
 
     def test_vctrl_the_wrong_way_fails(self):
-        steps = np.full(10, -0.4e-3)
-        steps[7] = 0.1e-3
-        self.assertFalse(fallback.sign_ok(np.full(10, 30e-12), np.full(10, -2.0e-15), steps))
-        self.assertFalse(fallback.sign_ok(np.full(10, -30e-12), np.full(10, 2.0e-15), -np.full(10, 0.4e-3)))
+        errors, charges, steps = check_cycles(zero=10e-12)
+        steps[7] = -0.1e-3
+        self.assertFalse(fallback.sign_ok(errors, charges, steps))
 
-    def test_swapped_pump_fails_for_both_signs(self):
-        self.assertFalse(fallback.sign_ok(np.full(10, 30e-12), np.full(10, 2.0e-15), np.full(10, 0.4e-3)))
-        self.assertFalse(fallback.sign_ok(np.full(10, -30e-12), np.full(10, -2.0e-15), np.full(10, -0.4e-3)))
+    def test_pump_of_one_sign_fails(self):
+        # a pump that always adds charge puts its zero-charge point far outside, so every cycle
+        # lies on one side of it
+        errors, _, steps = check_cycles()
+        charges = 2e-15 + 1e-6 * errors
+        self.assertTrue(abs(fallback.zero_charge(errors, charges)) > 1e-9)
+        self.assertFalse(fallback.sign_ok(errors, charges, np.abs(steps)))
+        self.assertFalse(fallback.sign_ok(errors, np.full(10, -1e-15), -np.abs(steps)))
 
     def test_cycles_inside_the_dead_band_are_not_judged(self):
-        errors = np.array([30, 25, 20, 5, -3, 15, 12, 14, 11, 13]) * 1e-12
-        charges = -np.abs(errors) * 80e-6
-        charges[3:5] = [1e-16, 1e-16]
+        errors = np.array([30, 25, 20, 5, -3, -15, -12, -14, -31, -33]) * 1e-12
+        charges = -errors * 80e-6
+        charges[3:5] = [1e-16, -1e-16]
         steps = charges / 4.4e-12
         self.assertTrue(fallback.sign_ok(errors, charges, steps, dead_band=10e-12))
         with self.assertRaises(fallback.CheckError):
             fallback.sign_ok(errors, charges, steps)
 
     def test_unjudgeable_or_garbled_runs_fail(self):
-        good = (np.full(10, 30e-12), np.full(10, -1e-15), np.full(10, -0.2e-3))
-        cases = {"mostly in the dead band": (np.array([30] + [2] * 9) * 1e-12, good[1], good[2]),
-                 "nan charge": (good[0], np.append(np.full(9, -1e-15), np.nan), good[2]),
+        good = check_cycles()
+        cases = {"mostly in the dead band": (np.array([30, 5, 3, 2, 1, -2, -3, -4, -1, -30]) * 1e-12,
+                                             np.array([-30, -5, -3, -2, -1, 2, 3, 4, 1, 30]) * 80e-18, good[2]),
+                 "nan charge": (good[0], np.append(good[1][:9], np.nan), good[2]),
                  "ragged": (good[0], good[1][:9], good[2]), "empty": ([], [], []),
-                 "nan step": (good[0], good[1], np.append(good[2][:9], np.nan))}
+                 "nan step": (good[0], good[1], np.append(good[2][:9], np.nan)),
+                 "one error": (np.full(10, 30e-12), np.full(10, -2e-15), np.full(10, -0.4e-3))}
         for name, case in cases.items():
             with self.subTest(name), self.assertRaises(fallback.CheckError):
                 fallback.sign_ok(*case)
+
+    def test_zero_charge_of_a_line(self):
+        errors = np.linspace(-40e-12, 60e-12, 10)
+        self.assertAlmostEqual(fallback.zero_charge(errors, -75e-6 * (errors - 12.6e-12)), 12.6e-12, delta=1e-18)
+        with self.assertRaises(fallback.CheckError):
+            fallback.zero_charge(errors, -75e-6 * errors[:9])
+
+    def test_reference_placement_clears_the_band_at_each_corner(self):
+        # zero-charge points of the transistor check at ff_cold, tt and ss_hot, and either side of them;
+        # errors moving up to 2.5 ps a cycle either way
+        for zero in (0.0, 9.1e-12, 12.6e-12, 25.4e-12):
+            for drift in (-2.5e-12, 0.0, 2.5e-12):
+                errors, charges, steps = check_cycles(zero, fallback.FIRST_ERROR, fallback.FLIP, drift=drift)
+                with self.subTest(zero=zero, drift=drift):
+                    self.assertTrue(np.all(np.abs(errors - zero) > fallback.DEAD_BAND + 5e-12))
+                    self.assertTrue(fallback.sign_ok(errors, charges, steps))
 
     def test_steps_are_taken_across_each_comparison(self):
         time = np.arange(0, 60e-9, 10e-12)

@@ -1,4 +1,6 @@
 import sys
+import tempfile
+import types
 import unittest
 from pathlib import Path
 
@@ -94,18 +96,53 @@ class ChannelWord(unittest.TestCase):
 
 
 class StateNames(unittest.TestCase):
-    def test_only_carried_blocks_are_kept(self):
-        names = ["time", "v(xpll.vctrl)", "v(fdiv)", "v(xpll.xpfd.up_q)", "v(xpll.xvco.m1#body)", "xpll.outp"]
+    def test_every_node_but_internal_coil_and_held_ones_is_kept(self):
+        names = ["time", "v(xpll.vctrl)", "v(fdiv)", "v(xpll.xpfd.up_q)", "v(m.xpll.xvco.m1.msky130_fd_pr__nfet_01v8#body)",
+                 "v(xpll.xpfd.xffup.a_27_47#)", "v(xpll.xcoilp.middle)", "v(vdd)", "v(high)", "i(vdd)", "v(xpll.outp)"]
         names += [f"v(xpll.xvco.n{k})" for k in range(20)]
         nodes = loop.state_names(names)
-        self.assertIn("xpll.vctrl", nodes)
-        self.assertIn("xpll.outp", nodes)
-        self.assertNotIn("xpll.xpfd.up_q", nodes)
-        self.assertFalse(any("#" in node for node in nodes))
+        for kept in ("xpll.vctrl", "xpll.outp", "xpll.xpfd.up_q", "xpll.xpfd.xffup.a_27_47#"):
+            self.assertIn(kept, nodes)
+        for left in ("xpll.xcoilp.middle", "vdd", "high", "time"):
+            self.assertNotIn(left, nodes)
+        self.assertFalse(any("#body" in node or node.startswith("i(") for node in nodes))
 
     def test_too_few_nodes_fail(self):
         with self.assertRaises(pllbench.BenchError):
             loop.state_names(["v(xpll.vctrl)", "v(fdiv)", "v(xpll.xvco.a)"])
+
+
+class Starts(unittest.TestCase):
+    def setUp(self):
+        self.where = types.SimpleNamespace(header=Path("header.spice"), netlist=Path("cells.spice"), folder=Path("."), vdd=1.8)
+
+    def test_power_up_ramps_every_supply_and_skips_the_operating_point(self):
+        deck = loop.top_deck(self.where, Path("logic.vvp"), 1, 300e-9, "up.txt", loop.ic_card({"xpll.vctrl": 0.5}),
+                             top=Path("top.spice"), save=["xpll.vctrl", "fdiv"], ramp=10e-9, step="50p")
+        for source in ("vdd vdd 0", "vhigh high 0", "vref ref_source 0"):
+            self.assertIn(f"\n{source} pwl(0 0 1e-08 {{vdd}})\n", deck)
+        self.assertRegex(deck, r"(?m)^\.tran 50p 3\.000000e-07 0 50p uic$")
+        self.assertNotIn("optran", deck)
+
+    def test_state_start_solves_the_operating_point_with_its_fallback_cut_short(self):
+        deck = loop.top_deck(self.where, Path("logic.vvp"), 1, 40e-9, "run.txt", loop.ic_card({"xpll.vctrl": 0.5}),
+                             top=Path("top.spice"), save=["xpll.vctrl", "fdiv"])
+        self.assertRegex(deck, r"(?m)^\.tran 6\.8p 4\.000000e-08 0 6\.8p$")
+        self.assertIn(f"\n{loop.OPERATING_POINT}\nrun\n", deck)
+        self.assertIn("\nvdd vdd 0 {vdd}\n", deck)
+
+    def test_quiet_deck_holds_the_detector_in_reset(self):
+        with tempfile.TemporaryDirectory() as folder:
+            where = types.SimpleNamespace(folder=Path(folder))
+            text = loop.quiet_top(where).read_text()
+        self.assertIn("xpfd vdd vss dref fdiv up_quiet upb_quiet dn_quiet dnb_quiet ", text)
+        self.assertIn("\nvquiet_reset xpfd.reset_n vss 0\n", text)
+
+    def test_card_holds_each_node_and_kicks_a_still_tank(self):
+        card = loop.ic_card({"xpll.vctrl": 0.55, "fdiv": 1.8})
+        self.assertTrue(card.startswith(".ic v(fdiv)=1.8\n+ v(xpll.vctrl)=0.55\n"))
+        self.assertIn(f"v(xpll.outp)={{vdd+{loop.KICK}}}", card)
+        self.assertNotIn("{vdd", loop.ic_card({"xpll.outp": 1.9, "xpll.outn": 1.7}))
 
 
 class ChannelLogs(unittest.TestCase):
