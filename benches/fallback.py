@@ -49,8 +49,9 @@ PROBE_TOLERANCE = 0.5e-12
 # The check needs the quiet loop on the channel within 400 kHz only, a phase ramp of 1.4 ps a
 # reference cycle, and it takes at least one warm restart, since the first run after the power-up
 # still drifts. The oscillator's gate bias ladder (about 100 kohm and 1 pF a node) keeps moving for
-# a few hundred ns once the tank swings, 10 to 15 MHz/us at ff_cold, so the preset aims at the
-# frequency that the run's trend gives for the middle of the check, about 60 ns after its start.
+# a few hundred ns once the tank swings, 15 to 27 MHz/us at ff_cold and 20 to 37 MHz/us at ss_hot,
+# so the preset aims at the frequency that the run's trend gives for the middle of the check,
+# about 60 ns after its start.
 PRESET_STEPS = 8
 PRESET_TOLERANCE = 4e-4
 PRESET_AHEAD = 60e-9
@@ -281,14 +282,17 @@ def preset(where, logic, band, vctrl, slope):
     for step in range(PRESET_STEPS):
         wave, tank = loop.quiet_run(where, logic, band, top, f"preset{step}", state, vctrl, loop.PRESET_RUN, nodes)
         frequency, drift = loop.tank_trend(tank["time"], tank["tank"], loop.PRESET_SETTLE, loop.PRESET_RUN)
-        ahead = (frequency + drift * PRESET_AHEAD) / 1e9
+        state, when = loop.restart_state(wave, nodes, where.vdd / 2)
+        ahead = (frequency + drift * (when - loop.PRESET_RUN + PRESET_AHEAD)) / 1e9
         points.append((round(vctrl, 5), round(ahead, 6)))
-        print(f"preset{step}: vctrl {vctrl:.5f} V, {frequency / 1e9:.6f} GHz at the end, drifting {drift * 1e-9:.1f} kHz/us, "
-              f"{ahead:.6f} GHz ahead", flush=True)
+        print(f"preset{step}: vctrl {vctrl:.5f} V, {frequency / 1e9:.6f} GHz at the end, drifting {drift * 1e-9:.0f} kHz/us, "
+              f"{ahead:.6f} GHz in the middle of a check from here", flush=True)
         if step > 0 and abs(ahead - loop.target_ghz()) < PRESET_TOLERANCE:
             return vctrl, ahead, loop.snapshot(wave, nodes, where.vdd / 2)
-        state, _ = loop.restart_state(wave, nodes, where.vdd / 2)
-        vctrl += float(np.clip((loop.target_ghz() - ahead) / slope, -loop.PRESET_MOVE, loop.PRESET_MOVE))
+
+        # the next run drifts on for its own length before its check would start
+        later = ahead + drift * loop.PRESET_RUN / 1e9
+        vctrl += float(np.clip((loop.target_ghz() - later) / slope, -loop.PRESET_MOVE, loop.PRESET_MOVE))
         if not loop.CONTROL_LOW < vctrl < where.vdd - loop.CONTROL_HEADROOM:
             raise pb.BenchError(f"the preset left the control range at {vctrl:.3f} V")
     raise pb.BenchError(f"the preset did not reach {loop.target_ghz():.5f} GHz in {PRESET_STEPS} steps: {points}")

@@ -182,6 +182,11 @@ Loop fallback
 - The first sign check compared vctrl over the five cycles after the preset. At ss_hot vctrl rose 40 µV over cycles that each took 0.3 to 0.8 fC off it, because C2 and C1 were still sharing charge through R after the preset. vctrl is now judged by its step across each comparison (1 ns before the reference edge to 2 ns after), where the pulse's own charge dominates.
 - The transistor check puts the pump's zero-charge point at +12.6 ps at tt and +25.4 ps at ss_hot (net charge against detector error over its ten cycles), while the behavioural settling runs settle at +1.5 and −3.2 ps. The behavioural divider's fdiv edge takes 35 ps from 20% to 80% against 101 ps from the chain, and the detector's flip-flops need not switch at vdd/2, which likely explains most of the gap. Until then the static offset of the settling run does not stand for the transistor loop's. Fitting fdiv's edge to the chain's is the next step. The direct transistor loop ended at +17 ps at tt (DR-18), near the check's figure.
 - At ff_cold the settling run locks, but the transistor check stops at the quiet loop's operating point (loop.state_nodes), which passed its 10 CPU-minute limit as in the loop bench. Holding the detector in reset does not help there: dynamic gmin, true gmin and source stepping all fail. It is not fixed yet.
+- A start by uic from the whole saved state, every node by .ic and each coil's current by its inductor's ic=, stopped at ff_cold with a timestep too small at 0.07 ps, at the internal body node of a PMOS in the bias cell. The kit's MOSFETs carry a body resistor network (rbodymod = 1, 50 Ω) whose internal nodes .ic can't reach, so uic starts them at 0 V, 1.9 V away from a PMOS's bulk. A lone PMOS started that way moved its drain from 0.5 to 1.25 V in the first step. The transistor loop now starts from the whole state with every node held by .ic, and the operating point then places only those internal nodes and the coils' inner nodes. It converges at ff_cold at once, and the coil currents come from the restart at a current peak, as before.
+- The first state must come from somewhere other than the deck's operating point, so the quiet loop is powered up from rest by uic with the supplies ramped over 10 ns. With the tank kicked at time zero the oscillator never started at ff_cold: the kick had died away within 10 ns, the bias was up after about 50 ns, and the tank then sat at its balanced point for the 150 ns left. The power-up now holds the tank still with 10 Ω across it for 300 ns at 50 ps steps (1.3 CPU minutes at ff_cold), and the first quiet run kicks the tank from that state. Without the load the tank started on the coarse steps anyway and the power-up took 3.9 CPU minutes.
+- The quiet deck holds the detector's reset, so that the state carried to the check has both flip-flops cleared. With the reference held high and the divider running, the detector otherwise ends with DN set, and the check's start would have driven the pump before the first comparison.
+- After the power-up the oscillator drifted 10 to 15 MHz/µs through seven 40 ns quiet runs at ff_cold, because its gate bias ladder (about 100 kΩ and 1 pF a node) settles for a few hundred ns once the tank swings. The preset read the mean frequency of each run's last 15 ns and took seven runs to come within 400 kHz, and the check's errors then rose by 1.2 to 3.1 ps a cycle. The preset now aims at the frequency that a parabola through the run's cycle count gives 60 ns after its end, the middle of the check.
+- The sign check left cycles within 20 ps of zero unjudged. At ss_hot the zero-charge point with the loop's own edges sat near +25 ps, so its cycles at +28 to +31 ps passed on −0.3 to −0.6 fC, next to nothing. The band now sits on the zero-charge point of a line fitted to the check's own net charge against error (check_zero_charge_ps), judged cycles must lie on both sides of it, and the reference starts at +70 ps and moves 120 ps earlier from the sixth cycle, so that both halves lie at least 27 ps clear of any point between 0 and +25 ps with the errors moving 2.5 ps a cycle.
 
 Phase noise
 -----------
