@@ -36,14 +36,15 @@ DIVIDER_SAMPLE = 4
 # transistor check
 CHECK_CYCLES = 10
 
-# The reference moves 120 ps earlier from the sixth cycle on, so one run shows the correction for
-# both signs of error. The zero-charge point with the loop's own edges lay at +9.1 ps at ff_cold,
-# +12.6 ps at tt and +25.4 ps at ss_hot. Within the preset's tolerance and drift the errors move up
-# to about 2.5 ps a cycle either way (at ff_cold +60 to +65 ps, then -23 to -13 ps), so the first
-# five cycles stay 35 ps above a point at +25 ps and the last five 27 ps below one at zero.
-FIRST_ERROR = 70e-12
+# The reference moves 130 ps earlier from the sixth cycle on, so one run shows the correction for
+# both signs of error. The zero-charge point with the loop's own edges lay at +9.5 ps at ff_cold,
+# +13.6 ps at tt and +25.2 ps at ss_hot. The oscillator still drifts up through the check, so the
+# errors fall through the first five cycles and rise through the last five, by up to 18.5 ps at
+# ss_hot (70 to 51.5 ps). From +80 ps the first five stay over 30 ps above a point at +25 ps, and
+# the last five start near -55 ps, 40 ps below one at zero after their rise.
+FIRST_ERROR = 80e-12
 FLIP_CYCLE = 5
-FLIP = -120e-12
+FLIP = -130e-12
 PROBE_TOLERANCE = 0.5e-12
 
 # The check needs the quiet loop on the channel within 400 kHz only, a phase ramp of 1.4 ps a

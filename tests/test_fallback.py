@@ -95,14 +95,15 @@ class ModulusTest(unittest.TestCase):
                 fallback.moduli(*case, VDD / 2)
 
 
-def check_cycles(zero=0.0, first=70e-12, flip=-120e-12, gain=-80e-6, drift=0.0, correction=0.015):
-    """Ten cycles as the check runs them: errors that move by drift (s) a cycle and towards the
-    zero-charge point by a share of their distance from it, the reference moved by flip from the sixth,
-    and the pump's net charge and vctrl step proportional to that distance (gain in C/s, negative for a
-    right pump)."""
+def check_cycles(zero=0.0, first=80e-12, flip=-130e-12, gain=-80e-6, offset=0.0, ramp=0.0, correction=0.015):
+    """Ten cycles as the check runs them: errors that move by offset + ramp * (k - 5) (s) into cycle k, as an
+    oscillator off the channel and drifting up moves them, and towards the zero-charge point by a share
+    of their distance from it, the reference moved by flip from the sixth, and the pump's net charge and
+    vctrl step proportional to that distance (gain in C/s, negative for a right pump)."""
     errors = [first]
     for cycle in range(1, 10):
-        errors.append(errors[-1] + drift - correction * (errors[-1] - zero) + (flip if cycle == 5 else 0.0))
+        move = offset + ramp * (cycle - 5) - correction * (errors[-1] - zero)
+        errors.append(errors[-1] + move + (flip if cycle == 5 else 0.0))
     errors = np.array(errors)
     charges = gain * (errors - zero)
     return errors, charges, charges / 4.4e-12
@@ -184,14 +185,25 @@ class SignTest(unittest.TestCase):
             fallback.zero_charge(errors, -75e-6 * errors[:9])
 
     def test_reference_placement_clears_the_band_at_each_corner(self):
-        # zero-charge points of the transistor check at ff_cold, tt and ss_hot, and either side of them;
-        # errors moving up to 2.5 ps a cycle either way
-        for zero in (0.0, 9.1e-12, 12.6e-12, 25.4e-12):
-            for drift in (-2.5e-12, 0.0, 2.5e-12):
-                errors, charges, steps = check_cycles(zero, fallback.FIRST_ERROR, fallback.FLIP, drift=drift)
-                with self.subTest(zero=zero, drift=drift):
-                    self.assertTrue(np.all(np.abs(errors - zero) > fallback.DEAD_BAND + 5e-12))
-                    self.assertTrue(fallback.sign_ok(errors, charges, steps))
+        # zero-charge points of the transistor check at ff_cold, tt and ss_hot and either side of them,
+        # the oscillator up to 400 kHz off the channel (1.4 ps a cycle), and its drift raising the
+        # errors' rate by 1 ps a cycle each cycle
+        for zero in (0.0, 9.5e-12, 13.6e-12, 25.2e-12, 30e-12):
+            for offset in (-1.4e-12, 0.0, 1.4e-12):
+                for ramp in (0.0, 1e-12):
+                    errors, charges, steps = check_cycles(zero, fallback.FIRST_ERROR, fallback.FLIP, offset=offset, ramp=ramp)
+                    with self.subTest(zero=zero, offset=offset, ramp=ramp):
+                        self.assertTrue(np.all(np.abs(errors - zero) > fallback.DEAD_BAND + 10e-12))
+                        self.assertTrue(fallback.sign_ok(errors, charges, steps))
+
+    def test_ss_hot_check_passes_clear_of_its_zero_charge_point(self):
+        # the ss_hot check of commit 43591a3
+        errors = np.array([70.01, 62.32, 60.83, 57.45, 51.45, -67.73, -68.38, -71.24, -65.28, -65.25]) * 1e-12
+        charges = np.array([-2.898, -2.646, -2.602, -2.387, -1.984, 6.019, 6.544, 6.996, 6.67, 6.665]) * 1e-15
+        steps = np.array([-526.9, -469.6, -459.3, -417.2, -342.0, 1171.2, 1218.3, 1272.7, 1189.6, 1166.8]) * 1e-6
+        self.assertAlmostEqual(fallback.zero_charge(errors, charges) * 1e12, 25.2, delta=0.1)
+        self.assertTrue(fallback.sign_ok(errors, charges, steps))
+        self.assertFalse(fallback.sign_ok(errors, -charges, -steps))
 
     def test_steps_are_taken_across_each_comparison(self):
         time = np.arange(0, 60e-9, 10e-12)
