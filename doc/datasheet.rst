@@ -33,7 +33,9 @@ Corners
 Closed loop
 -----------
 
-The loop bench (``make loop``) runs on N = 29.37 (F = 24248, 2.937 GHz) with the accumulator in Icarus through d_cosim, from the corner's preset with the reference advanced by 100 ps. The whole loop on transistors in one run takes 53 to 66 CPU minutes, over the specification's 30, so the bench runs the specification's two runs in its place at every corner. The first is a settling run of 1.2 µs on the behavioural oscillator and divider, fitted inside the bench to fresh runs of the oscillator and divider benches at the corner, with the detector, pump, filter, DTC, reference buffer and bias on transistors. It is judged for lock on its last 20 cycles, each error within ±25 ps and a least-squares slope under 0.2 ps a cycle. The second is ten reference cycles on transistors alone from the quiet loop's preset, started at +30 ps with the reference moved 60 ps earlier from the sixth cycle. Every divider interval must hold the modulus that the logic launched, and every cycle more than 20 ps from zero must take pump charge and a vctrl step of the sign that reduces its error. The bench reads locked only when all three hold.
+The loop bench (``make loop``) runs on N = 29.37 (F = 24248, 2.937 GHz) with the accumulator in Icarus through d_cosim, from the corner's preset with the reference advanced by 100 ps. The whole loop on transistors in one run takes 53 to 66 CPU minutes, over the specification's 30, so the bench runs the specification's two runs in its place at every corner. The first is a settling run of 1.2 µs on the behavioural oscillator and divider, fitted inside the bench to fresh runs of the oscillator and divider benches at the corner, with the detector, pump, filter, DTC, reference buffer and bias on transistors. It is judged for lock on its last 20 cycles, each error within ±25 ps and a least-squares slope under 0.2 ps a cycle. The second is ten reference cycles on transistors alone from the quiet loop's preset, started at +80 ps with the reference moved 130 ps earlier from the sixth cycle. Every divider interval must hold the modulus that the logic launched. A line fitted to each cycle's net pump charge against its error gives the zero-charge point with the loop's own edges (check_zero_charge_ps), and every cycle more than 20 ps from that point must take pump charge and a vctrl step of the sign that moves its error towards it, with judged cycles on both sides of it. The bench reads locked only when all three hold.
+
+No transistor run solves the whole deck's operating point, on which every stepping method fails at ff_cold. The quiet loop is powered up from rest for 300 ns with the supplies ramped over 10 ns and the tank held still by 10 Ω, and every later run starts from the whole state of an earlier one at a peak of the coil current, each node held by .ic, so that the operating point only places the devices' internal body nodes and the coils' inner nodes. The quiet deck holds the detector in reset, so the check starts with both flip-flops cleared. The oscillator's gate bias ladder is still settling after the power-up (10 to 37 MHz/µs of drift), so the preset aims at the frequency that the drift will give in the middle of the check.
 
 <!-- loop -->
 .. list-table:: Loop bench, the two-run fallback (the whole ``make test`` run of commit 120e763, schematic)
@@ -90,6 +92,32 @@ The loop bench (``make loop``) runs on N = 29.37 (F = 24248, 2.937 GHz) with the
 
 At ff_cold the bench stopped in the first quiet run of the transistor cycles, because every stepping method failed on the operating point and the transient that ngspice falls back on ignores the .ic state, so it printed no figures. Its settling run had finished, and its errors are drawn below.
 <!-- /loop -->
+
+Since that run the transistor cycles start without the deck's operating point, and design runs of the loop bench at commit 79c09e9 (``signoff sim signoff/pll.toml loop --corner ...``, schematic) lock at every corner. The check's errors were +80.0 to +72.2 ps and −60.1 to −57.5 ps at tt, +80.0 to +61.1 ps and −72.1 to −66.4 ps at ss_hot, and +80.0 to +73.5 ps and −58.2 to −52.8 ps at ff_cold.
+
+.. list-table:: Transistor cycles of the loop bench, design runs at commit 79c09e9
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - locked, count_ok, sign_ok
+     - 1, 1, 1
+     - 1, 1, 1
+     - 1, 1, 1
+   * - Zero-charge point of the check (check_zero_charge_ps)
+     - +13.7 ps
+     - +25.3 ps
+     - +9.7 ps
+   * - Supply power over the ten cycles
+     - 11.28 mW
+     - 8.85 mW
+     - 14.17 mW
+   * - CPU minutes: transistor cycles, whole bench
+     - 10.1, 22.5
+     - 6.6, 17.2
+     - 8.3, 20.4
 
 .. image:: lock.png
 

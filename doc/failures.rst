@@ -185,8 +185,9 @@ Loop fallback
 - A start by uic from the whole saved state, every node by .ic and each coil's current by its inductor's ic=, stopped at ff_cold with a timestep too small at 0.07 ps, at the internal body node of a PMOS in the bias cell. The kit's MOSFETs carry a body resistor network (rbodymod = 1, 50 Ω) whose internal nodes .ic can't reach, so uic starts them at 0 V, 1.9 V away from a PMOS's bulk. A lone PMOS started that way moved its drain from 0.5 to 1.25 V in the first step. The transistor loop now starts from the whole state with every node held by .ic, and the operating point then places only those internal nodes and the coils' inner nodes. It converges at ff_cold at once, and the coil currents come from the restart at a current peak, as before.
 - The first state must come from somewhere other than the deck's operating point, so the quiet loop is powered up from rest by uic with the supplies ramped over 10 ns. With the tank kicked at time zero the oscillator never started at ff_cold: the kick had died away within 10 ns, the bias was up after about 50 ns, and the tank then sat at its balanced point for the 150 ns left. The power-up now holds the tank still with 10 Ω across it for 300 ns at 50 ps steps (1.3 CPU minutes at ff_cold), and the first quiet run kicks the tank from that state. Without the load the tank started on the coarse steps anyway and the power-up took 3.9 CPU minutes.
 - The quiet deck holds the detector's reset, so that the state carried to the check has both flip-flops cleared. With the reference held high and the divider running, the detector otherwise ends with DN set, and the check's start would have driven the pump before the first comparison.
-- After the power-up the oscillator drifted 10 to 15 MHz/µs through seven 40 ns quiet runs at ff_cold, because its gate bias ladder (about 100 kΩ and 1 pF a node) settles for a few hundred ns once the tank swings. The preset read the mean frequency of each run's last 15 ns and took seven runs to come within 400 kHz, and the check's errors then rose by 1.2 to 3.1 ps a cycle. The preset now aims at the frequency that a parabola through the run's cycle count gives 60 ns after its end, the middle of the check.
-- The sign check left cycles within 20 ps of zero unjudged. At ss_hot the zero-charge point with the loop's own edges sat near +25 ps, so its cycles at +28 to +31 ps passed on −0.3 to −0.6 fC, next to nothing. The band now sits on the zero-charge point of a line fitted to the check's own net charge against error (check_zero_charge_ps), judged cycles must lie on both sides of it, and the reference starts at +70 ps and moves 120 ps earlier from the sixth cycle, so that both halves lie at least 27 ps clear of any point between 0 and +25 ps with the errors moving 2.5 ps a cycle.
+- After the power-up the oscillator drifted 10 to 37 MHz/µs through the quiet runs, because its gate bias ladder (bias_fixed, bias_low and bias_high) had not settled: at the end of the 300 ns power-up bias_fixed still rose 0.42 mV/ns at ff_cold, and it rose 35 mV more over the next 240 ns. The preset read the mean frequency of each run's last 15 ns and, at ss_hot, never came within 400 kHz in its eight runs, since every move of vctrl was taken back by the next run's drift. It now aims at the frequency that a parabola through the run's cycle count gives for the middle of a check started from the run's end, and moves vctrl for the frequency that the next run will reach, its own 40 ns of drift included. It then ends after three to four runs at every corner.
+- A power-up of 1.5 µs settled the ladder (bias_fixed within 2 µV/ns) but took 6.6 CPU minutes at ff_cold, although the tank was held still, because the CML divider oscillates on its own with its input at rest and held the steps near 33 ps. Holding the tank 86 mV off balance with a source in series with the load did not stop it (7.1 CPU minutes), since the divider's input is AC-coupled. The power-up stays at 300 ns, and the check runs with the drift.
+- The sign check left cycles within 20 ps of zero unjudged. At ss_hot the zero-charge point with the loop's own edges sat near +25 ps, so its cycles at +28 to +31 ps passed on −0.3 to −0.6 fC, next to nothing. The band now sits on the zero-charge point of a line fitted to the check's own net charge against error (check_zero_charge_ps), and judged cycles must lie on both sides of it. With the reference at +70 ps and moved 120 ps earlier from the sixth cycle, the oscillator's drift through the check took the first five cycles at ss_hot from +70 to +51.5 ps, only 26 ps above the point at +25.2 ps. The reference now starts at +80 ps and moves 130 ps earlier.
 
 Phase noise
 -----------
