@@ -187,6 +187,7 @@ Loop fallback
 - The quiet deck holds the detector's reset, so that the state carried to the check has both flip-flops cleared. With the reference held high and the divider running, the detector otherwise ends with DN set, and the check's start would have driven the pump before the first comparison.
 - After the power-up the oscillator drifted 10 to 37 MHz/µs through the quiet runs, because its gate bias ladder (bias_fixed, bias_low and bias_high) had not settled: at the end of the 300 ns power-up bias_fixed still rose 0.42 mV/ns at ff_cold, and it rose 35 mV more over the next 240 ns. The preset read the mean frequency of each run's last 15 ns and, at ss_hot, never came within 400 kHz in its eight runs, since every move of vctrl was taken back by the next run's drift. It now aims at the frequency that a parabola through the run's cycle count gives for the middle of a check started from the run's end, and moves vctrl for the frequency that the next run will reach, its own 40 ns of drift included. It then ends after three to four runs at every corner.
 - A power-up of 1.5 µs settled the ladder (bias_fixed within 2 µV/ns) but took 6.6 CPU minutes at ff_cold, although the tank was held still, because the CML divider oscillates on its own with its input at rest and held the steps near 33 ps. Holding the tank 86 mV off balance with a source in series with the load did not stop it (7.1 CPU minutes), since the divider's input is AC-coupled. The power-up stays at 300 ns, and the check runs with the drift.
+- The direct run's preset shares the start and now gets past its first run at ff_cold, but its eight runs ended still drifting 6.9 MHz/µs at a fixed vctrl against its limit of 10 kHz/µs (11.9 CPU minutes, design run at commit 79c09e9), and it never came within 150 kHz of the channel, since it reads each run's end frequency without the drift to come. It needs the ladder settled before it starts, which the 1.5 µs power-up would give at about 7 CPU minutes, or the fallback's aim ahead.
 - The sign check left cycles within 20 ps of zero unjudged. At ss_hot the zero-charge point with the loop's own edges sat near +25 ps, so its cycles at +28 to +31 ps passed on −0.3 to −0.6 fC, next to nothing. The band now sits on the zero-charge point of a line fitted to the check's own net charge against error (check_zero_charge_ps), and judged cycles must lie on both sides of it. With the reference at +70 ps and moved 120 ps earlier from the sixth cycle, the oscillator's drift through the check took the first five cycles at ss_hot from +70 to +51.5 ps, only 26 ps above the point at +25.2 ps. The reference now starts at +80 ps and moves 130 ps earlier.
 
 Phase noise
