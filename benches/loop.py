@@ -675,7 +675,8 @@ def main():
 
     The direct run took 53 to 66 CPU minutes at tt and ss_hot on the design machine of 2026-12-23,
     over the 30 after which the two runs serve in its place, so the fallback is the bench's own
-    run at every corner and the direct run is a make target (make loop-direct, make channels).
+    run at every corner and the direct run is a make target (make loop-direct, and make agreement with the
+    model). make channels runs the fallback on six channels.
     """
     mode = os.environ.get(MODE_VARIABLE, "fallback")
     if mode == "direct":

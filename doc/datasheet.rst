@@ -128,7 +128,7 @@ The direct run (``make loop-direct``) takes band and vctrl by the band search's 
 Loop model
 ----------
 
-The model bench measures every block at the corner (tuning of the bands that hold channels, the pump's pulse currents, bleed step and leakage, the filter by .ac, 34 DTC codes rebuilt into the 1024-code curve, the early/late threshold, and the noise of pump, reference buffer, DTC ramp and oscillator), and the phase-domain model of doc/model.rst turns them into the loop's rows. Bandwidth and peaking are the worst over 25 channels from 29.0 to 30.2, each at the band search's band and vctrl. Jitter (10 kHz to 40 MHz) and the fractional spur are the worst over the word list, each word run from reset release through band search, lock, the LMS and the offset trim. Lock time is the longest over the channels. Jitter and phase noise are estimates.
+The model bench measures every block at the corner (tuning of the bands that hold channels, the pump's pulse currents, bleed step and leakage, the filter by .ac, 34 DTC codes rebuilt into the 1024-code curve, the early/late threshold, and the noise of pump, reference buffer, DTC ramp and oscillator), and the phase-domain model of doc/model.rst turns them into the loop's rows. Bandwidth and peaking are the worst over 25 channels from 29.0 to 30.2, each at the band search's band and vctrl. Every loop row takes the band and vctrl that the model's own band search picks. Jitter (10 kHz to 40 MHz) and the fractional spur are the worst over the word list, each word run from reset release through band search, lock, the LMS and the offset trim, and the spur is read on at least four folded records after the trim holds, without the DC bin, on three seeds of the reference jitter. Lock time is the longest over the channels and the words. The lock window is the detector's own, measured at the corner. Jitter and phase noise are estimates.
 
 <!-- model -->
 .. list-table:: Model bench (model on schematic block runs of the whole ``make test`` run of commit 120e763)
@@ -448,7 +448,7 @@ The reference buffer is two inverters (90 ps at tt). The DTC is the constant-slo
 
 Code history is the largest difference between a code's delay in the loop's own sequence (F = 24248 and then 4096, 24 codes each at the corner's G, where successive codes jump by up to about 500) and the same code's delay in the sweep, where each code follows its neighbour. No offset is removed and no code is dropped. The sweep's settings are checked by rerunning codes 509 to 514 in the sweep's own order, with the whole detector, at tight tolerances on 2 ps steps (within 0.05 ps at every corner).
 
-The DTC's random jitter is estimated at 0.5 to 0.85 ps at tt from its ramp node's reset noise and its first inverter's .noise, against a goal of 150 fs; it is an estimate, and no transient shows it.
+The DTC's random jitter is dominated by the noise of its ramp current, which an earlier figure of 0.5 to 0.85 ps (the ramp node's reset noise and the first inverter alone) left out. A transient of the schematic with the current's .noise spectrum put back as seeded currents at the mirror's output and input (``make dtc-jitter``, doc/dtc_jitter.rst, commit 70b09dc) reads 2.85 and 3.21 ps rms an edge at codes 512 and 1023 at tt, 3.55 and 4.37 ps at ss_hot and 2.23 and 2.44 ps at ff_cold, within 12% of the estimate from the delay's sensitivity to the ramp current and the current's spectrum. The model bench uses that estimate, averaged over the loop's band with the mirror's flicker, as white reference jitter of 4.0, 5.0 and 3.2 ps an edge at tt, ss_hot and ff_cold. These are estimates, far over the goal of 150 fs. Most of the noise below 100 MHz comes from the bias cell's output device and the mirror diode through the 1:6 mirror.
 
 Bias and output buffer
 ----------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before circuits existed, by working concrete cases through it. The first round gave DR-1 to DR-9, the second DR-10 to DR-15, and a reading of the first landed loop DR-16 to DR-22. Each row keeps the failing case, how much it matters, the fix, and the test or run that covers it. Where the part that carries the fix is not built yet, the row names that part, and the case stands in ``signoff/pending`` until it is.
+The plan was reviewed twice before circuits existed, by working concrete cases through it. The first round gave DR-1 to DR-9, the second DR-10 to DR-15, a reading of the first landed loop DR-16 to DR-22, and a reading of the model, the two-run fallback and the netlists, with a whole run of CI on a clean clone, DR-23 to DR-28. Each row keeps the failing case, how much it matters, the fix, and the test or run that covers it. Where the part that carries the fix is not built yet, the row names that part, and the case stands in ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,28 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - Bandwidth at risk
      - An Icp trim chosen from the band search's own counts, tried first in the model.
      - Fixed in the model. The model bench measures Icp, Kvco at each channel's operating point, R, C1 and C2 at the corner and tries the 3-bit Icp trim in the model when the bandwidth misses; design runs at commit b5aaa69 read 1.18 to 1.37 MHz at tt, 1.21 to 1.32 MHz at ss_hot and 1.12 to 1.46 MHz at ff_cold with the trim at its middle code. The trim is chosen from the measured trim ratios, not yet from the band search's own counts, which need the logic.
+   * - DR-23
+     - lock_time was taken over 25 channels in steps of 0.05, of which only F = 0 lies within 1/32 of an integer. The near-integer words learn G on a helper word first and locked after 43.0 to 44.9 µs at tt and ss_hot on the measured sets, past the 40 µs limit for a legal word.
+     - Lock row missed, unseen
+     - Judge lock_time over the spur and jitter words too, and shorten the helper stage.
+     - Fixed in the model. The model bench's lock_time is the longest over the 25 channels and every word of its list, F = 1 and 65535 included. The helper stage is 384 cycles, and to learn G as well in fewer cycles it moves G on every cycle of the content's outer quarters rather than on toggles of early (doc/model.rst). Design runs of the model bench at commit 1a3bd37 read 36.9 µs at tt and 37.9 µs at ss_hot over channels and words. The constants the logic will read come from the same model/constants.toml.
+   * - DR-24
+     - The offset trim still stepped by 1.84 ps during the spur record, words of 32768 cycles or more were read on one record, and the worst word's spur moved by up to 20 dB with the seed of the reference jitter, so the frac_spur row passed on the seed. The datasheet's DTC jitter (0.5 to 0.85 ps) and the model bench's (3.0 to 4.7 ps an edge) disagreed.
+     - frac_spur untrustworthy either way
+     - The trim holds before the record and in lock, at least four folded records a word without the DC bin, the worst word within 2 dB over three seeds, one reference jitter founded on a transient.
+     - Partly fixed. The trim's window grows from 16 to 256 cycles and holds after 4 reversals, before the record, and the model refuses a record taken before it holds. Every word is read on at least four folded records without the DC bin, on three seeds, and frac_spur is the worst over words and seeds; the bench prints frac_spur_seed_spread_db. The DTC's jitter comes from the delay's sensitivity to the ramp current and the current's .noise spectrum (4.0, 5.0 and 3.2 ps an edge at tt, ss_hot and ff_cold, estimates), which a transient with seeded noise currents bears out within 12% (``make dtc-jitter``, doc/dtc_jitter.rst). The seed spread is still 3.8 to 8.7 dB on the near-integer words at that jitter, because 384 helper cycles cannot place G within a code (doc/model.rst). Two tests in tests/test_model_discrete.py hold the 2 dB as expected failures, and the case stands in ``signoff/pending``.
+   * - DR-25
+     - Bandwidth, peaking and jitter took band and vctrl from the exact band rule, while the model's 512-cycle search resolves about 5.7 MHz and can pick the band above (1.39 against 1.10 MHz at nominal tt, N = 29.5).
+     - Bandwidth row judged off the operating point
+     - Take band and vctrl from the model's own band search for every loop row.
+     - Fixed. The model bench runs the model's logic until the band search is done on each channel and word and computes the loop rows at that band and vctrl. On the measured sets the searched band differs from the rule's on N = 30.2 at tt, N = 29.5 at ss_hot and N = 29.25 and 30.05 at ff_cold, none a worst channel (design runs at commit 1a3bd37).
+   * - DR-26
+     - The fallback's settling run fitted the behavioural oscillator with 100 fF on vctrl against 1.40 to 1.82 pF measured and a 1.2 Vppd swing against 1.33 to 1.60, so the run that lock and model_agreement name was not the corner's loop.
+     - model_agreement and lock judged on another loop
+     - Fit the vctrl load and the swing from fresh runs at the corner.
+     - Fixed. The loop bench fits both at the channel's band and vctrl from its own runs of the oscillator bench's functions (1.46, 1.22 and 1.62 Vppd and 1.68, 1.63 and 1.50 pF at tt, ss_hot and ff_cold in design runs at commit 10d7789). It then runs the model from the settling run's own step, offset and drift, band, vctrl, G and bleed, and prints step_error_pct over the first 0.8 µs (2.3%, 4.0% and 2.3% in those runs). ``make agreement`` compares the model with the direct transistor run at tt in the same way (2.61% at commit c3fb8c4, recorded in the datasheet).
+   * - DR-27
+     - The first planted fault on a model row (the filter resistor at half its length) was not caught, because the Icp trim brings the bandwidth back, and it was swapped for one that is caught.
+     - Process
+     - Restore it as its own fault beside the C2 fault, listed as a miss with its figures.
+     - Fixed. tests/faults/filter_resistor_half.patch has its own [[fault]] entry on the bandwidth row and stands in ``signoff/pending`` with its figures. The design is unchanged, since the trim does what it is for.
