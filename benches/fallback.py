@@ -324,7 +324,7 @@ def preset(where, logic, band, vctrl, slope):
     """
     top = loop.quiet_top(where)
     nodes = loop.loop_nodes(where, logic, band, top)
-    state, points = {}, []
+    state, points, expected = {}, [], None
     for step in range(PRESET_STEPS):
         wave, tank = loop.quiet_run(where, logic, band, top, f"preset{step}", state, vctrl, loop.PRESET_RUN, nodes)
         frequency, drift = loop.tank_trend(tank["time"], tank["tank"], loop.PRESET_SETTLE, loop.PRESET_RUN)
@@ -336,12 +336,24 @@ def preset(where, logic, band, vctrl, slope):
         if step > 0 and abs(ahead - loop.target_ghz()) < PRESET_TOLERANCE:
             return vctrl, ahead, loop.snapshot(wave, nodes, where.vdd / 2)
 
-        # the next run drifts on for its own length before its check would start
-        later = ahead + drift * loop.PRESET_RUN / 1e9
-        vctrl += float(np.clip((loop.target_ghz() - later) / slope, -loop.PRESET_MOVE, loop.PRESET_MOVE))
+        vctrl, expected = aim(vctrl, ahead, drift, slope, None if expected is None else ahead - expected)
         if not loop.CONTROL_LOW < vctrl < where.vdd - loop.CONTROL_HEADROOM:
             raise pb.BenchError(f"the preset left the control range at {vctrl:.3f} V")
     raise pb.BenchError(f"the preset did not reach {loop.target_ghz():.5f} GHz in {PRESET_STEPS} steps: {points}")
+
+
+def aim(vctrl, ahead, drift, slope, miss=None):
+    """The next preset run's vctrl, and the frequency in GHz that a straight extrapolation expects its
+    check to see.
+
+    The next run drifts on for its own length before its check would start. The drift after the
+    power-up dies away over a few hundred ns, so the straight extrapolation lands high by about the
+    same amount run after run, and the last run's miss against it is added. slope is the band's gain
+    in GHz/V and drift in Hz/s.
+    """
+    straight = ahead + drift * loop.PRESET_RUN / 1e9
+    move = float(np.clip((loop.target_ghz() - straight - (miss or 0.0)) / slope, -loop.PRESET_MOVE, loop.PRESET_MOVE))
+    return vctrl + move, straight + slope * move
 
 
 def vhold_deck(deck):

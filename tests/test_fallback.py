@@ -324,3 +324,48 @@ class VholdDeckTest(unittest.TestCase):
     def test_deck_without_the_step_fails(self):
         with self.assertRaises(pllbench.BenchError):
             fallback.vhold_deck("title\n.tran 6.8p 40n 0 6.8p\n.control\nrun\n.endc\n")
+
+
+class AimTest(unittest.TestCase):
+    """The preset's aim on a quiet loop whose drift after the power-up dies away."""
+
+    SLOPE = 0.139  # GHz/V
+    AHEAD = 50e-9
+
+    def runs(self, tau, steps=8, use_miss=True):
+        target = loop.target_ghz()
+        rise, start = 0.030, 140e-9  # GHz still to come, and the first run's end after the power-up
+        vctrl, expected, found = 0.80, None, []
+        for k in range(steps):
+            end = start + k * loop.PRESET_RUN
+            drift = rise * 1e9 / tau * np.exp(-end / tau)
+            frequency = target - 0.010 + self.SLOPE * (vctrl - 0.80) - rise * np.exp(-end / tau)
+            ahead = frequency + drift * self.AHEAD / 1e9
+            found.append(ahead)
+            miss = None if expected is None or not use_miss else ahead - expected
+            vctrl, expected = fallback.aim(vctrl, ahead, drift, self.SLOPE, miss)
+        return np.array(found) - target
+
+    def test_decaying_drift_comes_within_the_tolerance(self):
+        errors = self.runs(340e-9)
+        self.assertTrue(np.all(np.abs(errors[4:]) < fallback.PRESET_TOLERANCE / 4), errors)
+
+    def test_straight_extrapolation_alone_falls_short(self):
+        errors = self.runs(340e-9, use_miss=False)
+        self.assertTrue(np.all(errors[3:] < -fallback.PRESET_TOLERANCE / 4), errors)
+
+    def test_first_move_follows_the_band_slope(self):
+        target = loop.target_ghz()
+        vctrl, expected = fallback.aim(0.8, target - 0.00278, 0.0, self.SLOPE)
+        self.assertAlmostEqual(vctrl, 0.82, places=9)
+        self.assertAlmostEqual(expected, target, places=9)
+        vctrl, expected = fallback.aim(0.8, target - 0.00278, 0.0, self.SLOPE, miss=-0.00139)
+        self.assertAlmostEqual(vctrl, 0.83, places=9)
+        self.assertAlmostEqual(expected, target + 0.00139, places=9)
+        vctrl, _ = fallback.aim(0.8, target - 0.00278, 1e13, self.SLOPE)
+        self.assertAlmostEqual(vctrl, 0.82 - 0.4 / self.SLOPE * 1e-3, places=9)
+
+    def test_move_is_clipped(self):
+        vctrl, expected = fallback.aim(0.8, loop.target_ghz() - 1.0, 0.0, self.SLOPE)
+        self.assertAlmostEqual(vctrl, 0.8 + loop.PRESET_MOVE, places=9)
+        self.assertLess(expected, loop.target_ghz())
