@@ -21,23 +21,99 @@ Each row is the loop bench's own run, the two-run fallback (benches/loop.py with
      - CPU minutes
      - Other figures
      - Commit, date
+   * - 29.00000
+     - 0
+     - 1
+     - yes
+     - 1.8
+     - -0.046
+     - 1.1
+     - –
+     - –
+     - failed
+     - –
+     - 2.3, 8.0, –
+     - –
+     - fit_swing_vppd = 1.41864, fit_vctrl_load_pf = 1.52573, step_error_pct = 2.11309, model_cpu_minutes = 0.680714
+     - 7ca7830, 2026-12-23
    * - 29.00153
      - 100
      - 1
      - yes
      - 2.6
-     - -0.039
-     - 1.7
-     - yes
-     - yes
-     - yes
-     - 11.32
-     - 3.4, 7.8, 5.7
-     - 16.9
+     - -0.048
+     - 1.5
      - –
-     - 81e114c with changes, 2026-12-23
+     - –
+     - failed
+     - –
+     - 2.3, 7.9, –
+     - –
+     - fit_swing_vppd = 1.41873, fit_vctrl_load_pf = 1.52543, step_error_pct = 1.99573, model_cpu_minutes = 0.758624
+     - 7ca7830, 2026-12-23
+   * - 29.37000
+     - 24248
+     - 2
+     - yes
+     - 2.4
+     - -0.051
+     - 1.1
+     - yes
+     - yes
+     - yes
+     - 11.28
+     - 2.7, 8.1, 6.2
+     - 17.8
+     - fit_swing_vppd = 1.464, fit_vctrl_load_pf = 1.67525, step_error_pct = 2.31964, model_cpu_minutes = 0.712304, check_zero_charge_ps = 13.6646
+     - 7ca7830, 2026-12-23
+   * - 29.50153
+     - 32868
+     - 2
+     - yes
+     - 2.1
+     - -0.022
+     - 1.2
+     - yes
+     - yes
+     - yes
+     - 11.28
+     - 2.6, 8.2, 5.3
+     - 16.8
+     - fit_swing_vppd = 1.46824, fit_vctrl_load_pf = 1.62629, step_error_pct = 2.43165, model_cpu_minutes = 0.705204, check_zero_charge_ps = 13.7314
+     - 7ca7830, 2026-12-23
+   * - 29.80000
+     - 52429
+     - 2
+     - yes
+     - 2.5
+     - -0.040
+     - 1.1
+     - yes
+     - yes
+     - yes
+     - 11.27
+     - 2.5, 7.7, 5.7
+     - 16.6
+     - fit_swing_vppd = 1.48212, fit_vctrl_load_pf = 1.52792, step_error_pct = 2.19323, model_cpu_minutes = 0.677593, check_zero_charge_ps = 14.572
+     - 7ca7830, 2026-12-23
+   * - 30.20000
+     - 13107
+     - 2
+     - yes
+     - -1.6
+     - -0.031
+     - -0.3
+     - yes
+     - yes
+     - yes
+     - 11.24
+     - 2.4, 7.8, 5.6
+     - 16.4
+     - fit_swing_vppd = 1.50127, fit_vctrl_load_pf = 1.44194, step_error_pct = 3.42739, model_cpu_minutes = 0.61101, check_zero_charge_ps = 14.4417
+     - 7ca7830, 2026-12-23
 
-Not run
--------
+Runs that failed
+----------------
 
-No run was made on 29:0, 29:24248, 29:32868, 29:52429, 30:13107.
+- N = 29.00000: the preset did not reach 2.90000 GHz in 8 steps: [(0.8352, 2.892637), (0.8723, 2.895872), (0.89302, 2.899194), (0.88917, 2.899474), (0.88402, 2.899502), (0.87954, 2.899524), (0.87574, 2.899546), (0.87257, 2.899581)]
+- N = 29.00153: the preset did not reach 2.90015 GHz in 8 steps: [(0.83639, 2.892773), (0.87357, 2.89602), (0.8943, 2.899351), (0.89039, 2.899626), (0.88523, 2.899651), (0.88075, 2.899672), (0.87697, 2.8997), (0.87378, 2.899732)]
