@@ -28,14 +28,14 @@ Each row is the loop bench's own run, the two-run fallback (benches/loop.py with
      - 1.8
      - -0.046
      - 1.1
-     - –
-     - –
-     - failed
-     - –
-     - 2.3, 8.0, –
-     - –
-     - fit_swing_vppd = 1.41864, fit_vctrl_load_pf = 1.52573, step_error_pct = 2.11309, model_cpu_minutes = 0.680714
-     - 7ca7830, 2026-12-23
+     - yes
+     - yes
+     - yes
+     - 11.32
+     - 2.4, 7.9, 6.6
+     - 17.6
+     - fit_swing_vppd = 1.41864, fit_vctrl_load_pf = 1.52573, step_error_pct = 2.11309, model_cpu_minutes = 0.747425, check_zero_charge_ps = 14.6384
+     - bcf0d48, 2026-12-23
    * - 29.00153
      - 100
      - 1
@@ -43,14 +43,14 @@ Each row is the loop bench's own run, the two-run fallback (benches/loop.py with
      - 2.6
      - -0.048
      - 1.5
-     - –
-     - –
-     - failed
-     - –
-     - 2.3, 7.9, –
-     - –
-     - fit_swing_vppd = 1.41873, fit_vctrl_load_pf = 1.52543, step_error_pct = 1.99573, model_cpu_minutes = 0.758624
-     - 7ca7830, 2026-12-23
+     - yes
+     - yes
+     - yes
+     - 11.32
+     - 2.4, 8.0, 6.5
+     - 17.6
+     - fit_swing_vppd = 1.41873, fit_vctrl_load_pf = 1.52543, step_error_pct = 1.99573, model_cpu_minutes = 0.698185, check_zero_charge_ps = 14.6576
+     - bcf0d48, 2026-12-23
    * - 29.37000
      - 24248
      - 2
@@ -111,9 +111,3 @@ Each row is the loop bench's own run, the two-run fallback (benches/loop.py with
      - 16.4
      - fit_swing_vppd = 1.50127, fit_vctrl_load_pf = 1.44194, step_error_pct = 3.42739, model_cpu_minutes = 0.61101, check_zero_charge_ps = 14.4417
      - 7ca7830, 2026-12-23
-
-Runs that failed
-----------------
-
-- N = 29.00000: the preset did not reach 2.90000 GHz in 8 steps: [(0.8352, 2.892637), (0.8723, 2.895872), (0.89302, 2.899194), (0.88917, 2.899474), (0.88402, 2.899502), (0.87954, 2.899524), (0.87574, 2.899546), (0.87257, 2.899581)]
-- N = 29.00153: the preset did not reach 2.90015 GHz in 8 steps: [(0.83639, 2.892773), (0.87357, 2.89602), (0.8943, 2.899351), (0.89039, 2.899626), (0.88523, 2.899651), (0.88075, 2.899672), (0.87697, 2.8997), (0.87378, 2.899732)]
