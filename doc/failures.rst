@@ -197,6 +197,7 @@ Loop fallback
 - A power-up of 1.5 µs settled the ladder (bias_fixed within 2 µV/ns) but took 6.6 CPU minutes at ff_cold, although the tank was held still, because the CML divider oscillates on its own with its input at rest and held the steps near 33 ps. Holding the tank 86 mV off balance with a source in series with the load did not stop it (7.1 CPU minutes), since the divider's input is AC-coupled. The power-up stays at 300 ns, and the check runs with the drift.
 - The direct run's preset shares the start and now gets past its first run at ff_cold, but its eight runs ended still drifting 6.9 MHz/µs at a fixed vctrl against its limit of 10 kHz/µs (11.9 CPU minutes, design run at commit 79c09e9), and it never came within 150 kHz of the channel, since it reads each run's end frequency without the drift to come. It needs the ladder settled before it starts, which the 1.5 µs power-up would give at about 7 CPU minutes, or the fallback's aim ahead.
 - The sign check left cycles within 20 ps of zero unjudged. At ss_hot the zero-charge point with the loop's own edges sat near +25 ps, so its cycles at +28 to +31 ps passed on −0.3 to −0.6 fC, next to nothing. The band now sits on the zero-charge point of a line fitted to the check's own net charge against error (check_zero_charge_ps), and judged cycles must lie on both sides of it. With the reference at +70 ps and moved 120 ps earlier from the sixth cycle, the oscillator's drift through the check took the first five cycles at ss_hot from +70 to +51.5 ps, only 26 ps above the point at +25.2 ps. The reference now starts at +80 ps and moves 130 ps earlier.
+- On the two band-1 channels of ``make channels`` (29 + 0 and 29 + 100 at tt, commit 7ca7830) the preset never came within its 400 kHz. After the power-up the oscillator drifted 60 MHz/µs, falling to 20 MHz/µs by the eighth run, and the preset extrapolated each run's drift in a straight line over the next run and the check. The drift dies away over about 340 ns, so every aim landed 0.3 to 0.5 MHz low, and the runs crept up by 20 to 30 kHz each (2.89973 GHz against 2.90015 at the eighth). The preset now adds the last run's miss against its straight extrapolation to the next aim. Both channels then locked, 29 + 100 after four preset runs (runs at commit bcf0d48, doc/channels.rst).
 
 Model agreement
 ---------------
