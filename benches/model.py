@@ -40,11 +40,13 @@ from model.parameters import CODES, REFERENCE_HZ, WORD_BITS, Parameters  # noqa:
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dtc as dtc_bench  # noqa: E402
 import detector  # noqa: E402
+import detector_edges  # noqa: E402
 import dtc_noise  # noqa: E402
 import phase_noise  # noqa: E402
 import pllbench as pb  # noqa: E402
 import pump as pump_bench  # noqa: E402
 import vco as vco_bench  # noqa: E402
+from detector_edges import threshold  # noqa: E402
 from pllbench import BenchError  # noqa: E402
 
 PARALLEL = 2
@@ -180,24 +182,6 @@ def trim_currents(currents):
 
 
 # detector
-
-def threshold(offsets, early):
-    """Divider offset at which the early bit turns on, halfway between the neighbouring offsets.
-
-    Offsets are positive when the divider edge comes first, and early must be high exactly above one offset."""
-    offsets, early = np.asarray(offsets, float), np.asarray(early)
-    if offsets.ndim != 1 or offsets.shape != early.shape or len(offsets) < 2 or not np.all(np.isfinite(offsets)):
-        raise BenchError("the threshold needs matching offsets and early bits")
-    if not np.all((early == 0) | (early == 1)):
-        raise BenchError("an early bit is neither 0 nor 1")
-    order = np.argsort(offsets)
-    bits = early[order].astype(int)
-    changes = np.count_nonzero(np.diff(bits))
-    if changes != 1 or bits[0] != 0:
-        raise BenchError(f"early does not turn on once as the divider edge moves earlier (bits {''.join(map(str, bits))})")
-    turn = int(np.argmax(bits))
-    return (offsets[order][turn - 1] + offsets[order][turn]) / 2
-
 
 def high_pulses(time, signal, level):
     """Start and length of each whole high pulse of a signal, from its rising to its falling crossing of level."""
