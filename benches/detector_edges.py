@@ -17,7 +17,9 @@ DIVIDE = 29
 OSCILLATOR_HZ = DIVIDE / PERIOD
 DTC_CODE = dtc_noise.MIDDLE_CODE
 FIRST_RISE = 11e-9
-SETTLE_CYCLES = 2
+# The pump and bias settle from the deck's start for four cycles at ss_hot, where a first run judged from the third
+# cycle read 1.1 fC off on it.
+SETTLE_CYCLES = 5
 ALIGN_CYCLES = 3
 BLEED_CODES = 15
 BIT_EDGE = 50e-12

@@ -28,15 +28,15 @@ def logic_wave(edges_at, width=PERIOD / 2, stop=None, slew=40e-12, vdd=1.8):
 class Plan(unittest.TestCase):
     def test_settling_changes_and_last_cycle_not_judged(self):
         plan = edges.Plan.segments(([1e-12, 2e-12], 0, 1), ([5e-12], 15, 2), ([6e-12], -15, 3))
-        self.assertEqual(plan.bleeds, [0, 0, 0, 0, 15, 15, -15, -15, -15])
-        self.assertEqual(plan.judged, [False, False, True, True, False, True, False, True, False])
-        self.assertEqual(sorted(plan.errors[2:4]), [1e-12, 2e-12])
+        self.assertEqual(plan.bleeds[edges.SETTLE_CYCLES - 2:], [0, 0, 0, 0, 15, 15, -15, -15, -15])
+        self.assertEqual(plan.judged[edges.SETTLE_CYCLES - 2:], [False, False, True, True, False, True, False, True, False])
+        self.assertEqual(sorted(plan.errors[edges.SETTLE_CYCLES:edges.SETTLE_CYCLES + 2]), [1e-12, 2e-12])
 
     def test_fixed_order(self):
         first = edges.Plan.segments((edges.COARSE_GRID, 0, 7))
         second = edges.Plan.segments((edges.COARSE_GRID, 0, 7))
         self.assertEqual(first.errors, second.errors)
-        self.assertNotEqual(first.errors[2:-1], sorted(first.errors[2:-1]))
+        self.assertNotEqual(first.errors[edges.SETTLE_CYCLES:-1], sorted(first.errors[edges.SETTLE_CYCLES:-1]))
 
     def test_empty_grid_fails(self):
         with self.assertRaises(BenchError):
