@@ -278,11 +278,11 @@ def zero_charge(sweep):
 
 
 # Coarse errors over every corner's zero-charge point and threshold, then 0.5 ps steps around the coarse threshold,
-# and a band around each end of the bleed's reach, whose centre is taken from a bleed of 1.9 ps a code.
+# and a band around each end of the bleed's reach, centred 26 ps away, between the pump bench's 24 (ss_hot) and 28 ps (tt).
 COARSE_GRID = tuple(np.arange(-10, 40.1, 5) * 1e-12)
 FINE_GRID = tuple(np.arange(-2.5, 2.51, 0.5) * 1e-12)
-REACH_GRID = tuple(np.arange(-7.5, 7.6, 5) * 1e-12)
-REACH_GUESS = 15 * 1.9e-12
+REACH_GRID = tuple(np.arange(-10, 10.1, 5) * 1e-12)
+REACH_GUESS = 26e-12
 
 
 def measure(where, vctrl, prefix, reach=True):
@@ -292,17 +292,18 @@ def measure(where, vctrl, prefix, reach=True):
     coarse, wave = run(where, f"{prefix}_coarse", vctrl, Plan.segments((COARSE_GRID, 0, 7)), aligned)
     rough = threshold(coarse.errors, coarse.early)
     zero, _ = zero_charge(coarse)
-    parts = [(np.array(FINE_GRID) + rough, 0, 11)]
-    if reach:
-        parts += [(np.array(REACH_GRID) + zero + REACH_GUESS, BLEED_CODES, 13),
-                  (np.array(REACH_GRID) + zero - REACH_GUESS, -BLEED_CODES, 17)]
-    fine, _ = run(where, f"{prefix}_fine", vctrl, Plan.segments(*parts), aligned)
-    free = coarse + fine.at(0)
+    fine, _ = run(where, f"{prefix}_fine", vctrl, Plan.segments((np.array(FINE_GRID) + rough, 0, 11)), aligned)
+    free = coarse + fine
     found = {"aligned": aligned, "rough_threshold": rough, "threshold": threshold(free.errors, free.early), "wave": wave}
     found["zero"], found["slope"] = zero_charge(free)
+
+    # The bleed is held from the start of each of its runs, because its 15 nA units take far longer than a few
+    # cycles to settle after a change of code.
     if reach:
-        found["plus"], _ = zero_charge(fine.at(BLEED_CODES))
-        found["minus"], _ = zero_charge(fine.at(-BLEED_CODES))
+        for key, sign, seed in (("plus", 1, 13), ("minus", -1, 17)):
+            grid = np.array(REACH_GRID) + zero + sign * REACH_GUESS
+            sweep, _ = run(where, f"{prefix}_{key}", vctrl, Plan.segments((grid, sign * BLEED_CODES, seed)), aligned)
+            found[key], _ = zero_charge(sweep)
     return found
 
 
