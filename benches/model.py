@@ -6,11 +6,9 @@ schematic simulations. What is simulated and what is built from it:
 - tuning: settled transients of the oscillator bench at POINTS control voltages for every band that holds a
   channel, and at the two lowest, around vhold, for the others;
 - pump: DC currents into a held vctrl over the control range, off, bleed and hold, and DN at every trim code;
-- detector: the detector and pump into a held vctrl at the middle channel on the loop's own edges (the reference
-  through refbuf and the DTC, the divider edge from the divider chain; benches/detector_edges.py), which give the
-  early/late threshold and the pump's static offset; and a transient with both inputs through a kit inverter, the
-  divider edge stepped around the reference edge, which gives the reset pulse, and 1 ns UP and DN pulses there and
-  at both ends of the channels' control range, which give Icp;
+- detector: one transient of the detector and pump into a held vctrl at the middle channel, with the divider edge
+  stepped around the reference edge, which gives the early/late threshold, the reset pulse and the pump's static
+  offset, and 1 ns UP and DN pulses there and at both ends of the channels' control range, which give Icp;
 - lock window: a second transient of the detector at the middle channel, with the divider stepped over both edges
   of the window, read on the outside output;
 - filter: an .ac of the lpf cell, fitted to R, C1 and C2, and an .ac of the oscillator's vctrl input at its DC
@@ -902,7 +900,6 @@ def measure(where, timer):
     # detector and pump transients, and the DTC, filter and noise runs beside them
     pulse_plan = [0.0] + LONG_PULSES
     with ThreadPoolExecutor(PARALLEL) as pool:
-        edges_job = pool.submit(detector_edges.measure, where, middle[1], "model_edges", False)
         detector_job = pool.submit(detector_run, where, "model_detector", middle[1], threshold_plan())
         codes = dtc_codes()
         dtc_job = pool.submit(dtc_bench.run_codes, where, "model_dtc", codes, DTC_SETTINGS)
@@ -917,7 +914,6 @@ def measure(where, timer):
         window_job = pool.submit(window_run, where, middle[1])
 
         found = detector_figures(*detector_job.result())
-        loop_edges = edges_job.result()
         currents = [pulse_currents(end.result()[0], end.result()[2]) for end in ends]
         delays, _, _, _ = dtc_job.result()
         r, c1, c2 = lpf_job.result()
@@ -939,13 +935,8 @@ def measure(where, timer):
     parameters.bleed_codes = BLEED_CODES
     leakage = interpolate(control, sweeps["off"][1], operating)
     parameters.reset_pulse = found["reset_pulse"]
-    # The offset and threshold come from the loop's own edges. The inverter-driven deck's are printed beside them,
-    # since the two differ by the skew of the detector's inputs (DR-28).
-    parameters.early_threshold = loop_edges["threshold"]
-    parameters.static_offset = loop_edges["zero"]
-    print(f"detector at vctrl {middle[1]:.3f} V: zero charge {loop_edges['zero'] * 1e12:.2f} ps and early threshold "
-          f"{loop_edges['threshold'] * 1e12:.2f} ps on the loop's own edges, {found['static_offset'] * 1e12:.2f} and "
-          f"{found['early_threshold'] * 1e12:.2f} ps with both inputs through a kit inverter")
+    parameters.early_threshold = found["early_threshold"]
+    parameters.static_offset = found["static_offset"]
     parameters.lock_window = window
     parameters.r, parameters.c1, parameters.c2, parameters.c_vctrl = r, c1, c2, c_vctrl
 
@@ -997,7 +988,6 @@ def measure(where, timer):
         "bleed_step_na": parameters.bleed_step * 1e9, "leakage_na": float(np.max(np.abs(leakage))) * 1e9,
         "reset_pulse_ps": parameters.reset_pulse * 1e12,
         "static_offset_ps": parameters.static_offset * 1e12, "early_threshold_ps": parameters.early_threshold * 1e12,
-        "inverter_offset_ps": found["static_offset"] * 1e12, "inverter_threshold_ps": found["early_threshold"] * 1e12,
         "lock_window_ps": window * 1e12, "window_early_ps": window_early * 1e12, "window_late_ps": window_late * 1e12,
         "vhold_v": vhold, "hold_kohm": hold_resistance / 1e3,
         "kvco_min_mhz_v": min(gains) / 1e6, "kvco_max_mhz_v": max(gains) / 1e6,
