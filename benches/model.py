@@ -40,7 +40,6 @@ from model.parameters import CODES, REFERENCE_HZ, WORD_BITS, Parameters  # noqa:
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dtc as dtc_bench  # noqa: E402
 import detector  # noqa: E402
-import detector_edges  # noqa: E402
 import dtc_noise  # noqa: E402
 import phase_noise  # noqa: E402
 import pllbench as pb  # noqa: E402
