@@ -369,4 +369,4 @@ Open points
 - The near-integer words' spurs move with the seed of the reference jitter, by 3.6 dB at 0.5 ps an edge and 6.7 dB at 4.7 ps on the nominal tt set (the worst of 29 + 1, 29 + 300 and 29 + 65535 over three seeds), by 3.8 to 6.3 dB in the model bench's runs at their own 3.0 to 4.7 ps, and by 1.3 to 8.7 dB on those sets at 0.5 and 0.85 ps, against the 2 dB that DR-24 asks for. G is learned on the helper word within the lock time's budget, and at the model bench's 3 to 4.7 ps an edge no rule can place it within a code there (the bound above). A quieter DTC, or a shorter settling from vhold that leaves the helper more cycles, would help. Both seed tests stay in as expected failures.
 - The lock time is met with little room on the near-integer words (about 37 to 38 µs on the measured sets), most of it the band search and the settling from vhold, whose tail follows R·C1 (2.3 µs at tt) and the distance from vhold to the channel's vctrl.
 - Between codes the DTC's curve is used as simulated, with no history or code-to-code memory (DR-19 compares it separately).
-- ``static_offset`` is the detector bench's zero-charge point at the middle channel, with a 150 ps edge through a kit inverter on both inputs. The zero-charge point with the loop's own edges is larger (DR-28) and goes in under the same name and sign when the bench measures it.
+- ``static_offset`` and ``early_threshold`` are still the detector bench's, at the middle channel with a 150 ps edge through a kit inverter on both inputs. The offset bench (``benches/offset.py``, deck in ``benches/detector_edges.py``) drives the same detector and pump with the loop's own edges: the pad's 150 ps edge through 50 Ω, refbuf and the DTC at code 512 on dref, and fdiv from the divider chain at N = 29 clocked by a 2.9 GHz tank stand-in, with pll_top's loads. Both figures then move by about the same skew, because the early latch and the pump's switches sit behind the same two input flip-flops. In a design run at tt the zero-charge point read +14.0 ps and the threshold +9.9 ps, against 5.8 and about 1.0 ps on the inverters, so the offset that the trim nulls (zero charge less threshold) read 4.1 ps against about 4.8 ps. The loop settles where the trim balances early, so the model's error then reads about 8.5 ps low at tt, while the trim's task is nearly the same. Taking both figures from the new deck costs about 37 cycles of the divider and DTC at 20 to 35 CPU seconds a cycle, near 13 CPU minutes, which would take the model bench close to its 30, so the model bench does not use it yet.
