@@ -65,7 +65,7 @@ Detector, pump and filter
 
   1. The replica capacitance was doubled to 7.2 pF (four 30 µm MIM squares), so a one-sided 1 ns pulse moves the replica node half as far. pump_matching read 1.04% at tt (worst at 1.4 V), 1.65% at ss_hot (1.31 V) and 1.16% at ff_cold (0.35 V), and 1.67, 0.89, 1.41, 1.04 and 1.07% in the five samples, so both rows are met. The corner runs took 2.0, 2.2 and 2.2 CPU minutes and the samples 16.0. The pump bench at tt still reads −100.6 dBc of reference spur, 5.1 ps of static offset and 79.0 µA of Icp, and the capacitors carry no supply current. This change is kept. The currents within the pulses (plateau_matching_pct) still read 1.50 to 2.95% in the samples and 2.11% at ss_hot, so the static gain of the replica loop at the ends of the range is still short.
 
-- The model's static offset (5.8 ps at tt) came from a deck with both detector inputs driven through a kit inverter, while the loop's transistor cycles put zero charge at +13.7 ps (DR-28). The offset bench drives the detector with the loop's own edges, the reference through refbuf and the DTC and fdiv from the divider chain with pll_top's loads. In a design run at tt (before commit 342e701, three settling cycles and a 2.5 ps grid) it put the zero-charge point at +14.0 ps and the early threshold at +9.9 ps, so both moved by about 8.5 ps against the inverter-driven deck's 5.8 and 1.0 ps. Both sit behind the same input flip-flops, so a skew of the inputs moves them together, and the offset that the trim must null (zero charge less threshold) stayed at 4.1 ps against about 4.8 ps. At ss_hot fdiv rises in 127 ps (20 to 80%) and dref in 78 ps, both full swing. fdiv carries the next cell's modulus input and 10 fF of wire and is driven by the TSPC cell's small modout inverter. The slower edge likely makes the DN flip-flop switch later after fdiv's vdd/2 crossing than the UP flip-flop after dref's, which no run has separated yet. The circuit was not changed, since the same tt design run leaves a trim margin of 21.8 ps (reach +25.9 and −27.1 ps about the offset) against the row's 3 ps.
+- The model's static offset (5.8 ps at tt) came from a deck with both detector inputs driven through a kit inverter, while the loop's transistor cycles put zero charge at +13.7 ps (DR-28). The offset bench drives the detector with the loop's own edges, the reference through refbuf and the DTC and fdiv from the divider chain with pll_top's loads. In a design run at tt (before commit 342e701, three settling cycles and a 2.5 ps grid) it put the zero-charge point at +14.0 ps and the early threshold at +9.9 ps, so both moved by about 8.5 ps against the inverter-driven deck's 5.8 and 1.0 ps. Both sit behind the same input flip-flops, so a skew of the inputs moves them together, and the offset that the trim must null (zero charge less threshold) stayed at 4.1 ps against about 4.8 ps. At ss_hot fdiv rises in 127 ps (20 to 80%) and dref in 78 ps, both full swing. fdiv carries the next cell's modulus input and 10 fF of wire and is driven by the TSPC cell's small modout inverter. The slower edge likely makes the DN flip-flop switch later after fdiv's vdd/2 crossing than the UP flip-flop after dref's, which no run has separated yet. At ss_hot (offset bench, commit 63b806c) the zero-charge point reads +23.6 ps, the threshold +15.5 ps and the offset 8.1 ps, against a reach of +23.1 and −22.9 ps, so the trim margin is 15.0 ps. The circuit was not changed, since the tt design run leaves 21.8 ps (reach +25.9 and −27.1 ps about the offset) and ss_hot 15.0 ps against the row's 3 ps.
 - The first offset runs judged cycles from the third on. At ss_hot the pump and bias were still settling from the deck's start then, and the third cycle read 1.1 fC off the line through the later ones. The deck now settles for five cycles.
 - A run that switched the bleed from 0 to +15 codes between cycles moved the net charge by only 0.2 to 0.7 fC within four cycles at ss_hot, against about 1.5 fC for a settled bleed, and the fitted zero-charge point fell outside its own errors. The bleed's 15 nA units (L = 4 µm sources behind switches at vdd) take much longer than a few cycles to settle after a code change. Each end of the reach is now measured in a run with the bleed held from the start. The trim's first window is 16 cycles (160 ns), and the model moves the bleed current at once, so the bleed's settling after a step is open and has not been measured.
 
