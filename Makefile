@@ -5,7 +5,7 @@ CORNER ?= tt
 # signoff's -j: CPUs capped by a cgroup quota (tools/cores)
 CORES ?= $(shell tools/cores)
 
-.PHONY: setup tables test unit rtl signoff loop loop-direct agreement channels bench design-benches clean
+.PHONY: setup tables test unit rtl signoff loop loop-direct agreement offset channels bench design-benches clean
 
 setup: build/venv/.done
 
@@ -37,6 +37,10 @@ loop-direct: setup
 # the model against the direct run at tt, step_error_pct as the loop bench prints it, outside CI
 agreement: setup
 	signoff sim design/agreement.toml agreement --corner tt
+
+# the detector's offset and the trim's reach on the loop's own edges, outside CI
+offset: setup
+	signoff sim design/offset.toml offset --corner $(CORNER) --samples 0
 
 # the loop bench's two-run fallback at tt on six channels, outside CI (about 22 CPU minutes each), and doc/channels.rst
 channels: setup

@@ -81,9 +81,10 @@ The benches took 462 CPU minutes in all and the run 76 minutes of wall time on 8
 
 - **CI time.** The specification aims at 30 minutes for CI, and the whole `signoff run` must stay within 180 CPU minutes with every bench in, no bench run over 30. It does not: the run named above took the CPU minutes in the table, more than half of them in the dtc bench, whose runs took 30.2 to 33.5 CPU minutes each on the loaded machine. Its fine check alone takes 2.5 to 2.8 CPU minutes, and each of the sweep's 1024 reference cycles costs about 700 time points at the DTC's own edges. No simulator setting tried took fewer Newton iterations at an error within the fine check's 0.1 ps (doc/failures.rst). Each ngspice run is limited by its own CPU time, so a loaded machine slows the run but does not stop it. The bias and divider design benches, which have no row, run outside CI (`make design-benches`, recorded in doc/design_benches.rst from runs at commit 81e114c).
 - **Loop bench time and the two-run fallback.** The direct run of the whole loop on transistors took 53 to 66 CPU minutes at tt and ss_hot (design runs at commit 556d3c2, `make loop-direct`), over the 30 minutes after which the specification has two runs serve in its place. So the loop bench runs that fallback at every corner (benches/fallback.py): a settling run of 1.2 µs from a 100 ps phase step with the behavioural oscillator and divider fitted inside the bench to fresh runs of their transistor benches, every other block on transistors, judged for lock on its last 20 cycles, and ten reference cycles on transistors alone from the quiet loop's preset, which must show the accumulator's count in every divider interval and a pump charge and vctrl step of the right sign for errors of both signs. The bench's locked figure is 1 only when all three hold. lock_tt and lock_corners are judged on it, and power_mw comes from the ten transistor cycles.
-- **Lock at ff_cold.** Every stepping method fails on the operating point of the whole transistor deck at ff_cold, so no transistor run of the loop bench solves it any more. The quiet loop is powered up from rest with the supplies ramped, and every later run starts from the whole state of an earlier one with each node held by .ic, which leaves the operating point only the devices' internal body nodes and the coils' inner nodes (a start by uic alone can't set those body nodes and stopped the deck, doc/failures.rst). In design runs at commit 79c09e9 the fallback locked at all three corners, with count_ok and sign_ok at 1, zero net pump charge at +9.7 ps (ff_cold), +13.7 ps (tt) and +25.3 ps (ss_hot), and 20.4, 22.5 and 17.2 CPU minutes. The whole run named above predates this, so its table still shows lock_corners unmeasured. The direct run shares the start, but the oscillator's gate bias ladder still drifts after the 300 ns power-up, so its preset did not come within its 10 kHz/µs drift limit in eight runs at ff_cold (6.9 MHz/µs at the last, design run at commit 79c09e9).
-- **Static offset in the loop.** The direct run now starts only after the quiet loop's drift at a fixed vctrl is under 10 kHz/µs over 200 ns, with band and vctrl from the band search's rule, and prints the pump and detector's zero-charge point at that band and vctrl. On N = 29.37 and 30.2 at tt it still settles at +19.3 and +18.9 ps against zero-charge points of +5.3 and +3.6 ps (doc/channels.rst). The earlier reading, that the filter's slow tail left the rest, was wrong: the slope over the last 20 cycles is −0.025 ps a cycle, and drift is now excluded, so the rest is not the tail. The ten transistor cycles of the fallback (design runs at commit cef5239), with the loop's own edges at the detector, put zero net pump charge near +12.7 ps at tt (−1.34 fC a cycle at +30 ps, +3.64 fC at −34.5 ps) and near +25 ps at ss_hot, so most of the standing error is the detector and pump's offset with the loop's own edges, which the pump bench's deck does not reproduce, and about 6.6 ps at tt is not explained yet. The offset trim, which would act on it, is in the model but not yet in the logic.
-- **Model agreement.** The model's phase-step response is built, but the loop bench does not yet measure the loop's own parameters to start the model from its step, so model_agreement is not measured.
+- **Lock at ff_cold.** Every stepping method fails on the operating point of the whole transistor deck at ff_cold, so no transistor run of the loop bench solves it. The quiet loop is powered up from rest with the supplies ramped, and every later run starts from the whole state of an earlier one with each node held by .ic, which leaves the operating point only the devices' internal body nodes and the coils' inner nodes (doc/failures.rst). The fallback locks at all three corners in the run named above. The direct run shares the start, but the oscillator's gate bias ladder still drifts after the 300 ns power-up, so its preset did not come within its 10 kHz/µs drift limit in eight runs at ff_cold (6.9 MHz/µs at the last, design run at commit 79c09e9), and `make loop-direct` does not run there.
+- **Static offset in the loop.** The ten transistor cycles put zero pump charge at +9.7 to +25.3 ps over the corners, well above the inverter-driven detector deck's 4 to 10 ps. The offset bench (`make offset`, outside CI) drives the detector with the loop's own edges and finds the early threshold moved with it, since both sit behind the same input flip-flops, so the offset that the trim must null is their difference, 2.3 to 8.1 ps, inside the bleed's reach of about ±23 ps (design runs, doc/design_review.rst DR-28). That bench takes 25 to 33 CPU minutes a corner, so its rows and mismatch samples are not in CI yet and the model still uses the inverter-driven figures. The case is on the open list.
+- **Model agreement.** The loop bench runs the model from its settling run's own state (the 100 ps step, frequency offset, band, vctrl, G and bleed, with the detector and pump from the run's own deck) and prints step_error_pct over the first 0.8 µs. `make agreement` compares the model with the direct transistor run at tt in the same way (2.61% at commit c3fb8c4, doc/datasheet.rst).
+- **Fractional spur over seeds.** The worst word's spur moves by more than the 2 dB over three seeds of the reference jitter that the design review asks for, always on a near-integer word, because 384 helper cycles cannot place G within a code at the DTC's estimated 3 to 5 ps an edge. frac_spur is the worst over words and seeds, and the case is on the open list.
 - **Oscillator phase noise.** The estimate misses oscillator_fom by 1.2 to 3.7 dB (−166.5 dB at tt, −168.8 dB at ss_hot, −166.3 dB at ff_cold). The tail mirror group gives 50 to 64% of L(1 MHz), led by the bias cell's own noise on ib_vco and the mirror diode, and reaches the frequency through about 46 MHz/mA of pushing. Three recorded attempts are in signoff/pending and doc/failures.rst.
 - Block-level departures (Kvco, junction voltages, bleed range, detector pulse width, DTC time) are listed at the end of doc/datasheet.rst.
 
