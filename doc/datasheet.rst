@@ -38,7 +38,7 @@ The loop bench (``make loop``) runs on N = 29.37 (F = 24248, 2.937 GHz) with the
 No transistor run solves the whole deck's operating point, on which every stepping method fails at ff_cold. The quiet loop is powered up from rest for 300 ns with the supplies ramped over 10 ns and the tank held still by 10 Ω, and every later run starts from the whole state of an earlier one at a peak of the coil current, each node held by .ic, so that the operating point only places the devices' internal body nodes and the coils' inner nodes. The quiet deck holds the detector in reset, so the check starts with both flip-flops cleared. The oscillator's gate bias ladder is still settling after the power-up (10 to 37 MHz/µs of drift), so the preset aims at the frequency that the drift will give in the middle of the check.
 
 <!-- loop -->
-.. list-table:: Loop bench, the two-run fallback (the whole ``make test`` run of commit 120e763, schematic)
+.. list-table:: Loop bench, the two-run fallback (the whole ``make test`` run of commit 3c0fc28, schematic)
    :header-rows: 1
 
    * - Figure
@@ -48,76 +48,61 @@ No transistor run solves the whole deck's operating point, on which every steppi
    * - Band (band search's rule)
      - 2
      - 2
-     - –
+     - 1
+   * - Fitted oscillator swing and vctrl load
+     - 1.464 Vppd, 1.675 pF
+     - 1.216 Vppd, 1.626 pF
+     - 1.620 Vppd, 1.504 pF
    * - Settling run: worst error, last 20 cycles
-     - +2.73 ps
-     - -4.01 ps
-     - –
+     - +2.36 ps
+     - -4.48 ps
+     - +6.87 ps
    * - Settling run: slope, last 20 cycles
-     - -0.029 ps a cycle
-     - -0.029 ps a cycle
-     - –
+     - -0.051 ps a cycle
+     - -0.015 ps a cycle
+     - -0.094 ps a cycle
    * - Settling run: static offset
-     - +1.55 ps
-     - -3.22 ps
-     - –
+     - +1.08 ps
+     - -3.78 ps
+     - +5.89 ps
    * - Settling run locked
      - yes
      - yes
-     - –
+     - yes
+   * - Model against the settling run (step_error_pct)
+     - 2.32%
+     - 3.98%
+     - 2.29%
    * - Transistor cycles: count right
      - yes
      - yes
-     - –
+     - yes
    * - Transistor cycles: correction of the right sign
      - yes
      - yes
-     - –
+     - yes
+   * - Transistor cycles: zero-charge point (check_zero_charge_ps)
+     - +13.65 ps
+     - +25.15 ps
+     - +9.71 ps
    * - Locked
      - yes
      - yes
-     - –
+     - yes
    * - Analog supply power, transistor cycles
-     - 11.28 mW
-     - 8.86 mW
-     - –
-   * - CPU minutes: fit, settling run, transistor cycles
-     - 4.6, 10.9, 6.3
-     - 4.1, 10.7, 6.4
-     - –, –, –
-   * - CPU minutes of the bench
-     - 21.8
-     - 21.2
-     - –
-
-At ff_cold the bench stopped in the first quiet run of the transistor cycles, because every stepping method failed on the operating point and the transient that ngspice falls back on ignores the .ic state, so it printed no figures. Its settling run had finished, and its errors are drawn below.
-<!-- /loop -->
-
-Since that run the transistor cycles start without the deck's operating point, and design runs of the loop bench at commit 79c09e9 (``signoff sim signoff/pll.toml loop --corner ...``, schematic) lock at every corner. The check's errors were +80.0 to +72.2 ps and −60.1 to −57.5 ps at tt, +80.0 to +61.1 ps and −72.1 to −66.4 ps at ss_hot, and +80.0 to +73.5 ps and −58.2 to −52.8 ps at ff_cold.
-
-.. list-table:: Transistor cycles of the loop bench, design runs at commit 79c09e9
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - locked, count_ok, sign_ok
-     - 1, 1, 1
-     - 1, 1, 1
-     - 1, 1, 1
-   * - Zero-charge point of the check (check_zero_charge_ps)
-     - +13.7 ps
-     - +25.3 ps
-     - +9.7 ps
-   * - Supply power over the ten cycles
      - 11.28 mW
      - 8.85 mW
      - 14.17 mW
-   * - CPU minutes: transistor cycles, whole bench
-     - 10.1, 22.5
-     - 6.6, 17.2
-     - 8.3, 20.4
+   * - CPU minutes: fit, settling run, model, transistor cycles
+     - 3.2, 8.6, 0.7, 8.4
+     - 2.8, 8.3, 0.8, 6.8
+     - 3.1, 10.5, 0.7, 9.8
+   * - CPU minutes of the bench
+     - 21.1
+     - 18.7
+     - 24.2
+<!-- /loop -->
+
 
 .. image:: lock.png
 
@@ -136,7 +121,7 @@ Loop model
 The model bench measures every block at the corner (tuning of the bands that hold channels, the pump's pulse currents, bleed step and leakage, the filter by .ac, 34 DTC codes rebuilt into the 1024-code curve, the early/late threshold, and the noise of pump, reference buffer, DTC ramp and oscillator), and the phase-domain model of doc/model.rst turns them into the loop's rows. Bandwidth and peaking are the worst over 25 channels from 29.0 to 30.2, each at the band search's band and vctrl. Every loop row takes the band and vctrl that the model's own band search picks. Jitter (10 kHz to 40 MHz) and the fractional spur are the worst over the word list, each word run from reset release through band search, lock, the LMS and the offset trim, and the spur is read on at least four folded records after the trim holds, without the DC bin, on three seeds of the reference jitter. Lock time is the longest over the channels and the words. The lock window is the detector's own, measured at the corner. Jitter and phase noise are estimates.
 
 <!-- model -->
-.. list-table:: Model bench (model on schematic block runs of the whole ``make test`` run of commit 120e763)
+.. list-table:: Model bench (model on schematic block runs of the whole ``make test`` run of commit 3c0fc28)
    :header-rows: 1
 
    * - Figure
@@ -148,7 +133,7 @@ The model bench measures every block at the corner (tuning of the bands that hol
      - 65.7 / 66.0 µA
      - 96.0 / 96.1 µA
    * - Kvco at the channels' operating points
-     - 125 to 152 MHz/V
+     - 125 to 151 MHz/V
      - 136 to 154 MHz/V
      - 114 to 151 MHz/V
    * - R, C1, C2, oscillator load on vctrl
@@ -156,18 +141,26 @@ The model bench measures every block at the corner (tuning of the bands that hol
      - 18.08 kΩ, 168.3, 4.95, 1.82 pF
      - 13.32 kΩ, 132.7, 3.91, 1.40 pF
    * - DTC LSB, INL
-     - 0.622, 0.15 ps
-     - 0.941, 0.36 ps
-     - 0.403, 0.17 ps
-   * - Static offset, early/late threshold
+     - 0.622, 0.05 ps
+     - 0.941, 0.32 ps
+     - 0.403, 0.16 ps
+   * - Static offset, early/late threshold (inverter-driven deck)
      - +5.84, +1.25 ps
      - +10.15, +1.25 ps
      - +4.08, +0.75 ps
+   * - Lock window, measured
+     - ±105 ps
+     - ±135 ps
+     - ±75 ps
+   * - Reference and DTC jitter an edge (estimate)
+     - 3.99 ps
+     - 5.00 ps
+     - 3.22 ps
    * - Icp trim code
      - 4
      - 4
      - 4
-   * - Bandwidth over the channels
+   * - Bandwidth over the channels, searched band
      - 1.19 to 1.38 MHz
      - 1.22 to 1.32 MHz
      - 1.13 to 1.46 MHz
@@ -176,25 +169,29 @@ The model bench measures every block at the corner (tuning of the bands that hol
      - 0.91 dB
      - 0.84 dB
    * - Jitter, worst word (estimate)
-     - 1.76 ps on 29 + 21845
-     - 2.04 ps on 29 + 49152
-     - 1.46 ps on 29 + 13107
+     - 1.91 ps on 29 + 100
+     - 2.15 ps on 29 + 100
+     - 1.62 ps on 29 + 100
    * - Jitter by source on that word (estimate)
-     - reference 0.690 ps, pump 1.267 ps, filter 0.163 ps, oscillator 0.990 ps, residue 0.051 ps
-     - reference 0.839 ps, pump 1.610 ps, filter 0.208 ps, oscillator 0.897 ps, residue 0.000 ps
-     - reference 0.563 ps, pump 0.996 ps, filter 0.129 ps, oscillator 0.891 ps, residue 0.016 ps
-   * - Fractional spur, worst word
-     - -45.1 dBc on 29 + 58982
-     - -49.6 dBc on 29 + 65535
-     - -53.6 dBc on 29 + 58982
-   * - Lock time, longest channel
-     - 32.6 µs
-     - 33.1 µs
-     - 29.0 µs
+     - reference 0.673 ps, pump 1.173 ps, filter 0.150 ps, oscillator 1.324 ps, residue 0.189 ps
+     - reference 0.857 ps, pump 1.538 ps, filter 0.198 ps, oscillator 1.144 ps, residue 0.405 ps
+     - reference 0.538 ps, pump 0.896 ps, filter 0.115 ps, oscillator 1.214 ps, residue 0.192 ps
+   * - Fractional spur, worst word and seed
+     - -40.8 dBc on 29 + 1
+     - -43.7 dBc on 29 + 1
+     - -47.7 dBc on 29 + 1
+   * - Worst word on each of three seeds, spread
+     - -45.1, -49.5, -40.8 dBc, 8.7 dB
+     - -43.7, -46.9, -45.2 dBc, 3.3 dB
+     - -47.7, -49.2, -48.7 dBc, 1.6 dB
+   * - Lock time over channels and words
+     - 25.9 to 36.9 µs, longest on 29 + 65535
+     - 19.4 to 37.9 µs, longest on 29 + 150
+     - 21.2 to 33.7 µs, longest on 29 + 150
    * - CPU minutes of the bench
-     - 14.6
-     - 13.9
-     - 14.9
+     - 18.0
+     - 16.9
+     - 17.7
 <!-- /model -->
 
 .. image:: pll_noise.png

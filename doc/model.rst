@@ -304,7 +304,7 @@ The model bench saves the parameter set that it measured on the schematic at eac
      - −47.3, −51.0, −49.2
      - 29 + 100/65536 (seed 1)
 
-The limits are 40 µs and −40 dBc (stretch −48 dBc). Every word locks, no code clips, and the trim holds before every record. Every word other than the near-integer ones reads −52.2 dBc or less on every seed. Of the lock time, 15.8 µs is bias, hold and band search, and most of the rest is the settling tail after the loop closes (R·C1 is 2.3 µs, DR-11 and DR-21). The near-integer words add the fast gear (2.6 µs), the helper (3.8 µs) and the switch's transient to the requested word 6.25 MHz away. At tt 29 + 1/65536 met the limit by 0.7 dB on seed 3, where it learned G = 549 against a best code of 553 (at 3.8 ps an edge the floor above is about 1.4 codes rms), so this row's margin at tt is the seed's. The model bench's jitter figures are under review (DR-24). On the same sets with the jitter set to the datasheet's 0.5 and 0.85 ps an edge, the worst word read −46.3 to −59.6 dBc over the three seeds, every word locked within 37.8 µs, and the worst word's spread over the seeds was 8.4, 1.5 and 8.7 dB at 0.5 ps (tt, ss_hot, ff_cold) and 1.3, 1.3 and 4.9 dB at 0.85 ps, always on a near-integer word.
+The limits are 40 µs and −40 dBc (stretch −48 dBc). Every word locks, no code clips, and the trim holds before every record. Every word other than the near-integer ones reads −52.2 dBc or less on every seed. Of the lock time, 15.8 µs is bias, hold and band search, and most of the rest is the settling tail after the loop closes (R·C1 is 2.3 µs, DR-11 and DR-21). The near-integer words add the fast gear (2.6 µs), the helper (3.8 µs) and the switch's transient to the requested word 6.25 MHz away. At tt 29 + 1/65536 met the limit by 0.7 dB on seed 3, where it learned G = 549 against a best code of 553 (at 3.8 ps an edge the floor above is about 1.4 codes rms), so this row's margin at tt is the seed's. On the same sets with the jitter set to the datasheet's 0.5 and 0.85 ps an edge, the worst word read −46.3 to −59.6 dBc over the three seeds, every word locked within 37.8 µs, and the worst word's spread over the seeds was 8.4, 1.5 and 8.7 dB at 0.5 ps (tt, ss_hot, ff_cold) and 1.3, 1.3 and 4.9 dB at 0.85 ps, always on a near-integer word.
 
 Figures on nominal parameters
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

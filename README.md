@@ -16,7 +16,7 @@ Every analog block is a hand-written SPICE subcircuit in `analog/`, wired by `an
 ## Results
 
 <!-- results -->
-Values from the whole `make test` run of commit 120e763 in a clean clone on 2026-12-23 (`signoff run -j 8 signoff/pll.toml`, SIGNOFF OPEN), on schematic netlists with estimated wire loads (nothing is drawn yet). A cell holds the value at that corner, or the range over the five mismatch samples at tt. Made by doc/results.py from that run's build/signoff/pll/spec/values.csv; do not edit by hand.
+Values from the whole `make test` run of commit 3c0fc28 in a clean clone on 2026-12-23 (`signoff run -j 8 signoff/pll.toml`, SIGNOFF OPEN), on schematic netlists with estimated wire loads (nothing is drawn yet). A cell holds the value at that corner, or the range over the five mismatch samples at tt. Made by doc/results.py from that run's build/signoff/pll/spec/values.csv; do not edit by hand.
 
 | Row | Limit | tt | ss_hot | ff_cold | Samples at tt | Source | Status (signoff), and open reason |
 |---|---|---|---|---|---|---|---|
@@ -24,20 +24,20 @@ Values from the whole `make test` run of commit 120e763 in a clean clone on 2026
 | tuning_high | ≥ 3.02 GHz | 3.163 | 3.084 | 3.234 | – | schematic | met on the schematic |
 | band_overlap | ≥ 25 % | 39.04 | 28.89 | 46.44 | – | schematic | met on the schematic |
 | oscillator_fom | ≤ -170 dB | -166.5 | -168.8 | -166.3 | – | schematic | missed on the schematic; pending: the phase_noise estimate misses by 1.2 to 3.7 dB after three recorded attempts: -166.5 dB at tt, -168.8 at ss_hot, -166.3 at ff_cold, each at 3.02 GHz (L(1 MHz) -101.8 dBc/Hz at 3.10 mW at tt; whole run of a7b3e39). 50 to 64% of L(1 MHz) is the tail mirror group, led by the bias cell's own noise on ib_vco (27 to 37%) and the mirror diode (21 to 23%), 15 to 19% the amplitude detectors and 12 to 23% the tail and switch pair, which about 46 MHz/mA of pushing turns into FM, half of it from the fixed PMOS leaving strong inversion on the swing. Attempt 1, the amplitude loop with a 5 kohm and 0.5 pF tail filter in place of 20 kohm and 2 pF, took tt from -153.1 to -162.0 dB. Attempt 2, tail source degeneration, stopped the start-up at ss_hot and read -158.4 dB at tt, and was not kept. Attempt 3 halved the mirror ratio with 200 uA of ib, doubled the diode's length, cut the tail gate filter resistor to 0.6 kohm and doubled the detectors (-162.0 to -166.5 dB at tt). Still open: a tail gate filter with its corner well below 1 MHz, which needs the bench to measure the ISF's mean at the offset rather than at DC and the amplitude loop to act on the tail apart from the filter, a quieter ib_vco, and less pushing, where a lower fixed PMOS gate is held by oscillator_stress at ff_cold (1.90 of 1.98 V) |
-| dtc_range | ≥ 380 ps | 636.7 | 962.6 | 412.2 | – | schematic | met on the schematic |
-| dtc_step | ≤ 2 ps | 0.7253 | 1.057 | 0.596 | – | schematic | met on the schematic |
-| dtc_step_mismatch | ≤ 2 ps | – | – | – | 0.7347 to 1.525 | schematic | met on the schematic |
+| dtc_range | ≥ 380 ps | 636.7 | 962.5 | 412.2 | – | schematic | met on the schematic |
+| dtc_step | ≤ 2 ps | 0.7528 | 1.099 | 0.6357 | – | schematic | met on the schematic |
+| dtc_step_mismatch | ≤ 2 ps | – | – | – | 0.7016 to 1.429 | schematic | met on the schematic |
 | ref_spur | ≤ -42 dBc | -100.6 | -99.37 | -104.3 | – | schematic | met on the schematic |
 | ref_spur_mismatch | ≤ -42 dBc | – | – | – | -105.2 to -97.97 | schematic | met on the schematic |
 | bandwidth | ≥ 0.8 and ≤ 1.5 MHz | 1.382 | 1.323 | 1.462 | – | model, from schematic block runs | met on the schematic |
 | peaking | ≤ 1.5 dB | 0.6934 | 0.9093 | 0.8406 | – | model, from schematic block runs | met on the schematic |
-| jitter | ≤ 3 ps | 1.757 | 2.036 | 1.456 | – | model, from schematic block runs | met on the schematic |
-| frac_spur | ≤ -40 dBc | -45.09 | -49.55 | -53.61 | – | model, from schematic block runs | met on the schematic |
-| frac_spur_stretch | ≤ -48 dBc (stretch) | -45.09 | -49.55 | -53.61 | – | model, from schematic block runs | missed on the schematic (stretch) |
-| lock_time | ≤ 40 us | 32.62 | 33.09 | 29 | – | model, from schematic block runs | met on the schematic |
+| jitter | ≤ 3 ps | 1.908 | 2.148 | 1.617 | – | model, from schematic block runs | met on the schematic |
+| frac_spur | ≤ -40 dBc | -40.76 | -43.68 | -47.67 | – | model, from schematic block runs | met on the schematic |
+| frac_spur_stretch | ≤ -48 dBc (stretch) | -40.76 | -43.68 | -47.67 | – | model, from schematic block runs | missed on the schematic (stretch) |
+| lock_time | ≤ 40 us | 36.89 | 37.9 | 33.67 | – | model, from schematic block runs | met on the schematic |
 | lock_tt | ≥ 1 | 1 | – | – | – | schematic, two-run fallback | met on the schematic |
-| lock_corners | ≥ 1 | – | – | – | – | – | not measured; pending: the loop bench's two-run fallback locks at tt and ss_hot (design runs at commit cef5239, 25.1 and 24.2 CPU minutes), but at ff_cold every stepping method fails on the operating point of the whole transistor deck and ngspice's transient fallback ignores the .ic state, so the ten transistor cycles stop at the quiet loop's first run within a few CPU minutes; the behavioural settling run locks there. Not yet worked on beyond the stepping methods and shunts listed in doc/failures.rst |
-| model_agreement | ≤ 20 % | – | – | – | – | – | not measured; pending: the model's phase-step response is built (model.discrete.step_response), but the loop bench, the two-run fallback at every corner, does not yet measure the loop's parameters within its own run to start the model from its step, frequency offset and drift, so it prints no step_error_pct |
+| lock_corners | ≥ 1 | 1 | 1 | 1 | – | schematic, two-run fallback | met on the schematic |
+| model_agreement | ≤ 20 % | 2.32 | 3.975 | 2.287 | – | schematic, two-run fallback | met on the schematic |
 | power | ≤ 30 mW | 11.28 | – | – | – | schematic, two-run fallback | met on the schematic |
 | logic_checks | ≤ 0 | – | – | – | – | – | not measured; pending: the logic bench (sequencer, band search, lock detection, registers, LMS around the model) is not built yet |
 | logic_reset | ≤ 0 | – | – | – | – | – | not measured; pending: the whole logic's Icarus reset test is not built yet; only the accumulator exists |
@@ -50,8 +50,8 @@ Values from the whole `make test` run of commit 120e763 in a clean clone on 2026
 | oscillator_stress | ≤ 1.98 V | 1.813 | 1.726 | 1.904 | – | schematic | met on the schematic |
 | tuning_margin_low | ≥ 2 % | 4.764 | 7.51 | 2.062 | – | schematic | met on the schematic |
 | tuning_margin_high | ≥ 2 % | 4.736 | 2.127 | 7.07 | – | schematic | met on the schematic |
-| dtc_history | ≤ 0.2 ps | 0.08084 | 0.08926 | 0.03675 | – | schematic | met on the schematic |
-| dtc_history_mismatch | ≤ 0.2 ps | – | – | – | 0.05756 to 0.09078 | schematic | met on the schematic |
+| dtc_history | ≤ 0.2 ps | 0.09729 | 0.1227 | 0.07919 | – | schematic | met on the schematic |
+| dtc_history_mismatch | ≤ 0.2 ps | – | – | – | 0.0721 to 0.1048 | schematic | met on the schematic |
 | clk_out_swing | ≥ 0.6 V | 0.9186 | 0.7429 | 1.096 | – | schematic | met on the schematic |
 | clk_out_frequency | ≥ 3.02 GHz | 3.179 | 3.099 | 3.25 | – | schematic | met on the schematic |
 | pump_matching | ≤ 2 % | 1.043 | 1.654 | 1.155 | – | schematic | met on the schematic |
@@ -61,30 +61,30 @@ Values from the whole `make test` run of commit 120e763 in a clean clone on 2026
 ## CPU time
 
 <!-- cpu -->
-CPU minutes of each bench run in the whole `make test` run of commit 120e763 in a clean clone on 2026-12-23 (`signoff run -j 8 signoff/pll.toml`, SIGNOFF OPEN), as each run printed them. Made by doc/cpu.py; do not edit by hand.
+CPU minutes of each bench run in the whole `make test` run of commit 3c0fc28 in a clean clone on 2026-12-23 (`signoff run -j 8 signoff/pll.toml`, SIGNOFF OPEN), as each run printed them. Made by doc/cpu.py; do not edit by hand.
 
 | Bench | tt | ss_hot | ff_cold | Samples at tt | Bench total |
 |---|---|---|---|---|---|
-| dtc | 32.3 | 30.2 | 33.5 | 5 runs, 32.9, 30.7, 30.8, 32.2, 31.9 | 254.6 |
-| loop | 21.8 | 21.2 | failed, none printed | – | 43.1 |
-| model | 14.6 | 13.9 | 14.9 | – | 43.5 |
-| outbuf | 0.3 | 0.3 | 0.3 | – | 0.9 |
-| phase_noise | 17.0 | 16.8 | 16.8 | – | 50.7 |
-| pump | 3.6 | 3.1 | 3.2 | 5 runs, 5.0, 5.3, 5.5, 5.2, 5.4 | 36.4 |
-| pump_matching | 2.4 | 2.4 | 2.6 | 5 runs, 2.7, 2.9, 2.6, 2.7, 2.5 | 20.8 |
-| vco | 4.2 | 3.8 | 3.8 | – | 11.8 |
+| dtc | 21.9 | 20.4 | 24.1 | 5 runs, 22.3, 22.3, 22.3, 22.2, 22.8 | 178.3 |
+| loop | 21.1 | 18.7 | 24.2 | – | 64.0 |
+| model | 18.0 | 16.9 | 17.7 | – | 52.6 |
+| outbuf | 0.3 | 0.3 | 0.3 | – | 0.8 |
+| phase_noise | 13.6 | 13.4 | 13.4 | – | 40.5 |
+| pump | 3.5 | 3.2 | 3.2 | 5 runs, 4.4, 4.5, 4.7, 4.8, 4.9 | 33.1 |
+| pump_matching | 2.2 | 2.1 | 1.9 | 5 runs, 1.9, 2.1, 2.0, 2.0, 1.9 | 16.1 |
+| vco | 3.4 | 2.9 | 3.0 | – | 9.3 |
 
-The benches took 462 CPU minutes in all and the run 76 minutes of wall time on 8 cores. On 2 cores the same runs, longest first, would take about 232 minutes (an estimate from these figures, without the unit tests and setup; no 2-core run was timed).
+The benches took 395 CPU minutes in all and the run 82 minutes of wall time on 8 cores. On 2 cores the same runs, longest first, would take about 197 minutes (an estimate from these figures, without the unit tests and setup; no 2-core run was timed).
 <!-- /cpu -->
 
 ## Known departures
 
-- **CI time.** The specification aims at 30 minutes for CI, and the whole `signoff run` must stay within 180 CPU minutes with every bench in, no bench run over 30. It does not: the run named above took the CPU minutes in the table, more than half of them in the dtc bench, whose runs took 30.2 to 33.5 CPU minutes each on the loaded machine. Its fine check alone takes 2.5 to 2.8 CPU minutes, and each of the sweep's 1024 reference cycles costs about 700 time points at the DTC's own edges. No simulator setting tried took fewer Newton iterations at an error within the fine check's 0.1 ps (doc/failures.rst). Each ngspice run is limited by its own CPU time, so a loaded machine slows the run but does not stop it. The bias and divider design benches, which have no row, run outside CI (`make design-benches`, recorded in doc/design_benches.rst from runs at commit 81e114c).
+- **CI time.** The specification aims at 30 minutes for CI, and the whole `signoff run` must stay within 180 CPU minutes with every bench in, no bench run over 30. The run named above took 395 CPU minutes in its benches, 178 of them in the dtc bench's eight runs (20.4 to 24.1 CPU minutes each), and 82 minutes of wall time on 8 cores with the planted faults, about 197 minutes on 2 cores by estimate, past CI's 120. Every bench run stayed under 30 CPU minutes. Each of the DTC sweep's 1024 reference cycles costs about 700 time points at the DTC's own edges, and no simulator setting tried took fewer Newton iterations at an error within the fine check's 0.1 ps (doc/failures.rst). Each ngspice run is limited by its own CPU time, so a loaded machine slows the run but does not stop it. The bias and divider design benches, which have no row, run outside CI (`make design-benches`, recorded in doc/design_benches.rst from runs at commit 81e114c).
 - **Loop bench time and the two-run fallback.** The direct run of the whole loop on transistors took 53 to 66 CPU minutes at tt and ss_hot (design runs at commit 556d3c2, `make loop-direct`), over the 30 minutes after which the specification has two runs serve in its place. So the loop bench runs that fallback at every corner (benches/fallback.py): a settling run of 1.2 µs from a 100 ps phase step with the behavioural oscillator and divider fitted inside the bench to fresh runs of their transistor benches, every other block on transistors, judged for lock on its last 20 cycles, and ten reference cycles on transistors alone from the quiet loop's preset, which must show the accumulator's count in every divider interval and a pump charge and vctrl step of the right sign for errors of both signs. The bench's locked figure is 1 only when all three hold. lock_tt and lock_corners are judged on it, and power_mw comes from the ten transistor cycles.
 - **Lock at ff_cold.** Every stepping method fails on the operating point of the whole transistor deck at ff_cold, so no transistor run of the loop bench solves it. The quiet loop is powered up from rest with the supplies ramped, and every later run starts from the whole state of an earlier one with each node held by .ic, which leaves the operating point only the devices' internal body nodes and the coils' inner nodes (doc/failures.rst). The fallback locks at all three corners in the run named above. The direct run shares the start, but the oscillator's gate bias ladder still drifts after the 300 ns power-up, so its preset did not come within its 10 kHz/µs drift limit in eight runs at ff_cold (6.9 MHz/µs at the last, design run at commit 79c09e9), and `make loop-direct` does not run there.
-- **Static offset in the loop.** The ten transistor cycles put zero pump charge at +9.7 to +25.3 ps over the corners, well above the inverter-driven detector deck's 4 to 10 ps. The offset bench (`make offset`, outside CI) drives the detector with the loop's own edges and finds the early threshold moved with it, since both sit behind the same input flip-flops, so the offset that the trim must null is their difference, 2.3 to 8.1 ps, inside the bleed's reach of about ±23 ps (design runs, doc/design_review.rst DR-28). That bench takes 25 to 33 CPU minutes a corner, so its rows and mismatch samples are not in CI yet and the model still uses the inverter-driven figures. The case is on the open list.
+- **Static offset in the loop.** The ten transistor cycles put zero pump charge at +9.7 to +25.2 ps over the corners, well above the inverter-driven detector deck's 4 to 10 ps. The offset bench (`make offset`, outside CI) drives the detector with the loop's own edges and finds the early threshold moved with it, since both sit behind the same input flip-flops, so the offset that the trim must null is their difference, 2.3 to 8.1 ps, inside the bleed's reach of about ±23 ps (design runs, doc/design_review.rst DR-28). That bench takes 25 to 33 CPU minutes a corner, so its rows and mismatch samples are not in CI yet and the model still uses the inverter-driven figures. The case is on the open list.
 - **Model agreement.** The loop bench runs the model from its settling run's own state (the 100 ps step, frequency offset, band, vctrl, G and bleed, with the detector and pump from the run's own deck) and prints step_error_pct over the first 0.8 µs. `make agreement` compares the model with the direct transistor run at tt in the same way (2.61% at commit c3fb8c4, doc/datasheet.rst).
-- **Fractional spur over seeds.** The worst word's spur moves by more than the 2 dB over three seeds of the reference jitter that the design review asks for, always on a near-integer word, because 384 helper cycles cannot place G within a code at the DTC's estimated 3 to 5 ps an edge. frac_spur is the worst over words and seeds, and the case is on the open list.
+- **Fractional spur over seeds.** The worst word's spur moves by more than the 2 dB over three seeds of the reference jitter that the design review asks for at tt (8.7 dB) and ss_hot (3.3 dB), on near-integer words, because 384 helper cycles cannot place G within a code at the DTC's estimated 3 to 5 ps an edge. frac_spur is the worst over words and seeds, and the case is on the open list.
 - **Oscillator phase noise.** The estimate misses oscillator_fom by 1.2 to 3.7 dB (−166.5 dB at tt, −168.8 dB at ss_hot, −166.3 dB at ff_cold). The tail mirror group gives 50 to 64% of L(1 MHz), led by the bias cell's own noise on ib_vco and the mirror diode, and reaches the frequency through about 46 MHz/mA of pushing. Three recorded attempts are in signoff/pending and doc/failures.rst.
 - Block-level departures (Kvco, junction voltages, bleed range, detector pulse width, DTC time) are listed at the end of doc/datasheet.rst.
 
