@@ -151,4 +151,4 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - The fallback's ten transistor cycles put zero pump charge near +12.7 ps at tt and +25 ps at ss_hot, while the model carries the detector bench's 5.8 and 10.1 ps, and the bleed reaches about 28 and 24 ps a side, so at ss_hot the loop's offset seemed to lie past the trim's end.
      - frac_spur and calibration at ss_hot
      - Measure the offset with the loop's own edges, bring it near zero or widen the trim, and hold the trim's range against it at every corner and sample.
-     - Open. The offset bench (``make offset``, design/offset.toml) drives the detector through refbuf and the DTC and from the divider chain with the top level's loads. The early threshold moves with the zero-charge point, since both sit behind the same input flip-flops, so the trim nulls their difference: 4.1 ps at tt, 8.05 ps at ss_hot (reach +23.1 and −22.9 ps, margin 15.0 ps) and 2.3 ps at ff_cold (design runs of the bench's first version at tt and of commit 63b806c at ss_hot and ff_cold), close to the inverter-driven deck's 4.6 and 8.9 ps that the model uses. The bench takes 25 to 33 CPU minutes a corner, so the trim_margin rows, the five samples and the model on the new figures are not built, and the case stands in ``signoff/pending``.
+     - Open. The offset bench (``make offset``, design/offset.toml) drives the detector through refbuf and the DTC and from the divider chain with the top level's loads. The early threshold moves with the zero-charge point, since both sit behind the same input flip-flops, so the trim nulls their difference: 3.8 ps at tt (reach +26.4 and −26.6 ps, margin 22.6 ps, ``make offset`` at commit 71ac474), 8.05 ps at ss_hot (reach +23.1 and −22.9 ps, margin 15.0 ps) and 2.3 ps at ff_cold (design runs at commit 63b806c), close to the inverter-driven deck's 4.6 and 8.9 ps that the model uses. The bench takes 25 to 33 CPU minutes a corner, so the trim_margin rows, the five samples and the model on the new figures are not built, and the case stands in ``signoff/pending``.
