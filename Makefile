@@ -38,9 +38,9 @@ loop-direct: setup
 agreement: setup
 	signoff sim design/agreement.toml agreement --corner tt
 
-# the detector's offset and the trim's reach on the loop's own edges, outside CI
+# the detector's offset and the trim's reach on the loop's own edges at one corner, as CI runs it in five samples
 offset: setup
-	signoff sim design/offset.toml offset --corner $(CORNER) --samples 0
+	signoff sim signoff/pll.toml offset --corner $(CORNER) --samples 0
 
 # the loop bench's two-run fallback at tt on six channels, outside CI (about 22 CPU minutes each), and doc/channels.rst
 channels: setup

@@ -1,5 +1,9 @@
 """Detector and pump into a held vctrl, driven by the loop's own edges: the reference through refbuf and the DTC,
-the divider edge from the div_cml and div_tspc chain at N = 29."""
+the divider edge from the div_cml and div_tspc chain at N = 29.
+
+Two transients, one with the bleed held at each end of its range, give the zero-charge point and charge slope at
+each end, so the bleed's reach, and the early threshold from both; the bleed-free zero-charge point lies between
+the two ends in proportion to the bleed's DC current."""
 
 from dataclasses import dataclass
 
@@ -17,9 +21,14 @@ DIVIDE = 29
 OSCILLATOR_HZ = DIVIDE / PERIOD
 DTC_CODE = dtc_noise.MIDDLE_CODE
 FIRST_RISE = 11e-9
-# The pump and bias settle from the deck's start for four cycles at ss_hot, where a first run judged from the third
-# cycle read 1.1 fC off on it.
-SETTLE_CYCLES = 5
+# Cycles at zero error before the judged ones. The divider's first edges come at whatever phase it starts at, so
+# the detector's first pulse can last most of a period and throw the pump's replica node off by up to 0.8 V, which
+# its amplifier slews back at about 0.13 V a cycle: about four cycles at tt (the fifth within 0.01 fC of the
+# settled charge), eight at ff_cold, where six were too few in every run. A run whose last two settling cycles
+# differ by more than SETTLE_CHARGE is run again with SETTLE_LONG of them.
+SETTLE_CYCLES = 9
+SETTLE_LONG = 16
+SETTLE_CHARGE = 0.15e-15
 ALIGN_CYCLES = 3
 BLEED_CODES = 15
 BIT_EDGE = 50e-12
@@ -71,6 +80,13 @@ def bleed_sources(bleeds):
     return "\n".join(lines)
 
 
+def bias_loads():
+    return "\n".join(
+        f"xload_{cell} ib_{cell} ib_{cell} 0 0 sky130_fd_pr__nfet_01v8 w={width} l=1 nf=1 ad={0.29 * width:.4g} "
+        f"as={0.29 * width:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}"
+        for cell, width in UNUSED_BIAS.items())
+
+
 def static_controls():
     """Trim code 4, not held, through the logic's 1 kohm."""
     return "\n".join(["rhold 0 hold 1k", "rt0 0 t0 1k", "rt1 0 t1 1k", "rt2 high t2 1k"])
@@ -80,20 +96,23 @@ def code_lines(code=DTC_CODE):
     return "\n".join(f"rc{bit} {'high' if (code >> bit) & 1 else '0'} c{bit} 1k" for bit in range(10))
 
 
-def deck(where, name, vctrl, shifts, bleeds=None):
-    stop = FIRST_RISE + (len(shifts) - 0.5) * PERIOD
+# reltol 1e-3 in place of 1e-4: on the coarse run at tt (commit 3a76a0c) it took 2.9 times less CPU, moved each
+# cycle's error by at most 0.31 ps and its charge by at most 0.034 fC, the zero-charge point by 0.02 ps and no
+# early bit. The charge tolerances stay tight, since a cycle's net charge is a small difference.
+OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-7 chgtol=1e-17"
+
+
+def deck(where, name, vctrl, shifts, bleeds=None, tail=0.0):
+    """The run ends half a period after the last pad edge, moved by the largest shift, and tail after that."""
+    stop = FIRST_RISE + (len(shifts) - 0.5) * PERIOD + max(0.0, max(shifts)) + tail
     amplitude = swing(where.name) / 4
-    loads = "\n".join(
-        f"xload_{cell} ib_{cell} ib_{cell} 0 0 sky130_fd_pr__nfet_01v8 w={width} l=1 nf=1 ad={0.29 * width:.4g} "
-        f"as={0.29 * width:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}"
-        for cell, width in UNUSED_BIAS.items())
     return pb.deck(where, "detector and pump into a held vctrl, on the loop's own edges", f"""
-.options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-17
+{OPTIONS}
 vdd vdd 0 {{vdd}}
 vhigh high 0 {{vdd}}
 rpd pd 0 1k
 xbias vdd 0 pd ib_vco ib_cp ib_div ib_dtc ib_buf vhold bias
-{loads}
+{bias_loads()}
 
 * reference pad through 50 ohm with 150 ps edges, as in the loop bench
 vref ref_source 0 pwl({reference_source(shifts)})
@@ -163,17 +182,19 @@ def cycles(time, dref, fdiv, level, count):
 
 @dataclass
 class Plan:
-    """Planned detector error and bleed code of every cycle, and which cycles are judged. The first SETTLE_CYCLES,
-    the cycle after each change of bleed code and the last cycle, whose window the run cuts short, are not."""
+    """Planned detector error and bleed code of every cycle, and which cycles are judged. The settling cycles, the
+    cycle after each change of bleed code and the last cycle, whose window the run cuts short, are not."""
     errors: list
     bleeds: list
     judged: list
 
     @classmethod
-    def segments(cls, *parts):
-        """A plan from (grid, bleed, seed) segments, each grid in a fixed shuffled order so that no trend in the run
-        reads as a threshold."""
-        errors, bleeds, judged = [0.0] * SETTLE_CYCLES, [parts[0][1]] * SETTLE_CYCLES, [False] * SETTLE_CYCLES
+    def segments(cls, *parts, settle=SETTLE_CYCLES):
+        """A plan from (grid, bleed, seed) segments after settle cycles at zero error, each grid in a fixed shuffled
+        order so that no trend in the run reads as a threshold."""
+        if settle < 2:
+            raise BenchError("a plan needs two settling cycles or more")
+        errors, bleeds, judged = [0.0] * settle, [parts[0][1]] * settle, [False] * settle
         for grid, bleed, seed in parts:
             grid = np.sort(np.asarray(grid, float))
             if grid.size == 0 or not np.all(np.isfinite(grid)):
@@ -187,17 +208,63 @@ class Plan:
         return cls(errors + [errors[-1]], bleeds + [bleeds[-1]], judged + [False])
 
 
-def run(where, name, vctrl, plan, aligned):
-    """Measured error, early bit, net charge and bleed code of each judged cycle, and the waveform."""
-    count = len(plan.errors)
-    pb.run(where, name, deck(where, name, vctrl, shifts(plan.errors, aligned), plan.bleeds), minutes=20)
-    wave = pb.waveforms(where.folder / f"{name}.txt")
-    time, level = wave["time"], where.vdd / 2
-    errors, bounds = cycles(time, wave["v(dref)"], wave["v(fdiv)"], level, count)
+# The divider chain starts from the deck's operating point at whatever count that point holds, and a deck with
+# another bleed code can start it some oscillator periods away (three at ff_cold with the bleed at -15). The
+# settling cycles are planned at zero error, so a run whose last two read more than this far from it is run
+# again with the alignment moved by what they read: the same deck starts the divider the same way.
+PHASE_TOLERANCE = 20e-12
 
-    # bound k - 1 to bound k holds cycle k
+
+def phase_slip(errors, settle=SETTLE_CYCLES, tolerance=PHASE_TOLERANCE):
+    """Mean of the last two settling cycles' errors (planned zero) when past tolerance, else 0."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or len(errors) < settle or not np.all(np.isfinite(errors[:settle])):
+        raise BenchError(f"a run needs {settle} finite settling errors")
+    read = float(np.mean(errors[settle - 2:settle]))
+    return read if abs(read) > tolerance else 0.0
+
+
+def settle_drift(charge, settle=SETTLE_CYCLES):
+    """Difference of the net charges of the last two settling cycles; charge[k - 1] is cycle k's, as run keeps it."""
+    charge = np.asarray(charge, float)
+    if charge.ndim != 1 or len(charge) < settle - 1 or not np.all(np.isfinite(charge[settle - 3:settle - 1])):
+        raise BenchError(f"a run needs the charges of its last two settling cycles, {settle - 2} and {settle - 1}")
+    return float(abs(charge[settle - 2] - charge[settle - 3]))
+
+
+def run(where, name, vctrl, parts, aligned):
+    """Measured error, early bit, net charge and bleed code of each judged cycle of the plan of parts (see
+    Plan.segments), and the waveform. Each run goes on for half a period past its last pad edge, so that every
+    reference edge has a divider edge on either side whatever phase the divider starts at. A run is made again at
+    most once for a slipped divider and once for a slow settling; a third fault fails."""
+    settle, slipped, extended = SETTLE_CYCLES, False, False
+    while True:
+        plan = Plan.segments(*parts, settle=settle)
+        count = len(plan.errors)
+        text = deck(where, name, vctrl, shifts(plan.errors, aligned), plan.bleeds, tail=PERIOD / 2)
+        pb.run(where, name, text, minutes=20)
+        wave = pb.waveforms(where.folder / f"{name}.txt")
+        time, level = wave["time"], where.vdd / 2
+        errors, bounds = cycles(time, wave["v(dref)"], wave["v(fdiv)"], level, count)
+        # bound k - 1 to bound k holds cycle k
+        charge = pump_bench.charges(time, wave["i(vprobe)"], bounds[:count - 1])
+        slip = phase_slip(errors, settle)
+        drift = settle_drift(charge, settle)
+        if slip:
+            if slipped:
+                raise BenchError(f"{name}: the settling cycles still read {slip * 1e12:.1f} ps after a second alignment")
+            print(f"{name}: the divider started {slip * 1e12:.1f} ps away from the alignment run; run again")
+            slipped, aligned = True, aligned + slip
+        elif drift > SETTLE_CHARGE:
+            if extended:
+                raise BenchError(f"{name}: the last two of {settle} settling cycles still differ by {drift * 1e15:.2f} fC")
+            print(f"{name}: the last two of {settle} settling cycles differ by {drift * 1e15:.2f} fC; run again with "
+                  f"{SETTLE_LONG}")
+            extended, settle = True, SETTLE_LONG
+        else:
+            break
+
     kept = [k for k in range(1, count) if plan.judged[k]]
-    charge = pump_bench.charges(time, wave["i(vprobe)"], bounds[:count - 1])
     early = np.array([int(np.interp(bounds[k], time, wave["v(early)"]) > level) for k in kept])
     return Sweep(errors[kept], early, charge[np.array(kept) - 1], np.array(plan.bleeds)[kept]), wave
 
@@ -221,9 +288,14 @@ class Sweep:
                            (other.errors, other.early, other.charge, other.bleeds))))
 
 
-def alignment(where, vctrl, name):
-    """Error of the unshifted pad at the detector, from the last cycles of a short run, refused unless they agree."""
-    pb.run(where, name, deck(where, name, vctrl, [0.0] * ALIGN_CYCLES), minutes=5)
+def alignment(where, vctrl, name, bleed=0):
+    """Error of the unshifted pad at the detector, from the last cycles of a short run, refused unless they agree.
+
+    The divider starts at any phase, so the run goes on for half a period more, which gives the last reference
+    edge a divider edge on either side whatever the phase, and the shifts may move the pad by up to half a period.
+    The bleed is held at the code of the run that comes next, whose deck then starts the divider the same way."""
+    pb.run(where, name, deck(where, name, vctrl, [0.0] * ALIGN_CYCLES, [bleed] * ALIGN_CYCLES, tail=PERIOD / 2),
+           minutes=5)
     wave = pb.waveforms(where.folder / f"{name}.txt")
     errors, _ = cycles(wave["time"], wave["v(dref)"], wave["v(fdiv)"], where.vdd / 2, ALIGN_CYCLES)
     return settled_error(errors)
@@ -267,43 +339,145 @@ def threshold(offsets, early):
     return (offsets[order][turn - 1] + offsets[order][turn]) / 2
 
 
-def zero_charge(sweep):
+def zero_charge(sweep, span=None):
     """Zero-charge point and charge slope of a sweep, refused when the point lies outside its errors, since a line
-    carried past its points would hide a bend."""
+    carried past its points would hide a bend. With span, the line is fitted again over the errors within span of
+    the first fit's point, so that a wide coarse grid does not bend it."""
     zero, slope = pump_bench.zero_charge_offset(sweep.errors, sweep.charge)
+    if span is not None:
+        near = np.abs(sweep.errors - zero) <= span
+        if np.count_nonzero(near) < 3:
+            raise BenchError(f"fewer than three errors lie within {span * 1e12:.0f} ps of the zero-charge point")
+        zero, slope = pump_bench.zero_charge_offset(sweep.errors[near], sweep.charge[near])
     if not np.min(sweep.errors) <= zero <= np.max(sweep.errors):
         raise BenchError(f"the zero-charge point {zero * 1e12:.1f} ps lies outside the errors run, "
                          f"{np.min(sweep.errors) * 1e12:.1f} to {np.max(sweep.errors) * 1e12:.1f} ps")
     return zero, slope
 
 
-# Coarse errors over every corner's zero-charge point and threshold, then 0.5 ps steps around the coarse threshold,
-# and a band around each end of the bleed's reach, centred 26 ps away, between the pump bench's 24 (ss_hot) and 28 ps (tt).
-COARSE_GRID = tuple(np.arange(-10, 40.1, 5) * 1e-12)
-FINE_GRID = tuple(np.arange(-2.5, 2.51, 0.5) * 1e-12)
-REACH_GRID = tuple(np.arange(-10, 10.1, 5) * 1e-12)
-REACH_GUESS = 26e-12
+def bleed_free_zero(plus, minus, currents):
+    """Zero-charge point with the bleed off, between those at its two ends, in proportion to the DC current."""
+    values = np.array([plus, minus] + [currents.get(end, np.nan) for end in ("off", "plus", "minus")], float)
+    if not np.all(np.isfinite(values)):
+        raise BenchError("the bleed-free point needs two finite zero-charge points and three bleed currents")
+    if not currents["plus"] > currents["off"] > currents["minus"]:
+        raise BenchError("the bleed's DC currents do not lie in the order of its codes")
+    share = (currents["off"] - currents["minus"]) / (currents["plus"] - currents["minus"])
+    return minus + share * (plus - minus)
 
 
-def measure(where, vctrl, prefix, reach=True):
-    """Zero-charge point, early threshold and charge slope at bleed 0, and the zero-charge points at both ends of the
-    bleed when reach is set, each read at dref and fdiv. The coarse run places the fine one."""
-    aligned = alignment(where, vctrl, f"{prefix}_align")
-    coarse, wave = run(where, f"{prefix}_coarse", vctrl, Plan.segments((COARSE_GRID, 0, 7)), aligned)
-    rough = threshold(coarse.errors, coarse.early)
-    zero, _ = zero_charge(coarse)
-    fine, _ = run(where, f"{prefix}_fine", vctrl, Plan.segments((np.array(FINE_GRID) + rough, 0, 11)), aligned)
-    free = coarse + fine
-    found = {"aligned": aligned, "rough_threshold": rough, "threshold": threshold(free.errors, free.early), "wave": wave}
-    found["zero"], found["slope"] = zero_charge(free)
+# Two runs, one with the bleed held at each end, since it settles far too slowly for a change of code within a
+# run. With the bleed at +15 codes, coarse errors over every corner's threshold (+7 to +16 ps) and that end's
+# zero-charge point (about 27 ps above the bleed-free one, which lies at +9 to +24 ps), with room for mismatch,
+# which put the threshold at -4 to +31 ps and the bleed-free point at +4 to +32 ps in five samples at tt. With
+# the bleed at -15, three errors 4 ps apart about that end's zero-charge point as the DC currents put it, and
+# errors 2 ps apart about the coarse threshold. The bleed does not reach the detector, so the early bits of
+# both runs read one threshold, within 1 ps with the coarse points either side.
+COARSE_GRID = tuple(np.arange(-20, 70.1, 10) * 1e-12)
+FINE_GRID = tuple(np.arange(-4, 4.1, 2) * 1e-12)
+REACH_GRID = tuple(np.arange(-4, 4.1, 4) * 1e-12)
 
-    # The bleed is held from the start of each of its runs, because its 15 nA units take far longer than a few
-    # cycles to settle after a change of code.
-    if reach:
-        for key, sign, seed in (("plus", 1, 13), ("minus", -1, 17)):
-            grid = np.array(REACH_GRID) + zero + sign * REACH_GUESS
-            sweep, _ = run(where, f"{prefix}_{key}", vctrl, Plan.segments((grid, sign * BLEED_CODES, seed)), aligned)
-            found[key], _ = zero_charge(sweep)
+
+def bleed_deck(where, name, vctrl):
+    """DC current into the held vctrl with the bleed at 0 and at either end, UP and DN off."""
+    drives = "\n".join(f"vs{bit} s{bit}_drive 0 dc 0\nrs{bit} s{bit}_drive s{bit} 1k" for bit in range(5))
+    ends = {"plus": {f"s{bit}": 1 for bit in range(4)} | {"s4": 0}, "minus": {f"s{bit}": 1 for bit in range(5)}}
+    control = ["op", "let bleed_off = i(vprobe)", "print bleed_off"]
+    for end, levels in ends.items():
+        control += [f"alter vs{pin[1]} dc = {where.vdd * level:.6g}" for pin, level in levels.items()]
+        control += ["op", f"let bleed_{end} = i(vprobe)", f"print bleed_{end}"]
+    return pb.deck(where, "bleed currents into a held vctrl", f"""
+vdd vdd 0 {{vdd}}
+vhigh high 0 {{vdd}}
+rpd pd 0 1k
+xbias vdd 0 pd ib_vco ib_cp ib_div ib_dtc ib_buf vhold bias
+{bias_loads()}
+rup 0 up 1k
+rupb high upb 1k
+rdn 0 dn 1k
+rdnb high dnb 1k
+xcp vdd 0 up upb dn dnb pump_out ib_cp vhold hold t0 t1 t2 s0 s1 s2 s3 s4 cp
+vprobe pump_out vctrl 0
+vset vctrl 0 dc {vctrl:.6f}
+{static_controls()}
+{drives}
+.control
+set num_threads=1
+{chr(10).join(control)}
+.endc
+""")
+
+
+def bleed_currents(where, vctrl, name):
+    """Current into vctrl (A, as i(vprobe) in the transients) with the bleed off and at +15 and -15 codes."""
+    log = pb.run(where, name, bleed_deck(where, name, vctrl), minutes=2)
+    found = pb.measures(log, [f"bleed_{end}" for end in ("off", "plus", "minus")])
+    return {end: found[f"bleed_{end}"] for end in ("off", "plus", "minus")}
+
+
+def minus_guess(plus, slope, currents, period=PERIOD):
+    """Zero-charge point with the bleed at its negative end, from the one at its positive end: the charge that the
+    bleed's DC current moves between the two ends in a cycle, over the charge slope. The net charge falls with
+    the error at the slope, so sinking current moves the point earlier."""
+    values = np.array([plus, slope, period] + [currents.get(end, np.nan) for end in ("plus", "minus")], float)
+    if not np.all(np.isfinite(values)):
+        raise BenchError("the guess needs a finite zero-charge point, slope, period and two bleed currents")
+    if not slope > 0:
+        raise BenchError("the charge does not fall as the divider edge comes earlier: slope not positive")
+    return plus - (currents["plus"] - currents["minus"]) * period / slope
+
+
+def trim_reach(zero, plus, minus):
+    """Offsets that the bleed can null each way: the zero-charge point less its value at each end of the bleed.
+
+    A positive bleed sources into vctrl, so its zero-charge point lies at a larger error than the bleed-free one,
+    and the trim nulls a negative offset with it."""
+    values = np.array([zero, plus, minus], float)
+    if not np.all(np.isfinite(values)):
+        raise BenchError("the reach needs three finite zero-charge points")
+    if not plus > zero > minus:
+        raise BenchError("the bleed does not move the zero-charge point its own way: bleed sign swapped or dead")
+    return zero - minus, zero - plus
+
+
+def trim_margin(offset, reach_plus, reach_minus):
+    """Smaller distance from the offset to either end of the reach, negative when the offset lies outside it."""
+    values = np.array([offset, reach_plus, reach_minus], float)
+    if not np.all(np.isfinite(values)):
+        raise BenchError("the margin needs a finite offset and reach")
+    if not reach_plus > 0 > reach_minus:
+        raise BenchError("the reach does not span zero offset")
+    return float(min(reach_plus - offset, offset - reach_minus))
+
+
+# Each end's zero-charge point is fitted again within this span of a first fit over all of its run's points.
+FIT_SPAN = 20e-12
+
+
+def measure(where, vctrl, prefix):
+    """Early threshold, the zero-charge point and charge slope at either end of the bleed, each read at dref and
+    fdiv, the bleed-free zero-charge point between them, and the offset that the trim must null with its reach
+    and margin. The run at +15 codes places the fine threshold points and, with the bleed's DC currents, the
+    points about the zero-charge point at -15. The bleed is held from the start of each run, because its 15 nA
+    units take far longer than a few cycles to settle after a change of code, and each run has an alignment run
+    of its own at its bleed code, whose deck starts the divider alike."""
+    aligned = {sign: alignment(where, vctrl, f"{prefix}_align_{name}", sign * BLEED_CODES)
+               for sign, name in ((1, "plus"), (-1, "minus"))}
+    found = {"aligned": aligned[1], "currents": bleed_currents(where, vctrl, f"{prefix}_bleed")}
+    plus, wave = run(where, f"{prefix}_plus", vctrl, [(COARSE_GRID, BLEED_CODES, 7)], aligned[1])
+    found["wave"] = wave
+    found["plus"], found["slope_plus"] = zero_charge(plus, FIT_SPAN)
+    found["rough_threshold"] = threshold(plus.errors, plus.early)
+    found["minus_guess"] = minus_guess(found["plus"], found["slope_plus"], found["currents"])
+    grid = np.concatenate([np.array(REACH_GRID) + found["minus_guess"], np.array(FINE_GRID) + found["rough_threshold"]])
+    minus, _ = run(where, f"{prefix}_minus", vctrl, [(grid, -BLEED_CODES, 17)], aligned[-1])
+    found["minus"], found["slope_minus"] = zero_charge(minus.at(-BLEED_CODES), FIT_SPAN)
+    every = plus + minus
+    found["threshold"] = threshold(every.errors, every.early)
+    found["zero"] = bleed_free_zero(found["plus"], found["minus"], found["currents"])
+    found["offset"] = found["zero"] - found["threshold"]
+    found["reach_plus"], found["reach_minus"] = trim_reach(found["zero"], found["plus"], found["minus"])
+    found["margin"] = trim_margin(found["offset"], found["reach_plus"], found["reach_minus"])
     return found
 
 

@@ -6,9 +6,13 @@ schematic simulations. What is simulated and what is built from it:
 - tuning: settled transients of the oscillator bench at POINTS control voltages for every band that holds a
   channel, and at the two lowest, around vhold, for the others;
 - pump: DC currents into a held vctrl over the control range, off, bleed and hold, and DN at every trim code;
-- detector: one transient of the detector and pump into a held vctrl at the middle channel, with the divider edge
-  stepped around the reference edge, which gives the early/late threshold, the reset pulse and the pump's static
-  offset, and 1 ns UP and DN pulses there and at both ends of the channels' control range, which give Icp;
+- detector: one transient of the detector and pump into a held vctrl at the middle channel, both inputs driven
+  through a kit inverter, with the divider edge stepped around the reference edge, which gives the reset pulse,
+  and 1 ns UP and DN pulses there and at both ends of the channels' control range, which give Icp;
+- the loop's own edges (benches/detector_edges.py): the detector driven through refbuf and the DTC and from the
+  divider chain at the middle channel's vctrl, in two transients, one with the bleed held at each end, which give
+  the early threshold and the zero-charge points at both ends, so the offset trim's reach and margin, and between
+  them by the bleed's DC currents the bleed-free zero-charge point (the static offset);
 - lock window: a second transient of the detector at the middle channel, with the divider stepped over both edges
   of the window, read on the outside output;
 - filter: an .ac of the lpf cell, fitted to R, C1 and C2, and an .ac of the oscillator's vctrl input at its DC
@@ -40,12 +44,13 @@ from model.parameters import CODES, REFERENCE_HZ, WORD_BITS, Parameters  # noqa:
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dtc as dtc_bench  # noqa: E402
 import detector  # noqa: E402
+import detector_edges as edges  # noqa: E402
+from detector_edges import threshold  # noqa: E402
 import dtc_noise  # noqa: E402
 import phase_noise  # noqa: E402
 import pllbench as pb  # noqa: E402
 import pump as pump_bench  # noqa: E402
 import vco as vco_bench  # noqa: E402
-from detector_edges import threshold  # noqa: E402
 from pllbench import BenchError  # noqa: E402
 
 PARALLEL = 2
@@ -900,6 +905,7 @@ def measure(where, timer):
     pulse_plan = [0.0] + LONG_PULSES
     with ThreadPoolExecutor(PARALLEL) as pool:
         detector_job = pool.submit(detector_run, where, "model_detector", middle[1], threshold_plan())
+        edges_job = pool.submit(edges.measure, where, middle[1], "model_edges")
         codes = dtc_codes()
         dtc_job = pool.submit(dtc_bench.run_codes, where, "model_dtc", codes, DTC_SETTINGS)
         ends = [pool.submit(detector_run, where, f"model_pulses{k}", vctrl, pulse_plan, 1)
@@ -913,6 +919,7 @@ def measure(where, timer):
         window_job = pool.submit(window_run, where, middle[1])
 
         found = detector_figures(*detector_job.result())
+        own = edges_job.result()
         currents = [pulse_currents(end.result()[0], end.result()[2]) for end in ends]
         delays, _, _, _ = dtc_job.result()
         r, c1, c2 = lpf_job.result()
@@ -934,8 +941,15 @@ def measure(where, timer):
     parameters.bleed_codes = BLEED_CODES
     leakage = interpolate(control, sweeps["off"][1], operating)
     parameters.reset_pulse = found["reset_pulse"]
-    parameters.early_threshold = found["early_threshold"]
-    parameters.static_offset = found["static_offset"]
+    # The loop's own edges set the threshold and the zero-charge point; the inverter-driven deck's are printed
+    # beside them, since both move with the skew of the detector's inputs.
+    parameters.early_threshold = own["threshold"]
+    parameters.static_offset = own["zero"]
+    print(f"loop's own edges at vctrl {middle[1]:.3f} V: zero charge {own['zero'] * 1e12:+.2f} ps, early threshold "
+          f"{own['threshold'] * 1e12:+.2f} ps, charge slopes {own['slope_plus'] * 1e6:.2f} and "
+          f"{own['slope_minus'] * 1e6:.2f} uA at either end of the bleed, which reaches {own['reach_plus'] * 1e12:+.2f} "
+          f"and {own['reach_minus'] * 1e12:+.2f} ps; inverter-driven "
+          f"deck: zero charge {found['static_offset'] * 1e12:+.2f} ps, threshold {found['early_threshold'] * 1e12:+.2f} ps")
     parameters.lock_window = window
     parameters.r, parameters.c1, parameters.c2, parameters.c_vctrl = r, c1, c2, c_vctrl
 
@@ -987,6 +1001,9 @@ def measure(where, timer):
         "bleed_step_na": parameters.bleed_step * 1e9, "leakage_na": float(np.max(np.abs(leakage))) * 1e9,
         "reset_pulse_ps": parameters.reset_pulse * 1e12,
         "static_offset_ps": parameters.static_offset * 1e12, "early_threshold_ps": parameters.early_threshold * 1e12,
+        "offset_ps": own["offset"] * 1e12, "reach_plus_ps": own["reach_plus"] * 1e12,
+        "reach_minus_ps": own["reach_minus"] * 1e12, "trim_margin_ps": own["margin"] * 1e12,
+        "inverter_offset_ps": found["static_offset"] * 1e12, "inverter_threshold_ps": found["early_threshold"] * 1e12,
         "lock_window_ps": window * 1e12, "window_early_ps": window_early * 1e12, "window_late_ps": window_late * 1e12,
         "vhold_v": vhold, "hold_kohm": hold_resistance / 1e3,
         "kvco_min_mhz_v": min(gains) / 1e6, "kvco_max_mhz_v": max(gains) / 1e6,

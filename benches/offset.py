@@ -1,54 +1,32 @@
 """Offset bench: the detector's zero-charge point and early threshold on the loop's own edges, and the offset
-trim's reach against them."""
+trim's reach against them, at the middle of the control range (benches/detector_edges.py)."""
 
 import time as clock
-
-import numpy as np
 
 import detector_edges as edges
 import pllbench as pb
 import pump as pump_bench
-from pllbench import BenchError
 
 
 def control_middle(vdd):
     return (pump_bench.CONTROL_LOW + vdd - pump_bench.CONTROL_HEADROOM) / 2
 
 
-def trim_reach(zero, plus, minus):
-    """Offsets that the bleed can null each way: the zero-charge point less its value at each end of the bleed.
-
-    A positive bleed sources into vctrl, so its zero-charge point lies at a larger error than the bleed-free one,
-    and the trim nulls a negative offset with it."""
-    values = np.array([zero, plus, minus], float)
-    if not np.all(np.isfinite(values)):
-        raise BenchError("the reach needs three finite zero-charge points")
-    if not plus > zero > minus:
-        raise BenchError("the bleed does not move the zero-charge point its own way: bleed sign swapped or dead")
-    return zero - minus, zero - plus
-
-
-def trim_margin(offset, reach_plus, reach_minus):
-    """Smaller distance from the offset to either end of the reach, negative when the offset lies outside it."""
-    values = np.array([offset, reach_plus, reach_minus], float)
-    if not np.all(np.isfinite(values)):
-        raise BenchError("the margin needs a finite offset and reach")
-    if not reach_plus > 0 > reach_minus:
-        raise BenchError("the reach does not span zero offset")
-    return float(min(reach_plus - offset, offset - reach_minus))
-
-
 def body():
     where = pb.corner()
     vctrl = control_middle(where.vdd)
     found = edges.measure(where, vctrl, "offset")
-    offset = found["zero"] - found["threshold"]
-    reach_plus, reach_minus = trim_reach(found["zero"], found["plus"], found["minus"])
-    margin = trim_margin(offset, reach_plus, reach_minus)
 
     wave = found["wave"]
-    print(f"vctrl {vctrl:.3f} V, unshifted pad error {found['aligned'] * 1e12:.1f} ps, coarse threshold "
-          f"{found['rough_threshold'] * 1e12:.2f} ps, charge slope {found['slope'] * 1e6:.2f} uA")
+    print(f"vctrl {vctrl:.3f} V, unshifted pad error {found['aligned'] * 1e12:.1f} ps at +{edges.BLEED_CODES} codes, "
+          f"coarse threshold {found['rough_threshold'] * 1e12:.2f} ps")
+    currents = found["currents"]
+    print(f"bleed currents into vctrl (DC): off {currents['off'] * 1e9:.3f} nA, +{edges.BLEED_CODES} codes "
+          f"{currents['plus'] * 1e9:.2f} nA, -{edges.BLEED_CODES} codes {currents['minus'] * 1e9:.2f} nA")
+    print(f"zero-charge points {found['plus'] * 1e12:+.2f} ps at +{edges.BLEED_CODES} codes and "
+          f"{found['minus'] * 1e12:+.2f} ps at -{edges.BLEED_CODES} (guessed {found['minus_guess'] * 1e12:+.2f} from the "
+          f"DC currents), charge slopes {found['slope_plus'] * 1e6:.2f} and {found['slope_minus'] * 1e6:.2f} uA; "
+          f"bleed-free point {found['zero'] * 1e12:+.2f} ps between them by the DC currents")
     for node in ("v(ref_in)", "v(refclk)", "v(dref)", "v(fdiv)"):
         rise, low, high = edges.edge_figures(wave["time"], wave[node], where.vdd / 2)
         fall, _, _ = edges.edge_figures(wave["time"], wave[node], where.vdd / 2, rising=False)
@@ -56,12 +34,14 @@ def body():
 
     pb.figure("zero_charge_ps", found["zero"] * 1e12)
     pb.figure("early_threshold_ps", found["threshold"] * 1e12)
-    pb.figure("offset_ps", offset * 1e12)
+    pb.figure("offset_ps", found["offset"] * 1e12)
+    pb.figure("charge_slope_plus_ua", found["slope_plus"] * 1e6)
+    pb.figure("charge_slope_minus_ua", found["slope_minus"] * 1e6)
     pb.figure("zero_charge_plus_ps", found["plus"] * 1e12)
     pb.figure("zero_charge_minus_ps", found["minus"] * 1e12)
-    pb.figure("reach_plus_ps", reach_plus * 1e12)
-    pb.figure("reach_minus_ps", reach_minus * 1e12)
-    pb.figure("trim_margin_ps", margin * 1e12)
+    pb.figure("reach_plus_ps", found["reach_plus"] * 1e12)
+    pb.figure("reach_minus_ps", found["reach_minus"] * 1e12)
+    pb.figure("trim_margin_ps", found["margin"] * 1e12)
     pb.figure("cpu_minutes", pb.child_cpu_minutes() + clock.process_time() / 60)
 
 

@@ -113,7 +113,7 @@ Model agreement with the direct run
 
 ``make agreement`` compares the model in the same way with the direct transistor run at tt. Its run at commit c3fb8c4 on the schematic read 2.61% of the 100 ps step, the largest difference +2.61 ps at cycle 35 (direct run +18.84 ps, model +16.23 ps), in 38.4 CPU minutes for the direct run and 1.9 for the model's runs. It has not been run at ss_hot or ff_cold, where the direct run takes 53 to 66 CPU minutes (ss_hot) or its preset does not settle (ff_cold).
 
-The direct run (``make loop-direct``) takes band and vctrl by the band search's rule and starts the step only after the quiet loop's drift at a fixed vctrl is under 10 kHz/µs over 200 ns. doc/channels.rst records the two-run fallback on six channels at tt, all locked. On N = 29.37 it locked with a static offset of +19.3 ps against a zero-charge point of +5.3 ps measured at its own band and vctrl (design run at commit 556d3c2, 53.0 CPU minutes). The slope over the last 20 cycles was −0.025 ps a cycle, so the standing error is not the filter's slow tail. The fallback's ten transistor cycles (design runs at commit cef5239), with the loop's own edges at the detector, put zero net pump charge near +12.7 ps at tt and near +25 ps at ss_hot, well above the pump bench's figures, so most of the standing error is the detector and pump's offset with the loop's own edges. The offset bench (``make offset``) shows the early threshold moving with it, so the trim has only their difference to null (DR-28 in doc/design_review.rst).
+The direct run (``make loop-direct``) takes band and vctrl by the band search's rule and starts the step only after the quiet loop's drift at a fixed vctrl is under 10 kHz/µs over 200 ns. doc/channels.rst records the two-run fallback on six channels at tt, all locked. On N = 29.37 it locked with a static offset of +19.3 ps against a zero-charge point of +5.3 ps measured at its own band and vctrl (design run at commit 556d3c2, 53.0 CPU minutes). The slope over the last 20 cycles was −0.025 ps a cycle, so the standing error is not the filter's slow tail. The fallback's ten transistor cycles (design runs at commit cef5239), with the loop's own edges at the detector, put zero net pump charge near +12.7 ps at tt and near +25 ps at ss_hot, well above the pump bench's figures, so most of the standing error is the detector and pump's offset with the loop's own edges. The detector driven by the loop's own edges shows the early threshold moving with it, so the trim has only their difference to null (DR-28 in doc/design_review.rst, and the table under the loop model below).
 
 Loop model
 ----------
@@ -193,6 +193,42 @@ The model bench measures every block at the corner (tuning of the bands that hol
      - 16.9
      - 17.7
 <!-- /model -->
+
+From commit e544bb4 on, the model bench takes the zero-charge point and the early threshold from the detector driven by the loop's own edges (benches/detector_edges.py: the reference pad through 50 Ω, refbuf and the DTC at code 512; fdiv from div_cml and the TSPC cells at N = 29 on a tank stand-in; the top level's wire loads), in one transient with the bleed held at each end. The bleed-free zero-charge point lies between those at the two ends in proportion to the bleed's DC current. The trim must null the offset, zero charge less threshold, within the bleed's reach; trim_margin is the smaller distance to either end.
+
+.. list-table:: Detector offset on the loop's own edges (model bench at the middle channel, offset bench in five mismatch samples at tt and mid-range vctrl; whole ``make test`` run of commit e544bb4, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - samples at tt
+   * - Zero charge, early threshold
+     - +13.47, +10.07 ps
+     - +22.65, +15.99 ps
+     - +9.21, +6.22 ps
+     - +4.4 to +32.1, −4.2 to +30.8 ps
+   * - Offset (zero charge less threshold)
+     - 3.40 ps
+     - 6.66 ps
+     - 2.99 ps
+     - −7.01 to +19.45 ps
+   * - Bleed reach at +15 and −15 codes
+     - +27.50, −27.42 ps
+     - +24.37, −24.13 ps
+     - +30.94, −30.74 ps
+     - +26.2 to +30.2, −25.7 to −28.8 ps
+   * - trim_margin (at least 3 ps)
+     - 24.1 ps
+     - 17.7 ps
+     - 27.9 ps
+     - 10.8 to 27.8 ps
+   * - Inverter-driven deck's zero charge, threshold
+     - +5.84, +1.25 ps
+     - +10.15, +1.25 ps
+     - +4.08, +0.75 ps
+     - not run
 
 .. image:: pll_noise.png
 

@@ -151,4 +151,4 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - The fallback's ten transistor cycles put zero pump charge near +12.7 ps at tt and +25 ps at ss_hot, while the model carries the detector bench's 5.8 and 10.1 ps, and the bleed reaches about 28 and 24 ps a side, so at ss_hot the loop's offset seemed to lie past the trim's end.
      - frac_spur and calibration at ss_hot
      - Measure the offset with the loop's own edges, bring it near zero or widen the trim, and hold the trim's range against it at every corner and sample.
-     - Open. The offset bench (``make offset``, design/offset.toml) drives the detector through refbuf and the DTC and from the divider chain with the top level's loads. The early threshold moves with the zero-charge point, since both sit behind the same input flip-flops, so the trim nulls their difference: 3.8 ps at tt (reach +26.4 and −26.6 ps, margin 22.6 ps, ``make offset`` at commit 71ac474), 8.05 ps at ss_hot (reach +23.1 and −22.9 ps, margin 15.0 ps) and 2.3 ps at ff_cold (design runs at commit 63b806c), close to the inverter-driven deck's 4.6 and 8.9 ps that the model uses. The bench takes 25 to 33 CPU minutes a corner, so the trim_margin rows, the five samples and the model on the new figures are not built, and the case stands in ``signoff/pending``.
+     - Fixed in the benches; the circuit is unchanged. The detector driven with the loop's own edges (benches/detector_edges.py: the reference through refbuf and the DTC, fdiv from the divider chain with the top level's loads) shows the early threshold moving with the zero-charge point, since both sit behind the same input flip-flops, so the trim nulls only their difference. The model bench measures both that way at each corner and takes them as its static offset and threshold, and the rows trim_margin (model bench, every corner) and trim_margin_mismatch (offset bench, five samples) hold the bleed's reach, from a transient with the bleed at each end, at least 3 ps beyond the offset. In the whole ``make test`` run of commit e544bb4 (schematic) the model bench read an offset of 3.40, 6.66 and 2.99 ps (zero charge +13.47, +22.65 and +9.21 ps less threshold +10.07, +15.99 and +6.22 ps) against a reach of about ±27.5, ±24.3 and ±30.8 ps at tt, ss_hot and ff_cold, so trim_margin reads 24.1, 17.7 and 27.9 ps; the inverter-driven deck gives +5.84, +10.15 and +4.08 ps of zero charge. In the five samples the offset lies at −7.0 to +19.4 ps and trim_margin_mismatch reads 10.8 to 27.8 ps. The model bench took 32.4 and 35.5 CPU minutes at tt and ff_cold in that run, past the 30 of one bench run (``signoff/pending``, ci-budget). The bleed's settling after a change of code is not measured yet and is left to the logic's trim.

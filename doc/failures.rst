@@ -68,6 +68,12 @@ Detector, pump and filter
 - The model's static offset (5.8 ps at tt) came from a deck with both detector inputs driven through a kit inverter, while the loop's transistor cycles put zero charge at +13.7 ps (DR-28). The offset bench drives the detector with the loop's own edges, the reference through refbuf and the DTC and fdiv from the divider chain with pll_top's loads. In a design run at tt (before commit 342e701, three settling cycles and a 2.5 ps grid) it put the zero-charge point at +14.0 ps and the early threshold at +9.9 ps, so both moved by about 8.5 ps against the inverter-driven deck's 5.8 and 1.0 ps. Both sit behind the same input flip-flops, so a skew of the inputs moves them together, and the offset that the trim must null (zero charge less threshold) stayed at 4.1 ps against about 4.8 ps. At ss_hot fdiv rises in 127 ps (20 to 80%) and dref in 78 ps, both full swing. fdiv carries the next cell's modulus input and 10 fF of wire and is driven by the TSPC cell's small modout inverter. The slower edge likely makes the DN flip-flop switch later after fdiv's vdd/2 crossing than the UP flip-flop after dref's, which no run has separated yet. At ss_hot (offset bench, commit 63b806c) the zero-charge point reads +23.6 ps, the threshold +15.5 ps and the offset 8.1 ps, against a reach of +23.1 and −22.9 ps, so the trim margin is 15.0 ps. The circuit was not changed, since the tt design run leaves 21.8 ps (reach +25.9 and −27.1 ps about the offset) and ss_hot 15.0 ps against the row's 3 ps.
 - The first offset runs judged cycles from the third on. At ss_hot the pump and bias were still settling from the deck's start then, and the third cycle read 1.1 fC off the line through the later ones. The deck now settles for five cycles.
 - A run that switched the bleed from 0 to +15 codes between cycles moved the net charge by only 0.2 to 0.7 fC within four cycles at ss_hot, against about 1.5 fC for a settled bleed, and the fitted zero-charge point fell outside its own errors. The bleed's 15 nA units (L = 4 µm sources behind switches at vdd) take much longer than a few cycles to settle after a code change. Each end of the reach is now measured in a run with the bleed held from the start. The trim's first window is 16 cycles (160 ns), and the model moves the bleed current at once, so the bleed's settling after a step is open and has not been measured.
+- The offset bench took 25 to 33 CPU minutes a corner, too long for a row at every corner and in five samples. On the coarse run at tt, reltol 1e-3 in place of 1e-4 took 2.9 times less CPU and moved the zero-charge point by 0.02 ps, each cycle's error by at most 0.31 ps and no early bit. The bench now makes two runs, one with the bleed held at each end: the first on a coarse grid that places the threshold and that end's zero-charge point, the second on three points about its own end's zero-charge point, placed by the bleed's DC currents, and on fine threshold points. The bleed-free zero-charge point lies between the two ends in proportion to the DC currents; with the three-run bench that measured it, this read within 0.3 ps of it at tt and within 0.1 to 1.3 ps in three mismatch samples, worked by hand from their figures.
+- Taking the reach from the bleed's DC currents over the charge slope at bleed 0 read +27.6 and −27.2 ps at tt, against +26.5 and −26.6 ps from transients with the bleed held at each end (one design run at tt with both, on the working tree before the bench went into CI). There the charge slope was 83.8 and 84.5 µA with the bleed at +15 and −15 codes, against 80.9 µA at 0; in the mismatch samples the three slopes lie within 1 to 3% with no fixed order. The cause inside the pump was not separated. The bench keeps the transients, and the DC currents only place their points.
+- The first five mismatch samples of the cheaper bench put the zero-charge point at up to +31.6 ps and the threshold past +30 ps, outside its −5 to +30 ps coarse grid, and two samples failed on it. The grid now spans −20 to +55 ps in 7.5 ps steps, with fine points 1.5 ps apart.
+- At ff_cold the cheaper bench failed on the divider's start. In the alignment run, fdiv rose 4.09 ns after dref, so the last reference edge had no divider edge before the run ended. In the run with the bleed at −15 codes, the divider started three oscillator periods (1035 ps) away from the alignment run's phase, because that deck's operating point differs, and in the third mismatch sample's +15 run six periods (2069 ps) away. Every run now goes on for half a period past its last pad edge. A run whose settling cycles, planned at zero error, read more than 20 ps away is run once more with the alignment moved by what they read, since the same deck starts the divider the same way. Each of the two runs now has its own alignment run with the bleed at its code. With one alignment run at +15 codes, the +15 runs never slipped, while the −15 run at ff_cold slipped by 1035 ps in the offset bench and by 3104 ps in the model bench and was run again each time.
+- The rerun at ff_cold then failed on its charges: −17 to −23 fC a cycle where −3 fC was due. The divider's first edge came 10 ns before the first reference edge, so the detector's first DN pulse lasted a whole period. It threw the pump's replica node to 1.68 V against vctrl at 0.92 V, and the replica amplifier slewed it back at about 0.13 V a cycle, for eight cycles (design run of 20 cycles with the replica saved). At tt the fifth cycle already lies within 0.01 fC of the settled charge, but at ss_hot the fourth still moved by 1.2 fC from the third, and after a bad start five settling cycles are far too few. Holding the pump through the first cycle with its hold input was tried at tt and settled worse (the fourth cycle 0.15 fC off against 0.08), and was not kept. Each run first settled for six cycles and was run again with fourteen when its last two settling cycles differed by more than 0.15 fC, but at ff_cold every run was run again, and with a slipped divider as well a run passed the bench's 20 minutes. Each run now settles for nine cycles, and sixteen when the check fails.
+- With the detector on the loop's own edges inside it, the model bench took 32.4, 28.7 and 35.5 CPU minutes at tt, ss_hot and ff_cold in the whole run of e544bb4, against 18.0, 16.9 and 17.7 in that of 3c0fc28, and so passed the 30 minutes of one bench run at two corners. The measurement adds two alignment runs, two runs of about 20 cycles and a run made again at ff_cold, and the run shared the machine with more ngspice processes than cores, which raised the loop bench's CPU minutes by 3.8 to 5.6 with no change to it. Not fixed yet: the nine settling cycles a run are the largest part that the measurement could lose.
 
 Reference buffer and DTC
 ------------------------

@@ -43,6 +43,59 @@ class Plan(unittest.TestCase):
             edges.Plan.segments(([], 0, 1))
 
 
+class PhaseSlip(unittest.TestCase):
+    def settle(self, last_two, judged=(10e-12, -5e-12)):
+        return [0.0] * (edges.SETTLE_CYCLES - 2) + list(last_two) + list(judged)
+
+    def test_settled_run_reads_no_slip(self):
+        self.assertEqual(edges.phase_slip(self.settle([1.0e-12, 1.1e-12])), 0.0)
+
+    def test_slip_either_way(self):
+        # three oscillator periods at 2.9 GHz either way, as at ff_cold
+        self.assertAlmostEqual(edges.phase_slip(self.settle([1035.5e-12, 1035.6e-12])) * 1e12, 1035.55)
+        self.assertAlmostEqual(edges.phase_slip(self.settle([-1034.4e-12, -1034.5e-12])) * 1e12, -1034.45)
+
+    def test_judged_cycles_do_not_count(self):
+        self.assertEqual(edges.phase_slip(self.settle([0.5e-12, 0.5e-12], judged=(400e-12, 500e-12))), 0.0)
+
+    def test_short_or_missing_settling_fails(self):
+        with self.assertRaises(BenchError):
+            edges.phase_slip([0.0, 1e-12])
+        with self.assertRaises(BenchError):
+            edges.phase_slip(self.settle([np.nan, 1e-12]))
+
+
+class SettleDrift(unittest.TestCase):
+    # charge[k - 1] is cycle k's: with six settling cycles, cycles 4 and 5 are charge[3] and charge[4]
+    def test_settled_run(self):
+        charge = [-12.03e-15, -0.65e-15, 1.55e-15, 1.26e-15, 1.17e-15, 3.0e-15, -2.0e-15]
+        self.assertAlmostEqual(edges.settle_drift(charge, 6) * 1e15, 0.09)
+
+    def test_slewing_run_either_way(self):
+        falling = [19.31e-15, 4.79e-15, -4.51e-15, -11.28e-15, -17.13e-15, 0.0]
+        self.assertAlmostEqual(edges.settle_drift(falling, 6) * 1e15, 5.85)
+        rising = [-value for value in falling]
+        self.assertAlmostEqual(edges.settle_drift(rising, 6) * 1e15, 5.85)
+        self.assertGreater(edges.settle_drift(falling, 6), edges.SETTLE_CHARGE)
+
+    def test_judged_cycles_do_not_count(self):
+        self.assertAlmostEqual(edges.settle_drift([0.0, 0.0, 0.0, 1e-15, 1e-15, 9e-15, -9e-15], 6), 0.0)
+
+    def test_short_or_missing_charges_fail(self):
+        with self.assertRaises(BenchError):
+            edges.settle_drift([1e-15, 1e-15, 1e-15], 6)
+        with self.assertRaises(BenchError):
+            edges.settle_drift([0.0, 0.0, 0.0, np.nan, 1e-15, 0.0], 6)
+
+    def test_longer_settling_plan(self):
+        plan = edges.Plan.segments(([1e-12, 2e-12], 15, 1), settle=edges.SETTLE_LONG)
+        self.assertEqual(plan.judged, [False] * edges.SETTLE_LONG + [True, True, False])
+        self.assertEqual(plan.errors[:edges.SETTLE_LONG], [0.0] * edges.SETTLE_LONG)
+        self.assertEqual(set(plan.bleeds), {15})
+        with self.assertRaises(BenchError):
+            edges.Plan.segments(([1e-12], 0, 1), settle=1)
+
+
 class Sources(unittest.TestCase):
     def test_later_pad_edge_for_a_larger_error(self):
         shifts = edges.shifts([0.0, 10e-12, -5e-12], aligned=-497e-12)
@@ -68,6 +121,18 @@ class Sources(unittest.TestCase):
     def test_bleed_past_the_dac_fails(self):
         with self.assertRaises(BenchError):
             edges.bleed_sources([0, 16])
+
+    def test_run_reaches_past_the_latest_pad_edge(self):
+        where = SimpleNamespace(name="tt", vdd=1.8, header=Path("header.spice"), netlist=Path("cells.spice"))
+        stops = []
+        for shifts, tail in (([0.0, 0.0], 0.0), ([4e-9, 4.02e-9], 0.0), ([-4e-9, -3.98e-9], 0.0), ([0.0, 0.0], PERIOD / 2)):
+            line = next(line for line in edges.deck(where, "run", 0.9, shifts, tail=tail).split("\n") if line.startswith("tran "))
+            stops.append(float(line.split()[2]))
+        last = edges.FIRST_RISE + PERIOD
+        self.assertAlmostEqual(stops[0], last + PERIOD / 2, delta=1e-15)
+        self.assertAlmostEqual(stops[1], last + 4.02e-9 + PERIOD / 2, delta=1e-15)
+        self.assertAlmostEqual(stops[2], last + PERIOD / 2, delta=1e-15)
+        self.assertAlmostEqual(stops[3], last + PERIOD, delta=1e-15)
 
     def test_unknown_corner_has_no_swing(self):
         with self.assertRaises(BenchError):
@@ -121,6 +186,21 @@ class ZeroCharge(unittest.TestCase):
         self.assertAlmostEqual(zero * 1e12, 14, places=6)
         self.assertAlmostEqual(slope * 1e6, 80, places=6)
 
+    def test_span_keeps_a_far_bend_out(self):
+        # a line through 14 ps at 80 uA, bent to 120 uA past +45 ps, as a coarse grid to +70 ps might see it
+        errors = np.arange(-20, 70.1, 7.5) * 1e-12
+        sweep = self.sweep(errors)
+        sweep.charge = np.where(errors > 45e-12, sweep.charge - 40e-6 * (errors - 45e-12), sweep.charge)
+        whole, _ = edges.zero_charge(sweep)
+        near, slope = edges.zero_charge(sweep, span=20e-12)
+        self.assertGreater(abs(whole * 1e12 - 14), 0.5)
+        self.assertAlmostEqual(near * 1e12, 14, places=6)
+        self.assertAlmostEqual(slope * 1e6, 80, places=6)
+
+    def test_span_with_too_few_points_fails(self):
+        with self.assertRaises(BenchError):
+            edges.zero_charge(self.sweep(np.array([-40, 14, 70]) * 1e-12), span=20e-12)
+
     def test_point_outside_the_errors_fails(self):
         with self.assertRaises(BenchError):
             edges.zero_charge(self.sweep(np.arange(20, 41, 5) * 1e-12))
@@ -142,24 +222,67 @@ class ZeroCharge(unittest.TestCase):
 
 class Trim(unittest.TestCase):
     def test_reach_each_way(self):
-        plus, minus = offset.trim_reach(14e-12, 41e-12, -12e-12)
+        plus, minus = edges.trim_reach(14e-12, 41e-12, -12e-12)
         self.assertAlmostEqual(plus * 1e12, 26)
         self.assertAlmostEqual(minus * 1e12, -27)
 
     def test_swapped_bleed_fails(self):
         with self.assertRaises(BenchError):
-            offset.trim_reach(14e-12, -12e-12, 41e-12)
+            edges.trim_reach(14e-12, -12e-12, 41e-12)
 
     def test_margin_to_the_nearer_end_in_both_orders(self):
-        self.assertAlmostEqual(offset.trim_margin(4e-12, 26e-12, -27e-12) * 1e12, 22)
-        self.assertAlmostEqual(offset.trim_margin(-4e-12, 27e-12, -26e-12) * 1e12, 22)
+        self.assertAlmostEqual(edges.trim_margin(4e-12, 26e-12, -27e-12) * 1e12, 22)
+        self.assertAlmostEqual(edges.trim_margin(-4e-12, 27e-12, -26e-12) * 1e12, 22)
 
     def test_offset_past_the_reach_reads_negative(self):
-        self.assertAlmostEqual(offset.trim_margin(30e-12, 26e-12, -27e-12) * 1e12, -4)
+        self.assertAlmostEqual(edges.trim_margin(30e-12, 26e-12, -27e-12) * 1e12, -4)
 
     def test_missing_value_fails(self):
         with self.assertRaises(BenchError):
-            offset.trim_margin(np.nan, 26e-12, -27e-12)
+            edges.trim_margin(np.nan, 26e-12, -27e-12)
+
+
+class BleedEnds(unittest.TestCase):
+    CURRENTS = {"off": 0.03e-9, "plus": 220.03e-9, "minus": -179.97e-9}
+
+    def test_minus_guess(self):
+        # 400 nA between the ends for 10 ns is 4 fC, which 80 uA of slope takes 50 ps to cancel
+        self.assertAlmostEqual(edges.minus_guess(41.5e-12, 80e-6, self.CURRENTS) * 1e12, -8.5)
+        self.assertAlmostEqual(edges.minus_guess(41.5e-12, 160e-6, self.CURRENTS) * 1e12, 16.5)
+
+    def test_minus_guess_refuses_a_bad_slope_or_missing_current(self):
+        with self.assertRaises(BenchError):
+            edges.minus_guess(41.5e-12, -80e-6, self.CURRENTS)
+        with self.assertRaises(BenchError):
+            edges.minus_guess(41.5e-12, 80e-6, {"plus": 200e-9})
+
+    def test_bleed_free_point_in_proportion(self):
+        # off lies 180 of 400 nA above the minus end
+        self.assertAlmostEqual(edges.bleed_free_zero(41.5e-12, -8.5e-12, self.CURRENTS) * 1e12, 14.0)
+        symmetric = {"off": 0.0, "plus": 200e-9, "minus": -200e-9}
+        self.assertAlmostEqual(edges.bleed_free_zero(40e-12, -12e-12, symmetric) * 1e12, 14.0)
+
+    def test_bleed_free_point_refuses_swapped_or_missing_currents(self):
+        with self.assertRaises(BenchError):
+            edges.bleed_free_zero(41.5e-12, -8.5e-12, {"off": 0.0, "plus": -200e-9, "minus": 200e-9})
+        with self.assertRaises(BenchError):
+            edges.bleed_free_zero(41.5e-12, -8.5e-12, self.CURRENTS | {"off": np.nan})
+
+    def test_swapped_ends_fail_the_reach(self):
+        zero = edges.bleed_free_zero(-8.5e-12, 41.5e-12, self.CURRENTS)
+        with self.assertRaises(BenchError):
+            edges.trim_reach(zero, -8.5e-12, 41.5e-12)
+
+    def test_deck_sets_both_ends(self):
+        where = SimpleNamespace(vdd=1.8, header=Path("header.spice"), netlist=Path("cells.spice"))
+        text = edges.bleed_deck(where, "bleed", 0.9)
+        control = text.split(".control")[1]
+        plus, minus = control.split("let bleed_plus")[0], control.split("let bleed_plus")[1]
+        for bit in range(4):
+            self.assertIn(f"alter vs{bit} dc = 1.8", plus)
+        self.assertIn("alter vs4 dc = 0", plus)
+        self.assertIn("alter vs4 dc = 1.8", minus)
+        self.assertIn("vset vctrl 0 dc 0.900000", text)
 
 
 class EdgeFigures(unittest.TestCase):
