@@ -1,9 +1,10 @@
 """Detector and pump into a held vctrl, driven by the loop's own edges: the reference through refbuf and the DTC,
 the divider edge from the div_cml and div_tspc chain at N = 29.
 
-Two transients, one with the bleed held at each end of its range, give the zero-charge point and charge slope at
-each end, so the bleed's reach, and the early threshold from both; the bleed-free zero-charge point lies between
-the two ends in proportion to the bleed's DC current."""
+For the offset bench (measure), two transients, one with the bleed held at each end of its range, give the
+zero-charge point and charge slope at each end, so the bleed's reach, and the early threshold from both; the
+bleed-free zero-charge point lies between the two ends in proportion to the bleed's DC current. For the model bench
+(zero_and_threshold), one transient with the bleed off gives the zero-charge point and the early threshold alone."""
 
 from dataclasses import dataclass
 
@@ -21,13 +22,19 @@ DIVIDE = 29
 OSCILLATOR_HZ = DIVIDE / PERIOD
 DTC_CODE = dtc_noise.MIDDLE_CODE
 FIRST_RISE = 11e-9
-# Cycles at zero error before the judged ones. The divider's first edges come at whatever phase it starts at, so
-# the detector's first pulse can last most of a period and throw the pump's replica node off by up to 0.8 V, which
-# its amplifier slews back at about 0.13 V a cycle: about four cycles at tt (the fifth within 0.01 fC of the
-# settled charge), eight at ff_cold, where six were too few in every run. A run whose last two settling cycles
-# differ by more than SETTLE_CHARGE is run again with SETTLE_LONG of them.
-SETTLE_CYCLES = 9
-SETTLE_LONG = 16
+# The pad starts high, and the DTC gives an edge only for a rise after a fall, so the first rise comes after a fall
+# at FIRST_FALL or half a period before it, whichever is later, and at least FIRST_LOW after that fall.
+FIRST_FALL = 0.2e-9
+FIRST_LOW = 1e-9
+EARLIEST_RISE = FIRST_FALL + FIRST_LOW
+# Cycles at zero error before the judged ones. The divider starts at any phase, and a divider edge with no
+# reference edge near it makes a detector pulse of most of a period, which throws the pump's replica node off by
+# up to 0.8 V; its amplifier slews it back at about 0.13 V a cycle, for eight cycles at ff_cold. So each run moves
+# its first reference edge onto the divider's first edge as the alignment run saw it, as early as the pad allows
+# (start), and ends an earlier divider edge at once with a pad edge at EARLIEST_RISE. A run whose last two
+# settling cycles differ by more than SETTLE_CHARGE is run again with SETTLE_LONG of them.
+SETTLE_CYCLES = 4
+SETTLE_LONG = 9
 SETTLE_CHARGE = 0.15e-15
 ALIGN_CYCLES = 3
 BLEED_CODES = 15
@@ -50,18 +57,31 @@ def swing(corner_name):
     return SWING_VPPD[corner_name]
 
 
-def reference_source(shifts):
-    """PWL of the reference pad's source: high, then one 100 MHz cycle a shift, each rising edge (and the falling
-    edge half a period before it) moved later by its shift. The DTC resets on the falling edge."""
+def pad_rises(shifts, first=FIRST_RISE, early=False):
+    """Rising edges of the reference pad: one 100 MHz cycle a shift from first, each moved later by its shift, and
+    with early an edge at EARLIEST_RISE before them."""
+    rises = [first + k * PERIOD + shift for k, shift in enumerate(shifts)]
+    return [EARLIEST_RISE] * bool(early) + rises
+
+
+def reference_source(rises):
+    """PWL of the reference pad's source: high from the start, then a rising edge at each of rises after a falling
+    edge half a period before it, the first one's no earlier than FIRST_FALL. The DTC resets while the pad is low."""
     points = ["0 {vdd}"]
-    for k, shift in enumerate(shifts):
-        rise = FIRST_RISE + k * PERIOD + shift
-        fall = rise - PERIOD / 2
+    for k, rise in enumerate(rises):
+        if k:
+            fall = rise - PERIOD / 2
+            if fall <= rises[k - 1] + 2 * EDGE:
+                raise BenchError(f"a pad edge at {rise * 1e9:.3f} ns leaves no high time after the one before it")
+        else:
+            fall = max(FIRST_FALL, rise - PERIOD / 2)
+            if rise < EARLIEST_RISE:
+                raise BenchError(f"the pad's first edge at {rise * 1e9:.3f} ns comes before {EARLIEST_RISE * 1e9:.1f} ns")
         points += [f"{fall:.6e} {{vdd}}", f"{fall + EDGE:.6e} 0", f"{rise:.6e} 0", f"{rise + EDGE:.6e} {{vdd}}"]
     return " ".join(points)
 
 
-def bleed_sources(bleeds):
+def bleed_sources(bleeds, first=FIRST_RISE):
     """The bleed code of each cycle on s0 to s4 as the logic drives them, through 1 kohm with 50 ps edges. A new
     code is launched a quarter period before its cycle's pad edge, and a negative code sets the sign bit s4."""
     bleeds = [int(value) for value in bleeds]
@@ -74,7 +94,7 @@ def bleed_sources(bleeds):
         points = [f"0 {LEVELS[levels[0]]}"]
         for k in range(1, len(levels)):
             if levels[k] != levels[k - 1]:
-                launch = FIRST_RISE + k * PERIOD - PERIOD / 4
+                launch = first + k * PERIOD - PERIOD / 4
                 points += [f"{launch:.6e} {LEVELS[levels[k - 1]]}", f"{launch + BIT_EDGE:.6e} {LEVELS[levels[k]]}"]
         lines += [f"v{name} {name}_drive 0 pwl({' '.join(points)})", f"r{name} {name}_drive {name} 1k"]
     return "\n".join(lines)
@@ -102,9 +122,10 @@ def code_lines(code=DTC_CODE):
 OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-7 chgtol=1e-17"
 
 
-def deck(where, name, vctrl, shifts, bleeds=None, tail=0.0):
-    """The run ends half a period after the last pad edge, moved by the largest shift, and tail after that."""
-    stop = FIRST_RISE + (len(shifts) - 0.5) * PERIOD + max(0.0, max(shifts)) + tail
+def deck(where, name, vctrl, shifts, bleeds=None, tail=0.0, first=FIRST_RISE, early=False):
+    """The run ends half a period after the last pad edge, moved by the largest shift, and tail after that. first
+    and early place the pad's edges as pad_rises does."""
+    stop = first + (len(shifts) - 0.5) * PERIOD + max(0.0, max(shifts)) + tail
     amplitude = swing(where.name) / 4
     return pb.deck(where, "detector and pump into a held vctrl, on the loop's own edges", f"""
 {OPTIONS}
@@ -115,7 +136,7 @@ xbias vdd 0 pd ib_vco ib_cp ib_div ib_dtc ib_buf vhold bias
 {bias_loads()}
 
 * reference pad through 50 ohm with 150 ps edges, as in the loop bench
-vref ref_source 0 pwl({reference_source(shifts)})
+vref ref_source 0 pwl({reference_source(pad_rises(shifts, first, early))})
 rref ref_source ref_in 50
 xrefbuf vdd 0 ref_in refclk refbuf
 xdtc vdd 0 refclk dref c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ib_dtc dtc
@@ -141,7 +162,7 @@ xcp vdd 0 up upb dn dnb pump_out ib_cp vhold hold t0 t1 t2 s0 s1 s2 s3 s4 cp
 vprobe pump_out vctrl 0
 vset vctrl 0 dc {vctrl:.6f}
 {static_controls()}
-{bleed_sources(bleeds or [0] * len(shifts))}
+{bleed_sources(bleeds or [0] * len(shifts), first)}
 
 * wire loads of pll_top
 cw_outp outp 0 12f
@@ -171,13 +192,46 @@ wrdata {name}.txt v(ref_in) v(refclk) v(dref) v(fdiv) v(early) v(up) v(dn) i(vpr
 """)
 
 
-def cycles(time, dref, fdiv, level, count):
-    """Detector error of each reference edge at dref against fdiv, and the bounds halfway between dref edges."""
+def cycles(time, dref, fdiv, level, count, skip=0):
+    """Detector error of each reference edge at dref against fdiv, and the bounds halfway between dref edges,
+    leaving out the first skip edges (an early pad edge that is no cycle of the plan)."""
     rising = pb.crossings(time, dref, level, rising=True)
-    if len(rising) != count:
-        raise BenchError(f"{len(rising)} reference edges at the detector for {count} cycles")
+    if len(rising) != count + skip:
+        raise BenchError(f"{len(rising)} reference edges at the detector for {count} cycles and {skip} early edges")
+    rising = rising[skip:]
     errors = detector.errors_ps(rising, pb.crossings(time, fdiv, level, rising=True), PERIOD) * 1e-12
     return errors, rising + PERIOD / 2
+
+
+@dataclass
+class Aligned:
+    """What an alignment run read: the error of the unshifted pad at the detector, the divider's first edge and
+    the delay from a pad edge to dref, each at vdd/2."""
+    error: float
+    fdiv_first: float
+    delay: float
+
+
+def start(aligned, shift, planned):
+    """First pad edge's time at zero shift, and whether an early pad edge is needed, for a run whose first cycle
+    has shift and planned error. The run's edges are moved whole periods earlier for as long as the first stays
+    at or after EARLIEST_RISE and its divider edge at or after the divider's first. A divider edge still left
+    before that one is ended by the early edge, whose detector pulse is then at most about its delay long."""
+    values = np.array([aligned.error, aligned.fdiv_first, aligned.delay, shift, planned], float)
+    if not np.all(np.isfinite(values)) or not 0 < aligned.delay < PERIOD:
+        raise BenchError("the start needs a finite alignment, with a delay under a period, shift and planned error")
+    first = FIRST_RISE
+
+    def divider_edge(first):
+        return first + shift + aligned.delay - planned
+
+    while (first - PERIOD + shift >= EARLIEST_RISE
+           and divider_edge(first - PERIOD) >= aligned.fdiv_first - PERIOD / 2):
+        first -= PERIOD
+    if first + shift < EARLIEST_RISE:
+        raise BenchError(f"the first pad edge at {(first + shift) * 1e9:.3f} ns comes before {EARLIEST_RISE * 1e9:.1f} ns")
+    early = aligned.fdiv_first < divider_edge(first) - PERIOD / 2
+    return first, early
 
 
 @dataclass
@@ -241,11 +295,13 @@ def run(where, name, vctrl, parts, aligned):
     while True:
         plan = Plan.segments(*parts, settle=settle)
         count = len(plan.errors)
-        text = deck(where, name, vctrl, shifts(plan.errors, aligned), plan.bleeds, tail=PERIOD / 2)
+        moved = shifts(plan.errors, aligned.error)
+        first, early = start(aligned, moved[0], plan.errors[0])
+        text = deck(where, name, vctrl, moved, plan.bleeds, tail=PERIOD / 2, first=first, early=early)
         pb.run(where, name, text, minutes=20)
         wave = pb.waveforms(where.folder / f"{name}.txt")
         time, level = wave["time"], where.vdd / 2
-        errors, bounds = cycles(time, wave["v(dref)"], wave["v(fdiv)"], level, count)
+        errors, bounds = cycles(time, wave["v(dref)"], wave["v(fdiv)"], level, count, skip=int(early))
         # bound k - 1 to bound k holds cycle k
         charge = pump_bench.charges(time, wave["i(vprobe)"], bounds[:count - 1])
         slip = phase_slip(errors, settle)
@@ -254,7 +310,9 @@ def run(where, name, vctrl, parts, aligned):
             if slipped:
                 raise BenchError(f"{name}: the settling cycles still read {slip * 1e12:.1f} ps after a second alignment")
             print(f"{name}: the divider started {slip * 1e12:.1f} ps away from the alignment run; run again")
-            slipped, aligned = True, aligned + slip
+            # a larger error is a divider edge that came earlier
+            slipped = True
+            aligned = Aligned(aligned.error + slip, aligned.fdiv_first - slip, aligned.delay)
         elif drift > SETTLE_CHARGE:
             if extended:
                 raise BenchError(f"{name}: the last two of {settle} settling cycles still differ by {drift * 1e15:.2f} fC")
@@ -293,12 +351,31 @@ def alignment(where, vctrl, name, bleed=0):
 
     The divider starts at any phase, so the run goes on for half a period more, which gives the last reference
     edge a divider edge on either side whatever the phase, and the shifts may move the pad by up to half a period.
-    The bleed is held at the code of the run that comes next, whose deck then starts the divider the same way."""
+    The bleed is held at the code of the run that comes next, whose deck then starts the divider the same way. The
+    run also gives the divider's first edge and the delay from the pad to dref, which place the next run's start."""
     pb.run(where, name, deck(where, name, vctrl, [0.0] * ALIGN_CYCLES, [bleed] * ALIGN_CYCLES, tail=PERIOD / 2),
            minutes=5)
     wave = pb.waveforms(where.folder / f"{name}.txt")
-    errors, _ = cycles(wave["time"], wave["v(dref)"], wave["v(fdiv)"], where.vdd / 2, ALIGN_CYCLES)
-    return settled_error(errors)
+    time, level = wave["time"], where.vdd / 2
+    errors, bounds = cycles(time, wave["v(dref)"], wave["v(fdiv)"], level, ALIGN_CYCLES)
+    return Aligned(settled_error(errors), *first_edge_and_delay(time, wave["v(dref)"], wave["v(fdiv)"], level,
+                                                                pad_rises([0.0] * ALIGN_CYCLES)))
+
+
+def first_edge_and_delay(time, dref, fdiv, level, rises):
+    """The divider's first rising edge, and the mean delay from the pad's rises (at the middle of their ramps) to
+    dref's, refused unless they agree within a picosecond, since the DTC has then not settled."""
+    divider = pb.crossings(time, fdiv, level, rising=True)
+    reference = pb.crossings(time, dref, level, rising=True)
+    if len(divider) == 0 or len(reference) != len(rises):
+        raise BenchError(f"{len(divider)} divider edges, and {len(reference)} reference edges for {len(rises)} pad edges")
+    delays = reference - (np.asarray(rises, float) + EDGE / 2)
+    if not np.all((delays > 0) & (delays < PERIOD)):
+        raise BenchError("a reference edge at the detector does not follow its pad edge within a period")
+    tail = delays[-2:]
+    if np.ptp(tail) > 1e-12:
+        raise BenchError(f"the delay from the pad to dref still moves by {np.ptp(tail) * 1e12:.2f} ps")
+    return float(divider[0]), float(np.mean(tail))
 
 
 def settled_error(errors, last=2, tolerance=1e-12):
@@ -463,7 +540,7 @@ def measure(where, vctrl, prefix):
     of its own at its bleed code, whose deck starts the divider alike."""
     aligned = {sign: alignment(where, vctrl, f"{prefix}_align_{name}", sign * BLEED_CODES)
                for sign, name in ((1, "plus"), (-1, "minus"))}
-    found = {"aligned": aligned[1], "currents": bleed_currents(where, vctrl, f"{prefix}_bleed")}
+    found = {"aligned": aligned[1].error, "currents": bleed_currents(where, vctrl, f"{prefix}_bleed")}
     plus, wave = run(where, f"{prefix}_plus", vctrl, [(COARSE_GRID, BLEED_CODES, 7)], aligned[1])
     found["wave"] = wave
     found["plus"], found["slope_plus"] = zero_charge(plus, FIT_SPAN)
@@ -479,6 +556,24 @@ def measure(where, vctrl, prefix):
     found["reach_plus"], found["reach_minus"] = trim_reach(found["zero"], found["plus"], found["minus"])
     found["margin"] = trim_margin(found["offset"], found["reach_plus"], found["reach_minus"])
     return found
+
+
+# The model bench's run: the bleed off, and errors 2.5 ps apart over every corner's early threshold (+6 to +16 ps
+# on the schematic) and zero-charge point (+9 to +23 ps), with 10 to 20 ps of room below and above. A point outside
+# the grid fails the run (threshold, zero_charge) rather than being carried out of it.
+MODEL_GRID = tuple(np.arange(-6, 34.1, 2.5) * 1e-12)
+
+
+def zero_and_threshold(where, vctrl, prefix, grid=MODEL_GRID):
+    """Early threshold, zero-charge point and charge slope with the bleed off, and the offset that the trim must
+    null, from one alignment run and one run over grid: what the model takes from the loop's own edges. The
+    trim's reach needs the two runs of measure, which the offset bench makes."""
+    aligned = alignment(where, vctrl, f"{prefix}_align", 0)
+    sweep, wave = run(where, prefix, vctrl, [(grid, 0, 23)], aligned)
+    zero, slope = zero_charge(sweep, FIT_SPAN)
+    level = threshold(sweep.errors, sweep.early)
+    return {"aligned": aligned.error, "zero": zero, "slope": slope, "threshold": level, "offset": zero - level,
+            "wave": wave}
 
 
 def edge_figures(time, signal, level, rising=True):

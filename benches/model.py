@@ -10,9 +10,9 @@ schematic simulations. What is simulated and what is built from it:
   through a kit inverter, with the divider edge stepped around the reference edge, which gives the reset pulse,
   and 1 ns UP and DN pulses there and at both ends of the channels' control range, which give Icp;
 - the loop's own edges (benches/detector_edges.py): the detector driven through refbuf and the DTC and from the
-  divider chain at the middle channel's vctrl, in two transients, one with the bleed held at each end, which give
-  the early threshold and the zero-charge points at both ends, so the offset trim's reach and margin, and between
-  them by the bleed's DC currents the bleed-free zero-charge point (the static offset);
+  divider chain at the middle channel's vctrl, in one transient with the bleed off after a short one that aligns
+  the reference pad, which gives the early threshold and the zero-charge point (the static offset); the offset
+  trim's reach against them is the offset bench's;
 - lock window: a second transient of the detector at the middle channel, with the divider stepped over both edges
   of the window, read on the outside output;
 - filter: an .ac of the lpf cell, fitted to R, C1 and C2, and an .ac of the oscillator's vctrl input at its DC
@@ -73,7 +73,7 @@ HOLD_SPAN = 0.05
 PERIOD = 1 / REFERENCE_HZ
 SETTLE_CYCLES = 3
 # 0.5 ps steps near coincidence, where design runs put the threshold, and coarser ones out to 14 ps
-THRESHOLD_GRID = tuple(np.concatenate([np.arange(-2.5, 2.51, 0.5), [-14, -8, -4, 4, 8, 14]]) * 1e-12)
+THRESHOLD_GRID = tuple(np.array([-14, -8, -4, -2, -1, 0, 1, 2, 4, 8, 14]) * 1e-12)
 THRESHOLD_STEPS = len(THRESHOLD_GRID)
 LONG_OFFSET = 1e-9
 
@@ -523,8 +523,8 @@ def lock_window(offsets, outside):
     return min(sides), sides[0], sides[1]
 
 
-# divider offsets either side, over the window of ±80 to ±130 ps that the corners give
-WINDOW_GRID = tuple(np.arange(50, 181, 10) * 1e-12)
+# divider offsets either side, over the window of ±80 to ±130 ps that the corners give, with 20 ps below and 40 ps above
+WINDOW_GRID = tuple(np.arange(60, 171, 10) * 1e-12)
 
 
 def window_plan():
@@ -905,7 +905,7 @@ def measure(where, timer):
     pulse_plan = [0.0] + LONG_PULSES
     with ThreadPoolExecutor(PARALLEL) as pool:
         detector_job = pool.submit(detector_run, where, "model_detector", middle[1], threshold_plan())
-        edges_job = pool.submit(edges.measure, where, middle[1], "model_edges")
+        edges_job = pool.submit(edges.zero_and_threshold, where, middle[1], "model_edges")
         codes = dtc_codes()
         dtc_job = pool.submit(dtc_bench.run_codes, where, "model_dtc", codes, DTC_SETTINGS)
         ends = [pool.submit(detector_run, where, f"model_pulses{k}", vctrl, pulse_plan, 1)
@@ -945,10 +945,8 @@ def measure(where, timer):
     # beside them, since both move with the skew of the detector's inputs.
     parameters.early_threshold = own["threshold"]
     parameters.static_offset = own["zero"]
-    print(f"loop's own edges at vctrl {middle[1]:.3f} V: zero charge {own['zero'] * 1e12:+.2f} ps, early threshold "
-          f"{own['threshold'] * 1e12:+.2f} ps, charge slopes {own['slope_plus'] * 1e6:.2f} and "
-          f"{own['slope_minus'] * 1e6:.2f} uA at either end of the bleed, which reaches {own['reach_plus'] * 1e12:+.2f} "
-          f"and {own['reach_minus'] * 1e12:+.2f} ps; inverter-driven "
+    print(f"loop's own edges at vctrl {middle[1]:.3f} V, bleed off: zero charge {own['zero'] * 1e12:+.2f} ps, early "
+          f"threshold {own['threshold'] * 1e12:+.2f} ps, charge slope {own['slope'] * 1e6:.2f} uA; inverter-driven "
           f"deck: zero charge {found['static_offset'] * 1e12:+.2f} ps, threshold {found['early_threshold'] * 1e12:+.2f} ps")
     parameters.lock_window = window
     parameters.r, parameters.c1, parameters.c2, parameters.c_vctrl = r, c1, c2, c_vctrl
@@ -1001,8 +999,7 @@ def measure(where, timer):
         "bleed_step_na": parameters.bleed_step * 1e9, "leakage_na": float(np.max(np.abs(leakage))) * 1e9,
         "reset_pulse_ps": parameters.reset_pulse * 1e12,
         "static_offset_ps": parameters.static_offset * 1e12, "early_threshold_ps": parameters.early_threshold * 1e12,
-        "offset_ps": own["offset"] * 1e12, "reach_plus_ps": own["reach_plus"] * 1e12,
-        "reach_minus_ps": own["reach_minus"] * 1e12, "trim_margin_ps": own["margin"] * 1e12,
+        "offset_ps": own["offset"] * 1e12, "charge_slope_ua": own["slope"] * 1e6,
         "inverter_offset_ps": found["static_offset"] * 1e12, "inverter_threshold_ps": found["early_threshold"] * 1e12,
         "lock_window_ps": window * 1e12, "window_early_ps": window_early * 1e12, "window_late_ps": window_late * 1e12,
         "vhold_v": vhold, "hold_kohm": hold_resistance / 1e3,

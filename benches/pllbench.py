@@ -62,15 +62,22 @@ def run(where, name, text, minutes=30):
         seconds = max(1, int(minutes * 60))
         resource.setrlimit(resource.RLIMIT_CPU, (seconds, seconds + 5))
 
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=where.folder, capture_output=True, text=True,
-                          preexec_fn=limit)
-    log = done.stdout + done.stderr
-    (where.folder / f"{name}.log").write_text(log)
-    if done.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+    # The run's own CPU time is read from its exit status (wait4), since the bench runs decks side by side.
+    out_path, err_path = where.folder / f"{name}.out", where.folder / f"{name}.err"
+    with open(out_path, "w") as out, open(err_path, "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=where.folder, stdout=out, stderr=err,
+                                   stdin=subprocess.DEVNULL, preexec_fn=limit)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = out_path.read_text(errors="replace") + err_path.read_text(errors="replace")
+    out_path.unlink()
+    err_path.unlink()
+    (where.folder / f"{name}.log").write_text(log + f"ngspice CPU seconds: {usage.ru_utime + usage.ru_stime:.1f}\n")
+    if process.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
         raise BenchError(f"{name}: ngspice ran past {minutes} CPU minutes")
     found = [line.strip() for line in ERRORS.findall(log) if "measure" not in line.lower()]
-    if done.returncode or found:
-        raise BenchError(f"{name}: ngspice failed ({found[0] if found else f'exit {done.returncode}'}); see {name}.log")
+    if process.returncode or found:
+        raise BenchError(f"{name}: ngspice failed ({found[0] if found else f'exit {process.returncode}'}); see {name}.log")
     return log
 
 

@@ -75,6 +75,9 @@ Detector, pump and filter
 - The rerun at ff_cold then failed on its charges: −17 to −23 fC a cycle where −3 fC was due. The divider's first edge came 10 ns before the first reference edge, so the detector's first DN pulse lasted a whole period. It threw the pump's replica node to 1.68 V against vctrl at 0.92 V, and the replica amplifier slewed it back at about 0.13 V a cycle, for eight cycles (design run of 20 cycles with the replica saved). At tt the fifth cycle already lies within 0.01 fC of the settled charge, but at ss_hot the fourth still moved by 1.2 fC from the third, and after a bad start five settling cycles are far too few. Holding the pump through the first cycle with its hold input was tried at tt and settled worse (the fourth cycle 0.15 fC off against 0.08), and was not kept. Each run first settled for six cycles and was run again with fourteen when its last two settling cycles differed by more than 0.15 fC, but at ff_cold every run was run again, and with a slipped divider as well a run passed the bench's 20 minutes. Each run now settles for nine cycles, and sixteen when the check fails.
 - With the detector on the loop's own edges inside it, the model bench took 32.4, 28.7 and 35.5 CPU minutes at tt, ss_hot and ff_cold in the whole run of e544bb4, against 18.0, 16.9 and 17.7 in that of 3c0fc28, and so passed the 30 minutes of one bench run at two corners. The measurement adds two alignment runs, two runs of about 20 cycles and a run made again at ff_cold, and the run shared the machine with more ngspice processes than cores, which raised the loop bench's CPU minutes by 3.8 to 5.6 with no change to it. Not fixed yet: the nine settling cycles a run are the largest part that the measurement could lose.
 
+- The model bench's measurement on the loop's own edges had two alignment runs, a DC run and two transients of about 20 cycles, nine of them settling cycles, about 10 CPU minutes at tt of the bench's 29.4 (design run, signoff sim model at tt, commit 61b5ec3), and the two planted filter faults run the model bench at three corners each. The model takes only the zero-charge point and the threshold, so it now makes one alignment run and one transient with the bleed off, on errors 2.5 ps apart over every corner's threshold and zero-charge point, and the trim's reach and trim_margin at each corner went to the offset bench, which already ran in the samples. That run read +12.98 ps of zero charge and +9.97 ps of threshold at tt against +13.47 and +10.07 ps interpolated between the two ends, and the bench took 26.5 CPU minutes.
+- The nine settling cycles were there for the divider edge that comes before the first reference edge. Each run now moves its first reference edge whole periods earlier, onto the divider's first edge as the alignment run saw it (benches/detector_edges.py, start), and where the pad cannot go early enough, an extra pad edge at 1.2 ns ends that divider edge's pulse. With the pad held low from the start, so that the first rise could come at 0.2 ns, the DTC gave no edge for that rise, since it needs a fall before it: the first alignment run at tt read two reference edges for three cycles and stopped. The pad now starts high and falls at 0.2 ns, 1 ns before the earliest rise. At tt the first pulses read 270 ps UP and 369 ps DN against about 10 ns of DN before, and the last two of four settling cycles differ by 0.01 to 0.03 fC. A scratch run at tt with the first cycle planned at −450 ps, which needs the extra edge, read a 584 ps UP pulse at it and settled within 0.03 fC by the third cycle after. With four settling cycles (nine when the check fails) the model bench read +13.04 ps and +10.01 ps at tt, within 0.06 ps of the nine-cycle run, and took 21.9 CPU minutes; the offset bench read trim_margin 23.2 ps and took 7.9 (design runs on the code of the next commit, tt only).
+
 Reference buffer and DTC
 ------------------------
 

@@ -105,12 +105,13 @@ class Pump(unittest.TestCase):
         offsets = np.concatenate([grid, long])
         # 80 uA of net DN charge for each second of divider lead, zero at +5 ps
         charge = -80e-6 * (offsets - 5e-12)
-        early = (offsets > 1e-12).astype(int)
+        early = (offsets > 1.2e-12).astype(int)
         widths = np.full(len(offsets), 250e-12)
         found = bench.detector_figures(offsets, early, charge, widths, widths + 100e-12)
         self.assertAlmostEqual(found["static_offset"], 5e-12, delta=1e-16)
         self.assertAlmostEqual(found["charge_slope"], 80e-6, delta=1e-10)
-        self.assertAlmostEqual(found["early_threshold"], 1.25e-12, delta=1e-16)
+        # halfway between the grid's 1 and 2 ps
+        self.assertAlmostEqual(found["early_threshold"], 1.5e-12, delta=1e-16)
         self.assertAlmostEqual(found["reset_pulse"], 250e-12)
         self.assertAlmostEqual(found["icp_up"], 80e-6, delta=1e-10)
         self.assertAlmostEqual(found["icp_dn"], 80e-6, delta=1e-10)

@@ -102,11 +102,31 @@ class Sources(unittest.TestCase):
         np.testing.assert_allclose(shifts, [497e-12, 507e-12, 492e-12])
 
     def test_shift_moves_both_pad_edges(self):
-        text = edges.reference_source([0.0, 3e-12])
+        text = edges.reference_source(edges.pad_rises([0.0, 3e-12]))
         times = [float(word) for word in text.split()[::2]]
         rise = edges.FIRST_RISE + PERIOD + 3e-12
         self.assertIn(round(rise * 1e15), [round(value * 1e15) for value in times])
         self.assertIn(round((rise - PERIOD / 2) * 1e15), [round(value * 1e15) for value in times])
+
+    def test_pad_starts_high_and_first_fall_comes_early(self):
+        words = edges.reference_source(edges.pad_rises([0.0, 0.0], first=2e-9)).split()
+        self.assertEqual(words[:2], ["0", "{vdd}"])
+        times = [float(word) for word in words[::2]]
+        np.testing.assert_allclose(times[1:5], [edges.FIRST_FALL, edges.FIRST_FALL + edges.EDGE, 2e-9, 2e-9 + edges.EDGE])
+        self.assertAlmostEqual(times[5], 2e-9 + PERIOD / 2)
+        words = edges.reference_source(edges.pad_rises([0.0])).split()
+        self.assertAlmostEqual(float(words[2]), edges.FIRST_RISE - PERIOD / 2)
+
+    def test_early_edge_comes_first(self):
+        rises = edges.pad_rises([5e-12, 0.0], first=8e-9, early=True)
+        np.testing.assert_allclose(rises, [edges.EARLIEST_RISE, 8.005e-9, 18e-9])
+        self.assertEqual(edges.pad_rises([0.0], early=False), [edges.FIRST_RISE])
+
+    def test_pad_edges_too_early_or_too_close_fail(self):
+        with self.assertRaises(BenchError):
+            edges.reference_source([1.1e-9, 11.1e-9])
+        with self.assertRaises(BenchError):
+            edges.reference_source([edges.EARLIEST_RISE, 6.3e-9])
 
     def test_bleed_sign_and_magnitude(self):
         text = edges.bleed_sources([0, 0, 5, -3])
@@ -174,6 +194,17 @@ class Cycles(unittest.TestCase):
         _, fdiv = logic_wave(references)
         with self.assertRaises(BenchError):
             edges.cycles(time, dref, fdiv, 0.9, 4)
+
+    def test_early_edge_is_left_out(self):
+        # an early reference edge 2.5 ns before the first cycle, then three cycles 7 ps after the divider
+        references = 2e-9 + PERIOD * np.arange(3)
+        time, dref = logic_wave(np.concatenate([[0.5e-9], references + 1e-9]), width=2e-9)
+        _, fdiv = logic_wave(references + 1e-9 - 7e-12, width=2e-9)
+        errors, bounds = edges.cycles(time, dref, fdiv, 0.9, 3, skip=1)
+        np.testing.assert_allclose(errors, 7e-12, atol=0.05e-12)
+        np.testing.assert_allclose(bounds, references + 1e-9 + PERIOD / 2, atol=0.05e-12)
+        with self.assertRaises(BenchError):
+            edges.cycles(time, dref, fdiv, 0.9, 3)
 
 
 class ZeroCharge(unittest.TestCase):
@@ -283,6 +314,107 @@ class BleedEnds(unittest.TestCase):
         self.assertIn("alter vs4 dc = 0", plus)
         self.assertIn("alter vs4 dc = 1.8", minus)
         self.assertIn("vset vctrl 0 dc 0.900000", text)
+
+
+class Start(unittest.TestCase):
+    """Divider edges every period from fdiv_first; the pad reaches dref after delay."""
+
+    def test_moves_back_to_the_divider_first_edge(self):
+        # divider from 3.5 ns, delay 2 ns: the pad's first edge goes to 1.5 ns, on the divider's first edge
+        first, early = edges.start(edges.Aligned(0.0, 3.5e-9, 2e-9), 0.5e-9, 0.0)
+        self.assertAlmostEqual(first, 1e-9)
+        self.assertFalse(early)
+
+    def test_shift_and_plan_are_kept(self):
+        # with a shift of -2.5 ns the pad cannot go back a period, and the paired divider edge is at 10.5 ns
+        aligned = edges.Aligned(2.5e-9, 0.5e-9, 2e-9)
+        first, early = edges.start(aligned, -2.5e-9 + 20e-12, 20e-12)
+        self.assertAlmostEqual(first, edges.FIRST_RISE)
+        self.assertTrue(early)
+
+    def test_no_early_edge_when_the_divider_starts_late(self):
+        # the same pad timing with the divider's first edge at 10.5 ns needs no early edge
+        first, early = edges.start(edges.Aligned(2.5e-9, 10.5e-9, 2e-9), -2.5e-9, 0.0)
+        self.assertAlmostEqual(first, edges.FIRST_RISE)
+        self.assertFalse(early)
+
+    def test_never_before_the_divider_starts(self):
+        # the pad could go back to 1 ns, but the divider's first edge comes at 13 ns
+        first, early = edges.start(edges.Aligned(0.0, 13e-9, 2e-9), 0.0, 0.0)
+        self.assertAlmostEqual(first, edges.FIRST_RISE)
+        self.assertFalse(early)
+
+    def test_garbled_alignment_fails(self):
+        for aligned in (edges.Aligned(float("nan"), 3e-9, 2e-9), edges.Aligned(0.0, 3e-9, 0.0),
+                        edges.Aligned(0.0, 3e-9, 12e-9)):
+            with self.assertRaises(BenchError):
+                edges.start(aligned, 0.0, 0.0)
+
+
+class FirstEdgeAndDelay(unittest.TestCase):
+    def test_known_edges(self):
+        rises = edges.pad_rises([0.0] * 3)
+        dref = [rise + edges.EDGE / 2 + 1.8e-9 for rise in rises]
+        time, reference = logic_wave(dref, stop=45e-9)
+        _, divider = logic_wave([3.3e-9 + k * PERIOD for k in range(4)], stop=45e-9)
+        first, delay = edges.first_edge_and_delay(time, reference, divider, 0.9, rises)
+        self.assertAlmostEqual(first * 1e9, 3.3, delta=1e-3)
+        self.assertAlmostEqual(delay * 1e9, 1.8, delta=1e-3)
+
+    def test_missing_or_moving_edges_fail(self):
+        rises = edges.pad_rises([0.0] * 3)
+        time, divider = logic_wave([3.3e-9 + k * PERIOD for k in range(4)], stop=45e-9)
+        for dref in ([rise + 1.8e-9 for rise in rises[:2]], [rise + 1.8e-9 + k * 5e-12 for k, rise in enumerate(rises)]):
+            _, reference = logic_wave(dref, stop=45e-9)
+            with self.assertRaises(BenchError):
+                edges.first_edge_and_delay(time, reference, divider, 0.9, rises)
+        _, reference = logic_wave([rise + 1.8e-9 for rise in rises], stop=45e-9)
+        with self.assertRaises(BenchError):
+            edges.first_edge_and_delay(time, reference, np.zeros_like(time), 0.9, rises)
+
+
+class ZeroAndThreshold(unittest.TestCase):
+    """The model bench's single run, with the alignment and the transient stood in for by a known detector."""
+
+    def measure(self, zero, level, slope=80e-6):
+        calls = []
+
+        def alignment(where, vctrl, name, bleed):
+            calls.append(("align", bleed))
+            return edges.Aligned(1.5e-9, 3e-9, 2e-9)
+
+        def run(where, name, vctrl, parts, aligned):
+            (grid, bleed, _), = parts
+            calls.append(("run", bleed, aligned))
+            errors = np.asarray(grid, float)
+            sweep = edges.Sweep(errors, (errors > level).astype(int), -slope * (errors - zero), np.full(len(errors), bleed))
+            return sweep, "wave"
+
+        saved = edges.alignment, edges.run
+        edges.alignment, edges.run = alignment, run
+        try:
+            return edges.zero_and_threshold(None, 0.6, "model_edges"), calls
+        finally:
+            edges.alignment, edges.run = saved
+
+    def test_known_detector(self):
+        found, calls = self.measure(13.5e-12, 10e-12)
+        self.assertEqual(calls, [("align", 0), ("run", 0, edges.Aligned(1.5e-9, 3e-9, 2e-9))])
+        self.assertEqual(found["aligned"], 1.5e-9)
+        self.assertAlmostEqual(found["zero"] * 1e12, 13.5, places=6)
+        self.assertAlmostEqual(found["slope"] * 1e6, 80, places=6)
+        # the grid's points either side of 10 ps are 9.0 and 11.5 ps
+        self.assertAlmostEqual(found["threshold"] * 1e12, 10.25, places=6)
+        self.assertAlmostEqual(found["offset"] * 1e12, 3.25, places=6)
+
+    def test_offset_sign_follows_the_order(self):
+        found, _ = self.measure(5e-12, 20e-12)
+        self.assertAlmostEqual(found["offset"] * 1e12, 5 - 20.25, places=6)
+
+    def test_threshold_or_zero_outside_the_grid_fails(self):
+        for zero, level in ((60e-12, 10e-12), (13.5e-12, 50e-12)):
+            with self.assertRaises(BenchError):
+                self.measure(zero, level)
 
 
 class EdgeFigures(unittest.TestCase):

@@ -106,6 +106,7 @@ class Run(unittest.TestCase):
     def test_short_deck_returns_its_log(self):
         log = pllbench.run(self.where, "short", "short\nv1 a 0 1\nr1 a 0 1k\n.op\n.control\nrun\nprint v(a)\n.endc\n.end\n")
         self.assertRegex(log, r"v\(a\) = 1\.0+e\+00")
+        self.assertRegex((self.where.folder / "short.log").read_text(), r"ngspice CPU seconds: \d+\.\d\n$")
 
     def test_run_past_its_cpu_limit_fails(self):
         deck = "long\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 1p 10m\n.endc\n.end\n"
