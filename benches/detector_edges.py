@@ -27,14 +27,19 @@ FIRST_RISE = 11e-9
 FIRST_FALL = 0.2e-9
 FIRST_LOW = 1e-9
 EARLIEST_RISE = FIRST_FALL + FIRST_LOW
-# Cycles at zero error before the judged ones. The divider starts at any phase, and a divider edge with no
-# reference edge near it makes a detector pulse of most of a period, which throws the pump's replica node off by
-# up to 0.8 V; its amplifier slews it back at about 0.13 V a cycle, for eight cycles at ff_cold. So each run moves
-# its first reference edge onto the divider's first edge as the alignment run saw it, as early as the pad allows
-# (start), and ends an earlier divider edge at once with a pad edge at EARLIEST_RISE. A run whose last two
-# settling cycles differ by more than SETTLE_CHARGE is run again with SETTLE_LONG of them.
+# Cycles at zero error before the judged ones. A detector pulse of most of a period before the first comparison
+# throws the pump's replica node off by up to 0.8 V, which its amplifier slews back at about 0.13 V a cycle, for
+# eight cycles at ff_cold. Such a pulse comes from a divider edge with no reference edge near it, since the divider
+# starts at any phase, so each run moves its first reference edge onto the divider's first edge as the alignment
+# run saw it, as early as the pad allows (start), and ends an earlier divider edge at once with a pad edge at
+# EARLIEST_RISE. The operating point (which every stepping method misses, so ngspice finds it by a transient) can
+# also leave a detector flip-flop set, with the pump's nodes at rest with UP or DN on; the same deck's alignment run
+# shows it, and that run settles for SETTLE_LONG cycles from the start. Holding the detector's reset low through the
+# operating point with .ic cleared it at ff_cold, but in a mismatch sample at tt the operating point then took
+# longer than the alignment's 5 CPU minutes. A run whose last two settling cycles differ by more than SETTLE_CHARGE
+# is run again with SETTLE_LONG of them.
 SETTLE_CYCLES = 4
-SETTLE_LONG = 9
+SETTLE_LONG = 16
 SETTLE_CHARGE = 0.15e-15
 ALIGN_CYCLES = 3
 BLEED_CODES = 15
@@ -206,10 +211,11 @@ def cycles(time, dref, fdiv, level, count, skip=0):
 @dataclass
 class Aligned:
     """What an alignment run read: the error of the unshifted pad at the detector, the divider's first edge and
-    the delay from a pad edge to dref, each at vdd/2."""
+    the delay from a pad edge to dref, each at vdd/2, and whether the operating point left UP or DN on."""
     error: float
     fdiv_first: float
     delay: float
+    detector_set: bool = False
 
 
 def start(aligned, shift, planned):
@@ -291,7 +297,10 @@ def run(where, name, vctrl, parts, aligned):
     Plan.segments), and the waveform. Each run goes on for half a period past its last pad edge, so that every
     reference edge has a divider edge on either side whatever phase the divider starts at. A run is made again at
     most once for a slipped divider and once for a slow settling; a third fault fails."""
-    settle, slipped, extended = SETTLE_CYCLES, False, False
+    settle = SETTLE_LONG if aligned.detector_set else SETTLE_CYCLES
+    slipped, extended = False, settle == SETTLE_LONG
+    if aligned.detector_set:
+        print(f"{name}: the operating point leaves UP or DN on; {SETTLE_LONG} settling cycles")
     while True:
         plan = Plan.segments(*parts, settle=settle)
         count = len(plan.errors)
@@ -312,7 +321,7 @@ def run(where, name, vctrl, parts, aligned):
             print(f"{name}: the divider started {slip * 1e12:.1f} ps away from the alignment run; run again")
             # a larger error is a divider edge that came earlier
             slipped = True
-            aligned = Aligned(aligned.error + slip, aligned.fdiv_first - slip, aligned.delay)
+            aligned = Aligned(aligned.error + slip, aligned.fdiv_first - slip, aligned.delay, aligned.detector_set)
         elif drift > SETTLE_CHARGE:
             if extended:
                 raise BenchError(f"{name}: the last two of {settle} settling cycles still differ by {drift * 1e15:.2f} fC")
@@ -359,7 +368,15 @@ def alignment(where, vctrl, name, bleed=0):
     time, level = wave["time"], where.vdd / 2
     errors, bounds = cycles(time, wave["v(dref)"], wave["v(fdiv)"], level, ALIGN_CYCLES)
     return Aligned(settled_error(errors), *first_edge_and_delay(time, wave["v(dref)"], wave["v(fdiv)"], level,
-                                                                pad_rises([0.0] * ALIGN_CYCLES)))
+                                                                pad_rises([0.0] * ALIGN_CYCLES)),
+                   detector_set(wave["v(up)"], wave["v(dn)"], level))
+
+
+def detector_set(up, down, level):
+    """Whether UP or DN is on at the operating point, the run's first point."""
+    if len(up) == 0 or len(down) == 0 or not (np.isfinite(up[0]) and np.isfinite(down[0])):
+        raise BenchError("the run holds no operating point for UP and DN")
+    return bool(up[0] > level or down[0] > level)
 
 
 def first_edge_and_delay(time, dref, fdiv, level, rises):

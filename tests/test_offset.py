@@ -154,6 +154,15 @@ class Sources(unittest.TestCase):
         self.assertAlmostEqual(stops[2], last + PERIOD / 2, delta=1e-15)
         self.assertAlmostEqual(stops[3], last + PERIOD, delta=1e-15)
 
+    def test_detector_set_at_the_operating_point(self):
+        low, high = np.array([0.0, 0.0, 1.8]), np.array([1.8, 0.0, 0.0])
+        self.assertFalse(edges.detector_set(low, low, 0.9))
+        self.assertTrue(edges.detector_set(high, low, 0.9))
+        self.assertTrue(edges.detector_set(low, high, 0.9))
+        for up, down in ((np.array([]), low), (np.array([np.nan]), low)):
+            with self.assertRaises(BenchError):
+                edges.detector_set(up, down, 0.9)
+
     def test_unknown_corner_has_no_swing(self):
         with self.assertRaises(BenchError):
             edges.swing("nokit_corner")
