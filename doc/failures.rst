@@ -77,7 +77,7 @@ Detector, pump and filter
 
 - The model bench's measurement on the loop's own edges had two alignment runs, a DC run and two transients of about 20 cycles, nine of them settling cycles, about 10 CPU minutes at tt of the bench's 29.4 (design run, signoff sim model at tt, commit 61b5ec3), and the two planted filter faults run the model bench at three corners each. The model takes only the zero-charge point and the threshold, so it now makes one alignment run and one transient with the bleed off, on errors 2.5 ps apart over every corner's threshold and zero-charge point, and the trim's reach and trim_margin at each corner went to the offset bench, which already ran in the samples. That run read +12.98 ps of zero charge and +9.97 ps of threshold at tt against +13.47 and +10.07 ps interpolated between the two ends, and the bench took 26.5 CPU minutes.
 - The nine settling cycles were there for the divider edge that comes before the first reference edge. Each run now moves its first reference edge whole periods earlier, onto the divider's first edge as the alignment run saw it (benches/detector_edges.py, start), and where the pad cannot go early enough, an extra pad edge at 1.2 ns ends that divider edge's pulse. With the pad held low from the start, so that the first rise could come at 0.2 ns, the DTC gave no edge for that rise, since it needs a fall before it: the first alignment run at tt read two reference edges for three cycles and stopped. The pad now starts high and falls at 0.2 ns, 1 ns before the earliest rise. At tt the first pulses read 270 ps UP and 369 ps DN against about 10 ns of DN before, and the last two of four settling cycles differ by 0.01 to 0.03 fC. A scratch run at tt with the first cycle planned at −450 ps, which needs the extra edge, read a 584 ps UP pulse at it and settled within 0.03 fC by the third cycle after. With four settling cycles (nine when the check fails) the model bench read +13.04 ps and +10.01 ps at tt, within 0.06 ps of the nine-cycle run, and took 21.9 CPU minutes; the offset bench read trim_margin 23.2 ps and took 7.9 (design runs on the code of the next commit, tt only).
-- The first whole run with four settling cycles (commit 57cac77, stopped during its offset runs) failed in the third mismatch sample: its +15 run still differed by 1.94 fC between the last two of nine settling cycles, where the run of commit e544bb4 had needed sixteen. The operating point, which every stepping method misses so that ngspice finds it by a transient, had left DN on, so the pump's nodes started at rest with DN on and the first comparison came at 9.8 ns, the divider's first edge. The model bench at ff_cold had UP on at its operating point and was run again with nine cycles after 8.24 fC. Of the nineteen alignment runs of that run, seven began with UP or DN on. Holding the detector's reset low through the operating point with .ic cleared both flip-flops at ff_cold (the first settling cycles within 0.02 fC), but the third sample's alignment run then did not find its operating point within 5 CPU minutes, nor within 20 in a second try. The alignment run now reads UP and DN at its operating point, which the next run's deck shares, and a run that starts with either on settles for sixteen cycles from the start; the others keep four.
+- The first whole run with four settling cycles (commit 57cac77, stopped during its offset runs) failed in the third mismatch sample: its +15 run still differed by 1.94 fC between the last two of nine settling cycles, where the run of commit e544bb4 had needed sixteen. The operating point, which every stepping method misses so that ngspice finds it by a transient, had left DN on, so the pump's nodes started at rest with DN on and the first comparison came at 9.8 ns, the divider's first edge. The model bench at ff_cold had UP on at its operating point and was run again with nine cycles after 8.24 fC. Of the nineteen alignment runs of that run, seven began with UP or DN on. Holding the detector's reset low through the operating point with .ic cleared both flip-flops at ff_cold (the first settling cycles within 0.02 fC), but the third sample's alignment run then did not find its operating point within 5 CPU minutes, nor in the 7 minutes of a second try, which was then stopped. The alignment run now reads UP and DN at its operating point, which the next run's deck shares, and a run that starts with either on settles for sixteen cycles from the start; the others keep four.
 
 Reference buffer and DTC
 ------------------------
