@@ -38,7 +38,8 @@ loop-direct: setup
 agreement: setup
 	signoff sim design/agreement.toml agreement --corner tt
 
-# the detector's offset and the trim's reach on the loop's own edges at one corner, as CI runs it in five samples
+# the detector's offset and the trim's reach on the loop's own edges at one corner, as CI runs it at every corner
+# and in five samples
 offset: setup
 	signoff sim signoff/pll.toml offset --corner $(CORNER) --samples 0
 

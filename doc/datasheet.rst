@@ -194,9 +194,9 @@ The model bench measures every block at the corner (tuning of the bands that hol
      - 17.7
 <!-- /model -->
 
-From commit e544bb4 on, the model bench takes the zero-charge point and the early threshold from the detector driven by the loop's own edges (benches/detector_edges.py: the reference pad through 50 Ω, refbuf and the DTC at code 512; fdiv from div_cml and the TSPC cells at N = 29 on a tank stand-in; the top level's wire loads), in one transient with the bleed held at each end. The bleed-free zero-charge point lies between those at the two ends in proportion to the bleed's DC current. The trim must null the offset, zero charge less threshold, within the bleed's reach; trim_margin is the smaller distance to either end.
+The model bench takes the zero-charge point and the early threshold from the detector driven by the loop's own edges (benches/detector_edges.py: the reference pad through 50 Ω, refbuf and the DTC at code 512; fdiv from div_cml and the TSPC cells at N = 29 on a tank stand-in; the top level's wire loads), in one transient with the bleed off at the middle channel's vctrl. The offset bench makes two transients at the middle of the control range, one with the bleed held at each end; the bleed-free zero-charge point lies between those at the two ends in proportion to the bleed's DC current. The trim must null the offset, zero charge less threshold, within the bleed's reach; trim_margin is the smaller distance to either end. Each run starts its first reference edge on the divider's first edge and settles for four cycles, or sixteen where its operating point leaves UP or DN on.
 
-.. list-table:: Detector offset on the loop's own edges (model bench at the middle channel, offset bench in five mismatch samples at tt and mid-range vctrl; whole ``make test`` run of commit e544bb4, schematic)
+.. list-table:: Detector offset on the loop's own edges (whole ``make test`` run of commit 14e4970, schematic)
    :header-rows: 1
 
    * - Figure
@@ -204,30 +204,40 @@ From commit e544bb4 on, the model bench takes the zero-charge point and the earl
      - ss_hot
      - ff_cold
      - samples at tt
-   * - Zero charge, early threshold
-     - +13.47, +10.07 ps
-     - +22.65, +15.99 ps
-     - +9.21, +6.22 ps
-     - +4.4 to +32.1, −4.2 to +30.8 ps
-   * - Offset (zero charge less threshold)
-     - 3.40 ps
-     - 6.66 ps
-     - 2.99 ps
-     - −7.01 to +19.45 ps
+   * - Model bench: zero charge, early threshold (bleed off, middle channel)
+     - +13.04, +10.01 ps
+     - +22.22, +15.22 ps
+     - +8.66, +7.60 ps
+     - not run
+   * - Model bench: offset
+     - 3.03 ps
+     - 7.00 ps
+     - 1.06 ps
+     - not run
+   * - Offset bench: zero charge, early threshold (mid-range vctrl)
+     - +14.10, +10.12 ps
+     - +23.65, +15.98 ps
+     - +9.66, +6.02 ps
+     - +4.4 to +32.1, −2.3 to +30.8 ps
+   * - Offset bench: offset
+     - 3.98 ps
+     - 7.67 ps
+     - 3.64 ps
+     - −6.95 to +17.55 ps
    * - Bleed reach at +15 and −15 codes
-     - +27.50, −27.42 ps
-     - +24.37, −24.13 ps
-     - +30.94, −30.74 ps
+     - +27.20, −26.81 ps
+     - +24.08, −23.46 ps
+     - +30.74, −30.24 ps
      - +26.2 to +30.2, −25.7 to −28.8 ps
    * - trim_margin (at least 3 ps)
-     - 24.1 ps
-     - 17.7 ps
-     - 27.9 ps
-     - 10.8 to 27.8 ps
-   * - Inverter-driven deck's zero charge, threshold
-     - +5.84, +1.25 ps
-     - +10.15, +1.25 ps
-     - +4.08, +0.75 ps
+     - 23.2 ps
+     - 16.4 ps
+     - 27.1 ps
+     - 12.7 to 27.8 ps (trim_margin_mismatch)
+   * - Inverter-driven deck's zero charge, threshold (model bench)
+     - +5.86, +1.50 ps
+     - +10.21, +1.50 ps
+     - +4.11, +0.50 ps
      - not run
 
 .. image:: pll_noise.png

@@ -151,4 +151,4 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - The fallback's ten transistor cycles put zero pump charge near +12.7 ps at tt and +25 ps at ss_hot, while the model carries the detector bench's 5.8 and 10.1 ps, and the bleed reaches about 28 and 24 ps a side, so at ss_hot the loop's offset seemed to lie past the trim's end.
      - frac_spur and calibration at ss_hot
      - Measure the offset with the loop's own edges, bring it near zero or widen the trim, and hold the trim's range against it at every corner and sample.
-     - Fixed in the benches; the circuit is unchanged. The detector driven with the loop's own edges (benches/detector_edges.py: the reference through refbuf and the DTC, fdiv from the divider chain with the top level's loads) shows the early threshold moving with the zero-charge point, since both sit behind the same input flip-flops, so the trim nulls only their difference. The model bench measures both that way at each corner and takes them as its static offset and threshold, and the rows trim_margin (model bench, every corner) and trim_margin_mismatch (offset bench, five samples) hold the bleed's reach, from a transient with the bleed at each end, at least 3 ps beyond the offset. In the whole ``make test`` run of commit e544bb4 (schematic) the model bench read an offset of 3.40, 6.66 and 2.99 ps (zero charge +13.47, +22.65 and +9.21 ps less threshold +10.07, +15.99 and +6.22 ps) against a reach of about ±27.5, ±24.3 and ±30.8 ps at tt, ss_hot and ff_cold, so trim_margin reads 24.1, 17.7 and 27.9 ps; the inverter-driven deck gives +5.84, +10.15 and +4.08 ps of zero charge. In the five samples the offset lies at −7.0 to +19.4 ps and trim_margin_mismatch reads 10.8 to 27.8 ps. The model bench took 32.4 and 35.5 CPU minutes at tt and ff_cold in that run, past the 30 of one bench run (``signoff/pending``, ci-budget). The bleed's settling after a change of code is not measured yet and is left to the logic's trim.
+     - Fixed in the benches; the circuit is unchanged. The detector driven with the loop's own edges (benches/detector_edges.py: the reference through refbuf and the DTC, fdiv from the divider chain with the top level's loads) shows the early threshold moving with the zero-charge point, since both sit behind the same input flip-flops, so the trim nulls only their difference. The model bench measures both that way at each corner, in one transient with the bleed off, and takes them as its static offset and threshold; the offset bench holds the bleed's reach, from a transient with the bleed at each end, at least 3 ps beyond its own offset in the rows trim_margin (every corner) and trim_margin_mismatch (five samples). In the whole ``make test`` run of commit 14e4970 (schematic) the model bench read an offset of 3.03, 7.00 and 1.06 ps (zero charge +13.04, +22.22 and +8.66 ps less threshold +10.01, +15.22 and +7.60 ps) at tt, ss_hot and ff_cold, and the offset bench an offset of 3.98, 7.67 and 3.64 ps against a reach of about ±27.0, ±23.8 and ±30.5 ps, so trim_margin reads 23.2, 16.4 and 27.1 ps; the inverter-driven deck gives +5.86, +10.21 and +4.11 ps of zero charge. In the five samples the offset lies at −6.9 to +17.6 ps and trim_margin_mismatch reads 12.7 to 27.8 ps. The bleed's settling after a change of code is not measured yet and is left to the logic's trim.

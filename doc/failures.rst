@@ -73,11 +73,11 @@ Detector, pump and filter
 - The first five mismatch samples of the cheaper bench put the zero-charge point at up to +31.6 ps and the threshold past +30 ps, outside its −5 to +30 ps coarse grid, and two samples failed on it. The grid now spans −20 to +55 ps in 7.5 ps steps, with fine points 1.5 ps apart.
 - At ff_cold the cheaper bench failed on the divider's start. In the alignment run, fdiv rose 4.09 ns after dref, so the last reference edge had no divider edge before the run ended. In the run with the bleed at −15 codes, the divider started three oscillator periods (1035 ps) away from the alignment run's phase, because that deck's operating point differs, and in the third mismatch sample's +15 run six periods (2069 ps) away. Every run now goes on for half a period past its last pad edge. A run whose settling cycles, planned at zero error, read more than 20 ps away is run once more with the alignment moved by what they read, since the same deck starts the divider the same way. Each of the two runs now has its own alignment run with the bleed at its code. With one alignment run at +15 codes, the +15 runs never slipped, while the −15 run at ff_cold slipped by 1035 ps in the offset bench and by 3104 ps in the model bench and was run again each time.
 - The rerun at ff_cold then failed on its charges: −17 to −23 fC a cycle where −3 fC was due. The divider's first edge came 10 ns before the first reference edge, so the detector's first DN pulse lasted a whole period. It threw the pump's replica node to 1.68 V against vctrl at 0.92 V, and the replica amplifier slewed it back at about 0.13 V a cycle, for eight cycles (design run of 20 cycles with the replica saved). At tt the fifth cycle already lies within 0.01 fC of the settled charge, but at ss_hot the fourth still moved by 1.2 fC from the third, and after a bad start five settling cycles are far too few. Holding the pump through the first cycle with its hold input was tried at tt and settled worse (the fourth cycle 0.15 fC off against 0.08), and was not kept. Each run first settled for six cycles and was run again with fourteen when its last two settling cycles differed by more than 0.15 fC, but at ff_cold every run was run again, and with a slipped divider as well a run passed the bench's 20 minutes. Each run now settles for nine cycles, and sixteen when the check fails.
-- With the detector on the loop's own edges inside it, the model bench took 32.4, 28.7 and 35.5 CPU minutes at tt, ss_hot and ff_cold in the whole run of e544bb4, against 18.0, 16.9 and 17.7 in that of 3c0fc28, and so passed the 30 minutes of one bench run at two corners. The measurement adds two alignment runs, two runs of about 20 cycles and a run made again at ff_cold, and the run shared the machine with more ngspice processes than cores, which raised the loop bench's CPU minutes by 3.8 to 5.6 with no change to it. Not fixed yet: the nine settling cycles a run are the largest part that the measurement could lose.
+- With the detector on the loop's own edges inside it, the model bench took 32.4, 28.7 and 35.5 CPU minutes at tt, ss_hot and ff_cold in a whole run of the code of commit 61b5ec3, against 18.0, 16.9 and 17.7 in that of 3c0fc28, and so passed the 30 minutes of one bench run at two corners. The measurement adds two alignment runs, two runs of about 20 cycles and a run made again at ff_cold, and the run shared the machine with more ngspice processes than cores, which raised the loop bench's CPU minutes by 3.8 to 5.6 with no change to it. Not fixed yet: the nine settling cycles a run are the largest part that the measurement could lose.
 
 - The model bench's measurement on the loop's own edges had two alignment runs, a DC run and two transients of about 20 cycles, nine of them settling cycles, about 10 CPU minutes at tt of the bench's 29.4 (design run, signoff sim model at tt, commit 61b5ec3), and the two planted filter faults run the model bench at three corners each. The model takes only the zero-charge point and the threshold, so it now makes one alignment run and one transient with the bleed off, on errors 2.5 ps apart over every corner's threshold and zero-charge point, and the trim's reach and trim_margin at each corner went to the offset bench, which already ran in the samples. That run read +12.98 ps of zero charge and +9.97 ps of threshold at tt against +13.47 and +10.07 ps interpolated between the two ends, and the bench took 26.5 CPU minutes.
 - The nine settling cycles were there for the divider edge that comes before the first reference edge. Each run now moves its first reference edge whole periods earlier, onto the divider's first edge as the alignment run saw it (benches/detector_edges.py, start), and where the pad cannot go early enough, an extra pad edge at 1.2 ns ends that divider edge's pulse. With the pad held low from the start, so that the first rise could come at 0.2 ns, the DTC gave no edge for that rise, since it needs a fall before it: the first alignment run at tt read two reference edges for three cycles and stopped. The pad now starts high and falls at 0.2 ns, 1 ns before the earliest rise. At tt the first pulses read 270 ps UP and 369 ps DN against about 10 ns of DN before, and the last two of four settling cycles differ by 0.01 to 0.03 fC. A scratch run at tt with the first cycle planned at −450 ps, which needs the extra edge, read a 584 ps UP pulse at it and settled within 0.03 fC by the third cycle after. With four settling cycles (nine when the check fails) the model bench read +13.04 ps and +10.01 ps at tt, within 0.06 ps of the nine-cycle run, and took 21.9 CPU minutes; the offset bench read trim_margin 23.2 ps and took 7.9 (design runs on the code of the next commit, tt only).
-- The first whole run with four settling cycles (commit 57cac77, stopped during its offset runs) failed in the third mismatch sample: its +15 run still differed by 1.94 fC between the last two of nine settling cycles, where the run of commit e544bb4 had needed sixteen. The operating point, which every stepping method misses so that ngspice finds it by a transient, had left DN on, so the pump's nodes started at rest with DN on and the first comparison came at 9.8 ns, the divider's first edge. The model bench at ff_cold had UP on at its operating point and was run again with nine cycles after 8.24 fC. Of the nineteen alignment runs of that run, seven began with UP or DN on. Holding the detector's reset low through the operating point with .ic cleared both flip-flops at ff_cold (the first settling cycles within 0.02 fC), but the third sample's alignment run then did not find its operating point within 5 CPU minutes, nor in the 7 minutes of a second try, which was then stopped. The alignment run now reads UP and DN at its operating point, which the next run's deck shares, and a run that starts with either on settles for sixteen cycles from the start; the others keep four.
+- The first whole run with four settling cycles (commit 57cac77, stopped during its offset runs) failed in the third mismatch sample: its +15 run still differed by 1.94 fC between the last two of nine settling cycles, where a whole run of the code of commit 61b5ec3 had needed sixteen. The operating point, which every stepping method misses so that ngspice finds it by a transient, had left DN on, so the pump's nodes started at rest with DN on and the first comparison came at 9.8 ns, the divider's first edge. The model bench at ff_cold had UP on at its operating point and was run again with nine cycles after 8.24 fC. Of the nineteen alignment runs of that run, seven began with UP or DN on. Holding the detector's reset low through the operating point with .ic cleared both flip-flops at ff_cold (the first settling cycles within 0.02 fC), but the third sample's alignment run then did not find its operating point within 5 CPU minutes, nor in the 7 minutes of a second try, which was then stopped. The alignment run now reads UP and DN at its operating point, which the next run's deck shares, and a run that starts with either on settles for sixteen cycles from the start; the others keep four. In the whole run of commit 14e4970, eight of the nineteen transients on the loop's own edges started with UP or DN on (the model bench at ff_cold and the offset bench at ff_cold and in samples 2, 3 and 5) and took sixteen cycles, no run was made again, and the model bench took 20.4, 18.2 and 24.1 CPU minutes, the offset bench 5.7 to 14.8, and the whole run 83 minutes of wall time.
 
 Reference buffer and DTC
 ------------------------

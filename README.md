@@ -16,7 +16,7 @@ Every analog block is a hand-written SPICE subcircuit in `analog/`, wired by `an
 ## Results
 
 <!-- results -->
-Values from the whole `make test` run of commit e544bb4 in a clean clone on 2026-12-24 (`signoff run -j 8 signoff/pll.toml`, SIGNOFF OPEN), on schematic netlists with estimated wire loads (nothing is drawn yet). A cell holds the value at that corner, or the range over the five mismatch samples at tt. Made by doc/results.py from that run's build/signoff/pll/spec/values.csv; do not edit by hand.
+Values from the whole `make test` run of commit 14e4970 in a clean clone on 2026-12-24 (`signoff run -j 8 signoff/pll.toml`, SIGNOFF OPEN), on schematic netlists with estimated wire loads (nothing is drawn yet). A cell holds the value at that corner, or the range over the five mismatch samples at tt. Made by doc/results.py from that run's build/signoff/pll/spec/values.csv; do not edit by hand.
 
 | Row | Limit | tt | ss_hot | ff_cold | Samples at tt | Source | Status (signoff), and open reason |
 |---|---|---|---|---|---|---|---|
@@ -32,9 +32,9 @@ Values from the whole `make test` run of commit e544bb4 in a clean clone on 2026
 | bandwidth | ≥ 0.8 and ≤ 1.5 MHz | 1.382 | 1.323 | 1.462 | – | model, from schematic block runs | met on the schematic |
 | peaking | ≤ 1.5 dB | 0.6934 | 0.9093 | 0.8406 | – | model, from schematic block runs | met on the schematic |
 | jitter | ≤ 3 ps | 1.907 | 2.148 | 1.617 | – | model, from schematic block runs | met on the schematic |
-| frac_spur | ≤ -40 dBc | -44.54 | -42.35 | -48.69 | – | model, from schematic block runs | met on the schematic |
-| frac_spur_stretch | ≤ -48 dBc (stretch) | -44.54 | -42.35 | -48.69 | – | model, from schematic block runs | missed on the schematic (stretch) |
-| lock_time | ≤ 40 us | 36.88 | 38.41 | 33.94 | – | model, from schematic block runs | met on the schematic |
+| frac_spur | ≤ -40 dBc | -42.67 | -44.73 | -51.22 | – | model, from schematic block runs | met on the schematic |
+| frac_spur_stretch | ≤ -48 dBc (stretch) | -42.67 | -44.73 | -51.22 | – | model, from schematic block runs | missed on the schematic (stretch) |
+| lock_time | ≤ 40 us | 36.9 | 38.31 | 33.98 | – | model, from schematic block runs | met on the schematic |
 | lock_tt | ≥ 1 | 1 | – | – | – | schematic, two-run fallback | met on the schematic |
 | lock_corners | ≥ 1 | 1 | 1 | 1 | – | schematic, two-run fallback | met on the schematic |
 | model_agreement | ≤ 20 % | 2.32 | 3.975 | 2.287 | – | schematic, two-run fallback | met on the schematic |
@@ -47,6 +47,8 @@ Values from the whole `make test` run of commit e544bb4 in a clean clone on 2026
 | setup_slack | ≥ 0 ns | – | – | – | – | – | not measured; pending: the flow is not built yet |
 | hold_slack | ≥ 0 ns | – | – | – | – | – | not measured; pending: the flow is not built yet |
 | logic_power | printed mW (stretch) | – | – | – | – | – | not measured (stretch) |
+| trim_margin | ≥ 3 ps | 23.22 | 16.41 | 27.1 | – | schematic | met on the schematic |
+| trim_margin_mismatch | ≥ 3 ps | – | – | – | 12.67 to 27.83 | schematic | met on the schematic |
 | oscillator_stress | ≤ 1.98 V | 1.813 | 1.726 | 1.904 | – | schematic | met on the schematic |
 | tuning_margin_low | ≥ 2 % | 4.764 | 7.51 | 2.062 | – | schematic | met on the schematic |
 | tuning_margin_high | ≥ 2 % | 4.736 | 2.127 | 7.07 | – | schematic | met on the schematic |
@@ -56,38 +58,36 @@ Values from the whole `make test` run of commit e544bb4 in a clean clone on 2026
 | clk_out_frequency | ≥ 3.02 GHz | 3.179 | 3.099 | 3.25 | – | schematic | met on the schematic |
 | pump_matching | ≤ 2 % | 1.043 | 1.654 | 1.155 | – | schematic | met on the schematic |
 | pump_matching_mismatch | ≤ 2 % | – | – | – | 0.8908 to 1.668 | schematic | met on the schematic |
-| trim_margin | ≥ 3 ps | 24.11 | 17.71 | 27.95 | – | model, from schematic block runs | met on the schematic |
-| trim_margin_mismatch | ≥ 3 ps | – | – | – | 10.76 to 27.82 | schematic | met on the schematic |
 <!-- /results -->
 
 ## CPU time
 
 <!-- cpu -->
-CPU minutes of each bench run in the whole `make test` run of commit e544bb4 in a clean clone on 2026-12-24 (`signoff run -j 8 signoff/pll.toml`, SIGNOFF OPEN), as each run printed them. Made by doc/cpu.py; do not edit by hand.
+CPU minutes of each bench run in the whole `make test` run of commit 14e4970 in a clean clone on 2026-12-24 (`signoff run -j 8 signoff/pll.toml`, SIGNOFF OPEN), as each run printed them. Made by doc/cpu.py; do not edit by hand.
 
 | Bench | tt | ss_hot | ff_cold | Samples at tt | Bench total |
 |---|---|---|---|---|---|
-| dtc | 20.9 | 19.0 | 22.5 | 5 runs, 21.2, 21.1, 20.7, 20.9, 21.4 | 167.6 |
-| loop | 26.7 | 23.6 | 28.0 | – | 78.4 |
-| model | 32.4 | 28.7 | 35.5 | – | 96.6 |
-| offset | – | – | – | 5 runs, 12.3, 12.1, 18.4, 12.1, 11.0 | 65.9 |
-| outbuf | 0.3 | 0.3 | 0.3 | – | 0.9 |
-| phase_noise | 12.9 | 12.7 | 12.7 | – | 38.3 |
-| pump | 3.5 | 3.1 | 3.2 | 5 runs, 4.0, 4.0, 4.1, 4.1, 4.3 | 30.3 |
-| pump_matching | 2.4 | 2.4 | 2.6 | 5 runs, 2.7, 2.2, 2.3, 2.5, 2.4 | 19.5 |
-| vco | 3.3 | 2.9 | 2.9 | – | 9.0 |
+| dtc | 17.8 | 16.5 | 18.9 | 5 runs, 17.6, 17.6, 17.7, 17.6, 17.9 | 141.6 |
+| loop | 21.3 | 18.7 | 23.0 | – | 63.0 |
+| model | 20.4 | 18.2 | 24.1 | – | 62.7 |
+| offset | 7.3 | 5.7 | 14.8 | 5 runs, 7.2, 12.3, 11.4, 8.6, 12.3 | 79.7 |
+| outbuf | 0.3 | 0.3 | 0.3 | – | 0.8 |
+| phase_noise | 11.0 | 10.8 | 10.9 | – | 32.7 |
+| pump | 2.8 | 2.6 | 2.6 | 5 runs, 3.4, 3.4, 3.4, 3.5, 3.7 | 25.5 |
+| pump_matching | 2.1 | 1.9 | 1.8 | 5 runs, 1.9, 2.0, 1.9, 1.9, 1.9 | 15.4 |
+| vco | 2.8 | 2.4 | 2.5 | – | 7.7 |
 
-The benches took 507 CPU minutes in all and the run 106 minutes of wall time on 8 cores. On 2 cores the same runs, longest first, would take about 253 minutes (an estimate from these figures, without the unit tests and setup; no 2-core run was timed).
+The benches took 429 CPU minutes in all and the run 83 minutes of wall time on 8 cores. On 2 cores the same runs, longest first, would take about 215 minutes (an estimate from these figures, without the unit tests and setup; no 2-core run was timed).
 <!-- /cpu -->
 
 ## Known departures
 
-- **CI time.** The specification aims at 30 minutes for CI, and the whole `signoff run` must stay within 180 CPU minutes with every bench in, no bench run over 30. The run named above took 507 CPU minutes in its benches, 168 of them in the dtc bench's eight runs (19.0 to 22.5 CPU minutes each) and 97 in the model bench's three, and 106 minutes of wall time on 8 cores with the planted faults, past the 100 aimed at, and about 253 minutes on 2 cores by estimate, past CI's 120. The model bench, which now also drives the detector with the loop's own edges (about nine CPU minutes of its own a corner in design runs), took 32.4 and 35.5 CPU minutes at tt and ff_cold, past the 30 of one bench run; the loop bench took up to 28.0. Both ran on a machine with more ngspice processes than cores, which raised every bench's CPU minutes against the run of 3c0fc28 (the loop bench's by 3.8 to 5.6, with no change to it). Each of the DTC sweep's 1024 reference cycles costs about 700 time points at the DTC's own edges, and no simulator setting tried took fewer Newton iterations at an error within the fine check's 0.1 ps (doc/failures.rst). Each ngspice run is limited by its own CPU time, so a loaded machine slows the run but does not stop it. The bias and divider design benches, which have no row, run outside CI (`make design-benches`, recorded in doc/design_benches.rst from runs at commit 81e114c).
+- **CI time.** The specification aims at 30 minutes for CI, and the whole `signoff run` must stay within 180 CPU minutes with every bench in, no bench run over 30. The run named above took 429 CPU minutes in its benches, 142 of them in the dtc bench's eight runs (16.5 to 18.9 CPU minutes each), and 83 minutes of wall time on 8 cores with the planted faults, and about 215 minutes on 2 cores by estimate, past CI's 120. Its longest bench runs were the model bench at ff_cold (24.1) and the loop bench at ff_cold (23.0), under the 30 of one run. The model bench measures the loop's own detector offset in one transient with the bleed off, and the offset bench the trim's reach at every corner and in the samples; every run on the loop's own edges starts on the divider's first edge and settles for four cycles, or sixteen where the operating point leaves UP or DN on (doc/failures.rst). Each of the DTC sweep's 1024 reference cycles costs about 700 time points at the DTC's own edges, and no simulator setting tried took fewer Newton iterations at an error within the fine check's 0.1 ps (doc/failures.rst). Each ngspice run is limited by its own CPU time, so a loaded machine slows the run but does not stop it. The bias and divider design benches, which have no row, run outside CI (`make design-benches`, recorded in doc/design_benches.rst from runs at commit 81e114c).
 - **Loop bench time and the two-run fallback.** The direct run of the whole loop on transistors took 53 to 66 CPU minutes at tt and ss_hot (design runs at commit 556d3c2, `make loop-direct`), over the 30 minutes after which the specification has two runs serve in its place. So the loop bench runs that fallback at every corner (benches/fallback.py): a settling run of 1.2 µs from a 100 ps phase step with the behavioural oscillator and divider fitted inside the bench to fresh runs of their transistor benches, every other block on transistors, judged for lock on its last 20 cycles, and ten reference cycles on transistors alone from the quiet loop's preset, which must show the accumulator's count in every divider interval and a pump charge and vctrl step of the right sign for errors of both signs. The bench's locked figure is 1 only when all three hold. lock_tt and lock_corners are judged on it, and power_mw comes from the ten transistor cycles.
 - **Lock at ff_cold.** Every stepping method fails on the operating point of the whole transistor deck at ff_cold, so no transistor run of the loop bench solves it. The quiet loop is powered up from rest with the supplies ramped, and every later run starts from the whole state of an earlier one with each node held by .ic, which leaves the operating point only the devices' internal body nodes and the coils' inner nodes (doc/failures.rst). The fallback locks at all three corners in the run named above. The direct run shares the start, but the oscillator's gate bias ladder still drifts after the 300 ns power-up, so its preset did not come within its 10 kHz/µs drift limit in eight runs at ff_cold (6.9 MHz/µs at the last, design run at commit 79c09e9), and `make loop-direct` does not run there.
-- **Static offset in the loop.** The ten transistor cycles put zero pump charge at +9.7 to +25.2 ps over the corners, well above the inverter-driven detector deck's 4 to 10 ps. The detector driven by the loop's own edges (the reference through refbuf and the DTC, fdiv from the divider chain, benches/detector_edges.py) shows the early threshold moving with it, since both sit behind the same input flip-flops, so the offset that the trim must null is their difference. The model bench now measures it that way at each corner and takes its zero-charge point and threshold; trim_margin holds the bleed's reach against the offset at every corner and trim_margin_mismatch in five mismatch samples (the offset bench, `make offset CORNER=..` for one corner). Mismatch moves the offset far more than the corners do: −7.0 to +19.4 ps in the samples against 3.0 to 6.7 ps over the corners, with margins of 10.8 ps and more (whole run of e544bb4). That run's model bench took 32.4 and 35.5 CPU minutes at tt and ff_cold, past the 30 of one bench run, so the measurement still has to be made cheaper (open list, ci-budget). The bleed's settling after a change of code has not been measured; the trim that the logic will run must allow for it.
+- **Static offset in the loop.** The ten transistor cycles put zero pump charge at +9.7 to +25.2 ps over the corners, well above the inverter-driven detector deck's 4 to 10 ps. The detector driven by the loop's own edges (the reference through refbuf and the DTC, fdiv from the divider chain, benches/detector_edges.py) shows the early threshold moving with it, since both sit behind the same input flip-flops, so the offset that the trim must null is their difference. The model bench measures both that way at each corner, in one run with the bleed off, and takes them as its static offset and threshold (offset 3.03, 7.00 and 1.06 ps at tt, ss_hot and ff_cold). The offset bench measures the bleed's reach in two runs with the bleed held at each end, and holds it against its own offset at the middle of the control range: trim_margin at every corner (23.2, 16.4 and 27.1 ps) and trim_margin_mismatch in five mismatch samples (12.7 to 27.8 ps), both in the run named above (`make offset CORNER=..` for one corner). Mismatch moves the offset far more than the corners do: −6.9 to +17.6 ps in the samples against 3.6 to 7.7 ps over the corners. The bleed's settling after a change of code has not been measured; the trim that the logic will run must allow for it.
 - **Model agreement.** The loop bench runs the model from its settling run's own state (the 100 ps step, frequency offset, band, vctrl, G and bleed, with the detector and pump from the run's own deck) and prints step_error_pct over the first 0.8 µs. `make agreement` compares the model with the direct transistor run at tt in the same way (2.61% at commit c3fb8c4, doc/datasheet.rst).
-- **Fractional spur over seeds.** The worst word's spur moves by more than the 2 dB over three seeds of the reference jitter that the design review asks for at tt (8.7 dB) and ss_hot (3.3 dB), on near-integer words, because 384 helper cycles cannot place G within a code at the DTC's estimated 3 to 5 ps an edge. frac_spur is the worst over words and seeds, and the case is on the open list.
+- **Fractional spur over seeds.** The worst word's spur moves by more than the 2 dB over three seeds of the reference jitter that the design review asks for at tt (7.5 dB) and ss_hot (5.5 dB) in the run named above, and by 0.9 dB at ff_cold (model estimates), on near-integer words, because 384 helper cycles cannot place G within a code at the DTC's estimated 3 to 5 ps an edge. frac_spur is the worst over words and seeds, and the case is on the open list.
 - **Oscillator phase noise.** The estimate misses oscillator_fom by 1.2 to 3.7 dB (−166.5 dB at tt, −168.8 dB at ss_hot, −166.3 dB at ff_cold). The tail mirror group gives 50 to 64% of L(1 MHz), led by the bias cell's own noise on ib_vco and the mirror diode, and reaches the frequency through about 46 MHz/mA of pushing. Three recorded attempts are in signoff/pending and doc/failures.rst.
 - Block-level departures (Kvco, junction voltages, bleed range, detector pulse width, DTC time) are listed at the end of doc/datasheet.rst.
 
