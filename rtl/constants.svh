@@ -20,6 +20,8 @@ localparam int LMS_HELPER_STEP_LOG2 = 9;
 localparam int LMS_HELPER_GEAR_CYCLES = 48;
 localparam int LMS_HELPER_CYCLES = 384;
 localparam int LMS_CLEAR_CYCLES = 8;
+localparam int LMS_RESCALE_BITS = 24;
+localparam int LMS_RESCALE_LEAD = 32;
 
 // trim
 localparam int TRIM_WINDOW = 16;
@@ -42,3 +44,12 @@ localparam int LOCK_OUTSIDE_CYCLES = 8;
 
 // counter
 localparam int COUNTER_BITS = 12;
+localparam int COUNTER_SYNC_STAGES = 2;
+
+// word
+localparam int WORD_NINT_LOW = 29;
+localparam int WORD_NINT_HIGH = 30;
+localparam int WORD_FRAC_HIGH = 13107;
+
+// registers
+localparam int REGISTERS_ICP_RESET = 4;
