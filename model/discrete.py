@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.linalg import expm
 
+from . import registers
 from .parameters import CODES, REFERENCE_HZ, WORD_BITS, Parameters
 
 PERIOD = 1 / REFERENCE_HZ
@@ -306,102 +307,236 @@ class Analog:
 # Logic side
 
 class Logic:
-    """The model's own logic: accumulator, sign-LMS, offset trim, sequencer, band search and lock
-    detection, one update a reference cycle. `drive` gives the outputs for the next edge and
-    `update` takes that edge's detector outputs.
+    """The model's own logic: accumulator, sign-LMS, offset trim, sequencer, band search, lock
+    detection and the register block, one update a reference cycle. `drive` gives the outputs for
+    the next edge, `update` takes that edge's detector outputs, and `write` and `read` reach the
+    registers. It is the same algorithm as rtl/pll_logic.sv, register for register, so the two agree
+    on every cycle given the same detector inputs and writes.
 
-    The accumulator runs one update ahead of the code it launches, so each code leaves with the
-    carry of the following update, which sets the divider interval that its edge starts.
+    The accumulator is modelled as the RTL's pipeline: each update launches the code and content
+    that the product stage formed one update before, so the word, Nint and G of an update reach the
+    launched code two updates later. Each code leaves with the carry of the following update, which
+    sets the divider interval that its edge starts. A constructed Logic with start="reset" is the
+    RTL right after the CTRL write that enables it, with the registers already written.
     """
+
+    HELD = ("idle", "bias", "hold", "settle", "count")
 
     def __init__(self, nint, frac, gain=None, band=None, bleed=0, content=0, start="reset",
                  lms=True, trim=True, step_log2=None, lms_sign=1, constants=CONSTANTS):
         nint, frac = _word((nint, frac))
         lms_constants, trim_constants = constants["lms"], constants["trim"]
         sequencer, lock = constants["sequencer"], constants["lock"]
-        self.nint, self.frac = nint, frac
         self.code_max = constants["accumulator"]["code_max"]
 
         # LMS
         self.fraction_bits = lms_constants["gain_fraction_bits"]
         self.gain_limit = ((1 << lms_constants["gain_bits"]) - 1) << self.fraction_bits
-        self.gain = (lms_constants["gain_reset"] if gain is None else int(gain)) << self.fraction_bits
         self.fast_step = 1 << lms_constants["fast_step_log2"]
-        self.slow_step = 1 << (lms_constants["step_log2"] if step_log2 is None else step_log2)
         self.helper_step = 1 << lms_constants["helper_step_log2"]
         self.helper_gear = lms_constants["helper_gear_cycles"]
         self.fast_cycles = lms_constants["fast_cycles"]
         self.gear_cycles = lms_constants["gear_cycles"]
-        self.step = self.fast_step
-        self.gear_count = 0
-        self.gear_length = self.gear_cycles
         self.helper_cycles = lms_constants["helper_cycles"]
         self.clear_cycles = lms_constants["clear_cycles"]
-        near = lms_constants["near_integer"]
-        if 0 < frac < near:
-            self.helper = lms_constants["helper_low"]
-        elif frac > WRAP - near:
-            self.helper = lms_constants["helper_high"]
-        else:
-            self.helper = None
-        self.lms_enabled, self.lms_sign = lms, lms_sign
+        self.near_integer = lms_constants["near_integer"]
+        self.helper_low, self.helper_high = lms_constants["helper_low"], lms_constants["helper_high"]
+        self.rescale_bits, self.rescale_lead = lms_constants["rescale_bits"], lms_constants["rescale_lead"]
+        self.lms_sign = lms_sign
         self.last_launched = self.last_early = None
         self.toggle = self.wrapped = 0
 
         # offset trim
-        self.trim_enabled = trim
         self.trim_first, self.trim_margin = trim_constants["window"], trim_constants["margin"]
         self.trim_longest = trim_constants["window_max"]
         self.trim_reversals = trim_constants["reversals"]
         self.bleed_max = trim_constants["bleed_max"]
-        self.bleed = int(bleed)
-        self._restart_trim()
 
-        # sequencer and lock detection
+        # sequencer, band search and lock detection
         self.bias_cycles, self.hold_cycles = sequencer["bias_cycles"], sequencer["hold_cycles"]
         self.trial_settle, self.trial_cycles = sequencer["trial_settle_cycles"], sequencer["trial_cycles"]
-        self.retry_cycles, self.retries_left = sequencer["retry_cycles"], sequencer["retries"]
-        self.inside_cycles, self.outside_cycles = lock["inside_cycles"], lock["outside_cycles"]
-        self.forced_band = band
-        self.band = 0 if band is None else band
+        self.retry_cycles, self.retries = sequencer["retry_cycles"], sequencer["retries"]
+        self.outside_cycles = lock["outside_cycles"]
+        self.count_wrap = 1 << constants["counter"]["bits"]
+        self.synchronised = [0] * constants["counter"]["sync_stages"]
+        self.word_low = (constants["word"]["nint_low"], 0)
+        self.word_high = (constants["word"]["nint_high"], constants["word"]["frac_high"])
+        self.search_band = 0
         self.trial_bit = 1
         self.trial_start = 0
-        self.count = 0
-        self.inside = self.outside = 0
-        self.early_seen = set()
-        self.lock = self.loss = self.cal_fail = self.search_done = False
-        self.word = frac
+        self.state, self.count = "idle", 0
+        self.lock = self.search_done = False
+
+        # registers, as written before the logic was enabled
+        self.enable = start is not None
+        self.auto_band = True
+        self.lms_enabled, self.trim_enabled = bool(lms), bool(trim)
+        self.step_log2 = lms_constants["step_log2"] if step_log2 is None else int(step_log2)
+        self.inside_cycles = lock["inside_cycles"]
+        self.icp = constants["registers"]["icp_reset"]
+        self.band_force = band is not None
+        self.band_override = 0 if band is None else int(band)
+        self.gain = (lms_constants["gain_reset"] if gain is None else int(gain)) << self.fraction_bits
+        self.gain_snapshot = self.gain
+        self.bleed = int(bleed)
+        self.loss = self.cal_fail_sticky = self.word_clamped = self.band_clamped = False
+        self.shadow_nint, self.shadow_frac = nint, frac
+        self._apply_word()
+        self.writes = []
+
+        # accumulator: launched, product and update stages
+        first = int(content) % WRAP
         if start == "reset":
-            self.state = "bias"
+            self.product_content = self.ahead = first
+            self.modulus = self.ahead_modulus = self.nint + (first + 0) // WRAP
+            self._start()
         elif start == "track":
             if band is None:
                 raise ModelError("a start in lock needs its band")
+            self.product_content = (first + self.word) % WRAP
+            self.ahead = (self.product_content + self.word) % WRAP
+            self.modulus = self.nint + (first + self.word) // WRAP
+            self.ahead_modulus = self.nint + (self.product_content + self.word) // WRAP
+            self._restart_acquisition()
             self.state = "track"
             self.search_done = True
         else:
             raise ModelError(f"unknown start {start!r}")
+        self.content = first
+        self.product_gain = self.gain_codes
+        self.code, self.clip = self._code(self.product_gain, self.content)
 
-        # accumulator
-        self.content = int(content) % WRAP
-        self.next_content = self.content
+    # Registers
+
+    def write(self, name, value):
+        """Present a register write, which takes effect in the next update as it does on the RTL's
+        clock edge. Writes presented together take one update each, in order."""
+        fields = registers.unpack(name, value)
+        self.writes.append((name, fields))
+
+    def read(self, name):
+        if name == "CTRL":
+            return registers.pack(name, enable=self.enable, auto_band=self.auto_band, lms_enable=self.lms_enabled,
+                                  trim_enable=self.trim_enabled)
+        if name == "FREQ_INT":
+            return registers.pack(name, nint=self.shadow_nint, icp=self.icp)
+        if name == "FREQ_FRAC":
+            return registers.pack(name, frac=self.shadow_frac)
+        if name == "BAND":
+            return registers.pack(name, band=self.band_override, force=self.band_force)
+        if name == "DTC_GAIN":
+            return registers.pack(name, gain=self.gain_codes)
+        if name == "LMS":
+            return registers.pack(name, step_log2=self.step_log2, lock_count=self.inside_cycles)
+        if name == "TRIM":
+            return registers.pack(name, bleed=registers.bleed_code(self.bleed))
+        if name == "STATUS":
+            return registers.pack(name, lock=self.lock, loss=self.loss, cal_fail=self.cal_fail,
+                                  search_done=self.search_done, band=self.band, word_clamped=self.word_clamped,
+                                  band_clamped=self.band_clamped, state=registers.STATES.index(self.state))
+        raise registers.RegisterError(f"no register named {name!r}")
+
+    def _commit(self, name, fields, before):
+        if name == "CTRL":
+            running = before != "idle"
+            self.enable, self.auto_band = bool(fields["enable"]), bool(fields["auto_band"])
+            self.lms_enabled, self.trim_enabled = bool(fields["lms_enable"]), bool(fields["trim_enable"])
+            if fields["apply"]:
+                self._apply_word()
+            if not self.enable:
+                self._enter("idle")
+                self.lock = False
+            elif not running:
+                self._start()
+            elif (fields["apply"] and self.auto_band) or fields["relock"]:
+                self._relock()
+            elif fields["apply"] and before in ("close", "fast", "helper"):
+                self._restart_acquisition()
+                self._close()
+        elif name == "FREQ_INT":
+            self.shadow_nint, self.icp = fields["nint"], fields["icp"]
+        elif name == "FREQ_FRAC":
+            self.shadow_frac = fields["frac"]
+        elif name == "BAND":
+            if fields["band"] > 3:
+                self.band_clamped = True
+            self.band_override, self.band_force = min(3, fields["band"]), bool(fields["force"])
+        elif name == "DTC_GAIN":
+            self.gain = fields["gain"] << self.fraction_bits
+        elif name == "LMS":
+            self.step_log2, self.inside_cycles = fields["step_log2"], fields["lock_count"]
+        elif name == "TRIM":
+            self.bleed = registers.bleed_value(fields["bleed"])
+        elif name == "STATUS":
+            self.loss &= not fields["loss"]
+            self.cal_fail_sticky &= not fields["cal_fail"]
+            self.word_clamped &= not fields["word_clamped"]
+            self.band_clamped &= not fields["band_clamped"]
+
+    def _apply_word(self):
+        word = (self.shadow_nint, self.shadow_frac)
+        clamped = min(self.word_high, max(self.word_low, word))
+        if clamped != word:
+            self.word_clamped = True
+        self.nint, self.frac = clamped
+        self.word = self.frac
+
+    # Outputs
 
     @property
     def gain_codes(self):
         return (self.gain + (1 << (self.fraction_bits - 1))) >> self.fraction_bits
 
+    @property
+    def slow_step(self):
+        return 1 << self.step_log2
+
+    @property
+    def helper(self):
+        if 0 < self.frac < self.near_integer:
+            return self.helper_low
+        if self.frac > WRAP - self.near_integer:
+            return self.helper_high
+        return None
+
+    @property
+    def band(self):
+        return self.band_override if self.band_force else self.search_band
+
+    @property
+    def forced_band(self):
+        return self.band_override if self.band_force else None
+
+    @property
+    def cal_fail(self):
+        return self.cal_fail_sticky or self.clip
+
+    def _code(self, gain, content):
+        code = (gain * (WRAP - content) + WRAP // 2) >> WORD_BITS
+        return min(code, self.code_max), code > self.code_max
+
     def drive(self):
-        code = (self.gain_codes * (WRAP - self.content) + WRAP // 2) >> WORD_BITS
-        if code > self.code_max:
-            code = self.code_max
-            self.cal_fail = True
-        total = self.content + self.word
-        self.next_content = total % WRAP
-        held = self.state in ("bias", "hold", "settle", "count")
-        return Drive(code, self.nint + total // WRAP, self.band, held, not held, self.bleed)
+        held = self.state in self.HELD
+        return Drive(self.code, self.modulus, self.band, held, not held, self.bleed)
+
+    # Update
 
     def update(self, detector):
+        # accumulator, from the registers as they stood before this update; the idle logic holds
+        # the pipeline at content 0
+        idle = self.state == "idle"
+        if self.clip and not idle:
+            self.cal_fail_sticky = True
+        total = 0 if idle else self.ahead + self.word
         launched = self.content
-        self.content = self.next_content
+        self.content, self.modulus = self.product_content, self.ahead_modulus
+        self.code, self.clip = self._code(self.product_gain, self.product_content)
+        self.product_content, self.product_gain = self.ahead, self.gain_codes
+        self.ahead, self.ahead_modulus = total % WRAP, self.nint + total // WRAP
+
+        # divider count through the synchroniser
+        edges = self.synchronised[-1]
+        self.synchronised = [detector.divider_edges] + self.synchronised[:-1]
 
         # early toggle and the carry of the launched content
         if self.last_early is None:
@@ -418,33 +553,55 @@ class Logic:
                 self._enter("hold")
         elif state == "hold":
             if self.count >= self.hold_cycles:
-                if self.forced_band is None and not self.search_done:
-                    self.band, self.trial_bit = 0b10, 1
+                if not self.band_force and not self.search_done:
+                    self.search_band, self.trial_bit = 0b10, 1
                     self._enter("settle")
                 else:
                     self._close()
         elif state == "settle":
             if self.count >= self.trial_settle:
-                self.trial_start = detector.divider_edges
+                self.trial_start = edges
                 self._enter("count")
         elif state == "count":
             if self.count >= self.trial_cycles:
-                if detector.divider_edges - self.trial_start > self.trial_cycles:
-                    self.band &= ~(1 << self.trial_bit)
+                if (edges - self.trial_start) % self.count_wrap > self.trial_cycles:
+                    self.search_band &= ~(1 << self.trial_bit)
                 if self.trial_bit == 1:
                     self.trial_bit = 0
-                    self.band |= 1
+                    self.search_band |= 1
                     self._enter("settle")
                 else:
                     self.search_done = True
                     self._close()
         elif state == "close":
             self._acquire(detector)
-        else:
+        elif state != "idle":
             self._track(detector)
+
+        # a register write on this edge overrides what the logic did with that register
+        if self.writes:
+            self._commit(*self.writes.pop(0), state)
 
     def _enter(self, state):
         self.state, self.count = state, 0
+
+    def _restart_acquisition(self):
+        self.lock = False
+        self.inside = self.outside = 0
+        self.early_seen = set()
+        self.step, self.gear_count, self.gear_length = self.fast_step, 0, self.gear_cycles
+        self.word = self.frac
+        self._restart_trim()
+
+    def _start(self):
+        self._restart_acquisition()
+        self.search_done = False
+        self.retries_left = self.retries
+        self._enter("bias")
+
+    def _relock(self):
+        self._start()
+        self._enter("hold")
 
     def _close(self):
         self._enter("close")
@@ -469,14 +626,16 @@ class Logic:
                 self._trim(detector.early, counting=False)
             if len(self.early_seen) == 2 or self.frac == 0:
                 self._enter("fast")
-        elif self.outside >= self.retry_cycles and self.retries_left > 0 and self.forced_band is None:
+        elif self.outside >= self.retry_cycles and self.retries_left > 0 and not self.band_force:
             # the neighbour band in the direction that the early bit asks for
             self.retries_left -= 1
-            self.band = min(3, max(0, self.band + (-1 if detector.early else 1)))
+            self.search_band = min(3, max(0, self.search_band + (-1 if detector.early else 1)))
             self._enter("hold")
 
     def _track(self, detector):
         state = self.state
+        if state == "helper" and self.count == self.helper_cycles - self.rescale_lead:
+            self.gain_snapshot = self.gain
         if self.lms_enabled and self.frac != 0:
             if state == "helper":
                 # On the helper word every cycle in the lowest or the highest quarter of the content
@@ -513,9 +672,7 @@ class Logic:
             self._enter("helper" if self.helper is not None else "track")
             self.inside = self.outside = 0
         elif state == "helper" and self.count >= self.helper_cycles:
-            # G scales with the oscillator period, so it follows N from the helper to the word
-            helper, word = self.nint * WRAP + self.helper, self.nint * WRAP + self.frac
-            self.gain = min(self.gain_limit, (self.gain * helper + word // 2) // word)
+            self.gain = self._rescale(self.gain)
             self.word = self.frac
             self._enter("track")
             self.inside = self.outside = 0
@@ -529,6 +686,22 @@ class Logic:
                 self.lock = False
                 self.loss = True
                 self._restart_trim()
+
+    def rescale_ratio(self):
+        """(N of the helper word)/(N of the requested word) less one, rounded to rescale_bits
+        fractional bits, as the RTL's divider forms it from the magnitude and then signs it."""
+        difference = self.helper - self.frac
+        divisor = self.nint * WRAP + self.frac
+        quotient = ((abs(difference) << self.rescale_bits) + (divisor >> 1)) // divisor
+        return quotient if difference >= 0 else -quotient
+
+    def _rescale(self, gain):
+        # G scales with the oscillator period, so it follows N from the helper to the word. A
+        # divide in one cycle is too slow, so the ratio comes from a sequential divider during the
+        # helper stage and multiplies G as sampled rescale_lead cycles before the switch. The LMS
+        # moves since that sample are carried over unscaled, which is off by under 0.1 code.
+        correction = (self.gain_snapshot * self.rescale_ratio() + (1 << (self.rescale_bits - 1))) >> self.rescale_bits
+        return min(self.gain_limit, max(0, gain + correction))
 
     @staticmethod
     def _quarter(content):
@@ -550,7 +723,8 @@ class Logic:
             return
         window, half = self.trim_window, self.trim_window // 2
         margin = self.trim_margin * window // self.trim_first
-        balance = abs(self.trim_early - half) / window
+        # the imbalance scaled to the longest window, which the RTL compares as an integer
+        balance = abs(self.trim_early - half) * (self.trim_longest // window)
         if self.trim_early > half + margin:
             direction = -1
         elif self.trim_early < half - margin:
