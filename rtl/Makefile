@@ -1,4 +1,4 @@
-# Logic: testbenches in Icarus and the d_cosim build of the accumulator
+# Logic: testbenches in Icarus, the cocotb lockstep against the model, and the d_cosim build of the accumulator
 
 IVERILOG ?= iverilog
 VVP ?= vvp
@@ -8,6 +8,9 @@ FLAGS := -g2012 -Wall
 
 BUILD := ../build/rtl
 RTL := accumulator.sv reset_sync.sv
+LOGIC := $(RTL) freq_counter.sv lock_detect.sv band_search.sv offset_trim.sv dtc_lms.sv regs.sv sequencer.sv pll_logic.sv
+YOSYS ?= yosys
+LOCKSTEP_CYCLES ?= 30000
 
 # Co-simulation parameters. OUT is the compiled file, relative to the project root or absolute.
 FRAC ?= 24248
@@ -21,9 +24,9 @@ OUT_FILE = $(if $(filter /%,$(OUT)),$(OUT),../$(OUT))
 # The smoke deck's channel and start, which its checker must be told
 SMOKE := FRAC=24248 NINT=29 GAIN=900 CONTENT=20000 LEAD=0
 
-.PHONY: test tb reset smoke cosim clean
+.PHONY: test tb reset lint synth lockstep smoke cosim clean
 
-test: tb reset smoke
+test: lint tb reset lockstep smoke
 
 # Both pairings of modulus and code
 tb:
@@ -39,10 +42,28 @@ tb:
 
 reset:
 	mkdir -p $(BUILD)
-	$(IVERILOG) $(FLAGS) -s tb_reset -o $(BUILD)/tb_reset.vvp tb/tb_reset.sv $(RTL) accumulator_cosim.sv
+	$(IVERILOG) $(FLAGS) -s tb_reset -o $(BUILD)/tb_reset.vvp tb/tb_reset.sv $(LOGIC) accumulator_cosim.sv
 	$(VVP) -n $(BUILD)/tb_reset.vvp > $(BUILD)/tb_reset.log; \
 	    status=$$?; cat $(BUILD)/tb_reset.log; \
 	    test $$status -eq 0 && grep -q '^reset_unknowns = 0$$' $(BUILD)/tb_reset.log
+
+# iverilog -Wall prints nothing on the product modules
+lint:
+	mkdir -p $(BUILD)
+	$(IVERILOG) $(FLAGS) -s pll_logic -o $(BUILD)/pll_logic.vvp $(LOGIC) > $(BUILD)/lint.log 2>&1; \
+	    status=$$?; cat $(BUILD)/lint.log; test $$status -eq 0 && test ! -s $(BUILD)/lint.log
+
+# Generic synthesis through read_slang, as the flow reads the design
+synth:
+	mkdir -p $(BUILD)
+	$(YOSYS) -q -l $(BUILD)/synth.log -p "read_slang $(LOGIC) --top pll_logic; synth -top pll_logic; stat"
+
+# pll_logic and model.discrete.Logic on the same detector outputs and writes
+lockstep:
+	mkdir -p $(BUILD)
+	$(PYTHON) tb/run_lockstep.py --cycles $(LOCKSTEP_CYCLES) > $(BUILD)/lockstep.log 2>&1; \
+	    status=$$?; grep -E '^(cycles|register_reads|cycles_per_second|model_mismatches) = ' $(BUILD)/lockstep.log; \
+	    test $$status -eq 0 && grep -q '^model_mismatches = 0$$' $(BUILD)/lockstep.log || { tail -n 40 $(BUILD)/lockstep.log; exit 1; }
 
 # One compiled wrapper per parameter set, for the d_cosim model line
 cosim:

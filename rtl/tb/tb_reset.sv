@@ -4,7 +4,7 @@
 
 module tb_reset;
 
-    localparam int CYCLES = 200;
+    localparam int CYCLES = 3000;
 
     logic        reference = 1'b1;
     logic        clock;
@@ -15,10 +15,27 @@ module tb_reset;
     logic        clip;
     logic [15:0] content;
     logic [11:0] cosim_outputs;
-    logic [40:0] watched;
+    logic [42:0] logic_outputs;
+    logic [83:0] watched;
 
     always #5 reference = ~reference;
     assign clock = ~reference;
+
+    // Inputs of the whole logic, driven from time zero: detector bits that change on the
+    // reference, a divider clock of its own, and random register writes
+    logic        fdiv = 1'b0;
+    logic        early = 1'b0;
+    logic        outside = 1'b0;
+    logic        reg_write = 1'b0;
+    logic [2:0]  reg_address = 3'd0;
+    logic [15:0] reg_write_data = 16'd0;
+
+    always #5.17 fdiv = ~fdiv;
+
+    always @(posedge reference) begin
+        early   <= $urandom_range(1);
+        outside <= $urandom_range(9) == 0;
+    end
 
     // The chip path and the co-simulation wrapper
     reset_sync synchronizer (
@@ -51,9 +68,52 @@ module tb_reset;
         .outputs   (cosim_outputs)
     );
 
+    pll_logic whole (
+        .clock          (clock),
+        .reset          (reset_in),
+        .reg_write      (reg_write),
+        .reg_address    (reg_address),
+        .reg_write_data (reg_write_data),
+        .reg_read_data  (logic_outputs[15:0]),
+        .early          (early),
+        .outside        (outside),
+        .fdiv           (fdiv),
+        .p              (logic_outputs[17:16]),
+        .code           (logic_outputs[27:18]),
+        .band           (logic_outputs[29:28]),
+        .hold           (logic_outputs[30]),
+        .icp            (logic_outputs[33:31]),
+        .bleed          (logic_outputs[38:34]),
+        .lock           (logic_outputs[39]),
+        .loss           (logic_outputs[40]),
+        .cal_fail       (logic_outputs[41]),
+        .search_done    (logic_outputs[42])
+    );
+
+    // Register traffic after release: the run is enabled first, then every register is
+    // written with random data, and the read port walks the addresses
+    int writes = 0;
+
+    always @(posedge reference) begin
+        if (reset_in) begin
+            reg_write <= 1'b0;
+            writes    <= 0;
+        end else if (writes == 0) begin
+            reg_write      <= 1'b1;
+            reg_address    <= 3'd0;
+            reg_write_data <= 16'h002f;
+            writes         <= 1;
+        end else begin
+            reg_write      <= $urandom_range(15) == 0;
+            reg_address    <= 3'($urandom_range(7));
+            reg_write_data <= 16'($urandom) | 16'h0001;
+            writes         <= writes + 1;
+        end
+    end
+
     // Icarus 13 returns a stale result for $isunknown of an inline concatenation,
     // so we watch one net that holds every output.
-    assign watched = {p, code, clip, content, cosim_outputs};
+    assign watched = {p, code, clip, content, cosim_outputs, logic_outputs};
 
     int unknowns = 0;
     int samples = 0;
@@ -64,8 +124,8 @@ module tb_reset;
         if ($isunknown(watched)) begin
             unknowns++;
             if (unknowns <= 10)
-                $display("UNKNOWN %s at %t: p=%b code=%b clip=%b content=%h cosim=%b",
-                         label, $realtime, p, code, clip, content, cosim_outputs);
+                $display("UNKNOWN %s at %t: p=%b code=%b clip=%b content=%h cosim=%b logic=%b",
+                         label, $realtime, p, code, clip, content, cosim_outputs, logic_outputs);
         end
     endtask
 
