@@ -317,7 +317,8 @@ class Logic:
     that the product stage formed one update before, so the word, Nint and G of an update reach the
     launched code two updates later. Each code leaves with the carry of the following update, which
     sets the divider interval that its edge starts. A constructed Logic with start="reset" is the
-    RTL right after the CTRL write that enables it, with the registers already written.
+    RTL right after the CTRL write that enables it, with the registers already written, and one
+    with start="idle" is the RTL after power-up reset with these contents in its registers.
     """
 
     HELD = ("idle", "bias", "hold", "settle", "count")
@@ -368,7 +369,7 @@ class Logic:
         self.lock = self.search_done = False
 
         # registers, as written before the logic was enabled
-        self.enable = start is not None
+        self.enable = start != "idle"
         self.auto_band = True
         self.lms_enabled, self.trim_enabled = bool(lms), bool(trim)
         self.step_log2 = lms_constants["step_log2"] if step_log2 is None else int(step_log2)
@@ -386,10 +387,12 @@ class Logic:
 
         # accumulator: launched, product and update stages
         first = int(content) % WRAP
-        if start == "reset":
+        if start in ("reset", "idle"):
             self.product_content = self.ahead = first
-            self.modulus = self.ahead_modulus = self.nint + (first + 0) // WRAP
+            self.modulus = self.ahead_modulus = self.nint
             self._start()
+            if start == "idle":
+                self._enter("idle")
         elif start == "track":
             if band is None:
                 raise ModelError("a start in lock needs its band")

@@ -215,10 +215,27 @@ class Accumulator(unittest.TestCase):
         self.assertFalse(logic.cal_fail)
 
     def test_carry_on_nint_30(self):
-        logic = discrete.Logic(30, 40000, gain=800, band=2, content=30000, start="track", lms=False, trim=False)
+        logic = discrete.Logic(30, 13000, gain=800, band=2, content=60000, start="track", lms=False, trim=False)
         self.assertEqual(logic.drive().modulus, 31)
         logic.update(QUIET)
         self.assertEqual(logic.drive().modulus, 30)
+
+    def test_word_past_30_2_is_clamped_and_flagged(self):
+        logic = discrete.Logic(30, 40000)
+        self.assertEqual((logic.nint, logic.frac), (30, 13107))
+        self.assertTrue(logic.word_clamped)
+        self.assertFalse(discrete.Logic(30, 13107).word_clamped)
+
+    def test_word_and_gain_reach_the_code_two_updates_later(self):
+        logic = discrete.Logic(29, 24248, gain=900, band=1, content=20000, start="track", lms=False, trim=False)
+        logic.write("DTC_GAIN", 450)
+        codes = []
+        for _ in range(4):
+            codes.append(logic.drive().code)
+            logic.update(QUIET)
+        # the write takes effect in the first update, and its G reaches the code launched two
+        # updates after that one (content 27208)
+        self.assertEqual(codes, [625, 292, 859, 263])
 
     def test_code_clips_and_raises_cal_fail(self):
         logic = discrete.Logic(29, 100, gain=1500, band=1, content=0, start="track", lms=False, trim=False)
@@ -299,8 +316,10 @@ class HelperRule(unittest.TestCase):
     lowest and the highest quarter of the content."""
 
     def run_rule(self, early, cycles=64):
-        logic = discrete.Logic(29, 1, gain=500, band=1, start="track")
-        logic.state, logic.word = "helper", logic.helper
+        # the helper word from the start, since a word set afterwards reaches the content two
+        # updates late
+        logic = discrete.Logic(29, 4096, gain=500, band=1, start="track")
+        logic.state = "helper"
         logic.step, logic.gear_length = 1 << 8, 1 << 20
         start = logic.gain
         for _ in range(cycles):
