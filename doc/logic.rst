@@ -1,39 +1,238 @@
 Logic
 =====
 
-The logic runs at the reference rate, clocked by the inverted buffered reference, so every output that reaches an analog block moves on the falling reference edge, 5 ns away from the rising edges that the DTC and the divider act on. Reset asserts asynchronously and releases synchronously through ``rtl/reset_sync.sv``.
+The logic runs at the reference rate, clocked by the inverted buffered reference, so every output that reaches an analog block moves on the falling reference edge, 5 ns away from the rising edges that the DTC and the divider act on. Reset asserts asynchronously and releases synchronously through ``rtl/reset_sync.sv``. The top module is ``pll_logic`` (``rtl/pll_logic.sv``), and all of its constants come from ``model/constants.toml`` through the generated ``rtl/constants.svh``.
 
-Only the accumulator is built so far (``rtl/accumulator.sv``). The other modules below are planned, and the rules they must keep are written here so that they are in place when the modules are written. Each rule names the review case that it answers (``doc/design_review.rst``).
+The model's ``Logic`` class (``model/discrete.py``) is the same algorithm, register for register. Given the same detector outputs and register writes, the two give the same code, modulus, band, hold, bleed and flags on every reference cycle, and the lockstep bench checks this (see Verification below). That is why the model's spur and lock-time rows speak for the RTL.
+
+Each rule below names the review case that it answers (``doc/design_review.rst``).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 60
+
+   * - Port
+     - Direction
+     - Bits
+     - Meaning
+   * - clock
+     - in
+     - 1
+     - Inverted buffered reference
+   * - reset
+     - in
+     - 1
+     - Asynchronous, active high, released inside through ``reset_sync``
+   * - reg_write, reg_address, reg_write_data
+     - in
+     - 1, 3, 16
+     - Register write, taken on the clock edge where reg_write is high
+   * - reg_read_data
+     - out
+     - 16
+     - The register at reg_address, combinational
+   * - early, outside
+     - in
+     - 1, 1
+     - The detector's sampler outputs for the last reference edge
+   * - fdiv
+     - in
+     - 1
+     - Divided clock, asynchronous to clock, counted for the band search
+   * - p
+     - out
+     - 2
+     - Modulus, N = 28 + 2·p[1] + p[0]
+   * - code
+     - out
+     - 10
+     - DTC code
+   * - band
+     - out
+     - 2
+     - Oscillator band
+   * - hold
+     - out
+     - 1
+     - 1 holds vctrl at vhold with the pump open, 0 closes the loop
+   * - icp
+     - out
+     - 3
+     - Pump current trim, from FREQ_INT
+   * - bleed
+     - out
+     - 5
+     - Bleed DAC, sign-magnitude: s4 = 0 sources into vctrl, s4 = 1 sinks, s3..s0 magnitude, and 0 and 16 both mean no bleed (DR-6)
+   * - lock, loss, cal_fail, search_done
+     - out
+     - 1 each
+     - The STATUS flags of the same names
+
+Registers
+---------
+
+Eight 16-bit registers sit on the logic clock. A write takes effect on the edge where reg_write is high, and fields not listed read as 0. The packing is in ``model/registers.py``, which the model and the cocotb harness both import (for example ``registers.ctrl(enable=1, auto_band=1, apply=1)`` or ``registers.freq_int(nint=29, icp=4)``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 12 14 54
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+     - Fields
+   * - 0
+     - CTRL
+     - 5..0
+     - 0b001110
+     - enable (0), auto_band (1), lms_enable (2), trim_enable (3), relock (4), apply (5). relock and apply are pulses and read as 0.
+   * - 1
+     - FREQ_INT
+     - 10..0
+     - Nint 29, icp 4
+     - Nint (5..0) into the shadow, icp (10..8) straight to the pump
+   * - 2
+     - FREQ_FRAC
+     - 15..0
+     - 0
+     - F into the shadow
+   * - 3
+     - BAND
+     - 8, 2..0
+     - 0
+     - band override (2..0), force (8). An override above 3 is taken as 3 and raises band_clamped.
+   * - 4
+     - DTC_GAIN
+     - 10..0
+     - 550
+     - Write: G preset in codes. Read: the learned G, rounded to codes.
+   * - 5
+     - LMS
+     - 15..8, 3..0
+     - 64, 4
+     - step_log2 (3..0), the slow step in 1/256 code; lock_count (15..8), the cycles inside before lock
+   * - 6
+     - TRIM
+     - 4..0
+     - 0
+     - Write: bleed preset. Read: the bleed now. Sign-magnitude as the bleed port.
+   * - 7
+     - STATUS
+     - 11..0
+     - 0
+     - lock (0), loss (1), cal_fail (2), search_done (3), band (5..4), word_clamped (6), band_clamped (7), state (11..8). Writing 1 to loss, cal_fail, word_clamped or band_clamped clears it, and the other bits are read-only.
+
+FREQ_INT and FREQ_FRAC are shadows. CTRL.apply copies both to the running word on one edge, so a retune across the Nint boundary never passes through a wrong N (DR-9). The applied word is held to the channel range, 29.0 to 30.2: a Nint below 29 applies 29.0, and anything above 30 + 13107/65536 applies exactly that, and either raises word_clamped. A clamped word, band or code never reaches the analog side, and nothing else of the running state changes.
+
+The code is clipped at 1023, which raises cal_fail (a G past 1023 clips near content 0). The cal_fail output is the sticky flag or'ed with the clip of the code being launched, so a clip shows on the same cycle as its code.
+
+To start the loop, software writes FREQ_INT, FREQ_FRAC and any presets, then CTRL with apply and enable low, waits three cycles for the accumulator pipeline to take the new word and G, and then writes CTRL with enable high. The cocotb harness's ``configure`` does exactly this.
+
+Sequencer
+---------
+
+The sequencer walks the states below. Its state number reads in STATUS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 18 66
+
+   * - Code
+     - State
+     - Loop
+     - What happens, and when it ends
+   * - 0
+     - idle
+     - held
+     - After reset or with enable low. The accumulator is held at content 0, so the code is G. Writing enable high starts bias.
+   * - 1
+     - bias
+     - held
+     - 100 cycles for the bias to settle
+   * - 2
+     - hold
+     - held
+     - 400 cycles with vctrl pulled to vhold. Then the band search, or close when the band is forced or already searched.
+   * - 3
+     - settle
+     - held
+     - 30 cycles after a band change, then the count starts
+   * - 4
+     - count
+     - held
+     - 512 counted cycles of a band trial (see Band search)
+   * - 5
+     - close
+     - closed
+     - The loop settles. Once outside has stayed low for 8 cycles and early has taken both values since outside last rose, fast starts (on an integer word the crossing is not needed). If outside persists for 2048 cycles, the neighbouring band is tried from hold, at most twice (DR-3).
+   * - 6
+     - fast
+     - closed
+     - 256 cycles of the LMS at 32 codes a toggle, then helper on near-integer words, else track (DR-11)
+   * - 7
+     - helper
+     - closed
+     - 384 cycles of learning G on the helper word, then the switch to the requested word (DR-10)
+   * - 8
+     - track
+     - closed
+     - The LMS at its geared step, lock detection, and the trim until it holds
+
+Lock rises after lock_count consecutive cycles inside the window in track, and falls after 8 consecutive cycles outside, which sets the sticky loss flag and restarts the trim. Lock can only rise in track, so it comes after the fast cycles (DR-11). The detector's window is ±100 ps at tt, ±80 ps at ff_cold and ±130 ps at ss_hot, and the model bench measures it at each corner for the model.
+
+CTRL writes act on the next edge, in this order of priority:
+
+- enable low stops the logic in idle and drops lock. Writing enable high from idle starts again from bias, with lock, the LMS gear, the trim and the search cleared. G, the bleed and the band are kept.
+- relock, or apply with auto_band set, drops lock and runs hold, band search and close with the new word, so that a retune across bands never settles outside the control range (DR-14). Loss is not raised.
+- apply without auto_band switches the word on the running loop. During close, fast or helper the acquisition starts again from close, so that G is learned on the new word.
+
+Band search
+-----------
+
+The search is binary over the two band bits with the loop held at vhold. It sets band 2, counts divider edges over 512 cycles, and clears the bit if the count is above 512, since the oscillator then runs above N times the reference at vhold. It then sets bit 0 and counts again. This keeps the highest band whose frequency at vhold is at or below the target, and vhold sits about 0.1 V inside the low-frequency end of the control range, so the target always lies within the band's span (DR-3). A count resolves 5.7 MHz.
+
+``freq_counter`` counts fdiv edges in binary, registers the Gray code on fdiv, and takes it into the logic clock through two flops. The count the sequencer reads is therefore that of two edges before. The fdiv side has a reset synchroniser of its own on fdiv.
 
 Accumulator
 -----------
 
-The accumulator adds the 16-bit word F each reference cycle. Its carry sets the modulus Nint + c, output as P1 and P0 with N = 28 + 2·P1 + P0, and its content a gives the DTC code round(G·(1 − a/65536)), clipped to 0..1023 with the clip flag raised.
+The accumulator adds the 16-bit word F each reference cycle. Its carry sets the modulus Nint + c, and its content a gives the DTC code round(G·(1 − a/65536)), clipped to 0..1023.
 
-The divider applies a modulus launched on a falling reference edge to the interval that starts at the next divider edge, while the DTC code launched on the same falling edge acts on that next edge itself. So the modulus must lead its code by one update, and the logic launches each code together with the carry of the following update (``MODULUS_LEAD = 1``). The divider bench measures this timing, and the loop bench runs a word that carries in most judged cycles (DR-13). With the two launched together, the detector error jumps by one oscillator period at every carry.
+The divider applies a modulus launched on a falling reference edge to the interval that starts at the next divider edge, while the DTC code launched on the same falling edge acts on that next edge itself. So the modulus must lead its code by one update, and ``pll_logic`` launches each code together with the carry of the following update (``MODULUS_LEAD = 1``). The divider bench measures this timing, and the loop bench runs a word that carries in most judged cycles (DR-13).
 
-The product is formed over two clock periods, because one period missed the slow Liberty corner. The update runs two edges ahead of its launch.
+The product is formed over two clock periods, because one period missed the slow Liberty corner, so the update runs two edges ahead of its launch. A change of F, Nint or G written on one edge therefore reaches the launched code two edges later, and the model's accumulator is the same pipeline.
 
-Planned modules
----------------
+For example, with F = 24248, Nint = 29 and G = 900 from content 20000, the codes are 625, 292, 859 and 526 with N = 29, 30, 29 and 29. If DTC_GAIN is written to 450 on the first edge, the third code is still 859 and the fourth is 263.
+
+Calibration
+-----------
+
+Two sign loops trim the analog side while the loop is closed. Both start in close, so they can carry the settling error across the early threshold.
+
+The LMS (``dtc_lms``) trains G, held with 8 fraction bits. While the content rises by F every cycle, a G too small turns early on as the content rises and off at the wrap. So G moves by its step each time early toggles, with the sign turned over when the launched content wraps. Only toggles count, so an error held to one sign by the settling tail or a leftover offset leaves G alone (DR-5). G is held on F = 0. The fast cycles move 32 codes a toggle, and after them the step halves every 96 cycles down to the register's step (1/16 code by default).
+
+Words within 1/32 of an integer (F below 2048 or above 63488) wrap too rarely for this, so close runs on a helper word first (F = 4096 or 61440, which wraps every 16 cycles). On the helper every cycle whose launched content lies in the lowest or the highest quarter moves G, from 2 codes a cycle, halving after 48, 96 and 192 cycles. After 384 cycles the word switches and G is scaled by the ratio of the two N (DR-10, DR-23). A divide does not fit one cycle, so a sequential divider forms (N_helper − N_word)/N_word to 24 fractional bits during the first 37 cycles of the helper stage, G is sampled 32 cycles before the switch and multiplied by it in 19 shift-and-add cycles, and at the switch the product is added to G. The moves since the sample are carried over unscaled, which is off by under 0.1 code. After the switch the trim waits for lock, so that it does not chase the switch's own transient.
+
+The offset trim (``offset_trim``) counts early bits over windows of 16 cycles and steps the bleed by one code towards balance when early and late differ by more than 2 in a first window (the margin scales with the window). In track the window doubles after each reversal and each window without a step, up to 256. The trim holds after 4 reversals, on the better balanced of the two codes it was toggling between, or after a longest window without a step, until lock is lost, so it never steps in a spur record (DR-24). The balance of two windows of different lengths is compared as an integer scaled to the longest window.
+
+Verification
+------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 82
+   :widths: 30 70
 
-   * - Module
-     - Function and the rules it keeps
-   * - dtc_lms
-     - Sign-LMS on G that moves only when the early bit toggles: each cycle G moves by its step times the change of early since the last cycle, with the sign turned over on an accumulator wrap. Both differences are first-order high-passes, so an error held to one sign by the settling tail or a leftover offset does not walk G (DR-5, where a residue high-passed at the loop bandwidth still walked G in the model). A fast gear for 256 cycles, then the step halves every 96 cycles down to the register's μ, and G is held on F = 0. The fast cycles start only after outside has cleared and early has taken both values, and lock rises only after they end (DR-11). Words within 1/32 of an integer learn G first on a helper word (F = 4096 or 61440) for 384 cycles, moving G on every cycle whose launched content lies in the lowest or the highest quarter, from a step of 2 codes that halves after 48, 96 and 192 cycles, and then take the requested word with G scaled by the ratio of the two N (DR-10, DR-23). The constants are those of model/constants.toml. Clipping raises cal_fail.
-   * - offset_trim
-     - Sign loop on the early/late balance that drives the pump's bleed DAC, sign-magnitude: s4 = 0 sources into vctrl, s4 = 1 sinks, s3..s0 are the magnitude, and codes 0 and 16 both mean no bleed (DR-6). It starts once outside clears with windows of 16 cycles; in tracking the window doubles after each reversal and each window without a step, up to 256, and the trim holds after 4 reversals or a quiet window of 256 until lock is lost, so that it never steps in a spur record (DR-24). After the switch from a helper word it waits for lock.
-   * - band_search
-     - Binary search over the two band bits with the loop held at vhold, 512 counted cycles a trial, keeping the highest band whose frequency at vhold is at or below the target, and retrying the neighbour when outside persists after closing (DR-3).
-   * - freq_counter
-     - Gray counter clocked by fdiv, synchronised into the logic clock.
-   * - lock_detect
-     - Lock after 64 cycles inside the window, loss after 8 consecutive outside. The detector's window is ±100 ps at tt, ±80 ps at ff_cold and ±130 ps at ss_hot, and the model bench measures it at each corner for the model.
-   * - sequencer
-     - Reset, bias settle, hold, band search, close with LMS and offset trim, lock. With auto_band set, CTRL.apply drops lock and runs hold, band search and close with the new word, so that a retune across bands never settles outside the control range (DR-14).
-   * - regs
-     - Register block on the reference clock. FREQ_INT and FREQ_FRAC are shadowed and take effect together at one accumulator update when CTRL.apply is written (DR-9).
+   * - Bench
+     - What it checks
+   * - ``make -C rtl lockstep``
+     - ``pll_logic`` in Icarus under cocotb (``rtl/tb/lockstep.py``) against the model's Logic on the same detector outputs and writes: three random streams with writes to every register, and closed loops around ``model.discrete.Analog`` on the nominal sets at tt, ss_hot and ff_cold, with a retune across bands, a retune without auto_band, a loss of lock, a relock and presets. Every cycle compares code, modulus, band, hold, pump, bleed, icp, the four flags and G in full, and every 101 cycles all eight registers are read on both. It prints ``model_mismatches``, which must be 0.
+   * - ``make -C rtl reset``
+     - ``pll_logic`` from power-up with every input driven and random register traffic: no output or read data may be x or z from the moment reset is asserted. It prints ``reset_unknowns``.
+   * - ``make -C rtl lint``, ``make -C rtl synth``
+     - iverilog -Wall prints nothing on the product modules, and Yosys synthesises them through read_slang.
+
+``rtl/tb/rtl_logic.py`` holds ``RtlLogic``, which puts the RTL behind the model's interface: ``drive()``, ``flags()``, ``await clock(detector)`` in place of ``update``, and ``await write(name, value)``, ``await read(name)``, ``await reset()`` and ``await configure(...)``. Its harness (``rtl/tb/pll_logic_harness.sv``) takes one stimulus word a cycle and emits that cycle's divider edges on fdiv itself. A negative edge count from the model's re-pairing during a slip is carried into the next cycles.

@@ -1,7 +1,8 @@
-"""Unit tests of the co-simulation smoke checker."""
+"""Unit tests of the co-simulation smoke checker and of the lockstep harness's words."""
 
 import importlib.util
 import io
+import sys
 import tempfile
 import unittest
 from contextlib import redirect_stderr, redirect_stdout
@@ -12,6 +13,11 @@ SPEC = importlib.util.spec_from_file_location("cosim_check", ROOT / "rtl" / "tb"
 cosim_check = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(cosim_check)
 CheckError = cosim_check.CheckError
+
+sys.path.insert(0, str(ROOT / "rtl" / "tb"))
+sys.path.insert(0, str(ROOT))
+import rtl_logic  # noqa: E402
+from model.discrete import Drive  # noqa: E402
 
 VDD = 1.8
 
@@ -153,6 +159,42 @@ class Check(unittest.TestCase):
         with redirect_stderr(io.StringIO()):
             self.assertEqual(cosim_check.main(["no/such/smoke.log"] + self.SETTINGS), 1)
             self.assertEqual(cosim_check.main([]), 1)
+
+
+class HarnessWords(unittest.TestCase):
+    """The bit order of pll_logic_harness.sv: outputs {search_done, cal_fail, loss, lock, bleed,
+    icp, hold, band, code, p} and stimulus {write, address, data, edges, outside, early}."""
+
+    def test_outputs_decode(self):
+        word = 3 | 1000 << 2 | 2 << 12 | 1 << 14 | 5 << 15 | (16 | 7) << 18 | 1 << 23 | 1 << 26
+        drive, flags, icp = rtl_logic.decode(word)
+        self.assertEqual(drive, Drive(code=1000, modulus=31, band=2, hold=True, pump=False, bleed=-7))
+        self.assertEqual(flags, rtl_logic.Flags(lock=True, loss=False, cal_fail=False, search_done=True))
+        self.assertEqual(icp, 5)
+
+    def test_each_flag_has_its_own_bit(self):
+        for bit, name in zip((23, 24, 25, 26), rtl_logic.Flags._fields):
+            flags = rtl_logic.decode(1 << bit)[1]
+            self.assertEqual([field for field in flags._fields if getattr(flags, field)], [name])
+
+    def test_closed_loop_and_sourcing_bleed(self):
+        drive = rtl_logic.decode(3 << 18)[0]
+        self.assertEqual((drive.hold, drive.pump, drive.bleed, drive.modulus), (False, True, 3, 28))
+
+    def test_stimulus(self):
+        self.assertEqual(rtl_logic.stimulus(True, False, 1), 1 | 1 << 2)
+        self.assertEqual(rtl_logic.stimulus(False, True, 15), 2 | 15 << 2)
+        self.assertEqual(rtl_logic.stimulus(False, False, 0, (7, 0xabcd)), 1 << 25 | 7 << 22 | 0xabcd << 6)
+
+    def test_edges_past_one_cycle_fail(self):
+        for edges in (-1, rtl_logic.EDGES_MAX + 1):
+            with self.assertRaises(ValueError):
+                rtl_logic.stimulus(False, False, edges)
+
+    def test_model_flags(self):
+        from model.discrete import Logic
+        logic = Logic(29, 24248, gain=1500)
+        self.assertEqual(rtl_logic.model_flags(logic), rtl_logic.Flags(False, False, True, False))
 
 
 if __name__ == "__main__":

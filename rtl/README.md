@@ -2,6 +2,21 @@
 
 The logic is clocked by the inverted buffered reference, so every register is written on the falling reference edge, 5 ns before the rising edge on which the DTC and the divider act. Modules are written with rising-edge registers and the inversion is done at the level above. Reset asserts asynchronously and is released through `reset_sync`, which holds it for two more edges.
 
+The top is `pll_logic`. Its ports, registers, states and calibration loops are described in doc/logic.rst, and it is the same algorithm as the model's `Logic` in model/discrete.py. Every constant comes from `constants.svh`, which `model/constants_sv.py` generates from model/constants.toml.
+
+| Module | Function |
+|---|---|
+| pll_logic | Top: wires the modules below, with a reset synchroniser on clock and one on fdiv |
+| regs | Register block, shadowed frequency word applied by CTRL.apply with the channel-range clamp, sticky flags |
+| sequencer | idle, bias, hold, band search, close, fast, helper and track, and the CTRL overrides |
+| band_search | Two trials of 512 counted cycles, and the retries after closing |
+| freq_counter | Gray counter on fdiv, two synchroniser flops into clock |
+| lock_detect | Inside and outside run lengths, lock and the loss event |
+| dtc_lms | Sign-LMS on G with its gear, the helper word's rule and the rescale divider and multiplier |
+| offset_trim | Sign loop on the early/late balance driving the bleed DAC |
+| accumulator | F accumulation, modulus and DTC code (below) |
+| reset_sync | Asynchronous assert, synchronous release |
+
 ## Accumulator
 
 The accumulator adds F to its 16-bit content on every edge. The carry c gives the modulus N = Nint + c, which is sent as p with N = 28 + 2·p[1] + p[0], and the new content a gives the DTC code round(G·(1 − a/65536)), clipped at 1023. The modulus and the code of one update leave the launch stage on the same edge.
@@ -40,13 +55,28 @@ Out of reset the chip's defaults give N = 29 and code 0. The co-simulation wrapp
 
 ## Tests
 
-`make -C rtl test` runs the three checks below and fails when any of them fails. Logs are written to build/rtl/.
+`make -C rtl test` runs the checks below and fails when any of them fails. Logs are written to build/rtl/. `make -C rtl synth` synthesises `pll_logic` in Yosys through read_slang.
 
 | Test | What it checks |
 |---|---|
+| lint | iverilog -g2012 -Wall prints nothing on the product modules. |
+| tb/lockstep.py (`make lockstep`) | `pll_logic` under cocotb in Icarus against `model.discrete.Logic` on the same detector outputs and register writes, every cycle, in random streams and in closed loops around the model's analog side. Prints `model_mismatches`, which must be 0. `LOCKSTEP_CYCLES` sets the length of each random stream (30000 by default). |
 | tb/tb_accumulator.sv | p, code, clip and content against a model of the pipeline, for F = 0, 1, 100, 24248, 32768 and 65535, both Nint values, gains that clip and gains that do not, a reset in mid-run, the clip boundary, a held load and 4000 random updates, with MODULUS_LEAD 0 and 1. Prints `failures` and `code_wraps`. |
-| tb/tb_reset.sv | No output of the accumulator or the wrapper is x or z from the moment reset is asserted, at power-up and in mid-run. Prints `reset_unknowns`. |
+| tb/tb_reset.sv | No output of `pll_logic`, the accumulator or the wrapper is x or z from the moment reset is asserted, at power-up and in mid-run, with every input of `pll_logic` driven and random register writes after release. Prints `reset_unknowns`. |
 | tests/cases/accumulator_cosim.sp | The wrapper in ngspice on a 100 MHz pulse, checked by tb/cosim_check.py against the sequence for F = 24248 from content 20000. |
+
+`tb/rtl_logic.py` puts the RTL behind the model's interface for other benches:
+
+```python
+from rtl_logic import RtlLogic
+from model import registers
+
+logic = RtlLogic(dut)                      # dut is pll_logic_harness
+await logic.configure(29, 24248)           # as Logic(29, 24248) from reset
+drive = logic.drive()                      # model.discrete.Drive for the next edge
+await logic.write("FREQ_FRAC", registers.freq_frac(30000))
+await logic.clock(detector)                # one edge; the write above is taken on it
+```
 
 ## Co-simulation
 
