@@ -89,7 +89,7 @@ class Pair:
                                    self.cycle, name, model, rtl)
 
     async def step(self, detector):
-        before = (self.model.state, self.model.loss, self.model.trim_held, self.model.search_done)
+        before = (self.model.state, self.model.loss, self.model.trim_held, self.model.retries_left)
         self.model.update(detector)
         await self.rtl.clock(detector)
         self.cycle += 1
@@ -99,6 +99,8 @@ class Pair:
             TALLY.events["loss"] += 1
         if self.model.trim_held and not before[2]:
             TALLY.events["trim held"] += 1
+        if self.model.retries_left < before[3]:
+            TALLY.events["retry"] += 1
         self.compare()
         if self.cycle % READ_EVERY == 0:
             await self.compare_reads()
