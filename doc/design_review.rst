@@ -56,17 +56,17 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - Writing FREQ_INT and FREQ_FRAC one after the other runs cycles at 30.99 or 29.01 and loses lock.
      - Breaks lock
      - Shadowed frequency registers applied together at one accumulator update by CTRL.apply.
-     - The register block and the logic bench are not built yet.
+     - Built in the RTL: ``regs`` copies both shadows to the running word on one edge, and the lockstep bench (``make -C rtl lockstep``) runs a retune without auto_band in lock against the model. The logic bench's retune case across the Nint boundary is not built yet.
    * - DR-10
      - On a near-integer word with the fast LMS running, the high-passed residue keeps one sign until the first wrap, so one early bit walks G about 320 codes off before the wrap, and the wrap then drops lock.
      - Blocks frac_spur, breaks lock
      - Learn G at start-up on a nearby word that wraps quickly (about 1/16 from an integer), then switch to the requested word, and afterwards update G only while the residue's magnitude exceeds a threshold.
-     - Not built yet (LMS). The rule is in ``doc/logic.rst``, and the logic bench must hold a case at F = 1 after settling.
+     - Built in the RTL (``dtc_lms``, with the helper word and the rescale of ``doc/logic.rst``), which agrees with the model's Logic on every cycle in the lockstep bench, including closed loops on 29 + 1 and 29 + 65535. The logic bench's case at F = 1 after settling is not built yet.
    * - DR-11
      - R·C1 is 2.3 µs, so the zero sits 11 times below crossover, not five, and the settling tail is about 2 µs. After a band search the 256 fast LMS cycles end while the detector error is still about 1.7 ns, so G learns nothing and lock rises with G at its preset.
      - Blocks frac_spur after lock
      - Start the fast cycles only after outside has cleared and early has taken both values, raise lock only after they end, and budget acquisition from the real settling tail.
-     - Not built yet (sequencer, LMS). The rule is in ``doc/logic.rst``, and the model's lock_time row must include it. The loop bench shows the tail: from a 100 ps step at tt, the error overshoots to +28 ps at 0.5 µs and still moves about 0.3 ps a cycle at 0.7 µs.
+     - Built in the RTL (``sequencer``, ``dtc_lms``), which agrees with the model's Logic on every cycle in the lockstep bench, and the model's lock_time row includes it. The logic bench's case is not built yet. The loop bench shows the tail: from a 100 ps step at tt, the error overshoots to +28 ps at 0.5 µs and still moves about 0.3 ps a cycle at 0.7 µs.
    * - DR-12
      - A flip-flop used as the early/late sampler decides tens of picoseconds away from true coincidence, and this shifts with corner and mismatch. Against a bleed range of about ±19 ps the rest freezes the sign and leaves a sawtooth near −18 dBc.
      - Blocks frac_spur
@@ -81,7 +81,7 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - A retune with apply changes N but keeps the old band, so vctrl can settle past the control range with the pump's matching and Kvco outside their limits, and lock stays high.
      - Breaks the bandwidth, spur and jitter rows
      - With auto_band set, apply drops lock and runs hold, band search and close with the new word. The logic bench needs a retune across bands.
-     - Not built yet (sequencer, band search, registers). The rule is in ``doc/logic.rst``.
+     - Built in the RTL (``sequencer``, ``band_search``, ``regs``), and the lockstep bench runs a retune from 29.2 to 29.9 with auto_band in a closed loop against the model. The logic bench's retune across bands is not built yet.
    * - DR-15
      - No figure observes clk_out, so a buffer that loses its swing at ss_hot passes every row.
      - Unusable output clock

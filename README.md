@@ -11,7 +11,7 @@ colpittsfracpll is a fractional-N clock synthesizer IP on SKY130 that makes 2.90
                         └► band, hold, icp, bleed              bias ─► every block
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `analog/`, wired by `analog/pll_top.spice`. The accumulator is SystemVerilog in `rtl/`. The benches in `benches/` are Python commands that run plain ngspice decks on the kit's models through the project's sign-off tool. The phase-domain model in `model/` (doc/model.rst) takes its parameters from the model bench's block runs at each corner and carries the bandwidth, peaking, jitter, fractional spur and lock time rows.
+Every analog block is a hand-written SPICE subcircuit in `analog/`, wired by `analog/pll_top.spice`. The logic is SystemVerilog in `rtl/` (`pll_logic`, doc/logic.rst), the same algorithm as the model's Logic, which a cocotb lockstep bench checks cycle for cycle. The benches in `benches/` are Python commands that run plain ngspice decks on the kit's models through the project's sign-off tool. The phase-domain model in `model/` (doc/model.rst) takes its parameters from the model bench's block runs at each corner and carries the bandwidth, peaking, jitter, fractional spur and lock time rows.
 
 ## Results
 
@@ -112,9 +112,9 @@ and the tests (unit tests, the logic's Icarus benches, then `signoff run signoff
 | `analog/` | One subcircuit a block, and the top-level wiring |
 | `benches/` | Command benches run by `signoff`, and their measurements |
 | `behavioural/` | Behavioural oscillator and divider for the fallback loop run |
-| `model/` | Phase-domain model (noise and discrete-time parts), its parameter set, and the logic's constants with their SystemVerilog generator |
+| `model/` | Phase-domain model (noise and discrete-time parts), its parameter set, the logic's constants with their SystemVerilog generator, and the register map |
 | `design/` | Generators of the gm/ID and inverter delay tables, the tables, and the design benches' configuration |
-| `rtl/` | Accumulator, co-simulation wrapper, Icarus benches |
+| `rtl/` | The logic (`pll_logic` and its modules), the accumulator's co-simulation wrapper, Icarus and cocotb benches |
 | `tests/` | Unit tests of every measurement, test decks in `tests/cases/` |
 | `doc/` | Datasheet, design review, design failures |
 | `signoff/` | Sign-off configuration, the locked limits and the open list |
