@@ -197,5 +197,33 @@ class HarnessWords(unittest.TestCase):
         self.assertEqual(rtl_logic.model_flags(logic), rtl_logic.Flags(False, False, True, False))
 
 
+class LockstepStimulus(unittest.TestCase):
+    def test_random_writes_fit_their_registers(self):
+        import random
+
+        import lockstep
+        from model import registers
+        rng = random.Random(1)
+        seen = set()
+        for _ in range(2000):
+            name, value = lockstep.random_write(rng)
+            seen.add(name)
+            self.assertTrue(0 <= value < 1 << 16)
+            registers.unpack(name, value)
+        self.assertEqual(seen, set(registers.ADDRESSES))
+
+    def test_stream_counts_about_one_divider_edge_a_cycle(self):
+        import random
+
+        import lockstep
+        from model.discrete import Logic
+        stream = lockstep.Stream(random.Random(2))
+        logic = Logic(29, 24248)
+        counts = [stream.next(logic).divider_edges for _ in range(20000)]
+        steps = {b - a for a, b in zip(counts, counts[1:])}
+        self.assertLessEqual(steps, {0, 1, 2})
+        self.assertAlmostEqual(counts[-1] / len(counts), 1, delta=0.02)
+
+
 if __name__ == "__main__":
     unittest.main()

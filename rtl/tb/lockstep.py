@@ -176,6 +176,20 @@ async def random_run(dut, seed, cycles, word, write_rate=1 / 150):
         await pair.step(stream.next(pair.model))
 
 
+async def retry_run(dut, outside_cycles=9000, cycles=3000):
+    """Outside held high through the search and both retries of close, first with early mostly
+    low and then mostly high, so that the band moves both ways, and then a clean stream."""
+    rng = random.Random(4)
+    pair = Pair(dut, "retries")
+    await pair.configure(29, 24248)
+    pair.compare()
+    edges = 0
+    for cycle in range(outside_cycles + cycles):
+        edges += 1
+        level = 0.2 if cycle < outside_cycles * 0.55 else 0.8
+        await pair.step(Detector(0.0, rng.random() < level, cycle < outside_cycles, edges))
+
+
 # Closed loops around the model's analog side
 
 async def closed_run(dut, corner, n, cycles, events=(), **options):
@@ -210,6 +224,7 @@ async def lockstep(dut):
     await random_run(dut, 1, int(CYCLES), (29, 24248))
     await random_run(dut, 2, int(CYCLES), (29, 1))
     await random_run(dut, 3, int(CYCLES / 2), (30, 13107), write_rate=1 / 40)
+    await retry_run(dut)
 
     # closed loops: reset to lock on every word class, and retunes, loss of lock and relock
     cycles = max(3000, int(7000 * scale))
