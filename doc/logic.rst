@@ -229,7 +229,7 @@ Verification
    * - Bench
      - What it checks
    * - ``make -C rtl lockstep``
-     - ``pll_logic`` in Icarus under cocotb (``rtl/tb/lockstep.py``) against the model's Logic on the same detector outputs and writes: three random streams with writes to every register, and closed loops around ``model.discrete.Analog`` on the nominal sets at tt, ss_hot and ff_cold, with a retune across bands, a retune without auto_band, a loss of lock, a relock and presets. Every cycle compares code, modulus, band, hold, pump, bleed, icp, the four flags and G in full, and every 101 cycles all eight registers are read on both. It prints ``model_mismatches``, which must be 0.
+     - ``pll_logic`` in Icarus under cocotb (``rtl/tb/lockstep.py``) against the model's Logic on the same detector outputs and writes: three random streams with writes to every register, and closed loops around ``model.discrete.Analog`` on the nominal sets at tt, ss_hot and ff_cold, with a retune across bands, a retune without auto_band, a loss of lock, a relock, presets, and apply without auto_band during fast and during helper. One more run holds outside high through the search and both retries. Every cycle compares code, modulus, band, hold, pump, bleed, icp, the four flags and G in full, and every 101 cycles all eight registers are read on both. It prints ``model_mismatches``, which must be 0.
    * - ``make -C rtl reset``
      - ``pll_logic`` from power-up with every input driven and random register traffic: no output or read data may be x or z from the moment reset is asserted. It prints ``reset_unknowns``.
    * - ``make -C rtl lint``, ``make -C rtl synth``

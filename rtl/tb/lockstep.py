@@ -238,5 +238,11 @@ async def lockstep(dut):
                  (19500, "TRIM", registers.trim(3)), (20000, "STATUS", registers.status(loss=1))])
     await closed_run(dut, "tt", 29.2, max(21000, cycles), events)
 
+    # apply without auto_band during fast and during helper starts the acquisition again from close
+    events = [(2400, "FREQ_FRAC", registers.freq_frac(100)), (2900, "FREQ_FRAC", registers.freq_frac(65535)),
+              (2400, "CTRL", registers.ctrl(enable=1, auto_band=0, apply=1)),
+              (2900, "CTRL", registers.ctrl(enable=1, auto_band=0, apply=1))]
+    await closed_run(dut, "tt", 29 + 1 / 65536, 9000, events)
+
     TALLY.report(dut._log, started)
     assert TALLY.mismatches + TALLY.read_mismatches == 0, f"{TALLY.mismatches} cycles and {TALLY.read_mismatches} reads differ"
