@@ -14,6 +14,7 @@ import detector
 import dtc_noise
 import pllbench as pb
 import pump as pump_bench
+import vco as vco_bench
 from pllbench import BenchError
 
 PERIOD = 10e-9
@@ -46,20 +47,29 @@ BLEED_CODES = 15
 BIT_EDGE = 50e-12
 LEVELS = ("0", "{vdd}")
 
-# Tank stand-in: 200 ohm a side as in the divider bench, at the low end of the oscillator bench's settled swing at
-# each corner (doc/datasheet.rst, oscillator figures: 1.33, 1.01 and 1.57 Vppd), so the divider sees its slowest
-# clock edges.
+# Tank stand-in: 200 ohm a side as in the divider bench, at the swing of the oscillator's own run in band 0 at the
+# bottom of the control range. The oscillator bench's swing rises with frequency over its whole table (1.335 to
+# 1.597 Vppd at tt), so that point is its low end and the divider sees its slowest clock edges.
 SOURCE_OHMS = 200
-SWING_VPPD = {"tt": 1.33, "ss_hot": 1.01, "ff_cold": 1.57}
+SWING_BAND = 0
+SWING_LIMITS = (0.2, 3.6)
 
 # Bias outputs that the deck does not use carry diode loads like their blocks' own.
 UNUSED_BIAS = {"vco": 30, "buf": 15}
 
 
-def swing(corner_name):
-    if corner_name not in SWING_VPPD:
-        raise BenchError(f"no oscillator swing is given for corner {corner_name}")
-    return SWING_VPPD[corner_name]
+def tank_swing(where):
+    """Differential swing (Vppd) of one settled oscillator run at the stand-in's point."""
+    low, _ = vco_bench.control_range(where.vdd)
+    return vco_bench.measure(where, SWING_BAND, low).swing_vppd
+
+
+def amplitude(swing):
+    """Peak amplitude of each side of the stand-in for a differential swing."""
+    low, high = SWING_LIMITS
+    if isinstance(swing, bool) or not isinstance(swing, (int, float)) or not low <= swing <= high:
+        raise BenchError(f"the tank swing is {swing!r}, not a number of volts from {low} to {high}")
+    return swing / 4
 
 
 def pad_rises(shifts, first=FIRST_RISE, early=False):
@@ -127,11 +137,11 @@ def code_lines(code=DTC_CODE):
 OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-7 chgtol=1e-17"
 
 
-def deck(where, name, vctrl, shifts, bleeds=None, tail=0.0, first=FIRST_RISE, early=False):
+def deck(where, name, vctrl, swing, shifts, bleeds=None, tail=0.0, first=FIRST_RISE, early=False):
     """The run ends half a period after the last pad edge, moved by the largest shift, and tail after that. first
-    and early place the pad's edges as pad_rises does."""
+    and early place the pad's edges as pad_rises does. swing is the tank stand-in's, in Vppd."""
     stop = first + (len(shifts) - 0.5) * PERIOD + max(0.0, max(shifts)) + tail
-    amplitude = swing(where.name) / 4
+    peak = amplitude(swing)
     return pb.deck(where, "detector and pump into a held vctrl, on the loop's own edges", f"""
 {OPTIONS}
 vdd vdd 0 {{vdd}}
@@ -148,8 +158,8 @@ xdtc vdd 0 refclk dref c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ib_dtc dtc
 {code_lines()}
 
 * tank stand-in at {OSCILLATOR_HZ / 1e9:.1f} GHz, divider chain at N = {DIVIDE} with its moduli held
-vsp sp 0 sin({{vdd}} {amplitude:.4f} {OSCILLATOR_HZ:.6g} 0.2n)
-vsn sn 0 sin({{vdd}} {-amplitude:.4f} {OSCILLATOR_HZ:.6g} 0.2n)
+vsp sp 0 sin({{vdd}} {peak:.4f} {OSCILLATOR_HZ:.6g} 0.2n)
+vsn sn 0 sin({{vdd}} {-peak:.4f} {OSCILLATOR_HZ:.6g} 0.2n)
 rsp sp outp {SOURCE_OHMS}
 rsn sn outn {SOURCE_OHMS}
 xdiv0 vdd 0 outp outn p0 mod1 clk1 mod0 ib_div div_cml
@@ -292,7 +302,7 @@ def settle_drift(charge, settle=SETTLE_CYCLES):
     return float(abs(charge[settle - 2] - charge[settle - 3]))
 
 
-def run(where, name, vctrl, parts, aligned):
+def run(where, name, vctrl, swing, parts, aligned):
     """Measured error, early bit, net charge and bleed code of each judged cycle of the plan of parts (see
     Plan.segments), and the waveform. Each run goes on for half a period past its last pad edge, so that every
     reference edge has a divider edge on either side whatever phase the divider starts at. A run is made again at
@@ -306,7 +316,7 @@ def run(where, name, vctrl, parts, aligned):
         count = len(plan.errors)
         moved = shifts(plan.errors, aligned.error)
         first, early = start(aligned, moved[0], plan.errors[0])
-        text = deck(where, name, vctrl, moved, plan.bleeds, tail=PERIOD / 2, first=first, early=early)
+        text = deck(where, name, vctrl, swing, moved, plan.bleeds, tail=PERIOD / 2, first=first, early=early)
         pb.run(where, name, text, minutes=20)
         wave = pb.waveforms(where.folder / f"{name}.txt")
         time, level = wave["time"], where.vdd / 2
@@ -355,14 +365,14 @@ class Sweep:
                            (other.errors, other.early, other.charge, other.bleeds))))
 
 
-def alignment(where, vctrl, name, bleed=0):
+def alignment(where, vctrl, swing, name, bleed=0):
     """Error of the unshifted pad at the detector, from the last cycles of a short run, refused unless they agree.
 
     The divider starts at any phase, so the run goes on for half a period more, which gives the last reference
     edge a divider edge on either side whatever the phase, and the shifts may move the pad by up to half a period.
     The bleed is held at the code of the run that comes next, whose deck then starts the divider the same way. The
     run also gives the divider's first edge and the delay from the pad to dref, which place the next run's start."""
-    pb.run(where, name, deck(where, name, vctrl, [0.0] * ALIGN_CYCLES, [bleed] * ALIGN_CYCLES, tail=PERIOD / 2),
+    pb.run(where, name, deck(where, name, vctrl, swing, [0.0] * ALIGN_CYCLES, [bleed] * ALIGN_CYCLES, tail=PERIOD / 2),
            minutes=5)
     wave = pb.waveforms(where.folder / f"{name}.txt")
     time, level = wave["time"], where.vdd / 2
@@ -548,23 +558,23 @@ def trim_margin(offset, reach_plus, reach_minus):
 FIT_SPAN = 20e-12
 
 
-def measure(where, vctrl, prefix):
+def measure(where, vctrl, swing, prefix):
     """Early threshold, the zero-charge point and charge slope at either end of the bleed, each read at dref and
     fdiv, the bleed-free zero-charge point between them, and the offset that the trim must null with its reach
     and margin. The run at +15 codes places the fine threshold points and, with the bleed's DC currents, the
     points about the zero-charge point at -15. The bleed is held from the start of each run, because its 15 nA
     units take far longer than a few cycles to settle after a change of code, and each run has an alignment run
     of its own at its bleed code, whose deck starts the divider alike."""
-    aligned = {sign: alignment(where, vctrl, f"{prefix}_align_{name}", sign * BLEED_CODES)
+    aligned = {sign: alignment(where, vctrl, swing, f"{prefix}_align_{name}", sign * BLEED_CODES)
                for sign, name in ((1, "plus"), (-1, "minus"))}
     found = {"aligned": aligned[1].error, "currents": bleed_currents(where, vctrl, f"{prefix}_bleed")}
-    plus, wave = run(where, f"{prefix}_plus", vctrl, [(COARSE_GRID, BLEED_CODES, 7)], aligned[1])
+    plus, wave = run(where, f"{prefix}_plus", vctrl, swing, [(COARSE_GRID, BLEED_CODES, 7)], aligned[1])
     found["wave"] = wave
     found["plus"], found["slope_plus"] = zero_charge(plus, FIT_SPAN)
     found["rough_threshold"] = threshold(plus.errors, plus.early)
     found["minus_guess"] = minus_guess(found["plus"], found["slope_plus"], found["currents"])
     grid = np.concatenate([np.array(REACH_GRID) + found["minus_guess"], np.array(FINE_GRID) + found["rough_threshold"]])
-    minus, _ = run(where, f"{prefix}_minus", vctrl, [(grid, -BLEED_CODES, 17)], aligned[-1])
+    minus, _ = run(where, f"{prefix}_minus", vctrl, swing, [(grid, -BLEED_CODES, 17)], aligned[-1])
     found["minus"], found["slope_minus"] = zero_charge(minus.at(-BLEED_CODES), FIT_SPAN)
     every = plus + minus
     found["threshold"] = threshold(every.errors, every.early)
@@ -581,12 +591,12 @@ def measure(where, vctrl, prefix):
 MODEL_GRID = tuple(np.arange(-6, 34.1, 2.5) * 1e-12)
 
 
-def zero_and_threshold(where, vctrl, prefix, grid=MODEL_GRID):
+def zero_and_threshold(where, vctrl, swing, prefix, grid=MODEL_GRID):
     """Early threshold, zero-charge point and charge slope with the bleed off, and the offset that the trim must
     null, from one alignment run and one run over grid: what the model takes from the loop's own edges. The
     trim's reach needs the two runs of measure, which the offset bench makes."""
-    aligned = alignment(where, vctrl, f"{prefix}_align", 0)
-    sweep, wave = run(where, prefix, vctrl, [(grid, 0, 23)], aligned)
+    aligned = alignment(where, vctrl, swing, f"{prefix}_align", 0)
+    sweep, wave = run(where, prefix, vctrl, swing, [(grid, 0, 23)], aligned)
     zero, slope = zero_charge(sweep, FIT_SPAN)
     level = threshold(sweep.errors, sweep.early)
     return {"aligned": aligned.error, "zero": zero, "slope": slope, "threshold": level, "offset": zero - level,

@@ -175,6 +175,14 @@ def hold_point(vctrls, currents):
     return -intercept / slope, -1 / slope
 
 
+def held_pump(control, held):
+    """vhold and the hold resistance from the held pump's DC sweep, fitted within HOLD_SPAN of its zero current."""
+    control, held = np.asarray(control, float), np.asarray(held, float)
+    zero = float(np.interp(0.0, -held, control))
+    near = np.abs(control - zero) <= HOLD_SPAN
+    return hold_point(control[near], held[near])
+
+
 def trim_currents(currents):
     """Pump current of every trim code, refused unless each code adds current."""
     currents = np.asarray(currents, float)
@@ -743,18 +751,22 @@ def pulse_currents(offsets, charge):
 # oscillator
 
 def tuning_table(where, vctrls, vhold, targets):
-    """Tuning of the bands on the grid, two runs at a time.
+    """Tuning of the bands on the grid, two runs at a time, and the settled swing (Vppd) of each run by (band,
+    vctrl).
 
     Every band is run at the two lowest points, which hold vhold, so the band search's rule sees each band's
     frequency there. Only the bands that the rule picks for some target are run over the rest of the grid; the
     others keep their two points, since the loop never closes on them."""
     if not vctrls[0] <= vhold <= vctrls[1]:
         raise BenchError(f"vhold {vhold:.3f} V lies outside the grid's two lowest points")
+    swings = {}
 
     def run(keys):
         with ThreadPoolExecutor(PARALLEL) as pool:
-            jobs = {key: pool.submit(vco_bench.frequency_ghz, where, *key) for key in keys}
-            return {key: job.result() for key, job in jobs.items()}
+            jobs = {key: pool.submit(vco_bench.measure, where, *key) for key in keys}
+            points = {key: job.result() for key, job in jobs.items()}
+        swings.update({key: point.swing_vppd for key, point in points.items()})
+        return {key: point.frequency_ghz for key, point in points.items()}
 
     found = run([(band, vctrl) for band in range(BANDS) for vctrl in vctrls[:2]])
     at_hold = [np.interp(vhold, vctrls[:2], [found[band, vctrl] for vctrl in vctrls[:2]]) for band in range(BANDS)]
@@ -762,7 +774,7 @@ def tuning_table(where, vctrls, vhold, targets):
     found.update(run([(band, vctrl) for band in used for vctrl in vctrls[2:]]))
     return {band: tuning_curve(vctrls if band in used else vctrls[:2],
                                [found[band, vctrl] for vctrl in (vctrls if band in used else vctrls[:2])])
-            for band in range(BANDS)}, used
+            for band in range(BANDS)}, used, swings
 
 
 def tuning_grid(where, vctrls, tuning, bands):
@@ -882,15 +894,14 @@ def measure(where, timer):
     # pump DC: off-state leakage, bleed, hold and the trim
     sweeps, trims = pump_sweeps(where, low, high)
     trim_currents(trims)
-    control, held = sweeps["hold"]
-    zero = float(np.interp(0.0, -held, control))
-    near = np.abs(control - zero) <= HOLD_SPAN
-    vhold, hold_resistance = hold_point(control[near], held[near])
+    vhold, hold_resistance = held_pump(*sweeps["hold"])
     timer.done("pump DC")
 
     # tuning and the channels' operating points
-    tuning, used = tuning_table(where, vctrls, vhold, [n * REFERENCE_HZ for n in channels()])
-    print(f"bands over the whole grid: {' '.join(map(str, used))}")
+    tuning, used, swings = tuning_table(where, vctrls, vhold, [n * REFERENCE_HZ for n in channels()])
+    swing = swings[edges.SWING_BAND, low]
+    print(f"bands over the whole grid: {' '.join(map(str, used))}; tank swing {swing:.3f} Vppd in band "
+          f"{edges.SWING_BAND} at {low:.3f} V")
     timer.done("tuning")
     parameters = Parameters(tuning=tuning, vhold=vhold, hold_resistance=hold_resistance, control_low=low,
                             control_high=high, corner=where.name, temperature=where.temp + 273.15)
@@ -905,7 +916,7 @@ def measure(where, timer):
     pulse_plan = [0.0] + LONG_PULSES
     with ThreadPoolExecutor(PARALLEL) as pool:
         detector_job = pool.submit(detector_run, where, "model_detector", middle[1], threshold_plan())
-        edges_job = pool.submit(edges.zero_and_threshold, where, middle[1], "model_edges")
+        edges_job = pool.submit(edges.zero_and_threshold, where, middle[1], swing, "model_edges")
         codes = dtc_codes()
         dtc_job = pool.submit(dtc_bench.run_codes, where, "model_dtc", codes, DTC_SETTINGS)
         ends = [pool.submit(detector_run, where, f"model_pulses{k}", vctrl, pulse_plan, 1)
@@ -1002,7 +1013,7 @@ def measure(where, timer):
         "offset_ps": own["offset"] * 1e12, "charge_slope_ua": own["slope"] * 1e6,
         "inverter_offset_ps": found["static_offset"] * 1e12, "inverter_threshold_ps": found["early_threshold"] * 1e12,
         "lock_window_ps": window * 1e12, "window_early_ps": window_early * 1e12, "window_late_ps": window_late * 1e12,
-        "vhold_v": vhold, "hold_kohm": hold_resistance / 1e3,
+        "vhold_v": vhold, "hold_kohm": hold_resistance / 1e3, "tank_swing_vppd": swing,
         "kvco_min_mhz_v": min(gains) / 1e6, "kvco_max_mhz_v": max(gains) / 1e6,
         "r_kohm": r / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "c_vctrl_pf": c_vctrl * 1e12,
         "dtc_lsb_ps": summary["lsb"] * 1e12, "dtc_inl_ps": summary["inl"] * 1e12,
@@ -1033,10 +1044,10 @@ def residue(parameters, n, frac, gain, cycles=RESIDUE_CYCLES):
     return error - error.mean()
 
 
-def model_rows(parameters, trim_ratios):
-    """The loop rows from the model on this corner's parameters, with the Icp trim that the bandwidth needs, and
-    the model's refusals. A row whose model run fails is left out, so that it reads as not measured."""
-    from model import discrete, noise
+def bandwidth_rows(parameters, trim_ratios):
+    """Bandwidth and peaking over the channels at the band search's points, with the Icp trim that the bandwidth
+    needs, and the parameters at that trim."""
+    from model import noise
 
     every = channels()
     points = [searched_point(parameters, n) for n in every]
@@ -1052,9 +1063,47 @@ def model_rows(parameters, trim_ratios):
     rows = {"bandwidth_mhz": worst.bandwidth.bandwidth_hz / 1e6, "bandwidth_low_mhz": worst.lowest.bandwidth_hz / 1e6,
             "bandwidth_high_mhz": worst.highest.bandwidth_hz / 1e6, "peaking_db": worst.peaking.peaking_db,
             "icp_trim": trim}
+    return rows, parameters
 
-    # each word from reset to lock, then its spur on every seed of the reference jitter, and its jitter with the
-    # residue at the first seed's learned G
+
+def word_jitter(parameters, n, frac, gains):
+    """Jitter of one word (estimate) with the residue at each learned G, the worst kept, as (total, sources, G)."""
+    from model import noise
+
+    if not gains:
+        raise BenchError(f"no learned G for the jitter of N {n:.4f}")
+    point = searched_point(parameters, n)
+    found = []
+    for gain in gains:
+        spectrum = noise.residue_spectrum(residue(parameters, n, frac, gain))
+        found.append((*noise.jitter(parameters, n, spectrum, point=point), gain))
+    return max(found, key=lambda item: item[0])
+
+
+def channel_lock_times(parameters, every, seeds=SPUR_SEEDS):
+    """Lock time from reset release on every channel and seed of the reference jitter, as (seconds, label), and
+    the model's refusals."""
+    from model import discrete
+
+    locks, refusals = [], []
+    for n in every:
+        for seed in seeds:
+            try:
+                locks.append((discrete.lock_time(parameters, n, seed=seed), f"N {n:.2f} seed {seed}"))
+            except discrete.ModelError as error:
+                refusals.append(f"lock time at N {n:.2f}, seed {seed}: {error}")
+    return locks, refusals
+
+
+def model_rows(parameters, trim_ratios):
+    """The loop rows from the model on this corner's parameters, with the Icp trim that the bandwidth needs, and
+    the model's refusals. A row whose model run fails is left out, so that it reads as not measured."""
+    from model import discrete
+
+    rows, parameters = bandwidth_rows(parameters, trim_ratios)
+
+    # each word from reset to lock, then its spur and its jitter on every seed of the reference jitter, the jitter
+    # with the residue at that seed's learned G
     refusals, spurs, jitters, locks = [], [], [], []
     for nint, frac in words():
         n = nint + frac / 2 ** WORD_BITS
@@ -1063,34 +1112,31 @@ def model_rows(parameters, trim_ratios):
         except discrete.ModelError as error:
             refusals.append(f"word {nint} + {frac}: {error}")
             continue
-        first, worst_run = runs[0], max(runs, key=lambda run: run.dbc)
-        total, sources = noise.jitter(parameters, n, noise.residue_spectrum(residue(parameters, n, frac, first.gain)),
-                                      point=searched_point(parameters, n))
+        worst_run = max(runs, key=lambda run: run.dbc)
+        total, sources, gain = word_jitter(parameters, n, frac, [run.gain for run in runs])
         spurs.append((worst_run.dbc, (nint, frac), [run.dbc for run in runs]))
         jitters.append((total, (nint, frac), sources))
         locks += [(run.lock_time, f"word {nint} + {frac}") for run in runs]
         print(f"word {nint} + {frac}: spur {', '.join(f'{run.dbc:.1f}' for run in runs)} dBc on seeds "
               f"{', '.join(map(str, SPUR_SEEDS))}, the worst at {worst_run.offset_hz / 1e3:.1f} kHz, G "
               f"{', '.join(str(run.gain) for run in runs)}, bleed {', '.join(str(run.bleed) for run in runs)}, band "
-              f"{first.band}, locked after {max(run.lock_time for run in runs) * 1e6:.1f} us, jitter {total * 1e12:.3f} ps "
-              "(estimate)", flush=True)
+              f"{runs[0].band}, locked after {max(run.lock_time for run in runs) * 1e6:.1f} us, jitter {total * 1e12:.3f} ps "
+              f"at G {gain} (estimate)", flush=True)
     if not refusals:
         level, word, _ = max(spurs, key=lambda item: item[0])
         by_seed = [max(levels[k] for _, _, levels in spurs) for k in range(len(SPUR_SEEDS))]
-        total, word_jitter, sources = max(jitters, key=lambda item: item[0])
+        total, noisiest, sources = max(jitters, key=lambda item: item[0])
         print(f"worst spur {level:.1f} dBc on word {word[0]} + {word[1]}; the worst word on each seed reads "
               f"{', '.join(f'{value:.1f}' for value in by_seed)} dBc, a spread of {max(by_seed) - min(by_seed):.1f} dB; "
-              f"worst jitter on word {word_jitter[0]} + {word_jitter[1]}, by source (estimate): "
+              f"worst jitter on word {noisiest[0]} + {noisiest[1]}, by source (estimate): "
               + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in sources.items()))
         rows.update({"frac_spur_dbc": level, "frac_spur_seed_spread_db": max(by_seed) - min(by_seed),
                      "jitter_ps": total * 1e12})
 
-    # lock time from reset release on every channel and every word, the longest kept
-    for n in every:
-        try:
-            locks.append((discrete.lock_time(parameters, n), f"N {n:.2f}"))
-        except discrete.ModelError as error:
-            refusals.append(f"lock time at N {n:.2f}: {error}")
+    # lock time from reset release on every channel and every word, each on every seed, the longest kept
+    channel_locks, channel_refusals = channel_lock_times(parameters, channels())
+    locks += channel_locks
+    refusals += channel_refusals
     if not refusals:
         longest, where = max(locks)
         print(f"lock time {min(locks)[0] * 1e6:.1f} to {longest * 1e6:.1f} us over the channels and words, longest on {where}")

@@ -15,9 +15,11 @@ def control_middle(vdd):
 def body():
     where = pb.corner()
     vctrl = control_middle(where.vdd)
-    found = edges.measure(where, vctrl, "offset")
+    swing = edges.tank_swing(where)
+    found = edges.measure(where, vctrl, swing, "offset")
 
     wave = found["wave"]
+    print(f"tank stand-in {swing:.3f} Vppd, from the oscillator in band {edges.SWING_BAND} at the bottom of the control range")
     print(f"vctrl {vctrl:.3f} V, unshifted pad error {found['aligned'] * 1e12:.1f} ps at +{edges.BLEED_CODES} codes, "
           f"coarse threshold {found['rough_threshold'] * 1e12:.2f} ps")
     currents = found["currents"]
@@ -42,6 +44,7 @@ def body():
     pb.figure("reach_plus_ps", found["reach_plus"] * 1e12)
     pb.figure("reach_minus_ps", found["reach_minus"] * 1e12)
     pb.figure("trim_margin_ps", found["margin"] * 1e12)
+    pb.figure("tank_swing_vppd", swing)
     pb.figure("cpu_minutes", pb.child_cpu_minutes() + clock.process_time() / 60)
 
 

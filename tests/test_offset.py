@@ -146,7 +146,7 @@ class Sources(unittest.TestCase):
         where = SimpleNamespace(name="tt", vdd=1.8, header=Path("header.spice"), netlist=Path("cells.spice"))
         stops = []
         for shifts, tail in (([0.0, 0.0], 0.0), ([4e-9, 4.02e-9], 0.0), ([-4e-9, -3.98e-9], 0.0), ([0.0, 0.0], PERIOD / 2)):
-            line = next(line for line in edges.deck(where, "run", 0.9, shifts, tail=tail).split("\n") if line.startswith("tran "))
+            line = next(line for line in edges.deck(where, "run", 0.9, 1.33, shifts, tail=tail).split("\n") if line.startswith("tran "))
             stops.append(float(line.split()[2]))
         last = edges.FIRST_RISE + PERIOD
         self.assertAlmostEqual(stops[0], last + PERIOD / 2, delta=1e-15)
@@ -163,9 +163,31 @@ class Sources(unittest.TestCase):
             with self.assertRaises(BenchError):
                 edges.detector_set(up, down, 0.9)
 
-    def test_unknown_corner_has_no_swing(self):
-        with self.assertRaises(BenchError):
-            edges.swing("nokit_corner")
+    def test_stand_in_swing_at_any_corner(self):
+        where = SimpleNamespace(name="ss_cold", vdd=1.8, header=Path("header.spice"), netlist=Path("cells.spice"))
+        lines = edges.deck(where, "run", 0.9, 1.2, [0.0, 0.0]).split("\n")
+        self.assertIn("vsp sp 0 sin({vdd} 0.3000 2.9e+09 0.2n)", lines)
+        self.assertIn("vsn sn 0 sin({vdd} -0.3000 2.9e+09 0.2n)", lines)
+
+    def test_garbled_swing_fails(self):
+        for swing in (None, float("nan"), -1.3, 0.0, 13.3, "1.33", True):
+            with self.assertRaises(BenchError):
+                edges.amplitude(swing)
+
+    def test_swing_comes_from_band_0_at_the_bottom(self):
+        calls = []
+
+        def measure(where, band, vctrl):
+            calls.append((band, vctrl))
+            return SimpleNamespace(swing_vppd=1.335)
+
+        saved = edges.vco_bench.measure
+        edges.vco_bench.measure = measure
+        try:
+            self.assertEqual(edges.tank_swing(SimpleNamespace(vdd=1.8)), 1.335)
+        finally:
+            edges.vco_bench.measure = saved
+        self.assertEqual(calls, [(0, edges.vco_bench.LOW_V)])
 
 
 class Alignment(unittest.TestCase):
@@ -388,13 +410,13 @@ class ZeroAndThreshold(unittest.TestCase):
     def measure(self, zero, level, slope=80e-6):
         calls = []
 
-        def alignment(where, vctrl, name, bleed):
-            calls.append(("align", bleed))
+        def alignment(where, vctrl, swing, name, bleed):
+            calls.append(("align", bleed, swing))
             return edges.Aligned(1.5e-9, 3e-9, 2e-9)
 
-        def run(where, name, vctrl, parts, aligned):
+        def run(where, name, vctrl, swing, parts, aligned):
             (grid, bleed, _), = parts
-            calls.append(("run", bleed, aligned))
+            calls.append(("run", bleed, aligned, swing))
             errors = np.asarray(grid, float)
             sweep = edges.Sweep(errors, (errors > level).astype(int), -slope * (errors - zero), np.full(len(errors), bleed))
             return sweep, "wave"
@@ -402,13 +424,13 @@ class ZeroAndThreshold(unittest.TestCase):
         saved = edges.alignment, edges.run
         edges.alignment, edges.run = alignment, run
         try:
-            return edges.zero_and_threshold(None, 0.6, "model_edges"), calls
+            return edges.zero_and_threshold(None, 0.6, 1.33, "model_edges"), calls
         finally:
             edges.alignment, edges.run = saved
 
     def test_known_detector(self):
         found, calls = self.measure(13.5e-12, 10e-12)
-        self.assertEqual(calls, [("align", 0), ("run", 0, edges.Aligned(1.5e-9, 3e-9, 2e-9))])
+        self.assertEqual(calls, [("align", 0, 1.33), ("run", 0, edges.Aligned(1.5e-9, 3e-9, 2e-9), 1.33)])
         self.assertEqual(found["aligned"], 1.5e-9)
         self.assertAlmostEqual(found["zero"] * 1e12, 13.5, places=6)
         self.assertAlmostEqual(found["slope"] * 1e6, 80, places=6)
