@@ -510,3 +510,76 @@ class Save(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class HeldPump(unittest.TestCase):
+    def test_fit_near_the_zero_current_only(self):
+        control = np.linspace(0.35, 0.85, 11)
+        held = (0.45 - control) / 8.5e3
+        held[control > 0.6] *= 3
+        vhold, resistance = bench.held_pump(control, held)
+        self.assertAlmostEqual(vhold, 0.45, places=9)
+        self.assertAlmostEqual(resistance, 8.5e3, places=3)
+
+    def test_pump_that_pushes_away_fails(self):
+        control = np.linspace(0.35, 0.85, 11)
+        with self.assertRaises(BenchError):
+            bench.held_pump(control, (control - 0.45) / 8.5e3)
+
+
+class WordJitter(unittest.TestCase):
+    """On the nominal tt set (0.4 ps a code), N = 29 + 24248 learns G = 851, and twice that leaves the residue's
+    sawtooth, 1.43 ps of jitter against 1.26 ps."""
+
+    def setUp(self):
+        from model import discrete
+
+        self.p = discrete.nominal("tt")
+        self.n = 29 + 24248 / 2 ** 16
+
+    def test_worst_gain_in_either_order(self):
+        alone = bench.word_jitter(self.p, self.n, 24248, [1702])
+        self.assertAlmostEqual(alone[0] * 1e12, 1.426, delta=0.01)
+        self.assertAlmostEqual(bench.word_jitter(self.p, self.n, 24248, [851])[0] * 1e12, 1.260, delta=0.01)
+        for gains in ([851, 1702], [1702, 851]):
+            total, sources, gain = bench.word_jitter(self.p, self.n, 24248, gains)
+            self.assertEqual(gain, 1702)
+            self.assertEqual(total, alone[0])
+            self.assertEqual(sources, alone[1])
+
+    def test_no_gain_fails(self):
+        with self.assertRaises(BenchError):
+            bench.word_jitter(self.p, self.n, 24248, [])
+
+
+class ChannelLockTimes(unittest.TestCase):
+    """With 4 ps an edge of reference jitter on the nominal tt set, N = 29.5 locks after 21.78, 21.92 and 21.88 us
+    on seeds 1, 2 and 3."""
+
+    def test_every_seed(self):
+        from dataclasses import replace
+
+        from model import discrete
+
+        p = replace(discrete.nominal("tt"), reference_jitter=2 * (4e-12) ** 2 / 1e8)
+        locks, refusals = bench.channel_lock_times(p, [29.5])
+        self.assertEqual(refusals, [])
+        self.assertEqual([label for _, label in locks], ["N 29.50 seed 1", "N 29.50 seed 2", "N 29.50 seed 3"])
+        self.assertEqual(max(locks)[1], "N 29.50 seed 2")
+        self.assertAlmostEqual(max(locks)[0] * 1e6, 21.92, places=6)
+        self.assertEqual(len({time for time, _ in locks}), 3)
+
+    def test_a_seed_that_does_not_lock_is_refused(self):
+        from unittest import mock
+
+        from model import discrete
+
+        def lock_time(p, n, seed):
+            if seed == 3:
+                raise discrete.LockError("no lock")
+            return 30e-6 + seed * 1e-6
+
+        with mock.patch.object(discrete, "lock_time", lock_time):
+            locks, refusals = bench.channel_lock_times(discrete.nominal("tt"), [29.0, 30.0])
+        self.assertEqual(len(locks), 4)
+        self.assertEqual(refusals, ["lock time at N 29.00, seed 3: no lock", "lock time at N 30.00, seed 3: no lock"])
