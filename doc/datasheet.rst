@@ -118,7 +118,7 @@ The direct run (``make loop-direct``) takes band and vctrl by the band search's 
 Loop model
 ----------
 
-The model bench measures every block at the corner (tuning of the bands that hold channels, the pump's pulse currents, bleed step and leakage, the filter by .ac, 34 DTC codes rebuilt into the 1024-code curve, the early/late threshold, and the noise of pump, reference buffer, DTC ramp and oscillator), and the phase-domain model of doc/model.rst turns them into the loop's rows. Bandwidth and peaking are the worst over 25 channels from 29.0 to 30.2, each at the band search's band and vctrl. Every loop row takes the band and vctrl that the model's own band search picks. Jitter (10 kHz to 40 MHz) and the fractional spur are the worst over the word list, each word run from reset release through band search, lock, the LMS and the offset trim, and the spur is read on at least four folded records after the trim holds, without the DC bin, on three seeds of the reference jitter. Lock time is the longest over the channels and the words. The lock window is the detector's own, measured at the corner. Jitter and phase noise are estimates.
+The model bench measures every block at the corner (tuning of the bands that hold channels, the pump's pulse currents, bleed step and leakage, the filter by .ac, 34 DTC codes rebuilt into the 1024-code curve, the early/late threshold, and the noise of pump, reference buffer, DTC ramp and oscillator), and the phase-domain model of doc/model.rst turns them into the loop's rows. Bandwidth and peaking are the worst over 25 channels from 29.0 to 30.2, each at the band search's band and vctrl. Every loop row takes the band and vctrl that the model's own band search picks. Jitter (10 kHz to 40 MHz) and the fractional spur are the worst over the word list, each word run from reset release through band search, lock, the LMS and the offset trim on three seeds of the reference jitter. The spur is read on at least four folded records after the trim holds, without the DC bin, and the jitter takes the residue at the G that each seed learned. Lock time is the longest over the channels and the words, each on the same three seeds. The loop blocks bench gives bandwidth and peaking again from the pump's DC and pulse runs, the filter's .ac, nine DTC codes and the oscillator runs that the channels read, without the model bench's other runs (bandwidth_blocks and peaking_blocks), so that the planted filter faults rerun a bench of about 3 CPU minutes. The lock window is the detector's own, measured at the corner. Jitter and phase noise are estimates.
 
 <!-- model -->
 .. list-table:: Model bench (model on schematic block runs of the whole ``make test`` run of commit 3c0fc28)

@@ -89,9 +89,10 @@ def cell(entries):
 
 
 def source_text(figure, netlists):
-    """Where a row's value comes from: the netlists it ran on, and for the model and loop benches what was run on them."""
+    """Where a row's value comes from: the netlists it ran on, and for the model, loop blocks and loop benches what was
+    run on them."""
     bench = figure.split(".")[0]
-    if bench == "model":
+    if bench in ("model", "loop_blocks"):
         return [f"model, from {netlist} block runs" for netlist in netlists]
     if bench == "loop":
         return [f"{netlist}, two-run fallback" for netlist in netlists]

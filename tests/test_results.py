@@ -66,6 +66,7 @@ if __name__ == "__main__":
 class SourceTextTest(unittest.TestCase):
     def test_model_and_loop_rows_name_what_ran(self):
         self.assertEqual(results.source_text("model.jitter_ps", ["schematic"]), ["model, from schematic block runs"])
+        self.assertEqual(results.source_text("loop_blocks.peaking_db", ["schematic"]), ["model, from schematic block runs"])
         self.assertEqual(results.source_text("loop.locked", ["schematic"]), ["schematic, two-run fallback"])
         self.assertEqual(results.source_text("vco.f_low_ghz", ["schematic"]), ["schematic"])
         self.assertEqual(results.source_text("model.jitter_ps", []), [])
