@@ -374,3 +374,30 @@ Benches and CI
   The quiet parts are cheap: a longer step there saves few iterations, because every edge is then entered from a long step and rejected first. Held at 10 ps everywhere, the step is the same for every code and the error is the smallest seen, but the quiet half of the cycle then takes 45% of the iterations. A step held small by a sine only where the DTC moves did not give every code the same step sequence, and the looser tolerances between the windows then spoiled the start of the ramp. Holding the code constant saved only 3% of a cycle, so an order of codes with fewer bit changes (which would change every code's predecessor) was not tried. A reference edge without breakpoints took as many iterations, and a cubic crossing in place of the linear one improved the adaptive sweep by about 0.01 ps only, so neither is used. One warm-up cycle in the fine check in place of two would save 12% of the check but moved code 509 by 7 fs there; the check is the reference and keeps two.
 
   With the three changes (commit 1c87ae6, `signoff sim` at each corner without samples) the runs took 18.2 (tt), 16.3 (ss_hot) and 19.4 (ff_cold) CPU minutes, 13.5 to 16.4 of them in the sweep and 2.1 to 2.2 in the fine check; the loads alone gave 19.4 at tt. The check read 0.043, 0.044 and 0.024 ps, the history 0.097, 0.123 and 0.079 ps, and the largest step 0.753, 1.099 and 0.636 ps, against 0.026, 0.015 and 0.015, 0.081, 0.089 and 0.037, and 0.725, 1.057 and 0.596 ps at b7a4428. Range and LSB moved by under 0.1 ps. The five samples at tt read 0.70 to 1.43 ps of largest step, 0.072 to 0.105 ps of history and 0.037 to 0.060 ps on the check, against 0.73 to 1.53 and 0.058 to 0.091 ps in the whole run of 120e763. Over the 1024 codes the new curves differ from those of b7a4428 by 0.026 to 0.040 ps rms after a common -0.13 to +0.02 ps, and by up to 0.14 ps on single codes (code 988 at ss_hot), which is the spread above. The fine check's own 2 ps cycles are now 12% of a run, and the sweep's step noise, not the load, sets how close each run comes to the check's 0.1 ps.
+- In the whole run of 14e4970 the planted faults took 156 CPU minutes, 149 of them in the two filter faults. A fault reruns its row at every corner, and peaking and bandwidth were figures of the model bench, so each filter fault ran the whole model bench (18 to 24 CPU minutes) three times. The faults now aim at bandwidth_blocks and peaking_blocks of the loop blocks bench (benches/loop_blocks.py), which calls the model bench's own functions on the runs that those two figures read: the pump's DC sweeps, one pulse run at the middle channel, the filter's .ac, the oscillator's load on vctrl, nine DTC codes for the band search, and the oscillator on the grid points that the channels' operating points and Kvco read. The table gives its runs on the code of commit 47ffd8f (``signoff sim signoff/pll.toml loop_blocks --corner CORNER``, model on schematic block runs), with the patches applied to a copy of the tree.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Run
+       - tt
+       - ss_hot
+       - ff_cold
+     * - Unpatched: bandwidth over the channels, peaking
+       - 1.191 to 1.380 MHz, 0.694 dB
+       - 1.207 to 1.313 MHz, 0.895 dB
+       - 1.130 to 1.464 MHz, 0.840 dB
+     * - C2's plates at 66 µm: bandwidth, peaking
+       - 0.910 to 1.005 MHz, 3.72 dB
+       - 0.845 to 0.898 MHz, 4.55 dB
+       - 0.964 to 1.144 MHz, 3.07 dB
+     * - Resistor at half length: bandwidth, peaking, Icp trim
+       - 0.840 to 0.984 MHz, 1.30 dB, 7
+       - 0.881 to 0.979 MHz, 1.05 dB, 7
+       - 0.813 to 1.034 MHz, 1.63 dB, 7
+     * - CPU minutes, unpatched, C2, resistor
+       - 3.03, 2.94, 2.80
+       - 2.57, 2.72, 2.52
+       - 3.32, 2.56, 2.67
+
+  peaking_blocks catches the C2 fault at every corner, and the resistor fault stays on the open list, since the trim keeps the bandwidth inside its limits as it did in the model bench. The bench takes Icp from the middle channel's pulse run alone, where the model bench averages it with both ends of the channels' control range, because each pulse run costs about 35 CPU seconds. At tt the middle channel's run read 78.93 and 79.31 µA against the model bench's mean of 79.08 and 79.43 µA (0.15% under it). At ss_hot it read 65.0 and 65.5 µA against 65.7 and 66.0 µA in the model bench's run at 3c0fc28, and the bandwidth read 1.313 MHz against 1.323 MHz in the whole run of 14e4970. The oscillator runs are the model bench's own decks. Each band is run upward from its two lowest points only as far as its channels' vctrl and the Kvco span above it, because the model's interpolation reads only the points either side, and the search, which holds vctrl near vhold, reads only the two lowest. These were 15 of the 28 grid points at tt. The band search also reads the DTC's delay, since it counts divider edges against the delayed reference. On the nominal sets a constant 300 ps moved one channel's band, so the bench runs the coarse steps and the top code and draws straight lines between them, a curve within the bits' bow (under 0.4 ps) of the model bench's rebuilt one. It leaves the reference jitter out, which moved no channel's band on the nominal sets at 4 ps an edge.
