@@ -194,7 +194,7 @@ The model bench measures every block at the corner (tuning of the bands that hol
      - 17.7
 <!-- /model -->
 
-The model bench takes the zero-charge point and the early threshold from the detector driven by the loop's own edges (benches/detector_edges.py: the reference pad through 50 Ω, refbuf and the DTC at code 512; fdiv from div_cml and the TSPC cells at N = 29 on a tank stand-in; the top level's wire loads), in one transient with the bleed off at the middle channel's vctrl. The offset bench makes two transients at the middle of the control range, one with the bleed held at each end; the bleed-free zero-charge point lies between those at the two ends in proportion to the bleed's DC current. The trim must null the offset, zero charge less threshold, within the bleed's reach; trim_margin is the smaller distance to either end. Each run starts its first reference edge on the divider's first edge and settles for four cycles, or sixteen where its operating point leaves UP or DN on.
+The model bench takes the zero-charge point and the early threshold from the detector driven by the loop's own edges (benches/detector_edges.py: the reference pad through 50 Ω, refbuf and the DTC at code 512; fdiv from div_cml and the TSPC cells at N = 29 on a tank stand-in at the swing of the bench's own oscillator run in band 0 at the bottom of the control range, the low end of its swing; the top level's wire loads), in one transient with the bleed off at the middle channel's vctrl. The offset bench makes two transients at the middle of the control range, one with the bleed held at each end; the bleed-free zero-charge point lies between those at the two ends in proportion to the bleed's DC current. The trim must null the offset, zero charge less threshold, within the bleed's reach; trim_margin is the smaller distance to either end. Each run starts its first reference edge on the divider's first edge and settles for four cycles, or sixteen where its operating point leaves UP or DN on.
 
 .. list-table:: Detector offset on the loop's own edges (whole ``make test`` run of commit 14e4970, schematic)
    :header-rows: 1

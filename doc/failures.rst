@@ -255,6 +255,7 @@ Model bench
 - The pump's noise with both switches on is about 48 pA/√Hz at 1 MHz at tt, 2.5% of each reference period, and gives 1.18 ps of the model's 1.83 ps of jitter at tt (an estimate, on F = 300), against the plan's 0.3 ps for the pump, detector and filter together.
 - The first planted fault for the model's rows, the filter resistor at half its length (8.24 kΩ with its contact heads), was not caught at tt: at Icp trim 4 the lowest bandwidth over the channels fell to about 0.62 MHz, and the bench's DR-22 trim then chose code 7 and brought it back to 0.83 to 0.98 MHz with 1.31 dB of peaking (design run at commit b5aaa69 with the patch applied). The trim is there to absorb exactly such a shift, so the fault was replaced by C2's plates drawn 66 µm in place of 33 µm, which the trim cannot absorb (peaking 3.1 to 4.6 dB at the three corners in the model on the measured sets).
 - A planted case that fails must stay in, so the half-length resistor is back as its own fault on the bandwidth row, beside the C2 fault. With the patch applied (model bench at commit b7a4428, one run a corner, 9.6 to 10.5 CPU minutes, set against unpatched runs of the same commit) the resistor reads 8.24, 9.58 and 7.09 kΩ at tt, ss_hot and ff_cold against 15.51, 18.08 and 13.32 kΩ, the trim moves from code 4 to code 7 at every corner, and the bandwidth over the channels reads 0.84 to 0.99, 0.89 to 0.99 and 0.81 to 1.03 MHz against 1.19 to 1.38, 1.22 to 1.32 and 1.13 to 1.46 MHz, so the bandwidth row never fails. Peaking rises from 0.69, 0.91 and 0.84 dB to 1.30, 1.04 and 1.63 dB, over the 1.5 dB limit at ff_cold only. The fault's entry names the bandwidth row, which misses it, and the design is unchanged, since the trim does what it is for.
+- The runs on the loop's own edges (benches/detector_edges.py) drove the divider from a tank stand-in whose swing was typed in for tt, ss_hot and ff_cold (1.33, 1.01 and 1.57 Vppd, the low end of the oscillator bench's swing), so the model and offset benches stopped at any other corner with "no oscillator swing is given for corner". The stand-in now takes the swing of a settled oscillator run in band 0 at the bottom of the control range. In the oscillator bench at tt the swing rises with frequency over the whole table, from 1.335 Vppd there to 1.597 Vppd in band 3 at the top (``signoff sim signoff/pll.toml vco --corner tt`` on the code of commit a5fcfbc), so that point is the low end as before. The model bench reads it from its own tuning run at that point, and the offset bench makes the one run (7.4 CPU seconds at tt). The offset bench at tt then read 1.335 Vppd and trim_margin 23.16 ps, against 23.22 ps in the whole run of 14e4970 with 1.33 Vppd typed in (``signoff sim signoff/pll.toml offset --corner tt`` on the code of commit 0c0693b, 11.5 CPU minutes on a machine with a load average of 6 to 8, against 7.3 in that whole run).
 
 Benches and CI
 --------------
