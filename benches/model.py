@@ -894,7 +894,8 @@ def measure(where, timer):
     # pump DC: off-state leakage, bleed, hold and the trim
     sweeps, trims = pump_sweeps(where, low, high)
     trim_currents(trims)
-    vhold, hold_resistance = held_pump(*sweeps["hold"])
+    control, held = sweeps["hold"]
+    vhold, hold_resistance = held_pump(control, held)
     timer.done("pump DC")
 
     # tuning and the channels' operating points
