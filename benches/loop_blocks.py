@@ -22,7 +22,8 @@ PARALLEL = 2
 
 # The band search counts divider edges against reference edges that the DTC delays, so it reads the DTC's curve:
 # on the nominal sets a constant 300 ps moved one channel's band. The coarse steps and the top code, straight in
-# between, stand in for the model bench's rebuilt curve, since its bits' bow (under 0.4 ps) moves no count.
+# between, stand in for the model bench's rebuilt curve (0.16 ps away at tt), since a fraction of a picosecond moves
+# no count.
 DTC_CODES = tuple(range(0, CODES, 128)) + (CODES - 1,)
 
 # Kvco is read over this span about each vctrl (Parameters.kvco), so the grid must reach past it.
@@ -126,7 +127,7 @@ def body():
     timer.done("tuning at the rule's points")
 
     # Pump pulses at the middle channel only, where the model bench averages them with both ends of the channels'
-    # control range. Each such run costs about 35 CPU seconds, and at tt the middle reads 0.15% under the mean of
+    # control range. Each such run costs about 35 CPU seconds, and at tt the middle reads 0.2% under the mean of
     # three.
     with ThreadPoolExecutor(PARALLEL) as pool:
         pulse_job = pool.submit(model_bench.detector_run, where, "blocks_pulses", middle[1],

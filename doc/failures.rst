@@ -256,6 +256,8 @@ Model bench
 - The first planted fault for the model's rows, the filter resistor at half its length (8.24 kΩ with its contact heads), was not caught at tt: at Icp trim 4 the lowest bandwidth over the channels fell to about 0.62 MHz, and the bench's DR-22 trim then chose code 7 and brought it back to 0.83 to 0.98 MHz with 1.31 dB of peaking (design run at commit b5aaa69 with the patch applied). The trim is there to absorb exactly such a shift, so the fault was replaced by C2's plates drawn 66 µm in place of 33 µm, which the trim cannot absorb (peaking 3.1 to 4.6 dB at the three corners in the model on the measured sets).
 - A planted case that fails must stay in, so the half-length resistor is back as its own fault on the bandwidth row, beside the C2 fault. With the patch applied (model bench at commit b7a4428, one run a corner, 9.6 to 10.5 CPU minutes, set against unpatched runs of the same commit) the resistor reads 8.24, 9.58 and 7.09 kΩ at tt, ss_hot and ff_cold against 15.51, 18.08 and 13.32 kΩ, the trim moves from code 4 to code 7 at every corner, and the bandwidth over the channels reads 0.84 to 0.99, 0.89 to 0.99 and 0.81 to 1.03 MHz against 1.19 to 1.38, 1.22 to 1.32 and 1.13 to 1.46 MHz, so the bandwidth row never fails. Peaking rises from 0.69, 0.91 and 0.84 dB to 1.30, 1.04 and 1.63 dB, over the 1.5 dB limit at ff_cold only. The fault's entry names the bandwidth row, which misses it, and the design is unchanged, since the trim does what it is for.
 - The runs on the loop's own edges (benches/detector_edges.py) drove the divider from a tank stand-in whose swing was typed in for tt, ss_hot and ff_cold (1.33, 1.01 and 1.57 Vppd, the low end of the oscillator bench's swing), so the model and offset benches stopped at any other corner with "no oscillator swing is given for corner". The stand-in now takes the swing of a settled oscillator run in band 0 at the bottom of the control range. In the oscillator bench at tt the swing rises with frequency over the whole table, from 1.335 Vppd there to 1.597 Vppd in band 3 at the top (``signoff sim signoff/pll.toml vco --corner tt`` on the code of commit a5fcfbc), so that point is the low end as before. The model bench reads it from its own tuning run at that point, and the offset bench makes the one run (7.4 CPU seconds at tt). The offset bench at tt then read 1.335 Vppd and trim_margin 23.16 ps, against 23.22 ps in the whole run of 14e4970 with 1.33 Vppd typed in (``signoff sim signoff/pll.toml offset --corner tt`` on the code of commit 0c0693b, 11.5 CPU minutes on a machine with a load average of 6 to 8, against 7.3 in that whole run).
+- The lock time over the channels ran on seed 1 of the reference jitter alone, while each word ran on the three seeds of the spur. The channels now run on the same three seeds. In the model bench's run at tt (code of commit 0370b5d) the channels' longest lock time read 31.78 µs on seed 1 and on all three, and the row stayed at 36.88 µs on 29 + 1, so nothing moved at tt.
+- The jitter row took each word's residue at the G that the first seed learned, though the seeds learn G a code or two apart. Each word's jitter is now the worst over the three seeds' G. In the same run the row read 1.9075 ps on 29 + 100 (G 553 of 554, 554 and 553), where the first seed's G gives 1.9065 ps on 29 + 150 and 1.8982 ps on 29 + 100 (model estimates on that run's parameter set). Four words moved, by 0.001 to 0.010 ps.
 
 Benches and CI
 --------------
@@ -401,4 +403,4 @@ Benches and CI
        - 2.57, 2.72, 2.52
        - 3.32, 2.56, 2.67
 
-  peaking_blocks catches the C2 fault at every corner, and the resistor fault stays on the open list, since the trim keeps the bandwidth inside its limits as it did in the model bench. The bench takes Icp from the middle channel's pulse run alone, where the model bench averages it with both ends of the channels' control range, because each pulse run costs about 35 CPU seconds. At tt the middle channel's run read 78.93 and 79.31 µA against the model bench's mean of 79.08 and 79.43 µA (0.15% under it). At ss_hot it read 65.0 and 65.5 µA against 65.7 and 66.0 µA in the model bench's run at 3c0fc28, and the bandwidth read 1.313 MHz against 1.323 MHz in the whole run of 14e4970. The oscillator runs are the model bench's own decks. Each band is run upward from its two lowest points only as far as its channels' vctrl and the Kvco span above it, because the model's interpolation reads only the points either side, and the search, which holds vctrl near vhold, reads only the two lowest. These were 15 of the 28 grid points at tt. The band search also reads the DTC's delay, since it counts divider edges against the delayed reference. On the nominal sets a constant 300 ps moved one channel's band, so the bench runs the coarse steps and the top code and draws straight lines between them, a curve within the bits' bow (under 0.4 ps) of the model bench's rebuilt one. It leaves the reference jitter out, which moved no channel's band on the nominal sets at 4 ps an edge.
+  peaking_blocks catches the C2 fault at every corner, and the resistor fault stays on the open list, since the trim keeps the bandwidth inside its limits as it did in the model bench. The bench takes Icp from the middle channel's pulse run alone, where the model bench averages it with both ends of the channels' control range, because each pulse run costs about 35 CPU seconds. At tt the middle channel's run read 78.93 and 79.31 µA (UP, DN) against the model bench's mean of 79.08 and 79.43 µA, 0.18% and 0.15% under it, so the bench read a bandwidth of 1.3797 MHz and 0.6939 dB of peaking against the model bench's 1.3818 MHz and 0.6934 dB (``signoff sim signoff/pll.toml model --corner tt`` on the code of commit 0370b5d, 25.3 CPU minutes on a loaded machine). Every other input agreed exactly: the 15 oscillator frequencies to the hertz, R, C1, C2, the vctrl load, vhold and the hold resistance. The model bench's own parameter set, cut to the grid points and DTC codes that this bench runs and without its reference jitter, gives the same 25 searched points and the same bandwidth and peaking to every printed digit (1.381767 MHz, 0.693369 dB). At ss_hot it read 65.0 and 65.5 µA against 65.7 and 66.0 µA in the model bench's run at 3c0fc28, and the bandwidth read 1.313 MHz against 1.323 MHz in the whole run of 14e4970. The oscillator runs are the model bench's own decks. Each band is run upward from its two lowest points only as far as its channels' vctrl and the Kvco span above it, because the model's interpolation reads only the points either side, and the search, which holds vctrl near vhold, reads only the two lowest. These were 15 of the 28 grid points at tt. The band search also reads the DTC's delay, since it counts divider edges against the delayed reference. On the nominal sets a constant 300 ps moved one channel's band, so the bench runs the coarse steps and the top code and draws straight lines between them, a curve 0.16 ps at most from the model bench's rebuilt one at tt. It leaves the reference jitter out, which moved no channel's band on the nominal sets at 4 ps an edge.
