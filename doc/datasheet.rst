@@ -118,7 +118,7 @@ The direct run (``make loop-direct``) takes band and vctrl by the band search's 
 Loop model
 ----------
 
-The model bench measures every block at the corner (tuning of the bands that hold channels, the pump's pulse currents, bleed step and leakage, the filter by .ac, 34 DTC codes rebuilt into the 1024-code curve, the early/late threshold, and the noise of pump, reference buffer, DTC ramp and oscillator), and the phase-domain model of doc/model.rst turns them into the loop's rows. Bandwidth and peaking are the worst over 25 channels from 29.0 to 30.2, each at the band search's band and vctrl. Every loop row takes the band and vctrl that the model's own band search picks. Jitter (10 kHz to 40 MHz) and the fractional spur are the worst over the word list, each word run from reset release through band search, lock, the LMS and the offset trim, and the spur is read on at least four folded records after the trim holds, without the DC bin, on three seeds of the reference jitter. Lock time is the longest over the channels and the words. The lock window is the detector's own, measured at the corner. Jitter and phase noise are estimates.
+The model bench measures every block at the corner (tuning of the bands that hold channels, the pump's pulse currents, bleed step and leakage, the filter by .ac, 34 DTC codes rebuilt into the 1024-code curve, the early/late threshold, and the noise of pump, reference buffer, DTC ramp and oscillator), and the phase-domain model of doc/model.rst turns them into the loop's rows. Bandwidth and peaking are the worst over 25 channels from 29.0 to 30.2, each at the band search's band and vctrl. Every loop row takes the band and vctrl that the model's own band search picks. Jitter (10 kHz to 40 MHz) and the fractional spur are the worst over the word list, each word run from reset release through band search, lock, the LMS and the offset trim on three seeds of the reference jitter. The spur is read on at least four folded records after the trim holds, without the DC bin, and the jitter takes the residue at the G that each seed learned. Lock time is the longest over the channels and the words, each on the same three seeds. The loop blocks bench gives bandwidth and peaking again from the pump's DC and pulse runs, the filter's .ac, nine DTC codes and the oscillator runs that the channels read, without the model bench's other runs (bandwidth_blocks and peaking_blocks), so that the planted filter faults rerun a bench of about 3 CPU minutes. The lock window is the detector's own, measured at the corner. Jitter and phase noise are estimates.
 
 <!-- model -->
 .. list-table:: Model bench (model on schematic block runs of the whole ``make test`` run of commit 3c0fc28)
@@ -194,7 +194,7 @@ The model bench measures every block at the corner (tuning of the bands that hol
      - 17.7
 <!-- /model -->
 
-The model bench takes the zero-charge point and the early threshold from the detector driven by the loop's own edges (benches/detector_edges.py: the reference pad through 50 Ω, refbuf and the DTC at code 512; fdiv from div_cml and the TSPC cells at N = 29 on a tank stand-in; the top level's wire loads), in one transient with the bleed off at the middle channel's vctrl. The offset bench makes two transients at the middle of the control range, one with the bleed held at each end; the bleed-free zero-charge point lies between those at the two ends in proportion to the bleed's DC current. The trim must null the offset, zero charge less threshold, within the bleed's reach; trim_margin is the smaller distance to either end. Each run starts its first reference edge on the divider's first edge and settles for four cycles, or sixteen where its operating point leaves UP or DN on.
+The model bench takes the zero-charge point and the early threshold from the detector driven by the loop's own edges (benches/detector_edges.py: the reference pad through 50 Ω, refbuf and the DTC at code 512; fdiv from div_cml and the TSPC cells at N = 29 on a tank stand-in at the swing of the bench's own oscillator run in band 0 at the bottom of the control range, the low end of its swing; the top level's wire loads), in one transient with the bleed off at the middle channel's vctrl. The offset bench makes two transients at the middle of the control range, one with the bleed held at each end; the bleed-free zero-charge point lies between those at the two ends in proportion to the bleed's DC current. The trim must null the offset, zero charge less threshold, within the bleed's reach; trim_margin is the smaller distance to either end. Each run starts its first reference edge on the divider's first edge and settles for four cycles, or sixteen where its operating point leaves UP or DN on.
 
 .. list-table:: Detector offset on the loop's own edges (whole ``make test`` run of commit 14e4970, schematic)
    :header-rows: 1
