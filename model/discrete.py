@@ -319,12 +319,14 @@ class Logic:
     sets the divider interval that its edge starts. A constructed Logic with start="reset" is the
     RTL right after the CTRL write that enables it, with the registers already written, and one
     with start="idle" is the RTL after power-up reset with these contents in its registers.
+    start="lock" is pll_logic_cosim out of its power-up: tracking on the searched band with lock
+    high, the LMS on its slow step and the trim held where trim_held is set.
     """
 
     HELD = ("idle", "bias", "hold", "settle", "count")
 
     def __init__(self, nint, frac, gain=None, band=None, bleed=0, content=0, start="reset",
-                 lms=True, trim=True, step_log2=None, lms_sign=1, constants=CONSTANTS):
+                 lms=True, trim=True, step_log2=None, lms_sign=1, trim_held=False, constants=CONSTANTS):
         nint, frac = _word((nint, frac))
         lms_constants, trim_constants = constants["lms"], constants["trim"]
         sequencer, lock = constants["sequencer"], constants["lock"]
@@ -393,7 +395,7 @@ class Logic:
             self._start()
             if start == "idle":
                 self._enter("idle")
-        elif start == "track":
+        elif start in ("track", "lock"):
             if band is None:
                 raise ModelError("a start in lock needs its band")
             self.product_content = (first + self.word) % WRAP
@@ -403,6 +405,13 @@ class Logic:
             self._restart_acquisition()
             self.state = "track"
             self.search_done = True
+            if start == "lock":
+                self.band_force, self.band_override, self.search_band = False, 0, int(band)
+                self.retries_left = self.retries
+                self.lock, self.inside = True, self.inside_cycles
+                self.step = self.slow_step
+                self.last_early, self.last_launched = False, (first - self.word) % WRAP
+                self.trim_held = bool(trim_held)
         else:
             raise ModelError(f"unknown start {start!r}")
         self.content = first
@@ -842,6 +851,7 @@ class SteadyState:
     gain: int
     bleed: int
     lock_time: float
+    trim_held: bool = False
 
 
 def settled(p, nint, frac, gain, settle, limit, constants, seed=SEED, lms=True):
@@ -860,7 +870,8 @@ def steady_state(p, nint, frac, gain=None, settle=8192, limit=20000, constants=C
     """Band, vctrl, accumulator content, learned G and bleed code after reset, lock and `settle`
     more cycles, for a transistor run that starts where the logic would have left the loop."""
     logic, analog, locked = settled(p, nint, frac, gain, settle, limit, constants)
-    return SteadyState(logic.band, analog.v2, logic.content, logic.gain_codes, logic.bleed, locked * PERIOD)
+    return SteadyState(logic.band, analog.v2, logic.content, logic.gain_codes, logic.bleed, locked * PERIOD,
+                       logic.trim_held)
 
 
 def spur_dbc(phase):

@@ -1,4 +1,4 @@
-# Logic: testbenches in Icarus, the cocotb lockstep against the model, and the d_cosim build of the accumulator
+# Logic: testbenches in Icarus, the cocotb lockstep against the model, and the d_cosim builds
 
 IVERILOG ?= iverilog
 VVP ?= vvp
@@ -18,15 +18,19 @@ NINT ?= 29
 GAIN ?= 850
 CONTENT ?= 0
 LEAD ?= 0
-OUT ?= build/rtl/cosim/accumulator_cosim.vvp
+BAND ?= 0
+BLEED ?= 0
+HELD ?= 1
+OUT ?= build/rtl/cosim/$@.vvp
 OUT_FILE = $(if $(filter /%,$(OUT)),$(OUT),../$(OUT))
 
-# The smoke deck's channel and start, which its checker must be told
+# The smoke decks' channels and starts, which their checkers must be told
 SMOKE := FRAC=24248 NINT=29 GAIN=900 CONTENT=20000 LEAD=0
+LOGIC_SMOKE := FRAC=24248 NINT=29 BAND=2 GAIN=900 CONTENT=20000 BLEED=-3 HELD=1
 
-.PHONY: test tb reset lint synth lockstep smoke cosim clean
+.PHONY: test tb reset lint synth lockstep smoke logic-smoke cosim logic-cosim clean
 
-test: lint tb reset lockstep smoke
+test: lint tb reset lockstep smoke logic-smoke
 
 # Both pairings of modulus and code
 tb:
@@ -42,7 +46,7 @@ tb:
 
 reset:
 	mkdir -p $(BUILD)
-	$(IVERILOG) $(FLAGS) -s tb_reset -o $(BUILD)/tb_reset.vvp tb/tb_reset.sv $(LOGIC) accumulator_cosim.sv
+	$(IVERILOG) $(FLAGS) -s tb_reset -o $(BUILD)/tb_reset.vvp tb/tb_reset.sv $(LOGIC) accumulator_cosim.sv pll_logic_cosim.sv
 	$(VVP) -n $(BUILD)/tb_reset.vvp > $(BUILD)/tb_reset.log; \
 	    status=$$?; cat $(BUILD)/tb_reset.log; \
 	    test $$status -eq 0 && grep -q '^reset_unknowns = 0$$' $(BUILD)/tb_reset.log
@@ -74,12 +78,27 @@ cosim:
 	    -P accumulator_cosim.MODULUS_LEAD=$(LEAD) \
 	    -o $(OUT_FILE) accumulator_cosim.sv accumulator.sv
 
+# The whole logic, started in lock on a channel, for the loop bench
+logic-cosim:
+	mkdir -p $(dir $(OUT_FILE))
+	$(IVERILOG) $(FLAGS) -s pll_logic_cosim \
+	    -P pll_logic_cosim.NINT=$(NINT) -P pll_logic_cosim.FRAC=$(FRAC) -P pll_logic_cosim.BAND=$(BAND) \
+	    -P pll_logic_cosim.GAIN=$(GAIN) -P pll_logic_cosim.CONTENT=$(CONTENT) \
+	    -P pll_logic_cosim.BLEED=$(BLEED) -P pll_logic_cosim.TRIM_HELD=$(HELD) \
+	    -o $(OUT_FILE) pll_logic_cosim.sv $(LOGIC)
+
 # ngspice reads the .vvp from its working folder, so the deck runs from there
 smoke:
 	$(MAKE) cosim $(SMOKE) OUT=build/rtl/smoke/accumulator_cosim.vvp
 	cd $(BUILD)/smoke && $(NGSPICE) -b $(abspath ../tests/cases/accumulator_cosim.sp) > smoke.log 2>&1; \
 	    status=$$?; test $$status -eq 0 || { tail -n 20 smoke.log; exit 1; }
 	$(PYTHON) tb/cosim_check.py $(BUILD)/smoke/smoke.log $(SMOKE) SAMPLES=24 VDD=1.8
+
+logic-smoke:
+	$(MAKE) logic-cosim $(LOGIC_SMOKE) OUT=build/rtl/logic_smoke/pll_logic_cosim.vvp
+	cd $(BUILD)/logic_smoke && $(NGSPICE) -b $(abspath ../tests/cases/pll_logic_cosim.sp) > smoke.log 2>&1; \
+	    status=$$?; test $$status -eq 0 || { tail -n 20 smoke.log; exit 1; }
+	$(PYTHON) tb/logic_cosim_check.py $(BUILD)/logic_smoke/samples.txt $(LOGIC_SMOKE) VDD=1.8
 
 clean:
 	rm -rf $(BUILD)

@@ -8,7 +8,9 @@
 // to the neighbouring band in the direction that early asks for.
 
 module band_search #(
-    parameter int COUNT_BITS
+    parameter int COUNT_BITS,
+    parameter bit START_LOCKED = 1'b0,
+    parameter int START_BAND = 0
 ) (
     input  logic                    clock,
     input  logic                    reset,
@@ -39,10 +41,10 @@ module band_search #(
 
     always_ff @(posedge clock or posedge reset) begin
         if (reset) begin
-            band        <= 2'd0;
-            trial_bit   <= 1'b1;
+            band        <= 2'(START_BAND);
+            trial_bit   <= !START_LOCKED;
             trial_start <= '0;
-            search_done <= 1'b0;
+            search_done <= START_LOCKED;
             retries     <= 2'(SEQUENCER_RETRIES);
         end else begin
             if (start) begin

@@ -9,7 +9,11 @@
 // end of the helper stage G is scaled by the ratio of the two N, formed by a
 // sequential divider and a shift-and-add multiply while the stage runs.
 
-module dtc_lms (
+module dtc_lms #(
+    parameter bit START_LOCKED = 1'b0,
+    parameter int START_GAIN = 0,
+    parameter int START_LAUNCHED = 0
+) (
     input  logic        clock,
     input  logic        reset,
     input  logic        early,
@@ -129,12 +133,12 @@ module dtc_lms (
 
     always_ff @(posedge clock or posedge reset) begin
         if (reset) begin
-            gain          <= GAIN_WIDTH'(LMS_GAIN_RESET << LMS_GAIN_FRACTION_BITS);
-            step_log2     <= 4'(LMS_FAST_STEP_LOG2);
+            gain          <= GAIN_WIDTH'((START_LOCKED ? START_GAIN : LMS_GAIN_RESET) << LMS_GAIN_FRACTION_BITS);
+            step_log2     <= 4'(START_LOCKED ? LMS_STEP_LOG2 : LMS_FAST_STEP_LOG2);
             gear_count    <= '0;
             gear_length   <= 11'(LMS_GEAR_CYCLES);
             last_early    <= 1'b0;
-            last_launched <= '0;
+            last_launched <= 16'(START_LAUNCHED);
         end else begin
             gain          <= next_gain;
             last_early    <= early;

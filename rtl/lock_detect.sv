@@ -7,7 +7,9 @@
 // after lock_count cycles inside while tracking and falls after LOCK_OUTSIDE_CYCLES
 // consecutive cycles outside, which also raises loss for one cycle.
 
-module lock_detect (
+module lock_detect #(
+    parameter bit START_LOCKED = 1'b0
+) (
     input  logic        clock,
     input  logic        reset,
     input  logic        outside,
@@ -35,9 +37,9 @@ module lock_detect (
 
     always_ff @(posedge clock or posedge reset) begin
         if (reset) begin
-            inside_count  <= '0;
+            inside_count  <= START_LOCKED ? 12'(LOCK_INSIDE_CYCLES) : '0;
             outside_count <= '0;
-            lock          <= 1'b0;
+            lock          <= START_LOCKED;
         end else begin
             if (clear) begin
                 inside_count  <= '0;

@@ -8,7 +8,10 @@
 // holds after TRIM_REVERSALS reversals (on the better balanced of its last two
 // codes) or after a longest window without a step, until restart.
 
-module offset_trim (
+module offset_trim #(
+    parameter int START_BLEED = 0,        // two's complement, positive sources
+    parameter bit START_HELD = 1'b0
+) (
     input  logic       clock,
     input  logic       reset,
     input  logic       step,          // this edge counts towards the window
@@ -104,9 +107,9 @@ module offset_trim (
             last_valid   <= 1'b0;
             last_bleed   <= '0;
             last_balance <= '0;
-            held         <= 1'b0;
-            bleed        <= '0;
-            bleed_code   <= '0;
+            held         <= START_HELD;
+            bleed        <= 5'(START_BLEED);
+            bleed_code   <= (START_BLEED < 0) ? {1'b1, 4'(-START_BLEED)} : 5'(START_BLEED);
         end else begin
             bleed      <= next_bleed;
             bleed_code <= next_bleed[4] ? {1'b1, 4'(5'd0 - next_bleed)} : next_bleed;

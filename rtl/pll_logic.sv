@@ -3,7 +3,22 @@
 // Loop logic of the PLL: accumulator, sequencer, band search, LMS, offset trim, lock
 // detection and registers, on the inverted buffered reference.
 
-module pll_logic (
+module pll_logic #(
+    // Start in lock: track on this channel and band, with G, the content, the bleed and
+    // the trim's hold as given, lock high and the LMS on its slow step. Only the
+    // co-simulation wrapper sets these. We preset through reset values rather than the
+    // register port because no register reaches the sequencer, the lock counts or the
+    // LMS gear, and a bench cannot spend the thousands of cycles that acquisition takes.
+    // With START_LOCKED at 0 every reset value is the chip's own.
+    parameter bit START_LOCKED = 1'b0,
+    parameter int START_NINT = 29,
+    parameter int START_FRAC = 0,
+    parameter int START_BAND = 0,
+    parameter int START_GAIN = 0,
+    parameter int START_CONTENT = 0,
+    parameter int START_BLEED = 0,        // two's complement, positive sources
+    parameter bit START_TRIM_HELD = 1'b0
+) (
     input  logic        clock,            // inverted buffered reference
     input  logic        reset,            // asynchronous, active high
 
@@ -71,7 +86,11 @@ module pll_logic (
     logic [3:0]  state;
     logic [10:0] gain_codes;
 
-    regs registers (
+    regs #(
+        .START_LOCKED (START_LOCKED),
+        .START_NINT   (START_NINT),
+        .START_FRAC   (START_FRAC)
+    ) registers (
         .clock           (clock),
         .reset           (core_reset),
         .write           (reg_write),
@@ -139,7 +158,9 @@ module pll_logic (
     logic        trim_restart;
     logic        trim_clear;
 
-    sequencer control (
+    sequencer #(
+        .START_LOCKED (START_LOCKED)
+    ) control (
         .clock           (clock),
         .reset           (core_reset),
         .early           (early),
@@ -187,7 +208,9 @@ module pll_logic (
         .trim_clear      (trim_clear)
     );
 
-    lock_detect window (
+    lock_detect #(
+        .START_LOCKED (START_LOCKED)
+    ) window (
         .clock       (clock),
         .reset       (core_reset),
         .outside     (outside),
@@ -217,7 +240,9 @@ module pll_logic (
     );
 
     band_search #(
-        .COUNT_BITS (COUNTER_BITS)
+        .COUNT_BITS   (COUNTER_BITS),
+        .START_LOCKED (START_LOCKED),
+        .START_BAND   (START_BAND)
     ) search (
         .clock       (clock),
         .reset       (core_reset),
@@ -245,9 +270,14 @@ module pll_logic (
     assign word = idle ? 16'd0 : use_helper ? helper_word : frac;
     assign clip_event = clip && !idle;
 
+    localparam int RESET_GAIN = START_LOCKED ? START_GAIN : LMS_GAIN_RESET;
+
     accumulator #(
-        .MODULUS_LEAD (1),
-        .START_GAIN   (LMS_GAIN_RESET)
+        .MODULUS_LEAD  (1),
+        .START_CONTENT (START_CONTENT),
+        .START_FRAC    (START_FRAC),
+        .START_GAIN    (RESET_GAIN),
+        .START_NINT    (START_NINT)
     ) modulator (
         .clock   (clock),
         .reset   (core_reset),
@@ -263,7 +293,14 @@ module pll_logic (
     );
 
     // Calibration loops
-    dtc_lms gain_loop (
+    // Content launched on the edge before the preset one
+    localparam int START_LAUNCHED = (START_CONTENT + 65536 - START_FRAC) % 65536;
+
+    dtc_lms #(
+        .START_LOCKED   (START_LOCKED),
+        .START_GAIN     (START_GAIN),
+        .START_LAUNCHED (START_LAUNCHED)
+    ) gain_loop (
         .clock        (clock),
         .reset        (core_reset),
         .early        (early),
@@ -285,7 +322,10 @@ module pll_logic (
         .gain_codes   (gain_codes)
     );
 
-    offset_trim trim (
+    offset_trim #(
+        .START_BLEED (START_BLEED),
+        .START_HELD  (START_TRIM_HELD)
+    ) trim (
         .clock       (clock),
         .reset       (core_reset),
         .step        (trim_step),

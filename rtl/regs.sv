@@ -7,7 +7,11 @@
 // straight into the LMS and the trim, and read back their learned values. The
 // sticky STATUS flags clear when a 1 is written to them.
 
-module regs (
+module regs #(
+    parameter bit START_LOCKED = 1'b0,
+    parameter int START_NINT = 29,
+    parameter int START_FRAC = 0
+) (
     input  logic        clock,
     input  logic        reset,
     input  logic        write,
@@ -110,14 +114,14 @@ module regs (
 
     always_ff @(posedge clock or posedge reset) begin
         if (reset) begin
-            enable          <= 1'b0;
+            enable          <= START_LOCKED;
             auto_band       <= 1'b1;
             lms_enable      <= 1'b1;
             trim_enable     <= 1'b1;
-            shadow_nint     <= 6'(WORD_NINT_LOW);
-            shadow_frac     <= '0;
-            nint            <= 1'b0;
-            frac            <= '0;
+            shadow_nint     <= 6'(START_NINT);
+            shadow_frac     <= 16'(START_FRAC);
+            nint            <= START_NINT != WORD_NINT_LOW;
+            frac            <= 16'(START_FRAC);
             icp             <= 3'(REGISTERS_ICP_RESET);
             band_override   <= '0;
             band_force      <= 1'b0;

@@ -9,7 +9,9 @@
 // start it, or restart the acquisition from hold (relock, or apply with auto_band)
 // or from close (apply during acquisition without auto_band).
 
-module sequencer (
+module sequencer #(
+    parameter bit START_LOCKED = 1'b0
+) (
     input  logic        clock,
     input  logic        reset,
     input  logic        early,
@@ -225,11 +227,11 @@ module sequencer (
 
     always_ff @(posedge clock or posedge reset) begin
         if (reset) begin
-            state      <= IDLE;
+            state      <= START_LOCKED ? TRACK : IDLE;
             count      <= '0;
             seen       <= 2'b00;
             use_helper <= 1'b0;
-            hold       <= 1'b1;
+            hold       <= !START_LOCKED;
         end else begin
             state      <= next_state;
             count      <= enter ? 10'd0 : counted;
