@@ -16,7 +16,8 @@ module tb_reset;
     logic [15:0] content;
     logic [11:0] cosim_outputs;
     logic [42:0] logic_outputs;
-    logic [83:0] watched;
+    logic [23:0] locked_outputs;
+    logic [107:0] watched;
 
     always #5 reference = ~reference;
     assign clock = ~reference;
@@ -68,6 +69,19 @@ module tb_reset;
         .outputs   (cosim_outputs)
     );
 
+    pll_logic_cosim #(
+        .NINT(30),
+        .FRAC(13107),
+        .BAND(3),
+        .GAIN(700),
+        .CONTENT(65000),
+        .BLEED(-15),
+        .TRIM_HELD(1'b0)
+    ) locked_wrapper (
+        .inputs  ({reference, early, outside, fdiv}),
+        .outputs (locked_outputs)
+    );
+
     pll_logic whole (
         .clock          (clock),
         .reset          (reset_in),
@@ -113,7 +127,7 @@ module tb_reset;
 
     // Icarus 13 returns a stale result for $isunknown of an inline concatenation,
     // so we watch one net that holds every output.
-    assign watched = {p, code, clip, content, cosim_outputs, logic_outputs};
+    assign watched = {p, code, clip, content, cosim_outputs, locked_outputs, logic_outputs};
 
     int unknowns = 0;
     int samples = 0;
@@ -124,8 +138,8 @@ module tb_reset;
         if ($isunknown(watched)) begin
             unknowns++;
             if (unknowns <= 10)
-                $display("UNKNOWN %s at %t: p=%b code=%b clip=%b content=%h cosim=%b logic=%b",
-                         label, $realtime, p, code, clip, content, cosim_outputs, logic_outputs);
+                $display("UNKNOWN %s at %t: p=%b code=%b clip=%b content=%h cosim=%b locked=%b logic=%b",
+                         label, $realtime, p, code, clip, content, cosim_outputs, locked_outputs, logic_outputs);
         end
     endtask
 
