@@ -140,26 +140,28 @@ def loop_parameters(where, tuning, vhold, control, blocks, load, dtc, source):
     return p
 
 
-def model_errors(p, nint, frac, band, vctrl, first_error, cycles, offset_hz, drift, gain, content):
+def model_errors(p, nint, frac, band, vctrl, first_error, cycles, offset_hz, drift, gain, content, preset=None):
     """The model's detector errors (s) from the run's own start: its first error, band, vctrl,
-    frequency offset and drift, G and accumulator content, with the bleed off."""
+    frequency offset and drift, G and accumulator content, and the whole logic from the run's
+    preset (bleed and trim_held) where one is given, else with the bleed off."""
     try:
         own_band, own_vctrl = p.operating_point(nint + frac / 65536)
         if own_band != band or abs(own_vctrl - vctrl) > VCTRL_TOLERANCE:
             raise AgreementError(f"the model starts on band {own_band} at {own_vctrl:.4f} V, the run on band {band} at {vctrl:.4f} V")
+        locked = {} if preset is None else {"bleed": preset.bleed, "trim_held": preset.trim_held}
         return discrete.step_response(p, nint, frac, step=-first_error, cycles=cycles, offset_hz=offset_hz,
-                                      drift_hz_per_s=drift, gain=gain, content=content)
+                                      drift_hz_per_s=drift, gain=gain, content=content, **locked)
     except discrete.ModelError as error:
         raise AgreementError(f"the model refused the run's start: {error}") from None
 
 
 def compare(where, p, run, start, name):
     """step_error_pct of the run's detector errors (s) over SPAN against the model from the run's
-    start, which holds nint, frac, band, vctrl, offset_hz, drift, gain and content. Both sequences
-    go to agreement_NAME.txt."""
+    start, which holds nint, frac, band, vctrl, offset_hz, drift, gain and content, and may hold the
+    logic's preset (loop.LogicStart). Both sequences go to agreement_NAME.txt."""
     run = first_cycles(run)
     model = model_errors(p, start["nint"], start["frac"], start["band"], start["vctrl"], run[0], len(run),
-                         start["offset_hz"], start["drift"], start["gain"], start["content"])
+                         start["offset_hz"], start["drift"], start["gain"], start["content"], start.get("preset"))
     cycle, difference = worst_difference(run, model)
     np.savetxt(where.folder / f"agreement_{name}.txt", np.column_stack([run, model]) * 1e12, fmt="%.4f",
                header=f"detector error per reference cycle, ps: {name} run, model ({p.source})")
@@ -193,6 +195,6 @@ def direct(run, nint, frac, content, control, target):
     p = loop_parameters(where, tuning, Parameters().vhold, control, blocks, load, run["dtc"],
                         f"the direct loop run's own block runs at {where.name}, {model_bench().revision()}")
     start = {"nint": nint, "frac": frac, "band": run["band"], "vctrl": run["vctrl"], "offset_hz": run["offset_hz"],
-             "drift": run["drift"], "gain": run["gain"], "content": content}
+             "drift": run["drift"], "gain": run["gain"], "content": content, "preset": run.get("preset")}
     pb.figure("step_error_pct", compare(where, p, run["errors"], start, "direct"))
     pb.figure("model_cpu_minutes", time.process_time() / 60 + pb.child_cpu_minutes() - started)

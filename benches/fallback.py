@@ -438,6 +438,7 @@ class Settling:
     start: str
     fall: float
     rise: float
+    lock_flag: bool = False
 
 
 def settling_run(where, logic, band, values, top, dtc):
@@ -456,7 +457,10 @@ def settling_run(where, logic, band, values, top, dtc):
     np.savetxt(where.folder / "settle_errors.txt", errors,
                header="settling run (behavioural oscillator and divider): detector error per reference cycle, ps (positive: divider early)")
     offset = agreement.start_offset(wave["time"], wave["v(xpll.xvco.frequency)"] * 1e9, reference[0], loop.target_ghz() * 1e9)
-    return Settling(vctrl, errors, detector.judge(errors), offset, start, fall, rise)
+    flag, lowest = loop.lock_flag(wave["time"], wave["v(lock)"], reference[len(errors) - detector.WINDOW],
+                                  reference[len(errors) - 1], where.vdd / 2)
+    print(f"# settle: lock flag over the judged cycles {'high' if flag else 'low'} (lowest {lowest:.3f} V)", flush=True)
+    return Settling(vctrl, errors, detector.judge(errors), offset, start, fall, rise, flag)
 
 
 def held_top(text, vctrl):
@@ -567,6 +571,9 @@ def check_run(where, logic, band, start, first, dtc, delay, name="check"):
           f"zero charge at {zero * 1e12:+.1f} ps, vctrl steps {np.round(steps * 1e6, 1).tolist()} uV, "
           f"counts {[row[1] for row in rows]} for moduli {expected.tolist()}, worst edge excess {worst * 1e12:.2f} ps", flush=True)
     signs = sign_ok(errors, charges, steps)
+    flag, lowest = loop.lock_flag(wave["time"], wave["v(lock)"], reference[0], reference[-1], level)
+    print(f"# {name}: lock flag {'high' if flag else 'low'} through the check (lowest {lowest:.3f} V)", flush=True)
+    pb.figure("check_lock_flag", int(flag))
     window = (wave["time"] > reference[0]) & (wave["time"] <= reference[-1])
     power = -np.trapezoid(wave["i(vdd)"][window], wave["time"][window]) / np.ptp(wave["time"][window]) * where.vdd
     return counts, signs, errors[0], zero, power
@@ -600,6 +607,7 @@ def main():
     if channel_point(table, vhold, where)[0] != band:
         raise pb.BenchError(f"the band moved from {band} when vhold was read with the fitted cells ({vhold:.4f} V)")
     band, vctrl, slope = channel_point(table, vhold, where)
+    logic = loop.compile_logic(where.folder, gain, band)
     fit_cpu = cpu()
     print(f"# fit at {where.name}: band {band}, vctrl {vctrl:.4f} V by the band search at vhold {vhold:.4f} V, "
           f"divider delays {', '.join(f'{value * 1e12:.1f}' for value in delays)} ps, width {width} cycles, G {gain}, "
@@ -616,6 +624,7 @@ def main():
     pb.figure("fit_swing_vppd", swing)
     pb.figure("fit_vctrl_load_pf", load * 1e12)
     pb.figure("fallback_locked", int(verdict.locked))
+    pb.figure("lock_flag", int(settling.lock_flag))
     pb.figure("fallback_worst_ps", verdict.worst_ps)
     pb.figure("fallback_slope_ps", verdict.slope_ps)
     pb.figure("fallback_static_offset_ps", float(np.mean(errors[-detector.WINDOW:])))
@@ -633,7 +642,8 @@ def main():
         where, agreement.fitted_tuning(values, *control), vhold, control, blocks, load, (delay0, lsb),
         f"the loop bench's own runs at {where.name}, {agreement.model_bench().revision()}")
     initial = {"nint": loop.NINT, "frac": loop.FRAC, "band": band, "vctrl": settling.vctrl,
-               "offset_hz": settling.offset_hz, "drift": 0.0, "gain": gain, "content": loop.CONTENT}
+               "offset_hz": settling.offset_hz, "drift": 0.0, "gain": gain, "content": loop.CONTENT,
+               "preset": loop.STARTS[logic]}
     step_error = agreement.compare(where, parameters, errors * 1e-12, initial, "settle")
     model_cpu = cpu() - fit_cpu - settle_cpu
     pb.figure("step_error_pct", step_error)
@@ -653,7 +663,7 @@ def main():
     pb.figure("sign_ok", int(sign))
     pb.figure("check_zero_charge_ps", zero * 1e12)
     pb.figure("check_cpu_minutes", check_cpu)
-    pb.figure("locked", int(verdict.locked and count and sign))
+    pb.figure("locked", int(verdict.locked and settling.lock_flag and count and sign))
     pb.figure("power_mw", power * 1e3)
     pb.figure("cpu_minutes", cpu())
 

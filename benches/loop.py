@@ -6,6 +6,7 @@ import subprocess
 import sys
 import time
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -16,6 +17,7 @@ import pump as pump_bench
 import vco as vco_bench
 
 sys.path.insert(0, str(pb.ROOT))
+from model import discrete  # noqa: E402
 from model.parameters import Parameters  # noqa: E402
 
 ROOT = pb.ROOT
@@ -168,15 +170,57 @@ def gain_codes(where, period):
     return int(round(period / step)), step, low
 
 
-def compile_logic(folder, gain):
-    """The accumulator for this channel, built for ngspice's d_cosim."""
-    out = folder / "logic.vvp"
-    command = ["make", "-s", "-C", str(ROOT / "rtl"), "cosim", f"OUT={out}", f"NINT={NINT}", f"FRAC={FRAC}",
-               f"GAIN={gain}", f"CONTENT={CONTENT}", f"LEAD={MODULUS_LEAD}"]
+@dataclass
+class LogicStart:
+    band: int
+    gain: int
+    content: int
+    bleed: int
+    trim_held: bool
+
+
+# the start that each compiled logic carries, by its path
+STARTS = {}
+
+
+def logic_start(corner, gain, band):
+    """Where the logic would have left the loop: band, G and content as the bench presets the run, and the
+    bleed and the trim's hold from the model's steady state on the corner's nominal set. The bench's
+    own detector and pump figures come only after the first loop run, so the nominal set stands in."""
+    try:
+        steady = discrete.steady_state(discrete.nominal(corner), NINT, FRAC, gain=gain)
+    except discrete.ModelError as error:
+        raise pb.BenchError(f"the model gives no steady state of the logic at {corner}: {error}") from None
+    return LogicStart(int(band), int(gain), CONTENT, int(steady.bleed), bool(steady.trim_held))
+
+
+def compile_logic(folder, gain, band=0):
+    """The whole logic for this channel, started in lock, built for ngspice's d_cosim."""
+    corner = pb.corner().name
+    start = logic_start(corner, gain, band)
+    out = folder / f"logic_band{band}.vvp"
+    command = ["make", "-s", "-C", str(ROOT / "rtl"), "logic-cosim", f"OUT={out}", f"NINT={NINT}", f"FRAC={FRAC}",
+               f"BAND={band}", f"GAIN={gain}", f"CONTENT={CONTENT}", f"BLEED={start.bleed}", f"HELD={int(start.trim_held)}"]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode or not out.exists():
         raise pb.BenchError(f"the logic did not compile: {done.stdout[-500:]}{done.stderr[-500:]}")
+    STARTS[out] = start
+    print(f"logic: pll_logic_cosim in track on band {band}, G {gain}, content {CONTENT}, lock high, bleed {start.bleed} "
+          f"with the trim {'held' if start.trim_held else 'running'} (model steady state on the nominal set at {corner})",
+          flush=True)
     return out
+
+
+def lock_flag(time, flag, start, stop, level):
+    """Whether the logic's lock output stays above level from start to stop (s), and its lowest value there."""
+    time, flag = np.asarray(time, float), np.asarray(flag, float)
+    if time.ndim != 1 or time.shape != flag.shape or not np.all(np.isfinite(flag)) or np.any(np.diff(time) <= 0):
+        raise pb.BenchError("the lock output is missing or garbled")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise pb.BenchError("the judged cycles lie outside the record of the lock output")
+    inside = (time >= start) & (time <= stop)
+    lowest = float(min(np.min(flag[inside], initial=np.inf), np.interp(start, time, flag), np.interp(stop, time, flag)))
+    return bool(lowest > level), lowest
 
 
 def quiet_top(where):
@@ -222,8 +266,11 @@ def top_deck(where, logic, band, stop, record, start, top=True, fall=None, rise=
     from rest by uic, the supplies ramped over ramp (s), and step is the print and maximum step
     of every save but "names".
     """
-    bits = {"b0": band & 1, "b1": band >> 1}
+    compiled = STARTS.get(Path(logic))
+    if compiled is not None and compiled.band != band:
+        raise pb.BenchError(f"the deck is for band {band}, the logic starts on band {compiled.band}")
     vectors = "v(xpll.dref) v(fdiv) v(xpll.vctrl) i(vdd) v(clk_outp) v(clk_outn) v(xpll.outp) v(xpll.outn) v(xpll.up) v(xpll.dn)"
+    vectors += " v(lock)"
     late = max(0.0, stop - PRESET_WINDOW)
     tran = f".tran {step} {stop:.6e} 0 {step}\n.control\n{OPERATING_POINT}\nrun"
     if ramp > 0:
@@ -249,34 +296,13 @@ rref ref_source ref_in 50
 
 * the IP
 xpll vdd vss ref_in clk_outp clk_outn fdiv refclk vss b0 b1 p0 p1 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9
-+ vss t0 t1 t2 s0 s1 s2 s3 s4 early outside pll_top
++ hold t0 t1 t2 s0 s1 s2 s3 s4 early outside pll_top
 
 * stated output load
 cloadp clk_outp 0 0.3p
 cloadn clk_outn 0 0.3p
 
-* static control: band, Icp trim 4, no bleed, each through its driver's resistance
-vhigh high 0 {supply(ramp)}
-{band_lines(bits)}
-rt2 high t2 1k
-rt1 vss t1 1k
-rt0 vss t0 1k
-rs4 vss s4 1k
-rs3 vss s3 1k
-rs2 vss s2 1k
-rs1 vss s1 1k
-rs0 vss s0 1k
-
-* logic: accumulator in Icarus, clocked by the buffered reference
-aclock [refclk] [refclk_digital] clock_in
-.model clock_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
-alogic [refclk_digital] [p1_d p0_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] logic
-* the clock-to-output delay of a kit flip-flop, in place of the 1 ns default
-.model logic d_cosim simulation="ivlng" sim_args=["{logic}"] delay=350p
-abridge [p1_d p0_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
-+ [p1_a p0_a c9_a c8_a c7_a c6_a c5_a c4_a c3_a c2_a c1_a c0_a] drive
-.model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1e-15 t_rise=50p t_fall=50p)
-{drive_lines()}
+{logic_lines(logic)}
 
 * preset
 {start}
@@ -295,13 +321,27 @@ def late_slice(nodes, since, record):
     return "\n".join(lines + ["setscale t", f"wrdata {record} coil {' '.join(f's{k}' for k in range(len(nodes)))}"])
 
 
-def band_lines(bits):
-    return "\n".join(f"r{name} {'high' if value else 'vss'} {name} 1k" for name, value in bits.items())
+# the logic's outputs in the order of its output vector; lock reaches no block
+LOGIC_OUTPUTS = (["p1", "p0"] + [f"c{k}" for k in range(9, -1, -1)] + ["b1", "b0", "hold", "t2", "t1", "t0"]
+                 + [f"s{k}" for k in range(4, -1, -1)])
 
 
-def drive_lines():
-    names = ["p1", "p0"] + [f"c{k}" for k in range(9, -1, -1)]
-    return "\n".join(f"r{name} {name}_a {name} 1k" for name in names)
+def logic_lines(logic):
+    """The whole logic in Icarus, clocked by the buffered reference, with the detector's early and outside and
+    the divider's output in through bridges and every output to its block's input through its driver's resistance."""
+    digital = " ".join(f"{name}_d" for name in LOGIC_OUTPUTS + ["lock"])
+    analog = " ".join(f"{name}_a" for name in LOGIC_OUTPUTS) + " lock"
+    return "\n".join([
+        "* logic: pll_logic in Icarus, started in lock",
+        "asense [refclk early outside fdiv] [refclk_d early_d outside_d fdiv_d] sense",
+        ".model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+        f"alogic [refclk_d early_d outside_d fdiv_d] [{digital}] logic",
+        "* the wrapper holds each output for a flip-flop's clock-to-output delay, so d_cosim adds only 1 ps",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{logic}"] delay=1p',
+        f"abridge [{digital}]",
+        f"+ [{analog}] drive",
+        ".model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=50p t_fall=50p)"]
+        + [f"r{name} {name}_a {name} 1k" for name in LOGIC_OUTPUTS])
 
 
 def kick(vctrl):
@@ -595,7 +635,7 @@ def direct():
     band, vctrl, slope = operating_point(where)
     print(f"band search: band {band}, vctrl {vctrl:.4f} V, {slope:.3f} GHz/V", flush=True)
     gain, lsb, delay0 = gain_codes(where, 1e-9 / target_ghz())
-    logic = compile_logic(where.folder, gain)
+    logic = compile_logic(where.folder, gain, band)
     top = quiet_top(where)
     print(f"bench runs before the preset: {pb.child_cpu_minutes():.2f} CPU minutes", flush=True)
     settled = preset(where, logic, band, vctrl, slope, top)
@@ -639,6 +679,8 @@ def direct():
     errors = detector.errors_ps(reference, divider[: len(reference) + 1], PERIOD)
     np.savetxt(where.folder / "errors.txt", errors, header="detector error per reference cycle, ps (positive: divider early)")
     verdict = detector.judge(errors)
+    flag, lowest = lock_flag(wave["time"], wave["v(lock)"], reference[-detector.WINDOW], reference[-1], level)
+    print(f"lock flag over the judged cycles: {'high' if flag else 'low'} (lowest {lowest:.3f} V)", flush=True)
 
     window = (wave["time"] > reference[-detector.WINDOW - 1]) & (wave["time"] <= reference[-1])
     power = -np.trapezoid(wave["i(vdd)"][window], wave["time"][window]) / np.ptp(wave["time"][window]) * where.vdd
@@ -660,13 +702,14 @@ def direct():
     pb.figure("static_offset_ps", float(np.mean(errors[-detector.WINDOW:])))
     pb.figure("zero_charge_ps", zero * 1e12)
     pb.figure("residue_pp_ps", float(np.ptp(errors[-detector.WINDOW:])))
-    pb.figure("locked", int(verdict.locked))
+    pb.figure("lock_flag", int(flag))
+    pb.figure("locked", int(verdict.locked and flag))
     pb.figure("power_mw", power * 1e3)
     pb.figure("clk_out_vppd", swing)
     pb.figure("cpu_minutes", (time.process_time() - started) / 60 + pb.child_cpu_minutes())
     return {"logic": logic, "band": band, "start": start, "fall": fall, "rise": rise, "vctrl": settled.vctrl, "slope": slope * 1e9,
             "offset_hz": settled.frequency * 1e9 - target_ghz() * 1e9, "drift": settled.drift, "gain": gain,
-            "dtc": (delay0, lsb), "errors": errors * 1e-12}
+            "dtc": (delay0, lsb), "errors": errors * 1e-12, "preset": STARTS[logic]}
 
 
 def main():

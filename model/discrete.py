@@ -805,19 +805,24 @@ def simulate(p, logic, cycles, analog=None, trace=None, until_lock=False):
     return analog, trace
 
 
-def step_response(p, nint, frac, step=100e-12, cycles=80, offset_hz=0.0, drift_hz_per_s=0.0, gain=None, content=0):
+def step_response(p, nint, frac, step=100e-12, cycles=80, offset_hz=0.0, drift_hz_per_s=0.0, gain=None, content=0,
+                  bleed=None, trim_held=False):
     """Detector error per cycle (s) of a loop started in lock on the channel, with the band and
     vctrl of the band search, the reference advanced by `step`, and the oscillator off by
     `offset_hz` plus `drift_hz_per_s` from the start. As on the loop bench, G comes from the DTC's
-    end points, the bleed is off, only the accumulator runs, and the first compared code is that
-    of `content` after one update."""
+    end points and the first compared code is that of `content` after one update. With `bleed`
+    given, the whole logic runs from its start in lock with that bleed and `trim_held`, as
+    pll_logic_cosim does; without it the bleed is off and only the accumulator runs."""
     check(p)
     nint, frac = _word((nint, frac))
     n = nint + frac / WRAP
     band, vctrl = p.operating_point(n)
     gain = gain_from_curve(p, n) if gain is None else gain
     first = (int(content) + frac) % WRAP
-    logic = Logic(nint, frac, gain=gain, band=band, content=first, start="track", lms=False, trim=False)
+    if bleed is None:
+        logic = Logic(nint, frac, gain=gain, band=band, content=first, start="track", lms=False, trim=False)
+    else:
+        logic = Logic(nint, frac, gain=gain, band=band, bleed=bleed, content=first, start="lock", trim_held=trim_held)
     analog = Analog(p, vctrl, offset_hz, drift_hz_per_s)
     drive = logic.drive()
     analog.align(drive, -step)

@@ -90,6 +90,19 @@ module pll_logic_cosim #(
         .search_done    ()
     );
 
-    assign outputs = {p, code, band, hold, icp, bleed, lock};
+    // Outputs leave 350 ps after the clock edge, close to the clock-to-Q of the kit's dfrtp_1,
+    // but the power-up values leave at once, so that the band and the trims reach the analog
+    // side within the bridge's edge of time zero. The deck sets d_cosim's own delay to 1 ps.
+    logic [23:0] word;
+    logic [23:0] launched;
+    logic        powered = 1'b0;
+
+    assign word = {p, code, band, hold, icp, bleed, lock};
+
+    always @(word) launched <= #350 word;
+
+    initial #400 powered = 1'b1;
+
+    assign outputs = powered ? launched : word;
 
 endmodule
