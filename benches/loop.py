@@ -214,7 +214,7 @@ def compile_logic(folder, gain, band=0):
 def lock_flag(time, flag, start, stop, level):
     """Whether the logic's lock output stays above level from start to stop (s), and its lowest value there."""
     time, flag = np.asarray(time, float), np.asarray(flag, float)
-    if time.ndim != 1 or time.shape != flag.shape or not np.all(np.isfinite(flag)) or np.any(np.diff(time) <= 0):
+    if time.ndim != 1 or time.shape != flag.shape or len(time) < 2 or not np.all(np.isfinite(flag)) or np.any(np.diff(time) <= 0):
         raise pb.BenchError("the lock output is missing or garbled")
     if not (time[0] <= start < stop <= time[-1]):
         raise pb.BenchError("the judged cycles lie outside the record of the lock output")
@@ -336,7 +336,9 @@ def logic_lines(logic):
         "asense [refclk early outside fdiv] [refclk_d early_d outside_d fdiv_d] sense",
         ".model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
         f"alogic [refclk_d early_d outside_d fdiv_d] [{digital}] logic",
-        "* the wrapper holds each output for a flip-flop's clock-to-output delay, so d_cosim adds only 1 ps",
+        "* The bridges hold no state at the operating point, so every output starts at 0 V and takes d_cosim's delay",
+        "* to reach its preset. 1 ps keeps the band and the trims off band 0 and code 0 after time zero, and a",
+        "* flip-flop's 0.35 ns would move nothing that acts before the next rising edge, 5 ns after the clock.",
         f'.model logic d_cosim simulation="ivlng" sim_args=["{logic}"] delay=1p',
         f"abridge [{digital}]",
         f"+ [{analog}] drive",

@@ -41,14 +41,16 @@ module pll_logic_cosim #(
     // Power-up reset pulse from 1 ps to 2 ps, so the deck needs no reset source. The
     // logic's reset synchroniser holds reset for two more clock edges, which would stall
     // the accumulator for two reference cycles and put a phase step of its own on the
-    // loop, so we give it two clock pulses of its own before the reference moves.
+    // loop, so we give it two clock pulses of its own by 6 ps. Every timed event stays
+    // within the first picoseconds, because d_cosim fails when ngspice steps back past
+    // an event that Icarus has already run.
     logic reset = 1'b0;
     logic release_pulses = 1'b0;
 
     initial begin
         #1 reset = 1'b1;
         #1 reset = 1'b0;
-        repeat (4) #10 release_pulses = ~release_pulses;
+        repeat (4) #1 release_pulses = ~release_pulses;
     end
 
     logic [1:0] p;
@@ -90,19 +92,6 @@ module pll_logic_cosim #(
         .search_done    ()
     );
 
-    // Outputs leave 350 ps after the clock edge, close to the clock-to-Q of the kit's dfrtp_1,
-    // but the power-up values leave at once, so that the band and the trims reach the analog
-    // side within the bridge's edge of time zero. The deck sets d_cosim's own delay to 1 ps.
-    logic [23:0] word;
-    logic [23:0] launched;
-    logic        powered = 1'b0;
-
-    assign word = {p, code, band, hold, icp, bleed, lock};
-
-    always @(word) launched <= #350 word;
-
-    initial #400 powered = 1'b1;
-
-    assign outputs = powered ? launched : word;
+    assign outputs = {p, code, band, hold, icp, bleed, lock};
 
 endmodule

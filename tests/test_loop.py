@@ -119,7 +119,7 @@ class Starts(unittest.TestCase):
     def test_power_up_ramps_every_supply_and_skips_the_operating_point(self):
         deck = loop.top_deck(self.where, Path("logic.vvp"), 1, 300e-9, "up.txt", loop.ic_card({"xpll.vctrl": 0.5}),
                              top=Path("top.spice"), save=["xpll.vctrl", "fdiv"], ramp=10e-9, step="50p")
-        for source in ("vdd vdd 0", "vhigh high 0", "vref ref_source 0"):
+        for source in ("vdd vdd 0", "vref ref_source 0"):
             self.assertIn(f"\n{source} pwl(0 0 1e-08 {{vdd}})\n", deck)
         self.assertRegex(deck, r"(?m)^\.tran 50p 3\.000000e-07 0 50p uic$")
         self.assertNotIn("optran", deck)
@@ -143,6 +143,88 @@ class Starts(unittest.TestCase):
         self.assertTrue(card.startswith(".ic v(fdiv)=1.8\n+ v(xpll.vctrl)=0.55\n"))
         self.assertIn(f"v(xpll.outp)={{vdd+{loop.KICK}}}", card)
         self.assertNotIn("{vdd", loop.ic_card({"xpll.outp": 1.9, "xpll.outn": 1.7}))
+
+
+class LogicInTheDeck(unittest.TestCase):
+    def setUp(self):
+        self.where = types.SimpleNamespace(header=Path("header.spice"), netlist=Path("cells.spice"), folder=Path("."), vdd=1.8)
+
+    def deck(self, band=1, logic=Path("logic.vvp")):
+        return loop.top_deck(self.where, logic, band, 40e-9, "run.txt", loop.ic_card({"xpll.vctrl": 0.5}), top=Path("top.spice"))
+
+    def test_every_control_input_comes_from_the_logic_through_1k(self):
+        deck = self.deck()
+        for name in ["b0", "b1", "hold", "t0", "t1", "t2", "s0", "s1", "s2", "s3", "s4", "p0", "p1"] + [f"c{k}" for k in range(10)]:
+            self.assertIn(f"\nr{name} {name}_a {name} 1k\n", deck)
+            self.assertNotRegex(deck, rf"(?m)^r{name} (vss|high) ")
+        self.assertIn("\n+ hold t0 t1 t2 s0 s1 s2 s3 s4 early outside pll_top\n", deck)
+        self.assertNotIn("vhigh", deck)
+
+    def test_one_input_and_one_output_vector_in_the_wrapper_order(self):
+        deck = self.deck()
+        self.assertIn("\nasense [refclk early outside fdiv] [refclk_d early_d outside_d fdiv_d] sense\n", deck)
+        line = next(line for line in deck.split("\n") if line.startswith("alogic "))
+        outputs = line[line.index("] [") + 3:line.rindex("]")].split()
+        self.assertEqual(line[:line.index("]") + 1], "alogic [refclk_d early_d outside_d fdiv_d]")
+        self.assertEqual(len(outputs), 24)
+        self.assertEqual(outputs[:2] + outputs[12:15] + outputs[-1:], ["p1_d", "p0_d", "b1_d", "b0_d", "hold_d", "lock_d"])
+        self.assertRegex(deck, r'(?m)^\.model logic d_cosim simulation="ivlng" sim_args=\["logic\.vvp"\] delay=1p$')
+        self.assertRegex(deck, r"(?m)^\.save .* v\(lock\)$")
+
+    def test_a_logic_started_on_another_band_is_refused(self):
+        logic = Path("started_on_band_2.vvp")
+        loop.STARTS[logic] = loop.LogicStart(2, 600, 0, 0, True)
+        try:
+            self.assertIn("alogic", self.deck(2, logic))
+            with self.assertRaises(pllbench.BenchError):
+                self.deck(1, logic)
+        finally:
+            del loop.STARTS[logic]
+
+    def test_start_takes_the_bench_preset_and_the_model_steady_state(self):
+        from model import discrete
+        start = loop.logic_start("tt", 600, 3)
+        steady = discrete.steady_state(discrete.nominal("tt"), loop.NINT, loop.FRAC, gain=600)
+        self.assertEqual((start.band, start.gain, start.content), (3, 600, loop.CONTENT))
+        self.assertEqual((start.bleed, start.trim_held), (steady.bleed, steady.trim_held))
+        with self.assertRaises(pllbench.BenchError):
+            loop.logic_start("nokit_corner", 600, 1)
+
+
+class LockFlag(unittest.TestCase):
+    TIME = np.linspace(0, 100e-9, 1001)
+
+    def flag(self, low_from=None, low_to=None):
+        flag = np.full(self.TIME.shape, 1.8)
+        if low_from is not None:
+            flag[(self.TIME >= low_from) & (self.TIME <= low_to)] = 0.0
+        return flag
+
+    def test_a_flag_high_throughout_holds(self):
+        held, lowest = loop.lock_flag(self.TIME, self.flag(), 20e-9, 90e-9, 0.9)
+        self.assertTrue(held)
+        self.assertAlmostEqual(lowest, 1.8)
+
+    def test_a_short_drop_inside_the_window_fails(self):
+        held, lowest = loop.lock_flag(self.TIME, self.flag(50e-9, 50.5e-9), 20e-9, 90e-9, 0.9)
+        self.assertFalse(held)
+        self.assertEqual(lowest, 0.0)
+
+    def test_a_drop_before_or_after_the_window_is_not_judged(self):
+        for low in ((0.0, 15e-9), (95e-9, 100e-9)):
+            self.assertTrue(loop.lock_flag(self.TIME, self.flag(*low), 20e-9, 90e-9, 0.9)[0])
+
+    def test_a_flag_low_at_either_end_of_the_window_fails(self):
+        for low in ((0.0, 20.05e-9), (89.95e-9, 100e-9)):
+            self.assertFalse(loop.lock_flag(self.TIME, self.flag(*low), 20e-9, 90e-9, 0.9)[0])
+
+    def test_missing_or_garbled_records_fail(self):
+        flag = self.flag()
+        for time, values, start, stop in ((self.TIME, flag[:-1], 20e-9, 90e-9), (self.TIME[::-1], flag, 20e-9, 90e-9),
+                                          (self.TIME, np.where(self.TIME > 50e-9, np.nan, flag), 20e-9, 90e-9),
+                                          (self.TIME, flag, 20e-9, 120e-9), (self.TIME, flag, 90e-9, 20e-9), ([], [], 0.0, 1e-9)):
+            with self.assertRaises(pllbench.BenchError):
+                loop.lock_flag(time, values, start, stop, 0.9)
 
 
 class ChannelLogs(unittest.TestCase):

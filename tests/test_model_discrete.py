@@ -13,7 +13,7 @@ from scipy import signal
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import constants_sv, discrete  # noqa: E402
+from model import constants_sv, discrete, registers  # noqa: E402
 from model.discrete import ModelError  # noqa: E402
 from model.parameters import CODES, REFERENCE_HZ  # noqa: E402
 
@@ -496,6 +496,56 @@ class SteadyState(unittest.TestCase):
         self.assertAlmostEqual(state.vctrl, vctrl, delta=0.01)
         self.assertLess(abs(state.gain - discrete.gain_from_curve(p, 29 + 24248 / 65536)), 3)
         self.assertTrue(0 <= state.content < 65536)
+        self.assertIsInstance(state.trim_held, bool)
+
+
+class LockStart(unittest.TestCase):
+    """Logic started in lock, as pll_logic_cosim starts on the loop bench."""
+
+    def detector(self, early=False, outside=False):
+        return discrete.Detector(0.0, early, outside, 0)
+
+    def test_outputs_and_registers_of_the_start(self):
+        logic = discrete.Logic(29, 24248, gain=900, band=2, bleed=-3, content=20000, start="lock", trim_held=True)
+        self.assertEqual(logic.drive(), discrete.Drive(code=625, modulus=29, band=2, hold=False, pump=True, bleed=-3))
+        status = registers.unpack("STATUS", logic.read("STATUS"))
+        self.assertEqual((status["lock"], status["search_done"], status["band"], registers.STATES[status["state"]]),
+                         (1, 1, 2, "track"))
+        self.assertEqual(registers.unpack("BAND", logic.read("BAND"))["force"], 0)
+        self.assertEqual(logic.slow_step, logic.step)
+
+    def test_lock_holds_seven_cycles_outside_and_falls_on_the_eighth(self):
+        logic = discrete.Logic(29, 24248, gain=900, band=1, content=0, start="lock")
+        for cycle in range(8):
+            self.assertTrue(logic.lock)
+            logic.update(self.detector(outside=True))
+        self.assertFalse(logic.lock)
+        self.assertTrue(logic.loss)
+
+    def test_held_trim_keeps_its_bleed_and_a_running_one_steps(self):
+        for held, bleed in ((True, 2), (False, 3)):
+            logic = discrete.Logic(29, 24248, gain=900, band=1, bleed=2, start="lock", trim_held=held)
+            for _ in range(16):
+                logic.update(self.detector(early=False))
+            self.assertEqual(logic.bleed, bleed)
+
+    def test_first_toggle_counts_from_late_and_the_content_before(self):
+        # early rising raises G by the slow step where the launched content did not wrap (50000
+        # after 25752) and lowers it where it did (20000 after 61288)
+        for content, sign in ((50000, 1), (20000, -1)):
+            logic = discrete.Logic(29, 24248, gain=900, band=1, content=content, start="lock")
+            before = logic.gain
+            logic.update(self.detector(early=True))
+            self.assertEqual(logic.gain - before, sign * logic.slow_step)
+
+    def test_step_response_with_the_whole_logic(self):
+        p = discrete.nominal()
+        accumulator = discrete.step_response(p, 29, 24248, cycles=60)
+        whole = discrete.step_response(p, 29, 24248, cycles=60, bleed=0, trim_held=True)
+        sourcing = discrete.step_response(p, 29, 24248, cycles=60, bleed=5, trim_held=True)
+        np.testing.assert_allclose(whole[:5], accumulator[:5], atol=0.05e-12)
+        self.assertLess(abs(whole[-1] - accumulator[-1]), 2e-12)
+        self.assertGreater(abs(sourcing[-1] - whole[-1]), 3e-12)
 
 
 class FracSpur(unittest.TestCase):

@@ -1,4 +1,4 @@
-"""Unit tests of the co-simulation smoke checker and of the lockstep harness's words."""
+"""Unit tests of the co-simulation smoke checkers and of the lockstep harness's words."""
 
 import importlib.util
 import io
@@ -16,6 +16,7 @@ CheckError = cosim_check.CheckError
 
 sys.path.insert(0, str(ROOT / "rtl" / "tb"))
 sys.path.insert(0, str(ROOT))
+import logic_cosim_check  # noqa: E402
 import rtl_logic  # noqa: E402
 from model.discrete import Drive  # noqa: E402
 
@@ -159,6 +160,97 @@ class Check(unittest.TestCase):
         with redirect_stderr(io.StringIO()):
             self.assertEqual(cosim_check.main(["no/such/smoke.log"] + self.SETTINGS), 1)
             self.assertEqual(cosim_check.main([]), 1)
+
+
+def table_of(rows, vdd=VDD, start=0.0):
+    """A wrdata table of the whole-logic smoke deck: (early, outside, fields) for each reference cycle,
+    on a 0.5 ns grid with each word held over its cycle."""
+    names = ["time"] + [f"v({name})" for name in logic_cosim_check.INPUTS + logic_cosim_check.OUTPUTS]
+    lines = [" ".join(names)]
+    for index, (early, outside, fields) in enumerate(rows):
+        word = [0] * len(logic_cosim_check.OUTPUTS)
+        for field, (low, width) in logic_cosim_check.FIELDS.items():
+            for position in range(width):
+                word[low + position] = (fields[field] >> (width - 1 - position)) & 1
+        levels = [early, outside] + word
+        for step in range(20):
+            time = start + index * 10e-9 + step * 0.5e-9
+            lines.append(" ".join([f"{time:.6e}"] + [f"{level * vdd:.6e}" for level in levels]))
+    return "\n".join(lines) + "\n"
+
+
+LOCKED = {"FRAC": 24248, "NINT": 29, "BAND": 2, "GAIN": 900, "CONTENT": 20000, "BLEED": -3, "HELD": 1, "VDD": 1.8}
+
+
+def model_rows(detectors, settings=LOCKED):
+    words = logic_cosim_check.expected(settings, [{"early": early, "outside": outside} for early, outside in detectors])
+    return [(early, outside, word) for (early, outside), word in zip(detectors, words)]
+
+
+class LogicCheck(unittest.TestCase):
+    def test_the_preset_is_the_first_word(self):
+        first = logic_cosim_check.expected(LOCKED, [{"early": 0, "outside": 0}])[0]
+        # content 20000 with the carry of the next update, 20000 + 24248, which does not wrap
+        self.assertEqual(first, {"p": 1, "code": 625, "band": 2, "hold": 0, "icp": 4, "bleed": 16 | 3, "lock": 1})
+
+    def test_lock_falls_on_the_eighth_cycle_outside(self):
+        words = logic_cosim_check.expected(LOCKED, [{"early": 0, "outside": 1}] * 10)
+        self.assertEqual([word["lock"] for word in words], [1] * 8 + [0] * 2)
+
+    def test_samples_are_read_at_each_cycle(self):
+        rows = model_rows([(k % 3 == 0, 0) for k in range(5)])
+        samples = logic_cosim_check.read_samples(table_of(rows), VDD)
+        self.assertEqual([fields for _, fields in samples], [word for _, _, word in rows])
+        self.assertEqual([detector["early"] for detector, _ in samples], [1, 0, 0, 1, 0])
+
+    def test_a_swapped_field_or_a_dropped_lock_is_caught_either_way(self):
+        rows = model_rows([(0, 0)] * 4)
+        samples = logic_cosim_check.read_samples(table_of(rows), VDD)
+        words = [word for _, _, word in rows]
+        for changed in ({"band": 1}, {"lock": 0}, {"bleed": 3}, {"p": 2}):
+            wrong = [dict(word) for word in words]
+            wrong[2].update(changed)
+            self.assertEqual(len(logic_cosim_check.compare(samples, wrong)), 1)
+            swapped = [(detector, wrong[index]) for index, (detector, _) in enumerate(samples)]
+            self.assertEqual(len(logic_cosim_check.compare(swapped, words)), 1)
+        with self.assertRaises(logic_cosim_check.CheckError):
+            logic_cosim_check.compare(samples, words[:-1])
+
+    def test_garbled_tables_fail(self):
+        good = table_of(model_rows([(0, 0)] * 3))
+        lines = good.splitlines()
+        # row 10 is the first sample, 4.5 ns
+        words = lines[10].split()
+        middle = " ".join(words[:3] + ["0.9"] + words[4:])
+        missing = " ".join(words[:3] + ["nan"] + words[4:])
+        for text in ("", good.replace("v(early)", "v(late)"), "\n".join(lines[:10] + [middle] + lines[11:]),
+                     "\n".join(lines[:10] + [missing] + lines[11:]), "\n".join(lines[:1] + lines[2:][::-1])):
+            with self.assertRaises(logic_cosim_check.CheckError):
+                logic_cosim_check.read_samples(text, VDD)
+        with self.assertRaises(logic_cosim_check.CheckError):
+            logic_cosim_check.read_samples(table_of(model_rows([(0, 0)] * 3), start=0.2e-9), VDD)
+
+    def test_main(self):
+        arguments = [f"{key}={value}" for key, value in LOCKED.items()]
+        detectors = [(k % 3 == 0, 30 <= k < 40) for k in range(logic_cosim_check.LEAST_SAMPLES)]
+        rows = model_rows(detectors)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "samples.txt"
+
+            def run(text, given=arguments):
+                path.write_text(text)
+                with redirect_stdout(io.StringIO()), redirect_stderr(io.StringIO()):
+                    return logic_cosim_check.main([str(path)] + given)
+
+            self.assertEqual(run(table_of(rows)), 0)
+            late = [(early, outside, dict(word, lock=1)) for early, outside, word in rows]
+            self.assertEqual(run(table_of(late)), 1)
+            self.assertEqual(run(table_of(rows[:50])), 1)
+            self.assertEqual(run(table_of(rows), arguments[:-1]), 1)
+            self.assertEqual(run(table_of(rows), arguments + ["GAIN=1"]), 1)
+        with redirect_stderr(io.StringIO()):
+            self.assertEqual(logic_cosim_check.main(["no/such/samples.txt"] + arguments), 1)
+            self.assertEqual(logic_cosim_check.main([]), 1)
 
 
 class HarnessWords(unittest.TestCase):

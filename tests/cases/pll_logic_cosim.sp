@@ -16,7 +16,7 @@ ain [ref early outside fdiv] [ref_d early_d outside_d fdiv_d] logic_in
 alogic [ref_d early_d outside_d fdiv_d]
 + [p1_d p0_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d b1_d b0_d hold_d t2_d t1_d t0_d s4_d s3_d s2_d s1_d s0_d lock_d]
 + whole_logic
-* The wrapper holds each output for 350 ps after the clock itself, so d_cosim adds only 1 ps.
+* 1 ps as on the loop bench, where the band and the trims must leave 0 V at once
 .model whole_logic d_cosim simulation="ivlng" sim_args=["pll_logic_cosim.vvp"] delay=1p
 
 aout [p1_d p0_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d b1_d b0_d hold_d t2_d t1_d t0_d s4_d s3_d s2_d s1_d s0_d lock_d]
