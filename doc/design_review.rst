@@ -50,8 +50,8 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
    * - DR-8
      - Drift under 0.2 ps a cycle, read from cycle to cycle, fails every fractional channel because DTC rounding moves the error by 0.5 to 2 ps.
      - Would block lock_tt
-     - Locked means every one of the last 20 errors within ±25 ps and their least-squares slope under 0.2 ps a cycle.
-     - ``tests/test_lock.py``: a 0.3 ps a cycle ramp fails, a dithered constant passes.
+     - Locked means every one of the last 20 errors within ±25 ps and their least-squares slope under 0.2 ps a cycle. On the loop bench the logic's own lock output, from ``pll_logic`` in d_cosim, must also stay high over those cycles.
+     - ``tests/test_lock.py``: a 0.3 ps a cycle ramp fails, a dithered constant passes. ``tests/test_loop.py``: a lock output that drops for 0.5 ns inside the judged cycles fails, one that drops before or after them passes.
    * - DR-9
      - Writing FREQ_INT and FREQ_FRAC one after the other runs cycles at 30.99 or 29.01 and loses lock.
      - Breaks lock

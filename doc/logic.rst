@@ -232,6 +232,8 @@ Verification
      - ``pll_logic`` in Icarus under cocotb (``rtl/tb/lockstep.py``) against the model's Logic on the same detector outputs and writes: three random streams with writes to every register, and closed loops around ``model.discrete.Analog`` on the nominal sets at tt, ss_hot and ff_cold, with a retune across bands, a retune without auto_band, a loss of lock, a relock, presets, and apply without auto_band during fast and during helper. One more run holds outside high through the search and both retries. Every cycle compares code, modulus, band, hold, pump, bleed, icp, the four flags and G in full, and every 101 cycles all eight registers are read on both. It prints ``model_mismatches``, which must be 0.
    * - ``make -C rtl reset``
      - ``pll_logic`` from power-up with every input driven and random register traffic: no output or read data may be x or z from the moment reset is asserted. It prints ``reset_unknowns``.
+   * - ``make -C rtl logic-smoke``
+     - ``pll_logic_cosim`` (the whole logic started in lock, as the loop bench runs it) in ngspice's d_cosim for 130 cycles, checked on every cycle against the model's Logic started in the same state on the sampled early and outside, through a loss of lock, trim steps and a new lock. It prints ``failures``, which must be 0.
    * - ``make -C rtl lint``, ``make -C rtl synth``
      - iverilog -Wall prints nothing on the product modules, and Yosys synthesises them through read_slang.
 

@@ -62,8 +62,9 @@ Out of reset the chip's defaults give N = 29 and code 0. The co-simulation wrapp
 | lint | iverilog -g2012 -Wall prints nothing on the product modules. |
 | tb/lockstep.py (`make lockstep`) | `pll_logic` under cocotb in Icarus against `model.discrete.Logic` on the same detector outputs and register writes, every cycle, in random streams and in closed loops around the model's analog side. Prints `model_mismatches`, which must be 0. `LOCKSTEP_CYCLES` sets the length of each random stream (30000 by default). |
 | tb/tb_accumulator.sv | p, code, clip and content against a model of the pipeline, for F = 0, 1, 100, 24248, 32768 and 65535, both Nint values, gains that clip and gains that do not, a reset in mid-run, the clip boundary, a held load and 4000 random updates, with MODULUS_LEAD 0 and 1. Prints `failures` and `code_wraps`. |
-| tb/tb_reset.sv | No output of `pll_logic`, the accumulator or the wrapper is x or z from the moment reset is asserted, at power-up and in mid-run, with every input of `pll_logic` driven and random register writes after release. Prints `reset_unknowns`. |
+| tb/tb_reset.sv | No output of `pll_logic`, the accumulator or either wrapper is x or z from the moment reset is asserted, at power-up and in mid-run, with every input of `pll_logic` driven and random register writes after release. Prints `reset_unknowns`. |
 | tests/cases/accumulator_cosim.sp | The wrapper in ngspice on a 100 MHz pulse, checked by tb/cosim_check.py against the sequence for F = 24248 from content 20000. |
+| tests/cases/pll_logic_cosim.sp (`make logic-smoke`) | `pll_logic_cosim` in ngspice, started in lock on band 2 with G 900, content 20000 and bleed −3 held, for 130 cycles with early high one cycle in three and outside high for cycles 30 to 39. tb/logic_cosim_check.py feeds the sampled early and outside to the model's `Logic` started in the same state and compares p, code, band, hold, icp, bleed and lock on every cycle. Lock falls on the eighth cycle outside, the trim then steps the bleed, and lock rises again 64 cycles later. Prints `failures`, which must be 0. |
 
 `tb/rtl_logic.py` puts the RTL behind the model's interface for other benches:
 
@@ -99,3 +100,28 @@ abridge [p1_d p0_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
 ```
 
 The d_cosim delay defaults to 1 ns and must be set. We use 350 ps, close to the clock-to-Q of the kit's dfrtp_1 in its typical Liberty. Note that the bridge outputs are 0 V in the operating point and reach the reset pair about 0.4 ns after time zero. An output that stays x from the start is never sent by d_cosim, so it also shows as 0 V rather than as `out_undef`, and the Icarus reset test is what catches it.
+
+### The whole logic
+
+The loop bench runs all of `pll_logic` in d_cosim through `pll_logic_cosim`. Its one input vector is {reference, early, outside, fdiv} and its one output vector is {p1, p0, c9..c0, b1, b0, hold, t2, t1, t0, s4..s0, lock}. Every input keeps its last known level while its bridge reports an unknown.
+
+The wrapper starts the logic where acquisition would have left it: track on the channel and band, G, the accumulator content, the bleed and the trim's hold as given, lock high with the inside count at lock_count, and the LMS on its slow step. It does this through the reset values of the product modules. `pll_logic` has the parameters below, and each module takes the ones it needs. With `START_LOCKED` at 0, which is the default, every reset value is the chip's own and synthesis gives the same netlist. The register port was not used because no register reaches the sequencer state, the lock counts or the LMS gear.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| START_LOCKED | 0 | 1 starts in track with lock high, the search done and the LMS on the LMS register's step |
+| START_NINT, START_FRAC | 29, 0 | The running and shadow word |
+| START_BAND | 0 | The searched band |
+| START_GAIN | 0 | G in codes, used only with START_LOCKED (else the DTC_GAIN reset value) |
+| START_CONTENT | 0 | Content whose pair is on the outputs out of reset |
+| START_BLEED, START_TRIM_HELD | 0, 0 | Signed bleed steps, and whether the trim holds |
+
+The logic's reset synchroniser would hold reset for the first two reference edges and stall the accumulator for two cycles, which is a phase step of its own. So the wrapper gives the core two clock pulses of its own by 6 ps, after its reset pulse at 1 ps. Note that every timed event in the wrapper lies in the first picoseconds, because d_cosim stops with "time reversal" when ngspice steps back past an event that Icarus has already run. An output delay written in the Verilog did exactly that.
+
+```
+make -C rtl logic-cosim OUT=$SIGNOFF_DIR/logic_band2.vvp NINT=29 FRAC=24248 BAND=2 GAIN=547 CONTENT=0 BLEED=0 HELD=1
+```
+
+The deck's lines are written by `logic_lines` in benches/loop.py. The d_cosim delay is 1 ps there, not 350 ps, because the bridges hold no state at the operating point. Every output starts at 0 V and reaches its preset only after the delay, and for the band that is a stretch on band 0 with the tank already swinging. A flip-flop's 0.35 ns would move nothing that acts before the next rising reference edge, 5 ns after the clock.
+
+The model's `Logic(..., start="lock", trim_held=...)` is the same start, and `model.discrete.step_response` runs it when given a bleed.
