@@ -1,5 +1,6 @@
 """The fallback's count and sign checks, its decks and its operating point."""
 
+import re
 import sys
 import types
 import unittest
@@ -256,6 +257,14 @@ class DeckTest(unittest.TestCase):
         self.assertRegex(extended, r"(?m)^wrdata run\.txt .* v\(p0\) v\(p1\)$")
         with self.assertRaises(pllbench.BenchError):
             fallback.with_vectors(deck.replace(".save", "* save"), "v(p0)")
+
+    def test_both_runs_record_the_logic_lock_output(self):
+        where = types.SimpleNamespace(header=Path("header.spice"), netlist=Path("cells.spice"), folder=Path("."))
+        deck = loop.top_deck(where, Path("logic.vvp"), 1, 20e-9, "run.txt", "", top=Path("top.spice"))
+        for extra in ("v(xpll.xvco.frequency)", "i(v.xpll.vprobe) v(p0) v(p1)"):
+            extended = fallback.with_vectors(deck, extra)
+            self.assertRegex(extended, rf"(?m)^wrdata run\.txt .* v\(lock\) {re.escape(extra)}$")
+        self.assertIn("\n+ hold t0 t1 t2 s0 s1 s2 s3 s4 early outside pll_top\n", deck)
 
     def test_stepped_reference_moves_its_later_edges(self):
         where = types.SimpleNamespace(header=Path("header.spice"), netlist=Path("cells.spice"), folder=Path("."))
