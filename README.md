@@ -83,7 +83,7 @@ The benches took 429 CPU minutes in all and the run 83 minutes of wall time on 8
 ## Known departures
 
 - **CI time.** The specification aims at 30 minutes for CI, and the whole `signoff run` must stay within 180 CPU minutes with every bench in, no bench run over 30. The run named above took 429 CPU minutes in its benches, 142 of them in the dtc bench's eight runs (16.5 to 18.9 CPU minutes each), and 83 minutes of wall time on 8 cores with the planted faults, and about 215 minutes on 2 cores by estimate, past CI's 120. Its longest bench runs were the model bench at ff_cold (24.1) and the loop bench at ff_cold (23.0), under the 30 of one run. The model bench measures the loop's own detector offset in one transient with the bleed off, and the offset bench the trim's reach at every corner and in the samples; every run on the loop's own edges starts on the divider's first edge and settles for four cycles, or sixteen where the operating point leaves UP or DN on (doc/failures.rst). Each of the DTC sweep's 1024 reference cycles costs about 700 time points at the DTC's own edges, and no simulator setting tried took fewer Newton iterations at an error within the fine check's 0.1 ps (doc/failures.rst). Each ngspice run is limited by its own CPU time, so a loaded machine slows the run but does not stop it. The bias and divider design benches, which have no row, run outside CI (`make design-benches`, recorded in doc/design_benches.rst from runs at commit 81e114c).
-- **Loop bench time and the two-run fallback.** The direct run of the whole loop on transistors took 53 to 66 CPU minutes at tt and ss_hot (design runs at commit 556d3c2, `make loop-direct`), over the 30 minutes after which the specification has two runs serve in its place. So the loop bench runs that fallback at every corner (benches/fallback.py): a settling run of 1.2 µs from a 100 ps phase step with the behavioural oscillator and divider fitted inside the bench to fresh runs of their transistor benches, every other block on transistors, judged for lock on its last 20 cycles, and ten reference cycles on transistors alone from the quiet loop's preset, which must show the accumulator's count in every divider interval and a pump charge and vctrl step of the right sign for errors of both signs. Both runs, and the direct run, carry the whole logic in d_cosim (rtl/pll_logic_cosim.sv), which drives the modulus, the DTC code, the band, hold, the Icp trim and the bleed from the detector's early and outside and the divider's output. It starts in lock on the run's band, with G from the DTC's end points, content 0, and the bleed and the trim's hold from the model's steady state on the corner's nominal set, because the bench's own detector and pump figures come only after the settling run. The bench's locked figure is 1 only when all three hold and the logic's lock output stays high over the settling run's judged cycles (lock_flag). lock_tt and lock_corners are judged on it, and power_mw comes from the ten transistor cycles.
+- **Loop bench time and the two-run fallback.** The direct run of the whole loop on transistors took 53 to 66 CPU minutes at tt and ss_hot (design runs at commit 556d3c2, `make loop-direct`), over the 30 minutes after which the specification has two runs serve in its place. So the loop bench runs that fallback at every corner (benches/fallback.py): a settling run of 1.2 µs from a 100 ps phase step with the behavioural oscillator and divider fitted inside the bench to fresh runs of their transistor benches, every other block on transistors, judged for lock on its last 20 cycles, and ten reference cycles on transistors alone from the quiet loop's preset, which must show the accumulator's count in every divider interval and a pump charge and vctrl step of the right sign for errors of both signs. Both runs, and the direct run, carry the whole logic in d_cosim (rtl/pll_logic_cosim.sv), which drives the modulus, the DTC code, the band, hold, the Icp trim and the bleed from the detector's early and outside and the divider's output. It starts in lock on the run's band, with G from the DTC's end points, content 0, and the bleed and the trim's hold from the model's steady state on the corner's nominal set, because the bench's own detector and pump figures come only after the settling run. The bench's locked figure is 1 only when all three hold and the logic's lock output stays high over the settling run's judged cycles (lock_flag). At ff_cold the 100 ps step lies outside the detector's ±80 ps window for nine cycles, so the lock output falls on the eighth and the trim restarts, and lock rises again at 0.72 µs, 64 cycles after the error came inside and before the judged cycles (`signoff sim signoff/pll.toml loop --corner ff_cold` at commit 345879b, which took 24.4 CPU minutes against 24.8 at tt and 20.1 at ss_hot). The model's comparison keeps its default ±100 ps window, so the model does not drop lock there. lock_tt and lock_corners are judged on it, and power_mw comes from the ten transistor cycles.
 - **Lock at ff_cold.** Every stepping method fails on the operating point of the whole transistor deck at ff_cold, so no transistor run of the loop bench solves it. The quiet loop is powered up from rest with the supplies ramped, and every later run starts from the whole state of an earlier one with each node held by .ic, which leaves the operating point only the devices' internal body nodes and the coils' inner nodes (doc/failures.rst). The fallback locks at all three corners in the run named above. The direct run shares the start, but the oscillator's gate bias ladder still drifts after the 300 ns power-up, so its preset did not come within its 10 kHz/µs drift limit in eight runs at ff_cold (6.9 MHz/µs at the last, design run at commit 79c09e9), and `make loop-direct` does not run there.
 - **Static offset in the loop.** The ten transistor cycles put zero pump charge at +9.7 to +25.2 ps over the corners, well above the inverter-driven detector deck's 4 to 10 ps. The detector driven by the loop's own edges (the reference through refbuf and the DTC, fdiv from the divider chain, benches/detector_edges.py) shows the early threshold moving with it, since both sit behind the same input flip-flops, so the offset that the trim must null is their difference. The model bench measures both that way at each corner, in one run with the bleed off, and takes them as its static offset and threshold (offset 3.03, 7.00 and 1.06 ps at tt, ss_hot and ff_cold). The offset bench measures the bleed's reach in two runs with the bleed held at each end, and holds it against its own offset at the middle of the control range: trim_margin at every corner (23.2, 16.4 and 27.1 ps) and trim_margin_mismatch in five mismatch samples (12.7 to 27.8 ps), both in the run named above (`make offset CORNER=..` for one corner). Mismatch moves the offset far more than the corners do: −6.9 to +17.6 ps in the samples against 3.6 to 7.7 ps over the corners. The bleed's settling after a change of code has not been measured; the trim that the logic will run must allow for it.
 - **Model agreement.** The loop bench runs the model from its settling run's own state (the 100 ps step, frequency offset, band, vctrl, G and bleed, with the detector and pump from the run's own deck) and prints step_error_pct over the first 0.8 µs. `make agreement` compares the model with the direct transistor run at tt in the same way (2.61% at commit c3fb8c4, doc/datasheet.rst).
