@@ -319,12 +319,14 @@ class Logic:
     sets the divider interval that its edge starts. A constructed Logic with start="reset" is the
     RTL right after the CTRL write that enables it, with the registers already written, and one
     with start="idle" is the RTL after power-up reset with these contents in its registers.
+    start="lock" is pll_logic_cosim out of its power-up: tracking on the searched band with lock
+    high, the LMS on its slow step and the trim held where trim_held is set.
     """
 
     HELD = ("idle", "bias", "hold", "settle", "count")
 
     def __init__(self, nint, frac, gain=None, band=None, bleed=0, content=0, start="reset",
-                 lms=True, trim=True, step_log2=None, lms_sign=1, constants=CONSTANTS):
+                 lms=True, trim=True, step_log2=None, lms_sign=1, trim_held=False, constants=CONSTANTS):
         nint, frac = _word((nint, frac))
         lms_constants, trim_constants = constants["lms"], constants["trim"]
         sequencer, lock = constants["sequencer"], constants["lock"]
@@ -393,7 +395,7 @@ class Logic:
             self._start()
             if start == "idle":
                 self._enter("idle")
-        elif start == "track":
+        elif start in ("track", "lock"):
             if band is None:
                 raise ModelError("a start in lock needs its band")
             self.product_content = (first + self.word) % WRAP
@@ -403,6 +405,13 @@ class Logic:
             self._restart_acquisition()
             self.state = "track"
             self.search_done = True
+            if start == "lock":
+                self.band_force, self.band_override, self.search_band = False, 0, int(band)
+                self.retries_left = self.retries
+                self.lock, self.inside = True, self.inside_cycles
+                self.step = self.slow_step
+                self.last_early, self.last_launched = False, (first - self.word) % WRAP
+                self.trim_held = bool(trim_held)
         else:
             raise ModelError(f"unknown start {start!r}")
         self.content = first
@@ -796,19 +805,24 @@ def simulate(p, logic, cycles, analog=None, trace=None, until_lock=False):
     return analog, trace
 
 
-def step_response(p, nint, frac, step=100e-12, cycles=80, offset_hz=0.0, drift_hz_per_s=0.0, gain=None, content=0):
+def step_response(p, nint, frac, step=100e-12, cycles=80, offset_hz=0.0, drift_hz_per_s=0.0, gain=None, content=0,
+                  bleed=None, trim_held=False):
     """Detector error per cycle (s) of a loop started in lock on the channel, with the band and
     vctrl of the band search, the reference advanced by `step`, and the oscillator off by
     `offset_hz` plus `drift_hz_per_s` from the start. As on the loop bench, G comes from the DTC's
-    end points, the bleed is off, only the accumulator runs, and the first compared code is that
-    of `content` after one update."""
+    end points and the first compared code is that of `content` after one update. With `bleed`
+    given, the whole logic runs from its start in lock with that bleed and `trim_held`, as
+    pll_logic_cosim does; without it the bleed is off and only the accumulator runs."""
     check(p)
     nint, frac = _word((nint, frac))
     n = nint + frac / WRAP
     band, vctrl = p.operating_point(n)
     gain = gain_from_curve(p, n) if gain is None else gain
     first = (int(content) + frac) % WRAP
-    logic = Logic(nint, frac, gain=gain, band=band, content=first, start="track", lms=False, trim=False)
+    if bleed is None:
+        logic = Logic(nint, frac, gain=gain, band=band, content=first, start="track", lms=False, trim=False)
+    else:
+        logic = Logic(nint, frac, gain=gain, band=band, bleed=bleed, content=first, start="lock", trim_held=trim_held)
     analog = Analog(p, vctrl, offset_hz, drift_hz_per_s)
     drive = logic.drive()
     analog.align(drive, -step)
@@ -842,6 +856,7 @@ class SteadyState:
     gain: int
     bleed: int
     lock_time: float
+    trim_held: bool = False
 
 
 def settled(p, nint, frac, gain, settle, limit, constants, seed=SEED, lms=True):
@@ -860,7 +875,8 @@ def steady_state(p, nint, frac, gain=None, settle=8192, limit=20000, constants=C
     """Band, vctrl, accumulator content, learned G and bleed code after reset, lock and `settle`
     more cycles, for a transistor run that starts where the logic would have left the loop."""
     logic, analog, locked = settled(p, nint, frac, gain, settle, limit, constants)
-    return SteadyState(logic.band, analog.v2, logic.content, logic.gain_codes, logic.bleed, locked * PERIOD)
+    return SteadyState(logic.band, analog.v2, logic.content, logic.gain_codes, logic.bleed, locked * PERIOD,
+                       logic.trim_held)
 
 
 def spur_dbc(phase):
