@@ -61,5 +61,12 @@ bench: setup
 design-benches: setup
 	tools/design_benches
 
+# the logic bench's corner parameter table, tests/cases/parameters_CORNER.json, one model bench run a corner
+# (about 20 CPU minutes each, two ngspice runs at a time), outside CI
+LOGIC_CORNERS ?= tt ss_hot ff_cold
+.PHONY: logic-parameters
+logic-parameters: setup
+	build/venv/bin/python tools/logic_parameters $(LOGIC_CORNERS)
+
 clean:
 	rm -rf build
