@@ -61,6 +61,12 @@ bench: setup
 design-benches: setup
 	tools/design_benches
 
+# the logic bench alone, outside signoff; LOGIC=model runs the cases with the model's Logic standing in for the RTL
+LOGIC ?= rtl
+.PHONY: logic
+logic: setup
+	$(PYTHON) benches/logic.py --logic $(LOGIC)
+
 # the logic bench's corner parameter table, tests/cases/parameters_CORNER.json, one model bench run a corner
 # (about 20 CPU minutes each, two ngspice runs at a time), outside CI
 LOGIC_CORNERS ?= tt ss_hot ff_cold

@@ -1,0 +1,635 @@
+"""Closed-loop cases of the logic bench, each run on model.discrete.Analog at a corner's measured parameter set.
+
+The logic under test is any object with the async interface of rtl/tb/rtl_logic.py's RtlLogic. ModelLogic gives the
+model's own Logic that interface, and the model's Logic always runs beside the logic under test on the same detector
+outputs, so every cycle in which the two differ is counted.
+"""
+
+import json
+import math
+import sys
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import discrete  # noqa: E402
+from model.discrete import PERIOD, SWEEP_WORDS, WRAP, Analog, Logic, ModelError  # noqa: E402
+from model.parameters import REFERENCE_HZ, Parameters  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import logic_checks as checks  # noqa: E402
+
+CASES_FOLDER = ROOT / "tests" / "cases"
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+# cycle budgets
+LOCK_LIMIT = 6000
+SETTLE_CYCLES = 2048
+RECORD_CYCLES = 4096
+GAIN_WINDOW = 2048
+HOLD_WINDOW = 1024
+RELOCK_LIMIT = 8000
+
+# channel range
+N_LOW, N_HIGH = 29.0, 30.2
+
+# the DR-3 targets sit this far outside a band's reach, inside the band search's 5.7 MHz a count
+BAND_EDGE_HZ = 2e6
+
+# mean modulus after a retune, over SETTLE_CYCLES cycles
+RETUNE_TOLERANCE = 1e-3
+
+# worst mismatch sample of the offset bench at tt (zero charge less threshold, whole run of 14e4970)
+MISMATCH_OFFSET = 17.55e-12
+PUMP_OFFSET = 25e-12
+
+# DR-11: G over the cycles before lock rises must have closed at least half of the preset's error
+LOCK_GAIN_CYCLES = 64
+LEARNED_SHARE = 0.5
+
+# a fifth of the reference period, far outside every lock window and inside the model's slip limit
+PHASE_JUMP = 2e-9
+
+# a DTC range this short of the shortest oscillator period cannot be calibrated
+SHORT_RANGE = 0.75
+
+
+class Waiting(Exception):
+    """The logic under test lacks an interface that the case needs."""
+
+
+# parameter sets
+
+def parameters_from(data):
+    """Parameters from the saved form of benches/model.py's save."""
+    data = dict(data)
+    data["tuning"] = {int(band): (np.array(control, float), np.array(hertz, float))
+                      for band, (control, hertz) in data["tuning"].items()}
+    data["dtc_delay"] = np.array(data["dtc_delay"], float)
+    data["oscillator_noise"] = tuple(tuple(item) if isinstance(item, list) else item
+                                     for item in data["oscillator_noise"])
+    return Parameters(**data)
+
+
+def load_set(corner, folder=CASES_FOLDER):
+    path = Path(folder) / f"parameters_{corner}.json"
+    try:
+        record = json.loads(path.read_text())
+        parameters = parameters_from(record["parameters"])
+        discrete.check(parameters)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise checks.CheckError(f"{path.name} holds no usable parameter set: {error}") from None
+    if parameters.corner != corner:
+        raise checks.CheckError(f"{path.name} holds corner {parameters.corner}, not {corner}")
+    return parameters, record.get("commit", "unknown commit")
+
+
+def word_of(hertz):
+    nint, frac = discrete.split_word(hertz / REFERENCE_HZ)
+    return nint, frac
+
+
+def n_of(word):
+    return word[0] + word[1] / WRAP
+
+
+# the model's Logic behind the async interface
+
+class ModelLogic:
+    def __init__(self):
+        self.logic = None
+
+    async def reset(self):
+        self.logic = None
+
+    async def configure(self, nint, frac, gain=None, band=None, bleed=0, lms=True, trim=True, step_log2=None):
+        self.logic = Logic(nint, frac, gain=gain, band=band, bleed=bleed, lms=lms, trim=trim, step_log2=step_log2)
+
+    async def write(self, name, value):
+        if not hasattr(self.logic, "write"):
+            raise Waiting("the model's Logic has no register write yet")
+        self.logic.write(name, value)
+
+    async def read(self, name):
+        if not hasattr(self.logic, "read"):
+            raise Waiting("the model's Logic has no register read yet")
+        return self.logic.read(name)
+
+    def drive(self):
+        return self.logic.drive()
+
+    def flags(self):
+        logic = self.logic
+        return logic.lock, logic.loss, logic.cal_fail, logic.search_done
+
+    async def clock(self, detector):
+        self.logic.update(detector)
+
+
+# register fields, all in one place
+
+class Registers:
+    """Register values through model/registers.py's packing helpers."""
+
+    def __init__(self):
+        try:
+            from model import registers
+        except ImportError:
+            raise Waiting("model/registers.py does not exist yet") from None
+        self.module = registers
+
+    def _call(self, name, **fields):
+        helper = getattr(self.module, name, None)
+        if helper is None:
+            raise Waiting(f"model.registers has no {name}()")
+        try:
+            return helper(**fields)
+        except (TypeError, ValueError) as error:
+            raise Waiting(f"model.registers.{name} refuses {fields}: {error}") from None
+
+    def word(self, nint, frac):
+        return [("FREQ_INT", self._call("freq_int", nint=nint)), ("FREQ_FRAC", self._call("freq_frac", frac=frac))]
+
+    def apply(self, auto_band):
+        return ("CTRL", self._call("ctrl", enable=1, auto_band=int(auto_band), lms_enable=1, apply=1))
+
+    def band(self, band):
+        return ("BAND", self._call("band", band=band, force=1))
+
+    def gain(self, gain):
+        return ("DTC_GAIN", self._call("dtc_gain", gain=gain))
+
+    def status(self, value):
+        decode = getattr(self.module, "decode", None)
+        if decode is None:
+            raise Waiting("model.registers has no decode(name, value)")
+        return decode("STATUS", value)
+
+
+# the closed loop
+
+@dataclass
+class Record:
+    code: list = field(default_factory=list)
+    modulus: list = field(default_factory=list)
+    nint: list = field(default_factory=list)
+    band: list = field(default_factory=list)
+    hold: list = field(default_factory=list)
+    bleed: list = field(default_factory=list)
+    lock: list = field(default_factory=list)
+    loss: list = field(default_factory=list)
+    cal_fail: list = field(default_factory=list)
+    error: list = field(default_factory=list)
+    phase: list = field(default_factory=list)
+    vctrl: list = field(default_factory=list)
+
+    def __len__(self):
+        return len(self.code)
+
+
+class Loop:
+    """The logic under test closed around one Analog, with the model's Logic beside it on the same detector
+    outputs."""
+
+    def __init__(self, logic, parameters, seed=discrete.SEED):
+        self.logic, self.reference = logic, ModelLogic()
+        self.parameters = parameters
+        self.analog = Analog(parameters, seed=seed)
+        self.record = Record()
+        self.mismatches = 0
+        self.first_mismatch = None
+        self.pending = []
+        self.nint = None
+        self.result = None
+
+    async def start(self, nint, frac, **options):
+        for side in (self.logic, self.reference):
+            await side.reset()
+            await side.configure(nint, frac, **options)
+        self.nint = nint
+
+    async def write(self, name, value, nint=None):
+        """Queue one register write; the port takes one a cycle. `nint` is the Nint that the write brings into
+        effect, which the wrap count needs to read the carry from the modulus."""
+        self.pending.append((name, value, nint))
+
+    async def read(self, name):
+        value, expected = await self.logic.read(name), await self.reference.read(name)
+        if value != expected:
+            self._mismatch(f"{name} reads {value} against the model's {expected}")
+        return value
+
+    def _mismatch(self, text):
+        self.mismatches += 1
+        if self.first_mismatch is None:
+            self.first_mismatch = f"cycle {len(self.record)}: {text}"
+
+    async def run(self, cycles, until=None):
+        """Run up to `cycles` reference cycles, stopping after the first one at which until(self) holds. Returns
+        whether it held."""
+        record = self.record
+        for _ in range(int(cycles)):
+            drive, expected = self.logic.drive(), self.reference.drive()
+            record.phase.append(self.analog.phase)
+            detector = self.analog.step(drive)
+
+            if self.pending:
+                name, value, nint = self.pending.pop(0)
+                await self.logic.write(name, value)
+                await self.reference.write(name, value)
+                self.nint = self.nint if nint is None else nint
+            await self.logic.clock(detector)
+            await self.reference.clock(detector)
+
+            flags, expected_flags = self.logic.flags(), self.reference.flags()
+            row, expected_row = checks.row(drive, flags), checks.row(expected, expected_flags)
+            if row != expected_row:
+                self._mismatch(", ".join(checks.differences(row, expected_row)) + " differ")
+
+            record.code.append(int(drive.code))
+            record.modulus.append(int(drive.modulus))
+            record.nint.append(self.nint)
+            record.band.append(int(drive.band))
+            record.hold.append(bool(drive.hold))
+            record.bleed.append(int(drive.bleed))
+            record.lock.append(row[6])
+            record.loss.append(row[7])
+            record.cal_fail.append(row[8])
+            record.error.append(detector.error)
+            record.vctrl.append(self.analog.v2)
+            if until is not None and until(self):
+                return True
+        return False
+
+    async def until_lock(self, limit=LOCK_LIMIT):
+        return await self.run(limit, lambda loop: loop.record.lock[-1])
+
+    def locked_at(self):
+        return len(self.record) - 1
+
+    def cycles(self):
+        return len(self.record)
+
+
+# case results
+
+@dataclass
+class Result:
+    name: str
+    checks: list = field(default_factory=list)
+    waiting: str = ""
+    error: str = ""
+    cycles: int = 0
+    mismatches: int = 0
+    first_mismatch: str = ""
+    code_wraps: int = 0
+    cal_fail: bool = False
+    loop: object = None
+
+    def attach(self, loop):
+        self.loop = loop
+        return loop
+
+    def check(self, passed, text):
+        self.checks.append((bool(passed), text))
+        return bool(passed)
+
+    @property
+    def passed(self):
+        return not self.waiting and not self.error and all(passed for passed, _ in self.checks)
+
+    def summary(self):
+        failed = [text for passed, text in self.checks if not passed]
+        if self.error:
+            failed.append(f"stopped: {self.error}")
+        if self.waiting:
+            failed.append(f"not run to the end: {self.waiting}")
+        return "; ".join(failed) if failed else "; ".join(text for _, text in self.checks)
+
+
+def close(result):
+    loop = result.loop
+    if loop is None:
+        return result
+    record = loop.record
+    result.cycles = len(record)
+    result.mismatches = loop.mismatches
+    result.first_mismatch = loop.first_mismatch or ""
+    if len(record):
+        result.code_wraps, wraps = checks.code_wraps(record.code, record.modulus, record.nint, record.cal_fail)
+        if wraps:
+            result.check(False, f"{result.code_wraps} code wraps, the first at cycle {wraps[0]}")
+        result.cal_fail = any(record.cal_fail)
+    return result
+
+
+def lock_check(result, loop, locked, limit):
+    if result.check(locked, f"lock after {loop.cycles()} cycles" if locked else f"no lock in {limit} cycles"):
+        return True
+    return False
+
+
+def held(loop, start):
+    """Whether lock stayed high and loss low from cycle `start` to the end."""
+    record = loop.record
+    return all(record.lock[start:]) and not any(record.loss[start:])
+
+
+def gain_check(result, loop, word, start, end, delay, text):
+    record = loop.record
+    gain = checks.learned_gain(record.code[start:end], record.modulus[start:end], record.nint[start:end], word[1])
+    target, tolerance = checks.gain_target(delay, n_of(word))
+    return result.check(abs(gain - target) <= tolerance,
+                        f"{text}: G {gain:.1f} against {target:.1f} ± {tolerance:.1f} codes")
+
+
+# the cases
+
+async def sweep_word(result, make_logic, sets, word):
+    """Lock on one word at tt and read the residue's fractional spur after settling."""
+    parameters = sets["tt"]
+    loop = result.attach(Loop(make_logic(), parameters))
+    await loop.start(*word)
+    locked = await loop.until_lock()
+    if lock_check(result, loop, locked, LOCK_LIMIT):
+        await loop.run(SETTLE_CYCLES)
+        start = loop.cycles()
+        period = WRAP // math.gcd(word[1], WRAP)
+        length = discrete.record_length(word[1], RECORD_CYCLES) if period <= RECORD_CYCLES else RECORD_CYCLES
+        await loop.run(length)
+        result.check(held(loop, start), "lock held through the record")
+        level, offset = discrete.spur_dbc(checks.residue_phase(loop.record.phase[start:], n_of(word)))
+        result.check(checks.within_bound(level),
+                     f"spur {level:.1f} dBc at {offset / 1e3:.1f} kHz (bound {checks.SPUR_BOUND_DBC:.0f} dBc)")
+    return loop
+
+
+def spans(parameters, band, hertz):
+    return parameters.frequency(band, parameters.control_low) <= hertz <= parameters.frequency(band, parameters.control_high)
+
+
+async def band_target(result, make_logic, sets, corner, hertz):
+    """From reset onto a target frequency: the searched band must hold it, and the loop must lock inside the
+    control range."""
+    parameters = sets[corner]
+    word = word_of(hertz)
+    loop = result.attach(Loop(make_logic(), parameters))
+    await loop.start(*word)
+    locked = await loop.until_lock()
+    if lock_check(result, loop, locked, LOCK_LIMIT):
+        await loop.run(HOLD_WINDOW)
+        band, vctrl = loop.record.band[-1], loop.record.vctrl[-1]
+        result.check(spans(parameters, band, hertz), f"band {band} for {hertz / 1e9:.4f} GHz")
+        result.check(parameters.control_low <= vctrl <= parameters.control_high, f"vctrl {vctrl:.3f} V")
+    return loop
+
+
+def band_edges(parameters):
+    """Targets inside the channel range: one in a band overlap, one just above a band's top, one just below the
+    next band's frequency at vhold."""
+    low, high = N_LOW * REFERENCE_HZ, N_HIGH * REFERENCE_HZ
+    targets = {}
+    bands = sorted(parameters.tuning)
+    for lower, upper in zip(bands, bands[1:]):
+        top = parameters.frequency(lower, parameters.control_high)
+        bottom = parameters.frequency(upper, parameters.control_low)
+        candidates = {"overlap": (bottom + top) / 2, "above_top": top + BAND_EDGE_HZ,
+                      "below_vhold": parameters.frequency(upper, parameters.vhold) - BAND_EDGE_HZ}
+        for kind, hertz in candidates.items():
+            if kind not in targets and low <= hertz <= high:
+                targets[kind] = (hertz, lower)
+    return targets
+
+
+async def gain_preset(result, make_logic, sets, corner, word=(29, 24248)):
+    """G from its reset value at a corner whose DTC is far from typical (DR-4)."""
+    parameters = sets[corner]
+    loop = result.attach(Loop(make_logic(), parameters))
+    await loop.start(*word)
+    locked = await loop.until_lock()
+    if lock_check(result, loop, locked, LOCK_LIMIT):
+        start = loop.cycles()
+        await loop.run(SETTLE_CYCLES + GAIN_WINDOW)
+        result.check(held(loop, start), "lock held")
+        end = loop.cycles()
+        gain_check(result, loop, word, end - GAIN_WINDOW, end, parameters.dtc_delay, "G after settling")
+    return loop
+
+
+async def near_integer(result, make_logic, sets, corner, word=(29, 1)):
+    """F = 1 from reset: lock through the helper word, then G and lock held over a long settle (DR-10)."""
+    parameters = sets[corner]
+    loop = result.attach(Loop(make_logic(), parameters))
+    await loop.start(*word)
+    locked = await loop.until_lock()
+    if lock_check(result, loop, locked, LOCK_LIMIT):
+        start = loop.cycles()
+        await loop.run(4 * SETTLE_CYCLES)
+        result.check(held(loop, start), "lock held")
+        end = loop.cycles()
+        gain_check(result, loop, word, start, end, parameters.dtc_delay, "G after the helper word")
+    return loop
+
+
+def learned_before_lock(result, loop, word, parameters, preset, text):
+    """G in the cycles just before lock rose, against the corner's G and the preset (DR-11)."""
+    end = loop.cycles()
+    start = end - LOCK_GAIN_CYCLES
+    record = loop.record
+    gain = checks.learned_gain(record.code[start:end], record.modulus[start:end], record.nint[start:end], word[1])
+    target, _ = checks.gain_target(parameters.dtc_delay, n_of(word))
+    result.check(abs(gain - target) <= LEARNED_SHARE * abs(preset - target),
+                 f"{text}: G {gain:.1f} at lock against {target:.1f}, preset {preset}")
+
+
+async def learned_at_lock(result, make_logic, sets, corner, word=(29, 24248)):
+    """After a band search the loop must have learned G by the time lock rises, not kept its preset (DR-11)."""
+    parameters = sets[corner]
+    loop = result.attach(Loop(make_logic(), parameters))
+    await loop.start(*word)
+    locked = await loop.until_lock()
+    if lock_check(result, loop, locked, LOCK_LIMIT):
+        learned_before_lock(result, loop, word, parameters, discrete.CONSTANTS["lms"]["gain_reset"], "from reset")
+    return loop
+
+
+def balance_code(parameters):
+    """The bleed code at which the pump's zero-charge point meets the early threshold, as a real number."""
+    offset = parameters.early_threshold - parameters.static_offset
+    current = parameters.icp_dn if offset > 0 else parameters.icp_up
+    return offset * current / (parameters.bleed_step * PERIOD)
+
+
+async def trim_balance(result, make_logic, parameters, word=(29, 24248)):
+    """The offset trim holds within one code of balance and lock holds (DR-6, DR-12)."""
+    loop = result.attach(Loop(make_logic(), parameters))
+    await loop.start(*word)
+    locked = await loop.until_lock()
+    if lock_check(result, loop, locked, LOCK_LIMIT):
+        start = loop.cycles()
+        await loop.run(2 * SETTLE_CYCLES + HOLD_WINDOW)
+        result.check(held(loop, start), "lock held")
+        bleed = loop.record.bleed
+        target = balance_code(parameters)
+        result.check(abs(bleed[-1] - round(target)) <= 1, f"bleed {bleed[-1]} against balance {target:+.2f}")
+        result.check(len(set(bleed[-HOLD_WINDOW:])) == 1, f"bleed held over the last {HOLD_WINDOW} cycles")
+    return loop
+
+
+async def phase_jump(result, make_logic, sets, corner="tt", word=(29, 24248)):
+    """A reference phase jump in lock: loss raised, lock dropped, and relock."""
+    parameters = sets[corner]
+    loop = result.attach(Loop(make_logic(), parameters))
+    await loop.start(*word)
+    locked = await loop.until_lock()
+    if lock_check(result, loop, locked, LOCK_LIMIT):
+        await loop.run(HOLD_WINDOW)
+        jump = loop.cycles()
+        loop.analog.phase -= loop.analog.frequency(loop.record.band[-1], loop.analog.v2, jump * PERIOD) * PHASE_JUMP
+        dropped = await loop.run(4 * discrete.CONSTANTS["lock"]["outside_cycles"],
+                                 lambda run: not run.record.lock[-1])
+        result.check(dropped and loop.record.loss[-1], f"lock dropped and loss raised {loop.cycles() - jump} cycles after the jump")
+        if dropped:
+            relocked = await loop.until_lock(RELOCK_LIMIT)
+            result.check(relocked, f"relock {loop.cycles() - jump} cycles after the jump" if relocked
+                         else f"no relock in {RELOCK_LIMIT} cycles")
+    return loop
+
+
+async def impossible_calibration(result, make_logic, sets, corner="tt", word=(29, 24248)):
+    """A DTC that spans less than one oscillator period: cal_fail raised, and the code never wraps."""
+    parameters = sets[corner]
+    delay = np.asarray(parameters.dtc_delay, float)
+    shortest = 1 / (N_HIGH * REFERENCE_HZ)
+    scale = SHORT_RANGE * shortest / (delay[-1] - delay[0])
+    short = replace(parameters, dtc_delay=delay[0] + (delay - delay[0]) * scale)
+    loop = result.attach(Loop(make_logic(), short))
+    await loop.start(*word)
+    await loop.run(LOCK_LIMIT)
+    result.check(any(loop.record.cal_fail), f"cal_fail raised with a DTC range of {SHORT_RANGE * shortest * 1e12:.0f} ps")
+    return loop
+
+
+async def retune(result, make_logic, sets, corner, start_word, end_word, auto_band):
+    """A retune by register writes in lock. Without auto_band lock must hold through the apply (DR-9); with it,
+    lock must drop, the band be searched again and the loop relock on a band that holds the new target (DR-14),
+    with G learned by the time lock rises (DR-11)."""
+    parameters = sets[corner]
+    registers = Registers()
+    loop = result.attach(Loop(make_logic(), parameters))
+    await loop.start(*start_word)
+    locked = await loop.until_lock()
+    if not lock_check(result, loop, locked, LOCK_LIMIT):
+        return loop
+    await loop.run(SETTLE_CYCLES)
+
+    writes = registers.word(*end_word)
+    name, value = registers.apply(auto_band)
+    start = loop.cycles()
+    for write in writes:
+        await loop.write(*write)
+    await loop.write(name, value, nint=end_word[0])
+    hertz = n_of(end_word) * REFERENCE_HZ
+    if not auto_band:
+        await loop.run(len(writes) + 1 + SETTLE_CYCLES)
+        result.check(held(loop, start), "lock held through the apply")
+        mean = float(np.mean(loop.record.modulus[-SETTLE_CYCLES:]))
+        result.check(abs(mean - n_of(end_word)) < RETUNE_TOLERANCE,
+                     f"mean modulus {mean:.4f} on the new word ({hertz / 1e9:.5f} GHz)")
+        return loop
+
+    dropped = await loop.run(len(writes) + 64, lambda run: not run.record.lock[-1])
+    result.check(dropped, "lock dropped after the apply")
+    searched_from = loop.cycles()
+    relocked = await loop.until_lock(RELOCK_LIMIT)
+    if not result.check(relocked, "relock" if relocked else f"no relock in {RELOCK_LIMIT} cycles"):
+        return loop
+    result.check(any(loop.record.hold[searched_from:]), "the loop held for a new band search")
+    band = loop.record.band[-1]
+    result.check(spans(parameters, band, hertz), f"band {band} for {hertz / 1e9:.4f} GHz")
+    relocked_at = loop.cycles()
+    await loop.run(SETTLE_CYCLES + GAIN_WINDOW)
+    result.check(held(loop, relocked_at), "lock held after the relock")
+    end = loop.cycles()
+    gain_check(result, loop, end_word, end - GAIN_WINDOW, end, parameters.dtc_delay, "G after the relock")
+    return loop
+
+
+async def bad_words(result, make_logic, sets, corner="tt", word=(29, 24248)):
+    """Register words that the analog side must never see: clamped, flagged in STATUS, and the loop runs on."""
+    parameters = sets[corner]
+    registers = Registers()
+    loop = result.attach(Loop(make_logic(), parameters))
+    await loop.start(*word)
+    locked = await loop.until_lock()
+    if not lock_check(result, loop, locked, LOCK_LIMIT):
+        return loop
+    await loop.run(SETTLE_CYCLES)
+    band = loop.record.band[-1]
+
+    bad = {"word above 30.2": registers.word(30, 20000) + [registers.apply(False)],
+           "word below 29.0": registers.word(28, 60000) + [registers.apply(False)],
+           "band override 4": [registers.band(4)],
+           "G past code 1023": [registers.gain(1100)]}
+    for text, writes in bad.items():
+        before = registers.status(await loop.read("STATUS"))
+        start = loop.cycles()
+        for name, value in writes:
+            await loop.write(name, value)
+        await loop.run(len(writes) + HOLD_WINDOW)
+        after = registers.status(await loop.read("STATUS"))
+        raised = [name for name, value in after.items()
+                  if value and not before.get(name) and name not in ("lock", "band", "search_done")]
+        result.check(raised, f"{text}: flagged in STATUS ({', '.join(raised) or 'nothing raised'})")
+        record = loop.record
+        result.check(set(record.modulus[start:]) <= {word[0], word[0] + 1}, f"{text}: moduli of the running word")
+        result.check(set(record.band[start:]) == {band}, f"{text}: band {band} kept")
+        result.check(held(loop, start), f"{text}: lock held")
+    return loop
+
+
+def plan(sets):
+    """Every case as (name, coroutine function of make_logic)."""
+    cases = []
+    for word in sorted(set(SWEEP_WORDS) | {(29, 0), discrete.split_word(N_HIGH)}):
+        cases.append((f"sweep_{word[0]}_{word[1]}", lambda result, make, word=word: sweep_word(result, make, sets, word)))
+
+    for corner in ("ss_hot", "ff_cold"):
+        for kind, (hertz, _) in band_edges(sets[corner]).items():
+            cases.append((f"band_{kind}_{corner}",
+                          lambda result, make, corner=corner, hertz=hertz: band_target(result, make, sets, corner, hertz)))
+        cases.append((f"gain_preset_{corner}", lambda result, make, corner=corner: gain_preset(result, make, sets, corner)))
+
+    cases.append(("near_integer_29_1", lambda result, make: near_integer(result, make, sets, "tt")))
+    cases.append(("learned_at_lock_ss_hot", lambda result, make: learned_at_lock(result, make, sets, "ss_hot")))
+
+    for corner in CORNERS:
+        cases.append((f"trim_threshold_{corner}", lambda result, make, corner=corner: trim_balance(result, make, sets[corner])))
+    tt = sets["tt"]
+    sample = replace(tt, static_offset=tt.early_threshold + MISMATCH_OFFSET)
+    pump = replace(tt, static_offset=tt.early_threshold + PUMP_OFFSET)
+    cases.append(("trim_mismatch_sample", lambda result, make: trim_balance(result, make, sample)))
+    cases.append(("trim_pump_offset_25ps", lambda result, make: trim_balance(result, make, pump)))
+
+    cases.append(("retune_nint_boundary", lambda result, make: retune(result, make, sets, "tt", word_of(2.999e9),
+                                                                         word_of(3.001e9), auto_band=False)))
+    cases.append(("retune_across_bands", lambda result, make: retune(result, make, sets, "tt", word_of(2.905e9),
+                                                                        word_of(3.015e9), auto_band=True)))
+    cases.append(("impossible_calibration", lambda result, make: impossible_calibration(result, make, sets)))
+    cases.append(("loss_and_relock", lambda result, make: phase_jump(result, make, sets)))
+    cases.append(("bad_register_words", lambda result, make: bad_words(result, make, sets)))
+    return cases
+
+
+async def run_case(name, case, make_logic):
+    result = Result(name)
+    try:
+        await case(result, make_logic)
+    except Waiting as reason:
+        result.waiting = str(reason)
+    except (ModelError, checks.CheckError) as error:
+        result.error = str(error)
+    return close(result)
