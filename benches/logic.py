@@ -76,7 +76,8 @@ def run_model(sets, only):
     return asyncio.run(run_all(cases.ModelLogic, sets, only))
 
 
-def run_rtl(sets, only, folder):
+def run_rtl(only, folder, rtl=ROOT / "rtl"):
+    """Case results from the cocotb run on Icarus, as its JSON text."""
     try:
         from cocotb_tools.runner import get_runner
     except ImportError:
@@ -84,23 +85,24 @@ def run_rtl(sets, only, folder):
             from cocotb.runner import get_runner
         except ImportError:
             raise BenchError("cocotb is not installed in the project's venv") from None
-    sys.path.insert(0, str(ROOT / "rtl" / "tb"))
+    sys.path.insert(0, str(rtl / "tb"))
     try:
         import rtl_logic
     except ImportError as error:
         raise BenchError(f"rtl/tb/rtl_logic.py (RtlLogic) can't be imported: {error}") from None
     top = getattr(rtl_logic, "HDL_TOPLEVEL", "pll_logic")
-    sources = [ROOT / "rtl" / name for name in getattr(rtl_logic, "SOURCES", ())] or sorted((ROOT / "rtl").glob("*.sv"))
-    if not (ROOT / "rtl" / "pll_logic.sv").exists():
+    sources = [rtl / name for name in getattr(rtl_logic, "SOURCES", ())] or sorted(rtl.glob("*.sv"))
+    if not (rtl / "pll_logic.sv").exists():
         raise BenchError("rtl/pll_logic.sv does not exist")
 
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "results.json"
     path.unlink(missing_ok=True)
     runner = get_runner("icarus")
     runner.build(sources=[str(source) for source in sources], hdl_toplevel=top, build_dir=str(folder / "sim"),
-                 includes=[str(ROOT / "rtl")], build_args=["-g2012"], timescale=("1ns", "1ps"), always=True)
-    paths = os.pathsep.join([str(ROOT), str(BENCHES), str(ROOT / "rtl" / "tb"), os.environ.get("PYTHONPATH", "")])
+                 includes=[str(rtl)], build_args=["-g2012"], timescale=("1ns", "1ps"), always=True)
+    paths = os.pathsep.join([str(ROOT), str(BENCHES), str(rtl / "tb"), os.environ.get("PYTHONPATH", "")])
     environment = {"LOGIC_BENCH_RESULTS": str(path), "LOGIC_BENCH_ONLY": ",".join(only or ()), "PYTHONPATH": paths}
     runner.test(hdl_toplevel=top, test_module="logic_cocotb", build_dir=str(folder / "sim"), test_dir=str(BENCHES),
                 extra_env=environment)
@@ -148,7 +150,6 @@ def main(argv=None):
     parser.add_argument("--only", nargs="*", help="run these cases only, and print no figures")
     options = parser.parse_args(argv)
     folder = ROOT / "build" / "logic"
-    started = clock.process_time()
 
     try:
         sets, commits = load_sets()
@@ -158,7 +159,7 @@ def main(argv=None):
         if options.logic == "model":
             results = read_results(json.dumps(run_model(sets, options.only)), names)
         else:
-            results = read_results(run_rtl(sets, options.only, folder), names)
+            results = read_results(run_rtl(options.only, folder), names)
     except (BenchError, checks.CheckError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
@@ -195,7 +196,8 @@ def main(argv=None):
     if "calfail_flagged" not in values:
         print(f"bench failed: the {CALIBRATION_CASE} case did not run", file=sys.stderr)
         status = 1
-    print(f"cpu: {clock.process_time() / 60:.2f} min in this process, {(clock.process_time() - started):.1f} s of it in the cases")
+    children = os.times().children_user + os.times().children_system
+    print(f"cpu: {(clock.process_time() + children) / 60:.2f} min, {children / 60:.2f} of it in Icarus and the reset test")
     return status
 
 
