@@ -37,3 +37,57 @@ Planned modules
      - Reset, bias settle, hold, band search, close with LMS and offset trim, lock. With auto_band set, CTRL.apply drops lock and runs hold, band search and close with the new word, so that a retune across bands never settles outside the control range (DR-14).
    * - regs
      - Register block on the reference clock. FREQ_INT and FREQ_FRAC are shadowed and take effect together at one accumulator update when CTRL.apply is written (DR-9).
+
+Logic bench
+-----------
+
+The logic bench (``benches/logic.py``, ``make logic``) closes the logic around the model's analog side, ``model.discrete.Analog``, at each corner's measured parameter set. The sets are the model bench's own, kept in ``tests/cases/parameters_CORNER.json`` by ``make logic-parameters``, so the LMS learns against the transistor DTC's simulated curve and the trim works against the loop's own measured offset and threshold. The RTL runs in Icarus under cocotb through ``RtlLogic`` (``rtl/tb/rtl_logic.py``), and the model's ``Logic`` runs beside it on the same detector outputs. With ``make logic LOGIC=model`` the model's ``Logic`` stands in for the RTL, which checks the cases themselves.
+
+Every case checks its own outcome, and a case that misses stays in the list and counts in ``failures``. A case that can't run to its end (for example because an interface it needs is missing) also counts, and the bench then prints no ``code_wraps`` or ``model_mismatches`` and exits non-zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 60
+
+   * - Case
+     - Corner
+     - Expected outcome
+   * - ``sweep_NINT_F``
+     - tt
+     - Every word of ``SWEEP_WORDS`` and both channel ends lock from reset, hold lock over 2048 settling cycles and a record of 4096 (or whole accumulator periods), and the residue's largest line stays at or below −40 dBc.
+   * - ``band_overlap``, ``band_above_top``, ``band_below_vhold``
+     - ss_hot, ff_cold
+     - A target in a band overlap, 2 MHz above a band's top, and 2 MHz below the next band's frequency at vhold (DR-3). The searched band's span holds the target, the loop locks, and vctrl lies inside the control range.
+   * - ``gain_preset``
+     - ss_hot, ff_cold
+     - G starts at its reset value (550) and converges to the corner's G (DR-4).
+   * - ``near_integer_29_1``
+     - tt
+     - F = 1 locks through the helper word, and G and lock hold over 8192 cycles after lock (DR-10).
+   * - ``learned_at_lock``
+     - ss_hot
+     - In the 64 cycles before lock rises, G has closed at least half of its preset's error (DR-11).
+   * - ``trim_threshold``, ``trim_mismatch_sample``, ``trim_pump_offset_25ps``
+     - every corner, tt
+     - The trim holds within one code of balance and lock holds, with each corner's measured threshold, with the offset bench's worst mismatch sample (an offset of 17.55 ps) and with a pump offset of 25 ps (DR-6, DR-12).
+   * - ``retune_nint_boundary``
+     - tt
+     - 2.999 to 3.001 GHz by FREQ_INT, FREQ_FRAC and CTRL.apply, with lock held throughout (DR-9).
+   * - ``retune_across_bands``
+     - tt
+     - 2.905 to 3.015 GHz with auto_band. Lock drops, the band is searched again, the loop relocks on a band that holds the target, and G converges on the new word (DR-14).
+   * - ``impossible_calibration``
+     - tt
+     - A DTC whose range is 0.75 of the shortest oscillator period. cal_fail is raised (``calfail_flagged``) and the code never wraps.
+   * - ``loss_and_relock``
+     - tt
+     - A 2 ns reference phase jump in lock raises loss and drops lock, and the loop relocks.
+   * - ``bad_register_words``
+     - tt
+     - A word above 30.2 and one below 29.0, a band override of 4 and a G past code 1023 are each flagged in STATUS, and the moduli, the band and lock stay those of the running word.
+
+G is read from the launched codes rather than from a register. Over a window on one word, the content is rebuilt from F and the carries (the modulus less Nint), and a straight-line fit of code against content gives G. The corner's G is the code at which the DTC's delay above code 0 reaches one oscillator period, and G must lie within the codes that move that delay by 1 ps, which is the residue that −40 dBc allows.
+
+A code wrap is counted at every cycle whose code has moved against the direction that the previous carry sets by more than 33 codes (the fast gear's step of 32 codes and one of rounding), because the content falls only at a carry, and at every cycle whose code is 1023 while cal_fail is low. Every jump between the two ends of the range that a wrap would make is caught this way. ``model_mismatches`` counts the cycles in which any output (code, modulus, band, hold, pump, bleed) or flag (lock, loss, cal_fail, search_done) of the RTL differs from the model's ``Logic``.
+
+``reset_unknowns`` is read from the whole logic's Icarus reset test (``make -C rtl reset``), which the bench refuses to read unless that test covers ``pll_logic``.
