@@ -1,9 +1,4 @@
-"""Closed-loop cases of the logic bench, each run on model.discrete.Analog at a corner's measured parameter set.
-
-The logic under test is any object with the async interface of rtl/tb/rtl_logic.py's RtlLogic. ModelLogic gives the
-model's own Logic that interface, and the model's Logic always runs beside the logic under test on the same detector
-outputs, so every cycle in which the two differ is counted.
-"""
+"""Closed-loop cases of the logic bench, each on model.discrete.Analog at a corner's measured parameter set."""
 
 import json
 import math
@@ -96,8 +91,8 @@ def n_of(word):
     return word[0] + word[1] / WRAP
 
 
-# the model's Logic behind the async interface
-
+# The model's Logic behind RtlLogic's async interface, both as a stand-in for the RTL and as the reference that runs
+# beside it.
 class ModelLogic:
     def __init__(self):
         self.logic = None
