@@ -145,7 +145,7 @@ def figures(results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--logic", choices=("rtl", "model"), default=os.environ.get("LOGIC", "rtl"),
+    parser.add_argument("--logic", choices=("rtl", "model"), default="rtl",
                         help="the logic under test: the RTL in Icarus, or the model's Logic standing in for it")
     parser.add_argument("--only", nargs="*", help="run these cases only, and print no figures")
     options = parser.parse_args(argv)

@@ -2,6 +2,7 @@ import asyncio
 import json
 import math
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -246,6 +247,30 @@ class Balance(unittest.TestCase):
         self.assertLess(cases.balance_code(p), -1)
         p.early_threshold, p.static_offset = 13e-12, 10e-12
         self.assertAlmostEqual(cases.balance_code(p), 3e-12 * p.icp_dn / (p.bleed_step * discrete.PERIOD))
+
+
+class ParameterTable(unittest.TestCase):
+    def test_every_corner_kept_and_generated(self):
+        for corner in cases.CORNERS:
+            path = cases.CASES_FOLDER / f"parameters_{corner}.json"
+            record = json.loads(path.read_text())
+            self.assertIn("make logic-parameters", record["generated"])
+            self.assertIn(record["commit"], record["parameters"]["source"])
+            parameters, commit = cases.load_set(corner)
+            self.assertEqual((parameters.corner, commit), (corner, record["commit"]))
+
+    def test_wrong_or_broken_set_refused(self):
+        with tempfile.TemporaryDirectory() as folder:
+            record = json.loads((cases.CASES_FOLDER / "parameters_tt.json").read_text())
+            (Path(folder) / "parameters_ss_hot.json").write_text(json.dumps(record))
+            with self.assertRaises(CheckError):
+                cases.load_set("ss_hot", folder)
+            del record["parameters"]["dtc_delay"][5:]
+            (Path(folder) / "parameters_tt.json").write_text(json.dumps(record))
+            with self.assertRaises(CheckError):
+                cases.load_set("tt", folder)
+            with self.assertRaises(CheckError):
+                cases.load_set("ff_cold", folder)
 
 
 class FaultyLogic(cases.ModelLogic):
