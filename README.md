@@ -103,7 +103,7 @@ and the tests (unit tests, the logic's Icarus benches, then `signoff run signoff
 
     make test
 
-`.ci/run` installs what is missing and runs `make test`. `make bench BENCH=vco CORNER=ss_hot` runs one bench at one corner, `make loop-direct` runs the whole loop on transistors in one run, `make agreement` compares the model with that direct run at tt, `make channels` runs the two-run fallback at tt on six channels and writes doc/channels.rst, `make dtc-jitter` estimates the DTC's edge jitter in a transient with seeded noise currents (doc/dtc_jitter.rst), and `make design-benches` runs the bias and divider design benches at every corner. None of these is part of CI.
+`.ci/run` installs what is missing and runs `make test`. `make bench BENCH=vco CORNER=ss_hot` runs one bench at one corner, `make loop-direct` runs the whole loop on transistors in one run, `make agreement` compares the model with that direct run at tt, `make channels` runs the two-run fallback at tt on six channels and writes doc/channels.rst, `make dtc-jitter` estimates the DTC's edge jitter in a transient with seeded noise currents (doc/dtc_jitter.rst), `make design-benches` runs the bias and divider design benches at every corner, `make logic` runs the logic bench alone (`LOGIC=model` with the model's Logic standing in for the RTL), and `make logic-parameters` reruns the model bench at tt, ss_hot and ff_cold to renew the parameter sets that the logic bench runs on. None of these but the logic bench is part of CI.
 
 ## Layout of the repository
 
@@ -115,7 +115,7 @@ and the tests (unit tests, the logic's Icarus benches, then `signoff run signoff
 | `model/` | Phase-domain model (noise and discrete-time parts), its parameter set, and the logic's constants with their SystemVerilog generator |
 | `design/` | Generators of the gm/ID and inverter delay tables, the tables, and the design benches' configuration |
 | `rtl/` | Accumulator, co-simulation wrapper, Icarus benches |
-| `tests/` | Unit tests of every measurement, test decks in `tests/cases/` |
+| `tests/` | Unit tests of every measurement, test decks and the logic bench's parameter sets in `tests/cases/` |
 | `doc/` | Datasheet, design review, design failures |
 | `signoff/` | Sign-off configuration, the locked limits and the open list |
-| `tools/` | `cores`: the core count that `make test` gives signoff, capped by a cgroup CPU quota, and `design_benches`, which runs the design benches at every corner |
+| `tools/` | `cores`: the core count that `make test` gives signoff, capped by a cgroup CPU quota, `design_benches`, which runs the design benches at every corner, and `logic_parameters`, which keeps the model bench's parameter sets for the logic bench |
