@@ -288,6 +288,35 @@ class FaultyLogic(cases.ModelLogic):
         return drive
 
 
+class WrappingLogic(cases.ModelLogic):
+    """The model's Logic with its clip taken out and the code wrapped to ten bits."""
+
+    def drive(self):
+        self.logic.code_max = 1 << 20
+        drive = super().drive()
+        drive.code %= 1024
+        return drive
+
+
+class Calibration(unittest.TestCase):
+    def run_case(self, make_logic):
+        sets = {corner: discrete.nominal(corner) for corner in cases.CORNERS}
+        case = dict(cases.plan(sets))[logic.CALIBRATION_CASE]
+        return asyncio.run(cases.run_case(logic.CALIBRATION_CASE, case, make_logic))
+
+    def test_clip_flags_and_never_wraps(self):
+        result = self.run_case(cases.ModelLogic)
+        self.assertTrue(result.passed, result.summary())
+        self.assertEqual((result.code_wraps, result.mismatches), (0, 0))
+        self.assertTrue(result.cal_fail)
+
+    def test_wrapping_code_caught(self):
+        result = self.run_case(WrappingLogic)
+        self.assertFalse(result.passed)
+        self.assertGreater(result.code_wraps, 10)
+        self.assertGreater(result.mismatches, 10)
+
+
 class Lockstep(unittest.TestCase):
     def run_loop(self, logic, cycles=200):
         loop = cases.Loop(logic, discrete.nominal("tt"))
