@@ -105,7 +105,7 @@ def run_rtl(only, folder, rtl=ROOT / "rtl"):
     paths = os.pathsep.join([str(ROOT), str(BENCHES), str(rtl / "tb"), os.environ.get("PYTHONPATH", "")])
     environment = {"LOGIC_BENCH_RESULTS": str(path), "LOGIC_BENCH_ONLY": ",".join(only or ()), "PYTHONPATH": paths}
     runner.test(hdl_toplevel=top, test_module="logic_cocotb", build_dir=str(folder / "sim"), test_dir=str(BENCHES),
-                extra_env=environment)
+                extra_env=environment, results_xml=str(folder / "results.xml"))
     if not path.exists():
         raise BenchError("the cocotb run wrote no case results")
     return path.read_text()
