@@ -15,8 +15,8 @@ sys.path.insert(0, str(BENCHES))
 import logic_cases as cases  # noqa: E402
 import logic_checks as checks  # noqa: E402
 
-RESULT_FIELDS = ("name", "passed", "summary", "waiting", "error", "cycles", "mismatches", "first_mismatch",
-                 "code_wraps", "cal_fail")
+RESULT_FIELDS = ("name", "passed", "summary", "error", "cycles", "mismatches", "first_mismatch", "code_wraps",
+                 "cal_fail")
 CALIBRATION_CASE = "impossible_calibration"
 
 
@@ -34,8 +34,7 @@ def load_sets():
 
 
 def serialise(result):
-    return {"name": result.name, "passed": result.passed, "summary": result.summary(), "waiting": result.waiting,
-            "error": result.error, "cycles": result.cycles, "mismatches": result.mismatches,
+    return {"name": result.name, "passed": result.passed, "summary": result.summary(), "error": result.error, "cycles": result.cycles, "mismatches": result.mismatches,
             "first_mismatch": result.first_mismatch, "code_wraps": result.code_wraps, "cal_fail": result.cal_fail}
 
 
@@ -77,35 +76,25 @@ def run_model(sets, only):
 
 
 def run_rtl(only, folder, rtl=ROOT / "rtl"):
-    """Case results from the cocotb run on Icarus, as its JSON text."""
-    try:
-        from cocotb_tools.runner import get_runner
-    except ImportError:
-        try:
-            from cocotb.runner import get_runner
-        except ImportError:
-            raise BenchError("cocotb is not installed in the project's venv") from None
+    """Case results from the cocotb run of pll_logic_harness on Icarus, as its JSON text."""
     sys.path.insert(0, str(rtl / "tb"))
     try:
-        import rtl_logic
+        from cocotb_tools.runner import get_runner
+        from run_lockstep import SOURCES
     except ImportError as error:
-        raise BenchError(f"rtl/tb/rtl_logic.py (RtlLogic) can't be imported: {error}") from None
-    top = getattr(rtl_logic, "HDL_TOPLEVEL", "pll_logic")
-    sources = [rtl / name for name in getattr(rtl_logic, "SOURCES", ())] or sorted(rtl.glob("*.sv"))
-    if not (rtl / "pll_logic.sv").exists():
-        raise BenchError("rtl/pll_logic.sv does not exist")
+        raise BenchError(f"the cocotb runner or rtl/tb/run_lockstep.py can't be imported: {error}") from None
 
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "results.json"
     path.unlink(missing_ok=True)
     runner = get_runner("icarus")
-    runner.build(sources=[str(source) for source in sources], hdl_toplevel=top, build_dir=str(folder / "sim"),
-                 includes=[str(rtl)], build_args=["-g2012"], timescale=("1ns", "1ps"), always=True)
+    runner.build(sources=[rtl / name for name in SOURCES] + [rtl / "tb" / "pll_logic_harness.sv"], includes=[rtl],
+                 hdl_toplevel="pll_logic_harness", build_dir=folder / "sim", build_args=["-Wall"], always=True)
     paths = os.pathsep.join([str(ROOT), str(BENCHES), str(rtl / "tb"), os.environ.get("PYTHONPATH", "")])
     environment = {"LOGIC_BENCH_RESULTS": str(path), "LOGIC_BENCH_ONLY": ",".join(only or ()), "PYTHONPATH": paths}
-    runner.test(hdl_toplevel=top, test_module="logic_cocotb", build_dir=str(folder / "sim"), test_dir=str(BENCHES),
-                extra_env=environment, results_xml=str(folder / "results.xml"))
+    runner.test(hdl_toplevel="pll_logic_harness", test_module="logic_cocotb", build_dir=folder / "sim",
+                test_dir=str(BENCHES), extra_env=environment, results_xml=str(folder / "results.xml"))
     if not path.exists():
         raise BenchError("the cocotb run wrote no case results")
     return path.read_text()
@@ -132,13 +121,13 @@ def figures(results):
     """failures, code_wraps, model_mismatches and calfail_flagged over the case results. The sums are refused when
     any case did not run to its end, and calfail_flagged when its own case did not."""
     failures = sum(not result["passed"] for result in results)
-    unfinished = [result["name"] for result in results if result["waiting"] or result["error"]]
+    unfinished = [result["name"] for result in results if result["error"]]
     calibration = next((result for result in results if result["name"] == CALIBRATION_CASE), None)
     values = {"failures": failures}
     if not unfinished:
         values["code_wraps"] = sum(result["code_wraps"] for result in results)
         values["model_mismatches"] = sum(result["mismatches"] for result in results)
-    if calibration is not None and not calibration["waiting"] and not calibration["error"]:
+    if calibration is not None and not calibration["error"]:
         values["calfail_flagged"] = int(bool(calibration["cal_fail"]))
     return values, unfinished
 
@@ -165,7 +154,7 @@ def main(argv=None):
         return 1
 
     for result in results:
-        verdict = "pass" if result["passed"] else ("not run" if result["waiting"] else "FAIL")
+        verdict = "pass" if result["passed"] else ("stopped" if result["error"] else "FAIL")
         print(f"case {result['name']}: {verdict}, {result['cycles']} cycles: {result['summary']}")
         if result["mismatches"]:
             print(f"  {result['mismatches']} cycles differ from the model, first {result['first_mismatch']}")

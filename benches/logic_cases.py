@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import discrete  # noqa: E402
+from model import discrete, registers  # noqa: E402
 from model.discrete import PERIOD, SWEEP_WORDS, WRAP, Analog, Logic, ModelError  # noqa: E402
 from model.parameters import REFERENCE_HZ, Parameters  # noqa: E402
 
@@ -45,15 +45,15 @@ PUMP_OFFSET = 25e-12
 LOCK_GAIN_CYCLES = 64
 LEARNED_SHARE = 0.5
 
+# An applied Nint reaches the launched modulus three records after the write: one update takes the write, the next
+# forms the carry and the one after launches it.
+MODULUS_DELAY = 3
+
 # a fifth of the reference period, far outside every lock window and inside the model's slip limit
 PHASE_JUMP = 2e-9
 
 # a DTC range this short of the shortest oscillator period cannot be calibrated
 SHORT_RANGE = 0.75
-
-
-class Waiting(Exception):
-    """The logic under test lacks an interface that the case needs."""
 
 
 # parameter sets
@@ -104,13 +104,9 @@ class ModelLogic:
         self.logic = Logic(nint, frac, gain=gain, band=band, bleed=bleed, lms=lms, trim=trim, step_log2=step_log2)
 
     async def write(self, name, value):
-        if not hasattr(self.logic, "write"):
-            raise Waiting("the model's Logic has no register write yet")
         self.logic.write(name, value)
 
     async def read(self, name):
-        if not hasattr(self.logic, "read"):
-            raise Waiting("the model's Logic has no register read yet")
         return self.logic.read(name)
 
     def drive(self):
@@ -120,48 +116,25 @@ class ModelLogic:
         logic = self.logic
         return logic.lock, logic.loss, logic.cal_fail, logic.search_done
 
+    def icp(self):
+        return self.logic.icp
+
     async def clock(self, detector):
         self.logic.update(detector)
 
 
-# register fields, all in one place
+# register writes
 
-class Registers:
-    """Register values through model/registers.py's packing helpers."""
+def word_writes(nint, frac):
+    return [("FREQ_INT", registers.freq_int(nint=nint)), ("FREQ_FRAC", registers.freq_frac(frac))]
 
-    def __init__(self):
-        try:
-            from model import registers
-        except ImportError:
-            raise Waiting("model/registers.py does not exist yet") from None
-        self.module = registers
 
-    def _call(self, name, **fields):
-        helper = getattr(self.module, name, None)
-        if helper is None:
-            raise Waiting(f"model.registers has no {name}()")
-        try:
-            return helper(**fields)
-        except (TypeError, ValueError) as error:
-            raise Waiting(f"model.registers.{name} refuses {fields}: {error}") from None
+def apply_write(auto_band):
+    return ("CTRL", registers.ctrl(enable=1, auto_band=int(auto_band), apply=1))
 
-    def word(self, nint, frac):
-        return [("FREQ_INT", self._call("freq_int", nint=nint)), ("FREQ_FRAC", self._call("freq_frac", frac=frac))]
 
-    def apply(self, auto_band):
-        return ("CTRL", self._call("ctrl", enable=1, auto_band=int(auto_band), lms_enable=1, apply=1))
-
-    def band(self, band):
-        return ("BAND", self._call("band", band=band, force=1))
-
-    def gain(self, gain):
-        return ("DTC_GAIN", self._call("dtc_gain", gain=gain))
-
-    def status(self, value):
-        decode = getattr(self.module, "decode", None)
-        if decode is None:
-            raise Waiting("model.registers has no decode(name, value)")
-        return decode("STATUS", value)
+def status(value):
+    return registers.unpack("STATUS", value)
 
 
 # the closed loop
@@ -198,6 +171,7 @@ class Loop:
         self.first_mismatch = None
         self.pending = []
         self.nint = None
+        self.nint_changes = []
         self.result = None
 
     async def start(self, nint, frac, **options):
@@ -235,24 +209,29 @@ class Loop:
                 name, value, nint = self.pending.pop(0)
                 await self.logic.write(name, value)
                 await self.reference.write(name, value)
-                self.nint = self.nint if nint is None else nint
+                if nint is not None:
+                    self.nint_changes.append((len(record) + MODULUS_DELAY, nint))
             await self.logic.clock(detector)
             await self.reference.clock(detector)
 
-            flags, expected_flags = self.logic.flags(), self.reference.flags()
-            row, expected_row = checks.row(drive, flags), checks.row(expected, expected_flags)
+            # the clamp flags are seen only through STATUS, so it is read on both sides every cycle
+            row = checks.row(drive, self.logic.icp(), self.logic.flags(), status(await self.logic.read("STATUS")))
+            expected_row = checks.row(expected, self.reference.icp(), self.reference.flags(),
+                                      status(await self.reference.read("STATUS")))
             if row != expected_row:
                 self._mismatch(", ".join(checks.differences(row, expected_row)) + " differ")
 
             record.code.append(int(drive.code))
             record.modulus.append(int(drive.modulus))
+            while self.nint_changes and self.nint_changes[0][0] <= len(record.nint):
+                self.nint = self.nint_changes.pop(0)[1]
             record.nint.append(self.nint)
             record.band.append(int(drive.band))
             record.hold.append(bool(drive.hold))
             record.bleed.append(int(drive.bleed))
-            record.lock.append(row[6])
-            record.loss.append(row[7])
-            record.cal_fail.append(row[8])
+            record.lock.append(row[checks.FIELDS.index("lock")])
+            record.loss.append(row[checks.FIELDS.index("loss")])
+            record.cal_fail.append(row[checks.FIELDS.index("cal_fail")])
             record.error.append(detector.error)
             record.vctrl.append(self.analog.v2)
             if until is not None and until(self):
@@ -275,7 +254,6 @@ class Loop:
 class Result:
     name: str
     checks: list = field(default_factory=list)
-    waiting: str = ""
     error: str = ""
     cycles: int = 0
     mismatches: int = 0
@@ -294,14 +272,12 @@ class Result:
 
     @property
     def passed(self):
-        return not self.waiting and not self.error and all(passed for passed, _ in self.checks)
+        return not self.error and all(passed for passed, _ in self.checks)
 
     def summary(self):
         failed = [text for passed, text in self.checks if not passed]
         if self.error:
             failed.append(f"stopped: {self.error}")
-        if self.waiting:
-            failed.append(f"not run to the end: {self.waiting}")
         return "; ".join(failed) if failed else "; ".join(text for _, text in self.checks)
 
 
@@ -509,11 +485,10 @@ async def impossible_calibration(result, make_logic, sets, corner="tt", word=(29
 
 
 async def retune(result, make_logic, sets, corner, start_word, end_word, auto_band):
-    """A retune by register writes in lock. Without auto_band lock must hold through the apply (DR-9); with it,
-    lock must drop, the band be searched again and the loop relock on a band that holds the new target (DR-14),
-    with G learned by the time lock rises (DR-11)."""
+    """A retune by register writes in lock. Without auto_band lock must hold through the apply (DR-9). With it, lock
+    must drop, the band be searched again, the loop relock on a band that holds the new target and G converge on the
+    new word (DR-14)."""
     parameters = sets[corner]
-    registers = Registers()
     loop = result.attach(Loop(make_logic(), parameters))
     await loop.start(*start_word)
     locked = await loop.until_lock()
@@ -521,12 +496,11 @@ async def retune(result, make_logic, sets, corner, start_word, end_word, auto_ba
         return loop
     await loop.run(SETTLE_CYCLES)
 
-    writes = registers.word(*end_word)
-    name, value = registers.apply(auto_band)
+    writes = word_writes(*end_word)
     start = loop.cycles()
     for write in writes:
         await loop.write(*write)
-    await loop.write(name, value, nint=end_word[0])
+    await loop.write(*apply_write(auto_band), nint=end_word[0])
     hertz = n_of(end_word) * REFERENCE_HZ
     if not auto_band:
         await loop.run(len(writes) + 1 + SETTLE_CYCLES)
@@ -553,10 +527,39 @@ async def retune(result, make_logic, sets, corner, start_word, end_word, auto_ba
     return loop
 
 
-async def bad_words(result, make_logic, sets, corner="tt", word=(29, 24248)):
-    """Register words that the analog side must never see: clamped, flagged in STATUS, and the loop runs on."""
+async def raised(loop, flag):
+    """Whether a sticky STATUS flag is up; it is then cleared, and must read low after the clearing write."""
+    if not status(await loop.read("STATUS"))[flag]:
+        return False
+    await loop.write("STATUS", registers.status(**{flag: 1}))
+    await loop.run(2)
+    return not status(await loop.read("STATUS"))[flag]
+
+
+async def clamped_word(result, loop, text, word, clamped):
+    """An applied word outside the channel range with auto_band: the loop must relock on the clamped word."""
+    start = loop.cycles()
+    writes = word_writes(*word)
+    for write in writes:
+        await loop.write(*write)
+    await loop.write(*apply_write(True), nint=clamped[0])
+    relocked = await loop.run(RELOCK_LIMIT, lambda run: run.cycles() > start + 64 and run.record.lock[-1])
+    result.check(await raised(loop, "word_clamped"), f"{text}: word_clamped raised and cleared")
+    moduli = set(loop.record.modulus[start + len(writes) + MODULUS_DELAY:])
+    result.check(moduli <= {clamped[0], clamped[0] + 1}, f"{text}: moduli {sorted(moduli)} of the clamped word")
+    if not result.check(relocked, f"{text}: relock" if relocked else f"{text}: no relock in {RELOCK_LIMIT} cycles"):
+        return False
+    await loop.run(SETTLE_CYCLES)
+    mean = float(np.mean(loop.record.modulus[-SETTLE_CYCLES:]))
+    return result.check(abs(mean - n_of(clamped)) < RETUNE_TOLERANCE,
+                        f"{text}: mean modulus {mean:.4f} against the clamped {n_of(clamped):.4f}")
+
+
+async def bad_words(result, make_logic, sets, corner="tt", word=word_of(3.015e9)):
+    """Register values that the analog side must never see. G past code 1023 clips and raises cal_fail, a band
+    override of 4 forces band 3 and raises band_clamped, and words outside 29.0 to 30.2 apply the nearest end of the
+    range and raise word_clamped. After each the loop must run on once software has put things right."""
     parameters = sets[corner]
-    registers = Registers()
     loop = result.attach(Loop(make_logic(), parameters))
     await loop.start(*word)
     locked = await loop.until_lock()
@@ -565,24 +568,36 @@ async def bad_words(result, make_logic, sets, corner="tt", word=(29, 24248)):
     await loop.run(SETTLE_CYCLES)
     band = loop.record.band[-1]
 
-    bad = {"word above 30.2": registers.word(30, 20000) + [registers.apply(False)],
-           "word below 29.0": registers.word(28, 60000) + [registers.apply(False)],
-           "band override 4": [registers.band(4)],
-           "G past code 1023": [registers.gain(1100)]}
-    for text, writes in bad.items():
-        before = registers.status(await loop.read("STATUS"))
-        start = loop.cycles()
-        for name, value in writes:
-            await loop.write(name, value)
-        await loop.run(len(writes) + HOLD_WINDOW)
-        after = registers.status(await loop.read("STATUS"))
-        raised = [name for name, value in after.items()
-                  if value and not before.get(name) and name not in ("lock", "band", "search_done")]
-        result.check(raised, f"{text}: flagged in STATUS ({', '.join(raised) or 'nothing raised'})")
-        record = loop.record
-        result.check(set(record.modulus[start:]) <= {word[0], word[0] + 1}, f"{text}: moduli of the running word")
-        result.check(set(record.band[start:]) == {band}, f"{text}: band {band} kept")
-        result.check(held(loop, start), f"{text}: lock held")
+    # G past 1023, then the learned G written back
+    learned = registers.unpack("DTC_GAIN", await loop.read("DTC_GAIN"))["gain"]
+    start = loop.cycles()
+    await loop.write("DTC_GAIN", registers.dtc_gain(1100))
+    await loop.run(HOLD_WINDOW)
+    clipped = sum(code == checks.CODE_MAX for code in loop.record.code[start:])
+    await loop.write("DTC_GAIN", registers.dtc_gain(learned))
+    await loop.run(4)
+    result.check(clipped and await raised(loop, "cal_fail"), f"G past code 1023: {clipped} codes clipped, cal_fail "
+                 "raised and cleared")
+    relocked = await loop.run(RELOCK_LIMIT, lambda run: run.record.lock[-1] and not run.record.cal_fail[-1])
+    result.check(relocked, f"G {learned} written back: lock without cal_fail")
+    result.check(set(loop.record.band[start:]) == {band}, f"G past code 1023: band {band} kept")
+
+    # band override of 4, then the search's band back by a relock
+    start = loop.cycles()
+    await loop.write("BAND", registers.band(band=4, force=1))
+    await loop.run(HOLD_WINDOW)
+    bands = set(loop.record.band[start + 1:])
+    result.check(bands == {3}, f"band override 4: bands {sorted(bands)} launched")
+    result.check(await raised(loop, "band_clamped"), "band override 4: band_clamped raised and cleared")
+    await loop.write("BAND", registers.band())
+    await loop.write("CTRL", registers.ctrl(enable=1, relock=1))
+    relocked = await loop.run(RELOCK_LIMIT, lambda run: run.cycles() > start + HOLD_WINDOW + 64 and run.record.lock[-1])
+    result.check(relocked and loop.record.band[-1] == band, f"band override released: relock on band {band}")
+
+    # words past either end of the channel range
+    top = (discrete.CONSTANTS["word"]["nint_high"], discrete.CONSTANTS["word"]["frac_high"])
+    if await clamped_word(result, loop, "word above 30.2", (30, 20000), top):
+        await clamped_word(result, loop, "word below 29.0", (28, 60000), (29, 0))
     return loop
 
 
@@ -623,8 +638,6 @@ async def run_case(name, case, make_logic):
     result = Result(name)
     try:
         await case(result, make_logic)
-    except Waiting as reason:
-        result.waiting = str(reason)
-    except (ModelError, checks.CheckError) as error:
+    except (ModelError, checks.CheckError, registers.RegisterError) as error:
         result.error = str(error)
     return close(result)

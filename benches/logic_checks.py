@@ -22,8 +22,10 @@ SPUR_BOUND_DBC = -40.0
 # -40 dBc needs the periodic residue at the detector under about 1 ps
 GAIN_TOLERANCE = 1e-12
 
-OUTPUTS = ("code", "modulus", "band", "hold", "pump", "bleed")
-FLAGS = ("lock", "loss", "cal_fail", "search_done")
+OUTPUTS = ("code", "modulus", "band", "hold", "pump", "bleed", "icp")
+PORT_FLAGS = ("lock", "loss", "cal_fail", "search_done")
+STATUS_FLAGS = ("word_clamped", "band_clamped")
+FIELDS = OUTPUTS + PORT_FLAGS + STATUS_FLAGS
 
 
 class CheckError(ValueError):
@@ -71,13 +73,18 @@ def code_wraps(codes, moduli, nints, cal_fail):
 
 # lockstep
 
-def row(drive, flags):
-    """One cycle's outputs and flags as a comparable tuple."""
+def row(drive, icp, flags, status):
+    """One cycle's outputs and flags as a comparable tuple: the drive and icp, the four flags on the ports, and the
+    clamp flags from the fields of a STATUS read."""
     flags = tuple(bool(flag) for flag in flags)
-    if len(flags) != len(FLAGS):
-        raise CheckError(f"expected {len(FLAGS)} flags, got {len(flags)}")
+    if len(flags) != len(PORT_FLAGS):
+        raise CheckError(f"expected {len(PORT_FLAGS)} flags, got {len(flags)}")
+    try:
+        clamps = tuple(bool(status[name]) for name in STATUS_FLAGS)
+    except (KeyError, TypeError):
+        raise CheckError(f"a STATUS read without {' and '.join(STATUS_FLAGS)}: {status!r}") from None
     return (int(drive.code), int(drive.modulus), int(drive.band), bool(drive.hold), bool(drive.pump),
-            int(drive.bleed)) + flags
+            int(drive.bleed), int(icp)) + flags + clamps
 
 
 def mismatches(rows, reference_rows):
@@ -90,7 +97,7 @@ def mismatches(rows, reference_rows):
 
 def differences(left, right):
     """Names of the fields in which two rows differ."""
-    return [name for name, a, b in zip(OUTPUTS + FLAGS, left, right) if a != b]
+    return [name for name, a, b in zip(FIELDS, left, right) if a != b]
 
 
 # learned gain, as the launched codes show it
