@@ -156,8 +156,6 @@ def main(argv=None):
     for result in results:
         verdict = "pass" if result["passed"] else ("stopped" if result["error"] else "FAIL")
         print(f"case {result['name']}: {verdict}, {result['cycles']} cycles: {result['summary']}")
-        if result["mismatches"]:
-            print(f"  {result['mismatches']} cycles differ from the model, first {result['first_mismatch']}")
     print(f"cycles: {sum(result['cycles'] for result in results)}")
     if options.only:
         return 0 if all(result["passed"] for result in results) else 1

@@ -194,7 +194,7 @@ class Loop:
     def _mismatch(self, text):
         self.mismatches += 1
         if self.first_mismatch is None:
-            self.first_mismatch = f"cycle {len(self.record)}: {text}"
+            self.first_mismatch = f"cycle {len(self.record)} ({text})"
 
     async def run(self, cycles, until=None):
         """Run up to `cycles` reference cycles, stopping after the first one at which until(self) holds. Returns
@@ -289,6 +289,8 @@ def close(result):
     result.cycles = len(record)
     result.mismatches = loop.mismatches
     result.first_mismatch = loop.first_mismatch or ""
+    if loop.mismatches:
+        result.check(False, f"{loop.mismatches} cycles differ from the model's Logic, first at {loop.first_mismatch}")
     if len(record):
         result.code_wraps, wraps = checks.code_wraps(record.code, record.modulus, record.nint, record.cal_fail)
         if wraps:
