@@ -15,9 +15,10 @@ import logic  # noqa: E402
 import logic_cases as cases  # noqa: E402
 import logic_checks as checks  # noqa: E402
 from logic_checks import CheckError  # noqa: E402
-from model import discrete  # noqa: E402
+from model import discrete, registers  # noqa: E402
 
 QUIET = discrete.Detector(0.0, False, False, 0)
+CLEAR = {"word_clamped": 0, "band_clamped": 0}
 
 
 def accumulator(gain, frac, cycles, nint=29, content=0):
@@ -92,24 +93,39 @@ class CodeWraps(unittest.TestCase):
 
 
 class Mismatches(unittest.TestCase):
+    QUIET_FLAGS = (False, False, False, False)
+
     def rows(self, count):
-        return [checks.row(discrete.Drive(code=k), (False, False, False, False)) for k in range(count)]
+        return [checks.row(discrete.Drive(code=k), 4, self.QUIET_FLAGS, CLEAR) for k in range(count)]
 
     def test_counts_cycles(self):
         rows = self.rows(20)
         other = list(rows)
-        other[7] = checks.row(discrete.Drive(code=7, hold=False), (False, False, False, False))
-        other[9] = checks.row(discrete.Drive(code=9), (True, False, False, False))
+        other[7] = checks.row(discrete.Drive(code=7, hold=False), 4, self.QUIET_FLAGS, CLEAR)
+        other[9] = checks.row(discrete.Drive(code=9), 4, (True, False, False, False), CLEAR)
+        other[12] = checks.row(discrete.Drive(code=12), 4, self.QUIET_FLAGS, dict(CLEAR, band_clamped=1))
+        other[15] = checks.row(discrete.Drive(code=15), 5, self.QUIET_FLAGS, CLEAR)
         self.assertEqual(checks.mismatches(rows, rows), (0, None))
-        self.assertEqual(checks.mismatches(rows, other), (2, 7))
-        self.assertEqual(checks.mismatches(other, rows), (2, 7))
+        self.assertEqual(checks.mismatches(rows, other), (4, 7))
+        self.assertEqual(checks.mismatches(other, rows), (4, 7))
         self.assertEqual(checks.differences(other[9], rows[9]), ["lock"])
+        self.assertEqual(checks.differences(other[12], rows[12]), ["band_clamped"])
+        self.assertEqual(checks.differences(other[15], rows[15]), ["icp"])
+
+    def test_status_fields_read(self):
+        fields = registers.unpack("STATUS", registers.pack("STATUS", word_clamped=1, lock=1))
+        row = checks.row(discrete.Drive(), 4, self.QUIET_FLAGS, fields)
+        self.assertEqual(checks.differences(row, self.rows(1)[0]), ["word_clamped"])
 
     def test_bad_input_fails(self):
         with self.assertRaises(CheckError):
             checks.mismatches(self.rows(3), self.rows(4))
         with self.assertRaises(CheckError):
-            checks.row(discrete.Drive(), (False, False))
+            checks.row(discrete.Drive(), 4, (False, False), CLEAR)
+        with self.assertRaises(CheckError):
+            checks.row(discrete.Drive(), 4, self.QUIET_FLAGS, {"word_clamped": 0})
+        with self.assertRaises(CheckError):
+            checks.row(discrete.Drive(), 4, self.QUIET_FLAGS, None)
 
 
 class Gain(unittest.TestCase):
@@ -199,7 +215,7 @@ class Figures(unittest.TestCase):
                 checks.count_figure(text, "reset_unknowns")
 
     def result(self, name, **changes):
-        result = {"name": name, "passed": True, "summary": "", "waiting": "", "error": "", "cycles": 10,
+        result = {"name": name, "passed": True, "summary": "", "error": "", "cycles": 10,
                   "mismatches": 0, "first_mismatch": "", "code_wraps": 0, "cal_fail": False}
         result.update(changes)
         return result
@@ -229,7 +245,7 @@ class Figures(unittest.TestCase):
         self.assertEqual(values["model_mismatches"], 5)
 
     def test_unfinished_cases_print_no_sums(self):
-        results = [self.result("a", passed=False, waiting="no register write"),
+        results = [self.result("a", passed=False, error="the divider is off by more than 8 periods"),
                    self.result(logic.CALIBRATION_CASE, cal_fail=False)]
         values, unfinished = logic.figures(results)
         self.assertEqual(values, {"failures": 1, "calfail_flagged": 0})
@@ -339,12 +355,31 @@ class Lockstep(unittest.TestCase):
         self.assertIn("cycle 50", loop.first_mismatch)
         self.assertIn("hold", loop.first_mismatch)
 
-    def test_missing_register_api_waits(self):
-        logic_ = cases.ModelLogic()
-        asyncio.run(logic_.configure(29, 24248))
-        if not hasattr(logic_.logic, "write"):
-            with self.assertRaises(cases.Waiting):
-                asyncio.run(logic_.write("CTRL", 0))
+    def test_nint_follows_the_launched_modulus(self):
+        # F = 65535 carries on almost every cycle, so a record's Nint one cycle late or early shows as a carry of 2 or -1
+        loop = cases.Loop(cases.ModelLogic(), discrete.nominal("tt"))
+
+        async def body():
+            await loop.start(29, 65535)
+            await loop.run(40)
+            for write in cases.word_writes(30, 65535) + [cases.apply_write(False)]:
+                await loop.write(*write, nint=30 if write[0] == "CTRL" else None)
+            await loop.run(20)
+
+        asyncio.run(body())
+        carries = [modulus - nint for modulus, nint in zip(loop.record.modulus, loop.record.nint)]
+        self.assertEqual(set(carries), {0, 1})
+        # the apply is the third write, taken on the update of cycle 42
+        self.assertEqual(loop.record.nint.index(30), 45)
+        self.assertEqual(loop.mismatches, 0)
+
+    def test_mismatch_fails_the_case(self):
+        result = cases.Result("one")
+        result.attach(self.run_loop(FaultyLogic(50)))
+        cases.close(result)
+        self.assertFalse(result.passed)
+        self.assertEqual(result.mismatches, 1)
+        self.assertIn("1 cycles differ", result.summary())
 
 
 if __name__ == "__main__":
