@@ -26,12 +26,12 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - A 128-cycle frequency count resolves 23 MHz, as coarse as the band overlap, so a channel near a band edge can select the wrong band and vctrl rails.
      - Breaks lock
      - 512 counted cycles, vhold 0.1 V inside the low-frequency end of the control range, keep the highest band at or below the target, and retry the neighbour when outside persists.
-     - The band search and the logic bench are not built yet. The bias cell makes vhold.
+     - Built in the RTL (``band_search``, ``freq_counter``, ``sequencer``). In the logic bench (``signoff sim signoff/pll.toml logic`` at commit f104bce, RTL under test, no cycle differing from the model's Logic) the cases ``band_overlap``, ``band_above_top`` and ``band_below_vhold`` at ss_hot and ff_cold pass, each on a band whose span holds the target with vctrl inside the control range. The bias cell makes vhold.
    * - DR-4
      - With the LMS started only after lock, G preset at its typical value is 30 to 37% off at ss_hot, the residue leaves the window, and lock never asserts.
      - Breaks lock
      - The LMS runs from loop closure with a gear shift, and the lock window is ±100 ps.
-     - The LMS and the logic bench are not built yet. The loop bench presets G from the DTC's own delay curve at each corner.
+     - Built in the RTL (``dtc_lms``, ``sequencer``). In the logic bench (``signoff sim signoff/pll.toml logic`` at commit f104bce, RTL under test, no cycle differing from the model's Logic) ``gain_preset_ss_hot`` and ``gain_preset_ff_cold`` lock from G's reset value and hold lock. At ff_cold G ends at 844.7 against 844.8 ± 2.5 codes, and at ss_hot at 363.0 against 361.7 ± 1.1, a miss held under logic_checks in ``signoff/pending``. The loop bench presets G from the DTC's own delay curve at each corner.
    * - DR-5
      - Sign-LMS against the raw residue runs away on near-integer words, because the loop tracks the slow sawtooth.
      - Blocks frac_spur
@@ -41,7 +41,7 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - A 2% pump mismatch over a 200 ps reset pulse leaves about 4 ps of static phase offset, which freezes the early/late sign and stalls G about 3% off.
      - Blocks frac_spur
      - A 5-bit signed bleed DAC of ±150 nA in the pump, trimmed by a sign loop.
-     - The pump has the bleed DAC, widened to about ±220 nA at tt (±158 nA at ss_hot) because one mismatch sample needs +23 ps. The pump bench prints the static offset (+5 ps at tt, −4 to +23 ps in five samples). The trim loop is not built yet.
+     - The pump has the bleed DAC, widened to about ±220 nA at tt (±158 nA at ss_hot) because one mismatch sample needs +23 ps. The pump bench prints the static offset (+5 ps at tt, −4 to +23 ps in five samples). The trim loop is built in the RTL (``offset_trim``), and in the logic bench (``signoff sim signoff/pll.toml logic`` at commit f104bce, RTL under test, no cycle differing from the model's Logic) ``trim_threshold_tt``, ``trim_threshold_ss_hot``, ``trim_threshold_ff_cold``, ``trim_mismatch_sample`` and ``trim_pump_offset_25ps`` each hold the bleed within one code of balance with lock held.
    * - DR-7
      - About 500 transistors with kit buffers on every logic output cost 12 minutes a simulated microsecond, and settling plus a separate step run exceeds 30 minutes.
      - Loop rows time out
@@ -56,22 +56,22 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - Writing FREQ_INT and FREQ_FRAC one after the other runs cycles at 30.99 or 29.01 and loses lock.
      - Breaks lock
      - Shadowed frequency registers applied together at one accumulator update by CTRL.apply.
-     - Built in the RTL: ``regs`` copies both shadows to the running word on one edge, and the lockstep bench (``make -C rtl lockstep``) runs a retune without auto_band in lock against the model. The logic bench's retune case across the Nint boundary is not built yet.
+     - Built in the RTL: ``regs`` copies both shadows to the running word on one edge, and the lockstep bench (``make -C rtl lockstep``) runs a retune without auto_band in lock against the model. In the logic bench (``signoff sim signoff/pll.toml logic`` at commit f104bce, RTL under test, no cycle differing from the model's Logic) ``retune_nint_boundary`` (2.999 to 3.001 GHz) holds lock through the apply, with the mean modulus at 30.0103.
    * - DR-10
      - On a near-integer word with the fast LMS running, the high-passed residue keeps one sign until the first wrap, so one early bit walks G about 320 codes off before the wrap, and the wrap then drops lock.
      - Blocks frac_spur, breaks lock
      - Learn G at start-up on a nearby word that wraps quickly (about 1/16 from an integer), then switch to the requested word, and afterwards update G only while the residue's magnitude exceeds a threshold.
-     - Built in the RTL (``dtc_lms``, with the helper word and the rescale of ``doc/logic.rst``), which agrees with the model's Logic on every cycle in the lockstep bench, including closed loops on 29 + 1 and 29 + 65535. The logic bench's case at F = 1 after settling is not built yet.
+     - Built in the RTL (``dtc_lms``, with the helper word and the rescale of ``doc/logic.rst``), which agrees with the model's Logic on every cycle in the lockstep bench, including closed loops on 29 + 1 and 29 + 65535. In the logic bench (``signoff sim signoff/pll.toml logic`` at commit f104bce, RTL under test, no cycle differing from the model's Logic) ``near_integer_29_1`` locks through the helper word and holds lock over 8192 cycles, but G ends at 552.0 against 554.1 ± 1.6 codes, so the case stays open in ``signoff/pending``. ``sweep_29_1`` reads −53.7 dBc on the same word.
    * - DR-11
      - R·C1 is 2.3 µs, so the zero sits 11 times below crossover, not five, and the settling tail is about 2 µs. After a band search the 256 fast LMS cycles end while the detector error is still about 1.7 ns, so G learns nothing and lock rises with G at its preset.
      - Blocks frac_spur after lock
      - Start the fast cycles only after outside has cleared and early has taken both values, raise lock only after they end, and budget acquisition from the real settling tail.
-     - Built in the RTL (``sequencer``, ``dtc_lms``), which agrees with the model's Logic on every cycle in the lockstep bench, and the model's lock_time row includes it. The logic bench's case is not built yet. The loop bench shows the tail: from a 100 ps step at tt, the error overshoots to +28 ps at 0.5 µs and still moves about 0.3 ps a cycle at 0.7 µs.
+     - Built in the RTL (``sequencer``, ``dtc_lms``), which agrees with the model's Logic on every cycle in the lockstep bench, and the model's lock_time row includes it. In the logic bench (``signoff sim signoff/pll.toml logic`` at commit f104bce, RTL under test, no cycle differing from the model's Logic) ``learned_at_lock_ss_hot`` passes, with G at 384.4 when lock rises against 361.7 and the preset 550. The loop bench shows the tail: from a 100 ps step at tt, the error overshoots to +28 ps at 0.5 µs and still moves about 0.3 ps a cycle at 0.7 µs.
    * - DR-12
      - A flip-flop used as the early/late sampler decides tens of picoseconds away from true coincidence, and this shifts with corner and mismatch. Against a bleed range of about ±19 ps the rest freezes the sign and leaves a sawtooth near −18 dBc.
      - Blocks frac_spur
      - Use a symmetric arbiter, measure its threshold at each corner and with mismatch, give that offset to the model's early bit, and size the bleed range to cover it with the pump's offset.
-     - Still open. Design runs of the detector put the early threshold within ±5 ps of zero at tt, ss_hot and ff_cold; no bench measures it with mismatch, and the model does not use it yet.
+     - The model bench measures the threshold on the loop's own edges at each corner (+10.0, +15.2 and +7.6 ps at tt, ss_hot and ff_cold), and the offset bench at each corner and in five mismatch samples at tt (−2.3 to +30.8 ps), whole run of 14e4970. In the logic bench (``signoff sim signoff/pll.toml logic`` at commit f104bce, RTL under test, no cycle differing from the model's Logic) the trim cases at each corner's measured threshold, at the worst sample's offset (+17.55 ps) and at a 25 ps pump offset pass, with the bleed within one code of balance (−13 against −13.40 at 25 ps).
    * - DR-13
      - The logic launches carry and code half a period before edge k on the assumption that the carry lengthens the interval ending at k. If the divider applies it to the next interval, every carry leaves an error of one oscillator period, and a loop bench on F = 0 cannot show it.
      - Breaks lock on fractional channels
@@ -81,7 +81,7 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - A retune with apply changes N but keeps the old band, so vctrl can settle past the control range with the pump's matching and Kvco outside their limits, and lock stays high.
      - Breaks the bandwidth, spur and jitter rows
      - With auto_band set, apply drops lock and runs hold, band search and close with the new word. The logic bench needs a retune across bands.
-     - Built in the RTL (``sequencer``, ``band_search``, ``regs``), and the lockstep bench runs a retune from 29.2 to 29.9 with auto_band in a closed loop against the model. The logic bench's retune across bands is not built yet.
+     - Built in the RTL (``sequencer``, ``band_search``, ``regs``), and the lockstep bench runs a retune from 29.2 to 29.9 with auto_band in a closed loop against the model. In the logic bench (``signoff sim signoff/pll.toml logic`` at commit f104bce, RTL under test, no cycle differing from the model's Logic) ``retune_across_bands`` (2.905 to 3.015 GHz) drops lock, searches again, relocks on band 2, which holds the target, and G converges to 531.6 against 532.9 ± 1.6 codes.
    * - DR-15
      - No figure observes clk_out, so a buffer that loses its swing at ss_hot passes every row.
      - Unusable output clock
@@ -116,7 +116,7 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - Hold settles through vhold's 8.5 kΩ and the filter's 15.5 kΩ into C1 in about 3.6 µs, not 1 µs, so the first band trial counts about 7 MHz low.
      - Uses DR-3's margin, lock time
      - Hold long enough in the sequencer and in the model's lock time.
-     - Fixed in the model. The model's sequencer holds vctrl at vhold through the measured hold resistance and the filter's R into C1 before its first band trial, with its settle counts in model/constants.toml, and the model bench's lock_time includes it (26 to 33 µs over the channels in design runs at commit b5aaa69). The logic bench's band-search cases are not built yet.
+     - Fixed in the model. The model's sequencer holds vctrl at vhold through the measured hold resistance and the filter's R into C1 before its first band trial, with its settle counts in model/constants.toml, and the model bench's lock_time includes it (26 to 33 µs over the channels in design runs at commit b5aaa69). The logic bench's band-search cases pass at ss_hot and ff_cold with the RTL under test (commit f104bce).
    * - DR-22
      - With the measured Icp and Kvco, a linear model puts the bandwidth at 1.14 to 1.48 MHz at ff_cold, 1% inside the limit.
      - Bandwidth at risk

@@ -240,9 +240,9 @@ Verification
 Logic bench
 -----------
 
-The logic bench (``benches/logic.py``, ``make logic``) closes the logic around the model's analog side, ``model.discrete.Analog``, at each corner's measured parameter set. The sets are the model bench's own, kept in ``tests/cases/parameters_CORNER.json`` by ``make logic-parameters``, so the LMS learns against the transistor DTC's simulated curve and the trim works against the loop's own measured offset and threshold. The RTL runs in Icarus under cocotb through ``RtlLogic`` (``rtl/tb/rtl_logic.py``), and the model's ``Logic`` runs beside it on the same detector outputs. With ``make logic LOGIC=model`` the model's ``Logic`` stands in for the RTL, which checks the cases themselves.
+The logic bench (``benches/logic.py``, ``make logic``) closes the logic around the model's analog side, ``model.discrete.Analog``, at each corner's measured parameter set. The sets are the model bench's own, kept in ``tests/cases/parameters_CORNER.json`` by ``make logic-parameters``, so the LMS learns against the transistor DTC's simulated curve and the trim works against the loop's own measured offset and threshold. The RTL runs in Icarus under cocotb as ``pll_logic_harness``, driven through ``RtlLogic``, and the model's ``Logic`` runs beside it on the same detector outputs and register writes. With ``make logic LOGIC=model`` the model's ``Logic`` stands in for the RTL, which checks the cases themselves.
 
-Every case checks its own outcome, and a case that misses stays in the list and counts in ``failures``. A case that can't run to its end (for example because an interface it needs is missing) also counts, and the bench then prints no ``code_wraps`` or ``model_mismatches`` and exits non-zero.
+Every case checks its own outcome, and a case that misses stays in the list and counts in ``failures``. A case also fails on any cycle where the RTL and the model's ``Logic`` differ. A case stopped by an error (a slip past the model's limit, for example) counts too, and the bench then prints no ``code_wraps`` or ``model_mismatches`` and exits non-zero.
 
 .. list-table::
    :header-rows: 1
@@ -271,7 +271,7 @@ Every case checks its own outcome, and a case that misses stays in the list and 
      - The trim holds within one code of balance and lock holds, with each corner's measured threshold, with the offset bench's worst mismatch sample (an offset of 17.55 ps) and with a pump offset of 25 ps (DR-6, DR-12).
    * - ``retune_nint_boundary``
      - tt
-     - 2.999 to 3.001 GHz by FREQ_INT, FREQ_FRAC and CTRL.apply, with lock held throughout (DR-9).
+     - 2.999 to 3.001 GHz by FREQ_INT, FREQ_FRAC and CTRL.apply without auto_band, with lock held throughout and the mean modulus on the new word (DR-9).
    * - ``retune_across_bands``
      - tt
      - 2.905 to 3.015 GHz with auto_band. Lock drops, the band is searched again, the loop relocks on a band that holds the target, and G converges on the new word (DR-14).
@@ -283,10 +283,38 @@ Every case checks its own outcome, and a case that misses stays in the list and 
      - A 2 ns reference phase jump in lock raises loss and drops lock, and the loop relocks.
    * - ``bad_register_words``
      - tt
-     - A word above 30.2 and one below 29.0, a band override of 4 and a G past code 1023 are each flagged in STATUS, and the moduli, the band and lock stay those of the running word.
+     - In lock at 3.015 GHz, in this order: DTC_GAIN 1100 clips the code and raises cal_fail, and the loop locks again once the learned G is written back. A band override of 4 launches band 3 and raises band_clamped, and a relock after the override is released returns to the searched band. A word above 30.2 and one below 29.0, each applied with auto_band, raise word_clamped, launch only the moduli of 30.2 and 29.0, and relock with the mean modulus on the clamped word. Each flag must clear when 1 is written to it.
 
-G is read from the launched codes rather than from a register. Over a window on one word, the content is rebuilt from F and the carries (the modulus less Nint), and a straight-line fit of code against content gives G. The corner's G is the code at which the DTC's delay above code 0 reaches one oscillator period, and G must lie within the codes that move that delay by 1 ps, which is the residue that −40 dBc allows.
+G is read from the launched codes rather than from a register. Over a window on one word, the content is rebuilt from F and the carries (the modulus less Nint), and a straight-line fit of code against content gives G. The corner's G is the code at which the DTC's delay above code 0 reaches one oscillator period, and G must lie within the codes that move that delay by 1 ps, which is the residue that −40 dBc allows. An applied Nint is taken to reach the launched modulus three cycles after the CTRL write, as the pipeline launches it.
 
-A code wrap is counted at every cycle whose code has moved against the direction that the previous carry sets by more than 33 codes (the fast gear's step of 32 codes and one of rounding), because the content falls only at a carry, and at every cycle whose code is 1023 while cal_fail is low. Every jump between the two ends of the range that a wrap would make is caught this way. ``model_mismatches`` counts the cycles in which any output (code, modulus, band, hold, pump, bleed) or flag (lock, loss, cal_fail, search_done) of the RTL differs from the model's ``Logic``.
+A code wrap is counted at every cycle whose code has moved against the direction that the previous carry sets by more than 33 codes (the fast gear's step of 32 codes and one of rounding), because the content falls only at a carry, and at every cycle whose code is 1023 while cal_fail is low. Every jump between the two ends of the range that a wrap would make is caught this way. Note that a G of 1023 or more can launch exactly 1023 without a clip, so ``bad_register_words`` clears cal_fail only after G has been written back.
+
+``model_mismatches`` counts the cycles in which any output (code, modulus, band, hold, pump, bleed, icp) or flag of the RTL differs from the model's ``Logic``. The flags are lock, loss, cal_fail and search_done from the ports, and word_clamped and band_clamped from a STATUS read on both sides every cycle. Every register read a case makes is compared as well.
 
 ``reset_unknowns`` is read from the whole logic's Icarus reset test (``make -C rtl reset``), which the bench refuses to read unless that test covers ``pll_logic``.
+
+Results
+~~~~~~~
+
+The run below is ``signoff sim signoff/pll.toml logic`` on the code of commit f104bce, with the RTL as the logic under test. The 40 cases took 325,625 cycles, every one of them compared with the model's ``Logic``, and the bench took 1.07 CPU minutes with the reset test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Value
+   * - failures
+     - 2 (``gain_preset_ss_hot``, ``near_integer_29_1``)
+   * - model_mismatches
+     - 0
+   * - code_wraps
+     - 0
+   * - calfail_flagged
+     - 1
+   * - reset_unknowns
+     - 0
+
+The two misses are the LMS's own, and the RTL and the model agree on them cycle for cycle. ``gain_preset_ss_hot`` ends with G at 363.0 codes against 361.7 ± 1.1, as the slow sign-LMS wanders over 361.5 to 365 in the last 2048 cycles. ``near_integer_29_1`` ends at 552.0 against 554.1 ± 1.6, the error that G keeps from the 384 helper cycles, since F = 1 gives G almost no toggles afterwards (the floor of DR-24). Both cases passed on the model's ``Logic`` as it stood before the RTL was merged (``make logic LOGIC=model`` at commit 59b9ffc, G 360.7 and 552.9), with margins already under a code. The spur of the same word stays at −53.7 dBc in ``sweep_29_1``.
+
+The planted fault ``tests/faults/logic_code_unclipped.patch`` drops the code's saturation in the accumulator's launch stage, so a product past 1023 wraps to its low ten bits. With it applied to a copy of the tree the bench read code_wraps 1427, model_mismatches 1740 and failures 4 (``impossible_calibration`` and ``bad_register_words`` added), so ``dtc_never_wraps`` catches it.
