@@ -176,7 +176,7 @@ Logic
 - The worst word's spur still moves with the seed of the reference jitter, which the review asks to hold within 2 dB (DR-24). On the nominal tt set the worst of 29 + 1, 29 + 300 and 29 + 65535 over three seeds spans 3.6 dB at 0.5 ps an edge and 6.7 dB at 4.7 ps, and the model bench's tt run spans 6.2 dB. The spread is G's: a near-integer word moves by about 5 dB a code at tt, and over the K = 384 helper cycles one early bit a cycle cannot place G better than about σ/√(0.053·K) divided by a code, 1.4 codes rms at tt with 3.8 ps. Longer helpers would push the near-integer words past the 40 µs lock time. Both seed tests stay in tests/test_model_discrete.py as expected failures.
 - The model added the pump's UP/DN mismatch over the reset pulse on top of the measured zero-charge offset, which already holds it (−1.1 ps at tt, −1.8 ps at ss_hot and −0.1 ps at ff_cold on the sets of the model bench's runs at b7a4428). The constant charge now makes the net charge zero at the static offset, so the mismatch only sets the two slopes.
 - The model's Logic launched each code with the G of the same update, which the RTL cannot do: its product stage forms the code one edge before the launch from the G of the edge before that, so a move of G reaches the code two updates later, and so does a change of word or Nint. The model now runs the accumulator's pipeline as the RTL does. The rows move by a few dB either way, within the seed spread above, but on the nominal tt set at 4.7 ps an edge seed 1 left 29 + 1 at G = 869 and −40.7 dBc, so that seed test is now a listed miss. Over 12 seeds the three near-integer words read above −45 dBc in 2 of 36 runs before and 5 of 36 after, and in 5 of 36 with a lag of one update, so a shorter pipeline was not built.
-- With the RTL in the logic bench (commit f104bce, no cycle differing from the model's Logic), G ended 1.3 codes above the ss_hot target in ``gain_preset_ss_hot`` (363.0 against 361.7 ± 1.1), as the slow sign-LMS wanders over 3.5 codes, and 2.1 codes below it on F = 1 at tt in ``near_integer_29_1`` (552.0 against 554.1 ± 1.6), the error left by the 384 helper cycles. Both passed by under a code before the model took the RTL's two-update path from G to the code. No fix has been tried, and the spur on 29 + 1 still reads −53.7 dBc.
+- With the RTL in the logic bench (commit f104bce, no cycle differing from the model's Logic), G ended 1.3 codes above the ss_hot target in ``gain_preset_ss_hot`` (363.0 against 361.7 ± 1.1), as the slow sign-LMS wanders over 3.5 codes, and 2.1 codes below it on F = 1 at tt in ``near_integer_29_1`` (552.0 against 554.1 ± 1.6), the error left by the 384 helper cycles. Both passed by under a code on the model's Logic as it stood before the RTL was merged (commit 59b9ffc). No fix has been tried, and the spur on 29 + 1 still reads −53.7 dBc.
 
 Closed loop
 -----------
