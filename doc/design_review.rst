@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before circuits existed, by working concrete cases through it. The first round gave DR-1 to DR-9, the second DR-10 to DR-15, a reading of the first landed loop DR-16 to DR-22, and a reading of the model, the two-run fallback and the netlists, with a whole run of CI on a clean clone, DR-23 to DR-28. Each row keeps the failing case, how much it matters, the fix, and the test or run that covers it. Where the part that carries the fix is not built yet, the row names that part, and the case stands in ``signoff/pending`` until it is.
+The plan was reviewed twice before circuits existed, by working concrete cases through it. The first round gave DR-1 to DR-9, the second DR-10 to DR-15, a reading of the first landed loop DR-16 to DR-22, and a reading of the model, the two-run fallback and the netlists, with a whole run of CI on a clean clone, DR-23 to DR-28, and a reading of lock at every corner and the model agreement DR-29 and DR-30. Each row keeps the failing case, how much it matters, the fix, and the test or run that covers it. Where the part that carries the fix is not built yet, the row names that part, and the case stands in ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,13 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - frac_spur and calibration at ss_hot
      - Measure the offset with the loop's own edges, bring it near zero or widen the trim, and hold the trim's range against it at every corner and sample.
      - Fixed in the benches; the circuit is unchanged. The detector driven with the loop's own edges (benches/detector_edges.py: the reference through refbuf and the DTC, fdiv from the divider chain with the top level's loads) shows the early threshold moving with the zero-charge point, since both sit behind the same input flip-flops, so the trim nulls only their difference. The model bench measures both that way at each corner, in one transient with the bleed off, and takes them as its static offset and threshold; the offset bench holds the bleed's reach, from a transient with the bleed at each end, at least 3 ps beyond its own offset in the rows trim_margin (every corner) and trim_margin_mismatch (five samples). In the whole ``make test`` run of commit 14e4970 (schematic) the model bench read an offset of 3.03, 7.00 and 1.06 ps (zero charge +13.04, +22.22 and +8.66 ps less threshold +10.01, +15.22 and +7.60 ps) at tt, ss_hot and ff_cold, and the offset bench an offset of 3.98, 7.67 and 3.64 ps against a reach of about ±27.0, ±23.8 and ±30.5 ps, so trim_margin reads 23.2, 16.4 and 27.1 ps; the inverter-driven deck gives +5.86, +10.21 and +4.11 ps of zero charge. In the five samples the offset lies at −6.9 to +17.6 ps and trim_margin_mismatch reads 12.7 to 27.8 ps. The bleed's settling after a change of code is not measured yet and is left to the logic's trim.
+   * - DR-29
+     - model_agreement compares the settling run with a model whose detector and pump come from a held run of the same behavioural deck, so it is met for a model that carries no row. Run from the settling run's start on the model bench's parameter sets, the model that carries the rows differs by 20.4, 34.7 and 10.9% at tt, ss_hot and ff_cold, all of it the loop's own offset (+13.0, +22.2 and +8.7 ps), which the behavioural divider does not give the detector (+1.1, −3.8 and +5.9 ps).
+     - model_agreement met for the wrong model
+     - Give fdiv at the detector dref's driver and load, give the settling run that driver on transistors, and compare with the model built by the model bench's own measurement functions from block runs at the corner.
+     - Open (``dr29-agreement-rows-model`` in ``signoff/pending``). The buffer and the comparison on block runs were designed and run at tt and ss_hot, but the loop bench then took 28.1 and 28.6 CPU minutes before the whole logic joined the run, too close to a bench run's 30 CPU minutes, so they are not in the product yet.
+   * - DR-30
+     - The model's trim moves the bleed at once every 16-cycle window, but while the pump sources, the sink mirror's gate is held at ground, so the first sinking code takes 1.1 to 2.0 µs to settle and keeps the wrong sign for about 0.64 µs at every corner (bleed step runs of 0, −1, −2, +1, −1 codes, schematic).
+     - Trim and LMS on transistors
+     - Keep the sink mirror biased through the sign change, measure the bleed's step response at every corner and give the model's bleed that response.
+     - Open (``dr30-bleed-settling`` in ``signoff/pending``). A bleed whose legs are all steered between vctrl and the replica node settled every one-code step in 6.1 to 14.4 ns and held the pump's rows, but the model bench's alignment run at ff_cold then found no operating point within its 5 CPU minutes, so it is not in the product yet.

@@ -78,6 +78,7 @@ Detector, pump and filter
 - The model bench's measurement on the loop's own edges had two alignment runs, a DC run and two transients of about 20 cycles, nine of them settling cycles, about 10 CPU minutes at tt of the bench's 29.4 (design run, signoff sim model at tt, commit 61b5ec3), and the two planted filter faults run the model bench at three corners each. The model takes only the zero-charge point and the threshold, so it now makes one alignment run and one transient with the bleed off, on errors 2.5 ps apart over every corner's threshold and zero-charge point, and the trim's reach and trim_margin at each corner went to the offset bench, which already ran in the samples. That run read +12.98 ps of zero charge and +9.97 ps of threshold at tt against +13.47 and +10.07 ps interpolated between the two ends, and the bench took 26.5 CPU minutes.
 - The nine settling cycles were there for the divider edge that comes before the first reference edge. Each run now moves its first reference edge whole periods earlier, onto the divider's first edge as the alignment run saw it (benches/detector_edges.py, start), and where the pad cannot go early enough, an extra pad edge at 1.2 ns ends that divider edge's pulse. With the pad held low from the start, so that the first rise could come at 0.2 ns, the DTC gave no edge for that rise, since it needs a fall before it: the first alignment run at tt read two reference edges for three cycles and stopped. The pad now starts high and falls at 0.2 ns, 1 ns before the earliest rise. At tt the first pulses read 270 ps UP and 369 ps DN against about 10 ns of DN before, and the last two of four settling cycles differ by 0.01 to 0.03 fC. A scratch run at tt with the first cycle planned at −450 ps, which needs the extra edge, read a 584 ps UP pulse at it and settled within 0.03 fC by the third cycle after. With four settling cycles (nine when the check fails) the model bench read +13.04 ps and +10.01 ps at tt, within 0.06 ps of the nine-cycle run, and took 21.9 CPU minutes; the offset bench read trim_margin 23.2 ps and took 7.9 (design runs on the code of the next commit, tt only).
 - The first whole run with four settling cycles (commit 57cac77, stopped during its offset runs) failed in the third mismatch sample: its +15 run still differed by 1.94 fC between the last two of nine settling cycles, where a whole run of the code of commit 61b5ec3 had needed sixteen. The operating point, which every stepping method misses so that ngspice finds it by a transient, had left DN on, so the pump's nodes started at rest with DN on and the first comparison came at 9.8 ns, the divider's first edge. The model bench at ff_cold had UP on at its operating point and was run again with nine cycles after 8.24 fC. Of the nineteen alignment runs of that run, seven began with UP or DN on. Holding the detector's reset low through the operating point with .ic cleared both flip-flops at ff_cold (the first settling cycles within 0.02 fC), but the third sample's alignment run then did not find its operating point within 5 CPU minutes, nor in the 7 minutes of a second try, which was then stopped. The alignment run now reads UP and DN at its operating point, which the next run's deck shares, and a run that starts with either on settles for sixteen cycles from the start; the others keep four. In the whole run of commit 14e4970, eight of the nineteen transients on the loop's own edges started with UP or DN on (the model bench at ff_cold and the offset bench at ff_cold and in samples 2, 3 and 5) and took sixteen cycles, no run was made again, and the model bench took 20.4, 18.2 and 24.1 CPU minutes, the offset bench 5.7 to 14.8, and the whole run 83 minutes of wall time.
+- The bleed's first sinking code took 1.69, 2.03 and 1.28 µs to reach 90% at tt, ss_hot and ff_cold, and a step from +1 to −1 codes 1.44, 1.72 and 1.10 µs, because the sink mirror's gate is grounded while the bleed sources (bleed step runs on the schematic, averaged over 2 ns since trapezoidal integration rings by up to ±8 nA from point to point on that deck). A dump node held by two PMOS diodes sat at 0.03 V and left the sink steps at 160 to 310 ns, and a single-diode dump at 0.65 V settled fast but put up to 3.9 fC on vctrl a step. A bleed whose every leg conducts and is steered between vctrl and the replica node settled every one-code step in 6.1, 14.4 and 6.3 ns and held pump_matching, ref_spur and trim_margin at every corner, but with it the model bench's alignment run at ff_cold found no operating point within its 5 CPU minutes, where the same deck with the present bleed finished within 3. It is not in the product yet, and an .ic on the steered nodes is the next thing to try.
 
 Reference buffer and DTC
 ------------------------
@@ -221,6 +222,7 @@ Model agreement
 
 - The fallback's settling run carried the behavioural oscillator's default 100 fF on vctrl and a 1.2 Vppd swing, while the oscillator loads vctrl with 1.68 pF at tt and 1.63 pF at ss_hot and swings 1.46 and 1.22 Vppd at the channel. In a scratch comparison with that run at tt (commit b7a4428), the model with the pump and filter of the model bench's functions differed from it by 3.9% of the step with 100 fF and by 8.3% with the measured load, so the settling run was not the corner's loop. The loop bench now fits both at the channel's band and vctrl (vctrl_load of the model bench and the oscillator bench's settled swing).
 - Run 1 of step_error_pct (commit 137318f, tt and ss_hot) took the detector and pump from the model bench's detector run into a held vctrl, and a drift from the slope of the behavioural oscillator's frequency before the first comparison. It read 9.80% at tt and 19.09% at ss_hot. At ss_hot the model settled 14 to 18 ps above the run from cycle 40 on: the detector run put the zero-charge point at +9.26 ps, while the settling run settles near −3.7 ps, and the 22 kHz/µs of drift was vctrl's own motion from the pump's leakage, which the model then added as a ramp that its integrator must follow. The same detector run at tt, twice with vctrl 48 µV apart (0.466148 and 0.466100 V), gave zero-charge points of +5.49 and −2.47 ps, because every cycle's net charge moved by the same 0.62 fC (62 nA). We did not find the cause, which lies in the model bench's detector deck and its operating point. Run 2 (commit c83bfdb) takes the detector and pump from the settling run's own deck with vctrl held, and no drift, and reads 2.95% at tt and 4.18% at ss_hot.
+- A buffer that gives fdiv at the detector dref's driver and load moved the loop's own zero-charge point and early threshold to −2.2 and −6.1 ps at tt. With it, and with the settling run compared against the model built from block runs at the corner, the loop bench took 28.1 and 28.6 CPU minutes at tt and ss_hot on a loaded machine, before the whole logic joined the run and added 1.4 to 3.5, so the change is not in the product yet. Most of the added time is the DTC's rebuilt curve and the detector run on the loop's own edges.
 
 Phase noise
 -----------
