@@ -71,6 +71,13 @@ def settling(time, current, start, stop, before, share=SETTLE_SHARE, tail=TAIL_S
     return final, float(grid[np.nonzero(outside)[0][-1]] - start)
 
 
+def excess_charge(time, current, start, stop, final):
+    """Charge put on vctrl from start to stop beyond the step's final current, which an instant step would leave
+    at zero; a slow step leaves a charge of the opposite sign to the step."""
+    grid, values = window(time, current, start, stop)
+    return float(np.sum(values - final) * GRID_STEP)
+
+
 def steps(time, current, launches, stop, start_current):
     """(final current, settling time) of each step launched at launches, each window ending at the next."""
     bounds = list(launches) + [stop]
@@ -200,7 +207,9 @@ def report(time, current, codes, launches, stop, start):
     for k, (begin, end) in enumerate(zip(bounds[:-1], bounds[1:])):
         try:
             final, settle = settling(time, current, begin, end, before)
-            print(f"code {codes[k]:+d} to {codes[k + 1]:+d}: {final * 1e9:+.2f} nA, 90% settling {settle * 1e9:.1f} ns")
+            extra = excess_charge(time, current, begin, end, final)
+            print(f"code {codes[k]:+d} to {codes[k + 1]:+d}: {final * 1e9:+.2f} nA, 90% settling {settle * 1e9:.1f} ns, "
+                  f"{extra * 1e15:+.3f} fC beyond an instant step")
         except BenchError as error:
             final = float(averaged(time, current, end)[0])
             print(f"code {codes[k]:+d} to {codes[k + 1]:+d}: {error}")
