@@ -16,6 +16,7 @@ SETTLE_SHARE = 0.1
 TAIL_SHARE = 0.2
 GRID_STEP = 0.1e-9
 AVERAGE = 2e-9
+EDGE_TOLERANCE = 1e-15
 
 # One-code steps either side of zero, across it both ways, and across the magnitude's carry (7 to 8) both ways
 # on each side, after the review's own steps.
@@ -36,7 +37,7 @@ def averaged(time, current, at, span=AVERAGE):
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))) or np.any(np.diff(time) <= 0):
         raise BenchError("a waveform has gaps or time that does not advance")
     at = np.atleast_1d(np.asarray(at, float))
-    if np.any(at - span < time[0]) or np.any(at > time[-1]):
+    if np.any(at - span < time[0] - EDGE_TOLERANCE) or np.any(at > time[-1] + EDGE_TOLERANCE):
         raise BenchError("an averaging span reaches outside the waveform")
     charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
     return (np.interp(at, time, charge) - np.interp(at - span, time, charge)) / span
@@ -53,7 +54,8 @@ def window(time, current, start, stop):
 def settling(time, current, start, stop, before, share=SETTLE_SHARE, tail=TAIL_SHARE):
     """Final current of the step launched at start, and the time from start after which the current stays within
     share of the step (final less before) of its final value. The final value is the mean over the last tail of
-    the window, and a step whose current still leaves the band there has not settled and fails."""
+    the window, and a step whose current still leaves the band there, or drifts by more than the band over a
+    window, has not settled and fails."""
     if not np.isfinite(before):
         raise BenchError("a step needs the current before it")
     grid, values = window(time, current, start, stop)
@@ -63,9 +65,12 @@ def settling(time, current, start, stop, before, share=SETTLE_SHARE, tail=TAIL_S
     if not band > 0:
         raise BenchError(f"the step at {start * 1e6:.3f} us does not move the current")
     outside = np.abs(values - final) > band
-    if np.any(outside[last]):
+
+    # A slow tail can stay inside a band drawn about its own mean, so its drift over a whole window counts too.
+    drift = abs(np.polyfit(grid[last] - grid[last][0], values[last], 1)[0]) * (stop - start)
+    if np.any(outside[last]) or drift > band:
         raise BenchError(f"the step at {start * 1e6:.3f} us has not settled within {(stop - start) * 1e9:.0f} ns: "
-                         f"{final * 1e9:+.2f} nA, still moving by {np.ptp(values[last]) * 1e9:.2f} nA")
+                         f"{final * 1e9:+.2f} nA, drifting {drift * 1e9:.2f} nA a window")
     if not np.any(outside):
         return final, 0.0
     return final, float(grid[np.nonzero(outside)[0][-1]] - start)
