@@ -6,6 +6,8 @@ schematic simulations. What is simulated and what is built from it:
 - tuning: settled transients of the oscillator bench at POINTS control voltages for every band that holds a
   channel, and at the two lowest, around vhold, for the others;
 - pump: DC currents into a held vctrl over the control range, off, bleed and hold, and DN at every trim code;
+- bleed settling: the bleed bench's run of code steps (benches/bleed.py), whose worst one-code step gives the
+  bleed a first-order time constant with the same 90% settling;
 - detector: one transient of the detector and pump into a held vctrl at the middle channel, both inputs driven
   through a kit inverter, with the divider edge stepped around the reference edge, which gives the reset pulse,
   and 1 ns UP and DN pulses there and at both ends of the channels' control range, which give Icp;
@@ -46,6 +48,7 @@ import dtc as dtc_bench  # noqa: E402
 import detector  # noqa: E402
 import detector_edges as edges  # noqa: E402
 from detector_edges import threshold  # noqa: E402
+import bleed as bleed_bench  # noqa: E402
 import dtc_noise  # noqa: E402
 import phase_noise  # noqa: E402
 import pllbench as pb  # noqa: E402
@@ -158,6 +161,13 @@ def bleed_step(plus, minus, codes=BLEED_CODES):
     if not np.all(step > 0):
         raise BenchError("the bleed DAC does not source for a positive code")
     return step
+
+
+def bleed_settling(where):
+    """Worst 90% settling time of a one-code bleed step and its codes, from the bleed bench's run."""
+    time, current, launches, stop, start = bleed_bench.run(where, "model_bleed", bleed_bench.CODES, bleed_bench.DWELL)
+    found = bleed_bench.steps(time, current, launches, stop, start)
+    return bleed_bench.worst_one_code(bleed_bench.CODES, found)
 
 
 def hold_point(vctrls, currents):
@@ -888,6 +898,11 @@ def measure(where, timer):
     vhold, hold_resistance = hold_point(control[near], held[near])
     timer.done("pump DC")
 
+    # bleed settling after a change of code
+    bleed_settle, bleed_worst = bleed_settling(where)
+    print(f"bleed: worst one-code step {bleed_worst[0]:+d} to {bleed_worst[1]:+d}, 90% settling {bleed_settle * 1e9:.1f} ns")
+    timer.done("bleed steps")
+
     # tuning and the channels' operating points
     tuning, used = tuning_table(where, vctrls, vhold, [n * REFERENCE_HZ for n in channels()])
     print(f"bands over the whole grid: {' '.join(map(str, used))}")
@@ -939,6 +954,7 @@ def measure(where, timer):
     parameters.icp_up, parameters.icp_dn = float(np.mean(ups)), float(np.mean(downs))
     parameters.bleed_step = float(np.mean(interpolate(control, step, operating)))
     parameters.bleed_codes = BLEED_CODES
+    parameters.bleed_tau = bleed_bench.equivalent_tau(bleed_settle)
     leakage = interpolate(control, sweeps["off"][1], operating)
     parameters.reset_pulse = found["reset_pulse"]
     # The loop's own edges set the threshold and the zero-charge point; the inverter-driven deck's are printed
@@ -996,7 +1012,8 @@ def measure(where, timer):
     figures.update({
         "icp_up_ua": parameters.icp_up * 1e6, "icp_dn_ua": parameters.icp_dn * 1e6,
         "icp_spread_pct": 100 * (max(ups + downs) - min(ups + downs)) / parameters.icp,
-        "bleed_step_na": parameters.bleed_step * 1e9, "leakage_na": float(np.max(np.abs(leakage))) * 1e9,
+        "bleed_step_na": parameters.bleed_step * 1e9, "bleed_tau_ns": parameters.bleed_tau * 1e9,
+        "leakage_na": float(np.max(np.abs(leakage))) * 1e9,
         "reset_pulse_ps": parameters.reset_pulse * 1e12,
         "static_offset_ps": parameters.static_offset * 1e12, "early_threshold_ps": parameters.early_threshold * 1e12,
         "offset_ps": own["offset"] * 1e12, "charge_slope_ua": own["slope"] * 1e6,

@@ -62,7 +62,7 @@ def check(p):
         raise ModelError(f"expected Parameters, got {type(p).__name__}")
     for name in ("icp_up", "icp_dn", "r", "c1", "c2", "hold_resistance", "lock_window"):
         _number(p, name, above=0)
-    for name in ("bleed_step", "reset_pulse", "c_vctrl", "reference_jitter"):
+    for name in ("bleed_step", "bleed_tau", "reset_pulse", "c_vctrl", "reference_jitter"):
         _number(p, name, low=0)
     for name in ("vhold", "control_low", "control_high", "early_threshold", "static_offset"):
         _number(p, name)
@@ -217,6 +217,12 @@ class Analog:
         self.hold_step = expm(held * PERIOD)
         self.hold_mean = (np.linalg.solve(held, self.hold_step - np.eye(2)) / PERIOD)[1]
 
+        # bleed: the current at the start of the period (settled at the first code), and how much of a step
+        # is left after one period
+        self.bleed = None
+        self.bleed_left = math.exp(-PERIOD / p.bleed_tau) if p.bleed_tau > 0 else 0.0
+        self.bleed_mean = p.bleed_tau / PERIOD * (1 - self.bleed_left) if p.bleed_tau > 0 else 0.0
+
         self.v1 = self.v2 = float(vctrl)
         self.phase = 0.0
         self.target = 0
@@ -273,6 +279,13 @@ class Analog:
         seen = self.edge if error >= 0 else self.edge - 1
         detector = Detector(error, error > p.early_threshold, abs(error) > p.lock_window, seen)
 
+        # bleed over the period, first order towards its code's current
+        target = drive.bleed * p.bleed_step
+        if self.bleed is None:
+            self.bleed = target
+        bleed = target + (self.bleed - target) * self.bleed_mean
+        self.bleed = target + (self.bleed - target) * self.bleed_left
+
         # pump and filter over the period
         if drive.hold:
             start = np.array([self.v1 - p.vhold, self.v2 - p.vhold])
@@ -284,7 +297,7 @@ class Analog:
                 up = p.reset_pulse + max(-error, 0.0)
                 down = p.reset_pulse + max(error, 0.0)
                 self.v2 += (p.icp_up * up - p.icp_dn * down + self.offset_charge) / self.c_node
-                current = drive.bleed * p.bleed_step
+                current = bleed
             level = (p.c1 * self.v1 + self.c_node * self.v2) / self.c_total
             difference = self.v2 - self.v1
             settled = current * p.r * p.c1 / self.c_total

@@ -16,6 +16,9 @@ class Parameters:
     icp_dn: float = 80e-6
     bleed_step: float = 14.7e-9
     bleed_codes: int = 15
+    # first-order time constant of the bleed after a change of code; 0, as in sets saved before it was
+    # measured, moves the bleed at once
+    bleed_tau: float = 0.0
     reset_pulse: float = 200e-12
 
     # filter: series R into C1, C2 across; c_vctrl is the oscillator's own load on vctrl

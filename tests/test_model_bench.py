@@ -491,6 +491,17 @@ class Save(unittest.TestCase):
             bench.save(Parameters(oscillator_noise=(1e6, 1e-10)), path)
             self.assertEqual(bench.load(path).oscillator_noise, (1e6, 1e-10))
 
+    def test_set_saved_before_the_bleed_lag_loads_with_an_instant_bleed(self):
+        parameters = Parameters(tuning={0: (np.array([0.35, 1.4]), np.array([2.8e9, 2.95e9]))}, bleed_tau=6e-9)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "parameters.json"
+            bench.save(parameters, path)
+            self.assertEqual(bench.load(path).bleed_tau, 6e-9)
+            data = json.loads(path.read_text())
+            del data["bleed_tau"]
+            path.write_text(json.dumps(data))
+            self.assertEqual(bench.load(path).bleed_tau, 0.0)
+
     def test_round_trip(self):
         parameters = Parameters(tuning={0: (np.array([0.35, 1.4]), np.array([2.8e9, 2.95e9]))}, corner="tt")
         with tempfile.TemporaryDirectory() as folder:

@@ -98,6 +98,29 @@ class Filter(unittest.TestCase):
         mean = (p.c1 * analog.v1 + p.c2 * analog.v2) / total
         self.assertAlmostEqual(mean - 0.7, 10 * p.bleed_step * 50 * discrete.PERIOD / total, delta=1e-9)
 
+    def test_bleed_follows_its_time_constant(self):
+        # 50 periods of 10 ns against a 100 ns lag leave the charge short by the step times tau
+        for tau, short in ((0.0, 0.0), (100e-9, 100e-9 * (1 - math.exp(-5)))):
+            with self.subTest(tau=tau):
+                p = dataclasses.replace(self.p, bleed_tau=tau)
+                analog = discrete.Analog(p, vctrl=0.7)
+                analog.step(discrete.Drive(code=0, modulus=29, band=1, hold=False, pump=True, bleed=0))
+                drive = discrete.Drive(code=0, modulus=29, band=1, hold=False, pump=True, bleed=10)
+                start = (p.c1 * analog.v1 + p.c2 * analog.v2) / (p.c1 + p.c2)
+                for _ in range(50):
+                    analog.target = analog.phase
+                    analog.step(drive)
+                total = p.c1 + p.c2
+                mean = (p.c1 * analog.v1 + p.c2 * analog.v2) / total
+                expected = 10 * p.bleed_step * (50 * discrete.PERIOD - short) / total
+                self.assertAlmostEqual(mean - start, expected, delta=0.002 * expected)
+
+    def test_bleed_lag_starts_settled_at_the_first_code(self):
+        p = dataclasses.replace(self.p, bleed_tau=1e-6)
+        analog = discrete.Analog(p, vctrl=0.7)
+        analog.step(discrete.Drive(code=0, modulus=29, band=1, hold=False, pump=True, bleed=-4))
+        self.assertAlmostEqual(analog.bleed, -4 * p.bleed_step, delta=1e-15)
+
     def test_hold_settles_through_both_resistors_into_c1(self):
         p = self.p
         analog = discrete.Analog(p, vctrl=0.0)
@@ -368,6 +391,44 @@ class Trim(unittest.TestCase):
         code_ps = p.bleed_step * discrete.PERIOD / p.icp * 1e12
         logic, after = settled(p, 29, 24248, gain=845)
         self.assertLess(abs(np.median(after.error[-500:]) * 1e12 - 5), code_ps)
+
+
+class BleedLag(unittest.TestCase):
+    """The trim against the bleed's measured settling: the bleed bench's worst one-code step at each corner over
+    ln 10 (signoff sim signoff/pll.toml bleed, schematic, commit d0ba9d9), on the nominal sets with the detector
+    offsets that the model bench measured on the loop's own edges (whole run of commit 14e4970)."""
+
+    TAU = {"tt": 2.65e-9, "ss_hot": 6.25e-9, "ff_cold": 2.74e-9}
+    OFFSET = {"tt": 3.03e-12, "ss_hot": 7.00e-12, "ff_cold": 1.06e-12}
+    WORDS = ((29, 24248), (30, 13107), (29, 0))
+    SLOW = 1e-6
+
+    def distances(self, tau_of):
+        """How far the held code lies from balance, in codes, for every corner and word."""
+        found = {}
+        for corner, offset in self.OFFSET.items():
+            base = discrete.nominal(corner)
+            p = dataclasses.replace(base, bleed_tau=tau_of(corner), static_offset=base.early_threshold + offset)
+            code = p.bleed_step * discrete.PERIOD / p.icp
+            for word in self.WORDS:
+                logic, _, _ = discrete.settled(p, *word, None, 8192, 20000, discrete.CONSTANTS)
+                self.assertTrue(logic.trim_held)
+                found[corner, word] = abs(logic.bleed + offset / code)
+        return found
+
+    def test_trim_holds_within_a_code_with_the_measured_lag(self):
+        for case, distance in self.distances(self.TAU.get).items():
+            with self.subTest(case=case):
+                self.assertLessEqual(distance, 1.0)
+
+    def test_a_lag_like_the_old_bleed_breaks_it(self):
+        found = self.distances(lambda corner: self.SLOW)
+        self.assertGreater(max(found.values()), 1.0)
+
+    def test_negative_or_missing_lag_fails(self):
+        for value in (-1e-9, float("nan"), None):
+            with self.assertRaises(ModelError):
+                discrete.check(dataclasses.replace(discrete.nominal(), bleed_tau=value))
 
 
 class StepResponse(unittest.TestCase):
