@@ -14,6 +14,8 @@ VCTRL = 0.9
 BIT_EDGE = edges.BIT_EDGE
 SETTLE_SHARE = 0.1
 TAIL_SHARE = 0.2
+HALF_SHARE = 0.2
+CODE_SPREAD = 0.5
 GRID_STEP = 0.1e-9
 AVERAGE = 2e-9
 EDGE_TOLERANCE = 1e-15
@@ -106,6 +108,27 @@ def worst_one_code(codes, found):
     if not single:
         raise BenchError("the sequence holds no step of one code")
     return max(single)
+
+
+def units(codes, currents, share=HALF_SHARE, spread=CODE_SPREAD):
+    """Current of one code on each side (sourcing, sinking), refused when a code's current lies more than spread of
+    its side's unit from code times that unit, or the two sides differ by more than share. A side that has not
+    settled within a step can still look settled on a wrong current, which these catch."""
+    codes, currents = np.asarray(codes, int), np.asarray(currents, float)
+    if codes.shape != currents.shape or codes.ndim != 1 or not np.all(np.isfinite(currents)):
+        raise BenchError("each code needs one finite current")
+    if not (np.any(codes > 0) and np.any(codes < 0)):
+        raise BenchError("the sequence must hold codes of both signs")
+    source = float(np.mean(currents[codes > 0] / codes[codes > 0]))
+    sink = float(np.mean(currents[codes < 0] / codes[codes < 0]))
+    if not (source > 0 and sink > 0) or max(source, sink) > (1 + share) * min(source, sink):
+        raise BenchError(f"one code sources {source * 1e9:.2f} nA and sinks {sink * 1e9:.2f} nA")
+    unit = np.where(codes < 0, sink, np.where(codes > 0, source, (source + sink) / 2))
+    off = np.abs(currents - codes * unit) / unit
+    if np.any(off > spread):
+        worst = int(np.argmax(off))
+        raise BenchError(f"code {codes[worst]:+d} gives {currents[worst] * 1e9:+.2f} nA, {off[worst]:.2f} of a code off its side's line")
+    return source, sink
 
 
 def samples(time, current, start, stop, first=10e-9):
@@ -227,13 +250,15 @@ def body(review=False):
     codes, dwell = (REVIEW_CODES, REVIEW_DWELL) if review else (CODES, DWELL)
     time, current, launches, stop, start = run(where, "bleed_steps", codes, dwell)
     found = report(time, current, codes, launches, stop, start)
+    source, sink = units(codes, [start] + [final for final, _ in found])
     settle, worst = worst_one_code(codes, found)
-    print(f"worst one-code step: {worst[0]:+d} to {worst[1]:+d}")
+    print(f"one code: {source * 1e9:.2f} nA sourced, {sink * 1e9:.2f} nA sunk; worst one-code step: {worst[0]:+d} to {worst[1]:+d}")
 
     pb.figure("settle_ns", settle * 1e9)
     pb.figure("settle_any_ns", max(value for _, value in found) * 1e9)
     pb.figure("tau_ns", equivalent_tau(settle) * 1e9)
-    pb.figure("step_na", abs(found[0][0] - start) * 1e9)
+    pb.figure("source_na", source * 1e9)
+    pb.figure("sink_na", sink * 1e9)
     pb.figure("cpu_minutes", pb.child_cpu_minutes())
 
 

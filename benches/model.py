@@ -167,6 +167,7 @@ def bleed_settling(where):
     """Worst 90% settling time of a one-code bleed step and its codes, from the bleed bench's run."""
     time, current, launches, stop, start = bleed_bench.run(where, "model_bleed", bleed_bench.CODES, bleed_bench.DWELL)
     found = bleed_bench.steps(time, current, launches, stop, start)
+    bleed_bench.units(bleed_bench.CODES, [start] + [final for final, _ in found])
     return bleed_bench.worst_one_code(bleed_bench.CODES, found)
 
 

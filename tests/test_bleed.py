@@ -119,6 +119,37 @@ class Worst(unittest.TestCase):
                 bleed.equivalent_tau(bad)
 
 
+class Units(unittest.TestCase):
+    CODES = [0, -1, -2, 1, -1, 0, 8, 7, -8]
+
+    def currents(self, source, sink):
+        return [code * (source if code > 0 else sink) for code in self.CODES]
+
+    def test_each_side_in_either_order(self):
+        for source, sink in ((15e-9, 15.6e-9), (15.6e-9, 15e-9)):
+            found = bleed.units(self.CODES, self.currents(source, sink))
+            np.testing.assert_allclose(found, (source, sink), rtol=1e-9)
+
+    def test_a_dead_or_swapped_side_fails(self):
+        for source, sink in ((15e-9, 0.0), (15e-9, -15e-9), (0.0, 15e-9), (15e-9, 7.5e-9)):
+            with self.assertRaises(BenchError):
+                bleed.units(self.CODES, self.currents(source, sink))
+
+    def test_one_code_off_its_line_fails(self):
+        currents = self.currents(15e-9, 15e-9)
+        currents[2] = -15e-9
+        with self.assertRaises(BenchError):
+            bleed.units(self.CODES, currents)
+
+    def test_garbled_or_one_sided_input_fails(self):
+        with self.assertRaises(BenchError):
+            bleed.units(self.CODES, self.currents(15e-9, 15e-9)[:-1])
+        with self.assertRaises(BenchError):
+            bleed.units([0, 1, 2], [0.0, 15e-9, 30e-9])
+        with self.assertRaises(BenchError):
+            bleed.units(self.CODES, [np.nan] * len(self.CODES))
+
+
 class Sources(unittest.TestCase):
     def test_sign_and_magnitude_bits(self):
         text = bleed.code_sources([0, -1, 7, -8], [1e-6, 2e-6, 3e-6])
