@@ -67,7 +67,44 @@ Detector, pump and filter
 
 - The model's static offset (5.8 ps at tt) came from a deck with both detector inputs driven through a kit inverter, while the loop's transistor cycles put zero charge at +13.7 ps (DR-28). The offset bench drives the detector with the loop's own edges, the reference through refbuf and the DTC and fdiv from the divider chain with pll_top's loads. In a design run at tt (before commit 342e701, three settling cycles and a 2.5 ps grid) it put the zero-charge point at +14.0 ps and the early threshold at +9.9 ps, so both moved by about 8.5 ps against the inverter-driven deck's 5.8 and 1.0 ps. Both sit behind the same input flip-flops, so a skew of the inputs moves them together, and the offset that the trim must null (zero charge less threshold) stayed at 4.1 ps against about 4.8 ps. At ss_hot fdiv rises in 127 ps (20 to 80%) and dref in 78 ps, both full swing. fdiv carries the next cell's modulus input and 10 fF of wire and is driven by the TSPC cell's small modout inverter. The slower edge likely makes the DN flip-flop switch later after fdiv's vdd/2 crossing than the UP flip-flop after dref's, which no run has separated yet. At ss_hot (offset bench, commit 63b806c) the zero-charge point reads +23.6 ps, the threshold +15.5 ps and the offset 8.1 ps, against a reach of +23.1 and −22.9 ps, so the trim margin is 15.0 ps. The circuit was not changed, since the tt design run leaves 21.8 ps (reach +25.9 and −27.1 ps about the offset) and ss_hot 15.0 ps against the row's 3 ps.
 - The first offset runs judged cycles from the third on. At ss_hot the pump and bias were still settling from the deck's start then, and the third cycle read 1.1 fC off the line through the later ones. The deck now settles for five cycles.
-- A run that switched the bleed from 0 to +15 codes between cycles moved the net charge by only 0.2 to 0.7 fC within four cycles at ss_hot, against about 1.5 fC for a settled bleed, and the fitted zero-charge point fell outside its own errors. The bleed's 15 nA units (L = 4 µm sources behind switches at vdd) take much longer than a few cycles to settle after a code change. Each end of the reach is now measured in a run with the bleed held from the start. The trim's first window is 16 cycles (160 ns), and the model moves the bleed current at once, so the bleed's settling after a step is open and has not been measured.
+- A run that switched the bleed from 0 to +15 codes between cycles moved the net charge by only 0.2 to 0.7 fC within four cycles at ss_hot, against about 1.5 fC for a settled bleed, and the fitted zero-charge point fell outside its own errors. The bleed's 15 nA units (L = 4 µm sources behind switches at vdd) take much longer than a few cycles to settle after a code change. Each end of the reach is now measured in a run with the bleed held from the start. The bleed's settling was measured later and fixed (see the next note).
+- The offset trim moves the bleed by one code at most every 16 cycles (160 ns), but the first bleed took microseconds to follow a code (DR-30). While it sourced, xmsm3 held the sink mirror's gate at ground, so the first sinking code had to charge the mirror's two W = 1, L = 8 gates from the magnitude DAC's own 15 nA a unit, and every other change of the sink magnitude moved that gate with a C/gm of about 0.3 µs. The bleed bench (benches/bleed.py) runs the bias cell and the pump with UP and DN off, the filter held at 0.9 V through an ammeter, and the code driven through the logic's 1 kΩ with 50 ps edges. It reads the current averaged over 2 ns, because trapezoidal integration rang by up to ±8 nA from one time point to the next on this deck. Single time points read +6.8 nA at ff_cold where the averaged current was +0.5 to +1.8 nA, which is likely where the review's own +6.8 nA and its overshoot to −20.5 nA at tt came from. The review's sequence on the first bleed, at 4 µs a code (``signoff sim design/benches.toml bleed_review`` at commit 0ff654d, schematic):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Step
+       - tt
+       - ss_hot
+       - ff_cold
+     * - 0 to −1: current at 0.16, 0.64 and 1.28 µs
+       - +1.07, +1.17, −8.33 nA
+       - +0.93, +0.11, −5.06 nA
+       - +1.06, +1.65, −19.50 nA
+     * - 0 to −1: settled current, 90% settling
+       - −15.55 nA, 1690 ns
+       - −12.04 nA, 2028 ns
+       - −21.59 nA, 1275 ns
+     * - −1 to −2: 90% settling
+       - 372 ns
+       - 544 ns
+       - 255 ns
+     * - −2 to +1: peak in the first 20 ns, 90% settling
+       - +49.0 nA, 220 ns
+       - +45.4 nA, 256 ns
+       - +56.7 nA, 173 ns
+     * - +1 to −1: current at 0.32 µs, 90% settling
+       - +1.44 nA, 1442 ns
+       - +0.81 nA, 1724 ns
+       - +2.07 nA, 1104 ns
+
+  So every step that turns the sink on keeps the wrong sign for about 0.64 µs and settles in 1.1 to 2.0 µs, and the −2 to +1 step overshoots by three codes. We tried two circuits before the one kept, each measured with ``signoff sim signoff/pll.toml bleed`` at tt on the working tree.
+
+  1. A sink DAC of its own, with every leg of both DACs conducting at all times and steered by a PMOS and NMOS pair on one gate between vctrl and a dump node held by two PMOS diodes from vdd. \|Vtp\| is near 1 V in this kit, so the two diodes could not hold the node against the 0.24 µA sink and it sat at 0.03 V. The sink legs' PMOS dump switches then could not pass their current, the legs went off whenever they were dumped, and the sink steps took 160 to 310 ns.
+  2. One PMOS diode (the dump at 0.65 V at tt) and dump switches of each leg's own type. Every step settled within 8 ns, but moving the steered nodes between 0.65 V and vctrl put up to 3.9 fC on vctrl in a step, the charge of one code over 250 ns.
+
+  The bleed now dumps into the replica node, which the matching amplifier holds at vctrl, so a steered node moves by millivolts. The amplifier takes the dumped current out of the pump's source, at most 15 codes (0.3 µA at ff_cold, 0.3% of Icp). Each step's charge beyond an instant step fell to 0.72 fC at most. bleed_settling (the longest 90% settling of a one-code step, at most 80 ns) reads 6.1, 14.4 and 6.3 ns at tt, ss_hot and ff_cold (commit d0ba9d9). The planted fault bleed_sink_gate_grounded puts the grounding switch back, and the bench then fails at tt, since the first sinking code reads +0.26 nA after 600 ns.
+
 - The offset bench took 25 to 33 CPU minutes a corner, too long for a row at every corner and in five samples. On the coarse run at tt, reltol 1e-3 in place of 1e-4 took 2.9 times less CPU and moved the zero-charge point by 0.02 ps, each cycle's error by at most 0.31 ps and no early bit. The bench now makes two runs, one with the bleed held at each end: the first on a coarse grid that places the threshold and that end's zero-charge point, the second on three points about its own end's zero-charge point, placed by the bleed's DC currents, and on fine threshold points. The bleed-free zero-charge point lies between the two ends in proportion to the DC currents; with the three-run bench that measured it, this read within 0.3 ps of it at tt and within 0.1 to 1.3 ps in three mismatch samples, worked by hand from their figures.
 - Taking the reach from the bleed's DC currents over the charge slope at bleed 0 read +27.6 and −27.2 ps at tt, against +26.5 and −26.6 ps from transients with the bleed held at each end (one design run at tt with both, on the working tree before the bench went into CI). There the charge slope was 83.8 and 84.5 µA with the bleed at +15 and −15 codes, against 80.9 µA at 0; in the mismatch samples the three slopes lie within 1 to 3% with no fixed order. The cause inside the pump was not separated. The bench keeps the transients, and the DC currents only place their points.
 - The first five mismatch samples of the cheaper bench put the zero-charge point at up to +31.6 ps and the threshold past +30 ps, outside its −5 to +30 ps coarse grid, and two samples failed on it. The grid now spans −20 to +55 ps in 7.5 ps steps, with fine points 1.5 ps apart.
