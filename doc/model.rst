@@ -162,7 +162,7 @@ The state sits on the reference grid t\ :sub:`k` = k·T with T = 10 ns: the osci
 1. The reference edge comes at t\ :sub:`k` + d(code\ :sub:`k`), with d the DTC's simulated delay curve of 1024 codes.
 2. The detector error is e = (θ + f·d − Θ)/f, the reference edge time less the divider edge time, positive when the divider is early, as the loop bench prints it. The early bit is e above ``early_threshold`` (DR-12) and outside is \|e\| above ``lock_window``, which the model bench measures on the detector's own outside output at each corner.
 3. When \|e\| passes one period, the divider edge is re-paired one edge on or back, as a tri-state detector does in a cycle slip, so the error stays within one period and keeps its sign while the frequency is pulled in.
-4. The pump's charge goes onto vctrl as one impulse: Icp_up over the up pulse and Icp_dn over the down pulse, each with the reset pulse, plus a constant charge that makes the net charge zero at e = ``static_offset``. The measured static offset is the pump's zero-charge point, which already holds the UP and DN mismatch over the reset pulse, so the mismatch is counted once and only sets the two slopes. The bleed code times ``bleed_step`` flows for the whole period. With the hold switch closed the pump is off and vhold drives vctrl through ``hold_resistance``.
+4. The pump's charge goes onto vctrl as one impulse: Icp_up over the up pulse and Icp_dn over the down pulse, each with the reset pulse, plus a constant charge that makes the net charge zero at e = ``static_offset``. The measured static offset is the pump's zero-charge point, which already holds the UP and DN mismatch over the reset pulse, so the mismatch is counted once and only sets the two slopes. The bleed flows for the whole period and moves towards the code times ``bleed_step`` with the first-order time constant ``bleed_tau``, taken at its mean over the period. The model bench sets ``bleed_tau`` from the bleed bench's worst one-code step, its 90% settling time over ln 10 (2.7 to 6.3 ns over the corners), and a set saved before the field existed loads with 0, which moves the bleed at once. With the hold switch closed the pump is off and vhold drives vctrl through ``hold_resistance``.
 5. The filter follows its exact solution over the period. With a constant current I, the charge-weighted mean (C1·v1 + C2·vctrl)/(C1 + C2) rises as I·t/(C1 + C2), and the difference vctrl − v1 relaxes towards I·R·C1/(C1 + C2) with τ = R·C1·C2/(C1 + C2), about 66 ns. The held network is solved with its matrix exponential.
 6. The oscillator advances by f(band, v̄)·T, where v̄ is the exact mean of vctrl over the period and f is the band's tuning curve, so Kvco follows vctrl. A start offset and a drift in Hz can be added. Θ advances by the modulus that the edge launched.
 
