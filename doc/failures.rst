@@ -103,7 +103,45 @@ Detector, pump and filter
   1. A sink DAC of its own, with every leg of both DACs conducting at all times and steered by a PMOS and NMOS pair on one gate between vctrl and a dump node held by two PMOS diodes from vdd. \|Vtp\| is near 1 V in this kit, so the two diodes could not hold the node against the 0.24 µA sink and it sat at 0.03 V. The sink legs' PMOS dump switches then could not pass their current, the legs went off whenever they were dumped, and the sink steps took 160 to 310 ns.
   2. One PMOS diode (the dump at 0.65 V at tt) and dump switches of each leg's own type. Every step settled within 8 ns, but moving the steered nodes between 0.65 V and vctrl put up to 3.9 fC on vctrl in a step, the charge of one code over 250 ns.
 
-  The bleed now dumps into the replica node, which the matching amplifier holds at vctrl, so a steered node moves by millivolts. The amplifier takes the dumped current out of the pump's source, at most 15 codes (0.3 µA at ff_cold, 0.3% of Icp). Each step's charge beyond an instant step fell to 0.72 fC at most. bleed_settling (the longest 90% settling of a one-code step, at most 80 ns) reads 6.1, 14.4 and 6.3 ns at tt, ss_hot and ff_cold (commit d0ba9d9). The planted fault bleed_sink_gate_grounded puts the grounding switch back, and the bench then fails at tt, since the first sinking code reads +0.26 nA after 600 ns.
+  The bleed now dumps into the replica node, which the matching amplifier holds at vctrl, so a steered node moves by millivolts. The amplifier takes the dumped current out of the pump's source, at most 15 codes (0.3 µA at ff_cold, 0.3% of Icp). Each step's charge beyond an instant step fell to 0.72 fC at most. bleed_settling (the longest 90% settling of a one-code step, at most 80 ns) reads 6.1, 14.4 and 6.3 ns at tt, ss_hot and ff_cold (commit d0ba9d9). The planted fault bleed_sink_gate_grounded puts the grounding switch back, and the bench then fails at tt, since the first sinking code reads +0.26 nA after 600 ns. The pump's rows hold, each from ``signoff sim signoff/pll.toml`` on the schematic of commit d0ba9d9 (the later commits of this change leave the circuit and these benches as they are), against the whole run of commit 14e4970:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Row or figure
+       - tt
+       - ss_hot
+       - ff_cold
+     * - pump_matching (five samples at tt)
+       - 1.057% (0.900 to 1.691%)
+       - 1.651%
+       - 1.154%
+     * - The same before
+       - 1.043% (0.891 to 1.668%)
+       - 1.654%
+       - 1.155%
+     * - ref_spur
+       - −100.61 dBc
+       - −99.35 dBc
+       - −104.31 dBc
+     * - The same before
+       - −100.6 dBc
+       - −99.37 dBc
+       - −104.3 dBc
+     * - Pump bench static offset
+       - +5.16 ps
+       - +9.61 ps
+       - +3.05 ps
+     * - trim_margin (reach at +15 and −15 codes)
+       - 25.03 ps (+29.16, −28.00 ps)
+       - 18.09 ps (+25.67, −24.74 ps)
+       - 29.72 ps (+33.25, −31.76 ps)
+     * - The same before
+       - 23.22 ps (+27.20, −26.81 ps)
+       - 16.41 ps (+24.08, −23.46 ps)
+       - 27.10 ps (+30.74, −30.24 ps)
+
+  The reach grew by about 6%, because the current dumped into the replica node also moves the source current that UP pulses deliver.
 
 - The offset bench took 25 to 33 CPU minutes a corner, too long for a row at every corner and in five samples. On the coarse run at tt, reltol 1e-3 in place of 1e-4 took 2.9 times less CPU and moved the zero-charge point by 0.02 ps, each cycle's error by at most 0.31 ps and no early bit. The bench now makes two runs, one with the bleed held at each end: the first on a coarse grid that places the threshold and that end's zero-charge point, the second on three points about its own end's zero-charge point, placed by the bleed's DC currents, and on fine threshold points. The bleed-free zero-charge point lies between the two ends in proportion to the DC currents; with the three-run bench that measured it, this read within 0.3 ps of it at tt and within 0.1 to 1.3 ps in three mismatch samples, worked by hand from their figures.
 - Taking the reach from the bleed's DC currents over the charge slope at bleed 0 read +27.6 and −27.2 ps at tt, against +26.5 and −26.6 ps from transients with the bleed held at each end (one design run at tt with both, on the working tree before the bench went into CI). There the charge slope was 83.8 and 84.5 µA with the bleed at +15 and −15 codes, against 80.9 µA at 0; in the mismatch samples the three slopes lie within 1 to 3% with no fixed order. The cause inside the pump was not separated. The bench keeps the transients, and the DC currents only place their points.
