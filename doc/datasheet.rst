@@ -450,7 +450,7 @@ A tri-state detector of sky130_fd_sc_hd__dfrtp_1 flip-flops with a reset delay, 
 
 In five mismatch samples at tt the spur is −106.3 to −99.5 dBc and the static offset −4.1 to +23.4 ps.
 
-The bleed DAC is two 4-bit current-steering halves, PMOS units of 15 nA (at tt) that source and NMOS units that sink from a mirror of their own, with s4 choosing the half that reaches vctrl. Every leg conducts all the time and is steered into vctrl or into the replica node, which the matching amplifier holds at vctrl, so no mirror gate moves when the code changes and a steered node moves by millivolts. A change of one code then settles in nanoseconds, including a change across zero and the 7 to 8 carry, well inside the 16 cycles (160 ns) that the offset trim waits between steps. The table gives the bleed bench's figures (``signoff sim signoff/pll.toml bleed``, schematic, commit COMMIT), with the first bleed's slowest step beside them for comparison.
+The bleed DAC is two 4-bit current-steering halves, PMOS units of 15 nA (at tt) that source and NMOS units that sink from a mirror of their own, with s4 choosing the half that reaches vctrl. Every leg conducts all the time and is steered into vctrl or into the replica node, which the matching amplifier holds at vctrl, so no mirror gate moves when the code changes and a steered node moves by millivolts. A change of one code then settles in nanoseconds, including a change across zero and the 7 to 8 carry, well inside the 16 cycles (160 ns) that the offset trim waits between steps. The table gives the bleed bench's figures (``signoff sim signoff/pll.toml bleed``, schematic, commit f21a909), with the first bleed's slowest step beside them for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -462,7 +462,7 @@ The bleed DAC is two 4-bit current-steering halves, PMOS units of 15 nA (at tt) 
    * - One code, sourced and sunk
      - 14.90, 15.56 nA
      - 10.73, 11.19 nA
-     - 20.74, 21.65 nA
+     - 20.74, 21.66 nA
    * - Worst 90% settling of a one-code step (bleed_settling)
      - 6.1 ns
      - 14.4 ns
