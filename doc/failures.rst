@@ -142,6 +142,8 @@ Detector, pump and filter
        - 27.10 ps (+30.74, −30.24 ps)
 
   The reach grew by about 6%, because the current dumped into the replica node also moves the source current that UP pulses deliver.
+- With the steered bleed, the model bench stopped at ff_cold on its alignment run on the loop's own edges (``signoff sim signoff/pll.toml model --corner ff_cold`` at commit f21a909): every stepping method failed on the operating point, and the transient that ngspice then runs had not finished after the run's 5 CPU minutes. The same deck, with only the pump swapped back to the earlier bleed, finished its transient operating point and the run within 3 CPU minutes, while the steered bleed's deck had not finished after 400 s, so the new bleed is the cause. The offset bench's two alignment runs at ff_cold, with the bleed held at +15 and −15 codes, found their operating points in 96 and 103 CPU seconds on the steered bleed. Not fixed yet: the model bench's rows at ff_cold are listed in signoff/pending. Still to try are an .ic on the bleed's steered nodes and on bleed_sink_gate, and a run at ff_cold of the model bench with the bleed held at a non-zero code through its alignment.
+- At tt and ss_hot the model bench measured the bleed's lag (bleed_tau 2.65 and 6.25 ns) in 0.16 and 0.14 CPU minutes, and read frac_spur −50.26 and −44.68 dBc and lock_time 36.79 and 38.41 µs (commit f21a909, schematic), against −42.67 and −44.73 dBc and 36.9 and 38.31 µs in the whole run of 14e4970. The fractional spur's change is not the bleed's doing. On the same saved parameter set at tt with the lag set to 0, frac_spur reads −42.68 dBc, and word 29 + 1 on seed 1 reads −42.7, −45.1, −54.3, −42.7 and −42.7 dBc with lags of 0, 1, 2.65, 5 and 10 ns, as G ends at 550 or 553 codes after the helper word. So a small change in the trim's path moves the worst word by up to 12 dB, as in the seed spread of the open list.
 
 - The offset bench took 25 to 33 CPU minutes a corner, too long for a row at every corner and in five samples. On the coarse run at tt, reltol 1e-3 in place of 1e-4 took 2.9 times less CPU and moved the zero-charge point by 0.02 ps, each cycle's error by at most 0.31 ps and no early bit. The bench now makes two runs, one with the bleed held at each end: the first on a coarse grid that places the threshold and that end's zero-charge point, the second on three points about its own end's zero-charge point, placed by the bleed's DC currents, and on fine threshold points. The bleed-free zero-charge point lies between the two ends in proportion to the DC currents; with the three-run bench that measured it, this read within 0.3 ps of it at tt and within 0.1 to 1.3 ps in three mismatch samples, worked by hand from their figures.
 - Taking the reach from the bleed's DC currents over the charge slope at bleed 0 read +27.6 and −27.2 ps at tt, against +26.5 and −26.6 ps from transients with the bleed held at each end (one design run at tt with both, on the working tree before the bench went into CI). There the charge slope was 83.8 and 84.5 µA with the bleed at +15 and −15 codes, against 80.9 µA at 0; in the mismatch samples the three slopes lie within 1 to 3% with no fixed order. The cause inside the pump was not separated. The bench keeps the transients, and the DC currents only place their points.
