@@ -23,8 +23,16 @@ xdiv3 vdd vss clk3 vdd vdd clk4 mod3 div_tspc
 xrefbuf vdd vss ref_in refclk refbuf
 xdtc vdd vss refclk dref c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ib_dtc dtc
 
+* divider buffer at the detector
+* The detector's div input gets the same driver and load as dref, because fdiv straight from the TSPC cell's
+* modout rose in 127 ps against dref's 78 ps and held the loop's zero-charge point 9 to 25 ps off.
+xnfdiv_b fdiv_b fdiv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, about the detector clock pin's load on fdiv
+xpfdiv_b fdiv_b fdiv vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnfdiv_pfd fdiv_pfd fdiv_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the DTC's output inverter (xnout, xpout)
+xpfdiv_pfd fdiv_pfd fdiv_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * detector, pump and filter
-xpfd vdd vss dref fdiv up upb dn dnb early outside pfd
+xpfd vdd vss dref fdiv_pfd up upb dn dnb early outside pfd
 xcp vdd vss up upb dn dnb vctrl ib_cp vhold hold t0 t1 t2 s0 s1 s2 s3 s4 cp
 xlpf vctrl vss lpf
 
@@ -35,6 +43,9 @@ cw_vctrl vctrl vss 25f
 cw_fdiv fdiv vss 10f
 cw_refclk refclk vss 10f
 cw_dref dref vss 5f
+cw_fdiv_b fdiv_b vss 1f
+* the DTC's own 2 fF on out and dref's 5 fF of wire
+cw_fdiv_pfd fdiv_pfd vss 7f
 cw_up up vss 4f
 cw_upb upb vss 4f
 cw_dn dn vss 4f

@@ -18,6 +18,9 @@ STEP = 100e-12
 SPAN = 0.8e-6
 TUNING_POINTS = 201
 
+# The band's gain is read this far either side of the run's vctrl
+TUNING_SPAN = 0.05
+
 # The model's own operating point must be the run's: its band, and its vctrl within this
 VCTRL_TOLERANCE = 1e-3
 
@@ -127,17 +130,67 @@ def line_tuning(band, vctrl, slope, target, low, high):
 
 
 def loop_parameters(where, tuning, vhold, control, blocks, load, dtc, source):
-    """The model's parameters for one loop run: blocks from pump_and_filter, the oscillator's vctrl
-    load, and a DTC that is straight between its simulated end points (delay0 and step, s)."""
-    delay0, step = dtc
+    """The model's parameters for one loop run: the detector, pump and filter figures of blocks, the
+    oscillator's vctrl load, and the DTC either as a whole curve of CODES delays (s) or as a line
+    between its simulated end points, given as (delay0, step)."""
+    delays = np.asarray(dtc, float)
+    if delays.shape == (2,):
+        delays = delays[0] + delays[1] * np.arange(CODES)
+    elif delays.shape != (CODES,):
+        raise AgreementError(f"the DTC needs {CODES} delays or an end point and a step, got {delays.size} values")
     p = Parameters(tuning=tuning, vhold=vhold, control_low=control[0], control_high=control[1], c_vctrl=load,
-                   dtc_delay=delay0 + step * np.arange(CODES), reference_jitter=0.0, pump_noise=0.0,
+                   dtc_delay=delays, reference_jitter=0.0, pump_noise=0.0,
                    corner=where.name, temperature=where.temp + 273.15, source=source, **blocks)
     try:
         discrete.check(p)
     except discrete.ModelError as error:
         raise AgreementError(f"the measured parameters do not make a model: {error}") from None
     return p
+
+
+def pump_figures(offsets, charge, up, down):
+    """UP and DN currents (A) and the reset pulse (s) of a detector run on the model bench's pulse plan, one rest
+    cycle and then LONG_PULSES, read as the model bench reads its pulse runs at the ends of the control range."""
+    bench = model_bench()
+    icp_up, icp_dn = bench.pulse_currents(offsets, charge)
+    return {"icp_up": float(icp_up), "icp_dn": float(icp_dn), "reset_pulse": bench.reset_pulse(up, down)}
+
+
+def tuning_slope(vctrls, frequencies_ghz):
+    """The band's gain in Hz/V over a few points around the operating point, by a line fitted to them."""
+    control, hertz = model_bench().tuning_curve(vctrls, frequencies_ghz)
+    return float(np.polyfit(control, hertz, 1)[0])
+
+
+def corner_blocks(where, band, vctrl, span=TUNING_SPAN):
+    """The figures that a step response needs from block runs at the corner, made by the model bench's own
+    measurement functions at the run's band and vctrl.
+
+    They are: the detector's zero-charge point and early threshold on the loop's own edges with the bleed off,
+    Icp and the reset pulse from the pulse plan's run of the detector and pump, the filter's R, C1 and C2, the
+    band's gain from two oscillator bench runs span either side of vctrl, and the DTC's curve rebuilt from its
+    simulated codes. The vctrl load and vhold come from the loop bench's own fit, which uses the same functions.
+    """
+    bench = model_bench()
+    started = pb.child_cpu_minutes()
+    own = bench.edges.zero_and_threshold(where, vctrl, "agreement_edges")
+    offsets, _, charge, up, down = bench.detector_run(where, "agreement_pulses", vctrl, [0.0] + bench.LONG_PULSES, 1)
+    blocks = pump_figures(offsets, charge, up, down)
+    blocks |= {"static_offset": own["zero"], "early_threshold": own["threshold"]}
+    blocks |= dict(zip(("r", "c1", "c2"), bench.filter_fit(where)))
+    points = [vctrl - span, vctrl + span]
+    slope = tuning_slope(points, [bench.vco_bench.frequency_ghz(where, band, point) for point in points])
+    codes = bench.dtc_codes()
+    delays, _, _, _ = bench.dtc_bench.run_codes(where, "agreement_dtc", codes, bench.DTC_SETTINGS)
+    measured = dict(zip(codes, delays))
+    curve = bench.rebuild_curve(measured)
+    rebuild = bench.rebuild_check(measured, curve)
+    print(f"# block runs at vctrl {vctrl:.4f} V on band {band}: zero charge {own['zero'] * 1e12:+.2f} ps and early "
+          f"threshold {own['threshold'] * 1e12:+.2f} ps on the loop's own edges, UP {blocks['icp_up'] * 1e6:.2f} uA, "
+          f"DN {blocks['icp_dn'] * 1e6:.2f} uA, reset pulse {blocks['reset_pulse'] * 1e12:.0f} ps, Kvco "
+          f"{slope / 1e6:.1f} MHz/V, DTC rebuild within {rebuild * 1e12:.3f} ps of its check codes; "
+          f"{pb.child_cpu_minutes() - started:.2f} CPU minutes", flush=True)
+    return blocks, slope, curve
 
 
 def model_errors(p, nint, frac, band, vctrl, first_error, cycles, offset_hz, drift, gain, content):
@@ -175,24 +228,30 @@ def compare(where, p, run, start, name):
 def direct(run, nint, frac, content, control, target):
     """step_error_pct of the direct transistor run against the model started from it.
 
-    run holds the direct run's logic, band, start card and reference edges, its vctrl, Kvco (slope,
-    Hz/V), frequency offset and drift at the end of its preset, G, the DTC's delay0 and step, and its
-    detector errors (s). The detector and pump come from the whole transistor deck with vctrl held,
-    started as the run was. The oscillator is the transistor one, so its tuning is a line of the run's
-    own slope through its vctrl and the target, and vhold is the value that the run's band search used.
+    run holds the direct run's logic, band, start card and reference edges, its vctrl, frequency offset and drift
+    at the end of its preset, G, and its detector errors (s). The model is the one that the loop bench compares
+    with its settling run, from block runs at the corner (corner_blocks), its tuning a line of the measured gain
+    through the run's vctrl and the target, and vhold the value that the run's band search used. The model
+    assembled from the run's own deck with vctrl held is printed beside it as a diagnostic.
     """
     import fallback
 
     where = pb.corner()
     started = time.process_time() / 60 + pb.child_cpu_minutes()
-    held = fallback.held_run(where, run["logic"], run["band"], (pb.ROOT / "analog" / "pll_top.spice").read_text(),
-                             run["start"], run["fall"] + STEP, run["rise"] + STEP, run["vctrl"], "held")
-    blocks = detector_figures(*held) | dict(zip(("r", "c1", "c2"), model_bench().filter_fit(where)))
-    load = model_bench().vctrl_load(where, run["band"], run["vctrl"])
-    tuning = line_tuning(run["band"], run["vctrl"], run["slope"], target, *control)
-    p = loop_parameters(where, tuning, Parameters().vhold, control, blocks, load, run["dtc"],
-                        f"the direct loop run's own block runs at {where.name}, {model_bench().revision()}")
     start = {"nint": nint, "frac": frac, "band": run["band"], "vctrl": run["vctrl"], "offset_hz": run["offset_hz"],
              "drift": run["drift"], "gain": run["gain"], "content": content}
+    load = model_bench().vctrl_load(where, run["band"], run["vctrl"])
+    blocks, kvco, curve = corner_blocks(where, run["band"], run["vctrl"])
+    p = loop_parameters(where, line_tuning(run["band"], run["vctrl"], kvco, target, *control), Parameters().vhold,
+                        control, blocks, load, curve,
+                        f"the model bench's measurement functions on block runs at {where.name}, {model_bench().revision()}")
     pb.figure("step_error_pct", compare(where, p, run["errors"], start, "direct"))
+
+    held = fallback.held_run(where, run["logic"], run["band"], (pb.ROOT / "analog" / "pll_top.spice").read_text(),
+                             run["start"], run["fall"] + STEP, run["rise"] + STEP, run["vctrl"], "held")
+    fitted = detector_figures(*held) | {name: blocks[name] for name in ("r", "c1", "c2")}
+    own = loop_parameters(where, line_tuning(run["band"], run["vctrl"], run["slope"], target, *control),
+                          Parameters().vhold, control, fitted, load, run["dtc"],
+                          f"the direct loop run's own block runs at {where.name}, {model_bench().revision()}")
+    pb.figure("self_fitted_error_pct", compare(where, own, run["errors"], start, "direct_self_fitted"))
     pb.figure("model_cpu_minutes", time.process_time() / 60 + pb.child_cpu_minutes() - started)

@@ -1,5 +1,5 @@
 """Detector and pump into a held vctrl, driven by the loop's own edges: the reference through refbuf and the DTC,
-the divider edge from the div_cml and div_tspc chain at N = 29.
+the divider edge from the div_cml and div_tspc chain at N = 29 through the buffer at the detector.
 
 For the offset bench (measure), two transients, one with the bleed held at each end of its range, give the
 zero-charge point and charge slope at each end, so the bleed's reach, and the early threshold from both; the
@@ -159,8 +159,14 @@ xdiv3 vdd 0 clk3 vdd vdd clk4 mod3 div_tspc
 rp0 high p0 1k
 rp1 0 p1 1k
 
+* divider buffer at the detector, as in pll_top
+xnfdiv_b fdiv_b fdiv 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfdiv_b fdiv_b fdiv vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnfdiv_pfd fdiv_pfd fdiv_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpfdiv_pfd fdiv_pfd fdiv_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * detector and pump, output held
-xpfd vdd 0 dref fdiv up upb dn dnb early outside pfd
+xpfd vdd 0 dref fdiv_pfd up upb dn dnb early outside pfd
 cearly early 0 2f
 coutside outside 0 2f
 xcp vdd 0 up upb dn dnb pump_out ib_cp vhold hold t0 t1 t2 s0 s1 s2 s3 s4 cp
@@ -175,6 +181,8 @@ cw_outn outn 0 12f
 cw_fdiv fdiv 0 10f
 cw_refclk refclk 0 10f
 cw_dref dref 0 5f
+cw_fdiv_b fdiv_b 0 1f
+cw_fdiv_pfd fdiv_pfd 0 7f
 cw_up up 0 4f
 cw_upb upb 0 4f
 cw_dn dn 0 4f
@@ -188,18 +196,19 @@ cw_vhold vhold 0 20f
 .ic v(xcp.replica)={vctrl:.6f}
 .control
 set num_threads=1
-save v(ref_in) v(refclk) v(dref) v(fdiv) v(early) v(up) v(dn) i(vprobe)
+save v(ref_in) v(refclk) v(dref) v(fdiv) v(fdiv_pfd) v(early) v(up) v(dn) i(vprobe)
 tran 5p {stop:.6e} 0 10p
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(ref_in) v(refclk) v(dref) v(fdiv) v(early) v(up) v(dn) i(vprobe)
+wrdata {name}.txt v(ref_in) v(refclk) v(dref) v(fdiv) v(fdiv_pfd) v(early) v(up) v(dn) i(vprobe)
 .endc
 """)
 
 
 def cycles(time, dref, fdiv, level, count, skip=0):
-    """Detector error of each reference edge at dref against fdiv, and the bounds halfway between dref edges,
-    leaving out the first skip edges (an early pad edge that is no cycle of the plan)."""
+    """Detector error of each reference edge at dref against the divider edge at the detector's own input (fdiv_pfd),
+    and the bounds halfway between dref edges, leaving out the first skip edges (an early pad edge that is no cycle of
+    the plan)."""
     rising = pb.crossings(time, dref, level, rising=True)
     if len(rising) != count + skip:
         raise BenchError(f"{len(rising)} reference edges at the detector for {count} cycles and {skip} early edges")
@@ -310,7 +319,7 @@ def run(where, name, vctrl, parts, aligned):
         pb.run(where, name, text, minutes=20)
         wave = pb.waveforms(where.folder / f"{name}.txt")
         time, level = wave["time"], where.vdd / 2
-        errors, bounds = cycles(time, wave["v(dref)"], wave["v(fdiv)"], level, count, skip=int(early))
+        errors, bounds = cycles(time, wave["v(dref)"], wave["v(fdiv_pfd)"], level, count, skip=int(early))
         # bound k - 1 to bound k holds cycle k
         charge = pump_bench.charges(time, wave["i(vprobe)"], bounds[:count - 1])
         slip = phase_slip(errors, settle)
@@ -366,8 +375,8 @@ def alignment(where, vctrl, name, bleed=0):
            minutes=5)
     wave = pb.waveforms(where.folder / f"{name}.txt")
     time, level = wave["time"], where.vdd / 2
-    errors, bounds = cycles(time, wave["v(dref)"], wave["v(fdiv)"], level, ALIGN_CYCLES)
-    return Aligned(settled_error(errors), *first_edge_and_delay(time, wave["v(dref)"], wave["v(fdiv)"], level,
+    errors, bounds = cycles(time, wave["v(dref)"], wave["v(fdiv_pfd)"], level, ALIGN_CYCLES)
+    return Aligned(settled_error(errors), *first_edge_and_delay(time, wave["v(dref)"], wave["v(fdiv_pfd)"], level,
                                                                 pad_rises([0.0] * ALIGN_CYCLES)),
                    detector_set(wave["v(up)"], wave["v(dn)"], level))
 

@@ -385,7 +385,7 @@ def first_edge(where, logic, band, start, top, step=None):
     deck = loop.top_deck(where, logic, band, 15e-9, "first.txt", start, top=top)
     loop.run(where, "first", deck if step is None else with_step(deck, step), 15e-9)
     wave = pb.waveforms(where.folder / "first.txt")
-    edges = pb.crossings(wave["time"], wave["v(fdiv)"], where.vdd / 2, rising=True)
+    edges = pb.crossings(wave["time"], wave[loop.DIVIDER_AT_DETECTOR], where.vdd / 2, rising=True)
     if len(edges) == 0:
         raise pb.BenchError("the divider gave no edge in the first 15 ns")
     before = wave["time"] < edges[0]
@@ -411,7 +411,7 @@ def place_reference(where, logic, band, start, top, first, error, dtc, name, ste
         wave = pb.waveforms(where.folder / f"{probe}.txt")
         reference = pb.crossings(wave["time"], wave["v(xpll.dref)"], where.vdd / 2, rising=True)
         reference = reference[reference > rise]
-        divider = pb.crossings(wave["time"], wave["v(fdiv)"], where.vdd / 2, rising=True)
+        divider = pb.crossings(wave["time"], wave[loop.DIVIDER_AT_DETECTOR], where.vdd / 2, rising=True)
         if len(reference) == 0 or len(divider) == 0:
             raise pb.BenchError(f"{probe}: no edge at the detector")
         miss = (reference[0] - divider[0]) - error
@@ -423,7 +423,7 @@ def place_reference(where, logic, band, start, top, first, error, dtc, name, ste
 
 def edges_of(wave, level, rise, first):
     reference = pb.crossings(wave["time"], wave["v(xpll.dref)"], level, rising=True)
-    divider = pb.crossings(wave["time"], wave["v(fdiv)"], level, rising=True)
+    divider = pb.crossings(wave["time"], wave[loop.DIVIDER_AT_DETECTOR], level, rising=True)
     return reference[reference > rise], divider[divider > first - loop.PERIOD / 2]
 
 
@@ -497,7 +497,7 @@ def held_run(where, logic, band, top_text, start, fall, rise, vctrl, name, step=
     level = where.vdd / 2
     reference = pb.crossings(wave["time"], wave["v(xpll.dref)"], level, rising=True)
     reference = reference[reference > rise][:len(HELD_PLAN)]
-    divider = pb.crossings(wave["time"], wave["v(fdiv)"], level, rising=True)
+    divider = pb.crossings(wave["time"], wave[loop.DIVIDER_AT_DETECTOR], level, rising=True)
     if len(reference) != len(HELD_PLAN):
         raise pb.BenchError(f"{name}: {len(reference)} reference edges, not {len(HELD_PLAN)}")
     errors = detector.errors_ps(reference, divider, loop.PERIOD) * 1e-12
@@ -621,22 +621,35 @@ def main():
     pb.figure("fallback_static_offset_ps", float(np.mean(errors[-detector.WINDOW:])))
     pb.figure("fallback_cpu_minutes", settle_cpu)
 
-    # The model starts from the settling run's own state. Its detector and pump come from the same
-    # deck with vctrl held at the run's start, so they see the loop's own edges, and its filter and
-    # DTC from the filter fit and the end codes that gave G. The behavioural oscillator has no slow
-    # state of its own, so the model takes its offset at the first comparison and no drift.
-    held = held_run(where, logic, band, top.read_text(), settling.start, settling.fall + loop.STEP,
-                    settling.rise + loop.STEP, settling.vctrl, "held", SETTLE_STEP)
-    blocks = agreement.detector_figures(*held) | dict(zip(("r", "c1", "c2"), agreement.model_bench().filter_fit(where)))
+    # The model that carries the rows, built by the model bench's own measurement functions from block runs at the
+    # corner, starts from the settling run's own state (step, frequency offset, band, vctrl, G, bleed off). The
+    # behavioural oscillator has no slow state of its own, so the model takes its offset at the first comparison
+    # and no drift.
     control = (loop.CONTROL_LOW, where.vdd - loop.CONTROL_HEADROOM)
-    parameters = agreement.loop_parameters(
-        where, agreement.fitted_tuning(values, *control), vhold, control, blocks, load, (delay0, lsb),
-        f"the loop bench's own runs at {where.name}, {agreement.model_bench().revision()}")
     initial = {"nint": loop.NINT, "frac": loop.FRAC, "band": band, "vctrl": settling.vctrl,
                "offset_hz": settling.offset_hz, "drift": 0.0, "gain": gain, "content": loop.CONTENT}
+    blocks, kvco, curve = agreement.corner_blocks(where, band, settling.vctrl)
+    tuning = agreement.line_tuning(band, settling.vctrl, kvco, loop.target_ghz() * 1e9, *control)
+    parameters = agreement.loop_parameters(
+        where, tuning, vhold, control, blocks, load, curve,
+        f"the model bench's measurement functions on block runs at {where.name}, {agreement.model_bench().revision()}")
     step_error = agreement.compare(where, parameters, errors * 1e-12, initial, "settle")
-    model_cpu = cpu() - fit_cpu - settle_cpu
     pb.figure("step_error_pct", step_error)
+    pb.figure("model_static_offset_ps", parameters.static_offset * 1e12)
+    pb.figure("model_threshold_ps", parameters.early_threshold * 1e12)
+
+    # A diagnostic beside it: the model assembled from the settling run's own deck, its detector and pump from a
+    # run of that deck with vctrl held, its tuning from the same fitted curves. Only the filter fit and the loop
+    # arithmetic are independent of the run, so this figure can't stand for the model's agreement.
+    held = held_run(where, logic, band, top.read_text(), settling.start, settling.fall + loop.STEP,
+                    settling.rise + loop.STEP, settling.vctrl, "held", SETTLE_STEP)
+    fitted = agreement.detector_figures(*held) | {name: blocks[name] for name in ("r", "c1", "c2")}
+    own = agreement.loop_parameters(
+        where, agreement.fitted_tuning(values, *control), vhold, control, fitted, load, (delay0, lsb),
+        f"the loop bench's own runs at {where.name}, {agreement.model_bench().revision()}")
+    pb.figure("self_fitted_error_pct", agreement.compare(where, own, errors * 1e-12, initial, "settle_self_fitted"))
+    pb.figure("held_static_offset_ps", own.static_offset * 1e12)
+    model_cpu = cpu() - fit_cpu - settle_cpu
     pb.figure("model_cpu_minutes", model_cpu)
 
     # transistor check

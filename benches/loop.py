@@ -72,6 +72,9 @@ MINUTES_SPARE = 2
 # fails the run within a minute instead of ten, and check_operating_point stops the bench.
 OPERATING_POINT = "optran 1 1 1 10p 5n 0"
 
+# Detector errors are read at the detector's own inputs: dref, and fdiv behind its buffer
+DIVIDER_AT_DETECTOR = "v(xpll.fdiv_pfd)"
+
 # The reference starts high and falls once before its first rising edge, because the DTC resets
 # on a falling input edge.
 REFERENCE_LOW = 5e-9
@@ -223,7 +226,7 @@ def top_deck(where, logic, band, stop, record, start, top=True, fall=None, rise=
     of every save but "names".
     """
     bits = {"b0": band & 1, "b1": band >> 1}
-    vectors = "v(xpll.dref) v(fdiv) v(xpll.vctrl) i(vdd) v(clk_outp) v(clk_outn) v(xpll.outp) v(xpll.outn) v(xpll.up) v(xpll.dn)"
+    vectors = "v(xpll.dref) v(fdiv) v(xpll.fdiv_pfd) v(xpll.vctrl) i(vdd) v(clk_outp) v(clk_outn) v(xpll.outp) v(xpll.outn) v(xpll.up) v(xpll.dn)"
     late = max(0.0, stop - PRESET_WINDOW)
     tran = f".tran {step} {stop:.6e} 0 {step}\n.control\n{OPERATING_POINT}\nrun"
     if ramp > 0:
@@ -574,7 +577,7 @@ def first_divider_edge(where, logic, band, start):
     """The divider's first edge from the snapshot, in a short run of the same deck with the reference held high."""
     run(where, "first", top_deck(where, logic, band, 15e-9, "first.txt", start), 15e-9)
     wave = pb.waveforms(where.folder / "first.txt")
-    edges = pb.crossings(wave["time"], wave["v(fdiv)"], where.vdd / 2, rising=True)
+    edges = pb.crossings(wave["time"], wave[DIVIDER_AT_DETECTOR], where.vdd / 2, rising=True)
     if len(edges) == 0:
         raise pb.BenchError("the divider gave no edge in the first 15 ns")
 
@@ -620,7 +623,7 @@ def direct():
         probe = pb.waveforms(where.folder / f"{name}.txt")
         reference = pb.crossings(probe["time"], probe["v(xpll.dref)"], where.vdd / 2, rising=True)
         reference = reference[reference > rise]
-        divider = pb.crossings(probe["time"], probe["v(fdiv)"], where.vdd / 2, rising=True)
+        divider = pb.crossings(probe["time"], probe[DIVIDER_AT_DETECTOR], where.vdd / 2, rising=True)
         if len(reference) == 0 or len(divider) == 0:
             raise pb.BenchError("the probe run gave no edge at the detector")
         miss = (reference[0] - divider[0]) + STEP
@@ -634,7 +637,7 @@ def direct():
     level = where.vdd / 2
     reference = pb.crossings(wave["time"], wave["v(xpll.dref)"], level, rising=True)
     reference = reference[reference > rise]
-    divider = pb.crossings(wave["time"], wave["v(fdiv)"], level, rising=True)
+    divider = pb.crossings(wave["time"], wave[DIVIDER_AT_DETECTOR], level, rising=True)
     divider = divider[divider > first - PERIOD / 2]
     errors = detector.errors_ps(reference, divider[: len(reference) + 1], PERIOD)
     np.savetxt(where.folder / "errors.txt", errors, header="detector error per reference cycle, ps (positive: divider early)")

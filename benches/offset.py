@@ -27,7 +27,7 @@ def body():
           f"{found['minus'] * 1e12:+.2f} ps at -{edges.BLEED_CODES} (guessed {found['minus_guess'] * 1e12:+.2f} from the "
           f"DC currents), charge slopes {found['slope_plus'] * 1e6:.2f} and {found['slope_minus'] * 1e6:.2f} uA; "
           f"bleed-free point {found['zero'] * 1e12:+.2f} ps between them by the DC currents")
-    for node in ("v(ref_in)", "v(refclk)", "v(dref)", "v(fdiv)"):
+    for node in ("v(ref_in)", "v(refclk)", "v(dref)", "v(fdiv)", "v(fdiv_pfd)"):
         rise, low, high = edges.edge_figures(wave["time"], wave[node], where.vdd / 2)
         fall, _, _ = edges.edge_figures(wave["time"], wave[node], where.vdd / 2, rising=False)
         print(f"{node}: 20-80% rise {rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps, levels {low:.3f} to {high:.3f} V")

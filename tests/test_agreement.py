@@ -178,6 +178,85 @@ class ModelStart(unittest.TestCase):
                                       (100e-12, 0.6e-12), "test")
 
 
+class CornerModel(unittest.TestCase):
+    def pulses(self, up=78e-6, down=81e-6):
+        """One rest cycle and LONG_PULSES' cycles after it, with a 250 ps reset pulse and 1 ns pulses."""
+        offsets = np.array([0, 0, -1, 0, 0, 1, 0]) * 1e-9
+        rest = 0.02e-15
+        charge = np.full(7, rest)
+        charge[2] += up * 1e-9
+        charge[5] -= down * 1e-9
+        widths = np.full(7, 250e-12)
+        up_widths, down_widths = widths + 10e-12, widths.copy()
+        up_widths[2] += 1e-9
+        down_widths[5] += 1e-9
+        return offsets, charge, up_widths, down_widths
+
+    def test_pump_figures_of_known_currents(self):
+        found = agreement.pump_figures(*self.pulses())
+        self.assertAlmostEqual(found["icp_up"], 78e-6, delta=1e-12)
+        self.assertAlmostEqual(found["icp_dn"], 81e-6, delta=1e-12)
+        self.assertAlmostEqual(found["reset_pulse"], 250e-12, delta=1e-18)
+        swapped = agreement.pump_figures(*self.pulses(81e-6, 78e-6))
+        self.assertAlmostEqual(swapped["icp_up"], 81e-6, delta=1e-12)
+
+    def test_a_swapped_pump_or_short_run_fails(self):
+        offsets, charge, up, down = self.pulses()
+        with self.assertRaises(agreement.pb.BenchError):
+            agreement.pump_figures(offsets, -charge, up, down)
+        with self.assertRaises(agreement.pb.BenchError):
+            agreement.pump_figures(offsets[:-1], charge[:-1], up[:-1], down[:-1])
+
+    def test_tuning_slope_of_a_known_line(self):
+        vctrls = [0.55, 0.65]
+        self.assertAlmostEqual(agreement.tuning_slope(vctrls, [2.9 + 0.12 * v for v in vctrls]) / 1e6, 120.0, places=6)
+        with self.assertRaises(agreement.pb.BenchError):
+            agreement.tuning_slope(vctrls, [2.95, 2.94])
+        with self.assertRaises(agreement.pb.BenchError):
+            agreement.tuning_slope(vctrls, [2.95, float("nan")])
+
+    def test_loop_parameters_take_a_whole_curve(self):
+        where = types.SimpleNamespace(name="tt", temp=27.0)
+        p = discrete.nominal()
+        blocks = {name: getattr(p, name) for name in ("icp_up", "icp_dn", "reset_pulse", "static_offset", "r", "c1", "c2")}
+        curve = 100e-12 + 0.6e-12 * np.arange(1024) + 0.2e-12 * np.sin(np.arange(1024) / 100)
+        made = agreement.loop_parameters(where, p.tuning, 0.45, (0.35, 1.40), blocks, 1.5e-12, curve, "test")
+        np.testing.assert_array_equal(made.dtc_delay, curve)
+        with self.assertRaises(agreement.AgreementError):
+            agreement.loop_parameters(where, p.tuning, 0.45, (0.35, 1.40), blocks, 1.5e-12, curve[:-1], "test")
+
+
+class Sensitivity(unittest.TestCase):
+    """The comparison on a set near the model bench's at tt (1.5 pF on vctrl, +13 ps of zero-charge point)."""
+
+    def setUp(self):
+        self.p = dataclasses.replace(discrete.nominal(), c_vctrl=1.5e-12, static_offset=13e-12)
+        self.band, self.vctrl = self.p.operating_point(29 + 24248 / 65536)
+        self.gain = discrete.gain_from_curve(self.p, 29 + 24248 / 65536)
+        self.run = self.errors(self.p)
+
+    def errors(self, p):
+        return agreement.model_errors(p, 29, 24248, self.band, self.vctrl, -STEP, 80, 0.0, 0.0, self.gain, 0)
+
+    def share(self, **changes):
+        return agreement.step_error_pct(self.run, self.errors(dataclasses.replace(self.p, **changes)))
+
+    def test_pump_current_off_by_thirty_percent(self):
+        low = self.share(icp_up=0.7 * self.p.icp_up, icp_dn=0.7 * self.p.icp_dn)
+        high = self.share(icp_up=1.3 * self.p.icp_up, icp_dn=1.3 * self.p.icp_dn)
+        self.assertGreater(low, 20)
+        self.assertGreater(high, 10)
+
+    def test_static_offset_off_by_thirty_percent_of_the_step(self):
+        for offset in (self.p.static_offset + 0.3 * STEP, self.p.static_offset - 0.3 * STEP):
+            with self.subTest(offset=offset):
+                self.assertGreater(self.share(static_offset=offset), 20)
+
+    def test_the_offset_of_the_review_case_shows(self):
+        # the behavioural divider's +1.1 ps against the loop's own +13.0 ps at tt
+        self.assertGreater(self.share(static_offset=1.1e-12), 10)
+
+
 class DetectorFigures(unittest.TestCase):
     def cycles(self, offset=4e-12, up=78e-6, down=80e-6):
         """A pump whose charge a cycle is -I (error - offset), with I = up for late and down for early dividers."""

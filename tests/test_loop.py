@@ -135,7 +135,7 @@ class Starts(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             where = types.SimpleNamespace(folder=Path(folder))
             text = loop.quiet_top(where).read_text()
-        self.assertIn("xpfd vdd vss dref fdiv up_quiet upb_quiet dn_quiet dnb_quiet ", text)
+        self.assertIn("xpfd vdd vss dref fdiv_pfd up_quiet upb_quiet dn_quiet dnb_quiet ", text)
         self.assertIn("\nvquiet_reset xpfd.reset_n vss 0\n", text)
 
     def test_card_holds_each_node_and_kicks_a_still_tank(self):
