@@ -470,13 +470,14 @@ def bleed_free_zero(plus, minus, currents):
 
 
 # Two runs, one with the bleed held at each end, since it settles far too slowly for a change of code within a
-# run. With the bleed at +15 codes, coarse errors over every corner's threshold (+7 to +16 ps) and that end's
-# zero-charge point (about 27 ps above the bleed-free one, which lies at +9 to +24 ps), with room for mismatch,
-# which put the threshold at -4 to +31 ps and the bleed-free point at +4 to +32 ps in five samples at tt. With
-# the bleed at -15, three errors 4 ps apart about that end's zero-charge point as the DC currents put it, and
-# errors 2 ps apart about the coarse threshold. The bleed does not reach the detector, so the early bits of
-# both runs read one threshold, within 1 ps with the coarse points either side.
-COARSE_GRID = tuple(np.arange(-20, 70.1, 10) * 1e-12)
+# run. With the bleed at +15 codes, coarse errors over every corner's threshold and that end's zero-charge point
+# (about 27 ps above the bleed-free one), with room for mismatch. With fdiv's buffer in place the threshold reads
+# -6.1 ps and the bleed-free point -2.2 ps at tt; before it, five samples at tt spread them over 35 ps and 28 ps,
+# from 16 ps below the corner's own points up. With the bleed at -15, three errors 4 ps apart about that end's
+# zero-charge point as the DC currents put it, and errors 2 ps apart about the coarse threshold. The bleed does not
+# reach the detector, so the early bits of both runs read one threshold, within 1 ps with the coarse points either
+# side.
+COARSE_GRID = tuple(np.arange(-30, 60.1, 10) * 1e-12)
 FINE_GRID = tuple(np.arange(-4, 4.1, 2) * 1e-12)
 REACH_GRID = tuple(np.arange(-4, 4.1, 4) * 1e-12)
 
@@ -584,10 +585,11 @@ def measure(where, vctrl, prefix):
     return found
 
 
-# The model bench's run: the bleed off, and errors 2.5 ps apart over every corner's early threshold (+6 to +16 ps
-# on the schematic) and zero-charge point (+9 to +23 ps), with 10 to 20 ps of room below and above. A point outside
-# the grid fails the run (threshold, zero_charge) rather than being carried out of it.
-MODEL_GRID = tuple(np.arange(-6, 34.1, 2.5) * 1e-12)
+# The model bench's run: the bleed off, and errors 2.5 ps apart over the early threshold and zero-charge point
+# (-6.1 and -2.2 ps at tt with fdiv's buffer in place; the corners moved both by under 10 ps before it), with 10 to
+# 20 ps of room below and above. A point outside the grid fails the run (threshold, zero_charge) rather than being
+# carried out of it.
+MODEL_GRID = tuple(np.arange(-26, 14.1, 2.5) * 1e-12)
 
 
 def zero_and_threshold(where, vctrl, prefix, grid=MODEL_GRID):

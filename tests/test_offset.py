@@ -407,22 +407,22 @@ class ZeroAndThreshold(unittest.TestCase):
             edges.alignment, edges.run = saved
 
     def test_known_detector(self):
-        found, calls = self.measure(13.5e-12, 10e-12)
+        found, calls = self.measure(-2.5e-12, -7e-12)
         self.assertEqual(calls, [("align", 0), ("run", 0, edges.Aligned(1.5e-9, 3e-9, 2e-9))])
         self.assertEqual(found["aligned"], 1.5e-9)
-        self.assertAlmostEqual(found["zero"] * 1e12, 13.5, places=6)
+        self.assertAlmostEqual(found["zero"] * 1e12, -2.5, places=6)
         self.assertAlmostEqual(found["slope"] * 1e6, 80, places=6)
-        # the grid's points either side of 10 ps are 9.0 and 11.5 ps
-        self.assertAlmostEqual(found["threshold"] * 1e12, 10.25, places=6)
-        self.assertAlmostEqual(found["offset"] * 1e12, 3.25, places=6)
+        # the grid's points either side of -7 ps are -8.5 and -6.0 ps
+        self.assertAlmostEqual(found["threshold"] * 1e12, -7.25, places=6)
+        self.assertAlmostEqual(found["offset"] * 1e12, 4.75, places=6)
 
     def test_offset_sign_follows_the_order(self):
-        found, _ = self.measure(5e-12, 20e-12)
-        self.assertAlmostEqual(found["offset"] * 1e12, 5 - 20.25, places=6)
+        found, _ = self.measure(-20e-12, 5e-12)
+        self.assertAlmostEqual(found["offset"] * 1e12, -20 - 5.25, places=6)
 
     def test_threshold_or_zero_outside_the_grid_fails(self):
-        for zero, level in ((60e-12, 10e-12), (13.5e-12, 50e-12)):
-            with self.assertRaises(BenchError):
+        for zero, level in ((30e-12, -6e-12), (-2.5e-12, 20e-12), (-35e-12, -6e-12), (-2.5e-12, -30e-12)):
+            with self.subTest(zero=zero, level=level), self.assertRaises(BenchError):
                 self.measure(zero, level)
 
 
