@@ -21,6 +21,11 @@ TUNING_POINTS = 201
 # The band's gain is read this far either side of the run's vctrl
 TUNING_SPAN = 0.05
 
+# The model bench's grid on the loop's own edges at half its density, because the model bench's own grid took 5.4 of
+# the loop bench's 30 CPU minutes at tt. The step response takes only the zero-charge point, which a line through
+# the points within 20 ps of it still places.
+EDGES_GRID = tuple(np.arange(-25, 15.1, 5) * 1e-12)
+
 # The model's own operating point must be the run's: its band, and its vctrl within this
 VCTRL_TOLERANCE = 1e-3
 
@@ -166,14 +171,15 @@ def corner_blocks(where, band, vctrl, span=TUNING_SPAN):
     """The figures that a step response needs from block runs at the corner, made by the model bench's own
     measurement functions at the run's band and vctrl.
 
-    They are: the detector's zero-charge point and early threshold on the loop's own edges with the bleed off,
+    They are: the detector's zero-charge point and early threshold on the loop's own edges with the bleed off
+    (on EDGES_GRID),
     Icp and the reset pulse from the pulse plan's run of the detector and pump, the filter's R, C1 and C2, the
     band's gain from two oscillator bench runs span either side of vctrl, and the DTC's curve rebuilt from its
     simulated codes. The vctrl load and vhold come from the loop bench's own fit, which uses the same functions.
     """
     bench = model_bench()
     started = pb.child_cpu_minutes()
-    own = bench.edges.zero_and_threshold(where, vctrl, "agreement_edges")
+    own = bench.edges.zero_and_threshold(where, vctrl, "agreement_edges", EDGES_GRID)
     offsets, _, charge, up, down = bench.detector_run(where, "agreement_pulses", vctrl, [0.0] + bench.LONG_PULSES, 1)
     blocks = pump_figures(offsets, charge, up, down)
     blocks |= {"static_offset": own["zero"], "early_threshold": own["threshold"]}

@@ -66,6 +66,7 @@ Detector, pump and filter
   1. The replica capacitance was doubled to 7.2 pF (four 30 µm MIM squares), so a one-sided 1 ns pulse moves the replica node half as far. pump_matching read 1.04% at tt (worst at 1.4 V), 1.65% at ss_hot (1.31 V) and 1.16% at ff_cold (0.35 V), and 1.67, 0.89, 1.41, 1.04 and 1.07% in the five samples, so both rows are met. The corner runs took 2.0, 2.2 and 2.2 CPU minutes and the samples 16.0. The pump bench at tt still reads −100.6 dBc of reference spur, 5.1 ps of static offset and 79.0 µA of Icp, and the capacitors carry no supply current. This change is kept. The currents within the pulses (plateau_matching_pct) still read 1.50 to 2.95% in the samples and 2.11% at ss_hot, so the static gain of the replica loop at the ends of the range is still short.
 
 - The model's static offset (5.8 ps at tt) came from a deck with both detector inputs driven through a kit inverter, while the loop's transistor cycles put zero charge at +13.7 ps (DR-28). The offset bench drives the detector with the loop's own edges, the reference through refbuf and the DTC and fdiv from the divider chain with pll_top's loads. In a design run at tt (before commit 342e701, three settling cycles and a 2.5 ps grid) it put the zero-charge point at +14.0 ps and the early threshold at +9.9 ps, so both moved by about 8.5 ps against the inverter-driven deck's 5.8 and 1.0 ps. Both sit behind the same input flip-flops, so a skew of the inputs moves them together, and the offset that the trim must null (zero charge less threshold) stayed at 4.1 ps against about 4.8 ps. At ss_hot fdiv rises in 127 ps (20 to 80%) and dref in 78 ps, both full swing. fdiv carries the next cell's modulus input and 10 fF of wire and is driven by the TSPC cell's small modout inverter. The slower edge likely makes the DN flip-flop switch later after fdiv's vdd/2 crossing than the UP flip-flop after dref's, which no run has separated yet. At ss_hot (offset bench, commit 63b806c) the zero-charge point reads +23.6 ps, the threshold +15.5 ps and the offset 8.1 ps, against a reach of +23.1 and −22.9 ps, so the trim margin is 15.0 ps. The circuit was not changed, since the tt design run leaves 21.8 ps (reach +25.9 and −27.1 ps about the offset) and ss_hot 15.0 ps against the row's 3 ps.
+- With the loop's own edges the zero-charge point sat at +13.0, +22.2 and +8.7 ps at tt, ss_hot and ff_cold (model bench, whole run of 14e4970), while the behavioural divider of the fallback's settling run gave the detector +1.1, −3.8 and +5.9 ps, so the model that carries the rows and the settling run could not agree (DR-29). The cause was the divider's edge at the detector: fdiv came straight from the TSPC cell's small modout inverter with the next cell's modulus input and 10 fF of wire on it. A buffer in pll_top now drives the detector's div input (fdiv_pfd). Its first inverter is minimum size, so fdiv keeps about the load of the clock pin it lost, and its second copies the DTC's output inverter and drives 7 fF, as dref sees. At tt the offset bench then reads the zero-charge point at −2.15 ps and the threshold at −6.09 ps, so the offset that the trim nulls stays at 3.93 ps and trim_margin at 23.1 ps (reach +27.1 and −26.7 ps), in 8.5 CPU minutes (`signoff sim signoff/pll.toml offset --corner tt --samples 0`, code of commit f941fa8). fdiv rises in 102.6 ps (20 to 80%), fdiv_pfd in 46.0 ps and dref in 66.7 ps. dref's inverter is driven by the comparator's slower edge, so the two edges still differ and the point lies 2 ps the other side of zero. Every bench now reads the detector error at dref and fdiv_pfd, and the grids of the runs on the loop's own edges moved down with the points.
 - The first offset runs judged cycles from the third on. At ss_hot the pump and bias were still settling from the deck's start then, and the third cycle read 1.1 fC off the line through the later ones. The deck now settles for five cycles.
 - A run that switched the bleed from 0 to +15 codes between cycles moved the net charge by only 0.2 to 0.7 fC within four cycles at ss_hot, against about 1.5 fC for a settled bleed, and the fitted zero-charge point fell outside its own errors. The bleed's 15 nA units (L = 4 µm sources behind switches at vdd) take much longer than a few cycles to settle after a code change. Each end of the reach is now measured in a run with the bleed held from the start. The trim's first window is 16 cycles (160 ns), and the model moves the bleed current at once, so the bleed's settling after a step is open and has not been measured.
 - The offset bench took 25 to 33 CPU minutes a corner, too long for a row at every corner and in five samples. On the coarse run at tt, reltol 1e-3 in place of 1e-4 took 2.9 times less CPU and moved the zero-charge point by 0.02 ps, each cycle's error by at most 0.31 ps and no early bit. The bench now makes two runs, one with the bleed held at each end: the first on a coarse grid that places the threshold and that end's zero-charge point, the second on three points about its own end's zero-charge point, placed by the bleed's DC currents, and on fine threshold points. The bleed-free zero-charge point lies between the two ends in proportion to the DC currents; with the three-run bench that measured it, this read within 0.3 ps of it at tt and within 0.1 to 1.3 ps in three mismatch samples, worked by hand from their figures.
