@@ -637,18 +637,6 @@ def main():
     pb.figure("step_error_pct", step_error)
     pb.figure("model_static_offset_ps", parameters.static_offset * 1e12)
     pb.figure("model_threshold_ps", parameters.early_threshold * 1e12)
-
-    # A diagnostic beside it: the model assembled from the settling run's own deck, its detector and pump from a
-    # run of that deck with vctrl held, its tuning from the same fitted curves. Only the filter fit and the loop
-    # arithmetic are independent of the run, so this figure can't stand for the model's agreement.
-    held = held_run(where, logic, band, top.read_text(), settling.start, settling.fall + loop.STEP,
-                    settling.rise + loop.STEP, settling.vctrl, "held", SETTLE_STEP)
-    fitted = agreement.detector_figures(*held) | {name: blocks[name] for name in ("r", "c1", "c2")}
-    own = agreement.loop_parameters(
-        where, agreement.fitted_tuning(values, *control), vhold, control, fitted, load, (delay0, lsb),
-        f"the loop bench's own runs at {where.name}, {agreement.model_bench().revision()}")
-    pb.figure("self_fitted_error_pct", agreement.compare(where, own, errors * 1e-12, initial, "settle_self_fitted"))
-    pb.figure("held_static_offset_ps", own.static_offset * 1e12)
     model_cpu = cpu() - fit_cpu - settle_cpu
     pb.figure("model_cpu_minutes", model_cpu)
 
