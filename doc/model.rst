@@ -338,7 +338,7 @@ Agreement with the loop bench
 
 The loop bench prints ``step_error_pct`` for the model_agreement row at every corner (``benches/agreement.py``). After its settling run it starts ``step_response`` from that run's own state and compares the two detector-error sequences cycle by cycle over the first 0.8 µs (80 cycles). The figure is the largest difference as a share of 100 ps. The model run is noiseless, like the transient, so the reference jitter is left out.
 
-The parameters come from the loop bench's own runs at the corner, not from the model bench's:
+The model is the one that carries the rows. The loop bench builds it with the model bench's own measurement functions, run on the blocks at the corner at the settling run's band and vctrl, and takes only the start from the run:
 
 .. list-table::
    :header-rows: 1
@@ -346,22 +346,26 @@ The parameters come from the loop bench's own runs at the corner, not from the m
 
    * - Parameter
      - Source
-   * - Tuning, Kvco, vhold
-     - The behavioural oscillator's fitted curves, sampled at 201 points, and vhold from the behavioural deck's operating point. The model's band and vctrl must be the run's (within 1 mV).
-   * - c_vctrl
-     - The oscillator's load on vctrl at the channel (``vctrl_load`` of the model bench), the same value the behavioural oscillator carries.
-   * - Icp, reset pulse, static_offset
-     - A run of the settling run's own deck from its own start with vctrl held there, in which the reference moves to seven detector errors from −90 to +30 ps. A line through each cycle's net pump charge against its error gives the zero-charge point (static_offset) and Icp, at trim 4 as in the loop deck. The zero-charge point already holds the UP and DN mismatch over the reset pulse, so both currents go in at the line's slope. The reset pulse is the median overlap of UP and DN.
+   * - static_offset, early_threshold
+     - The detector and pump on the loop's own edges with the bleed off (``zero_and_threshold`` of benches/detector_edges.py, as the model bench runs it), on errors 5 ps apart from −25 to +15 ps.
+   * - Icp, reset pulse
+     - The model bench's detector run into a held vctrl on its pulse plan (a rest cycle, then a long UP and a long DN pulse), read by ``pulse_currents`` and ``reset_pulse``.
    * - R, C1, C2
      - The model bench's filter fit.
+   * - Tuning, Kvco, vhold
+     - A line through the run's vctrl and the channel, with the band's gain from two oscillator bench runs 50 mV either side of that vctrl, and vhold from the behavioural deck's operating point, which the band rule reads.
+   * - c_vctrl
+     - The oscillator's load on vctrl at the channel (``vctrl_load`` of the model bench), the same value the behavioural oscillator carries.
    * - DTC
-     - A straight line between the two end codes that the loop bench measures for G. Its INL of a few tenths of a picosecond is small against the row's 20 ps.
+     - The 34 codes of ``dtc_codes`` at the model bench's settings, rebuilt into the 1024-code curve and checked on its four check codes.
    * - Start
      - The run's first detector error as the step, its band, vctrl, G and accumulator content, the bleed off, and the behavioural oscillator's frequency offset at the first comparison, from a line through its frequency node before it. Its frequency is a function of vctrl alone, so it has no drift of its own.
 
-We first took the detector and pump from the model bench's own detector run. Its zero-charge point moved by 8 ps between two runs 48 µV apart in vctrl, and at ss_hot it sat 14 ps from where the settling run settles, which alone made up most of a 19% difference (doc/failures.rst). The held run sees the loop's own edges and pump state and costs about 0.6 CPU minutes.
+Earlier the model was assembled from the settling run's own deck, its detector and pump from a run of that deck with vctrl held and its tuning from the same fitted curves, so only the filter fit and the loop arithmetic were independent of the run (DR-29). It agreed within 2.3 to 4.0%, but the model that carries the rows, whose zero-charge point then sat 3 to 26 ps from where the behavioural divider let the settling run settle, would have missed by 11 to 35%. The whole miss was the detector's offset, which the buffer on fdiv now removes at its cause (doc/failures.rst). ``make agreement`` still prints the self-fitted figure as ``self_fitted_error_pct``, a diagnostic only.
 
-``make agreement`` compares the model in the same way with the direct transistor run at tt (``PLL_LOOP=agreement``). The held run is then the whole transistor deck from the direct run's start. The oscillator is the transistor one, so its tuning is a line of the band search's slope through the preset's vctrl and the channel, and the offset and drift are the preset's. Its run at commit c3fb8c4 on the schematic read 2.61% at tt, the largest difference +2.61 ps at cycle 35 (direct run +18.84 ps, model +16.23 ps). The direct run took 38.4 CPU minutes and the model's runs 1.9. The held transistor deck put the zero-charge point at +14.0 ps, close to where the direct run settles (+19.3 ps over its last 20 cycles) and far from the pump bench's +5.3 ps at the same vctrl.
+A unit test holds the comparison against known errors on a set near the model bench's at tt (tests/test_agreement.py). With Icp 30% low it reads 21.2%, and with the static offset 30 ps off (30% of the step) 33%, both over the row's 20%. With Icp 30% high it reads 16.4%, and with the static offset 30% off its own +13 ps only 4.3%, so those two errors pass the row unseen.
+
+``make agreement`` compares the same model, built at the direct run's band and vctrl, with the direct transistor run at tt (``PLL_LOOP=agreement``). The oscillator is the transistor one, and the offset and drift are the preset's. Its run at commit c3fb8c4, with the model assembled from the whole transistor deck held at the run's start, read 2.61% at tt. It has not been run with the model of the block runs, because its preset still shares the power-up whose oscillator bias ladder is moving (see the README's known departures).
 
 Open points
 ~~~~~~~~~~~
