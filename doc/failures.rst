@@ -204,6 +204,7 @@ Loop fallback
 - The settling run took 23.8 CPU minutes at tt on the schematic (a run of its stage alone), most of it in the transistor blocks at the oscillator's 6.8 ps step. The first behavioural oscillator was an LC tank in state form, whose trap warp is corrected only for steps of exactly the deck's maximum, and the divider's events cut the steps twice a cycle. At 13.6 ps its detector errors drifted 5.5 ps a cycle from the 6.8 ps run. The oscillator now integrates its phase, which trap does exactly at any step. At 20 ps the errors stay within 1.1 ps of a 6.8 ps run and a 110 ns stretch takes 65% of the CPU time.
 - The first sign check compared vctrl over the five cycles after the preset. At ss_hot vctrl rose 40 µV over cycles that each took 0.3 to 0.8 fC off it, because C2 and C1 were still sharing charge through R after the preset. vctrl is now judged by its step across each comparison (1 ns before the reference edge to 2 ns after), where the pulse's own charge dominates.
 - The transistor check puts the pump's zero-charge point at +12.6 ps at tt and +25.4 ps at ss_hot (net charge against detector error over its ten cycles), while the behavioural settling runs settle at +1.5 and −3.2 ps. The behavioural divider's fdiv edge takes 35 ps from 20% to 80% against 101 ps from the chain, and the detector's flip-flops need not switch at vdd/2, which likely explains most of the gap. Until then the static offset of the settling run does not stand for the transistor loop's. Fitting fdiv's edge to the chain's is the next step. The direct transistor loop ended at +17 ps at tt (DR-18), near the check's figure.
+- With the divider buffer in pll_top, which the settling run keeps on transistors behind its behavioural divider, the transistor check puts the zero-charge point at −2.4 ps at tt and +1.3 ps at ss_hot, and the settling run settles at +3.05 and +2.79 ps over its last 20 cycles (`signoff sim signoff/pll.toml loop`, code of commits ca7a032 and 3a62443). The gap between the two runs fell from 11 and 29 ps to 5.4 and 1.5 ps. At tt the settling run is still falling 0.04 ps a cycle at its end.
 - At ff_cold the settling run locks, but the transistor check stops at the quiet loop's operating point (loop.state_nodes), which passed its 10 CPU-minute limit as in the loop bench. Holding the detector in reset does not help there: dynamic gmin, true gmin and source stepping all fail. It is not fixed yet.
 - A start by uic from the whole saved state, every node by .ic and each coil's current by its inductor's ic=, stopped at ff_cold with a timestep too small at 0.07 ps, at the internal body node of a PMOS in the bias cell. The kit's MOSFETs carry a body resistor network (rbodymod = 1, 50 Ω) whose internal nodes .ic can't reach, so uic starts them at 0 V, 1.9 V away from a PMOS's bulk. A lone PMOS started that way moved its drain from 0.5 to 1.25 V in the first step. The transistor loop now starts from the whole state with every node held by .ic, and the operating point then places only those internal nodes and the coils' inner nodes. It converges at ff_cold at once, and the coil currents come from the restart at a current peak, as before.
 - The first state must come from somewhere other than the deck's operating point, so the quiet loop is powered up from rest by uic with the supplies ramped over 10 ns. With the tank kicked at time zero the oscillator never started at ff_cold: the kick had died away within 10 ns, the bias was up after about 50 ns, and the tank then sat at its balanced point for the 150 ns left. The power-up now holds the tank still with 10 Ω across it for 300 ns at 50 ps steps (1.3 CPU minutes at ff_cold), and the first quiet run kicks the tank from that state. Without the load the tank started on the coarse steps anyway and the power-up took 3.9 CPU minutes.
@@ -219,6 +220,9 @@ Model agreement
 
 - The fallback's settling run carried the behavioural oscillator's default 100 fF on vctrl and a 1.2 Vppd swing, while the oscillator loads vctrl with 1.68 pF at tt and 1.63 pF at ss_hot and swings 1.46 and 1.22 Vppd at the channel. In a scratch comparison with that run at tt (commit b7a4428), the model with the pump and filter of the model bench's functions differed from it by 3.9% of the step with 100 fF and by 8.3% with the measured load, so the settling run was not the corner's loop. The loop bench now fits both at the channel's band and vctrl (vctrl_load of the model bench and the oscillator bench's settled swing).
 - Run 1 of step_error_pct (commit 137318f, tt and ss_hot) took the detector and pump from the model bench's detector run into a held vctrl, and a drift from the slope of the behavioural oscillator's frequency before the first comparison. It read 9.80% at tt and 19.09% at ss_hot. At ss_hot the model settled 14 to 18 ps above the run from cycle 40 on: the detector run put the zero-charge point at +9.26 ps, while the settling run settles near −3.7 ps, and the 22 kHz/µs of drift was vctrl's own motion from the pump's leakage, which the model then added as a ramp that its integrator must follow. The same detector run at tt, twice with vctrl 48 µV apart (0.466148 and 0.466100 V), gave zero-charge points of +5.49 and −2.47 ps, because every cycle's net charge moved by the same 0.62 fC (62 nA). We did not find the cause, which lies in the model bench's detector deck and its operating point. Run 2 (commit c83bfdb) takes the detector and pump from the settling run's own deck with vctrl held, and no drift, and reads 2.95% at tt and 4.18% at ss_hot.
+- step_error_pct compared the settling run with a model whose detector and pump came from a run of that same behavioural deck with vctrl held, and whose tuning came from the same fitted curves (DR-29). It read 2.3 to 4.0%, while the model that carries the rows, run from the same starts on the model bench's parameter sets, missed by 20.4, 34.7 and 10.9% at tt, ss_hot and ff_cold, all of it the static offset (DR-29 has the figures). With fdiv's buffer in place (see Detector, pump and filter), the loop bench now builds the model with the model bench's own measurement functions on block runs at the settling run's band and vctrl, and takes only the start from the run (doc/model.rst has the list). The tt run (code of commit ca7a032) read 1.70%, with the model's zero-charge point at −3.05 ps and the settling run settling at +3.05 ps. The self-fitted model read 2.11% beside it. ss_hot (commit 3a62443) read 1.78%, with the model at +0.16 ps and the run at +2.79 ps. Both were `signoff sim signoff/pll.toml loop` on the schematic.
+- The block runs took 10.4 CPU minutes at tt, 5.4 of them in the run on the loop's own edges and 2.8 in the DTC's 34 codes, and the bench took 36.3 against its 30. The run on the loop's own edges now takes every other point of the model bench's grid, and the self-fitted comparison with its held run went to ``make agreement`` alone. ss_hot then took 28.6 CPU minutes (fit 2.8, settling run 10.1, block runs 6.5, transistor check 9.3).
+- In that round the loop bench at ff_cold stopped in the divider count of its fit, which ran 18.9 CPU minutes where tt took 1.4. The same deck alone finished in 83 s of wall time and 162 s of user time, so it ran on two threads. ngspice starts two OpenMP threads unless the deck sets num_threads, and the divider, loop, DTC and bias decks did not, and on a machine loaded by other runs the two threads likely spent the time waiting on each other. pllbench.run now adds `set num_threads=1` to every deck that does not set it. The CPU times above were taken before that fix.
 
 Phase noise
 -----------
