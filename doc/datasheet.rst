@@ -106,12 +106,12 @@ No transistor run solves the whole deck's operating point, on which every steppi
 
 .. image:: lock.png
 
-The plot holds each corner's settling run from the run named in the table and the model's step response on that run's model bench parameters (``doc/plots.py --lock-corners``). The two agree within a few picoseconds over the first 0.3 µs. After it the model sits 10 to 20 ps higher and noisier, because it carries the estimated reference and DTC jitter, which the noiseless transient does not, and the measured pump offset. That plot's model runs on the model bench's noisy parameters. model_agreement is judged by the loop bench itself, which runs the noiseless model from its settling run's own start with the detector and pump of that run's deck (step_error_pct in the table above, doc/model.rst).
+The plot holds each corner's settling run from the run named in the table and the model's step response on that run's model bench parameters (``doc/plots.py --lock-corners``). The two agree within a few picoseconds over the first 0.3 µs. After it the model sits 10 to 20 ps higher and noisier, because it carries the estimated reference and DTC jitter, which the noiseless transient does not, and the measured pump offset. That plot's model runs on the model bench's noisy parameters. model_agreement is judged by the loop bench itself, which runs the noiseless model from its settling run's own start (step_error_pct in the table above, doc/model.rst). The table's figures come from the model assembled from the settling run's own deck. Since the divider buffer went in, the bench builds the model from block runs at the corner with the model bench's own measurement functions, and it read 1.70% at tt and 1.78% at ss_hot in design runs (README, known departures).
 
 Model agreement with the direct run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make agreement`` compares the model in the same way with the direct transistor run at tt. Its run at commit c3fb8c4 on the schematic read 2.61% of the 100 ps step, the largest difference +2.61 ps at cycle 35 (direct run +18.84 ps, model +16.23 ps), in 38.4 CPU minutes for the direct run and 1.9 for the model's runs. It has not been run at ss_hot or ff_cold, where the direct run takes 53 to 66 CPU minutes (ss_hot) or its preset does not settle (ff_cold).
+``make agreement`` compares the model with the direct transistor run at tt. Its run at commit c3fb8c4, with the model assembled from the direct run's own deck, on the schematic read 2.61% of the 100 ps step, the largest difference +2.61 ps at cycle 35 (direct run +18.84 ps, model +16.23 ps), in 38.4 CPU minutes for the direct run and 1.9 for the model's runs. It has not been run at ss_hot or ff_cold, where the direct run takes 53 to 66 CPU minutes (ss_hot) or its preset does not settle (ff_cold).
 
 The direct run (``make loop-direct``) takes band and vctrl by the band search's rule and starts the step only after the quiet loop's drift at a fixed vctrl is under 10 kHz/µs over 200 ns. doc/channels.rst records the two-run fallback on six channels at tt, all locked. On N = 29.37 it locked with a static offset of +19.3 ps against a zero-charge point of +5.3 ps measured at its own band and vctrl (design run at commit 556d3c2, 53.0 CPU minutes). The slope over the last 20 cycles was −0.025 ps a cycle, so the standing error is not the filter's slow tail. The fallback's ten transistor cycles (design runs at commit cef5239), with the loop's own edges at the detector, put zero net pump charge near +12.7 ps at tt and near +25 ps at ss_hot, well above the pump bench's figures, so most of the standing error is the detector and pump's offset with the loop's own edges. The detector driven by the loop's own edges shows the early threshold moving with it, so the trim has only their difference to null (DR-28 in doc/design_review.rst, and the table under the loop model below).
 

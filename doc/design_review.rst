@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before circuits existed, by working concrete cases through it. The first round gave DR-1 to DR-9, the second DR-10 to DR-15, a reading of the first landed loop DR-16 to DR-22, and a reading of the model, the two-run fallback and the netlists, with a whole run of CI on a clean clone, DR-23 to DR-28. Each row keeps the failing case, how much it matters, the fix, and the test or run that covers it. Where the part that carries the fix is not built yet, the row names that part, and the case stands in ``signoff/pending`` until it is.
+The plan was reviewed twice before circuits existed, by working concrete cases through it. The first round gave DR-1 to DR-9, the second DR-10 to DR-15, a reading of the first landed loop DR-16 to DR-22, and a reading of the model, the two-run fallback and the netlists, with a whole run of CI on a clean clone, DR-23 to DR-28, and a reading of lock at every corner and of the model agreement DR-29. Each row keeps the failing case, how much it matters, the fix, and the test or run that covers it. Where the part that carries the fix is not built yet, the row names that part, and the case stands in ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,8 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - frac_spur and calibration at ss_hot
      - Measure the offset with the loop's own edges, bring it near zero or widen the trim, and hold the trim's range against it at every corner and sample.
      - Fixed in the benches; the circuit is unchanged. The detector driven with the loop's own edges (benches/detector_edges.py: the reference through refbuf and the DTC, fdiv from the divider chain with the top level's loads) shows the early threshold moving with the zero-charge point, since both sit behind the same input flip-flops, so the trim nulls only their difference. The model bench measures both that way at each corner, in one transient with the bleed off, and takes them as its static offset and threshold; the offset bench holds the bleed's reach, from a transient with the bleed at each end, at least 3 ps beyond its own offset in the rows trim_margin (every corner) and trim_margin_mismatch (five samples). In the whole ``make test`` run of commit 14e4970 (schematic) the model bench read an offset of 3.03, 7.00 and 1.06 ps (zero charge +13.04, +22.22 and +8.66 ps less threshold +10.01, +15.22 and +7.60 ps) at tt, ss_hot and ff_cold, and the offset bench an offset of 3.98, 7.67 and 3.64 ps against a reach of about ±27.0, ±23.8 and ±30.5 ps, so trim_margin reads 23.2, 16.4 and 27.1 ps; the inverter-driven deck gives +5.86, +10.21 and +4.11 ps of zero charge. In the five samples the offset lies at −6.9 to +17.6 ps and trim_margin_mismatch reads 12.7 to 27.8 ps. The bleed's settling after a change of code is not measured yet and is left to the logic's trim.
+   * - DR-29
+     - model_agreement compared the settling run with a model assembled from that run's own deck, so it was met for a model that carries no row. The model that carries the rows, run from the same starts on the model bench's parameter sets, missed by 20.4, 34.7 and 10.9% of the step at tt, ss_hot and ff_cold, all of it the static offset: its zero-charge point on the loop's own edges (+13.0, +22.2 and +8.7 ps) against the +1.1, −3.8 and +5.9 ps that the behavioural divider gave the settling run.
+     - model_agreement met for the wrong model
+     - Give fdiv at the detector dref's driver and load, keep that driver on transistors in the settling run, and compare the run with the model built by the model bench's own measurement functions from block runs at the corner.
+     - Fixed at tt and ss_hot. A buffer in pll_top drives the detector's div input, its output inverter and load copied from the DTC's, and the settling run keeps it behind the behavioural divider. At tt the offset bench puts the zero-charge point at −2.15 ps and the threshold at −6.09 ps (code of commit f941fa8). The loop bench builds the model from block runs at the settling run's band and vctrl (doc/model.rst) and read 1.70% at tt and 1.78% at ss_hot (code of commits ca7a032 and 3a62443), FF_COLD_RESULT. tests/test_agreement.py shows Icp 30% low and a static offset 30 ps off failing the comparison. ``make agreement`` uses the same model but has not been run, since its direct run's preset does not settle.
