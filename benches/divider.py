@@ -159,18 +159,12 @@ xbias vdd 0 0 ib_vco ib_cp ib_div ib_dtc ib_buf vhold bias
 
 
 def chain():
-    """The chain as the top level wires it, with pll_top's buffer and the detector behind it as the load of fdiv."""
+    """The chain as the top level wires it, with the detector as the load of fdiv."""
     return """x0 vdd_cml 0 inp inn p0 mod1 c1 mod0 ib_div div_cml
 x1 vdd_t1 0 c1 p1 fdiv c2 mod1 div_tspc
 x2 vdd_t2 0 c2 vdd_t2 mod3 c3 fdiv div_tspc
 x3 vdd_t3 0 c3 vdd_t3 vdd_t3 c4 mod3 div_tspc
-xnfdiv_b fdiv_b fdiv 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpfdiv_b fdiv_b fdiv vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnfdiv_pfd fdiv_pfd fdiv_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpfdiv_pfd fdiv_pfd fdiv_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cfdiv_b fdiv_b 0 1f
-cfdiv_pfd fdiv_pfd 0 7f
-xpfd vdd 0 0 fdiv_pfd up upb dn dnb early outside pfd
+xpfd vdd 0 0 fdiv up upb dn dnb early outside pfd
 * wire to the detector and the logic
 cfdiv fdiv 0 10f
 cc4 c4 0 5f"""

@@ -55,11 +55,6 @@ ERRORS = re.compile(r"(?mi)^\s*(error\b.*|fatal\b.*|.*timestep too small.*|.*sim
 def run(where, name, text, minutes=30):
     """Run one deck in the bench's folder and return its log. Any ngspice error stops the bench."""
     path = where.folder / f"{name}.sp"
-
-    # ngspice runs two OpenMP threads unless a deck says otherwise. On a loaded machine they spin against each
-    # other: the divider count at ff_cold ran past 18 CPU minutes instead of under 2, so every deck gets one.
-    if "num_threads" not in text:
-        text = re.sub(r"(?m)^\.control$", ".control\nset num_threads=1", text, count=1)
     path.write_text(text)
 
     # The limit is on ngspice's own CPU time, so that a loaded machine does not stop a run that would finish.

@@ -108,13 +108,6 @@ class Run(unittest.TestCase):
         self.assertRegex(log, r"v\(a\) = 1\.0+e\+00")
         self.assertRegex((self.where.folder / "short.log").read_text(), r"ngspice CPU seconds: \d+\.\d\n$")
 
-    def test_every_deck_runs_on_one_thread(self):
-        pllbench.run(self.where, "threads", "threads\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n")
-        self.assertIn(".control\nset num_threads=1\nop\n", (self.where.folder / "threads.sp").read_text())
-        own = "own\nv1 a 0 1\nr1 a 0 1k\n.control\nset num_threads=1\nop\n.endc\n.end\n"
-        pllbench.run(self.where, "own", own)
-        self.assertEqual((self.where.folder / "own.sp").read_text(), own)
-
     def test_run_past_its_cpu_limit_fails(self):
         deck = "long\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 1p 10m\n.endc\n.end\n"
         with self.assertRaisesRegex(pllbench.BenchError, "past 0.02 CPU minutes"):
