@@ -222,7 +222,7 @@ Model agreement
 - Run 1 of step_error_pct (commit 137318f, tt and ss_hot) took the detector and pump from the model bench's detector run into a held vctrl, and a drift from the slope of the behavioural oscillator's frequency before the first comparison. It read 9.80% at tt and 19.09% at ss_hot. At ss_hot the model settled 14 to 18 ps above the run from cycle 40 on: the detector run put the zero-charge point at +9.26 ps, while the settling run settles near −3.7 ps, and the 22 kHz/µs of drift was vctrl's own motion from the pump's leakage, which the model then added as a ramp that its integrator must follow. The same detector run at tt, twice with vctrl 48 µV apart (0.466148 and 0.466100 V), gave zero-charge points of +5.49 and −2.47 ps, because every cycle's net charge moved by the same 0.62 fC (62 nA). We did not find the cause, which lies in the model bench's detector deck and its operating point. Run 2 (commit c83bfdb) takes the detector and pump from the settling run's own deck with vctrl held, and no drift, and reads 2.95% at tt and 4.18% at ss_hot.
 - step_error_pct compared the settling run with a model whose detector and pump came from a run of that same behavioural deck with vctrl held, and whose tuning came from the same fitted curves (DR-29). It read 2.3 to 4.0%, while the model that carries the rows, run from the same starts on the model bench's parameter sets, missed by 20.4, 34.7 and 10.9% at tt, ss_hot and ff_cold, all of it the static offset (DR-29 has the figures). With fdiv's buffer in place (see Detector, pump and filter), the loop bench now builds the model with the model bench's own measurement functions on block runs at the settling run's band and vctrl, and takes only the start from the run (doc/model.rst has the list). The tt run (code of commit ca7a032) read 1.70%, with the model's zero-charge point at −3.05 ps and the settling run settling at +3.05 ps. The self-fitted model read 2.11% beside it. ss_hot (commit 3a62443) read 1.78%, with the model at +0.16 ps and the run at +2.79 ps. Both were `signoff sim signoff/pll.toml loop` on the schematic.
 - The block runs took 10.4 CPU minutes at tt, 5.4 of them in the run on the loop's own edges and 2.8 in the DTC's 34 codes, and the bench took 36.3 against its 30. The run on the loop's own edges now takes every other point of the model bench's grid, and the self-fitted comparison with its held run went to ``make agreement`` alone. ss_hot then took 28.6 CPU minutes (fit 2.8, settling run 10.1, block runs 6.5, transistor check 9.3).
-- In that round the loop bench at ff_cold stopped in the divider count of its fit, which ran 18.9 CPU minutes where tt took 1.4. The same deck alone finished in 83 s of wall time and 162 s of user time, so it ran on two threads. ngspice starts two OpenMP threads unless the deck sets num_threads, and the divider, loop, DTC and bias decks did not, and on a machine loaded by other runs the two threads likely spent the time waiting on each other. pllbench.run now adds `set num_threads=1` to every deck that does not set it. The CPU times above were taken before that fix.
+- In that round the loop bench at ff_cold stopped in the divider count of its fit, twice: its transient operating point ran 18.9 and then 11 CPU minutes where tt's whole count run took 1.4. The divider bench loaded fdiv with the new buffer and the detector behind it. Under signoff's own ngspice settings (ngbehavior=hsa) that deck's operating point, which every stepping method misses, did not finish in 200 CPU seconds, while the same deck with the detector on fdiv, as before, finished in 110 s. The buffer's first inverter loads fdiv about as the detector's clock pin did, so the divider bench keeps the detector as its load, and the buffer is left out of the fit of the chain's delay.
 
 Phase noise
 -----------
