@@ -106,7 +106,7 @@ No transistor run solves the whole deck's operating point, on which every steppi
 
 .. image:: lock.png
 
-The plot holds each corner's settling run from the run named in the table and the model's step response on that run's model bench parameters (``doc/plots.py --lock-corners``). The two agree within a few picoseconds over the first 0.3 µs. After it the model sits 10 to 20 ps higher and noisier, because it carries the estimated reference and DTC jitter, which the noiseless transient does not, and the measured pump offset. That plot's model runs on the model bench's noisy parameters. model_agreement is judged by the loop bench itself, which runs the noiseless model from its settling run's own start (step_error_pct in the table above, doc/model.rst). The table's figures come from the model assembled from the settling run's own deck. Since the divider buffer went in, the bench builds the model from block runs at the corner with the model bench's own measurement functions, and it read 1.70% at tt and 1.78% at ss_hot in design runs (README, known departures).
+The plot holds each corner's settling run from the run named in the table and the model's step response on that run's model bench parameters (``doc/plots.py --lock-corners``). The two agree within a few picoseconds over the first 0.3 µs. After it the model sits 10 to 20 ps higher and noisier, because it carries the estimated reference and DTC jitter, which the noiseless transient does not, and the measured pump offset. That plot's model runs on the model bench's noisy parameters. model_agreement is judged by the loop bench itself, which runs the noiseless model from its settling run's own start (step_error_pct in the table above, doc/model.rst). The table's figures come from the model assembled from the settling run's own deck. Since the divider buffer went in, the bench builds the model from block runs at the corner with the model bench's own measurement functions, and it read 1.79% at tt and 1.78% at ss_hot in design runs (README, known departures).
 
 Model agreement with the direct run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

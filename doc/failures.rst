@@ -221,7 +221,7 @@ Model agreement
 - The fallback's settling run carried the behavioural oscillator's default 100 fF on vctrl and a 1.2 Vppd swing, while the oscillator loads vctrl with 1.68 pF at tt and 1.63 pF at ss_hot and swings 1.46 and 1.22 Vppd at the channel. In a scratch comparison with that run at tt (commit b7a4428), the model with the pump and filter of the model bench's functions differed from it by 3.9% of the step with 100 fF and by 8.3% with the measured load, so the settling run was not the corner's loop. The loop bench now fits both at the channel's band and vctrl (vctrl_load of the model bench and the oscillator bench's settled swing).
 - Run 1 of step_error_pct (commit 137318f, tt and ss_hot) took the detector and pump from the model bench's detector run into a held vctrl, and a drift from the slope of the behavioural oscillator's frequency before the first comparison. It read 9.80% at tt and 19.09% at ss_hot. At ss_hot the model settled 14 to 18 ps above the run from cycle 40 on: the detector run put the zero-charge point at +9.26 ps, while the settling run settles near −3.7 ps, and the 22 kHz/µs of drift was vctrl's own motion from the pump's leakage, which the model then added as a ramp that its integrator must follow. The same detector run at tt, twice with vctrl 48 µV apart (0.466148 and 0.466100 V), gave zero-charge points of +5.49 and −2.47 ps, because every cycle's net charge moved by the same 0.62 fC (62 nA). We did not find the cause, which lies in the model bench's detector deck and its operating point. Run 2 (commit c83bfdb) takes the detector and pump from the settling run's own deck with vctrl held, and no drift, and reads 2.95% at tt and 4.18% at ss_hot.
 - step_error_pct compared the settling run with a model whose detector and pump came from a run of that same behavioural deck with vctrl held, and whose tuning came from the same fitted curves (DR-29). It read 2.3 to 4.0%, while the model that carries the rows, run from the same starts on the model bench's parameter sets, missed by 20.4, 34.7 and 10.9% at tt, ss_hot and ff_cold, all of it the static offset (DR-29 has the figures). With fdiv's buffer in place (see Detector, pump and filter), the loop bench now builds the model with the model bench's own measurement functions on block runs at the settling run's band and vctrl, and takes only the start from the run (doc/model.rst has the list). The tt run (code of commit ca7a032) read 1.70%, with the model's zero-charge point at −3.05 ps and the settling run settling at +3.05 ps. The self-fitted model read 2.11% beside it. ss_hot (commit 3a62443) read 1.78%, with the model at +0.16 ps and the run at +2.79 ps. Both were `signoff sim signoff/pll.toml loop` on the schematic.
-- The block runs took 10.4 CPU minutes at tt, 5.4 of them in the run on the loop's own edges and 2.8 in the DTC's 34 codes, and the bench took 36.3 against its 30. The run on the loop's own edges now takes every other point of the model bench's grid, and the self-fitted comparison with its held run went to ``make agreement`` alone. ss_hot then took 28.6 CPU minutes (fit 2.8, settling run 10.1, block runs 6.5, transistor check 9.3).
+- The block runs took 10.4 CPU minutes at tt, 5.4 of them in the run on the loop's own edges and 2.8 in the DTC's 34 codes, and the bench took 36.3 against its 30. The run on the loop's own edges now takes every other point of the model bench's grid, and the self-fitted comparison with its held run went to ``make agreement`` alone. ss_hot then took 28.6 CPU minutes (fit 2.8, settling run 10.1, block runs 6.5, transistor check 9.3) and read 1.78%, and tt 28.1 (3.1, 8.9, 7.6 and 8.6) and read 1.79%, with the model's zero-charge point at −2.68 ps (code of commit 9eb6298).
 - In that round the loop bench at ff_cold stopped in the divider count of its fit, twice: its transient operating point ran 18.9 and then 11 CPU minutes where tt's whole count run took 1.4. The divider bench loaded fdiv with the new buffer and the detector behind it. Under signoff's own ngspice settings (ngbehavior=hsa) that deck's operating point, which every stepping method misses, did not finish in 200 CPU seconds, while the same deck with the detector on fdiv, as before, finished in 110 s. The buffer's first inverter loads fdiv about as the detector's clock pin did, so the divider bench keeps the detector as its load, and the buffer is left out of the fit of the chain's delay.
 
 Phase noise
