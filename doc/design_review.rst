@@ -156,4 +156,4 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - model_agreement compared the settling run with a model assembled from that run's own deck, so it was met for a model that carries no row. The model that carries the rows, run from the same starts on the model bench's parameter sets, missed by 20.4, 34.7 and 10.9% of the step at tt, ss_hot and ff_cold, all of it the static offset: its zero-charge point on the loop's own edges (+13.0, +22.2 and +8.7 ps) against the +1.1, −3.8 and +5.9 ps that the behavioural divider gave the settling run.
      - model_agreement met for the wrong model
      - Give fdiv at the detector dref's driver and load, keep that driver on transistors in the settling run, and compare the run with the model built by the model bench's own measurement functions from block runs at the corner.
-     - Fixed at tt and ss_hot; ff_cold not run yet. A buffer in pll_top drives the detector's div input, its output inverter and load copied from the DTC's, and the settling run keeps it behind the behavioural divider. At tt the offset bench puts the zero-charge point at −2.15 ps and the threshold at −6.09 ps (code of commit f941fa8). The loop bench builds the model from block runs at the settling run's band and vctrl (doc/model.rst) and read 1.79% at tt and 1.78% at ss_hot (code of commits 9eb6298 and 3a62443). tests/test_agreement.py shows Icp 30% low and a static offset 30 ps off failing the comparison. ``make agreement`` uses the same model but has not been run, since its direct run's preset does not settle.
+     - Fixed at tt and ss_hot, and step_error_pct read 3.31% at ff_cold (code of commit 7e35e1b), whose whole bench run is not recorded. A buffer in pll_top drives the detector's div input, its output inverter and load copied from the DTC's, and the settling run keeps it behind the behavioural divider. At tt the offset bench puts the zero-charge point at −2.15 ps and the threshold at −6.09 ps (code of commit f941fa8). The loop bench builds the model from block runs at the settling run's band and vctrl (doc/model.rst) and read 1.79% at tt and 1.78% at ss_hot (code of commits 9eb6298 and 3a62443). tests/test_agreement.py shows Icp 30% low and a static offset 30 ps off failing the comparison. ``make agreement`` uses the same model but has not been run, since its direct run's preset does not settle.
