@@ -1,5 +1,5 @@
 """Detector and pump into a held vctrl, driven by the loop's own edges: the reference through refbuf and the DTC,
-the divider edge from the div_cml and div_tspc chain at N = 29.
+the divider edge from the div_cml and div_tspc chain at N = 29 through the buffer at the detector.
 
 For the offset bench (measure), two transients, one with the bleed held at each end of its range, give the
 zero-charge point and charge slope at each end, so the bleed's reach, and the early threshold from both; the
@@ -169,8 +169,14 @@ xdiv3 vdd 0 clk3 vdd vdd clk4 mod3 div_tspc
 rp0 high p0 1k
 rp1 0 p1 1k
 
+* divider buffer at the detector, as in pll_top
+xnfdiv_b fdiv_b fdiv 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfdiv_b fdiv_b fdiv vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnfdiv_pfd fdiv_pfd fdiv_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpfdiv_pfd fdiv_pfd fdiv_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * detector and pump, output held
-xpfd vdd 0 dref fdiv up upb dn dnb early outside pfd
+xpfd vdd 0 dref fdiv_pfd up upb dn dnb early outside pfd
 cearly early 0 2f
 coutside outside 0 2f
 xcp vdd 0 up upb dn dnb pump_out ib_cp vhold hold t0 t1 t2 s0 s1 s2 s3 s4 cp
@@ -185,6 +191,8 @@ cw_outn outn 0 12f
 cw_fdiv fdiv 0 10f
 cw_refclk refclk 0 10f
 cw_dref dref 0 5f
+cw_fdiv_b fdiv_b 0 1f
+cw_fdiv_pfd fdiv_pfd 0 7f
 cw_up up 0 4f
 cw_upb upb 0 4f
 cw_dn dn 0 4f
@@ -198,18 +206,19 @@ cw_vhold vhold 0 20f
 .ic v(xcp.replica)={vctrl:.6f}
 .control
 set num_threads=1
-save v(ref_in) v(refclk) v(dref) v(fdiv) v(early) v(up) v(dn) i(vprobe)
+save v(ref_in) v(refclk) v(dref) v(fdiv) v(fdiv_pfd) v(early) v(up) v(dn) i(vprobe)
 tran 5p {stop:.6e} 0 10p
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(ref_in) v(refclk) v(dref) v(fdiv) v(early) v(up) v(dn) i(vprobe)
+wrdata {name}.txt v(ref_in) v(refclk) v(dref) v(fdiv) v(fdiv_pfd) v(early) v(up) v(dn) i(vprobe)
 .endc
 """)
 
 
 def cycles(time, dref, fdiv, level, count, skip=0):
-    """Detector error of each reference edge at dref against fdiv, and the bounds halfway between dref edges,
-    leaving out the first skip edges (an early pad edge that is no cycle of the plan)."""
+    """Detector error of each reference edge at dref against the divider edge at the detector's own input (fdiv_pfd),
+    and the bounds halfway between dref edges, leaving out the first skip edges (an early pad edge that is no cycle of
+    the plan)."""
     rising = pb.crossings(time, dref, level, rising=True)
     if len(rising) != count + skip:
         raise BenchError(f"{len(rising)} reference edges at the detector for {count} cycles and {skip} early edges")
@@ -320,7 +329,7 @@ def run(where, name, vctrl, swing, parts, aligned):
         pb.run(where, name, text, minutes=20)
         wave = pb.waveforms(where.folder / f"{name}.txt")
         time, level = wave["time"], where.vdd / 2
-        errors, bounds = cycles(time, wave["v(dref)"], wave["v(fdiv)"], level, count, skip=int(early))
+        errors, bounds = cycles(time, wave["v(dref)"], wave["v(fdiv_pfd)"], level, count, skip=int(early))
         # bound k - 1 to bound k holds cycle k
         charge = pump_bench.charges(time, wave["i(vprobe)"], bounds[:count - 1])
         slip = phase_slip(errors, settle)
@@ -376,8 +385,8 @@ def alignment(where, vctrl, swing, name, bleed=0):
            minutes=5)
     wave = pb.waveforms(where.folder / f"{name}.txt")
     time, level = wave["time"], where.vdd / 2
-    errors, bounds = cycles(time, wave["v(dref)"], wave["v(fdiv)"], level, ALIGN_CYCLES)
-    return Aligned(settled_error(errors), *first_edge_and_delay(time, wave["v(dref)"], wave["v(fdiv)"], level,
+    errors, bounds = cycles(time, wave["v(dref)"], wave["v(fdiv_pfd)"], level, ALIGN_CYCLES)
+    return Aligned(settled_error(errors), *first_edge_and_delay(time, wave["v(dref)"], wave["v(fdiv_pfd)"], level,
                                                                 pad_rises([0.0] * ALIGN_CYCLES)),
                    detector_set(wave["v(up)"], wave["v(dn)"], level))
 
@@ -471,13 +480,14 @@ def bleed_free_zero(plus, minus, currents):
 
 
 # Two runs, one with the bleed held at each end, since it settles far too slowly for a change of code within a
-# run. With the bleed at +15 codes, coarse errors over every corner's threshold (+7 to +16 ps) and that end's
-# zero-charge point (about 27 ps above the bleed-free one, which lies at +9 to +24 ps), with room for mismatch,
-# which put the threshold at -4 to +31 ps and the bleed-free point at +4 to +32 ps in five samples at tt. With
-# the bleed at -15, three errors 4 ps apart about that end's zero-charge point as the DC currents put it, and
-# errors 2 ps apart about the coarse threshold. The bleed does not reach the detector, so the early bits of
-# both runs read one threshold, within 1 ps with the coarse points either side.
-COARSE_GRID = tuple(np.arange(-20, 70.1, 10) * 1e-12)
+# run. With the bleed at +15 codes, coarse errors over every corner's threshold and that end's zero-charge point
+# (about 27 ps above the bleed-free one), with room for mismatch. With fdiv's buffer in place the threshold reads
+# -6.1 ps and the bleed-free point -2.2 ps at tt; before it, five samples at tt spread them over 35 ps and 28 ps,
+# from 16 ps below the corner's own points up. With the bleed at -15, three errors 4 ps apart about that end's
+# zero-charge point as the DC currents put it, and errors 2 ps apart about the coarse threshold. The bleed does not
+# reach the detector, so the early bits of both runs read one threshold, within 1 ps with the coarse points either
+# side.
+COARSE_GRID = tuple(np.arange(-30, 60.1, 10) * 1e-12)
 FINE_GRID = tuple(np.arange(-4, 4.1, 2) * 1e-12)
 REACH_GRID = tuple(np.arange(-4, 4.1, 4) * 1e-12)
 
@@ -585,10 +595,11 @@ def measure(where, vctrl, swing, prefix):
     return found
 
 
-# The model bench's run: the bleed off, and errors 2.5 ps apart over every corner's early threshold (+6 to +16 ps
-# on the schematic) and zero-charge point (+9 to +23 ps), with 10 to 20 ps of room below and above. A point outside
-# the grid fails the run (threshold, zero_charge) rather than being carried out of it.
-MODEL_GRID = tuple(np.arange(-6, 34.1, 2.5) * 1e-12)
+# The model bench's run: the bleed off, and errors 2.5 ps apart over the early threshold and zero-charge point
+# (-6.1 and -2.2 ps at tt with fdiv's buffer in place; the corners moved both by under 10 ps before it), with 10 to
+# 20 ps of room below and above. A point outside the grid fails the run (threshold, zero_charge) rather than being
+# carried out of it.
+MODEL_GRID = tuple(np.arange(-26, 14.1, 2.5) * 1e-12)
 
 
 def zero_and_threshold(where, vctrl, swing, prefix, grid=MODEL_GRID):
