@@ -66,6 +66,7 @@ Detector, pump and filter
   1. The replica capacitance was doubled to 7.2 pF (four 30 µm MIM squares), so a one-sided 1 ns pulse moves the replica node half as far. pump_matching read 1.04% at tt (worst at 1.4 V), 1.65% at ss_hot (1.31 V) and 1.16% at ff_cold (0.35 V), and 1.67, 0.89, 1.41, 1.04 and 1.07% in the five samples, so both rows are met. The corner runs took 2.0, 2.2 and 2.2 CPU minutes and the samples 16.0. The pump bench at tt still reads −100.6 dBc of reference spur, 5.1 ps of static offset and 79.0 µA of Icp, and the capacitors carry no supply current. This change is kept. The currents within the pulses (plateau_matching_pct) still read 1.50 to 2.95% in the samples and 2.11% at ss_hot, so the static gain of the replica loop at the ends of the range is still short.
 
 - The model's static offset (5.8 ps at tt) came from a deck with both detector inputs driven through a kit inverter, while the loop's transistor cycles put zero charge at +13.7 ps (DR-28). The offset bench drives the detector with the loop's own edges, the reference through refbuf and the DTC and fdiv from the divider chain with pll_top's loads. In a design run at tt (before commit 342e701, three settling cycles and a 2.5 ps grid) it put the zero-charge point at +14.0 ps and the early threshold at +9.9 ps, so both moved by about 8.5 ps against the inverter-driven deck's 5.8 and 1.0 ps. Both sit behind the same input flip-flops, so a skew of the inputs moves them together, and the offset that the trim must null (zero charge less threshold) stayed at 4.1 ps against about 4.8 ps. At ss_hot fdiv rises in 127 ps (20 to 80%) and dref in 78 ps, both full swing. fdiv carries the next cell's modulus input and 10 fF of wire and is driven by the TSPC cell's small modout inverter. The slower edge likely makes the DN flip-flop switch later after fdiv's vdd/2 crossing than the UP flip-flop after dref's, which no run has separated yet. At ss_hot (offset bench, commit 63b806c) the zero-charge point reads +23.6 ps, the threshold +15.5 ps and the offset 8.1 ps, against a reach of +23.1 and −22.9 ps, so the trim margin is 15.0 ps. The circuit was not changed, since the tt design run leaves 21.8 ps (reach +25.9 and −27.1 ps about the offset) and ss_hot 15.0 ps against the row's 3 ps.
+- With the loop's own edges the zero-charge point sat at +13.0, +22.2 and +8.7 ps at tt, ss_hot and ff_cold (model bench, whole run of 14e4970), while the behavioural divider of the fallback's settling run gave the detector +1.1, −3.8 and +5.9 ps, so the model that carries the rows and the settling run could not agree (DR-29). The cause was the divider's edge at the detector: fdiv came straight from the TSPC cell's small modout inverter with the next cell's modulus input and 10 fF of wire on it. A buffer in pll_top now drives the detector's div input (fdiv_pfd). Its first inverter is minimum size, so fdiv keeps about the load of the clock pin it lost, and its second copies the DTC's output inverter and drives 7 fF, as dref sees. At tt the offset bench then reads the zero-charge point at −2.15 ps and the threshold at −6.09 ps, so the offset that the trim nulls stays at 3.93 ps and trim_margin at 23.1 ps (reach +27.1 and −26.7 ps), in 8.5 CPU minutes (`signoff sim signoff/pll.toml offset --corner tt --samples 0`, code of commit f941fa8). fdiv rises in 102.6 ps (20 to 80%), fdiv_pfd in 46.0 ps and dref in 66.7 ps. dref's inverter is driven by the comparator's slower edge, so the two edges still differ and the point lies 2 ps the other side of zero. Every bench now reads the detector error at dref and fdiv_pfd, and the grids of the runs on the loop's own edges moved down with the points.
 - The first offset runs judged cycles from the third on. At ss_hot the pump and bias were still settling from the deck's start then, and the third cycle read 1.1 fC off the line through the later ones. The deck now settles for five cycles.
 - A run that switched the bleed from 0 to +15 codes between cycles moved the net charge by only 0.2 to 0.7 fC within four cycles at ss_hot, against about 1.5 fC for a settled bleed, and the fitted zero-charge point fell outside its own errors. The bleed's 15 nA units (L = 4 µm sources behind switches at vdd) take much longer than a few cycles to settle after a code change. Each end of the reach is now measured in a run with the bleed held from the start. The bleed's settling was measured later and fixed (see the next note).
 - The offset trim moves the bleed by one code at most every 16 cycles (160 ns), but the first bleed took microseconds to follow a code (DR-30). While it sourced, xmsm3 held the sink mirror's gate at ground, so the first sinking code had to charge the mirror's two W = 1, L = 8 gates from the magnitude DAC's own 15 nA a unit, and every other change of the sink magnitude moved that gate with a C/gm of about 0.3 µs. The bleed bench (benches/bleed.py) runs the bias cell and the pump with UP and DN off, the filter held at 0.9 V through an ammeter, and the code driven through the logic's 1 kΩ with 50 ps edges. It reads the current averaged over 2 ns, because trapezoidal integration rang by up to ±8 nA from one time point to the next on this deck. Single time points read +6.8 nA at ff_cold where the averaged current was +0.5 to +1.8 nA, which is likely where the review's own +6.8 nA and its overshoot to −20.5 nA at tt came from. The review's sequence on the first bleed, at 4 µs a code (``signoff sim design/benches.toml bleed_review`` at commit 0ff654d, schematic):
@@ -284,6 +285,7 @@ Loop fallback
 - The settling run took 23.8 CPU minutes at tt on the schematic (a run of its stage alone), most of it in the transistor blocks at the oscillator's 6.8 ps step. The first behavioural oscillator was an LC tank in state form, whose trap warp is corrected only for steps of exactly the deck's maximum, and the divider's events cut the steps twice a cycle. At 13.6 ps its detector errors drifted 5.5 ps a cycle from the 6.8 ps run. The oscillator now integrates its phase, which trap does exactly at any step. At 20 ps the errors stay within 1.1 ps of a 6.8 ps run and a 110 ns stretch takes 65% of the CPU time.
 - The first sign check compared vctrl over the five cycles after the preset. At ss_hot vctrl rose 40 µV over cycles that each took 0.3 to 0.8 fC off it, because C2 and C1 were still sharing charge through R after the preset. vctrl is now judged by its step across each comparison (1 ns before the reference edge to 2 ns after), where the pulse's own charge dominates.
 - The transistor check puts the pump's zero-charge point at +12.6 ps at tt and +25.4 ps at ss_hot (net charge against detector error over its ten cycles), while the behavioural settling runs settle at +1.5 and −3.2 ps. The behavioural divider's fdiv edge takes 35 ps from 20% to 80% against 101 ps from the chain, and the detector's flip-flops need not switch at vdd/2, which likely explains most of the gap. Until then the static offset of the settling run does not stand for the transistor loop's. Fitting fdiv's edge to the chain's is the next step. The direct transistor loop ended at +17 ps at tt (DR-18), near the check's figure.
+- With the divider buffer in pll_top, which the settling run keeps on transistors behind its behavioural divider, the transistor check puts the zero-charge point at −2.4 ps at tt and +1.3 ps at ss_hot, and the settling run settles at +3.05 and +2.79 ps over its last 20 cycles (`signoff sim signoff/pll.toml loop`, code of commits ca7a032 and 3a62443). The gap between the two runs fell from 11 and 29 ps to 5.4 and 1.5 ps. At tt the settling run is still falling 0.04 ps a cycle at its end.
 - At ff_cold the settling run locks, but the transistor check stops at the quiet loop's operating point (loop.state_nodes), which passed its 10 CPU-minute limit as in the loop bench. Holding the detector in reset does not help there: dynamic gmin, true gmin and source stepping all fail. It is not fixed yet.
 - A start by uic from the whole saved state, every node by .ic and each coil's current by its inductor's ic=, stopped at ff_cold with a timestep too small at 0.07 ps, at the internal body node of a PMOS in the bias cell. The kit's MOSFETs carry a body resistor network (rbodymod = 1, 50 Ω) whose internal nodes .ic can't reach, so uic starts them at 0 V, 1.9 V away from a PMOS's bulk. A lone PMOS started that way moved its drain from 0.5 to 1.25 V in the first step. The transistor loop now starts from the whole state with every node held by .ic, and the operating point then places only those internal nodes and the coils' inner nodes. It converges at ff_cold at once, and the coil currents come from the restart at a current peak, as before.
 - The first state must come from somewhere other than the deck's operating point, so the quiet loop is powered up from rest by uic with the supplies ramped over 10 ns. With the tank kicked at time zero the oscillator never started at ff_cold: the kick had died away within 10 ns, the bias was up after about 50 ns, and the tank then sat at its balanced point for the 150 ns left. The power-up now holds the tank still with 10 Ω across it for 300 ns at 50 ps steps (1.3 CPU minutes at ff_cold), and the first quiet run kicks the tank from that state. Without the load the tank started on the coarse steps anyway and the power-up took 3.9 CPU minutes.
@@ -299,7 +301,9 @@ Model agreement
 
 - The fallback's settling run carried the behavioural oscillator's default 100 fF on vctrl and a 1.2 Vppd swing, while the oscillator loads vctrl with 1.68 pF at tt and 1.63 pF at ss_hot and swings 1.46 and 1.22 Vppd at the channel. In a scratch comparison with that run at tt (commit b7a4428), the model with the pump and filter of the model bench's functions differed from it by 3.9% of the step with 100 fF and by 8.3% with the measured load, so the settling run was not the corner's loop. The loop bench now fits both at the channel's band and vctrl (vctrl_load of the model bench and the oscillator bench's settled swing).
 - Run 1 of step_error_pct (commit 137318f, tt and ss_hot) took the detector and pump from the model bench's detector run into a held vctrl, and a drift from the slope of the behavioural oscillator's frequency before the first comparison. It read 9.80% at tt and 19.09% at ss_hot. At ss_hot the model settled 14 to 18 ps above the run from cycle 40 on: the detector run put the zero-charge point at +9.26 ps, while the settling run settles near −3.7 ps, and the 22 kHz/µs of drift was vctrl's own motion from the pump's leakage, which the model then added as a ramp that its integrator must follow. The same detector run at tt, twice with vctrl 48 µV apart (0.466148 and 0.466100 V), gave zero-charge points of +5.49 and −2.47 ps, because every cycle's net charge moved by the same 0.62 fC (62 nA). We did not find the cause, which lies in the model bench's detector deck and its operating point. Run 2 (commit c83bfdb) takes the detector and pump from the settling run's own deck with vctrl held, and no drift, and reads 2.95% at tt and 4.18% at ss_hot.
-- A buffer that gives fdiv at the detector dref's driver and load moved the loop's own zero-charge point and early threshold to −2.2 and −6.1 ps at tt. With it, and with the settling run compared against the model built from block runs at the corner, the loop bench took 28.1 and 28.6 CPU minutes at tt and ss_hot on a loaded machine, before the whole logic joined the run and added 1.4 to 3.5, so the change is not in the product yet. Most of the added time is the DTC's rebuilt curve and the detector run on the loop's own edges.
+- step_error_pct compared the settling run with a model whose detector and pump came from a run of that same behavioural deck with vctrl held, and whose tuning came from the same fitted curves (DR-29). It read 2.3 to 4.0%, while the model that carries the rows, run from the same starts on the model bench's parameter sets, missed by 20.4, 34.7 and 10.9% at tt, ss_hot and ff_cold, all of it the static offset (DR-29 has the figures). With fdiv's buffer in place (see Detector, pump and filter), the loop bench now builds the model with the model bench's own measurement functions on block runs at the settling run's band and vctrl, and takes only the start from the run (doc/model.rst has the list). The tt run (code of commit ca7a032) read 1.70%, with the model's zero-charge point at −3.05 ps and the settling run settling at +3.05 ps. The self-fitted model read 2.11% beside it. ss_hot (commit 3a62443) read 1.78%, with the model at +0.16 ps and the run at +2.79 ps. Both were `signoff sim signoff/pll.toml loop` on the schematic.
+- The block runs took 10.4 CPU minutes at tt, 5.4 of them in the run on the loop's own edges and 2.8 in the DTC's 34 codes, and the bench took 36.3 against its 30. The run on the loop's own edges now takes every other point of the model bench's grid, and the self-fitted comparison with its held run went to ``make agreement`` alone. ss_hot then took 28.6 CPU minutes (fit 2.8, settling run 10.1, block runs 6.5, transistor check 9.3) and read 1.78%, and tt 28.1 (3.1, 8.9, 7.6 and 8.6) and read 1.79%, with the model's zero-charge point at −2.68 ps (code of commit 9eb6298).
+- In that round the loop bench at ff_cold stopped in the divider count of its fit, twice: its transient operating point ran 18.9 and then 11 CPU minutes where tt's whole count run took 1.4. The divider bench loaded fdiv with the new buffer and the detector behind it. Under signoff's own ngspice settings (ngbehavior=hsa) that deck's operating point, which every stepping method misses, did not finish in 200 CPU seconds, while the same deck with the detector on fdiv, as before, finished in 110 s. The buffer's first inverter loads fdiv about as the detector's clock pin did, so the divider bench keeps the detector as its load, and the buffer is left out of the fit of the chain's delay.
 
 Phase noise
 -----------
