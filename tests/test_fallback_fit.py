@@ -84,6 +84,22 @@ class SwingTest(unittest.TestCase):
             fallback.swing_at(table, {2: np.full(5, 1.4)}, 1, 0.6)
 
 
+class StandInSwingTest(unittest.TestCase):
+    def test_band_zero_at_the_bottom(self):
+        where = types.SimpleNamespace(vdd=1.8)
+        grid = np.linspace(0.35, 1.40, 5)
+        table = {0: (grid[:2], np.array([2.80, 2.83])), 2: (grid, 2.9 + 0.1 * grid)}
+        swings = {0: np.array([1.34, 1.37]), 2: np.full(5, 1.5)}
+        self.assertEqual(fallback.stand_in_swing(where, table, swings), 1.34)
+
+    def test_missing_point_fails(self):
+        where = types.SimpleNamespace(vdd=1.8)
+        grid = np.linspace(0.40, 1.40, 5)
+        for table in ({0: (grid, 2.8 + 0.1 * grid)}, {0: (np.array([]), np.array([]))}):
+            with self.subTest(table=table), self.assertRaises(pllbench.BenchError):
+                fallback.stand_in_swing(where, table, {0: np.full(5, 1.4)})
+
+
 class FittedCellsTest(unittest.TestCase):
     def test_swing_and_load_reach_the_include(self):
         import tempfile
