@@ -7,6 +7,9 @@ from fractions import Fraction
 from math import floor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import smoke_settings  # noqa: E402
+
 NODES = ("p1", "p0", "c9", "c8", "c7", "c6", "c5", "c4", "c3", "c2", "c1", "c0")
 SAMPLE = re.compile(r"(?m)^sample\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 ERRORS = re.compile(r"(?mi)^\s*(error\b.*|fatal\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*)$")
@@ -81,19 +84,7 @@ def compare(samples, expected):
 
 def settings(arguments):
     """The KEY=VALUE arguments, every one of SETTINGS given exactly once."""
-    values = {}
-    for argument in arguments:
-        key, _, value = argument.partition("=")
-        if key not in SETTINGS or key in values or not value:
-            raise CheckError(f"bad argument {argument!r}; give {', '.join(f'{name}=' for name in SETTINGS)}")
-        try:
-            values[key] = float(value) if key == "VDD" else int(value)
-        except ValueError:
-            raise CheckError(f"bad argument {argument!r}") from None
-    missing = [name for name in SETTINGS if name not in values]
-    if missing:
-        raise CheckError(f"missing {', '.join(missing)}")
-    return values
+    return smoke_settings.parse(arguments, SETTINGS, CheckError)
 
 
 def check(log, values):

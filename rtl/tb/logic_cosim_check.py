@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import smoke_settings  # noqa: E402
 from model import registers  # noqa: E402
 from model.discrete import Detector, Logic, ModelError  # noqa: E402
 
@@ -94,19 +96,7 @@ def compare(samples, words):
 
 def settings(arguments):
     """The KEY=VALUE arguments, every one of SETTINGS given exactly once."""
-    values = {}
-    for argument in arguments:
-        key, _, value = argument.partition("=")
-        if key not in SETTINGS or key in values or not value:
-            raise CheckError(f"bad argument {argument!r}; give {', '.join(f'{name}=' for name in SETTINGS)}")
-        try:
-            values[key] = float(value) if key == "VDD" else int(value)
-        except ValueError:
-            raise CheckError(f"bad argument {argument!r}") from None
-    missing = [name for name in SETTINGS if name not in values]
-    if missing:
-        raise CheckError(f"missing {', '.join(missing)}")
-    return values
+    return smoke_settings.parse(arguments, SETTINGS, CheckError)
 
 
 def check(text, values):
