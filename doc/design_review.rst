@@ -36,7 +36,7 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - Sign-LMS against the raw residue runs away on near-integer words, because the loop tracks the slow sawtooth.
      - Blocks frac_spur
      - Correlate with the residue passed through a first-order model of 1 − H, and hold G on F = 0.
-     - Not built yet (LMS, model frac_spur sweep, logic bench).
+     - Built in the RTL (``dtc_lms``): G moves only when early toggles, with the sign turned over at the launched content's wrap, and is held on F = 0. The model bench's frac_spur row sweeps the model's word list at every corner, F = 0, 1, 100, 150, 300, 1000 and 65535 among them, and in the logic bench (``signoff sim signoff/pll.toml logic`` at commit f104bce, RTL under test, no cycle differing from the model's Logic) every ``sweep_*`` case on the same words locks, holds lock through its record and reads its spur under the model's bound.
    * - DR-6
      - A 2% pump mismatch over a 200 ps reset pulse leaves about 4 ps of static phase offset, which freezes the early/late sign and stalls G about 3% off.
      - Blocks frac_spur
