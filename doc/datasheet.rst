@@ -37,7 +37,8 @@ The loop bench (``make loop``) runs on N = 29.37 (F = 24248, 2.937 GHz) with the
 
 No transistor run solves the whole deck's operating point, on which every stepping method fails at ff_cold. The quiet loop is powered up from rest for 300 ns with the supplies ramped over 10 ns and the tank held still by 10 Ω, and every later run starts from the whole state of an earlier one at a peak of the coil current, each node held by .ic, so that the operating point only places the devices' internal body nodes and the coils' inner nodes. The quiet deck holds the detector in reset, so the check starts with both flip-flops cleared. The oscillator's gate bias ladder is still settling after the power-up (10 to 37 MHz/µs of drift), so the preset aims at the frequency that the drift will give in the middle of the check.
 
-<!-- loop -->
+.. begin table: loop
+
 .. list-table:: Loop bench, the two-run fallback (the whole ``make test`` run of commit 3c0fc28, schematic)
    :header-rows: 1
 
@@ -101,7 +102,8 @@ No transistor run solves the whole deck's operating point, on which every steppi
      - 21.1
      - 18.7
      - 24.2
-<!-- /loop -->
+
+.. end table: loop
 
 
 .. image:: lock.png
@@ -120,7 +122,8 @@ Loop model
 
 The model bench measures every block at the corner (tuning of the bands that hold channels, the pump's pulse currents, bleed step and leakage, the filter by .ac, 34 DTC codes rebuilt into the 1024-code curve, the early/late threshold, and the noise of pump, reference buffer, DTC ramp and oscillator), and the phase-domain model of doc/model.rst turns them into the loop's rows. Bandwidth and peaking are the worst over 25 channels from 29.0 to 30.2, each at the band search's band and vctrl. Every loop row takes the band and vctrl that the model's own band search picks. Jitter (10 kHz to 40 MHz) and the fractional spur are the worst over the word list, each word run from reset release through band search, lock, the LMS and the offset trim on three seeds of the reference jitter. The spur is read on at least four folded records after the trim holds, without the DC bin, and the jitter takes the residue at the G that each seed learned. Lock time is the longest over the channels and the words, each on the same three seeds. The loop blocks bench gives bandwidth and peaking again from the pump's DC and pulse runs, the filter's .ac, nine DTC codes and the oscillator runs that the channels read, without the model bench's other runs (bandwidth_blocks and peaking_blocks), so that the planted filter faults rerun a bench of about 3 CPU minutes. The lock window is the detector's own, measured at the corner. Jitter and phase noise are estimates.
 
-<!-- model -->
+.. begin table: model
+
 .. list-table:: Model bench (model on schematic block runs of the whole ``make test`` run of commit 3c0fc28)
    :header-rows: 1
 
@@ -192,9 +195,12 @@ The model bench measures every block at the corner (tuning of the bands that hol
      - 18.0
      - 16.9
      - 17.7
-<!-- /model -->
+
+.. end table: model
 
 The model bench takes the zero-charge point and the early threshold from the detector driven by the loop's own edges (benches/detector_edges.py: the reference pad through 50 Ω, refbuf and the DTC at code 512; fdiv from div_cml and the TSPC cells at N = 29 on a tank stand-in at the swing of the bench's own oscillator run in band 0 at the bottom of the control range, the low end of its swing; the top level's wire loads), in one transient with the bleed off at the middle channel's vctrl. The offset bench makes two transients at the middle of the control range, one with the bleed held at each end; the bleed-free zero-charge point lies between those at the two ends in proportion to the bleed's DC current. The trim must null the offset, zero charge less threshold, within the bleed's reach; trim_margin is the smaller distance to either end. Each run starts its first reference edge on the divider's first edge and settles for four cycles, or sixteen where its operating point leaves UP or DN on.
+
+.. begin table: offset
 
 .. list-table:: Detector offset on the loop's own edges (whole ``make test`` run of commit 14e4970, schematic)
    :header-rows: 1
@@ -240,6 +246,8 @@ The model bench takes the zero-charge point and the early threshold from the det
      - +4.11, +0.50 ps
      - not run
 
+.. end table: offset
+
 .. image:: pll_noise.png
 
 Oscillator
@@ -248,6 +256,8 @@ Oscillator
 A differential noise-shifting Colpitts after "A CMOS Differential Noise-Shifting Colpitts VCO" (Aparicio and Hajimiri), with two halves sharing their source capacitors and a cross-coupled NMOS tail pair. The coils are a pi model of 2 nH with Q = 10 at 3 GHz. Tuning is by nfet_01v8 inversion varactors in three staggered segments and a 2-bit MIM bank. The fixed part of the tank is an inversion-mode PMOS on each tank node, whose n-well diode to the substrate is in the schematic's wire-load group (259 µm² and 88 µm of edge a node, from the drawn well).
 
 The tail current follows the swing, not vdd/R. Two NMOS detectors of the tail's length take the tank swing on their gates through 100 fF and rest at 0.9 of the mirror diode's voltage, so their mean current grows with the square of the swing and takes ib away from the diode. This lowers the tail most at ff_cold, where the swing is largest. The mirror diode takes 200 µA of ib for a tail of about 1.4 to 1.8 mA, and it is 1 µm long against the tail's 0.5 µm, because its flicker reaches the tail multiplied by the current ratio and falls with its area. The band slices and the top varactor segment take their levels from the gate ladder (0.98·vdd on, bias_fixed off), never from vdd.
+
+.. begin table: tuning
 
 .. list-table:: Tuning at tt, GHz (oscillator bench in the whole run named in the README, schematic, settled runs, loaded by div_cml, outbuf and 12 fF of wire a side)
    :header-rows: 1
@@ -278,9 +288,13 @@ The tail current follows the swing, not vdd/R. Two NMOS detectors of the tail's 
      - 3.163
      - 153 MHz
 
+.. end table: tuning
+
 .. image:: tuning.png
 
-Every point of the oscillator bench runs for 20 ns and then in 6 ns steps, at most twelve, until two successive 4.5 ns windows agree within 0.5 MHz, and a point that has not settled fails the bench. Points settle after 20 to 26 ns at tt and 20 ns at ss_hot and ff_cold in the run named in the README. On the earlier fixed 12 ns runs the oscillator read 2 to 7.5 MHz high, which accounts for most of the 9 MHz by which the closed loop seemed to run under the bench. The plot is drawn by ``doc/plots.py --vco`` from the oscillator bench's runs at the three corners in the run named in the README.
+Every point of the oscillator bench runs for 20 ns and then in 6 ns steps, at most twelve, until two successive 4.5 ns windows agree within 0.5 MHz, and a point that has not settled fails the bench. The table below gives the time after which the points settled. On the earlier fixed 12 ns runs the oscillator read 2 to 7.5 MHz high, which accounts for most of the 9 MHz by which the closed loop seemed to run under the bench. The plot is drawn by ``doc/plots.py --vco`` from the oscillator bench's runs at the three corners in the run named in the README.
+
+.. begin table: oscillator
 
 .. list-table:: Oscillator figures (oscillator bench in the whole run named in the README, schematic)
    :header-rows: 1
@@ -317,6 +331,12 @@ Every point of the oscillator bench runs for 20 ns and then in 6 ns steps, at mo
      - 5.5 ns
      - 14.7 ns
      - 2.9 ns
+   * - Points settled after
+     - 20 to 26 ns
+     - 20 ns
+     - 20 ns
+
+.. end table: oscillator
 
 The margins hold for the loop's own loading: the whole divider chain in place of the bench's loaded first cell moves the frequency by less than 0.1 MHz. The start-up run begins at the operating point with no offset, and the tank's own thermal noise (1.5 µA rms across the tank from a trrandom source) starts it, because two exactly equal halves never leave a simulated operating point.
 
@@ -324,6 +344,8 @@ Device stress
 ~~~~~~~~~~~~~
 
 Every 1.8 V device must stay within 1.98 V across any pair of its gate, drain and source terminals and its gate and body. The oscillator bench reads every terminal of every device over all 28 points of each corner.
+
+.. begin table: stress
 
 .. list-table:: Largest device voltages (same runs)
    :header-rows: 1
@@ -341,12 +363,16 @@ Every 1.8 V device must stay within 1.98 V across any pair of its gate, drain an
      - 2.039 V (xmcorep, drain to body)
      - 2.320 V (xmcorep, drain to body)
 
+.. end table: stress
+
 Before the amplitude loop, the tail ran 21% above tt at ff_cold, the swing reached 2.72 Vppd, and a band slice's gate saw 2.10 V. The largest gate voltage is now a logic level, the band bit's inverter at vdd.
 
 Phase noise (estimate)
 ~~~~~~~~~~~~~~~~~~~~~~
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the oscillator's phase noise is an estimate. The phase_noise bench settles the oscillator at 2.90 GHz and at 3.02 GHz, in the band that the band search would pick and at the vctrl that regula falsi finds on settled runs. The impulse sensitivity function of each node where noise enters (core drains and sources, the tail and its gate, the varactor and bank nodes, ib, vctrl and the coil) comes from 20 charge kicks of 0.5% of the tank's peak charge, spread over one period, each read two periods later against an unkicked run. A half-charge run of the tank node's kicks must give half the shift within 5%. The ISF's mean comes from settled runs with 0.2 µA of DC into and out of each node, because the tail and varactor bias filters keep a kick's phase moving for tens of nanoseconds. vctrl is among those nodes because the varactor bias resistors return their noise to it, so each resistor sees only its own path and not the bench's 15.5 kΩ filter resistor. Device noise comes from .noise at 12 bias points across one cycle, thermal and flicker apart, and is combined with the ISF in the cyclostationary form of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee), with flicker through the ISF's mean. The FOM is L(1 MHz) − 20·log10(f0 / 1 MHz) + 10·log10(P / 1 mW), with P the oscillator's supply and coils plus its 200 µA bias input.
+
+.. begin table: phase_noise
 
 .. list-table:: Phase noise estimate at 3.02 GHz, the worse end (phase_noise bench in the run named in the README, schematic)
    :header-rows: 1
@@ -375,6 +401,8 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
      - -168.3 dB
      - -166.3 dB
      - 50%
+
+.. end table: phase_noise
 
 .. image:: phase_noise.png
 
@@ -410,31 +438,48 @@ A Vaucher chain of a CML 2/3 cell and three TSPC 2/3 cells. fdiv is the modulus 
 Detector, pump and filter
 -------------------------
 
-A tri-state detector of sky130_fd_sc_hd__dfrtp_1 flip-flops with a reset delay, an early/late arbiter and a lock window; a current-steering pump with a replica amplifier, 3-bit Icp trim and a 5-bit sign-magnitude bleed DAC; a filter of 15.49 kΩ res_high_po, 150 pF and 4.4 pF of cap_mim_m3_1. Figures from the pump bench and the detector and pump design runs.
+A tri-state detector of sky130_fd_sc_hd__dfrtp_1 flip-flops with a reset delay, an early/late arbiter and a lock window; a current-steering pump with a replica amplifier, 3-bit Icp trim and a 5-bit sign-magnitude bleed DAC; a filter of 15.49 kΩ res_high_po, 150 pF and 4.4 pF of cap_mim_m3_1. The first table gives the pump and pump_matching benches' figures, the second those of the detector and pump design runs.
 
-.. list-table::
+.. begin table: pump
+
+.. list-table:: Pump and pump_matching benches, schematic, from design runs not recorded here
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_hot
      - ff_cold
-   * - Reference spur, N = 30 (pump bench)
+     - samples at tt
+   * - Reference spur, N = 30
      - −100.9 dBc
      - −99.3 dBc
      - −109.8 dBc
-   * - Static offset (pump bench)
+     - −106.3 to −99.5 dBc
+   * - Static offset
      - +5.3 ps
      - +9.4 ps
      - +4.2 ps
+     - −4.1 to +23.4 ps
    * - Icp at trim 4
      - 78.6 µA
      - 65.4 µA
      - 94.7 µA
-   * - UP/DN match over 0.35 V to VDD − 0.40 V
+     - not recorded
+   * - UP/DN match over 0.35 V to VDD − 0.40 V (pump_matching bench)
      - 1.23%
      - 1.31%
      - 1.15%
+     - not recorded
+
+.. end table: pump
+
+.. list-table:: Detector and pump design runs, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
    * - Bleed full scale
      - ±220 nA
      - ±158 nA
@@ -448,11 +493,11 @@ A tri-state detector of sky130_fd_sc_hd__dfrtp_1 flip-flops with a reset delay, 
      - 520/487 ps
      - 317/288 ps
 
-In five mismatch samples at tt the spur is −106.3 to −99.5 dBc and the static offset −4.1 to +23.4 ps.
+The bleed DAC is two 4-bit current-steering halves, PMOS units of 15 nA (at tt) that source and NMOS units that sink from a mirror of their own, with s4 choosing the half that reaches vctrl. Every leg conducts all the time and is steered into vctrl or into the replica node, which the matching amplifier holds at vctrl, so no mirror gate moves when the code changes and a steered node moves by millivolts. A change of one code then settles in nanoseconds, including a change across zero and the 7 to 8 carry, well inside the 16 cycles (160 ns) that the offset trim waits between steps. The table gives the bleed bench's figures. The first bleed's slowest step, 0 to −1 code, took 1690, 2028 and 1275 ns to settle to 90% at tt, ss_hot and ff_cold (design bench bleed_review, commit 0ff654d).
 
-The bleed DAC is two 4-bit current-steering halves, PMOS units of 15 nA (at tt) that source and NMOS units that sink from a mirror of their own, with s4 choosing the half that reaches vctrl. Every leg conducts all the time and is steered into vctrl or into the replica node, which the matching amplifier holds at vctrl, so no mirror gate moves when the code changes and a steered node moves by millivolts. A change of one code then settles in nanoseconds, including a change across zero and the 7 to 8 carry, well inside the 16 cycles (160 ns) that the offset trim waits between steps. The table gives the bleed bench's figures (``signoff sim signoff/pll.toml bleed``, schematic, commit f21a909), with the first bleed's slowest step beside them for comparison.
+.. begin table: bleed
 
-.. list-table::
+.. list-table:: Bleed bench, ``signoff sim signoff/pll.toml bleed`` at commit f21a909, schematic
    :header-rows: 1
 
    * - Figure
@@ -471,17 +516,17 @@ The bleed DAC is two 4-bit current-steering halves, PMOS units of 15 nA (at tt) 
      - 0.57 fC
      - 0.52 fC
      - 0.72 fC
-   * - First bleed, 0 to −1 code, 90% settling (design bench bleed_review, commit 0ff654d)
-     - 1690 ns
-     - 2028 ns
-     - 1275 ns
+
+.. end table: bleed
 
 Reference buffer and DTC
 ------------------------
 
-The reference buffer is two inverters (90 ps at tt). The DTC is the constant-slope kind: a capacitive DAC presets a ramp node while its input is low, and on the rising edge a 120 µA current ramps it to the first inverter's threshold. c9 to c7 drive a thermometer segment. Figures from the DTC bench on the schematic (``signoff sim signoff/pll.toml dtc`` at commit ad24e92), all 1024 codes in one transient, then the loop's own code sequence in a second.
+The reference buffer is two inverters (90 ps at tt). The DTC is the constant-slope kind: a capacitive DAC presets a ramp node while its input is low, and on the rising edge a 120 µA current ramps it to the first inverter's threshold. c9 to c7 drive a thermometer segment. The DTC bench runs all 1024 codes in one transient, then the loop's own code sequence in a second.
 
-.. list-table::
+.. begin table: dtc
+
+.. list-table:: DTC bench, ``signoff sim signoff/pll.toml dtc`` at commit ad24e92, schematic
    :header-rows: 1
 
    * - Figure
@@ -520,6 +565,8 @@ The reference buffer is two inverters (90 ps at tt). The DTC is the constant-slo
      - 867 ps
      - 994 to 1056 ps
 
+.. end table: dtc
+
 Code history is the largest difference between a code's delay in the loop's own sequence (F = 24248 and then 4096, 24 codes each at the corner's G, where successive codes jump by up to about 500) and the same code's delay in the sweep, where each code follows its neighbour. No offset is removed and no code is dropped. The sweep's settings are checked by rerunning codes 509 to 514 in the sweep's own order, with the whole detector, at tight tolerances on 2 ps steps (within 0.05 ps at every corner).
 
 The DTC's random jitter is dominated by the noise of its ramp current, which an earlier figure of 0.5 to 0.85 ps (the ramp node's reset noise and the first inverter alone) left out. A transient of the schematic with the current's .noise spectrum put back as seeded currents at the mirror's output and input (``make dtc-jitter``, doc/dtc_jitter.rst, commit 70b09dc) reads 2.85 and 3.21 ps rms an edge at codes 512 and 1023 at tt, 3.55 and 4.37 ps at ss_hot and 2.23 and 2.44 ps at ff_cold, within 12% of the estimate from the delay's sensitivity to the ramp current and the current's spectrum. The model bench uses that estimate, averaged over the loop's band with the mirror's flicker, as white reference jitter of 4.0, 5.0 and 3.2 ps an edge at tt, ss_hot and ff_cold. These are estimates, far over the goal of 150 fs. Most of the noise below 100 MHz comes from the bias cell's output device and the mirror diode through the 1:6 mirror.
@@ -527,9 +574,9 @@ The DTC's random jitter is dominated by the noise of its ramp current, which an 
 Bias and output buffer
 ----------------------
 
-The bias cell forces vdd/4 across 45 kΩ of res_high_po and mirrors the 10 µA out of every ib pin. vhold is vdd/4 from a divider with 8.2 kΩ of source impedance. The output buffer is a CML stage, MIM-coupled from the tank, with 356 Ω loads. Figures from the bias design bench (doc/design_benches.rst, commit 88fdcce), and from the outbuf bench in the whole run named in the README.
+The bias cell forces vdd/4 across 45 kΩ of res_high_po and mirrors the 10 µA out of every ib pin. vhold is vdd/4 from a divider with 8.2 kΩ of source impedance. The output buffer is a CML stage, MIM-coupled from the tank, with 356 Ω loads. The first table gives the bias design bench's figures, the second the outbuf bench's.
 
-.. list-table::
+.. list-table:: Bias design bench (doc/design_benches.rst, commit 88fdcce), schematic
    :header-rows: 1
 
    * - Figure
@@ -548,14 +595,26 @@ The bias cell forces vdd/4 across 45 kΩ of res_high_po and mirrors the 10 µA o
      - 392 µA
      - 320 µA
      - 480 µA
-   * - clk_out swing into 0.3 pF per side, band 3 at vdd − 0.4 V (outbuf bench)
+
+.. begin table: outbuf
+
+.. list-table:: Output buffer bench in the whole run named in the README, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - clk_out swing into 0.3 pF per side, band 3 at vdd − 0.4 V
      - 0.954 Vppd at 3.150 GHz
      - 0.765 Vppd at 3.068 GHz
      - 1.138 Vppd at 3.229 GHz
-   * - Output buffer supply (outbuf bench)
+   * - Output buffer supply
      - 2.56 mA
      - 2.02 mA
      - 3.19 mA
+
+.. end table: outbuf
 
 Known departures from the plan
 ------------------------------
