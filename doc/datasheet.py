@@ -14,12 +14,14 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
+from results import rows as spec_rows
+
 ROOT = Path(__file__).resolve().parent.parent
 SHEET = ROOT / "doc" / "datasheet.rst"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 SAMPLES = "samples at tt"
 BANDS = 4
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
+FIGURE = re.compile(r"^(\w+)[ \t]*=[ \t]*(\S+)[ \t]*$", re.M)
 NUMBER = r"[-+]?\d+(?:\.\d+)?"
 PAIRS = {"d": "drain", "g": "gate", "s": "source", "b": "body"}
 
@@ -69,13 +71,23 @@ class Log:
         return found[0] if isinstance(found[0], tuple) else (found[0],)
 
 
+def sample_counts():
+    """Mismatch samples that signoff runs of each bench, the most that any of its rows asks for."""
+    counts = {}
+    for row in spec_rows():
+        bench = row["figure"].split(".")[0]
+        counts[bench] = max(counts.get(bench, 0), row.get("samples", 0))
+    return counts
+
+
 class Run:
     """The command logs of one whole run, by bench and run folder, read as they are asked for."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, samples=None):
         self.spec = Path(folder) / "spec"
         if not self.spec.is_dir():
             raise SystemExit(f"{self.spec} is not a folder that signoff wrote; run `make test` first")
+        self.counts = sample_counts() if samples is None else samples
         self.logs = {}
 
     def log(self, bench, corner):
@@ -85,10 +97,16 @@ class Run:
         return self.logs[key]
 
     def samples(self, bench):
-        folders = sorted(path.name for path in (self.spec / bench).glob("tt_sample_*") if path.is_dir())
-        if not folders:
-            raise SystemExit(f"{self.spec / bench} holds no mismatch sample at tt")
-        return [self.log(bench, folder) for folder in folders]
+        # Every run folder of the bench other than a corner's is a mismatch sample at tt, as doc/cpu.py reads them.
+        folder = self.spec / bench
+        names = sorted(path.name for path in folder.iterdir() if path.is_dir() and path.name not in CORNERS) \
+            if folder.is_dir() else []
+        expected = self.counts.get(bench, 0)
+        if not expected:
+            raise SystemExit(f"no row of the configuration runs {bench} in mismatch samples")
+        if len(names) != expected:
+            raise SystemExit(f"{folder} holds {len(names)} mismatch samples, not the {expected} that signoff runs")
+        return [self.log(bench, name) for name in names]
 
 
 class Ranges(string.Formatter):
@@ -354,7 +372,7 @@ def mirror_share(log, label):
 
 
 def phase_noise_table(run, name):
-    header = ["Corner", "Worse end", "L at 100 kHz / 1 MHz / 10 MHz", "Power", "FOM at 2.90 GHz", "FOM at 3.02 GHz",
+    header = ["Corner", "Worse end", "L at 100 kHz / 1 MHz / 10 MHz", "Power", "FOM, low end", "FOM, high end",
               "Tail mirror's share at 1 MHz"]
     body = []
     for corner in CORNERS:
@@ -362,10 +380,10 @@ def phase_noise_table(run, name):
         label = worse_end(log)
         if label not in ("low", "high"):
             raise SystemExit(f"{log.where}: the worse end reads {label!r}")
-        levels = [log.figure(f"l_{offset}_dbc") for offset in ("100k", "1m", "10m")]
-        body.append([corner, f"{log.figure(f'f0_{label}_ghz'):.3f} GHz", " / ".join(f"{level:.1f}" for level in levels)
-                     + " dBc/Hz", f"{log.figure('power_mw'):.2f} mW", f"{log.figure('fom_low_db'):.1f} dB",
-                     f"{log.figure('fom_high_db'):.1f} dB", f"{mirror_share(log, label):.0f}%"])
+        levels = " / ".join(f"{log.figure(f'l_{offset}_dbc'):.1f}" for offset in ("100k", "1m", "10m"))
+        foms = [f"{log.figure(f'fom_{end}_db'):.1f} dB at {log.figure(f'f0_{end}_ghz'):.3f} GHz" for end in ("low", "high")]
+        body.append([corner, f"{log.figure(f'f0_{label}_ghz'):.3f} GHz", f"{levels} dBc/Hz",
+                     f"{log.figure('power_mw'):.2f} mW", *foms, f"{mirror_share(log, label):.0f}%"])
     caption = made(name, "Phase noise estimate at each corner's worse end, phase_noise bench on the schematic")
     return list_table(caption, header, body)
 
@@ -384,10 +402,11 @@ def pump_table(run, name):
 
 
 def charge_beyond(log):
+    steps = re.findall(r"(?m)^code [-+]\d+ to [-+]\d+: nA at ns after the launch:", log.text)
     found = re.findall(rf"(?m)^code [-+]\d+ to [-+]\d+: {NUMBER} nA, 90% settling {NUMBER} ns, ({NUMBER}) fC "
                        r"beyond an instant step$", log.text)
-    if not found:
-        raise SystemExit(f"{log.where}: the log holds no settled step")
+    if not found or len(found) != len(steps):
+        raise SystemExit(f"{log.where}: {len(found)} of the log's {len(steps)} bleed steps have a settled charge")
     return (max(abs(number(value, log.where)) for value in found),)
 
 
@@ -413,11 +432,20 @@ def dtc_table(run, name):
     return corner_table(run, made(name, "DTC bench, schematic"), rows, samples=True)
 
 
+def oscillator_drive(read):
+    """A reading of the outbuf bench, refused where the bench ran on its sine stand-in."""
+    def checked(log):
+        log.line(r"^driver: transistor oscillator, band 3, vctrl = vdd - 0\.4 V$", "the transistor oscillator's drive")
+        return read(log)
+    return checked
+
+
 def outbuf_table(run, name):
     rows = [
-        Row("clk_out swing into 0.3 pF per side, band 3 at vdd − 0.4 V", "outbuf", figures("swing_vppd", "freq_ghz"),
+        Row("clk_out swing into 0.3 pF per side, band 3 at vdd − 0.4 V", "outbuf",
+            oscillator_drive(figures("swing_vppd", "freq_ghz")),
             "{0:.3f} Vppd at {1:.3f} GHz"),
-        Row("Output buffer supply", "outbuf", figures("i_outbuf_ma"), "{0:.2f} mA"),
+        Row("Output buffer supply", "outbuf", oscillator_drive(figures("i_outbuf_ma")), "{0:.2f} mA"),
     ]
     return corner_table(run, made(name, "Output buffer bench, schematic"), rows)
 
