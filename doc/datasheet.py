@@ -398,7 +398,7 @@ def pump_table(run, name):
         Row("UP/DN match over 0.35 V to VDD − 0.40 V (pump_matching bench)", "pump_matching", figures("matching_pct"),
             "{0:.2f}%", samples=True),
     ]
-    return corner_table(run, made(name, "Pump bench, schematic"), rows, samples=True)
+    return corner_table(run, made(name, "Pump and pump_matching benches, schematic"), rows, samples=True)
 
 
 def charge_beyond(log):

@@ -1,7 +1,7 @@
 colpittsfracpll datasheet
 =========================
 
-colpittsfracpll makes 2.90 to 3.02 GHz from a 100 MHz reference on SKY130, at 1.8 V ±5% from −40 to 125 °C. This sheet gives the figures of the first-cut transistor design. Every figure comes from the schematic (no block is drawn yet), at the corner named, and the run that made it is named with it. The rows of the specification, with their values at each corner, are in the README's results table.
+colpittsfracpll makes 2.90 to 3.02 GHz from a 100 MHz reference on SKY130, at 1.8 V ±5% from −40 to 125 °C. This sheet gives the figures of the first-cut transistor design. Every figure comes from the schematic (no block is drawn yet), at the corner named, and the run that made it is named with it. The measured tables are written by doc/datasheet.py from the command logs of one whole ``signoff run``, and each caption names that run. Until the script has been run on one, each table keeps the figures entered by hand and its caption names the run they came from. The rows of the specification, with their values at each corner, are in the README's results table.
 
 Corners
 -------
@@ -39,7 +39,7 @@ No transistor run solves the whole deck's operating point, on which every steppi
 
 .. begin table: loop
 
-.. list-table:: Loop bench, the two-run fallback (the whole ``make test`` run of commit 3c0fc28, schematic)
+.. list-table:: Loop bench, the two-run fallback, schematic, from the whole ``make test`` run of commit 3c0fc28. Entered by hand until doc/datasheet.py is run on one whole run's logs.
    :header-rows: 1
 
    * - Figure
@@ -124,7 +124,7 @@ The model bench measures every block at the corner (tuning of the bands that hol
 
 .. begin table: model
 
-.. list-table:: Model bench (model on schematic block runs of the whole ``make test`` run of commit 3c0fc28)
+.. list-table:: Model bench, the model on schematic block runs, from the whole ``make test`` run of commit 3c0fc28. Entered by hand until doc/datasheet.py is run on one whole run's logs.
    :header-rows: 1
 
    * - Figure
@@ -202,7 +202,7 @@ The model bench takes the zero-charge point and the early threshold from the det
 
 .. begin table: offset
 
-.. list-table:: Detector offset on the loop's own edges (whole ``make test`` run of commit 14e4970, schematic)
+.. list-table:: Detector offset on the loop's own edges, schematic, from the whole ``make test`` run of commit 14e4970. Entered by hand until doc/datasheet.py is run on one whole run's logs.
    :header-rows: 1
 
    * - Figure
@@ -259,7 +259,7 @@ The tail current follows the swing, not vdd/R. Two NMOS detectors of the tail's 
 
 .. begin table: tuning
 
-.. list-table:: Tuning at tt, GHz (oscillator bench in the whole run named in the README, schematic, settled runs, loaded by div_cml, outbuf and 12 fF of wire a side)
+.. list-table:: Tuning at tt, GHz, oscillator bench on the schematic, settled runs, loaded by div_cml, outbuf and 12 fF of wire a side, from the whole run of commit fb3390d. Entered by hand until doc/datasheet.py is run on one whole run's logs.
    :header-rows: 1
 
    * - Band
@@ -292,11 +292,11 @@ The tail current follows the swing, not vdd/R. Two NMOS detectors of the tail's 
 
 .. image:: tuning.png
 
-Every point of the oscillator bench runs for 20 ns and then in 6 ns steps, at most twelve, until two successive 4.5 ns windows agree within 0.5 MHz, and a point that has not settled fails the bench. The table below gives the time after which the points settled. On the earlier fixed 12 ns runs the oscillator read 2 to 7.5 MHz high, which accounts for most of the 9 MHz by which the closed loop seemed to run under the bench. The plot is drawn by ``doc/plots.py --vco`` from the oscillator bench's runs at the three corners in the run named in the README.
+Every point of the oscillator bench runs for 20 ns and then in 6 ns steps, at most twelve, until two successive 4.5 ns windows agree within 0.5 MHz, and a point that has not settled fails the bench. The table below gives the time after which the points settled. On the earlier fixed 12 ns runs the oscillator read 2 to 7.5 MHz high, which accounts for most of the 9 MHz by which the closed loop seemed to run under the bench. The plot is drawn by ``doc/plots.py --vco`` from the oscillator bench's runs at the three corners in the same run.
 
 .. begin table: oscillator
 
-.. list-table:: Oscillator figures (oscillator bench in the whole run named in the README, schematic)
+.. list-table:: Oscillator figures, oscillator bench on the schematic, from the whole run of commit fb3390d. Entered by hand until doc/datasheet.py is run on one whole run's logs.
    :header-rows: 1
 
    * - Figure
@@ -347,7 +347,7 @@ Every 1.8 V device must stay within 1.98 V across any pair of its gate, drain an
 
 .. begin table: stress
 
-.. list-table:: Largest device voltages (same runs)
+.. list-table:: Largest device voltages, oscillator bench on the schematic, from the same runs. Entered by hand until doc/datasheet.py is run on one whole run's logs.
    :header-rows: 1
 
    * - Figure
@@ -374,7 +374,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 .. begin table: phase_noise
 
-.. list-table:: Phase noise estimate at 3.02 GHz, the worse end (phase_noise bench in the run named in the README, schematic)
+.. list-table:: Phase noise estimate at 3.02 GHz, the worse end, phase_noise bench on the schematic, from the whole run of commit fb3390d. Entered by hand until doc/datasheet.py is run on one whole run's logs.
    :header-rows: 1
 
    * - Corner
@@ -442,7 +442,7 @@ A tri-state detector of sky130_fd_sc_hd__dfrtp_1 flip-flops with a reset delay, 
 
 .. begin table: pump
 
-.. list-table:: Pump and pump_matching benches, schematic, from design runs not recorded here
+.. list-table:: Pump and pump_matching benches, schematic, from design runs whose commit was not recorded. Entered by hand until doc/datasheet.py is run on one whole run's logs.
    :header-rows: 1
 
    * - Figure
@@ -497,7 +497,7 @@ The bleed DAC is two 4-bit current-steering halves, PMOS units of 15 nA (at tt) 
 
 .. begin table: bleed
 
-.. list-table:: Bleed bench, ``signoff sim signoff/pll.toml bleed`` at commit f21a909, schematic
+.. list-table:: Bleed bench, schematic, ``signoff sim signoff/pll.toml bleed`` at commit f21a909. Entered by hand until doc/datasheet.py is run on one whole run's logs.
    :header-rows: 1
 
    * - Figure
@@ -526,7 +526,7 @@ The reference buffer is two inverters (90 ps at tt). The DTC is the constant-slo
 
 .. begin table: dtc
 
-.. list-table:: DTC bench, ``signoff sim signoff/pll.toml dtc`` at commit ad24e92, schematic
+.. list-table:: DTC bench, schematic, ``signoff sim signoff/pll.toml dtc`` at commit ad24e92. Entered by hand until doc/datasheet.py is run on one whole run's logs.
    :header-rows: 1
 
    * - Figure
@@ -598,7 +598,7 @@ The bias cell forces vdd/4 across 45 kΩ of res_high_po and mirrors the 10 µA o
 
 .. begin table: outbuf
 
-.. list-table:: Output buffer bench in the whole run named in the README, schematic
+.. list-table:: Output buffer bench, schematic, from the whole ``make test`` run of commit 1cab7a5. Entered by hand until doc/datasheet.py is run on one whole run's logs.
    :header-rows: 1
 
    * - Figure

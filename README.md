@@ -105,6 +105,12 @@ and the tests (unit tests, the logic's Icarus benches, then `signoff run signoff
 
 `.ci/run` installs what is missing and runs `make test`. `make bench BENCH=vco CORNER=ss_hot` runs one bench at one corner, `make loop-direct` runs the whole loop on transistors in one run, `make agreement` compares the model with that direct run at tt, `make channels` runs the two-run fallback at tt on six channels and writes doc/channels.rst, `make dtc-jitter` estimates the DTC's edge jitter in a transient with seeded noise currents (doc/dtc_jitter.rst), `make design-benches` runs the bias and divider design benches at every corner, `make logic` runs the logic bench alone (`LOGIC=model` with the model's Logic standing in for the RTL), and `make logic-parameters` reruns the model bench at tt, ss_hot and ff_cold to renew the parameter sets that the logic bench runs on. None of these but the logic bench is part of CI.
 
+After a whole `make test`, `doc/results.py` and `doc/cpu.py` rewrite the two tables above from its folder, and `doc/datasheet.py` rewrites every measured table of doc/datasheet.rst from the command.log of each bench run in it, naming the run in each caption:
+
+    build/venv/bin/python doc/datasheet.py build/signoff/pll "the whole make test run of commit COMMIT"
+
+It writes nothing if a log, a figure or a mismatch sample of any table is missing or unreadable. It has not yet been run on a whole run, so the datasheet's tables still hold figures entered by hand, each caption naming the run they came from.
+
 ## Layout of the repository
 
 | Folder | Contents |
