@@ -99,8 +99,9 @@ class Run:
     def samples(self, bench):
         # Every run folder of the bench other than a corner's is a mismatch sample at tt, as doc/cpu.py reads them.
         folder = self.spec / bench
-        names = sorted(path.name for path in folder.iterdir() if path.is_dir() and path.name not in CORNERS) \
-            if folder.is_dir() else []
+        if not folder.is_dir():
+            raise SystemExit(f"{folder} was not written")
+        names = sorted(path.name for path in folder.iterdir() if path.is_dir() and path.name not in CORNERS)
         expected = self.counts.get(bench, 0)
         if not expected:
             raise SystemExit(f"no row of the configuration runs {bench} in mismatch samples")
@@ -202,9 +203,17 @@ def word(log, pattern, what):
     return tuple(log.line(pattern, what))
 
 
+def agreeing(log, printed, name, step):
+    """A figure, refused where the line that names its word or channel printed another value."""
+    value = log.figure(name)
+    if abs(number(printed, log.where) - value) > step / 2 + 1e-9:
+        raise SystemExit(f"{log.where}: the figure {name} = {value:g} disagrees with the printed {printed}")
+    return value
+
+
 def spur_word(log):
-    _, nint, frac = word(log, rf"^worst spur ({NUMBER}) dBc on word (\d+) \+ (\d+);", "the worst spur's word")
-    return log.figure("frac_spur_dbc"), f"{nint} + {frac}"
+    level, nint, frac = word(log, rf"^worst spur ({NUMBER}) dBc on word (\d+) \+ (\d+);", "the worst spur's word")
+    return agreeing(log, level, "frac_spur_dbc", 0.1), f"{nint} + {frac}"
 
 
 def seed_spread(log):
@@ -231,7 +240,7 @@ def jitter_sources(log):
 def lock_times(log):
     low, high, where = word(log, rf"^lock time ({NUMBER}) to ({NUMBER}) us over the channels and words, longest on (.+)$",
                             "the lock times")
-    return number(low, log.where), number(high, log.where), where.strip()
+    return number(low, log.where), agreeing(log, high, "lock_time_us", 0.1), where.strip()
 
 
 def model_table(run, name):

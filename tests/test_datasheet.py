@@ -220,6 +220,14 @@ class Refused(Run):
         self.edit("model", "ss_hot", "pump 1.538 ps", "pump 1.538")
         self.fails("model", "the jitter's sources read")
 
+    def test_spur_word_disagrees_with_its_figure(self):
+        self.edit("model", "ff_cold", "frac_spur_dbc = -47.7", "frac_spur_dbc = -45.7")
+        self.fails("model", "disagrees with the printed -47.7")
+
+    def test_lock_time_disagrees_with_its_figure(self):
+        self.edit("model", "ss_hot", "lock_time_us = 37.9", "lock_time_us = 18.95")
+        self.fails("model", "disagrees with the printed 37.9")
+
     def test_bleed_step_without_charge(self):
         self.edit("bleed", "ss_hot", "code +1 to +2: +21.46 nA, 90% settling 14.4 ns, +0.200 fC beyond an instant step",
                   "code +1 to +2: the step did not settle")
