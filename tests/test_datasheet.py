@@ -13,7 +13,7 @@ SAMPLES = {"dtc": 2, "offset": 2, "pump": 2, "pump_matching": 2}
 
 
 def cells(table):
-    """Cells of a list-table by the first cell of each row, and its caption."""
+    """Cells of a list-table by the first cell of each row."""
     rows = []
     for line in table.splitlines():
         if line.startswith("   * - "):
