@@ -353,6 +353,7 @@ class Logic:
         self.helper_gear = lms_constants["helper_gear_cycles"]
         self.fast_cycles = lms_constants["fast_cycles"]
         self.gear_cycles = lms_constants["gear_cycles"]
+        self.hold_step = 1 << lms_constants["hold_step_log2"]
         self.helper_cycles = lms_constants["helper_cycles"]
         self.clear_cycles = lms_constants["clear_cycles"]
         self.near_integer = lms_constants["near_integer"]
@@ -659,6 +660,7 @@ class Logic:
 
     def _track(self, detector):
         state = self.state
+        trim_settled = not self.trim_enabled or self.trim_held
         if state == "helper" and self.count == self.helper_cycles - self.rescale_lead:
             self.gain_snapshot = self.gain
         if self.lms_enabled and self.frac != 0:
@@ -682,8 +684,11 @@ class Logic:
             self._trim(detector.early, counting=state == "track")
 
         # gear shift: after the fast cycles the step halves every gear_length cycles, down to the
-        # register's; on the helper word the intervals double
-        if state != "fast" and self.step > self.slow_step:
+        # register's, and on the helper word the intervals double. In tracking the gear waits at
+        # hold_step until the trim holds, read from before this cycle's trim update as the RTL's
+        # trim_held register gives it.
+        waiting = state == "track" and not trim_settled and self.step <= self.hold_step
+        if state != "fast" and self.step > self.slow_step and not waiting:
             self.gear_count += 1
             if self.gear_count >= self.gear_length:
                 self.step = max(self.slow_step, self.step >> 1)

@@ -13,6 +13,7 @@ localparam int LMS_FAST_STEP_LOG2 = 13;
 localparam int LMS_FAST_CYCLES = 256;
 localparam int LMS_STEP_LOG2 = 4;
 localparam int LMS_GEAR_CYCLES = 96;
+localparam int LMS_HOLD_STEP_LOG2 = 7;
 localparam int LMS_NEAR_INTEGER = 2048;
 localparam int LMS_HELPER_LOW = 4096;
 localparam int LMS_HELPER_HIGH = 61440;

@@ -5,9 +5,10 @@
 // While tracking, G moves by the step each time early toggles, with the sign turned
 // over when the launched content wraps. On the helper word it moves on every cycle
 // whose launched content lies in the lowest or highest quarter. After the fast
-// cycles the step halves every gear_length cycles down to the register's, and at the
-// end of the helper stage G is scaled by the ratio of the two N, formed by a
-// sequential divider and a shift-and-add multiply while the stage runs.
+// cycles the step halves every gear_length cycles down to the register's, waiting
+// at LMS_HOLD_STEP_LOG2 in tracking until the offset trim holds. At the end of the
+// helper stage G is scaled by the ratio of the two N, formed by a sequential
+// divider and a shift-and-add multiply while the stage runs.
 
 module dtc_lms #(
     parameter bit START_LOCKED = 1'b0,
@@ -22,6 +23,7 @@ module dtc_lms #(
     input  logic        helper,
     input  logic        track,
     input  logic        enable,         // LMS enabled and the word is not an integer
+    input  logic        trim_settled,   // trim disabled or held
     input  logic [3:0]  slow_log2,
     input  logic        restart,        // fast step, gear from its start
     input  logic        helper_begin,   // helper step and gear, start the divider
@@ -50,6 +52,9 @@ module dtc_lms #(
     logic [10:0]           gear_length;
     logic                  last_early;
     logic [15:0]           last_launched;
+    logic                  waiting;
+
+    assign waiting = track && !trim_settled && step_log2 <= 4'(LMS_HOLD_STEP_LOG2);
 
     assign gain_codes = 11'((gain + GAIN_WIDTH'(1 << (LMS_GAIN_FRACTION_BITS - 1))) >> LMS_GAIN_FRACTION_BITS);
 
@@ -152,7 +157,7 @@ module dtc_lms #(
                 step_log2   <= 4'(LMS_HELPER_STEP_LOG2);
                 gear_count  <= '0;
                 gear_length <= 11'(LMS_HELPER_GEAR_CYCLES);
-            end else if ((helper || track) && step_log2 > slow_log2) begin
+            end else if ((helper || track) && step_log2 > slow_log2 && !waiting) begin
                 if (gear_count + 11'd1 >= gear_length) begin
                     step_log2  <= step_log2 - 4'd1;
                     gear_count <= '0;

@@ -309,6 +309,7 @@ module pll_logic #(
         .helper       (helper),
         .track        (track),
         .enable       (lms_enable && frac != 16'd0),
+        .trim_settled (!trim_enable || trim_held),
         .slow_log2    (step_log2),
         .restart      (lms_restart),
         .helper_begin (helper_begin),

@@ -334,6 +334,31 @@ class LmsRule(unittest.TestCase):
                 self.assertEqual(self.run_rule(lambda k: level), 0)
 
 
+class GearHold(unittest.TestCase):
+    """In tracking the gear waits at hold_step_log2 until the offset trim holds."""
+
+    def steps(self, step_log2, trim_held, trim=True, cycles=300):
+        logic = discrete.Logic(29, 24248, gain=500, band=1, start="track", trim=trim)
+        logic.step, logic.gear_count, logic.gear_length = 1 << step_log2, 0, 96
+        logic.trim_held = trim_held
+        for _ in range(cycles):
+            logic.drive()
+            logic.update(discrete.Detector(0.0, False, False, 0))
+            logic.trim_held = trim_held
+        return logic.step.bit_length() - 1
+
+    def test_gear_waits_at_half_a_code_while_the_trim_runs(self):
+        hold = discrete.CONSTANTS["lms"]["hold_step_log2"]
+        self.assertEqual(hold, 7)
+        self.assertEqual(self.steps(hold, trim_held=False), hold)
+        self.assertEqual(self.steps(hold + 2, trim_held=False), hold)
+
+    def test_gear_goes_on_once_the_trim_holds_or_is_off(self):
+        hold = discrete.CONSTANTS["lms"]["hold_step_log2"]
+        self.assertEqual(self.steps(hold, trim_held=True), hold - 3)
+        self.assertEqual(self.steps(hold, trim_held=False, trim=False), hold - 3)
+
+
 class HelperRule(unittest.TestCase):
     """The update on the helper word F = 4096, which wraps every 16 cycles: a code a cycle in the
     lowest and the highest quarter of the content."""
