@@ -257,6 +257,7 @@ Logic
 - The model's Logic launched each code with the G of the same update, which the RTL cannot do: its product stage forms the code one edge before the launch from the G of the edge before that, so a move of G reaches the code two updates later, and so does a change of word or Nint. The model now runs the accumulator's pipeline as the RTL does. The rows move by a few dB either way, within the seed spread above, but on the nominal tt set at 4.7 ps an edge seed 1 left 29 + 1 at G = 869 and −40.7 dBc, so that seed test is now a listed miss. Over 12 seeds the three near-integer words read above −45 dBc in 2 of 36 runs before and 5 of 36 after, and in 5 of 36 with a lag of one update, so a shorter pipeline was not built.
 - With the whole logic in the loop bench, its clock-to-output delay of 350 ps was first written in the wrapper as a delayed assignment, so that the power-up values could leave at once. The settling run's first probe stopped with "time reversal (4.945e-09->4.942e-09) in Icarus Shim VPI": Icarus had already run to the delayed event when ngspice rejected a step and went back. The wrapper now has no timed event after its first picoseconds, and d_cosim's own delay is 1 ps (rtl/README.md).
 - With the RTL in the logic bench (commit f104bce, no cycle differing from the model's Logic), G ended 1.3 codes above the ss_hot target in ``gain_preset_ss_hot`` (363.0 against 361.7 ± 1.1), as the slow sign-LMS wanders over 3.5 codes, and 2.1 codes below it on F = 1 at tt in ``near_integer_29_1`` (552.0 against 554.1 ± 1.6), the error left by the 384 helper cycles. Both passed by under a code on the model's Logic as it stood before the RTL was merged (commit 59b9ffc). No fix has been tried, and the spur on 29 + 1 still reads −53.7 dBc.
+- In ``gain_preset_ss_hot`` the gear had reached 1/16 code by cycle 3919, while the offset trim was still walking the bleed from 12 down to −5 until it held at cycle 5534. Through that walk the error sat near +30 ps, early hardly toggled and G stayed at 366, so the finest step was left to close 4 codes on its own and wandered around the target. In tracking the gear now waits at 1/2 code (``hold_step_log2`` = 7) until the trim holds or is off, and only then halves down to the register's step. On the model's Logic over reference-jitter seeds 1 to 40 the ss_hot G error fell from 1.34 to 0.67 codes rms and the misses from 13 to 2, and at ff_cold it stayed at 0.65 codes rms with no miss. The logic bench with the RTL (commit 792806e, no cycle differing from the model's Logic, 0.62 CPU minutes) now ends ``gain_preset_ss_hot`` at 362.6 against 361.7 ± 1.1 and misses only ``near_integer_29_1``. The model bench's loop rows, rerun from the saved parameter sets of 073633b without ngspice (Icp trim 4 at every corner), keep lock_time at 36.9, 38.4 and 34.1 µs and jitter at 1.98, 2.15 and 1.62 ps (estimate) at tt, ss_hot and ff_cold. frac_spur moved from −43.1 to −42.9 dBc at tt, from −43.1 to −44.1 dBc at ss_hot and from −48.9 to −48.6 dBc at ff_cold, within the seed spread of 3.9 to 8.0 dB that the same runs show. Kept.
 
 Closed loop
 -----------
