@@ -31,7 +31,7 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - With the LMS started only after lock, G preset at its typical value is 30 to 37% off at ss_hot, the residue leaves the window, and lock never asserts.
      - Breaks lock
      - The LMS runs from loop closure with a gear shift, and the lock window is ±100 ps.
-     - Built in the RTL (``dtc_lms``, ``sequencer``). In the logic bench (``signoff sim signoff/pll.toml logic`` at commit f104bce, RTL under test, no cycle differing from the model's Logic) ``gain_preset_ss_hot`` and ``gain_preset_ff_cold`` lock from G's reset value and hold lock. At ff_cold G ends at 844.7 against 844.8 ± 2.5 codes, and at ss_hot at 363.0 against 361.7 ± 1.1, a miss held under logic_checks in ``signoff/pending``. The loop bench presets G from the DTC's own delay curve at each corner.
+     - Built in the RTL (``dtc_lms``, ``sequencer``). In the logic bench (``signoff sim signoff/pll.toml logic`` at commit 792806e, RTL under test, no cycle differing from the model's Logic) ``gain_preset_ss_hot`` and ``gain_preset_ff_cold`` lock from G's reset value and hold lock. At ff_cold G ends at 844.6 against 844.8 ± 2.5 codes, and at ss_hot at 362.6 against 361.7 ± 1.1, since the gear now waits at 1/2 code until the offset trim holds. The loop bench presets G from the DTC's own delay curve at each corner.
    * - DR-5
      - Sign-LMS against the raw residue runs away on near-integer words, because the loop tracks the slow sawtooth.
      - Blocks frac_spur

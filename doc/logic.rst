@@ -213,7 +213,7 @@ Calibration
 
 Two sign loops trim the analog side while the loop is closed. Both start in close, so they can carry the settling error across the early threshold.
 
-The LMS (``dtc_lms``) trains G, held with 8 fraction bits. While the content rises by F every cycle, a G too small turns early on as the content rises and off at the wrap. So G moves by its step each time early toggles, with the sign turned over when the launched content wraps. Only toggles count, so an error held to one sign by the settling tail or a leftover offset leaves G alone (DR-5). G is held on F = 0. The fast cycles move 32 codes a toggle, and after them the step halves every 96 cycles down to the register's step (1/16 code by default).
+The LMS (``dtc_lms``) trains G, held with 8 fraction bits. While the content rises by F every cycle, a G too small turns early on as the content rises and off at the wrap. So G moves by its step each time early toggles, with the sign turned over when the launched content wraps. Only toggles count, so an error held to one sign by the settling tail or a leftover offset leaves G alone (DR-5). G is held on F = 0. The fast cycles move 32 codes a toggle, and after them the step halves every 96 cycles down to the register's step (1/16 code by default). In tracking the gear stops at 1/2 code while the offset trim is still running, and goes on once the trim holds or when it is off. The trim walks the bleed back from the settling tail after lock, and while it does early hardly toggles, so a step already at 1/16 code would be left to close the last few codes on its own.
 
 Words within 1/32 of an integer (F below 2048 or above 63488) wrap too rarely for this, so close runs on a helper word first (F = 4096 or 61440, which wraps every 16 cycles). On the helper every cycle whose launched content lies in the lowest or the highest quarter moves G, from 2 codes a cycle, halving after 48, 96 and 192 cycles. After 384 cycles the word switches and G is scaled by the ratio of the two N (DR-10, DR-23). A divide does not fit one cycle, so a sequential divider forms (N_helper − N_word)/N_word to 24 fractional bits during the first 37 cycles of the helper stage, G is sampled 32 cycles before the switch and multiplied by it in 19 shift-and-add cycles, and at the switch the product is added to G. The moves since the sample are carried over unscaled, which is off by under 0.1 code. After the switch the trim waits for lock, so that it does not chase the switch's own transient.
 

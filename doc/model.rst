@@ -204,7 +204,7 @@ Sign-LMS and offset trim
 
 The LMS works on toggles of the early bit. The launched content a rises by F every cycle except at a wrap, where it falls, and the divider edge's lead a·Tvco is cancelled by the DTC only when G·LSB = Tvco. With G too small, the error rises with a and early turns on while the content rises and off at the wrap, and with G too large it does the opposite. Each cycle, G therefore moves by its step times the change of early since the last cycle (−1, 0 or +1), with the sign turned over on a wrap (the accumulator's carry). A cycle in which early keeps its value moves nothing, so an error held to one sign by the settling tail, or by whatever offset the trim leaves, does not walk G. An earlier rule correlated early with a high-passed residue a − ½. Even with a threshold on the residue, it still moved G whenever the error kept one sign, because the residue spends unequal numbers of cycles above and below the threshold.
 
-At most two toggles come in each accumulator period, so the fast gear takes 32 codes a toggle for 256 cycles, which covers the 35% between the reset value and the learned G at ss_hot on the helper word. It starts only once outside has stayed low for 8 cycles and early has taken both values since (DR-11). After it the step halves every 96 cycles down to the register's μ (1/16 code). G has 8 fraction bits and never wraps. It clips, and a code above 1023 clips with cal_fail set. G is held on F = 0. The reset value of G is 550, the learned G at tt in the middle of the channels (0.62 ps a code), so the extreme corners sit 35% below (ss_hot) and 55% above (ff_cold).
+At most two toggles come in each accumulator period, so the fast gear takes 32 codes a toggle for 256 cycles, which covers the 35% between the reset value and the learned G at ss_hot on the helper word. It starts only once outside has stayed low for 8 cycles and early has taken both values since (DR-11). After it the step halves every 96 cycles down to the register's μ (1/16 code), but in tracking it waits at 1/2 code until the offset trim holds. On the ss_hot set the trim walks the bleed from 13 to −5 after lock while early hardly toggles, and without the wait G was left to close about 4 codes at 1/16 code. G has 8 fraction bits and never wraps. It clips, and a code above 1023 clips with cal_fail set. G is held on F = 0. The reset value of G is 550, the learned G at tt in the middle of the channels (0.62 ps a code), so the extreme corners sit 35% below (ss_hot) and 55% above (ff_cold).
 
 Words within 1/32 of an integer learn G first on a helper word (F = 4096 or 61440, DR-10). On the requested word a wrap comes only once in 65536/F cycles, which is too rare to learn from. The loop closes on the helper, runs the fast gear and then 384 helper cycles, and takes the requested word with G scaled by the ratio of the two N, since G follows the oscillator period. In the helper cycles G moves on every cycle whose launched content lies in the lowest or the highest quarter, by its step in the direction that early asks for (up when early is low in the lowest quarter or high in the highest). The helper wraps every 16 cycles, so each period holds four cycles of each quarter and a constant early moves nothing, while the toggles alone would use only the two cycles around each wrap. The step starts at 2 codes and halves after 48 cycles, then after 96 and 192. The rule and its schedule come from runs of the measured sets at their own jitter and at 0.7 ps an edge. With the toggles alone, or with the step at a fixed size and G averaged over the last 256 cycles, G ended further from the best code (doc/failures.rst).
 
