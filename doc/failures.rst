@@ -257,7 +257,7 @@ Logic
 - The model's Logic launched each code with the G of the same update, which the RTL cannot do: its product stage forms the code one edge before the launch from the G of the edge before that, so a move of G reaches the code two updates later, and so does a change of word or Nint. The model now runs the accumulator's pipeline as the RTL does. The rows move by a few dB either way, within the seed spread above, but on the nominal tt set at 4.7 ps an edge seed 1 left 29 + 1 at G = 869 and −40.7 dBc, so that seed test is now a listed miss. Over 12 seeds the three near-integer words read above −45 dBc in 2 of 36 runs before and 5 of 36 after, and in 5 of 36 with a lag of one update, so a shorter pipeline was not built.
 - With the whole logic in the loop bench, its clock-to-output delay of 350 ps was first written in the wrapper as a delayed assignment, so that the power-up values could leave at once. The settling run's first probe stopped with "time reversal (4.945e-09->4.942e-09) in Icarus Shim VPI": Icarus had already run to the delayed event when ngspice rejected a step and went back. The wrapper now has no timed event after its first picoseconds, and d_cosim's own delay is 1 ps (rtl/README.md).
 - With the RTL in the logic bench (commit f104bce, no cycle differing from the model's Logic), G ended 1.3 codes above the ss_hot target in ``gain_preset_ss_hot`` (363.0 against 361.7 ± 1.1), as the slow sign-LMS wanders over 3.5 codes, and 2.1 codes below it on F = 1 at tt in ``near_integer_29_1`` (552.0 against 554.1 ± 1.6), the error left by the 384 helper cycles. Both passed by under a code on the model's Logic as it stood before the RTL was merged (commit 59b9ffc). No fix has been tried, and the spur on 29 + 1 still reads −53.7 dBc.
-- In ``gain_preset_ss_hot`` the gear had reached 1/16 code by cycle 3919, while the offset trim was still walking the bleed from 12 down to −5 until it held at cycle 5534. Through that walk the error sat near +30 ps, early hardly toggled and G stayed at 366, so the finest step was left to close 4 codes on its own and wandered around the target. In tracking the gear now waits at 1/2 code (``hold_step_log2`` = 7) until the trim holds or is off, and only then halves down to the register's step. On the model's Logic over reference-jitter seeds 1 to 40 the ss_hot G error fell from 1.34 to 0.67 codes rms and the misses from 13 to 2, and at ff_cold it stayed at 0.65 codes rms with no miss. The logic bench with the RTL (commit 792806e, no cycle differing from the model's Logic, 0.62 CPU minutes) now ends ``gain_preset_ss_hot`` at 362.6 against 361.7 ± 1.1 and misses only ``near_integer_29_1``. The model bench's loop rows, rerun from the saved parameter sets of 073633b without ngspice (Icp trim 4 at every corner), keep lock_time at 36.9, 38.4 and 34.1 µs and jitter at 1.98, 2.15 and 1.62 ps (estimate) at tt, ss_hot and ff_cold. frac_spur moved from −43.1 to −42.9 dBc at tt, from −43.1 to −44.1 dBc at ss_hot and from −48.9 to −48.6 dBc at ff_cold, within the seed spread of 3.9 to 8.0 dB that the same runs show. Over reference-jitter seeds 1 to 12 on every word of the model bench's list the worst word per seed averaged −47.23 and −47.30 dBc at tt (before and after) and −45.02 and −44.91 dBc at ss_hot, with the same worst run of −41.2 and −42.8 dBc. Kept.
+- In ``gain_preset_ss_hot`` the gear had reached 1/16 code by cycle 3919, while the offset trim was still walking the bleed from 12 down to −5 until it held at cycle 5534. Through that walk the error sat near +30 ps, early hardly toggled and G stayed at 366, so the finest step was left to close 4 codes on its own and wandered around the target. In tracking the gear now waits at 1/2 code (``hold_step_log2`` = 7) until the trim holds or is off, and only then halves down to the register's step. On the model's Logic over reference-jitter seeds 1 to 40 the ss_hot G error fell from 1.34 to 0.67 codes rms and the misses from 13 to 2, and at ff_cold it stayed at 0.65 codes rms with no miss. The logic bench with the RTL (commit 792806e, no cycle differing from the model's Logic, 0.62 CPU minutes) now ends ``gain_preset_ss_hot`` at 362.6 against 361.7 ± 1.1 and misses only ``near_integer_29_1``. The model bench's loop rows, rerun from the saved parameter sets of 073633b without ngspice (Icp trim 4 at every corner), keep lock_time at 36.9, 38.4 and 34.1 µs and jitter at 1.98, 2.15 and 1.62 ps (estimate) at tt, ss_hot and ff_cold. frac_spur moved from −43.1 to −42.9 dBc at tt, from −43.1 to −44.1 dBc at ss_hot and from −48.9 to −48.6 dBc at ff_cold, within the seed spread of 3.9 to 8.0 dB that the same runs show. Over reference-jitter seeds 1 to 12 on every word of the model bench's list the worst word per seed averaged −47.23 and −47.30 dBc at tt (before and after), −45.02 and −44.91 dBc at ss_hot and −51.13 and −51.03 dBc at ff_cold, with the same worst run of −41.2, −42.8 and −44.1 dBc. Over seeds 1 to 8 of the whole logic bench on the model's Logic, 13 cases missed before and 10 after. Kept.
 - The gear hold does not touch the helper word, and ``near_integer_29_1`` still ends at 552.0 against 554.1 ± 1.6. On the model's Logic over seeds 1 to 40 at tt, G on 29 + 1 ends 3.05 codes rms from the best code and misses the ± 1.6 in 23 of 40 runs (22 of 40 before the hold). G at the end of the fast gear lies between 99 codes below and 61 above the helper's best code, because the toggle rule at 32 codes a toggle gets at most two toggles per 16 helper cycles, and from there the helper's 384 cycles reach the floor of about 1.4 codes rms given above at best. Three rules were tried on the model's Logic alone, over seeds 1 to 40 on 29 + 1 and 29 + 65535 at each corner, and none was kept:
 
   - Other helper schedules, with the first step at 1, 2 or 4 codes and the first interval at 24, 32, 48, 64 or 96 cycles. Every one of the 15 missed in 18 to 26 of 40 runs at tt, the best at 2.33 codes rms, so the schedule stays.
