@@ -31,7 +31,7 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - With the LMS started only after lock, G preset at its typical value is 30 to 37% off at ss_hot, the residue leaves the window, and lock never asserts.
      - Breaks lock
      - The LMS runs from loop closure with a gear shift, and the lock window is ±100 ps.
-     - Built in the RTL (``dtc_lms``, ``sequencer``). In the logic bench (``signoff sim signoff/pll.toml logic`` at commit f104bce, RTL under test, no cycle differing from the model's Logic) ``gain_preset_ss_hot`` and ``gain_preset_ff_cold`` lock from G's reset value and hold lock. At ff_cold G ends at 844.7 against 844.8 ± 2.5 codes, and at ss_hot at 363.0 against 361.7 ± 1.1, a miss held under logic_checks in ``signoff/pending``. The loop bench presets G from the DTC's own delay curve at each corner.
+     - Built in the RTL (``dtc_lms``, ``sequencer``). In the logic bench (``signoff sim signoff/pll.toml logic`` at commit f104bce, RTL under test, no cycle differing from the model's Logic) ``gain_preset_ss_hot`` and ``gain_preset_ff_cold`` lock from G's reset value and hold lock. At ff_cold G ends at 844.7 against 844.8 ± 2.5 codes, and at ss_hot at 363.0 against 361.7 ± 1.1, a miss. On the model bench's parameter sets of commit be00baf (logic bench at commit 91216fc) they end at 844.8 and 362.5, both within their bounds. The loop bench presets G from the DTC's own delay curve at each corner.
    * - DR-5
      - Sign-LMS against the raw residue runs away on near-integer words, because the loop tracks the slow sawtooth.
      - Blocks frac_spur
@@ -56,12 +56,12 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - Writing FREQ_INT and FREQ_FRAC one after the other runs cycles at 30.99 or 29.01 and loses lock.
      - Breaks lock
      - Shadowed frequency registers applied together at one accumulator update by CTRL.apply.
-     - Built in the RTL: ``regs`` copies both shadows to the running word on one edge, and the lockstep bench (``make -C rtl lockstep``) runs a retune without auto_band in lock against the model. In the logic bench (``signoff sim signoff/pll.toml logic`` at commit f104bce, RTL under test, no cycle differing from the model's Logic) ``retune_nint_boundary`` (2.999 to 3.001 GHz) holds lock through the apply, with the mean modulus at 30.0103.
+     - Built in the RTL: ``regs`` copies both shadows to the running word on one edge, and the lockstep bench (``make -C rtl lockstep``) runs a retune without auto_band in lock against the model. In the logic bench (``signoff sim signoff/pll.toml logic`` at commit f104bce, RTL under test, no cycle differing from the model's Logic) ``retune_nint_boundary`` (2.999 to 3.001 GHz) holds lock through the apply, with the mean modulus at 30.0103. On the model bench's parameter sets of commit be00baf, whose detector offsets moved with the divider buffer, it loses lock 31 cycles after the apply (logic bench at commit 91216fc), as the error runs to −125.6 ps against the ±105 ps window, so the case is open again under logic_checks in ``signoff/pending``.
    * - DR-10
      - On a near-integer word with the fast LMS running, the high-passed residue keeps one sign until the first wrap, so one early bit walks G about 320 codes off before the wrap, and the wrap then drops lock.
      - Blocks frac_spur, breaks lock
      - Learn G at start-up on a nearby word that wraps quickly (about 1/16 from an integer), then switch to the requested word, and afterwards update G only while the residue's magnitude exceeds a threshold.
-     - Built in the RTL (``dtc_lms``, with the helper word and the rescale of ``doc/logic.rst``), which agrees with the model's Logic on every cycle in the lockstep bench, including closed loops on 29 + 1 and 29 + 65535. In the logic bench (``signoff sim signoff/pll.toml logic`` at commit f104bce, RTL under test, no cycle differing from the model's Logic) ``near_integer_29_1`` locks through the helper word and holds lock over 8192 cycles, but G ends at 552.0 against 554.1 ± 1.6 codes, so the case stays open in ``signoff/pending``. ``sweep_29_1`` reads −53.7 dBc on the same word.
+     - Built in the RTL (``dtc_lms``, with the helper word and the rescale of ``doc/logic.rst``), which agrees with the model's Logic on every cycle in the lockstep bench, including closed loops on 29 + 1 and 29 + 65535. In the logic bench (``signoff sim signoff/pll.toml logic`` at commit f104bce, RTL under test, no cycle differing from the model's Logic) ``near_integer_29_1`` locks through the helper word and holds lock over 8192 cycles, but G ends at 552.0 against 554.1 ± 1.6 codes. On the sets of commit be00baf (logic bench at commit 91216fc) it ends at 554.0, but the error that G keeps from the helper word moves from set to set, so the case stays open in ``signoff/pending``. ``sweep_29_1`` reads −53.7 dBc on the same word.
    * - DR-11
      - R·C1 is 2.3 µs, so the zero sits 11 times below crossover, not five, and the settling tail is about 2 µs. After a band search the 256 fast LMS cycles end while the detector error is still about 1.7 ns, so G learns nothing and lock rises with G at its preset.
      - Blocks frac_spur after lock
@@ -161,4 +161,4 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - The model's trim moves the bleed at once every 16-cycle window, but while the pump sources, the sink mirror's gate is held at ground, so the first sinking code takes 1.1 to 2.0 µs to settle and keeps the wrong sign for about 0.64 µs at every corner (bleed step runs of 0, −1, −2, +1, −1 codes, schematic).
      - Trim and LMS on transistors
      - Keep the sink mirror biased through the sign change, measure the bleed's step response at every corner and give the model's bleed that response.
-     - Open (``dr30-bleed-settling`` in ``signoff/pending``). A bleed whose legs are all steered between vctrl and the replica node settled every one-code step in 6.1 to 14.4 ns and held the pump's rows, but the model bench's alignment run at ff_cold then found no operating point within its 5 CPU minutes, so it is not in the product yet.
+     - Fixed. Every leg of the bleed conducts at all times and is steered between vctrl and the replica node (``analog/cp.spice``), so no mirror gate moves when the code changes. The project row bleed_settling (at most 80 ns) reads 6.1, 14.4 and 6.3 ns at tt, ss_hot and ff_cold (bleed bench, commit d0ba9d9), and the model bench's own bleed step runs read the same on the code of commit be00baf. The model's bleed is a first-order lag with the worst step's 90% settling (bleed_tau 2.65, 6.25 and 2.74 ns). With it ``signoff sim signoff/pll.toml model`` on the code of commit be00baf met bandwidth, peaking, jitter, frac_spur and lock_time at every corner, at ff_cold with 1.46 MHz, 0.84 dB, 1.62 ps, −51.8 dBc and 33.7 µs in 22.0 CPU minutes (tt and ss_hot in doc/failures.rst).

@@ -143,7 +143,45 @@ Detector, pump and filter
        - 27.10 ps (+30.74, −30.24 ps)
 
   The reach grew by about 6%, because the current dumped into the replica node also moves the source current that UP pulses deliver.
-- With the steered bleed, the model bench stopped at ff_cold on its alignment run on the loop's own edges (``signoff sim signoff/pll.toml model --corner ff_cold`` at commit f21a909): every stepping method failed on the operating point, and the transient that ngspice then runs had not finished after the run's 5 CPU minutes. The same deck, with only the pump swapped back to the earlier bleed, finished its transient operating point and the run within 3 CPU minutes, while the steered bleed's deck had not finished after 400 s, so the new bleed is the cause. The offset bench's two alignment runs at ff_cold, with the bleed held at +15 and −15 codes, found their operating points in 96 and 103 CPU seconds on the steered bleed. Not fixed yet: the model bench's rows at ff_cold are listed in signoff/pending. Still to try are an .ic on the bleed's steered nodes and on bleed_sink_gate, and a run at ff_cold of the model bench with the bleed held at a non-zero code through its alignment.
+- With the steered bleed, the model bench stopped at ff_cold on its alignment run on the loop's own edges (``signoff sim signoff/pll.toml model --corner ff_cold`` at commit f21a909): every stepping method failed on the operating point, and the transient operating point that ngspice then runs had not finished after the run's 5 CPU minutes, nor after 400 s outside signoff, while the same deck with the earlier bleed finished within 3 minutes. The offset bench's two alignment runs at ff_cold, with the bleed held at +15 and −15 codes, found their operating points in 96 and 103 CPU seconds. The divider buffer at the detector (DR-29), merged after that run, is what lets it finish. On the code of commit be00baf the alignment deck that the model bench writes at ff_cold still misses the DC operating point with every stepping method, but its transient operating point finishes in 17 CPU seconds and the whole run in 67 (ngspice alone, one thread). The same deck with the detector's divider input on fdiv again, as at f21a909 and with nothing else changed, was still in its transient operating point when it was stopped at 7 CPU minutes. So no .ic or .nodeset was added to the deck. The operating point still leaves DN on with the replica node near vdd, because the transient operating point does not hold the deck's .ic on it, so that run settles for sixteen cycles as planned. The model bench's rows are met at every corner on the code of commit be00baf (``signoff sim signoff/pll.toml model`` at each corner, schematic, by ``make logic-parameters``):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt
+       - ss_hot
+       - ff_cold
+     * - bandwidth, peaking
+       - 1.38 MHz, 0.69 dB
+       - 1.32 MHz, 0.91 dB
+       - 1.46 MHz, 0.84 dB
+     * - jitter (estimate)
+       - 1.93 ps
+       - 2.15 ps
+       - 1.62 ps
+     * - frac_spur, seed spread
+       - −42.66 dBc, 8.3 dB
+       - −40.79 dBc, 4.0 dB
+       - −51.77 dBc, 0.3 dB
+     * - lock_time
+       - 37.2 µs
+       - 37.9 µs
+       - 33.7 µs
+     * - Zero charge, early threshold, offset (bleed off)
+       - −2.38, −4.84, 2.45 ps
+       - −1.61, −9.57, 7.96 ps
+       - −1.91, −5.00, 3.09 ps
+     * - bleed_tau
+       - 2.65 ns
+       - 6.25 ns
+       - 2.74 ns
+     * - Alignment run, whole bench
+       - 0.7, 15.1 CPU minutes
+       - 1.0, 19.7 CPU minutes
+       - 1.4, 22.0 CPU minutes
+
+  frac_spur_stretch (at most −48 dBc) is missed at tt and ss_hot. The frac_spur figures at tt and ss_hot were −50.26 and −44.68 dBc in the bleed runs of f21a909, before the divider buffer moved the offsets; the worst word's sensitivity to the trim's path is in the next note.
 - At tt and ss_hot the model bench measured the bleed's lag (bleed_tau 2.65 and 6.25 ns) in 0.16 and 0.14 CPU minutes, and read frac_spur −50.26 and −44.68 dBc and lock_time 36.79 and 38.41 µs (commit f21a909, schematic), against −42.67 and −44.73 dBc and 36.9 and 38.31 µs in the whole run of 14e4970. The fractional spur's change is not the bleed's doing. On the same saved parameter set at tt with the lag set to 0, frac_spur reads −42.68 dBc, and word 29 + 1 on seed 1 reads −42.7, −45.1, −54.3, −42.7 and −42.7 dBc with lags of 0, 1, 2.65, 5 and 10 ns, as G ends at 550 or 553 codes after the helper word. So a small change in the trim's path moves the worst word by up to 12 dB, as in the seed spread of the open list.
 
 - The offset bench took 25 to 33 CPU minutes a corner, too long for a row at every corner and in five samples. On the coarse run at tt, reltol 1e-3 in place of 1e-4 took 2.9 times less CPU and moved the zero-charge point by 0.02 ps, each cycle's error by at most 0.31 ps and no early bit. The bench now makes two runs, one with the bleed held at each end: the first on a coarse grid that places the threshold and that end's zero-charge point, the second on three points about its own end's zero-charge point, placed by the bleed's DC currents, and on fine threshold points. The bleed-free zero-charge point lies between the two ends in proportion to the DC currents; with the three-run bench that measured it, this read within 0.3 ps of it at tt and within 0.1 to 1.3 ps in three mismatch samples, worked by hand from their figures.
@@ -156,7 +194,7 @@ Detector, pump and filter
 - The model bench's measurement on the loop's own edges had two alignment runs, a DC run and two transients of about 20 cycles, nine of them settling cycles, about 10 CPU minutes at tt of the bench's 29.4 (design run, signoff sim model at tt, commit 61b5ec3), and the two planted filter faults run the model bench at three corners each. The model takes only the zero-charge point and the threshold, so it now makes one alignment run and one transient with the bleed off, on errors 2.5 ps apart over every corner's threshold and zero-charge point, and the trim's reach and trim_margin at each corner went to the offset bench, which already ran in the samples. That run read +12.98 ps of zero charge and +9.97 ps of threshold at tt against +13.47 and +10.07 ps interpolated between the two ends, and the bench took 26.5 CPU minutes.
 - The nine settling cycles were there for the divider edge that comes before the first reference edge. Each run now moves its first reference edge whole periods earlier, onto the divider's first edge as the alignment run saw it (benches/detector_edges.py, start), and where the pad cannot go early enough, an extra pad edge at 1.2 ns ends that divider edge's pulse. With the pad held low from the start, so that the first rise could come at 0.2 ns, the DTC gave no edge for that rise, since it needs a fall before it: the first alignment run at tt read two reference edges for three cycles and stopped. The pad now starts high and falls at 0.2 ns, 1 ns before the earliest rise. At tt the first pulses read 270 ps UP and 369 ps DN against about 10 ns of DN before, and the last two of four settling cycles differ by 0.01 to 0.03 fC. A scratch run at tt with the first cycle planned at −450 ps, which needs the extra edge, read a 584 ps UP pulse at it and settled within 0.03 fC by the third cycle after. With four settling cycles (nine when the check fails) the model bench read +13.04 ps and +10.01 ps at tt, within 0.06 ps of the nine-cycle run, and took 21.9 CPU minutes; the offset bench read trim_margin 23.2 ps and took 7.9 (design runs on the code of the next commit, tt only).
 - The first whole run with four settling cycles (commit 57cac77, stopped during its offset runs) failed in the third mismatch sample: its +15 run still differed by 1.94 fC between the last two of nine settling cycles, where a whole run of the code of commit 61b5ec3 had needed sixteen. The operating point, which every stepping method misses so that ngspice finds it by a transient, had left DN on, so the pump's nodes started at rest with DN on and the first comparison came at 9.8 ns, the divider's first edge. The model bench at ff_cold had UP on at its operating point and was run again with nine cycles after 8.24 fC. Of the nineteen alignment runs of that run, seven began with UP or DN on. Holding the detector's reset low through the operating point with .ic cleared both flip-flops at ff_cold (the first settling cycles within 0.02 fC), but the third sample's alignment run then did not find its operating point within 5 CPU minutes, nor in the 7 minutes of a second try, which was then stopped. The alignment run now reads UP and DN at its operating point, which the next run's deck shares, and a run that starts with either on settles for sixteen cycles from the start; the others keep four. In the whole run of commit 14e4970, eight of the nineteen transients on the loop's own edges started with UP or DN on (the model bench at ff_cold and the offset bench at ff_cold and in samples 2, 3 and 5) and took sixteen cycles, no run was made again, and the model bench took 20.4, 18.2 and 24.1 CPU minutes, the offset bench 5.7 to 14.8, and the whole run 83 minutes of wall time.
-- The bleed's first sinking code took 1.69, 2.03 and 1.28 µs to reach 90% at tt, ss_hot and ff_cold, and a step from +1 to −1 codes 1.44, 1.72 and 1.10 µs, because the sink mirror's gate is grounded while the bleed sources (bleed step runs on the schematic, averaged over 2 ns since trapezoidal integration rings by up to ±8 nA from point to point on that deck). A dump node held by two PMOS diodes sat at 0.03 V and left the sink steps at 160 to 310 ns, and a single-diode dump at 0.65 V settled fast but put up to 3.9 fC on vctrl a step. A bleed whose every leg conducts and is steered between vctrl and the replica node settled every one-code step in 6.1, 14.4 and 6.3 ns and held pump_matching, ref_spur and trim_margin at every corner, but with it the model bench's alignment run at ff_cold found no operating point within its 5 CPU minutes, where the same deck with the present bleed finished within 3. It is not in the product yet, and an .ic on the steered nodes is the next thing to try.
+- The bleed's first sinking code took 1.69, 2.03 and 1.28 µs to reach 90% at tt, ss_hot and ff_cold, and a step from +1 to −1 codes 1.44, 1.72 and 1.10 µs, because the sink mirror's gate is grounded while the bleed sources (bleed step runs on the schematic, averaged over 2 ns since trapezoidal integration rings by up to ±8 nA from point to point on that deck). A dump node held by two PMOS diodes sat at 0.03 V and left the sink steps at 160 to 310 ns, and a single-diode dump at 0.65 V settled fast but put up to 3.9 fC on vctrl a step. A bleed whose every leg conducts and is steered between vctrl and the replica node settled every one-code step in 6.1, 14.4 and 6.3 ns and held pump_matching, ref_spur and trim_margin at every corner, and is the product's bleed (``analog/cp.spice``). The model bench's alignment run at ff_cold stalled on it until the divider buffer came in (the note on that run above).
 
 Reference buffer and DTC
 ------------------------
@@ -257,6 +295,7 @@ Logic
 - The model's Logic launched each code with the G of the same update, which the RTL cannot do: its product stage forms the code one edge before the launch from the G of the edge before that, so a move of G reaches the code two updates later, and so does a change of word or Nint. The model now runs the accumulator's pipeline as the RTL does. The rows move by a few dB either way, within the seed spread above, but on the nominal tt set at 4.7 ps an edge seed 1 left 29 + 1 at G = 869 and −40.7 dBc, so that seed test is now a listed miss. Over 12 seeds the three near-integer words read above −45 dBc in 2 of 36 runs before and 5 of 36 after, and in 5 of 36 with a lag of one update, so a shorter pipeline was not built.
 - With the whole logic in the loop bench, its clock-to-output delay of 350 ps was first written in the wrapper as a delayed assignment, so that the power-up values could leave at once. The settling run's first probe stopped with "time reversal (4.945e-09->4.942e-09) in Icarus Shim VPI": Icarus had already run to the delayed event when ngspice rejected a step and went back. The wrapper now has no timed event after its first picoseconds, and d_cosim's own delay is 1 ps (rtl/README.md).
 - With the RTL in the logic bench (commit f104bce, no cycle differing from the model's Logic), G ended 1.3 codes above the ss_hot target in ``gain_preset_ss_hot`` (363.0 against 361.7 ± 1.1), as the slow sign-LMS wanders over 3.5 codes, and 2.1 codes below it on F = 1 at tt in ``near_integer_29_1`` (552.0 against 554.1 ± 1.6), the error left by the 384 helper cycles. Both passed by under a code on the model's Logic as it stood before the RTL was merged (commit 59b9ffc). No fix has been tried, and the spur on 29 + 1 still reads −53.7 dBc.
+- On the model bench's parameter sets of commit be00baf, ``retune_nint_boundary`` loses lock (logic bench at commit 91216fc, RTL under test, and the model's Logic alike). After the apply from 2.999 to 3.001 GHz without auto_band, the error runs to −125.6 ps against the ±105 ps window at tt, and loss rises 31 cycles after the apply. The divider buffer moved the tt set's static offset from +13.04 to −2.38 ps and its threshold from +10.01 to −4.84 ps. With the earlier offset and threshold on the new set the error peaked at −108.6 ps, outside the window for fewer than the 8 cycles that drop lock, so lock held, and the bleed's lag changes neither result. The 2 MHz step at the integer boundary therefore had no real margin in the lock window before either. Not fixed yet.
 
 Closed loop
 -----------
