@@ -161,4 +161,4 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - The model's trim moves the bleed at once every 16-cycle window, but while the pump sources, the sink mirror's gate is held at ground, so the first sinking code takes 1.1 to 2.0 µs to settle and keeps the wrong sign for about 0.64 µs at every corner (bleed step runs of 0, −1, −2, +1, −1 codes, schematic).
      - Trim and LMS on transistors
      - Keep the sink mirror biased through the sign change, measure the bleed's step response at every corner and give the model's bleed that response.
-     - Fixed. Every leg of the bleed conducts at all times and is steered between vctrl and the replica node (``analog/cp.spice``), so no mirror gate moves when the code changes. The project row bleed_settling (at most 80 ns) reads 6.1, 14.4 and 6.3 ns at tt, ss_hot and ff_cold (bleed bench, commit d0ba9d9), and the model bench's own bleed step runs read the same on the code of commit be00baf. The model's bleed is a first-order lag with the worst step's 90% settling (bleed_tau 2.65, 6.25 and 2.74 ns). With it ``signoff sim signoff/pll.toml model`` on the code of commit be00baf met bandwidth, peaking, jitter, frac_spur and lock_time at every corner, at ff_cold with 1.46 MHz, 0.84 dB, 1.62 ps, −51.8 dBc and 33.7 µs in 22.0 CPU minutes (tt and ss_hot in doc/failures.rst).
+     - Fixed. Every leg of the bleed conducts at all times and is steered between vctrl and the replica node (``analog/cp.spice``), so no mirror gate moves when the code changes. The project row bleed_settling (at most 80 ns) reads 6.1, 14.4 and 6.3 ns at tt, ss_hot and ff_cold (``signoff sim signoff/pll.toml bleed`` at commit 5361e5c, 0.10 CPU minutes a corner), as at commit d0ba9d9. The model's bleed is a first-order lag with the worst step's 90% settling (bleed_tau 2.65, 6.25 and 2.74 ns). With it ``signoff sim signoff/pll.toml model`` on the code of commit be00baf met bandwidth, peaking, jitter, frac_spur and lock_time at every corner, at ff_cold with 1.46 MHz, 0.84 dB, 1.62 ps, −51.8 dBc and 33.7 µs in 22.0 CPU minutes (tt and ss_hot in doc/failures.rst).
