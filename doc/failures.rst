@@ -143,7 +143,7 @@ Detector, pump and filter
        - 27.10 ps (+30.74, −30.24 ps)
 
   The reach grew by about 6%, because the current dumped into the replica node also moves the source current that UP pulses deliver.
-- With the steered bleed, the model bench stopped at ff_cold on its alignment run on the loop's own edges (``signoff sim signoff/pll.toml model --corner ff_cold`` at commit f21a909): every stepping method failed on the operating point, and the transient operating point that ngspice then runs had not finished after the run's 5 CPU minutes, nor after 400 s outside signoff, while the same deck with the earlier bleed finished within 3 minutes. The offset bench's two alignment runs at ff_cold, with the bleed held at +15 and −15 codes, found their operating points in 96 and 103 CPU seconds. The divider buffer at the detector (DR-29), merged after that run, is what lets it finish. On the code of commit be00baf the alignment deck that the model bench writes at ff_cold still misses the DC operating point with every stepping method, but its transient operating point finishes in 17 CPU seconds and the whole run in 67 (ngspice alone, one thread). The same deck with the detector's divider input on fdiv again, as at f21a909 and with nothing else changed, was still in its transient operating point when it was stopped at 7 CPU minutes. So no .ic or .nodeset was added to the deck. The operating point still leaves DN on with the replica node near vdd, because the transient operating point does not hold the deck's .ic on it, so that run settles for sixteen cycles as planned. The model bench's rows are met at every corner on the code of commit be00baf (``signoff sim signoff/pll.toml model`` at each corner, schematic, by ``make logic-parameters``):
+- With the steered bleed, the model bench stopped at ff_cold on its alignment run on the loop's own edges (``signoff sim signoff/pll.toml model --corner ff_cold`` at commit f21a909): every stepping method failed on the operating point, and the transient operating point that ngspice then runs had not finished after the run's 5 CPU minutes, nor after 400 s outside signoff, while the same deck with the earlier bleed finished within 3 minutes. The offset bench's two alignment runs at ff_cold, with the bleed held at +15 and −15 codes, found their operating points in 96 and 103 CPU seconds. The divider buffer at the detector (DR-29), merged after that run, is what lets it finish. On the code of commit be00baf the alignment deck that the model bench writes at ff_cold still misses the DC operating point with every stepping method, but its transient operating point finishes in 17 CPU seconds and the whole run in 67 (ngspice alone, one thread). The same deck with the detector's divider input on fdiv again, as at f21a909 and with nothing else changed, was still in its transient operating point when it was stopped at 7 CPU minutes. So no .ic or .nodeset was added to the deck. Its operating point still leaves DN on, with the replica node at 1.89 V although the deck's .ic puts it at vctrl (0.727 V), so the run that follows settles for sixteen cycles as planned. The model bench's rows are met at every corner on the code of commit be00baf (``signoff sim signoff/pll.toml model`` at each corner, schematic, by ``make logic-parameters``):
 
   .. list-table::
      :header-rows: 1
