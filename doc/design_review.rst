@@ -31,7 +31,7 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - With the LMS started only after lock, G preset at its typical value is 30 to 37% off at ss_hot, the residue leaves the window, and lock never asserts.
      - Breaks lock
      - The LMS runs from loop closure with a gear shift, and the lock window is ±100 ps.
-     - Built in the RTL (``dtc_lms``, ``sequencer``). In the logic bench (``signoff sim signoff/pll.toml logic`` at commit 792806e, RTL under test, no cycle differing from the model's Logic) ``gain_preset_ss_hot`` and ``gain_preset_ff_cold`` lock from G's reset value and hold lock. At ff_cold G ends at 844.6 against 844.8 ± 2.5 codes, and at ss_hot at 362.6 against 361.7 ± 1.1, since the gear now waits at 1/2 code until the offset trim holds. On the model bench's parameter sets of commit be00baf (logic bench at commit MERGE) they end at 844.8 and 362.4. The loop bench presets G from the DTC's own delay curve at each corner.
+     - Built in the RTL (``dtc_lms``, ``sequencer``). In the logic bench (``signoff sim signoff/pll.toml logic`` at commit 792806e, RTL under test, no cycle differing from the model's Logic) ``gain_preset_ss_hot`` and ``gain_preset_ff_cold`` lock from G's reset value and hold lock. At ff_cold G ends at 844.6 against 844.8 ± 2.5 codes, and at ss_hot at 362.6 against 361.7 ± 1.1, since the gear now waits at 1/2 code until the offset trim holds. On the model bench's parameter sets of commit be00baf (logic bench at commit 03a1e73) they end at 844.8 and 362.4. The loop bench presets G from the DTC's own delay curve at each corner.
    * - DR-5
      - Sign-LMS against the raw residue runs away on near-integer words, because the loop tracks the slow sawtooth.
      - Blocks frac_spur
@@ -61,7 +61,7 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - On a near-integer word with the fast LMS running, the high-passed residue keeps one sign until the first wrap, so one early bit walks G about 320 codes off before the wrap, and the wrap then drops lock.
      - Blocks frac_spur, breaks lock
      - Learn G at start-up on a nearby word that wraps quickly (about 1/16 from an integer), then switch to the requested word, and afterwards update G only while the residue's magnitude exceeds a threshold.
-     - Built in the RTL (``dtc_lms``, with the helper word and the rescale of ``doc/logic.rst``), which agrees with the model's Logic on every cycle in the lockstep bench, including closed loops on 29 + 1 and 29 + 65535. In the logic bench (``signoff sim signoff/pll.toml logic`` at commit 792806e, RTL under test, no cycle differing from the model's Logic) ``near_integer_29_1`` locks through the helper word and holds lock over 8192 cycles, but G ends at 552.0 against 554.1 ± 1.6 codes. On the sets of commit be00baf (logic bench at commit MERGE) it ends at 554.0, but on the model's Logic the case misses on 23 of 40 seeds of the reference jitter, and three rules tried against it did no better without worsening frac_spur (``doc/failures.rst``), so the case stays open in ``signoff/pending``. ``sweep_29_1`` reads −53.7 dBc on the same word.
+     - Built in the RTL (``dtc_lms``, with the helper word and the rescale of ``doc/logic.rst``), which agrees with the model's Logic on every cycle in the lockstep bench, including closed loops on 29 + 1 and 29 + 65535. In the logic bench (``signoff sim signoff/pll.toml logic`` at commit 792806e, RTL under test, no cycle differing from the model's Logic) ``near_integer_29_1`` locks through the helper word and holds lock over 8192 cycles, but G ends at 552.0 against 554.1 ± 1.6 codes. On the sets of commit be00baf (logic bench at commit 03a1e73) it ends at 554.0, but on the model's Logic the case misses on 23 of 40 seeds of the reference jitter, and three rules tried against it did no better without worsening frac_spur (``doc/failures.rst``), so the case stays open in ``signoff/pending``. ``sweep_29_1`` reads −53.7 dBc on the same word.
    * - DR-11
      - R·C1 is 2.3 µs, so the zero sits 11 times below crossover, not five, and the settling tail is about 2 µs. After a band search the 256 fast LMS cycles end while the detector error is still about 1.7 ns, so G learns nothing and lock rises with G at its preset.
      - Blocks frac_spur after lock
