@@ -363,6 +363,13 @@ class Logic:
         self.last_launched = self.last_early = None
         self.toggle = self.wrapped = 0
 
+        # glide of the running word after an apply in tracking
+        self.glide_steps = 1 << constants["glide"]["steps_log2"]
+        self.glide_steps_log2 = constants["glide"]["steps_log2"]
+        self.glide_dwell = constants["glide"]["dwell_cycles"]
+        self.gliding = False
+        self.glide_word = self.glide_step = self.glide_left = self.glide_count = self.update_word = 0
+
         # offset trim
         self.trim_first, self.trim_margin = trim_constants["window"], trim_constants["margin"]
         self.trim_longest = trim_constants["window_max"]
@@ -467,8 +474,12 @@ class Logic:
             running = before != "idle"
             self.enable, self.auto_band = bool(fields["enable"]), bool(fields["auto_band"])
             self.lms_enabled, self.trim_enabled = bool(fields["lms_enable"]), bool(fields["trim_enable"])
+            if fields["apply"] or fields["relock"]:
+                self.gliding = False
             if fields["apply"]:
                 self._apply_word()
+            if fields["apply"] and self.enable and not self.auto_band and not fields["relock"] and before == "track":
+                self._start_glide(self.update_word)
             if not self.enable:
                 self._enter("idle")
                 self.lock = False
@@ -498,6 +509,35 @@ class Logic:
             self.cal_fail_sticky &= not fields["cal_fail"]
             self.word_clamped &= not fields["word_clamped"]
             self.band_clamped &= not fields["band_clamped"]
+
+    @property
+    def running_word(self):
+        """The word the accumulator adds, as (Nint - nint_low) * 65536 + F."""
+        if self.gliding:
+            return self.glide_word
+        return (self.nint - self.word_low[0]) * WRAP + self.word
+
+    def _start_glide(self, running):
+        # The first of the equal steps is taken on the write's own edge, and the last one lands
+        # exactly on the applied word. The step is rounded towards zero, so no step overshoots
+        # the applied word and every word on the way lies in the channel range.
+        target = (self.nint - self.word_low[0]) * WRAP + self.frac
+        size = abs(target - running) >> self.glide_steps_log2
+        self.glide_step = size if target >= running else -size
+        self.glide_word = running + self.glide_step
+        self.glide_left, self.glide_count = self.glide_steps - 1, 0
+        self.gliding = self.glide_word != target
+
+    def _glide(self):
+        self.glide_count += 1
+        if self.glide_count < self.glide_dwell:
+            return
+        self.glide_count = 0
+        self.glide_left -= 1
+        if self.glide_left <= 0:
+            self.gliding = False
+        else:
+            self.glide_word += self.glide_step
 
     def _apply_word(self):
         word = (self.shadow_nint, self.shadow_frac)
@@ -553,12 +593,19 @@ class Logic:
         idle = self.state == "idle"
         if self.clip and not idle:
             self.cal_fail_sticky = True
-        total = 0 if idle else self.ahead + self.word
+        self.update_word = running = self.running_word
+        nint, word = self.word_low[0] + running // WRAP, running % WRAP
+        total = 0 if idle else self.ahead + word
         launched = self.content
         self.content, self.modulus = self.product_content, self.ahead_modulus
         self.code, self.clip = self._code(self.product_gain, self.product_content)
         self.product_content, self.product_gain = self.ahead, self.gain_codes
-        self.ahead, self.ahead_modulus = total % WRAP, self.nint + total // WRAP
+        self.ahead, self.ahead_modulus = total % WRAP, nint + total // WRAP
+        if self.gliding:
+            if self.state == "track":
+                self._glide()
+            else:
+                self.gliding = False
 
         # divider count through the synchroniser
         edges = self.synchronised[-1]

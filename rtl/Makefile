@@ -8,7 +8,7 @@ FLAGS := -g2012 -Wall
 
 BUILD := ../build/rtl
 RTL := accumulator.sv reset_sync.sv
-LOGIC := $(RTL) freq_counter.sv lock_detect.sv band_search.sv offset_trim.sv dtc_lms.sv regs.sv sequencer.sv pll_logic.sv
+LOGIC := $(RTL) freq_counter.sv lock_detect.sv band_search.sv offset_trim.sv dtc_lms.sv regs.sv word_glide.sv sequencer.sv pll_logic.sv
 YOSYS ?= yosys
 LOCKSTEP_CYCLES ?= 30000
 

@@ -24,6 +24,10 @@ localparam int LMS_CLEAR_CYCLES = 8;
 localparam int LMS_RESCALE_BITS = 24;
 localparam int LMS_RESCALE_LEAD = 32;
 
+// glide
+localparam int GLIDE_STEPS_LOG2 = 4;
+localparam int GLIDE_DWELL_CYCLES = 32;
+
 // trim
 localparam int TRIM_WINDOW = 16;
 localparam int TRIM_WINDOW_MAX = 256;

@@ -71,6 +71,7 @@ module pll_logic #(
     logic        trim_enable;
     logic        nint;
     logic [15:0] frac;
+    logic        next_nint;
     logic [15:0] next_frac;
     logic [1:0]  band_override;
     logic        band_force;
@@ -117,6 +118,7 @@ module pll_logic #(
         .trim_enable     (trim_enable),
         .nint            (nint),
         .frac            (frac),
+        .next_nint       (next_nint),
         .next_frac       (next_frac),
         .icp             (icp),
         .band_override   (band_override),
@@ -261,13 +263,31 @@ module pll_logic #(
 
     assign band = band_force ? band_override : search_band;
 
+    // Running word, gliding to an applied one in track
+    logic        run_nint;
+    logic [15:0] run_frac;
+
+    word_glide glide (
+        .clock     (clock),
+        .reset     (core_reset),
+        .start     (ctrl_write && write_apply && write_enable && !write_auto_band && !write_relock && track),
+        .cancel    (ctrl_write && (write_apply || write_relock)),
+        .track     (track),
+        .nint      (nint),
+        .frac      (frac),
+        .next_nint (next_nint),
+        .next_frac (next_frac),
+        .run_nint  (run_nint),
+        .run_frac  (run_frac)
+    );
+
     // Accumulator; while idle it is held at content 0
     logic [15:0] helper_word;
     logic [15:0] word;
     logic [15:0] launched;
 
     assign helper_word = frac[15] ? 16'(LMS_HELPER_HIGH) : 16'(LMS_HELPER_LOW);
-    assign word = idle ? 16'd0 : use_helper ? helper_word : frac;
+    assign word = idle ? 16'd0 : use_helper ? helper_word : run_frac;
     assign clip_event = clip && !idle;
 
     localparam int RESET_GAIN = START_LOCKED ? START_GAIN : LMS_GAIN_RESET;
@@ -282,7 +302,7 @@ module pll_logic #(
         .clock   (clock),
         .reset   (core_reset),
         .load    (idle),
-        .nint    (nint),
+        .nint    (run_nint),
         .frac    (word),
         .gain    (gain_codes),
         .preset  (16'd0),

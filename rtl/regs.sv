@@ -42,6 +42,7 @@ module regs #(
     output logic        trim_enable,
     output logic        nint,           // Nint = 29 + nint
     output logic [15:0] frac,
+    output logic        next_nint,
     output logic [15:0] next_frac,
     output logic [2:0]  icp,
     output logic [1:0]  band_override,
@@ -88,7 +89,6 @@ module regs #(
     logic        below;
     logic        above;
     logic        applying;
-    logic        next_nint;
 
     assign below = shadow_nint < 6'(WORD_NINT_LOW);
     assign above = shadow_nint > 6'(WORD_NINT_HIGH)

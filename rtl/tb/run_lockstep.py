@@ -11,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 RTL = HERE.parent
 ROOT = RTL.parent
 SOURCES = ["reset_sync.sv", "accumulator.sv", "freq_counter.sv", "lock_detect.sv", "band_search.sv",
-           "offset_trim.sv", "dtc_lms.sv", "regs.sv", "sequencer.sv", "pll_logic.sv"]
+           "offset_trim.sv", "dtc_lms.sv", "regs.sv", "word_glide.sv", "sequencer.sv", "pll_logic.sv"]
 
 
 def main(argv=None):
