@@ -91,6 +91,20 @@ def n_of(word):
     return word[0] + word[1] / WRAP
 
 
+def glide(start_word, end_word, constants=discrete.CONSTANTS):
+    """An apply without auto_band in track glides the running word in equal steps, rounded towards zero, with the
+    last step on the applied word. Returns the glide's length in cycles and the cycle, counted from the first step,
+    at which the running Nint becomes the applied one."""
+    steps_log2, dwell = constants["glide"]["steps_log2"], constants["glide"]["dwell_cycles"]
+    steps = 1 << steps_log2
+    start, end = start_word[0] * WRAP + start_word[1], end_word[0] * WRAP + end_word[1]
+    size = abs(end - start) >> steps_log2
+    step = size if end >= start else -size
+    words = [start + k * step for k in range(1, steps)] + [end]
+    crossing = next(k for k, word in enumerate(words) if word // WRAP == end_word[0])
+    return (steps - 1) * dwell, crossing * dwell
+
+
 # The model's Logic behind RtlLogic's async interface, both as a stand-in for the RTL and as the reference that runs
 # beside it.
 class ModelLogic:
@@ -180,10 +194,11 @@ class Loop:
             await side.configure(nint, frac, **options)
         self.nint = nint
 
-    async def write(self, name, value, nint=None):
+    async def write(self, name, value, nint=None, later=0):
         """Queue one register write; the port takes one a cycle. `nint` is the Nint that the write brings into
-        effect, which the wrap count needs to read the carry from the modulus."""
-        self.pending.append((name, value, nint))
+        effect, `later` cycles after an apply would, which the wrap count needs to read the carry from the
+        modulus."""
+        self.pending.append((name, value, nint, later))
 
     async def read(self, name):
         value, expected = await self.logic.read(name), await self.reference.read(name)
@@ -206,11 +221,11 @@ class Loop:
             detector = self.analog.step(drive)
 
             if self.pending:
-                name, value, nint = self.pending.pop(0)
+                name, value, nint, later = self.pending.pop(0)
                 await self.logic.write(name, value)
                 await self.reference.write(name, value)
                 if nint is not None:
-                    self.nint_changes.append((len(record) + MODULUS_DELAY, nint))
+                    self.nint_changes.append((len(record) + MODULUS_DELAY + later, nint))
             await self.logic.clock(detector)
             await self.reference.clock(detector)
 
@@ -502,10 +517,12 @@ async def retune(result, make_logic, sets, corner, start_word, end_word, auto_ba
     start = loop.cycles()
     for write in writes:
         await loop.write(*write)
-    await loop.write(*apply_write(auto_band), nint=end_word[0])
+    length, crossing = glide(start_word, end_word) if not auto_band else (0, 0)
+    await loop.write(*apply_write(auto_band), nint=end_word[0], later=crossing)
     hertz = n_of(end_word) * REFERENCE_HZ
     if not auto_band:
-        await loop.run(len(writes) + 1 + SETTLE_CYCLES)
+        # the mean modulus is read once the glide has landed on the new word
+        await loop.run(len(writes) + 1 + length + SETTLE_CYCLES)
         result.check(held(loop, start), "lock held through the apply")
         mean = float(np.mean(loop.record.modulus[-SETTLE_CYCLES:]))
         result.check(abs(mean - n_of(end_word)) < RETUNE_TOLERANCE,
