@@ -209,6 +209,120 @@ class Control(unittest.TestCase):
         self.assertFalse(logic.lock)
 
 
+class Glide(unittest.TestCase):
+    DWELL = discrete.CONSTANTS["glide"]["dwell_cycles"]
+    STEPS = 1 << discrete.CONSTANTS["glide"]["steps_log2"]
+
+    def tracking(self, nint, frac):
+        logic = Logic(nint, frac, band=2, start="track", lms=False, trim=False)
+        logic.lock = True
+        return logic
+
+    def retune(self, logic, nint, frac, **control):
+        for name, value in (("FREQ_INT", registers.freq_int(nint=nint)), ("FREQ_FRAC", registers.freq_frac(frac)),
+                            ("CTRL", registers.ctrl(enable=1, apply=1, **control))):
+            logic.write(name, value)
+            logic.update(QUIET)
+
+    def words(self, logic, cycles):
+        """The running word and the accumulator's update of each cycle, as (Nint, F) and (Nint, F) added."""
+        seen = []
+        for _ in range(cycles):
+            running, ahead = logic.running_word, logic.ahead
+            logic.update(QUIET)
+            added = (logic.ahead - ahead) % WRAP, logic.ahead_modulus - (logic.ahead < ahead)
+            seen.append(((29 + running // WRAP, running % WRAP), added))
+        return seen
+
+    def schedule(self, start, end, cycles):
+        """The running word of every cycle from the apply's edge: the equal steps rounded towards zero, dwell
+        cycles apart, and the applied word from the last step on."""
+        first, last = (start[0] - 29) * WRAP + start[1], (end[0] - 29) * WRAP + end[1]
+        size = abs(last - first) // self.STEPS
+        step = size if last > first else -size
+        words = [first + (1 + k // self.DWELL) * step for k in range((self.STEPS - 1) * self.DWELL)]
+        words += [last] * (cycles - len(words))
+        return [(29 + word // WRAP, word % WRAP) for word in words[:cycles]]
+
+    def test_known_answer_up_across_the_boundary(self):
+        # 2.999 to 3.001 GHz: 1310 in steps of 81 and a last one of 95
+        logic = self.tracking(29, 64881)
+        self.retune(logic, 30, 655, auto_band=0)
+        seen = self.words(logic, 16 * self.DWELL)
+        running = [word for word, _ in seen]
+        self.assertEqual(running[0], (29, 64962))
+        self.assertEqual(running[self.DWELL - 1], (29, 64962))
+        self.assertEqual(running[self.DWELL], (29, 65043))
+        self.assertEqual(running[7 * self.DWELL], (29, 65529))
+        self.assertEqual(running[8 * self.DWELL], (30, 74))
+        self.assertEqual(running[14 * self.DWELL], (30, 560))
+        self.assertEqual(running[15 * self.DWELL], (30, 655))
+        self.assertEqual(running, self.schedule((29, 64881), (30, 655), len(seen)))
+        self.assertFalse(logic.gliding)
+        self.assertTrue(logic.lock)
+
+        # the accumulator adds the running word itself
+        for (nint, frac), (added, modulus) in seen:
+            self.assertEqual(added, frac)
+            self.assertIn(modulus - nint, (0, 1))
+
+    def test_known_answer_down_across_the_boundary(self):
+        logic = self.tracking(30, 655)
+        self.retune(logic, 29, 64881, auto_band=0)
+        running = [word for word, _ in self.words(logic, 16 * self.DWELL)]
+        self.assertEqual(running[0], (30, 574))
+        self.assertEqual(running[7 * self.DWELL], (30, 7))
+        self.assertEqual(running[8 * self.DWELL], (29, 65462))
+        self.assertEqual(running[15 * self.DWELL], (29, 64881))
+        self.assertEqual(running, self.schedule((30, 655), (29, 64881), len(running)))
+
+    def test_steps_never_pass_the_applied_word(self):
+        for start, end in (((29, 17), (29, 0)), ((30, 13090), (30, 13107)), ((29, 0), (30, 13107)),
+                           ((30, 13107), (29, 0))):
+            with self.subTest(start=start, end=end):
+                logic = self.tracking(*start)
+                self.retune(logic, *end, auto_band=0)
+                running = [word for word, _ in self.words(logic, 16 * self.DWELL)]
+                low, high = sorted((start, end))
+                self.assertTrue(all(low <= word <= high for word in running))
+                self.assertEqual(running, self.schedule(start, end, len(running)))
+
+    def test_apply_with_auto_band_takes_the_word_at_once(self):
+        logic = self.tracking(29, 64881)
+        self.retune(logic, 30, 655, auto_band=1)
+        self.assertFalse(logic.gliding)
+        self.assertEqual(divmod(logic.running_word, WRAP), (1, 655))
+
+    def test_apply_outside_track_takes_the_word_at_once(self):
+        logic = Logic(29, 24248, band=1)
+        logic.state = "fast"
+        self.retune(logic, 29, 30000, auto_band=0)
+        self.assertEqual(logic.state, "close")
+        self.assertFalse(logic.gliding)
+        self.assertEqual(logic.running_word, 30000)
+
+    def test_relock_and_enable_low_end_a_glide(self):
+        for control in (dict(enable=1, relock=1), dict(enable=0)):
+            with self.subTest(**control):
+                logic = self.tracking(29, 64881)
+                self.retune(logic, 30, 655, auto_band=0)
+                self.words(logic, 3 * self.DWELL)
+                self.assertTrue(logic.gliding)
+                logic.write("CTRL", registers.ctrl(**control))
+                self.words(logic, 2)
+                self.assertFalse(logic.gliding)
+                self.assertEqual(logic.running_word, WRAP + 655)
+
+    def test_apply_during_a_glide_starts_from_the_running_word(self):
+        logic = self.tracking(29, 64881)
+        self.retune(logic, 30, 655, auto_band=0)
+        self.words(logic, 2 * self.DWELL)
+        self.assertEqual(divmod(logic.running_word, WRAP), (0, 65124))
+        self.retune(logic, 29, 64881, auto_band=0)
+        # two updates for the shadows, then the apply: the running word has not stepped again
+        self.assertEqual(divmod(logic.running_word, WRAP), (0, 65124 - 15))
+
+
 class Rescale(unittest.TestCase):
     def test_ratio_known_answers(self):
         # (4096 - 1) / (29 * 65536 + 1) and (61440 - 65535) / (29 * 65536 + 65535), times 2**24

@@ -238,6 +238,11 @@ async def lockstep(dut):
                  (19500, "TRIM", registers.trim(3)), (20000, "STATUS", registers.status(loss=1))])
     await closed_run(dut, "tt", 29.2, max(21000, cycles), events)
 
+    # retunes across the Nint boundary in track glide the running word, down and back up, with a second apply
+    # in mid-glide
+    events = (retune(6000, 29.99, auto_band=0) + retune(7000, 30.01, auto_band=0) + retune(7200, 29.995, auto_band=0))
+    await closed_run(dut, "tt", 30.01, 8500, events)
+
     # apply without auto_band during fast and during helper starts the acquisition again from close
     events = [(2400, "FREQ_FRAC", registers.freq_frac(100)), (2900, "FREQ_FRAC", registers.freq_frac(65535)),
               (2400, "CTRL", registers.ctrl(enable=1, auto_band=0, apply=1)),
