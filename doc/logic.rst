@@ -126,7 +126,7 @@ Eight 16-bit registers sit on the logic clock. A write takes effect on the edge 
      - 0
      - lock (0), loss (1), cal_fail (2), search_done (3), band (5..4), word_clamped (6), band_clamped (7), state (11..8). Writing 1 to loss, cal_fail, word_clamped or band_clamped clears it, and the other bits are read-only.
 
-FREQ_INT and FREQ_FRAC are shadows. CTRL.apply copies both to the running word on one edge, so a retune across the Nint boundary never passes through a wrong N (DR-9). The applied word is held to the channel range, 29.0 to 30.2: a Nint below 29 applies 29.0, and anything above 30 + 13107/65536 applies exactly that, and either raises word_clamped. A clamped word, band or code never reaches the analog side, and nothing else of the running state changes.
+FREQ_INT and FREQ_FRAC are shadows. CTRL.apply copies both to the applied word on one edge, so a retune across the Nint boundary never passes through a wrong N (DR-9). In tracking without auto_band the accumulator then glides to the applied word (see Glide below), and everywhere else it takes the word at once. The applied word is held to the channel range, 29.0 to 30.2: a Nint below 29 applies 29.0, and anything above 30 + 13107/65536 applies exactly that, and either raises word_clamped. A clamped word, band or code never reaches the analog side, and nothing else of the running state changes.
 
 The code is clipped at 1023, which raises cal_fail (a G past 1023 clips near content 0). The cal_fail output is the sticky flag or'ed with the clip of the code being launched, so a clip shows on the same cycle as its code.
 
@@ -188,7 +188,7 @@ CTRL writes act on the next edge, in this order of priority:
 
 - enable low stops the logic in idle and drops lock. Writing enable high from idle starts again from bias, with lock, the LMS gear, the trim and the search cleared. G, the bleed and the band are kept.
 - relock, or apply with auto_band set, drops lock and runs hold, band search and close with the new word, so that a retune across bands never settles outside the control range (DR-14). Loss is not raised.
-- apply without auto_band switches the word on the running loop. During close, fast or helper the acquisition starts again from close, so that G is learned on the new word.
+- apply without auto_band switches the word on the running loop. In track the accumulator glides to it and lock is kept. During close, fast or helper the acquisition starts again from close on the new word at once, so that G is learned on it.
 
 Band search
 -----------
@@ -207,6 +207,46 @@ The divider applies a modulus launched on a falling reference edge to the interv
 The product is formed over two clock periods, because one period missed the slow Liberty corner, so the update runs two edges ahead of its launch. A change of F, Nint or G written on one edge therefore reaches the launched code two edges later, and the model's accumulator is the same pipeline.
 
 For example, with F = 24248, Nint = 29 and G = 900 from content 20000, the codes are 625, 292, 859 and 526 with N = 29, 30, 29 and 29. If DTC_GAIN is written to 450 on the first edge, the third code is still 859 and the fourth is 263.
+
+Glide
+~~~~~
+
+A new word is a frequency step for the loop, and the loop answers a step with a phase error that the filter's integrating capacitor must work off. On the model bench's parameter sets of commit be00baf a retune from 2.999 to 3.001 GHz (0.067%) taken in one edge drives the error to −125.4 ps at tt against the ±105 ps lock window, and lock falls (model's Logic, table below). The error peaks about 50 cycles after the apply and takes several hundred cycles to decay, because at tt C1 (150 pF) needs about 2.2 pC to move vctrl by the 15 mV that 2 MHz takes, and the 79 µA pump delivers that at 100 ps of error only over about 280 cycles. The LMS, the trim and the pipeline play no part in it: with G, the gear and the bleed frozen from before the apply the peak is the same.
+
+So an apply without auto_band in track does not hand the accumulator the new word at once. The block ``word_glide`` moves the running word, Nint and F taken as one 17-bit number, to the applied word in 16 equal steps, 32 cycles apart (``glide.steps_log2`` and ``glide.dwell_cycles``). The step is the difference divided by 16 and rounded towards zero, the first step is taken on the edge of the CTRL write, and the sixteenth lands exactly on the applied word, so the glide takes 480 cycles and every running word lies between the old word and the new one. Any other apply, a relock, or leaving track ends the glide and hands the accumulator the applied word at once. An apply in the middle of a glide starts a new one from the running word.
+
+For example, from 29 + 64881 (2.999 GHz) to 30 + 655 (3.001 GHz) the difference is 1310, so the running word is 29 + 64962 for the first 32 cycles, then 29 + 65043, and so on. The ninth step, 256 cycles after the write, crosses to 30 + 74, and the last one is 95 from 30 + 560 to 30 + 655.
+
+.. list-table:: Peak error after a retune without auto_band, model's Logic on the sets of be00baf
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Corner
+     - Window
+     - Up, one edge
+     - Up, glide
+     - Down, one edge
+     - Down, glide
+   * - tt
+     - ±105.0 ps
+     - −125.4 ps, lock lost
+     - −60.0 ps
+     - +115.7 ps, lock lost
+     - +48.4 ps
+   * - ss_hot
+     - ±135.0 ps
+     - −142.2 ps
+     - −74.2 ps
+     - +130.4 ps
+     - +62.1 ps
+   * - ff_cold
+     - ±75.0 ps
+     - −113.8 ps, lock lost
+     - −47.5 ps
+     - +111.1 ps, lock lost
+     - +42.8 ps
+
+Up is 2.999 to 3.001 GHz and down the reverse. At ss_hot the one-edge retune stays outside for fewer than the 8 cycles that drop lock. Glides of 8 steps 8 cycles apart and of 16 steps 16 cycles apart still peaked at −112.4 and −79.0 ps at tt, so the glide must last a few hundred cycles. The error of a glide grows with the size of the retune, since the step count is fixed, so a retune of more than a few MHz is best made with auto_band.
 
 Calibration
 -----------
@@ -229,7 +269,7 @@ Verification
    * - Bench
      - What it checks
    * - ``make -C rtl lockstep``
-     - ``pll_logic`` in Icarus under cocotb (``rtl/tb/lockstep.py``) against the model's Logic on the same detector outputs and writes: three random streams with writes to every register, and closed loops around ``model.discrete.Analog`` on the nominal sets at tt, ss_hot and ff_cold, with a retune across bands, a retune without auto_band, a loss of lock, a relock, presets, and apply without auto_band during fast and during helper. One more run holds outside high through the search and both retries. Every cycle compares code, modulus, band, hold, pump, bleed, icp, the four flags and G in full, and every 101 cycles all eight registers are read on both. It prints ``model_mismatches``, which must be 0.
+     - ``pll_logic`` in Icarus under cocotb (``rtl/tb/lockstep.py``) against the model's Logic on the same detector outputs and writes: three random streams with writes to every register, and closed loops around ``model.discrete.Analog`` on the nominal sets at tt, ss_hot and ff_cold, with a retune across bands, a retune without auto_band, glides across the Nint boundary both ways with an apply in mid-glide, a loss of lock, a relock, presets, and apply without auto_band during fast and during helper. One more run holds outside high through the search and both retries. Every cycle compares code, modulus, band, hold, pump, bleed, icp, the four flags and G in full, and every 101 cycles all eight registers are read on both. It prints ``model_mismatches``, which must be 0.
    * - ``make -C rtl reset``
      - ``pll_logic`` from power-up with every input driven and random register traffic: no output or read data may be x or z from the moment reset is asserted. It prints ``reset_unknowns``.
    * - ``make -C rtl logic-smoke``
@@ -273,7 +313,7 @@ Every case checks its own outcome, and a case that misses stays in the list and 
      - The trim holds within one code of balance and lock holds, with each corner's measured threshold, with the offset bench's worst mismatch sample (an offset of 17.55 ps) and with a pump offset of 25 ps (DR-6, DR-12).
    * - ``retune_nint_boundary``
      - tt
-     - 2.999 to 3.001 GHz by FREQ_INT, FREQ_FRAC and CTRL.apply without auto_band, with lock held throughout and the mean modulus on the new word (DR-9).
+     - 2.999 to 3.001 GHz by FREQ_INT, FREQ_FRAC and CTRL.apply without auto_band, with lock held throughout, and the mean modulus on the new word over the 2048 cycles after the glide has landed (DR-9).
    * - ``retune_across_bands``
      - tt
      - 2.905 to 3.015 GHz with auto_band. Lock drops, the band is searched again, the loop relocks on a band that holds the target, and G converges on the new word (DR-14).
@@ -287,7 +327,7 @@ Every case checks its own outcome, and a case that misses stays in the list and 
      - tt
      - In lock at 3.015 GHz, in this order: DTC_GAIN 1100 clips the code and raises cal_fail, and the loop locks again once the learned G is written back. A band override of 4 launches band 3 and raises band_clamped, and a relock after the override is released returns to the searched band. A word above 30.2 and one below 29.0, each applied with auto_band, raise word_clamped, launch only the moduli of 30.2 and 29.0, and relock with the mean modulus on the clamped word. Each flag must clear when 1 is written to it.
 
-G is read from the launched codes rather than from a register. Over a window on one word, the content is rebuilt from F and the carries (the modulus less Nint), and a straight-line fit of code against content gives G. The corner's G is the code at which the DTC's delay above code 0 reaches one oscillator period, and G must lie within the codes that move that delay by 1 ps, which is the residue that −40 dBc allows. An applied Nint is taken to reach the launched modulus three cycles after the CTRL write, as the pipeline launches it.
+G is read from the launched codes rather than from a register. Over a window on one word, the content is rebuilt from F and the carries (the modulus less Nint), and a straight-line fit of code against content gives G. The corner's G is the code at which the DTC's delay above code 0 reaches one oscillator period, and G must lie within the codes that move that delay by 1 ps, which is the residue that −40 dBc allows. An applied Nint is taken to reach the launched modulus three cycles after the CTRL write, as the pipeline launches it. After an apply that glides, the bench works out the glide's steps from ``model/constants.toml`` and moves its Nint at the step that crosses the boundary instead.
 
 A code wrap is counted at every cycle whose code has moved against the direction that the previous carry sets by more than 33 codes (the fast gear's step of 32 codes and one of rounding), because the content falls only at a carry, and at every cycle whose code is 1023 while cal_fail is low. Every jump between the two ends of the range that a wrap would make is caught this way. Note that a G of 1023 or more can launch exactly 1023 without a clip, so ``bad_register_words`` clears cal_fail only after G has been written back.
 
@@ -298,7 +338,7 @@ A code wrap is counted at every cycle whose code has moved against the direction
 Results
 ~~~~~~~
 
-The run below is ``signoff sim signoff/pll.toml logic`` on the code of commit f104bce, with the RTL as the logic under test. The 40 cases took 325,625 cycles, every one of them compared with the model's ``Logic``, and the bench took 1.07 CPU minutes with the reset test.
+The run below is ``signoff sim signoff/pll.toml logic`` on the code of commit 6d8d67e, with the RTL as the logic under test, on the model bench's parameter sets of commit be00baf. The 40 cases took 327,045 cycles, every one of them compared with the model's ``Logic``, and the bench took 0.57 CPU minutes with the reset test.
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +347,7 @@ The run below is ``signoff sim signoff/pll.toml logic`` on the code of commit f1
    * - Figure
      - Value
    * - failures
-     - 2 (``gain_preset_ss_hot``, ``near_integer_29_1``)
+     - 0
    * - model_mismatches
      - 0
    * - code_wraps
@@ -317,6 +357,6 @@ The run below is ``signoff sim signoff/pll.toml logic`` on the code of commit f1
    * - reset_unknowns
      - 0
 
-The two misses are the LMS's own, and the RTL and the model agree on them cycle for cycle. ``gain_preset_ss_hot`` ends with G at 363.0 codes against 361.7 ± 1.1, as the slow sign-LMS wanders over 361.5 to 365 in the last 2048 cycles. ``near_integer_29_1`` ends at 552.0 against 554.1 ± 1.6, the error that G keeps from the 384 helper cycles, since F = 1 gives G almost no toggles afterwards (the floor of DR-24). Both cases passed on the model's ``Logic`` as it stood before the RTL was merged (``make logic LOGIC=model`` at commit 59b9ffc, G 360.7 and 552.9), with margins already under a code. The spur of the same word stays at −53.7 dBc in ``sweep_29_1``.
+``retune_nint_boundary`` holds lock through the glide and reads a mean modulus of 30.0098 against 30.0100. Two cases pass by under a code, and the RTL and the model agree on them cycle for cycle. ``gain_preset_ss_hot`` ends with G at 362.4 codes against 361.7 ± 1.1, and ``near_integer_29_1`` at 554.0 against 554.1 ± 1.6. The second is the error that G keeps from the 384 helper cycles, since F = 1 gives G almost no toggles afterwards (the floor of DR-24), and on the model's ``Logic`` it misses on 23 of 40 seeds of the reference jitter, so it stays open in ``signoff/pending``.
 
 The planted fault ``tests/faults/logic_code_unclipped.patch`` drops the code's saturation in the accumulator's launch stage, so a product past 1023 wraps to its low ten bits. With it applied to a copy of the tree the bench read code_wraps 1427, model_mismatches 1740 and failures 4 (``impossible_calibration`` and ``bad_register_words`` added), so ``dtc_never_wraps`` catches it.
