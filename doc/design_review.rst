@@ -55,8 +55,8 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
    * - DR-9
      - Writing FREQ_INT and FREQ_FRAC one after the other runs cycles at 30.99 or 29.01 and loses lock.
      - Breaks lock
-     - Shadowed frequency registers applied together at one accumulator update by CTRL.apply.
-     - Built in the RTL: ``regs`` copies both shadows to the running word on one edge, and the lockstep bench (``make -C rtl lockstep``) runs a retune without auto_band in lock against the model. In the logic bench (``signoff sim signoff/pll.toml logic`` at commit f104bce, RTL under test, no cycle differing from the model's Logic) ``retune_nint_boundary`` (2.999 to 3.001 GHz) holds lock through the apply, with the mean modulus at 30.0103. On the model bench's parameter sets of commit be00baf, whose detector offsets moved with the divider buffer, it loses lock 31 cycles after the apply (logic bench at commit 91216fc), as the error runs to −125.6 ps against the ±105 ps window, so the case is open again under logic_checks in ``signoff/pending``.
+     - Shadowed frequency registers applied together at one accumulator update by CTRL.apply. In track without auto_band the running word then glides to the applied one in 16 equal steps 32 cycles apart, so that the loop follows a ramp of 480 cycles rather than a frequency step.
+     - Built in the RTL: ``regs`` copies both shadows to the applied word on one edge and ``word_glide`` steps the running word (``doc/logic.rst``). ``tests/test_model_logic_registers.py`` checks the model's glide on known answers across the Nint boundary both ways, and the lockstep bench (``make -C rtl lockstep``) runs retunes without auto_band in lock, glides across the boundary both ways and an apply in mid-glide against the model. On the model bench's parameter sets of commit be00baf a retune in one edge peaked at −125.4 ps against the ±105 ps window at tt and lost lock, the loop's own answer to a 2 MHz step, while the glide peaks at −60.0 ps up and +48.4 ps down at tt, and at −74.2 ps against ±135 ps at ss_hot and −47.5 ps against ±75 ps at ff_cold (model's Logic). In the logic bench (``signoff sim signoff/pll.toml logic`` at commit 6d8d67e, RTL under test, no cycle differing from the model's Logic) ``retune_nint_boundary`` (2.999 to 3.001 GHz) holds lock through the apply, with the mean modulus at 30.0098 over 2048 cycles after the glide.
    * - DR-10
      - On a near-integer word with the fast LMS running, the high-passed residue keeps one sign until the first wrap, so one early bit walks G about 320 codes off before the wrap, and the wrap then drops lock.
      - Blocks frac_spur, breaks lock

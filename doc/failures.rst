@@ -303,7 +303,8 @@ Logic
   - A helper gear that halves the step only when G's moves over the interval did not run more than a quarter one way, and G averaged over the last 128 helper cycles, alone and together. G on 29 + 1 ended 2.46, 3.16 and 2.64 codes rms from the best code at tt and missed in 19 to 24 of 40 runs, and seed 1 still missed with the first rule alone.
 
   The miss is the floor above. A near-integer word learns G only on the helper, and more helper cycles would push these words past the 40 µs lock time.
-- On the model bench's parameter sets of commit be00baf, ``retune_nint_boundary`` loses lock (logic bench at commit 91216fc, RTL under test, and the model's Logic alike). After the apply from 2.999 to 3.001 GHz without auto_band, the error runs to −125.6 ps against the ±105 ps window at tt, and loss rises 31 cycles after the apply. The divider buffer moved the tt set's static offset from +13.04 to −2.38 ps and its threshold from +10.01 to −4.84 ps. With the earlier offset and threshold on the new set the error peaked at −108.6 ps, outside the window for fewer than the 8 cycles that drop lock, so lock held, and the bleed's lag changes neither result. The 2 MHz step at the integer boundary therefore had no real margin in the lock window before either. Not fixed yet.
+- On the model bench's parameter sets of commit be00baf, ``retune_nint_boundary`` loses lock (logic bench at commit 91216fc, RTL under test, and the model's Logic alike). After the apply from 2.999 to 3.001 GHz without auto_band, the error runs to −125.6 ps against the ±105 ps window at tt, and loss rises 31 cycles after the apply. The divider buffer moved the tt set's static offset from +13.04 to −2.38 ps and its threshold from +10.01 to −4.84 ps. With the earlier offset and threshold on the new set the error peaked at −108.6 ps, outside the window for fewer than the 8 cycles that drop lock, so lock held, and the bleed's lag changes neither result. The 2 MHz step at the integer boundary therefore had no real margin in the lock window before either.
+- The cause is the loop's own answer to the frequency step, not something the logic does at the apply. Traced on the model's Logic, the apply in track changes only the word: G stays within 0.25 code of 536.3, the gear stays at 1/8 code and the bleed at −1 until the loss restarts the trim, and with G, the gear and the bleed frozen from before the apply the error peaks at the same −125.4 ps, 53 cycles after the first register write, and lock falls 36 cycles after it. At tt the filter's C1 must take about 2.2 pC for the 2 MHz, and the pump gives that at 100 ps of error only over about 280 cycles. An apply without auto_band in track now glides the running word to the applied one in 16 equal steps 32 cycles apart (``word_glide``, ``doc/logic.rst``). On the sets of be00baf the model's Logic then peaks at −60.0 and +48.4 ps at tt (up and down), −74.2 and +62.1 ps at ss_hot and −47.5 and +42.8 ps at ff_cold, against −125.4 and +115.7, −142.2 and +130.4, and −113.8 and +111.1 ps in one edge. Glides of 8 steps 8 cycles apart and 16 steps 16 cycles apart peaked at −112.4 and −79.0 ps at tt and were not kept. The case reads its mean modulus over the 2048 cycles after the glide lands, and its wrap count takes the Nint from the glide's crossing step. The logic bench (``signoff sim signoff/pll.toml logic`` at commit 6d8d67e, RTL under test, model_mismatches 0, 0.57 CPU minutes) prints failures 0, with the mean modulus at 30.0098. The model bench's rows never apply a word in track. Rerun from the saved sets of be00baf without ngspice (``model_rows``, Icp trim 4 at every corner, about 1 CPU minute a corner), the code of 43d9e60 and that of 9a7eeb6 printed the same log line for line: frac_spur −42.66, −40.79 and −51.77 dBc, jitter 1.928, 2.148 and 1.612 ps (estimates), lock_time 37.2, 37.9 and 33.7 µs, bandwidth 1.19 to 1.38, 1.22 to 1.32 and 1.13 to 1.46 MHz and peaking 0.69, 0.91 and 0.84 dB at tt, ss_hot and ff_cold. Nothing moved.
 
 Closed loop
 -----------
