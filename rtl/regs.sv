@@ -2,8 +2,8 @@
 
 // Register block on the logic clock.
 //
-// FREQ_INT and FREQ_FRAC are shadows that CTRL.apply copies to the running word in
-// one edge, clamped to the channel range. DTC_GAIN and TRIM are presets written
+// FREQ_INT and FREQ_FRAC are shadows that CTRL.apply copies to the applied word in
+// one edge, clamped to the channel range, and word_glide takes it from there. DTC_GAIN and TRIM are presets written
 // straight into the LMS and the trim, and read back their learned values. The
 // sticky STATUS flags clear when a 1 is written to them.
 

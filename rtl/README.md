@@ -8,6 +8,7 @@ The top is `pll_logic`. Its ports, registers, states and calibration loops are d
 |---|---|
 | pll_logic | Top: wires the modules below, with a reset synchroniser on clock and one on fdiv |
 | regs | Register block, shadowed frequency word applied by CTRL.apply with the channel-range clamp, sticky flags |
+| word_glide | The running word, stepped to an applied word in 16 equal steps after an apply without auto_band in track |
 | sequencer | idle, bias, hold, band search, close, fast, helper and track, and the CTRL overrides |
 | band_search | Two trials of 512 counted cycles, and the retries after closing |
 | freq_counter | Gray counter on fdiv, two synchroniser flops into clock |
