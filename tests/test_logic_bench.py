@@ -289,6 +289,31 @@ class ParameterTable(unittest.TestCase):
                 cases.load_set("ff_cold", folder)
 
 
+class Glide(unittest.TestCase):
+    def test_known_answers_both_ways(self):
+        # 1310 in steps of 81: 29 + 65529 after 8 steps, 30 + 74 after 9, 256 cycles after the first
+        self.assertEqual(cases.glide((29, 64881), (30, 655)), (480, 256))
+        self.assertEqual(cases.glide((30, 655), (29, 64881)), (480, 256))
+        self.assertEqual(cases.glide((29, 100), (29, 3000)), (480, 0))
+        self.assertEqual(cases.glide((29, 65500), (30, 0)), (480, 480))
+
+    def test_crossing_matches_the_model_logic(self):
+        quiet = discrete.Detector(0.0, False, False, 0)
+        for start, end in (((29, 64881), (30, 655)), ((30, 655), (29, 64881)), ((29, 65500), (30, 0))):
+            with self.subTest(start=start, end=end):
+                logic = discrete.Logic(*start, band=2, start="track", lms=False, trim=False)
+                for name, value in cases.word_writes(*end) + [cases.apply_write(False)]:
+                    logic.write(name, value)
+                    logic.update(quiet)
+                nints = []
+                for _ in range(600):
+                    nints.append(29 + logic.running_word // discrete.WRAP)
+                    logic.update(quiet)
+                length, crossing = cases.glide(start, end)
+                self.assertEqual(nints.index(end[0]), crossing)
+                self.assertEqual(set(nints[length:]), {end[0]})
+
+
 class FaultyLogic(cases.ModelLogic):
     """The model's Logic with its hold output turned over on one cycle."""
 
