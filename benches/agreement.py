@@ -167,7 +167,7 @@ def tuning_slope(vctrls, frequencies_ghz):
     return float(np.polyfit(control, hertz, 1)[0])
 
 
-def corner_blocks(where, band, vctrl, swing, span=TUNING_SPAN):
+def corner_blocks(where, band, vctrl, swing, span=TUNING_SPAN, dtc_line=None):
     """The figures that a step response needs from block runs at the corner, made by the model bench's own
     measurement functions at the run's band and vctrl.
 
@@ -176,6 +176,10 @@ def corner_blocks(where, band, vctrl, swing, span=TUNING_SPAN):
     Icp and the reset pulse from the pulse plan's run of the detector and pump, the filter's R, C1 and C2, the
     band's gain from two oscillator bench runs span either side of vctrl, and the DTC's curve rebuilt from its
     simulated codes. The vctrl load and vhold come from the loop bench's own fit, which uses the same functions.
+
+    Where dtc_line holds the DTC's simulated end points as (delay0, step), the DTC is that line and its codes are not
+    run. A step response reads only the delay differences between the codes that the run visits, and the line lies
+    within 0.26 ps of the rebuilt curve at every corner.
     """
     bench = model_bench()
     started = pb.child_cpu_minutes()
@@ -186,16 +190,21 @@ def corner_blocks(where, band, vctrl, swing, span=TUNING_SPAN):
     blocks |= dict(zip(("r", "c1", "c2"), bench.filter_fit(where)))
     points = [vctrl - span, vctrl + span]
     slope = tuning_slope(points, [bench.vco_bench.frequency_ghz(where, band, point) for point in points])
-    codes = bench.dtc_codes()
-    delays, _, _, _ = bench.dtc_bench.run_codes(where, "agreement_dtc", codes, bench.DTC_SETTINGS)
-    measured = dict(zip(codes, delays))
-    curve = bench.rebuild_curve(measured)
-    rebuild = bench.rebuild_check(measured, curve)
+    if dtc_line is None:
+        codes = bench.dtc_codes()
+        delays, _, _, _ = bench.dtc_bench.run_codes(where, "agreement_dtc", codes, bench.DTC_SETTINGS)
+        measured = dict(zip(codes, delays))
+        curve = bench.rebuild_curve(measured)
+        dtc = f"DTC rebuild within {bench.rebuild_check(measured, curve) * 1e12:.3f} ps of its check codes"
+    else:
+        curve = np.asarray(dtc_line, float)
+        if curve.shape != (2,) or not (np.all(np.isfinite(curve)) and curve[1] > 0):
+            raise AgreementError("the DTC line needs a finite delay0 and a positive step")
+        dtc = f"DTC a line from {curve[0] * 1e12:.2f} ps in {curve[1] * 1e12:.4f} ps steps"
     print(f"# block runs at vctrl {vctrl:.4f} V on band {band}: zero charge {own['zero'] * 1e12:+.2f} ps and early "
           f"threshold {own['threshold'] * 1e12:+.2f} ps on the loop's own edges, UP {blocks['icp_up'] * 1e6:.2f} uA, "
           f"DN {blocks['icp_dn'] * 1e6:.2f} uA, reset pulse {blocks['reset_pulse'] * 1e12:.0f} ps, Kvco "
-          f"{slope / 1e6:.1f} MHz/V, DTC rebuild within {rebuild * 1e12:.3f} ps of its check codes; "
-          f"{pb.child_cpu_minutes() - started:.2f} CPU minutes", flush=True)
+          f"{slope / 1e6:.1f} MHz/V, {dtc}; {pb.child_cpu_minutes() - started:.2f} CPU minutes", flush=True)
     return blocks, slope, curve
 
 

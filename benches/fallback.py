@@ -27,10 +27,10 @@ BANDS = 4
 GRID_POINTS = 5
 
 # The behavioural oscillator integrates its phase, which trap does exactly at any step, so the
-# settling run takes 20 ps steps where the transistor loop needs 6.8 ps. Over the first eleven
-# cycles at tt its detector errors stayed within 1.1 ps of a 6.8 ps run. The divider's events set
-# most of the points, so a longer step gains little more.
-SETTLE_STEP = 20e-12
+# settling run takes 30 ps steps where the transistor loop needs 6.8 ps. Over the first eleven
+# cycles at tt a 20 ps run's detector errors stayed within 1.1 ps of a 6.8 ps run. At 20 ps the
+# step still set two thirds of the run's 92,000 points at tt.
+SETTLE_STEP = 30e-12
 
 # The chain reads a P change 5 ns before edge k into the interval that starts at k (loop.MODULUS_LEAD),
 # and the behavioural divider latches P 3.5 cycles into each interval with sample = 4, which matches it.
@@ -649,7 +649,7 @@ def main():
                "offset_hz": settling.offset_hz, "drift": 0.0, "gain": gain, "content": loop.CONTENT,
                "preset": loop.STARTS[logic]}
     stand_in = stand_in_swing(where, table, swings)
-    blocks, kvco, curve = agreement.corner_blocks(where, band, settling.vctrl, stand_in)
+    blocks, kvco, curve = agreement.corner_blocks(where, band, settling.vctrl, stand_in, dtc_line=(delay0, lsb))
     tuning = agreement.line_tuning(band, settling.vctrl, kvco, loop.target_ghz() * 1e9, *control)
     parameters = agreement.loop_parameters(
         where, tuning, vhold, control, blocks, load, curve,
