@@ -167,6 +167,14 @@ def tuning_slope(vctrls, frequencies_ghz):
     return float(np.polyfit(control, hertz, 1)[0])
 
 
+def line_dtc(line):
+    """The DTC's simulated end points as (delay0, step) in s, refused unless both are finite and the step positive."""
+    values = np.asarray(line, float)
+    if values.shape != (2,) or not (np.all(np.isfinite(values)) and values[1] > 0):
+        raise AgreementError(f"the DTC line needs a finite delay0 and a positive step, got {line!r}")
+    return values
+
+
 def corner_blocks(where, band, vctrl, swing, span=TUNING_SPAN, dtc_line=None):
     """The figures that a step response needs from block runs at the corner, made by the model bench's own
     measurement functions at the run's band and vctrl.
@@ -197,9 +205,7 @@ def corner_blocks(where, band, vctrl, swing, span=TUNING_SPAN, dtc_line=None):
         curve = bench.rebuild_curve(measured)
         dtc = f"DTC rebuild within {bench.rebuild_check(measured, curve) * 1e12:.3f} ps of its check codes"
     else:
-        curve = np.asarray(dtc_line, float)
-        if curve.shape != (2,) or not (np.all(np.isfinite(curve)) and curve[1] > 0):
-            raise AgreementError("the DTC line needs a finite delay0 and a positive step")
+        curve = line_dtc(dtc_line)
         dtc = f"DTC a line from {curve[0] * 1e12:.2f} ps in {curve[1] * 1e12:.4f} ps steps"
     print(f"# block runs at vctrl {vctrl:.4f} V on band {band}: zero charge {own['zero'] * 1e12:+.2f} ps and early "
           f"threshold {own['threshold'] * 1e12:+.2f} ps on the loop's own edges, UP {blocks['icp_up'] * 1e6:.2f} uA, "

@@ -226,6 +226,39 @@ class CornerModel(unittest.TestCase):
             agreement.loop_parameters(where, p.tuning, 0.45, (0.35, 1.40), blocks, 1.5e-12, curve[:-1], "test")
 
 
+class DtcLine(unittest.TestCase):
+    """The model's DTC as the line through its end points, on the comparison near the model bench's set at tt."""
+
+    def setUp(self):
+        self.where = types.SimpleNamespace(name="tt", temp=27.0)
+        self.p = dataclasses.replace(discrete.nominal(), c_vctrl=1.5e-12, static_offset=13e-12)
+        self.blocks = {name: getattr(self.p, name) for name in ("icp_up", "icp_dn", "reset_pulse", "static_offset", "r", "c1", "c2")}
+        self.band, self.vctrl = self.p.operating_point(29 + 24248 / 65536)
+        self.gain = discrete.gain_from_curve(self.p, 29 + 24248 / 65536)
+
+    def errors(self, dtc):
+        made = agreement.loop_parameters(self.where, self.p.tuning, self.p.vhold, (0.35, 1.40), self.blocks, 1.5e-12, dtc, "test")
+        return agreement.model_errors(made, 29, 24248, self.band, self.vctrl, -STEP, 80, 0.0, 0.0, self.gain, 0)
+
+    def test_known_line(self):
+        np.testing.assert_array_equal(agreement.line_dtc((100e-12, 0.6e-12)), [100e-12, 0.6e-12])
+
+    def test_missing_or_garbled_line_fails(self):
+        for line in ((100e-12, 0.0), (100e-12, -0.6e-12), (100e-12, float("nan")), (100e-12,), (100e-12, 0.6e-12, 1e-12)):
+            with self.subTest(line=line), self.assertRaises(agreement.AgreementError):
+                agreement.line_dtc(line)
+
+    def test_a_bow_of_the_worst_corner_moves_the_share_little(self):
+        # 0.26 ps of bow, the most that the line misses the rebuilt curve by at any corner
+        codes = np.arange(1024)
+        line = np.array([100e-12, 0.6e-12])
+        bowed = line[0] + line[1] * codes + 0.26e-12 * np.sin(np.pi * codes / 1023)
+        self.assertLess(agreement.step_error_pct(self.errors(bowed), self.errors(line)), 1.0)
+
+    def test_a_step_off_by_half_shows(self):
+        line = np.array([100e-12, self.p.dtc_delay[-1] / 1023])
+        self.assertGreater(agreement.step_error_pct(self.errors(line), self.errors(line * [1, 0.5])), 20)
+
 class Sensitivity(unittest.TestCase):
     """The comparison on a set near the model bench's at tt (1.5 pF on vctrl, +13 ps of zero-charge point)."""
 
