@@ -27,10 +27,10 @@ BANDS = 4
 GRID_POINTS = 5
 
 # The behavioural oscillator integrates its phase, which trap does exactly at any step, so the
-# settling run takes 30 ps steps where the transistor loop needs 6.8 ps. Over the first eleven
-# cycles at tt a 20 ps run's detector errors stayed within 1.1 ps of a 6.8 ps run. At 20 ps the
-# step still set two thirds of the run's 92,000 points at tt.
-SETTLE_STEP = 30e-12
+# settling run takes 20 ps steps where the transistor loop needs 6.8 ps. Over the first eleven
+# cycles at tt its detector errors stayed within 1.1 ps of a 6.8 ps run. A longer step costs more:
+# at 30 ps the run took 675 CPU s at ss_hot for 81,000 points, where 20 ps took 477 s at tt for 92,000.
+SETTLE_STEP = 20e-12
 
 # The chain reads a P change 5 ns before edge k into the interval that starts at k (loop.MODULUS_LEAD),
 # and the behavioural divider latches P 3.5 cycles into each interval with sample = 4, which matches it.
