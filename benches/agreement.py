@@ -187,7 +187,7 @@ def corner_blocks(where, band, vctrl, swing, span=TUNING_SPAN, dtc_line=None):
 
     Where dtc_line holds the DTC's simulated end points as (delay0, step), the DTC is that line and its codes are not
     run. A step response reads only the delay differences between the codes that the run visits, and the line lies
-    within 0.26 ps of the rebuilt curve at every corner.
+    within 0.26 ps of the rebuilt curve on the model bench's check codes at every corner.
     """
     bench = model_bench()
     started = pb.child_cpu_minutes()

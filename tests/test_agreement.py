@@ -249,10 +249,10 @@ class DtcLine(unittest.TestCase):
                 agreement.line_dtc(line)
 
     def test_a_bow_of_the_worst_corner_moves_the_share_little(self):
-        # 0.26 ps of bow, the most that the line misses the rebuilt curve by at any corner
+        # 0.5 ps of bow, over the DTC's INL at every corner (0.39 ps at ss_hot)
         codes = np.arange(1024)
         line = np.array([100e-12, 0.6e-12])
-        bowed = line[0] + line[1] * codes + 0.26e-12 * np.sin(np.pi * codes / 1023)
+        bowed = line[0] + line[1] * codes + 0.5e-12 * np.sin(np.pi * codes / 1023)
         self.assertLess(agreement.step_error_pct(self.errors(bowed), self.errors(line)), 1.0)
 
     def test_a_step_off_by_half_shows(self):
