@@ -156,7 +156,7 @@ The plan was reviewed twice before circuits existed, by working concrete cases t
      - model_agreement compared the settling run with a model assembled from that run's own deck, so it was met for a model that carries no row. The model that carries the rows, run from the same starts on the model bench's parameter sets, missed by 20.4, 34.7 and 10.9% of the step at tt, ss_hot and ff_cold, all of it the static offset: its zero-charge point on the loop's own edges (+13.0, +22.2 and +8.7 ps) against the +1.1, −3.8 and +5.9 ps that the behavioural divider gave the settling run.
      - model_agreement met for the wrong model
      - Give fdiv at the detector dref's driver and load, keep that driver on transistors in the settling run, and compare the run with the model built by the model bench's own measurement functions from block runs at the corner.
-     - Fixed at tt and ss_hot, and step_error_pct read 3.31% at ff_cold (code of commit 7e35e1b), whose whole bench run is not recorded. A buffer in pll_top drives the detector's div input, its output inverter and load copied from the DTC's, and the settling run keeps it behind the behavioural divider. At tt the offset bench puts the zero-charge point at −2.15 ps and the threshold at −6.09 ps (code of commit f941fa8). The loop bench builds the model from block runs at the settling run's band and vctrl (doc/model.rst) and read 1.79% at tt and 1.78% at ss_hot (code of commits 9eb6298 and 3a62443). tests/test_agreement.py shows Icp 30% low and a static offset 30 ps off failing the comparison. ``make agreement`` uses the same model but has not been run, since its direct run's preset does not settle.
+     - Fixed. A buffer in pll_top drives the detector's div input, its output inverter and load copied from the DTC's, and the settling run keeps it behind the behavioural divider. At tt the offset bench puts the zero-charge point at −2.15 ps and the threshold at −6.09 ps (code of commit f941fa8). The loop bench builds the model from block runs at the settling run's band and vctrl, with the DTC as the line through its simulated end points (doc/model.rst). step_error_pct read 1.83% at tt, 2.99% at ss_hot and 4.18% at ff_cold, and the loop locked at each corner (``signoff sim signoff/pll.toml loop``, schematic, code of commits a5db557, 63f3d3c and 38a4678, 31.1, 21.3 and 27.2 CPU minutes, the tt run on a slowed machine as doc/failures.rst records). With the DTC rebuilt from its 34 codes it read 1.82% at tt (code of commit be00baf). tests/test_agreement.py shows Icp 30% low and a static offset 30 ps off failing the comparison. ``make agreement`` uses the same model but has not been run, since its direct run's preset does not settle and the direct run takes 53 to 66 CPU minutes.
    * - DR-30
      - The model's trim moves the bleed at once every 16-cycle window, but while the pump sources, the sink mirror's gate is held at ground, so the first sinking code takes 1.1 to 2.0 µs to settle and keeps the wrong sign for about 0.64 µs at every corner (bleed step runs of 0, −1, −2, +1, −1 codes, schematic).
      - Trim and LMS on transistors

@@ -357,7 +357,7 @@ The model is the one that carries the rows. The loop bench builds it with the mo
    * - c_vctrl
      - The oscillator's load on vctrl at the channel (``vctrl_load`` of the model bench), the same value the behavioural oscillator carries.
    * - DTC
-     - The 34 codes of ``dtc_codes`` at the model bench's settings, rebuilt into the 1024-code curve and checked on its four check codes.
+     - The line through the DTC's simulated end points, codes 0 and 1023 from the run that sets G. A step response reads only the delay differences between the codes that the run visits. The model bench's curve rebuilt from its 34 codes lies within 0.26 ps of the line on its check codes at every corner, and at tt it moved the step response by 0.04 ps (``make agreement`` still takes the rebuilt curve).
    * - Start
      - The run's first detector error as the step, its band, vctrl, G and accumulator content, the bleed off, and the behavioural oscillator's frequency offset at the first comparison, from a line through its frequency node before it. Its frequency is a function of vctrl alone, so it has no drift of its own.
 

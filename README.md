@@ -86,7 +86,7 @@ The benches took 429 CPU minutes in all and the run 83 minutes of wall time on 8
 - **Loop bench time and the two-run fallback.** The direct run of the whole loop on transistors took 53 to 66 CPU minutes at tt and ss_hot (design runs at commit 556d3c2, `make loop-direct`), over the 30 minutes after which the specification has two runs serve in its place. So the loop bench runs that fallback at every corner (benches/fallback.py): a settling run of 1.2 µs from a 100 ps phase step with the behavioural oscillator and divider fitted inside the bench to fresh runs of their transistor benches, every other block on transistors, judged for lock on its last 20 cycles, and ten reference cycles on transistors alone from the quiet loop's preset, which must show the accumulator's count in every divider interval and a pump charge and vctrl step of the right sign for errors of both signs. Both runs, and the direct run, carry the whole logic in d_cosim (rtl/pll_logic_cosim.sv), which drives the modulus, the DTC code, the band, hold, the Icp trim and the bleed from the detector's early and outside and the divider's output. It starts in lock on the run's band, with G from the DTC's end points, content 0, and the bleed and the trim's hold from the model's steady state on the corner's nominal set, because the bench's own detector and pump figures come only after the settling run. The bench's locked figure is 1 only when all three hold and the logic's lock output stays high over the settling run's judged cycles (lock_flag). At ff_cold the 100 ps step lies outside the detector's ±80 ps window for nine cycles, so the lock output falls on the eighth and the trim restarts, and lock rises again at 0.72 µs, 64 cycles after the error came inside and before the judged cycles (`signoff sim signoff/pll.toml loop --corner ff_cold` at commit 345879b, which took 24.4 CPU minutes against 24.8 at tt and 20.1 at ss_hot). The model's comparison keeps its default ±100 ps window, so the model does not drop lock there. lock_tt and lock_corners are judged on it, and power_mw comes from the ten transistor cycles.
 - **Lock at ff_cold.** Every stepping method fails on the operating point of the whole transistor deck at ff_cold, so no transistor run of the loop bench solves it. The quiet loop is powered up from rest with the supplies ramped, and every later run starts from the whole state of an earlier one with each node held by .ic, which leaves the operating point only the devices' internal body nodes and the coils' inner nodes (doc/failures.rst). The fallback locks at all three corners in the run named above. The direct run shares the start, but the oscillator's gate bias ladder still drifts after the 300 ns power-up, so its preset did not come within its 10 kHz/µs drift limit in eight runs at ff_cold (6.9 MHz/µs at the last, design run at commit 79c09e9), and `make loop-direct` does not run there.
 - **Static offset in the loop.** fdiv reaches the detector through a buffer in pll_top whose output inverter and load copy those of dref (the DTC's output inverter and 7 fF of wire). Straight from the TSPC cell's modout, fdiv rose in 103 ps against dref's 67 ps at tt, and the loop's zero-charge point sat at +13.0, +22.2 and +8.7 ps at tt, ss_hot and ff_cold (model bench, whole run of 14e4970). With the buffer the offset bench reads −2.15 ps at tt, and the fallback's ten transistor cycles −2.4 ps at tt and +1.3 ps at ss_hot. The early threshold sits behind the same flip-flops and moved with the zero-charge point (−6.09 ps at tt), so the offset that the trim must null stayed at 3.9 ps and trim_margin at 23.1 ps at tt (`signoff sim signoff/pll.toml offset --corner tt --samples 0`, code of commit f941fa8, schematic). The offset bench has not been run at the other corners or in the mismatch samples with the buffer, and the model bench has not been run with it. Before it, mismatch moved the offset far more than the corners did (−6.9 to +17.6 ps in five samples at tt). Every bench reads the detector error at dref and fdiv_pfd, the detector's own inputs. The bleed bench steps the bleed through one-code steps on both sides of zero and across it, and its worst 90% settling (row bleed_settling, at most 80 ns) reads 6.1, 14.4 and 6.3 ns at tt, ss_hot and ff_cold on the schematic, well inside the trim's 160 ns window (doc/datasheet.rst).
-- **Model agreement.** The loop bench compares its settling run with the model that carries the rows, built by the model bench's own measurement functions from block runs at the settling run's band and vctrl: the zero-charge point and threshold on the loop's own edges, Icp and the reset pulse, the filter, the band's gain about the operating point, the vctrl load and the DTC's rebuilt curve (doc/model.rst). Only the start comes from the run (the 100 ps step, frequency offset, band, vctrl, G and the bleed off). step_error_pct over the first 0.8 µs read 1.79% at tt and 1.78% at ss_hot (`signoff sim signoff/pll.toml loop`, code of commits 9eb6298 and 3a62443, schematic), and the bench took 28.1 and 28.6 CPU minutes, 7.6 and 6.5 of them in the block runs. Lock held at both corners, with 11.29 and 8.86 mW. At ff_cold (code of commit 7e35e1b) it read 3.31%, the model's zero-charge point at −1.39 ps against the settling run's +4.45 ps, but the block runs took 12.2 CPU minutes and the bench was on course past 30, and that run's transistor check has not been recorded. `make agreement` uses the same model against the direct transistor run at tt, but has not been run with it: its preset shares the power-up, whose oscillator bias ladder still moves by 10 to 14 MHz/µs, so it did not settle within its 10 kHz/µs on a clean clone. The fallback's aim-ahead start can't serve it, since by a hand estimate from the loop's gain 10 MHz/µs of drift alone holds a standing error of several hundred picoseconds, so the ladder must settle before the preset.
+- **Model agreement.** The loop bench compares its settling run with the model that carries the rows, built by the model bench's own measurement functions from block runs at the settling run's band and vctrl: the zero-charge point and threshold on the loop's own edges, Icp and the reset pulse, the filter, the band's gain about the operating point, the vctrl load and the line through the DTC's simulated end points (doc/model.rst). Only the start comes from the run (the 100 ps step, frequency offset, band, vctrl, G and the bleed off). step_error_pct over the first 0.8 µs read 1.83% at tt, 2.99% at ss_hot and 4.18% at ff_cold (`signoff sim signoff/pll.toml loop`, code of commits a5db557, 63f3d3c and 38a4678, schematic), and the bench took 31.1, 21.3 and 27.2 CPU minutes. Lock held at every corner, with 11.30, 8.87 and 14.18 mW. The tt run, on a machine that ran the same decks a third to two thirds slower than an hour before, is over the 30 CPU minutes of one bench run, and ff_cold is over the 25 aimed at (doc/failures.rst). `make agreement` uses the same model against the direct transistor run at tt, but has not been run with it: its preset shares the power-up, whose oscillator bias ladder still moves by 10 to 14 MHz/µs, so it did not settle within its 10 kHz/µs on a clean clone. The fallback's aim-ahead start can't serve it, since by a hand estimate from the loop's gain 10 MHz/µs of drift alone holds a standing error of several hundred picoseconds, so the ladder must settle before the preset.
 - **Fractional spur over seeds.** The worst word's spur moves by more than the 2 dB over three seeds of the reference jitter that the design review asks for at tt (7.5 dB) and ss_hot (5.5 dB) in the run named above, and by 0.9 dB at ff_cold (model estimates), on near-integer words, because 384 helper cycles cannot place G within a code at the DTC's estimated 3 to 5 ps an edge. frac_spur is the worst over words and seeds, and the case is on the open list.
 - **Oscillator phase noise.** The estimate misses oscillator_fom by 1.2 to 3.7 dB (−166.5 dB at tt, −168.8 dB at ss_hot, −166.3 dB at ff_cold). The tail mirror group gives 50 to 64% of L(1 MHz), led by the bias cell's own noise on ib_vco and the mirror diode, and reaches the frequency through about 46 MHz/mA of pushing. Three recorded attempts are in signoff/pending and doc/failures.rst.
 - Block-level departures (Kvco, junction voltages, bleed range, detector pulse width, DTC time) are listed at the end of doc/datasheet.rst.
