@@ -28,9 +28,8 @@ GRID_POINTS = 5
 
 # The behavioural oscillator integrates its phase, which trap does exactly at any step, so the
 # settling run takes 20 ps steps where the transistor loop needs 6.8 ps. Over the first eleven
-# cycles at tt its detector errors stayed within 1.1 ps of a 6.8 ps run. A longer step costs more,
-# because the solver then cuts its own steps: at 30 ps the tt run had not finished after 11.8 CPU
-# minutes, where 20 ps took 8.0.
+# cycles at tt its detector errors stayed within 1.1 ps of a 6.8 ps run. A 30 ps step showed no
+# gain: at ss_hot it took 675 CPU s for 81,000 points, where a later 20 ps run took 496 s for 89,000.
 SETTLE_STEP = 20e-12
 
 # The chain reads a P change 5 ns before edge k into the interval that starts at k (loop.MODULUS_LEAD),

@@ -304,7 +304,7 @@ Model agreement
 - step_error_pct compared the settling run with a model whose detector and pump came from a run of that same behavioural deck with vctrl held, and whose tuning came from the same fitted curves (DR-29). It read 2.3 to 4.0%, while the model that carries the rows, run from the same starts on the model bench's parameter sets, missed by 20.4, 34.7 and 10.9% at tt, ss_hot and ff_cold, all of it the static offset (DR-29 has the figures). With fdiv's buffer in place (see Detector, pump and filter), the loop bench now builds the model with the model bench's own measurement functions on block runs at the settling run's band and vctrl, and takes only the start from the run (doc/model.rst has the list). The tt run (code of commit ca7a032) read 1.70%, with the model's zero-charge point at −3.05 ps and the settling run settling at +3.05 ps. The self-fitted model read 2.11% beside it. ss_hot (commit 3a62443) read 1.78%, with the model at +0.16 ps and the run at +2.79 ps. Both were `signoff sim signoff/pll.toml loop` on the schematic.
 - The block runs took 10.4 CPU minutes at tt, 5.4 of them in the run on the loop's own edges and 2.8 in the DTC's 34 codes, and the bench took 36.3 against its 30. The run on the loop's own edges now takes every other point of the model bench's grid, and the self-fitted comparison with its held run went to ``make agreement`` alone. ss_hot then took 28.6 CPU minutes (fit 2.8, settling run 10.1, block runs 6.5, transistor check 9.3) and read 1.78%, and tt 28.1 (3.1, 8.9, 7.6 and 8.6) and read 1.79%, with the model's zero-charge point at −2.68 ps (code of commit 9eb6298).
 - In that round the loop bench at ff_cold stopped in the divider count of its fit, twice: its transient operating point ran 18.9 and then 11 CPU minutes where tt's whole count run took 1.4. The divider bench loaded fdiv with the new buffer and the detector behind it. Under signoff's own ngspice settings (ngbehavior=hsa) that deck's operating point, which every stepping method misses, did not finish in 200 CPU seconds, while the same deck with the detector on fdiv, as before, finished in 110 s. The buffer's first inverter loads fdiv about as the detector's clock pin did, so the divider bench keeps the detector as its load, and the buffer is left out of the fit of the chain's delay.
-- With the whole logic in d_cosim the loop bench took 22.2 CPU minutes at tt (code of commit be00baf): 2.1 in the fit, 8.3 in the settling run, 5.6 in the block runs and 6.3 in the transistor check. The DTC's 34 codes took 1.8 of the block runs. A step response reads only the delay differences between the codes that the run visits, and the line through the DTC's simulated end points, which the bench already runs for G, moved the model by 0.04 ps at tt against the rebuilt curve. The block runs now take that line. We also tried the settling run at 30 ps steps in place of 20 ps. It took more CPU, not less, because the solver then cuts its own steps: 675 CPU s at ss_hot for 81,000 points against 496 s for 89,000 at 20 ps, and at tt it passed 11.8 CPU minutes where 20 ps took 8.0. At ss_hot its detector errors moved by up to 1.14 ps and step_error_pct from 2.99 to 3.61%. The step stays at 20 ps.
+- With the whole logic in d_cosim the loop bench took 22.2 CPU minutes at tt (code of commit be00baf): 2.1 in the fit, 8.3 in the settling run, 5.6 in the block runs and 6.3 in the transistor check. The DTC's 34 codes took 1.8 of the block runs. A step response reads only the delay differences between the codes that the run visits, and the line through the DTC's simulated end points, which the bench already runs for G, moved the model by 0.04 ps at tt against the rebuilt curve. The block runs now take that line. We also tried the settling run at 30 ps steps in place of 20 ps. It showed no gain: at ss_hot it took 675 CPU s for 81,000 points against 496 s for 89,000 in a later 20 ps run, and at tt it was stopped after 11.8 CPU minutes, where the 20 ps run of be00baf had taken 8.0. Fewer points cost more each, though the machine's own speed also moved over these runs (below), so the two are not cleanly apart. At ss_hot its detector errors moved by up to 1.14 ps and step_error_pct from 2.99 to 3.61%. The step stays at 20 ps.
 - With the line the bench took 31.1 CPU minutes at tt, 21.3 at ss_hot and 27.2 at ff_cold (code of commits a5db557, 63f3d3c and 38a4678). The tt run did the work of the run of be00baf less the DTC's codes, with the same settling run (92,382 points and the same errors), the same five preset runs of 5,899 points and the same check, but the machine had slowed with its load average near 1: the settling run took 640 CPU s against 477, each preset run 1.2 to 1.3 CPU minutes against 0.6 to 0.7, and the check 2.7 against 1.6. CPU minutes on this machine thus moved by a third to two thirds within two hours, and the bench has no room for that, since the slow tt run is over the 30 minutes of one bench run and ff_cold is over the 25 aimed at. At ff_cold the fit took 1.8, the settling run 10.6, the block runs 4.5 and the transistor check 10.3, of which 1.6 went to the power-up, 4.7 to five preset runs and 2.7 to the check itself. Not fixed yet. At every corner the preset's third run overshot the channel (by 3.8, 0.65 and 1.9 MHz at tt, ss_hot and ff_cold) after the first warm run's miss, mostly the power-up's drift dying away, was carried into its aim. An aim that leaves that miss out did no better on the aim test's decaying drift (AimTest in tests/test_fallback.py, over time constants of 100 to 340 ns, 5 to 30 MHz still to come and a slope 14% either side), so the aim is unchanged. Lock judged on the settling run's first 110 cycles in place of 120 passes at every corner (slopes of −0.065, −0.084 and −0.121 ps a cycle against 0.2, read from these runs' errors) and would save about 0.8 CPU minutes at ff_cold, while 100 cycles put ss_hot at the limit (−0.200).
 
 Phase noise
