@@ -53,6 +53,14 @@ def window(time, current, start, stop):
     return grid, averaged(time, current, grid)
 
 
+class NotSettled(BenchError):
+    """A step whose current has not settled by the end of its window, with the final current read there."""
+
+    def __init__(self, message, final):
+        super().__init__(message)
+        self.final = final
+
+
 def settling(time, current, start, stop, before, share=SETTLE_SHARE, tail=TAIL_SHARE):
     """Final current of the step launched at start, and the time from start after which the current stays within
     share of the step (final less before) of its final value. The final value is the mean over the last tail of
@@ -71,8 +79,8 @@ def settling(time, current, start, stop, before, share=SETTLE_SHARE, tail=TAIL_S
     # A slow tail can stay inside a band drawn about its own mean, so its drift over a whole window counts too.
     drift = abs(np.polyfit(grid[last] - grid[last][0], values[last], 1)[0]) * (stop - start)
     if np.any(outside[last]) or drift > band:
-        raise BenchError(f"the step at {start * 1e6:.3f} us has not settled within {(stop - start) * 1e9:.0f} ns: "
-                         f"{final * 1e9:+.2f} nA, drifting {drift * 1e9:.2f} nA a window")
+        raise NotSettled(f"the step at {start * 1e6:.3f} us has not settled within {(stop - start) * 1e9:.0f} ns: "
+                         f"{final * 1e9:+.2f} nA, drifting {drift * 1e9:.2f} nA a window", final)
     if not np.any(outside):
         return final, 0.0
     return final, float(grid[np.nonzero(outside)[0][-1]] - start)
@@ -86,13 +94,18 @@ def excess_charge(time, current, start, stop, final):
 
 
 def steps(time, current, launches, stop, start_current):
-    """(final current, settling time) of each step launched at launches, each window ending at the next."""
+    """(final current, settling time) of each step launched at launches, each window ending at the next. A step
+    that has not settled by the end of its window reads the whole window, which is less than its settling time, so
+    the row still fails on it."""
     bounds = list(launches) + [stop]
     if np.any(np.diff(bounds) <= 0):
         raise BenchError("the steps' launches must rise and end before the run does")
     found, before = [], start_current
     for start, end in zip(bounds[:-1], bounds[1:]):
-        final, settle = settling(time, current, start, end, before)
+        try:
+            final, settle = settling(time, current, start, end, before)
+        except NotSettled as error:
+            final, settle = error.final, end - start
         found.append((final, settle))
         before = final
     return found
@@ -238,9 +251,9 @@ def report(time, current, codes, launches, stop, start):
             extra = excess_charge(time, current, begin, end, final)
             print(f"code {codes[k]:+d} to {codes[k + 1]:+d}: {final * 1e9:+.2f} nA, 90% settling {settle * 1e9:.1f} ns, "
                   f"{extra * 1e15:+.3f} fC beyond an instant step")
-        except BenchError as error:
-            final = float(averaged(time, current, end)[0])
-            print(f"code {codes[k]:+d} to {codes[k + 1]:+d}: {error}")
+        except NotSettled as error:
+            final = error.final
+            print(f"code {codes[k]:+d} to {codes[k + 1]:+d}: {error}; its settling reads as the whole window")
         before = final
     return steps(time, current, launches, stop, start)
 

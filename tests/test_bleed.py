@@ -62,6 +62,28 @@ class Settling(unittest.TestCase):
         with self.assertRaises(BenchError):
             bleed.settling(time, current, 100e-9, 700e-9, 0.0)
 
+    def test_step_that_never_settles_reads_its_whole_window(self):
+        time, current = first_order([0.0, -15e-9, -30e-9], [100e-9, 400e-9], 1e-6, 700e-9)
+        found = bleed.steps(time, current, [100e-9, 400e-9], 700e-9, 0.0)
+        self.assertEqual([settle for _, settle in found], [300e-9, 300e-9])
+        settle, step = bleed.worst_one_code([0, -1, -2], found)
+        self.assertEqual(settle, 300e-9)
+
+    def test_one_unsettled_step_is_the_worst_in_either_order(self):
+        for slow in (0, 1):
+            taus = [5e-9, 5e-9]
+            taus[slow] = 1e-6
+            time = np.linspace(0, 700e-9, 14001)
+            current = np.zeros_like(time)
+            for launch, size, tau in zip([100e-9, 400e-9], [-15e-9, -15e-9], taus):
+                later = time >= launch
+                current[later] += size * (1 - np.exp(-(time[later] - launch) / tau))
+            found = bleed.steps(time, current, [100e-9, 400e-9], 700e-9, 0.0)
+            settle, step = bleed.worst_one_code([0, -1, -2], found)
+            with self.subTest(slow=slow):
+                self.assertEqual(settle, 300e-9)
+                self.assertEqual(step, [(0, -1), (-1, -2)][slow])
+
     def test_step_that_does_not_move_fails(self):
         time = np.linspace(0, 700e-9, 14001)
         with self.assertRaises(BenchError):
