@@ -263,15 +263,24 @@ def body(review=False):
     codes, dwell = (REVIEW_CODES, REVIEW_DWELL) if review else (CODES, DWELL)
     time, current, launches, stop, start = run(where, "bleed_steps", codes, dwell)
     found = report(time, current, codes, launches, stop, start)
-    source, sink = units(codes, [start] + [final for final, _ in found])
     settle, worst = worst_one_code(codes, found)
-    print(f"one code: {source * 1e9:.2f} nA sourced, {sink * 1e9:.2f} nA sunk; worst one-code step: {worst[0]:+d} to {worst[1]:+d}")
-
+    print(f"worst one-code step: {worst[0]:+d} to {worst[1]:+d}")
     pb.figure("settle_ns", settle * 1e9)
     pb.figure("settle_any_ns", max(value for _, value in found) * 1e9)
     pb.figure("tau_ns", equivalent_tau(settle) * 1e9)
-    pb.figure("source_na", source * 1e9)
-    pb.figure("sink_na", sink * 1e9)
+
+    # A side whose steps have not settled reads nothing like its unit, and the settling row already fails on it.
+    window = min(np.diff(list(launches) + [stop]))
+    try:
+        source, sink = units(codes, [start] + [final for final, _ in found])
+    except BenchError as error:
+        if max(value for _, value in found) < window:
+            raise
+        print(f"unit currents not read, since a step has not settled: {error}")
+    else:
+        print(f"one code: {source * 1e9:.2f} nA sourced, {sink * 1e9:.2f} nA sunk")
+        pb.figure("source_na", source * 1e9)
+        pb.figure("sink_na", sink * 1e9)
     pb.figure("cpu_minutes", pb.child_cpu_minutes())
 
 
