@@ -39,6 +39,11 @@ EARLIEST_RISE = FIRST_FALL + FIRST_LOW
 # operating point with .ic cleared it at ff_cold, but in a mismatch sample at tt the operating point then took
 # longer than the alignment's 5 CPU minutes. A run whose last two settling cycles differ by more than SETTLE_CHARGE
 # is run again with SETTLE_LONG of them.
+# Every stepping method misses this deck's operating point at ff_cold, and ngspice's own transient start (100 ns
+# steps for 10 us) had not ended after 13 CPU minutes at 0.92 V there, while with 1 ns steps for 100 ns the whole
+# alignment run took 2.7. The
+# settling cycles and the alignment's checks judge whatever state that start leaves.
+OPTRAN_STOP = 100e-9
 SETTLE_CYCLES = 4
 SETTLE_LONG = 16
 SETTLE_CHARGE = 0.15e-15
@@ -206,6 +211,7 @@ cw_vhold vhold 0 20f
 .ic v(xcp.replica)={vctrl:.6f}
 .control
 set num_threads=1
+optran 1 1 1 1n {OPTRAN_STOP:.0e} 0
 save v(ref_in) v(refclk) v(dref) v(fdiv) v(fdiv_pfd) v(early) v(up) v(dn) i(vprobe)
 tran 5p {stop:.6e} 0 10p
 set wr_singlescale
