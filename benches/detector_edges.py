@@ -41,8 +41,7 @@ EARLIEST_RISE = FIRST_FALL + FIRST_LOW
 # is run again with SETTLE_LONG of them.
 # Every stepping method misses this deck's operating point at ff_cold, and ngspice's own transient start (100 ns
 # steps for 10 us) had not ended after 13 CPU minutes at 0.92 V there, while with 1 ns steps for 100 ns the whole
-# alignment run took 2.7. The
-# settling cycles and the alignment's checks judge whatever state that start leaves.
+# alignment run took 2.7. The settling cycles and the alignment's checks judge whatever state that start leaves.
 OPTRAN_STOP = 100e-9
 SETTLE_CYCLES = 4
 SETTLE_LONG = 16
