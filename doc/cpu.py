@@ -19,7 +19,7 @@ FIGURE = re.compile(r"^cpu_minutes\s*=\s*(\S+)\s*$", re.M)
 
 
 def minutes_of(log):
-    """CPU minutes that one bench run printed, or None where it printed none (a run that failed early)."""
+    """CPU minutes that one bench run printed, or None where it printed none (a run that failed early, or a bench that prints its CPU in words)."""
     found = FIGURE.findall(log)
     if len(found) > 1:
         raise SystemExit(f"CPU minutes printed {len(found)} times")
@@ -60,7 +60,7 @@ def two_core_minutes(durations, cores=2):
 
 
 def cell(value):
-    return "failed, none printed" if value is None else f"{value:.1f}"
+    return "none printed" if value is None else f"{value:.1f}"
 
 
 def table(run, wall, found):

@@ -39,7 +39,7 @@ No transistor run solves the whole deck's operating point, on which every steppi
 
 .. begin table: loop
 
-.. list-table:: Loop bench, the two-run fallback, schematic, from the whole ``make test`` run of commit 3c0fc28. Entered by hand until doc/datasheet.py is run on one whole run's logs.
+.. list-table:: Loop bench, the two-run fallback, schematic, from the whole make test run of commit c761f88. Made by doc/datasheet.py from that run's command logs; do not edit by hand.
    :header-rows: 1
 
    * - Figure
@@ -55,25 +55,29 @@ No transistor run solves the whole deck's operating point, on which every steppi
      - 1.216 Vppd, 1.626 pF
      - 1.620 Vppd, 1.504 pF
    * - Settling run: worst error, last 20 cycles
-     - +2.36 ps
-     - -4.48 ps
-     - +6.87 ps
+     - +3.86 ps
+     - +1.98 ps
+     - +8.99 ps
    * - Settling run: slope, last 20 cycles
-     - -0.051 ps a cycle
-     - -0.015 ps a cycle
-     - -0.094 ps a cycle
+     - -0.031 ps a cycle
+     - -0.017 ps a cycle
+     - -0.107 ps a cycle
    * - Settling run: static offset
-     - +1.08 ps
-     - -3.78 ps
-     - +5.89 ps
+     - +2.96 ps
+     - +1.02 ps
+     - +7.37 ps
    * - Settling run locked
      - yes
      - yes
      - yes
+   * - Settling run: the logic's lock output over the judged cycles
+     - yes
+     - yes
+     - yes
    * - Model against the settling run (step_error_pct)
-     - 2.32%
-     - 3.98%
-     - 2.29%
+     - 1.83%
+     - 2.99%
+     - 4.20%
    * - Transistor cycles: count right
      - yes
      - yes
@@ -83,25 +87,29 @@ No transistor run solves the whole deck's operating point, on which every steppi
      - yes
      - yes
    * - Transistor cycles: zero-charge point (check_zero_charge_ps)
-     - +13.65 ps
-     - +25.15 ps
-     - +9.71 ps
+     - -2.46 ps
+     - +1.26 ps
+     - -0.54 ps
+   * - Transistor cycles: the logic's lock output
+     - yes
+     - yes
+     - yes
    * - Locked
      - yes
      - yes
      - yes
    * - Analog supply power, transistor cycles
-     - 11.28 mW
-     - 8.85 mW
-     - 14.17 mW
+     - 11.30 mW
+     - 8.87 mW
+     - 14.18 mW
    * - CPU minutes: fit, settling run, model, transistor cycles
-     - 3.2, 8.6, 0.7, 8.4
-     - 2.8, 8.3, 0.8, 6.8
-     - 3.1, 10.5, 0.7, 9.8
+     - 3.0, 10.8, 4.5, 9.9
+     - 2.7, 9.9, 3.7, 8.2
+     - 2.9, 11.9, 6.1, 10.4
    * - CPU minutes of the bench
-     - 21.1
-     - 18.7
-     - 24.2
+     - 28.2
+     - 24.5
+     - 31.3
 
 .. end table: loop
 
@@ -124,7 +132,7 @@ The model bench measures every block at the corner (tuning of the bands that hol
 
 .. begin table: model
 
-.. list-table:: Model bench, the model on schematic block runs, from the whole ``make test`` run of commit 3c0fc28. Entered by hand until doc/datasheet.py is run on one whole run's logs.
+.. list-table:: Model bench, the model on schematic block runs, from the whole make test run of commit c761f88. Made by doc/datasheet.py from that run's command logs; do not edit by hand.
    :header-rows: 1
 
    * - Figure
@@ -148,9 +156,9 @@ The model bench measures every block at the corner (tuning of the bands that hol
      - 0.941, 0.32 ps
      - 0.403, 0.16 ps
    * - Static offset, early/late threshold (inverter-driven deck)
-     - +5.84, +1.25 ps
-     - +10.15, +1.25 ps
-     - +4.08, +0.75 ps
+     - +5.86, +1.50 ps
+     - +10.03, +1.50 ps
+     - +4.12, +0.50 ps
    * - Lock window, measured
      - ±105 ps
      - ±135 ps
@@ -172,29 +180,29 @@ The model bench measures every block at the corner (tuning of the bands that hol
      - 0.91 dB
      - 0.84 dB
    * - Jitter, worst word (estimate)
-     - 1.91 ps on 29 + 100
+     - 1.93 ps on 29 + 300
      - 2.15 ps on 29 + 100
-     - 1.62 ps on 29 + 100
+     - 1.62 ps on 29 + 150
    * - Jitter by source on that word (estimate)
-     - reference 0.673 ps, pump 1.173 ps, filter 0.150 ps, oscillator 1.324 ps, residue 0.189 ps
+     - reference 0.673 ps, pump 1.173 ps, filter 0.150 ps, oscillator 1.324 ps, residue 0.336 ps
      - reference 0.857 ps, pump 1.538 ps, filter 0.198 ps, oscillator 1.144 ps, residue 0.405 ps
-     - reference 0.538 ps, pump 0.896 ps, filter 0.115 ps, oscillator 1.214 ps, residue 0.192 ps
+     - reference 0.538 ps, pump 0.896 ps, filter 0.115 ps, oscillator 1.214 ps, residue 0.189 ps
    * - Fractional spur, worst word and seed
-     - -40.8 dBc on 29 + 1
-     - -43.7 dBc on 29 + 1
-     - -47.7 dBc on 29 + 1
+     - -42.7 dBc on 29 + 1
+     - -40.8 dBc on 29 + 65535
+     - -51.8 dBc on 29 + 65535
    * - Worst word on each of three seeds, spread
-     - -45.1, -49.5, -40.8 dBc, 8.7 dB
-     - -43.7, -46.9, -45.2 dBc, 3.3 dB
-     - -47.7, -49.2, -48.7 dBc, 1.6 dB
+     - -50.9, -42.7, -45.6 dBc, 8.3 dB
+     - -40.8, -46.1, -44.1 dBc, 5.3 dB
+     - -52.0, -51.8, -52.5 dBc, 0.7 dB
    * - Lock time over channels and words
-     - 25.9 to 36.9 µs, longest on 29 + 65535
-     - 19.4 to 37.9 µs, longest on 29 + 150
-     - 21.2 to 33.7 µs, longest on 29 + 150
+     - 24.7 to 37.2 µs, longest on word 29 + 65535
+     - 19.4 to 37.9 µs, longest on word 29 + 150
+     - 19.5 to 33.7 µs, longest on word 29 + 150
    * - CPU minutes of the bench
-     - 18.0
-     - 16.9
-     - 17.7
+     - 24.6
+     - 22.4
+     - 29.4
 
 .. end table: model
 
@@ -202,7 +210,7 @@ The model bench takes the zero-charge point and the early threshold from the det
 
 .. begin table: offset
 
-.. list-table:: Detector offset on the loop's own edges, schematic, from the whole ``make test`` run of commit 14e4970. Entered by hand until doc/datasheet.py is run on one whole run's logs.
+.. list-table:: Detector offset on the loop's own edges, schematic, from the whole make test run of commit c761f88. Made by doc/datasheet.py from that run's command logs; do not edit by hand.
    :header-rows: 1
 
    * - Figure
@@ -211,39 +219,39 @@ The model bench takes the zero-charge point and the early threshold from the det
      - ff_cold
      - samples at tt
    * - Model bench: zero charge, early threshold (bleed off, middle channel)
-     - +13.04, +10.01 ps
-     - +22.22, +15.22 ps
-     - +8.66, +7.60 ps
+     - -2.38, -4.84 ps
+     - -1.61, -9.57 ps
+     - -1.86, -4.96 ps
      - not run
    * - Model bench: offset
-     - 3.03 ps
-     - 7.00 ps
-     - 1.06 ps
+     - +2.45 ps
+     - +7.96 ps
+     - +3.10 ps
      - not run
    * - Offset bench: zero charge, early threshold (mid-range vctrl)
-     - +14.10, +10.12 ps
-     - +23.65, +15.98 ps
-     - +9.66, +6.02 ps
-     - +4.4 to +32.1, −2.3 to +30.8 ps
+     - -1.88, -6.23 ps
+     - -0.51, -7.60 ps
+     - -0.86, -4.06 ps
+     - -28.04 to +3.99, -27.89 to +13.24 ps
    * - Offset bench: offset
-     - 3.98 ps
-     - 7.67 ps
-     - 3.64 ps
-     - −6.95 to +17.55 ps
+     - +4.35 ps
+     - +7.09 ps
+     - +3.20 ps
+     - -12.51 to +7.40 ps
    * - Bleed reach at +15 and −15 codes
-     - +27.20, −26.81 ps
-     - +24.08, −23.46 ps
-     - +30.74, −30.24 ps
-     - +26.2 to +30.2, −25.7 to −28.8 ps
+     - +29.18, -28.02 ps
+     - +25.50, -24.57 ps
+     - +32.45, -31.00 ps
+     - +25.78 to +30.67, -27.95 to -25.93 ps
    * - trim_margin (at least 3 ps)
-     - 23.2 ps
-     - 16.4 ps
-     - 27.1 ps
-     - 12.7 to 27.8 ps (trim_margin_mismatch)
+     - 24.8 ps
+     - 18.4 ps
+     - 29.3 ps
+     - 15.4 to 27.5 ps
    * - Inverter-driven deck's zero charge, threshold (model bench)
      - +5.86, +1.50 ps
-     - +10.21, +1.50 ps
-     - +4.11, +0.50 ps
+     - +10.03, +1.50 ps
+     - +4.12, +0.50 ps
      - not run
 
 .. end table: offset
@@ -259,7 +267,7 @@ The tail current follows the swing, not vdd/R. Two NMOS detectors of the tail's 
 
 .. begin table: tuning
 
-.. list-table:: Tuning at tt, GHz, oscillator bench on the schematic, settled runs, loaded by div_cml, outbuf and 12 fF of wire a side, from the whole run of commit fb3390d. Entered by hand until doc/datasheet.py is run on one whole run's logs.
+.. list-table:: Tuning at tt, GHz, oscillator bench on the schematic, settled runs, loaded by div_cml, outbuf and 12 fF of wire a side, from the whole make test run of commit c761f88. Made by doc/datasheet.py from that run's command logs; do not edit by hand.
    :header-rows: 1
 
    * - Band
@@ -296,7 +304,7 @@ Every point of the oscillator bench runs for 20 ns and then in 6 ns steps, at mo
 
 .. begin table: oscillator
 
-.. list-table:: Oscillator figures, oscillator bench on the schematic, from the whole run of commit fb3390d. Entered by hand until doc/datasheet.py is run on one whole run's logs.
+.. list-table:: Oscillator figures, oscillator bench on the schematic, from the whole make test run of commit c761f88. Made by doc/datasheet.py from that run's command logs; do not edit by hand.
    :header-rows: 1
 
    * - Figure
@@ -347,7 +355,7 @@ Every 1.8 V device must stay within 1.98 V across any pair of its gate, drain an
 
 .. begin table: stress
 
-.. list-table:: Largest device voltages, oscillator bench on the schematic, from the same runs. Entered by hand until doc/datasheet.py is run on one whole run's logs.
+.. list-table:: Largest device voltages, oscillator bench on the schematic, from the whole make test run of commit c761f88. Made by doc/datasheet.py from that run's command logs; do not edit by hand.
    :header-rows: 1
 
    * - Figure
@@ -374,32 +382,36 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 .. begin table: phase_noise
 
-.. list-table:: Phase noise estimate at 3.02 GHz, the worse end, phase_noise bench on the schematic, from the whole run of commit fb3390d. Entered by hand until doc/datasheet.py is run on one whole run's logs.
+.. list-table:: Phase noise estimate at each corner's worse end, phase_noise bench on the schematic, from the whole make test run of commit c761f88. Made by doc/datasheet.py from that run's command logs; do not edit by hand.
    :header-rows: 1
 
    * - Corner
+     - Worse end
      - L at 100 kHz / 1 MHz / 10 MHz
      - Power
-     - FOM at 2.90 GHz
-     - FOM at 3.02 GHz (fom_db)
+     - FOM, low end
+     - FOM, high end
      - Tail mirror's share at 1 MHz
    * - tt
+     - 3.020 GHz
      - -74.2 / -101.8 / -126.6 dBc/Hz
      - 3.10 mW
-     - -168.4 dB
-     - -166.5 dB
+     - -168.4 dB at 2.899 GHz
+     - -166.5 dB at 3.020 GHz
      - 60%
    * - ss_hot
+     - 3.021 GHz
      - -76.1 / -103.2 / -127.0 dBc/Hz
      - 2.54 mW
-     - -169.6 dB
-     - -168.8 dB
+     - -169.6 dB at 2.900 GHz
+     - -168.8 dB at 3.021 GHz
      - 64%
    * - ff_cold
+     - 3.021 GHz
      - -74.5 / -102.3 / -127.7 dBc/Hz
      - 3.66 mW
-     - -168.3 dB
-     - -166.3 dB
+     - -168.3 dB at 2.899 GHz
+     - -166.3 dB at 3.021 GHz
      - 50%
 
 .. end table: phase_noise
@@ -442,7 +454,7 @@ A tri-state detector of sky130_fd_sc_hd__dfrtp_1 flip-flops with a reset delay, 
 
 .. begin table: pump
 
-.. list-table:: Pump and pump_matching benches, schematic, from design runs whose commit was not recorded. Entered by hand until doc/datasheet.py is run on one whole run's logs.
+.. list-table:: Pump and pump_matching benches, schematic, from the whole make test run of commit c761f88. Made by doc/datasheet.py from that run's command logs; do not edit by hand.
    :header-rows: 1
 
    * - Figure
@@ -451,25 +463,25 @@ A tri-state detector of sky130_fd_sc_hd__dfrtp_1 flip-flops with a reset delay, 
      - ff_cold
      - samples at tt
    * - Reference spur, N = 30
-     - −100.9 dBc
-     - −99.3 dBc
-     - −109.8 dBc
-     - −106.3 to −99.5 dBc
+     - -100.6 dBc
+     - -99.4 dBc
+     - -104.3 dBc
+     - -105.2 to -98.0 dBc
    * - Static offset
-     - +5.3 ps
-     - +9.4 ps
-     - +4.2 ps
-     - −4.1 to +23.4 ps
+     - +5.2 ps
+     - +9.6 ps
+     - +3.0 ps
+     - -12.3 to +22.3 ps
    * - Icp at trim 4
-     - 78.6 µA
+     - 79.2 µA
      - 65.4 µA
-     - 94.7 µA
-     - not recorded
+     - 96.1 µA
+     - 76.7 to 79.8 µA
    * - UP/DN match over 0.35 V to VDD − 0.40 V (pump_matching bench)
-     - 1.23%
-     - 1.31%
+     - 1.06%
+     - 1.65%
      - 1.15%
-     - not recorded
+     - 0.90 to 1.69%
 
 .. end table: pump
 
@@ -497,7 +509,7 @@ The bleed DAC is two 4-bit current-steering halves, PMOS units of 15 nA (at tt) 
 
 .. begin table: bleed
 
-.. list-table:: Bleed bench, schematic, ``signoff sim signoff/pll.toml bleed`` at commit f21a909. Entered by hand until doc/datasheet.py is run on one whole run's logs.
+.. list-table:: Bleed bench, schematic, from the whole make test run of commit c761f88. Made by doc/datasheet.py from that run's command logs; do not edit by hand.
    :header-rows: 1
 
    * - Figure
@@ -507,8 +519,12 @@ The bleed DAC is two 4-bit current-steering halves, PMOS units of 15 nA (at tt) 
    * - One code, sourced and sunk
      - 14.90, 15.56 nA
      - 10.73, 11.19 nA
-     - 20.74, 21.66 nA
+     - 20.74, 21.65 nA
    * - Worst 90% settling of a one-code step (bleed_settling)
+     - 6.1 ns
+     - 14.4 ns
+     - 6.3 ns
+   * - Worst 90% settling of any step
      - 6.1 ns
      - 14.4 ns
      - 6.3 ns
@@ -526,44 +542,44 @@ The reference buffer is two inverters (90 ps at tt). The DTC is the constant-slo
 
 .. begin table: dtc
 
-.. list-table:: DTC bench, schematic, ``signoff sim signoff/pll.toml dtc`` at commit ad24e92. Entered by hand until doc/datasheet.py is run on one whole run's logs.
+.. list-table:: DTC bench, schematic, from the whole make test run of commit c761f88. Made by doc/datasheet.py from that run's command logs; do not edit by hand.
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_hot
      - ff_cold
-     - tt, samples 1 and 2
+     - samples at tt
    * - Range, code 0 to 1023
      - 636.7 ps
-     - 962.6 ps
+     - 962.5 ps
      - 412.2 ps
-     - 611.0 to 645.9 ps
+     - 624.8 to 674.4 ps
    * - Largest step
-     - 0.72 ps
-     - 1.05 ps
-     - 0.61 ps
-     - 0.75 to 1.33 ps
+     - 0.75 ps
+     - 1.10 ps
+     - 0.64 ps
+     - 0.70 to 1.43 ps
    * - LSB
      - 0.622 ps
      - 0.941 ps
      - 0.403 ps
-     - 0.597 to 0.631 ps
+     - 0.611 to 0.659 ps
    * - INL
-     - 0.10 ps
-     - 0.39 ps
-     - 0.18 ps
-     - 0.52 to 0.77 ps
+     - 0.13 ps
+     - 0.37 ps
+     - 0.20 ps
+     - 0.50 to 0.70 ps
    * - Code history
-     - 0.07 ps
-     - 0.14 ps
-     - 0.03 ps
-     - 0.05 to 0.08 ps
+     - 0.10 ps
+     - 0.12 ps
+     - 0.08 ps
+     - 0.07 to 0.10 ps
    * - Code 0 delay from the reference buffer's input
      - 1032 ps
      - 1179 ps
      - 867 ps
-     - 994 to 1056 ps
+     - 986 to 1048 ps
 
 .. end table: dtc
 
@@ -598,7 +614,7 @@ The bias cell forces vdd/4 across 45 kΩ of res_high_po and mirrors the 10 µA o
 
 .. begin table: outbuf
 
-.. list-table:: Output buffer bench, schematic, from the whole ``make test`` run of commit 1cab7a5. Entered by hand until doc/datasheet.py is run on one whole run's logs.
+.. list-table:: Output buffer bench, schematic, from the whole make test run of commit c761f88. Made by doc/datasheet.py from that run's command logs; do not edit by hand.
    :header-rows: 1
 
    * - Figure
@@ -606,13 +622,13 @@ The bias cell forces vdd/4 across 45 kΩ of res_high_po and mirrors the 10 µA o
      - ss_hot
      - ff_cold
    * - clk_out swing into 0.3 pF per side, band 3 at vdd − 0.4 V
-     - 0.954 Vppd at 3.150 GHz
-     - 0.765 Vppd at 3.068 GHz
-     - 1.138 Vppd at 3.229 GHz
+     - 0.919 Vppd at 3.179 GHz
+     - 0.743 Vppd at 3.099 GHz
+     - 1.096 Vppd at 3.250 GHz
    * - Output buffer supply
-     - 2.56 mA
-     - 2.02 mA
-     - 3.19 mA
+     - 2.54 mA
+     - 2.01 mA
+     - 3.16 mA
 
 .. end table: outbuf
 
