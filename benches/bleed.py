@@ -111,6 +111,14 @@ def steps(time, current, launches, stop, start_current):
     return found
 
 
+def unsettled(found, launches, stop):
+    """Indices of the steps that read their whole window, which steps gives a step that has not settled."""
+    windows = np.diff(list(launches) + [stop])
+    if len(windows) != len(found):
+        raise BenchError(f"{len(found)} steps measured for {len(windows)} launches")
+    return [k for k, ((_, settle), window) in enumerate(zip(found, windows)) if settle >= window]
+
+
 def worst_one_code(codes, found):
     """The longest settling time of a step of one code, sign changes included, and the step it belongs to."""
     codes = [int(code) for code in codes]
@@ -270,11 +278,10 @@ def body(review=False):
     pb.figure("tau_ns", equivalent_tau(settle) * 1e9)
 
     # A side whose steps have not settled reads nothing like its unit, and the settling row already fails on it.
-    window = min(np.diff(list(launches) + [stop]))
     try:
         source, sink = units(codes, [start] + [final for final, _ in found])
     except BenchError as error:
-        if max(value for _, value in found) < window:
+        if not unsettled(found, launches, stop):
             raise
         print(f"unit currents not read, since a step has not settled: {error}")
     else:

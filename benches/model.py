@@ -167,6 +167,9 @@ def bleed_settling(where):
     """Worst 90% settling time of a one-code bleed step and its codes, from the bleed bench's run."""
     time, current, launches, stop, start = bleed_bench.run(where, "model_bleed", bleed_bench.CODES, bleed_bench.DWELL)
     found = bleed_bench.steps(time, current, launches, stop, start)
+    # The model's bleed needs each step's own time constant, and an unsettled step gives only a bound.
+    if bleed_bench.unsettled(found, launches, stop):
+        raise BenchError("a bleed step has not settled within its window, so the model has no time constant for it")
     bleed_bench.units(bleed_bench.CODES, [start] + [final for final, _ in found])
     return bleed_bench.worst_one_code(bleed_bench.CODES, found)
 

@@ -19,7 +19,8 @@ FIGURE = re.compile(r"^cpu_minutes\s*=\s*(\S+)\s*$", re.M)
 
 
 def minutes_of(log):
-    """CPU minutes that one bench run printed, or None where it printed none (a run that failed early, or a bench that prints its CPU in words)."""
+    """CPU minutes that one bench run printed, or None where it printed none (a run that failed early, or a bench
+    that prints its CPU in words)."""
     found = FIGURE.findall(log)
     if len(found) > 1:
         raise SystemExit(f"CPU minutes printed {len(found)} times")

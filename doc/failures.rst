@@ -540,6 +540,6 @@ Benches and CI
        - 3.32, 2.56, 2.67
 
   peaking_blocks catches the C2 fault at every corner, and the resistor fault stays on the open list, since the trim keeps the bandwidth inside its limits as it did in the model bench. The bench takes Icp from the middle channel's pulse run alone, where the model bench averages it with both ends of the channels' control range, because each pulse run costs about 35 CPU seconds. At tt the middle channel's run read 78.93 and 79.31 µA (UP, DN) against the model bench's mean of 79.08 and 79.43 µA, 0.18% and 0.15% under it, so the bench read a bandwidth of 1.3797 MHz and 0.6939 dB of peaking against the model bench's 1.3818 MHz and 0.6934 dB (``signoff sim signoff/pll.toml model --corner tt`` on the code of commit 0370b5d, 25.3 CPU minutes on a loaded machine). Every other input agreed exactly: the 15 oscillator frequencies to the hertz, R, C1, C2, the vctrl load, vhold and the hold resistance. The model bench's own parameter set, cut to the grid points and DTC codes that this bench runs and without its reference jitter, gives the same 25 searched points and the same bandwidth and peaking to every printed digit (1.381767 MHz, 0.693369 dB). At ss_hot it read 65.0 and 65.5 µA against 65.7 and 66.0 µA in the model bench's run at 3c0fc28, and the bandwidth read 1.313 MHz against 1.323 MHz in the whole run of 14e4970. The oscillator runs are the model bench's own decks. Each band is run upward from its two lowest points only as far as its channels' vctrl and the Kvco span above it, because the model's interpolation reads only the points either side, and the search, which holds vctrl near vhold, reads only the two lowest. These were 15 of the 28 grid points at tt. The band search also reads the DTC's delay, since it counts divider edges against the delayed reference. On the nominal sets a constant 300 ps moved one channel's band, so the bench runs the coarse steps and the top code and draws straight lines between them, a curve 0.16 ps at most from the model bench's rebuilt one at tt. It leaves the reference jitter out, which moved no channel's band on the nominal sets at 4 ps an edge.
-- In the whole `make test` run of commit da027b5 the planted fault bleed_sink_gate_grounded was not caught. With the patch, the first sinking steps had not settled within their 600 ns windows, and the bleed bench stopped on that with no figure, so bleed_settling had no value instead of failing. A step that has not settled now reads its whole window as its settling time (a figure below its true time, and far above the row's 80 ns), and the unit currents, which such a step cannot give, are then not read. With the patch at tt the bench reads 600 ns, and without it 6.1 ns (`signoff sim signoff/pll.toml bleed --corner tt`, code of commit 4da6633).
-- In the same run the offset bench stopped at ff_cold: its first run on the loop's own edges at 0.92 V, the middle of the control range, ran past the 5 CPU minutes allowed to it. Every stepping method misses that deck's operating point at ff_cold, and ngspice then runs a transient of 10 µs in 100 ns steps to find it, which had not ended after 13 CPU minutes at 0.92 V with the bleed at +15 or at 0, while at 0.727 V the whole run took 1.9. Every deck on the loop's own edges now starts with a transient of 100 ns in 1 ns steps, after which the same run took 2.7 CPU minutes. The settling cycles and the alignment's checks judge the state it leaves, as before.
+- In the whole `make test` run of commit da027b5 the planted fault bleed_sink_gate_grounded was not caught. With the patch, the first sinking steps had not settled within their 600 ns windows, and the bleed bench stopped on that with no figure, so bleed_settling had no value instead of failing. A step that has not settled now reads its whole window as its settling time (a figure below its true time, and far above the row's 80 ns), and the unit currents, which such a step cannot give, are then not read. With the patch at tt the bench reads 600 ns, and without it 6.1 ns (`signoff sim signoff/pll.toml bleed --corner tt`, code of commit 4da6633). The model bench needs each bleed step's own time constant, so it still stops on a step that has not settled.
+- In the same run the offset bench stopped at ff_cold: its first run on the loop's own edges at 0.92 V, the middle of the control range, ran past the 5 CPU minutes allowed to it. Every stepping method misses that deck's operating point at ff_cold, and ngspice then runs a transient of 10 µs in 100 ns steps to find it, which had not ended after 13 CPU minutes at 0.92 V with the bleed at +15, nor after 4.5 with the bleed at 0 (scratch runs of the bench's deck, stopped there), while at 0.727 V with the bleed at 0 the whole run took 1.9. Every deck on the loop's own edges now starts with a transient of 100 ns in 1 ns steps, after which the same run took 2.7 CPU minutes. The settling cycles and the alignment's checks judge the state it leaves, as before.
 - The model bench at ff_cold had not ended after 30 minutes of wall time in the same run, on a machine that ran the dtc, model and loop decks about a third slower than the runs recorded in signoff/pll.toml (the bleed and output buffer benches took the same time). Its operating point left UP or DN on, so the run on the loop's own edges settled for sixteen cycles and took 15.6 CPU minutes. It now has the loop bench's time-out of 60 minutes. The loop bench took 33.1 to 39.2 CPU minutes a run and the model bench 30.9 and 34.9 at tt and ss_hot, over the 30 of one run of the plan, which stays open in ci-budget.

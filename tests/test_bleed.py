@@ -68,6 +68,14 @@ class Settling(unittest.TestCase):
         self.assertEqual([settle for _, settle in found], [300e-9, 300e-9])
         settle, step = bleed.worst_one_code([0, -1, -2], found)
         self.assertEqual(settle, 300e-9)
+        self.assertEqual(bleed.unsettled(found, [100e-9, 400e-9], 700e-9), [0, 1])
+
+    def test_settled_steps_are_not_listed_and_counts_must_match(self):
+        time, current = first_order([0.0, 15e-9, -15e-9], [100e-9, 400e-9], 10e-9, 700e-9)
+        found = bleed.steps(time, current, [100e-9, 400e-9], 700e-9, 0.0)
+        self.assertEqual(bleed.unsettled(found, [100e-9, 400e-9], 700e-9), [])
+        with self.assertRaises(BenchError):
+            bleed.unsettled(found, [100e-9], 700e-9)
 
     def test_one_unsettled_step_is_the_worst_in_either_order(self):
         for slow in (0, 1):

@@ -88,7 +88,7 @@ The benches took 535 CPU minutes in all and the run 82 minutes of wall time on 8
 
 ## Known departures
 
-- **CI time.** The specification aims at 30 minutes for CI, and the whole `signoff run` must stay within 180 CPU minutes with every bench in, no bench run over 30. The run named above took 535 CPU minutes in its benches, 179 of them in the dtc bench's eight runs (20.9 to 24.2 CPU minutes each), and 82 minutes of wall time on 8 cores with the planted faults (spec 74 minutes, faults 6), and about 268 minutes on 2 cores by estimate, past CI's 120. It ran on a machine that ran the dtc, model and loop decks about a third slower than the runs recorded in signoff/pll.toml, while the small benches (bleed, outbuf) took the same time, and a design job ran beside it for its first half hour. The loop bench at ff_cold took 31.3 CPU minutes, over the 30 of one run; the model bench at ff_cold took 29.4 and the offset bench at ff_cold 20.9, where both judged runs on the loop's own edges settle for sixteen cycles because the transient start leaves UP or DN on. The model and offset benches have the loop bench's 60-minute time-out, since in the whole run of da027b5 the model bench at ff_cold had not ended after 30 minutes of wall time (doc/failures.rst). The planted faults took about 6 minutes: the two filter faults rerun the loop blocks bench (2.3 to 2.8 CPU minutes a run). The logic bench prints its CPU in words (1.06 minutes in its command.log), so the table above shows none. Each of the DTC sweep's 1024 reference cycles costs about 600 time points at the DTC's own edges, and no simulator setting tried took fewer Newton iterations at an error within the fine check's 0.1 ps (doc/failures.rst). Each ngspice run is limited by its own CPU time, so a loaded machine slows the run but does not stop it. The bias and divider design benches, which have no row, run outside CI (`make design-benches`, recorded in doc/design_benches.rst from runs at commit 81e114c).
+- **CI time.** The specification aims at 30 minutes for CI, and the whole `signoff run` must stay within 180 CPU minutes with every bench in, no bench run over 30. The run named above took 535 CPU minutes in its benches, 179 of them in the dtc bench's eight runs (20.9 to 24.2 CPU minutes each), and 82 minutes of wall time on 8 cores with the planted faults (spec 74 minutes, faults 6), and about 268 minutes on 2 cores by estimate, past CI's 120. It ran on a machine that ran the dtc, model and loop decks about a third slower than the runs recorded in signoff/pll.toml, while the small benches (bleed, outbuf) took the same time, and a design job ran beside it for its first half hour. The loop bench at ff_cold took 31.3 CPU minutes, over the 30 of one run; the model bench at ff_cold took 29.4 and the offset bench at ff_cold 20.9, where both judged runs on the loop's own edges settle for sixteen cycles because the transient start leaves UP or DN on. The model and offset benches have the loop bench's 60-minute time-out, since in the whole run of da027b5 the model bench at ff_cold had not ended after 30 minutes of wall time (doc/failures.rst). The planted faults took about 6 minutes of wall time, the two filter faults on the loop blocks bench, whose own three runs took 2.3 to 2.8 CPU minutes. The logic bench prints its CPU in words (1.06 minutes in its command.log), so the table above shows none. Each of the DTC sweep's 1024 reference cycles costs about 640 accepted time points at the DTC's own edges, and no simulator setting tried took fewer Newton iterations at an error within the fine check's 0.1 ps (doc/failures.rst). Each ngspice run is limited by its own CPU time, so a loaded machine slows the run but does not stop it. The bias and divider design benches, which have no row, run outside CI (`make design-benches`, recorded in doc/design_benches.rst from runs at commit 81e114c).
 - **Loop bench time and the two-run fallback.** The direct run of the whole loop on transistors took 53 to 66 CPU minutes at tt and ss_hot (design runs at commit 556d3c2, `make loop-direct`), over the 30 minutes after which the specification has two runs serve in its place. So the loop bench runs that fallback at every corner (benches/fallback.py): a settling run of 1.2 µs from a 100 ps phase step with the behavioural oscillator and divider fitted inside the bench to fresh runs of their transistor benches, every other block on transistors, judged for lock on its last 20 cycles, and ten reference cycles on transistors alone from the quiet loop's preset, which must show the accumulator's count in every divider interval and a pump charge and vctrl step of the right sign for errors of both signs. Both runs, and the direct run, carry the whole logic in d_cosim (rtl/pll_logic_cosim.sv), which drives the modulus, the DTC code, the band, hold, the Icp trim and the bleed from the detector's early and outside and the divider's output. It starts in lock on the run's band, with G from the DTC's end points, content 0, and the bleed and the trim's hold from the model's steady state on the corner's nominal set, because the bench's own detector and pump figures come only after the settling run. The bench's locked figure is 1 only when all three hold and the logic's lock output stays high over the settling run's judged cycles (lock_flag). At ff_cold the 100 ps step lies outside the detector's ±80 ps window for nine cycles, so the lock output falls on the eighth and the trim restarts, and lock rises again at 0.72 µs, 64 cycles after the error came inside and before the judged cycles (`signoff sim signoff/pll.toml loop --corner ff_cold` at commit 345879b, which took 24.4 CPU minutes against 24.8 at tt and 20.1 at ss_hot). The model's comparison keeps its default ±100 ps window, so the model does not drop lock there. lock_tt and lock_corners are judged on it, and power_mw comes from the ten transistor cycles.
 - **Lock at ff_cold.** Every stepping method fails on the operating point of the whole transistor deck at ff_cold, so no transistor run of the loop bench solves it. The quiet loop is powered up from rest with the supplies ramped, and every later run starts from the whole state of an earlier one with each node held by .ic, which leaves the operating point only the devices' internal body nodes and the coils' inner nodes (doc/failures.rst). The fallback locks at all three corners in the run named above. The direct run shares the start, but the oscillator's gate bias ladder still drifts after the 300 ns power-up, so its preset did not come within its 10 kHz/µs drift limit in eight runs at ff_cold (6.9 MHz/µs at the last, design run at commit 79c09e9), and `make loop-direct` does not run there.
 - **Static offset in the loop.** fdiv reaches the detector through a buffer in pll_top whose output inverter and load copy those of dref (the DTC's output inverter and 7 fF of wire). Straight from the TSPC cell's modout, fdiv rose in 103 ps against dref's 67 ps at tt, and the loop's zero-charge point sat at +13.0, +22.2 and +8.7 ps at tt, ss_hot and ff_cold (model bench, whole run of 14e4970). With the buffer the offset bench reads −2.15 ps at tt, and the fallback's ten transistor cycles −2.4 ps at tt and +1.3 ps at ss_hot. The early threshold sits behind the same flip-flops and moved with the zero-charge point (−6.09 ps at tt), so the offset that the trim must null stayed at 3.9 ps and trim_margin at 23.1 ps at tt (`signoff sim signoff/pll.toml offset --corner tt --samples 0`, code of commit f941fa8, schematic). In the whole run named above the offset bench reads −1.88, −0.51 and −0.86 ps at tt, ss_hot and ff_cold and −28.0 to +4.0 ps in the five samples at tt, with trim_margin 24.8, 18.4 and 29.3 ps and 15.4 to 27.5 ps in the samples. Before it, mismatch moved the offset far more than the corners did (−6.9 to +17.6 ps in five samples at tt). Every bench reads the detector error at dref and fdiv_pfd, the detector's own inputs. The bleed bench steps the bleed through one-code steps on both sides of zero and across it, and its worst 90% settling (row bleed_settling, at most 80 ns) reads 6.1, 14.4 and 6.3 ns at tt, ss_hot and ff_cold on the schematic, well inside the trim's 160 ns window (doc/datasheet.rst).
